@@ -1,0 +1,151 @@
+bbpd testbench: offset sweep and replica path against the real path
+* tt
+.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.temp 25
+.param vdd=0.7
+.param res_scale=1.0
+.param cap_scale=1.0
+.include "/work/main/circuits/wireload.sp"
+
+.include /work/main/circuits/refbuf.sp
+.include /work/main/circuits/injgen.sp
+.include /work/main/circuits/retime.sp
+.include /work/main/circuits/bbpd.sp
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vdd_bbpd vdd_bbpd 0 {vdd}
+Vhalf half 0 {vdd/2}
+
+* REFERENCE
+* The reference period is 1 ps longer than eight ring periods, so the
+* detector input skew falls by 1 ps every cycle, from about +23 to -21 ps.
+Vref ref_src 0 pulse(0 {vdd} 750p 40p 40p 1210.5p 2501p)
+Rref ref_src ref_in 500
+Xrefbuf ref_in ref_clk vdd 0 refbuf
+Cw_ref_clk ref_clk 0 {cwire}
+
+* REAL PATH
+Ven inj_en 0 {vdd}
+Xinjgen ref_clk inj_en inj_pulse vdd 0 injgen
+Nn_ring_inj 0 inj_pulse 0 0 nmos_rvt l=20n nfin=6
+Cw_inj_pulse inj_pulse 0 0.3f
+
+* Stand-in for ring node neg0 (56 ps edges as at 3.2 GHz), its tap buffer and the divider clock input.
+Vnode node_src 0 pulse({vdd} 0 500p 56p 56p 100.25p 312.5p)
+Rnode node_src node 1k
+Np_tap ph0 node vdd vdd pmos_rvt l=20n nfin=2
+Nn_tap ph0 node 0 0 nmos_rvt l=20n nfin=2
+Np_div div_load ph0 vdd vdd pmos_rvt l=20n nfin=4
+Nn_div div_load ph0 0 0 nmos_rvt l=20n nfin=4
+Cw_ph0 ph0 0 {cwire}
+Cw_div_load div_load 0 {cwire}
+
+* Divider output, one ring period wide, 80 ps after a ph0 edge.
+Vdiv div_src 0 pulse(0 {vdd} 600p 20p 20p 292.5p 2500p)
+Rdiv div_src div_raw 1k
+Xretime div_raw ph0 div_clk vdd 0 retime
+Cw_div_raw div_raw 0 {cwire}
+Cw_div_clk div_clk 0 {cwire}
+
+* DETECTOR
+Xbbpd ref_clk div_clk early vdd_bbpd 0 bbpd
+Cw_early early 0 {cwire}
+
+.option method=trap rshunt=1e9
+.tran 1p 111n
+
+.control
+set noaskquit
+run
+let vh = v(half)[0]
+let cycles = 44
+let k = 1
+let flip = 0
+let last_early = -1
+let worst_glitch = 0
+let skew_hist = vector(cycles)
+let early_hist = vector(cycles)
+while k <= cycles
+  meas tran t_ref when v(ref_clk)=$&vh rise=$&k
+  let t_window = t_ref - 200p
+  meas tran t_rep when v(xbbpd.rep_edge)=$&vh rise=1 from=$&t_ref
+  meas tran t_div when v(div_clk)=$&vh rise=1 from=$&t_window
+  let skew = t_div - t_rep
+  let later = t_div
+  if t_rep > t_div
+    let later = t_rep
+  end
+  let t_from = later + 200p
+  let t_to = t_ref + 1.4n
+  let t_sample = t_ref + 1.25n
+  meas tran e_min min v(early) from=$&t_from to=$&t_to
+  meas tran e_max max v(early) from=$&t_from to=$&t_to
+  meas tran e_at find v(early) at=$&t_sample
+  let bit = 0
+  if e_at > vh
+    let bit = 1
+  end
+  if bit = 1
+    let swing = vh*2 - e_min
+  else
+    let swing = e_max
+  end
+  if k > 2
+    if swing > worst_glitch
+      let worst_glitch = swing
+    end
+  end
+  let skew_hist[k-1] = skew
+  let early_hist[k-1] = bit
+  let k = k + 1
+end
+* figures
+let k = 3
+let offset = 1
+let flips = 0
+while k < cycles
+  if early_hist[k] <> early_hist[k-1]
+    let offset = (skew_hist[k] + skew_hist[k-1])/2
+    let flips = flips + 1
+  end
+  let k = k + 1
+end
+meas tran t_ref5 when v(ref_clk)=$&vh rise=5
+meas tran t_rep5 when v(xbbpd.rep_edge)=$&vh rise=5
+meas tran t_refin5 when v(xbbpd.ref_b)=$&vh fall=5
+meas tran t_pr when v(inj_pulse)=$&vh rise=5
+meas tran t_pf when v(inj_pulse)=$&vh fall=5
+meas tran t_div5 when v(div_clk)=$&vh rise=5
+let t_back = t_div5 - 200p
+meas tran t_ph0 when v(ph0)=$&vh rise=last from=$&t_back to=$&t_div5
+meas tran t_node when v(node)=$&vh fall=last from=$&t_back to=$&t_div5
+meas tran p_bbpd avg i(Vdd_bbpd) from=5n to=105n
+let replica_delay = t_rep5 - t_ref5
+let replica_to_latch = t_refin5 - t_ref5
+let centre_delay = (t_pr + t_pf)/2 - t_ref5
+let tap_delay = t_ph0 - t_node
+let clock_to_q = t_div5 - t_ph0
+let real_delay = centre_delay + tap_delay + clock_to_q
+let epsilon = real_delay - replica_delay
+let bbpd_power = -p_bbpd*vh*2
+let k = 0
+while k < cycles
+  let skew_ps = skew_hist[k]*1e12
+  let bit = early_hist[k]
+  echo "cycle $&k skew_ps $&skew_ps early $&bit"
+  let k = k + 1
+end
+echo "offset = $&offset"
+echo "flip_count = $&flips"
+echo "early_glitch = $&worst_glitch"
+echo "replica_delay = $&replica_delay"
+echo "replica_to_latch = $&replica_to_latch"
+echo "centre_delay = $&centre_delay"
+echo "tap_delay = $&tap_delay"
+echo "clock_to_q = $&clock_to_q"
+echo "real_delay = $&real_delay"
+echo "epsilon = $&epsilon"
+echo "bbpd_power = $&bbpd_power"
+.endc
+.end

@@ -1,0 +1,44 @@
+injgen testbench: pulse width, centre delay, gating and power
+* tt
+.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.temp 25
+.param vdd=0.7
+.param res_scale=1.0
+.param cap_scale=1.0
+.include "/work/main/circuits/wireload.sp"
+
+.include /work/main/circuits/refbuf.sp
+.include /work/main/circuits/injgen.sp
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vdd_injgen vdd_injgen 0 {vdd}
+
+* REFERENCE
+Vref ref_src 0 pulse(0 {vdd} 200p 40p 40p 1210p 2500p)
+Rref ref_src ref_in 500
+Xrefbuf ref_in ref_clk vdd 0 refbuf
+Cw_ref_clk ref_clk 0 {cwire}
+
+* Injection stays off for the first reference cycle.
+Ven en_src 0 pwl(0 0 2000p 0 2020p {vdd})
+Ren en_src inj_en 1k
+
+* BLOCK AND THE RING INJECTION GATE
+Xinjgen ref_clk inj_en inj_pulse vdd_injgen 0 injgen
+Nn_ring_inj 0 inj_pulse 0 0 nmos_rvt l=20n nfin=6
+Cw_inj_pulse inj_pulse 0 0.3f
+
+.option method=trap rshunt=1e9
+.tran 1p 7.7n
+
+.meas tran peak_disabled max v(inj_pulse) from=0 to=2000p
+.meas tran t_ref when v(ref_clk)='vdd/2' rise=2
+.meas tran t_rise when v(inj_pulse)='vdd/2' rise=1
+.meas tran t_fall when v(inj_pulse)='vdd/2' fall=1
+.meas tran width param='t_fall-t_rise'
+.meas tran centre_delay param='(t_rise+t_fall)/2-t_ref'
+.meas tran peak max v(inj_pulse) from=2500p to=3500p
+.meas tran i_injgen avg i(Vdd_injgen) from=2700p to=7700p
+.meas tran injgen_power param='-i_injgen*vdd'
+.end

@@ -1,0 +1,39 @@
+refbuf testbench: delay, output edges and power
+* tt
+.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.temp 25
+.param vdd=0.7
+.param res_scale=1.0
+.param cap_scale=1.0
+.include "/work/main/circuits/wireload.sp"
+
+.include /work/main/circuits/refbuf.sp
+.include /work/main/circuits/injgen.sp
+.include /work/main/circuits/bbpd.sp
+
+* SUPPLIES
+Vdd_refbuf vdd_refbuf 0 {vdd}
+Vdd vdd 0 {vdd}
+
+* SOURCE
+Vref ref_src 0 pulse(0 {vdd} 500p 40p 40p 1210p 2500p)
+Rref ref_src ref_in 500
+
+* BLOCK AND ITS LOADS
+Xrefbuf ref_in ref_clk vdd_refbuf 0 refbuf
+Cw_ref_clk ref_clk 0 {cwire}
+Xinjgen ref_clk vdd inj_pulse vdd 0 injgen
+Nn_ring_inj 0 inj_pulse 0 0 nmos_rvt l=20n nfin=6
+Xbbpd ref_clk 0 early vdd 0 bbpd
+
+.option method=trap rshunt=1e9
+.tran 1p 8n
+
+.meas tran delay_rise trig v(ref_in) val='vdd/2' rise=2 targ v(ref_clk) val='vdd/2' rise=2
+.meas tran delay_fall trig v(ref_in) val='vdd/2' fall=2 targ v(ref_clk) val='vdd/2' fall=2
+.meas tran edge_rise_2080 trig v(ref_clk) val='0.2*vdd' rise=2 targ v(ref_clk) val='0.8*vdd' rise=2
+.meas tran edge_fall_2080 trig v(ref_clk) val='0.8*vdd' fall=2 targ v(ref_clk) val='0.2*vdd' fall=2
+.meas tran edge_rise_1090 trig v(ref_clk) val='0.1*vdd' rise=2 targ v(ref_clk) val='0.9*vdd' rise=2
+.meas tran i_refbuf avg i(Vdd_refbuf) from=3n to=8n
+.meas tran refbuf_power param='-i_refbuf*vdd'
+.end

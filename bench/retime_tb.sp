@@ -1,0 +1,52 @@
+retime testbench: clock-to-Q and power at 3.2 GHz
+* tt
+.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.temp 25
+.param vdd=0.7
+.param res_scale=1.0
+.param cap_scale=1.0
+.include "/work/main/circuits/wireload.sp"
+
+.include /work/main/circuits/retime.sp
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vdd_retime vdd_retime 0 {vdd}
+
+* CLOCK
+* Stand-in for ring node neg0 (56 ps edges as at 3.2 GHz), its tap buffer and the divider clock input.
+Vnode node_src 0 pulse({vdd} 0 500p 56p 56p 100.25p 312.5p)
+Rnode node_src node 1k
+Np_tap ph0 node vdd vdd pmos_rvt l=20n nfin=2
+Nn_tap ph0 node 0 0 nmos_rvt l=20n nfin=2
+Np_div div_load ph0 vdd vdd pmos_rvt l=20n nfin=4
+Nn_div div_load ph0 0 0 nmos_rvt l=20n nfin=4
+Cw_ph0 ph0 0 {cwire}
+Cw_div_load div_load 0 {cwire}
+
+* DATA
+* Divider output for N = 8, one ring period wide, 80 ps after a ph0 edge.
+Vdiv div_src 0 pulse(0 {vdd} 600p 20p 20p 292.5p 2500p)
+Rdiv div_src div_raw 1k
+Cw_div_raw div_raw 0 {cwire}
+
+* BLOCK AND THE BBPD INPUT INVERTER
+Xretime div_raw ph0 div_clk vdd_retime 0 retime
+Cw_div_clk div_clk 0 {cwire}
+Np_load div_b div_clk vdd vdd pmos_rvt l=20n nfin=2
+Nn_load div_b div_clk 0 0 nmos_rvt l=20n nfin=2
+Cw_div_b div_b 0 {cwire}
+
+.option method=trap rshunt=1e9
+.tran 1p 8.5n
+
+.meas tran t_q_rise when v(div_clk)='vdd/2' rise=1 td=5.7n
+.meas tran t_clk_rise when v(ph0)='vdd/2' rise=1 td=5.7n
+.meas tran clock_to_q_rise param='t_q_rise-t_clk_rise'
+.meas tran t_q_fall when v(div_clk)='vdd/2' fall=1 td=5.7n
+.meas tran t_clk_next when v(ph0)='vdd/2' rise=2 td=5.7n
+.meas tran clock_to_q_fall param='t_q_fall-t_clk_next'
+.meas tran div_clk_high max v(div_clk) from=5n to=8.5n
+.meas tran i_retime avg i(Vdd_retime) from=3n to=8n
+.meas tran retime_power param='-i_retime*vdd'
+.end

@@ -1,0 +1,30 @@
+.subckt injgen ref_clk inj_en inj_pulse vdd vss
+* DELAY CHAIN
+Np_d1 dly1 ref_clk vdd vdd pmos_rvt l=50n nfin=1 $ 50 nm length: three stages then give a 35 ps pulse
+Nn_d1 dly1 ref_clk vss vss nmos_rvt l=50n nfin=1 $ long and narrow for delay
+Np_d2 dly2 dly1 vdd vdd pmos_rvt l=50n nfin=1 $ long and narrow for delay
+Nn_d2 dly2 dly1 vss vss nmos_rvt l=50n nfin=1 $ long and narrow for delay
+Np_d3 dly3 dly2 vdd vdd pmos_rvt l=50n nfin=1 $ long and narrow for delay
+Nn_d3 dly3 dly2 vss vss nmos_rvt l=50n nfin=1 $ long and narrow for delay
+
+* GATED NAND
+Np_ref gate_b ref_clk vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: restores gate_b at the pulse end
+Np_dly gate_b dly3 vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: ends the pulse, its edge sets the width
+Np_en gate_b inj_en vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: static input
+Nn_ref gate_b ref_clk stack1 vss nmos_rvt l=20n nfin=3 $ 3 fins: top of the stack so the leading edge sees only gate_b
+Nn_dly stack1 dly3 stack2 vss nmos_rvt l=20n nfin=3 $ 3 fins: three-high stack
+Nn_en stack2 inj_en vss vss nmos_rvt l=20n nfin=3 $ 3 fins: static input at the bottom
+
+* PULSE DRIVER
+Np_drv inj_pulse gate_b vdd vdd pmos_rvt l=20n nfin=4 $ 4 fins: 6 fins of ring gate plus wire in about 10 ps
+Nn_drv inj_pulse gate_b vss vss nmos_rvt l=20n nfin=4 $ 4 fins: symmetric edges keep the centre fixed
+
+* WIRE LOAD
+Cw_dly1 dly1 vss {cwire}
+Cw_dly2 dly2 vss {cwire}
+Cw_dly3 dly3 vss {cwire}
+Cw_gate_b gate_b vss {cwire}
+Cw_stack1 stack1 vss {cwire}
+Cw_stack2 stack2 vss {cwire}
+Cw_inj_pulse inj_pulse vss {cwire}
+.ends

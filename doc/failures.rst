@@ -1,0 +1,100 @@
+Design failures
+===============
+
+Each note gives what failed, its cause and the fix. The runs are schematic
+simulations at tt unless a corner is named.
+
+Ring
+----
+
+- **Operating point failed with any switch off.** "Transient op failed, timestep
+  too small" came whenever a band or fine switch was off, because an off switch
+  leaves its capacitor plate floating. A 1 GOhm bleed resistor from each plate to
+  vss gives the plate a DC path.
+- **Range far too high.** The first sizing (l = 20 nm, 3-fin drivers, no fixed
+  load) ran from 18.9 GHz at band 0 to 1.9 GHz at band 63, because the device
+  capacitance of ASAP7 is tiny next to the band array. The ring now has l = 40 nm,
+  48-fin drivers and a 15.1 fF fixed load on each node, with the array scaled to it.
+- **Slow latch escape.** With keepers at half the driver strength, the latched
+  common-mode state (11, 00, 11, 00) took 5.5 ns to start oscillating at band 63
+  from a 10 mV imbalance. Keepers at three quarters of the drive make the first
+  edge come within 0.4 to 0.6 ns.
+- **Top band short at ss_hot.** A 5.6 GHz top at tt gave only 3.55 GHz at ss_hot,
+  because the ring falls to 0.63 of its tt frequency there (slow devices and the
+  +15% capacitors). The range was moved to 1.29 to 5.95 GHz at tt.
+- **beta too high.** A 16-fin injection device gave beta = 0.65. Six fins give 0.33.
+- **Fine range too wide.** Fine capacitors scaled in proportion to the band
+  capacitors gave a fine range of 4.9 band steps instead of about 3, because the
+  small fine switches pass their load more fully. The fine unit was cut to 0.566 fF.
+
+Divider
+-------
+
+- **Count corrupted at tt.** The first count read 20 instead of 60 at 5.6 GHz, with
+  mid-rail levels. In the count stages the stacks were ordered so that the dynamic
+  nodes shared charge with the stack nodes. The clocked device now sits next to the
+  node that floats while it is off, and the data device next to the precharge node.
+- **No operating point.** gmin and source stepping fail on the dynamic nodes of the
+  TSPC stages. Divider runs start from ``uic`` with div_rst held high for several
+  clock cycles, which shifts zeros through the Johnson chain.
+
+Reference path and detector
+---------------------------
+
+- **Pulse too short.** A delay chain of three 20 nm inverters gave a 17 ps injection
+  pulse at tt. The chain devices are 50 nm long, which gives 36 ps.
+- **Replica too fast.** A half-pulse stage with a fast edge left the path mismatch at
+  +20 ps at tt, because the tap inverter is much slower on the ring node's slow edge.
+  The replica node now has a similar edge.
+- **Replica tracked the capacitor spread.** A cap_scale'd capacitor that slowed the
+  replica node gave -8.6 ps at ss_hot, because it slowed with the corner while the
+  real node's edge at lock is set by the ring period. One 150 nm inverter with no
+  capacitor replaced it.
+- **Operating point diverged at ff_cold.** The detector's dynamic nodes float at DC.
+  Decks set ``.option rshunt=1e9``, a 1 GOhm path from every node whose current is
+  far below any node's own.
+- **Mispaired edges in the offset sweep.** Pairing the Nth edges of div_clk and the
+  replica mispaired them at ss_hot because of an extra start-up edge. Each edge is
+  now searched for in a window after its own reference edge.
+
+Logic and co-simulation
+-----------------------
+
+- **A 74-bit output port hangs ngspice.** A 2 ns d_cosim run spun at full CPU. The
+  Icarus interface handles one 32-bit word per port and its bit loop never ends on
+  a wider one. The output of ``lock_ctrl`` is split into ports of at most 32 bits in
+  declaration order, which keeps the order of the SPICE node list.
+- **Late outputs with the default d_cosim delay.** With the default 1 ns delay the
+  outputs arrived late and an internal 10 ps event was lost. The lock deck sets
+  ``delay=1e-12``.
+- **Reset through a declaration initializer.** ``rst_n = 0`` at its declaration
+  makes no falling edge, so the filter stayed unknown after reset. The unknown-value
+  check of the test caught it, and the testbench now drives reset low in procedural
+  code after time 0.
+- **Parameters ignored on a non-root module.** With the testbench instantiating
+  ``lock_ctrl``, ``-P`` left its parameters at their defaults. The testbench now
+  elaborates ``lock_ctrl`` as a second root, the way d_cosim loads it.
+
+Benches
+-------
+
+- **Stand-ins ignored.** The behavioural blocks were included after the
+  transistor cells, and ngspice keeps the first definition of a subcircuit, so the
+  deck ran the transistor divider. Stand-ins are now included ahead of the cells.
+- **Closed-loop operating point failed.** With an initial condition on only the
+  two stage-0 nodes, the cross-coupled ring had no operating point. Every core node
+  now gets an initial condition, alternating around the ring. With the transistor
+  divider the operating point still failed, because the d_cosim outputs are 0 V at
+  the operating point, so div_rst is low and the Johnson chain has no defined state.
+  The loop decks start from ``uic``, and the logic holds div_rst for the first 2.5 ns.
+- **Stand-in flops 1 ns late.** The XSPICE d_dff has its own output rise and fall
+  delays besides clk_delay, and their defaults made the behavioural divided edge
+  about 60 ps late. Every delay of the stand-ins is now set.
+- **Start error 20 ps short.** The pre-run measured the reference path from the 50%
+  point of ref_in, while the deck places the start of its 40 ps edge. The path is now
+  measured from the start of the edge.
+- **Measurement tests.** A test that moved a divided edge 30 ps early pushed it past
+  a ring edge and expected the wrong held flags. The test now keeps a 40 ps margin.
+  A power test sampled a stepped current without points at its corners, which put
+  the trapezoid sum off by 0.5%. The test now has points at the corners, as ngspice
+  has at PWL breakpoints.

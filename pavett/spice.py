@@ -1,0 +1,106 @@
+"""Deck writing and ngspice runs for the Pavett benches."""
+
+import os
+import re
+import subprocess
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+OSDI = PDK_ROOT / "asap7/models/osdi/bsimcmg.osdi"
+LIMITS = ROOT / "signoff/pavett.limits.toml"
+BLOCKS = ("refbuf", "injgen", "ring", "divider", "retime", "bbpd", "outbuf")
+MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+    header: Path
+    netlist: Path
+    folder: Path
+
+
+def corner_from_environment():
+    """The corner that signoff hands to a command bench."""
+    needed = ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER",
+              "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [name for name in needed if not os.environ.get(name)]
+    if missing:
+        raise SimulationError("not run by signoff: " + ", ".join(missing) + " unset")
+    corner = Corner(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
+                    float(os.environ["SIGNOFF_TEMP"]), Path(os.environ["SIGNOFF_HEADER"]),
+                    Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]))
+    for path in (corner.header, corner.netlist):
+        if not path.is_file():
+            raise SimulationError(f"{path} is missing")
+    return corner
+
+
+def corner_standalone(name, folder):
+    """A corner from the locked limits, with the schematics of circuits/, for runs outside signoff."""
+    with open(LIMITS, "rb") as handle:
+        corners = {entry["name"]: entry for entry in tomllib.load(handle)["corner"]}
+    if name not in corners:
+        raise SimulationError(f"unknown corner {name}")
+    entry = corners[name]
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    lines = [f"* {name}",
+             f".include {PDK_ROOT / 'asap7/models/ngspice' / MODEL_FILES[entry['process']]}",
+             f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
+    lines += [f".param {key}={value}" for key, value in entry.get("params", {}).items()]
+    lines.append(f'.include "{ROOT / "circuits/wireload.sp"}"')
+    header.write_text("\n".join(lines) + "\n")
+    netlist = folder / "cells.spice"
+    netlist.write_text("".join((ROOT / "circuits" / f"{block}.sp").read_text() + "\n"
+                               for block in BLOCKS))
+    return Corner(name, entry["vdd"], entry["temp"], header, netlist, folder)
+
+
+def prepare(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(f"osdi {OSDI}\nset num_threads=1\n")
+    return folder
+
+
+def run(deck_text, folder, name, tstop):
+    """Run one deck in batch mode and check that its transient reached tstop.
+
+    The deck must echo 'pavett_tend = <last time point>' after its analysis, because
+    ngspice can abort a transient and still exit with code 0.
+    """
+    folder = prepare(folder)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text)
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise SimulationError(f"{deck}: ngspice exit code {result.returncode}, see {log}")
+    match = re.search(r"pavett_tend\s*=\s*([-+0-9.eE]+)", text)
+    if not match:
+        raise SimulationError(f"{deck}: the transient did not report its end, see {log}")
+    if float(match.group(1)) < tstop * (1 - 1e-6):
+        raise SimulationError(f"{deck}: the transient stopped at {match.group(1)} s, "
+                              f"before {tstop:g} s, see {log}")
+    for pattern in ("timestep too small", "simulation(s) aborted", "Error:"):
+        if pattern in text:
+            raise SimulationError(f"{deck}: '{pattern}' in {log}")
+    return text
+
+
+def end_marker():
+    return "let pavett_tend = vecmax(time)\necho pavett_tend = $&pavett_tend\n"
