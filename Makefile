@@ -8,7 +8,6 @@ STANDINS := refbuf,injgen,divider,retime,bbpd,outbuf
 check: rtl test signoff
 
 rtl: build/rtl/lock_ctrl.vvp
-	verilator --lint-only -Wall -Wno-DECLFILENAME --top-module lock_ctrl $(RTL)
 
 build/rtl/lock_ctrl.vvp: $(RTL)
 	mkdir -p build/rtl

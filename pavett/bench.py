@@ -35,7 +35,7 @@ T_EDGE_REF = 40e-12
 R_BRIDGE = 2000             # BUFx2 output at mid swing, tt (1.8 kOhm nmos, 2.3 kOhm pmos)
 T_EDGE_BRIDGE = 20e-12
 C_LOAD = 20e-15
-T_STEP = 2e-12             # 150 points a cycle at 3.2 GHz; the ring search uses the same step
+T_STEP = 2.5e-12           # 125 points a cycle at 3.2 GHz; the ring search uses the same step
 
 BANDS = [f"band{k}" for k in range(6)]
 FINES = [f"fine{k}" for k in range(63)]
@@ -115,13 +115,13 @@ def ring_deck(corner, band, fine, tstop, behavioural=()):
 
 
 def ring_frequency(corner, band, fine, folder, behavioural=()):
-    tstop = 2.0e-9
+    # 1.6 ns after settling holds two periods at the slowest band the search visits
+    settle, tstop = 0.6e-9, 2.2e-9
     spice.run(ring_deck(corner, band, fine, tstop, behavioural), folder, "ring", tstop)
     table = measure.read_table(Path(folder) / "ring.txt")
-    edges = measure.crossings(table["time"], table["v(ph0)"], corner.vdd / 2, "rise")
-    edges = edges[edges > 0.6e-9]
-    period, _ = measure.period_stats(edges)
-    return 1 / period
+    edges = [measure.crossings(table["time"], table["v(ph0)"], corner.vdd / 2, edge)
+             for edge in ("rise", "fall")]
+    return 1 / measure.mean_period(*(e[e > settle] for e in edges))
 
 
 def find_codes(corner, folder, log, behavioural=()):
@@ -143,7 +143,7 @@ def find_codes(corner, folder, log, behavioural=()):
     if band < 63 and abs(frequency(band + 1, 32) - F_TARGET) < abs(frequency(band, 32) - F_TARGET):
         band += 1
 
-    low, high = 24, 40
+    low, high = 32, 40
     slope = (frequency(band, high) - frequency(band, low)) / (high - low)
     if slope >= 0:
         raise spice.SimulationError(f"fine code does not lower the frequency in band {band}")
@@ -155,6 +155,9 @@ def find_codes(corner, folder, log, behavioural=()):
         fine = min(max(fine + int(math.floor(frac)), 1), 61)
         f_below, f_above = frequency(band, fine), frequency(band, fine + 1)
         frac = (f_below - F_TARGET) / (f_below - f_above)
+    if not -0.05 <= frac <= 1.05:
+        raise spice.SimulationError(f"3.2 GHz is out of reach of fine codes {fine} and {fine + 1} "
+                                    f"in band {band}")
     frac = min(max(frac, 0.0), 1 - 2 ** -FRAC)
     unit = (f_below - f_above) / F_TARGET
     log(f"codes: band {band}, fine {fine} + {frac:.3f}, one fine unit {100 * unit:.3f}%")
@@ -272,7 +275,10 @@ def analyse(corner, table, t_first, codes, log):
     before = ring[ring < t_first]
     before = before[before > t_first - T_REF]
     free_period, _ = measure.period_stats(before)
-    last_div = div[div < ref[0] - T_REF / 4][-1]
+    earlier = div[div < ref[0] - T_REF / 4]
+    if len(earlier) == 0:
+        raise spice.SimulationError("no free-running divided edge before the first reference edge")
+    last_div = earlier[-1]
     start_error = last_div + N * free_period - ref[0]
 
     t0 = ref[CYCLES - LAST] - T_REF / 2

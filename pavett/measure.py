@@ -224,6 +224,20 @@ def period_stats(edges):
     return float(np.mean(periods)), float(np.max(periods) - np.min(periods))
 
 
+def mean_period(rises, falls):
+    """Mean period from the first and last of each edge set, rising and falling averaged.
+
+    Each set needs two edges, so a window of just over two periods is enough.
+    """
+    periods = []
+    for name, edges in (("rises", rises), ("falls", falls)):
+        edges = _edges(edges, name)
+        if edges.size < 2:
+            raise ValueError(f"{name}: {edges.size} edge, at least 2 are needed for a period")
+        periods.append((edges[-1] - edges[0]) / (edges.size - 1))
+    return float(np.mean(periods))
+
+
 # SPECTRUM
 
 def spur_dbc(t, v, t0, t1, f_carrier, f_offset):

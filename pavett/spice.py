@@ -93,7 +93,8 @@ def run(deck_text, folder, name, tstop):
     match = re.search(r"pavett_tend\s*=\s*([-+0-9.eE]+)", text)
     if not match:
         raise SimulationError(f"{deck}: the transient did not report its end, see {log}")
-    if float(match.group(1)) < tstop * (1 - 1e-6):
+    # echo prints six digits, so the last point can read up to 5e-6 short of tstop
+    if float(match.group(1)) < tstop * (1 - 1e-5):
         raise SimulationError(f"{deck}: the transient stopped at {match.group(1)} s, "
                               f"before {tstop:g} s, see {log}")
     for pattern in ("timestep too small", "simulation(s) aborted", "Error:"):

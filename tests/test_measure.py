@@ -221,6 +221,21 @@ def test_period_stats(periods):
     assert peak_to_peak == pytest.approx(5 * PS)
 
 
+def test_mean_period():
+    rises = [100 * PS, 400 * PS, 700 * PS]
+    falls = [260 * PS, 562 * PS]
+    assert measure.mean_period(rises, falls) == pytest.approx(301 * PS, rel=1e-9)
+    assert measure.mean_period(falls, rises) == pytest.approx(301 * PS, rel=1e-9)
+
+
+@pytest.mark.parametrize("rises, falls", [([100 * PS], [260 * PS, 562 * PS]),
+                                          ([100 * PS, 400 * PS], []),
+                                          ([400 * PS, 100 * PS], [260 * PS, 562 * PS])])
+def test_mean_period_bad(rises, falls):
+    with pytest.raises(ValueError):
+        measure.mean_period(rises, falls)
+
+
 def test_period_stats_too_few():
     with pytest.raises(ValueError, match="at least 3"):
         measure.period_stats([0.0, 312 * PS])

@@ -1,0 +1,57 @@
+import pytest
+
+from pavett import spice
+
+RC = """RC test
+V1 in 0 PULSE(0 1 0 10p 10p 1n 2n)
+R1 in out 1k
+C1 out 0 1p
+.tran 10p {tstop}
+.control
+run
+{after}
+.endc
+.end
+"""
+
+
+def deck(tstop="3n", after=None):
+    return RC.format(tstop=tstop, after=spice.end_marker() if after is None else after)
+
+
+def test_run_reaches_tstop(tmp_path):
+    text = spice.run(deck(), tmp_path, "rc", 3e-9)
+    assert "pavett_tend = 3" in text
+    assert (tmp_path / ".spiceinit").read_text().startswith("osdi ")
+
+
+def test_run_short_transient(tmp_path):
+    with pytest.raises(spice.SimulationError, match="stopped at"):
+        spice.run(deck(tstop="2n"), tmp_path, "rc", 3e-9)
+
+
+def test_run_no_end_marker(tmp_path):
+    with pytest.raises(spice.SimulationError, match="did not report its end"):
+        spice.run(deck(after="echo done"), tmp_path, "rc", 3e-9)
+
+
+def test_run_fatal_error(tmp_path):
+    broken = "broken\n.include no_such_file.sp\n.tran 1p 1n\n.end\n"
+    with pytest.raises(spice.SimulationError):
+        spice.run(broken, tmp_path, "broken", 1e-9)
+
+
+def test_corner_from_environment_missing(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(spice.SimulationError, match="SIGNOFF_HEADER"):
+        spice.corner_from_environment()
+
+
+def test_corner_standalone(tmp_path):
+    corner = spice.corner_standalone("ss_hot", tmp_path)
+    header = corner.header.read_text()
+    assert "7nm_SS.pm" in header and ".temp 125" in header and "cap_scale=1.15" in header
+    assert corner.vdd == pytest.approx(0.665)
+    assert ".subckt ring" in corner.netlist.read_text()
+    with pytest.raises(spice.SimulationError, match="unknown corner"):
+        spice.corner_standalone("nokit_corner", tmp_path)
