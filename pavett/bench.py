@@ -35,7 +35,7 @@ T_EDGE_REF = 40e-12
 R_BRIDGE = 2000             # BUFx2 output at mid swing, tt (1.8 kOhm nmos, 2.3 kOhm pmos)
 T_EDGE_BRIDGE = 20e-12
 C_LOAD = 20e-15
-T_STEP = 2.5e-12           # 125 points a cycle at 3.2 GHz; the ring search uses the same step
+T_STEP = 2e-12             # 150 points a cycle at 3.2 GHz; the ring search uses the same step
 
 BANDS = [f"band{k}" for k in range(6)]
 FINES = [f"fine{k}" for k in range(63)]
