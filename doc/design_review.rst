@@ -26,8 +26,8 @@ yet; each such part stands in ``signoff/pending`` with its reason.
      - Integral path with 10 fractional bits, applied through a first-order
        sigma-delta that dithers one fine unit at the reference rate. beta of at least
        0.2. In the inject state loss of lock looks only at the fine-code ends.
-     - ``phase_error_ps`` of the lock run at tt; ``tests/test_loop_filter.py``
-       (mean of a held fractional code). Other corners pending.
+     - ``phase_error_ps`` of the lock run at every corner; ``tests/test_loop_filter.py``
+       (mean of a held fractional code).
    * - 2
      - Cold start at ff_cold, N = 6, and ss_hot, N = 9. A coarse count and a search
        that keeps the last band above the target leave the fine code near its ends,
@@ -52,15 +52,16 @@ yet; each such part stands in ``signoff/pending`` with its reason.
      - The detector's reference passes through replicas of the injgen gate and delay
        up to the pulse centre, of the tap buffer and of the retime flop. Divider and
        retime are clocked by the injected phase.
-     - ``epsilon_ps`` of the lock run at tt. Path-delay bench over corners and N
-       pending.
+     - ``epsilon_ps`` of the lock run at every corner (N = 8). Path-delay bench over
+       N pending.
    * - 5
      - The lock run as first planned (3 LSB off, 48 cycles, 20 ps step) never settles
        inside its window at ss_hot, and the CPU budgets were 3 to 6 times short.
      - major
      - The run starts at its benched codes with only a 40 to 60 ps phase error and a
        40 ps step at cycle 20. Benches sized at 18 ms per device and simulated ns.
-     - The lock run at tt and its CPU time in the README. Model agreement pending.
+     - The lock run at every corner. Its CPU time (26 to 28 minutes against 21) is
+       listed as unmet. Model agreement pending.
    * - 6
      - ctrl sampling early on the rising ref_clk edge that starts the latch races the
        decision near lock.
@@ -73,8 +74,8 @@ yet; each such part stands in ``signoff/pending`` with its reason.
        ring period at N = 9.
      - minor
      - Pulse 25 to 50 ps at tt.
-     - ``pulse_width_ps`` of the lock run at tt. injgen bench over corners and N
-       pending.
+     - ``pulse_width_ps`` of the lock run at every corner (N = 8). injgen bench over
+       N pending.
    * - 8
      - beta of 0.1 gives a 6.7 MHz injection bandwidth against the 10 MHz that the
        jitter budget assumed.
@@ -117,11 +118,13 @@ yet; each such part stands in ``signoff/pending`` with its reason.
        detector offset, or swapped detector inputs, would still pass the run.
      - major
      - The lock run prints early as the logic samples it, its share of ones over the
-       last 8 cycles (both values must occur) and over the 4 cycles after the step
-       (the sign of the correction), and the fine line's dither. Presetting the
-       fraction from the measured detector and path offsets waits for the model.
-     - ``early_share_last`` and ``early_after_step`` of the lock run at tt. The
-       preset from measured offsets is pending.
+       last 8 cycles and over the 4 cycles after the step (the sign of the
+       correction), and the fine line's dither. Presetting the fraction from the
+       measured detector and path offsets, and failing a run whose early does not
+       take both values at the end, wait for the model.
+     - ``early_after_step`` is 1 at every corner, so the correction has the right
+       sign. ``early_share_last`` is 1 at tt and ss_hot, so the case still holds
+       there. Pending (lock-preset).
    * - 13
      - N = 6, beta = 0.4, locked. A one-off reference delay of one ring period
        leaves div_clk a ring cycle early. The fine code rails, the search returns

@@ -1,5 +1,3 @@
-"""Pavett benches for signoff: the transistor lock run (bench lock)."""
-
 import argparse
 import json
 import math

@@ -1,5 +1,3 @@
-"""Deck writing and ngspice runs for the Pavett benches."""
-
 import os
 import re
 import subprocess

@@ -1,5 +1,3 @@
-"""Plot a transistor lock run: python3 tools/plot_lock.py RUN_FOLDER OUT.png "run label"."""
-
 import json
 import sys
 from pathlib import Path
