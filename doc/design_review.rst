@@ -110,8 +110,9 @@ yet; each such part stands in ``signoff/pending`` with its reason.
        unstable. From that state the ring started within 0.15 to 0.62 ns at bands
        0, 32 and 63 at tt, with and without a 10 mV imbalance, so no reset input
        was added.
-     - Ring start-up run at tt (schematic). The start-up bench at the other corners
-       and crossings is pending.
+     - A run of the ring's developer deck (``bench/ring_tb.sp``) started from the
+       latched state by ``.ic`` at tt (schematic). The start-up bench at the other
+       corners and crossings is pending.
    * - 12
      - The lock run starts centred and ends before the integral path can move the
        code far (at most 0.375 LSB in 48 cycles at 1/128 LSB a cycle). A 15 ps

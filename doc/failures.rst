@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each note gives what failed, its cause and the fix. The runs are schematic
-simulations at tt unless a corner is named.
+simulations at tt unless a corner is named, made with the blocks' developer decks in
+``bench/`` and with the lock bench (``python3 -m pavett.bench lock``).
 
 Ring
 ----

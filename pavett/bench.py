@@ -44,10 +44,9 @@ RING_IC = {"xring.pos0": 0.0, "xring.neg0": 1.0, "xring.pos1": 1.0, "xring.neg1"
            "xring.pos2": 0.0, "xring.neg2": 1.0, "xring.pos3": 1.0, "xring.neg3": 0.0}
 INJECTED = ("xring.pos0", "xring.neg0")
 BBPD_REF = "xbbpd.rep_edge"
-BBPD_DIV = "div_clk"
 
-# 1 GOhm from every node keeps the operating point of the dynamic nodes (TSPC, latch,
-# the injection-gate dummy) from going singular; its 0.7 nA is far below any node's current.
+# 1 GOhm from every node keeps the floating dynamic nodes (TSPC, latch, the injection-gate
+# dummy) from making the matrix singular; its 0.7 nA is far below any node's current.
 OPTIONS = ".option method=trap rshunt=1e9"
 
 BEHAVIOURAL = Path(__file__).resolve().parent.parent / "bench/behavioural"
@@ -231,7 +230,10 @@ def probe(table, name):
 
 
 def first_reference_edge(corner, codes, ctrl, folder, behavioural, log):
-    """Free-running divided edges from a run whose reference stays low, to place the first edge."""
+    """Place the first reference edge from the free-running divided edges of a short run.
+
+    The reference stays low until one edge at 5.2 ns, which gives the path to the detector.
+    """
     tstop = 6e-9
     probe_edge = 5.2e-9
     reference = f"0 0 {probe_edge:.5e} 0 {probe_edge + T_EDGE_REF:.5e} {corner.vdd}"

@@ -7,13 +7,13 @@ The analog blocks are hand-written SPICE subcircuits in `circuits/`, the logic i
 ## Block diagram
 
 ```
- ref_in ─► refbuf ─┬───────────────────────► injgen ── inj_pulse ──┐
-                   │ ref_clk                                         ▼
-                   ├─► bbpd (replica path) ◄── div_clk ──┐       ring ── ph0 (injected) ─┬─► divider ── div_raw ─┐
-                   │      │ early                        │        ▲   └─ ph2 ─► outbuf ─► clk_out │                       │
-                   │      ▼                              │        │ band[5:0], fine[62:0]          └─► retime ◄────────────┘
-                   └─► ctrl (loop filter) ───────────────┼────────┘                                        │
-                                                         └─────────────────────────────────────────────────┘ div_clk
+ ref_in ─► refbuf ──ref_clk──┬──────────────► injgen ──inj_pulse──► ring ──ph2──► outbuf ─► clk_out
+                             │                                       ▲  │
+                             │                   band[5:0], fine[62:0]  │ ph0 (injected phase)
+                             │                                       │  ├──► divider ──div_raw──┐
+                             ├──► bbpd ◄──────── div_clk ──────┐     │  └──► retime ◄───────────┘
+                             │     │ early                     └─────┼────────┘
+                             └──► ctrl (loop filter) ────────────────┘
 ```
 
 | Block | Function | Devices |
