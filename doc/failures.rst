@@ -94,6 +94,17 @@ Benches
 - **Start error 20 ps short.** The pre-run measured the reference path from the 50%
   point of ref_in, while the deck places the start of its 40 ps edge. The path is now
   measured from the start of the edge.
+- **Complete runs reported as stopped short.** The deck echoes its last time point
+  with six digits, and a check with a 1e-6 margin read 1.27891E-07 s as short of a
+  1.278914e-07 s stop, so two finished lock runs failed. The margin is now 1e-5.
+- **Ring search failed at ss_hot.** Band 32 runs at about 1.4 GHz there, and a
+  1.4 ns window after settling held only two rising edges of ph0, one short of the
+  three that the period needed. The window is now 1.6 ns, and the period comes from
+  the first and last rising edges and the first and last falling edges, two of each.
+- **No divided edge before the reference.** The start-error step took the last
+  divided edge before the first reference edge without checking that one exists, so
+  a run with none would have stopped with an IndexError instead of a bench failure.
+  A test of the analysis found it, and the bench now reports it as a failed run.
 - **Measurement tests.** A test that moved a divided edge 30 ps early pushed it past
   a ring edge and expected the wrong held flags. The test now keeps a 40 ps margin.
   A power test sampled a stepped current without points at its corners, which put
