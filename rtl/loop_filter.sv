@@ -68,13 +68,18 @@ module loop_filter #(
   end
 
   // SIGMA-DELTA
+  // The dither runs whenever the loop runs, not only in inject. With whole
+  // codes in track the integral's fraction would be invisible, and it would
+  // park up to one unit from the balance that inject then needs.
+  logic          dither;
   logic [5:0]    whole;
   logic [FRAC:0] dither_sum;
   logic          carry;
 
+  assign dither     = inject || run;
   assign whole      = integ_next[WIDTH-1:FRAC];
   assign dither_sum = {1'b0, sd_acc} + {1'b0, integ_next[FRAC-1:0]};
-  assign carry      = dither_sum[FRAC];
+  assign carry      = dither && !load && dither_sum[FRAC];
 
   // CODE SELECT
   // One extra bit on each side holds the sum before it is clipped to 0..63.
@@ -82,14 +87,13 @@ module loop_filter #(
   logic [5:0] code_next;
 
   always_comb begin
-    if (inject)
-      code_wide = {2'b00, whole} + {7'b0, carry};
-    else if (run && !load && early)
-      code_wide = {2'b00, whole} + {5'b0, kp};
-    else if (run && !load)
-      code_wide = {2'b00, whole} - {5'b0, kp};
-    else
-      code_wide = {2'b00, whole};
+    code_wide = {2'b00, whole} + {7'b0, carry};
+    if (run && !load && !inject) begin
+      if (early)
+        code_wide = code_wide + {5'b0, kp};
+      else
+        code_wide = code_wide - {5'b0, kp};
+    end
   end
 
   assign code_next = code_wide[7] ? 6'd0 : code_wide[6] ? 6'd63 : code_wide[5:0];
@@ -105,7 +109,7 @@ module loop_filter #(
       early_q   <= 1'b0;
     end else begin
       integ     <= integ_next;
-      sd_acc    <= inject ? dither_sum[FRAC-1:0] : '0;
+      sd_acc    <= dither && !load ? dither_sum[FRAC-1:0] : '0;
       fine_code <= code_next;
       early_q   <= early;
     end

@@ -1,0 +1,107 @@
+// Windowed ring-pair count from the divider's held counter.
+
+`timescale 1ps / 1ps
+
+module count_window #(
+  parameter int HIGH_CYCLES   = 32,
+  parameter int HOLD_CYCLES   = 2,
+  parameter int SETTLE_CYCLES = 2
+) (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       run,
+  input  logic       chain,     // next window starts at the read, base taken from it
+  input  logic [8:0] cnt,
+  output logic       cnt_en,
+  output logic       reading,   // the count is read at this edge
+  output logic [8:0] reading_count,
+  output logic       done,      // count holds a new window, one cycle
+  output logic [8:0] count
+);
+
+  typedef enum logic [1:0] {IDLE, WAIT, SETTLE, HIGH} phase_t;
+
+  phase_t     phase;
+  logic [5:0] timer;
+  logic [8:0] base;
+  logic       have_base;
+
+  assign reading       = run && phase == WAIT && timer == 6'(HOLD_CYCLES - 1) && have_base;
+  assign reading_count = cnt - base;
+
+  // WINDOW SEQUENCE
+  // The count chain's held value leaks away after about 17 ns at ss_hot, so it
+  // is read HOLD_CYCLES after cnt_en falls and differenced modulo 512 with the
+  // value that opened the window. The divider is never cleared for it. Without
+  // chaining the caller changes the band at the read, and counting restarts
+  // SETTLE_CYCLES later from the value just read.
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      phase     <= IDLE;
+      timer     <= '0;
+      base      <= '0;
+      have_base <= 1'b0;
+      cnt_en    <= 1'b0;
+      done      <= 1'b0;
+      count     <= '0;
+    end else begin
+      done <= 1'b0;
+      if (!run) begin
+        phase     <= IDLE;
+        timer     <= '0;
+        have_base <= 1'b0;
+        cnt_en    <= 1'b0;
+      end else begin
+        case (phase)
+          IDLE: begin
+            phase <= WAIT;
+            timer <= '0;
+          end
+
+          WAIT: begin
+            if (timer == 6'(HOLD_CYCLES - 1)) begin
+              if (have_base) begin
+                count <= reading_count;
+                done  <= 1'b1;
+              end
+              base      <= cnt;
+              have_base <= 1'b1;
+              timer     <= '0;
+              if (have_base && !chain) begin
+                phase <= SETTLE;
+              end else begin
+                cnt_en <= 1'b1;
+                phase  <= HIGH;
+              end
+            end else begin
+              timer <= timer + 6'd1;
+            end
+          end
+
+          SETTLE: begin
+            if (timer == 6'(SETTLE_CYCLES - 1)) begin
+              cnt_en <= 1'b1;
+              phase  <= HIGH;
+              timer  <= '0;
+            end else begin
+              timer <= timer + 6'd1;
+            end
+          end
+
+          HIGH: begin
+            if (timer == 6'(HIGH_CYCLES - 1)) begin
+              cnt_en <= 1'b0;
+              phase  <= WAIT;
+              timer  <= '0;
+            end else begin
+              timer <= timer + 6'd1;
+            end
+          end
+
+          default: phase <= IDLE;
+        endcase
+      end
+    end
+  end
+
+endmodule

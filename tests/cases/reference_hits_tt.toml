@@ -1,0 +1,17 @@
+corner = "tt"
+n = 8
+cycles = 3600
+
+[[event]]
+cycle = 0
+action = "calibrate"
+
+[[event]]
+cycle = 1400
+action = "delay"
+seconds = 40e-12
+
+[[event]]
+cycle = 2000
+action = "delay"
+seconds = 312.5e-12      # one ring period at 3.2 GHz

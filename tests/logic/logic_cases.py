@@ -1,0 +1,329 @@
+import functools
+import json
+import math
+import os
+from pathlib import Path
+
+import cocotb
+
+from pavett import cosim
+from pavett.cosim import (ACQUIRE, CODES, CONTROL, ENABLE, FAIL, FRACTION, GEARS, INJECT,
+                          INJECT_ALLOWED, MANUAL, MANUAL_MODE, RATIO, SEARCH, STATUS, Harness,
+                          drift, lock_time)
+
+RESULTS = "PAVETT_LOGIC_RESULTS"
+CORNERS = "PAVETT_LOGIC_CORNERS"
+MODEL = "PAVETT_LOGIC_MODEL"
+
+# Longest run of equal decisions that the lock detector lets pass
+RUN_LIMIT = cosim.run_limit()
+HOLD_CYCLES = 3000
+
+
+def corner_file(name):
+    folder = Path(os.environ.get(CORNERS, cosim.ROOT / "tests" / "cases"))
+    return folder / f"corner_{name}.json"
+
+
+def case(corner, n=8):
+    """A logic-bench case: a fresh harness, one line of results, and a failure if a check failed."""
+    def decorate(body):
+        @functools.wraps(body)
+        async def run(dut):
+            record = dict(case=body.__name__, corner=corner, n=n, finished=False)
+            harness = None
+            try:
+                harness = Harness(dut, corner_file(corner), n=n, seed=1,
+                                  model=os.environ.get(MODEL, "pavett.model"))
+                await harness.start()
+                figures = await body(harness) or {}
+                record.update(harness.result(**figures))
+                record["finished"] = True
+            except Exception as error:
+                checks = harness.checks if harness is not None else []
+                record.update(passed=False, error=repr(error),
+                              cycles=harness.cycle if harness is not None else 0,
+                              checks_failed=1 + sum(not passed for passed, _ in checks))
+                raise
+            finally:
+                if harness is not None:
+                    harness.stop()
+                path = os.environ.get(RESULTS)
+                if path:
+                    with open(path, "a") as handle:
+                        handle.write(json.dumps(record) + "\n")
+            assert record["passed"], f"{body.__name__}: {record['failed']}"
+        return cocotb.test()(run)
+    return decorate
+
+
+# SHARED STEPS
+async def locked_start(harness, n, limit=cosim.COLD_START_CYCLES + 400):
+    """Calibrates at N and waits for lock; the cycle of the enable write."""
+    start = await cosim.bring_up(harness, n)
+    code = await harness.call("wait_lock", limit)
+    cycles = lock_time(harness.column("lock"), start)
+    harness.check(code == 0, f"wait_lock at N = {n} returned {code}")
+    harness.check(cycles is not None and cycles <= cosim.COLD_START_CYCLES,
+                  f"lock at N = {n} in {cycles} cycles (limit {cosim.COLD_START_CYCLES})")
+    return start, cycles
+
+
+def searches(harness, start=0):
+    """Band searches begun from start on."""
+    states = harness.column("state", start)
+    return sum(1 for index in range(1, len(states)) if states[index] == SEARCH and states[index - 1] != SEARCH)
+
+
+def cleared_within(harness, start, limit):
+    """Cycles from start until lock is low, or None."""
+    lock = harness.column("lock", start, start + limit)
+    return next((index for index, value in enumerate(lock) if not value), None)
+
+
+# COLD START
+@case("ff_cold", n=6)
+async def cold_start_worst_residue_ff_cold(harness):
+    # Each run starts the detector and divider at another phase, so three seeds
+    # are run at N = 6 and at N = 9, where one fine unit is the smallest.
+    lock_cycles, residues, runs = [], [], []
+    for index, (n, seed) in enumerate(((6, 1), (6, 2), (6, 3), (9, 1), (9, 2), (9, 3))):
+        if index == 0:
+            run = harness
+        else:
+            harness.stop()
+            run = Harness(harness.dut, harness.params_path, n=n, seed=seed, model=harness.model_name)
+            await run.start()
+        params = run.params
+        scale, units = cosim.worst_residue_scale(params.band_hz, params.fine_per_unit, n)
+        run.loop.scale_frequency(scale)
+        start, cycles = await locked_start(run, n)
+        await run.tick(HOLD_CYCLES // 3)
+        label = f"N = {n}, seed {seed}"
+        run.check(searches(run, start) == 1, f"{label}: one band search only (no false loss of lock)")
+        run.check(run.last.lock and not run.last.lol and not run.last.cal_fail,
+                  f"{label}: lock held, lol and cal_fail low")
+        runs.append(run.longest_normal_run(start))
+        if run is not harness:
+            harness.checks += run.checks
+            run.stop()
+        lock_cycles.append(cycles)
+        residues.append(units)
+    slowest = None if None in lock_cycles else max(lock_cycles)
+    return dict(lock_cycles=slowest, residue_units=round(max(residues), 1), longest_run=max(runs))
+
+
+@case("ss_hot", n=9)
+async def cold_start_n9_ss_hot(harness):
+    start, cycles = await locked_start(harness, 9)
+    await harness.tick(HOLD_CYCLES // 3)
+    harness.check(searches(harness, start) == 1, "one band search only")
+    harness.check(harness.last.lock and not harness.last.lol and not harness.last.cal_fail,
+                  "lock held, lol and cal_fail low")
+    return dict(lock_cycles=cycles, longest_run=harness.longest_normal_run(start))
+
+
+# RELOCK
+@case("tt", n=8)
+async def relock_after_ratio_write(harness):
+    await locked_start(harness, 8)
+    await harness.tick(200)
+    code = await harness.call("set_ratio", 6)
+    harness.check(code == 0, f"set_ratio(6) returned {code}")
+    start = [cycle for cycle, address, _ in harness.writes if address == RATIO][-1]
+    await harness.run_until(lambda sample: sample.lock, cosim.RELOCK_CYCLES + 400)
+    cycles = lock_time(harness.column("lock"), start)
+    harness.check(cycles is not None and cycles <= cosim.RELOCK_CYCLES,
+                  f"relock in {cycles} cycles (limit {cosim.RELOCK_CYCLES})")
+    harness.check(harness.last.n_sel == 0, "n_sel follows the write of N = 6")
+    harness.check(searches(harness, start) == 1, "the write reran the band search once")
+    harness.check(not harness.last.lol and not harness.last.cal_fail, "lol and cal_fail low")
+    return dict(lock_cycles=cycles)
+
+
+# DRIFT ACROSS BANDS
+# The drift runs at a quarter of the low gear's integral slew, which is several
+# hundred times a temperature ramp but keeps the run short enough to simulate.
+DRIFT_SHARE = 0.25
+
+
+async def drift_case(harness, n, direction, bands=4):
+    start, _ = await locked_start(harness, n)
+    band = harness.last.band
+    ki_low = (await harness.read(GEARS)) >> 10 & 0xF
+    slew = 2.0 ** (min(ki_low, cosim.FRAC) - cosim.FRAC)
+    per_cycle = 1 + direction * DRIFT_SHARE * slew * abs(harness.params.fine_per_unit[band])
+    far = min(max(band + direction * bands, 0), 63)
+    cycles = math.ceil(abs(math.log(harness.params.band_hz[far] / harness.params.band_hz[band])
+                           / math.log(per_cycle)))
+    before = (await harness.read(STATUS)) >> 8 & 0xF
+    harness.hooks.append(drift(per_cycle, cycles))
+    await harness.tick(cycles + 600)
+    after = (await harness.read(STATUS)) >> 8 & 0xF
+    handovers = (after - before) % 16
+    moved = abs(harness.last.band - band)
+    harness.check(moved >= 3, f"band moved by {moved} (at least 3)")
+    harness.check(handovers >= 3, f"{handovers} hand-overs from inject to track (at least 3)")
+    harness.check(harness.last.lock, "lock set at the end")
+    harness.check(1 not in harness.column("cal_fail", start), "no cal_fail during the drift")
+    return dict(bands=moved, handovers=handovers, drift_cycles=cycles, searches=searches(harness, start),
+                longest_run=harness.longest_normal_run(start))
+
+
+@case("ff_cold", n=8)
+async def drift_down_three_bands_ff_cold(harness):
+    return await drift_case(harness, 8, -1)
+
+
+@case("ss_hot", n=8)
+async def drift_up_three_bands_ss_hot(harness):
+    return await drift_case(harness, 8, 1)
+
+
+# LOSS OF LOCK
+@case("tt", n=8)
+async def supply_step_runaway(harness):
+    await locked_start(harness, 8)
+    await harness.tick(200)
+    step = harness.cycle
+    harness.loop.scale_frequency(1.05)
+    await harness.tick(1200)
+    cleared = cleared_within(harness, step, 200)
+    harness.check(cleared is not None, f"lock cleared {cleared} cycles after a 5% step")
+    harness.check(1 in harness.column("lol", step), "lol set")
+    harness.check(harness.last.lock and not harness.last.cal_fail, "relocked, no cal_fail")
+    return dict(cleared_cycles=cleared, relock_cycles=lock_time(harness.column("lock"), step))
+
+
+@case("tt", n=8)
+async def ring_slip_in_inject(harness):
+    await locked_start(harness, 8)
+    await harness.tick(300)
+    slip = harness.cycle
+    harness.loop.slip(ring_cycles=1)
+    await harness.tick(1000)
+    cleared = cleared_within(harness, slip, 300)
+    harness.check(cleared is not None, f"lock cleared {cleared} cycles after one ring slip")
+    harness.check(1 in harness.column("lol", slip), "lol set")
+    harness.check(harness.last.lock and not harness.last.cal_fail, "relocked, no cal_fail")
+    return dict(cleared_cycles=cleared, relock_cycles=lock_time(harness.column("lock"), slip))
+
+
+@case("tt", n=8)
+async def reference_delay_one_ring_period(harness):
+    await locked_start(harness, 8)
+    await harness.tick(300)
+    delay = harness.cycle
+    ring_period = 1 / (8 * cosim.F_REF)
+    harness.loop.delay_reference(ring_period)
+    await harness.tick(1200)
+    harness.check(harness.last.lock, "lock set at the end")
+    harness.check(1 not in harness.column("cal_fail", delay), "no cal_fail")
+    return dict(cleared_cycles=cleared_within(harness, delay, 400),
+                relock_cycles=lock_time(harness.column("lock"), delay))
+
+
+# CALIBRATION FAILURES
+@case("tt", n=8)
+async def search_finds_no_band(harness):
+    harness.loop.scale_frequency(0.5)
+    await cosim.bring_up(harness, 8)
+    code = await harness.call("wait_lock", 1000)
+    harness.check(code == 3, f"wait_lock returned {code}, cal_fail (3) expected")
+    harness.check(harness.last.cal_fail and harness.last.state == FAIL, "cal_fail set, state FAIL")
+    harness.check(1 not in harness.column("inj_en"), "injection never enabled")
+    harness.check(ACQUIRE not in harness.column("state"), "no acquire after the failed search")
+    return dict(no_band_flag=harness.last.cal_fail)
+
+
+@case("tt", n=8)
+async def repeated_failure_same_band(harness):
+    harness.force_early = 1
+    start = await cosim.bring_up(harness, 8)
+    code = await harness.call("wait_lock", 1600)
+    harness.check(code == 3, f"wait_lock returned {code}, cal_fail (3) expected")
+    harness.check(searches(harness, start) == 2, "two attempts on the same band, then FAIL")
+    harness.check(harness.last.state == FAIL and 1 not in harness.column("inj_en"),
+                  "state FAIL, injection never enabled")
+
+
+@case("ff_cold", n=6)
+async def band_step_past_end(harness):
+    # 2.4 GHz needs fine code 62 in band 63, past the step threshold of 59, so
+    # acquire walks the code into the end of the range.
+    harness.loop.scale_frequency(6 * cosim.F_REF / harness.params.ring_hz(63, 62))
+    start = await cosim.bring_up(harness, 6)
+    code = await harness.call("wait_lock", 1200)
+    harness.check(code == 3, f"wait_lock returned {code}, cal_fail (3) expected")
+    harness.check(searches(harness, start) == 1, "FAIL on the first attempt")
+    bands = harness.column("band")
+    harness.check(63 in bands and harness.last.state == FAIL, "band 63 reached, then FAIL")
+
+
+# REGISTERS AND BRING-UP
+@case("tt", n=8)
+async def bad_ratio_through_bringup(harness):
+    ratio = await harness.read(RATIO)
+    for bad in (5, 10, 0):
+        writes = len(harness.writes)
+        code = await harness.call("set_ratio", bad)
+        harness.check(code == 1, f"set_ratio({bad}) returned {code}, bad ratio (1) expected")
+        harness.check(len(harness.writes) == writes, f"set_ratio({bad}) wrote nothing")
+    harness.check(await harness.read(RATIO) == ratio, "RATIO unchanged")
+
+    await harness.write(RATIO, 12)
+    status = await harness.read(STATUS)
+    harness.check(status >> 6 & 1, "a direct write of 12 sets ratio_error")
+    harness.check(await harness.read(RATIO) == ratio, "and leaves RATIO unchanged")
+    code = await harness.call("set_ratio", 7)
+    harness.check(code == 0 and await harness.read(RATIO) == 7, "a valid N is then accepted")
+    harness.check(not (await harness.read(STATUS)) >> 6 & 1, "and clears ratio_error")
+
+
+@case("tt", n=8)
+async def manual_inject_hold(harness):
+    # Band 10 is far from 3.2 GHz, so the window count keeps lock low, and the state must hold all the same.
+    band, fine, fraction = 10, 40, 700
+    await harness.write(MANUAL, INJECT << 12 | fine << 6 | band)
+    await harness.write(FRACTION, fraction)
+    await harness.write(CONTROL, ENABLE | MANUAL_MODE | INJECT_ALLOWED)
+    await harness.tick(2)
+    start = harness.cycle
+    await harness.tick(400)
+    samples = harness.samples[start:]
+    harness.check(all(sample.state == INJECT for sample in samples), "state held at INJECT")
+    harness.check(not any(sample.lock for sample in samples), "no lock with the count far from 16 N")
+    harness.check(all(sample.band == band for sample in samples), "band held")
+    harness.check(all(sample.inj_en and not sample.div_rst for sample in samples),
+                  "inj_en high, div_rst low")
+    codes = await harness.read(CODES)
+    harness.check(codes & 0x3F == band, "CODES shows the band")
+    first = [sample.fine for sample in samples[:8]]
+    harness.check(set(first) <= {fine, fine + 1}, f"fine code starts at {fine}.{fraction}: {first}")
+
+
+# HOLD IN LOCK
+async def hold_case(harness, n):
+    start, cycles = await locked_start(harness, n)
+    lock_cycle = harness.cycle
+    await harness.tick(HOLD_CYCLES)
+    harness.check(harness.column("lock", lock_cycle).count(0) == 0, "lock never dropped")
+    harness.check(not harness.last.lol, "lol low")
+    longest = harness.longest_normal_run(start)
+    harness.check(longest <= RUN_LIMIT, f"longest run {longest} within the limit {RUN_LIMIT}")
+    return dict(lock_cycles=cycles, longest_run=longest)
+
+
+@case("tt", n=8)
+async def hold_lock_tt(harness):
+    return await hold_case(harness, 8)
+
+
+@case("ss_hot", n=9)
+async def hold_lock_ss_hot(harness):
+    return await hold_case(harness, 9)
+
+
+@case("ff_cold", n=6)
+async def hold_lock_ff_cold(harness):
+    return await hold_case(harness, 6)

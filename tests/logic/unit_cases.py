@@ -1,0 +1,370 @@
+import json
+from pathlib import Path
+
+import cocotb
+
+from pavett.cosim import (ACQUIRE, CODES, CONTROL, COUNT, ENABLE, FAIL, FRACTION, GEARS, INJECT,
+                          INJECT_ALLOWED, MANUAL, MANUAL_MODE, RATIO, RESET, SEARCH, STATUS, TRACK,
+                          Harness, run_limit)
+
+RUN_LIMIT = run_limit()
+GEARS_RESET = 7 | 1 << 3 | 10 << 6 | 5 << 10
+ALTERNATE = "01"
+
+
+async def table_harness(dut, name, counts, early=ALTERNATE, start=0, n=8):
+    path = Path(f"table_{name}.json")
+    path.write_text(json.dumps(dict(counts=counts, early=early, start=start)))
+    harness = Harness(dut, path, n=n, model="table_model")
+    await harness.start()
+    return harness
+
+
+async def calibrate(harness, n=8):
+    await harness.write(RATIO, n)
+    await harness.write(CONTROL, ENABLE | INJECT_ALLOWED)
+
+
+def entries(harness, state):
+    """Sample indices at which the state was entered."""
+    states = harness.column("state")
+    return [index for index in range(1, len(states)) if states[index] == state and states[index - 1] != state]
+
+
+def spans(harness, name, start=0, stop=None):
+    """(first, length) of every run of 1 in a column."""
+    values = harness.column(name, start, stop)
+    found = []
+    index = 0
+    while index < len(values):
+        if values[index]:
+            first = index
+            while index < len(values) and values[index]:
+                index += 1
+            found.append((start + first, index - first))
+        index += 1
+    return found
+
+
+async def until_state(harness, state, limit):
+    cycle = await harness.run_until(lambda sample: sample.state == state, limit)
+    assert cycle is not None, f"state {state} not reached in {limit} cycles"
+    return cycle
+
+
+def sequence_hook(values):
+    """Drives early from values, one a cycle, then hands back to the model."""
+    left = list(values)
+
+    def hook(harness):
+        if left:
+            harness.force_early = left.pop(0)
+        else:
+            harness.force_early = None
+            harness.hooks.remove(hook)
+    return hook
+
+
+async def lock_on_table(harness, n=8):
+    await calibrate(harness, n)
+    cycle = await harness.run_until(lambda sample: sample.lock, 1200)
+    assert cycle is not None, "no lock on the table"
+    return cycle
+
+
+# BAND SEARCH
+async def search_result(dut, name, counts, n=8):
+    harness = await table_harness(dut, name, counts, n=n)
+    try:
+        await calibrate(harness, n)
+        cycle = await harness.run_until(lambda sample: sample.state in (ACQUIRE, FAIL), 400)
+        assert cycle is not None, "the search did not end"
+        search = entries(harness, SEARCH)[0]
+        windows = spans(harness, "cnt_en", search, cycle)
+        return harness, harness.last, search, cycle, windows
+    finally:
+        harness.stop()
+
+
+@cocotb.test()
+async def search_keeps_slower_band_when_nearer(dut):
+    counts = [300 - 4 * band for band in range(64)]        # 42: 132, 43: 128
+    _, last, search, end, windows = await search_result(dut, "slower", counts)
+    assert last.state == ACQUIRE and last.band == 43, (last.state, last.band)
+    assert len(windows) == 6 and all(length == 32 for _, length in windows), windows
+    assert end - search <= 6 * 37 + 4, end - search
+
+
+@cocotb.test()
+async def search_keeps_faster_band_when_nearer(dut):
+    counts = [209 - 4 * band for band in range(64)]        # 20: 129, 21: 125
+    _, last, _, _, _ = await search_result(dut, "faster", counts)
+    assert last.state == ACQUIRE and last.band == 20, (last.state, last.band)
+
+
+@cocotb.test()
+async def search_band_settles_before_each_window(dut):
+    counts = [300 - 4 * band for band in range(64)]
+    harness, _, _, _, windows = await search_result(dut, "settle", counts)
+    bands = harness.column("band")
+    trials = []
+    for first, length in windows:
+        held = set(bands[first - 2:first + length + 2])
+        assert len(held) == 1, f"band moved within two cycles of the window at {first}: {held}"
+        trials.append(bands[first])
+    assert trials == [32, 48, 40, 44, 42, 43], trials
+
+
+@cocotb.test()
+async def search_counts_band_zero_when_every_step_is_slow(dut):
+    counts = [124 - band for band in range(64)]
+    _, last, _, _, windows = await search_result(dut, "zero", counts)
+    assert last.state == ACQUIRE and last.band == 0, (last.state, last.band)
+    assert len(windows) == 7, windows
+    _, last, _, _, _ = await search_result(dut, "zero_n9", counts, n=9)
+    assert last.state == FAIL and last.cal_fail == 1, (last.state, last.cal_fail)
+
+
+@cocotb.test()
+async def search_fails_beyond_eight_percent(dut):
+    # 8% of 16 N = 128 is 10.24 counts
+    for count, state, band in ((118, ACQUIRE, 0), (117, FAIL, None), (138, ACQUIRE, 63), (139, FAIL, None)):
+        _, last, _, _, _ = await search_result(dut, f"edge_{count}", [count] * 64)
+        assert last.state == state, (count, last.state)
+        assert last.cal_fail == (state == FAIL), (count, last.cal_fail)
+        if band is not None:
+            assert last.band == band, (count, last.band)
+
+
+@cocotb.test()
+async def window_count_wraps_modulo_512(dut):
+    harness = await table_harness(dut, "wrap", [128] * 64, start=500)
+    try:
+        await calibrate(harness)
+        await until_state(harness, ACQUIRE, 400)
+        assert await harness.read(COUNT) == 128
+        assert harness.last.band == 0
+    finally:
+        harness.stop()
+
+
+# SEQUENCE
+@cocotb.test()
+async def sequence_slots_and_divider_restart(dut):
+    harness = await table_harness(dut, "sequence", [128] * 64)
+    try:
+        lock = await lock_on_table(harness)
+        acquire = entries(harness, ACQUIRE)[0]
+        track = entries(harness, TRACK)[0]
+        inject = entries(harness, INJECT)[0]
+        assert track - acquire == 180, track - acquire
+        assert inject - track == 100, inject - track
+        assert lock - inject == 64, lock - inject
+        assert spans(harness, "div_rst", acquire) == [(acquire, 2)]
+        assert not any(harness.column("div_rst", entries(harness, SEARCH)[0], acquire))
+        injecting = [sample.inj_en for sample in harness.samples[track:]]
+        assert injecting == [int(sample.state == INJECT) for sample in harness.samples[track:]]
+        windows = spans(harness, "cnt_en", track, lock)[1:-1]
+        assert len(windows) >= 3 and all(length == 32 for _, length in windows), windows
+        gaps = [second[0] - (first[0] + first[1]) for first, second in zip(windows, windows[1:])]
+        assert gaps and all(gap == 2 for gap in gaps), gaps
+    finally:
+        harness.stop()
+
+
+@cocotb.test()
+async def disable_returns_to_reset(dut):
+    harness = await table_harness(dut, "disable", [128] * 64)
+    try:
+        await lock_on_table(harness)
+        await harness.write(CONTROL, INJECT_ALLOWED)
+        await harness.tick()
+        last = harness.last
+        assert (last.state, last.div_rst, last.band, last.fine, last.inj_en, last.lock, last.cnt_en) == \
+            (RESET, 1, 32, 32, 0, 0, 0), last
+    finally:
+        harness.stop()
+
+
+@cocotb.test()
+async def ratio_write_restarts_search(dut):
+    harness = await table_harness(dut, "ratio", [128] * 64)
+    try:
+        await harness.write(RATIO, 7)
+        await harness.tick(20)
+        assert set(harness.column("state")) == {RESET}, "a write while disabled starts nothing"
+        await lock_on_table(harness, 8)
+        await harness.write(RATIO, 8)
+        await harness.tick()
+        assert harness.last.state == SEARCH and harness.last.lock == 0
+    finally:
+        harness.stop()
+
+
+# BAND STEPS
+@cocotb.test()
+async def band_step_moves_integral_back_at_the_same_edge(dut):
+    counts = [128 + 2 * (40 - band) for band in range(64)]  # the search keeps band 40
+    for early, step in ((1, 1), (0, -1)):
+        harness = await table_harness(dut, f"step_{early}", counts)
+        try:
+            harness.force_early = early
+            await calibrate(harness)
+            await until_state(harness, ACQUIRE, 400)
+            assert harness.last.band == 40
+            cycle = await harness.run_until(lambda sample: sample.band != 40, 150)
+            assert cycle is not None, "no band step"
+            before, after = harness.samples[cycle - 1], harness.samples[cycle]
+            assert after.band == 40 + step, after.band
+            # The code before the step holds the proportional step and a dither carry, the one after neither.
+            kp = GEARS_RESET & 7
+            if step > 0:
+                assert before.fine >= 59 and before.fine - 22 - kp <= after.fine <= before.fine - 20 - kp, (before, after)
+            else:
+                assert before.fine <= 4 and before.fine + 20 + kp <= after.fine <= before.fine + 22 + kp, (before, after)
+        finally:
+            harness.stop()
+
+
+@cocotb.test()
+async def band_step_past_zero_fails(dut):
+    harness = await table_harness(dut, "past_zero", [128] * 64)
+    try:
+        harness.force_early = 0
+        await calibrate(harness)
+        await until_state(harness, FAIL, 600)
+        assert harness.last.cal_fail == 1 and harness.last.band == 0
+        assert entries(harness, SEARCH) == [entries(harness, SEARCH)[0]], "failed on the first attempt"
+    finally:
+        harness.stop()
+
+
+@cocotb.test()
+async def handover_steps_band_and_keeps_lock(dut):
+    harness = await table_harness(dut, "handover", [128] * 64)
+    try:
+        await lock_on_table(harness)
+        await harness.write(GEARS, GEARS_RESET & ~(0xF << 10) | 10 << 10)
+        band = harness.last.band
+        harness.hooks.append(sequence_hook([1, 1, 0] * 200))
+        cycle = await harness.run_until(lambda sample: sample.state == TRACK, 400)
+        assert cycle is not None, "no hand-over"
+        before, after = harness.samples[cycle - 1], harness.samples[cycle]
+        assert before.state == INJECT and before.fine >= 59 and after.band == band + 1, (before, after)
+        assert after.inj_en == 0 and after.lock == 1
+        await until_state(harness, INJECT, 150)
+        assert (await harness.read(STATUS)) >> 8 & 0xF == 1
+        lock = harness.column("lock", cycle)
+        assert all(lock), "lock held through the hand-over"
+    finally:
+        harness.stop()
+
+
+# LOSS OF LOCK
+@cocotb.test()
+async def run_limit_clears_lock(dut):
+    for length, lost in ((RUN_LIMIT, False), (RUN_LIMIT + 1, True)):
+        harness = await table_harness(dut, f"run_{length}", [128] * 64)
+        try:
+            await lock_on_table(harness)
+            start = harness.cycle
+            harness.hooks.append(sequence_hook([1, 0] * 10 + [1] * length + [0, 1] * 20))
+            await harness.tick(20 + length + 40)
+            assert (1 in harness.column("lol", start)) == lost, (length, lost)
+            assert (SEARCH in harness.column("state", start)) == lost
+        finally:
+            harness.stop()
+
+
+@cocotb.test()
+async def window_count_within_one_of_lock(dut):
+    harness = await table_harness(dut, "count", [128] * 64)
+    try:
+        await lock_on_table(harness)
+        start = harness.cycle
+        harness.loop.params.counts[:] = [129] * 64
+        await harness.tick(120)
+        assert all(harness.column("lock", start)), "a count one above holds lock"
+        harness.loop.params.counts[:] = [130] * 64
+        cleared = await harness.run_until(lambda sample: not sample.lock, 80)
+        assert cleared is not None, "a count two above clears lock"
+        assert harness.last.lol == 1
+    finally:
+        harness.stop()
+
+
+@cocotb.test()
+async def count_off_before_lock_fails_twice_then_cal_fail(dut):
+    harness = await table_harness(dut, "count_off", [130] * 64)
+    try:
+        await calibrate(harness)
+        await until_state(harness, FAIL, 2000)
+        assert len(entries(harness, SEARCH)) == 2
+        assert 1 not in harness.column("lock") and 1 not in harness.column("inj_en")
+    finally:
+        harness.stop()
+
+
+@cocotb.test()
+async def history_clears_on_lock(dut):
+    harness = await table_harness(dut, "history", [128] * 64)
+    try:
+        harness.force_early = 1
+        await calibrate(harness)
+        await until_state(harness, ACQUIRE, 400)
+        await until_state(harness, SEARCH, 400)
+        harness.force_early = None
+        await harness.run_until(lambda sample: sample.lock, 600)
+        harness.force_early = 1
+        cycle = await harness.run_until(lambda sample: sample.state == SEARCH, 200)
+        assert cycle is not None and harness.last.lol == 1
+        await until_state(harness, ACQUIRE, 400)
+        fail = await harness.run_until(lambda sample: sample.state in (FAIL, SEARCH), 400)
+        assert fail is not None and harness.last.state == SEARCH, "one failure after a lock is no cal_fail"
+        await until_state(harness, FAIL, 800)
+    finally:
+        harness.stop()
+
+
+# MANUAL MODE
+@cocotb.test()
+async def manual_track_makes_no_transition(dut):
+    harness = await table_harness(dut, "manual", [128] * 64)
+    try:
+        await harness.write(MANUAL, TRACK << 12 | 30 << 6 | 17)
+        await harness.write(FRACTION, 0x3FF)
+        await harness.write(CONTROL, ENABLE | MANUAL_MODE | INJECT_ALLOWED)
+        await harness.tick()
+        assert (harness.last.state, harness.last.band, harness.last.fine) in ((TRACK, 17, 30), (TRACK, 17, 31))
+        start = harness.cycle
+        harness.force_early = 1
+        await harness.tick(200)
+        assert set(harness.column("state", start)) == {TRACK}
+        assert set(harness.column("band", start)) == {17}
+        assert max(harness.column("fine", start)) > 31, "the loop runs in manual track"
+        assert 1 not in harness.column("inj_en", start)
+    finally:
+        harness.stop()
+
+
+# REGISTERS
+@cocotb.test()
+async def register_map(dut):
+    harness = await table_harness(dut, "registers", [128] * 64)
+    try:
+        reset = [await harness.read(address) for address in range(8)]
+        assert reset == [8, GEARS_RESET, 4, 32 << 6 | 32, 0, 0, 32 << 6 | 32, 0], reset
+        for address, written, read in ((GEARS, 0xFFFF, 0x3FFF), (MANUAL, 0xFFFF, 0x7FFF),
+                                       (FRACTION, 0xFFFF, 0x3FF), (RATIO, 9, 9)):
+            await harness.write(address, written)
+            assert await harness.read(address) == read, (address, hex(await harness.read(address)))
+        assert harness.last.n_sel == 3
+        await harness.write(STATUS, 0xFFFF)
+        assert await harness.read(STATUS) == 0
+        await harness.write(RATIO, 0x18)
+        assert await harness.read(RATIO) == 9 and (await harness.read(STATUS)) >> 6 & 1
+        await harness.write(RATIO, 6)
+        assert await harness.read(RATIO) == 6 and not (await harness.read(STATUS)) >> 6 & 1
+        assert (await harness.read(CODES)) == 32 << 6 | 32
+    finally:
+        harness.stop()
