@@ -1,0 +1,181 @@
+import argparse
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import characterise, cosim, model, spice
+
+RATIOS = model.RATIOS
+COLD_START = [f"cold_start_n{n}" for n in RATIOS]
+RELOCK = [f"relock_n{n}" for n in RATIOS]
+
+# BANDWIDTH SWEEPS
+# The tracking bandwidth is that of the integral path: the free-running frequency that it sets
+# against the reference frequency, with the reference phase swung by 20 ps (200 ps gives
+# nearly the same corner). The jitter transfer is divided-edge phase against reference phase
+# with a 5 ps swing. That keeps the crossing in the linear part of the injection response,
+# where the bandwidth is highest, and well above the edge movement of the sigma-delta's
+# dither, which blurs a swing of 1 or 2 ps.
+TRACK_AMPLITUDE_S = 20e-12
+INJECT_AMPLITUDE_S = 5e-12
+# Each frequency is swept four times in a row and the gains are averaged in power, because the
+# sigma-delta's dither scatters a single reading by about 1 dB.
+REPEATS = 4
+TRACK_HZ = [0.25e6, 0.5e6, 1e6, 1.5e6, 2e6, 3e6, 4e6, 6e6, 8e6, 12e6, 16e6]
+INJECT_HZ = [2e6, 5e6, 10e6, 15e6, 20e6, 25e6, 30e6, 35e6, 40e6, 50e6, 60e6, 80e6, 100e6,
+             150e6]
+HALF_POWER = 1 / math.sqrt(2)
+
+
+# FIGURES
+def bandwidth_hz(frequencies_hz, gains):
+    """First frequency where the gain falls through 1/sqrt(2), interpolated in dB on log frequency.
+
+    Returns (frequency, bounded): bounded is True when the gain never fell that low, and the
+    frequency is then the highest one swept, a lower bound.
+    """
+    frequencies = np.asarray(frequencies_hz, dtype=float)
+    gains = np.asarray(gains, dtype=float)
+    if frequencies.ndim != 1 or frequencies.shape != gains.shape or frequencies.size < 2:
+        raise ValueError("frequencies and gains must be 1-D and of one length, at least 2")
+    if np.any(np.diff(frequencies) <= 0) or frequencies[0] <= 0:
+        raise ValueError("frequencies must be positive and increasing")
+    if not np.all(np.isfinite(gains)) or np.any(gains <= 0):
+        raise ValueError("gains must be positive and finite")
+    if gains[0] < HALF_POWER:
+        raise ValueError(f"the gain is {gains[0]:.3f} already at {frequencies[0]:g} Hz, "
+                         "so the loop does not follow the reference")
+    below = np.flatnonzero(gains < HALF_POWER)
+    if below.size == 0:
+        return float(frequencies[-1]), True
+    k = below[0]
+    level = 20 * np.log10(gains[k - 1:k + 1])
+    share = (20 * math.log10(HALF_POWER) - level[0]) / (level[1] - level[0])
+    logs = np.log10(frequencies[k - 1:k + 1])
+    return float(10 ** (logs[0] + share * (logs[1] - logs[0]))), False
+
+
+def averaged_gains(gains, repeats):
+    """Power average of each run of repeats consecutive gains."""
+    gains = np.asarray(gains, dtype=float)
+    if repeats < 1 or gains.ndim != 1 or gains.size == 0 or gains.size % repeats:
+        raise ValueError(f"{gains.size} gains do not split into runs of {repeats}")
+    return np.sqrt(np.mean(gains.reshape(-1, repeats) ** 2, axis=1))
+
+
+def worst_lock_us(results, names, limit_us):
+    """Longest lock time over the cases, in us.
+
+    A case that never locked counts as limit_us, the length of its run, which is a lower bound.
+    """
+    worst, missed = None, []
+    for name in names:
+        if name not in results:
+            raise ValueError(f"no result for case {name}")
+        entry = results[name]
+        if entry.get("error"):
+            raise ValueError(f"case {name} stopped: {entry['error']}")
+        cycles = entry.get("lock_cycles")
+        if cycles is None:
+            missed.append(name)
+            value = limit_us
+        else:
+            if isinstance(cycles, bool) or not isinstance(cycles, int) or cycles < 0:
+                raise ValueError(f"case {name} has a lock time of {cycles!r} cycles")
+            value = cycles * model.T_REF * 1e6
+        worst = value if worst is None else max(worst, value)
+    if worst is None:
+        raise ValueError("no cases")
+    return worst, missed
+
+
+# BENCH
+def run(corner, folder, log, command):
+    """Block figures from the schematic at the corner, then the loop's figures from the model."""
+    folder = Path(folder)
+    params = characterise.characterise(corner, folder, log, command)
+    model.CornerParams.from_json(params)
+    path = folder / f"corner_{corner.name}.json"
+    path.write_text(json.dumps(params, indent=1) + "\n")
+    log(f"corner parameters written to {path}")
+
+    figures = {}
+    for n in characterise.INJECTION_RATIOS:
+        table = params["injection_by_n"][str(n)]
+        figures[f"beta_n{n}"] = table["beta"]
+        figures[f"pulse_width_ps_n{n}"] = table["pulse_width_s"] * 1e12
+        figures[f"pulse_share_n{n}"] = table["pulse_width_s"] / (2 * table["half_period_s"])
+    figures["detector_offset_ps"] = params["detector_offset_s"] * 1e12
+    figures["divider_latency_ps"] = params["divider_latency_s"] * 1e12
+    figures["count_hold_ns"] = params["count_hold_s"] * 1e9
+
+    cases = cosim.run_cases(path, COLD_START + RELOCK, folder / "cases")
+    for name in COLD_START + RELOCK:
+        entry = cases.get(name, {})
+        log(f"{name}: lock after {entry.get('lock_cycles')} cycles, "
+            f"{entry.get('checks_failed')} failed checks {entry.get('failed', [])}")
+    cycles_cold = cosim.COLD_START_CYCLES + 400
+    cycles_relock = cosim.RELOCK_CYCLES + 400
+    figures["coldstart_us"], missed = worst_lock_us(cases, COLD_START, cycles_cold * model.T_REF * 1e6)
+    for name in missed:
+        log(f"{name} did not lock; its run length stands as the figure")
+    figures["relock_us"], missed = worst_lock_us(cases, RELOCK, cycles_relock * model.T_REF * 1e6)
+    for name in missed:
+        log(f"{name} did not lock; its run length stands as the figure")
+    figures["case_failures"] = sum(int(cases[name].get("checks_failed", 1)) for name in
+                                   COLD_START + RELOCK)
+
+    sweeps = (("track", "frequency", TRACK_HZ, TRACK_AMPLITUDE_S, "track_bw_mhz"),
+              ("inject", "phase", INJECT_HZ, INJECT_AMPLITUDE_S, "jtbw_mhz"))
+    for mode, response, frequencies, amplitude, figure in sweeps:
+        repeated = [frequency for frequency in frequencies for _ in range(REPEATS)]
+        for n in RATIOS:
+            gains = averaged_gains(cosim.sweep_bandwidth(path, mode, repeated, amplitude,
+                                                         folder / f"sweep_{mode}_n{n}", n=n,
+                                                         response=response), REPEATS)
+            log(f"{mode} {response} gains at N = {n}, {amplitude * 1e12:g} ps: " + ", ".join(
+                f"{f / 1e6:g} MHz {20 * math.log10(g):.2f} dB" for f, g in zip(frequencies, gains)))
+            value, bounded = bandwidth_hz(frequencies, gains)
+            if bounded:
+                log(f"{mode} at N = {n}: the gain stayed above -3 dB up to {value / 1e6:g} MHz, "
+                    "a lower bound")
+            figures[f"{figure}_n{n}"] = value / 1e6
+        figures[figure] = max(figures[f"{figure}_n{n}"] for n in RATIOS)
+    figures["track_amplitude_ps"] = TRACK_AMPLITUDE_S * 1e12
+    figures["jtbw_amplitude_ps"] = INJECT_AMPLITUDE_S * 1e12
+    for n in characterise.INJECTION_RATIOS:
+        figures[f"injection_bw_mhz_n{n}"] = model.injection_bandwidth_hz(figures[f"beta_n{n}"]) / 1e6
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m pavett.model_bench")
+    parser.add_argument("--corner", help="run outside signoff at this corner of the limits")
+    parser.add_argument("--folder", default="build/model_bench", help="run folder outside signoff")
+    args = parser.parse_args(argv)
+
+    def log(text):
+        print(f"# {text}", flush=True)
+
+    try:
+        if args.corner:
+            corner = spice.corner_standalone(args.corner, Path(args.folder) / args.corner)
+            command = f"python3 -m pavett.model_bench --corner {args.corner}"
+        else:
+            corner = spice.corner_from_environment()
+            command = "python3 -m pavett.model_bench under signoff"
+        figures = run(corner, corner.folder, log, command)
+    except Exception as error:
+        print(f"model bench failed: {type(error).__name__}: {error}", file=sys.stderr)
+        return 1
+    figures["cpu_minutes"] = characterise.cpu_minutes()
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

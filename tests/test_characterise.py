@@ -1,0 +1,293 @@
+import math
+
+import numpy as np
+import pytest
+
+from pavett import characterise as ch
+
+PS = 1e-12
+NS = 1e-9
+VDD = 0.7
+PERIOD = 312.5 * PS
+HALF = PERIOD / 2
+WIDTH = 36 * PS
+DELAY = 55 * PS             # start of the reference source's edge to pulse centre
+INPUT_LAG = 20 * PS         # start of the source's edge to the reference input's mid-swing
+START_PHASE = 17 * PS
+
+
+def grid(stop, seed=3):
+    """Time steps of 0.5 to 1.5 ps in random order, like an adaptive transient."""
+    steps = np.random.default_rng(seed).uniform(0.5 * PS, 1.5 * PS, int(stop / (0.5 * PS)) + 10)
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    return np.append(t[t < stop], stop)
+
+
+def trapezoid(t, starts, stops, edge=8 * PS):
+    """Logic pulses that cross VDD/2 at each start and stop."""
+    v = np.zeros_like(t)
+    for start, stop in zip(starts, stops):
+        rise = np.clip((t - start) / edge + 0.5, 0, 1)
+        fall = np.clip((t - stop) / edge + 0.5, 0, 1)
+        v = np.maximum(v, VDD * (rise - fall))
+    return v
+
+
+def respond(offset):
+    return float(np.clip(0.3 * offset, -5 * PS, 5 * PS))
+
+
+def sweep_table(centres, period=PERIOD, response=respond, stop=None):
+    """Injected-stage nodes whose crossings move earlier by response(offset) at each pulse."""
+    half = period / 2
+    t = grid(centres[-1] + 3 * period if stop is None else stop)
+    moved, offsets, corrections = np.zeros_like(t), [], []
+    total = 0.0
+    for centre in centres:
+        offset = ch.wrap(START_PHASE - total - centre, half)
+        correction = response(offset)
+        offsets.append(offset)
+        corrections.append(correction)
+        total += correction
+        moved[t > centre] = total
+    phase = 2 * np.pi * (t + moved - START_PHASE) / period
+    table = {"time": t, "v(xring.pos0)": 0.35 + 0.3 * np.sin(phase),
+             "v(xring.neg0)": 0.35 - 0.3 * np.sin(phase),
+             "v(inj_pulse)": trapezoid(t, centres - WIDTH / 2, centres + WIDTH / 2),
+             "v(ref_in)": trapezoid(t, centres - DELAY + INPUT_LAG,
+                                    centres - DELAY + INPUT_LAG + 0.4 * NS)}
+    return table, np.array(offsets), np.array(corrections)
+
+
+def sweep_centres(count=32, period=PERIOD):
+    rises = np.array(ch.cover_rises(period, count))
+    return rises[0], rises + DELAY
+
+
+# RING TABLE
+def test_period_in_counts_whole_periods():
+    rises = np.arange(10) * PERIOD
+    falls = rises + PERIOD / 2
+    period, count = ch.period_in([rises, falls], 0.0, 4.2 * PERIOD)
+    assert period == pytest.approx(PERIOD)
+    assert count == 4 + 3
+    with pytest.raises(ValueError):
+        ch.period_in([rises], 0.1 * PERIOD, 0.9 * PERIOD)
+
+
+def test_fine_slope_and_codes():
+    codes = [32, 12, 52]
+    periods = [PERIOD * (1 + 0.0015 * (code - 32)) for code in codes]
+    assert ch.fine_slope(codes, periods) == pytest.approx(-0.0015)
+    assert ch.fine_slope(codes[::-1], periods[::-1]) == pytest.approx(-0.0015)
+    with pytest.raises(ValueError):
+        ch.fine_slope([32, 32], periods[:2])
+    assert ch.code_for(3.2e9 * 1.015, -0.0015, 3.2e9) == 42
+    assert ch.code_for(3.2e9, -0.0015, 3.2e9) == 32
+    assert ch.code_for(3.2e9 * 2, -0.0015, 3.2e9) == 62
+    assert ch.band_for([5e9, 4e9, 3.3e9, 3.1e9, 2e9], 3.2e9) == 2
+    assert ch.band_for([5e9, 4e9, 3.25e9, 3.1e9, 2e9], 3.2e9) == 2
+
+
+# INJECTION RESPONSE
+def test_pulse_corrections_known_answer():
+    first, centres = sweep_centres(12)
+    table, offsets, corrections = sweep_table(centres)
+    rises, falls = ch.differential_crossings(table, ch.INJECTED)
+    crossings = np.sort(np.concatenate([rises, falls]))
+    found, moved = ch.pulse_corrections(crossings, centres, [WIDTH] * 12, HALF, ch.START,
+                                        float(table["time"][-1]))
+    assert found == pytest.approx(offsets, abs=0.02 * PS)
+    assert moved == pytest.approx(corrections, abs=0.02 * PS)
+    assert np.any(moved > 1 * PS) and np.any(moved < -1 * PS)
+
+
+def test_analyse_sweep():
+    first, centres = sweep_centres()
+    table, offsets, corrections = sweep_table(centres)
+    result = ch.analyse_sweep(table, VDD, centres - DELAY)
+    order = np.argsort(offsets)
+    assert result["offset_s"] == pytest.approx(offsets[order], abs=0.02 * PS)
+    assert result["correction_s"] == pytest.approx(corrections[order], abs=0.02 * PS)
+    assert result["pulse_width_s"] == pytest.approx(WIDTH, abs=0.1 * PS)
+    assert result["pulse_delay_s"] == pytest.approx(DELAY, abs=0.1 * PS)
+    assert result["half_period_s"] == pytest.approx(HALF, rel=1e-5)
+    assert result["ring_hz"] == pytest.approx(1 / PERIOD, rel=1e-5)
+    assert all(-HALF / 2 <= offset < HALF / 2 for offset in result["offset_s"])
+
+
+def test_analyse_sweep_sign():
+    first, centres = sweep_centres()
+    table, offsets, corrections = sweep_table(centres, response=lambda offset: -respond(offset))
+    result = ch.analyse_sweep(table, VDD, centres - DELAY)
+    late = np.argmax(offsets)
+    assert result["pulse_offsets_s"][late] > 0
+    assert np.array(corrections)[late] < 0
+    assert result["correction_s"][-1] == pytest.approx(corrections[late], abs=0.02 * PS)
+
+
+def test_analyse_sweep_missing_input():
+    first, centres = sweep_centres()
+    table, _, _ = sweep_table(centres)
+    del table["v(inj_pulse)"]
+    with pytest.raises(ValueError, match="inj_pulse"):
+        ch.analyse_sweep(table, VDD, centres - DELAY)
+    table, _, _ = sweep_table(centres)
+    table["v(inj_pulse)"] = np.zeros_like(table["time"])
+    with pytest.raises(ValueError):
+        ch.analyse_sweep(table, VDD, centres - DELAY)
+
+
+# LOCKED RUN
+def locked_table(detector_offset, latency=30 * PS):
+    # the first locked pulse sits on a rising crossing, after the probe pulse has moved the ring
+    probe = ch.LOCK_PROBE + DELAY
+    grid = START_PHASE - 0.3 * ch.wrap(START_PHASE - probe, HALF)
+    first = grid + math.ceil((ch.LOCK_FIRST + DELAY - grid) / PERIOD) * PERIOD - DELAY
+    references = first + np.arange(ch.LOCK_CYCLES) * ch.T_REF
+    centres = np.concatenate(([ch.LOCK_PROBE], references)) + DELAY
+    table, offsets, _ = sweep_table(centres, response=lambda offset: 0.3 * offset,
+                                    stop=references[-1] + ch.T_REF)
+    centres, offsets = centres[1:], offsets[1:]
+    t = table["time"]
+    rises, _ = ch.differential_crossings(table, ch.INJECTED)
+    clocking = np.array([rises[np.argmin(np.abs(rises - centre))] for centre in centres])
+    divided = clocking + latency
+    table["v(div_clk)"] = trapezoid(t, divided, divided + ch.T_REF / 2)
+    detector = divided - offsets - detector_offset
+    table["v(xbbpd.rep_edge)"] = trapezoid(t, detector, detector + ch.T_REF / 2)
+    table["v(ref_clk)"] = trapezoid(t, references, references + ch.T_REF / 2)
+    table["v(early)"] = np.full_like(t, VDD)
+    return table, first, offsets
+
+
+def test_analyse_locked():
+    for offset in (3 * PS, -2 * PS):
+        table, first, _ = locked_table(offset)
+        result = ch.analyse_locked(table, VDD, PERIOD, first)
+        assert result["detector_offset_s"] == pytest.approx(offset, abs=0.05 * PS)
+        assert result["divider_latency_s"] == pytest.approx(30 * PS, abs=0.05 * PS)
+        assert result["early"] == [1] * ch.LOCK_CYCLES
+
+
+def test_analyse_locked_missing_edges():
+    table, first, _ = locked_table(3 * PS)
+    table["v(div_clk)"] = np.zeros_like(table["time"])
+    with pytest.raises(ValueError):
+        ch.analyse_locked(table, VDD, PERIOD, first)
+
+
+# DIVIDER RUN
+def divider_table(restart, flip_after=None):
+    period = 1 / ch.CLOCK_HZ
+    blocks, time = [], period
+    for n in (6, 7, 8, 9):
+        release = time + ch.RESET_CYCLES * period + period / 2
+        blocks.append((time, release, n))
+        time = release + (n / 2 + 4) * period
+    count_start = time + 3 * period
+    count_stop = count_start + ch.COUNT_CYCLES * period
+    clock_stop = count_stop + 2 * period
+    t = grid(count_stop + ch.HOLD_WINDOW)
+    clock = period / 4 + np.arange(int(clock_stop / period) + 1) * period
+    clock = clock[clock < clock_stop]
+    table = {"time": t, "v(ph0)": trapezoid(t, clock, clock + period / 2, 4 * PS),
+             "v(div_rst)": trapezoid(t, [0.0 - NS] + [b[0] for b in blocks[1:]],
+                                     [b[1] for b in blocks])}
+    divided = []
+    for index, (start, release, n) in enumerate(blocks):
+        first = np.searchsorted(clock, release)
+        divided.append(clock[first + restart[n] - 1] + 25 * PS)
+    divided = np.array(divided)
+    table["v(div_clk)"] = trapezoid(t, divided, divided + period / 2)
+    table["v(cnt_en)"] = trapezoid(t, [count_start], [count_stop])
+    count = ch.COUNT_CYCLES // 2
+    for k in range(9):
+        high = (count >> k) & 1
+        level = np.full_like(t, VDD * high)
+        if flip_after is not None and k == 2:
+            level[t > count_stop + flip_after] = VDD * (1 - high)
+        table[f"v(cnt{k})"] = level
+    return table, blocks, count_stop, clock_stop
+
+
+def test_settled_offset():
+    injection = {"offset_s": list(np.array([-40, -20, 0, 20, 40]) * PS),
+                 "correction_s": list(np.array([-1, -6, 0, 6, 1]) * PS)}
+    assert ch.settled_offset(injection, 3 * PS) == pytest.approx(10 * PS)
+    assert ch.settled_offset(injection, -1.5 * PS) == pytest.approx(-5 * PS)
+    injection["correction_s"] = list(np.array([1, 6, 0, -6, -1]) * PS)
+    with pytest.raises(ValueError):
+        ch.settled_offset(injection, 3 * PS)
+
+
+def test_analyse_divider():
+    restart = {6: 4, 7: 5, 8: 6, 9: 6}
+    table, blocks, count_stop, clock_stop = divider_table(restart, flip_after=8 * NS)
+    result = ch.analyse_divider(table, VDD, blocks, count_stop, clock_stop)
+    assert result["restart_cycles"] == restart
+    assert result["count"] == ch.COUNT_CYCLES // 2
+    assert result["count_hold_s"] == pytest.approx(8 * NS, abs=0.1 * NS)
+    assert result["count_hold_bound"] is False
+
+    table, blocks, count_stop, clock_stop = divider_table(restart)
+    result = ch.analyse_divider(table, VDD, blocks, count_stop, clock_stop)
+    assert result["count_hold_bound"] is True
+
+
+def test_analyse_divider_missing_edge():
+    table, blocks, count_stop, clock_stop = divider_table({6: 4, 7: 5, 8: 6, 9: 6})
+    table["v(div_clk)"] = np.zeros_like(table["time"])
+    with pytest.raises(ValueError, match="crossing|divided edge"):
+        ch.analyse_divider(table, VDD, blocks, count_stop, clock_stop)
+    table, blocks, count_stop, clock_stop = divider_table({6: 4, 7: 5, 8: 6, 9: 6})
+    table["v(cnt3)"] = np.full_like(table["time"], VDD)
+    with pytest.raises(ValueError, match="pair count"):
+        ch.analyse_divider(table, VDD, blocks, count_stop, clock_stop)
+
+
+def test_cover_rises_walk_the_half_period():
+    rises = np.diff(ch.cover_rises(PERIOD, 20))
+    assert np.all(rises >= ch.SWEEP_PERIODS * PERIOD)
+    assert np.all(rises < (ch.SWEEP_PERIODS + 0.5) * PERIOD)
+    shares = np.sort((rises / HALF) % 1)
+    assert shares[0] < 0.1 and shares[-1] > 0.9
+    assert ch.cover_rises(PERIOD, 20) == ch.cover_rises(PERIOD, 20)
+
+
+def test_centre_targets():
+    targets = ch.centre_targets(40 * PS, 8)
+    assert targets == pytest.approx(np.array([5, -5, 10, -10, 15, -15, 20, -20]) * PS)
+
+
+def test_gap_targets():
+    offsets = np.array([-70, -60, -10, 0, 10, 60]) * PS
+    targets = ch.gap_targets(offsets, HALF, 3)
+    assert targets == pytest.approx(np.array([-35, 35, 73.125]) * PS)
+    assert ch.gap_targets(offsets[::-1], HALF, 3) == pytest.approx(targets)
+    with pytest.raises(ValueError):
+        ch.gap_targets([], HALF, 1)
+
+
+def test_aimed_rises_hit_their_targets():
+    targets = ch.centre_targets(WIDTH, 12)
+    first = ch.START + ch.FREE_PERIODS * PERIOD
+    rises = ch.aimed_rises(START_PHASE, PERIOD, targets, respond, DELAY, first)
+    table, offsets, corrections = sweep_table(np.array(rises) + DELAY)
+    assert offsets == pytest.approx(targets, abs=1e-15)
+    assert np.all(np.diff(rises) >= ch.SWEEP_PERIODS * PERIOD)
+    result = ch.analyse_sweep(table, VDD, rises)
+    assert result["pulse_offsets_s"] == pytest.approx(targets, abs=0.02 * PS)
+
+
+def test_ring_with_neighbours(monkeypatch):
+    lines = ["title", "Xring a b ring", "Rinj low inj_pulse 2000", "Xretime low ph0 div_clk vdd 0 retime",
+             "Xoutbuf ph2 clk_out vdd 0 outbuf"]
+    monkeypatch.setattr(ch.ring, "deck_lines", lambda corner, band, fine: list(lines))
+    body = ch.ring_with_neighbours(None, 17, 41)
+    assert "Rinj low inj_pulse 2000" not in body and "title" not in body
+    assert ch.DRIVEN[0] in body and ch.DRIVEN[1] in body
+    assert "Xoutbuf ph2 clk_out vdd 0 outbuf" in body
+    monkeypatch.setattr(ch.ring, "deck_lines", lambda corner, band, fine: lines[:2] + lines[3:])
+    with pytest.raises(ch.spice.SimulationError):
+        ch.ring_with_neighbours(None, 17, 41)

@@ -1,0 +1,378 @@
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pavett import model
+
+PS = 1e-12
+T_REF = model.T_REF
+CASES = Path(__file__).resolve().parent / "cases"
+RING_HZ = 3.2e9                      # band 20 at fine 32, N = 8 with no drift
+HALF = 1 / RING_HZ / 2
+WIDTH = 36 * PS
+BETA = 0.3
+SATURATION = 6 * PS
+
+
+def tanh_table(beta=BETA, saturation=SATURATION, half=HALF, points=41):
+    """A response that saturates smoothly and repeats every half period, with slope beta at zero."""
+    offset = np.linspace(-half / 2, half / 2, points, endpoint=False)
+    correction = saturation * np.tanh(beta * offset / saturation) * np.cos(np.pi * offset / half) ** 2
+    return {"offset_s": offset.tolist(), "correction_s": correction.tolist(),
+            "pulse_width_s": WIDTH, "half_period_s": half}
+
+
+def corner_data(**changes):
+    band_hz = [RING_HZ * (1 + 0.02 * (20 - band)) for band in range(64)]
+    data = {"corner": "tt", "source": "schematic, test figures", "f_ref": 4e8,
+            "band_hz": band_hz, "fine_per_unit": [-0.002] * 64,
+            "injection": tanh_table(), "detector_offset_s": 0.0, "count_hold_s": 40e-9,
+            "divider_latency_s": 30 * PS, "pulse_delay_s": 0.0,
+            "restart_cycles": {"6": 4, "7": 4, "8": 6, "9": 5}}
+    data.update(changes)
+    return data
+
+
+def params(**changes):
+    return model.CornerParams.from_json(corner_data(**changes))
+
+
+def settled_loop(**changes):
+    loop = model.Loop(params(**changes), n=8, seed=1)
+    loop.error_s = 0.0
+    return loop
+
+
+# RING TABLE
+def test_ring_frequency_table():
+    corner = params()
+    assert corner.ring_hz(20, 32) == pytest.approx(RING_HZ)
+    assert corner.ring_hz(19, 32) == pytest.approx(RING_HZ * 1.02)
+    # period linear in the code: ten units of 0.2% lower the frequency by 1/1.02
+    assert corner.ring_hz(20, 42) == pytest.approx(RING_HZ / 1.02)
+    assert corner.ring_hz(20, 22) == pytest.approx(RING_HZ / 0.98)
+    with pytest.raises(ValueError):
+        corner.ring_hz(64, 32)
+    with pytest.raises(ValueError):
+        corner.ring_hz(20, 64)
+
+
+def test_fine_slope_interpolation():
+    band_hz = np.linspace(6e9, 1.5e9, 64)
+    measured = {10: -0.003 * band_hz[10] / 5e9, 30: -0.001 * band_hz[30] / 5e9}
+    filled = model.fill_fine_slopes(band_hz, measured)
+    assert filled[10] == pytest.approx(measured[10])
+    assert filled[30] == pytest.approx(measured[30])
+    assert filled[20] / band_hz[20] == pytest.approx(-0.002 / 5e9)
+    assert filled[0] / band_hz[0] == pytest.approx(-0.003 / 5e9)
+    assert filled[63] / band_hz[63] == pytest.approx(-0.001 / 5e9)
+    reversed_order = model.fill_fine_slopes(band_hz, {30: measured[30], 10: measured[10]})
+    assert np.allclose(filled, reversed_order)
+    with pytest.raises(ValueError):
+        model.fill_fine_slopes(band_hz, {})
+
+
+# LOOP
+def test_drift_is_n_periods_minus_reference():
+    loop = settled_loop()
+    ring = params().ring_hz(19, 32)
+    for _ in range(5):
+        loop.cycle(19, 32, 0, 0, 0, 2)
+    assert loop.error_s == pytest.approx(5 * (8 / ring - T_REF))
+    assert loop.error_s < 0                 # a faster ring brings the divided edge early
+
+    loop = settled_loop()
+    loop.cycle(19, 32, 0, 0, 0, 3)          # N = 9 at the same ring is late
+    assert loop.error_s == pytest.approx(9 / ring - T_REF)
+    assert loop.error_s > 0
+
+
+def test_injection_correction_and_beta():
+    table = model.Injection.from_json(tanh_table())
+    assert table.beta == pytest.approx(BETA, rel=0.03)
+    assert table.correction(5 * PS) == pytest.approx(BETA * 5 * PS, rel=0.05)
+    assert table.correction(-5 * PS) == pytest.approx(-BETA * 5 * PS, rel=0.05)
+    assert table.correction(HALF / 2 - 1 * PS) == pytest.approx(0, abs=0.2 * PS)
+
+    loop = settled_loop()
+    loop.error_s = 10 * PS
+    loop.cycle(20, 32, 1, 0, 0, 2)
+    assert loop.correction == pytest.approx(table.correction(10 * PS))
+    assert loop.error_s == pytest.approx(10 * PS - table.correction(10 * PS))
+
+    # the response repeats every half ring period
+    loop = settled_loop()
+    loop.error_s = 10 * PS + HALF
+    loop.cycle(20, 32, 1, 0, 0, 2)
+    assert loop.correction == pytest.approx(table.correction(10 * PS))
+
+
+def test_detector_sign_and_offset():
+    loop = settled_loop()
+    loop.error_s = -3 * PS
+    early, _ = loop.cycle(20, 32, 0, 0, 0, 2)
+    assert early == 1
+    loop.error_s = 3 * PS
+    early, _ = loop.cycle(20, 32, 0, 0, 0, 2)
+    assert early == 0
+
+    # injection pulls the crossing to the pulse centre, which the detector sees offset
+    loop = settled_loop(detector_offset_s=4 * PS)
+    loop.error_s = 20 * PS
+    for _ in range(60):
+        early, _ = loop.cycle(20, 32, 1, 0, 0, 2)
+    assert loop.error_s == pytest.approx(4 * PS, abs=0.01 * PS)
+    assert early == 0
+
+
+def test_pair_count_wraps_and_holds():
+    loop = settled_loop()
+    for _ in range(10):
+        _, count = loop.cycle(20, 32, 0, 0, 1, 2)
+    assert count == 40                       # 8 ring cycles a reference cycle, 4 pairs
+    for _ in range(120):
+        _, count = loop.cycle(20, 32, 0, 0, 1, 2)
+    assert count == 520 - 512
+    for _ in range(16):                      # 40 ns of hold
+        _, held = loop.cycle(20, 32, 0, 0, 0, 2)
+    assert held == count
+    _, corrupted = loop.cycle(20, 32, 0, 0, 0, 2)
+    assert corrupted != count
+    for _ in range(5):
+        _, still = loop.cycle(20, 32, 0, 0, 0, 2)
+    assert still == corrupted                # one jump a hold
+    _, counting = loop.cycle(20, 32, 0, 0, 1, 2)
+    assert (counting - corrupted) % 512 == 4
+    _, cleared = loop.cycle(20, 32, 0, 1, 0, 2)
+    assert cleared == 0
+
+    loop = settled_loop(count_hold_bound=True)
+    for _ in range(10):
+        _, count = loop.cycle(20, 32, 0, 0, 1, 2)
+    for _ in range(40):
+        _, held = loop.cycle(20, 32, 0, 0, 0, 2)
+    assert held == count == 40
+
+
+def test_div_rst_restarts_in_step():
+    loop = settled_loop()
+    loop.error_s = 100 * PS
+    early, _ = loop.cycle(20, 32, 0, 1, 1, 2)
+    assert early == 0
+    assert loop.error_s == pytest.approx(100 * PS)
+    loop.cycle(20, 32, 0, 0, 0, 2)
+    # release at 1250 ps, first crossing after it at 1350 ps, sixth at 2912.5 ps
+    assert loop.error_s == pytest.approx(412.5 * PS)
+
+
+def test_restart_needs_its_cycles():
+    loop = settled_loop(restart_cycles={"6": 4})
+    loop.cycle(20, 32, 0, 1, 0, 2)
+    with pytest.raises(model.CornerFileError, match="N = 8"):
+        loop.cycle(20, 32, 0, 0, 0, 2)
+
+
+def test_events():
+    loop = settled_loop()
+    loop.delay_reference(40 * PS)
+    loop.cycle(20, 32, 0, 0, 0, 2)
+    assert loop.error_s == pytest.approx(-40 * PS)
+    loop.slip(1)
+    assert loop.error_s == pytest.approx(-40 * PS + 2 * HALF)
+    loop = settled_loop()
+    loop.scale_frequency(1.001)
+    loop.cycle(20, 32, 0, 0, 0, 2)
+    assert loop.error_s == pytest.approx(8 / (RING_HZ * 1.001) - T_REF)
+    with pytest.raises(ValueError):
+        loop.scale_frequency(0)
+
+
+def test_cycle_rejects_bad_inputs():
+    loop = settled_loop()
+    for arguments in ((20, 32, 2, 0, 0, 2), (20, 32, 0, 0, 0, 4), (20, 70, 0, 0, 0, 2)):
+        with pytest.raises(ValueError):
+            loop.cycle(*arguments)
+
+
+# STEP RESPONSE
+def test_step_mismatch_known_pair():
+    model_errors = np.array([1, -1, 1, -1, -40, -30, -20, -10, -5, 0]) * PS
+    transistor = model_errors + 2 * PS
+    transistor[6] += 4 * PS
+    assert model.step_mismatch_pct(model_errors, transistor, 40 * PS) == pytest.approx(10)
+    assert model.step_mismatch_pct(transistor, model_errors, -40 * PS) == pytest.approx(10)
+    late = model_errors + 2 * PS
+    late[9] += 6 * PS
+    assert model.step_mismatch_pct(model_errors, late, 40 * PS) == pytest.approx(15)
+
+
+def test_step_mismatch_bad_input():
+    good = np.zeros(10)
+    with pytest.raises(ValueError):
+        model.step_mismatch_pct(good, np.zeros(9), 40 * PS)
+    with pytest.raises(ValueError):
+        model.step_mismatch_pct(good, np.append(np.zeros(9), np.nan), 40 * PS)
+    with pytest.raises(ValueError):
+        model.step_mismatch_pct(good, good, 0.0)
+    with pytest.raises(ValueError):
+        model.step_mismatch_pct(good[:4], good[:4], 40 * PS)
+
+
+# NOISE
+def test_injection_bandwidth():
+    assert model.injection_bandwidth_hz(0.4) == pytest.approx(33.25e6, rel=0.01)
+    assert model.injection_bandwidth_hz(0.45) == pytest.approx(39.2e6, rel=0.01)
+    assert model.injection_bandwidth_hz(0.6) == pytest.approx(63e6, rel=0.02)
+
+
+def test_noise_inside_injection_bandwidth():
+    quiet = lambda offset: -250.0
+    level = model.ilpll_phase_noise_dbc([1e6], 8, quiet, 30e6, loop_bw_hz=1e3)
+    assert level[0] == pytest.approx(-150 + 20 * math.log10(8), abs=0.05)
+
+
+def test_noise_outside_injection_bandwidth():
+    table = ([1e5, 1e9], [-60.0, -140.0])    # 20 dB a decade
+    level = model.ilpll_phase_noise_dbc([150e6], 8, table, 10e6)
+    ring = -60 - 20 * math.log10(150e6 / 1e5)
+    shaped = 10 * math.log10(10 ** (ring / 10) * 150 ** 2 / (10 ** 2 + 150 ** 2)
+                             + 64 * 10 ** (-15) * 10 ** 2 / (10 ** 2 + 150 ** 2))
+    assert level[0] == pytest.approx(shaped, abs=0.01)
+    assert level[0] == pytest.approx(ring, abs=0.05)
+
+
+def test_jitter_of_flat_spectrum():
+    offsets = np.array([1e5, 2e8])
+    jitter = model.rms_jitter_s(offsets, [-120.0, -120.0], 3.2e9)
+    expected = math.sqrt(2e-12 * (2e8 - 1e5)) / (2 * math.pi * 3.2e9)
+    assert jitter == pytest.approx(expected, rel=1e-3)
+    assert jitter == pytest.approx(0.995 * PS, rel=0.01)
+    with pytest.raises(ValueError):
+        model.rms_jitter_s([1e6, 2e8], [-120.0, -120.0], 3.2e9)
+
+
+# SPURS
+def test_spur_of_known_jump():
+    assert model.spur_dbc(3.2e9, 0.4, 12.5 * PS) == pytest.approx(20 * math.log10(3.2e9 * 5 * PS))
+    assert model.spur_dbc(3.2e9, 0.4, 0.0) == -math.inf
+
+    # the same figure from the spectrum of a carrier whose edges jump once a reference period,
+    # taken as a complex carrier so that no image sideband folds onto it
+    f_out, jump, cycles = 3.2e9, 5 * PS, 16
+    samples = 2 ** 16
+    t = np.arange(samples) * cycles * T_REF / samples
+    sawtooth = jump * ((t / T_REF) % 1 - 0.5)
+    spectrum = np.abs(np.fft.fft(np.exp(2j * np.pi * f_out * (t - sawtooth))))
+    carrier = int(round(f_out * cycles * T_REF))
+    for sideband in (spectrum[carrier - cycles], spectrum[carrier + cycles]):
+        measured = 20 * math.log10(sideband / spectrum[carrier])
+        assert model.spur_dbc(f_out, 1.0, jump) == pytest.approx(measured, abs=0.2)
+
+
+def test_dither_jump():
+    assert model.dither_jump_s(-0.002) == pytest.approx(2.5 * PS)
+
+
+# CORNER FILES
+def test_corner_files_load():
+    paths = sorted(CASES.glob("corner_*.json"))
+    assert paths
+    for path in paths:
+        corner = model.CornerParams.load(path)
+        assert path.stem == f"corner_{corner.corner}"
+        assert corner.source.startswith("schematic")
+        assert corner.band_hz[0] > corner.band_hz[63]
+        for n in (6, 8, 9):
+            assert 0.05 < corner.beta(n) < 1
+
+
+@pytest.mark.parametrize("change", [
+    {"band_hz": [3e9] * 63},
+    {"fine_per_unit": [0.002] * 64},
+    {"detector_offset_s": "2 ps"},
+    {"count_hold_s": -1.0},
+    {"corner": ""},
+    {"injection": {"offset_s": [0, 1e-12], "correction_s": [0, 1e-13], "pulse_width_s": WIDTH,
+                   "half_period_s": HALF}},
+    {"injection": dict(tanh_table(), correction_s=tanh_table()["correction_s"][:-1])},
+    {"injection_by_n": {"10": tanh_table()}},
+    {"restart_cycles": {"8": 2.5}},
+    {"count_hold_bound": "yes"},
+])
+def test_garbled_corner_fails(change):
+    with pytest.raises(model.CornerFileError):
+        model.CornerParams.from_json(corner_data(**change))
+
+
+def test_corner_file_errors(tmp_path):
+    with pytest.raises(model.CornerFileError, match="cannot read"):
+        model.CornerParams.load(tmp_path / "corner_nokit.json")
+    broken = tmp_path / "broken.json"
+    broken.write_text('{"corner": "tt", "band_hz": [1, 2')
+    with pytest.raises(model.CornerFileError, match="not valid JSON"):
+        model.CornerParams.load(broken)
+    data = corner_data()
+    del data["detector_offset_s"]
+    missing = tmp_path / "missing.json"
+    missing.write_text(json.dumps(data))
+    with pytest.raises(model.CornerFileError, match="detector_offset_s"):
+        model.CornerParams.load(missing)
+    data = corner_data()
+    data["band_hz"][5] = float("nan")
+    nan = tmp_path / "nan.json"
+    nan.write_text(json.dumps(data))
+    with pytest.raises(model.CornerFileError, match="not finite"):
+        model.CornerParams.load(nan)
+
+
+# MODEL BENCH FIGURES
+def test_bandwidth_of_first_order_response():
+    from pavett import model_bench
+    frequencies = np.geomspace(1e6, 100e6, 25)
+    gains = 1 / np.sqrt(1 + (frequencies / 20e6) ** 2)
+    value, bounded = model_bench.bandwidth_hz(frequencies, gains)
+    assert value == pytest.approx(20e6, rel=0.02)
+    assert bounded is False
+    value, bounded = model_bench.bandwidth_hz(frequencies[:5], gains[:5])
+    assert bounded is True and value == frequencies[4]
+
+
+def test_bandwidth_rejects_bad_sweeps():
+    from pavett import model_bench
+    with pytest.raises(ValueError, match="does not follow"):
+        model_bench.bandwidth_hz([1e6, 2e6], [0.5, 0.4])
+    with pytest.raises(ValueError):
+        model_bench.bandwidth_hz([2e6, 1e6], [1.0, 0.5])
+    with pytest.raises(ValueError):
+        model_bench.bandwidth_hz([1e6, 2e6], [1.0, float("nan")])
+
+
+def test_averaged_gains():
+    from pavett import model_bench
+    gains = model_bench.averaged_gains([1.0, 1.0, 0.6, 0.8], 2)
+    assert gains == pytest.approx([1.0, math.sqrt(0.5)])
+    with pytest.raises(ValueError):
+        model_bench.averaged_gains([1.0, 1.0, 0.6], 2)
+
+
+def test_worst_lock_time_both_orders():
+    from pavett import model_bench
+    names = ["cold_start_n6", "cold_start_n9"]
+    for first, second in ((640, 200), (200, 640)):
+        results = {names[0]: {"lock_cycles": first}, names[1]: {"lock_cycles": second}}
+        worst, missed = model_bench.worst_lock_us(results, names, 5.0)
+        assert worst == pytest.approx(1.6)
+        assert missed == []
+    results = {names[0]: {"lock_cycles": 640}, names[1]: {"lock_cycles": None}}
+    assert model_bench.worst_lock_us(results, names, 5.0) == (5.0, [names[1]])
+    with pytest.raises(ValueError, match="no result"):
+        model_bench.worst_lock_us({names[0]: {"lock_cycles": 640}}, names, 5.0)
+    with pytest.raises(ValueError, match="stopped"):
+        model_bench.worst_lock_us({names[0]: {"lock_cycles": 1}, names[1]: {"error": "boom"}},
+                                  names, 5.0)
+    with pytest.raises(ValueError, match="lock time"):
+        model_bench.worst_lock_us({names[0]: {"lock_cycles": 1}, names[1]: {"lock_cycles": "x"}},
+                                  names, 5.0)
