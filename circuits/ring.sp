@@ -7,431 +7,159 @@
 
 * CORE STAGES
 * Stage 0 takes stage 3 crossed, so the differential loop inverts and the 8 nodes sit 45 degrees apart.
-Nmn_pos0 pos0 neg3 vss vss nmos_rvt l=40n nfin=48 $ 40 nm for flicker, width sets the top band
-Nmp_pos0 pos0 neg3 vdd vdd pmos_rvt l=40n nfin=48 $ same drive as the nmos
-Nmn_neg0 neg0 pos3 vss vss nmos_rvt l=40n nfin=48 $ mirror of the pos side
-Nmp_neg0 neg0 pos3 vdd vdd pmos_rvt l=40n nfin=48 $ mirror of the pos side
-Nkn_pos0 pos0 neg0 vss vss nmos_rvt l=40n nfin=36 $ 3/4 of the drive breaks the common-mode latch
-Nkp_pos0 pos0 neg0 vdd vdd pmos_rvt l=40n nfin=36 $ same as keeper nmos
-Nkn_neg0 neg0 pos0 vss vss nmos_rvt l=40n nfin=36 $ mirror keeper
-Nkp_neg0 neg0 pos0 vdd vdd pmos_rvt l=40n nfin=36 $ mirror keeper
-
-Nmn_pos1 pos1 pos0 vss vss nmos_rvt l=40n nfin=48 $ 40 nm for flicker, width sets the top band
-Nmp_pos1 pos1 pos0 vdd vdd pmos_rvt l=40n nfin=48 $ same drive as the nmos
-Nmn_neg1 neg1 neg0 vss vss nmos_rvt l=40n nfin=48 $ mirror of the pos side
-Nmp_neg1 neg1 neg0 vdd vdd pmos_rvt l=40n nfin=48 $ mirror of the pos side
-Nkn_pos1 pos1 neg1 vss vss nmos_rvt l=40n nfin=36 $ 3/4 of the drive breaks the common-mode latch
-Nkp_pos1 pos1 neg1 vdd vdd pmos_rvt l=40n nfin=36 $ same as keeper nmos
-Nkn_neg1 neg1 pos1 vss vss nmos_rvt l=40n nfin=36 $ mirror keeper
-Nkp_neg1 neg1 pos1 vdd vdd pmos_rvt l=40n nfin=36 $ mirror keeper
-
-Nmn_pos2 pos2 pos1 vss vss nmos_rvt l=40n nfin=48 $ 40 nm for flicker, width sets the top band
-Nmp_pos2 pos2 pos1 vdd vdd pmos_rvt l=40n nfin=48 $ same drive as the nmos
-Nmn_neg2 neg2 neg1 vss vss nmos_rvt l=40n nfin=48 $ mirror of the pos side
-Nmp_neg2 neg2 neg1 vdd vdd pmos_rvt l=40n nfin=48 $ mirror of the pos side
-Nkn_pos2 pos2 neg2 vss vss nmos_rvt l=40n nfin=36 $ 3/4 of the drive breaks the common-mode latch
-Nkp_pos2 pos2 neg2 vdd vdd pmos_rvt l=40n nfin=36 $ same as keeper nmos
-Nkn_neg2 neg2 pos2 vss vss nmos_rvt l=40n nfin=36 $ mirror keeper
-Nkp_neg2 neg2 pos2 vdd vdd pmos_rvt l=40n nfin=36 $ mirror keeper
-
-Nmn_pos3 pos3 pos2 vss vss nmos_rvt l=40n nfin=48 $ 40 nm for flicker, width sets the top band
-Nmp_pos3 pos3 pos2 vdd vdd pmos_rvt l=40n nfin=48 $ same drive as the nmos
-Nmn_neg3 neg3 neg2 vss vss nmos_rvt l=40n nfin=48 $ mirror of the pos side
-Nmp_neg3 neg3 neg2 vdd vdd pmos_rvt l=40n nfin=48 $ mirror of the pos side
-Nkn_pos3 pos3 neg3 vss vss nmos_rvt l=40n nfin=36 $ 3/4 of the drive breaks the common-mode latch
-Nkp_pos3 pos3 neg3 vdd vdd pmos_rvt l=40n nfin=36 $ same as keeper nmos
-Nkn_neg3 neg3 pos3 vss vss nmos_rvt l=40n nfin=36 $ mirror keeper
-Nkp_neg3 neg3 pos3 vdd vdd pmos_rvt l=40n nfin=36 $ mirror keeper
+Xstage0 neg3 pos3 pos0 neg0 vdd vss ring_stage
+Xstage1 pos0 neg0 pos1 neg1 vdd vss ring_stage
+Xstage2 pos1 neg1 pos2 neg2 vdd vss ring_stage
+Xstage3 pos2 neg2 pos3 neg3 vdd vss ring_stage
 
 * FIXED LOAD
-Cfix_pos0 pos0 vss {15.1f*cap_scale} $ puts band 0 near 6 GHz, room for the slow corner
-Cfix_pos1 pos1 vss {15.1f*cap_scale} $ puts band 0 near 6 GHz, room for the slow corner
-Cfix_pos2 pos2 vss {15.1f*cap_scale} $ puts band 0 near 6 GHz, room for the slow corner
-Cfix_pos3 pos3 vss {15.1f*cap_scale} $ puts band 0 near 6 GHz, room for the slow corner
-Cfix_neg0 neg0 vss {15.1f*cap_scale} $ puts band 0 near 6 GHz, room for the slow corner
-Cfix_neg1 neg1 vss {15.1f*cap_scale} $ puts band 0 near 6 GHz, room for the slow corner
-Cfix_neg2 neg2 vss {15.1f*cap_scale} $ puts band 0 near 6 GHz, room for the slow corner
-Cfix_neg3 neg3 vss {15.1f*cap_scale} $ puts band 0 near 6 GHz, room for the slow corner
+Cfix_pos0 pos0 vss {13.1f*cap_scale} $ sets band 0 at ss_hot about 11% above 3.6 GHz
+Cfix_pos1 pos1 vss {13.1f*cap_scale}
+Cfix_pos2 pos2 vss {13.1f*cap_scale}
+Cfix_pos3 pos3 vss {13.1f*cap_scale}
+Cfix_neg0 neg0 vss {13.1f*cap_scale}
+Cfix_neg1 neg1 vss {13.1f*cap_scale}
+Cfix_neg2 neg2 vss {13.1f*cap_scale}
+Cfix_neg3 neg3 vss {13.1f*cap_scale}
 
 * INJECTION
 Ninj pos0 inj_pulse neg0 vss nmos_slvt l=20n nfin=6 $ beta near 0.33 with a 35 ps pulse
 
 * TAP BUFFERS
-Ntn0 ph0 neg0 vss vss nmos_rvt l=20n nfin=2 $ drives 8 fins of clock input
-Ntp0 ph0 neg0 vdd vdd pmos_rvt l=20n nfin=2 $ balanced rise and fall
-Ntn1 ph1 pos1 vss vss nmos_rvt l=20n nfin=2 $ drives 8 fins of clock input
-Ntp1 ph1 pos1 vdd vdd pmos_rvt l=20n nfin=2 $ balanced rise and fall
-Ntn2 ph2 neg2 vss vss nmos_rvt l=20n nfin=2 $ drives 8 fins of clock input
-Ntp2 ph2 neg2 vdd vdd pmos_rvt l=20n nfin=2 $ balanced rise and fall
-Ntn3 ph3 pos3 vss vss nmos_rvt l=20n nfin=2 $ drives 8 fins of clock input
-Ntp3 ph3 pos3 vdd vdd pmos_rvt l=20n nfin=2 $ balanced rise and fall
-Ntn4 ph4 pos0 vss vss nmos_rvt l=20n nfin=2 $ drives 8 fins of clock input
-Ntp4 ph4 pos0 vdd vdd pmos_rvt l=20n nfin=2 $ balanced rise and fall
-Ntn5 ph5 neg1 vss vss nmos_rvt l=20n nfin=2 $ drives 8 fins of clock input
-Ntp5 ph5 neg1 vdd vdd pmos_rvt l=20n nfin=2 $ balanced rise and fall
-Ntn6 ph6 pos2 vss vss nmos_rvt l=20n nfin=2 $ drives 8 fins of clock input
-Ntp6 ph6 pos2 vdd vdd pmos_rvt l=20n nfin=2 $ balanced rise and fall
-Ntn7 ph7 neg3 vss vss nmos_rvt l=20n nfin=2 $ drives 8 fins of clock input
-Ntp7 ph7 neg3 vdd vdd pmos_rvt l=20n nfin=2 $ balanced rise and fall
+* ph0 feeds the divider and the retime flop, ph2 the output buffer, the rest carry dummies of the same load.
+Xtap0 neg0 ph0 vdd vss ring_tap
+Xtap1 pos1 ph1 vdd vss ring_tap
+Xtap2 neg2 ph2 vdd vss ring_tap
+Xtap3 pos3 ph3 vdd vss ring_tap
+Xtap4 pos0 ph4 vdd vss ring_tap
+Xtap5 neg1 ph5 vdd vss ring_tap
+Xtap6 pos2 ph6 vdd vss ring_tap
+Xtap7 neg3 ph7 vdd vss ring_tap
 
 * DUMMY LOADS
-Ndn1 dummy1 ph1 vss vss nmos_rvt l=20n nfin=4 $ copies the 8-fin clock load on ph0
-Ndp1 dummy1 ph1 vdd vdd pmos_rvt l=20n nfin=4 $ copies the 8-fin clock load on ph0
-Ndn3 dummy3 ph3 vss vss nmos_rvt l=20n nfin=4 $ copies the 8-fin clock load on ph0
-Ndp3 dummy3 ph3 vdd vdd pmos_rvt l=20n nfin=4 $ copies the 8-fin clock load on ph0
-Ndn4 dummy4 ph4 vss vss nmos_rvt l=20n nfin=4 $ copies the 8-fin clock load on ph0
-Ndp4 dummy4 ph4 vdd vdd pmos_rvt l=20n nfin=4 $ copies the 8-fin clock load on ph0
-Ndn5 dummy5 ph5 vss vss nmos_rvt l=20n nfin=4 $ copies the 8-fin clock load on ph0
-Ndp5 dummy5 ph5 vdd vdd pmos_rvt l=20n nfin=4 $ copies the 8-fin clock load on ph0
-Ndn6 dummy6 ph6 vss vss nmos_rvt l=20n nfin=4 $ copies the 8-fin clock load on ph0
-Ndp6 dummy6 ph6 vdd vdd pmos_rvt l=20n nfin=4 $ copies the 8-fin clock load on ph0
-Ndn7 dummy7 ph7 vss vss nmos_rvt l=20n nfin=4 $ copies the 8-fin clock load on ph0
-Ndp7 dummy7 ph7 vdd vdd pmos_rvt l=20n nfin=4 $ copies the 8-fin clock load on ph0
-Ndn2 dummy2 ph2 vss vss nmos_rvt l=20n nfin=2 $ tops the output buffer input up to 8 fins
-Ndp2 dummy2 ph2 vdd vdd pmos_rvt l=20n nfin=2 $ tops the output buffer input up to 8 fins
+Xdummy1 ph1 vdd vss ring_clock_load
+Xdummy3 ph3 vdd vss ring_clock_load
+Xdummy4 ph4 vdd vss ring_clock_load
+Xdummy5 ph5 vdd vss ring_clock_load
+Xdummy6 ph6 vdd vss ring_clock_load
+Xdummy7 ph7 vdd vss ring_clock_load
+Xdummy2 ph2 vdd vss ring_output_load
 
 * BAND ARRAY
-* Switch fins scale with the capacitor, so every bit sees the same RC and the binary weights hold.
-Nb0_pos0 pos0 band0 sb0_pos0 vss nmos_slvt l=20n nfin=2 $ 2 fins per 2.39 fF
-Cb0_pos0 sb0_pos0 vss {2.39f*cap_scale} $ weight 1
-Nb0_pos1 pos1 band0 sb0_pos1 vss nmos_slvt l=20n nfin=2 $ 2 fins per 2.39 fF
-Cb0_pos1 sb0_pos1 vss {2.39f*cap_scale} $ weight 1
-Nb0_pos2 pos2 band0 sb0_pos2 vss nmos_slvt l=20n nfin=2 $ 2 fins per 2.39 fF
-Cb0_pos2 sb0_pos2 vss {2.39f*cap_scale} $ weight 1
-Nb0_pos3 pos3 band0 sb0_pos3 vss nmos_slvt l=20n nfin=2 $ 2 fins per 2.39 fF
-Cb0_pos3 sb0_pos3 vss {2.39f*cap_scale} $ weight 1
-Nb0_neg0 neg0 band0 sb0_neg0 vss nmos_slvt l=20n nfin=2 $ 2 fins per 2.39 fF
-Cb0_neg0 sb0_neg0 vss {2.39f*cap_scale} $ weight 1
-Nb0_neg1 neg1 band0 sb0_neg1 vss nmos_slvt l=20n nfin=2 $ 2 fins per 2.39 fF
-Cb0_neg1 sb0_neg1 vss {2.39f*cap_scale} $ weight 1
-Nb0_neg2 neg2 band0 sb0_neg2 vss nmos_slvt l=20n nfin=2 $ 2 fins per 2.39 fF
-Cb0_neg2 sb0_neg2 vss {2.39f*cap_scale} $ weight 1
-Nb0_neg3 neg3 band0 sb0_neg3 vss nmos_slvt l=20n nfin=2 $ 2 fins per 2.39 fF
-Cb0_neg3 sb0_neg3 vss {2.39f*cap_scale} $ weight 1
-Nb1_pos0 pos0 band1 sb1_pos0 vss nmos_slvt l=20n nfin=4 $ 2 fins per 2.39 fF
-Cb1_pos0 sb1_pos0 vss {4.78f*cap_scale} $ weight 2
-Nb1_pos1 pos1 band1 sb1_pos1 vss nmos_slvt l=20n nfin=4 $ 2 fins per 2.39 fF
-Cb1_pos1 sb1_pos1 vss {4.78f*cap_scale} $ weight 2
-Nb1_pos2 pos2 band1 sb1_pos2 vss nmos_slvt l=20n nfin=4 $ 2 fins per 2.39 fF
-Cb1_pos2 sb1_pos2 vss {4.78f*cap_scale} $ weight 2
-Nb1_pos3 pos3 band1 sb1_pos3 vss nmos_slvt l=20n nfin=4 $ 2 fins per 2.39 fF
-Cb1_pos3 sb1_pos3 vss {4.78f*cap_scale} $ weight 2
-Nb1_neg0 neg0 band1 sb1_neg0 vss nmos_slvt l=20n nfin=4 $ 2 fins per 2.39 fF
-Cb1_neg0 sb1_neg0 vss {4.78f*cap_scale} $ weight 2
-Nb1_neg1 neg1 band1 sb1_neg1 vss nmos_slvt l=20n nfin=4 $ 2 fins per 2.39 fF
-Cb1_neg1 sb1_neg1 vss {4.78f*cap_scale} $ weight 2
-Nb1_neg2 neg2 band1 sb1_neg2 vss nmos_slvt l=20n nfin=4 $ 2 fins per 2.39 fF
-Cb1_neg2 sb1_neg2 vss {4.78f*cap_scale} $ weight 2
-Nb1_neg3 neg3 band1 sb1_neg3 vss nmos_slvt l=20n nfin=4 $ 2 fins per 2.39 fF
-Cb1_neg3 sb1_neg3 vss {4.78f*cap_scale} $ weight 2
-Nb2_pos0 pos0 band2 sb2_pos0 vss nmos_slvt l=20n nfin=8 $ 2 fins per 2.39 fF
-Cb2_pos0 sb2_pos0 vss {9.56f*cap_scale} $ weight 4
-Nb2_pos1 pos1 band2 sb2_pos1 vss nmos_slvt l=20n nfin=8 $ 2 fins per 2.39 fF
-Cb2_pos1 sb2_pos1 vss {9.56f*cap_scale} $ weight 4
-Nb2_pos2 pos2 band2 sb2_pos2 vss nmos_slvt l=20n nfin=8 $ 2 fins per 2.39 fF
-Cb2_pos2 sb2_pos2 vss {9.56f*cap_scale} $ weight 4
-Nb2_pos3 pos3 band2 sb2_pos3 vss nmos_slvt l=20n nfin=8 $ 2 fins per 2.39 fF
-Cb2_pos3 sb2_pos3 vss {9.56f*cap_scale} $ weight 4
-Nb2_neg0 neg0 band2 sb2_neg0 vss nmos_slvt l=20n nfin=8 $ 2 fins per 2.39 fF
-Cb2_neg0 sb2_neg0 vss {9.56f*cap_scale} $ weight 4
-Nb2_neg1 neg1 band2 sb2_neg1 vss nmos_slvt l=20n nfin=8 $ 2 fins per 2.39 fF
-Cb2_neg1 sb2_neg1 vss {9.56f*cap_scale} $ weight 4
-Nb2_neg2 neg2 band2 sb2_neg2 vss nmos_slvt l=20n nfin=8 $ 2 fins per 2.39 fF
-Cb2_neg2 sb2_neg2 vss {9.56f*cap_scale} $ weight 4
-Nb2_neg3 neg3 band2 sb2_neg3 vss nmos_slvt l=20n nfin=8 $ 2 fins per 2.39 fF
-Cb2_neg3 sb2_neg3 vss {9.56f*cap_scale} $ weight 4
-Nb3_pos0 pos0 band3 sb3_pos0 vss nmos_slvt l=20n nfin=16 $ 2 fins per 2.39 fF
-Cb3_pos0 sb3_pos0 vss {19.12f*cap_scale} $ weight 8
-Nb3_pos1 pos1 band3 sb3_pos1 vss nmos_slvt l=20n nfin=16 $ 2 fins per 2.39 fF
-Cb3_pos1 sb3_pos1 vss {19.12f*cap_scale} $ weight 8
-Nb3_pos2 pos2 band3 sb3_pos2 vss nmos_slvt l=20n nfin=16 $ 2 fins per 2.39 fF
-Cb3_pos2 sb3_pos2 vss {19.12f*cap_scale} $ weight 8
-Nb3_pos3 pos3 band3 sb3_pos3 vss nmos_slvt l=20n nfin=16 $ 2 fins per 2.39 fF
-Cb3_pos3 sb3_pos3 vss {19.12f*cap_scale} $ weight 8
-Nb3_neg0 neg0 band3 sb3_neg0 vss nmos_slvt l=20n nfin=16 $ 2 fins per 2.39 fF
-Cb3_neg0 sb3_neg0 vss {19.12f*cap_scale} $ weight 8
-Nb3_neg1 neg1 band3 sb3_neg1 vss nmos_slvt l=20n nfin=16 $ 2 fins per 2.39 fF
-Cb3_neg1 sb3_neg1 vss {19.12f*cap_scale} $ weight 8
-Nb3_neg2 neg2 band3 sb3_neg2 vss nmos_slvt l=20n nfin=16 $ 2 fins per 2.39 fF
-Cb3_neg2 sb3_neg2 vss {19.12f*cap_scale} $ weight 8
-Nb3_neg3 neg3 band3 sb3_neg3 vss nmos_slvt l=20n nfin=16 $ 2 fins per 2.39 fF
-Cb3_neg3 sb3_neg3 vss {19.12f*cap_scale} $ weight 8
-Nb4_pos0 pos0 band4 sb4_pos0 vss nmos_slvt l=20n nfin=32 $ 2 fins per 2.39 fF
-Cb4_pos0 sb4_pos0 vss {38.24f*cap_scale} $ weight 16
-Nb4_pos1 pos1 band4 sb4_pos1 vss nmos_slvt l=20n nfin=32 $ 2 fins per 2.39 fF
-Cb4_pos1 sb4_pos1 vss {38.24f*cap_scale} $ weight 16
-Nb4_pos2 pos2 band4 sb4_pos2 vss nmos_slvt l=20n nfin=32 $ 2 fins per 2.39 fF
-Cb4_pos2 sb4_pos2 vss {38.24f*cap_scale} $ weight 16
-Nb4_pos3 pos3 band4 sb4_pos3 vss nmos_slvt l=20n nfin=32 $ 2 fins per 2.39 fF
-Cb4_pos3 sb4_pos3 vss {38.24f*cap_scale} $ weight 16
-Nb4_neg0 neg0 band4 sb4_neg0 vss nmos_slvt l=20n nfin=32 $ 2 fins per 2.39 fF
-Cb4_neg0 sb4_neg0 vss {38.24f*cap_scale} $ weight 16
-Nb4_neg1 neg1 band4 sb4_neg1 vss nmos_slvt l=20n nfin=32 $ 2 fins per 2.39 fF
-Cb4_neg1 sb4_neg1 vss {38.24f*cap_scale} $ weight 16
-Nb4_neg2 neg2 band4 sb4_neg2 vss nmos_slvt l=20n nfin=32 $ 2 fins per 2.39 fF
-Cb4_neg2 sb4_neg2 vss {38.24f*cap_scale} $ weight 16
-Nb4_neg3 neg3 band4 sb4_neg3 vss nmos_slvt l=20n nfin=32 $ 2 fins per 2.39 fF
-Cb4_neg3 sb4_neg3 vss {38.24f*cap_scale} $ weight 16
-Nb5_pos0 pos0 band5 sb5_pos0 vss nmos_slvt l=20n nfin=64 $ 2 fins per 2.39 fF
-Cb5_pos0 sb5_pos0 vss {76.48f*cap_scale} $ weight 32
-Nb5_pos1 pos1 band5 sb5_pos1 vss nmos_slvt l=20n nfin=64 $ 2 fins per 2.39 fF
-Cb5_pos1 sb5_pos1 vss {76.48f*cap_scale} $ weight 32
-Nb5_pos2 pos2 band5 sb5_pos2 vss nmos_slvt l=20n nfin=64 $ 2 fins per 2.39 fF
-Cb5_pos2 sb5_pos2 vss {76.48f*cap_scale} $ weight 32
-Nb5_pos3 pos3 band5 sb5_pos3 vss nmos_slvt l=20n nfin=64 $ 2 fins per 2.39 fF
-Cb5_pos3 sb5_pos3 vss {76.48f*cap_scale} $ weight 32
-Nb5_neg0 neg0 band5 sb5_neg0 vss nmos_slvt l=20n nfin=64 $ 2 fins per 2.39 fF
-Cb5_neg0 sb5_neg0 vss {76.48f*cap_scale} $ weight 32
-Nb5_neg1 neg1 band5 sb5_neg1 vss nmos_slvt l=20n nfin=64 $ 2 fins per 2.39 fF
-Cb5_neg1 sb5_neg1 vss {76.48f*cap_scale} $ weight 32
-Nb5_neg2 neg2 band5 sb5_neg2 vss nmos_slvt l=20n nfin=64 $ 2 fins per 2.39 fF
-Cb5_neg2 sb5_neg2 vss {76.48f*cap_scale} $ weight 32
-Nb5_neg3 neg3 band5 sb5_neg3 vss nmos_slvt l=20n nfin=64 $ 2 fins per 2.39 fF
-Cb5_neg3 sb5_neg3 vss {76.48f*cap_scale} $ weight 32
+Xb0_pos0 pos0 band0 vss ring_band0
+Xb0_pos1 pos1 band0 vss ring_band0
+Xb0_pos2 pos2 band0 vss ring_band0
+Xb0_pos3 pos3 band0 vss ring_band0
+Xb0_neg0 neg0 band0 vss ring_band0
+Xb0_neg1 neg1 band0 vss ring_band0
+Xb0_neg2 neg2 band0 vss ring_band0
+Xb0_neg3 neg3 band0 vss ring_band0
+Xb1_pos0 pos0 band1 vss ring_band1
+Xb1_pos1 pos1 band1 vss ring_band1
+Xb1_pos2 pos2 band1 vss ring_band1
+Xb1_pos3 pos3 band1 vss ring_band1
+Xb1_neg0 neg0 band1 vss ring_band1
+Xb1_neg1 neg1 band1 vss ring_band1
+Xb1_neg2 neg2 band1 vss ring_band1
+Xb1_neg3 neg3 band1 vss ring_band1
+Xb2_pos0 pos0 band2 vss ring_band2
+Xb2_pos1 pos1 band2 vss ring_band2
+Xb2_pos2 pos2 band2 vss ring_band2
+Xb2_pos3 pos3 band2 vss ring_band2
+Xb2_neg0 neg0 band2 vss ring_band2
+Xb2_neg1 neg1 band2 vss ring_band2
+Xb2_neg2 neg2 band2 vss ring_band2
+Xb2_neg3 neg3 band2 vss ring_band2
+Xb3_pos0 pos0 band3 vss ring_band3
+Xb3_pos1 pos1 band3 vss ring_band3
+Xb3_pos2 pos2 band3 vss ring_band3
+Xb3_pos3 pos3 band3 vss ring_band3
+Xb3_neg0 neg0 band3 vss ring_band3
+Xb3_neg1 neg1 band3 vss ring_band3
+Xb3_neg2 neg2 band3 vss ring_band3
+Xb3_neg3 neg3 band3 vss ring_band3
+Xb4_pos0 pos0 band4 vss ring_band4
+Xb4_pos1 pos1 band4 vss ring_band4
+Xb4_pos2 pos2 band4 vss ring_band4
+Xb4_pos3 pos3 band4 vss ring_band4
+Xb4_neg0 neg0 band4 vss ring_band4
+Xb4_neg1 neg1 band4 vss ring_band4
+Xb4_neg2 neg2 band4 vss ring_band4
+Xb4_neg3 neg3 band4 vss ring_band4
+Xb5_pos0 pos0 band5 vss ring_band5
+Xb5_pos1 pos1 band5 vss ring_band5
+Xb5_pos2 pos2 band5 vss ring_band5
+Xb5_pos3 pos3 band5 vss ring_band5
+Xb5_neg0 neg0 band5 vss ring_band5
+Xb5_neg1 neg1 band5 vss ring_band5
+Xb5_neg2 neg2 band5 vss ring_band5
+Xb5_neg3 neg3 band5 vss ring_band5
 
 * FINE ARRAY
 * Units go round the nodes a differential pair at a time, so an even code loads both sides of a stage alike.
-Nf0 pos0 fine0 sf0 vss nmos_slvt l=20n nfin=2 $ fast enough for the unit at the top band
-Cf0 sf0 vss {0.566f*cap_scale} $ 63 units span 2.7 to 3.5 band steps
-Nf1 neg0 fine1 sf1 vss nmos_slvt l=20n nfin=2 $ fast enough for the unit at the top band
-Cf1 sf1 vss {0.566f*cap_scale} $ 63 units span 2.7 to 3.5 band steps
-Nf2 pos2 fine2 sf2 vss nmos_slvt l=20n nfin=2 $ fast enough for the unit at the top band
-Cf2 sf2 vss {0.566f*cap_scale} $ 63 units span 2.7 to 3.5 band steps
-Nf3 neg2 fine3 sf3 vss nmos_slvt l=20n nfin=2 $ fast enough for the unit at the top band
-Cf3 sf3 vss {0.566f*cap_scale} $ 63 units span 2.7 to 3.5 band steps
-Nf4 pos1 fine4 sf4 vss nmos_slvt l=20n nfin=2 $ fast enough for the unit at the top band
-Cf4 sf4 vss {0.566f*cap_scale} $ 63 units span 2.7 to 3.5 band steps
-Nf5 neg1 fine5 sf5 vss nmos_slvt l=20n nfin=2 $ fast enough for the unit at the top band
-Cf5 sf5 vss {0.566f*cap_scale} $ 63 units span 2.7 to 3.5 band steps
-Nf6 pos3 fine6 sf6 vss nmos_slvt l=20n nfin=2 $ fast enough for the unit at the top band
-Cf6 sf6 vss {0.566f*cap_scale} $ 63 units span 2.7 to 3.5 band steps
-Nf7 neg3 fine7 sf7 vss nmos_slvt l=20n nfin=2 $ fast enough for the unit at the top band
-Cf7 sf7 vss {0.566f*cap_scale} $ 63 units span 2.7 to 3.5 band steps
-Nf8 pos0 fine8 sf8 vss nmos_slvt l=20n nfin=2 $ fast enough for the unit at the top band
-Cf8 sf8 vss {0.566f*cap_scale} $ 63 units span 2.7 to 3.5 band steps
-Nf9 neg0 fine9 sf9 vss nmos_slvt l=20n nfin=2 $ fast enough for the unit at the top band
-Cf9 sf9 vss {0.566f*cap_scale} $ 63 units span 2.7 to 3.5 band steps
-Nf10 pos2 fine10 sf10 vss nmos_slvt l=20n nfin=2 $ fast enough for the unit at the top band
-Cf10 sf10 vss {0.566f*cap_scale} $ 63 units span 2.7 to 3.5 band steps
-Nf11 neg2 fine11 sf11 vss nmos_slvt l=20n nfin=2 $ fast enough for the unit at the top band
-Cf11 sf11 vss {0.566f*cap_scale} $ 63 units span 2.7 to 3.5 band steps
-Nf12 pos1 fine12 sf12 vss nmos_slvt l=20n nfin=2 $ fast enough for the unit at the top band
-Cf12 sf12 vss {0.566f*cap_scale} $ 63 units span 2.7 to 3.5 band steps
-Nf13 neg1 fine13 sf13 vss nmos_slvt l=20n nfin=2 $ fast enough for the unit at the top band
-Cf13 sf13 vss {0.566f*cap_scale} $ 63 units span 2.7 to 3.5 band steps
-Nf14 pos3 fine14 sf14 vss nmos_slvt l=20n nfin=2 $ fast enough for the unit at the top band
-Cf14 sf14 vss {0.566f*cap_scale} $ 63 units span 2.7 to 3.5 band steps
-Nf15 neg3 fine15 sf15 vss nmos_slvt l=20n nfin=2 $ fast enough for the unit at the top band
-Cf15 sf15 vss {0.566f*cap_scale} $ 63 units span 2.7 to 3.5 band steps
-Nf16 pos0 fine16 sf16 vss nmos_slvt l=20n nfin=2 $ fast enough for the unit at the top band
-Cf16 sf16 vss {0.566f*cap_scale} $ 63 units span 2.7 to 3.5 band steps
-Nf17 neg0 fine17 sf17 vss nmos_slvt l=20n nfin=2 $ fast enough for the unit at the top band
-Cf17 sf17 vss {0.566f*cap_scale} $ 63 units span 2.7 to 3.5 band steps
-Nf18 pos2 fine18 sf18 vss nmos_slvt l=20n nfin=2 $ fast enough for the unit at the top band
-Cf18 sf18 vss {0.566f*cap_scale} $ 63 units span 2.7 to 3.5 band steps
-Nf19 neg2 fine19 sf19 vss nmos_slvt l=20n nfin=2 $ fast enough for the unit at the top band
-Cf19 sf19 vss {0.566f*cap_scale} $ 63 units span 2.7 to 3.5 band steps
-Nf20 pos1 fine20 sf20 vss nmos_slvt l=20n nfin=2 $ fast enough for the unit at the top band
-Cf20 sf20 vss {0.566f*cap_scale} $ 63 units span 2.7 to 3.5 band steps
-Nf21 neg1 fine21 sf21 vss nmos_slvt l=20n nfin=2 $ fast enough for the unit at the top band
-Cf21 sf21 vss {0.566f*cap_scale} $ 63 units span 2.7 to 3.5 band steps
-Nf22 pos3 fine22 sf22 vss nmos_slvt l=20n nfin=2 $ fast enough for the unit at the top band
-Cf22 sf22 vss {0.566f*cap_scale} $ 63 units span 2.7 to 3.5 band steps
-Nf23 neg3 fine23 sf23 vss nmos_slvt l=20n nfin=2 $ fast enough for the unit at the top band
-Cf23 sf23 vss {0.566f*cap_scale} $ 63 units span 2.7 to 3.5 band steps
-Nf24 pos0 fine24 sf24 vss nmos_slvt l=20n nfin=2 $ fast enough for the unit at the top band
-Cf24 sf24 vss {0.566f*cap_scale} $ 63 units span 2.7 to 3.5 band steps
-Nf25 neg0 fine25 sf25 vss nmos_slvt l=20n nfin=2 $ fast enough for the unit at the top band
-Cf25 sf25 vss {0.566f*cap_scale} $ 63 units span 2.7 to 3.5 band steps
-Nf26 pos2 fine26 sf26 vss nmos_slvt l=20n nfin=2 $ fast enough for the unit at the top band
-Cf26 sf26 vss {0.566f*cap_scale} $ 63 units span 2.7 to 3.5 band steps
-Nf27 neg2 fine27 sf27 vss nmos_slvt l=20n nfin=2 $ fast enough for the unit at the top band
-Cf27 sf27 vss {0.566f*cap_scale} $ 63 units span 2.7 to 3.5 band steps
-Nf28 pos1 fine28 sf28 vss nmos_slvt l=20n nfin=2 $ fast enough for the unit at the top band
-Cf28 sf28 vss {0.566f*cap_scale} $ 63 units span 2.7 to 3.5 band steps
-Nf29 neg1 fine29 sf29 vss nmos_slvt l=20n nfin=2 $ fast enough for the unit at the top band
-Cf29 sf29 vss {0.566f*cap_scale} $ 63 units span 2.7 to 3.5 band steps
-Nf30 pos3 fine30 sf30 vss nmos_slvt l=20n nfin=2 $ fast enough for the unit at the top band
-Cf30 sf30 vss {0.566f*cap_scale} $ 63 units span 2.7 to 3.5 band steps
-Nf31 neg3 fine31 sf31 vss nmos_slvt l=20n nfin=2 $ fast enough for the unit at the top band
-Cf31 sf31 vss {0.566f*cap_scale} $ 63 units span 2.7 to 3.5 band steps
-Nf32 pos0 fine32 sf32 vss nmos_slvt l=20n nfin=2 $ fast enough for the unit at the top band
-Cf32 sf32 vss {0.566f*cap_scale} $ 63 units span 2.7 to 3.5 band steps
-Nf33 neg0 fine33 sf33 vss nmos_slvt l=20n nfin=2 $ fast enough for the unit at the top band
-Cf33 sf33 vss {0.566f*cap_scale} $ 63 units span 2.7 to 3.5 band steps
-Nf34 pos2 fine34 sf34 vss nmos_slvt l=20n nfin=2 $ fast enough for the unit at the top band
-Cf34 sf34 vss {0.566f*cap_scale} $ 63 units span 2.7 to 3.5 band steps
-Nf35 neg2 fine35 sf35 vss nmos_slvt l=20n nfin=2 $ fast enough for the unit at the top band
-Cf35 sf35 vss {0.566f*cap_scale} $ 63 units span 2.7 to 3.5 band steps
-Nf36 pos1 fine36 sf36 vss nmos_slvt l=20n nfin=2 $ fast enough for the unit at the top band
-Cf36 sf36 vss {0.566f*cap_scale} $ 63 units span 2.7 to 3.5 band steps
-Nf37 neg1 fine37 sf37 vss nmos_slvt l=20n nfin=2 $ fast enough for the unit at the top band
-Cf37 sf37 vss {0.566f*cap_scale} $ 63 units span 2.7 to 3.5 band steps
-Nf38 pos3 fine38 sf38 vss nmos_slvt l=20n nfin=2 $ fast enough for the unit at the top band
-Cf38 sf38 vss {0.566f*cap_scale} $ 63 units span 2.7 to 3.5 band steps
-Nf39 neg3 fine39 sf39 vss nmos_slvt l=20n nfin=2 $ fast enough for the unit at the top band
-Cf39 sf39 vss {0.566f*cap_scale} $ 63 units span 2.7 to 3.5 band steps
-Nf40 pos0 fine40 sf40 vss nmos_slvt l=20n nfin=2 $ fast enough for the unit at the top band
-Cf40 sf40 vss {0.566f*cap_scale} $ 63 units span 2.7 to 3.5 band steps
-Nf41 neg0 fine41 sf41 vss nmos_slvt l=20n nfin=2 $ fast enough for the unit at the top band
-Cf41 sf41 vss {0.566f*cap_scale} $ 63 units span 2.7 to 3.5 band steps
-Nf42 pos2 fine42 sf42 vss nmos_slvt l=20n nfin=2 $ fast enough for the unit at the top band
-Cf42 sf42 vss {0.566f*cap_scale} $ 63 units span 2.7 to 3.5 band steps
-Nf43 neg2 fine43 sf43 vss nmos_slvt l=20n nfin=2 $ fast enough for the unit at the top band
-Cf43 sf43 vss {0.566f*cap_scale} $ 63 units span 2.7 to 3.5 band steps
-Nf44 pos1 fine44 sf44 vss nmos_slvt l=20n nfin=2 $ fast enough for the unit at the top band
-Cf44 sf44 vss {0.566f*cap_scale} $ 63 units span 2.7 to 3.5 band steps
-Nf45 neg1 fine45 sf45 vss nmos_slvt l=20n nfin=2 $ fast enough for the unit at the top band
-Cf45 sf45 vss {0.566f*cap_scale} $ 63 units span 2.7 to 3.5 band steps
-Nf46 pos3 fine46 sf46 vss nmos_slvt l=20n nfin=2 $ fast enough for the unit at the top band
-Cf46 sf46 vss {0.566f*cap_scale} $ 63 units span 2.7 to 3.5 band steps
-Nf47 neg3 fine47 sf47 vss nmos_slvt l=20n nfin=2 $ fast enough for the unit at the top band
-Cf47 sf47 vss {0.566f*cap_scale} $ 63 units span 2.7 to 3.5 band steps
-Nf48 pos0 fine48 sf48 vss nmos_slvt l=20n nfin=2 $ fast enough for the unit at the top band
-Cf48 sf48 vss {0.566f*cap_scale} $ 63 units span 2.7 to 3.5 band steps
-Nf49 neg0 fine49 sf49 vss nmos_slvt l=20n nfin=2 $ fast enough for the unit at the top band
-Cf49 sf49 vss {0.566f*cap_scale} $ 63 units span 2.7 to 3.5 band steps
-Nf50 pos2 fine50 sf50 vss nmos_slvt l=20n nfin=2 $ fast enough for the unit at the top band
-Cf50 sf50 vss {0.566f*cap_scale} $ 63 units span 2.7 to 3.5 band steps
-Nf51 neg2 fine51 sf51 vss nmos_slvt l=20n nfin=2 $ fast enough for the unit at the top band
-Cf51 sf51 vss {0.566f*cap_scale} $ 63 units span 2.7 to 3.5 band steps
-Nf52 pos1 fine52 sf52 vss nmos_slvt l=20n nfin=2 $ fast enough for the unit at the top band
-Cf52 sf52 vss {0.566f*cap_scale} $ 63 units span 2.7 to 3.5 band steps
-Nf53 neg1 fine53 sf53 vss nmos_slvt l=20n nfin=2 $ fast enough for the unit at the top band
-Cf53 sf53 vss {0.566f*cap_scale} $ 63 units span 2.7 to 3.5 band steps
-Nf54 pos3 fine54 sf54 vss nmos_slvt l=20n nfin=2 $ fast enough for the unit at the top band
-Cf54 sf54 vss {0.566f*cap_scale} $ 63 units span 2.7 to 3.5 band steps
-Nf55 neg3 fine55 sf55 vss nmos_slvt l=20n nfin=2 $ fast enough for the unit at the top band
-Cf55 sf55 vss {0.566f*cap_scale} $ 63 units span 2.7 to 3.5 band steps
-Nf56 pos0 fine56 sf56 vss nmos_slvt l=20n nfin=2 $ fast enough for the unit at the top band
-Cf56 sf56 vss {0.566f*cap_scale} $ 63 units span 2.7 to 3.5 band steps
-Nf57 neg0 fine57 sf57 vss nmos_slvt l=20n nfin=2 $ fast enough for the unit at the top band
-Cf57 sf57 vss {0.566f*cap_scale} $ 63 units span 2.7 to 3.5 band steps
-Nf58 pos2 fine58 sf58 vss nmos_slvt l=20n nfin=2 $ fast enough for the unit at the top band
-Cf58 sf58 vss {0.566f*cap_scale} $ 63 units span 2.7 to 3.5 band steps
-Nf59 neg2 fine59 sf59 vss nmos_slvt l=20n nfin=2 $ fast enough for the unit at the top band
-Cf59 sf59 vss {0.566f*cap_scale} $ 63 units span 2.7 to 3.5 band steps
-Nf60 pos1 fine60 sf60 vss nmos_slvt l=20n nfin=2 $ fast enough for the unit at the top band
-Cf60 sf60 vss {0.566f*cap_scale} $ 63 units span 2.7 to 3.5 band steps
-Nf61 neg1 fine61 sf61 vss nmos_slvt l=20n nfin=2 $ fast enough for the unit at the top band
-Cf61 sf61 vss {0.566f*cap_scale} $ 63 units span 2.7 to 3.5 band steps
-Nf62 pos3 fine62 sf62 vss nmos_slvt l=20n nfin=2 $ fast enough for the unit at the top band
-Cf62 sf62 vss {0.566f*cap_scale} $ 63 units span 2.7 to 3.5 band steps
-
-* PLATE BLEED
-* An off switch leaves its plate floating and the operating point then fails to converge.
-* A 1 GOhm path to vss fixes that and draws under 1 nA each.
-Rk_sb0_pos0 sb0_pos0 vss {1g*res_scale} $ DC path only
-Rk_sb0_pos1 sb0_pos1 vss {1g*res_scale} $ DC path only
-Rk_sb0_pos2 sb0_pos2 vss {1g*res_scale} $ DC path only
-Rk_sb0_pos3 sb0_pos3 vss {1g*res_scale} $ DC path only
-Rk_sb0_neg0 sb0_neg0 vss {1g*res_scale} $ DC path only
-Rk_sb0_neg1 sb0_neg1 vss {1g*res_scale} $ DC path only
-Rk_sb0_neg2 sb0_neg2 vss {1g*res_scale} $ DC path only
-Rk_sb0_neg3 sb0_neg3 vss {1g*res_scale} $ DC path only
-Rk_sb1_pos0 sb1_pos0 vss {1g*res_scale} $ DC path only
-Rk_sb1_pos1 sb1_pos1 vss {1g*res_scale} $ DC path only
-Rk_sb1_pos2 sb1_pos2 vss {1g*res_scale} $ DC path only
-Rk_sb1_pos3 sb1_pos3 vss {1g*res_scale} $ DC path only
-Rk_sb1_neg0 sb1_neg0 vss {1g*res_scale} $ DC path only
-Rk_sb1_neg1 sb1_neg1 vss {1g*res_scale} $ DC path only
-Rk_sb1_neg2 sb1_neg2 vss {1g*res_scale} $ DC path only
-Rk_sb1_neg3 sb1_neg3 vss {1g*res_scale} $ DC path only
-Rk_sb2_pos0 sb2_pos0 vss {1g*res_scale} $ DC path only
-Rk_sb2_pos1 sb2_pos1 vss {1g*res_scale} $ DC path only
-Rk_sb2_pos2 sb2_pos2 vss {1g*res_scale} $ DC path only
-Rk_sb2_pos3 sb2_pos3 vss {1g*res_scale} $ DC path only
-Rk_sb2_neg0 sb2_neg0 vss {1g*res_scale} $ DC path only
-Rk_sb2_neg1 sb2_neg1 vss {1g*res_scale} $ DC path only
-Rk_sb2_neg2 sb2_neg2 vss {1g*res_scale} $ DC path only
-Rk_sb2_neg3 sb2_neg3 vss {1g*res_scale} $ DC path only
-Rk_sb3_pos0 sb3_pos0 vss {1g*res_scale} $ DC path only
-Rk_sb3_pos1 sb3_pos1 vss {1g*res_scale} $ DC path only
-Rk_sb3_pos2 sb3_pos2 vss {1g*res_scale} $ DC path only
-Rk_sb3_pos3 sb3_pos3 vss {1g*res_scale} $ DC path only
-Rk_sb3_neg0 sb3_neg0 vss {1g*res_scale} $ DC path only
-Rk_sb3_neg1 sb3_neg1 vss {1g*res_scale} $ DC path only
-Rk_sb3_neg2 sb3_neg2 vss {1g*res_scale} $ DC path only
-Rk_sb3_neg3 sb3_neg3 vss {1g*res_scale} $ DC path only
-Rk_sb4_pos0 sb4_pos0 vss {1g*res_scale} $ DC path only
-Rk_sb4_pos1 sb4_pos1 vss {1g*res_scale} $ DC path only
-Rk_sb4_pos2 sb4_pos2 vss {1g*res_scale} $ DC path only
-Rk_sb4_pos3 sb4_pos3 vss {1g*res_scale} $ DC path only
-Rk_sb4_neg0 sb4_neg0 vss {1g*res_scale} $ DC path only
-Rk_sb4_neg1 sb4_neg1 vss {1g*res_scale} $ DC path only
-Rk_sb4_neg2 sb4_neg2 vss {1g*res_scale} $ DC path only
-Rk_sb4_neg3 sb4_neg3 vss {1g*res_scale} $ DC path only
-Rk_sb5_pos0 sb5_pos0 vss {1g*res_scale} $ DC path only
-Rk_sb5_pos1 sb5_pos1 vss {1g*res_scale} $ DC path only
-Rk_sb5_pos2 sb5_pos2 vss {1g*res_scale} $ DC path only
-Rk_sb5_pos3 sb5_pos3 vss {1g*res_scale} $ DC path only
-Rk_sb5_neg0 sb5_neg0 vss {1g*res_scale} $ DC path only
-Rk_sb5_neg1 sb5_neg1 vss {1g*res_scale} $ DC path only
-Rk_sb5_neg2 sb5_neg2 vss {1g*res_scale} $ DC path only
-Rk_sb5_neg3 sb5_neg3 vss {1g*res_scale} $ DC path only
-Rk_sf0 sf0 vss {1g*res_scale} $ DC path only
-Rk_sf1 sf1 vss {1g*res_scale} $ DC path only
-Rk_sf2 sf2 vss {1g*res_scale} $ DC path only
-Rk_sf3 sf3 vss {1g*res_scale} $ DC path only
-Rk_sf4 sf4 vss {1g*res_scale} $ DC path only
-Rk_sf5 sf5 vss {1g*res_scale} $ DC path only
-Rk_sf6 sf6 vss {1g*res_scale} $ DC path only
-Rk_sf7 sf7 vss {1g*res_scale} $ DC path only
-Rk_sf8 sf8 vss {1g*res_scale} $ DC path only
-Rk_sf9 sf9 vss {1g*res_scale} $ DC path only
-Rk_sf10 sf10 vss {1g*res_scale} $ DC path only
-Rk_sf11 sf11 vss {1g*res_scale} $ DC path only
-Rk_sf12 sf12 vss {1g*res_scale} $ DC path only
-Rk_sf13 sf13 vss {1g*res_scale} $ DC path only
-Rk_sf14 sf14 vss {1g*res_scale} $ DC path only
-Rk_sf15 sf15 vss {1g*res_scale} $ DC path only
-Rk_sf16 sf16 vss {1g*res_scale} $ DC path only
-Rk_sf17 sf17 vss {1g*res_scale} $ DC path only
-Rk_sf18 sf18 vss {1g*res_scale} $ DC path only
-Rk_sf19 sf19 vss {1g*res_scale} $ DC path only
-Rk_sf20 sf20 vss {1g*res_scale} $ DC path only
-Rk_sf21 sf21 vss {1g*res_scale} $ DC path only
-Rk_sf22 sf22 vss {1g*res_scale} $ DC path only
-Rk_sf23 sf23 vss {1g*res_scale} $ DC path only
-Rk_sf24 sf24 vss {1g*res_scale} $ DC path only
-Rk_sf25 sf25 vss {1g*res_scale} $ DC path only
-Rk_sf26 sf26 vss {1g*res_scale} $ DC path only
-Rk_sf27 sf27 vss {1g*res_scale} $ DC path only
-Rk_sf28 sf28 vss {1g*res_scale} $ DC path only
-Rk_sf29 sf29 vss {1g*res_scale} $ DC path only
-Rk_sf30 sf30 vss {1g*res_scale} $ DC path only
-Rk_sf31 sf31 vss {1g*res_scale} $ DC path only
-Rk_sf32 sf32 vss {1g*res_scale} $ DC path only
-Rk_sf33 sf33 vss {1g*res_scale} $ DC path only
-Rk_sf34 sf34 vss {1g*res_scale} $ DC path only
-Rk_sf35 sf35 vss {1g*res_scale} $ DC path only
-Rk_sf36 sf36 vss {1g*res_scale} $ DC path only
-Rk_sf37 sf37 vss {1g*res_scale} $ DC path only
-Rk_sf38 sf38 vss {1g*res_scale} $ DC path only
-Rk_sf39 sf39 vss {1g*res_scale} $ DC path only
-Rk_sf40 sf40 vss {1g*res_scale} $ DC path only
-Rk_sf41 sf41 vss {1g*res_scale} $ DC path only
-Rk_sf42 sf42 vss {1g*res_scale} $ DC path only
-Rk_sf43 sf43 vss {1g*res_scale} $ DC path only
-Rk_sf44 sf44 vss {1g*res_scale} $ DC path only
-Rk_sf45 sf45 vss {1g*res_scale} $ DC path only
-Rk_sf46 sf46 vss {1g*res_scale} $ DC path only
-Rk_sf47 sf47 vss {1g*res_scale} $ DC path only
-Rk_sf48 sf48 vss {1g*res_scale} $ DC path only
-Rk_sf49 sf49 vss {1g*res_scale} $ DC path only
-Rk_sf50 sf50 vss {1g*res_scale} $ DC path only
-Rk_sf51 sf51 vss {1g*res_scale} $ DC path only
-Rk_sf52 sf52 vss {1g*res_scale} $ DC path only
-Rk_sf53 sf53 vss {1g*res_scale} $ DC path only
-Rk_sf54 sf54 vss {1g*res_scale} $ DC path only
-Rk_sf55 sf55 vss {1g*res_scale} $ DC path only
-Rk_sf56 sf56 vss {1g*res_scale} $ DC path only
-Rk_sf57 sf57 vss {1g*res_scale} $ DC path only
-Rk_sf58 sf58 vss {1g*res_scale} $ DC path only
-Rk_sf59 sf59 vss {1g*res_scale} $ DC path only
-Rk_sf60 sf60 vss {1g*res_scale} $ DC path only
-Rk_sf61 sf61 vss {1g*res_scale} $ DC path only
-Rk_sf62 sf62 vss {1g*res_scale} $ DC path only
+Xf0 pos0 fine0 vss ring_fine
+Xf1 neg0 fine1 vss ring_fine
+Xf2 pos2 fine2 vss ring_fine
+Xf3 neg2 fine3 vss ring_fine
+Xf4 pos1 fine4 vss ring_fine
+Xf5 neg1 fine5 vss ring_fine
+Xf6 pos3 fine6 vss ring_fine
+Xf7 neg3 fine7 vss ring_fine
+Xf8 pos0 fine8 vss ring_fine
+Xf9 neg0 fine9 vss ring_fine
+Xf10 pos2 fine10 vss ring_fine
+Xf11 neg2 fine11 vss ring_fine
+Xf12 pos1 fine12 vss ring_fine
+Xf13 neg1 fine13 vss ring_fine
+Xf14 pos3 fine14 vss ring_fine
+Xf15 neg3 fine15 vss ring_fine
+Xf16 pos0 fine16 vss ring_fine
+Xf17 neg0 fine17 vss ring_fine
+Xf18 pos2 fine18 vss ring_fine
+Xf19 neg2 fine19 vss ring_fine
+Xf20 pos1 fine20 vss ring_fine
+Xf21 neg1 fine21 vss ring_fine
+Xf22 pos3 fine22 vss ring_fine
+Xf23 neg3 fine23 vss ring_fine
+Xf24 pos0 fine24 vss ring_fine
+Xf25 neg0 fine25 vss ring_fine
+Xf26 pos2 fine26 vss ring_fine
+Xf27 neg2 fine27 vss ring_fine
+Xf28 pos1 fine28 vss ring_fine
+Xf29 neg1 fine29 vss ring_fine
+Xf30 pos3 fine30 vss ring_fine
+Xf31 neg3 fine31 vss ring_fine
+Xf32 pos0 fine32 vss ring_fine
+Xf33 neg0 fine33 vss ring_fine
+Xf34 pos2 fine34 vss ring_fine
+Xf35 neg2 fine35 vss ring_fine
+Xf36 pos1 fine36 vss ring_fine
+Xf37 neg1 fine37 vss ring_fine
+Xf38 pos3 fine38 vss ring_fine
+Xf39 neg3 fine39 vss ring_fine
+Xf40 pos0 fine40 vss ring_fine
+Xf41 neg0 fine41 vss ring_fine
+Xf42 pos2 fine42 vss ring_fine
+Xf43 neg2 fine43 vss ring_fine
+Xf44 pos1 fine44 vss ring_fine
+Xf45 neg1 fine45 vss ring_fine
+Xf46 pos3 fine46 vss ring_fine
+Xf47 neg3 fine47 vss ring_fine
+Xf48 pos0 fine48 vss ring_fine
+Xf49 neg0 fine49 vss ring_fine
+Xf50 pos2 fine50 vss ring_fine
+Xf51 neg2 fine51 vss ring_fine
+Xf52 pos1 fine52 vss ring_fine
+Xf53 neg1 fine53 vss ring_fine
+Xf54 pos3 fine54 vss ring_fine
+Xf55 neg3 fine55 vss ring_fine
+Xf56 pos0 fine56 vss ring_fine
+Xf57 neg0 fine57 vss ring_fine
+Xf58 pos2 fine58 vss ring_fine
+Xf59 neg2 fine59 vss ring_fine
+Xf60 pos1 fine60 vss ring_fine
+Xf61 neg1 fine61 vss ring_fine
+Xf62 pos3 fine62 vss ring_fine
 
 * WIRE LOAD
 Cw_pos0 pos0 vss {cwire}
@@ -450,122 +178,89 @@ Cw_ph4 ph4 vss {cwire}
 Cw_ph5 ph5 vss {cwire}
 Cw_ph6 ph6 vss {cwire}
 Cw_ph7 ph7 vss {cwire}
-Cw_dummy1 dummy1 vss {cwire}
-Cw_dummy2 dummy2 vss {cwire}
-Cw_dummy3 dummy3 vss {cwire}
-Cw_dummy4 dummy4 vss {cwire}
-Cw_dummy5 dummy5 vss {cwire}
-Cw_dummy6 dummy6 vss {cwire}
-Cw_dummy7 dummy7 vss {cwire}
-Cw_sb0_pos0 sb0_pos0 vss {cwire}
-Cw_sb0_pos1 sb0_pos1 vss {cwire}
-Cw_sb0_pos2 sb0_pos2 vss {cwire}
-Cw_sb0_pos3 sb0_pos3 vss {cwire}
-Cw_sb0_neg0 sb0_neg0 vss {cwire}
-Cw_sb0_neg1 sb0_neg1 vss {cwire}
-Cw_sb0_neg2 sb0_neg2 vss {cwire}
-Cw_sb0_neg3 sb0_neg3 vss {cwire}
-Cw_sb1_pos0 sb1_pos0 vss {cwire}
-Cw_sb1_pos1 sb1_pos1 vss {cwire}
-Cw_sb1_pos2 sb1_pos2 vss {cwire}
-Cw_sb1_pos3 sb1_pos3 vss {cwire}
-Cw_sb1_neg0 sb1_neg0 vss {cwire}
-Cw_sb1_neg1 sb1_neg1 vss {cwire}
-Cw_sb1_neg2 sb1_neg2 vss {cwire}
-Cw_sb1_neg3 sb1_neg3 vss {cwire}
-Cw_sb2_pos0 sb2_pos0 vss {cwire}
-Cw_sb2_pos1 sb2_pos1 vss {cwire}
-Cw_sb2_pos2 sb2_pos2 vss {cwire}
-Cw_sb2_pos3 sb2_pos3 vss {cwire}
-Cw_sb2_neg0 sb2_neg0 vss {cwire}
-Cw_sb2_neg1 sb2_neg1 vss {cwire}
-Cw_sb2_neg2 sb2_neg2 vss {cwire}
-Cw_sb2_neg3 sb2_neg3 vss {cwire}
-Cw_sb3_pos0 sb3_pos0 vss {cwire}
-Cw_sb3_pos1 sb3_pos1 vss {cwire}
-Cw_sb3_pos2 sb3_pos2 vss {cwire}
-Cw_sb3_pos3 sb3_pos3 vss {cwire}
-Cw_sb3_neg0 sb3_neg0 vss {cwire}
-Cw_sb3_neg1 sb3_neg1 vss {cwire}
-Cw_sb3_neg2 sb3_neg2 vss {cwire}
-Cw_sb3_neg3 sb3_neg3 vss {cwire}
-Cw_sb4_pos0 sb4_pos0 vss {cwire}
-Cw_sb4_pos1 sb4_pos1 vss {cwire}
-Cw_sb4_pos2 sb4_pos2 vss {cwire}
-Cw_sb4_pos3 sb4_pos3 vss {cwire}
-Cw_sb4_neg0 sb4_neg0 vss {cwire}
-Cw_sb4_neg1 sb4_neg1 vss {cwire}
-Cw_sb4_neg2 sb4_neg2 vss {cwire}
-Cw_sb4_neg3 sb4_neg3 vss {cwire}
-Cw_sb5_pos0 sb5_pos0 vss {cwire}
-Cw_sb5_pos1 sb5_pos1 vss {cwire}
-Cw_sb5_pos2 sb5_pos2 vss {cwire}
-Cw_sb5_pos3 sb5_pos3 vss {cwire}
-Cw_sb5_neg0 sb5_neg0 vss {cwire}
-Cw_sb5_neg1 sb5_neg1 vss {cwire}
-Cw_sb5_neg2 sb5_neg2 vss {cwire}
-Cw_sb5_neg3 sb5_neg3 vss {cwire}
-Cw_sf0 sf0 vss {cwire}
-Cw_sf1 sf1 vss {cwire}
-Cw_sf2 sf2 vss {cwire}
-Cw_sf3 sf3 vss {cwire}
-Cw_sf4 sf4 vss {cwire}
-Cw_sf5 sf5 vss {cwire}
-Cw_sf6 sf6 vss {cwire}
-Cw_sf7 sf7 vss {cwire}
-Cw_sf8 sf8 vss {cwire}
-Cw_sf9 sf9 vss {cwire}
-Cw_sf10 sf10 vss {cwire}
-Cw_sf11 sf11 vss {cwire}
-Cw_sf12 sf12 vss {cwire}
-Cw_sf13 sf13 vss {cwire}
-Cw_sf14 sf14 vss {cwire}
-Cw_sf15 sf15 vss {cwire}
-Cw_sf16 sf16 vss {cwire}
-Cw_sf17 sf17 vss {cwire}
-Cw_sf18 sf18 vss {cwire}
-Cw_sf19 sf19 vss {cwire}
-Cw_sf20 sf20 vss {cwire}
-Cw_sf21 sf21 vss {cwire}
-Cw_sf22 sf22 vss {cwire}
-Cw_sf23 sf23 vss {cwire}
-Cw_sf24 sf24 vss {cwire}
-Cw_sf25 sf25 vss {cwire}
-Cw_sf26 sf26 vss {cwire}
-Cw_sf27 sf27 vss {cwire}
-Cw_sf28 sf28 vss {cwire}
-Cw_sf29 sf29 vss {cwire}
-Cw_sf30 sf30 vss {cwire}
-Cw_sf31 sf31 vss {cwire}
-Cw_sf32 sf32 vss {cwire}
-Cw_sf33 sf33 vss {cwire}
-Cw_sf34 sf34 vss {cwire}
-Cw_sf35 sf35 vss {cwire}
-Cw_sf36 sf36 vss {cwire}
-Cw_sf37 sf37 vss {cwire}
-Cw_sf38 sf38 vss {cwire}
-Cw_sf39 sf39 vss {cwire}
-Cw_sf40 sf40 vss {cwire}
-Cw_sf41 sf41 vss {cwire}
-Cw_sf42 sf42 vss {cwire}
-Cw_sf43 sf43 vss {cwire}
-Cw_sf44 sf44 vss {cwire}
-Cw_sf45 sf45 vss {cwire}
-Cw_sf46 sf46 vss {cwire}
-Cw_sf47 sf47 vss {cwire}
-Cw_sf48 sf48 vss {cwire}
-Cw_sf49 sf49 vss {cwire}
-Cw_sf50 sf50 vss {cwire}
-Cw_sf51 sf51 vss {cwire}
-Cw_sf52 sf52 vss {cwire}
-Cw_sf53 sf53 vss {cwire}
-Cw_sf54 sf54 vss {cwire}
-Cw_sf55 sf55 vss {cwire}
-Cw_sf56 sf56 vss {cwire}
-Cw_sf57 sf57 vss {cwire}
-Cw_sf58 sf58 vss {cwire}
-Cw_sf59 sf59 vss {cwire}
-Cw_sf60 sf60 vss {cwire}
-Cw_sf61 sf61 vss {cwire}
-Cw_sf62 sf62 vss {cwire}
-.ends
+.ends ring
+
+.subckt ring_stage in_pos in_neg out_pos out_neg vdd vss
+Nmn_pos out_pos in_pos vss vss nmos_rvt l=40n nfin=48 $ 40 nm for flicker, width sets the top band
+Nmp_pos out_pos in_pos vdd vdd pmos_rvt l=40n nfin=48 $ same drive as the nmos
+Nmn_neg out_neg in_neg vss vss nmos_rvt l=40n nfin=48 $ mirror of the pos side
+Nmp_neg out_neg in_neg vdd vdd pmos_rvt l=40n nfin=48 $ mirror of the pos side
+Nkn_pos out_pos out_neg vss vss nmos_rvt l=40n nfin=36 $ 3/4 of the drive breaks the common-mode latch
+Nkp_pos out_pos out_neg vdd vdd pmos_rvt l=40n nfin=36 $ same as the keeper nmos
+Nkn_neg out_neg out_pos vss vss nmos_rvt l=40n nfin=36 $ mirror keeper
+Nkp_neg out_neg out_pos vdd vdd pmos_rvt l=40n nfin=36 $ mirror keeper
+.ends ring_stage
+
+.subckt ring_tap in out vdd vss
+Ntn out in vss vss nmos_rvt l=20n nfin=8 $ 8 fins at 20 nm keep the tap's threshold mismatch within the detection-path budget
+Ntp out in vdd vdd pmos_rvt l=20n nfin=8 $ balanced rise and fall
+.ends ring_tap
+
+.subckt ring_clock_load in vdd vss
+Ndn_div div in vss vss nmos_rvt l=20n nfin=4 $ copy of the divider's clock input
+Ndp_div div in vdd vdd pmos_rvt l=20n nfin=4 $ copy of the divider's clock input
+Ndn_ret ret in vss vss nmos_rvt l=20n nfin=7 $ weighs like the retime flop's stacked 10 clock fins, mean of both edges
+Ndp_ret ret in vdd vdd pmos_rvt l=20n nfin=2 $ the retime flop's 2 pmos clock fins
+Cw_div div vss {cwire}
+Cw_ret ret vss {cwire}
+.ends ring_clock_load
+
+.subckt ring_output_load in vdd vss
+Ndn_div div in vss vss nmos_rvt l=20n nfin=2 $ with the output buffer's 2 fins, the divider's 4
+Ndp_div div in vdd vdd pmos_rvt l=20n nfin=2 $ with the output buffer's 2 fins, the divider's 4
+Ndn_ret ret in vss vss nmos_rvt l=20n nfin=7 $ weighs like the retime flop's stacked 10 clock fins, mean of both edges
+Ndp_ret ret in vdd vdd pmos_rvt l=20n nfin=2 $ the retime flop's 2 pmos clock fins
+Cw_div div vss {cwire}
+Cw_ret ret vss {cwire}
+.ends ring_output_load
+
+* An off switch leaves its plate floating and the operating point then fails to converge.
+* The 1 GOhm bleed gives it a DC path and draws under 1 nA.
+.subckt ring_band0 node code vss
+Nsw node code plate vss nmos_slvt l=20n nfin=2 $ 2 fins per unit, so every bit sees the same RC and the binary weights hold
+Cunit plate vss {2.63f*cap_scale} $ sets band 63 at ff_cold about 10% below 2.4 GHz
+Rbleed plate vss {1g*res_scale} $ DC path only
+Cw_plate plate vss {cwire}
+.ends ring_band0
+
+.subckt ring_band1 node code vss
+Nsw node code plate vss nmos_slvt l=20n nfin=4 $ 4 fins for weight 2
+Cunit plate vss {5.26f*cap_scale} $ weight 2
+Rbleed plate vss {1g*res_scale} $ DC path only
+Cw_plate plate vss {cwire}
+.ends ring_band1
+
+.subckt ring_band2 node code vss
+Nsw node code plate vss nmos_slvt l=20n nfin=8 $ 8 fins for weight 4
+Cunit plate vss {10.52f*cap_scale} $ weight 4
+Rbleed plate vss {1g*res_scale} $ DC path only
+Cw_plate plate vss {cwire}
+.ends ring_band2
+
+.subckt ring_band3 node code vss
+Nsw node code plate vss nmos_slvt l=20n nfin=16 $ 16 fins for weight 8
+Cunit plate vss {21.04f*cap_scale} $ weight 8
+Rbleed plate vss {1g*res_scale} $ DC path only
+Cw_plate plate vss {cwire}
+.ends ring_band3
+
+.subckt ring_band4 node code vss
+Nsw node code plate vss nmos_slvt l=20n nfin=32 $ 32 fins for weight 16
+Cunit plate vss {42.08f*cap_scale} $ weight 16
+Rbleed plate vss {1g*res_scale} $ DC path only
+Cw_plate plate vss {cwire}
+.ends ring_band4
+
+.subckt ring_band5 node code vss
+Nsw node code plate vss nmos_slvt l=20n nfin=64 $ 64 fins for weight 32
+Cunit plate vss {84.16f*cap_scale} $ weight 32
+Rbleed plate vss {1g*res_scale} $ DC path only
+Cw_plate plate vss {cwire}
+.ends ring_band5
+
+.subckt ring_fine node code vss
+Nsw node code plate vss nmos_slvt l=20n nfin=2 $ fast enough for the unit at the top band
+Cunit plate vss {0.62f*cap_scale} $ 63 units span about 3 band steps, one unit stays under 0.25% up to 3.6 GHz
+Rbleed plate vss {1g*res_scale} $ DC path only
+Cw_plate plate vss {cwire}
+.ends ring_fine
