@@ -1,12 +1,12 @@
 Divider testbench: ratio, first edge, clk to div_raw, pair count and power
 * tt
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .temp 25
 .param vdd=0.7
 .param res_scale=1.0
 .param cap_scale=1.0
-.include "/work/main/circuits/wireload.sp"
-.include "/work/main/circuits/divider.sp"
+.include ../circuits/wireload.sp
+.include ../circuits/divider.sp
 
 * STIMULUS
 * Edges of div_rst and cnt_en sit three quarters into a clk period, away from
@@ -45,6 +45,8 @@ Npload div_load div_raw vdd vdd pmos_rvt l=20n nfin=2
 .option method=trap
 
 .control
+pre_osdi $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi
+set num_threads=1
 set noaskquit
 
 * Every run starts with uic under div_rst. The dynamic nodes have no unique
