@@ -1,16 +1,21 @@
 bbpd testbench: offset sweep and replica path against the real path
+.control
+pre_osdi $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi
+set num_threads=1
+.endc
 * tt
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .temp 25
 .param vdd=0.7
 .param res_scale=1.0
 .param cap_scale=1.0
-.include "/work/main/circuits/wireload.sp"
+.include ../circuits/wireload.sp
 
-.include /work/main/circuits/refbuf.sp
-.include /work/main/circuits/injgen.sp
-.include /work/main/circuits/retime.sp
-.include /work/main/circuits/bbpd.sp
+.include ../circuits/refbuf.sp
+.include ../circuits/injgen.sp
+.include ../circuits/retime.sp
+.include ../circuits/bbpd.sp
+.include ../circuits/ring.sp
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -28,14 +33,15 @@ Cw_ref_clk ref_clk 0 {cwire}
 * REAL PATH
 Ven inj_en 0 {vdd}
 Xinjgen ref_clk inj_en inj_pulse vdd 0 injgen
-Nn_ring_inj 0 inj_pulse 0 0 nmos_rvt l=20n nfin=6
+Nn_ring_inj half inj_pulse half 0 nmos_slvt l=20n nfin=6
 Cw_inj_pulse inj_pulse 0 0.3f
 
-* Stand-in for ring node neg0 (56 ps edges as at 3.2 GHz), its tap buffer and the divider clock input.
+* Stand-in for ring node neg0 (56 ps edges as at 3.2 GHz), the ring's own tap buffer and the divider clock input.
+* The epsilon printed here rests on this stand-in edge. The detector bench (python3 -m pavett.detector)
+* measures it with the ring itself at lock.
 Vnode node_src 0 pulse({vdd} 0 500p 56p 56p 100.25p 312.5p)
 Rnode node_src node 1k
-Np_tap ph0 node vdd vdd pmos_rvt l=20n nfin=2
-Nn_tap ph0 node 0 0 nmos_rvt l=20n nfin=2
+Xtap node ph0 vdd 0 ring_tap
 Np_div div_load ph0 vdd vdd pmos_rvt l=20n nfin=4
 Nn_div div_load ph0 0 0 nmos_rvt l=20n nfin=4
 Cw_ph0 ph0 0 {cwire}

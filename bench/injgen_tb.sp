@@ -1,16 +1,21 @@
 injgen testbench: pulse width, centre delay, gating and power
+.control
+pre_osdi $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi
+set num_threads=1
+.endc
 * tt
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .temp 25
 .param vdd=0.7
 .param res_scale=1.0
 .param cap_scale=1.0
-.include "/work/main/circuits/wireload.sp"
+.include ../circuits/wireload.sp
 
-.include /work/main/circuits/refbuf.sp
-.include /work/main/circuits/injgen.sp
+.include ../circuits/refbuf.sp
+.include ../circuits/injgen.sp
 
 * SUPPLIES
+Vhalf half 0 {vdd/2}
 Vdd vdd 0 {vdd}
 Vdd_injgen vdd_injgen 0 {vdd}
 
@@ -26,7 +31,7 @@ Ren en_src inj_en 1k
 
 * BLOCK AND THE RING INJECTION GATE
 Xinjgen ref_clk inj_en inj_pulse vdd_injgen 0 injgen
-Nn_ring_inj 0 inj_pulse 0 0 nmos_rvt l=20n nfin=6
+Nn_ring_inj half inj_pulse half 0 nmos_slvt l=20n nfin=6
 Cw_inj_pulse inj_pulse 0 0.3f
 
 .option method=trap rshunt=1e9

@@ -1,13 +1,17 @@
 outbuf testbench: duty cycle, edges and power at 3.2 GHz
+.control
+pre_osdi $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi
+set num_threads=1
+.endc
 * tt
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .temp 25
 .param vdd=0.7
 .param res_scale=1.0
 .param cap_scale=1.0
-.include "/work/main/circuits/wireload.sp"
+.include ../circuits/wireload.sp
 
-.include /work/main/circuits/outbuf.sp
+.include ../circuits/outbuf.sp
 
 * SUPPLIES
 Vdd_outbuf vdd_outbuf 0 {vdd}

@@ -1,17 +1,22 @@
 refbuf testbench: delay, output edges and power
+.control
+pre_osdi $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi
+set num_threads=1
+.endc
 * tt
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .temp 25
 .param vdd=0.7
 .param res_scale=1.0
 .param cap_scale=1.0
-.include "/work/main/circuits/wireload.sp"
+.include ../circuits/wireload.sp
 
-.include /work/main/circuits/refbuf.sp
-.include /work/main/circuits/injgen.sp
-.include /work/main/circuits/bbpd.sp
+.include ../circuits/refbuf.sp
+.include ../circuits/injgen.sp
+.include ../circuits/bbpd.sp
 
 * SUPPLIES
+Vhalf half 0 {vdd/2}
 Vdd_refbuf vdd_refbuf 0 {vdd}
 Vdd vdd 0 {vdd}
 
@@ -23,7 +28,7 @@ Rref ref_src ref_in 500
 Xrefbuf ref_in ref_clk vdd_refbuf 0 refbuf
 Cw_ref_clk ref_clk 0 {cwire}
 Xinjgen ref_clk vdd inj_pulse vdd 0 injgen
-Nn_ring_inj 0 inj_pulse 0 0 nmos_rvt l=20n nfin=6
+Nn_ring_inj half inj_pulse half 0 nmos_slvt l=20n nfin=6
 Xbbpd ref_clk 0 early vdd 0 bbpd
 
 .option method=trap rshunt=1e9

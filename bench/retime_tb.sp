@@ -1,24 +1,28 @@
 retime testbench: clock-to-Q and power at 3.2 GHz
+.control
+pre_osdi $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi
+set num_threads=1
+.endc
 * tt
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .temp 25
 .param vdd=0.7
 .param res_scale=1.0
 .param cap_scale=1.0
-.include "/work/main/circuits/wireload.sp"
+.include ../circuits/wireload.sp
 
-.include /work/main/circuits/retime.sp
+.include ../circuits/retime.sp
+.include ../circuits/ring.sp
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
 Vdd_retime vdd_retime 0 {vdd}
 
 * CLOCK
-* Stand-in for ring node neg0 (56 ps edges as at 3.2 GHz), its tap buffer and the divider clock input.
+* Stand-in for ring node neg0 (56 ps edges as at 3.2 GHz), the ring's own tap buffer and the divider clock input.
 Vnode node_src 0 pulse({vdd} 0 500p 56p 56p 100.25p 312.5p)
 Rnode node_src node 1k
-Np_tap ph0 node vdd vdd pmos_rvt l=20n nfin=2
-Nn_tap ph0 node 0 0 nmos_rvt l=20n nfin=2
+Xtap node ph0 vdd 0 ring_tap
 Np_div div_load ph0 vdd vdd pmos_rvt l=20n nfin=4
 Nn_div div_load ph0 0 0 nmos_rvt l=20n nfin=4
 Cw_ph0 ph0 0 {cwire}
@@ -33,8 +37,8 @@ Cw_div_raw div_raw 0 {cwire}
 * BLOCK AND THE BBPD INPUT INVERTER
 Xretime div_raw ph0 div_clk vdd_retime 0 retime
 Cw_div_clk div_clk 0 {cwire}
-Np_load div_b div_clk vdd vdd pmos_rvt l=20n nfin=2
-Nn_load div_b div_clk 0 0 nmos_rvt l=20n nfin=2
+Np_load div_b div_clk vdd vdd pmos_rvt l=20n nfin=12
+Nn_load div_b div_clk 0 0 nmos_rvt l=20n nfin=12
 Cw_div_b div_b 0 {cwire}
 
 .option method=trap rshunt=1e9

@@ -1,24 +1,25 @@
 .subckt bbpd ref_clk div_clk early vdd vss
 * REPLICA OF THE INJGEN NAND AND DRIVER
-Np_ref rep_gate_b ref_clk vdd vdd pmos_rvt l=20n nfin=2 $ copy of injgen
-Np_dly rep_gate_b vdd vdd vdd pmos_rvt l=20n nfin=2 $ copy of injgen, delayed input held high
-Np_en rep_gate_b vdd vdd vdd pmos_rvt l=20n nfin=1 $ copy of injgen, enable held high
-Nn_ref rep_gate_b ref_clk rep_stack1 vss nmos_rvt l=20n nfin=3 $ copy of injgen
-Nn_dly rep_stack1 vdd rep_stack2 vss nmos_rvt l=20n nfin=3 $ copy of injgen
-Nn_en rep_stack2 vdd vss vss nmos_rvt l=20n nfin=3 $ copy of injgen
-Np_drv rep_pulse rep_gate_b vdd vdd pmos_rvt l=20n nfin=4 $ copy of injgen
-Nn_drv rep_pulse rep_gate_b vss vss nmos_rvt l=20n nfin=4 $ copy of injgen
-Nn_inj vss rep_pulse vss vss nmos_rvt l=20n nfin=6 $ stands in for the ring injection gate
+* The pull-down stack and the driver are four and six times injgen's, which cuts their
+* mismatch. The half-pulse stage below absorbs the difference in delay.
+Np_ref rep_gate_b ref_clk vdd vdd pmos_rvt l=20n nfin=2 $ as injgen, restores rep_gate_b after ref_clk falls
+Np_dly rep_gate_b vdd vdd vdd pmos_rvt l=20n nfin=8 $ as injgen, delayed input held high
+Np_en rep_gate_b vdd vdd vdd pmos_rvt l=20n nfin=1 $ as injgen, enable held high
+Nn_ref rep_gate_b ref_clk rep_stack1 vss nmos_rvt l=20n nfin=24 $ 4x injgen: its threshold moves the replica edge
+Nn_dly rep_stack1 vdd rep_stack2 vss nmos_rvt l=20n nfin=24 $ 4x injgen, input held high
+Nn_en rep_stack2 vdd vss vss nmos_rvt l=20n nfin=24 $ 4x injgen, input held high
+Np_drv rep_pulse rep_gate_b vdd vdd pmos_rvt l=20n nfin=24 $ 6x injgen: a fast edge into the long half-pulse stage
+Nn_drv rep_pulse rep_gate_b vss vss nmos_rvt l=20n nfin=24 $ same as the pmos
 
 * HALF PULSE DELAY
 * One long inverter gives both the half pulse width and a ring-node-like edge into the tap copy.
 * No capacitor is placed on rep_node because it would follow cap_scale, while the ring node edge at lock does not.
-Np_half rep_node rep_pulse vdd vdd pmos_rvt l=150n nfin=1 $ 150 nm: sets the replica delay equal to the real path at tt
-Nn_half rep_node rep_pulse vss vss nmos_rvt l=150n nfin=1 $ 150 nm: same as the pmos
+Np_half rep_node rep_pulse vdd vdd pmos_rvt l=213n nfin=16 $ 213 nm: replica delay equal to the real path at tt, 16 fins for mismatch
+Nn_half rep_node rep_pulse vss vss nmos_rvt l=213n nfin=16 $ same as the pmos
 
 * REPLICA OF THE RING TAP BUFFER AND ITS LOAD
-Np_tap rep_clk rep_node vdd vdd pmos_rvt l=20n nfin=2 $ copy of the ph0 tap buffer
-Nn_tap rep_clk rep_node vss vss nmos_rvt l=20n nfin=2 $ copy of the ph0 tap buffer
+Np_tap rep_clk rep_node vdd vdd pmos_rvt l=20n nfin=8 $ copy of the ph0 tap buffer
+Nn_tap rep_clk rep_node vss vss nmos_rvt l=20n nfin=8 $ copy of the ph0 tap buffer
 Np_ld rep_load rep_clk vdd vdd pmos_rvt l=20n nfin=4 $ copy of the divider clock input on ph0
 Nn_ld rep_load rep_clk vss vss nmos_rvt l=20n nfin=4 $ copy of the divider clock input on ph0
 
@@ -30,41 +31,53 @@ Np_c2 rep_hold rep_clk vdd vdd pmos_rvt l=20n nfin=1 $ copy of retime
 Nn_s2 rep_hold rep_sample_b rep_hold_mid vss nmos_rvt l=20n nfin=2 $ copy of retime
 Nn_c2 rep_hold_mid rep_clk vss vss nmos_rvt l=20n nfin=2 $ copy of retime
 Np_s3 rep_q_b rep_hold vdd vdd pmos_rvt l=20n nfin=2 $ copy of retime
-Nn_c3 rep_q_b rep_clk rep_out_mid vss nmos_rvt l=20n nfin=2 $ copy of retime
+Nn_c3 rep_q_b rep_clk rep_out_mid vss nmos_rvt l=20n nfin=8 $ copy of retime
 Nn_s3 rep_out_mid rep_hold vss vss nmos_rvt l=20n nfin=2 $ copy of retime
 Np_rst rep_q_b ref_clk vdd vdd pmos_rvt l=20n nfin=1 $ clears the replica edge while ref_clk is low
-Np_q rep_edge rep_q_b vdd vdd pmos_rvt l=20n nfin=2 $ copy of retime
-Nn_q rep_edge rep_q_b vss vss nmos_rvt l=20n nfin=2 $ copy of retime
+Np_q rep_edge rep_q_b vdd vdd pmos_rvt l=20n nfin=12 $ copy of retime
+Nn_q rep_edge rep_q_b vss vss nmos_rvt l=20n nfin=12 $ copy of retime
 
 * INPUT INVERTERS
-Np_ia ref_b rep_edge vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: same load on both detector inputs
-Nn_ia ref_b rep_edge vss vss nmos_rvt l=20n nfin=2 $ 2 fins: same load on both detector inputs
-Np_ib div_b div_clk vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: mirror of the reference side
-Nn_ib div_b div_clk vss vss nmos_rvt l=20n nfin=2 $ 2 fins: mirror of the reference side
+Np_ia ref_b rep_edge vdd vdd pmos_rvt l=20n nfin=12 $ 12 fins: fast ref_b into 32 fins of tail and pair, for mismatch
+Nn_ia ref_b rep_edge vss vss nmos_rvt l=20n nfin=12 $ 12 fins: its threshold moves the balance point
+Np_ib div_b div_clk vdd vdd pmos_rvt l=20n nfin=12 $ mirror of the reference side
+Nn_ib div_b div_clk vss vss nmos_rvt l=20n nfin=12 $ mirror of the reference side
 
 * STRONGARM RACE LATCH
-Np_tail_ref tail ref_b vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: either input turns the tail on
-Np_tail_div tail div_b vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: mirror of the reference side
-Np_in_ref ref_side ref_b tail vdd pmos_rvt l=20n nfin=2 $ 2 fins: input pair
-Np_in_div div_side div_b tail vdd pmos_rvt l=20n nfin=2 $ 2 fins: input pair
-Np_x_ref ref_win div_win ref_side vdd pmos_rvt l=20n nfin=1 $ 1 fin: regeneration
-Np_x_div div_win ref_win div_side vdd pmos_rvt l=20n nfin=1 $ 1 fin: regeneration
-Nn_x_ref ref_win div_win vss vss nmos_rvt l=20n nfin=1 $ 1 fin: regeneration, also holds the loser low
-Nn_x_div div_win ref_win vss vss nmos_rvt l=20n nfin=1 $ 1 fin: regeneration, also holds the loser low
+Np_tail_ref tail ref_b vdd vdd pmos_rvt l=20n nfin=16 $ 16 fins: either input turns the tail on
+Np_tail_div tail div_b vdd vdd pmos_rvt l=20n nfin=16 $ mirror of the reference side
+Np_in_ref ref_side ref_b tail vdd pmos_rvt l=20n nfin=16 $ 16 fins: input pair, fast side node for mismatch
+Np_in_div div_side div_b tail vdd pmos_rvt l=20n nfin=16 $ mirror of the reference side
+Nn_s1_ref ref_side ref_b side_clear_ref vss nmos_rvt l=20n nfin=1 $ empties the side node only when both inputs are low
+Nn_s2_ref side_clear_ref div_b vss vss nmos_rvt l=20n nfin=1 $ stack order mirrored on the other side
+Nn_s1_div div_side div_b side_clear_div vss nmos_rvt l=20n nfin=1 $ empties the side node only when both inputs are low
+Nn_s2_div side_clear_div ref_b vss vss nmos_rvt l=20n nfin=1 $ stack order mirrored on the other side
+Np_x_ref ref_win div_win ref_side vdd pmos_rvt l=20n nfin=8 $ 8 fins: the largest mismatch term of the latch at 1 fin
+Np_x_div div_win ref_win div_side vdd pmos_rvt l=20n nfin=8 $ mirror of the reference side
+Nn_x_ref ref_win div_win vss vss nmos_rvt l=20n nfin=4 $ 4 fins: regeneration, holds the loser low
+Nn_x_div div_win ref_win vss vss nmos_rvt l=20n nfin=4 $ mirror of the reference side
 Nn_r1_ref ref_win ref_b clear_ref vss nmos_rvt l=20n nfin=1 $ clears only when both inputs are low
 Nn_r2_ref clear_ref div_b vss vss nmos_rvt l=20n nfin=1 $ stack order mirrored on the other side
 Nn_r1_div div_win div_b clear_div vss nmos_rvt l=20n nfin=1 $ clears only when both inputs are low
 Nn_r2_div clear_div ref_b vss vss nmos_rvt l=20n nfin=1 $ stack order mirrored on the other side
 
+* WINNER BUFFERS
+* The holding latch loads its inputs by state (a gate with a formed channel), and on the
+* race nodes that gave the last winner the next race too. Inverters keep it off them.
+Np_wb_ref ref_win_b ref_win vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: light load on the race node
+Nn_wb_ref ref_win_b ref_win vss vss nmos_rvt l=20n nfin=1 $ 1 fin: light load on the race node
+Np_wb_div div_win_b div_win vdd vdd pmos_rvt l=20n nfin=1 $ mirror of the reference side
+Nn_wb_div div_win_b div_win vss vss nmos_rvt l=20n nfin=1 $ mirror of the reference side
+
 * HOLDING LATCH
-Np_e1 early_top early_b vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: holding latch
-Np_e2 early ref_win early_top vdd pmos_rvt l=20n nfin=1 $ 1 fin: holding latch
-Nn_e1 early early_b vss vss nmos_rvt l=20n nfin=1 $ 1 fin: holding latch
-Nn_e2 early ref_win vss vss nmos_rvt l=20n nfin=1 $ 1 fin: holding latch
-Np_l1 early_b_top early vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: holding latch
-Np_l2 early_b div_win early_b_top vdd pmos_rvt l=20n nfin=1 $ 1 fin: holding latch
-Nn_l1 early_b early vss vss nmos_rvt l=20n nfin=1 $ 1 fin: holding latch
-Nn_l2 early_b div_win vss vss nmos_rvt l=20n nfin=1 $ 1 fin: holding latch
+Np_e1 early early_b vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: NAND latch, set by div_win
+Np_e2 early div_win_b vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: NAND latch
+Nn_e1 early early_b early_mid vss nmos_rvt l=20n nfin=1 $ 1 fin: NAND latch
+Nn_e2 early_mid div_win_b vss vss nmos_rvt l=20n nfin=1 $ 1 fin: NAND latch
+Np_l1 early_b early vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: NAND latch, set by ref_win
+Np_l2 early_b ref_win_b vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: NAND latch
+Nn_l1 early_b early early_b_mid vss nmos_rvt l=20n nfin=1 $ 1 fin: NAND latch
+Nn_l2 early_b_mid ref_win_b vss vss nmos_rvt l=20n nfin=1 $ 1 fin: NAND latch
 
 * WIRE LOAD
 Cw_rep_gate_b rep_gate_b vss {cwire}
@@ -90,8 +103,12 @@ Cw_ref_win ref_win vss {cwire}
 Cw_div_win div_win vss {cwire}
 Cw_clear_ref clear_ref vss {cwire}
 Cw_clear_div clear_div vss {cwire}
-Cw_early_top early_top vss {cwire}
-Cw_early_b_top early_b_top vss {cwire}
+Cw_side_clear_ref side_clear_ref vss {cwire}
+Cw_side_clear_div side_clear_div vss {cwire}
+Cw_ref_win_b ref_win_b vss {cwire}
+Cw_div_win_b div_win_b vss {cwire}
+Cw_early_mid early_mid vss {cwire}
+Cw_early_b_mid early_b_mid vss {cwire}
 Cw_early early vss {cwire}
 Cw_early_b early_b vss {cwire}
 .ends

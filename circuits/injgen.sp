@@ -1,19 +1,19 @@
 .subckt injgen ref_clk inj_en inj_pulse vdd vss
 * DELAY CHAIN
-Np_d1 dly1 ref_clk vdd vdd pmos_rvt l=50n nfin=1 $ 50 nm length: three stages then give a 35 ps pulse
-Nn_d1 dly1 ref_clk vss vss nmos_rvt l=50n nfin=1 $ long and narrow for delay
-Np_d2 dly2 dly1 vdd vdd pmos_rvt l=50n nfin=1 $ long and narrow for delay
-Nn_d2 dly2 dly1 vss vss nmos_rvt l=50n nfin=1 $ long and narrow for delay
-Np_d3 dly3 dly2 vdd vdd pmos_rvt l=50n nfin=1 $ long and narrow for delay
-Nn_d3 dly3 dly2 vss vss nmos_rvt l=50n nfin=1 $ long and narrow for delay
+Np_d1 dly1 ref_clk vdd vdd pmos_rvt l=85n nfin=8 $ 85 nm: three stages give a 36 ps pulse at tt
+Nn_d1 dly1 ref_clk vss vss nmos_rvt l=85n nfin=8 $ 8 fins: the chain ends the pulse, so its mismatch moves the centre
+Np_d2 dly2 dly1 vdd vdd pmos_rvt l=85n nfin=8 $ same as stage 1
+Nn_d2 dly2 dly1 vss vss nmos_rvt l=85n nfin=8 $ same as stage 1
+Np_d3 dly3 dly2 vdd vdd pmos_rvt l=85n nfin=8 $ same as stage 1
+Nn_d3 dly3 dly2 vss vss nmos_rvt l=85n nfin=8 $ same as stage 1
 
 * GATED NAND
-Np_ref gate_b ref_clk vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: restores gate_b at the pulse end
-Np_dly gate_b dly3 vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: ends the pulse, its edge sets the width
+Np_ref gate_b ref_clk vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: restores gate_b after ref_clk falls
+Np_dly gate_b dly3 vdd vdd pmos_rvt l=20n nfin=8 $ 8 fins: ends the pulse, its threshold moves the centre
 Np_en gate_b inj_en vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: static input
-Nn_ref gate_b ref_clk stack1 vss nmos_rvt l=20n nfin=3 $ 3 fins: top of the stack so the leading edge sees only gate_b
-Nn_dly stack1 dly3 stack2 vss nmos_rvt l=20n nfin=3 $ 3 fins: three-high stack
-Nn_en stack2 inj_en vss vss nmos_rvt l=20n nfin=3 $ 3 fins: static input at the bottom
+Nn_ref gate_b ref_clk stack1 vss nmos_rvt l=20n nfin=6 $ 6 fins: starts the pulse, top of the stack so the edge sees only gate_b
+Nn_dly stack1 dly3 stack2 vss nmos_rvt l=20n nfin=6 $ 6 fins: three-high stack
+Nn_en stack2 inj_en vss vss nmos_rvt l=20n nfin=6 $ 6 fins: static input at the bottom
 
 * PULSE DRIVER
 Np_drv inj_pulse gate_b vdd vdd pmos_rvt l=20n nfin=4 $ 4 fins: 6 fins of ring gate plus wire in about 10 ps

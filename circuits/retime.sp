@@ -11,13 +11,13 @@ Nn_c2 hold_mid clk vss vss nmos_rvt l=20n nfin=2 $ 2 fins: same as the data devi
 
 * OUTPUT STAGE
 Np_s3 q_b hold vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: q_b rise on a falling div_raw
-Nn_c3 q_b clk out_mid vss nmos_rvt l=20n nfin=2 $ 2 fins: clock on top, sets clock-to-Q of the rising div_clk
-Nn_s3 out_mid hold vss vss nmos_rvt l=20n nfin=2 $ 2 fins: stacked with the clock device
+Nn_c3 q_b clk out_mid vss nmos_rvt l=20n nfin=8 $ 8 fins: clock on top, its threshold sets clock-to-Q of the rising div_clk
+Nn_s3 out_mid hold vss vss nmos_rvt l=20n nfin=2 $ 2 fins: weaker than the hold discharge, so the precharged hold cannot pull q_b down at a clock edge with div_raw low
 Np_rst q_b vdd vdd vdd pmos_rvt l=20n nfin=1 $ reset held off, keeps q_b loaded like the bbpd replica flop
 
 * OUTPUT INVERTER
-Np_q div_clk q_b vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: drives the bbpd input inverter and the logic
-Nn_q div_clk q_b vss vss nmos_rvt l=20n nfin=2 $ 2 fins: symmetric edges
+Np_q div_clk q_b vdd vdd pmos_rvt l=20n nfin=12 $ 12 fins: the rising div_clk into the 24-fin detector input, sized for mismatch
+Nn_q div_clk q_b vss vss nmos_rvt l=20n nfin=12 $ 12 fins: symmetric edges
 
 * WIRE LOAD
 Cw_sample_pre sample_pre vss {cwire}
