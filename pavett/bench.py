@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, spice
+from . import characterise, detector, measure, model, ring, spice
 
 # LOOP SETTINGS
 F_REF = 400e6
@@ -21,11 +21,16 @@ FRAC = 10
 KI = 3                      # low-gear integral step, 1/128 of a fine unit
 CYCLES = 48
 STEP_CYCLE = 20
-STEP = 40e-12
+STEP = 20e-12               # 5 to 9 cycles to settle in the model, 40 ps saturates at ff_cold
+RESPONSE = 16               # cycles of the step response compared with the model
+BEFORE = 4                  # cycles before the step whose mean is removed
 LAST = 8
 START_ERROR = 50e-12
 HELD_LIMIT = 25e-12
-DIV_RESET = 2.5e-9          # divider reset after power-on, as lock_ctrl holds it
+DIV_RESET = 2.5e-9          # enable write of the preset, which ends the divider reset
+MODEL_SEED = 1
+SETTLED = 2e-12             # model error band about its final mean that counts as settled
+PRESET_SETTLE = 1e-9        # ring settling after the preset codes arrive
 
 # BENCH ENVIRONMENT
 R_SOURCE = 500              # reference source impedance
@@ -33,12 +38,18 @@ T_EDGE_REF = 40e-12
 R_BRIDGE = 2000             # BUFx2 output at mid swing, tt (1.8 kOhm nmos, 2.3 kOhm pmos)
 T_EDGE_BRIDGE = 20e-12
 C_LOAD = 20e-15
-T_STEP = 2e-12             # 150 points a cycle at 3.2 GHz; the ring search uses the same step
+T_STEP = 2e-12             # 150 points a cycle at 3.2 GHz
+T_STEP_RETRY = 1.5e-12      # after a 'timestep too small' abort, seen at ff_cold
+T_LOGIC = 5e-12             # bridge and logic delays; shorter than the time step, they trip aborts
 
 BANDS = [f"band{k}" for k in range(6)]
 FINES = [f"fine{k}" for k in range(63)]
+CTRL_IN = ["ref_clk", "early"] + [f"cnt{k}" for k in range(8, -1, -1)]
 CTRL_OUT = ([f"band{k}" for k in range(5, -1, -1)] + [f"fine{k}" for k in range(62, -1, -1)]
             + ["inj_en", "n_sel1", "n_sel0", "div_rst", "cnt_en"])
+CTRL_SOURCES = ["bench/lock_top.sv"] + [f"rtl/{name}.sv" for name in (
+    "fine_decoder", "loop_filter", "count_window", "band_search", "lock_detect", "ctrl_regs",
+    "sequencer", "ctrl_top")]
 SUPPLIES = [f"vdd_{block}" for block in spice.BLOCKS]
 RING_IC = {"xring.pos0": 0.0, "xring.neg0": 1.0, "xring.pos1": 1.0, "xring.neg1": 0.0,
            "xring.pos2": 0.0, "xring.neg2": 1.0, "xring.pos3": 1.0, "xring.neg3": 0.0}
@@ -46,7 +57,8 @@ INJECTED = ("xring.pos0", "xring.neg0")
 BBPD_REF = "xbbpd.rep_edge"
 
 # 1 GOhm from every node keeps the floating dynamic nodes (TSPC, latch, the injection-gate
-# dummy) from making the matrix singular; its 0.7 nA is far below any node's current.
+# dummy) from making the matrix singular. Its 0.7 nA matches the divider count chain's own
+# leakage at ss_hot, so a held count can decay here, which the manual inject state never reads.
 OPTIONS = ".option method=trap rshunt=1e9"
 
 BEHAVIOURAL = Path(__file__).resolve().parent.parent / "bench/behavioural"
@@ -112,6 +124,9 @@ def ring_deck(corner, band, fine, tstop, behavioural=()):
 
 
 def ring_frequency(corner, band, fine, folder, behavioural=()):
+    if not behavioural:
+        return ring.frequency(corner, band, fine, folder)
+
     # 1.6 ns after settling holds two periods at the slowest band the search visits
     settle, tstop = 0.6e-9, 2.2e-9
     spice.run(ring_deck(corner, band, fine, tstop, behavioural), folder, "ring", tstop)
@@ -121,9 +136,12 @@ def ring_frequency(corner, band, fine, folder, behavioural=()):
     return 1 / measure.mean_period(*(e[e > settle] for e in edges))
 
 
-def find_codes(corner, folder, log, behavioural=()):
-    """Band by binary search at mid-scale fine, then the fine code and fraction for 3.2 GHz."""
-    cache = {}
+def find_codes(corner, folder, log, behavioural=(), cache=None):
+    """Band by binary search at mid-scale fine, then the fine code and fraction for 3.2 GHz.
+
+    cache collects the measured frequencies by (band, fine).
+    """
+    cache = {} if cache is None else cache
 
     def frequency(band, fine):
         if (band, fine) not in cache:
@@ -161,6 +179,29 @@ def find_codes(corner, folder, log, behavioural=()):
     return Codes(band, fine, frac), unit
 
 
+def correct_preset(codes, unit, f_free, goal=F_TARGET):
+    """Move the fraction so that the loop's own ring runs at the goal frequency.
+
+    f_free is the free-running frequency that the pre-run of the whole loop measures at the
+    whole fine code, and unit is one fine unit as a share of N times the reference, from the
+    ring search.
+    """
+    for name, value in (("free-running frequency", f_free), ("goal", goal)):
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError(f"{name} {value} is not a frequency")
+    if not (math.isfinite(unit) and unit > 0):
+        raise ValueError(f"fine unit {unit} must be a positive share")
+    below = F_TARGET * (1 + codes.frac * unit)
+    per_unit = unit * F_TARGET / below
+    position = codes.fine + (1 - goal / f_free) / per_unit
+    fine = min(max(int(math.floor(position)), 1), 61)
+    frac = position - fine
+    if not -0.05 <= frac <= 1.05:
+        raise spice.SimulationError(f"the pre-run's {f_free / 1e9:.4f} GHz needs fine code "
+                                    f"{position:.2f}, beyond the corrected range")
+    return Codes(codes.band, fine, min(max(frac, 0.0), 1 - 2 ** -FRAC))
+
+
 # CLOSED LOOP
 def reference_pwl(vdd, t_first, cycles):
     points = [(0.0, 0.0)]
@@ -172,52 +213,93 @@ def reference_pwl(vdd, t_first, cycles):
 
 
 def compile_ctrl(codes, folder):
-    out = Path(folder) / "lock_ctrl.vvp"
-    command = ["iverilog", "-g2012", "-o", str(out),
-               f"-Plock_ctrl.BAND={codes.band}", f"-Plock_ctrl.N_SEL={N_SEL}",
-               f"-Plock_ctrl.KI={KI}", f"-Plock_ctrl.FRAC={FRAC}",
-               f"-Plock_ctrl.START={codes.start}"]
-    command += [str(spice.ROOT / "rtl" / name)
-                for name in ("lock_ctrl.sv", "loop_filter.sv", "fine_decoder.sv")]
+    out = Path(folder) / "lock_top.vvp"
+    parameters = {"BAND": codes.band, "FINE": codes.start >> FRAC,
+                  "FRACTION": codes.start & ((1 << FRAC) - 1), "N": N, "KI_LOW": KI,
+                  "RELEASE_PS": round(DIV_RESET * 1e12)}
+    command = ["iverilog", "-g2012", "-o", str(out)]
+    command += [f"-Plock_top.{name}={value}" for name, value in parameters.items()]
+    command += [str(spice.ROOT / name) for name in CTRL_SOURCES]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise spice.SimulationError("iverilog: " + result.stderr.strip())
     return out
 
 
-def loop_deck(corner, ctrl, reference, tstop, probes, behavioural=()):
+def loop_deck(corner, ctrl, reference, tstop, probes, behavioural=(), seed=None, step=T_STEP):
+    """The whole loop, with the detection-path mismatch of a seed when one is given."""
     vdd = corner.vdd
     ports = (["ref_in", "inj_en", "n_sel0", "n_sel1", "div_rst", "cnt_en"] + BANDS + FINES
              + ["ref_clk", "early", "div_clk", "clk_out"] + [f"cnt{k}" for k in range(9)]
              + SUPPLIES + ["0"])
-    lines = ["Pavett closed loop on transistors"] + netlist_lines(corner, behavioural)
+    instance = "Xloop " + " ".join(ports) + " pavett"
+    lines = ["Pavett closed loop on transistors"]
+    if seed is None:
+        lines += netlist_lines(corner, behavioural) + [instance]
+    elif behavioural:
+        raise spice.SimulationError("a mismatch seed needs every block on transistors")
+    else:
+        cells = corner.netlist.read_text() + "\n" + (spice.ROOT / "circuits/pavett.sp").read_text()
+        offsets = detector.detection_offsets(cells, seed)
+        lines += [f".include {corner.header}", detector.circuit_text(cells, [instance], offsets)]
     lines += [f"V{name} {name} 0 {vdd}" for name in SUPPLIES]
     lines += [f"Vref ref_src 0 PWL({reference})", f"Rref ref_src ref_in {R_SOURCE}"]
-    lines.append("Xloop " + " ".join(ports) + " pavett")
     lines.append(f"Cload clk_out 0 {C_LOAD}")
     lines += [
         "* LOGIC IN D_COSIM",
-        "ain [ref_clk early] [d_ref d_early] to_logic",
+        "ain [" + " ".join(CTRL_IN) + "] [" + " ".join(f"d_{name}" for name in CTRL_IN)
+        + "] to_logic",
         f".model to_logic adc_bridge in_low={vdd / 2} in_high={vdd / 2} "
-        "rise_delay=1e-12 fall_delay=1e-12",
-        "actrl [d_ref d_early] [" + " ".join(f"d_{name}" for name in CTRL_OUT) + "] null ctrl",
-        f'.model ctrl d_cosim simulation="ivlng" sim_args=["{ctrl}"] delay=1e-12',
+        f"rise_delay={T_LOGIC} fall_delay={T_LOGIC}",
+        "actrl [" + " ".join(f"d_{name}" for name in CTRL_IN) + "] ["
+        + " ".join(f"d_{name}" for name in CTRL_OUT) + "] null ctrl",
+        f'.model ctrl d_cosim simulation="ivlng" sim_args=["{ctrl}"] delay={T_LOGIC}',
         "aout [" + " ".join(f"d_{name}" for name in CTRL_OUT) + "] ["
         + " ".join(f"g_{name}" for name in CTRL_OUT) + "] to_analog",
         f".model to_analog dac_bridge out_low=0 out_high={vdd} "
         f"t_rise={T_EDGE_BRIDGE} t_fall={T_EDGE_BRIDGE}"]
     lines += [f"R{name} g_{name} {name} {R_BRIDGE}" for name in CTRL_OUT]
     lines += [initial_conditions("xloop.", vdd), OPTIONS,
-              f".tran {T_STEP} {tstop} uic", ".control", "run",
+              f".tran {step} {tstop} uic", ".control", "run",
               "set wr_singlescale", "set wr_vecnames",
               "wrdata loop.txt " + " ".join(probes), spice.end_marker(), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
+def code_lines(codes):
+    """Fine lines that read the code from one below the start to two above it.
+
+    The integral path moves the code by well under one unit in a run, so these bound it.
+    """
+    return [codes.fine - 1, codes.fine, codes.fine + 1]
+
+
+def read_codes(t, table, times, codes, half):
+    levels = np.array([np.interp(times, t, probe(table, f"v(fine{line})")) > half
+                       for line in code_lines(codes)])
+    if np.any(levels[1:] & ~levels[:-1]):
+        raise spice.SimulationError("the fine lines do not form a thermometer code")
+    return codes.fine - 1 + levels.sum(axis=0)
+
+
+def run_loop(deck, folder, name, tstop, log):
+    """Run a loop deck, and once more at a finer step when the first aborts on its time step."""
+    try:
+        return spice.run(deck(T_STEP), folder, name, tstop)
+    except spice.SimulationError:
+        text = (Path(folder) / f"{name}.log").read_text(errors="replace")
+        if "timestep too small" not in text:
+            raise
+    log(f"{name}: time step too small at {T_STEP * 1e12:g} ps, run again at "
+        f"{T_STEP_RETRY * 1e12:g} ps")
+    return spice.run(deck(T_STEP_RETRY), folder, name, tstop)
+
+
 def loop_probes(codes):
     probes = ["v(ref_in)", "v(ref_clk)", "v(div_clk)", f"v(xloop.{BBPD_REF})", "v(early)",
               "v(xloop.ph0)", "v(xloop.inj_pulse)", "v(clk_out)",
-              f"v(xloop.{INJECTED[0]})", f"v(xloop.{INJECTED[1]})", f"v(fine{codes.fine})"]
+              f"v(xloop.{INJECTED[0]})", f"v(xloop.{INJECTED[1]})"]
+    probes += [f"v(fine{line})" for line in code_lines(codes)]
     probes += [f"i(v{name})" for name in SUPPLIES]
     return probes
 
@@ -229,24 +311,28 @@ def probe(table, name):
     raise spice.SimulationError(f"no vector {name} in the waveform table")
 
 
-def first_reference_edge(corner, codes, ctrl, folder, behavioural, log):
-    """Place the first reference edge from the free-running divided edges of a short run.
+def prerun(corner, codes, ctrl, folder, behavioural, log, seed=None):
+    """Free-running ring frequency and the first reference edge, from a short run of the loop.
 
     The reference stays low until one edge at 5.2 ns, which gives the path to the detector.
+    The ring holds the whole fine code until then, because the logic moves on reference edges.
     """
     tstop = 6e-9
     probe_edge = 5.2e-9
     reference = f"0 0 {probe_edge:.5e} 0 {probe_edge + T_EDGE_REF:.5e} {corner.vdd}"
-    deck = loop_deck(corner, ctrl, reference, tstop, loop_probes(codes), behavioural)
-    spice.run(deck, folder, "prerun", tstop)
+    run_loop(lambda step: loop_deck(corner, ctrl, reference, tstop, loop_probes(codes),
+                                    behavioural, seed, step), folder, "prerun", tstop, log)
     table = measure.read_table(Path(folder) / "loop.txt")
     t = table["time"]
     half = corner.vdd / 2
     div = measure.crossings(t, probe(table, "v(div_clk)"), half, "rise")
     div = div[(div > DIV_RESET) & (div < probe_edge)]
+    # The codes reach the ring only as the divider leaves reset, and the band switch moves
+    # the ring's phase by a few ps, so the period is taken from 1 ns later on.
     ring = measure.crossings(t, probe(table, "v(xloop.ph0)"), half, "rise")
-    ring = ring[(ring > probe_edge - T_REF) & (ring < probe_edge)]
+    ring = ring[(ring > DIV_RESET + PRESET_SETTLE) & (ring < probe_edge)]
     ref_det = measure.crossings(t, probe(table, f"v(xloop.{BBPD_REF})"), half, "rise")
+    ref_det = ref_det[ref_det > probe_edge]
     if len(div) < 1 or len(ring) < 3 or len(ref_det) < 1:
         raise spice.SimulationError("the pre-run gave too few edges to place the reference")
     ring_period, _ = measure.period_stats(ring)
@@ -254,9 +340,9 @@ def first_reference_edge(corner, codes, ctrl, folder, behavioural, log):
     divided = div[-1] + N * ring_period
     while divided - START_ERROR - path < 7e-9:
         divided += N * ring_period
-    log(f"pre-run: ring {1e-9 / ring_period:.4f} GHz, reference path to the detector "
-        f"{path * 1e12:.1f} ps")
-    return divided - START_ERROR - path
+    log(f"pre-run at fine {codes.fine}: ring {1e-9 / ring_period:.5f} GHz, reference path to "
+        f"the detector {path * 1e12:.1f} ps")
+    return divided - START_ERROR - path, 1 / ring_period
 
 
 def analyse(corner, table, t_first, codes, log):
@@ -271,6 +357,11 @@ def analyse(corner, table, t_first, codes, log):
     ref = ref[:CYCLES]
     errors = measure.phase_errors(ref, div, T_REF / 4)
     flags = measure.held_flags(ref, div, ring, N, HELD_LIMIT)
+
+    # a divided clock with a second rising edge in a reference period is not held there
+    bounds = np.searchsorted(div, np.append(ref - T_REF / 2, ref[-1] + T_REF / 2))
+    single = np.diff(bounds) == 1
+    flags &= single[:-1] & single[1:]
 
     before = ring[ring < t_first]
     before = before[before > t_first - T_REF]
@@ -302,14 +393,19 @@ def analyse(corner, table, t_first, codes, log):
     falls = measure.crossings(t, probe(table, "v(ref_clk)"), half, "fall")
     falls = falls[falls > ref[0]][:CYCLES]
     early = np.interp(falls, t, probe(table, "v(early)")) > half
-    dither = np.interp(falls + T_REF / 4, t, probe(table, f"v(fine{codes.fine})")) > half
+    # the code after each falling edge, once its bridges have settled
+    fine_codes = read_codes(t, table, falls + T_REF / 4, codes, half)
+    dither = fine_codes > codes.fine
 
-    response = errors[STEP_CYCLE - 4:STEP_CYCLE + 16] - np.mean(errors[STEP_CYCLE - 4:STEP_CYCLE])
+    response = step_response(errors)
     record = {"t_first": t_first, "reference_edges": ref.tolist(), "errors": errors.tolist(),
-              "held": flags.tolist(), "early": early.tolist(), "dither": dither.tolist(),
-              "fine_line": codes.fine, "window": [t0, t1]}
+              "held": flags.tolist(), "early": early.tolist(),
+              "response": response.tolist(), "dither": dither.tolist(),
+              "fine_codes": fine_codes.tolist(),
+              "fine_line": codes.fine, "window": [t0, t1], "step": STEP, "step_cycle": STEP_CYCLE}
     figures = {
         "held_cycles": measure.held_at_end(flags),
+        "extra_divided_edges": int(np.sum(np.maximum(np.diff(bounds) - 1, 0))),
         "start_error_ps": start_error * 1e12,
         "first_error_ps": errors[0] * 1e12,
         "phase_error_ps": abs(measure.static_phase_error(errors, LAST)) * 1e12,
@@ -319,7 +415,8 @@ def analyse(corner, table, t_first, codes, log):
         "pulse_width_ps": float(np.mean(widths[(centres > t0) & (centres < t1)])) * 1e12,
         "epsilon_ps": float(np.mean(offsets)) * 1e12,
         "early_share_last": float(np.mean(early[-LAST:])),
-        "early_after_step": float(np.mean(early[STEP_CYCLE:STEP_CYCLE + 4])),
+        "early_both": measure.both_values(early, LAST),
+        "early_after_step_share": measure.signed_share(early[STEP_CYCLE:STEP_CYCLE + 4]),
         "fine_high_share": float(np.mean(dither)),
         "band": codes.band,
         "fine_start": codes.fine + codes.frac,
@@ -334,22 +431,220 @@ def analyse(corner, table, t_first, codes, log):
     return figures, record
 
 
-def lock(corner, behavioural=(), codes=None):
+def step_response(errors):
+    """Errors of the RESPONSE cycles from the step on, less the mean of the BEFORE cycles ahead of it."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < STEP_CYCLE + RESPONSE:
+        raise ValueError(f"{errors.size} cycle errors, {STEP_CYCLE + RESPONSE} are needed")
+    span = errors[STEP_CYCLE - BEFORE:STEP_CYCLE + RESPONSE]
+    if np.any(np.isnan(span)):
+        raise ValueError("an unpaired edge (NaN) lies in the step response")
+    return errors[STEP_CYCLE:STEP_CYCLE + RESPONSE] - np.mean(errors[STEP_CYCLE - BEFORE:STEP_CYCLE])
+
+
+# MODEL
+class InjectGear:
+    """Integral path of the loop filter in the inject state, with its sigma-delta."""
+
+    def __init__(self, codes):
+        self.integ = codes.start
+        self.accumulator = 0
+        self.code = codes.fine
+
+    def update(self, early):
+        step = 1 << KI
+        top = (64 << FRAC) - 1
+        self.integ = min(self.integ + step, top) if early else max(self.integ - step, 0)
+        total = self.accumulator + (self.integ & ((1 << FRAC) - 1))
+        self.accumulator = total & ((1 << FRAC) - 1)
+        self.code = min((self.integ >> FRAC) + (total >> FRAC), 63)
+        return self.code
+
+
+def model_params(corner, codes, unit, f_free, searched, injection, locked):
+    """Corner parameters from this run's own benches (schematic) for the model of the loop.
+
+    The run's band carries the pre-run's frequency at its whole fine code and the search's
+    fine slope. The other bands never act in the comparison, and take the search's
+    frequencies at fine code 32 by interpolation.
+    """
+    scale = 1 + unit * (model.FINE_MID - codes.fine)
+    band_hz = 1 / (scale / f_free)
+    slope = -unit / scale
+    measured = {band: hz for (band, fine), hz in searched.items() if fine == model.FINE_MID}
+    measured[codes.band] = band_hz
+    bands = sorted(measured)
+    periods = np.interp(np.arange(model.BAND_COUNT), bands, [1 / measured[b] for b in bands])
+    frequencies = 1 / periods
+    frequencies[codes.band] = band_hz
+    keys = ("offset_s", "correction_s", "pulse_width_s", "half_period_s", "beta")
+    data = {
+        "corner": corner.name,
+        "source": f"schematic, lock bench at {corner.name}",
+        "f_ref": F_REF,
+        "band_hz": frequencies.tolist(),
+        "fine_per_unit": model.fill_fine_slopes(frequencies, {codes.band: slope}).tolist(),
+        "injection": {key: injection[key] for key in keys},
+        "detector_offset_s": locked["detector_offset_s"],
+        # no count window opens in the comparison, so the hold time never acts
+        "count_hold_s": CYCLES * T_REF,
+        "divider_latency_s": locked["divider_latency_s"],
+        "pulse_delay_s": injection["pulse_delay_s"],
+    }
+    return model.CornerParams.from_json(data)
+
+
+def balance_frequency(params):
+    """Free-running frequency at which the loop balances with injection on.
+
+    There the detector's inputs are level, so the crossing sits the detector offset away from
+    the pulse centre, and the ring's drift over a reference period equals the injection's
+    correction at that offset.
+    """
+    correction = params.correction_s(N, -params.detector_offset_s)
+    return N / (T_REF + correction)
+
+
+def model_errors(params, codes, start_error, fine_codes=None):
+    """Detector-input error of each cycle of the model loop, with the run's start error and step.
+
+    Without fine_codes the inject gear closes the loop. With them, the code after each falling
+    reference edge of the transistor run is replayed, so that the comparison holds the ring
+    and the injection to account rather than the phase of the sigma-delta's pattern.
+    The error of a cycle is the one that its decision sees, before that cycle's injection.
+    """
+    loop = model.Loop(params, n=N, seed=MODEL_SEED)
+    gear = InjectGear(codes)
+    if fine_codes is not None and len(fine_codes) < CYCLES:
+        raise ValueError(f"{len(fine_codes)} fine codes to replay, {CYCLES} are needed")
+
+    def period(code):
+        return 1 / params.ring_hz(codes.band, int(code))
+
+    loop.error_s = start_error - (N * period(codes.fine) - T_REF)
+    halves = (codes.fine, codes.fine)
+    errors = []
+    for k in range(CYCLES):
+        # the code changes at the falling edge, so each half period has its own
+        mean = (period(halves[0]) + period(halves[1])) / 2
+        loop.scale_frequency(period(halves[1]) / mean / loop.scale)
+        if k == STEP_CYCLE:
+            loop.delay_reference(STEP)
+        early, _ = loop.cycle(codes.band, int(halves[1]), 1, 0, 0, N_SEL)
+        errors.append(loop.error_s + loop.correction)
+        code = gear.update(early) if fine_codes is None else int(fine_codes[k])
+        halves = (halves[1], code)
+    return np.array(errors)
+
+
+def settling_cycles(errors, start, band=SETTLED):
+    """Cycles from start until the 4-cycle mean stays within band of the mean of the last LAST.
+
+    Returns None when it never does.
+    """
+    errors = np.asarray(errors, dtype=float)
+    final = np.mean(errors[-LAST:])
+    running = np.convolve(errors, np.ones(BEFORE) / BEFORE, mode="valid")
+    outside = np.flatnonzero(np.abs(running - final) > band)
+    settled = start if outside.size == 0 else max(outside[-1] + 1, start)
+    return None if settled > errors.size - LAST else int(settled - start)
+
+
+def step_window(errors):
+    return np.asarray(errors, dtype=float)[STEP_CYCLE - BEFORE:STEP_CYCLE + RESPONSE]
+
+
+def preset(corner, codes, unit, folder, behavioural, log, goal=None, seed=None):
+    """Codes corrected by the pre-run, with the compiled logic and the first reference edge.
+
+    goal(codes, f_free) gives the frequency to aim at, N times the reference without it.
+    Also returns the pre-run's offset from N times the reference at the starting codes and
+    its frequency at the final whole code.
+    """
+    ctrl = compile_ctrl(codes, folder)
+    t_first, f_free = prerun(corner, codes, ctrl, folder / "prerun", behavioural, log, seed)
+    offset = f_free / F_TARGET - 1
+    if unit is None:
+        log("preset not corrected: no fine unit from a ring search")
+        return codes, ctrl, t_first, offset, f_free
+    target = F_TARGET if goal is None else goal(codes, f_free)
+    corrected = correct_preset(codes, unit, f_free, target)
+    log(f"preset corrected by {corrected.fine + corrected.frac - codes.fine - codes.frac:+.3f} "
+        f"fine units to {corrected.fine} + {corrected.frac:.3f}, aiming at "
+        f"{target / 1e9:.5f} GHz")
+    ctrl = compile_ctrl(corrected, folder)
+    if corrected.fine != codes.fine:
+        # a new whole code changes the free-running edges that place the reference
+        t_first, f_free = prerun(corner, corrected, ctrl, folder / "prerun_corrected",
+                                 behavioural, log, seed)
+    return corrected, ctrl, t_first, offset, f_free
+
+
+def lock(corner, behavioural=(), codes=None, unit=None, seed=None):
     folder = Path(corner.folder)
 
     def log(text):
         print(f"# {text}", flush=True)
 
+    # BLOCK BENCHES
+    searched = {}
     if codes is None:
-        codes, _ = find_codes(corner, folder / "ring", log, behavioural)
-    ctrl = compile_ctrl(codes, folder)
-    t_first = first_reference_edge(corner, codes, ctrl, folder / "prerun", behavioural, log)
+        codes, unit = find_codes(corner, folder / "ring", log, behavioural, searched)
+    compare = not behavioural
+    if compare:
+        for fine in (codes.fine, codes.fine + 1):
+            if (codes.band, fine) not in searched:
+                searched[codes.band, fine] = ring.frequency(corner, codes.band, fine,
+                                                            folder / "ring" / f"b{codes.band}f{fine}")
+        if unit is None:
+            unit = (searched[codes.band, codes.fine] - searched[codes.band, codes.fine + 1]) / F_TARGET
+        injection = characterise.injection_response(
+            corner, codes.band, codes.fine, folder / "injection",
+            period_s=1 / searched[codes.band, codes.fine], log=log)
+        locked = characterise.locked_offsets(corner, codes.band, codes.fine, injection,
+                                             folder / "locked", log)
+    else:
+        log("no model comparison with behavioural blocks in the loop")
+
+    # PRESET AND PREDICTION
+    def balance(start, f_free):
+        return balance_frequency(model_params(corner, start, unit, f_free, searched, injection,
+                                              locked))
+
+    codes, ctrl, t_first, offset, f_free = preset(corner, codes, unit, folder, behavioural, log,
+                                                  balance if compare else None, seed)
+    figures = {}
+    if compare:
+        params = model_params(corner, codes, unit, f_free, searched, injection, locked)
+        figures["detector_offset_ps"] = params.detector_offset_s * 1e12
+        figures["balance_offset_pct"] = (balance_frequency(params) / F_TARGET - 1) * 100
+        predicted = model_errors(params, codes, START_ERROR)
+        settling = settling_cycles(predicted, STEP_CYCLE)
+        log("model prediction (ps): " + " ".join(f"{e * 1e12:.1f}" for e in predicted))
+        figures["model_settling_cycles"] = (CYCLES - STEP_CYCLE if settling is None else settling)
+
+    # TRANSISTOR LOOP
     tstop = t_first + CYCLES * T_REF + STEP + 0.2e-9
     reference = reference_pwl(corner.vdd, t_first, CYCLES)
-    deck = loop_deck(corner, ctrl, reference, tstop, loop_probes(codes), behavioural)
-    spice.run(deck, folder / "loop", "loop", tstop)
+    run_loop(lambda step: loop_deck(corner, ctrl, reference, tstop, loop_probes(codes),
+                                    behavioural, seed, step), folder / "loop", "loop", tstop, log)
     table = measure.read_table(folder / "loop" / "loop.txt")
-    figures, record = analyse(corner, table, t_first, codes, log)
+    measured, record = analyse(corner, table, t_first, codes, log)
+    figures = {**measured, **figures, "prerun_offset_pct": offset * 100}
+    if seed is not None:
+        figures["mismatch_seed"] = seed
+
+    # MODEL COMPARISON
+    if compare:
+        replayed = model_errors(params, codes, measured["start_error_ps"] * 1e-12,
+                                record["fine_codes"])
+        figures["step_mismatch_pct"] = model.step_mismatch_pct(
+            step_window(replayed), step_window(record["errors"]), STEP, BEFORE)
+        figures["beta"] = params.injection.beta
+        log("model with the run's codes (ps): " + " ".join(f"{e * 1e12:.1f}" for e in replayed))
+        record["model_errors"] = replayed.tolist()
+        record["model_prediction"] = predicted.tolist()
+
     record["figures"] = figures
     record["corner"] = corner.name
     (folder / "loop" / "lock.json").write_text(json.dumps(record, indent=1) + "\n")
@@ -363,7 +658,9 @@ def main(argv=None):
     parser.add_argument("--folder", default="build/bench", help="run folder outside signoff")
     parser.add_argument("--behavioural", default="",
                         help="comma-separated blocks replaced by their stand-ins in the loop")
-    parser.add_argument("--codes", help="band,fine,frac: skip the ring search")
+    parser.add_argument("--seed", type=int, help="detection-path mismatch seed of the loop decks")
+    parser.add_argument("--codes", help="band,fine,frac[,unit]: skip the ring search, and "
+                        "correct the preset when one fine unit (a share of 3.2 GHz) is given")
     args = parser.parse_args(argv)
 
     if args.corner:
@@ -371,13 +668,16 @@ def main(argv=None):
     else:
         corner = spice.corner_from_environment()
     behavioural = tuple(name for name in args.behavioural.split(",") if name)
-    codes = None
+    codes = unit = None
     if args.codes:
-        band, fine, frac = args.codes.split(",")
-        codes = Codes(int(band), int(fine), float(frac))
+        fields = args.codes.split(",")
+        if len(fields) not in (3, 4):
+            parser.error("--codes takes band,fine,frac or band,fine,frac,unit")
+        codes = Codes(int(fields[0]), int(fields[1]), float(fields[2]))
+        unit = float(fields[3]) if len(fields) == 4 else None
     try:
-        figures = lock(corner, behavioural, codes)
-    except (spice.SimulationError, ValueError) as error:
+        figures = lock(corner, behavioural, codes, unit, args.seed)
+    except (spice.SimulationError, detector.DetectorError, ValueError) as error:
         print(f"lock bench failed: {error}", file=sys.stderr)
         return 1
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

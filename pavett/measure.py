@@ -329,3 +329,33 @@ def pulse_centres(t, v, level):
     """Midpoint of each positive pulse."""
     starts, stops = _pulses(t, v, level)
     return 0.5 * (starts + stops)
+
+
+# BANG-BANG DECISIONS
+
+def _decisions(bits, name="bits"):
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or bits.size == 0:
+        raise ValueError(f"{name} must be a non-empty 1-D array")
+    if bits.dtype != bool:
+        if not np.all(np.isin(bits, (0, 1))):
+            raise ValueError(f"{name} holds a value other than 0 and 1")
+        bits = bits.astype(bool)
+    return bits
+
+
+def both_values(bits, last):
+    """1 when the last `last` decisions hold both a 1 and a 0, else 0."""
+    bits = _decisions(bits)
+    if isinstance(last, bool) or int(last) != last or last < 2:
+        raise ValueError(f"last must be a whole number of at least 2, got {last}")
+    if bits.size < last:
+        raise ValueError(f"{bits.size} decisions, the last {last} are needed")
+    tail = bits[bits.size - int(last):]
+    return int(tail.any() and not tail.all())
+
+
+def signed_share(bits):
+    """Mean of +1 for each 1 and -1 for each 0: positive when ones are the majority."""
+    bits = _decisions(bits)
+    return float(np.mean(np.where(bits, 1.0, -1.0)))

@@ -1,4 +1,6 @@
 import math
+import re
+import subprocess
 from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
@@ -38,6 +40,9 @@ EARLY = ([0, 1] * 9 + [0, 0]        # 0 to 19
          + [1, 1, 0] * 4 + [1, 0]   # 25 to 38
          + [0, 1, 0, 1, 1, 0, 1, 1, 1])   # 39 to 47
 DITHER = [1 if k % 3 == 2 or k in (40, 43) else 0 for k in range(bench.CYCLES)]
+FINE_CODES = [CODES.fine + bit for bit in DITHER]
+FINE_CODES[9] = CODES.fine - 1      # the integral path one unit lower for a cycle
+FINE_CODES[41] = CODES.fine + 2     # and one higher
 
 
 # WAVEFORMS
@@ -162,7 +167,8 @@ def lock_run(final=3 * PS, epsilon=2 * PS, seed=11):
         "v(clk_out)": clk_out,
         "v(xloop.xring.pos0)": pos0,
         "v(xloop.xring.neg0)": VDD - pos0,
-        f"v(fine{CODES.fine})": sampled_levels(t, falls + T_REF / 4, DITHER),
+        **{f"v(fine{line})": sampled_levels(t, falls + T_REF / 4, [int(code > line) for code in FINE_CODES])
+           for line in (CODES.fine - 1, CODES.fine, CODES.fine + 1)},
     }
     for block, current in SUPPLY.items():
         table[f"i(vvdd_{block})"] = np.interp(t, [t0 - 0.6 * NS, t0 - 0.5 * NS],
@@ -175,6 +181,7 @@ def lock_run(final=3 * PS, epsilon=2 * PS, seed=11):
         "held_cycles": bench.CYCLES - 2 - SKIPPED[0],
         "start_error_ps": START_ERROR / PS,
         "first_error_ps": 50.0,
+        "extra_divided_edges": 0,
         "phase_error_ps": abs(final) / PS,
         "phase_error_signed_ps": final / PS,
         "spur_dbc": 20 * math.log10(bessel(1, INDEX) / bessel(0, INDEX)),
@@ -182,7 +189,8 @@ def lock_run(final=3 * PS, epsilon=2 * PS, seed=11):
         "pulse_width_ps": 36.0,
         "epsilon_ps": epsilon / PS,
         "early_share_last": 0.75,
-        "early_after_step": 0.75,
+        "early_both": 1,
+        "early_after_step_share": 0.5,
         "fine_high_share": 18 / 48,
         "band": 17,
         "fine_start": 41.396,
@@ -234,7 +242,8 @@ def test_analyse_record():
     np.testing.assert_allclose(record["errors"], run.errors, rtol=0, atol=EXACT)
     assert record["held"] == run.flags.tolist()
     assert record["early"] == [bool(bit) for bit in EARLY]
-    assert record["dither"] == [bool(bit) for bit in DITHER]
+    assert record["dither"] == [code > CODES.fine for code in FINE_CODES]
+    assert record["fine_codes"] == FINE_CODES
     assert record["fine_line"] == CODES.fine
     assert record["t_first"] == T_FIRST
     np.testing.assert_allclose(record["window"], run.window, rtol=0, atol=EXACT)
@@ -372,3 +381,411 @@ def test_find_codes_out_of_reach(monkeypatch, tmp_path):
 
     with pytest.raises(spice.SimulationError, match="out of reach"):
         search(monkeypatch, tmp_path, law)
+
+
+# DECISIONS AND STEP RESPONSE IN THE ANALYSIS
+
+@pytest.mark.parametrize("tail, both", [([1] * 8, 0), ([0] * 8, 0), ([0] + [1] * 7, 1),
+                                        ([1] * 7 + [0], 1)])
+def test_analyse_early_both(tail, both):
+    run = lock_run()
+    early = EARLY[:-bench.LAST] + tail
+    falls = run.reference - 20 * PS + T_REF / 2
+    table = dict(run.table)
+    table["v(early)"] = sampled_levels(table["time"], falls, early)
+    figures, record = analysed(table)
+    assert figures["early_both"] == both
+    assert record["early"][-bench.LAST:] == [bool(bit) for bit in tail]
+
+
+@pytest.mark.parametrize("after, share", [([1, 1, 1, 0], 0.5), ([0, 0, 0, 1], -0.5), ([0, 0, 0, 0], -1.0)])
+def test_analyse_early_after_step_share(after, share):
+    run = lock_run()
+    early = list(EARLY)
+    early[bench.STEP_CYCLE:bench.STEP_CYCLE + 4] = after
+    falls = run.reference - 20 * PS + T_REF / 2
+    table = dict(run.table)
+    table["v(early)"] = sampled_levels(table["time"], falls, early)
+    figures, _ = analysed(table)
+    assert figures["early_after_step_share"] == share
+
+
+def test_step_response():
+    errors = np.full(bench.CYCLES, 3 * PS)
+    errors[bench.STEP_CYCLE - bench.BEFORE:bench.STEP_CYCLE] = [1 * PS, 2 * PS, 3 * PS, 6 * PS]
+    errors[bench.STEP_CYCLE:] = -20 * PS * 0.5 ** np.arange(bench.CYCLES - bench.STEP_CYCLE)
+    response = bench.step_response(errors)
+    assert response.size == bench.RESPONSE
+    np.testing.assert_allclose(response / PS, -20 * 0.5 ** np.arange(bench.RESPONSE) - 3, atol=1e-9)
+
+    errors[bench.STEP_CYCLE - 1] = np.nan
+    with pytest.raises(ValueError, match="NaN"):
+        bench.step_response(errors)
+    with pytest.raises(ValueError, match="are needed"):
+        bench.step_response(np.zeros(bench.STEP_CYCLE + bench.RESPONSE - 1))
+
+
+# PRESET CORRECTION
+
+@pytest.mark.parametrize("f0, fast", [(5.9e9, 1.0008), (5.9e9, 0.9992), (5.8e9, 1.0008),
+                                      (5.8e9, 0.9992), (5.9e9, 1.0)])
+def test_correct_preset(monkeypatch, tmp_path, f0, fast):
+    """The loop's ring runs a fixed share off the search's ring; the corrected codes cancel it."""
+    law = ring_law(f0)
+    (codes, unit), _, _ = search(monkeypatch, tmp_path, law)
+
+    def loop(fine):
+        whole = int(math.floor(fine))
+        return fast * (law(codes.band, whole) + (fine - whole)
+                       * (law(codes.band, whole + 1) - law(codes.band, whole)))
+
+    start = loop(codes.fine + codes.frac)
+    corrected = bench.correct_preset(codes, unit, loop(codes.fine))
+    assert corrected.band == codes.band
+    assert abs(start / bench.F_TARGET - 1) == pytest.approx(abs(fast - 1), rel=0.01)
+    assert loop(corrected.fine + corrected.frac) == pytest.approx(bench.F_TARGET, rel=2e-5)
+    moved = corrected.fine + corrected.frac - codes.fine - codes.frac
+    if fast == 1.0:
+        assert moved == pytest.approx(0.0, abs=1e-3)
+    else:
+        assert np.sign(moved) == np.sign(fast - 1)
+
+
+def test_correct_preset_next_whole_code():
+    """A fast ring near the top of the fraction moves the whole code up."""
+    unit = 0.002
+    codes = bench.Codes(20, 30, 0.9)
+    f_free = bench.F_TARGET * (1 + 0.9 * unit) * 1.0004
+    corrected = bench.correct_preset(codes, unit, f_free)
+    assert corrected.fine == 31
+    assert corrected.frac == pytest.approx(0.1, abs=0.01)
+
+
+@pytest.mark.parametrize("unit, f_free, message", [
+    (0.002, float("nan"), "not a frequency"),
+    (0.002, -3.2e9, "not a frequency"),
+    (0.0, 3.2e9, "positive share"),
+    (0.002, 3.4e9, "beyond the corrected range"),
+])
+def test_correct_preset_bad(unit, f_free, message):
+    with pytest.raises((ValueError, spice.SimulationError), match=message):
+        bench.correct_preset(bench.Codes(20, 60, 0.5), unit, f_free)
+
+
+# CONTROL TOP IN THE DECK
+LOCK_TOP_TB = """
+`timescale 1ps / 1ps
+module lock_top_tb;
+  localparam int PERIOD = 2500;
+  logic ref_clk = 1'b0;
+  logic early = 1'b0;
+  logic [73:0] out;
+  assign lock_top.in = {ref_clk, early, 9'd0};
+  assign out = {lock_top.out_high, lock_top.out_middle, lock_top.out_low};
+  initial begin
+    #1000 $display("PRESET %b", out);
+    #1450 $display("BEFORE %b", out);
+    #100 $display("AFTER %b", out);
+    #1450 $display("RUN %b", out);
+    for (int index = 0; index < 256; index++) begin
+      ref_clk = 1'b1;
+      #100 early = index % 2;
+      #(PERIOD / 2 - 100) ref_clk = 1'b0;
+      #(PERIOD / 2 - 100) $display("CYCLE %b", out);
+      #100;
+    end
+    $display("DONE");
+    $finish;
+  end
+endmodule
+"""
+
+
+def run_lock_top(tmp_path, codes):
+    bench_file = tmp_path / "lock_top_tb.sv"
+    bench_file.write_text(LOCK_TOP_TB)
+    image = bench.compile_ctrl(codes, tmp_path)
+    # the image for the deck has one root, so the bench is compiled again with its own
+    command = ["iverilog", "-g2012", "-o", str(tmp_path / "tb.vvp"), "-slock_top", "-slock_top_tb"]
+    command += [f"-Plock_top.{name}={value}" for name, value in
+                {"BAND": codes.band, "FINE": codes.start >> bench.FRAC,
+                 "FRACTION": codes.start & 1023, "KI_LOW": bench.KI}.items()]
+    command += [str(spice.ROOT / name) for name in bench.CTRL_SOURCES] + [str(bench_file)]
+    subprocess.run(command, check=True, capture_output=True, text=True, timeout=60)
+    result = subprocess.run(["vvp", "-n", str(tmp_path / "tb.vvp")], capture_output=True,
+                            text=True, timeout=60)
+    assert image.exists()
+    lines = result.stdout.splitlines()
+    assert "DONE" in lines, result.stdout + result.stderr
+    rows = {}
+    for line in lines:
+        tag, _, bits = line.partition(" ")
+        if tag in ("PRESET", "BEFORE", "AFTER", "RUN", "CYCLE"):
+            assert re.fullmatch(r"[01]{74}", bits), line
+            rows.setdefault(tag, []).append(dict(zip(bench.CTRL_OUT, map(int, bits))))
+    return rows
+
+
+def band_of(row):
+    return sum(row[f"band{k}"] << k for k in range(6))
+
+
+def fine_of(row):
+    code = sum(row[f"fine{k}"] for k in range(63))
+    assert all(row[f"fine{k}"] == (k < code) for k in range(63))
+    return code
+
+
+def test_lock_top_preset(tmp_path):
+    codes = bench.Codes(band=45, fine=20, frac=0.75)
+    rows = run_lock_top(tmp_path, codes)
+    preset, = rows["PRESET"]
+    assert preset["div_rst"] == 1 and preset["inj_en"] == 0
+    assert (band_of(preset), fine_of(preset)) == (32, 32)
+
+    # the divider leaves reset at DIV_RESET, where the pre-run expects it
+    assert bench.DIV_RESET == 2.5e-9
+    assert rows["BEFORE"][0]["div_rst"] == 1 and rows["AFTER"][0]["div_rst"] == 0
+
+    run, = rows["RUN"]
+    assert run["div_rst"] == 0 and run["inj_en"] == 1
+    assert (run["n_sel1"], run["n_sel0"]) == (1, 0)
+    assert (band_of(run), fine_of(run)) == (45, 20)
+
+    cycles = rows["CYCLE"]
+    assert len(cycles) == 256
+    assert all(band_of(row) == 45 and row["inj_en"] == 1 and row["div_rst"] == 0 for row in cycles)
+    fines = [fine_of(row) for row in cycles]
+    assert set(fines) == {20, 21}
+    assert np.mean(fines) == pytest.approx(20.75, abs=0.02)
+
+
+# MODEL OF THE RUN
+def linear_params(beta=0.5, detector_offset=0.0, fast=0.0):
+    """The ring exactly at N times the reference at fine code 41 (or a share fast), linear injection."""
+    half = 0.5 / bench.F_TARGET
+    offsets = np.linspace(-half / 2, half / 2, 41)[:-1]
+    unit = 0.0014
+    scale = 1 + unit * (32 - 41)
+    band_hz = bench.F_TARGET * (1 + fast) / scale
+    data = {
+        "corner": "tt", "source": "test", "f_ref": bench.F_REF,
+        "band_hz": [band_hz] * 64, "fine_per_unit": [-unit / scale] * 64,
+        "injection": {"offset_s": offsets.tolist(), "correction_s": (beta * offsets).tolist(),
+                      "pulse_width_s": 36 * PS, "half_period_s": half},
+        "detector_offset_s": detector_offset, "count_hold_s": 1e-6, "divider_latency_s": 0.0,
+    }
+    return bench.model.CornerParams.from_json(data)
+
+
+def test_model_params_ring():
+    """The run's band takes the pre-run frequency at the whole code and the search's fine unit."""
+    codes = bench.Codes(17, 41, 0.25)
+    unit = 0.0014
+    injection = {"offset_s": [-60e-12, -20e-12, 0.0, 20e-12, 60e-12],
+                 "correction_s": [-3e-12, -6e-12, 0.0, 6e-12, 3e-12],
+                 "pulse_width_s": 36e-12, "half_period_s": 156e-12, "beta": 0.3,
+                 "pulse_delay_s": 40e-12}
+    searched = {(32, 32): 2.24e9, (16, 32): 3.34e9, (17, 32): 3.24e9, (17, 40): 3.206e9}
+    params = bench.model_params(CORNER, codes, unit, 3.201e9, searched, injection,
+                                {"detector_offset_s": -1e-12, "divider_latency_s": 30e-12})
+    assert params.ring_hz(17, 41) == pytest.approx(3.201e9, rel=1e-12)
+    assert 1 / params.ring_hz(17, 42) == pytest.approx((1 + unit) / 3.201e9, rel=1e-12)
+    assert params.ring_hz(32, 32) == pytest.approx(2.24e9)
+    assert params.detector_offset_s == -1e-12 and params.injection.beta == 0.3
+
+
+@pytest.mark.parametrize("beta", [0.5, 0.3])
+def test_model_errors_known_answer(beta):
+    """A linear injection in a ring at exactly N times the reference takes off beta of the error a cycle."""
+    codes = bench.Codes(17, 41, 0.0)
+    start = 50 * PS
+    errors = bench.model_errors(linear_params(beta), codes, start, [41] * bench.CYCLES)
+    k = np.arange(bench.CYCLES)
+    expected = start * (1 - beta) ** k
+    after = k >= bench.STEP_CYCLE
+    expected[after] -= bench.STEP * (1 - beta) ** (k[after] - bench.STEP_CYCLE)
+    np.testing.assert_allclose(errors, expected, rtol=0, atol=1e-6 * PS)
+
+
+def test_model_errors_detector_offset_and_drift():
+    """With a fast ring and a detector offset the model settles where drift and correction cancel."""
+    params = linear_params(beta=0.5, detector_offset=-2 * PS, fast=1e-4)
+    errors = bench.model_errors(params, bench.Codes(17, 41, 0.0), 50 * PS, [41] * bench.CYCLES)
+    drift = bench.N / (bench.F_TARGET * (1 + 1e-4)) - bench.T_REF
+    # error - offset = drift / beta at balance, so error = -2 ps + 2 * drift
+    assert errors[-1] == pytest.approx(-2 * PS + 2 * drift, abs=1e-3 * PS)
+    assert drift < 0 and errors[-1] < -2 * PS
+
+
+def test_balance_frequency():
+    params = linear_params(beta=0.5, detector_offset=-2 * PS)
+    # level inputs put the crossing 2 ps late, where the injection moves the ring 1 ps earlier
+    assert bench.balance_frequency(params) == pytest.approx(bench.N / (bench.T_REF + 1 * PS), rel=1e-12)
+    errors = bench.model_errors(linear_params(0.5, -2 * PS, bench.balance_frequency(params)
+                                              / bench.F_TARGET - 1),
+                                bench.Codes(17, 41, 0.0), 50 * PS, [41] * bench.CYCLES)
+    assert abs(errors[-1]) < 1e-3 * PS
+
+
+def test_model_errors_half_periods():
+    """A code held for one falling edge acts on the two cycles that share that half period."""
+    params = linear_params(beta=1.0)
+    codes = bench.Codes(17, 41, 0.0)
+    replay = [41] * bench.CYCLES
+    replay[5] = 42
+    errors = bench.model_errors(params, codes, 0.0, replay)
+    slow = 1 / params.ring_hz(17, 42) - 1 / params.ring_hz(17, 41)
+    assert errors[6] == pytest.approx(bench.N * slow / 2, rel=1e-6)
+    assert errors[7] == pytest.approx(bench.N * slow / 2, rel=1e-6)
+    assert errors[5] == pytest.approx(0.0, abs=1e-9 * PS) and errors[8] == pytest.approx(0.0, abs=1e-9 * PS)
+
+
+def test_model_errors_short_replay():
+    with pytest.raises(ValueError, match="fine codes to replay"):
+        bench.model_errors(linear_params(), bench.Codes(17, 41, 0.0), 0.0, [41] * (bench.CYCLES - 1))
+
+
+def test_inject_gear():
+    gear = bench.InjectGear(bench.Codes(41, 41, 0.25))
+    assert [gear.update(1) for _ in range(4)] == [41, 41, 41, 42]
+    assert gear.integ == (41 << bench.FRAC) + 256 + 4 * (1 << bench.KI)
+    gear = bench.InjectGear(bench.Codes(41, 41, 0.25))
+    codes = [gear.update(k % 2) for k in range(1024)]
+    assert np.mean(codes) == pytest.approx(41.25 - 0.5 * (1 << bench.KI) / 1024, abs=2e-3)
+
+
+def test_settling_cycles():
+    errors = np.zeros(bench.CYCLES)
+    errors[bench.STEP_CYCLE:bench.STEP_CYCLE + 6] = -20 * PS * 0.5 ** np.arange(6)
+    # the 4-cycle means reach within 2 ps of the final mean once they start at step + 3
+    assert bench.settling_cycles(errors, bench.STEP_CYCLE) == 3
+    # a disturbance inside the last eight cycles leaves no settled window
+    late = np.zeros(bench.CYCLES)
+    late[bench.CYCLES - bench.LAST] = -20 * PS
+    assert bench.settling_cycles(late, bench.STEP_CYCLE) is None
+
+
+def test_step_mismatch_wiring():
+    """The windows that reach the model's mismatch hold four cycles ahead of the step and sixteen after."""
+    codes = bench.Codes(17, 41, 0.0)
+    model = bench.model_errors(linear_params(0.5), codes, 50 * PS, [41] * bench.CYCLES)
+    transistors = bench.model_errors(linear_params(0.3), codes, 50 * PS, [41] * bench.CYCLES)
+    window = bench.step_window(model)
+    assert window.size == bench.BEFORE + bench.RESPONSE
+    assert window[bench.BEFORE] == model[bench.STEP_CYCLE]
+    k = np.arange(bench.RESPONSE)
+    expected = np.max(np.abs(0.5 ** k - 0.7 ** k)) * 100
+    mismatch = bench.model.step_mismatch_pct(window, bench.step_window(transistors), bench.STEP,
+                                             bench.BEFORE)
+    assert mismatch == pytest.approx(expected, abs=0.5)
+    assert mismatch == pytest.approx(24.4, abs=0.5)
+
+
+def test_analyse_fine_lines_not_thermometer():
+    run = lock_run()
+    table = dict(run.table)
+    falls = run.reference - 20 * PS + T_REF / 2
+    broken = [int(code > CODES.fine + 1) for code in FINE_CODES]
+    broken[12] = 1                      # line fine + 1 high while line fine is low
+    table[f"v(fine{CODES.fine + 1})"] = sampled_levels(table["time"], falls + T_REF / 4, broken)
+    with pytest.raises(spice.SimulationError, match="thermometer"):
+        analysed(table)
+
+
+def test_lock_top_lint():
+    sources = [str(spice.ROOT / name) for name in bench.CTRL_SOURCES]
+    result = subprocess.run(["verilator", "--lint-only", "-Wall", "-Wno-PINCONNECTEMPTY", "--timing",
+                             "--top-module", "lock_top", *sources],
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+
+
+# DETECTION-PATH MISMATCH IN THE LOOP DECK
+def test_loop_deck_mismatch_seed(tmp_path):
+    corner = spice.corner_standalone("tt", tmp_path)
+    args = (corner, tmp_path / "lock_top.vvp", "0 0 1e-9 0", 2e-9, ["v(early)"])
+    plain = bench.loop_deck(*args)
+    first = bench.loop_deck(*args, seed=3)
+    again = bench.loop_deck(*args, seed=3)
+    other = bench.loop_deck(*args, seed=4)
+    assert "delvtrand" not in plain
+    assert first == again and first != other
+    shifted = [line for line in first.splitlines() if "delvtrand" in line]
+    assert any(line.lower().startswith("n") for line in shifted)
+    assert len(shifted) > 20
+    with pytest.raises(spice.SimulationError, match="every block on transistors"):
+        bench.loop_deck(*args, behavioural=("bbpd",), seed=3)
+
+
+def test_analyse_glitch_on_divided_clock():
+    """A second divided edge in a reference period clears the held flags on both sides of it."""
+    run = lock_run()
+    table = dict(run.table)
+    glitch = run.reference[40] + run.errors[40] + 3 * T_REF / 8
+    divided = np.sort(np.append(run.reference + run.errors, glitch))
+    free_divided = run.reference[0] + START_ERROR - bench.N * FREE_PERIOD
+    table["v(div_clk)"] = clock(table["time"], np.append(free_divided, divided), 40 * PS)
+    figures, record = analysed(table)
+    assert figures["extra_divided_edges"] == 1
+    assert record["held"][39] is False and record["held"][40] is False
+    assert figures["held_cycles"] == bench.CYCLES - 2 - 40
+
+
+# RUNNER
+@pytest.mark.parametrize("log_text, retried", [("Error: timestep too small\n", True),
+                                               ("Error: singular matrix\n", False)])
+def test_run_loop_retry(monkeypatch, tmp_path, log_text, retried):
+    steps = []
+
+    def run(deck, folder, name, tstop):
+        steps.append(deck)
+        if len(steps) == 1:
+            (tmp_path / f"{name}.log").write_text(log_text)
+            raise spice.SimulationError("aborted")
+        return "done"
+
+    monkeypatch.setattr(spice, "run", run)
+    lines = []
+    if retried:
+        assert bench.run_loop(lambda step: step, tmp_path, "loop", 1e-9, lines.append) == "done"
+        assert steps == [bench.T_STEP, bench.T_STEP_RETRY] and len(lines) == 1
+    else:
+        with pytest.raises(spice.SimulationError, match="aborted"):
+            bench.run_loop(lambda step: step, tmp_path, "loop", 1e-9, lines.append)
+        assert steps == [bench.T_STEP]
+
+
+# PRE-RUN
+def test_prerun_frequency_and_first_edge(monkeypatch, tmp_path):
+    """The ring period is taken after the band switch at the divider release, whose phase jump
+    would otherwise read as a faster ring; the reference edge is the one after the probe edge."""
+    period = 1 / 3.2016e9
+    probe_edge, path = 5.2e-9, 85 * PS
+    ring = list(0.3e-9 + 0.45e-9 * np.arange(5))
+    start = ring[-1] + 0.4e-9
+    ring += list(start + period * np.arange(int((6e-9 - start) / period)))
+    ring = np.array(ring)
+    jumped = ring[ring > bench.DIV_RESET][0]
+    ring[ring > jumped] -= 3 * PS
+    divided = ring[ring > bench.DIV_RESET][3::bench.N] + 25 * PS
+
+    def run_loop(deck, folder, name, tstop, log):
+        t = time_grid(0.0, tstop, 5)
+        table = {"time": t, "v(xloop.ph0)": clock(t, ring), "v(div_clk)": clock(t, divided, 0.6e-9),
+                 f"v(xloop.{bench.BBPD_REF})": clock(t, [0.05e-9, probe_edge + path], 0.02e-9)}
+        names = list(table)
+        rows = np.column_stack([table[name] for name in names])
+        text = " ".join(names) + "\n" + "\n".join(" ".join(f"{v:.12e}" for v in row) for row in rows)
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        (Path(folder) / "loop.txt").write_text(text + "\n")
+
+    monkeypatch.setattr(bench, "run_loop", run_loop)
+    lines = []
+    t_first, f_free = bench.prerun(CORNER, CODES, tmp_path / "ctrl.vvp", tmp_path, (), lines.append)
+    assert f_free == pytest.approx(3.2016e9, rel=2e-6)
+    predicted = divided[-1] + bench.N * period
+    while predicted - bench.START_ERROR - path < 7e-9:
+        predicted += bench.N * period
+    assert t_first == pytest.approx(predicted - bench.START_ERROR - path, abs=0.05 * PS)
+    assert "path to the detector 85.0 ps" in lines[0]

@@ -346,3 +346,50 @@ def test_pulse_widths_none():
     t = np.linspace(0, 1e-9, 101)
     with pytest.raises(ValueError, match="no rise"):
         measure.pulse_widths(t, np.zeros_like(t), 0.35)
+
+
+# BANG-BANG DECISIONS
+
+@pytest.mark.parametrize("bits, expected", [
+    ([1, 1, 1, 1, 1, 1, 1, 1], 0),
+    ([0, 0, 0, 0, 0, 0, 0, 0], 0),
+    ([1, 1, 1, 1, 1, 1, 1, 0], 1),
+    ([0, 1, 1, 1, 1, 1, 1, 1], 1),
+    ([1, 0, 0, 0, 0, 0, 0, 0], 1),
+    ([0, 0, 0, 0, 0, 0, 0, 1], 1),
+    ([0, 1, 1, 1, 1, 1, 1, 1, 1], 0),     # the 0 lies before the last 8
+    ([1, 0, 0, 0, 0, 0, 0, 0, 0], 0),
+])
+def test_both_values(bits, expected):
+    assert measure.both_values(bits, 8) == expected
+    assert measure.both_values(np.array(bits, dtype=bool), 8) == expected
+
+
+@pytest.mark.parametrize("bits, last, message", [
+    ([1, 0, 1], 8, "the last 8"),
+    ([], 8, "non-empty"),
+    ([1, 0, 2, 1], 2, "other than 0 and 1"),
+    ([1, 0, 1], 1, "at least 2"),
+    ([[1, 0], [0, 1]], 2, "1-D"),
+])
+def test_both_values_bad(bits, last, message):
+    with pytest.raises(ValueError, match=message):
+        measure.both_values(bits, last)
+
+
+@pytest.mark.parametrize("bits, expected", [
+    ([1, 1, 1, 0], 0.5),
+    ([0, 0, 0, 1], -0.5),
+    ([1, 1, 1, 1], 1.0),
+    ([0, 0, 0, 0], -1.0),
+    ([1, 0], 0.0),
+])
+def test_signed_share(bits, expected):
+    assert measure.signed_share(bits) == expected
+
+
+def test_signed_share_bad():
+    with pytest.raises(ValueError):
+        measure.signed_share([])
+    with pytest.raises(ValueError):
+        measure.signed_share([1, -1])

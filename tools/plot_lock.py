@@ -23,12 +23,18 @@ def main(folder, out, label):
     figure, axes = plt.subplots(3, 1, figsize=(7.5, 8.0))
 
     # DETECTOR-INPUT ERROR
-    axes[0].plot(cycles, errors, "o-", markersize=3)
+    step_cycle = record["step_cycle"]
+    axes[0].plot(cycles, errors, "o-", markersize=3, label="transistors")
+    if record.get("model_errors"):
+        axes[0].plot(cycles, np.array(record["model_errors"]) * 1e12, "x--", markersize=3,
+                     color="C3", label="model with the run's codes")
+        axes[0].legend(loc="upper right", fontsize=8)
     axes[0].axhspan(-10, 10, color="0.9")
-    axes[0].axvline(20, color="0.5", linestyle=":")
+    axes[0].axvline(step_cycle, color="0.5", linestyle=":")
     axes[0].set_xlabel("reference cycle")
     axes[0].set_ylabel("divided minus reference (ps)")
-    axes[0].set_title("Detector-input phase error (40 ps reference step at cycle 20)")
+    axes[0].set_title(f"Detector-input phase error ({record['step'] * 1e12:.0f} ps reference step "
+                      f"at cycle {step_cycle})")
 
     # INJECTION PULLING THE RING
     edge = record["reference_edges"][-2]
@@ -36,18 +42,24 @@ def main(folder, out, label):
     axes[1].plot((t[window] - edge) * 1e12, table["v(xloop.inj_pulse)"][window], label="inj_pulse")
     axes[1].plot((t[window] - edge) * 1e12, table["v(xloop.xring.pos0)"][window], label="pos0")
     axes[1].plot((t[window] - edge) * 1e12, table["v(xloop.xring.neg0)"][window], label="neg0")
-    axes[1].set_xlabel("time from the detector's reference edge, cycle 46 (ps)")
+    axes[1].set_xlabel(f"time from the detector's reference edge, cycle {len(errors) - 2} (ps)")
     axes[1].set_ylabel("V")
     axes[1].legend(loc="upper right", fontsize=8)
     axes[1].set_title("Injection pulse and the injected stage")
 
-    # FINE-CODE DITHER
-    line = record["fine_line"]
-    span = (t > record["t_first"]) & (t < record["reference_edges"][-1])
-    axes[2].plot(t[span] * 1e9, table[f"v(fine{line})"][span], linewidth=0.8)
-    axes[2].set_xlabel("time (ns)")
-    axes[2].set_ylabel(f"fine{line} (V)")
-    axes[2].set_title(f"Sigma-delta dither of fine line {line}")
+    # CODE AND DECISIONS
+    fine_codes = np.array(record["fine_codes"])
+    early = np.array(record["early"], dtype=int)
+    axes[2].step(cycles, fine_codes, where="post", label="fine code")
+    axes[2].set_yticks(range(int(fine_codes.min()), int(fine_codes.max()) + 1))
+    axes[2].set_xlabel("reference cycle")
+    axes[2].set_ylabel("fine code")
+    decisions = axes[2].twinx()
+    decisions.plot(cycles, early, "o", markersize=3, color="C1", label="early")
+    decisions.set_ylim(-0.5, 3.5)
+    decisions.set_yticks([0, 1])
+    decisions.set_ylabel("early", color="C1")
+    axes[2].set_title("Fine code after each falling reference edge, and the detector's decision")
 
     figure.suptitle(label, fontsize=9)
     figure.tight_layout()
