@@ -1,17 +1,31 @@
 PYTHON ?= python3
 CONFIG := signoff/pavett.toml
-RTL := rtl/fine_decoder.sv rtl/loop_filter.sv rtl/lock_ctrl.sv
+RTL := rtl/fine_decoder.sv rtl/loop_filter.sv rtl/count_window.sv rtl/band_search.sv \
+       rtl/lock_detect.sv rtl/ctrl_regs.sv rtl/sequencer.sv rtl/ctrl_top.sv
 STANDINS := refbuf,injgen,divider,retime,bbpd,outbuf
 
-.PHONY: check test rtl signoff lock lock-behavioural plots pending clean
+.PHONY: check test rtl sw signoff lock lock-behavioural plots pending clean logic scenarios \
+        model corner-files osc divider-bench divider-long startup lock-corners
 
-check: rtl test signoff
+check: rtl sw test signoff
 
-rtl: build/rtl/lock_ctrl.vvp
+rtl: build/rtl/ctrl_top.vvp build/rtl/lock_top.vvp
 
-build/rtl/lock_ctrl.vvp: $(RTL)
+build/rtl/ctrl_top.vvp: $(RTL)
 	mkdir -p build/rtl
-	iverilog -g2012 -o $@ $(RTL)
+	verilator --lint-only -Wall -Wno-PINCONNECTEMPTY --top-module ctrl_top $(RTL)
+	iverilog -g2012 -Wall -s ctrl_top -o $@ $(RTL)
+
+# the control top in the wrapper that the lock deck runs in d_cosim
+build/rtl/lock_top.vvp: bench/lock_top.sv $(RTL)
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ bench/lock_top.sv $(RTL)
+
+sw: build/sw/libpavett.so
+
+build/sw/libpavett.so: sw/pavett.cpp sw/pavett.h
+	mkdir -p build/sw
+	g++ -std=c++17 -O2 -Wall -Wextra -Werror -fPIC -shared -o $@ sw/pavett.cpp
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -23,9 +37,42 @@ signoff:
 lock:
 	signoff sim $(CONFIG) lock --corner tt
 
+lock-corners:
+	signoff sim $(CONFIG) lock --corner tt,ss_hot,ff_cold -j 3
+
 # the same loop with every block but the ring as a behavioural stand-in
 lock-behavioural:
 	$(PYTHON) -m pavett.bench lock --corner tt --folder build/behavioural --behavioural $(STANDINS)
+
+# logic bench and reset test, as signoff runs them
+logic:
+	$(PYTHON) -m pavett.logic_bench --folder build/logic_bench
+
+# the scenarios of tests/cases through the logic and the model
+scenarios:
+	$(PYTHON) -m pavett.scenario tests/cases/*.toml
+
+model:
+	signoff sim $(CONFIG) model --corner tt
+
+# corner files of the model from the transistor characterisation (schematic)
+corner-files:
+	for corner in tt ss_hot ff_cold; do $(PYTHON) -m pavett.characterise --corner $$corner --folder build/characterise --write tests/cases/corner_$$corner.json || exit 1; done
+
+# ring tuning at the three corners, and its plot
+osc:
+	signoff sim $(CONFIG) osc --corner tt,ss_hot,ff_cold -j 2
+	$(PYTHON) tools/plot_tuning.py doc/tuning_curves.png "Ring tuning at fine codes 0 and 63 (schematic, make osc)" $(foreach c,tt ss_hot ff_cold,build/signoff/pavett.sim.osc/spec/osc/$(c))
+
+divider-bench:
+	signoff sim $(CONFIG) divider --corner tt
+
+startup:
+	signoff sim $(CONFIG) startup --corner tt
+
+# a continuous count of three 80 ns windows at ss_hot, longer than the CI bench
+divider-long:
+	$(PYTHON) -m pavett.divider_bench --corner ss_hot --long-count --folder build/divider_long
 
 pending:
 	@cat signoff/pending
