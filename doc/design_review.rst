@@ -144,3 +144,136 @@ yet; each such part stands in ``signoff/pending`` with its reason.
        detector at every corner, with the worst seed's settled misalignment held to
        the spur row.
      - Pending: mismatch run of the lock path.
+
+First closed loop
+-----------------
+
+The first closed loop was read block by block with three CI lock runs beside it,
+and two measurements were made for the reading: the ring's range at the three
+corners and four crossings, and the detection path's offset under eight fixed
+mismatch seeds at tt and ss_hot. The findings are numbered L1 to L8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The lock run ended before the bang-bang loop balanced. early stayed 1 over
+       the last 8 cycles at tt and ss_hot because the ring started 0.08% fast at
+       ss_hot, a drift of 2 ps a reference period that the integral path needs
+       hundreds of cycles to remove. The static phase error was a transient.
+     - major
+     - The preset fraction is corrected from the ring frequency that the pre-run
+       of the whole loop measures, and early must take both values in the last 8
+       cycles.
+     - Lock run at every corner, project row ``lock_balance``
+       (``lock.early_both``).
+   * - L2
+     - A 40 ps reference step recovered by 1.3 ps a cycle at ff_cold and by 8 ps at
+       ss_hot, because the injection's correction saturates beyond half the pulse
+       width. A model with a constant beta cannot match it within 20%.
+     - major
+     - The model uses the measured correction per reference cycle against the
+       crossing's offset from the pulse centre, tabled at each corner, with beta
+       as its slope at zero.
+     - ``model_agreement`` (``lock.step_mismatch_pct``) at every corner; the model
+       bench's injection tables; ``tests/test_model.py``.
+   * - L3
+     - The step's small-signal tail at ss_hot gave beta near 0.4, a
+       jitter-transfer bandwidth near 33 MHz against 40. beta of 0.5 would give
+       46 MHz.
+     - major
+     - beta is measured at each corner and N = 6, 8 and 9, and the bandwidth comes
+       from a swept reference phase modulation in the model.
+     - ``jitter_transfer_bandwidth`` (``model.jtbw_mhz``) at every corner.
+   * - L4
+     - Detection-path mismatch gave a settled misalignment sigma of 2.1 ps at tt
+       and 2.75 ps at ss_hot, mostly from the tap buffer's threshold on the slow
+       ring-node edge, over the 6 ps that the spur budget allows at beta = 0.4.
+     - major
+     - Tap buffers and their replica at 8 fins, retime clock device at 8 fins, and
+       the replica gate and latch inputs resized for a sigma of about 1.2 ps.
+     - Detector bench over 8 seeds at every corner.
+   * - L5
+     - The race latch remembered its last decision inside a band of 0.75 to
+       1.25 ps near balance.
+     - minor
+     - The latch's internal nodes are reset while both inputs are low, and the
+       race nodes are buffered from the holding latch.
+     - Detector bench (hysteresis) at every corner.
+   * - L6
+     - The developer decks in ``bench/`` carried absolute machine paths.
+     - minor
+     - The decks take the kit from ``$PDK_ROOT`` and the project by relative
+       path.
+     - The decks run from a clone (each block's deck at tt).
+   * - L7
+     - The lock deck ran a stand-in of the control logic.
+     - minor
+     - The deck runs the product's control top, preset through its manual
+       registers by a bench wrapper.
+     - Lock run at every corner.
+   * - L8
+     - The range had 5.4% margin at the ss_hot top and 4.1% at the ff_cold bottom.
+     - minor
+     - Fixed load 13.1 fF, band unit 2.63 fF and fine unit 0.62 fF. The range is
+       0.67 to 4.00 GHz at ss_hot and 2.17 to 9.31 GHz at ff_cold, with one fine
+       unit at most 0.234% in the bands that N = 6 to 9 use.
+     - ``fmin``, ``fmax`` and ``band_overlap`` (osc bench) at every corner.
+
+Revised plan
+------------
+
+The plan as revised after the first loop was read once more, by hand and with small
+per-cycle scripts. The findings are numbered P1 to P5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - At ff_cold the 40 ps step recovered slowly, so the last 8 cycles sat at the
+       end of its tail and a start error left over at cycle 20 would have shown.
+     - major
+     - The step and its cycle are sized from the model so that the last 8 cycles
+       settle at every corner, with the start error kept at 40 ps or more.
+     - Lock run at every corner (``lock_start``, ``lock_balance``).
+   * - P2
+     - A band step in inject with a fixed re-centring misses by up to 3.4 fine
+       units, which makes the ring slip at ff_cold with lock still set.
+     - major
+     - In inject a fine code at 4 or 59 hands back to track, where the band steps
+       under the bang-bang loop, and injection returns once track settles.
+     - Logic bench, slow drift across three bands.
+   * - P3
+     - The inject lock detector with a one-pair tolerance cannot see one or two
+       ring slips.
+     - major
+     - From track onward a run of equal decisions longer than 48 clears lock. The
+       longest run seen in normal operation in the model was 24.
+     - Logic bench, single ring slip in inject.
+   * - P4
+     - beta spread across corners against the window of 0.2 to 0.45.
+     - minor
+     - beta is tabled at each corner and N. A pulse that tracks the ring period is
+       the first change if the spread closes the window.
+     - Model bench (beta 0.234 to 0.393 over the corners and N = 6, 8, 9).
+   * - P5
+     - At ff_cold, N = 6, with the worst search residue, a normal pull-in gives
+       one-sided runs of 30 to 85 cycles, which a 32-decision rule in acquire would
+       take for a failure.
+     - major
+     - In acquire, failure is no change of decision within the slot or a band step
+       past 0 or 63. The run rule applies from track onward.
+     - Logic bench, cold start at N = 6 with the ff_cold figures and the worst
+       residue.

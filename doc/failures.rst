@@ -27,6 +27,17 @@ Ring
 - **Fine range too wide.** Fine capacitors scaled in proportion to the band
   capacitors gave a fine range of 4.9 band steps instead of about 3, because the
   small fine switches pass their load more fully. The fine unit was cut to 0.566 fF.
+- **Tap skew from unequal clock loads.** The dummies copied only the divider's
+  clock input, so ph0, which also clocks the retime flop, tapped 2.6 ps later than
+  the other phases. The dummies now carry a stand-in for the retime's clock pins.
+  A 10-fin stand-in matched the rise but left the fall 1 ps off, because the
+  retime's clock nmos sit in stacks, so 7 fins are used.
+- **Code sequencer table not read.** The d_state table that steps the codes inside
+  one transient failed to load, because d_state reads at most 200 characters a
+  line. The 71 outputs are split over three machines that step together.
+- **Time step too small at code edges.** ngspice aborted near band0 at 3 and 4 ps
+  steps, and now and then at 2 ps at ff_cold. The ring benches run at 2 ps, rerun
+  an aborted transient at a smaller step, and set ``.option minbreak=1e-15``.
 
 Divider
 -------
@@ -57,6 +68,24 @@ Reference path and detector
 - **Mispaired edges in the offset sweep.** Pairing the Nth edges of div_clk and the
   replica mispaired them at ss_hot because of an extra start-up edge. Each edge is
   now searched for in a window after its own reference edge.
+- **Latch hysteresis.** The race latch remembered its last decision by 0.65 ps at
+  tt, because the holding latch's gates loaded the race nodes differently by stored
+  state. Clearing the side nodes alone still left 0.73 ps. Inverters between the
+  race nodes and a NAND holding latch bring it under 0.003 ps.
+- **Decision lost at the clear.** Clearing each side node while its own input was
+  low let the winner's race node float and decay when its input fell first, and
+  early flipped before the logic sampled it. The nodes are cleared only while both
+  inputs are low, and the detector bench checks that early holds.
+- **Replica slow after the tap resize.** Moving the replica tap to 8 fins made the
+  replica 5 ps slow at tt. The half-pulse stage was re-tuned to l = 213 nm with 16
+  fins and a 24-fin driver.
+- **Divided clock glitch.** With the retime's output stack at 8 fins and its hold
+  discharge at 2, the precharged hold node pulled q_b to 0.13 V at every ph0 rise
+  while div_raw was low, and div_clk gave three extra 20 ps pulses each reference
+  period, so the lock run held no cycle at any corner. The hold-gated device of the
+  output stack is back to 2 fins (in the replica too), which leaves q_b above
+  0.46 V at tt, ss_hot and ff_cold, while the 8-fin clock device still sets
+  clock-to-Q.
 
 Logic and co-simulation
 -----------------------
@@ -75,6 +104,23 @@ Logic and co-simulation
 - **Parameters ignored on a non-root module.** With the testbench instantiating
   ``lock_ctrl``, ``-P`` left its parameters at their defaults. The testbench now
   elaborates ``lock_ctrl`` as a second root, the way d_cosim loads it.
+- **Lock on a slipping ring.** With the injection saturated the decisions
+  averaged out, and a ring slipping steadily set its own count as the lock
+  reference. Every window from track on is now held to 16 N within one, before
+  lock too.
+- **False loss of lock from the count.** A locked ring counts exactly 16 N pairs,
+  but a window edge on a pair edge reads 16 N - 1 or 16 N + 1, so a reference of
+  127 taken at lock and a later 129 cleared lock. Windows are compared with 16 N.
+- **One-sided runs at inject entry.** Track applied only the integral's whole part,
+  so the integral parked up to one unit from inject's balance and runs of about 64
+  equal decisions followed. The sigma-delta now runs whenever the loop runs, and
+  track steps its gear down over its 100 cycles.
+- **Acquire hunted across bands.** With kp_high = 4, the ff_cold figures and the
+  worst search residue, acquire crossed three bands and 6 of 8 runs needed a second
+  search. The first seed hid it. kp_high is 7, and the residue case runs three
+  seeds at N = 6 and 9.
+- **lock one cycle late.** lock lagged the state by a cycle when leaving track or
+  inject. It is now cleared with the next state.
 
 Benches
 -------
@@ -110,3 +156,28 @@ Benches
   A power test sampled a stepped current without points at its corners, which put
   the trapezoid sum off by 0.5%. The test now has points at the corners, as ngspice
   has at PWL breakpoints.
+- **Pre-run read the ring fast.** The control top delivers the preset codes only
+  when the divider leaves reset, and the band switch shortened the next ring period
+  by 2.4 ps, so the pre-run read 0.1% fast and the correction went the wrong way.
+  The period is now taken from 1 ns after the codes arrive.
+- **div_rst released late.** The control top changes state one clock after the
+  CONTROL write, so with its write clock stopped div_rst stayed high until the first
+  falling reference edge. The wrapper gives idle write clocks until div_rst falls.
+- **Half-period slip.** With an earlier replica the detector offset was -16.8 ps,
+  the balance preset came out 0.2% slow, and the +50 ps start put the crossing past
+  the stable side, so the ring slipped half a period. The model predicted the slip
+  within 1 to 2 ps.
+
+Model
+-----
+
+- **Offset sweep locked onto a few points.** Injection pulses at a fixed spacing
+  pulled the ring onto 13 offsets, because each pulse shifts it. The spacing is now
+  random with a fixed seed, and a second run aims pulses at the centre and at the
+  widest gaps.
+- **Corrupted count made permanent.** A corrupted held count was first modelled as
+  a lasting XOR, so every later window read wrong and every relock failed at
+  ss_hot. A leaking stage flips once, so the count now takes one jump and counts on.
+- **Locked run aimed 20 ps off.** The run was aimed from the reference input's
+  mid-swing, 20 ps after the programmed edge. The delay is now measured from the
+  programmed edge, with a probe pulse that carries the detector's load.
