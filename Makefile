@@ -5,7 +5,7 @@ RTL := rtl/fine_decoder.sv rtl/loop_filter.sv rtl/count_window.sv rtl/band_searc
 STANDINS := refbuf,injgen,divider,retime,bbpd,outbuf
 
 .PHONY: check test rtl sw signoff lock lock-behavioural plots pending clean logic scenarios \
-        model corner-files osc divider-bench divider-long startup lock-corners
+        model corner-files osc divider-bench divider-long startup lock-corners dnl-seeds
 
 check: rtl sw test signoff
 
@@ -63,6 +63,10 @@ corner-files:
 osc:
 	signoff sim $(CONFIG) osc --corner tt,ss_hot,ff_cold -j 2
 	$(PYTHON) tools/plot_tuning.py doc/tuning_curves.png "Ring tuning at fine codes 0 and 63 (schematic, make osc)" $(foreach c,tt ss_hot ff_cold,build/signoff/pavett.sim.osc/spec/osc/$(c))
+
+# fine-code DNL over 30 mismatch seeds at tt (schematic), recorded in build/dnl-seeds/tt/dnl.json
+dnl-seeds:
+	$(PYTHON) -m pavett.dnl --corner tt --seeds 30 --jobs 2 --folder build/dnl-seeds
 
 divider-bench:
 	signoff sim $(CONFIG) divider --corner tt

@@ -5,8 +5,8 @@ The plan was reviewed before any circuit was drawn, by reading and by per-cycle
 calculation against the specification, with no simulation. A second reading of the
 plan added cases 9 to 14. Each finding below holds a failing case that the plan had,
 its severity, the fix that the plan or the design now carries, and the run or test
-that covers it. "Pending" means that the part which answers the finding is not built
-yet; each such part stands in ``signoff/pending`` with its reason.
+that covers it. A part that is not built yet stands in ``signoff/pending`` with its
+reason.
 
 .. list-table::
    :header-rows: 1
@@ -36,14 +36,18 @@ yet; each such part stands in ``signoff/pending`` with its reason.
      - 64 bands with the fine range three coarse units wide. The divider counts ring
        cycles in pairs over 32 reference cycles, and the neighbouring band is counted
        after the binary steps. Band steps from acquire at fine codes 4 and 59.
-     - Pending: oscillator bench, divider bench over the ring's range, band search
-       and its logic bench, model cold start.
+     - ``band_overlap`` (osc bench) and project rows ``divider_count`` and
+       ``divider_ratio`` (divider bench over the ring's range) at every corner; logic
+       bench cases at the ss_hot figures with N = 9, the ff_cold figures with the
+       worst residue and a search that finds no band; model ``cold_start`` and
+       ``relock`` at every corner.
    * - 3
      - Any write of N. The state slots added to 2.25 us against the 2 us relock limit.
      - critical
      - Search of 252 cycles, acquire 0.45 us, track 0.25 us, inject 0.25 us: relock
        1.58 us, cold start 1.60 us.
-     - Pending: model relock and cold start.
+     - ``cold_start`` and ``relock`` (model bench) at every corner, worst over
+       N = 6 to 9.
    * - 4
      - ss_hot N = 9 and ff_cold N = 6 with ref_clk wired straight to the detector.
        Injection delay and retime clock-to-Q add instead of cancelling, and the best
@@ -52,16 +56,17 @@ yet; each such part stands in ``signoff/pending`` with its reason.
      - The detector's reference passes through replicas of the injgen gate and delay
        up to the pulse centre, of the tap buffer and of the retime flop. Divider and
        retime are clocked by the injected phase.
-     - ``epsilon_ps`` of the lock run at every corner (N = 8). Path-delay bench over
-       N pending.
+     - ``epsilon_ps`` of the lock run at every corner (N = 8); the detector bench's
+       nominal misalignment at N = 6 to 9 at every corner.
    * - 5
      - The lock run as first planned (3 LSB off, 48 cycles, 20 ps step) never settles
        inside its window at ss_hot, and the CPU budgets were 3 to 6 times short.
      - major
      - The run starts at its benched codes with only a 40 to 60 ps phase error and a
-       40 ps step at cycle 20. Benches sized at 18 ms per device and simulated ns.
-     - The lock run at every corner. Its CPU time (26 to 28 minutes against 21) is
-       listed as unmet. Model agreement pending.
+       reference step at cycle 20 (20 ps since finding P1). Benches sized at 18 ms
+       per device and simulated ns.
+     - The lock run at every corner, 20 ps step, under 30 CPU minutes a corner;
+       ``model_agreement``.
    * - 6
      - ctrl sampling early on the rising ref_clk edge that starts the latch races the
        decision near lock.
@@ -74,14 +79,15 @@ yet; each such part stands in ``signoff/pending`` with its reason.
        ring period at N = 9.
      - minor
      - Pulse 25 to 50 ps at tt.
-     - ``pulse_width_ps`` of the lock run at every corner (N = 8). injgen bench over
-       N pending.
+     - ``pulse_width_ps`` of the lock run and the detector bench's pulse width and
+       its share of the ring period at N = 9, at every corner.
    * - 8
      - beta of 0.1 gives a 6.7 MHz injection bandwidth against the 10 MHz that the
        jitter budget assumed.
      - minor
      - beta of at least 0.2 (14 MHz).
-     - Pending: jitter bench and model jitter-transfer bandwidth.
+     - beta at N = 6, 8 and 9 printed by the model bench at every corner. The jitter
+       bench is pending.
    * - 9
      - N = 8, locked in the inject state at 0.700 V. A supply step to 0.735 V
        speeds the ring by about 5%, 125 ps a reference period, while injection
@@ -92,7 +98,7 @@ yet; each such part stands in ``signoff/pending`` with its reason.
      - The lock detector counts ring cycles in pairs continuously in the inject
        state and holds lock only while each count of 32 reference cycles is within
        one of 16 N. Otherwise it clears lock, sets lol and restarts the search.
-     - Pending: lock detector and its logic bench case.
+     - Logic bench case of a supply step that makes the ring run away.
    * - 10
      - Fast corner, N = 6, bottom bands. A slow supply or temperature drift of
        0.3% to 1.8% takes the fine code to an end in the inject state, where no
@@ -100,8 +106,8 @@ yet; each such part stands in ``signoff/pending`` with its reason.
      - major
      - Band steps are allowed in track and inject too, with the fine code moved
        back by one band's worth at the same edge (the loop filter's ``load``).
-     - Pending: sequencer, and a model run of a slow drift across several bands
-       with lock held.
+     - Logic bench cases of slow drifts across three bands with the ff_cold and
+       ss_hot figures. In inject the band step goes through track (finding P2).
    * - 11
      - Power-up with every stage's two nodes equal (11, 00, 11, 00) is consistent
        around the ring. Weak keepers leave it latched and the count at zero.
@@ -110,9 +116,8 @@ yet; each such part stands in ``signoff/pending`` with its reason.
        unstable. From that state the ring started within 0.15 to 0.62 ns at bands
        0, 32 and 63 at tt, with and without a 10 mV imbalance, so no reset input
        was added.
-     - A run of the ring's developer deck (``bench/ring_tb.sp``) started from the
-       latched state by ``.ic`` at tt (schematic). The start-up bench at the other
-       corners and crossings is pending.
+     - Project rows ``ring_start`` and ``ring_started`` (start-up bench) at every
+       corner. The crossings are pending.
    * - 12
      - The lock run starts centred and ends before the integral path can move the
        code far (at most 0.375 LSB in 48 cycles at 1/128 LSB a cycle). A 15 ps
@@ -123,9 +128,10 @@ yet; each such part stands in ``signoff/pending`` with its reason.
        correction), and the fine line's dither. Presetting the fraction from the
        measured detector and path offsets, and failing a run whose early does not
        take both values at the end, wait for the model.
-     - ``early_after_step`` is 1 at every corner, so the correction has the right
-       sign. ``early_share_last`` is 1 at tt and ss_hot, so the case still holds
-       there. Pending (lock-preset).
+     - The preset is corrected from the pre-run (finding L1), and the project row
+       ``lock_balance`` asks early to take both values at the end. It is met at
+       ss_hot and ff_cold and listed as unmet at tt, where the run ends within
+       0.1 ps of the balance.
    * - 13
      - N = 6, beta = 0.4, locked. A one-off reference delay of one ring period
        leaves div_clk a ring cycle early. The fine code rails, the search returns
@@ -134,7 +140,7 @@ yet; each such part stands in ``signoff/pending`` with its reason.
      - major
      - cal_fail for a repeated band only when consecutive attempts fail without
        reaching lock in between. The history clears on each lock and each write of N.
-     - Pending: sequencer and its logic bench case.
+     - Logic bench case of a one-off reference delay of one ring period.
    * - 14
      - Replica-path mismatch has no term in the spur budget and no run. With about
        18 stages of 3-fin devices at 0.6 ps each, the offset reaches 7.6 ps at
@@ -143,7 +149,8 @@ yet; each such part stands in ``signoff/pending`` with its reason.
      - Fixed mismatch seeds on injgen, the buffers, the flops, the replicas and the
        detector at every corner, with the worst seed's settled misalignment held to
        the spur row.
-     - Pending: mismatch run of the lock path.
+     - Detector bench over 8 seeds at every corner. The lock run with the worst
+       seed is pending (mismatch-run).
 
 First closed loop
 -----------------

@@ -1,8 +1,8 @@
 # Pavett
 
-Pavett is a sub-harmonically injection-locked clock multiplier for the PHY of a wide stacked-memory interface. It takes a 400 MHz reference and gives 2.4 to 3.6 GHz (N = 6 to 9, 3.2 GHz at N = 8) on the ASAP7 predictive FinFET kit at 0.7 V. A digitally tuned four-stage pseudo-differential ring is first phase-locked by a bang-bang loop. Each reference edge is then narrowed into a short pulse that shorts the two nodes of ring stage 0, so the reference sets the ring's phase once per reference period and the loop only keeps the ring's free-running frequency centred.
+Pavett is a sub-harmonically injection-locked clock multiplier for the PHY of a wide stacked-memory interface. It takes a 400 MHz reference and gives 2.4 to 3.6 GHz (N = 6 to 9, 3.2 GHz at N = 8) on the ASAP7 predictive FinFET kit at 0.7 V. A digitally tuned four-stage pseudo-differential ring is first phase-locked by a bang-bang loop. Each reference edge is then narrowed into a short pulse that shorts the two nodes of ring stage 0, so the reference sets the ring's phase once per reference period and the loop only keeps the ring's free-running frequency centred. The control logic calibrates the ring by itself: it searches the band with a counter, acquires and tracks with a gear-shifted bang-bang loop, turns injection on and watches for loss of lock.
 
-The analog blocks are hand-written SPICE subcircuits in `circuits/`, the logic is SystemVerilog in `rtl/`, and the benches and measurements are Python in `pavett/`. Nothing is drawn yet, so every figure below comes from the schematic.
+The analog blocks are hand-written SPICE subcircuits in `circuits/`, the logic is SystemVerilog in `rtl/`, the bring-up code is C++ in `sw/`, and the benches, measurements and the z-domain model are Python in `pavett/`. Nothing is drawn yet, so every transistor figure below comes from the schematic.
 
 ## Block diagram
 
@@ -13,86 +13,190 @@ The analog blocks are hand-written SPICE subcircuits in `circuits/`, the logic i
                              │                                       │  ├──► divider ──div_raw──┐
                              ├──► bbpd ◄──────── div_clk ──────┐     │  └──► retime ◄───────────┘
                              │     │ early                     └─────┼────────┘
-                             └──► ctrl (loop filter) ────────────────┘
+                             └──► ctrl_top ◄── cnt[8:0], bus ────────┘
 ```
 
 | Block | Function | Devices |
 |---|---|---|
 | refbuf | squares the reference (500 Ohm source, 40 ps edges) | 4 |
 | injgen | NAND of ref_clk, inj_en and its inverted delay, 36 ps pulse at tt | 14 |
-| ring | four stages with cross-coupled keepers, 64 binary bands, 63 thermometer fine loads, injection device, tap buffers and dummy loads | 174 |
-| divider | TSPC Johnson counter, N = 6 to 9, with a ring-cycle pair count for the band search | 185 |
+| ring | four stages with cross-coupled keepers, 64 binary bands, 63 thermometer fine loads, injection device, 8-fin tap buffers and dummy loads | 188 |
+| divider | TSPC Johnson counter, N = 6 to 9, and a ring-cycle pair count for the band search and the lock detector, static from its fourth stage on | 283 |
 | retime | TSPC flop clocked by the injected phase | 12 |
-| bbpd | symmetric StrongARM race latch with a holding latch, and replicas of the injgen gate, tap buffer and retime flop on its reference input | 51 |
+| bbpd | symmetric StrongARM race latch, cleared while both inputs are low, with a NAND holding latch, and replicas of the injgen gate, tap buffer and retime flop on its reference input | 58 |
 | outbuf | inverter chain into 20 fF | 6 |
-| ctrl | loop filter: bang-bang proportional and integral paths in two gears, 10 fractional bits and a first-order sigma-delta on one fine unit | logic |
+| ctrl_top | sequencer, band search, lock detector, loop filter with a sigma-delta on one fine unit, register block (`doc/logic.rst`) | logic |
 
 ## Results
 
-Every figure below comes from the schematic, in the CI run of `signoff run signoff/pavett.toml` at commit fc8fc9c (bench `lock`, one transistor lock run a corner). The specification's rows are judged by signoff. The other lines are printed by the same runs for the design review.
+The figures below come from the run of `.ci/run` on a clean clone at commit e6fd820 (`signoff run signoff/pavett.toml`, every bench at tt, ss_hot and ff_cold). Transistor figures come from the schematic, and the model rows from the z-domain model closed around the logic with its parameters measured on the schematic at the same corner. The specification's rows are judged by signoff. The other lines are printed by the same runs for the design review.
 
-| Figure | Limit | tt | ss_hot | ff_cold |
-|---|---|---|---|---|
-| Cycles held at the end (lock_typical, lock_corners) | at least 16 | 23 | 24 | 18 |
-| Start error at the detector inputs (lock_start) | at least 40 ps | 50.5 ps | 49.5 ps | 50.5 ps |
-| Static phase error, last 8 cycles (phase_error) | at most 10 ps | 1.4 ps | 5.3 ps | 0.7 ps |
-| Reference spur at the output buffer (ref_spur) | at most -32 dBc | -62.8 dBc | -58.1 dBc | -51.7 dBc |
-| Analog power in lock (power_analog) | at most 6 mW at tt | 1.164 mW | 0.692 mW | 1.929 mW |
-| Injection pulse width | 25 to 50 ps at tt | 36.4 ps | 53.3 ps | 25.7 ps |
-| epsilon, ring crossing minus pulse centre | | -1.3 ps | -2.0 ps | -1.4 ps |
-| Share of early = 1, last 8 cycles | | 1.00 | 1.00 | 0.88 |
-| Share of early = 1, 4 cycles after the step | | 1.00 | 1.00 | 1.00 |
-| Start codes (band, fine) | | 17, 41.37 | 3, 23.40 | 42, 30.64 |
-| CPU time of the bench | 21 min | 27.0 min | 26.3 min | 28.1 min |
+| Figure | Limit | tt | ss_hot | ff_cold | Source |
+|---|---|---|---|---|---|
+| Lowest ring frequency (fmin) | at most 2.4 GHz | 1.218 GHz | 0.670 GHz | 2.171 GHz | osc, schematic |
+| Highest ring frequency (fmax) | at least 3.6 GHz | 6.206 GHz | 4.002 GHz | 9.312 GHz | osc, schematic |
+| Least adjacent-band overlap, bands 62 and 63 (band_overlap) | at least 30% | 63.4% | 62.2% | 65.1% | osc, schematic |
+| Bands used for 2.4 to 3.6 GHz, largest fine unit | | 12 to 28, 0.171% | 0 to 12, 0.234% | 32 to 58, 0.102% | osc, schematic |
+| Fine-code DNL, worst of 3 seeds (fine_dnl) | at most 0.8 LSB | 0.114 LSB | 0.133 LSB | 0.137 LSB | dnl, schematic |
+| Fine-code reversals (fine_reversals) | 0 | 0 | 0 | 0 | dnl, schematic |
+| Cycles held at the end (lock_typical, lock_corners) | at least 16 | 41 | 45 | 37 | lock, schematic |
+| Start error at the detector inputs (lock_start) | at least 40 ps | 50.2 ps | 50.2 ps | 50.3 ps | lock, schematic |
+| Static phase error, last 8 cycles (phase_error) | at most 10 ps | 0.10 ps | 0.19 ps | 0.14 ps | lock, schematic |
+| Reference spur at the output buffer (ref_spur) | at most -32 dBc | -49.7 dBc | -50.2 dBc | -58.1 dBc | lock, schematic |
+| Analog power in lock (power_analog) | at most 6 mW at tt | 1.196 mW | 0.714 mW | 1.968 mW | lock, schematic |
+| Step response against the model (model_agreement) | at most 20% | 15.5% | 17.3% | 11.3% | lock, model against schematic |
+| early takes both values, last 8 cycles (lock_balance, own row) | 1 | 0 (unmet) | 1 | 1 | lock, schematic |
+| Share of early = 1 after the 20 ps step, correcting direction = +1 | | +1 | +1 | +1 | lock, schematic |
+| Injection pulse width, epsilon | | 36.1 ps, +0.41 ps | 50.0 ps, -0.87 ps | 27.0 ps, +0.59 ps | lock, schematic |
+| Cold-start lock, worst of N = 6 to 9 (cold_start) | at most 4 us | 1.43 us | 1.52 us | 1.43 us | model |
+| Relock after a write of N, worst (relock) | at most 2 us | 1.41 us | 1.50 us | 1.41 us | model |
+| Tracking bandwidth, low gear, worst N (tracking_bandwidth) | at most 4 MHz | 1.69 MHz | 1.71 MHz | 1.68 MHz | model |
+| Jitter-transfer bandwidth, worst N (jitter_transfer_bandwidth) | at most 40 MHz | 32.0 MHz (N = 8) | 38.1 MHz (N = 6) | 26.1 MHz (N = 9) | model |
+| beta at N = 6, 8, 9 | about 0.4 at most | 0.318, 0.356, 0.356 | 0.392, 0.366, 0.342 | 0.231, 0.283, 0.299 | model bench, schematic |
+| Detector offset with the replica path, N = 8 | | -3.01 ps | -4.09 ps | -2.62 ps | model bench, schematic |
+| Divider count and ratio errors over the ring's range (divider_count, divider_ratio, own rows) | 0 | 0, 0 | 0, 0 | 0, 0 | divider, schematic |
+| Start from the latched state, worst of bands 0, 32, 63 (ring_start, own row) | at most 5 ns | 1.61 ns | 2.92 ns | 0.88 ns | startup, schematic |
+| Logic bench: failed checks, cases, no-band flag, unknowns after reset | 0, at least 8, 1, 0 | 0, 16, 1, 0 | | | logic, model |
 
-Analog power at tt by block: ring with tap buffers 1.107 mW, outbuf 0.041 mW, divider 0.012 mW, bbpd 0.002 mW, retime 0.001 mW, injgen 0.0006 mW, refbuf 0.0003 mW. The logic's power comes from the flow, which is not built yet, so the total-power goal is open.
+The jitter-transfer bandwidth at ss_hot, N = 6 (38.1 MHz) is the row with the least margin, and it comes from beta = 0.39 there. The static phase error is well inside its limit because the preset puts the run at the loop's balance. At tt the run ends 0.10 ps from the detector's balance with early still 0 in the last 8 cycles, so the project's own `lock_balance` row is unmet there and listed.
 
-The CPU time misses its 21-minute budget and is listed in `signoff/pending`. The three corners ran side by side on one 8-core machine. A standalone tt run without the ring search took 17.5 minutes, so part of the excess is machine load. The model comparison (model_agreement), the oscillator, DNL, jitter, model, logic and flow rows wait for parts that are not built yet, each with its row in `signoff/pending`.
+The detector bench is in the configuration, but that CI run left it out because no row used its figures then. It was run by `signoff sim signoff/pavett.toml detector` at the three corners on the circuits of commit e6fd820 (schematic), 8 fixed mismatch seeds on the detection path: the settled misalignment has a sigma of 1.15 ps at tt, 1.46 ps at ss_hot and 0.97 ps at ff_cold, with worst seeds 8 (-1.80 ps), 3 (-2.83 ps) and 6 (+1.38 ps), for which the model gives a spur of -52.8, -48.8 and -55.0 dBc at beta = 0.4. The latch's hysteresis is under 0.006 ps at every corner, and the pulse is at most 0.18 of the ring period at N = 9. The lock run with the worst seed on the detection path is not run yet. The project's rows `detector_misalignment`, `detector_hysteresis` and `pulse_share` now hold these figures, so the next `signoff run` runs the bench at every corner.
+
+`make dnl-seeds` ran 30 mismatch seeds at tt (schematic): the worst DNL is 0.131 LSB (seed 13, step 59 to 60), with no reversal, in 112 CPU minutes. `make divider-long` ran a continuous count of three 80 ns windows at ss_hot and ff_cold on the divider with static upper stages: 0 of 6 reads wrong at each, where the all-dynamic chain read 4 of 6 wrong at ss_hot.
+
+Analog power at tt by block: ring with tap buffers 1.133 mW, outbuf 0.041 mW, divider 0.012 mW, bbpd 0.006 mW, injgen 0.002 mW, retime 0.002 mW, refbuf 0.001 mW. The logic's power comes from the flow, which is not built yet, so the total-power goal is open.
+
+CPU minutes of each bench in that run (8 cores shared by every bench, and by a 30-seed DNL run besides):
+
+| Bench | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| lock | 23.2 | 23.0 | 22.5 |
+| osc | 9.1 | 14.8 | 9.3 |
+| dnl | 13.3 | 12.7 | 13.4 |
+| model | 11.9 | 12.0 | 11.3 |
+| divider | 4.1 | 3.6 | 5.8 |
+| startup | 0.7 | 0.7 | 0.7 |
+| detector (signoff sim, not in that run) | 3.5 | 3.3 | 3.2 |
+| logic | 0.3 | | |
+
+The whole `.ci/run` took 43 minutes on 8 cores. Random jitter is not estimated yet, and every row still open is listed in `signoff/pending`.
+
+![Tuning curves](doc/tuning_curves.png)
+
+The tuning curves are drawn by `tools/plot_tuning.py` from the osc bench's runs at the three corners (schematic).
 
 ![Lock transient at tt](doc/lock_transient.png)
 
-The plot is drawn by `tools/plot_lock.py` from the tt run above. The top panel shows the divided edge settling onto the reference edge at the detector inputs, and again after the 40 ps step, with the band of the phase-error limit shaded. The middle panel shows the injection pulse shorting the two stage-0 nodes at their crossing in cycle 46. The bottom panel shows the fine line at the start code dithered by the sigma-delta. In the ss_hot and tt runs early stayed at 1 over the last 8 cycles, so the bang-bang loop was still correcting in one direction when the run ended. The integral path moves the code by at most 0.375 LSB in 48 cycles, so the static phase error of this run is set by injection and the replica match.
+The lock-transient plot is drawn by `tools/plot_lock.py` from the tt lock run of the same CI run. It shows the detector-input error with the model's replay of the run, the injection pulse against the stage-0 crossing, and the fine code with the detector's decisions.
 
 ## Sign-off
 
 `signoff` is the sign-off command this project needs (it is installed on the project's machines, `signoff help`). `signoff run signoff/pavett.toml` runs every bench at the corners of the specification and holds each figure to its limit. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every row that is not met and every part of the specification that is not built yet, each with its reason.
 
-The configuration is `signoff/pavett.toml`. It includes `signoff/pavett.limits.toml`, which is an exact copy of the locked limits, and reads the wire load `{cwire}` from `circuits/wireload.sp`.
+The configuration is `signoff/pavett.toml`. It includes `signoff/pavett.limits.toml`, which is an exact copy of the locked limits, and reads the wire load `{cwire}` from `circuits/wireload.sp`. The configuration adds rows of the project's own: `lock_balance` (early takes both values at the end of the lock run), `divider_count` and `divider_ratio` (the divider over the ring's whole range), `ring_start` and `ring_started` (the ring's start from the latched common-mode state), `detector_misalignment`, `detector_hysteresis` and `pulse_share` (the detection path under mismatch, the latch's memory of its last decision and the pulse width at N = 9).
+
+## Benches
+
+Each bench is a Python command that signoff runs at tt, ss_hot and ff_cold through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, and each prints its CPU minutes.
+
+| Bench | Command | What it runs |
+|---|---|---|
+| lock | `python3 -m pavett.bench lock` | ring search, injection response and locked run at the run's codes, pre-run of the whole loop, 48 reference cycles of the whole transistor loop with the control top in d_cosim, the model's replay of the same run |
+| osc | `python3 -m pavett.osc` | every band at fine codes 0 and 63, the codes stepped inside one transient, with the ring loaded by the input stages of its next blocks |
+| dnl | `python3 -m pavett.dnl` | all 64 fine codes in the band nearest 3.2 GHz under 3 fixed mismatch seeds on every ring device |
+| divider | `python3 -m pavett.divider_bench` | the pair count and the ratio on the real ring at band 0, fine 0 and band 63, fine 63 |
+| startup | `python3 -m pavett.startup` | the ring from the latched state (11, 00, 11, 00) at bands 0, 32 and 63 |
+| model | `python3 -m pavett.model_bench` | the ring table, the injection response at N = 6, 8 and 9, the detector offset and the divider timing, then the logic around the model for cold start and relock at N = 6 to 9 and the two bandwidth sweeps |
+| detector | `python3 -m pavett.detector` | latch offset and hysteresis, then the settled misalignment of the detection path under 8 fixed mismatch seeds |
+| logic | `python3 -m pavett.logic_bench` | the cocotb logic bench around the model and the reset test (no corners) |
+
+Mismatch is a threshold offset (BSIM-CMG `delvtrand`) with sigma 30 mV for one fin at 20 nm, scaled by 1/sqrt(nfin × L / 20 nm), drawn per device from a fixed seed.
 
 ## Running
 
 | Command | What it does |
 |---|---|
-| `make check` | the test command: lints and compiles the RTL, runs the pytest suite, then `signoff run signoff/pavett.toml` |
-| `make lock` | the transistor lock run at tt, as signoff runs it (`signoff sim ... lock --corner tt`); it exits non-zero while model_agreement has no figure |
-| `make lock-behavioural` | the same loop with every block but the ring as an XSPICE stand-in, for debugging |
+| `make check` | the test command: lints and compiles the RTL, builds the bring-up library, runs the pytest suite, then `signoff run signoff/pavett.toml` |
+| `make lock`, `make lock-corners` | the transistor lock run at tt, or at the three corners side by side |
+| `make osc` | the oscillator bench at the three corners and the tuning plot |
+| `make model`, `make divider-bench`, `make startup` | one bench at tt |
+| `make logic` | the logic bench and the reset test |
+| `make scenarios` | the scenario files of `tests/cases/` through the logic and the model |
+| `make corner-files` | regenerates the model's corner files in `tests/cases/` from the transistors |
+| `make divider-long` | a continuous count of three 80 ns windows at ss_hot |
 | `make plots` | redraws the lock-transient plot from the last `make lock` |
 
-`.ci/run` installs the Python packages in `requirements.txt` and runs `make check`. It needs ngspice 45 with OSDI and d_cosim, Icarus Verilog 13, Verilator 5 and the ASAP7 kit under `$PDK_ROOT`, which the machine image carries.
+`.ci/run` installs make, rsync and g++ and the Python packages of `requirements.txt`, then runs `make check`. It needs ngspice 45 with OSDI and d_cosim, Icarus Verilog 13, Verilator 5 and the ASAP7 kit under `$PDK_ROOT`, which the machine image carries.
 
 ## The lock run
 
-The lock bench (`python3 -m pavett.bench lock`, bench `lock` of the configuration) works at the corner that signoff hands it:
+The lock bench works at the corner that signoff hands it:
 
-1. It measures the ring with its real loads at fine code 32 over a binary search of the bands, then at fine code 40 and at the two codes around 3.2 GHz, and takes the band, fine code and fraction that put the free-running ring at 3.2 GHz.
-2. It compiles the logic with those start codes and runs the whole loop for 6 ns with the reference held low, to find when the free-running divided edge reaches the detector.
-3. It runs the whole transistor loop in the inject state, with the logic in d_cosim under Icarus and its codes reaching the ring through bridges with 20 ps edges and 2 kOhm (a kit BUFx2 output at mid swing). The first reference edge is placed 50 ps ahead of the free-running divided edge at the detector. The run lasts 48 reference cycles, with a 40 ps reference step at cycle 20.
-4. The last 8 cycles give the static phase error, the spur at the output buffer and the power.
+1. It finds the band, fine code and fraction that put the free-running ring at 3.2 GHz, with the ring loaded by the input stages of its next blocks.
+2. At those codes it measures the injection's phase response (correction per reference cycle against the offset of the stage-0 crossing from the pulse centre) and a short injection-locked run that gives the detector offset with the replica path.
+3. A pre-run of the whole loop measures the free-running frequency 1 ns after the preset codes arrive. The fraction is then corrected so that the ring's drift over a reference period equals the injection's correction at the measured detector offset, which is the balance of the loop in the inject state.
+4. The whole transistor loop runs 48 reference cycles in the inject state. The control top (`rtl/ctrl_top.sv`) runs in d_cosim under Icarus, inside `bench/lock_top.sv`, which writes RATIO, MANUAL, FRACTION, GEARS and CONTROL over the register bus on a write clock of its own, because the reference is held low until its first edge. The codes reach the ring through bridges with 20 ps edges and 2 kOhm (a kit BUFx2 output at mid swing). The first reference edge is placed 50 ps ahead of the free-running divided edge at the detector, and the reference steps by 20 ps at cycle 20. The model predicts that the step settles within 5 to 9 cycles at every corner, while 40 ps saturates the injection at ff_cold.
+5. The last 8 cycles give the static phase error, the spur at the output buffer and the power.
 
-A cycle is held when the divided period holds exactly 8 rising ph0 edges and the detector-input error is under 25 ps. The phase error is taken between the replica reference (`rep_edge`) and div_clk, the two nodes in front of the detector's matched input inverters. epsilon is the mean offset of the stage-0 differential crossing from the injection pulse centre over the last 8 cycles.
+A cycle is held when div_clk has exactly one rising edge in each neighbouring reference period, the divided period holds exactly 8 rising ph0 edges, and the detector-input error is under 25 ps. The phase error is taken between the replica reference (`rep_edge`) and div_clk, the two nodes in front of the detector's matched input inverters. epsilon is the mean offset of the stage-0 differential crossing from the injection pulse centre over the last 8 cycles. `early_both` is 1 when early, as the logic samples it on the falling edge of ref_clk, takes both values in the last 8 cycles.
+
+`step_mismatch_pct` (row model_agreement) compares the run's response to its reference step with the model's at the same corner. The model takes its ring from the pre-run's frequency at the preset codes and the search's fine slope, and its injection response, pulse delay and detector offset from the benches that the lock command runs at those codes. It starts from the run's measured start error, takes the same step at cycle 20, and replays the fine code that the control top applied after each falling reference edge. For both, the detector-input error of the 4 cycles before the step and the 16 from it is taken, with the mean of the 4 removed. The figure is the largest difference over those 20 cycles as a percentage of the step.
 
 Random jitter and phase noise are not estimated yet. ngspice's devices are silent in transient, so the lock run's edge spread is not random jitter and is not given as such.
 
-## Logic in the lock run
+## The model
 
-`rtl/lock_ctrl.sv` is the logic as it runs in the lock deck until the sequencer exists: it holds the loop filter in the inject state (proportional path off, integral step 1/128 of a fine unit, sigma-delta on), sets the band and n_sel from its parameters and holds div_rst for the first 2.5 ns so that the Johnson divider starts from a known state. d_cosim with Icarus hangs on a port wider than 32 bits, so its 74 outputs are split over three ports of at most 32 bits, in the same order as the single SPICE node list.
+`pavett/model.py` is a sampled loop with one update per reference cycle. The ring is a table of frequency against band at fine code 32 with a fine slope for each band. The divided edge's error moves by N × T_ring - T_ref a cycle. With injection on, the measured phase response corrects it, tabled against the crossing's offset from the pulse centre and periodic in half a ring period, with beta as its slope at zero. The detector is a sign with its measured offset, replica path included. The divider's pair count accumulates while cnt_en is high and holds while it is low, and a count held past the measured hold time takes one jump. The s-ILPLL noise expression (Plessas, Gioulekas and Kalivas, "Phase noise performance of fully differential sub-harmonic injection-locked PLL", equation 2) is in the model, with the ring's phase noise as an input until the jitter bench exists.
+
+cocotb closes the logic in Icarus around the model (`pavett/cosim.py`), one model update per reference cycle, with the bring-up library driving the register bus. The tracking bandwidth is the -3 dB point of the integral path's frequency response in low gear to a swept sinusoidal reference phase modulation of 20 ps, worst over N = 6 to 9. The jitter-transfer bandwidth is the -3 dB point of the output phase response with injection on to a 5 ps modulation, each frequency run four times and averaged because the sigma-delta dither scatters one reading by about 1 dB. `python3 -m pavett.scenario FILE` runs a scenario of `tests/cases/` (corner figures, N writes, reference steps, supply steps or drift) and prints lock time, final state and flags. The corner files in `tests/cases/` were written by the model bench (their `source` field names the run) and serve the logic bench and the scenarios. The model bench itself measures its own figures at each corner of each run.
+
+## Logic
+
+The control logic is `rtl/ctrl_top.sv` and the modules below it, clocked on the falling edge of ref_clk. `doc/logic.rst` describes its ports, sequence, lock detection and manual mode.
+
+| Address | Register | Access | Fields |
+|---|---|---|---|
+| 0 | RATIO | rw | [3:0] N, reset 8. A value outside 6 to 9 is refused and sets ratio_error. A valid write reruns the band search |
+| 1 | GEARS | rw | [2:0] kp_high, [5:3] kp_low, [9:6] ki_high, [13:10] ki_low (reset 7, 1, 10, 5) |
+| 2 | CONTROL | rw | [0] enable, [1] manual, [2] inject_allowed (reset 0b100) |
+| 3 | MANUAL | rw | [5:0] band, [11:6] fine code, [14:12] state held in manual mode |
+| 4 | FRACTION | rw | [9:0] fraction of a fine unit |
+| 5 | STATUS | r | [2:0] state, [3] lock, [4] lol, [5] cal_fail, [6] ratio_error, [11:8] hand-overs from inject to track |
+| 6 | CODES | r | [5:0] band, [11:6] fine code |
+| 7 | COUNT | r | [8:0] pair count of the last window |
+
+The states are RESET (0), SEARCH (1), ACQUIRE (2), TRACK (3), INJECT (4) and FAIL (5). The logic bench (`tests/logic/`, `python3 -m pavett.logic_bench`) closes the logic around the model and drives it through the bring-up library. Its 16 cases are cold start from the worst search residue with the ff_cold figures at N = 6 and 9, cold start at N = 9 with the ss_hot figures, relock after a write of N, slow drifts across three bands with the ff_cold and ss_hot figures, a supply step that makes the ring run away, a single ring slip in inject, a one-off reference delay of one ring period, a search that finds no band, repeated failure on the same band, a band step past the end, a bad N through the bring-up library, a held manual inject state, and lock held at each corner's figures. Exact-answer unit cases of the RTL run in pytest. `tests/faults/search_comparison_reversed.patch` is the planted logic fault that the bench must catch.
+
+## Bring-up library
+
+The bring-up code is C++ behind a C interface (`sw/pavett.h`), built by `make sw` into `build/sw/libpavett.so`. A device is opened on three bus callbacks supplied by the caller: read a register, write a register, and wait a number of reference cycles. The cocotb bench loads the library through `pavett/bringup.py`. The blocking calls run under `cocotb.task.bridge` and the bus callbacks are coroutines wrapped by `cocotb.task.resume`. An exception in a callback is raised again as `BusError` when the call returns.
+
+| Function | Action | Returns |
+|---|---|---|
+| `pavett_open(bus)` | copies the bus callbacks | device, or NULL for a NULL bus or callback |
+| `pavett_set_ratio(device, n)` | writes RATIO and reads it back with STATUS.ratio_error | OK, BAD_RATIO (N outside 6 to 9, nothing written), REFUSED |
+| `pavett_set_gears(device, gears)` | writes GEARS and reads it back | OK, BAD_ARGUMENT (a gear too wide for its field), REFUSED |
+| `pavett_calibrate(device)` | holds the sequencer in reset, then enables it with injection allowed and manual off | OK, REFUSED |
+| `pavett_wait_lock(device, max_ref_cycles)` | polls STATUS every 4 reference cycles | OK, TIMEOUT, CAL_FAIL |
+| `pavett_read_status(device, status)` | decodes STATUS and CODES | OK |
+| `pavett_error_text(code)` | short text for a code | string |
+
+| Code | Value | Meaning |
+|---|---|---|
+| PAVETT_OK | 0 | done |
+| PAVETT_BAD_RATIO | 1 | N outside 6 to 9 |
+| PAVETT_TIMEOUT | 2 | no lock within the bound |
+| PAVETT_CAL_FAIL | 3 | STATUS.cal_fail set |
+| PAVETT_BAD_ARGUMENT | 4 | NULL device or pointer, gear out of range, or an exception thrown by a callback |
+| PAVETT_REFUSED | 5 | a written register did not read back, or ratio_error was set |
 
 ## Documents
 
+- `doc/logic.rst`: the control logic, its registers, sequence and lock rules.
 - `doc/bringup.rst`: the loop closed on stand-ins and the swap of each block to transistors.
 - `doc/design_review.rst`: the review findings, their fixes and the run or test that covers each.
 - `doc/failures.rst`: design failures met on the way, with cause and fix.
 
 ## Packages
 
-`requirements.txt` pins the Python packages that CI installs (numpy, pytest). `tools/plot_lock.py` also needs matplotlib, which CI does not install.
+`requirements.txt` pins the Python packages that CI installs: numpy, pytest, cocotb 2.1, scipy and matplotlib (the plots).
