@@ -1,7 +1,6 @@
 import argparse
 import json
 import math
-import resource
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -680,10 +679,7 @@ def main(argv=None):
     except (spice.SimulationError, detector.DetectorError, ValueError) as error:
         print(f"lock bench failed: {error}", file=sys.stderr)
         return 1
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_minutes"] = (usage.ru_utime + usage.ru_stime) / 60
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    spice.print_figures(figures)
     return 0
 
 

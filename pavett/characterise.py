@@ -1,7 +1,6 @@
 import argparse
 import json
 import math
-import resource
 import sys
 from pathlib import Path
 
@@ -620,11 +619,6 @@ def characterise(corner, folder, log=print, command="python3 -m pavett.character
     }
 
 
-def cpu_minutes():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (usage.ru_utime + usage.ru_stime) / 60
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m pavett.characterise")
     parser.add_argument("--corner", help="run outside signoff at this corner of the limits")
@@ -645,7 +639,7 @@ def main(argv=None):
     path = Path(args.write) if args.write else Path(corner.folder) / f"corner_{corner.name}.json"
     path.write_text(json.dumps(params, indent=1) + "\n")
     print(f"# corner parameters written to {path}")
-    print(f"cpu_minutes = {cpu_minutes():.3f}")
+    print(f"cpu_minutes = {spice.cpu_minutes():.3f}")
     return 0
 
 

@@ -1,5 +1,4 @@
 import argparse
-import resource
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -740,10 +739,7 @@ def main(argv=None):
     except (spice.SimulationError, DetectorError, ValueError) as error:
         print(f"detector bench failed: {error}", file=sys.stderr)
         return 1
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_minutes"] = (usage.ru_utime + usage.ru_stime) / 60
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    spice.print_figures(figures)
     return 0
 
 

@@ -1,7 +1,6 @@
 import argparse
 import json
 import re
-import resource
 import subprocess
 import sys
 import tomllib
@@ -310,10 +309,7 @@ def main(argv=None):
     except (spice.SimulationError, ValueError) as error:
         print(f"dnl bench failed: {error}", file=sys.stderr)
         return 1
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_minutes"] = (usage.ru_utime + usage.ru_stime) / 60
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    spice.print_figures(figures)
     return 0
 
 

@@ -171,7 +171,7 @@ def main(argv=None):
     except Exception as error:
         print(f"model bench failed: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
-    figures["cpu_minutes"] = characterise.cpu_minutes()
+    figures["cpu_minutes"] = spice.cpu_minutes()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

@@ -1,7 +1,6 @@
 import argparse
 import csv
 import math
-import resource
 import sys
 import tomllib
 from pathlib import Path
@@ -203,10 +202,7 @@ def main(argv=None):
     except (spice.SimulationError, ValueError, OSError) as error:
         print(f"osc bench failed: {error}", file=sys.stderr)
         return 1
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_minutes"] = (usage.ru_utime + usage.ru_stime) / 60
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    spice.print_figures(figures)
     return 0
 
 

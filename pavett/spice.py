@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import subprocess
 import tomllib
 from dataclasses import dataclass
@@ -103,3 +104,16 @@ def run(deck_text, folder, name, tstop):
 
 def end_marker():
     return "let pavett_tend = vecmax(time)\necho pavett_tend = $&pavett_tend\n"
+
+
+def cpu_minutes():
+    """CPU time of the simulations that this process has run and waited for."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
+
+
+def print_figures(figures):
+    """Print every figure as signoff reads it, with the CPU minutes last."""
+    figures["cpu_minutes"] = cpu_minutes()
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
