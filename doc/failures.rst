@@ -163,6 +163,12 @@ Benches
 - **div_rst released late.** The control top changes state one clock after the
   CONTROL write, so with its write clock stopped div_rst stayed high until the first
   falling reference edge. The wrapper gives idle write clocks until div_rst falls.
+- **Lock run at tt ends one-sided.** In the CI run at commit e6fd820 the tt lock
+  run ended 0.10 ps from the detector's balance with early at 0 over the last 8
+  cycles (it had toggled in cycles 36 to 39), so ``lock_balance`` is unmet at tt
+  while ss_hot and ff_cold dither. The integral step of 1/128 fine unit a cycle
+  does not cross a 0.1 ps residue within 8 cycles. This is the first attempt; the
+  row stays listed in ``signoff/pending``.
 - **Half-period slip.** With an earlier replica the detector offset was -16.8 ps,
   the balance preset came out 0.2% slow, and the +50 ps start put the crossing past
   the stable side, so the ring slipped half a period. The model predicted the slip
