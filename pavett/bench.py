@@ -662,10 +662,7 @@ def main(argv=None):
                         "correct the preset when one fine unit (a share of 3.2 GHz) is given")
     args = parser.parse_args(argv)
 
-    if args.corner:
-        corner = spice.corner_standalone(args.corner, Path(args.folder) / args.corner)
-    else:
-        corner = spice.corner_from_environment()
+    corner = spice.bench_corner(args.corner, args.folder)
     behavioural = tuple(name for name in args.behavioural.split(",") if name)
     codes = unit = None
     if args.codes:

@@ -729,10 +729,7 @@ def main(argv=None):
         print(f"# {text}", flush=True)
 
     try:
-        if args.corner:
-            corner = spice.corner_standalone(args.corner, Path(args.folder) / args.corner)
-        else:
-            corner = spice.corner_from_environment()
+        corner = spice.bench_corner(args.corner, args.folder)
         log(f"schematic runs at {corner.name}; spur_worst_dbc is the model's spur for the "
             f"worst seed at beta {BETA_BOUND}, without the sigma-delta's dither")
         figures = run_bench(corner, log)

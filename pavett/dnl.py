@@ -29,7 +29,6 @@ SEARCH_PERIODS = 2
 SEARCH_ROUNDS = 4
 ROWS = {"dnl_lsb": "fine_dnl", "reversals": "fine_reversals"}
 TAPS = [f"v(ph{k})" for k in range(8)]
-PROBE = "wrdata ring.txt v(ph0) v(gate) v(done)"   # the ring bench's own probes
 
 
 # DNL FROM A PERIOD STAIRCASE
@@ -202,15 +201,8 @@ def run_taps(corner, settings, folder, mismatch=None, step=None):
 
 def _run_taps(corner, settings, folder, mismatch, step):
     folder = spice.prepare(folder)
-    deck, tables, tstop = ring.stepped_deck(corner, settings, PERIODS, mismatch, step=step)
-    if PROBE not in deck:
-        raise spice.SimulationError("the ring deck no longer writes its probes as expected")
-    deck = deck.replace(PROBE, "wrdata ring.txt v(gate) v(done) " + " ".join(TAPS))
-    if ring.T_LOGIC < LOGIC_DELAY:
-        delay = f"delay={ring.T_LOGIC}"
-        if delay not in deck:
-            raise spice.SimulationError(f"the ring deck holds no logic {delay}")
-        deck = deck.replace(delay, f"delay={LOGIC_DELAY}")
+    deck, tables, tstop = ring.stepped_deck(corner, settings, PERIODS, mismatch, step=step,
+                                            logic_delay=LOGIC_DELAY, probes=TAPS)
     for index, table in enumerate(tables):
         (folder / ring.sequence_file(index)).write_text(table)
     (folder / "ring.sp").write_text(deck)
@@ -297,14 +289,9 @@ def main(argv=None):
         parser.error("--seeds must be at least 1")
     log = lambda text: print(text, file=sys.stderr, flush=True)
     try:
-        if args.corner:
-            folder = Path(args.folder) / args.corner
-            corner = spice.corner_standalone(args.corner, folder)
-        else:
-            corner = spice.corner_from_environment()
-            folder = corner.folder
+        corner = spice.bench_corner(args.corner, args.folder)
         with tolerance(args.reltol):
-            figures = dnl(corner, folder, list(range(1, args.seeds + 1)), args.band, args.jobs,
+            figures = dnl(corner, corner.folder, list(range(1, args.seeds + 1)), args.band, args.jobs,
                           log, args.step)
     except (spice.SimulationError, ValueError) as error:
         print(f"dnl bench failed: {error}", file=sys.stderr)

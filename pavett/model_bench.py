@@ -161,12 +161,9 @@ def main(argv=None):
         print(f"# {text}", flush=True)
 
     try:
-        if args.corner:
-            corner = spice.corner_standalone(args.corner, Path(args.folder) / args.corner)
-            command = f"python3 -m pavett.model_bench --corner {args.corner}"
-        else:
-            corner = spice.corner_from_environment()
-            command = "python3 -m pavett.model_bench under signoff"
+        corner = spice.bench_corner(args.corner, args.folder)
+        command = ("python3 -m pavett.model_bench " +
+                   (f"--corner {args.corner}" if args.corner else "under signoff"))
         figures = run(corner, corner.folder, log, command)
     except Exception as error:
         print(f"model bench failed: {type(error).__name__}: {error}", file=sys.stderr)

@@ -192,13 +192,8 @@ def main(argv=None):
 
     log = lambda text: print(text, file=sys.stderr, flush=True)
     try:
-        if args.corner:
-            folder = Path(args.folder) / args.corner
-            corner = spice.corner_standalone(args.corner, folder)
-        else:
-            corner = spice.corner_from_environment()
-            folder = corner.folder
-        figures = osc(corner, folder, args.runs, args.jobs, log)
+        corner = spice.bench_corner(args.corner, args.folder)
+        figures = osc(corner, corner.folder, args.runs, args.jobs, log)
     except (spice.SimulationError, ValueError, OSError) as error:
         print(f"osc bench failed: {error}", file=sys.stderr)
         return 1

@@ -175,7 +175,8 @@ def sequence_tables(settings, periods, settle=SETTLE, start=START):
     return tables, len(rows)
 
 
-def stepped_deck(corner, settings, periods=2, mismatch=None, settle=SETTLE, step=None):
+def stepped_deck(corner, settings, periods=2, mismatch=None, settle=SETTLE, step=None,
+                 logic_delay=T_LOGIC, probes=("v(ph0)",)):
     """The ring stepped through settings inside one transient, and its tstop bound.
 
     A state machine counts ring cycles, so every setting gets exactly its settling and
@@ -196,9 +197,9 @@ def stepped_deck(corner, settings, periods=2, mismatch=None, settle=SETTLE, step
         "* CODE SEQUENCER",
         "aclock [ph0] [d_ph0] to_logic",
         f".model to_logic adc_bridge in_low={vdd / 2} in_high={vdd / 2} "
-        f"rise_delay={T_LOGIC} fall_delay={T_LOGIC}",
+        f"rise_delay={logic_delay} fall_delay={logic_delay}",
         "aclock_b d_ph0 d_step invert",
-        f".model invert d_inverter rise_delay={T_LOGIC} fall_delay={T_LOGIC}",
+        f".model invert d_inverter rise_delay={logic_delay} fall_delay={logic_delay}",
         "azero d_zero zero",
         ".model zero d_pulldown load=0"]
     for index in range(len(tables)):
@@ -206,7 +207,7 @@ def stepped_deck(corner, settings, periods=2, mismatch=None, settle=SETTLE, step
         lines += [f"asequence{index} [d_zero] d_step d_zero ["
                   + " ".join(f"d_{n}" for n in group) + f"] sequence{index}",
                   f'.model sequence{index} d_state state_file="{sequence_file(index)}" '
-                  f"clk_delay={T_LOGIC} reset_delay={T_LOGIC}"]
+                  f"clk_delay={logic_delay} reset_delay={logic_delay}"]
     lines += [
         "acodes [" + " ".join(f"d_{n}" for n in OUTPUTS) + "] ["
         + " ".join(f"g_{n}" for n in BANDS + FINES) + " gate done] to_analog",
@@ -216,7 +217,8 @@ def stepped_deck(corner, settings, periods=2, mismatch=None, settle=SETTLE, step
         initial_conditions(vdd), OPTIONS]
     tstop = states * LONGEST_PERIOD
     lines += [".control", f"stop when v(done) > {vdd / 2}", f"tran {step or T_STEP} {tstop} uic",
-              "set wr_singlescale", "set wr_vecnames", "wrdata ring.txt v(ph0) v(gate) v(done)",
+              "set wr_singlescale", "set wr_vecnames",
+              "wrdata ring.txt " + " ".join(probes) + " v(gate) v(done)",
               spice.end_marker().strip(), ".endc", ".end"]
     return "\n".join(lines) + "\n", tables, tstop
 

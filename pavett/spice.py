@@ -7,8 +7,6 @@ from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-OSDI = PDK_ROOT / "asap7/models/osdi/bsimcmg.osdi"
 LIMITS = ROOT / "signoff/pavett.limits.toml"
 BLOCKS = ("refbuf", "injgen", "ring", "divider", "retime", "bbpd", "outbuf")
 MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
@@ -44,6 +42,19 @@ def corner_from_environment():
     return corner
 
 
+def kit_root():
+    if not os.environ.get("PDK_ROOT"):
+        raise SimulationError("PDK_ROOT is unset, so the ASAP7 models can't be found")
+    return Path(os.environ["PDK_ROOT"])
+
+
+def bench_corner(name, folder):
+    """The named corner of the limits in folder/name, or signoff's corner when name is empty."""
+    if name:
+        return corner_standalone(name, Path(folder) / name)
+    return corner_from_environment()
+
+
 def corner_standalone(name, folder):
     """A corner from the locked limits, with the schematics of circuits/, for runs outside signoff."""
     with open(LIMITS, "rb") as handle:
@@ -55,7 +66,7 @@ def corner_standalone(name, folder):
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     lines = [f"* {name}",
-             f".include {PDK_ROOT / 'asap7/models/ngspice' / MODEL_FILES[entry['process']]}",
+             f".include {kit_root() / 'asap7/models/ngspice' / MODEL_FILES[entry['process']]}",
              f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
     lines += [f".param {key}={value}" for key, value in entry.get("params", {}).items()]
     lines.append(f'.include "{ROOT / "circuits/wireload.sp"}"')
@@ -69,7 +80,8 @@ def corner_standalone(name, folder):
 def prepare(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(f"osdi {OSDI}\nset num_threads=1\n")
+    (folder / ".spiceinit").write_text(f"osdi {kit_root() / 'asap7/models/osdi/bsimcmg.osdi'}\n"
+                                       "set num_threads=1\n")
     return folder
 
 

@@ -126,10 +126,7 @@ def main(argv=None):
         print(f"# {text}", flush=True)
 
     try:
-        if args.corner:
-            corner = spice.corner_standalone(args.corner, Path(args.folder) / args.corner)
-        else:
-            corner = spice.corner_from_environment()
+        corner = spice.bench_corner(args.corner, args.folder)
         figures = startup_bench(corner, log)
     except (spice.SimulationError, ValueError) as error:
         print(f"start-up bench failed: {error}", file=sys.stderr)

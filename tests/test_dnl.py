@@ -230,11 +230,10 @@ def test_tap_periods_flat_tap_fails():
         dnl.tap_periods(table, 0.7, 2, 3)
 
 
-def test_changed_ring_deck_fails(tmp_path, monkeypatch):
-    def stepped_deck(corner, settings, periods, mismatch, step=None):
-        return "ring\n.control\nwrdata other.txt v(ph0)\n.endc\n.end\n", [], 1e-9
-
-    monkeypatch.setattr(dnl.ring, "stepped_deck", stepped_deck)
-    corner = dnl.spice.Corner("tt", 0.7, 25.0, tmp_path / "h", tmp_path / "c", tmp_path)
-    with pytest.raises(dnl.spice.SimulationError, match="probes"):
-        dnl.run_taps(corner, [(17, 0), (17, 1)], tmp_path, 1)
+def test_dnl_deck_probes_every_tap_with_slow_logic(tmp_path):
+    corner = dnl.spice.corner_standalone("tt", tmp_path)
+    deck, _, _ = dnl.ring.stepped_deck(corner, [(17, 0), (17, 1)], dnl.PERIODS, None,
+                                       logic_delay=dnl.LOGIC_DELAY, probes=dnl.TAPS)
+    probe = next(line for line in deck.splitlines() if line.startswith("wrdata"))
+    assert all(tap in probe.split() for tap in dnl.TAPS)
+    assert f"delay={dnl.LOGIC_DELAY}" in deck and f"delay={dnl.ring.T_LOGIC} " not in deck

@@ -109,7 +109,7 @@ def test_bad_seed_fails():
 # NGSPICE
 def test_ngspice_takes_the_offset(tmp_path):
     """A positive delvtrand makes an ASAP7 nmos stronger, a negative one weaker."""
-    cards = spice.PDK_ROOT / "asap7/models/ngspice/7nm_TT.pm"
+    cards = spice.kit_root() / "asap7/models/ngspice/7nm_TT.pm"
     netlist = ("Vd d 0 0.7\nVg g 0 0.35\n"
                "Nplain d g s0 s0 nmos_rvt l=20n nfin=2\nV0 s0 0 0\n"
                "Nmoved d g s1 s1 nmos_rvt l=20n nfin=2\nV1 s1 0 0\n")

@@ -55,3 +55,20 @@ def test_corner_standalone(tmp_path):
     assert ".subckt ring" in corner.netlist.read_text()
     with pytest.raises(spice.SimulationError, match="unknown corner"):
         spice.corner_standalone("nokit_corner", tmp_path)
+
+
+def test_unset_kit_root_fails(monkeypatch, tmp_path):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(spice.SimulationError, match="PDK_ROOT"):
+        spice.prepare(tmp_path)
+    with pytest.raises(spice.SimulationError, match="PDK_ROOT"):
+        spice.corner_standalone("tt", tmp_path)
+
+
+def test_bench_corner_reads_signoff_when_unnamed(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    with pytest.raises(spice.SimulationError, match="not run by signoff"):
+        spice.bench_corner(None, tmp_path)
+    corner = spice.bench_corner("ss_hot", tmp_path)
+    assert corner.name == "ss_hot" and corner.folder == (tmp_path / "ss_hot").resolve()
+    assert "7nm_SS.pm" in corner.header.read_text()

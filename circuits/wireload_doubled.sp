@@ -1,0 +1,1 @@
+.param cwire=0.30f
