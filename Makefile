@@ -5,7 +5,8 @@ RTL := rtl/fine_decoder.sv rtl/loop_filter.sv rtl/count_window.sv rtl/band_searc
 STANDINS := refbuf,injgen,divider,retime,bbpd,outbuf
 
 .PHONY: check test rtl sw signoff lock lock-behavioural plots pending clean logic scenarios \
-        model corner-files osc divider-bench divider-long startup lock-corners dnl-seeds
+        model corner-files osc divider-bench divider-long startup lock-corners dnl-seeds jitter \
+        doubled-wire crossings pn-check
 
 check: rtl sw test signoff
 
@@ -77,6 +78,27 @@ startup:
 # a continuous count of three 80 ns windows at ss_hot, longer than the CI bench
 divider-long:
 	$(PYTHON) -m pavett.divider_bench --corner ss_hot --long-count --folder build/divider_long
+
+# random-jitter estimate at ss_hot (ISF and .noise through the model), and its phase-noise plot
+jitter:
+	signoff sim $(CONFIG) jitter --corner ss_hot
+	$(PYTHON) tools/plot_phase_noise.py build/signoff/pavett.sim.jitter/spec/jitter/ss_hot/phase_noise.csv doc/phase_noise.png
+
+# every row again with each local net's wire load doubled, and doc/doubled_wire.rst from both runs;
+# the table is written even when a doubled row misses, and fails when a run can't be read
+doubled-wire:
+	-signoff run $(CONFIG) -D wireload=circuits/wireload_doubled.sp --out build/signoff/pavett-doubled
+	$(PYTHON) tools/wire_table.py --single build/signoff/pavett --doubled build/signoff/pavett-doubled \
+	    --doubled-run "doubled-wire run at commit $$(git rev-parse --short HEAD), $$(date -u +%F)"
+
+# each block's shortest bench at the four crossings (schematic, model), not a CI item
+crossings:
+	signoff sim bench/crossings.toml osc startup divider detector model --corner ss_cold,ff_hot,ss_fast_passives,ff_slow_passives -j 2 --out build/crossings/sim
+
+# the ISF estimate against a ring transient with injected white noise at ss_hot (schematic,
+# about 35 CPU minutes), recorded in build/pn_check/ss_hot/pn_check.json
+pn-check:
+	$(PYTHON) -m pavett.pn_check --corner ss_hot --folder build/pn_check
 
 pending:
 	@cat signoff/pending

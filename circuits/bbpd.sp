@@ -14,8 +14,8 @@ Nn_drv rep_pulse rep_gate_b vss vss nmos_rvt l=20n nfin=24 $ same as the pmos
 * HALF PULSE DELAY
 * One long inverter gives both the half pulse width and a ring-node-like edge into the tap copy.
 * No capacitor is placed on rep_node because it would follow cap_scale, while the ring node edge at lock does not.
-Np_half rep_node rep_pulse vdd vdd pmos_rvt l=213n nfin=16 $ 213 nm: replica delay equal to the real path at tt, 16 fins for mismatch
-Nn_half rep_node rep_pulse vss vss nmos_rvt l=213n nfin=16 $ same as the pmos
+Np_half rep_node rep_pulse vdd vdd pmos_rvt l=194n nfin=16 $ 194 nm: centres the path over the corners and crossings, 16 fins for mismatch
+Nn_half rep_node rep_pulse vss vss nmos_rvt l=194n nfin=16 $ same as the pmos
 
 * REPLICA OF THE RING TAP BUFFER AND ITS LOAD
 Np_tap rep_clk rep_node vdd vdd pmos_rvt l=20n nfin=8 $ copy of the ph0 tap buffer
@@ -70,22 +70,24 @@ Np_wb_div div_win_b div_win vdd vdd pmos_rvt l=20n nfin=1 $ mirror of the refere
 Nn_wb_div div_win_b div_win vss vss nmos_rvt l=20n nfin=1 $ mirror of the reference side
 
 * HOLDING LATCH
-Np_e1 early early_b vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: NAND latch, set by div_win
-Np_e2 early div_win_b vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: NAND latch
-Nn_e1 early early_b early_mid vss nmos_rvt l=20n nfin=1 $ 1 fin: NAND latch
-Nn_e2 early_mid div_win_b vss vss nmos_rvt l=20n nfin=1 $ 1 fin: NAND latch
-Np_l1 early_b early vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: NAND latch, set by ref_win
-Np_l2 early_b ref_win_b vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: NAND latch
-Nn_l1 early_b early early_b_mid vss nmos_rvt l=20n nfin=1 $ 1 fin: NAND latch
-Nn_l2 early_b_mid ref_win_b vss vss nmos_rvt l=20n nfin=1 $ 1 fin: NAND latch
+Np_e1 early early_b vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: early settles within half a clock at ss_hot with doubled wire
+Np_e2 early div_win_b vdd vdd pmos_rvt l=20n nfin=2 $ NAND latch, set by div_win
+Nn_e1 early early_b early_mid vss nmos_rvt l=20n nfin=2 $ NAND latch
+Nn_e2 early_mid div_win_b vss vss nmos_rvt l=20n nfin=2 $ NAND latch
+Np_l1 early_b early vdd vdd pmos_rvt l=20n nfin=2 $ NAND latch, set by ref_win
+Np_l2 early_b ref_win_b vdd vdd pmos_rvt l=20n nfin=2 $ NAND latch
+Nn_l1 early_b early early_b_mid vss nmos_rvt l=20n nfin=2 $ NAND latch
+Nn_l2 early_b_mid ref_win_b vss vss nmos_rvt l=20n nfin=2 $ NAND latch
 
 * WIRE LOAD
-Cw_rep_gate_b rep_gate_b vss {cwire}
-Cw_rep_stack1 rep_stack1 vss {cwire}
-Cw_rep_stack2 rep_stack2 vss {cwire}
-Cw_rep_pulse rep_pulse vss {cwire}
-Cw_rep_node rep_node vss {cwire}
-Cw_rep_clk rep_clk vss {cwire}
+* The replica is drawn as parallel copies of the real stages, each with its own wire, so its wire
+* load scales with its devices and it slows like the real path when the wires grow.
+Cw_rep_gate_b rep_gate_b vss {4*cwire} $ four injgen NAND copies
+Cw_rep_stack1 rep_stack1 vss {4*cwire}
+Cw_rep_stack2 rep_stack2 vss {4*cwire}
+Cw_rep_pulse rep_pulse vss {12*cwire} $ six driver copies, each on a two-wire net as inj_pulse
+Cw_rep_node rep_node vss {2*cwire} $ the ring node's own wire and its route to the tap
+Cw_rep_clk rep_clk vss {2*cwire} $ ph0 runs to the divider and to retime
 Cw_rep_load rep_load vss {cwire}
 Cw_rep_sample_pre rep_sample_pre vss {cwire}
 Cw_rep_sample_b rep_sample_b vss {cwire}

@@ -86,6 +86,26 @@ Reference path and detector
   output stack is back to 2 fins (in the replica too), which leaves q_b above
   0.46 V at tt, ss_hot and ff_cold, while the 8-fin clock device still sets
   clock-to-Q.
+- **Replica did not follow the doubled wire.** With every wire load doubled the
+  detector bench's worst misalignment at tt went from -1.80 to -6.30 ps, past the
+  6 ps budget. The replica's NAND and driver are 4 and 6 times injgen's but each
+  carried one wire load, and its tap output one where ph0 has two, so from ref_clk
+  div_clk slowed by 7.0 ps and the replica edge by 3.1 ps. The replica's wire loads
+  now scale with its copies (4, 12 and 2 wire loads), which brings the tracking error
+  under 0.5 ps at the three corners.
+- **Holding latch slow with doubled wire.** The 1-fin NAND holding latch is mostly
+  wire load, and at ss_hot with doubled wire a decision took 67 ps instead of 45 ps.
+  A trial 0.005 ps from balance then left early at 0.134 V when the detector bench
+  read it half a clock period later, and the bench stopped. The eight latch devices
+  are 2 fins, and early settles 19 ps before the read.
+- **Misalignment at the slow-cold crossing.** At ss 0.665 V -40 C the worst seed
+  misaligned by -6.10 ps, while the locked corners stayed within 2.8 ps. The real
+  tap is driven by the ring node's 41 to 50 ps edge and the replica tap by the
+  half-pulse inverter's 11 to 19 ps edge, so a tap threshold that moves with
+  temperature shifts the real path 3 to 5 times as much. With the replica's wire
+  loads in place, the half-pulse stage at 194 nm centres the path between ss_cold
+  (-3.71 ps) and ff_hot (+3.82 ps). A replica tap driven by an edge as slow as the
+  ring node's would remove the cause, and is not built.
 
 Logic and co-simulation
 -----------------------
@@ -173,6 +193,13 @@ Benches
   the balance preset came out 0.2% slow, and the +50 ps start put the crossing past
   the stable side, so the ring slipped half a period. The model predicted the slip
   within 1 to 2 ps.
+
+- **ISF fit with a fixed period.** The first impulse sensitivity fit took the
+  ring's period as constant, but it still creeps by about 0.05 ps over the first
+  11 ns after the start, so the shifts read up to 0.2 ps/fC wrong and the linearity
+  check 11 to 32%. A cubic drift term in the fit brought the residual to 1.6 fs and
+  the linearity to 3.5%, and kicks spaced 2.5 periods plus 1/64 stopped their phases
+  from falling in pairs.
 
 Model
 -----
