@@ -189,6 +189,23 @@ Benches
   while ss_hot and ff_cold dither. The integral step of 1/128 fine unit a cycle
   does not cross a 0.1 ps residue within 8 cycles. This is the first attempt; the
   row stays listed in ``signoff/pending``.
+- **Lock run at tt, second attempt.** The tt balance sits at a fine fraction of
+  0.49, where the sigma-delta held the pattern 0101 from cycle 31 to 45 while the
+  integral went from 0.449 to 0.488 and back to 0.426, so the applied code and the
+  error stayed put until the pattern slipped at cycle 46. The run now has 56
+  reference cycles, with the step still at cycle 20 and the rows judged on the last
+  8, and early took both values at tt, ss_hot and ff_cold (tt -0.37 ps, 24.9 CPU
+  minutes, circuits of commit d792c67).
+- **Time-step retry never fired.** The lock bench matched only 'timestep too
+  small', while ngspice's transient writes 'Timestep too small', so a seeded ff_cold
+  pre-run failed at 52.8 ps instead of rerunning at 1.5 ps. The match ignores case,
+  and the same deck passes at 1.5 ps.
+- **Seeded lock run against the model at ff_cold.** With detection-path seed 6 at
+  ff_cold the step response differed from the model's by 22.3% of the step, over the
+  20% limit. The model took the detector offset from the bench's seedless locked run,
+  1.7 ps from the seeded loop's balance, and the approach from 50 ps had not settled
+  by the step (5.3 ps at cycle 19). This is the first attempt, listed in
+  ``signoff/pending``.
 - **Half-period slip.** With an earlier replica the detector offset was -16.8 ps,
   the balance preset came out 0.2% slow, and the +50 ps start put the crossing past
   the stable side, so the ring slipped half a period. The model predicted the slip

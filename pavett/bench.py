@@ -18,7 +18,10 @@ N_SEL = N - 6
 F_TARGET = N * F_REF
 FRAC = 10
 KI = 3                      # low-gear integral step, 1/128 of a fine unit
-CYCLES = 48
+# Near a balance fraction of 1/2 the sigma-delta holds one pattern for many cycles, so the
+# bang-bang limit cycle is slow to recover from the step. The run gives it 20 cycles past the
+# compared response, of which the last LAST are judged.
+CYCLES = 56
 STEP_CYCLE = 20
 STEP = 20e-12               # 5 to 9 cycles to settle in the model, 40 ps saturates at ff_cold
 RESPONSE = 16               # cycles of the step response compared with the model
@@ -287,7 +290,8 @@ def run_loop(deck, folder, name, tstop, log):
         return spice.run(deck(T_STEP), folder, name, tstop)
     except spice.SimulationError:
         text = (Path(folder) / f"{name}.log").read_text(errors="replace")
-        if "timestep too small" not in text:
+        # ngspice writes 'Timestep too small' from the transient and lower case elsewhere
+        if "timestep too small" not in text.lower():
             raise
     log(f"{name}: time step too small at {T_STEP * 1e12:g} ps, run again at "
         f"{T_STEP_RETRY * 1e12:g} ps")
@@ -650,7 +654,57 @@ def lock(corner, behavioural=(), codes=None, unit=None, seed=None):
     return figures
 
 
+# RESULTS TABLE
+TABLE = [("held_cycles", "Held cycles", "{:d}"), ("phase_error_signed_ps", "Phase error (ps)", "{:+.2f}"),
+         ("spur_dbc", "Spur (dBc)", "{:.1f}"), ("step_mismatch_pct", "Model agreement (%)", "{:.1f}"),
+         ("early_both", "early_both", "{:d}"), ("power_mw", "Power (mW)", "{:.3f}"),
+         ("cpu_minutes", "CPU minutes", "{:.1f}")]
+
+
+def write_figures(corner, figures):
+    record = {"corner": corner.name, "source": "schematic", "figures": figures}
+    (Path(corner.folder) / "figures.json").write_text(json.dumps(record, indent=1) + "\n")
+
+
+def results_table(folders):
+    """Markdown table of the lock runs whose corner folders are given, one row a run."""
+    if not folders:
+        raise ValueError("no run folder given")
+    rows = []
+    for folder in folders:
+        path = Path(folder) / "figures.json"
+        if not path.is_file():
+            raise ValueError(f"{path} is missing")
+        try:
+            record = json.loads(path.read_text())
+            figures = record["figures"]
+            corner = record["corner"]
+        except (json.JSONDecodeError, KeyError, TypeError) as error:
+            raise ValueError(f"{path} is not a lock run's figures: {error}") from None
+        if record.get("source") != "schematic":
+            raise ValueError(f"{path} does not name its source")
+        seed = figures.get("mismatch_seed")
+        cells = [str(corner), "none" if seed is None else str(seed)]
+        for name, _, form in TABLE:
+            value = figures.get(name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise ValueError(f"{path} has no figure {name}")
+            if not math.isfinite(value):
+                raise ValueError(f"{path}: {name} is {value}")
+            cells.append(form.format(int(value) if form == "{:d}" else float(value)))
+        rows.append(cells)
+    header = ["Corner", "Seed"] + [title for _, title, _ in TABLE]
+    lines = ["Lock runs of the schematic, with the detection-path mismatch of the named seed.", "",
+             "| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(cells) + " |" for cells in rows]
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
+    if argv is None:
+        argv = sys.argv[1:]
+    if argv[:1] == ["table"]:
+        return table_main(argv[1:])
     parser = argparse.ArgumentParser(prog="python3 -m pavett.bench")
     parser.add_argument("bench", choices=["lock"])
     parser.add_argument("--corner", help="run outside signoff at this corner of the limits")
@@ -677,6 +731,21 @@ def main(argv=None):
         print(f"lock bench failed: {error}", file=sys.stderr)
         return 1
     spice.print_figures(figures)
+    write_figures(corner, figures)
+    return 0
+
+
+def table_main(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m pavett.bench table")
+    parser.add_argument("folders", nargs="+", help="corner folders of lock runs")
+    parser.add_argument("--out", required=True, help="Markdown file to write")
+    args = parser.parse_args(argv)
+    try:
+        text = results_table(args.folders)
+    except ValueError as error:
+        print(f"lock table failed: {error}", file=sys.stderr)
+        return 1
+    Path(args.out).write_text(text)
     return 0
 
 

@@ -1,3 +1,4 @@
+import json
 import math
 import re
 import subprocess
@@ -35,14 +36,16 @@ SUPPLY = {"refbuf": -0.1e-3, "injgen": -0.2e-3, "ring": -1.0e-3, "divider": -0.3
 START_UP = -3e-3                    # extra current before the measuring window
 
 # early and fine41 as the logic samples them, one entry a reference cycle
+TAIL = [0, 1, 0, 1, 1, 0, 1, 1, 1]
 EARLY = ([0, 1] * 9 + [0, 0]        # 0 to 19
          + [1, 0, 1, 1, 0]          # 20 to 24
-         + [1, 1, 0] * 4 + [1, 0]   # 25 to 38
-         + [0, 1, 0, 1, 1, 0, 1, 1, 1])   # 39 to 47
-DITHER = [1 if k % 3 == 2 or k in (40, 43) else 0 for k in range(bench.CYCLES)]
+         + ([1, 1, 0] * bench.CYCLES)[:bench.CYCLES - 25 - len(TAIL)]
+         + TAIL)
+LATE = bench.CYCLES - bench.LAST   # first cycle of the judged window
+DITHER = [1 if k % 3 == 2 or k in (LATE, LATE + 3) else 0 for k in range(bench.CYCLES)]
 FINE_CODES = [CODES.fine + bit for bit in DITHER]
 FINE_CODES[9] = CODES.fine - 1      # the integral path one unit lower for a cycle
-FINE_CODES[41] = CODES.fine + 2     # and one higher
+FINE_CODES[LATE + 1] = CODES.fine + 2     # and one higher
 
 
 # WAVEFORMS
@@ -52,7 +55,7 @@ def time_grid(start, stop, seed):
     rng = np.random.default_rng(seed)
     steps = rng.uniform(0.5 * PS, 2 * PS, int((stop - start) / (0.5 * PS)) + 10)
     t = start + np.concatenate(([0.0], np.cumsum(steps)))
-    return np.append(t[t < stop], stop)
+    return np.append(t[t < stop - 0.5 * PS], stop)
 
 
 def toggled(t, toggles, start=0.0):
@@ -191,7 +194,7 @@ def lock_run(final=3 * PS, epsilon=2 * PS, seed=11):
         "early_share_last": 0.75,
         "early_both": 1,
         "early_after_step_share": 0.5,
-        "fine_high_share": 18 / 48,
+        "fine_high_share": sum(code > CODES.fine for code in FINE_CODES) / bench.CYCLES,
         "band": 17,
         "fine_start": 41.396,
     }
@@ -213,8 +216,8 @@ def test_synthetic_run_is_consistent():
     assert 0.5 * PS <= steps.min() and steps.max() <= 2 * PS
     assert run.table["time"][0] <= T_FIRST - 3 * NS
     assert run.table["time"][-1] >= T_FIRST + bench.CYCLES * T_REF + 1 * NS
-    assert EARLY[39:] == [0, 1, 0, 1, 1, 0, 1, 1, 1] and len(EARLY) == bench.CYCLES
-    assert sum(DITHER) == 18
+    assert EARLY[-len(TAIL):] == TAIL and len(EARLY) == bench.CYCLES
+    assert sum(DITHER) == bench.CYCLES // 3 + 2
     assert run.expected["spur_dbc"] == pytest.approx(-32.04, abs=0.01)
     assert run.expected["power_ring_mw"] == pytest.approx(0.7)
     assert np.count_nonzero(run.flags) > run.expected["held_cycles"]
@@ -259,7 +262,7 @@ def test_analyse_held_run_only_at_end():
     figures, record = analysed(run.table)
     flags = record["held"]
     assert flags[SKIPPED[0]] is False and flags[SKIPPED[0] - 1] is True
-    assert figures["held_cycles"] == 11
+    assert figures["held_cycles"] == bench.CYCLES - 2 - SKIPPED[0]
     assert sum(flags) > 11
 
 
@@ -283,7 +286,7 @@ def test_analyse_too_few_reference_edges():
     run = lock_run()
     table = dict(run.table)
     table["v(xloop.xbbpd.rep_edge)"] = clock(table["time"], run.reference[:-1], T_REF / 2)
-    with pytest.raises(spice.SimulationError, match="only 47 reference edges"):
+    with pytest.raises(spice.SimulationError, match=f"only {bench.CYCLES - 1} reference edges"):
         analysed(table)
 
 
@@ -293,7 +296,7 @@ def test_analyse_counts_reference_edges_after_first_only():
     early_edge = run.reference[0] - T_REF
     table["v(xloop.xbbpd.rep_edge)"] = clock(table["time"], np.append(early_edge, run.reference[:-1]),
                                              T_REF / 2)
-    with pytest.raises(spice.SimulationError, match="only 47 reference edges"):
+    with pytest.raises(spice.SimulationError, match=f"only {bench.CYCLES - 1} reference edges"):
         analysed(table)
 
 
@@ -733,8 +736,10 @@ def test_analyse_glitch_on_divided_clock():
 
 
 # RUNNER
-@pytest.mark.parametrize("log_text, retried", [("Error: timestep too small\n", True),
-                                               ("Error: singular matrix\n", False)])
+@pytest.mark.parametrize("log_text, retried", [
+    ("Error: timestep too small\n", True),
+    ("doAnalyses: TRAN:  Timestep too small; time = 5.27938e-11, timestep = 2.5e-24\n", True),
+    ("Error: singular matrix\n", False)])
 def test_run_loop_retry(monkeypatch, tmp_path, log_text, retried):
     steps = []
 
@@ -789,3 +794,56 @@ def test_prerun_frequency_and_first_edge(monkeypatch, tmp_path):
         predicted += bench.N * period
     assert t_first == pytest.approx(predicted - bench.START_ERROR - path, abs=0.05 * PS)
     assert "path to the detector 85.0 ps" in lines[0]
+
+
+# RESULTS TABLE
+def lock_figures(folder, corner, **changes):
+    figures = {"held_cycles": 49, "phase_error_signed_ps": -0.42, "spur_dbc": -49.74,
+               "step_mismatch_pct": 15.54, "early_both": 1, "power_mw": 1.196, "cpu_minutes": 23.2}
+    figures.update(changes)
+    figures = {name: value for name, value in figures.items() if value is not None}
+    Path(folder).mkdir(parents=True)
+    bench.write_figures(spice.Corner(corner, VDD, 25.0, Path("h"), Path("n"), Path(folder)), figures)
+    return folder
+
+
+def test_results_table(tmp_path):
+    first = lock_figures(tmp_path / "a", "ss_hot", mismatch_seed=3, held_cycles=12, early_both=0)
+    second = lock_figures(tmp_path / "b", "tt")
+    lines = bench.results_table([first, second]).splitlines()
+    assert "schematic" in lines[0]
+    assert lines[2].split(" | ")[:4] == ["| Corner", "Seed", "Held cycles", "Phase error (ps)"]
+    assert lines[4] == "| ss_hot | 3 | 12 | -0.42 | -49.7 | 15.5 | 0 | 1.196 | 23.2 |"
+    assert lines[5] == "| tt | none | 49 | -0.42 | -49.7 | 15.5 | 1 | 1.196 | 23.2 |"
+    assert bench.results_table([second, first]).splitlines()[4].startswith("| tt | none | 49 |")
+
+
+@pytest.mark.parametrize("change", ["missing", "garbled", "no_power", "nan_spur", "no_source"])
+def test_results_table_refuses(tmp_path, change):
+    if change == "missing":
+        folder = tmp_path / "a"
+    elif change == "no_power":
+        folder = lock_figures(tmp_path / "a", "tt", power_mw=None)
+    elif change == "nan_spur":
+        folder = lock_figures(tmp_path / "a", "tt", spur_dbc=float("nan"))
+    else:
+        folder = lock_figures(tmp_path / "a", "tt")
+        path = folder / "figures.json"
+        if change == "garbled":
+            path.write_text(path.read_text()[:40])
+        else:
+            path.write_text(path.read_text().replace('"schematic"', '"unknown"'))
+    with pytest.raises(ValueError):
+        bench.results_table([folder])
+    assert bench.main(["table", str(folder), "--out", str(tmp_path / "out.md")]) == 1
+    assert not (tmp_path / "out.md").exists()
+
+
+def test_main_records_figures(monkeypatch, tmp_path, capsys):
+    corner = spice.Corner("ff_cold", VDD, -40.0, Path("h"), Path("n"), tmp_path)
+    monkeypatch.setattr(spice, "bench_corner", lambda name, folder: corner)
+    monkeypatch.setattr(bench, "lock", lambda *args: {"held_cycles": 50, "mismatch_seed": 6})
+    assert bench.main(["lock", "--corner", "ff_cold", "--seed", "6"]) == 0
+    record = json.loads((tmp_path / "figures.json").read_text())
+    assert record["corner"] == "ff_cold" and record["figures"]["mismatch_seed"] == 6
+    assert "held_cycles = 50" in capsys.readouterr().out

@@ -93,7 +93,17 @@ The lock-transient plot is drawn by `tools/plot_lock.py` from the tt lock run of
 
 `signoff` is the sign-off command this project needs (it is installed on the project's machines, `signoff help`). `signoff run signoff/pavett.toml` runs every bench at the corners of the specification and holds each figure to its limit. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every row that is not met and every part of the specification that is not built yet, each with its reason.
 
-The configuration is `signoff/pavett.toml`. It includes `signoff/pavett.limits.toml`, which is an exact copy of the locked limits, and reads the wire load `{cwire}` from `circuits/wireload.sp`. The configuration adds rows of the project's own: `lock_balance` (early takes both values at the end of the lock run), `divider_count` and `divider_ratio` (the divider over the ring's whole range), `ring_start` and `ring_started` (the ring's start from the latched common-mode state), `detector_misalignment`, `detector_hysteresis` and `pulse_share` (the detection path under mismatch, the latch's memory of its last decision and the pulse width at N = 9).
+The configuration is `signoff/pavett.toml`. It includes `signoff/pavett.limits.toml`, which is an exact copy of the locked limits, and reads the wire load `{cwire}` from the file named by its variable `wireload`: `circuits/wireload.sp` (0.15 fF) by default, `circuits/wireload_doubled.sp` (0.30 fF) for the doubled-wire run. The configuration adds rows of the project's own: `lock_balance` (early takes both values at the end of the lock run), `divider_count` and `divider_ratio` (the divider over the ring's whole range), `ring_start` and `ring_started` (the ring's start from the latched common-mode state), `detector_misalignment`, `detector_hysteresis` and `pulse_share` (the detection path under mismatch, the latch's memory of its last decision and the pulse width at N = 9).
+
+Four planted faults check that the benches catch a designer's slip. Each is a patch in `tests/faults/` that signoff applies to a copy of the project:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| search_comparison_reversed | the band search's count comparison reversed | logic_bench |
+| injection_device_fins | the ring's injection device drawn with 24 fins in place of 6 | jitter_transfer_bandwidth (model bench) |
+| replica_delay_length | the bbpd replica's half-pulse inverter drawn at 20 nm in place of 194 nm | detector_misalignment (detector bench) |
+
+The fourth, in the logic's layout flow, comes with the flow and is listed in `signoff/pending`.
 
 ## Benches
 
@@ -101,13 +111,14 @@ Each bench is a Python command that signoff runs at tt, ss_hot and ff_cold throu
 
 | Bench | Command | What it runs |
 |---|---|---|
-| lock | `python3 -m pavett.bench lock` | ring search, injection response and locked run at the run's codes, pre-run of the whole loop, 48 reference cycles of the whole transistor loop with the control top in d_cosim, the model's replay of the same run |
+| lock | `python3 -m pavett.bench lock` | ring search, injection response and locked run at the run's codes, pre-run of the whole loop, 56 reference cycles of the whole transistor loop with the control top in d_cosim, the model's replay of the same run |
 | osc | `python3 -m pavett.osc` | every band at fine codes 0 and 63, the codes stepped inside one transient, with the ring loaded by the input stages of its next blocks |
 | dnl | `python3 -m pavett.dnl` | all 64 fine codes in the band nearest 3.2 GHz under 3 fixed mismatch seeds on every ring device |
 | divider | `python3 -m pavett.divider_bench` | the pair count and the ratio on the real ring at band 0, fine 0 and band 63, fine 63 |
 | startup | `python3 -m pavett.startup` | the ring from the latched state (11, 00, 11, 00) at bands 0, 32 and 63 |
 | model | `python3 -m pavett.model_bench` | the ring table, the injection response at N = 6, 8 and 9, the detector offset and the divider timing, then the logic around the model for cold start and relock at N = 6 to 9 and the two bandwidth sweeps |
 | detector | `python3 -m pavett.detector` | latch offset and hysteresis, then the settled misalignment of the detection path under 8 fixed mismatch seeds |
+| jitter | `python3 -m pavett.jitter` | at ss_hot only: the ring at 3.2 GHz, its impulse sensitivity function from 32 charge kicks, .noise at 24 bias points through the cycle, beta at N = 8, and the model's s-ILPLL expression integrated from 100 kHz to 200 MHz (`doc/jitter.rst`) |
 | logic | `python3 -m pavett.logic_bench` | the cocotb logic bench around the model and the reset test (no corners) |
 
 Mismatch is a threshold offset (BSIM-CMG `delvtrand`) with sigma 30 mV for one fin at 20 nm, scaled by 1/sqrt(nfin × L / 20 nm), drawn per device from a fixed seed.
@@ -125,6 +136,10 @@ Mismatch is a threshold offset (BSIM-CMG `delvtrand`) with sigma 30 mV for one f
 | `make corner-files` | regenerates the model's corner files in `tests/cases/` from the transistors |
 | `make divider-long` | a continuous count of three 80 ns windows at ss_hot |
 | `make plots` | redraws the lock-transient plot from the last `make lock` |
+| `make jitter` | the jitter bench at ss_hot and the phase-noise plot |
+| `make pn-check` | the ISF estimate against a ring transient with injected white noise (`doc/phase_noise_check.rst`) |
+| `make doubled-wire` | `signoff run` with every wire load doubled, then `doc/doubled_wire.rst` from that run and the last `make signoff` |
+| `make crossings` | the osc, startup, divider, detector and model benches at the four crossings of `bench/crossings.toml` (`doc/crossings.rst`) |
 
 `.ci/run` installs make, rsync and g++ and the Python packages of `requirements.txt`, then runs `make check`. It needs ngspice 45 with OSDI and d_cosim, Icarus Verilog 13, Verilator 5 and the ASAP7 kit under `$PDK_ROOT`, which the machine image carries.
 
@@ -135,7 +150,7 @@ The lock bench works at the corner that signoff hands it:
 1. It finds the band, fine code and fraction that put the free-running ring at 3.2 GHz, with the ring loaded by the input stages of its next blocks.
 2. At those codes it measures the injection's phase response (correction per reference cycle against the offset of the stage-0 crossing from the pulse centre) and a short injection-locked run that gives the detector offset with the replica path.
 3. A pre-run of the whole loop measures the free-running frequency 1 ns after the preset codes arrive. The fraction is then corrected so that the ring's drift over a reference period equals the injection's correction at the measured detector offset, which is the balance of the loop in the inject state.
-4. The whole transistor loop runs 48 reference cycles in the inject state. The control top (`rtl/ctrl_top.sv`) runs in d_cosim under Icarus, inside `bench/lock_top.sv`, which writes RATIO, MANUAL, FRACTION, GEARS and CONTROL over the register bus on a write clock of its own, because the reference is held low until its first edge. The codes reach the ring through bridges with 20 ps edges and 2 kOhm (a kit BUFx2 output at mid swing). The first reference edge is placed 50 ps ahead of the free-running divided edge at the detector, and the reference steps by 20 ps at cycle 20. The model predicts that the step settles within 5 to 9 cycles at every corner, while 40 ps saturates the injection at ff_cold.
+4. The whole transistor loop runs 56 reference cycles in the inject state. The control top (`rtl/ctrl_top.sv`) runs in d_cosim under Icarus, inside `bench/lock_top.sv`, which writes RATIO, MANUAL, FRACTION, GEARS and CONTROL over the register bus on a write clock of its own, because the reference is held low until its first edge. The codes reach the ring through bridges with 20 ps edges and 2 kOhm (a kit BUFx2 output at mid swing). The first reference edge is placed 50 ps ahead of the free-running divided edge at the detector, and the reference steps by 20 ps at cycle 20. The model predicts that the step settles within 5 to 9 cycles at every corner, while 40 ps saturates the injection at ff_cold.
 5. The last 8 cycles give the static phase error, the spur at the output buffer and the power.
 
 A cycle is held when div_clk has exactly one rising edge in each neighbouring reference period, the divided period holds exactly 8 rising ph0 edges, and the detector-input error is under 25 ps. The phase error is taken between the replica reference (`rep_edge`) and div_clk, the two nodes in front of the detector's matched input inverters. epsilon is the mean offset of the stage-0 differential crossing from the injection pulse centre over the last 8 cycles. `early_both` is 1 when early, as the logic samples it on the falling edge of ref_clk, takes both values in the last 8 cycles.
@@ -146,7 +161,7 @@ Random jitter and phase noise are not estimated yet. ngspice's devices are silen
 
 ## The model
 
-`pavett/model.py` is a sampled loop with one update per reference cycle. The ring is a table of frequency against band at fine code 32 with a fine slope for each band. The divided edge's error moves by N × T_ring - T_ref a cycle. With injection on, the measured phase response corrects it, tabled against the crossing's offset from the pulse centre and periodic in half a ring period, with beta as its slope at zero. The detector is a sign with its measured offset, replica path included. The divider's pair count accumulates while cnt_en is high and holds while it is low, and a count held past the measured hold time takes one jump. The s-ILPLL noise expression (Plessas, Gioulekas and Kalivas, "Phase noise performance of fully differential sub-harmonic injection-locked PLL", equation 2) is in the model, with the ring's phase noise as an input until the jitter bench exists.
+`pavett/model.py` is a sampled loop with one update per reference cycle. The ring is a table of frequency against band at fine code 32 with a fine slope for each band. The divided edge's error moves by N × T_ring - T_ref a cycle. With injection on, the measured phase response corrects it, tabled against the crossing's offset from the pulse centre and periodic in half a ring period, with beta as its slope at zero. The detector is a sign with its measured offset, replica path included. The divider's pair count accumulates while cnt_en is high and holds while it is low, and a count held past the measured hold time takes one jump. The s-ILPLL noise expression (Plessas, Gioulekas and Kalivas, "Phase noise performance of fully differential sub-harmonic injection-locked PLL", equation 2) is in the model, with the ring's free-running phase noise as its input, which the jitter bench measures.
 
 cocotb closes the logic in Icarus around the model (`pavett/cosim.py`), one model update per reference cycle, with the bring-up library driving the register bus. The tracking bandwidth is the -3 dB point of the integral path's frequency response in low gear to a swept sinusoidal reference phase modulation of 20 ps, worst over N = 6 to 9. The jitter-transfer bandwidth is the -3 dB point of the output phase response with injection on to a 5 ps modulation, each frequency run four times and averaged because the sigma-delta dither scatters one reading by about 1 dB. `python3 -m pavett.scenario FILE` runs a scenario of `tests/cases/` (corner figures, N writes, reference steps, supply steps or drift) and prints lock time, final state and flags. The corner files in `tests/cases/` were written by the model bench (their `source` field names the run) and serve the logic bench and the scenarios. The model bench itself measures its own figures at each corner of each run.
 
@@ -196,6 +211,10 @@ The bring-up code is C++ behind a C interface (`sw/pavett.h`), built by `make sw
 - `doc/bringup.rst`: the loop closed on stand-ins and the swap of each block to transistors.
 - `doc/design_review.rst`: the review findings, their fixes and the run or test that covers each.
 - `doc/failures.rst`: design failures met on the way, with cause and fix.
+- `doc/jitter.rst`: the random-jitter estimate from the ISF and .noise through the model.
+- `doc/phase_noise_check.rst`: the ISF method against a transient with injected noise.
+- `doc/doubled_wire.rst`: every row at single and doubled wire load (generated by `tools/wire_table.py`).
+- `doc/crossings.rst`: the blocks' shortest benches at the crossings of the specification's ranges.
 
 ## Packages
 
