@@ -87,7 +87,8 @@ reason.
      - minor
      - beta of at least 0.2 (14 MHz).
      - beta at N = 6, 8 and 9 printed by the model bench at every corner. The jitter
-       bench is pending.
+       bench measures beta at ss_hot, N = 8, and integrates the noise with the
+       injection bandwidth that it gives (``random_jitter``).
    * - 9
      - N = 8, locked in the inject state at 0.700 V. A supply step to 0.735 V
        speeds the ring by about 5%, 125 ps a reference period, while injection
@@ -231,7 +232,9 @@ mismatch seeds at tt and ss_hot. The findings are numbered L1 to L8.
      - Fixed load 13.1 fF, band unit 2.63 fF and fine unit 0.62 fF. The range is
        0.67 to 4.00 GHz at ss_hot and 2.17 to 9.31 GHz at ff_cold, with one fine
        unit at most 0.234% in the bands that N = 6 to 9 use.
-     - ``fmin``, ``fmax`` and ``band_overlap`` (osc bench) at every corner.
+     - ``fmin``, ``fmax`` and ``band_overlap`` (osc bench) at every corner, with
+       doubled wire loads (``make doubled-wire``) and at the crossings (``make
+       crossings``).
 
 Revised plan
 ------------

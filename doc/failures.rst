@@ -206,6 +206,13 @@ Benches
   1.7 ps from the seeded loop's balance, and the approach from 50 ps had not settled
   by the step (5.3 ps at cycle 19). This is the first attempt, listed in
   ``signoff/pending``.
+- **Model comparison held the approach.** With the centred replica the tt lock run
+  read a model agreement of 28.3%. The model's approach from the 50 ps start lagged
+  the transistors' by about one cycle, so at cycle 16 it was still 6.7 ps off while
+  the run sat at -0.3 ps, and the removal of the pre-step mean carried that into the
+  step response. The replay now restarts from the run's measured error at cycle 16,
+  the first of the comparison, which puts the same run at about 14% (estimated from
+  the logged errors).
 - **Half-period slip.** With an earlier replica the detector offset was -16.8 ps,
   the balance preset came out 0.2% slow, and the +50 ps start put the crossing past
   the stable side, so the ring slipped half a period. The model predicted the slip

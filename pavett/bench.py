@@ -1,4 +1,5 @@
 import argparse
+import copy
 import json
 import math
 import subprocess
@@ -508,18 +509,24 @@ def balance_frequency(params):
     return N / (T_REF + correction)
 
 
-def model_errors(params, codes, start_error, fine_codes=None):
+def model_errors(params, codes, start_error, fine_codes=None, measured=None):
     """Detector-input error of each cycle of the model loop, with the run's start error and step.
 
     Without fine_codes the inject gear closes the loop. With them, the code after each falling
     reference edge of the transistor run is replayed, so that the comparison holds the ring
-    and the injection to account rather than the phase of the sigma-delta's pattern.
+    and the injection to account rather than the phase of the sigma-delta's pattern. With the
+    run's measured errors, the model restarts from the run's error at the first cycle of the
+    comparison window, so the window holds the step response and not what is left of the
+    approach from the start error.
     The error of a cycle is the one that its decision sees, before that cycle's injection.
     """
     loop = model.Loop(params, n=N, seed=MODEL_SEED)
     gear = InjectGear(codes)
     if fine_codes is not None and len(fine_codes) < CYCLES:
         raise ValueError(f"{len(fine_codes)} fine codes to replay, {CYCLES} are needed")
+    restart = STEP_CYCLE - BEFORE
+    if measured is not None and (len(measured) <= restart or not math.isfinite(measured[restart])):
+        raise ValueError(f"no measured error at cycle {restart} to restart the model from")
 
     def period(code):
         return 1 / params.ring_hz(codes.band, int(code))
@@ -533,6 +540,12 @@ def model_errors(params, codes, start_error, fine_codes=None):
         loop.scale_frequency(period(halves[1]) / mean / loop.scale)
         if k == STEP_CYCLE:
             loop.delay_reference(STEP)
+        if measured is not None and k == restart:
+            # the drift before injection does not depend on the error, so one trial cycle
+            # gives the shift that puts this cycle's error on the measured one
+            trial = copy.deepcopy(loop)
+            trial.cycle(codes.band, int(halves[1]), 1, 0, 0, N_SEL)
+            loop.error_s += measured[k] - (trial.error_s + trial.correction)
         early, _ = loop.cycle(codes.band, int(halves[1]), 1, 0, 0, N_SEL)
         errors.append(loop.error_s + loop.correction)
         code = gear.update(early) if fine_codes is None else int(fine_codes[k])
@@ -640,7 +653,7 @@ def lock(corner, behavioural=(), codes=None, unit=None, seed=None):
     # MODEL COMPARISON
     if compare:
         replayed = model_errors(params, codes, measured["start_error_ps"] * 1e-12,
-                                record["fine_codes"])
+                                record["fine_codes"], record["errors"])
         figures["step_mismatch_pct"] = model.step_mismatch_pct(
             step_window(replayed), step_window(record["errors"]), STEP, BEFORE)
         figures["beta"] = params.injection.beta

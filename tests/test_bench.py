@@ -611,6 +611,33 @@ def test_model_errors_known_answer(beta):
     np.testing.assert_allclose(errors, expected, rtol=0, atol=1e-6 * PS)
 
 
+@pytest.mark.parametrize("offset", [+3 * PS, -5 * PS])
+def test_model_errors_restart_from_the_run(offset):
+    """The replay takes the run's error at the start of the comparison window and goes on from it."""
+    codes = bench.Codes(17, 41, 0.0)
+    beta = 0.5
+    free = bench.model_errors(linear_params(beta), codes, 50 * PS, [41] * bench.CYCLES)
+    measured = free.copy()
+    restart = bench.STEP_CYCLE - bench.BEFORE
+    measured[restart] += offset
+    errors = bench.model_errors(linear_params(beta), codes, 50 * PS, [41] * bench.CYCLES, measured)
+    np.testing.assert_allclose(errors[:restart], free[:restart], rtol=0, atol=1e-6 * PS)
+    k = np.arange(restart, bench.CYCLES)
+    np.testing.assert_allclose(errors[restart:], free[restart:] + offset * (1 - beta) ** (k - restart),
+                               rtol=0, atol=1e-6 * PS)
+
+
+def test_model_errors_restart_needs_the_measured_error():
+    codes = bench.Codes(17, 41, 0.0)
+    short = np.zeros(bench.STEP_CYCLE - bench.BEFORE)
+    with pytest.raises(ValueError, match="restart"):
+        bench.model_errors(linear_params(), codes, 0.0, [41] * bench.CYCLES, short)
+    garbled = np.zeros(bench.CYCLES)
+    garbled[bench.STEP_CYCLE - bench.BEFORE] = np.nan
+    with pytest.raises(ValueError, match="restart"):
+        bench.model_errors(linear_params(), codes, 0.0, [41] * bench.CYCLES, garbled)
+
+
 def test_model_errors_detector_offset_and_drift():
     """With a fast ring and a detector offset the model settles where drift and correction cancel."""
     params = linear_params(beta=0.5, detector_offset=-2 * PS, fast=1e-4)

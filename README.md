@@ -155,7 +155,7 @@ The lock bench works at the corner that signoff hands it:
 
 A cycle is held when div_clk has exactly one rising edge in each neighbouring reference period, the divided period holds exactly 8 rising ph0 edges, and the detector-input error is under 25 ps. The phase error is taken between the replica reference (`rep_edge`) and div_clk, the two nodes in front of the detector's matched input inverters. epsilon is the mean offset of the stage-0 differential crossing from the injection pulse centre over the last 8 cycles. `early_both` is 1 when early, as the logic samples it on the falling edge of ref_clk, takes both values in the last 8 cycles.
 
-`step_mismatch_pct` (row model_agreement) compares the run's response to its reference step with the model's at the same corner. The model takes its ring from the pre-run's frequency at the preset codes and the search's fine slope, and its injection response, pulse delay and detector offset from the benches that the lock command runs at those codes. It starts from the run's measured start error, takes the same step at cycle 20, and replays the fine code that the control top applied after each falling reference edge. For both, the detector-input error of the 4 cycles before the step and the 16 from it is taken, with the mean of the 4 removed. The figure is the largest difference over those 20 cycles as a percentage of the step.
+`step_mismatch_pct` (row model_agreement) compares the run's response to its reference step with the model's at the same corner. The model takes its ring from the pre-run's frequency at the preset codes and the search's fine slope, and its injection response, pulse delay and detector offset from the benches that the lock command runs at those codes. It replays the fine code that the control top applied after each falling reference edge and takes the same step at cycle 20. At cycle 16, the first of the comparison, it restarts from the run's measured error, so that the comparison holds the step response and not the end of the approach from the start error (the model's own approach is printed beside it). For both, the detector-input error of the 4 cycles before the step and the 16 from it is taken, with the mean of the 4 removed. The figure is the largest difference over those 20 cycles as a percentage of the step.
 
 Random jitter and phase noise are not estimated yet. ngspice's devices are silent in transient, so the lock run's edge spread is not random jitter and is not given as such.
 
