@@ -29,7 +29,7 @@ The analog blocks are hand-written SPICE subcircuits in `circuits/`, the logic i
 
 ## Results
 
-The figures below come from the run of `.ci/run` on a clean clone at commit e6fd820 (`signoff run signoff/pavett.toml`, every bench at tt, ss_hot and ff_cold). Transistor figures come from the schematic, and the model rows from the z-domain model closed around the logic with its parameters measured on the schematic at the same corner. The specification's rows are judged by signoff. The other lines are printed by the same runs for the design review.
+The figures below come from the run of `.ci/run` on a clean clone at commit ad9cdeb (`signoff run signoff/pavett.toml`, every bench at tt, ss_hot and ff_cold, the jitter bench at ss_hot). Transistor figures come from the schematic, and the model rows from the z-domain model closed around the logic with its parameters measured on the schematic at the same corner. Random jitter is an estimate from the ring's impulse sensitivity function and .noise through the model. The specification's rows are judged by signoff. The other lines are printed by the same runs for the design review.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
@@ -39,47 +39,85 @@ The figures below come from the run of `.ci/run` on a clean clone at commit e6fd
 | Bands used for 2.4 to 3.6 GHz, largest fine unit | | 12 to 28, 0.171% | 0 to 12, 0.234% | 32 to 58, 0.102% | osc, schematic |
 | Fine-code DNL, worst of 3 seeds (fine_dnl) | at most 0.8 LSB | 0.114 LSB | 0.133 LSB | 0.137 LSB | dnl, schematic |
 | Fine-code reversals (fine_reversals) | 0 | 0 | 0 | 0 | dnl, schematic |
-| Cycles held at the end (lock_typical, lock_corners) | at least 16 | 41 | 45 | 37 | lock, schematic |
+| Cycles held at the end (lock_typical, lock_corners) | at least 16 | 47 | 52 | 45 | lock, schematic |
 | Start error at the detector inputs (lock_start) | at least 40 ps | 50.2 ps | 50.2 ps | 50.3 ps | lock, schematic |
-| Static phase error, last 8 cycles (phase_error) | at most 10 ps | 0.10 ps | 0.19 ps | 0.14 ps | lock, schematic |
-| Reference spur at the output buffer (ref_spur) | at most -32 dBc | -49.7 dBc | -50.2 dBc | -58.1 dBc | lock, schematic |
-| Analog power in lock (power_analog) | at most 6 mW at tt | 1.196 mW | 0.714 mW | 1.968 mW | lock, schematic |
-| Step response against the model (model_agreement) | at most 20% | 15.5% | 17.3% | 11.3% | lock, model against schematic |
-| early takes both values, last 8 cycles (lock_balance, own row) | 1 | 0 (unmet) | 1 | 1 | lock, schematic |
-| Share of early = 1 after the 20 ps step, correcting direction = +1 | | +1 | +1 | +1 | lock, schematic |
-| Injection pulse width, epsilon | | 36.1 ps, +0.41 ps | 50.0 ps, -0.87 ps | 27.0 ps, +0.59 ps | lock, schematic |
+| Static phase error, last 8 cycles (phase_error) | at most 10 ps | 0.27 ps | 0.47 ps | 0.41 ps | lock, schematic |
+| Reference spur at the output buffer (ref_spur) | at most -32 dBc | -47.9 dBc | -48.0 dBc | -60.0 dBc | lock, schematic |
+| Analog power in lock (power_analog) | at most 6 mW at tt | 1.197 mW | 0.714 mW | 1.968 mW | lock, schematic |
+| Step response against the model (model_agreement) | at most 20% | 13.7% | 18.3% | 14.5% | lock, model against schematic |
+| early takes both values, last 8 cycles (lock_balance, own row) | 1 | 1 | 1 | 1 | lock, schematic |
+| Injection pulse width, epsilon | | 36.0 ps, +1.18 ps | 49.9 ps, +1.03 ps | 27.1 ps, +0.70 ps | lock, schematic |
 | Cold-start lock, worst of N = 6 to 9 (cold_start) | at most 4 us | 1.43 us | 1.52 us | 1.43 us | model |
 | Relock after a write of N, worst (relock) | at most 2 us | 1.41 us | 1.50 us | 1.41 us | model |
-| Tracking bandwidth, low gear, worst N (tracking_bandwidth) | at most 4 MHz | 1.69 MHz | 1.71 MHz | 1.68 MHz | model |
-| Jitter-transfer bandwidth, worst N (jitter_transfer_bandwidth) | at most 40 MHz | 32.0 MHz (N = 8) | 38.1 MHz (N = 6) | 26.1 MHz (N = 9) | model |
-| beta at N = 6, 8, 9 | about 0.4 at most | 0.318, 0.356, 0.356 | 0.392, 0.366, 0.342 | 0.231, 0.283, 0.299 | model bench, schematic |
-| Detector offset with the replica path, N = 8 | | -3.01 ps | -4.09 ps | -2.62 ps | model bench, schematic |
+| Tracking bandwidth, low gear, worst N (tracking_bandwidth) | at most 4 MHz | 1.70 MHz | 1.72 MHz | 1.69 MHz | model |
+| Jitter-transfer bandwidth, worst N (jitter_transfer_bandwidth) | at most 40 MHz | 31.7 MHz (N = 8) | 39.8 MHz (N = 7) | 26.0 MHz (N = 9) | model |
+| beta at N = 6, 8, 9 | about 0.4 at most | 0.318, 0.356, 0.356 | 0.392, 0.366, 0.342 | 0.231, 0.283, 0.300 | model bench, schematic |
+| Detector offset with the replica path, N = 8 | | -4.11 ps | -6.28 ps | -3.02 ps | model bench, schematic |
+| Random jitter, 100 kHz to 200 MHz at 3.2 GHz (random_jitter, stretch) | at most 4 ps (stretch 3 ps) | | 0.47 ps | | jitter, estimate from ISF and .noise through the model |
+| Free-running ring at 1 MHz, locked output at 10 MHz | | | -90.0, -120.2 dBc/Hz | | jitter, estimate |
+| Detection-path misalignment, worst of 8 seeds (detector_misalignment, own row) | -6 to 6 ps | +2.39 ps | +3.38 ps | +1.76 ps | detector, schematic |
+| Latch hysteresis, pulse share at N = 9 (detector_hysteresis, pulse_share, own rows) | 0.25 ps, 0.35 | 0.0004 ps, 0.130 | 0.0051 ps, 0.180 | 0.0001 ps, 0.098 | detector, schematic |
 | Divider count and ratio errors over the ring's range (divider_count, divider_ratio, own rows) | 0 | 0, 0 | 0, 0 | 0, 0 | divider, schematic |
 | Start from the latched state, worst of bands 0, 32, 63 (ring_start, own row) | at most 5 ns | 1.61 ns | 2.92 ns | 0.88 ns | startup, schematic |
 | Logic bench: failed checks, cases, no-band flag, unknowns after reset | 0, at least 8, 1, 0 | 0, 16, 1, 0 | | | logic, model |
 
-The jitter-transfer bandwidth at ss_hot, N = 6 (38.1 MHz) is the row with the least margin, and it comes from beta = 0.39 there. The static phase error is well inside its limit because the preset puts the run at the loop's balance. At tt the run ends 0.10 ps from the detector's balance with early still 0 in the last 8 cycles, so the project's own `lock_balance` row is unmet there and listed.
+The jitter-transfer bandwidth at ss_hot, N = 7 (39.8 MHz) is the row with the least margin. It rose from 38.1 MHz when the detection path was re-centred, because the detector offset at ss_hot moved from -4.1 to -6.3 ps and the injection now works further from the centre of its response. A pulse width that tracks the ring period is the change the plan keeps for this. The model comparison at ss_hot (18.3%) is next: the model's first error after the step is about 3 ps larger than the transistors', at every run at that corner. The static phase error is well inside its limit because the preset puts the run at the loop's balance, and the lock run's 56 cycles end with early taking both values at every corner.
 
-The detector bench is in the configuration, but that CI run left it out because no row used its figures then. It was run by `signoff sim signoff/pavett.toml detector` at the three corners on the circuits of commit e6fd820 (schematic), 8 fixed mismatch seeds on the detection path: the settled misalignment has a sigma of 1.15 ps at tt, 1.46 ps at ss_hot and 0.97 ps at ff_cold, with worst seeds 8 (-1.80 ps), 3 (-2.83 ps) and 6 (+1.38 ps), for which the model gives a spur of -52.8, -48.8 and -55.0 dBc at beta = 0.4. The latch's hysteresis is under 0.006 ps at every corner, and the pulse is at most 0.18 of the ring period at N = 9. The lock run with the worst seed on the detection path is not run yet. The project's rows `detector_misalignment`, `detector_hysteresis` and `pulse_share` now hold these figures, so the next `signoff run` runs the bench at every corner.
+Random jitter at ss_hot is estimated at 0.47 ps against 4 ps. The free-running ring reaches -90.0 dBc/Hz at 1 MHz, set by the inverters and then the keepers, and injection with beta = 0.366 (29.5 MHz) holds the locked output near -120 dBc/Hz inside its bandwidth. The noise rests on BSIM-CMG's default noise parameters, because ASAP7's model cards set none (`doc/jitter.rst`). `make pn-check` compared the ISF method with a ring transient carrying seeded white noise currents at ss_hot: at 1 MHz the two agree within 0.14 dB (transient -69.13 dBc/Hz ±0.71 dB at 100 times the device level, ISF -69.27 dBc/Hz, `doc/phase_noise_check.rst`).
 
-`make dnl-seeds` ran 30 mismatch seeds at tt (schematic): the worst DNL is 0.131 LSB (seed 13, step 59 to 60), with no reversal, in 112 CPU minutes. `make divider-long` ran a continuous count of three 80 ns windows at ss_hot and ff_cold on the divider with static upper stages: 0 of 6 reads wrong at each, where the all-dynamic chain read 4 of 6 wrong at ss_hot.
+![Phase noise by source](doc/phase_noise.png)
 
-Analog power at tt by block: ring with tap buffers 1.133 mW, outbuf 0.041 mW, divider 0.012 mW, bbpd 0.006 mW, injgen 0.002 mW, retime 0.002 mW, refbuf 0.001 mW. The logic's power comes from the flow, which is not built yet, so the total-power goal is open.
+The phase-noise plot is drawn by `tools/plot_phase_noise.py` from the jitter bench's table of the same CI run.
 
-CPU minutes of each bench in that run (8 cores shared by every bench, and by a 30-seed DNL run besides):
+### Doubled wire loads
+
+`make doubled-wire` reran every row with each local net's wire load doubled (0.30 fF) at commit ad9cdeb, beside the CI run, and `tools/wire_table.py` wrote `doc/doubled_wire.rst` from the two runs. Every row still meets its limit with doubled wires. The moves that matter most:
+
+| Row | Corner | 0.15 fF | 0.30 fF |
+|---|---|---|---|
+| fmax | ss_hot | 4.002 GHz | 3.984 GHz |
+| fmin | ff_cold | 2.171 GHz | 2.145 GHz |
+| band_overlap | ss_hot | 62.2% | 65.9% |
+| ref_spur | ss_hot | -48.0 dBc | -42.1 dBc |
+| phase_error | ff_cold | 0.41 ps | 0.50 ps |
+| model_agreement | ss_hot | 18.3% | 18.9% |
+| jitter_transfer_bandwidth | ss_hot | 39.8 MHz | 35.9 MHz |
+| jitter_transfer_bandwidth | ff_cold | 26.0 MHz | 29.0 MHz |
+| random_jitter | ss_hot | 0.470 ps | 0.477 ps |
+| detector_misalignment | ss_hot | +3.38 ps | +3.82 ps |
+| ring_start | ss_hot | 2.92 ns | 3.04 ns |
+
+The ring slows by 0.4 to 1.2%, and the lock run, the model and the jitter estimate move by little. The detection path moves by under 0.5 ps because the replica's wire loads scale with its copies of the real stages; before that change the doubled wires moved it by about -3.8 ps at tt and missed the 6 ps budget (`doc/failures.rst`).
+
+### Crossings
+
+`make crossings` ran the osc, startup, divider, detector and model benches at slow and cold (ss, 0.665 V, -40 C), fast and hot at low supply (ff, 0.665 V, 125 C) and with the passives against the devices (`doc/crossings.rst`). Every row those benches judge is met there on the present circuits. The first run missed `detector_misalignment` at ss_cold (-6.10 ps), because the replica tap's fast input edge does not follow the ring node's slow edge across temperature; the replica's half-pulse stage was re-centred, and the worst seed over the seven corners is now +3.82 ps (ff_hot). The ring covers 0.87 to 8.35 GHz over the crossings, and jitter_transfer_bandwidth reaches 34.1 MHz there.
+
+### Other runs
+
+`make lock-mismatch` runs the lock bench with the detector bench's worst detection-path seed at each corner (seeds 8, 3 and 6, found on the replica of commit d792c67). They ran before the model comparison restarted at the step window, tt on the replica of commit d792c67 and ss_hot and ff_cold on the present one: held 50, 53 and 41 cycles, phase error -0.45, -0.13 and -0.28 ps, spur -56.9, -54.1 and -53.4 dBc, early both ways at every corner. The model agreement was 14.3%, 19.4% and 22.3%; the ff_cold miss is listed in `signoff/pending` (the model took the seedless detector offset, 1.7 ps from the seeded balance).
+
+`make dnl-seeds` ran 30 mismatch seeds at tt (schematic, commit e6fd820, ring unchanged since): the worst DNL is 0.131 LSB (seed 13, step 59 to 60), with no reversal, in 112 CPU minutes. `make divider-long` ran a continuous count of three 80 ns windows at ss_hot and ff_cold on the divider with static upper stages: 0 of 6 reads wrong at each, where the all-dynamic chain read 4 of 6 wrong at ss_hot.
+
+Analog power at tt by block: ring with tap buffers 1.133 mW, outbuf 0.041 mW, divider 0.012 mW, bbpd 0.007 mW, injgen 0.002 mW, retime 0.002 mW, refbuf 0.001 mW. The logic's power comes from the flow, which is not built yet, so the total-power goal is open.
+
+CPU minutes of each bench in that run (8 cores shared by every bench, and by the doubled-wire run besides):
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| lock | 23.2 | 23.0 | 22.5 |
-| osc | 9.1 | 14.8 | 9.3 |
-| dnl | 13.3 | 12.7 | 13.4 |
-| model | 11.9 | 12.0 | 11.3 |
-| divider | 4.1 | 3.6 | 5.8 |
-| startup | 0.7 | 0.7 | 0.7 |
-| detector (signoff sim, not in that run) | 3.5 | 3.3 | 3.2 |
+| lock | 27.7 | 26.7 | 29.3 |
+| osc | 8.3 | 14.4 | 8.7 |
+| dnl | 12.6 | 12.1 | 13.3 |
+| model | 12.5 | 14.4 | 13.1 |
+| divider | 4.8 | 4.6 | 6.7 |
+| startup | 0.6 | 0.6 | 0.9 |
+| detector | 4.4 | 4.3 | 4.0 |
+| jitter | | 4.4 | |
 | logic | 0.3 | | |
 
-The whole `.ci/run` took 43 minutes on 8 cores. Random jitter is not estimated yet, and every row still open is listed in `signoff/pending`.
+The three planted circuit and logic faults rerun their rows' benches at every corner besides, the model bench three times for `injection_device_fins` and the detector bench three times for `replica_delay_length`.
+
+The whole `.ci/run` took 73 minutes on 8 cores shared with the doubled-wire run (the clean-clone run before, on commit 3978bd1 with 48 lock cycles and no jitter bench or circuit faults, took 33 minutes alone). Every row still open is listed in `signoff/pending`.
 
 ![Tuning curves](doc/tuning_curves.png)
 
@@ -129,6 +167,7 @@ Mismatch is a threshold offset (BSIM-CMG `delvtrand`) with sigma 30 mV for one f
 |---|---|
 | `make check` | the test command: lints and compiles the RTL, builds the bring-up library, runs the pytest suite, then `signoff run signoff/pavett.toml` |
 | `make lock`, `make lock-corners` | the transistor lock run at tt, or at the three corners side by side |
+| `make lock-mismatch` | the lock run with the detector bench's worst detection-path seed at each corner, tabled in `build/lock_mismatch/table.md` |
 | `make osc` | the oscillator bench at the three corners and the tuning plot |
 | `make model`, `make divider-bench`, `make startup` | one bench at tt |
 | `make logic` | the logic bench and the reset test |
@@ -157,7 +196,7 @@ A cycle is held when div_clk has exactly one rising edge in each neighbouring re
 
 `step_mismatch_pct` (row model_agreement) compares the run's response to its reference step with the model's at the same corner. The model takes its ring from the pre-run's frequency at the preset codes and the search's fine slope, and its injection response, pulse delay and detector offset from the benches that the lock command runs at those codes. It replays the fine code that the control top applied after each falling reference edge and takes the same step at cycle 20. At cycle 16, the first of the comparison, it restarts from the run's measured error, so that the comparison holds the step response and not the end of the approach from the start error (the model's own approach is printed beside it). For both, the detector-input error of the 4 cycles before the step and the 16 from it is taken, with the mean of the 4 removed. The figure is the largest difference over those 20 cycles as a percentage of the step.
 
-Random jitter and phase noise are not estimated yet. ngspice's devices are silent in transient, so the lock run's edge spread is not random jitter and is not given as such.
+ngspice's devices are silent in transient, so the lock run's edge spread is not random jitter and is not given as such. Random jitter is an estimate of the jitter bench, from the ring's impulse sensitivity function and .noise through the model (`doc/jitter.rst`).
 
 ## The model
 
