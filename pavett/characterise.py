@@ -627,10 +627,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        if args.corner:
-            corner = spice.corner_standalone(args.corner, Path(args.folder) / args.corner)
-        else:
-            corner = spice.corner_from_environment()
+        corner = spice.bench_corner(args.corner, args.folder)
         params = characterise(corner, corner.folder, lambda text: print(f"# {text}", flush=True))
         model.CornerParams.from_json(params)
     except (spice.SimulationError, ValueError) as error:

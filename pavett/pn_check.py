@@ -2,7 +2,6 @@ import argparse
 import json
 import math
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -239,14 +238,7 @@ def transient_runs(corner, band, fine, thermal, period_s, folder, log, jobs):
             f"{result['cycles']} cycles, mean period {result['period_s'] * 1e12:.3f} ps")
         return result
 
-    with ThreadPoolExecutor(max_workers=max(1, int(jobs))) as pool:
-        futures = [pool.submit(run, plan) for plan in plans]
-        try:
-            results = [future.result() for future in futures]
-        except BaseException:
-            for future in futures:
-                future.cancel()
-            raise
+    results = spice.map_jobs(run, plans, jobs)
     return {plan[0]: dict(result, scale=plan[1], seed=plan[2])
             for plan, result in zip(plans, results)}
 

@@ -1,6 +1,5 @@
 import re
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -323,15 +322,7 @@ def frequencies(corner, settings, folder, periods=2, mismatch=None, runs=1, jobs
     def run(index):
         return run_stepped(corner, groups[index], folder / f"run{index}", periods, mismatch, step)
 
-    # a failed transient cancels the ones not yet started
-    with ThreadPoolExecutor(max_workers=max(1, int(jobs))) as pool:
-        futures = [pool.submit(run, index) for index in range(len(groups))]
-        try:
-            results = [future.result() for future in futures]
-        except BaseException:
-            for future in futures:
-                future.cancel()
-            raise
+    results = spice.map_jobs(run, range(len(groups)), jobs)
     return [1 / period for group in results for period in group]
 
 

@@ -3,6 +3,7 @@ import re
 import resource
 import subprocess
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -112,6 +113,18 @@ def run(deck_text, folder, name, tstop):
         if pattern in text:
             raise SimulationError(f"{deck}: '{pattern}' in {log}")
     return text
+
+
+def map_jobs(function, items, jobs):
+    """function over items, jobs at a time, in order; a failure cancels the runs not yet started."""
+    with ThreadPoolExecutor(max_workers=max(1, int(jobs))) as pool:
+        futures = [pool.submit(function, item) for item in items]
+        try:
+            return [future.result() for future in futures]
+        except BaseException:
+            for future in futures:
+                future.cancel()
+            raise
 
 
 def end_marker():
