@@ -6,7 +6,7 @@ STANDINS := refbuf,injgen,divider,retime,bbpd,outbuf
 
 .PHONY: check test rtl sw signoff lock lock-behavioural plots pending clean logic scenarios \
         model corner-files osc divider-bench divider-long startup lock-corners dnl-seeds jitter \
-        doubled-wire crossings pn-check lock-mismatch
+        doubled-wire crossings pn-check lock-mismatch datasheet
 
 check: rtl sw test signoff
 
@@ -126,3 +126,11 @@ clean:
 # lock-transient plot from the last `make lock` (needs matplotlib)
 plots:
 	$(PYTHON) tools/plot_lock.py build/signoff/pavett.sim.lock/spec/lock/tt/loop doc/lock_transient.png "Lock run at tt (schematic, make lock)"
+
+# datasheet figure tables from the last signoff run and the doubled-wire run
+DATASHEET_RUN ?= signoff run at commit $(shell git rev-parse --short HEAD)
+DOUBLED_RUN ?= doubled-wire run at commit $(shell git rev-parse --short HEAD)
+
+datasheet:
+	$(PYTHON) tools/datasheet.py build/signoff/pavett --run "$(DATASHEET_RUN)" \
+	    --doubled build/signoff/pavett-doubled --doubled-run "$(DOUBLED_RUN)"

@@ -204,8 +204,9 @@ Benches
   ff_cold the step response differed from the model's by 22.3% of the step, over the
   20% limit. The model took the detector offset from the bench's seedless locked run,
   1.7 ps from the seeded loop's balance, and the approach from 50 ps had not settled
-  by the step (5.3 ps at cycle 19). This is the first attempt, listed in
-  ``signoff/pending``.
+  by the step (5.3 ps at cycle 19). The locked-offset and injection decks now carry
+  the same seeded offsets as the loop deck, and the same run, with the comparison
+  restarting at the step window, reads 9.8%.
 - **Model comparison held the approach.** With the centred replica the tt lock run
   read a model agreement of 28.3%. The model's approach from the 50 ps start lagged
   the transistors' by about one cycle, so at cycle 16 it was still 6.7 ps off while

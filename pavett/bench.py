@@ -616,9 +616,9 @@ def lock(corner, behavioural=(), codes=None, unit=None, seed=None):
             unit = (searched[codes.band, codes.fine] - searched[codes.band, codes.fine + 1]) / F_TARGET
         injection = characterise.injection_response(
             corner, codes.band, codes.fine, folder / "injection",
-            period_s=1 / searched[codes.band, codes.fine], log=log)
+            period_s=1 / searched[codes.band, codes.fine], log=log, seed=seed)
         locked = characterise.locked_offsets(corner, codes.band, codes.fine, injection,
-                                             folder / "locked", log)
+                                             folder / "locked", log, seed)
     else:
         log("no model comparison with behavioural blocks in the loop")
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, model, ring, spice
+from . import detector, measure, model, ring, spice
 
 # BENCH SETTINGS
 F_REF = model.F_REF
@@ -82,6 +82,25 @@ def ring_with_neighbours(corner, band, fine):
         raise spice.SimulationError("the ring deck no longer holds exactly one injection input "
                                     "and one retime flop to replace")
     return kept + DRIVEN
+
+
+def with_mismatch(corner, body, seed):
+    """The body with the detection-path threshold offsets of a seed, unchanged without one.
+
+    The offsets are the ones that the detector bench and the lock run's loop deck give the
+    same seed. The cells are written out in place of their include, because each mismatched
+    instance becomes its own copy of its cell.
+    """
+    if seed is None:
+        return list(body)
+    include = f".include {corner.netlist}"
+    if body.count(include) != 1:
+        raise spice.SimulationError("the deck does not include the cells exactly once, so the "
+                                    "mismatch seed has no place to go")
+    cells = Path(corner.netlist).read_text()
+    offsets = detector.detection_offsets(cells, seed)
+    index = body.index(include)
+    return body[:index] + [detector.circuit_text(cells, body[index + 1:], offsets)]
 
 
 def reference_lines(vdd, rises, high):
@@ -287,9 +306,9 @@ def aimed_rises(grid, period, targets, predict, pulse_delay, first):
     return rises
 
 
-def sweep_run(corner, band, fine, folder, rises, period):
+def sweep_run(corner, band, fine, folder, rises, period, seed=None):
     body = injection_deck(corner, band, fine, rises, SWEEP_PERIODS * period / 2)
-    body += ["Vdiv_raw div_raw 0 0"]
+    body = with_mismatch(corner, body + ["Vdiv_raw div_raw 0 0"], seed)
     probes = [f"v({INJECTED[0]})", f"v({INJECTED[1]})", "v(inj_pulse)", "v(ref_in)"]
     tstop = rises[-1] + SWEEP_PERIODS * period
     table = simulate(folder, "sweep", body, tstop, probes)
@@ -297,17 +316,19 @@ def sweep_run(corner, band, fine, folder, rises, period):
 
 
 def injection_response(corner, band, fine, folder, period_s=None, log=print,
-                       cover=COVER_PULSES, centre=CENTRE_PULSES, gaps=GAP_PULSES):
+                       cover=COVER_PULSES, centre=CENTRE_PULSES, gaps=GAP_PULSES, seed=None):
     """Injection's phase response of the ring at one setting, from two transients of single pulses.
 
     Returns the table that CornerParams reads (offset_s, correction_s, pulse_width_s,
     half_period_s, beta), with the ring frequency and the pulse delay from the reference input.
-    Schematic figures at the corner handed over.
+    Schematic figures at the corner handed over, with the detection-path mismatch of seed
+    when one is given (the injection generator sets the pulse).
     """
     folder = Path(folder)
     if period_s is None:
         period_s = 1 / ring.frequency(corner, band, fine, folder / "free", periods=RING_PERIODS)
-    first = sweep_run(corner, band, fine, folder / "cover", cover_rises(period_s, cover), period_s)
+    first = sweep_run(corner, band, fine, folder / "cover", cover_rises(period_s, cover), period_s,
+                      seed)
     half = first["half_period_s"]
     offsets = np.array(first["offset_s"])
     corrections = np.array(first["correction_s"])
@@ -319,7 +340,7 @@ def injection_response(corner, band, fine, folder, period_s=None, log=print,
     targets += gap_targets(list(offsets) + targets, half, gaps)
     rises = aimed_rises(first["grid_s"], 2 * half, targets, predict, first["pulse_delay_s"],
                         START + FREE_PERIODS * 2 * half)
-    second = sweep_run(corner, band, fine, folder / "centre", rises, 2 * half)
+    second = sweep_run(corner, band, fine, folder / "centre", rises, 2 * half, seed)
     missed = max(abs(wrap(found - target, half)) for found, target
                  in zip(second["pulse_offsets_s"], targets))
     offsets, corrections = response_table(
@@ -331,7 +352,9 @@ def injection_response(corner, band, fine, folder, period_s=None, log=print,
               "pulse_width_s": width, "half_period_s": half,
               "beta": model.fit_beta(offsets, corrections, width), "ring_hz": first["ring_hz"],
               "pulse_delay_s": first["pulse_delay_s"], "aim_missed_s": missed}
-    log(f"injection at band {band} fine {fine}: ring {result['ring_hz'] / 1e9:.4f} GHz, pulse "
+    log(f"injection at band {band} fine {fine}"
+        + ("" if seed is None else f" with mismatch seed {seed}") + f": ring "
+        f"{result['ring_hz'] / 1e9:.4f} GHz, pulse "
         f"{width * 1e12:.1f} ps, beta {result['beta']:.3f}, largest correction "
         f"{max(corrections) * 1e12:.2f} / {min(corrections) * 1e12:.2f} ps, aimed pulses within "
         f"{missed * 1e12:.2f} ps")
@@ -371,14 +394,14 @@ def analyse_sweep(table, vdd, references):
 
 
 # LOCKED RUN
-def lock_body(corner, band, fine, rises, divided_rises, pulse_delay, half):
+def lock_body(corner, band, fine, rises, divided_rises, pulse_delay, half, seed=None):
     divided = [(0.0, 0)]
     for rise in divided_rises:
         divided += [(rise + pulse_delay - half, 1), (rise + T_REF / 2, 0)]
     body = injection_deck(corner, band, fine, rises, T_REF / 2)
     body += level_source("div_raw", corner.vdd, divided)
     body += ["Xbbpd ref_clk div_clk early vdd 0 bbpd", "Cearly early 0 {cwire}"]
-    return body
+    return with_mismatch(corner, body, seed)
 
 
 LOCK_PROBES = [f"v({INJECTED[0]})", f"v({INJECTED[1]})", "v(inj_pulse)", "v(ref_in)",
@@ -395,7 +418,7 @@ def settled_offset(injection, drift):
     return float(np.interp(drift, corrections[low:high + 1], offsets[low:high + 1]))
 
 
-def locked_offsets(corner, band, fine, injection, folder, log=print):
+def locked_offsets(corner, band, fine, injection, folder, log=print, seed=None):
     """Detector offset and divider latency with the ring injection-locked at N = 8.
 
     A first run has one pulse at LOCK_PROBE, for the pulse delay with the detector on ref_clk
@@ -403,10 +426,12 @@ def locked_offsets(corner, band, fine, injection, folder, log=print):
     reference so that the rising crossing of the injected stage, the one that clocks the divided
     path, starts at the offset where the injection balances the ring's drift. div_raw comes
     from a source half a ring period ahead of that crossing, in place of the divider's counter.
+    Both runs carry the detection-path mismatch of seed when one is given.
     """
     folder = Path(folder)
     pre = simulate(folder / "free", "free",
-                   lock_body(corner, band, fine, [LOCK_PROBE], [], 0.0, 0.0), LOCK_FIRST, LOCK_PROBES)
+                   lock_body(corner, band, fine, [LOCK_PROBE], [], 0.0, 0.0, seed), LOCK_FIRST,
+                   LOCK_PROBES)
     t = pre["time"]
     pulse = column(pre, "v(inj_pulse)")
     centre = measure.pulse_centres(t, pulse, corner.vdd / 2)[0]
@@ -426,11 +451,12 @@ def locked_offsets(corner, band, fine, injection, folder, log=print):
     tstop = first + LOCK_CYCLES * T_REF
     table = simulate(folder / "locked", "locked",
                      lock_body(corner, band, fine, [LOCK_PROBE] + references, references,
-                               pulse_delay, period / 2),
+                               pulse_delay, period / 2, seed),
                      tstop, LOCK_PROBES)
     result = analyse_locked(table, corner.vdd, period, first)
     result.update(pulse_delay_s=pulse_delay, aimed_offset_s=offset, drift_s=drift)
-    log(f"locked at band {band} fine {fine}: detector offset "
+    log(f"locked at band {band} fine {fine}"
+        + ("" if seed is None else f" with mismatch seed {seed}") + ": detector offset "
         f"{result['detector_offset_s'] * 1e12:.2f} ps, crossing offset "
         f"{result['offset_s'] * 1e12:.2f} ps (aimed at {offset * 1e12:.2f} ps for a drift of "
         f"{drift * 1e12:.2f} ps), divider latency {result['divider_latency_s'] * 1e12:.1f} ps, "

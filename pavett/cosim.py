@@ -22,6 +22,7 @@ RTL = [ROOT / "rtl" / name for name in RTL_FILES]
 TOP = "ctrl_top"
 REQUEST = "PAVETT_COSIM_REQUEST"
 LIBRARY = "PAVETT_BRINGUP_LIBRARY"
+PORTS_ONLY = "PAVETT_COSIM_PORTS_ONLY"   # "1" for a netlist, whose hierarchy is gone
 
 F_REF = 400e6
 T_REF = 1 / F_REF
@@ -214,6 +215,8 @@ class Harness:
         self.params = self.model.CornerParams.load(params_path)
         self.loop = self.model.Loop(self.params, n=n, seed=seed)
         self.library = library if library is not None else os.environ.get(LIBRARY)
+        self.ports_only = os.environ.get(PORTS_ONLY) == "1"
+        self._state = None
         self.samples = []
         self.writes = []
         self.checks = []
@@ -252,7 +255,10 @@ class Harness:
         half = PERIOD_PS // 2
         while True:
             await Timer(TICK_PS, "ps")
+            tick = get_sim_time("ps")
             try:
+                if self.ports_only:
+                    self._state = await self._probe_state()
                 self._update()
             except Exception as error:
                 self.failure = error
@@ -261,7 +267,7 @@ class Harness:
             event.set()
             if self.failure is not None:
                 return
-            await Timer(half - TICK_PS, "ps")
+            await Timer(half - TICK_PS - round(self._last_tick - tick), "ps")
             self.dut.ref_clk.value = 1
             await Timer(half, "ps")
             self.dut.ref_clk.value = 0
@@ -283,11 +289,28 @@ class Harness:
             early = self.force_early
         dut.early.value = int(early)
         dut.cnt.value = int(cnt)
+        if self.ports_only:
+            state, integ = self._state, None
+        else:
+            state = dut.control.state.value.to_unsigned()
+            integ = dut.filter.integ.value.to_unsigned()
         self.samples.append(Sample(
-            cycle=len(self.samples), state=dut.control.state.value.to_unsigned(),
+            cycle=len(self.samples), state=state,
             lock=int(dut.lock.value), lol=int(dut.lol.value), cal_fail=int(dut.cal_fail.value),
             early=int(early), cnt=int(cnt), error_s=float(self.loop.error_s),
-            integ=dut.filter.integ.value.to_unsigned(), **outputs))
+            integ=integ, **outputs))
+
+    # A gate-level netlist keeps only its ports, so the state is read from STATUS
+    # through the bus. No bus cycle is open at a tick, and the address is put back
+    # long before the falling edge that samples a write.
+    async def _probe_state(self):
+        kept = self.dut.bus_addr.value
+        self.dut.bus_addr.value = STATUS
+        await ReadOnly()
+        state = self.dut.bus_rdata.value.to_unsigned() & 0x7
+        await Timer(1, "ps")
+        self.dut.bus_addr.value = kept
+        return state
 
     @property
     def cycle(self):
@@ -630,12 +653,32 @@ def bringup_library(folder):
     return library
 
 
-def simulate(folder, test_module, environment, testcase=None):
-    """Builds ctrl_top under Icarus in folder and runs the cocotb module; the results.xml path."""
-    from cocotb_tools.runner import get_runner
+def _icarus(dump):
+    from cocotb_tools.runner import Icarus, get_runner
+    if not dump:
+        return get_runner("icarus")
+
+    # The runner passes -none to vvp, which silences $dumpvars in the sources.
+    class DumpingIcarus(Icarus):
+        def _test_command(self):
+            commands = super()._test_command()
+            for command in commands:
+                if "-none" not in command:
+                    raise CosimError("the cocotb runner no longer passes -none to vvp")
+                command[command.index("-none")] = "-vcd"
+            return commands
+    return DumpingIcarus()
+
+
+def simulate(folder, test_module, environment, testcase=None, sources=None, build_args=(), dump=False):
+    """Builds ctrl_top under Icarus in folder and runs the cocotb module; the results.xml path.
+
+    sources replaces the RTL (a netlist and its cell models), build_args go to
+    iverilog, and dump keeps the VCD that the sources' own $dumpvars write."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    for source in RTL:
+    sources = RTL if sources is None else [Path(source) for source in sources]
+    for source in sources:
         if not source.is_file():
             raise CosimError(f"{source} is missing")
     for path in (str(ROOT), str(ROOT / "tests" / "logic")):
@@ -646,9 +689,9 @@ def simulate(folder, test_module, environment, testcase=None):
         results.unlink()
     # The runner exits the interpreter when the simulator fails, so that is caught too.
     try:
-        runner = get_runner("icarus")
-        runner.build(sources=RTL, hdl_toplevel=TOP, build_dir=folder / "sim_build", always=True,
-                     timescale=("1ps", "1ps"), log_file=folder / "build.log")
+        runner = _icarus(dump)
+        runner.build(sources=sources, hdl_toplevel=TOP, build_dir=folder / "sim_build", always=True,
+                     build_args=list(build_args), timescale=("1ps", "1ps"), log_file=folder / "build.log")
         runner.test(test_module=test_module, hdl_toplevel=TOP, build_dir=folder / "sim_build",
                     test_dir=folder, extra_env={key: str(value) for key, value in environment.items()},
                     results_xml=str(results), testcase=testcase, seed=1, log_file=folder / "sim.log")

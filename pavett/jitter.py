@@ -335,9 +335,8 @@ def measure_isf(corner, band, fine, folder, log=print, period_s=None, jobs=JOBS)
     if period_s is None:
         period_s = 1 / ring.frequency(corner, band, fine, folder / "free")
     runs = isf_runs(period_s)
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        tables = list(pool.map(lambda run: kick_run(corner, band, fine, period_s, run[1], run[2],
-                                                    folder, run[0]), runs))
+    tables = spice.map_jobs(lambda run: kick_run(corner, band, fine, period_s, run[1], run[2], folder, run[0]),
+                            runs, jobs)
     isf = isf_from_runs(tables[0], tables[1], period_s, KICK_CHARGE, runs[0][2], runs[1][2])
     report_isf(isf, log)
     return isf
@@ -525,8 +524,7 @@ def measure_noise(corner, band, fine, folder, log=print, period_s=None, count=BI
                           f"Pavett ring noise at phase {index}/{count}, band {band} fine {fine}")
         return run_noise_deck(deck, folder / f"bias{index:02d}")
 
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        tables = list(pool.map(one, range(count)))
+    tables = spice.map_jobs(one, range(count), jobs)
     noise = noise_from_tables(tables, count)
     log(f"noise at {count} bias points: flicker within {100 * noise.flicker_spread:.1f}% of 1/f "
         f"from {FLICKER_HZ[0]:g} to {FLICKER_HZ[-1]:g} Hz")

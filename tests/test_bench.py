@@ -748,6 +748,31 @@ def test_loop_deck_mismatch_seed(tmp_path):
         bench.loop_deck(*args, behavioural=("bbpd",), seed=3)
 
 
+@pytest.mark.parametrize("seed", [None, 6])
+def test_lock_passes_the_seed_to_the_model_side(monkeypatch, tmp_path, seed):
+    """A seeded run characterises the injection and the locked offsets with its own seed."""
+    class Stopped(Exception):
+        pass
+
+    corner = spice.Corner("ff_cold", VDD, -40.0, Path("h"), Path("n"), tmp_path)
+    seen = {}
+
+    def injection_response(*args, **kwargs):
+        seen["injection"] = kwargs.get("seed", "not given")
+        return {}
+
+    def locked_offsets(corner, band, fine, injection, folder, log=None, seed="not given"):
+        seen["locked"] = seed
+        raise Stopped
+
+    monkeypatch.setattr(bench.ring, "frequency", lambda *args, **kwargs: 3.2e9)
+    monkeypatch.setattr(bench.characterise, "injection_response", injection_response)
+    monkeypatch.setattr(bench.characterise, "locked_offsets", locked_offsets)
+    with pytest.raises(Stopped):
+        bench.lock(corner, codes=CODES, unit=7.5e-4, seed=seed)
+    assert seen == {"injection": seed, "locked": seed}
+
+
 def test_analyse_glitch_on_divided_clock():
     """A second divided edge in a reference period clears the held flags on both sides of it."""
     run = lock_run()

@@ -1,9 +1,10 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from pavett import characterise as ch
+from pavett import bench, characterise as ch, detector, spice
 
 PS = 1e-12
 NS = 1e-9
@@ -291,3 +292,96 @@ def test_ring_with_neighbours(monkeypatch):
     monkeypatch.setattr(ch.ring, "deck_lines", lambda corner, band, fine: lines[:2] + lines[3:])
     with pytest.raises(ch.spice.SimulationError):
         ch.ring_with_neighbours(None, 17, 41)
+
+
+# DETECTION-PATH MISMATCH
+class Stopped(Exception):
+    pass
+
+
+@pytest.fixture(scope="module")
+def kit_corner(tmp_path_factory):
+    return spice.corner_standalone("ff_cold", tmp_path_factory.mktemp("corner"))
+
+
+def free_body(corner, seed):
+    return ch.lock_body(corner, 39, 40, [ch.LOCK_PROBE], [], 0.0, 0.0, seed)
+
+
+def detection_values(corner, seed, cells=("injgen", "retime", "bbpd", "ring", "divider")):
+    offsets = detector.detection_offsets(Path(corner.netlist).read_text(), seed)
+    return [f"delvtrand={value:.6e}" for key, value in offsets.items()
+            if key.split(".")[0] in cells]
+
+
+def test_locked_deck_carries_the_seed(kit_corner):
+    plain = "\n".join(free_body(kit_corner, None))
+    seeded = "\n".join(free_body(kit_corner, 6))
+    assert "delvtrand" not in plain and f".include {kit_corner.netlist}" in plain
+    assert f".include {kit_corner.netlist}" not in seeded
+    values = detection_values(kit_corner, 6)
+    assert len(values) > 20 and all(value in seeded for value in values)
+    assert "\n".join(free_body(kit_corner, 6)) == seeded
+    assert not any(value in "\n".join(free_body(kit_corner, 7)) for value in values)
+
+
+def test_locked_deck_matches_the_loop_deck(kit_corner, tmp_path):
+    """The same seed gives the detector and the injection generator the same offsets in the
+    locked-offset deck as in the lock run's loop deck."""
+    loop = bench.loop_deck(kit_corner, tmp_path / "lock_top.vvp", "0 0 1e-9 0", 2e-9,
+                           ["v(early)"], seed=6)
+    locked = "\n".join(free_body(kit_corner, 6))
+    values = detection_values(kit_corner, 6, ("injgen", "bbpd", "retime"))
+    assert values and all(value in loop and value in locked for value in values)
+
+
+def test_with_mismatch_refuses(kit_corner):
+    body = free_body(kit_corner, None)
+    assert ch.with_mismatch(kit_corner, body, None) == body
+    cut = [line for line in body if line != f".include {kit_corner.netlist}"]
+    with pytest.raises(spice.SimulationError, match="exactly once"):
+        ch.with_mismatch(kit_corner, cut, 6)
+    with pytest.raises(spice.SimulationError, match="exactly once"):
+        ch.with_mismatch(kit_corner, body + [f".include {kit_corner.netlist}"], 6)
+    for seed in (-1, "6", 2.5):
+        with pytest.raises(detector.DetectorError):
+            ch.with_mismatch(kit_corner, body, seed)
+
+
+@pytest.mark.parametrize("seed", [None, 6])
+def test_locked_offsets_pass_the_seed(monkeypatch, kit_corner, tmp_path, seed):
+    """Both runs of the locked offsets carry the seed, the free run and the locked run."""
+    centre = ch.LOCK_PROBE + DELAY
+    free, _, _ = sweep_table(np.array([centre]), stop=ch.LOCK_FIRST)
+    decks = []
+
+    def simulate(folder, name, body, tstop, probes):
+        decks.append("\n".join(body))
+        if len(decks) == 1:
+            return free
+        raise Stopped
+
+    monkeypatch.setattr(ch, "simulate", simulate)
+    offsets = np.linspace(-HALF / 2, HALF / 2, 21)
+    injection = {"offset_s": list(offsets), "correction_s": [respond(x) for x in offsets]}
+    with pytest.raises(Stopped):
+        ch.locked_offsets(kit_corner, 39, 40, injection, tmp_path, lambda text: None, seed)
+    assert len(decks) == 2
+    for deck in decks:
+        assert ("delvtrand" in deck) is (seed is not None)
+    if seed is not None:
+        assert all(value in decks[1] for value in detection_values(kit_corner, seed))
+
+
+@pytest.mark.parametrize("seed", [None, 6])
+def test_injection_response_passes_the_seed(monkeypatch, kit_corner, tmp_path, seed):
+    decks = []
+
+    def simulate(folder, name, body, tstop, probes):
+        decks.append("\n".join(body))
+        raise Stopped
+
+    monkeypatch.setattr(ch, "simulate", simulate)
+    with pytest.raises(Stopped):
+        ch.injection_response(kit_corner, 39, 40, tmp_path, PERIOD, lambda text: None, seed=seed)
+    assert ("delvtrand" in decks[0]) is (seed is not None)

@@ -1,0 +1,595 @@
+Pavett clock multiplier
+=======================
+
+Pavett is a sub-harmonically injection-locked clock multiplier for the PHY of a wide
+stacked-memory interface. It multiplies a 400 MHz reference by N = 6 to 9 and gives 2.4 to
+3.6 GHz (3.2 GHz at N = 8). It is a pre-layout design in the ASAP7 predictive FinFET PDK at
+0.7 V.
+
+The output comes from a four-stage pseudo-differential ring with cross-coupled keepers, tuned
+by 64 binary bands and 63 thermometer fine loads. A bang-bang loop first phase-locks the ring
+to the reference. Each reference edge is then narrowed into a short pulse that pulls stage 0
+of the ring, so the reference sets the ring's phase once per reference period. From then on
+the loop only keeps the ring's free-running frequency centred, and injection sets the jitter
+transfer. The control logic calibrates the ring by itself: it searches the band with a
+counter, acquires and tracks with a gear-shifted bang-bang loop, turns injection on and
+watches for loss of lock.
+
+.. list-table:: Operating conditions
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - Reference
+     - 400 MHz
+   * - Output
+     - 2.4 to 3.6 GHz, N = 6 to 9
+   * - Supply
+     - 0.7 V, 5% either way
+   * - Temperature
+     - -40 to 125 C
+   * - Passives
+     - ideal, 15% either way over corners
+   * - Wire load
+     - 0.15 fF on every local net, an estimate until layout
+
+Block diagram
+-------------
+
+::
+
+                    ┌─────────────────────────────── analog core ───────────────────────────────┐
+        ref_in ────►│ refbuf ──ref_clk──┬──► injgen ──inj_pulse──► ring ──ph2──► outbuf ────────│───► clk_out
+                    │                   │                          │ ph0                        │
+                    │                   │                          ├──► divider ──div_raw──┐    │
+                    │                   │                          └──► retime ◄───────────┘    │
+                    │                   └──► bbpd ◄── div_clk ────────────┘                     │
+                    └──────────────────────────────────────────────────┬───────────┬────────────┘
+                                              ref_clk, early, cnt[8:0] │           ▲ band, fine, inj_en, n_sel, div_rst, cnt_en
+                                                                       ▼           │
+                    ┌──────────────────────────────────────────────────┴───────────┴────────────┐
+        rst_n ─────►│ ctrl_top: registers, sequencer, band search, loop filter, lock detection  │───► lock, lol, cal_fail
+        bus ───────►│                                                                           │───► bus_rdata
+                    └───────────────────────────────────────────────────────────────────────────┘
+
+.. list-table:: Blocks
+   :header-rows: 1
+
+   * - Block
+     - Function
+   * - refbuf
+     - squares the reference
+   * - injgen
+     - NAND of ``ref_clk``, ``inj_en`` and a delayed inverse of ``ref_clk``, which gives the
+       injection pulse
+   * - ring
+     - four stages with keepers, band and fine loads, the injection device on stage 0, 8-fin tap
+       buffers and dummy loads
+   * - divider
+     - TSPC Johnson counter for N = 6 to 9, with a count of ring cycles in pairs for the band
+       search and the lock detector
+   * - retime
+     - TSPC flop that retimes the divided clock on the injected phase
+   * - bbpd
+     - symmetric StrongARM race latch, with replicas of the injection gate, tap buffer and
+       retime flop on its reference input
+   * - outbuf
+     - inverter chain to the output
+   * - ctrl_top
+     - registers, sequencer, band search, loop filter with a sigma-delta on one fine unit,
+       lock detection, all clocked on the falling edge of ``ref_clk``
+
+Pins
+----
+
+The analog core is ``circuits/pavett.sp`` and the control logic is ``rtl/ctrl_top.sv``. The
+pins of the IP are the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - ``ref_in``
+     - in
+     - 400 MHz reference. The benches drive it from 500 Ohm with 40 ps edges.
+   * - ``clk_out``
+     - out
+     - N times the reference. The benches load it with 20 fF.
+   * - ``rst_n``
+     - in
+     - asynchronous reset of the control logic, active low
+   * - ``bus_addr[2:0]``, ``bus_wdata[15:0]``, ``bus_write``
+     - in
+     - register write, sampled at a falling edge of ``ref_clk``
+   * - ``bus_rdata[15:0]``
+     - out
+     - register at ``bus_addr``, combinational
+   * - ``lock``, ``lol``, ``cal_fail``
+     - out
+     - lock, loss of lock and calibration failure, as in STATUS
+   * - ``vdd_refbuf``, ``vdd_injgen``, ``vdd_ring``, ``vdd_divider``, ``vdd_retime``, ``vdd_bbpd``, ``vdd_outbuf``
+     - supply
+     - 0.7 V. Each block has its own supply pin so that its power can be measured.
+   * - ``vss``
+     - ground
+     - common ground of the analog core
+
+The control logic is built from the PDK's standard cells on their own rails. The nets
+between the analog core and the control logic are internal to the IP.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - From
+     - To
+     - Description
+   * - ``ref_clk``
+     - refbuf
+     - injgen, bbpd, ctrl_top
+     - squared reference
+   * - ``early``
+     - bbpd
+     - ctrl_top
+     - 1 when ``div_clk`` is ahead of the reference
+   * - ``cnt[8:0]``
+     - divider
+     - ctrl_top
+     - ring cycles in pairs, held while ``cnt_en`` is low
+   * - ``band[5:0]``
+     - ctrl_top
+     - ring
+     - band code, 0 is the fastest
+   * - ``fine[62:0]``
+     - ctrl_top
+     - ring
+     - thermometer fine code, ``fine[k]`` set when the fine code exceeds ``k``
+   * - ``inj_en``
+     - ctrl_top
+     - injgen
+     - injection enable
+   * - ``n_sel[1:0]``
+     - ctrl_top
+     - divider
+     - N - 6
+   * - ``div_rst``, ``cnt_en``
+     - ctrl_top
+     - divider
+     - divider restart and count enable
+
+Register map
+------------
+
+Registers are 16 bits wide at 3-bit addresses. Unused bits read as 0. A write is taken at a
+falling edge of ``ref_clk``, and a read returns the register at ``bus_addr`` at once.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 12 6 10 66
+
+   * - Address
+     - Register
+     - Access
+     - Reset
+     - Fields
+   * - 0
+     - RATIO
+     - rw
+     - 0x0008
+     - [3:0] N
+   * - 1
+     - GEARS
+     - rw
+     - 0x168F
+     - [2:0] kp_high, [5:3] kp_low, [9:6] ki_high, [13:10] ki_low
+   * - 2
+     - CONTROL
+     - rw
+     - 0x0004
+     - [0] enable, [1] manual, [2] inject_allowed
+   * - 3
+     - MANUAL
+     - rw
+     - 0x0820
+     - [5:0] band, [11:6] fine code, [14:12] state held in manual mode
+   * - 4
+     - FRACTION
+     - rw
+     - 0x0000
+     - [9:0] fraction of a fine unit, loaded with MANUAL
+   * - 5
+     - STATUS
+     - r
+     - 0x0000
+     - [2:0] state, [3] lock, [4] lol, [5] cal_fail, [6] ratio_error, [11:8] hand-overs from
+       inject to track (wraps)
+   * - 6
+     - CODES
+     - r
+     - 0x0820
+     - [5:0] band, [11:6] fine code
+   * - 7
+     - COUNT
+     - r
+     - 0x0000
+     - [8:0] pair count of the last window
+
+A write to RATIO outside 6 to 9 is refused. N is kept and STATUS.ratio_error is set. A valid
+write clears ratio_error, lol, cal_fail and the failure history, and restarts the sequence at
+the band search when the logic is enabled and not in manual mode.
+
+The reset gears are kp_high 7, kp_low 1, ki_high 10 and ki_low 5. Proportional steps are
+whole fine units. An integral step of ki is 2^ki fractional LSBs with 10 fractional bits, so
+ki = 10 is one fine unit, and larger values are held at one unit.
+
+Modes and states
+----------------
+
+With CONTROL.enable low the logic is held in RESET. Setting enable starts the automatic
+sequence below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 6 60 24
+
+   * - State
+     - Code
+     - Operation
+     - Reference cycles
+   * - RESET
+     - 0
+     - band 32, fine code 32, ``div_rst`` high, injection off, lock low
+     - 8
+   * - SEARCH
+     - 1
+     - six binary steps on the band with the fine code at 32, each a window of 32 cycles in which
+       the pair count is compared with 16 N, then the nearer of the kept band and its neighbour
+     - 219 (255 when band 0 is counted)
+   * - ACQUIRE
+     - 2
+     - divider restarted for 2 cycles, then the bang-bang loop in high gear without injection
+     - 180
+   * - TRACK
+     - 3
+     - kp and ki step down by one every 16 cycles to the low gear
+     - 100
+   * - INJECT
+     - 4
+     - ``inj_en`` high, integral path alone through the sigma-delta
+     - 64 to lock
+   * - FAIL
+     - 5
+     - codes held, injection off, ``cal_fail`` high
+     - until a valid write of N or disable
+
+In acquire and track, a fine code of 4 or 59 steps the band one step toward that end and moves
+the integral back by one band (21 fine units). In inject the same fine code hands the loop back
+to track with injection off. The band steps there, and injection returns when track has run
+again. Each hand-over increments STATUS[11:8], so a slow drift across several bands is followed
+without a new band search.
+
+Lock
+~~~~
+
+``lock`` is asserted after 64 cycles in inject with the fine code clear of both ends and a
+count window taken. From track on, the pair count of every 32-cycle window is compared with
+16 N, and a loss of lock is either of these:
+
+- a run of more than 48 equal decisions of the detector
+- a window count that differs from 16 N by more than one
+
+A loss of lock after lock clears ``lock``, sets ``lol`` and restarts the band search. Before
+lock, a loss of lock or a detector decision that does not change within the acquire slot is a
+failed attempt, which also restarts the search.
+
+Calibration failure
+~~~~~~~~~~~~~~~~~~~
+
+``cal_fail`` is set and the logic enters FAIL, with injection off, when any of these occurs:
+
+- the band search keeps a band whose count is more than 8% from 16 N
+- a band step would leave band 0 or 63
+- a second attempt fails on the band that the search kept for the first, with no lock in
+  between
+
+The attempt history is cleared by every lock and every valid write of N. ``lol`` and
+``cal_fail`` stay set until a valid write of N or until the logic is disabled.
+
+Manual mode
+~~~~~~~~~~~
+
+With CONTROL.enable and CONTROL.manual both set, the sequencer holds MANUAL.state and makes no
+transition. The loop filter is loaded with the MANUAL band and fine code and with FRACTION on
+entry and one cycle after every write of CONTROL, MANUAL or FRACTION. The held state runs its
+own gear (low gear in track and inject), and lock and loss of lock work as in the automatic
+sequence. Injection also needs CONTROL.inject_allowed. The transistor lock run uses this mode
+to start in inject at preset codes.
+
+Bring-up
+--------
+
+The bring-up library is C++ behind the C interface of ``sw/pavett.h``, built into
+``build/sw/libpavett.so``. The caller supplies three bus callbacks: read a register, write a
+register, and wait a number of reference cycles. A normal start is:
+
+#. Release ``rst_n``. The logic comes up in RESET with CONTROL.enable low.
+#. ``pavett_open(bus)`` opens a device on the callbacks.
+#. ``pavett_set_ratio(device, n)`` writes RATIO, reads it back and checks ratio_error.
+#. ``pavett_set_gears(device, gears)`` is needed only to change the reset gears.
+#. ``pavett_calibrate(device)`` writes CONTROL with enable low for 2 cycles, then enable and
+   inject_allowed high, which starts the band search.
+#. ``pavett_wait_lock(device, max_ref_cycles)`` polls STATUS every 4 cycles until lock,
+   cal_fail or the bound. A bound of 1600 cycles is the cold-start limit.
+#. ``pavett_read_status(device, status)`` decodes STATUS and CODES.
+
+A later ``pavett_set_ratio`` on an enabled device starts a relock, which reruns the band search.
+Every write is read back one cycle later, because the logic takes it at a falling reference
+edge.
+
+.. list-table:: Return codes
+   :header-rows: 1
+
+   * - Code
+     - Value
+     - Meaning
+   * - ``PAVETT_OK``
+     - 0
+     - done
+   * - ``PAVETT_BAD_RATIO``
+     - 1
+     - N outside 6 to 9, nothing written
+   * - ``PAVETT_TIMEOUT``
+     - 2
+     - no lock within the bound
+   * - ``PAVETT_CAL_FAIL``
+     - 3
+     - STATUS.cal_fail set
+   * - ``PAVETT_BAD_ARGUMENT``
+     - 4
+     - NULL device or pointer, a gear too wide for its field, or an exception thrown by a callback
+   * - ``PAVETT_REFUSED``
+     - 5
+     - a written register did not read back, or ratio_error was set
+
+Performance
+-----------
+
+The benches run at three corners, and a row that the specification sets at one corner is held
+there alone. The passives of each corner scale every design resistor and capacitor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - Supply
+     - Temperature
+     - Passives
+   * - ``tt``
+     - tt
+     - 0.700 V
+     - 25 C
+     - nominal
+   * - ``ss_hot``
+     - ss
+     - 0.665 V
+     - 125 C
+     - +15%
+   * - ``ff_cold``
+     - ff
+     - 0.735 V
+     - -40 C
+     - -15%
+
+The ASAP7 models show no temperature inversion at 0.665 V, so slow is hot and fast is cold.
+Rows of the specification come first in the table, then the project's own rows. The limits are
+the specification's and none is eased. A row that is not met is written as unmet or pending.
+
+.. include:: datasheet_figures.rst
+   :end-before: .. open-items
+
+In the CI run at commit ad9cdeb the jitter-transfer bandwidth at ss_hot (N = 7) is the row with
+the least margin. It rose when the detection path was re-centred, because the detector offset at
+ss_hot moved and the injection now works further from the centre of its response. A pulse width
+that tracks the ring period is the change kept for it. The model comparison at ss_hot comes
+next. The model's first error after the step is about 3 ps larger than the transistors' at every
+run at that corner.
+
+The benches also print figures that have no row of their own. Those below come from the CI run
+at commit ad9cdeb.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - Source
+   * - Bands used for 2.4 to 3.6 GHz, largest fine unit
+     - 12 to 28, 0.171%
+     - 0 to 12, 0.234%
+     - 32 to 58, 0.102%
+     - schematic, osc bench
+   * - Injection pulse width, epsilon
+     - 36.0 ps, +1.18 ps
+     - 49.9 ps, +1.03 ps
+     - 27.1 ps, +0.70 ps
+     - schematic, lock run
+   * - beta at N = 6, 8 and 9
+     - 0.318, 0.356, 0.356
+     - 0.392, 0.366, 0.342
+     - 0.231, 0.283, 0.300
+     - schematic, model bench
+   * - Detector offset with the replica path, N = 8
+     - -4.11 ps
+     - -6.28 ps
+     - -3.02 ps
+     - schematic, model bench
+   * - Free-running ring at 1 MHz, locked output at 10 MHz
+     -
+     - -90.0 and -120.2 dBc/Hz
+     -
+     - estimate, jitter bench
+
+.. list-table:: Analog power at tt by block (schematic, lock run of the CI run at commit ad9cdeb)
+   :header-rows: 1
+
+   * - Block
+     - Power (mW)
+   * - ring with tap buffers
+     - 1.133
+   * - outbuf
+     - 0.041
+   * - divider
+     - 0.012
+   * - bbpd
+     - 0.007
+   * - injgen
+     - 0.002
+   * - retime
+     - 0.002
+   * - refbuf
+     - 0.001
+
+Doubled wire load
+-----------------
+
+Every row was run again with the wire load of every local net doubled to 0.30 fF, which stands
+in for layout until the blocks are drawn. The doubled-wire column above gives each row's worst
+corner in that run, and the note "Doubled wire load" lists every row at every corner with its
+move.
+
+In the doubled-wire run at commit ad9cdeb every row still meets its limit. The ring slows by 0.4
+to 1.2%, and the lock run, the model and the jitter estimate move by little. The largest moves
+are the reference spur at ss_hot (about 6 dB higher) and the jitter-transfer bandwidth, which
+falls at ss_hot and rises at ff_cold. The detection path moves by under 0.5 ps because the
+replica's wire loads scale with its copies of the real stages.
+
+Crossings
+---------
+
+The osc, startup, divider, detector and model benches were also run once, outside CI, at four
+crossings of the specification's ranges, as the note "Crossings" describes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - Supply
+     - Temperature
+     - Passives
+   * - ``ss_cold``
+     - ss
+     - 0.665 V
+     - -40 C
+     - +15%
+   * - ``ff_hot``
+     - ff
+     - 0.665 V
+     - 125 C
+     - -15%
+   * - ``ss_fast_passives``
+     - ss
+     - 0.665 V
+     - 125 C
+     - -15%
+   * - ``ff_slow_passives``
+     - ff
+     - 0.735 V
+     - -40 C
+     - +15%
+
+Every row that these benches judge is met at the crossings on the present circuits. The ring
+covers 0.87 to 8.35 GHz over them, and the jitter-transfer bandwidth reaches 34.1 MHz at
+ss_cold. The first run missed ``detector_misalignment`` at ss_cold (-6.10 ps), because the
+replica tap's fast input edge does not follow the ring node's slow edge across temperature. The
+replica's half-pulse stage was re-centred, and the worst seed over the seven corners is now
++3.82 ps at ff_hot. The lock, DNL and logic benches were not run at the crossings.
+
+Plots
+-----
+
+.. figure:: tuning_curves.png
+
+   Ring frequency against band at fine codes 0 and 63 at the three corners (schematic, osc
+   bench, ``make osc``).
+
+.. figure:: lock_transient.png
+
+   Lock run at tt from the CI run (schematic): the detector-input error with the model's replay
+   of the run, the injection pulse against the stage-0 crossing, and the fine code with the
+   detector's decisions.
+
+.. figure:: phase_noise.png
+
+   Phase noise at ss_hot by device group of the ring, of the free-running ring and of the locked
+   output at N = 8 (estimate from the ISF and .noise through the model, jitter bench of the CI
+   run).
+
+.. figure:: layout.png
+
+   Routed layout of the control logic (flow).
+
+Open items
+----------
+
+Every row that is not met and every part that is not built yet stands in ``signoff/pending``
+with its reason, and no release is made while one does. The table below holds that list as it
+stood when this page was generated, with the figure that the run gives for each item.
+
+.. include:: datasheet_figures.rst
+   :start-after: .. open-items
+
+Sources of the figures
+----------------------
+
+No analog block is drawn yet, so no figure comes from an extracted layout. Every transistor
+figure comes from the schematic with the estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 56 30
+
+   * - Source
+     - How the figure is made
+     - Run
+   * - schematic
+     - ngspice 45 on the hand-written subcircuits with the PDK's BSIM-CMG models at the corner,
+       through the osc, dnl, lock, divider, startup and detector benches. Mismatch is a threshold
+       offset drawn per device from fixed seeds.
+     - the CI run named above the figures table (``signoff run signoff/pavett.toml``)
+   * - model
+     - the z-domain model closed around the control logic in Icarus through cocotb, with its ring,
+       injection, detector and divider parameters measured on the schematic at the same corner in
+       the same bench. The logic bench rows come from the logic around the model.
+     - same CI run
+   * - model against schematic
+     - the lock run's response to a 20 ps reference step against the model's replay of the same
+       run
+     - same CI run
+   * - estimate
+     - random jitter and phase noise from the ring's impulse sensitivity function and ``.noise`` at
+       bias points through the cycle, fed to the model's s-ILPLL expression (note "Random
+       jitter").
+       The noise rests on BSIM-CMG's default noise parameters, because the PDK's model cards set
+       none. ngspice's devices are silent in a transient, so the lock run's edge spread is never
+       given as random jitter.
+     - jitter bench of the same CI run at ss_hot. ``make pn-check`` compared the ISF method with
+       a transient carrying seeded noise currents (note "Phase-noise check of the ISF estimate").
+   * - RTL simulation
+     - the reset test of the control logic in Icarus
+     - same CI run
+   * - flow
+     - the PDK's stock OpenROAD flow on the control logic, and the gate-level rerun of the logic
+       cases on its netlist
+     - same CI run. A run without the flow bench gives no figure for these rows.
+   * - doubled wire
+     - every bench again with 0.30 fF on every local net
+     - the doubled-wire run named above the figures table (``make doubled-wire``)
+   * - crossings
+     - the shortest bench of each block at the four crossings
+     - ``make crossings`` on the circuits of commits d792c67 and 73341fc (detector and model benches)
