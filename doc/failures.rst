@@ -142,6 +142,16 @@ Logic and co-simulation
 - **lock one cycle late.** lock lagged the state by a cycle when leaving track or
   inject. It is now cleared with the next state.
 
+- **Decision input too deep for half a cycle.** The first routed run of the logic
+  missed setup at the slow corner by 530 ps from ``early``, which arrives 500 ps after
+  the rising edge and passed through the integrator's add, saturation, the sigma-delta
+  add and the code clip before the falling-edge flops (and by 33 ps from the state
+  decode, a full-cycle path through the same chain). The loop filter now forms every
+  next state (raise, lower, hold, load) from registers and slow controls, and
+  ``early`` picks one of two through a single mux at the flops. A yosys equivalence
+  proof against the earlier filter shows the behaviour unchanged, and the routed
+  slack at the slow corner is +38 ps, now limited by a status read path.
+
 Benches
 -------
 

@@ -44,59 +44,64 @@ module loop_filter #(
   assign ki   = gear ? ki_low : ki_high;
   assign step = (int'(ki) > FRAC) ? WIDTH'(1) << FRAC : WIDTH'(1) << ki;
 
-  // INTEGRAL PATH
-  logic [WIDTH:0]   raised;
-  logic [WIDTH:0]   lowered;
-  logic [WIDTH-1:0] raised_sat;
-  logic [WIDTH-1:0] lowered_sat;
-  logic [WIDTH-1:0] integ_next;
+  // OUTCOMES
+  // Every possible next state is worked out from the registers and the slow
+  // controls, and early picks one of two at the flops. early arrives late in the
+  // half cycle before the falling edge, so it must not enter the adders.
+  typedef struct packed {
+    logic [WIDTH-1:0] integ;
+    logic [FRAC-1:0]  sd_acc;
+    logic [5:0]       code;
+  } outcome_t;
 
-  assign raised      = {1'b0, integ} + {1'b0, step};
-  assign lowered     = {1'b0, integ} - {1'b0, step};
-  assign raised_sat  = raised[WIDTH] ? {WIDTH{1'b1}} : raised[WIDTH-1:0];
-  assign lowered_sat = lowered[WIDTH] ? '0 : lowered[WIDTH-1:0];
+  function automatic outcome_t outcome_of(logic [WIDTH-1:0] value, logic [FRAC-1:0] acc,
+                                          logic dither, logic [7:0] offset);
+    logic [FRAC:0] sum;
+    logic [7:0]    wide;    // one extra bit each side before the clip to 0..63
+    sum  = {1'b0, acc} + {1'b0, value[FRAC-1:0]};
+    wide = {2'b00, value[WIDTH-1:FRAC]} + {7'b0, dither && sum[FRAC]} + offset;
+    outcome_of.integ  = value;
+    outcome_of.sd_acc = dither ? sum[FRAC-1:0] : '0;
+    outcome_of.code   = wide[7] ? 6'd0 : wide[6] ? 6'd63 : wide[5:0];
+  endfunction
 
-  always_comb begin
-    if (load)
-      integ_next = load_value;
-    else if (!run)
-      integ_next = integ;
-    else if (early)
-      integ_next = raised_sat;
-    else
-      integ_next = lowered_sat;
-  end
+  // INTEGRAL CANDIDATES
+  // The saturated and the unsaturated outcome are both formed and the adder's
+  // overflow picks one, so the sigma-delta sum does not wait for the top carry.
+  logic [WIDTH:0] raised;
+  logic [WIDTH:0] lowered;
+  logic [7:0]     kp_term;
+  outcome_t       raise;
+  outcome_t       lower;
+  outcome_t       hold;
+  outcome_t       reload;
 
-  // SIGMA-DELTA
+  assign raised  = {1'b0, integ} + {1'b0, step};
+  assign lowered = {1'b0, integ} - {1'b0, step};
+  assign kp_term = inject ? 8'd0 : {5'b0, kp};
+
   // The dither runs whenever the loop runs, not only in inject. With whole
   // codes in track the integral's fraction would be invisible, and it would
   // park up to one unit from the balance that inject then needs.
-  logic          dither;
-  logic [5:0]    whole;
-  logic [FRAC:0] dither_sum;
-  logic          carry;
+  assign raise  = raised[WIDTH] ? outcome_of({WIDTH{1'b1}}, sd_acc, 1'b1, kp_term)
+                                : outcome_of(raised[WIDTH-1:0], sd_acc, 1'b1, kp_term);
+  assign lower  = lowered[WIDTH] ? outcome_of('0, sd_acc, 1'b1, -kp_term)
+                                 : outcome_of(lowered[WIDTH-1:0], sd_acc, 1'b1, -kp_term);
+  assign hold   = outcome_of(integ, sd_acc, inject, 8'd0);
+  assign reload = outcome_of(load_value, sd_acc, 1'b0, 8'd0);
 
-  assign dither     = inject || run;
-  assign whole      = integ_next[WIDTH-1:FRAC];
-  assign dither_sum = {1'b0, sd_acc} + {1'b0, integ_next[FRAC-1:0]};
-  assign carry      = dither && !load && dither_sum[FRAC];
+  // NEXT STATE SELECT
+  logic     moving;
+  outcome_t still;
+  outcome_t if_early;
+  outcome_t if_late;
+  outcome_t next;
 
-  // CODE SELECT
-  // One extra bit on each side holds the sum before it is clipped to 0..63.
-  logic [7:0] code_wide;
-  logic [5:0] code_next;
-
-  always_comb begin
-    code_wide = {2'b00, whole} + {7'b0, carry};
-    if (run && !load && !inject) begin
-      if (early)
-        code_wide = code_wide + {5'b0, kp};
-      else
-        code_wide = code_wide - {5'b0, kp};
-    end
-  end
-
-  assign code_next = code_wide[7] ? 6'd0 : code_wide[6] ? 6'd63 : code_wide[5:0];
+  assign moving   = run && !load;
+  assign still    = load ? reload : hold;
+  assign if_early = moving ? raise : still;
+  assign if_late  = moving ? lower : still;
+  assign next     = early ? if_early : if_late;
 
   // STATE
   // Every register moves on the falling edge of ref_clk. The StrongARM decides
@@ -108,9 +113,9 @@ module loop_filter #(
       fine_code <= INTEG_RESET[WIDTH-1:FRAC];
       early_q   <= 1'b0;
     end else begin
-      integ     <= integ_next;
-      sd_acc    <= dither && !load ? dither_sum[FRAC-1:0] : '0;
-      fine_code <= code_next;
+      integ     <= next.integ;
+      sd_acc    <= next.sd_acc;
+      fine_code <= next.code;
       early_q   <= early;
     end
   end
