@@ -6,7 +6,7 @@ STANDINS := refbuf,injgen,divider,retime,bbpd,outbuf
 
 .PHONY: check test rtl sw signoff lock lock-behavioural plots pending clean logic scenarios \
         model corner-files osc divider-bench divider-long startup lock-corners dnl-seeds jitter \
-        doubled-wire crossings pn-check lock-mismatch datasheet
+        doubled-wire crossings pn-check lock-mismatch datasheet flow layout-plot gate-level
 
 check: rtl sw test signoff
 
@@ -134,3 +134,17 @@ DOUBLED_RUN ?= doubled-wire run at commit $(shell git rev-parse --short HEAD)
 datasheet:
 	$(PYTHON) tools/datasheet.py build/signoff/pavett --run "$(DATASHEET_RUN)" \
 	    --doubled build/signoff/pavett-doubled --doubled-run "$(DOUBLED_RUN)"
+
+# the control logic through the kit's OpenROAD flow, as signoff runs it (extracted layout of the logic)
+flow:
+	$(PYTHON) -m pavett.flow --folder build/flow
+
+# routed layout of the last `make flow`, drawn by KLayout
+layout-plot:
+	$(PYTHON_EXE) tools/plot_layout.py build/flow/orfs/results/asap7/ctrl_top/base/6_final.gds doc/layout.png \
+	    "ctrl_top routed by make flow at $$(git rev-parse --short HEAD)"
+
+# logic bench cases and reset test on the last `make flow` routed netlist (gate level, zero delay)
+GATE_NETLIST ?= build/flow/orfs/results/asap7/ctrl_top/base/6_final.v
+gate-level:
+	$(PYTHON) -m pavett.gate_level $(GATE_NETLIST) --folder build/gate_level/run

@@ -1,0 +1,182 @@
+Logic layout
+============
+
+The control logic (``ctrl_top`` and the modules below it) is laid out by the stock
+OpenROAD-flow-scripts flow of the ASAP7 kit, from synthesis to the finished GDS, by
+``python3 -m pavett.flow``. The bench runs the flow in its own folder (``--folder``, or
+``$SIGNOFF_DIR`` under signoff, ``build/flow`` otherwise), times the routed design with
+its extracted parasitics, reruns the logic bench on the routed netlist, and prints the
+figures below. signoff runs it once, as a bench with no corners, because the flow times
+the kit's slow and fast Liberty corners itself. Every figure in this page is from the
+extracted layout of the logic, except the gate-level figures, which come from the routed
+netlist in Icarus.
+
+.. image:: layout.png
+   :width: 60%
+
+Flow settings
+-------------
+
+The settings are in ``flow/config.mk``, and the RTL list is the one the logic bench
+compiles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+   * - Synthesis
+     - Yosys with the slang front end, slow Liberty (``CORNER = WC``), ABC delay target 2500 ps
+   * - Corners for placement, tree, routing and repair
+     - ``slow`` (SS, 0.63 V, 100 °C) and ``fast`` (FF, 0.77 V, 25 °C), RVT cells
+   * - Floorplan
+     - 40% utilisation, square core, 2 µm margin, placement density 0.60 (a die 31 µm square)
+   * - Timing repair
+     - The stock repair after the tree is skipped. ``flow/post_cts.tcl`` reads the SDC again with the clock propagated, then repairs with 20 ps setup and hold margins and legalises.
+   * - Threads
+     - 2 (``NUM_CORES``)
+
+Constraints
+-----------
+
+``flow/ctrl_top.sdc`` is in ps and fF, the units of the ASAP7 Liberty. Every register
+moves on the falling edge of ``ref_clk``. Port budgets count from the rising edge of
+``ref_clk`` at the port, where the analog blocks see it, so a port path into a register
+has half a period less its budget.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+     - Reason
+   * - ``ref_clk``
+     - 2500 ps, 20 ps input transition
+     - 400 MHz reference
+   * - Clock uncertainty
+     - 100 ps setup, 20 ps hold
+     - reference jitter and the reference buffer's duty-cycle error, which every half-cycle port path sees
+   * - Derate
+     - 0.95 early, 1.05 late, cells and nets
+     - applied at both corners
+   * - ``early``
+     - input, 0 to 500 ps
+     - In lock both detector edges trail the rising edge by about 100 ps (pulse centre 84 ps at ss_hot), and the latch decides in 45 to 70 ps. The rest is for a slow decision near balance.
+   * - ``cnt[8:0]``
+     - input, 0 to 1000 ps, two cycles for setup
+     - the count is read two falling edges after ``cnt_en`` falls and is held from about 1 ns after the rising edge that follows the fall
+   * - ``bus_addr``, ``bus_wdata``, ``bus_write``, ``rst_n``
+     - input, 0 to 500 ps
+     - a host register on the rising edge, with the bus sampled at the falling edge
+   * - ``inj_en``
+     - output, -100 to 500 ps
+     - settled ahead of the rising edge that makes the next pulse, held past the end of the pulse
+   * - ``band``, ``fine``, ``n_sel``, ``div_rst``, ``cnt_en``
+     - output, 0 to 500 ps
+     - settled well ahead of the next detector decision
+   * - ``lock``, ``lol``, ``cal_fail``, ``bus_rdata``
+     - output, 0 to 500 ps
+     - sampled by the host on the rising edge
+   * - Loads
+     - 2 fF on every output, plus 1.1 fF × 2^k on ``band[k]``
+     - An analog input stage and its wire. ``band[k]`` drives 16 × 2^k fins of the ring's switches at 0.068 fF a fin (an AC run of the kit's TT model at 0.7 V).
+   * - Drive
+     - ``BUFx2_ASAP7_75t_R`` on every data input
+     -
+
+The RTL has no reset synchroniser, so ``rst_n`` must be released by a register on the
+rising edge of ``ref_clk``, as its input delay assumes. The two-cycle path from ``cnt``
+rests on ``count_window`` reading the count ``HOLD_CYCLES = 2`` edges after ``cnt_en``
+falls, and must be revisited if that parameter changes.
+
+Figures
+-------
+
+Each corner is timed in its own OpenROAD session (``flow/report.tcl``) on
+``6_final.odb`` with ``6_final.spef``, with that corner's Liberty alone and the SDC read
+as after the tree. A session that stops, a missing section or corner, or a line that the
+parser does not recognise fails the bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Source
+   * - ``setup_slack_ns``, ``hold_slack_ns``
+     - worst of ``report_worst_slack`` at the slow and fast corners, recovery and removal included, in ns (each corner's value is printed too)
+   * - ``route_violations``
+     - DRC markers after the last detailed-routing iteration plus nets that break the antenna rule at the check after routing (``drc_violations``, ``antenna_violations``)
+   * - ``electrical_violations``
+     - maximum slew and capacitance violations, worst corner (not a row)
+   * - ``area_um2``
+     - cell area of ``report_design_area`` on the routed design, fill cells excluded
+   * - ``power_mw``
+     - ``report_power`` at the typical Liberty (TT, 0.70 V), with the activity of ``read_vcd`` from the gate-level run's inject state (200 reference cycles of ``hold_lock_tt``, N = 8)
+   * - ``gate_failures``, ``gate_reset_unknowns``, ``gate_cases``
+     - the logic bench's reset test and cases rerun on ``6_final.v`` with the kit's cell models (``pavett.gate_level``)
+
+Results
+-------
+
+Run: ``signoff sim`` of the flow bench on 21 December 2026, working tree at 48561d2 with
+the restructured ``loop_filter``, run folder ``build/flow/sim/spec/flow/tt``. It took 11.8
+minutes of wall time and 18.0 CPU-minutes, of which the gate-level rerun took about 1.7.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow
+     - Fast
+     - Reported
+   * - Setup slack
+     - 0.038 ns
+     - 0.353 ns
+     - 0.038 ns
+   * - Hold slack
+     - 0.065 ns
+     - 0.020 ns
+     - 0.020 ns
+   * - Route violations (DRC, antenna)
+     -
+     -
+     - 0 (0, 0)
+   * - Electrical violations
+     - 0
+     - 0
+     - 0
+   * - Cell area
+     -
+     -
+     - 335 µm²
+   * - Power at typical, inject state
+     -
+     -
+     - 0.316 mW
+   * - Gate-level failures, reset unknowns, cases
+     -
+     -
+     - 0, 0, 16
+
+The worst setup path at the slow corner is a status read, from the sequencer's state
+register through the read multiplexer to ``bus_rdata``. Without the 5% derate the slow setup slack would be
+0.068 ns. The hold margin at the fast corner is the flow's own repair margin.
+
+Layout fault
+------------
+
+``tests/faults/sdc_period_in_ns.patch`` writes the period as 2.5, the ns of signoff's
+figures, where the SDC is in ps. The flow then repairs against a 2.5 ps clock and
+leaves the logic 3.1 ns short of setup. A ``signoff run`` of a scratch configuration
+with only this fault (run folder ``build/flow/faultcheck2``) found ``setup_slack`` met on
+the clean copy and missed with the patch, at -3.1068 ns (slow corner, -2.0604 ns at
+fast). Hold slack fell to -0.1747 ns. Power read 257 mW, because OpenSTA turns the
+activity file's toggles into activity per period of the SDC's clock, and the bench
+printed the period mismatch that ``read_vcd`` warns of. The faulted bench took 15.7
+minutes of wall time and 26.6 CPU-minutes.
+
+Plot
+----
+
+``tools/plot_layout.py`` draws the metals and vias of the routed GDS with KLayout
+(``$PYTHON_EXE``) to ``layout.png``, titled with the run that made it.

@@ -133,7 +133,7 @@ The lock-transient plot is drawn by `tools/plot_lock.py` from the tt lock run of
 
 `signoff` is the sign-off command this project needs (it is installed on the project's machines, `signoff help`). `signoff run signoff/pavett.toml` runs every bench at the corners of the specification and holds each figure to its limit. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every row that is not met and every part of the specification that is not built yet, each with its reason.
 
-The configuration is `signoff/pavett.toml`. It includes `signoff/pavett.limits.toml`, which is an exact copy of the locked limits, and reads the wire load `{cwire}` from the file named by its variable `wireload`: `circuits/wireload.sp` (0.15 fF) by default, `circuits/wireload_doubled.sp` (0.30 fF) for the doubled-wire run. The configuration adds rows of the project's own: `lock_balance` (early takes both values at the end of the lock run), `divider_count` and `divider_ratio` (the divider over the ring's whole range), `ring_start` and `ring_started` (the ring's start from the latched common-mode state), `detector_misalignment`, `detector_hysteresis` and `pulse_share` (the detection path under mismatch, the latch's memory of its last decision and the pulse width at N = 9).
+The configuration is `signoff/pavett.toml`. It includes `signoff/pavett.limits.toml`, which is an exact copy of the locked limits, and reads the wire load `{cwire}` from the file named by its variable `wireload`: `circuits/wireload.sp` (0.15 fF) by default, `circuits/wireload_doubled.sp` (0.30 fF) for the doubled-wire run. The configuration adds rows of the project's own: `lock_balance` (early takes both values at the end of the lock run), `divider_count` and `divider_ratio` (the divider over the ring's whole range), `ring_start` and `ring_started` (the ring's start from the latched common-mode state), `detector_misalignment`, `detector_hysteresis` and `pulse_share` (the detection path under mismatch, the latch's memory of its last decision and the pulse width at N = 9), and `gate_level_bench`, `gate_level_reset` and `gate_level_cases` (the logic bench and the reset test on the routed netlist).
 
 Four planted faults check that the benches catch a designer's slip. Each is a patch in `tests/faults/` that signoff applies to a copy of the project:
 
@@ -142,8 +142,7 @@ Four planted faults check that the benches catch a designer's slip. Each is a pa
 | search_comparison_reversed | the band search's count comparison reversed | logic_bench |
 | injection_device_fins | the ring's injection device drawn with 24 fins in place of 6 | jitter_transfer_bandwidth (model bench) |
 | replica_delay_length | the bbpd replica's half-pulse inverter drawn at 20 nm in place of 194 nm | detector_misalignment (detector bench) |
-
-The fourth, in the logic's layout flow, comes with the flow and is listed in `signoff/pending`.
+| sdc_period_in_ns | the reference period in the logic's SDC written in ns (2.5), the unit of signoff's figures, where the kit's SDC is in ps | setup_slack (flow bench) |
 
 ## Benches
 
@@ -160,6 +159,7 @@ Each bench is a Python command that signoff runs at tt, ss_hot and ff_cold throu
 | detector | `python3 -m pavett.detector` | latch offset and hysteresis, then the settled misalignment of the detection path under 8 fixed mismatch seeds |
 | jitter | `python3 -m pavett.jitter` | at ss_hot only: the ring at 3.2 GHz, its impulse sensitivity function from 32 charge kicks, .noise at 24 bias points through the cycle, beta at N = 8, and the model's s-ILPLL expression integrated from 100 kHz to 200 MHz (`doc/jitter.rst`) |
 | logic | `python3 -m pavett.logic_bench` | the cocotb logic bench around the model and the reset test (no corners) |
+| flow | `python3 -m pavett.flow` | the logic through the kit's stock OpenROAD flow (synthesis at the slow corner, repair at slow and fast with a 5% derate, 400 MHz), timing and power of the routed design with its extracted parasitics, and the reset test and the 16 logic-bench cases on the routed netlist in Icarus (no corners, `doc/flow.rst`) |
 
 Mismatch is a threshold offset (BSIM-CMG `delvtrand`) with sigma 30 mV for one fin at 20 nm, scaled by 1/sqrt(nfin × L / 20 nm), drawn per device from a fixed seed.
 
