@@ -99,13 +99,15 @@ pins of the IP are the following.
      - N times the reference. The benches load it with 20 fF.
    * - ``rst_n``
      - in
-     - asynchronous reset of the control logic, active low
+     - reset of the control logic, active low. It is asserted asynchronously and must be
+       released from a register on the rising edge of ``ref_clk``.
    * - ``bus_addr[2:0]``, ``bus_wdata[15:0]``, ``bus_write``
      - in
-     - register write, sampled at a falling edge of ``ref_clk``
+     - register write from a host register on the rising edge of ``ref_clk``, sampled at the
+       next falling edge
    * - ``bus_rdata[15:0]``
      - out
-     - register at ``bus_addr``, combinational
+     - register at ``bus_addr``, combinational, read by the host at the next rising edge
    * - ``lock``, ``lol``, ``cal_fail``
      - out
      - lock, loss of lock and calibration failure, as in STATUS
@@ -158,6 +160,31 @@ between the analog core and the control logic are internal to the IP.
      - ctrl_top
      - divider
      - divider restart and count enable
+
+Interface timing
+~~~~~~~~~~~~~~~~
+
+Every register of the control logic is clocked on the falling edge of ``ref_clk``. The
+constraints of the flow (``flow/ctrl_top.sdc``) count the budgets below from the rising edge
+at the block's ``ref_clk`` pin, and the routed logic meets them at the slow and fast corners
+with a 5% derate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Signal
+     - Budget
+   * - ``early``
+     - valid 500 ps after the rising edge and held until the next one
+   * - ``cnt[8:0]``
+     - valid 1 ns after the rising edge. It is read two falling edges after ``cnt_en``
+       falls, so its paths have two cycles.
+   * - ``bus_addr``, ``bus_wdata``, ``bus_write``, ``rst_n`` release
+     - valid 500 ps after the rising edge
+   * - every output
+     - settled 500 ps before the next rising edge
+   * - ``inj_en``
+     - held at least 100 ps past the rising edge
 
 Register map
 ------------
@@ -390,15 +417,17 @@ the specification's and none is eased. A row that is not met is written as unmet
 .. include:: datasheet_figures.rst
    :end-before: .. open-items
 
-In the CI run at commit ad9cdeb the jitter-transfer bandwidth at ss_hot (N = 7) is the row with
+In the CI run at commit 69d0ff9 the jitter-transfer bandwidth at ss_hot (N = 7) is the row with
 the least margin. It rose when the detection path was re-centred, because the detector offset at
 ss_hot moved and the injection now works further from the centre of its response. A pulse width
 that tracks the ring period is the change kept for it. The model comparison at ss_hot comes
 next. The model's first error after the step is about 3 ps larger than the transistors' at every
-run at that corner.
+run at that corner. In the routed logic the slow corner's setup slack is +38 ps, on the
+status read path to ``bus_rdata``, and the fast corner's hold slack is +20 ps, the flow's own
+repair margin.
 
 The benches also print figures that have no row of their own. Those below come from the CI run
-at commit ad9cdeb.
+at commit 69d0ff9.
 
 .. list-table::
    :header-rows: 1
@@ -434,7 +463,7 @@ at commit ad9cdeb.
      -
      - estimate, jitter bench
 
-.. list-table:: Analog power at tt by block (schematic, lock run of the CI run at commit ad9cdeb)
+.. list-table:: Analog power at tt by block (schematic, lock run of the CI run at commit 69d0ff9)
    :header-rows: 1
 
    * - Block
@@ -466,7 +495,8 @@ In the doubled-wire run at commit ad9cdeb every row still meets its limit. The r
 to 1.2%, and the lock run, the model and the jitter estimate move by little. The largest moves
 are the reference spur at ss_hot (about 6 dB higher) and the jitter-transfer bandwidth, which
 falls at ss_hot and rises at ff_cold. The detection path moves by under 0.5 ps because the
-replica's wire loads scale with its copies of the real stages.
+replica's wire loads scale with its copies of the real stages. The logic's flow rows do not
+depend on the analog wire load and were not part of that run.
 
 Crossings
 ---------
@@ -532,7 +562,8 @@ Plots
 
 .. figure:: layout.png
 
-   Routed layout of the control logic (flow).
+   Routed layout of the control logic, 335 µm² of cells in a core about 31 µm square (flow
+   bench of the CI run at commit 69d0ff9, metals and vias drawn by ``tools/plot_layout.py``).
 
 Open items
 ----------
@@ -547,8 +578,10 @@ stood when this page was generated, with the figure that the run gives for each 
 Sources of the figures
 ----------------------
 
-No analog block is drawn yet, so no figure comes from an extracted layout. Every transistor
-figure comes from the schematic with the estimated wire loads.
+No analog block is drawn yet, so no analog figure comes from an extracted layout. Every
+transistor figure comes from the schematic with the estimated wire loads. The control logic's
+timing, power and area come from its routed layout with the parasitics that the flow
+extracts.
 
 .. list-table::
    :header-rows: 1
@@ -584,8 +617,11 @@ figure comes from the schematic with the estimated wire loads.
      - the reset test of the control logic in Icarus
      - same CI run
    * - flow
-     - the PDK's stock OpenROAD flow on the control logic, and the gate-level rerun of the logic
-       cases on its netlist
+     - the PDK's stock OpenROAD flow on the control logic (``doc/flow.rst``). Timing at the slow
+       and fast Liberty with a 5% derate, and power at the typical Liberty with the switching
+       activity of 200 cycles of the inject state, on the routed design and its extracted
+       parasitics. The gate-level rows rerun the reset test and the 16 logic-bench cases on the
+       routed netlist in Icarus with the PDK's cell models.
      - same CI run. A run without the flow bench gives no figure for these rows.
    * - doubled wire
      - every bench again with 0.30 fF on every local net

@@ -118,7 +118,7 @@ reason.
        0, 32 and 63 at tt, with and without a 10 mV imbalance, so no reset input
        was added.
      - Project rows ``ring_start`` and ``ring_started`` (start-up bench) at every
-       corner. The crossings are pending.
+       corner, and the start-up bench at the four crossings (``make crossings``).
    * - 12
      - The lock run starts centred and ends before the integral path can move the
        code far (at most 0.375 LSB in 48 cycles at 1/128 LSB a cycle). A 15 ps
@@ -130,9 +130,8 @@ reason.
        measured detector and path offsets, and failing a run whose early does not
        take both values at the end, wait for the model.
      - The preset is corrected from the pre-run (finding L1), and the project row
-       ``lock_balance`` asks early to take both values at the end. It is met at
-       ss_hot and ff_cold and listed as unmet at tt, where the run ends within
-       0.1 ps of the balance.
+       ``lock_balance`` asks early to take both values at the end. With the 56-cycle
+       run it is met at every corner.
    * - 13
      - N = 6, beta = 0.4, locked. A one-off reference delay of one ring period
        leaves div_clk a ring cycle early. The fine code rails, the search returns
@@ -150,8 +149,9 @@ reason.
      - Fixed mismatch seeds on injgen, the buffers, the flops, the replicas and the
        detector at every corner, with the worst seed's settled misalignment held to
        the spur row.
-     - Detector bench over 8 seeds at every corner. The lock run with the worst
-       seed is pending (mismatch-run).
+     - Detector bench over 8 seeds at every corner, and the lock run with the
+       worst seed at each corner (``make lock-mismatch``), which meets every lock
+       row (ff_cold with seed 6: model agreement 9.8%, schematic).
 
 First closed loop
 -----------------

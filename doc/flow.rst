@@ -118,9 +118,10 @@ parser does not recognise fails the bench.
 Results
 -------
 
-Run: ``signoff sim`` of the flow bench on 21 December 2026, working tree at 48561d2 with
-the restructured ``loop_filter``, run folder ``build/flow/sim/spec/flow/tt``. It took 11.8
-minutes of wall time and 18.0 CPU-minutes, of which the gate-level rerun took about 1.7.
+Run: the flow bench of the CI run on a clean clone at commit 69d0ff9 (``signoff run
+signoff/pavett.toml``), 14.2 CPU-minutes, of which the gate-level rerun took about 1.7.
+A ``signoff sim`` of the same bench on the working tree before that commit gave the same
+figures.
 
 .. list-table::
    :header-rows: 1
@@ -168,7 +169,7 @@ Layout fault
 ``tests/faults/sdc_period_in_ns.patch`` writes the period as 2.5, the ns of signoff's
 figures, where the SDC is in ps. The flow then repairs against a 2.5 ps clock and
 leaves the logic 3.1 ns short of setup. A ``signoff run`` of a scratch configuration
-with only this fault (run folder ``build/flow/faultcheck2``) found ``setup_slack`` met on
+with only this fault found ``setup_slack`` met on
 the clean copy and missed with the patch, at -3.1068 ns (slow corner, -2.0604 ns at
 fast). Hold slack fell to -0.1747 ns. Power read 257 mW, because OpenSTA turns the
 activity file's toggles into activity per period of the SDC's clock, and the bench

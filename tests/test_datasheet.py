@@ -278,3 +278,18 @@ def test_missing_doubled_run_fails(project):
     write_run(project / "doubled", wireload="circuits/wireload_doubled.sp", ring="5a6b")
     assert generate("--doubled", "doubled") == 1
     assert not Path("figures.rst").exists()
+
+
+def test_fault_added_since_doubled_run(project):
+    write_run(project / "doubled", wireload="circuits/wireload_doubled.sp")
+    single = json.loads(Path("run/report.json").read_text())
+    single["inputs"]["tests/faults/new_fault.patch"] = "9e9e"
+    Path("run/report.json").write_text(json.dumps(single))
+    assert generate("--doubled", "doubled") == 0
+
+    doubled = json.loads(Path("doubled/report.json").read_text())
+    doubled["inputs"]["tests/faults/new_fault.patch"] = "8f8f"
+    Path("doubled/report.json").write_text(json.dumps(doubled))
+    Path("figures.rst").unlink()
+    assert generate("--doubled", "doubled") == 1
+    assert not Path("figures.rst").exists()

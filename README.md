@@ -31,7 +31,7 @@ The datasheet is `doc/datasheet.rst`, and `make datasheet` writes its figure tab
 
 ## Results
 
-The figures below come from the run of `.ci/run` on a clean clone at commit ad9cdeb (`signoff run signoff/pavett.toml`, every bench at tt, ss_hot and ff_cold, the jitter bench at ss_hot). Transistor figures come from the schematic, and the model rows from the z-domain model closed around the logic with its parameters measured on the schematic at the same corner. Random jitter is an estimate from the ring's impulse sensitivity function and .noise through the model. The specification's rows are judged by signoff. The other lines are printed by the same runs for the design review.
+The figures below come from the run of `.ci/run` on a clean clone at commit 69d0ff9 (`signoff run signoff/pavett.toml`, every bench at tt, ss_hot and ff_cold, the jitter bench at ss_hot, the logic and flow benches once). Every analog and model figure is the same as in the run at commit ad9cdeb, because no circuit changed and the logic's change since is proven equivalent. Transistor figures come from the schematic, and the model rows from the z-domain model closed around the logic with its parameters measured on the schematic at the same corner. Random jitter is an estimate from the ring's impulse sensitivity function and .noise through the model. The specification's rows are judged by signoff. The other lines are printed by the same runs for the design review.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
@@ -62,8 +62,14 @@ The figures below come from the run of `.ci/run` on a clean clone at commit ad9c
 | Divider count and ratio errors over the ring's range (divider_count, divider_ratio, own rows) | 0 | 0, 0 | 0, 0 | 0, 0 | divider, schematic |
 | Start from the latched state, worst of bands 0, 32, 63 (ring_start, own row) | at most 5 ns | 1.61 ns | 2.92 ns | 0.88 ns | startup, schematic |
 | Logic bench: failed checks, cases, no-band flag, unknowns after reset | 0, at least 8, 1, 0 | 0, 16, 1, 0 | | | logic, model |
+| Worst setup and hold slack of the routed logic, slow and fast Liberty, 5% derate (setup_slack, hold_slack) | at least 0 | +0.038 ns (slow), +0.020 ns (fast) | | | flow, extracted layout of the logic |
+| Violations left after routing (route_violations) | 0 | 0 | | | flow, extracted layout of the logic |
+| Logic power at 400 MHz, inject-state activity, typical (power_logic) | at most 6 mW | 0.316 mW | | | flow, extracted layout of the logic |
+| Logic area (logic_area, reported only) | | 335 um2 | | | flow |
+| Total power, analog at tt and logic (total_power_mw goal; stretch 4 mW) | at most 6 mW | 1.513 mW (2.49 mW under the stretch) | | | lock and flow |
+| Logic bench and reset test on the routed netlist: failed checks, unknowns, cases (gate_level_bench, gate_level_reset, gate_level_cases, own rows) | 0, 0, at least 16 | 0, 0, 16 | | | flow, routed netlist in Icarus |
 
-The jitter-transfer bandwidth at ss_hot, N = 7 (39.8 MHz) is the row with the least margin. It rose from 38.1 MHz when the detection path was re-centred, because the detector offset at ss_hot moved from -4.1 to -6.3 ps and the injection now works further from the centre of its response. A pulse width that tracks the ring period is the change the plan keeps for this. The model comparison at ss_hot (18.3%) is next: the model's first error after the step is about 3 ps larger than the transistors', at every run at that corner. The static phase error is well inside its limit because the preset puts the run at the loop's balance, and the lock run's 56 cycles end with early taking both values at every corner.
+The jitter-transfer bandwidth at ss_hot, N = 7 (39.8 MHz) is the row with the least margin. It rose from 38.1 MHz when the detection path was re-centred, because the detector offset at ss_hot moved from -4.1 to -6.3 ps and the injection now works further from the centre of its response. A pulse width that tracks the ring period is the change the plan keeps for this. The model comparison at ss_hot (18.3%) is next: the model's first error after the step is about 3 ps larger than the transistors', at every run at that corner. The static phase error is well inside its limit because the preset puts the run at the loop's balance, and the lock run's 56 cycles end with early taking both values at every corner. In the routed logic the slow corner's setup slack is +38 ps, on the status read path to `bus_rdata`, and the fast corner's hold slack +20 ps, the flow's own hold margin. The first routed run missed setup by 530 ps from `early` until the loop filter formed its next states ahead (`doc/failures.rst`).
 
 Random jitter at ss_hot is estimated at 0.47 ps against 4 ps. The free-running ring reaches -90.0 dBc/Hz at 1 MHz, set by the inverters and then the keepers, and injection with beta = 0.366 (29.5 MHz) holds the locked output near -120 dBc/Hz inside its bandwidth. The noise rests on BSIM-CMG's default noise parameters, because ASAP7's model cards set none (`doc/jitter.rst`). `make pn-check` compared the ISF method with a ring transient carrying seeded white noise currents at ss_hot: at 1 MHz the two agree within 0.14 dB (transient -69.13 dBc/Hz ±0.71 dB at 100 times the device level, ISF -69.27 dBc/Hz, `doc/phase_noise_check.rst`).
 
@@ -101,25 +107,26 @@ The ring slows by 0.4 to 1.2%, and the lock run, the model and the jitter estima
 
 `make dnl-seeds` ran 30 mismatch seeds at tt (schematic, commit e6fd820, ring unchanged since): the worst DNL is 0.131 LSB (seed 13, step 59 to 60), with no reversal, in 112 CPU minutes. `make divider-long` ran a continuous count of three 80 ns windows at ss_hot and ff_cold on the divider with static upper stages: 0 of 6 reads wrong at each, where the all-dynamic chain read 4 of 6 wrong at ss_hot.
 
-Analog power at tt by block: ring with tap buffers 1.133 mW, outbuf 0.041 mW, divider 0.012 mW, bbpd 0.007 mW, injgen 0.002 mW, retime 0.002 mW, refbuf 0.001 mW. The logic's power comes from the flow, which is not built yet, so the total-power goal is open.
+Analog power at tt by block: ring with tap buffers 1.133 mW, outbuf 0.041 mW, divider 0.012 mW, bbpd 0.007 mW, injgen 0.002 mW, retime 0.002 mW, refbuf 0.001 mW. The routed logic adds 0.316 mW at 400 MHz with the switching activity of 200 inject-state cycles of the gate-level run (`doc/flow.rst`), so the total is 1.513 mW against 6 mW, and 4 mW for the stretch.
 
-CPU minutes of each bench in that run (8 cores shared by every bench, and by the doubled-wire run besides):
+CPU minutes of each bench in the run at commit 69d0ff9 (8 cores shared by every bench and the faults):
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| lock | 27.7 | 26.7 | 29.3 |
-| osc | 8.3 | 14.4 | 8.7 |
-| dnl | 12.6 | 12.1 | 13.3 |
-| model | 12.5 | 14.4 | 13.1 |
-| divider | 4.8 | 4.6 | 6.7 |
-| startup | 0.6 | 0.6 | 0.9 |
-| detector | 4.4 | 4.3 | 4.0 |
-| jitter | | 4.4 | |
-| logic | 0.3 | | |
+| lock | 18.6 | 18.3 | 22.3 |
+| osc | 6.7 | 10.2 | 6.7 |
+| dnl | 9.0 | 9.0 | 9.6 |
+| model | 8.2 | 9.8 | 9.0 |
+| divider | 3.4 | 2.9 | 5.0 |
+| startup | 0.6 | 0.5 | 0.8 |
+| detector | 4.5 | 4.2 | 4.3 |
+| jitter | | 3.2 | |
+| logic | 0.2 | | |
+| flow | 14.2 | | |
 
-The three planted circuit and logic faults rerun their rows' benches at every corner besides, the model bench three times for `injection_device_fins` and the detector bench three times for `replica_delay_length`.
+The four planted faults rerun their rows' benches besides: the model bench three times for `injection_device_fins`, the detector bench three times for `replica_delay_length`, the logic bench for `search_comparison_reversed`, and the flow bench for `sdc_period_in_ns`, whose flow fights a 2.5 ps clock for about 25 minutes.
 
-The whole `.ci/run` took 73 minutes on 8 cores shared with the doubled-wire run (the clean-clone run before, on commit 3978bd1 with 48 lock cycles and no jitter bench or circuit faults, took 33 minutes alone). Every row still open is listed in `signoff/pending`.
+The whole `.ci/run` at commit 69d0ff9 took 51 minutes on 8 cores and ended SIGNOFF PASS: 36 of 36 rows met, the total-power goal met (1.513 mW), and 4 of 4 faults caught. `signoff/pending` is empty.
 
 ![Tuning curves](doc/tuning_curves.png)
 
@@ -128,6 +135,10 @@ The tuning curves are drawn by `tools/plot_tuning.py` from the osc bench's runs 
 ![Lock transient at tt](doc/lock_transient.png)
 
 The lock-transient plot is drawn by `tools/plot_lock.py` from the tt lock run of the same CI run. It shows the detector-input error with the model's replay of the run, the injection pulse against the stage-0 crossing, and the fine code with the detector's decisions.
+
+![Routed control logic](doc/layout.png)
+
+The routed control logic (335 um2 of cells) is drawn by `tools/plot_layout.py` from the flow bench's GDS of the same CI run.
 
 ## Sign-off
 
@@ -181,8 +192,12 @@ Mismatch is a threshold offset (BSIM-CMG `delvtrand`) with sigma 30 mV for one f
 | `make pn-check` | the ISF estimate against a ring transient with injected white noise (`doc/phase_noise_check.rst`) |
 | `make doubled-wire` | `signoff run` with every wire load doubled, then `doc/doubled_wire.rst` from that run and the last `make signoff` |
 | `make crossings` | the osc, startup, divider, detector and model benches at the four crossings of `bench/crossings.toml` (`doc/crossings.rst`) |
+| `make flow` | the flow bench by hand in `build/flow` (`doc/flow.rst`) |
+| `make gate-level` | the reset test and the logic-bench cases on the routed netlist of the last `make flow` |
+| `make layout-plot` | draws the routed logic of the last `make flow` into `doc/layout.png` |
+| `make datasheet` | writes `doc/datasheet_figures.rst` from the last `make signoff` and `make doubled-wire` runs |
 
-`.ci/run` installs make, rsync and g++ and the Python packages of `requirements.txt`, then runs `make check`. It needs ngspice 45 with OSDI and d_cosim, Icarus Verilog 13, Verilator 5 and the ASAP7 kit under `$PDK_ROOT`, which the machine image carries.
+`.ci/run` installs make, rsync and g++ and the Python packages of `requirements.txt`, then runs `make check`. It needs ngspice 45 with OSDI and d_cosim, Icarus Verilog 13, Verilator 5, Yosys, OpenROAD, KLayout, the ASAP7 kit under `$PDK_ROOT` and OpenROAD-flow-scripts under `$FLOW_HOME`, which the machine image carries.
 
 ## The lock run
 
@@ -223,6 +238,8 @@ The control logic is `rtl/ctrl_top.sv` and the modules below it, clocked on the 
 
 The states are RESET (0), SEARCH (1), ACQUIRE (2), TRACK (3), INJECT (4) and FAIL (5). The logic bench (`tests/logic/`, `python3 -m pavett.logic_bench`) closes the logic around the model and drives it through the bring-up library. Its 16 cases are cold start from the worst search residue with the ff_cold figures at N = 6 and 9, cold start at N = 9 with the ss_hot figures, relock after a write of N, slow drifts across three bands with the ff_cold and ss_hot figures, a supply step that makes the ring run away, a single ring slip in inject, a one-off reference delay of one ring period, a search that finds no band, repeated failure on the same band, a band step past the end, a bad N through the bring-up library, a held manual inject state, and lock held at each corner's figures. Exact-answer unit cases of the RTL run in pytest. `tests/faults/search_comparison_reversed.patch` is the planted logic fault that the bench must catch.
 
+The flow bench (`python3 -m pavett.flow`, `doc/flow.rst`) runs the logic through the kit's stock OpenROAD flow: synthesis at the slow corner, placement, clock tree and routing with repair at the slow and fast corners and a 5% derate on both, with the reference at 400 MHz and the falling-edge sampling kept. It times the routed design with its extracted parasitics, reports power at the typical corner with the switching activity of the inject state from a gate-level run, and reruns the reset test and the 16 logic-bench cases on the routed netlist. `tests/faults/sdc_period_in_ns.patch` is the planted layout fault that it must catch.
+
 ## Bring-up library
 
 The bring-up code is C++ behind a C interface (`sw/pavett.h`), built by `make sw` into `build/sw/libpavett.so`. A device is opened on three bus callbacks supplied by the caller: read a register, write a register, and wait a number of reference cycles. The cocotb bench loads the library through `pavett/bringup.py`. The blocking calls run under `cocotb.task.bridge` and the bus callbacks are coroutines wrapped by `cocotb.task.resume`. An exception in a callback is raised again as `BusError` when the call returns.
@@ -250,6 +267,7 @@ The bring-up code is C++ behind a C interface (`sw/pavett.h`), built by `make sw
 
 - `doc/datasheet.rst`: the datasheet, with figure tables generated by `tools/datasheet.py`.
 - `doc/logic.rst`: the control logic, its registers, sequence and lock rules.
+- `doc/flow.rst`: the logic's OpenROAD flow, its constraints and the routed results.
 - `doc/bringup.rst`: the loop closed on stand-ins and the swap of each block to transistors.
 - `doc/design_review.rst`: the review findings, their fixes and the run or test that covers each.
 - `doc/failures.rst`: design failures met on the way, with cause and fix.
