@@ -1,13 +1,13 @@
 import argparse
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 from pavett import cosim
+from pavett.logic_bench import cpu_minutes
 
 FLOW = cosim.ROOT / "flow"
 CONFIG = FLOW / "config.mk"
@@ -180,12 +180,6 @@ def route_violations(log_text):
 
 
 # FLOW
-def cpu_minutes():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
-
-
 def tool_paths():
     paths = {tool: shutil.which(tool) for tool in TOOLS}
     missing = [tool for tool, path in paths.items() if path is None]

@@ -1,7 +1,6 @@
 import argparse
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -364,12 +363,6 @@ def cut_vcd(header, variables, steps, start, stop, path):
 
 
 # RUNS
-def cpu_seconds():
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    return children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
-
-
 def run_cases(sources, folder, names, library, build_args=(), dump=False):
     folder = Path(folder).resolve()
     results = folder / "cases.jsonl"
@@ -400,7 +393,7 @@ def rerun(netlist, folder, sdf=None):
     if sdf is not None:
         raise GateLevelError("SDF annotation is not supported: Icarus reads no escaped instance "
                              "names, and the ORFS netlist names its registers that way")
-    started = cpu_seconds()
+    started = logic_bench.cpu_minutes()
     netlist = Path(netlist).resolve()
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -443,7 +436,7 @@ def rerun(netlist, folder, sdf=None):
     return dict(reset_unknowns=unknowns, failures=summary["failures"], cases=summary["cases"],
                 records=records, activity_vcd=vcd, activity_scope=ACTIVITY_SCOPE,
                 activity_window_ps=(start, stop), rtl_mismatches=len(differing), differing=differing,
-                cpu_minutes=(cpu_seconds() - started) / 60)
+                cpu_minutes=logic_bench.cpu_minutes() - started)
 
 
 def main(argv=None):

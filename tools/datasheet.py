@@ -1,6 +1,4 @@
 import argparse
-import csv
-import json
 import math
 import os
 import re
@@ -9,6 +7,9 @@ import sys
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from pavett import run_folder  # noqa: E402
 
 GENERATED_BY = "python3 tools/datasheet.py"
 OPEN_ITEMS_MARK = ".. open-items"
@@ -24,8 +25,20 @@ class DatasheetError(Exception):
     pass
 
 
+class Bounds:
+    """Margin of a value to a row's or goal's minimum and maximum."""
+
+    @property
+    def bounded(self):
+        return self.minimum is not None or self.maximum is not None
+
+    def margin(self, value):
+        sides = [sign * (value - bar) for sign, bar in ((1, self.minimum), (-1, self.maximum)) if bar is not None]
+        return min(sides) if sides else None
+
+
 @dataclass
-class Row:
+class Row(Bounds):
     name: str
     figure: str
     own: bool
@@ -40,29 +53,13 @@ class Row:
     def bench(self):
         return self.figure.split(".")[0]
 
-    @property
-    def bounded(self):
-        return self.minimum is not None or self.maximum is not None
-
-    def margin(self, value):
-        sides = [sign * (value - bar) for sign, bar in ((1, self.minimum), (-1, self.maximum)) if bar is not None]
-        return min(sides) if sides else None
-
 
 @dataclass
-class Goal:
+class Goal(Bounds):
     name: str
     formula: str
     minimum: float = None
     maximum: float = None
-
-    @property
-    def bounded(self):
-        return self.minimum is not None or self.maximum is not None
-
-    def margin(self, value):
-        sides = [sign * (value - bar) for sign, bar in ((1, self.minimum), (-1, self.maximum)) if bar is not None]
-        return min(sides) if sides else None
 
 
 @dataclass
@@ -128,35 +125,14 @@ def read_toml(path):
 
 def load_run(folder, label, rows, which):
     folder = Path(folder)
-    report_path = folder / "report.json"
-    try:
-        report = json.loads(report_path.read_text())
-    except OSError as error:
-        raise DatasheetError(f"{which} run: no report at {report_path} ({error.strerror})") from error
-    except json.JSONDecodeError as error:
-        raise DatasheetError(f"{which} run: {report_path} is not JSON ({error})") from error
-    if not isinstance(report, dict) or not isinstance(report.get("checks"), dict) \
-            or not isinstance(report["checks"].get("spec"), dict):
-        raise DatasheetError(f"{which} run: {report_path} holds no spec check")
+    report = run_folder.read_report(folder, which)
     return Run(label, folder, report, read_values(folder / "spec" / "values.csv", rows, which))
 
 
 def read_values(path, rows, which):
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise DatasheetError(f"{which} run: no values at {path} ({error.strerror})") from error
-    lines = list(csv.reader(text.splitlines()))
-    if not lines or lines[0] != ["row", "where", "value", "unit", "netlist"]:
-        raise DatasheetError(f"{which} run: {path} does not start with row,where,value,unit,netlist")
-
     known = {row.name: row for row in rows}
     found = {}
-    for number, line in enumerate(lines[1:], start=2):
-        place = f"{which} run: {path} line {number}"
-        if len(line) != 5:
-            raise DatasheetError(f"{place} has {len(line)} fields, not 5")
-        name, where, value, unit, netlist = line
+    for place, name, where, value, unit, netlist in run_folder.value_lines(path, which):
         if name not in known:
             raise DatasheetError(f"{place}: row {name!r} is not in the configuration")
         row = known[name]
@@ -166,26 +142,16 @@ def read_values(path, rows, which):
             raise DatasheetError(f"{place}: unit {unit!r}, the configuration has {row.unit!r}")
         if netlist not in NETLISTS:
             raise DatasheetError(f"{place}: unknown netlist {netlist!r}")
-        try:
-            number_value = float(value)
-        except ValueError:
-            raise DatasheetError(f"{place}: {value!r} is not a number") from None
-        if not math.isfinite(number_value):
-            raise DatasheetError(f"{place}: {value!r} is not a finite number")
-        if where in found.setdefault(name, {}):
-            raise DatasheetError(f"{place}: {name} at {where} appears twice")
-        found[name][where] = (number_value, netlist)
+        found.setdefault(name, {})[where] = (value, netlist)
     return found
 
 
 def check_same_design(run, doubled):
-    first, second = run.report.get("inputs"), doubled.report.get("inputs")
-    if not isinstance(first, dict) or not isinstance(second, dict):
-        raise DatasheetError("a report lists no inputs, so the doubled-wire run can't be matched to the run")
-    differing = sorted(name for name in first.keys() | second.keys() if first.get(name) != second.get(name))
+    differing = run_folder.differing_inputs(run.report, doubled.report)
 
     # A planted fault added in one run only is a patch to a copy, never part of the design
     # whose rows the doubled run repeats.
+    first, second = run.report["inputs"], doubled.report["inputs"]
     added_fault = {name for name in differing
                    if name.startswith("tests/faults/") and (name in first) != (name in second)}
     other = [name for name in differing
@@ -450,7 +416,7 @@ def main(argv=None):
         if doubled:
             check_same_design(run, doubled)
         text = render(corners, rows, goals, run, doubled, read_pending(args.pending), command)
-    except DatasheetError as error:
+    except (DatasheetError, run_folder.RunFolderError) as error:
         print(f"datasheet: {error}; nothing written", file=sys.stderr)
         return 1
 

@@ -1,7 +1,5 @@
 import argparse
-import csv
 import datetime
-import json
 import math
 import os
 import re
@@ -10,6 +8,9 @@ import textwrap
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from pavett import run_folder  # noqa: E402
 
 # the text of one judged row in a signoff report, as signoff's spec check writes it
 MEASURED = re.compile(
@@ -124,57 +125,26 @@ def _as_list(value):
 
 def load_run(folder, label, which):
     folder = Path(folder)
-    report_path = folder / "report.json"
-    values_path = folder / "spec" / "values.csv"
-    try:
-        report = json.loads(report_path.read_text())
-    except OSError as error:
-        raise TableError(f"{which} run: no report at {report_path} ({error.strerror})") from error
-    except json.JSONDecodeError as error:
-        raise TableError(f"{which} run: {report_path} is not JSON ({error})") from error
-    if not isinstance(report, dict) or not isinstance(report.get("checks"), dict) \
-            or not isinstance(report["checks"].get("spec"), dict):
-        raise TableError(f"{which} run: {report_path} has no spec check")
+    report = run_folder.read_report(folder, which)
     if not label:
-        written = datetime.datetime.fromtimestamp(report_path.stat().st_mtime, datetime.timezone.utc)
+        written = datetime.datetime.fromtimestamp((folder / "report.json").stat().st_mtime, datetime.timezone.utc)
         label = f"{folder}, report written {written:%Y-%m-%d %H:%M} UTC"
-    return Run(label, folder, report, read_values(values_path, which))
+    return Run(label, folder, report, read_values(folder / "spec" / "values.csv", which))
 
 
 def read_values(path, which):
     """Per-corner values of values.csv, {row: {where: (value, unit)}}."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise TableError(f"{which} run: no values at {path} ({error.strerror})") from error
-    lines = list(csv.reader(text.splitlines()))
-    if not lines or lines[0] != ["row", "where", "value", "unit", "netlist"]:
-        raise TableError(f"{which} run: {path} does not start with the header row,where,value,unit,netlist")
     found = {}
-    for number, line in enumerate(lines[1:], start=2):
-        if len(line) != 5:
-            raise TableError(f"{which} run: {path} line {number} has {len(line)} fields, not 5: {','.join(line)}")
-        name, where, value, unit, _ = line
-        try:
-            number_value = float(value)
-        except ValueError:
-            raise TableError(f"{which} run: {path} line {number}: {value!r} is not a number") from None
-        if not math.isfinite(number_value):
-            raise TableError(f"{which} run: {path} line {number}: {value!r} is not a finite number")
-        if where in found.setdefault(name, {}):
-            raise TableError(f"{which} run: {path} line {number}: {name} at {where} appears twice")
-        found[name][where] = (number_value, unit)
+    for _, name, where, value, unit, _ in run_folder.value_lines(path, which):
+        found.setdefault(name, {})[where] = (value, unit)
     return found
 
 
 def check_same_design(single, doubled):
     """Both runs must be of the same inputs apart from the wire-load file."""
-    first, second = single.report.get("inputs"), doubled.report.get("inputs")
-    if not isinstance(first, dict) or not isinstance(second, dict):
-        raise TableError("a report lists no inputs, so the two runs can't be matched")
+    differing = run_folder.differing_inputs(single.report, doubled.report)
     if single.report.get("name") != doubled.report.get("name"):
         raise TableError(f"the runs are of {single.report.get('name')!r} and {doubled.report.get('name')!r}")
-    differing = sorted(name for name in first.keys() | second.keys() if first.get(name) != second.get(name))
     other = [name for name in differing if not Path(name).name.startswith("wireload")]
     if other:
         raise TableError("the runs were made from different inputs: " + ", ".join(other))
@@ -437,7 +407,7 @@ def main(argv=None):
         doubled = load_run(args.doubled, args.doubled_run, "doubled")
         check_same_design(single, doubled)
         text, changed = render(rows, single, doubled, command)
-    except TableError as error:
+    except (TableError, run_folder.RunFolderError) as error:
         print(f"wire_table: {error}; no table written", file=sys.stderr)
         return 1
 
