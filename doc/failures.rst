@@ -236,6 +236,20 @@ Benches
   the linearity to 3.5%, and kicks spaced 2.5 periods plus 1/64 stopped their phases
   from falling in pairs.
 
+- **Layout fault read as no value.** Under the period written in ns, OpenSTA warned
+  that the activity file's period differed from the SDC's, and the flow bench stopped
+  on the unrecognised line, so signoff saw no value and did not count the fault as
+  caught. The warning is now a recognised line of the power report, printed beside
+  the figure, and the fault fails setup_slack at -3.1 ns.
+- **Gate-level run with SDF.** Icarus's SDF reader rejected the flow's escaped register
+  names, and the reset test then left every output unknown. The gate-level run is
+  zero-delay with a 1 ps register output delay in a run-time copy of the kit's
+  sequential models, against clock-tree delta races, and timing stays with OpenSTA.
+- **Reference period stretched by the state probe.** Reading the state through the
+  status register took 1 ps at each tick, so the gate-level reference ran at 2501 ps
+  and the inject-state activity window held 200.08 cycles. The clock now subtracts
+  the probe's time.
+
 Model
 -----
 
