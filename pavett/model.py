@@ -10,7 +10,11 @@ T_REF = 1 / F_REF
 BAND_COUNT = 64
 FINE_MID = 32
 FINE_MAX = 63
-COUNT_MODULO = 512
+COUNT_MODULO = 1024            # single ring cycles; the pair count is its upper nine bits
+PAIR_MODULO = 512
+# The count windows open and close at the logic's falling reference edge, and the divider's gate
+# acts a little later. A corner file may give that delay as count_gate_s.
+COUNT_GATE_S = 50e-12
 RATIOS = (6, 7, 8, 9)
 REFERENCE_FLOOR_DBC = -150.0
 JITTER_BAND_HZ = (100e3, 200e6)
@@ -104,6 +108,7 @@ class CornerParams:
     pulse_delay_s: float
     restart_cycles: dict
     count_hold_bound: bool
+    count_gate_s: float
     extra: dict
 
     @classmethod
@@ -154,7 +159,7 @@ class CornerParams:
         if not isinstance(bound, bool):
             raise CornerFileError("count_hold_bound must be true or false")
         known = set(REQUIRED) | {"injection_by_n", "restart_cycles", "pulse_delay_s",
-                                 "count_hold_bound"}
+                                 "count_hold_bound", "count_gate_s"}
         return cls(
             corner=data["corner"], source=data["source"],
             f_ref=_number(data["f_ref"], "f_ref", positive=True),
@@ -164,6 +169,7 @@ class CornerParams:
             divider_latency_s=_number(data["divider_latency_s"], "divider_latency_s"),
             pulse_delay_s=_number(data.get("pulse_delay_s", 0.0), "pulse_delay_s"),
             restart_cycles=restart, count_hold_bound=bound,
+            count_gate_s=_number(data.get("count_gate_s", COUNT_GATE_S), "count_gate_s"),
             extra={key: value for key, value in data.items() if key not in known})
 
     def ring_hz(self, band, fine_code):
@@ -259,9 +265,12 @@ class Loop:
         self.t_ref = 1 / params.f_ref
         self.error_s = float(self.rng.uniform(-self.t_ref / 2, self.t_ref / 2))
         self.scale = 1.0
+        self.reference_offset = 0.0
         self.pending_delay_s = 0.0
-        self.ring_cycles = 0.0
+        self.counter = 0
+        self.pending_slip = 0
         self.held_cycles = 0
+        self.phase = self._gate_phase(self.error_s, self.t_ref / n)
         self.divider_held = False
         self.ring_hz = 0.0
         self.correction = 0.0
@@ -277,14 +286,27 @@ class Loop:
             raise ValueError(f"frequency factor must be positive, got {factor}")
         self.scale *= factor
 
+    def offset_reference(self, fraction):
+        """Reference frequency raised by fraction (300e-6 for +300 ppm) from the next cycle on."""
+        fraction = float(fraction)
+        if not (math.isfinite(fraction) and abs(fraction) < 0.5):
+            raise ValueError(f"reference offset must be finite and under 0.5, got {fraction}")
+        self.reference_offset = fraction
+
     def slip(self, ring_cycles=1):
         """A positive count loses ring cycles, so the divided edge comes later."""
         period = 1 / self.ring_hz if self.ring_hz else self.t_ref / self.n
         self.error_s += ring_cycles * period
+        self.pending_slip += ring_cycles
 
     @property
     def count(self):
-        return int(math.floor(self.ring_cycles / 2)) % COUNT_MODULO
+        """Ring cycles counted, ten bits: the divider's first stage and its pair count."""
+        return self.counter % COUNT_MODULO
+
+    @property
+    def pair_count(self):
+        return (self.counter // 2) % PAIR_MODULO
 
     # ONE REFERENCE CYCLE
     def cycle(self, band, fine_code, inj_en, div_rst, cnt_en, n_sel):
@@ -298,7 +320,9 @@ class Loop:
         period = 1 / self.ring_hz
 
         # ring over one reference period
-        error = self.error_s + n * period - self.t_ref - self.pending_delay_s
+        t_ref = self.t_ref / (1 + self.reference_offset)
+        error = self.error_s + n * period - t_ref - self.pending_delay_s
+        advance = (t_ref + self.pending_delay_s) / period
 
         # divider restart
         if self.divider_held and not div_rst:
@@ -320,27 +344,43 @@ class Loop:
             offset = (error - params.detector_offset_s + half / 2) % half - half / 2
             self.correction = params.correction_s(n, offset)
             error -= self.correction
+            advance += self.correction / period
         self.error_s = error
 
-        # pair count
-        # A count held too long takes one random jump, as a leaking stage flips, and counts on
-        # from there. A hold that outlasted its measuring window is known good only that long,
-        # and the count is then left alone.
+        # ring-cycle count
+        # The count takes the ring edges that pass the gate, so an injection that pulls the ring
+        # earlier adds to it. A count held too long takes one random jump, as a leaking stage
+        # flips, and counts on from there. A hold that outlasted its measuring window is known
+        # good only that long, and the count is then left alone.
+        ahead = self.phase + advance - self.pending_slip
+        self.pending_slip = 0
+        gate = self._gate_phase(error, period)
+        gate += round(ahead - gate)
+        edges = math.floor(gate) - math.floor(self.phase)
+        self.phase = gate
         if div_rst:
-            self.ring_cycles = 0.0
+            self.counter = 0
             self.held_cycles = 0
         elif cnt_en:
-            self.ring_cycles += self.t_ref / period
+            self.counter += edges
             self.held_cycles = 0
         else:
             self.held_cycles += 1
             if (not params.count_hold_bound
                     and (self.held_cycles - 1) * self.t_ref <= params.count_hold_s
                     < self.held_cycles * self.t_ref):
-                self.ring_cycles += 2 * int(self.rng.integers(1, COUNT_MODULO))
+                self.counter += 2 * int(self.rng.integers(1, PAIR_MODULO))
         self.n = n
         self.cycles += 1
         return early, self.count
+
+    def _gate_phase(self, error, period):
+        """Ring phase at the count gate, in ring cycles, whole at a ring edge.
+
+        The divided edge is a ring edge, error_s after the reference edge, and the gate acts
+        count_gate_s after the falling reference edge. Only the fraction is meaningful.
+        """
+        return (self.t_ref / 2 + self.params.count_gate_s - error) / period
 
     def _restart(self, n, period):
         """Divided edge after div_rst falls, against the next reference edge.

@@ -128,14 +128,15 @@ def test_detector_sign_and_offset():
     assert early == 0
 
 
-def test_pair_count_wraps_and_holds():
+def test_ring_count_wraps_and_holds():
     loop = settled_loop()
     for _ in range(10):
         _, count = loop.cycle(20, 32, 0, 0, 1, 2)
-    assert count == 40                       # 8 ring cycles a reference cycle, 4 pairs
+    assert count == 80                       # 8 ring cycles a reference cycle
+    assert loop.pair_count == 40
     for _ in range(120):
         _, count = loop.cycle(20, 32, 0, 0, 1, 2)
-    assert count == 520 - 512
+    assert count == 1040 - 1024
     for _ in range(16):                      # 40 ns of hold
         _, held = loop.cycle(20, 32, 0, 0, 0, 2)
     assert held == count
@@ -145,7 +146,7 @@ def test_pair_count_wraps_and_holds():
         _, still = loop.cycle(20, 32, 0, 0, 0, 2)
     assert still == corrupted                # one jump a hold
     _, counting = loop.cycle(20, 32, 0, 0, 1, 2)
-    assert (counting - corrupted) % 512 == 4
+    assert (counting - corrupted) % 1024 == 8
     _, cleared = loop.cycle(20, 32, 0, 1, 0, 2)
     assert cleared == 0
 
@@ -154,7 +155,55 @@ def test_pair_count_wraps_and_holds():
         _, count = loop.cycle(20, 32, 0, 0, 1, 2)
     for _ in range(40):
         _, held = loop.cycle(20, 32, 0, 0, 0, 2)
-    assert held == count == 40
+    assert held == count == 80
+
+
+def counted(loop, cycles, inj_en=1, event=None):
+    """Ring cycles counted over cycles reference cycles, event(loop) called before the first."""
+    _, before = loop.cycle(20, 32, inj_en, 0, 1, 2)
+    if event is not None:
+        event(loop)
+    for _ in range(cycles):
+        _, after = loop.cycle(20, 32, inj_en, 0, 1, 2)
+    return (after - before) % 1024
+
+
+def test_ring_count_follows_the_injected_ring():
+    # A ring 0.1% slow, held by the injection, gives 8 edges every reference period, where the
+    # free-running ring loses one every 125 periods.
+    loop = settled_loop()
+    loop.scale_frequency(0.999)
+    for _ in range(200):
+        loop.cycle(20, 32, 1, 0, 1, 2)
+    assert counted(loop, 125) == 1000 % 1024
+    loop = settled_loop()
+    loop.scale_frequency(0.999)
+    assert counted(loop, 125, inj_en=0) == 999
+
+
+def test_ring_count_sees_a_slip_and_a_reference_delay():
+    loop = settled_loop()
+    for _ in range(100):
+        loop.cycle(20, 32, 1, 0, 1, 2)
+    assert counted(loop, 50, event=lambda loop: loop.slip(1)) == 399
+    assert counted(loop, 50, event=lambda loop: loop.slip(-2)) == 402
+    # the reference a ring period late: the window that holds the delay takes one edge more
+    assert counted(loop, 50, event=lambda loop: loop.delay_reference(1 / 3.2e9)) == 401
+
+
+def test_reference_offset_moves_the_count():
+    loop = settled_loop()
+    loop.offset_reference(-0.001)            # reference 0.1% slow: longer windows
+    assert counted(loop, 125, inj_en=0) == 1001
+    with pytest.raises(ValueError):
+        loop.offset_reference(float("nan"))
+
+
+def test_count_gate_from_the_corner_file():
+    assert params().count_gate_s == pytest.approx(model.COUNT_GATE_S)
+    assert params(count_gate_s=80 * PS).count_gate_s == pytest.approx(80 * PS)
+    with pytest.raises(model.CornerFileError):
+        params(count_gate_s="late")
 
 
 def test_div_rst_restarts_in_step():
