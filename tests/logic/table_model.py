@@ -23,7 +23,10 @@ class CornerParams:
 
 
 class Loop:
-    """Pair count of exactly counts[band] per 32 cycles of cnt_en, and early from a pattern."""
+    """Exactly counts[band] ring-cycle pairs per 32 cycles of cnt_en, and early from a pattern.
+
+    The count is of single ring cycles, so always even here.
+    """
 
     def __init__(self, params, n=8, seed=1):
         self.params = params
@@ -38,7 +41,7 @@ class Loop:
         pattern = self.params.early
         early = int(pattern[self.index % len(pattern)])
         self.index += 1
-        return early, int(self.pairs) % 512
+        return early, 2 * int(self.pairs) % 1024
 
     def delay_reference(self, seconds):
         pass
