@@ -69,6 +69,17 @@ The figures below come from the run of `.ci/run` on a clean clone at commit 69d0
 | Total power, analog at tt and logic (total_power_mw goal; stretch 4 mW) | at most 6 mW | 1.513 mW (2.49 mW under the stretch) | | | lock and flow |
 | Logic bench and reset test on the routed netlist: failed checks, unknowns, cases (gate_level_bench, gate_level_reset, gate_level_cases, own rows) | 0, 0, at least 16 | 0, 0, 16 | | | flow, routed netlist in Icarus |
 
+### Quick start
+
+On a machine with the tools listed under Running, two commands do the main work. Each creates `build/venv` with the packages of `requirements.txt` the first time it is needed, so nothing has to be installed by hand first.
+
+| Command | What it does |
+|---|---|
+| `make lock` | the transistor lock run at tt, with the control logic in the loop (about 20 CPU minutes) |
+| `make check` | lints and compiles the RTL, builds the bring-up library, runs the unit tests and the whole `signoff run` (about an hour on 8 cores) |
+
+### Margins
+
 The jitter-transfer bandwidth at ss_hot, N = 7 (39.8 MHz) is the row with the least margin. It rose from 38.1 MHz when the detection path was re-centred, because the detector offset at ss_hot moved from -4.1 to -6.3 ps and the injection now works further from the centre of its response. A pulse width that tracks the ring period is the change the plan keeps for this. The model comparison at ss_hot (18.3%) is next: the model's first error after the step is about 3 ps larger than the transistors', at every run at that corner. The static phase error is well inside its limit because the preset puts the run at the loop's balance, and the lock run's 56 cycles end with early taking both values at every corner. In the routed logic the slow corner's setup slack is +38 ps, on the status read path to `bus_rdata`, and the fast corner's hold slack +20 ps, the flow's own hold margin. The first routed run missed setup by 530 ps from `early` until the loop filter formed its next states ahead (`doc/failures.rst`).
 
 Random jitter at ss_hot is estimated at 0.47 ps against 4 ps. The free-running ring reaches -90.0 dBc/Hz at 1 MHz, set by the inverters and then the keepers, and injection with beta = 0.366 (29.5 MHz) holds the locked output near -120 dBc/Hz inside its bandwidth. The noise rests on BSIM-CMG's default noise parameters, because ASAP7's model cards set none (`doc/jitter.rst`). `make pn-check` compared the ISF method with a ring transient carrying seeded white noise currents at ss_hot: at 1 MHz the two agree within 0.14 dB (transient -69.13 dBc/Hz ±0.71 dB at 100 times the device level, ISF -69.27 dBc/Hz, `doc/phase_noise_check.rst`).
@@ -197,7 +208,7 @@ Mismatch is a threshold offset (BSIM-CMG `delvtrand`) with sigma 30 mV for one f
 | `make layout-plot` | draws the routed logic of the last `make flow` into `doc/layout.png` |
 | `make datasheet` | writes `doc/datasheet_figures.rst` from the last `make signoff` and `make doubled-wire` runs |
 
-`.ci/run` installs make, rsync and g++ and the Python packages of `requirements.txt`, then runs `make check`. It needs ngspice 45 with OSDI and d_cosim, Icarus Verilog 13, Verilator 5, Yosys, OpenROAD, KLayout, the ASAP7 kit under `$PDK_ROOT` and OpenROAD-flow-scripts under `$FLOW_HOME`, which the machine image carries.
+`.ci/run` installs make, rsync and g++, then runs `make check`, which puts the Python packages of `requirements.txt` into `build/venv` and runs every Python command from there. It needs ngspice 45 with OSDI and d_cosim, Icarus Verilog 13, Verilator 5, Yosys, OpenROAD, KLayout, the ASAP7 kit under `$PDK_ROOT` and OpenROAD-flow-scripts under `$FLOW_HOME`, which the machine image carries.
 
 ## The lock run
 
@@ -278,4 +289,4 @@ The bring-up code is C++ behind a C interface (`sw/pavett.h`), built by `make sw
 
 ## Packages
 
-`requirements.txt` pins the Python packages that CI installs: numpy, pytest, cocotb 2.1, scipy and matplotlib (the plots).
+`requirements.txt` pins the Python packages that make installs into `build/venv`: numpy, pytest, cocotb 2.1, scipy and matplotlib (the plots).
