@@ -288,8 +288,7 @@ class Harness:
         if self.force_early is not None:
             early = self.force_early
         dut.early.value = int(early)
-        # The model counts single ring cycles; a nine-bit port takes the pair count.
-        dut.cnt.value = int(cnt) >> (10 - len(dut.cnt))
+        dut.cnt.value = int(cnt)
         if self.ports_only:
             state, integ = self._state, None
         else:

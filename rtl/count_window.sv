@@ -1,4 +1,4 @@
-// Windowed ring-pair count from the divider's held counter.
+// Windowed ring-cycle and ring-pair counts from the divider's held counter.
 
 `timescale 1ps / 1ps
 
@@ -11,30 +11,33 @@ module count_window #(
   input  logic       rst_n,
   input  logic       run,
   input  logic       chain,     // next window starts at the read, base taken from it
-  input  logic [8:0] cnt,
+  input  logic [9:0] cnt,       // single ring cycles, cnt[9:1] the pair count
   output logic       cnt_en,
   output logic       reading,   // the count is read at this edge
   output logic [8:0] reading_count,
-  output logic       done,      // count holds a new window, one cycle
-  output logic [8:0] count
+  output logic       done,      // count and cycles hold a new window, one cycle
+  output logic [8:0] count,     // ring pairs of the last window
+  output logic [9:0] cycles     // single ring cycles of the last window
 );
 
   typedef enum logic [1:0] {IDLE, WAIT, SETTLE, HIGH} phase_t;
 
   phase_t     phase;
   logic [5:0] timer;
-  logic [8:0] base;
+  logic [9:0] base;
   logic       have_base;
+  logic [9:0] reading_cycles;
 
-  assign reading       = run && phase == WAIT && timer == 6'(HOLD_CYCLES - 1) && have_base;
-  assign reading_count = cnt - base;
+  assign reading        = run && phase == WAIT && timer == 6'(HOLD_CYCLES - 1) && have_base;
+  assign reading_cycles = cnt - base;
+  assign reading_count  = cnt[9:1] - base[9:1];
 
   // WINDOW SEQUENCE
   // The count chain's held value leaks away after about 17 ns at ss_hot, so it
-  // is read HOLD_CYCLES after cnt_en falls and differenced modulo 512 with the
-  // value that opened the window. The divider is never cleared for it. Without
-  // chaining the caller changes the band at the read, and counting restarts
-  // SETTLE_CYCLES later from the value just read.
+  // is read HOLD_CYCLES after cnt_en falls and differenced modulo 1024 (pairs
+  // modulo 512) with the value that opened the window. The divider is never
+  // cleared for it. Without chaining the caller changes the band at the read,
+  // and counting restarts SETTLE_CYCLES later from the value just read.
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       phase     <= IDLE;
@@ -44,6 +47,7 @@ module count_window #(
       cnt_en    <= 1'b0;
       done      <= 1'b0;
       count     <= '0;
+      cycles    <= '0;
     end else begin
       done <= 1'b0;
       if (!run) begin
@@ -61,8 +65,9 @@ module count_window #(
           WAIT: begin
             if (timer == 6'(HOLD_CYCLES - 1)) begin
               if (have_base) begin
-                count <= reading_count;
-                done  <= 1'b1;
+                count  <= reading_count;
+                cycles <= reading_cycles;
+                done   <= 1'b1;
               end
               base      <= cnt;
               have_base <= 1'b1;

@@ -6,7 +6,7 @@ module ctrl_top (
   input  logic        ref_clk,
   input  logic        rst_n,
   input  logic        early,
-  input  logic [8:0]  cnt,
+  input  logic [9:0]  cnt,            // single ring cycles, cnt[9:1] the pair count
   input  logic [2:0]  bus_addr,
   input  logic [15:0] bus_wdata,
   input  logic        bus_write,
@@ -93,12 +93,13 @@ module ctrl_top (
 
   assign n_sel = 2'(ratio - 4'd6);
 
-  // PAIR COUNT WINDOWS
+  // COUNT WINDOWS
   logic       window_run;
   logic       window_chain;
   logic       window_done;
   logic       window_reading;
   logic [8:0] reading_count;
+  logic [9:0] window_cycles;
 
   count_window windows (
     .clk           (ref_clk),
@@ -110,7 +111,8 @@ module ctrl_top (
     .reading       (window_reading),
     .reading_count (reading_count),
     .done          (window_done),
-    .count         (count)
+    .count         (count),
+    .cycles        (window_cycles)
   );
 
   // BAND SEARCH
@@ -177,6 +179,7 @@ module ctrl_top (
 
   // LOCK DETECTION
   logic watch;
+  logic keep;
   logic stay;
   logic qualify;
   logic lost;
@@ -184,19 +187,22 @@ module ctrl_top (
   lock_detect #(
     .RUN_LIMIT (RUN_LIMIT)
   ) detect (
-    .clk          (ref_clk),
-    .rst_n        (rst_n),
-    .watch        (watch),
-    .stay         (stay),
-    .qualify      (qualify),
-    .fine_ok      (!at_low && !at_high),
-    .ratio        (ratio),
-    .decision     (early_q),
-    .window_done  (window_done),
-    .window_count (count),
-    .lock         (lock),
-    .lost         (lost),
-    .run_length   ()
+    .clk           (ref_clk),
+    .rst_n         (rst_n),
+    .watch         (watch),
+    .keep          (keep),
+    .stay          (stay),
+    .inject        (filter_inject),
+    .qualify       (qualify),
+    .fine_ok       (!at_low && !at_high),
+    .ratio         (ratio),
+    .decision      (early_q),
+    .window_done   (window_done),
+    .window_count  (count),
+    .window_cycles (window_cycles),
+    .lock          (lock),
+    .lost          (lost),
+    .run_length    ()
   );
 
   // SEQUENCER
@@ -241,6 +247,7 @@ module ctrl_top (
     .lock              (lock),
     .lost              (lost),
     .watch             (watch),
+    .keep              (keep),
     .stay              (stay),
     .qualify           (qualify),
     .window_run        (window_run),

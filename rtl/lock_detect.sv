@@ -1,4 +1,4 @@
-// Lock qualification and loss-of-lock detection from decisions and ring-pair counts.
+// Lock qualification and loss-of-lock detection from decisions, ring-pair counts and ring-cycle counts.
 
 `timescale 1ps / 1ps
 
@@ -8,14 +8,17 @@ module lock_detect #(
 ) (
   input  logic       clk,
   input  logic       rst_n,
-  input  logic       watch,         // track or inject, loop closed
-  input  logic       stay,          // still track or inject after this edge
+  input  logic       watch,         // track or inject: the run and pair-count rules apply
+  input  logic       keep,          // lock may stay set in this state
+  input  logic       stay,          // and still may after this edge
+  input  logic       inject,        // inject: the ring-cycle rule applies once locked
   input  logic       qualify,       // the state in which lock may be set
   input  logic       fine_ok,       // fine code clear of both ends
   input  logic [3:0] ratio,
   input  logic       decision,      // early as sampled at the last edge
   input  logic       window_done,
-  input  logic [8:0] window_count,
+  input  logic [8:0] window_count,  // ring pairs
+  input  logic [9:0] window_cycles, // single ring cycles
   output logic       lock,
   output logic       lost,
   output logic [7:0] run_length
@@ -35,7 +38,22 @@ module lock_detect #(
   // slips steadily makes the decisions average out.
   assign expected = {1'b0, ratio, 4'd0};
   assign drift    = window_count > expected ? window_count - expected : expected - window_count;
-  assign lost  = watch && (int'(run_length) > RUN_LIMIT || count_off);
+
+  // RING CYCLES SINCE LOCK
+  // Each window adds its single-cycle count less 32 N. A window edge close to
+  // a ring edge moves the total by one and the next window takes it back, while
+  // a slip or a reference jump of a ring period leaves it off. The total is at
+  // most one window's offset before each addition, so twelve bits never wrap.
+  logic               armed;        // a window has closed since lock in inject
+  logic signed [11:0] total;
+  logic signed [11:0] total_next;
+  logic signed [9:0]  offset;
+  logic               slipped;
+
+  assign offset     = $signed(window_cycles - {1'b0, ratio, 5'd0});
+  assign total_next = total + 12'(offset);
+
+  assign lost = watch && (int'(run_length) > RUN_LIMIT || count_off || slipped);
 
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -45,25 +63,53 @@ module lock_detect #(
       count_off  <= 1'b0;
       have_count <= 1'b0;
       qualified  <= '0;
-    end else if (!watch || !stay || lost) begin
+      armed      <= 1'b0;
+      total      <= '0;
+      slipped    <= 1'b0;
+    end else if (!keep || !stay || lost) begin
       lock       <= 1'b0;
       run_length <= '0;
       count_off  <= 1'b0;
       have_count <= 1'b0;
       qualified  <= '0;
+      armed      <= 1'b0;
+      total      <= '0;
+      slipped    <= 1'b0;
     end else begin
-      // RUN OF EQUAL DECISIONS
       previous <= decision;
-      if (run_length == 8'd0 || decision != previous)
-        run_length <= 8'd1;
-      else if (run_length != 8'hff)
-        run_length <= run_length + 8'd1;
 
-      // WINDOW COUNT
-      if (window_done)
-        have_count <= 1'b1;
-      if (window_done && drift > 9'd1)
-        count_off <= 1'b1;
+      // RUN OF EQUAL DECISIONS AND PAIR COUNT
+      // A hand-over's acquire keeps lock but is judged by the sequencer alone.
+      if (!watch) begin
+        run_length <= '0;
+        count_off  <= 1'b0;
+        have_count <= 1'b0;
+      end else begin
+        if (run_length == 8'd0 || decision != previous)
+          run_length <= 8'd1;
+        else if (run_length != 8'hff)
+          run_length <= run_length + 8'd1;
+
+        if (window_done)
+          have_count <= 1'b1;
+        if (window_done && drift > 9'd1)
+          count_off <= 1'b1;
+      end
+
+      // RING-CYCLE TOTAL
+      if (inject && lock) begin
+        if (window_done) begin
+          armed <= 1'b1;
+          if (armed) begin
+            total <= total_next;
+            if (total_next != 0 && total != 0)
+              slipped <= 1'b1;
+          end
+        end
+      end else begin
+        armed <= 1'b0;
+        total <= '0;
+      end
 
       // QUALIFICATION
       if (qualify && fine_ok && !lock) begin

@@ -44,6 +44,7 @@ module sequencer #(
   input  logic                lock,
   input  logic                lost,
   output logic                watch,
+  output logic                keep,
   output logic                stay,
   output logic                qualify,
 
@@ -94,6 +95,7 @@ module sequencer #(
   logic [3:0] ki_now;
   logic [3:0] shift_timer;
   logic       shifted;
+  logic       handing_over;     // acquire entered from inject, lock kept
 
   logic       closed;
   logic       at_end;
@@ -138,6 +140,7 @@ module sequencer #(
   end
 
   assign watch        = state == TRACK || state == INJECT;
+  assign keep         = watch || (state == ACQUIRE && handing_over);
   assign qualify      = state == INJECT || (state == TRACK && settled && !inject_allowed);
   // Windows run from the divider restart on, although acquire reads no count,
   // because the count chain's held state leaks away after about 17 ns at ss_hot.
@@ -156,9 +159,12 @@ module sequencer #(
   logic       lol_next;
   logic       cal_fail_next;
   logic [3:0] handovers_next;
+  logic       handing_over_next;
   logic       start_next;
+  logic       acquire_failed;
 
-  assign stay = state_next == TRACK || state_next == INJECT;
+  assign stay = state_next == TRACK || state_next == INJECT
+                || (state_next == ACQUIRE && handing_over_next);
 
   always_comb begin
     state_next         = state;
@@ -171,8 +177,10 @@ module sequencer #(
     lol_next           = lol;
     cal_fail_next      = cal_fail;
     handovers_next     = handovers;
+    handing_over_next  = handing_over;
     start_next         = 1'b0;
     recentre           = 1'b0;
+    acquire_failed     = 1'b0;
 
     if (!enable) begin
       state_next         = RESET;
@@ -185,8 +193,9 @@ module sequencer #(
 
     end else if (manual) begin
       // No transition in manual mode: the held state runs with the manual codes.
-      state_next = manual_state > FAIL ? FAIL : manual_state;
-      band_next  = manual_band;
+      state_next        = manual_state > FAIL ? FAIL : manual_state;
+      band_next         = manual_band;
+      handing_over_next = 1'b0;
       if (state_next != state)
         timer_next = '0;
       if (lost && lock)
@@ -236,13 +245,15 @@ module sequencer #(
           // taken while it was held, so comparison starts a cycle later.
           if (state == ACQUIRE && decision != decision_prev && int'(timer) > DIV_RESET_CYCLES + 1)
             changed_next = 1'b1;
+          acquire_failed = state == ACQUIRE && acquired && !changed_next;
 
-          if (lost && lock) begin
+          // A hand-over's acquire keeps lock, so its failure is a loss of lock.
+          if ((lost || acquire_failed) && lock) begin
             lol_next   = 1'b1;
             state_next = SEARCH;
             timer_next = '0;
             start_next = 1'b1;
-          end else if (lost || (state == ACQUIRE && acquired && !changed_next)) begin
+          end else if (lost || acquire_failed) begin
             // Failed attempt: a second one on the same band, with no lock between, is final.
             timer_next = '0;
             if (history_valid_next && history_band == attempt_band) begin
@@ -264,10 +275,15 @@ module sequencer #(
             band_next = step_down ? band - 6'd1 : band + 6'd1;
             if (state == INJECT) begin
               // Injection cannot hold the few units that the re-centring may miss,
-              // so the band steps in track and injection returns once it settles.
-              state_next     = TRACK;
-              timer_next     = '0;
-              handovers_next = handovers + 4'd1;
+              // and the low gear would take them up in a long one-sided run, so the
+              // high gear pulls in without injection and the loop returns through
+              // track as after a search. The divider keeps running: it is in step.
+              state_next        = ACQUIRE;
+              timer_next        = 8'(DIV_RESET_CYCLES);
+              changed_next      = 1'b0;
+              handing_over_next = 1'b1;
+              if (handovers != 4'hf)
+                handovers_next = handovers + 4'd1;
             end
           end else if (state == ACQUIRE && acquired) begin
             state_next = TRACK;
@@ -308,6 +324,7 @@ module sequencer #(
       lol           <= 1'b0;
       cal_fail      <= 1'b0;
       handovers     <= '0;
+      handing_over  <= 1'b0;
       search_start  <= 1'b0;
       kp_now        <= '0;
       ki_now        <= '0;
@@ -327,6 +344,7 @@ module sequencer #(
       lol           <= lol_next;
       cal_fail      <= cal_fail_next;
       handovers     <= handovers_next;
+      handing_over  <= handing_over_next && state_next == ACQUIRE;
       search_start  <= start_next;
 
       // GEAR SHIFT

@@ -5,7 +5,7 @@ F_REF = 400e6
 
 
 class CornerParams:
-    """A count table per band and a decision pattern, for unit cases of the logic."""
+    """A pair-count table per band and a decision pattern, for unit cases of the logic."""
 
     def __init__(self, counts, early, start=0, band_hz=None, fine_per_unit=None):
         if len(counts) != 64:
@@ -23,22 +23,27 @@ class CornerParams:
 
 
 class Loop:
-    """Pair count of exactly counts[band] per 32 cycles of cnt_en, and early from a pattern."""
+    """counts[band] ring pairs per 32 cycles of cnt_en, returned as a ten-bit count of single
+    ring cycles from start on, and early from a pattern."""
 
     def __init__(self, params, n=8, seed=1):
         self.params = params
         self.n = n
-        self.pairs = Fraction(params.start)
+        self.cycles = Fraction(params.start)
         self.index = 0
         self.error_s = 0.0
 
     def cycle(self, band, fine, inj_en, div_rst, cnt_en, n_sel):
         if cnt_en:
-            self.pairs += Fraction(self.params.counts[band], 32)
+            self.cycles += Fraction(2 * self.params.counts[band], 32)
         pattern = self.params.early
         early = int(pattern[self.index % len(pattern)])
         self.index += 1
-        return early, int(self.pairs) % 512
+        return early, int(self.cycles) % 1024
+
+    def add_cycles(self, count):
+        """Ring cycles that the count takes at once, as a slip or a window edge on a ring edge would."""
+        self.cycles += count
 
     def delay_reference(self, seconds):
         pass
@@ -47,4 +52,4 @@ class Loop:
         pass
 
     def slip(self, ring_cycles=1):
-        pass
+        self.cycles -= ring_cycles

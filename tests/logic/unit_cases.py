@@ -138,7 +138,7 @@ async def search_fails_beyond_eight_percent(dut):
 
 @cocotb.test()
 async def window_count_wraps_modulo_512(dut):
-    harness = await table_harness(dut, "wrap", [128] * 64, start=500)
+    harness = await table_harness(dut, "wrap", [128] * 64, start=1000)
     try:
         await calibrate(harness)
         await until_state(harness, ACQUIRE, 400)
@@ -240,22 +240,67 @@ async def band_step_past_zero_fails(dut):
 
 
 @cocotb.test()
-async def handover_steps_band_and_keeps_lock(dut):
+async def handover_goes_back_to_acquire_and_keeps_lock(dut):
     harness = await table_harness(dut, "handover", [128] * 64)
     try:
         await lock_on_table(harness)
         await harness.write(GEARS, GEARS_RESET & ~(0xF << 10) | 10 << 10)
         band = harness.last.band
         harness.hooks.append(sequence_hook([1, 1, 0] * 200))
-        cycle = await harness.run_until(lambda sample: sample.state == TRACK, 400)
+        cycle = await harness.run_until(lambda sample: sample.state == ACQUIRE, 400)
         assert cycle is not None, "no hand-over"
+        harness.hooks.clear()
+        harness.force_early = None
         before, after = harness.samples[cycle - 1], harness.samples[cycle]
         assert before.state == INJECT and before.fine >= 59 and after.band == band + 1, (before, after)
+        assert before.fine - 22 <= after.fine <= before.fine - 20, (before, after)
         assert after.inj_en == 0 and after.lock == 1
+        track = await until_state(harness, TRACK, 200)
+        assert track - cycle == 178, track - cycle
         await until_state(harness, INJECT, 150)
         assert (await harness.read(STATUS)) >> 8 & 0xF == 1
-        lock = harness.column("lock", cycle)
-        assert all(lock), "lock held through the hand-over"
+        assert all(harness.column("lock", cycle)), "lock held through the hand-over"
+        assert not any(harness.column("div_rst", cycle)), "the divider keeps running"
+        assert not any(harness.column("lol", cycle)) and not any(harness.column("cal_fail", cycle))
+        assert entries(harness, SEARCH) == [entries(harness, SEARCH)[0]], "no new search"
+    finally:
+        harness.stop()
+
+
+@cocotb.test()
+async def handover_count_saturates_at_15(dut):
+    harness = await table_harness(dut, "saturate", [128] * 64)
+    try:
+        await lock_on_table(harness)
+        # Both gears barely move in acquire and track, and the low gear in inject
+        # climbs a third of a unit a cycle, so every pass through inject hands over.
+        await harness.write(GEARS, 10 << 10)
+        harness.hooks.append(sequence_hook([1, 1, 0] * 4000))
+        counts = []
+        for _ in range(17):
+            cycle = await harness.run_until(lambda sample: sample.state == ACQUIRE, 700)
+            assert cycle is not None, f"hand-over {len(counts) + 1} did not come"
+            counts.append((await harness.read(STATUS)) >> 8 & 0xF)
+            await until_state(harness, INJECT, 600)
+        assert counts == list(range(1, 16)) + [15, 15], counts
+        assert all(harness.column("lock", entries(harness, ACQUIRE)[1]))
+    finally:
+        harness.stop()
+
+
+@cocotb.test()
+async def handover_acquire_failure_is_loss_of_lock(dut):
+    harness = await table_harness(dut, "handover_fail", [128] * 64)
+    try:
+        await lock_on_table(harness)
+        await harness.write(GEARS, GEARS_RESET & ~(0xF << 10) | 10 << 10)
+        harness.force_early = 1
+        cycle = await harness.run_until(lambda sample: sample.state == ACQUIRE, 400)
+        assert cycle is not None, "no hand-over"
+        search = await until_state(harness, SEARCH, 200)
+        assert search - cycle == 178, search - cycle
+        assert harness.last.lol == 1 and harness.last.cal_fail == 0 and harness.last.lock == 0
+        assert all(harness.column("lock", cycle, search))
     finally:
         harness.stop()
 
@@ -277,10 +322,14 @@ async def run_limit_clears_lock(dut):
 
 
 @cocotb.test()
-async def window_count_within_one_of_lock(dut):
+async def pair_count_within_one_of_16n(dut):
+    # Lock in track, where the pair count is the only count rule.
     harness = await table_harness(dut, "count", [128] * 64)
     try:
-        await lock_on_table(harness)
+        await harness.write(RATIO, 8)
+        await harness.write(CONTROL, ENABLE)
+        cycle = await harness.run_until(lambda sample: sample.lock, 1200)
+        assert cycle is not None and harness.last.state == TRACK
         start = harness.cycle
         harness.loop.params.counts[:] = [129] * 64
         await harness.tick(120)
@@ -291,6 +340,51 @@ async def window_count_within_one_of_lock(dut):
         assert harness.last.lol == 1
     finally:
         harness.stop()
+
+
+async def window_opened(harness, limit=80):
+    """Waits until cnt_en has been high for ten cycles of a new window; that cycle."""
+    cycle = await harness.run_until(lambda sample: sample.cnt_en == 0, limit)
+    assert cycle is not None
+    cycle = await harness.run_until(lambda sample: sample.cnt_en == 1, limit)
+    assert cycle is not None
+    await harness.tick(10)
+    return harness.cycle
+
+
+@cocotb.test()
+async def ring_cycle_offset_that_returns_keeps_lock(dut):
+    harness = await table_harness(dut, "returns", [128] * 64)
+    try:
+        await lock_on_table(harness)
+        await harness.tick(80)
+        start = await window_opened(harness)
+        harness.loop.add_cycles(1)
+        await window_opened(harness)
+        harness.loop.add_cycles(-1)
+        await harness.tick(150)
+        assert all(harness.column("lock", start)), "a one-window offset keeps lock"
+        assert harness.last.state == INJECT
+    finally:
+        harness.stop()
+
+
+@cocotb.test()
+async def ring_cycle_offset_that_stays_clears_lock(dut):
+    for cycles in (1, -1):
+        harness = await table_harness(dut, f"stays_{cycles}", [128] * 64)
+        try:
+            await lock_on_table(harness)
+            await harness.tick(80)
+            start = await window_opened(harness)
+            harness.loop.add_cycles(cycles)
+            cleared = await harness.run_until(lambda sample: not sample.lock, 100)
+            assert cleared is not None, f"an offset of {cycles} that stays clears lock"
+            # the window under way and the next one, each 34 cycles
+            assert cleared - start <= 2 * 34, cleared - start
+            assert harness.last.lol == 1 and harness.last.state == SEARCH
+        finally:
+            harness.stop()
 
 
 @cocotb.test()

@@ -11,7 +11,7 @@ module ctrl_top_reset_tb;
   logic        ref_clk = 1'b1;
   logic        rst_n = 1'b1;
   logic        early = 1'b0;
-  logic [8:0]  cnt = '0;
+  logic [9:0]  cnt = '0;
   logic [2:0]  bus_addr = '0;
   logic [15:0] bus_wdata = '0;
   logic        bus_write = 1'b0;
@@ -85,7 +85,7 @@ module ctrl_top_reset_tb;
     for (int index = 0; index < CYCLES; index++) begin
       early = index[2];
       if (cnt_en)
-        cnt = cnt + 9'd4;
+        cnt = cnt + 10'd8;
       cycle();
     end
 
