@@ -1,6 +1,7 @@
 import argparse
 import ast
 import json
+import math
 import os
 import re
 import resource
@@ -8,16 +9,72 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from pavett import cosim
 
 CASES_MODULE = cosim.ROOT / "tests" / "logic" / "logic_cases.py"
 RESET_BENCH = cosim.ROOT / "tests" / "tb" / "ctrl_top_reset_tb.sv"
 NO_BAND_CASE = "search_finds_no_band"
+# Keys of every case record; the others are the case's own figures and are printed
+RECORD_KEYS = {"case", "corner", "n", "finished", "passed", "checks", "checks_failed", "failed", "error",
+               "state", "lock", "lol", "cal_fail", "band", "fine", "cycles"}
 TIMEOUT = 600
+
+
+# Share of the hold range whose step sizes the run limit, and the limit's margin over its longest run
+HOLD_SHARE = 0.9
+RUN_MARGIN = 1.25
 
 
 class BenchError(RuntimeError):
     pass
+
+
+# HOLD RANGE
+def hold_range(params, n, direction):
+    """Largest ring-frequency offset, as a fraction, that the injection holds at ratio n.
+
+    direction +1 is a ring slower than N x f_ref, which needs the table's largest positive
+    correction every reference period; -1 is a fast ring and the most negative correction.
+    The tables are piecewise linear, so their largest value lies on one of their points."""
+    if n not in (6, 7, 8, 9):
+        raise ValueError(f"N must be 6 to 9, got {n!r}")
+    if direction not in (1, -1):
+        raise ValueError(f"direction must be +1 or -1, got {direction!r}")
+    tables = list(params.injection_by_n.values()) or [params.injection]
+    offsets = sorted({float(offset) for table in tables for offset in table.offset_s})
+    largest = max(direction * params.correction_s(n, offset) for offset in offsets)
+    if not (math.isfinite(largest) and largest > 0):
+        raise ValueError(f"the injection table at N = {n} holds no offset in direction {direction:+d}")
+    return largest * params.f_ref
+
+
+def smallest_hold_range(params):
+    """(hold range, N, direction) of the smallest hold range over N = 6 to 9 and both directions."""
+    return min((hold_range(params, n, direction), n, direction)
+               for n in (6, 7, 8, 9) for direction in (1, -1))
+
+
+def step_units(params, n, direction, share=HOLD_SHARE):
+    """Step of share x the hold range in fine units of the band nearest N x f_ref.
+
+    The low gear's integral removes the step at a fixed slew of fine units a cycle, so this
+    sets the length of the run that the step gives."""
+    band = int(np.argmin(np.abs(np.asarray(params.band_hz) - n * params.f_ref)))
+    return share * hold_range(params, n, direction) / abs(params.fine_per_unit[band])
+
+
+def longest_step_ratio(params):
+    """N whose step of HOLD_SHARE of the hold range is the most fine units, either direction."""
+    return max((6, 7, 8, 9), key=lambda n: max(step_units(params, n, direction) for direction in (1, -1)))
+
+
+def sized_run_limit(longest_run, margin=RUN_MARGIN):
+    """Run limit from the longest run that a step of HOLD_SHARE of the hold range gives."""
+    if isinstance(longest_run, bool) or not isinstance(longest_run, int) or longest_run < 1:
+        raise ValueError(f"the longest run must be a positive whole number, got {longest_run!r}")
+    return math.ceil(margin * longest_run)
 
 
 def case_names(path=CASES_MODULE):
@@ -84,8 +141,9 @@ def summarize(records):
     no_band_flag = int(bool(no_band) and no_band[0].get("finished", False)
                        and no_band[0].get("no_band_flag") == 1)
     runs = [record["longest_run"] for record in records if record.get("longest_run") is not None]
+    step_runs = [record["step_run"] for record in records if record.get("step_run") is not None]
     return dict(failures=failures, cases=cases, no_band_flag=no_band_flag,
-                longest_run=max(runs) if runs else None)
+                longest_run=max(runs) if runs else None, step_run=max(step_runs) if step_runs else None)
 
 
 def run_cases(folder, corners=None, model=None):
@@ -131,9 +189,8 @@ def main(argv=None):
     for record in records:
         status = "passed" if record.get("passed") else "FAILED"
         detail = "; ".join(record.get("failed", [])) or record.get("error", "")
-        extras = ", ".join(f"{key} {record[key]}" for key in ("lock_cycles", "residue_units", "longest_run",
-                                                              "handovers", "cleared_cycles", "relock_cycles")
-                           if record.get(key) is not None)
+        extras = ", ".join(f"{key} {json.dumps(value)}" for key, value in record.items()
+                           if key not in RECORD_KEYS and value is not None)
         print(f"case {record['case']}: {status}, {record.get('cycles', 0)} cycles"
               + (f", {extras}" if extras else "") + (f" ({detail})" if detail else ""))
     summary = summarize(records)
@@ -143,6 +200,9 @@ def main(argv=None):
     print(f"reset_unknowns = {unknowns}")
     if summary["longest_run"] is not None:
         print(f"longest_run = {summary['longest_run']}")
+    if summary["step_run"] is not None:
+        print(f"step_run = {summary['step_run']}")
+    print(f"run_limit = {cosim.run_limit()}")
     print(f"cpu_minutes = {cpu_minutes():.2f}")
     return 0
 

@@ -31,11 +31,13 @@ module ctrl_top (
   localparam logic [3:0] KI_HIGH = 4'd10;
   localparam logic [3:0] KI_LOW  = 4'd5;
 
-  // In normal operation the model's longest run of equal decisions is 14 in
-  // lock and 24 while following a drift at a quarter of the low gear's integral
-  // slew, over the corners and N = 6 to 9. A ring slip in inject leaves div_clk a
-  // ring period off and the run unbroken. The limit keeps a margin of two.
-  localparam int RUN_LIMIT = 48;
+  // A ring step of 90% of the injection's hold range is held without a slip,
+  // but the low gear takes it up in one long run of equal decisions: 90 cycles
+  // at ff_cold, N = 6, on a slow ring, the longest over the corners, N and both
+  // directions in the model at ki_low = 5. The limit is 1.25 times that run, and
+  // the logic bench's case run_limit_from_hold_range prints the runs and fails
+  // when this value no longer matches them. A lower ki_low lengthens the runs.
+  localparam int RUN_LIMIT = 113;
 
   // REGISTERS
   logic [3:0] ratio;

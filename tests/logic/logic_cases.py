@@ -6,7 +6,8 @@ from pathlib import Path
 
 import cocotb
 
-from pavett import cosim
+from pavett import cosim, logic_bench
+from pavett.model import CornerParams
 from pavett.cosim import (ACQUIRE, CODES, CONTROL, ENABLE, FAIL, FRACTION, GEARS, INJECT,
                           INJECT_ALLOWED, MANUAL, MANUAL_MODE, RATIO, SEARCH, STATUS, Harness,
                           drift, lock_time)
@@ -26,14 +27,18 @@ def corner_file(name):
 
 
 def case(corner, n=8):
-    """A logic-bench case: a fresh harness, one line of results, and a failure if a check failed."""
+    """A logic-bench case: a fresh harness, one line of results, and a failure if a check failed.
+
+    n may be a function of the corner figures that gives the case's N."""
     def decorate(body):
         @functools.wraps(body)
         async def run(dut):
-            record = dict(case=body.__name__, corner=corner, n=n, finished=False)
+            record = dict(case=body.__name__, corner=corner, n=None if callable(n) else n, finished=False)
             harness = None
             try:
-                harness = Harness(dut, corner_file(corner), n=n, seed=1,
+                ratio = n(CornerParams.load(corner_file(corner))) if callable(n) else n
+                record["n"] = ratio
+                harness = Harness(dut, corner_file(corner), n=ratio, seed=1,
                                   model=os.environ.get(MODEL, "pavett.model"))
                 await harness.start()
                 figures = await body(harness) or {}
@@ -163,7 +168,7 @@ async def drift_case(harness, n, direction, bands=4):
     handovers = (after - before) % 16
     moved = abs(harness.last.band - band)
     harness.check(moved >= 3, f"band moved by {moved} (at least 3)")
-    harness.check(handovers >= 3, f"{handovers} hand-overs from inject to track (at least 3)")
+    harness.check(handovers >= 3, f"{handovers} hand-overs from inject to acquire (at least 3)")
     harness.check(harness.last.lock, "lock set at the end")
     harness.check(1 not in harness.column("cal_fail", start), "no cal_fail during the drift")
     return dict(bands=moved, handovers=handovers, drift_cycles=cycles, searches=searches(harness, start),
@@ -181,6 +186,15 @@ async def drift_up_three_bands_ss_hot(harness):
 
 
 # LOSS OF LOCK
+# Bounds in cycles from the event to lock falling. A runaway is seen by the
+# pair count in the window under way or the next. A slip or a reference jump of
+# a ring period is seen by the ring-cycle total two windows on, unless the ring
+# walks back within them, which takes the slip's first run plus two windows.
+RUNAWAY_BOUND = 70
+SLIP_BOUND = 150
+FINAL_ERROR_S = 5e-12
+
+
 @case("tt", n=8)
 async def supply_step_runaway(harness):
     await locked_start(harness, 8)
@@ -189,7 +203,8 @@ async def supply_step_runaway(harness):
     harness.loop.scale_frequency(1.05)
     await harness.tick(1200)
     cleared = cleared_within(harness, step, 200)
-    harness.check(cleared is not None, f"lock cleared {cleared} cycles after a 5% step")
+    harness.check(cleared is not None and cleared <= RUNAWAY_BOUND,
+                  f"lock cleared {cleared} cycles after a 5% step (bound {RUNAWAY_BOUND})")
     harness.check(1 in harness.column("lol", step), "lol set")
     harness.check(harness.last.lock and not harness.last.cal_fail, "relocked, no cal_fail")
     return dict(cleared_cycles=cleared, relock_cycles=lock_time(harness.column("lock"), step))
@@ -203,10 +218,39 @@ async def ring_slip_in_inject(harness):
     harness.loop.slip(ring_cycles=1)
     await harness.tick(1000)
     cleared = cleared_within(harness, slip, 300)
-    harness.check(cleared is not None, f"lock cleared {cleared} cycles after one ring slip")
+    harness.check(cleared is not None and cleared <= SLIP_BOUND,
+                  f"lock cleared {cleared} cycles after one ring slip (bound {SLIP_BOUND})")
     harness.check(1 in harness.column("lol", slip), "lol set")
     harness.check(harness.last.lock and not harness.last.cal_fail, "relocked, no cal_fail")
     return dict(cleared_cycles=cleared, relock_cycles=lock_time(harness.column("lock"), slip))
+
+
+@case("ss_hot", n=9)
+async def ring_slip_in_inject_ss_hot(harness):
+    # One slip at every other cycle of the 34-cycle window sequence, the gap
+    # between windows included, each after its own relock.
+    await locked_start(harness, 9)
+    await harness.tick(300)
+    cleared, first_runs = {}, {}
+    for phase in range(0, 34, 2):
+        opened = await harness.run_until(lambda sample: not sample.cnt_en, 80)
+        opened = opened and await harness.run_until(lambda sample: sample.cnt_en, 80)
+        harness.check(opened is not None, f"window opened before the slip at phase {phase}")
+        await harness.tick(phase)
+        slip = harness.cycle
+        harness.loop.slip(ring_cycles=1)
+        await harness.tick(SLIP_BOUND + 50)
+        cleared[phase] = cleared_within(harness, slip, SLIP_BOUND + 50)
+        first_runs[phase] = run_after(harness, slip, slip + (cleared[phase] or SLIP_BOUND))
+        relocked = await harness.run_until(lambda sample: sample.lock, cosim.RELOCK_CYCLES)
+        harness.check(relocked is not None, f"relocked after the slip at phase {phase}")
+        harness.check(not harness.last.cal_fail, f"no cal_fail after the slip at phase {phase}")
+        await harness.tick(200)
+    slowest = max(cleared, key=lambda phase: SLIP_BOUND + 1 if cleared[phase] is None else cleared[phase])
+    harness.check(all(cycles is not None and cycles <= SLIP_BOUND for cycles in cleared.values()),
+                  f"lock cleared within {SLIP_BOUND} cycles of every slip: {cleared}")
+    return dict(cleared_cycles=cleared[slowest], slowest_phase=slowest, cleared_by_phase=cleared,
+                first_run=max(first_runs.values()))
 
 
 @case("tt", n=8)
@@ -217,10 +261,33 @@ async def reference_delay_one_ring_period(harness):
     ring_period = 1 / (8 * cosim.F_REF)
     harness.loop.delay_reference(ring_period)
     await harness.tick(1200)
+    cleared = cleared_within(harness, delay, SLIP_BOUND + 50)
+    relock = lock_time(harness.column("lock"), delay)
+    last = harness.column("error_s", harness.cycle - 64)
+    final = max(abs(error) for error in last)
+    harness.check(cleared is not None and cleared <= SLIP_BOUND,
+                  f"lock cleared {cleared} cycles after the delay (bound {SLIP_BOUND})")
+    harness.check(1 in harness.column("lol", delay), "lol set")
+    harness.check(relock is not None and relock <= SLIP_BOUND + cosim.RELOCK_CYCLES,
+                  f"lock back {relock} cycles after the delay (bound {SLIP_BOUND + cosim.RELOCK_CYCLES})")
     harness.check(harness.last.lock, "lock set at the end")
+    harness.check(final <= FINAL_ERROR_S, f"detector error within {final * 1e12:.1f} ps over the last 64 cycles")
     harness.check(1 not in harness.column("cal_fail", delay), "no cal_fail")
-    return dict(cleared_cycles=cleared_within(harness, delay, 400),
-                relock_cycles=lock_time(harness.column("lock"), delay))
+    return dict(cleared_cycles=cleared, relock_cycles=relock, final_error_ps=round(final * 1e12, 2))
+
+
+@case("ff_cold", n=6)
+async def reference_offset_300ppm(harness):
+    start, _ = await locked_start(harness, 6)
+    await harness.tick(300)
+    offset = harness.cycle
+    harness.loop.offset_reference(3e-4)
+    await harness.tick(20000)
+    harness.check(all(harness.column("lock", offset)), "lock kept for 20000 cycles at +300 ppm")
+    harness.check(1 not in harness.column("lol", offset), "no lol")
+    harness.check(searches(harness, offset) == 0, "no band search")
+    excursion = max(abs(error) for error in harness.column("error_s", offset))
+    return dict(longest_run=harness.longest_normal_run(start), excursion_ps=round(excursion * 1e12, 1))
 
 
 # CALIBRATION FAILURES
@@ -327,3 +394,198 @@ async def hold_lock_ss_hot(harness):
 @case("ff_cold", n=6)
 async def hold_lock_ff_cold(harness):
     return await hold_case(harness, 6)
+
+
+# HOLD RANGE
+# Ring steps of a share of the hold range at the N whose step is the most fine
+# units, that is the longest run. A slow ring (+1) falls behind by share x
+# hold of a reference period every cycle. The direction with the smaller hold
+# range gives the shorter run, so the held case steps that way first and then
+# the other way.
+HOLD_SETTLE = 300
+STEP_CYCLES = 600
+# A step of up to about twice the hold range is taken up by the integral
+# before the ring slips, so the step past the range is three times it.
+PAST_SHARE = 3.0
+
+
+def ring_step(harness, share, hold, direction):
+    harness.loop.scale_frequency(1 / (1 + direction * share * hold))
+
+
+def run_after(harness, start, stop=None):
+    """Longest run of equal decisions from start on, whatever the state."""
+    early = harness.column("early", start, stop)
+    return cosim.longest_run(early, [(0, len(early))])
+
+
+def hold_ranges(harness):
+    """(hold range, direction) at the harness's N, the smaller first."""
+    return sorted((logic_bench.hold_range(harness.params, harness.n, direction), direction)
+                  for direction in (1, -1))
+
+
+@case("tt", n=logic_bench.longest_step_ratio)
+async def ring_step_in_hold_range_tt(harness):
+    return await held_step_case(harness)
+
+
+@case("ss_hot", n=logic_bench.longest_step_ratio)
+async def ring_step_in_hold_range_ss_hot(harness):
+    return await held_step_case(harness)
+
+
+@case("ff_cold", n=logic_bench.longest_step_ratio)
+async def ring_step_in_hold_range_ff_cold(harness):
+    return await held_step_case(harness)
+
+
+async def held_step_case(harness):
+    await locked_start(harness, harness.n)
+    lock = harness.cycle
+    figures = dict(run_limit=RUN_LIMIT)
+    for hold, direction in hold_ranges(harness):
+        await harness.tick(HOLD_SETTLE)
+        step = harness.cycle
+        ring_step(harness, logic_bench.HOLD_SHARE, hold, direction)
+        await harness.tick(STEP_CYCLES)
+        name = "slow" if direction > 0 else "fast"
+        figures.update({f"hold_range_{name}_pct": round(hold * 100, 4),
+                        f"step_{name}_pct": round(logic_bench.HOLD_SHARE * hold * 100, 4),
+                        f"step_run_{name}": run_after(harness, step)})
+    figures["step_run"] = max(figures["step_run_slow"], figures["step_run_fast"])
+    harness.check(all(harness.column("lock", lock)), "lock kept through both steps")
+    harness.check(1 not in harness.column("lol", lock), "no lol")
+    harness.check(searches(harness, lock) == 0, "no band search")
+    return figures
+
+
+async def past_step_case(harness):
+    (hold, direction), _ = hold_ranges(harness)
+    await locked_start(harness, harness.n)
+    await harness.tick(HOLD_SETTLE)
+    step = harness.cycle
+    ring_step(harness, PAST_SHARE, hold, direction)
+    await harness.tick(STEP_CYCLES + 400)
+    cleared = cleared_within(harness, step, STEP_CYCLES)
+    harness.check(cleared is not None, f"lock cleared {cleared} cycles after a step past the hold range")
+    harness.check(1 in harness.column("lol", step), "lol set")
+    harness.check(harness.last.lock, "relocked")
+    harness.check(1 not in harness.column("cal_fail", step), "no cal_fail")
+    return dict(hold_range_pct=round(hold * 100, 4), step_pct=round(PAST_SHARE * hold * 100, 4),
+                direction=direction, cleared_cycles=cleared,
+                relock_cycles=lock_time(harness.column("lock"), step))
+
+
+@case("tt", n=logic_bench.longest_step_ratio)
+async def ring_step_past_hold_range_tt(harness):
+    return await past_step_case(harness)
+
+
+@case("ss_hot", n=logic_bench.longest_step_ratio)
+async def ring_step_past_hold_range_ss_hot(harness):
+    return await past_step_case(harness)
+
+
+@case("ff_cold", n=logic_bench.longest_step_ratio)
+async def ring_step_past_hold_range_ff_cold(harness):
+    return await past_step_case(harness)
+
+
+# RUN LIMIT
+# The run rule must let every step of HOLD_SHARE of the hold range pass, at
+# every corner, N and direction. Each run holds manual inject with the codes
+# of its own lock, so that no loss-of-lock rule cuts the run short.
+SIZING_SETTLE = 300
+SIZING_CYCLES = 600
+
+
+async def step_run(harness, n, direction):
+    await locked_start(harness, n)
+    codes = await harness.read(CODES)
+    await harness.write(MANUAL, INJECT << 12 | codes & 0xFFF)
+    await harness.write(FRACTION, 1 << (cosim.FRAC - 1))
+    await harness.write(CONTROL, ENABLE | MANUAL_MODE | INJECT_ALLOWED)
+    await harness.tick(SIZING_SETTLE)
+    step = harness.cycle
+    ring_step(harness, logic_bench.HOLD_SHARE, logic_bench.hold_range(harness.params, n, direction), direction)
+    await harness.tick(SIZING_CYCLES)
+    harness.check(all(state == INJECT for state in harness.column("state", step)),
+                  f"N = {n}, direction {direction:+d}: manual inject held")
+    return run_after(harness, step)
+
+
+@case("tt", n=6)
+async def run_limit_from_hold_range(harness):
+    ki_low = (await harness.read(GEARS)) >> 10 & 0xF
+    runs = {}
+    for corner in ("tt", "ss_hot", "ff_cold"):
+        for n in (6, 7, 8, 9):
+            for direction in (1, -1):
+                run = harness
+                if runs:
+                    harness.stop()
+                    run = Harness(harness.dut, corner_file(corner), n=n, seed=1, model=harness.model_name)
+                    await run.start()
+                runs[f"{corner} N{n} {direction:+d}"] = await step_run(run, n, direction)
+                if run is not harness:
+                    harness.checks += run.checks
+                    run.stop()
+    longest = max(runs.values())
+    sized = logic_bench.sized_run_limit(longest)
+    worst = max(runs, key=runs.get)
+    harness.check(RUN_LIMIT == sized,
+                  f"RUN_LIMIT is {RUN_LIMIT}; {logic_bench.RUN_MARGIN} x the longest run {longest} "
+                  f"({worst}) at ki_low {ki_low} sizes it at {sized}")
+    return dict(runs=runs, step_run=longest, step_run_at=worst, ki_low=ki_low, run_limit=RUN_LIMIT,
+                sized_run_limit=sized)
+
+
+# HAND-OVERS WITH BANDS OF 17 AND 24 UNITS
+# The band table is rebuilt so that each band lies a fixed number of fine units
+# from the next, about the band nearest N x f_ref, so the move-back of 21 units
+# misses by 4 or by 3. The drift spans enough bands for three hand-overs from
+# a fine code near mid-scale.
+def spaced_bands(params, n, units):
+    middle = int(min(range(64), key=lambda band: abs(params.band_hz[band] - n * cosim.F_REF)))
+    for band in range(middle + 1, 64):
+        params.band_hz[band] = params.band_hz[band - 1] * (1 + params.fine_per_unit[band] * units)
+    for band in range(middle - 1, -1, -1):
+        params.band_hz[band] = params.band_hz[band + 1] / (1 + params.fine_per_unit[band + 1] * units)
+
+
+def handover_spans(harness, start):
+    """(first, stop) of every hand-over from start on, from its acquire to the return to inject."""
+    states = harness.column("state", start)
+    spans = []
+    for index in range(1, len(states)):
+        if states[index] == ACQUIRE and states[index - 1] == INJECT:
+            stop = next((later for later in range(index, len(states)) if states[later] == INJECT), len(states))
+            spans.append((start + index, start + stop))
+    return spans
+
+
+async def spaced_drift_case(harness, units, bands):
+    spaced_bands(harness.params, harness.n, units)
+    figures = await drift_case(harness, harness.n, 1, bands)
+    start = [cycle for cycle, address, _ in harness.writes if address == CONTROL][-1]
+    spans = handover_spans(harness, start)
+    half_period = 1 / (2 * harness.n * cosim.F_REF)
+    excursions = [max(abs(error) for error in harness.column("error_s", first, stop)) for first, stop in spans]
+    for (first, stop), excursion in zip(spans, excursions):
+        harness.check(all(harness.column("lock", first, stop)), f"lock kept through the hand-over at {first}")
+        harness.check(excursion < half_period,
+                      f"phase excursion {excursion * 1e12:.1f} ps in the hand-over at {first} "
+                      f"(half a ring period {half_period * 1e12:.1f} ps)")
+    harness.check(1 not in harness.column("lol", start), "no lol")
+    return dict(figures, band_units=units, excursion_ps=[round(value * 1e12, 1) for value in excursions])
+
+
+@case("ss_hot", n=8)
+async def drift_across_bands_of_17_units_ss_hot(harness):
+    return await spaced_drift_case(harness, 17, bands=5)
+
+
+@case("ss_hot", n=8)
+async def drift_across_bands_of_24_units_ss_hot(harness):
+    return await spaced_drift_case(harness, 24, bands=4)
