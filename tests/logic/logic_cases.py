@@ -555,12 +555,14 @@ def spaced_bands(params, n, units):
 
 
 def handover_spans(harness, start):
-    """(first, stop) of every hand-over from start on, from its acquire to the return to inject."""
-    states = harness.column("state", start)
+    """(first, stop) of every hand-over from start on: the band steps out of inject, each to
+    the return to inject."""
+    samples = harness.samples[start:]
     spans = []
-    for index in range(1, len(states)):
-        if states[index] == ACQUIRE and states[index - 1] == INJECT:
-            stop = next((later for later in range(index, len(states)) if states[later] == INJECT), len(states))
+    for index in range(1, len(samples)):
+        if samples[index - 1].state == INJECT and samples[index].band != samples[index - 1].band:
+            stop = next((later for later in range(index, len(samples)) if samples[later].state == INJECT),
+                        len(samples))
             spans.append((start + index, start + stop))
     return spans
 
@@ -572,7 +574,10 @@ async def spaced_drift_case(harness, units, bands):
     spans = handover_spans(harness, start)
     half_period = 1 / (2 * harness.n * cosim.F_REF)
     excursions = [max(abs(error) for error in harness.column("error_s", first, stop)) for first, stop in spans]
+    harness.check(len(spans) == figures["handovers"], f"{len(spans)} band steps out of inject, "
+                  f"{figures['handovers']} hand-overs counted")
     for (first, stop), excursion in zip(spans, excursions):
+        harness.check(harness.samples[first].state == ACQUIRE, f"the hand-over at {first} enters acquire")
         harness.check(all(harness.column("lock", first, stop)), f"lock kept through the hand-over at {first}")
         harness.check(excursion < half_period,
                       f"phase excursion {excursion * 1e12:.1f} ps in the hand-over at {first} "
