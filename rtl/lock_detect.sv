@@ -4,7 +4,8 @@
 
 module lock_detect #(
   parameter int RUN_LIMIT      = 48,
-  parameter int QUALIFY_CYCLES = 64
+  parameter int QUALIFY_CYCLES = 64,
+  parameter int RUN_BITS       = $clog2(RUN_LIMIT + 2)    // counts past the limit
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -21,7 +22,7 @@ module lock_detect #(
   input  logic [9:0] window_cycles, // single ring cycles
   output logic       lock,
   output logic       lost,
-  output logic [7:0] run_length
+  output logic [RUN_BITS-1:0] run_length
 );
 
   logic       previous;
@@ -85,10 +86,10 @@ module lock_detect #(
         count_off  <= 1'b0;
         have_count <= 1'b0;
       end else begin
-        if (run_length == 8'd0 || decision != previous)
-          run_length <= 8'd1;
-        else if (run_length != 8'hff)
-          run_length <= run_length + 8'd1;
+        if (run_length == '0 || decision != previous)
+          run_length <= RUN_BITS'(1);
+        else if (run_length != '1)
+          run_length <= run_length + RUN_BITS'(1);
 
         if (window_done)
           have_count <= 1'b1;

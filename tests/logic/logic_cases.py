@@ -495,29 +495,35 @@ async def ring_step_past_hold_range_ff_cold(harness):
 # RUN LIMIT
 # The run rule must let every step of HOLD_SHARE of the hold range pass, at
 # every corner, N and direction. Each run holds manual inject with the codes
-# of its own lock, so that no loss-of-lock rule cuts the run short.
+# of its own lock, so that no loss-of-lock rule cuts the run short. The
+# windows are for the reset low gear (ki_low = 5) and lengthen with a lower one.
 SIZING_SETTLE = 300
 SIZING_CYCLES = 600
+SIZING_TAIL = 100              # cycles after the run that show that it ended
 
 
-async def step_run(harness, n, direction):
+async def step_run(harness, n, direction, scale=1):
     await locked_start(harness, n)
     codes = await harness.read(CODES)
     await harness.write(MANUAL, INJECT << 12 | codes & 0xFFF)
     await harness.write(FRACTION, 1 << (cosim.FRAC - 1))
     await harness.write(CONTROL, ENABLE | MANUAL_MODE | INJECT_ALLOWED)
-    await harness.tick(SIZING_SETTLE)
+    await harness.tick(SIZING_SETTLE * scale)
     step = harness.cycle
     ring_step(harness, logic_bench.HOLD_SHARE, logic_bench.hold_range(harness.params, n, direction), direction)
-    await harness.tick(SIZING_CYCLES)
+    await harness.tick(SIZING_CYCLES * scale)
     harness.check(all(state == INJECT for state in harness.column("state", step)),
                   f"N = {n}, direction {direction:+d}: manual inject held")
-    return run_after(harness, step)
+    run = run_after(harness, step)
+    harness.check(run <= SIZING_CYCLES * scale - SIZING_TAIL,
+                  f"N = {n}, direction {direction:+d}: the run of {run} ended inside the window")
+    return run
 
 
 @case("tt", n=6)
 async def run_limit_from_hold_range(harness):
     ki_low = (await harness.read(GEARS)) >> 10 & 0xF
+    scale = 2 ** max(0, 5 - ki_low)
     runs = {}
     for corner in ("tt", "ss_hot", "ff_cold"):
         for n in (6, 7, 8, 9):
@@ -527,7 +533,7 @@ async def run_limit_from_hold_range(harness):
                     harness.stop()
                     run = Harness(harness.dut, corner_file(corner), n=n, seed=1, model=harness.model_name)
                     await run.start()
-                runs[f"{corner} N{n} {direction:+d}"] = await step_run(run, n, direction)
+                runs[f"{corner} N{n} {direction:+d}"] = await step_run(run, n, direction, scale)
                 if run is not harness:
                     harness.checks += run.checks
                     run.stop()
