@@ -263,3 +263,37 @@ Model
 - **Locked run aimed 20 ps off.** The run was aimed from the reference input's
   mid-swing, 20 ps after the programmed edge. The delay is now measured from the
   programmed edge, with a probe pulse that carries the detector's load.
+
+Loss of lock and hand-overs
+---------------------------
+
+- **Lock cleared on a ring step that the injection holds.** The run limit of 48
+  was sized from normal operation, and a step of 90% of the hold range gives runs
+  of up to 90 equal decisions (ff_cold, N = 6, slow ring). The limit is now 113,
+  1.25 times the longest such run over the corners, N and both directions, and a
+  logic case ties it to the runs.
+- **Slip hidden from the count.** A slip moves the pair count by half a pair, and
+  its first run (75 cycles at ss_hot, N = 9) is shorter than a limit sized from
+  the hold range. Inject now counts single ring cycles and holds their total since
+  lock at zero, and an offset that lasts two windows clears lock.
+- **Delay case blind to the rule it tested.** ``reference_delay_one_ring_period``
+  checked only the end state and passed with the run rule switched off. It now
+  checks that lol rises, that lock clears within 150 cycles and returns, and that
+  the final detector error is within 5 ps. With both the run rule and the
+  ring-cycle total removed it ends 315 ps off.
+- **Hand-over through track.** A fixed move-back of 21 units misses by up to 4
+  units, which the low gear would take up in a long run. A hand-over now goes back
+  to acquire with lock kept, and its count holds at 15 instead of wrapping.
+- **Sizing runs cut short.** Measured in the automatic sequence, the run rule
+  cleared lock and the search cut the very run being measured. The sizing case
+  holds manual inject, where the state does not change.
+- **Bus writes refused in every third run.** The sizing case started a second
+  harness while the case's own harness still drove the clock, and two clocks on one
+  design made writes miss. The first harness is stopped before the next starts.
+- **Steps past the hold range held.** A step of 130% of the hold range never
+  cleared lock, because the integral takes up a step of up to about twice the hold
+  range before the ring slips. The cases past the hold range step by three times it.
+- **Drift case blind to a hand-over through track.** It found hand-overs by the
+  move from inject to acquire, so a copy that handed over to track reported none
+  and passed. It now finds every band step out of inject and checks that each
+  enters acquire with lock kept.

@@ -17,9 +17,11 @@ StrongARM latch has decided, and the register bus is sampled on the same edge.
    * - ``band_search``
      - binary search of the band and choice of the nearer neighbour
    * - ``count_window``
-     - 32-cycle windows of the divider's pair count, read two cycles after ``cnt_en`` falls
+     - 32-cycle windows of the divider's count, in ring pairs and in single ring cycles,
+       read two cycles after ``cnt_en`` falls
    * - ``lock_detect``
-     - lock qualification, run of equal decisions, window count against 16 N
+     - lock qualification, run of equal decisions, pair count against 16 N, ring-cycle
+       total in inject
    * - ``loop_filter``
      - bang-bang proportional and integral paths, 10 fractional bits, first-order sigma-delta
    * - ``fine_decoder``
@@ -43,9 +45,10 @@ Ports
    * - ``early``
      - in
      - 1 when ``div_clk`` is ahead of the reference
-   * - ``cnt[8:0]``
+   * - ``cnt[9:0]``
      - in
-     - divider pair count, held while ``cnt_en`` is low
+     - divider count of single ring cycles, held while ``cnt_en`` is low; ``cnt[0]`` is
+       the first stage and ``cnt[9:1]`` the pair count
    * - ``bus_addr[2:0]``, ``bus_wdata[15:0]``, ``bus_write``
      - in
      - register write, taken at a falling edge
@@ -102,6 +105,7 @@ Registers
      - STATUS
      - r
      - [2:0] state, [3] lock, [4] lol, [5] cal_fail, [6] ratio_error, [11:8] hand-overs
+       (held at 15)
      - 0
    * - 6
      - CODES
@@ -164,7 +168,9 @@ A count above 16 N means that the ring is too fast, so that band bit is kept. Af
 the six steps the band kept and the band above it have both been counted, except
 when the search ends at band 0 with every step slow, and the one whose count is
 nearer 16 N is kept. Each window's count is the held count read two cycles after
-``cnt_en`` falls, less the value that opened the window, modulo 512. The divider is
+``cnt_en`` falls, less the value that opened the window, modulo 1024 for single
+cycles and modulo 512 for pairs (``cnt[9:1]``). The search and the pair-count rule
+use pairs, and the ring-cycle total in inject uses single cycles. The divider is
 never cleared for it. The count chain's low stages hold their state for about 17 ns at
 ss_hot in the model bench, whose 1 GOhm node shunt halves the hold, so ``cnt_en`` is never low for more than four cycles while a count matters.
 In the search the band changes at the read and counting restarts two cycles later.
@@ -173,11 +179,17 @@ two cycles between them.
 
 In acquire and track a fine code of 4 or 59 steps the band one step toward that end
 and moves the integral back by 21 fine units at the same edge. The fine range is
-three coarse units, so one band is 21 units by design. In inject the same fine code
-hands the loop back to track with injection off, the band steps there, and
-injection returns after the 100 cycles of track. Each hand-over increments
-STATUS[11:8]. Track starts in the high gear so that the few units that the
+three coarse units, so one band is 21 units by design, and the ring's bands lie
+17.6 to 24 units apart. Track starts in the high gear so that the few units that the
 re-centring can miss are taken up before injection returns.
+
+In inject the same fine code hands the loop back to acquire. At that edge injection
+goes off, the band steps one toward that end and the integral moves back by 21
+units. Acquire then runs without the divider restart (``div_rst`` stays low, because
+the divider is in step), for the 178 cycles that remain of its slot, and track and
+inject follow as after a search. A hand-over is not a failed attempt and sets
+neither lol nor cal_fail. Each hand-over increments STATUS[11:8], which stays at 15
+once there.
 
 The sigma-delta runs whenever the loop runs, not only in inject. With whole codes
 in track the integral's fraction would not reach the ring, and the integral would
@@ -187,21 +199,190 @@ Lock and failures
 -----------------
 
 Lock is set after 64 cycles in inject with the fine code clear of both ends and a
-window counted. From track on, either of these is a loss of lock:
+window counted. It then means that the ring is injection-locked with ``div_clk`` on
+the reference, and that the ring has made 32 N cycles a window since lock. Lock is
+cleared by these rules:
 
-- a run of more than 48 equal decisions;
-- a window count that differs from 16 N by more than one.
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Judged in
+     - Clears lock when
+   * - run of equal decisions
+     - track, inject
+     - a run is longer than RUN_LIMIT = 113
+   * - pair count
+     - track, inject
+     - a window's pair count differs from 16 N by more than one
+   * - ring-cycle total
+     - inject, from the first window closed after lock
+     - the total is off zero after two consecutive windows
+   * - acquire
+     - acquire of a hand-over
+     - the decision never changes in the slot, or a band step would pass band 0 or 63
 
 A locked ring counts exactly 16 N pairs a window, and a window edge that sits on a
-pair edge reads 16 N - 1 or 16 N + 1, so the count is held to 16 N rather than to
-the count sampled at lock, which could be 16 N - 1 and then see 16 N + 1. The count
-check also runs before lock, because a ring that slips steadily makes the decisions
-average out.
+pair edge reads 16 N - 1 or 16 N + 1, so the pair count is held to 16 N rather than
+to the count sampled at lock. The pair-count check also runs before lock, because a
+ring that slips steadily makes the decisions average out.
 
-The longest run of equal decisions in normal operation at any corner of the model is
-14 in lock and 24 while following a drift at a quarter of the low gear's
-integral slew. A ring slip in inject leaves ``div_clk`` a ring period off and gives
-an unbroken run. The limit of 48 keeps a margin of two over normal operation.
+Run limit
+~~~~~~~~~
+
+We size the run limit from ring-frequency steps that the injection holds. The hold
+range is the largest frequency offset that the injection holds without a slip. Its
+correction saturates, so the hold range is the injection table's largest correction
+over one reference period: the most positive correction for a slow ring and the most
+negative one for a fast ring. The tables are the schematic measurements in the
+corner files at N = 6, 8 and 9, and N = 7 is interpolated between 6 and 8.
+
+.. list-table:: Hold range in % of frequency, slow ring / fast ring, from the corner files
+   :header-rows: 1
+
+   * - Corner
+     - N = 6
+     - N = 7
+     - N = 8
+     - N = 9
+   * - tt
+     - 0.282 / 0.186
+     - 0.257 / 0.186
+     - 0.249 / 0.191
+     - 0.216 / 0.185
+   * - ss_hot
+     - 0.391 / 0.305
+     - 0.342 / 0.272
+     - 0.313 / 0.257
+     - 0.283 / 0.227
+   * - ff_cold
+     - 0.204 / 0.126
+     - 0.190 / 0.122
+     - 0.187 / 0.123
+     - 0.170 / 0.116
+
+A step inside the hold range moves the injected edge to where the correction
+balances the drift, and the detector sees that offset as one long run of equal
+decisions. The run lasts until the low gear's integral has taken the step up. At
+the reset gear (ki_low = 5, 1/32 of a fine unit a cycle) a step of s fine units
+gives a run of about 32 s cycles, so the longest runs come at N = 6, where the
+hold range is widest and one fine unit is smallest (0.068% at ff_cold).
+
+.. list-table:: Longest run after a step of 90% of the hold range, slow ring / fast ring (model, ki_low = 5)
+   :header-rows: 1
+
+   * - Corner
+     - N = 6
+     - N = 7
+     - N = 8
+     - N = 9
+   * - tt
+     - 68 / 43
+     - 53 / 38
+     - 53 / 33
+     - 33 / 31
+   * - ss_hot
+     - 52 / 52
+     - 45 / 40
+     - 42 / 36
+     - 37 / 27
+   * - ff_cold
+     - 90 / 57
+     - 77 / 44
+     - 60 / 40
+     - 49 / 31
+
+The runs come from the logic bench case ``run_limit_from_hold_range`` (RTL in Icarus
+closed around the model, logic bench at commit cce27bf). Each run holds manual
+inject at the codes of its own lock, so that no loss-of-lock rule cuts it short.
+The longest is 90 cycles at ff_cold, N = 6, on a slow ring, and RUN_LIMIT is 1.25
+times that, rounded up: 113. The case fails unless RUN_LIMIT equals that figure.
+
+Every step of the low gear's ki_low down doubles the runs. After such a change
+the bench is rerun, ``run_limit_from_hold_range`` prints the limit that its runs
+need, and RUN_LIMIT (one localparam in ``ctrl_top.sv``) is set to it. The run
+counter's width follows RUN_LIMIT. In a trial with ki_low = 4 the longest run was
+174 cycles and the limit 218, and with it one slip in the gap between windows
+(below) went uncleared within 150 cycles at ss_hot, N = 9, so the slip bounds must
+be checked again after any such change.
+
+Ring-cycle total
+~~~~~~~~~~~~~~~~
+
+A single ring slip moves a pair count by half a pair, which the pair count cannot
+see, and its first one-sided run is about 75 cycles at ss_hot, N = 9, inside the
+run limit. In inject the logic therefore counts single ring cycles. From the first
+window that closes after lock, each window's single-cycle count less 32 N is added
+to a total, and the total is held at zero. A window edge close to a ring edge gives
+a one-cycle offset in one window that the next takes back, while a slip or a
+reference jump of a ring period leaves an offset that stays. An offset that lasts
+two consecutive windows clears lock. ``div_rst`` is never touched in inject.
+
+Two hazards remain:
+
+- The windows leave a gap of two cycles in 34 (``cnt_en`` low until the read), and
+  a slip whose lost edge falls in the gap is not counted. The ring then walks back
+  under the integral, which the total does see, so such a slip clears lock later.
+- The total follows the ring's phase at the window edges. At even N the falling
+  reference edge, where a window opens and closes, lies on a ring edge but for the
+  divider's gate delay (50 ps in the model, a default that no bench has measured).
+  A held phase excursion that carries a ring edge across the window edge for two
+  windows clears lock as a slip would. No case of the bench shows it.
+
+Bounds
+~~~~~~
+
+.. list-table:: Cycles from the event to lock falling (model, logic bench at commit cce27bf)
+   :header-rows: 1
+
+   * - Event
+     - Case
+     - Bound
+     - Measured
+   * - 5% ring runaway, tt, N = 8
+     - ``supply_step_runaway``
+     - 70
+     - 38
+   * - one ring slip, tt, N = 8
+     - ``ring_slip_in_inject``
+     - 150
+     - 40
+   * - one ring slip at 17 phases of the window sequence, ss_hot, N = 9
+     - ``ring_slip_in_inject_ss_hot``
+     - 150
+     - 39 to 137
+   * - reference delayed by one ring period, tt, N = 8
+     - ``reference_delay_one_ring_period``
+     - 150
+     - 40
+   * - ring step of three times the hold range, fast ring, N = 6
+     - ``ring_step_past_hold_range_*``
+     - 600
+     - 74 (tt, ss_hot), 108 (ff_cold)
+
+A runaway is seen by the pair count in the window under way or the next, within two
+windows of 34 cycles. A slip is seen by the ring-cycle total two windows on, unless
+the ring starts to walk back within them, and then after the walk-back and two more
+windows: the slip's first run plus two windows, about 145 cycles at ss_hot, N = 9.
+After the delay of a ring period lock returned 603 cycles after the event, and the
+detector error over the last 64 cycles was within 1.95 ps. A step of up to about
+twice the hold range is taken up by the integral before the ring slips, so the
+cases past the hold range step by three times it.
+
+Hand-overs
+~~~~~~~~~~
+
+Lock stays set through a hand-over, so that a slow drift across bands keeps it.
+From the hand-over until inject returns, the codes move under the loop with
+injection off, and the output frequency is held by the bang-bang loop in the high
+gear, which keeps ``div_clk`` on the reference but not the ring edge on the pulse.
+The hand-over's acquire is judged by acquire's own rule, and a failure there clears
+lock, sets lol and restarts the band search. A band step past band 0 or 63 sets
+cal_fail. From track on the rules of the table apply again, and the ring-cycle total
+starts afresh with the first window closed in inject. In the model a drift at ss_hot,
+N = 8, across bands 17 and 24 fine units apart (the move-back of 21 misses by 4 and
+by 3) kept lock through three hand-overs each. The largest detector error during
+each hand-over was 46 to 52 ps, under half a ring period (156 ps).
 
 A loss of lock after lock clears lock, sets lol and restarts the band search. Before
 lock, a loss of lock, or no change of decision within the acquire slot, is a failed
