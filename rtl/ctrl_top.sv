@@ -6,7 +6,7 @@ module ctrl_top (
   input  logic        ref_clk,
   input  logic        rst_n,
   input  logic        early,
-  input  logic [8:0]  cnt,
+  input  logic [9:0]  cnt,            // single ring cycles, cnt[9:1] the pair count
   input  logic [2:0]  bus_addr,
   input  logic [15:0] bus_wdata,
   input  logic        bus_write,
@@ -31,11 +31,13 @@ module ctrl_top (
   localparam logic [3:0] KI_HIGH = 4'd10;
   localparam logic [3:0] KI_LOW  = 4'd5;
 
-  // In normal operation the model's longest run of equal decisions is 14 in
-  // lock and 24 while following a drift at a quarter of the low gear's integral
-  // slew, over the corners and N = 6 to 9. A ring slip in inject leaves div_clk a
-  // ring period off and the run unbroken. The limit keeps a margin of two.
-  localparam int RUN_LIMIT = 48;
+  // A ring step of 90% of the injection's hold range is held without a slip,
+  // but the low gear takes it up in one long run of equal decisions: 90 cycles
+  // at ff_cold, N = 6, on a slow ring, the longest over the corners, N and both
+  // directions in the model at ki_low = 5. The limit is 1.25 times that run, and
+  // the logic bench's case run_limit_from_hold_range prints the runs and fails
+  // when this value no longer matches them. A lower ki_low lengthens the runs.
+  localparam int RUN_LIMIT = 113;
 
   // REGISTERS
   logic [3:0] ratio;
@@ -93,12 +95,13 @@ module ctrl_top (
 
   assign n_sel = 2'(ratio - 4'd6);
 
-  // PAIR COUNT WINDOWS
+  // COUNT WINDOWS
   logic       window_run;
   logic       window_chain;
   logic       window_done;
   logic       window_reading;
   logic [8:0] reading_count;
+  logic [9:0] window_cycles;
 
   count_window windows (
     .clk           (ref_clk),
@@ -110,7 +113,8 @@ module ctrl_top (
     .reading       (window_reading),
     .reading_count (reading_count),
     .done          (window_done),
-    .count         (count)
+    .count         (count),
+    .cycles        (window_cycles)
   );
 
   // BAND SEARCH
@@ -177,6 +181,7 @@ module ctrl_top (
 
   // LOCK DETECTION
   logic watch;
+  logic keep;
   logic stay;
   logic qualify;
   logic lost;
@@ -184,19 +189,22 @@ module ctrl_top (
   lock_detect #(
     .RUN_LIMIT (RUN_LIMIT)
   ) detect (
-    .clk          (ref_clk),
-    .rst_n        (rst_n),
-    .watch        (watch),
-    .stay         (stay),
-    .qualify      (qualify),
-    .fine_ok      (!at_low && !at_high),
-    .ratio        (ratio),
-    .decision     (early_q),
-    .window_done  (window_done),
-    .window_count (count),
-    .lock         (lock),
-    .lost         (lost),
-    .run_length   ()
+    .clk           (ref_clk),
+    .rst_n         (rst_n),
+    .watch         (watch),
+    .keep          (keep),
+    .stay          (stay),
+    .inject        (filter_inject),
+    .qualify       (qualify),
+    .fine_ok       (!at_low && !at_high),
+    .ratio         (ratio),
+    .decision      (early_q),
+    .window_done   (window_done),
+    .window_count  (count),
+    .window_cycles (window_cycles),
+    .lock          (lock),
+    .lost          (lost),
+    .run_length    ()
   );
 
   // SEQUENCER
@@ -241,6 +249,7 @@ module ctrl_top (
     .lock              (lock),
     .lost              (lost),
     .watch             (watch),
+    .keep              (keep),
     .stay              (stay),
     .qualify           (qualify),
     .window_run        (window_run),
