@@ -23,7 +23,9 @@ class CornerParams:
 
 
 class Loop:
-    """Pair count of exactly counts[band] per 32 cycles of cnt_en, and early from a pattern."""
+    """Pair count of exactly counts[band] per 32 cycles of cnt_en, and early from a pattern.
+
+    cycle returns the count in single ring cycles, ten bits, as the model does."""
 
     def __init__(self, params, n=8, seed=1):
         self.params = params
@@ -38,7 +40,7 @@ class Loop:
         pattern = self.params.early
         early = int(pattern[self.index % len(pattern)])
         self.index += 1
-        return early, int(self.pairs) % 512
+        return early, int(2 * self.pairs) % 1024
 
     def delay_reference(self, seconds):
         pass
