@@ -20,7 +20,7 @@ module lock_top #(
 );
 
   localparam logic [2:0] INJECT   = 3'd4;
-  localparam int         WRITE_PS = 400;
+  localparam int         WRITE_PS = 300;
 
   localparam logic [2:0] RATIO_ADDR    = 3'd0;
   localparam logic [2:0] GEARS_ADDR    = 3'd1;
@@ -45,7 +45,8 @@ module lock_top #(
   // PRESET WRITES
   // The control top moves on falling ref_clk edges, but the reference stays low until its
   // first edge well after the preset, so the writes get their own clock. The clock is handed
-  // to ref_clk only while both are low, which leaves no spurious edge.
+  // to ref_clk only while both are low, which leaves no spurious edge. Two idle clocks, five
+  // writes and the clock that ends the divider reset fit in RELEASE_PS at WRITE_PS = 300.
   logic        rst_n;
   logic        write_clk;
   logic        preset_done;
@@ -77,7 +78,10 @@ module lock_top #(
     bus_write   = 1'b0;
     #0 rst_n = 1'b0;
     #10 rst_n = 1'b1;
-    #(WRITE_PS / 2);
+
+    // The reset synchroniser lets the logic go at the second falling edge of its clock.
+    idle();
+    idle();
     write(RATIO_ADDR, 16'(N));
     write(MANUAL_ADDR, {1'b0, INJECT, FINE, BAND});
     write(FRACTION_ADDR, 16'(FRACTION));

@@ -29,6 +29,7 @@ T_REF = 1 / F_REF
 PERIOD_PS = 2500
 TICK_PS = 625                 # model update a quarter cycle after the falling edge
 BUS_WINDOW_PS = 300           # bus signals change only this soon after a tick
+RELEASE_EDGES = 2             # falling edges from the rise of rst_n to the logic's release
 FRAC = 10
 
 # REGISTER MAP
@@ -241,7 +242,9 @@ class Harness:
         self._clock = cocotb.start_soon(self._run_clock())
         await self.tick(reset_cycles)
         dut.rst_n.value = 1
-        await self.tick()
+        # The reset synchroniser lets the logic go at the second falling edge, so the
+        # first bus write is sampled at the third.
+        await self.tick(RELEASE_EDGES)
 
     def stop(self):
         if self._device is not None:

@@ -10,6 +10,7 @@ module count_window #(
   input  logic       clk,
   input  logic       rst_n,
   input  logic       run,
+  input  logic       restart,   // drops the window in progress, a new one starts afresh
   input  logic       chain,     // next window starts at the read, base taken from it
   input  logic [8:0] cnt,
   output logic       cnt_en,
@@ -34,7 +35,8 @@ module count_window #(
   // is read HOLD_CYCLES after cnt_en falls and differenced modulo 512 with the
   // value that opened the window. The divider is never cleared for it. Without
   // chaining the caller changes the band at the read, and counting restarts
-  // SETTLE_CYCLES later from the value just read.
+  // SETTLE_CYCLES later from the value just read. A restart at a new search or a
+  // write of N drops the window in progress, so no count spans two bands or two N.
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       phase     <= IDLE;
@@ -46,7 +48,7 @@ module count_window #(
       count     <= '0;
     end else begin
       done <= 1'b0;
-      if (!run) begin
+      if (!run || restart) begin
         phase     <= IDLE;
         timer     <= '0;
         have_base <= 1'b0;

@@ -22,6 +22,22 @@ module ctrl_top (
   output logic        cal_fail
 );
 
+  // RESET SYNCHRONISER
+  // rst_n clears every register at once, and its release reaches them through two
+  // flops on the falling edge, so no register leaves reset close to a clock edge.
+  logic reset_stage;
+  logic reset_n;
+
+  always_ff @(negedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      reset_stage <= 1'b0;
+      reset_n     <= 1'b0;
+    end else begin
+      reset_stage <= 1'b1;
+      reset_n     <= reset_stage;
+    end
+  end
+
   localparam int FRAC  = 10;
   localparam int WIDTH = 6 + FRAC;
 
@@ -62,7 +78,7 @@ module ctrl_top (
     .GEARS_RESET ({2'd0, KI_LOW, KI_HIGH, KP_LOW, KP_HIGH})
   ) regs (
     .clk            (ref_clk),
-    .rst_n          (rst_n),
+    .rst_n          (reset_n),
     .bus_addr       (bus_addr),
     .bus_wdata      (bus_wdata),
     .bus_write      (bus_write),
@@ -95,6 +111,7 @@ module ctrl_top (
 
   // PAIR COUNT WINDOWS
   logic       window_run;
+  logic       window_restart;
   logic       window_chain;
   logic       window_done;
   logic       window_reading;
@@ -102,8 +119,9 @@ module ctrl_top (
 
   count_window windows (
     .clk           (ref_clk),
-    .rst_n         (rst_n),
+    .rst_n         (reset_n),
     .run           (window_run),
+    .restart       (window_restart),
     .chain         (window_chain),
     .cnt           (cnt),
     .cnt_en        (cnt_en),
@@ -122,7 +140,7 @@ module ctrl_top (
 
   band_search search (
     .clk          (ref_clk),
-    .rst_n        (rst_n),
+    .rst_n        (reset_n),
     .start        (search_start),
     .ratio        (ratio),
     .window_done  (window_reading),
@@ -150,7 +168,7 @@ module ctrl_top (
     .FRAC (FRAC)
   ) filter (
     .clk        (ref_clk),
-    .rst_n      (rst_n),
+    .rst_n      (reset_n),
     .early      (early),
     .run        (filter_run),
     .inject     (filter_inject),
@@ -181,15 +199,17 @@ module ctrl_top (
   logic qualify;
   logic lost;
 
+  // Band 0 and band 63 have no band step beyond an end code, so lock may qualify
+  // there with the fine code in its end range.
   lock_detect #(
     .RUN_LIMIT (RUN_LIMIT)
   ) detect (
     .clk          (ref_clk),
-    .rst_n        (rst_n),
+    .rst_n        (reset_n),
     .watch        (watch),
     .stay         (stay),
     .qualify      (qualify),
-    .fine_ok      (!at_low && !at_high),
+    .fine_ok      ((!at_low || band == 6'd0) && (!at_high || band == 6'd63)),
     .ratio        (ratio),
     .decision     (early_q),
     .window_done  (window_done),
@@ -207,7 +227,7 @@ module ctrl_top (
     .FRAC (FRAC)
   ) control (
     .clk               (ref_clk),
-    .rst_n             (rst_n),
+    .rst_n             (reset_n),
     .enable            (enable),
     .manual            (manual),
     .inject_allowed    (inject_allowed),
@@ -245,6 +265,7 @@ module ctrl_top (
     .qualify           (qualify),
     .window_run        (window_run),
     .window_chain      (window_chain),
+    .window_restart    (window_restart),
     .state             (state),
     .band              (sequencer_band),
     .inj_en            (inj_en),

@@ -49,6 +49,7 @@ module sequencer #(
 
   output logic                window_run,
   output logic                window_chain,
+  output logic                window_restart,
 
   output logic [2:0]          state,
   output logic [5:0]          band,
@@ -85,8 +86,8 @@ module sequencer #(
 
   logic [7:0] timer;
   logic [5:0] attempt_band;
-  logic [5:0] history_band;
-  logic       history_valid;
+  logic [1:0][5:0] history_band;    // bands of the last two failed attempts, [0] the latest
+  logic [1:0]      history_valid;
   logic       changed;
   logic       decision_prev;
   logic       was_manual;
@@ -98,6 +99,7 @@ module sequencer #(
   logic       closed;
   logic       at_end;
   logic       step_down;        // toward band 0, the faster end
+  logic       end_band;         // no band beyond, toward the end the code is at
   logic       past_end;
   logic       settled;
   logic       acquired;
@@ -106,10 +108,15 @@ module sequencer #(
                    || state == TRACK || state == INJECT;
   assign at_end    = at_low || at_high;
   assign step_down = at_low;
-  assign past_end  = step_down ? band == 6'd0 : band == 6'd63;
+  assign end_band  = step_down ? band == 6'd0 : band == 6'd63;
   assign shifted   = kp_now == kp_low && ki_now == ki_low;
   assign settled   = int'(timer) >= TRACK_CYCLES - 1 && shifted;
   assign acquired  = int'(timer) >= ACQUIRE_CYCLES - 1;
+
+  // In band 0 and band 63 the fine code runs on to the end of its range, and only
+  // an integral at the end of the range is a step past the end.
+  assign past_end  = (band == 6'd0 && integ[WIDTH-1:FRAC] == 6'd0)
+                     || (band == 6'd63 && integ[WIDTH-1:FRAC] == 6'd63);
 
   // LOOP FILTER CONTROL
   logic recentre;               // band step at this edge, integral moved back by one band
@@ -150,8 +157,12 @@ module sequencer #(
   logic [7:0] timer_next;
   logic [5:0] band_next;
   logic [5:0] attempt_next;
-  logic [5:0] history_band_next;
-  logic       history_valid_next;
+  logic [1:0][5:0] history_band_next;
+  logic [1:0]      history_valid_next;
+  logic [1:0]      remembered;
+  logic [1:0][5:0] pushed_band;
+  logic [1:0]      pushed_valid;
+  logic       repeated;
   logic       changed_next;
   logic       lol_next;
   logic       cal_fail_next;
@@ -160,13 +171,26 @@ module sequencer #(
 
   assign stay = state_next == TRACK || state_next == INJECT;
 
+  // A write of N or a new search starts at the same edge as the state change, so
+  // a search about to end never hands its old band on, and no window spans it.
+  assign search_start   = start_next;
+  assign window_restart = start_next || ratio_written;
+
+  // A failed attempt on a band that either of the last two failed on, with no
+  // lock since, is final. Two bands that fail in turn are caught as well.
+  assign remembered = lock ? 2'b00 : history_valid;
+  assign repeated   = (remembered[0] && history_band[0] == attempt_band)
+                      || (remembered[1] && history_band[1] == attempt_band);
+  assign pushed_band  = {history_band[0], attempt_band};
+  assign pushed_valid = {remembered[0], 1'b1};
+
   always_comb begin
     state_next         = state;
     timer_next         = timer == 8'hff ? timer : timer + 8'd1;
     band_next          = band;
     attempt_next       = attempt_band;
     history_band_next  = history_band;
-    history_valid_next = history_valid && !lock;
+    history_valid_next = remembered;
     changed_next       = changed;
     lol_next           = lol;
     cal_fail_next      = cal_fail;
@@ -178,7 +202,7 @@ module sequencer #(
       state_next         = RESET;
       timer_next         = '0;
       band_next          = 6'd32;
-      history_valid_next = 1'b0;
+      history_valid_next = '0;
       lol_next           = 1'b0;
       cal_fail_next      = 1'b0;
       handovers_next     = '0;
@@ -191,6 +215,11 @@ module sequencer #(
         timer_next = '0;
       if (lost && lock)
         lol_next = 1'b1;
+      if (ratio_written) begin
+        history_valid_next = '0;
+        lol_next           = 1'b0;
+        cal_fail_next      = 1'b0;
+      end
 
     end else if (was_manual) begin
       state_next = RESET;
@@ -201,7 +230,7 @@ module sequencer #(
       state_next         = SEARCH;
       timer_next         = '0;
       start_next         = 1'b1;
-      history_valid_next = 1'b0;
+      history_valid_next = '0;
       lol_next           = 1'b0;
       cal_fail_next      = 1'b0;
 
@@ -243,23 +272,22 @@ module sequencer #(
             timer_next = '0;
             start_next = 1'b1;
           end else if (lost || (state == ACQUIRE && acquired && !changed_next)) begin
-            // Failed attempt: a second one on the same band, with no lock between, is final.
             timer_next = '0;
-            if (history_valid_next && history_band == attempt_band) begin
+            if (repeated) begin
               state_next    = FAIL;
               cal_fail_next = 1'b1;
             end else begin
               state_next         = SEARCH;
               start_next         = 1'b1;
-              history_valid_next = 1'b1;
-              history_band_next  = attempt_band;
+              history_valid_next = pushed_valid;
+              history_band_next  = pushed_band;
             end
-          end else if (closed && at_end && past_end) begin
+          end else if (closed && past_end) begin
             state_next    = FAIL;
             timer_next    = '0;
             cal_fail_next = 1'b1;
             lol_next      = lol || lock;
-          end else if (closed && at_end) begin
+          end else if (closed && at_end && !end_band) begin
             recentre  = 1'b1;
             band_next = step_down ? band - 6'd1 : band + 6'd1;
             if (state == INJECT) begin
@@ -299,7 +327,7 @@ module sequencer #(
       band          <= 6'd32;
       attempt_band  <= 6'd32;
       history_band  <= '0;
-      history_valid <= 1'b0;
+      history_valid <= '0;
       changed       <= 1'b0;
       decision_prev <= 1'b0;
       was_manual    <= 1'b0;
@@ -308,7 +336,6 @@ module sequencer #(
       lol           <= 1'b0;
       cal_fail      <= 1'b0;
       handovers     <= '0;
-      search_start  <= 1'b0;
       kp_now        <= '0;
       ki_now        <= '0;
       shift_timer   <= '0;
@@ -327,7 +354,6 @@ module sequencer #(
       lol           <= lol_next;
       cal_fail      <= cal_fail_next;
       handovers     <= handovers_next;
-      search_start  <= start_next;
 
       // GEAR SHIFT
       if (state_next == TRACK && state != TRACK) begin

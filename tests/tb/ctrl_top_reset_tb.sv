@@ -89,6 +89,13 @@ module ctrl_top_reset_tb;
       cycle();
     end
 
+    // A reset that is never released leaves every output known, so the enable write
+    // must have been taken.
+    bus_addr = 3'd2;
+    #1;
+    if (bus_rdata !== 16'h0005)
+      $fatal(1, "the enable write was not taken, CONTROL reads %h", bus_rdata);
+
     count = 0;
     foreach (unknown[port]) begin
       if (unknown[port]) begin
