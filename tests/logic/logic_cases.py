@@ -249,15 +249,16 @@ async def repeated_failure_same_band(harness):
 
 @case("ff_cold", n=6)
 async def band_step_past_end(harness):
-    # 2.4 GHz needs fine code 62 in band 63, past the step threshold of 59, so
-    # acquire walks the code into the end of the range.
-    harness.loop.scale_frequency(6 * cosim.F_REF / harness.params.ring_hz(63, 62))
+    # 2.4 GHz needs fine code 66 in band 63, past the end of the range, so acquire
+    # walks the code to 63 and its decision stays one-sided.
+    params = harness.params
+    harness.loop.scale_frequency(6 * cosim.F_REF / (params.band_hz[63] / (1 - params.fine_per_unit[63] * 34)))
     start = await cosim.bring_up(harness, 6)
-    code = await harness.call("wait_lock", 1200)
+    code = await harness.call("wait_lock", 1600)
     harness.check(code == 3, f"wait_lock returned {code}, cal_fail (3) expected")
-    harness.check(searches(harness, start) == 1, "FAIL on the first attempt")
-    bands = harness.column("band")
-    harness.check(63 in bands and harness.last.state == FAIL, "band 63 reached, then FAIL")
+    harness.check(searches(harness, start) == 2, "FAIL after two attempts on the same band")
+    codes = [sample.fine for sample in harness.samples[start:] if sample.band == 63]
+    harness.check(63 in codes and harness.last.state == FAIL, "band 63 and fine code 63 reached, then FAIL")
 
 
 # REGISTERS AND BRING-UP
@@ -327,3 +328,188 @@ async def hold_lock_ss_hot(harness):
 @case("ff_cold", n=6)
 async def hold_lock_ff_cold(harness):
     return await hold_case(harness, 6)
+
+
+# WRITES OF N, FAILURE HISTORY AND BAND ENDS
+GAPS = (20, 50, 100, 150, 200)
+
+
+def entered(harness, state, start=0):
+    """Cycles from start on at which the state was entered."""
+    states = harness.column("state")
+    return [index for index in range(max(start, 1), len(states))
+            if states[index] == state and states[index - 1] != state]
+
+
+async def ratio_write(harness, n):
+    """A direct write of RATIO; the cycle the harness records for it."""
+    await harness.write(RATIO, n)
+    return harness.writes[-1][0]
+
+
+@case("tt", n=8)
+async def two_ratio_writes_at_five_gaps(harness):
+    # A write of N = 9 from lock, then N = 6 while the search for 9 runs.
+    times = {}
+    for index, gap in enumerate(GAPS):
+        run = harness
+        if index > 0:
+            harness.stop()
+            run = Harness(harness.dut, harness.params_path, n=8, seed=1, model=harness.model_name)
+            await run.start()
+        await locked_start(run, 8)
+        await run.tick(200)
+        first = await ratio_write(run, 9)
+        await run.tick(gap - 1)
+        second = await ratio_write(run, 6)
+        run.check(second - first == gap, f"gap {gap}: writes {second - first} cycles apart")
+        await run.run_until(lambda sample: sample.lock, cosim.RELOCK_CYCLES + 400)
+        cycles = lock_time(run.column("lock"), second)
+        times[gap] = cycles
+        run.check(cycles is not None and cycles <= cosim.RELOCK_CYCLES,
+                  f"gap {gap}: relock in {cycles} cycles after the second write (limit {cosim.RELOCK_CYCLES})")
+        run.check(1 not in run.column("cal_fail", first), f"gap {gap}: no cal_fail")
+        run.check(run.last.n_sel == 0, f"gap {gap}: n_sel follows N = 6")
+        if run is not harness:
+            harness.checks += run.checks
+            run.stop()
+    worst = None if None in times.values() else max(times.values())
+    return dict(lock_cycles=worst, relock_cycles=" ".join(f"{gap}:{cycles}" for gap, cycles in times.items()))
+
+
+@case("tt", n=8)
+async def ratio_write_before_search_end(harness):
+    # The search length from a write to acquire is measured at each N, then the
+    # second write of each pair is placed 0 to 3 cycles before the first search
+    # would end. A write one cycle before the end once let the old band through.
+    await cosim.bring_up(harness, 8)
+    harness.check(await harness.run_until(lambda sample: sample.state == ACQUIRE, 600) is not None,
+                  "first search ends")
+    lengths, bands = {}, {}
+    for n in (9, 6):
+        write = await ratio_write(harness, n)
+        end = await harness.run_until(lambda sample: sample.state == ACQUIRE, 600)
+        harness.check(end is not None, f"search at N = {n} ends")
+        lengths[n], bands[n] = (end or write) - write, harness.last.band
+    harness.check(bands[9] != bands[6], f"N = 9 and 6 keep different bands ({bands[9]}, {bands[6]})")
+
+    for early in range(4):
+        first = await ratio_write(harness, 9)
+        await harness.tick(lengths[9] - early - 2)
+        second = await ratio_write(harness, 6)
+        await harness.run_until(lambda sample: sample.state == ACQUIRE and sample.cycle > second, 600)
+        acquires = entered(harness, ACQUIRE, first + 1)
+        label = f"write {early} cycles before the end"
+        harness.check(acquires and acquires[0] == second + lengths[6],
+                      f"{label}: acquire at {acquires[:1]}, a whole search after the write ({second + lengths[6]})")
+        harness.check(acquires and harness.samples[acquires[0]].band == bands[6],
+                      f"{label}: acquire on the band of N = 6 ({bands[6]})")
+    return dict(searches=searches(harness))
+
+
+@case("tt", n=8)
+async def manual_ratio_write_clears_lol_and_cal_fail(harness):
+    await locked_start(harness, 8)
+    await harness.tick(100)
+    harness.force_early = 1
+    failed = await harness.run_until(lambda sample: sample.state == FAIL, 2000)
+    harness.check(failed is not None and harness.last.lol and harness.last.cal_fail,
+                  "lock lost, then cal_fail after repeated failures")
+    harness.force_early = None
+    codes = await harness.read(CODES)
+    await harness.write(MANUAL, codes & 0xFFF | cosim.TRACK << 12)
+    await harness.write(CONTROL, ENABLE | MANUAL_MODE | INJECT_ALLOWED)
+    await harness.tick(20)
+    harness.check(harness.last.lol and harness.last.cal_fail, "manual mode alone keeps lol and cal_fail")
+    write = await ratio_write(harness, 8)
+    await harness.tick(3)
+    harness.check(not harness.last.lol and not harness.last.cal_fail, "a write of N clears lol and cal_fail")
+    status = await harness.read(STATUS)
+    harness.check(status >> 4 & 3 == 0, "STATUS shows lol and cal_fail low")
+    harness.check(set(harness.column("state", write)) == {cosim.TRACK}, "the manual state is held")
+
+
+@case("tt", n=8)
+async def failures_alternating_between_two_bands(harness):
+    # Every attempt fails (decisions held at early), and the ring is moved by two
+    # bands' worth at each acquire, so the searches alternate between two bands.
+    harness.force_early = 1
+    start = await cosim.bring_up(harness, 8)
+    attempts = []
+    for _ in range(5):
+        cycle = await harness.run_until(lambda sample: sample.state in (ACQUIRE, FAIL), 1200)
+        if cycle is None or harness.last.state == FAIL:
+            break
+        band = harness.last.band
+        attempts.append(band)
+        params = harness.params
+        if len(attempts) == 1:
+            factor = params.band_hz[band] / params.band_hz[band + 2]
+        harness.loop.scale_frequency(factor if len(attempts) % 2 else 1 / factor)
+        await harness.run_until(lambda sample: sample.state != ACQUIRE, 400)
+    harness.check(harness.last.state == FAIL and harness.last.cal_fail, f"cal_fail after attempts on {attempts}")
+    harness.check(len(attempts) == 3 and attempts[0] == attempts[2] != attempts[1],
+                  f"three attempts, on bands A, B, A: {attempts}")
+    harness.check(searches(harness, start) == 3, "three searches")
+    harness.check(1 not in harness.column("inj_en", start), "injection never enabled")
+    return dict(bands=attempts)
+
+
+def code_ring_hz(params, band, code):
+    """Ring frequency at a fine code that may lie past either end of the range."""
+    return params.band_hz[band] / (1 - params.fine_per_unit[band] * (code - 32))
+
+
+async def drift_to(harness, band, code):
+    """Drifts the ring at a quarter of the low gear's slew until N x 400 MHz needs code in band."""
+    params = harness.params
+    ki_low = (await harness.read(GEARS)) >> 10 & 0xF
+    slew = 2.0 ** (min(ki_low, cosim.FRAC) - cosim.FRAC)
+    ratio = harness.n * cosim.F_REF / code_ring_hz(params, band, code) / harness.loop.scale
+    per_cycle = 1 + math.copysign(DRIFT_SHARE * slew * abs(params.fine_per_unit[band]), ratio - 1)
+    cycles = math.ceil(math.log(ratio) / math.log(per_cycle))
+    harness.hooks.append(drift(per_cycle, cycles))
+    await harness.tick(cycles)
+
+
+@case("ff_cold", n=6)
+async def band_ends_use_whole_fine_range(harness):
+    # Band 63 at N = 6 and band 0 at N = 9, locked away from the end: a drift that
+    # needs an end code keeps lock, and a drift beyond the range fails only after
+    # the code has reached 63 or 0.
+    plans = ((6, 63, 48, 61.5, 66), (9, 0, 16, 2.5, -3))
+    reached = []
+    for index, (n, band, start_code, end_code, beyond) in enumerate(plans):
+        run = harness
+        if index > 0:
+            harness.stop()
+            run = Harness(harness.dut, harness.params_path, n=n, seed=1, model=harness.model_name)
+            await run.start()
+        run.loop.scale_frequency(n * cosim.F_REF / code_ring_hz(run.params, band, start_code))
+        await locked_start(run, n)
+        label = f"N = {n}, band {band}"
+        run.check(run.last.band == band, f"{label}: locked in band {run.last.band}")
+
+        held = run.cycle
+        await drift_to(run, band, end_code)
+        await run.tick(600)
+        codes = run.column("fine", held)
+        ends = range(60, 64) if band == 63 else range(0, 4)
+        run.check(all(run.column("lock", held)) and not run.last.lol and not run.last.cal_fail,
+                  f"{label}: lock held, no lol or cal_fail, with code {end_code} needed")
+        run.check(any(code in ends for code in codes), f"{label}: fine codes {min(codes)} to {max(codes)}")
+
+        beyond_start = run.cycle
+        await drift_to(run, band, beyond)
+        failed = await run.run_until(lambda sample: sample.state == FAIL, 4000)
+        run.check(failed is not None and run.last.cal_fail, f"{label}: FAIL and cal_fail beyond the range")
+        end = 63 if band == 63 else 0
+        lost = next((index for index, sample in enumerate(run.samples[beyond_start:]) if not sample.lock), None)
+        reaching = [sample.fine for sample in run.samples[beyond_start:beyond_start + (lost or 0)]
+                    if sample.band == band]
+        run.check(end in reaching, f"{label}: fine code {end} reached in band {band} before lock was lost")
+        reached.append(min(codes) if band == 0 else max(codes))
+        if run is not harness:
+            harness.checks += run.checks
+            run.stop()
+    return dict(end_codes=reached)

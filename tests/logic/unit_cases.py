@@ -2,6 +2,7 @@ import json
 from pathlib import Path
 
 import cocotb
+from cocotb.triggers import Timer
 
 from pavett.cosim import (ACQUIRE, CODES, CONTROL, COUNT, ENABLE, FAIL, FRACTION, GEARS, INJECT,
                           INJECT_ALLOWED, MANUAL, MANUAL_MODE, RATIO, RESET, SEARCH, STATUS, TRACK,
@@ -228,13 +229,32 @@ async def band_step_moves_integral_back_at_the_same_edge(dut):
 
 @cocotb.test()
 async def band_step_past_zero_fails(dut):
+    # In band 0 the code runs down to 0 with no band step, the decision stays
+    # one-sided through acquire, and the second attempt on band 0 sets cal_fail.
     harness = await table_harness(dut, "past_zero", [128] * 64)
     try:
         harness.force_early = 0
         await calibrate(harness)
-        await until_state(harness, FAIL, 600)
+        await until_state(harness, FAIL, 1000)
         assert harness.last.cal_fail == 1 and harness.last.band == 0
-        assert entries(harness, SEARCH) == [entries(harness, SEARCH)[0]], "failed on the first attempt"
+        assert len(entries(harness, SEARCH)) == 2
+        codes = {sample.fine for sample in harness.samples if sample.band == 0 and sample.state == ACQUIRE}
+        assert {0, 1, 2, 3} <= codes, sorted(codes)
+    finally:
+        harness.stop()
+
+
+@cocotb.test()
+async def band_step_past_63_fails(dut):
+    harness = await table_harness(dut, "past_63", [128 + 2 * (60 - band) for band in range(64)])
+    try:
+        harness.force_early = 1
+        await calibrate(harness)
+        await until_state(harness, FAIL, 1000)
+        assert harness.last.cal_fail == 1 and harness.last.band == 63
+        assert len(entries(harness, SEARCH)) == 2
+        codes = {sample.fine for sample in harness.samples if sample.band == 63 and sample.state == ACQUIRE}
+        assert {60, 61, 62, 63} <= codes, sorted(codes)
     finally:
         harness.stop()
 
@@ -326,6 +346,31 @@ async def history_clears_on_lock(dut):
         harness.stop()
 
 
+@cocotb.test()
+async def failure_history_holds_two_bands(dut):
+    # Attempts on bands 40, 44 and 48 fail in turn and rerun the search. A fourth on
+    # 44, one of the last two failed bands, sets cal_fail.
+    harness = await table_harness(dut, "alternate", [128] * 64)
+    try:
+        harness.force_early = 1
+        plan = [40, 44, 48, 44]
+        harness.loop.params.counts[:] = [128 + 2 * (plan[0] - band) for band in range(64)]
+        await calibrate(harness)
+        attempts = []
+        while len(attempts) < 4:
+            await until_state(harness, ACQUIRE, 600)
+            attempts.append(harness.last.band)
+            if len(attempts) < 4:
+                harness.loop.params.counts[:] = [128 + 2 * (plan[len(attempts)] - band) for band in range(64)]
+            cycle = await harness.run_until(lambda sample: sample.state != ACQUIRE, 400)
+            assert cycle is not None, "acquire did not end"
+            assert (harness.last.state == FAIL) == (len(attempts) == 4), (attempts, harness.last.state)
+        assert attempts == plan, attempts
+        assert harness.last.cal_fail == 1 and harness.last.lol == 0
+    finally:
+        harness.stop()
+
+
 # MANUAL MODE
 @cocotb.test()
 async def manual_track_makes_no_transition(dut):
@@ -343,6 +388,33 @@ async def manual_track_makes_no_transition(dut):
         assert set(harness.column("band", start)) == {17}
         assert max(harness.column("fine", start)) > 31, "the loop runs in manual track"
         assert 1 not in harness.column("inj_en", start)
+    finally:
+        harness.stop()
+
+
+# RESET SYNCHRONISER
+@cocotb.test()
+async def reset_synchroniser(dut):
+    harness = await table_harness(dut, "reset", [128] * 64)
+    try:
+        await harness.write(RATIO, 7)
+        assert await harness.read(RATIO) == 7
+
+        # Asserted at once, with no clock edge.
+        dut.rst_n.value = 0
+        await Timer(1, "ps")
+        assert dut.reset_n.value == 0 and await harness.read(RATIO) == 8
+        await harness.tick(2)
+
+        # Released at the second falling edge: writes at the first two edges are lost.
+        dut.rst_n.value = 1
+        taken = []
+        for value in (6, 7, 9):
+            await harness.write(RATIO, value)
+            taken.append(await harness.read(RATIO))
+            released = int(dut.reset_n.value)
+            assert released == (value != 6), (value, released)
+        assert taken == [8, 8, 9], taken
     finally:
         harness.stop()
 
