@@ -100,7 +100,6 @@ module sequencer #(
   logic       at_end;
   logic       step_down;        // toward band 0, the faster end
   logic       end_band;         // no band beyond, toward the end the code is at
-  logic       past_end;
   logic       settled;
   logic       acquired;
 
@@ -108,15 +107,16 @@ module sequencer #(
                    || state == TRACK || state == INJECT;
   assign at_end    = at_low || at_high;
   assign step_down = at_low;
+  // In band 0 and band 63 an end code steps no band, and the fine code runs on to 0
+  // or 63. A ring beyond that is caught by the loss rules: the decision stays
+  // one-sided through acquire, or from track on the run of equal decisions grows, and
+  // the failed attempts on the same band set cal_fail. A failure at the first end
+  // code would also stop a legitimate pull-in near the end, because in the high
+  // gear the proportional step is clipped at the end and drives the integral there.
   assign end_band  = step_down ? band == 6'd0 : band == 6'd63;
   assign shifted   = kp_now == kp_low && ki_now == ki_low;
   assign settled   = int'(timer) >= TRACK_CYCLES - 1 && shifted;
   assign acquired  = int'(timer) >= ACQUIRE_CYCLES - 1;
-
-  // In band 0 and band 63 the fine code runs on to the end of its range, and only
-  // an integral at the end of the range is a step past the end.
-  assign past_end  = (band == 6'd0 && integ[WIDTH-1:FRAC] == 6'd0)
-                     || (band == 6'd63 && integ[WIDTH-1:FRAC] == 6'd63);
 
   // LOOP FILTER CONTROL
   logic recentre;               // band step at this edge, integral moved back by one band
@@ -282,11 +282,6 @@ module sequencer #(
               history_valid_next = pushed_valid;
               history_band_next  = pushed_band;
             end
-          end else if (closed && past_end) begin
-            state_next    = FAIL;
-            timer_next    = '0;
-            cal_fail_next = 1'b1;
-            lol_next      = lol || lock;
           end else if (closed && at_end && !end_band) begin
             recentre  = 1'b1;
             band_next = step_down ? band - 6'd1 : band + 6'd1;
