@@ -14,6 +14,7 @@ class Error(enum.IntEnum):
     CAL_FAIL = 3
     BAD_ARGUMENT = 4
     REFUSED = 5
+    LOST = 6
 
 
 class BusError(RuntimeError):
@@ -27,7 +28,8 @@ WAIT = ctypes.CFUNCTYPE(None, ctypes.c_void_p, ctypes.c_uint32)
 
 
 class Bus(ctypes.Structure):
-    _fields_ = [("context", ctypes.c_void_p), ("read", READ), ("write", WRITE), ("wait", WAIT)]
+    _fields_ = [("context", ctypes.c_void_p), ("read", READ), ("write", WRITE), ("wait", WAIT),
+                ("access_cycles", ctypes.c_uint32)]
 
 
 class Gears(ctypes.Structure):
@@ -88,10 +90,13 @@ class Device:
 
     read(address) -> int, write(address, data) and wait(ref_cycles) are plain blocking
     calls. Under cocotb they are coroutine functions wrapped by cocotb.task.resume, and
-    the Device methods are called from a function run by cocotb.task.bridge.
+    the Device methods are called from a function run by cocotb.task.bridge. A read or
+    a write takes up to access_cycles reference cycles, which wait_lock counts in its bound.
     """
 
-    def __init__(self, read, write, wait, library=None):
+    def __init__(self, read, write, wait, library=None, access_cycles=1):
+        if not 1 <= access_cycles <= 0xFFFFFFFF:
+            raise ValueError(f"access_cycles must be 1 to 2**32 - 1, not {access_cycles}")
         if library is None or isinstance(library, (str, Path)):
             library = load(library)
         self._library = library
@@ -103,7 +108,7 @@ class Device:
 
         # The C side keeps these function pointers, so they live as long as the Device
         self._callbacks = (READ(self._on_read), WRITE(self._on_write), WAIT(self._on_wait))
-        self._bus = Bus(None, *self._callbacks)
+        self._bus = Bus(None, *self._callbacks, access_cycles)
 
     # CALLBACKS
     # ctypes only prints an exception raised in a callback and carries on. Each one is

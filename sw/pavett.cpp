@@ -4,6 +4,7 @@
 
 struct pavett_device {
   pavett_bus bus;
+  uint64_t spent;  // reference cycles of waits and bus accesses
 };
 
 namespace {
@@ -30,17 +31,24 @@ uint16_t bits(uint16_t word, unsigned low, unsigned width) {
 }
 
 uint16_t read(pavett_device *device, uint8_t address) {
+  device->spent += device->bus.access_cycles;
   return device->bus.read(device->bus.context, address);
 }
 
+void write(pavett_device *device, uint8_t address, uint16_t data) {
+  device->spent += device->bus.access_cycles;
+  device->bus.write(device->bus.context, address, data);
+}
+
 void wait(pavett_device *device, uint32_t cycles) {
+  device->spent += cycles;
   device->bus.wait(device->bus.context, cycles);
 }
 
 // The logic takes a write at a falling reference edge, so one cycle is let pass
 // before the read-back even if the bus returns as soon as it has driven the write.
 bool write_checked(pavett_device *device, uint8_t address, uint16_t data) {
-  device->bus.write(device->bus.context, address, data);
+  write(device, address, data);
   wait(device, 1);
   return read(device, address) == data;
 }
@@ -66,10 +74,14 @@ int guarded(pavett_device *device, Body body) {
 extern "C" {
 
 pavett_device *pavett_open(const pavett_bus *bus) {
-  if (bus == nullptr || bus->read == nullptr || bus->write == nullptr || bus->wait == nullptr)
+  if (bus == nullptr || bus->read == nullptr || bus->write == nullptr || bus->wait == nullptr ||
+      bus->access_cycles == 0)
     return nullptr;
   auto *device = new (std::nothrow) pavett_device;
-  if (device != nullptr) device->bus = *bus;
+  if (device != nullptr) {
+    device->bus = *bus;
+    device->spent = 0;
+  }
   return device;
 }
 
@@ -106,18 +118,20 @@ int pavett_calibrate(pavett_device *device) {
   });
 }
 
+// The bound covers the status reads as well as the waits. Polling stops when the
+// next read would no longer fit, so only a bound shorter than one read is passed.
 int pavett_wait_lock(pavett_device *device, uint32_t max_ref_cycles) {
   return guarded(device, [&] {
-    uint32_t elapsed = 0;
+    const uint64_t start = device->spent;
+    const uint64_t access = device->bus.access_cycles;
     for (;;) {
       uint16_t status = read(device, kStatus);
       if (bits(status, 5, 1)) return PAVETT_CAL_FAIL;
       if (bits(status, 3, 1)) return PAVETT_OK;
-      if (elapsed >= max_ref_cycles) return PAVETT_TIMEOUT;
-      uint32_t left = max_ref_cycles - elapsed;
-      uint32_t step = left < kPollCycles ? left : kPollCycles;
-      wait(device, step);
-      elapsed += step;
+      uint64_t used = device->spent - start;
+      if (used + access > max_ref_cycles) return bits(status, 4, 1) ? PAVETT_LOST : PAVETT_TIMEOUT;
+      uint64_t room = max_ref_cycles - used - access;
+      if (room > 0) wait(device, static_cast<uint32_t>(room < kPollCycles ? room : kPollCycles));
     }
   });
 }
@@ -147,6 +161,7 @@ const char *pavett_error_text(int code) {
     case PAVETT_CAL_FAIL: return "calibration failed (cal_fail)";
     case PAVETT_BAD_ARGUMENT: return "bad argument";
     case PAVETT_REFUSED: return "write refused by the device";
+    case PAVETT_LOST: return "lock lost (lol) and not regained within the bound";
     default: return "unknown error code";
   }
 }

@@ -8,12 +8,14 @@ extern "C" {
 #endif
 
 /* Register bus of the control logic. A write must have reached its register when
-   write returns, and wait returns after the given number of reference cycles. */
+   write returns, and wait returns after the given number of reference cycles. A read
+   or a write takes up to access_cycles reference cycles, at least 1. */
 typedef struct pavett_bus {
   void *context;
   uint16_t (*read)(void *context, uint8_t address);
   void (*write)(void *context, uint8_t address, uint16_t data);
   void (*wait)(void *context, uint32_t ref_cycles);
+  uint32_t access_cycles;
 } pavett_bus;
 
 typedef struct pavett_gears {
@@ -40,7 +42,8 @@ enum {
   PAVETT_TIMEOUT = 2,
   PAVETT_CAL_FAIL = 3,
   PAVETT_BAD_ARGUMENT = 4,
-  PAVETT_REFUSED = 5
+  PAVETT_REFUSED = 5,
+  PAVETT_LOST = 6
 };
 
 typedef struct pavett_device pavett_device;

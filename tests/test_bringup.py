@@ -62,11 +62,13 @@ def test_header_compiles_as_c(built):
 
 # FAKE REGISTER BLOCK
 class FakeBlock:
-    def __init__(self, lock_after=100, fail_after=None):
+    def __init__(self, lock_after=100, fail_after=None, access=1):
         self.registers = {0: 8, 1: 0, 2: 0b100}
         self.state = 0
         self.lock = 0
+        self.lol = 0
         self.cal_fail = 0
+        self.access = access
         self.lock_after = lock_after
         self.fail_after = fail_after
         self.enabled_cycles = 0
@@ -78,13 +80,15 @@ class FakeBlock:
 
     def read(self, address):
         self.reads += 1
+        self.run(self.access)
         if address == 5:
-            return self.state | self.lock << 3 | self.cal_fail << 5
+            return self.state | self.lock << 3 | self.lol << 4 | self.cal_fail << 5
         if address == 6:
             return 40 | 17 << 6
         return self.registers.get(address, 0)
 
     def write(self, address, data):
+        self.run(self.access)
         self.writes.append((address, data))
         if address == 0 and not 6 <= data <= 9:
             return
@@ -95,6 +99,9 @@ class FakeBlock:
             self.state = 1 if self.running() else 0
 
     def wait(self, cycles):
+        self.run(cycles)
+
+    def run(self, cycles):
         for _ in range(cycles if self.running() else 0):
             self.enabled_cycles += 1
             if self.fail_after is not None and self.enabled_cycles >= self.fail_after:
@@ -104,7 +111,7 @@ class FakeBlock:
 
 
 def device_on(block, built):
-    return bringup.Device(block.read, block.write, block.wait, built / "libpavett.so")
+    return bringup.Device(block.read, block.write, block.wait, built / "libpavett.so", access_cycles=block.access)
 
 
 # CTYPES PATH
@@ -143,14 +150,41 @@ def test_timeout_and_cal_fail(built):
     block = FakeBlock(lock_after=10**6)
     with device_on(block, built) as device:
         device.calibrate()
+        before = block.enabled_cycles
         assert device.wait_lock(200) == Error.TIMEOUT
-        assert block.enabled_cycles == 201
+        assert block.enabled_cycles - before == 200, "the bound holds the reads and the waits"
+
+    block = FakeBlock(lock_after=10**6, access=3)
+    with device_on(block, built) as device:
+        device.calibrate()
+        before = block.enabled_cycles
+        assert device.wait_lock(200) == Error.TIMEOUT
+        assert 197 < block.enabled_cycles - before <= 200
 
     block = FakeBlock(lock_after=10**6, fail_after=30)
     with device_on(block, built) as device:
         device.calibrate()
         assert device.wait_lock(1000) == Error.CAL_FAIL
-        assert 30 <= block.enabled_cycles < 35
+        assert 30 <= block.enabled_cycles <= 35
+
+
+def test_lost(built):
+    block = FakeBlock(lock_after=10**6)
+    with device_on(block, built) as device:
+        device.calibrate()
+        block.lol = 1
+        before = block.enabled_cycles
+        assert device.wait_lock(100) == Error.LOST
+        assert block.enabled_cycles - before == 100
+        block.lock_after = block.enabled_cycles + 30
+        assert device.wait_lock(100) == Error.OK
+
+
+@pytest.mark.parametrize("access", [0, -1, 2**32])
+def test_bad_access_cycles(built, access):
+    block = FakeBlock()
+    with pytest.raises(ValueError, match="access_cycles"):
+        bringup.Device(block.read, block.write, block.wait, built / "libpavett.so", access_cycles=access)
 
 
 def test_calls_from_another_thread(built):

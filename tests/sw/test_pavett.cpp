@@ -17,6 +17,7 @@ struct FakeBlock {
   uint16_t control = 0b100;
   uint16_t state = 0;
   bool lock = false;
+  bool lol = false;
   bool cal_fail = false;
   bool ratio_error = false;
   uint16_t handovers = 0;
@@ -25,12 +26,15 @@ struct FakeBlock {
 
   uint32_t lock_after = 100;    // enabled cycles until lock
   uint32_t fail_after = 0;      // enabled cycles until cal_fail, 0 for never
+  uint32_t access = 1;          // cycles that a read or a write takes
   bool refuse_ratio = false;
   bool drop_gears = false;
   bool throw_on_read = false;
 
   uint32_t enabled_cycles = 0;
   uint64_t waited = 0;
+  uint64_t cycles = 0;          // every cycle that passed, waits and accesses
+  uint32_t reads = 0;
   std::vector<std::pair<uint8_t, uint16_t>> writes;
 
   bool running() const { return (control & 1) && !(control & 2); }
@@ -42,12 +46,14 @@ struct FakeBlock {
   }
 
   uint16_t status() const {
-    return static_cast<uint16_t>(state | lock << 3 | cal_fail << 5 | ratio_error << 6 |
+    return static_cast<uint16_t>(state | lock << 3 | lol << 4 | cal_fail << 5 | ratio_error << 6 |
                                  (handovers & 15) << 8);
   }
 
   uint16_t read(uint8_t address) {
     if (throw_on_read) throw std::runtime_error("bus fault");
+    reads++;
+    run(access);
     switch (address) {
       case 0: return ratio;
       case 1: return gears;
@@ -59,6 +65,7 @@ struct FakeBlock {
   }
 
   void write(uint8_t address, uint16_t data) {
+    run(access);
     writes.emplace_back(address, data);
     if (address == 0) {
       unsigned n = data & 15;
@@ -78,9 +85,14 @@ struct FakeBlock {
     }
   }
 
-  void wait(uint32_t cycles) {
-    waited += cycles;
-    for (uint32_t i = 0; i < cycles && running(); i++) {
+  void wait(uint32_t count) {
+    waited += count;
+    run(count);
+  }
+
+  void run(uint32_t count) {
+    cycles += count;
+    for (uint32_t i = 0; i < count && running(); i++) {
       enabled_cycles++;
       if (fail_after != 0 && enabled_cycles >= fail_after) {
         cal_fail = true;
@@ -106,7 +118,7 @@ void fake_wait(void *context, uint32_t cycles) {
 }
 
 pavett_bus bus_for(FakeBlock &block) {
-  return pavett_bus{&block, fake_read, fake_write, fake_wait};
+  return pavett_bus{&block, fake_read, fake_write, fake_wait, block.access};
 }
 
 // CHECKS
@@ -201,8 +213,8 @@ void test_lock() {
   uint64_t before = block.waited;
   int result = pavett_wait_lock(device, 1000);
   check(result == PAVETT_OK, "lock after 100 cycles");
-  check(block.enabled_cycles >= 100 && block.enabled_cycles < 105, "lock seen within a poll");
-  check(block.waited - before < 105, "no waiting past lock");
+  check(block.enabled_cycles >= 100 && block.enabled_cycles <= 105, "lock seen within a poll");
+  check(block.waited - before < 100, "no waiting past lock, reads counted");
 
   pavett_status_word status{};
   check(pavett_read_status(device, &status) == PAVETT_OK, "status read");
@@ -233,17 +245,59 @@ void test_timeout() {
   pavett_device *device = pavett_open(&bus);
   pavett_calibrate(device);
 
-  uint64_t before = block.waited;
+  uint64_t before = block.cycles;
+  uint64_t waited = block.waited;
+  uint32_t reads = block.reads;
   check(pavett_wait_lock(device, 200) == PAVETT_TIMEOUT, "no lock within 200 cycles");
-  check(block.waited - before == 200, "timeout waits exactly the bound");
+  check(block.cycles - before == 200, "timeout spends exactly the bound, reads included");
+  check(block.reads - reads == 41 && block.waited - waited == 159, "41 reads and 159 cycles of waits");
 
-  before = block.waited;
+  before = block.cycles;
+  waited = block.waited;
   check(pavett_wait_lock(device, 0) == PAVETT_TIMEOUT, "zero bound times out");
-  check(block.waited == before, "zero bound waits nothing");
+  check(block.cycles - before == 1 && block.waited == waited, "zero bound reads once and waits nothing");
 
-  before = block.waited;
+  before = block.cycles;
   check(pavett_wait_lock(device, 7) == PAVETT_TIMEOUT, "bound not a multiple of the poll");
-  check(block.waited - before == 7, "odd bound waited exactly");
+  check(block.cycles - before == 7, "odd bound spent exactly");
+  pavett_close(device);
+}
+
+void test_slow_bus() {
+  FakeBlock block;
+  block.lock_after = 100000;
+  block.access = 3;
+  pavett_bus bus = bus_for(block);
+  pavett_device *device = pavett_open(&bus);
+  pavett_calibrate(device);
+  uint64_t before = block.cycles;
+  check(pavett_wait_lock(device, 200) == PAVETT_TIMEOUT, "slow bus times out");
+  uint64_t spent = block.cycles - before;
+  check(spent <= 200 && spent > 197, "slow bus stays within one read of the bound");
+
+  FakeBlock zero;
+  zero.access = 0;
+  pavett_bus zero_bus = bus_for(zero);
+  check(pavett_open(&zero_bus) == nullptr, "a bus of zero access cycles is refused");
+  pavett_close(device);
+}
+
+void test_lost() {
+  FakeBlock block;
+  block.lock_after = 100000;
+  pavett_bus bus = bus_for(block);
+  pavett_device *device = pavett_open(&bus);
+  pavett_calibrate(device);
+  block.lol = true;
+  uint64_t before = block.cycles;
+  check(pavett_wait_lock(device, 100) == PAVETT_LOST, "lol without lock is lost");
+  check(block.cycles - before == 100, "lost only at the bound");
+
+  block.lock_after = block.enabled_cycles + 40;
+  check(pavett_wait_lock(device, 100) == PAVETT_OK, "a relock within the bound is ok, lol still set");
+
+  block.cal_fail = true;
+  check(pavett_wait_lock(device, 100) == PAVETT_CAL_FAIL, "cal_fail outranks lol and lock");
   pavett_close(device);
 }
 
@@ -255,7 +309,7 @@ void test_cal_fail() {
   pavett_device *device = pavett_open(&bus);
   pavett_calibrate(device);
   check(pavett_wait_lock(device, 1000) == PAVETT_CAL_FAIL, "cal_fail reported");
-  check(block.enabled_cycles >= 50 && block.enabled_cycles < 55, "cal_fail seen within a poll");
+  check(block.enabled_cycles >= 50 && block.enabled_cycles <= 55, "cal_fail seen within a poll");
 
   FakeBlock both;
   both.lock = true;
@@ -271,6 +325,7 @@ void test_status_decode() {
   FakeBlock block;
   block.state = 4;
   block.lock = true;
+  block.lol = true;
   block.ratio_error = true;
   block.handovers = 11;
   block.band = 45;
@@ -281,7 +336,7 @@ void test_status_decode() {
   std::memset(&status, 0xaa, sizeof status);
   check(pavett_read_status(device, &status) == PAVETT_OK, "status decode returns ok");
   check(status.state == 4, "state field");
-  check(status.lock == 1 && status.lol == 0 && status.cal_fail == 0, "flag fields");
+  check(status.lock == 1 && status.lol == 1 && status.cal_fail == 0, "flag fields");
   check(status.ratio_error == 1, "ratio_error field");
   check(status.handovers == 11, "hand-over field");
   check(status.band == 45 && status.fine == 19, "band and fine fields");
@@ -345,7 +400,7 @@ void test_two_devices() {
 
 void test_error_texts() {
   const int codes[] = {PAVETT_OK, PAVETT_BAD_RATIO, PAVETT_TIMEOUT, PAVETT_CAL_FAIL,
-                       PAVETT_BAD_ARGUMENT, PAVETT_REFUSED};
+                       PAVETT_BAD_ARGUMENT, PAVETT_REFUSED, PAVETT_LOST};
   std::vector<std::string> texts;
   for (int code : codes) {
     const char *text = pavett_error_text(code);
@@ -361,6 +416,7 @@ void test_error_texts() {
         "bad ratio text names the range");
   check(std::string(pavett_error_text(PAVETT_CAL_FAIL)).find("cal_fail") != std::string::npos,
         "cal_fail text");
+  check(std::string(pavett_error_text(PAVETT_LOST)).find("lol") != std::string::npos, "lost text");
   check(std::string(pavett_error_text(99)) == "unknown error code", "unknown code");
   check(std::string(pavett_error_text(-1)) == "unknown error code", "negative code");
 }
@@ -369,7 +425,7 @@ void test_error_texts() {
 
 int main() {
   check(PAVETT_OK == 0 && PAVETT_BAD_RATIO == 1 && PAVETT_TIMEOUT == 2 && PAVETT_CAL_FAIL == 3 &&
-            PAVETT_BAD_ARGUMENT == 4 && PAVETT_REFUSED == 5,
+            PAVETT_BAD_ARGUMENT == 4 && PAVETT_REFUSED == 5 && PAVETT_LOST == 6,
         "code values");
   test_good_ratio();
   test_bad_ratio();
@@ -378,6 +434,8 @@ int main() {
   test_lock();
   test_calibrate_restarts();
   test_timeout();
+  test_slow_bus();
+  test_lost();
   test_cal_fail();
   test_status_decode();
   test_null_arguments();
