@@ -486,11 +486,31 @@ def _case_plan(name):
 
 
 # SCENARIOS
+EVENT_EXPECTATIONS = {"held": bool, "lock_within": int}      # per event
+FINAL_EXPECTATIONS = {"lock": bool, "lol": bool, "cal_fail": bool}
+
+
+def _expectations(table, kinds, where):
+    if not isinstance(table, dict):
+        raise CosimError(f"{where}: expect must be a table")
+    unknown = set(table) - set(kinds)
+    if unknown:
+        raise CosimError(f"{where}: unknown expectations {sorted(unknown)}")
+    for key, value in table.items():
+        # bool is an int in Python, so the two are told apart here
+        if type(value) is not kinds[key] or (kinds[key] is int and value <= 0):
+            raise CosimError(f"{where}: expectation {key} = {value!r} is no {kinds[key].__name__}"
+                             + (" above 0" if kinds[key] is int else ""))
+    if table.get("held") and "lock_within" in table:
+        raise CosimError(f"{where}: held and lock_within exclude each other")
+    return dict(table)
+
+
 def load_scenario(path):
     path = Path(path)
     with open(path, "rb") as handle:
         scenario = tomllib.load(handle)
-    known = {"corner", "params", "n", "seed", "cycles", "event"}
+    known = {"corner", "params", "n", "seed", "cycles", "event", "expect"}
     unknown = set(scenario) - known
     if unknown:
         raise CosimError(f"{path}: unknown keys {sorted(unknown)}")
@@ -504,17 +524,59 @@ def load_scenario(path):
         raise CosimError(f"{path}: cycles must be a positive whole number")
     events = scenario.get("event", [])
     actions = {"calibrate": set(), "ratio": {"value"}, "delay": {"seconds"}, "scale": {"factor"},
-               "drift": {"per_cycle", "cycles"}, "slip": {"ring_cycles"}}
+               "drift": {"per_cycle", "cycles"}, "slip": {"ring_cycles"}, "reference": {"ppm", "cycles"}}
     for event in events:
         action = event.get("action")
         if action not in actions or not isinstance(event.get("cycle"), int):
             raise CosimError(f"{path}: bad event {event}")
         missing = actions[action] - set(event)
-        extra = set(event) - actions[action] - {"action", "cycle"}
+        extra = set(event) - actions[action] - {"action", "cycle", "expect"}
         if missing or extra:
             raise CosimError(f"{path}: event {event} misses {sorted(missing)} or has {sorted(extra)}")
+        if action == "reference" and (not isinstance(event["ppm"], (int, float)) or isinstance(event["ppm"], bool)
+                                      or not abs(event["ppm"]) < 1e5 or type(event["cycles"]) is not int
+                                      or event["cycles"] <= 0):
+            raise CosimError(f"{path}: reference event {event} needs a ppm under 1e5 and whole cycles above 0")
+        event["expect"] = _expectations(event.get("expect", {}), EVENT_EXPECTATIONS,
+                                        f"{path}, {action} at cycle {event['cycle']}")
+    expect = _expectations(scenario.get("expect", {}), FINAL_EXPECTATIONS, f"{path}")
     return dict(params=str(params), n=int(scenario.get("n", 8)), seed=int(scenario.get("seed", 1)),
-                cycles=scenario["cycles"], events=sorted(events, key=lambda event: event["cycle"]))
+                cycles=scenario["cycles"], events=sorted(events, key=lambda event: event["cycle"]),
+                expect=expect)
+
+
+def reference_offset(fraction, cycles):
+    """A hook that offsets the reference frequency by fraction for cycles cycles, then sets it back."""
+    left = [cycles]
+
+    def hook(harness):
+        if left[0] == cycles:
+            harness.loop.offset_reference(fraction)
+        if left[0] == 0:
+            harness.loop.offset_reference(0.0)
+            harness.hooks.remove(hook)
+        left[0] -= 1
+    return hook
+
+
+def judge(scenario, events, last):
+    """(met, text) for every expectation of a scenario, from its event records and last sample."""
+    verdicts = []
+    for event, record in zip(scenario["events"], events):
+        label = f"{record['action']} at cycle {record['cycle']}"
+        expect = event.get("expect", {})
+        if "held" in expect:
+            verdicts.append((record["held"] == expect["held"],
+                             f"{label}: lock {'held' if record['held'] else 'not held'}, "
+                             f"{'held' if expect['held'] else 'not held'} expected"))
+        if "lock_within" in expect:
+            cycles = record["lock_cycles"]
+            verdicts.append((cycles is not None and cycles <= expect["lock_within"],
+                             f"{label}: lock after {cycles} cycles, within {expect['lock_within']} expected"))
+    for name, wanted in scenario["expect"].items():
+        value = bool(getattr(last, name))
+        verdicts.append((value == wanted, f"final {name} {int(value)}, {int(wanted)} expected"))
+    return verdicts
 
 
 async def play_scenario(harness, scenario):
@@ -537,6 +599,8 @@ async def play_scenario(harness, scenario):
             harness.hooks.append(drift(event["per_cycle"], event["cycles"]))
         elif action == "slip":
             harness.loop.slip(ring_cycles=event["ring_cycles"])
+        elif action == "reference":
+            harness.hooks.append(reference_offset(event["ppm"] * 1e-6, event["cycles"]))
         timed.append((action, start))
     if harness.cycle < scenario["cycles"]:
         await harness.tick(scenario["cycles"] - harness.cycle)
@@ -549,7 +613,11 @@ async def play_scenario(harness, scenario):
         cycles = None if held or not span else lock_time(span, 0)
         events.append(dict(action=action, cycle=start, held=held, lock_cycles=cycles))
     last = harness.last
+    verdicts = judge(scenario, events, last)
+    for met, text in verdicts:
+        harness.check(met, text)
     return harness.result(events=events, state_name=STATE_NAMES[last.state] if last.state < 6 else "?",
+                          expectations=len(verdicts), expectations_met=sum(met for met, _ in verdicts),
                           handovers=(await harness.read(STATUS)) >> 8 & 0xF,
                           longest_run=harness.longest_normal_run())
 

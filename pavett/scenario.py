@@ -22,8 +22,23 @@ def describe(name, result):
     lines.append(f"  final state {result['state_name']}, lock {result['lock']}, lol {result['lol']}, "
                  f"cal_fail {result['cal_fail']}, band {result['band']}, fine {result['fine']}, "
                  f"hand-overs {result['handovers']}, longest run {result['longest_run']}")
+    if result.get("expectations"):
+        lines.append(f"  expectations met: {result['expectations_met']} of {result['expectations']}")
+    else:
+        lines.append("  no expectations stated")
     lines += [f"  check failed: {text}" for text in result.get("failed", [])]
     return lines
+
+
+def verdict(result, cycles):
+    """Why a finished or failed run exits non-zero, or None when it passes."""
+    if result.get("error"):
+        return f"did not finish ({result['error']})"
+    if result.get("cycles", 0) < cycles:
+        return f"stopped at cycle {result.get('cycles', 0)} of {cycles}"
+    if not result.get("passed") or result.get("checks_failed"):
+        return f"{result.get('checks_failed', 1)} checks failed"
+    return None
 
 
 def main(argv=None):
@@ -36,13 +51,16 @@ def main(argv=None):
     for path in arguments.scenario:
         name = Path(path).stem
         try:
+            cycles = cosim.load_scenario(path)["cycles"]
             result = cosim.run_scenario(path, Path(arguments.folder) / name)
-        except (cosim.CosimError, OSError) as error:
+        except (cosim.CosimError, OSError, ValueError) as error:
             print(f"scenario {name} cannot run: {error}", file=sys.stderr)
             status = 1
             continue
         print("\n".join(describe(name, result)))
-        if result.get("error"):
+        failure = verdict(result, cycles)
+        if failure:
+            print(f"scenario {name} FAILED: {failure}", file=sys.stderr)
             status = 1
     return status
 
