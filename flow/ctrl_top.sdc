@@ -53,7 +53,9 @@ set_multicycle_path -hold 1 -from [get_ports {cnt[*]}]
 
 # Register bus and reset: a host register clocked on the rising edge of ref_clk
 # beside the block. The bus is sampled at the falling edge, and the host takes 40%
-# of that half period.
+# of that half period. rst_n reaches only the two flops of the reset synchroniser,
+# whose recovery and removal checks take the same budget. The synchronised reset
+# is a register output, timed into every register like any other falling-edge path.
 set bus_inputs [get_ports [list {bus_addr[*]} {bus_wdata[*]} bus_write rst_n]]
 set_input_delay -clock ref_clk -max 500 $bus_inputs
 set_input_delay -clock ref_clk -min 0 $bus_inputs
