@@ -263,3 +263,47 @@ Model
 - **Locked run aimed 20 ps off.** The run was aimed from the reference input's
   mid-swing, 20 ps after the programmed edge. The delay is now measured from the
   programmed edge, with a probe pulse that carries the detector's load.
+
+Logic after the first release
+-----------------------------
+
+Runs are the logic bench and the unit cases of the RTL in Icarus, closed around the
+model with the committed corner figures (model), unless named otherwise.
+
+- **Count window ran through a write of N.** A write of N during a search restarted
+  the search but not its count window, so the first step read a count that spanned
+  the old band and the new one. With the window left running (the planted fault
+  ``window_through_ratio_write``), N = 9 and then N = 6 at tt gave no lock within
+  1200 cycles of the second write at gaps of 50, 100 and 200 cycles, with cal_fail,
+  and 983 cycles at 150. The write now restarts the window at the same edge as the
+  search, and the relock after the second write is 563 cycles at gaps of 20 to 200.
+- **Write of N just before the search ended.** The search start was a register, so a
+  write that reached the sequencer one cycle before the search's result let the
+  result through, and the sequencer acquired on the old band while a new search ran.
+  The start is now combinational, and the write wins over the result.
+- **Write of N in manual mode kept lol and cal_fail.** The manual branch of the
+  sequencer ignored the write. It now clears both flags and the failure history.
+- **Failures alternating between two bands never set cal_fail.** The history held only
+  the last failed band, so A, B, A, B ran on without end. It now holds two.
+- **Band ends never used codes 0 to 3 and 60 to 63.** An end code in band 0 or 63 was
+  taken as a step past the end and failed at once. A first mend failed only when the
+  integral reached 0 or 63, but a ring that needed code 61.5 in band 63 (ff_cold,
+  N = 6) still failed: in the high gear the proportional step of 7 is clipped at 63,
+  so the pull-in drives the integral to the end. End codes in band 0 and 63 now step
+  nothing, and a ring beyond the range fails through the loss rules and the history.
+- **No reset synchroniser.** rst_n reset every register directly, so its release
+  could fall near a clock edge. Two flops now release it on the falling edge. The
+  lock deck's wrapper then lost its first preset write, so it gives two idle write
+  clocks first, and its write clock went from 400 to 300 ps to keep the end of the
+  divider reset at 2.5 ns.
+- **Unit cases broken by the ten-bit count.** After the model began to return single
+  ring cycles, the table model of the unit cases still returned pairs, which the
+  harness halved for the nine-bit port, and 16 of 18 unit cases failed. The table
+  model now returns single cycles.
+- **Bring-up wait overran its bound.** ``pavett_wait_lock`` counted only its waits,
+  so with one status read per 4-cycle poll, at a cycle a read, a bound of 200 cycles took 251. Reads now
+  count, and a loss of lock that is not regained within the bound returns
+  ``PAVETT_LOST`` instead of a timeout.
+- **Scenario command always passed.** ``python3 -m pavett.scenario`` exited 0 whenever
+  a scenario ran. Scenario files now state their expectations, and the command exits
+  non-zero when one is not met or the run stops short.

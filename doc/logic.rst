@@ -39,7 +39,7 @@ Ports
      - reference clock; every register moves on its falling edge
    * - ``rst_n``
      - in
-     - asynchronous reset, active low
+     - reset, active low, asserted at once and released through a two-flop synchroniser
    * - ``early``
      - in
      - 1 when ``div_clk`` is ahead of the reference
@@ -115,9 +115,9 @@ Registers
      - 0
 
 A write to RATIO whose value is not 6 to 9 is refused: N is kept and ratio_error is
-set. A valid write clears ratio_error, lol, cal_fail and the failure history, and
-restarts the sequence at the band search when the logic is enabled and not in
-manual mode. The proportional steps are whole fine units. An integral step of
+set. A valid write clears ratio_error, lol, cal_fail and the failure history, in
+manual mode too, and restarts the band search and its count window when the logic
+is enabled and not in manual mode. The proportional steps are whole fine units. An integral step of
 ``ki`` is 2^ki fraction LSBs, so ki = 10 is one fine unit and larger values are
 held at one unit.
 
@@ -205,11 +205,10 @@ an unbroken run. The limit of 48 keeps a margin of two over normal operation.
 
 A loss of lock after lock clears lock, sets lol and restarts the band search. Before
 lock, a loss of lock, or no change of decision within the acquire slot, is a failed
-attempt that restarts the band search. A second failed attempt on the band that the
-search kept for the first, with no lock between, sets cal_fail. So does a search
-whose kept count is more than 8% from 16 N, and a band step past band 0 or 63. The
-history is cleared by every lock and every valid write of N. lol and cal_fail stay
-set until a valid write of N or until the logic is disabled.
+attempt that restarts the band search. A failed attempt on a band that one of the
+last two failed attempts was on sets cal_fail (see the failure history below). So
+does a search whose kept count is more than 8% from 16 N. lol and cal_fail stay set
+until a valid write of N or until the logic is disabled.
 
 Manual mode
 -----------
@@ -220,3 +219,98 @@ the FRACTION on entry and on every write of CONTROL, MANUAL or FRACTION, one cyc
 after the write. The held state runs its own gear (low gear in track and inject),
 the windows run in search, acquire, track and inject, and lock and lol work as
 in the automatic sequence. Injection needs CONTROL.inject_allowed as well.
+
+Write of N
+----------
+
+A valid write of RATIO reaches the sequencer one falling edge after the bus write,
+and at that edge the sequencer enters SEARCH, ``band_search`` restarts at band 32
+and ``count_window`` drops the window in progress. The search's start is a
+combinational output of the sequencer, not a register, so no edge lies between the
+state change and the restart. This holds in every state: in SEARCH, at the edge
+where the search would have ended (the write takes priority over the search's
+result), in ACQUIRE, TRACK, INJECT and FAIL. The first window of the new search
+starts from a count read three edges after the restart, with ``cnt_en`` low in
+between, so no window holds ring cycles of two bands or two values of N.
+
+Before this, the window kept running through a write made during a search, and the
+first step of the new search read a count that mixed two bands. At tt a write of
+N = 9 followed by N = 6 70 to 200 cycles later ended in FAIL with cal_fail, and a
+write one cycle before the search ended let the sequencer acquire on the old band.
+With the restart the relock after the second write takes 563 cycles (1.41 us) at
+gaps of 20, 50, 100, 150 and 200 cycles (model at tt, RTL in Icarus, logic bench
+case ``two_ratio_writes_at_five_gaps``).
+
+In manual mode a write of N changes N, clears lol, cal_fail and the failure history,
+restarts the count window and leaves the held state as it is.
+
+Failure history
+---------------
+
+The sequencer remembers the bands of the last two failed attempts. A failed attempt
+on a band that either of them was on, with no lock since, sets cal_fail and ends in
+FAIL. Otherwise the band is pushed into the history, the older entry drops out, and
+the search runs again. This catches a loop that fails on the same band twice in a
+row and one that alternates between two bands (A, B, A). Three different bands in a
+row (A, B, C) are allowed a fourth attempt, which fails if it lands on B or C.
+
+The history is cleared by every lock, every valid write of N (in manual mode too)
+and by disabling the logic, so a one-off disturbance that costs a relock never
+sets cal_fail.
+
+Band ends
+---------
+
+In band 0 a fine code of 4 or below cannot step the band down, and in band 63 a code
+of 59 or above cannot step it up, so there the code runs on to 0 or 63 and the
+loop keeps its state. Lock may also qualify with the code in that end range, in
+band 0 and band 63 only. A ring that needs a code beyond the range is caught by the
+loss rules: the decision stays one-sided through acquire, or from track on the run
+of equal decisions exceeds its limit, and the second failed attempt on the same band
+sets cal_fail.
+
+We do not fail at the first end code, because in the high gear the proportional
+step is clipped at the end of the range, which drives the integral to the end during
+an ordinary pull-in near it. In the logic bench a ring locked at code 48 in band 63
+(ff_cold, N = 6) kept lock while a drift moved its balance to code 61.5 (codes up
+to 62 used), and failed only after a further drift past 63. The same holds at band
+0 and N = 9, with codes down to 2 used.
+
+Reset synchroniser
+------------------
+
+``rst_n`` clears the two flops of the synchroniser in ``ctrl_top`` and, through
+them, every register of the logic at once. Its release passes through the two flops
+on falling edges of ``ref_clk``: the registers leave reset at the second falling
+edge after ``rst_n`` rises, and the first bus write that is taken is the one sampled
+at the third. A write at the first or second edge is lost. A host or testbench must
+therefore give the logic two falling clock edges after the release before its first
+write (the cocotb harness waits two cycles, the lock deck's wrapper gives two idle
+write clocks).
+
+Bring-up wait
+-------------
+
+``pavett_wait_lock`` polls STATUS every 4 reference cycles until lock, cal_fail or
+the bound. The bound counts every cycle the call spends, the status reads as well
+as the waits: each read counts as the bus's ``access_cycles`` (at least 1, given by
+the caller in ``pavett_bus``), and the call stops when the next read would no longer
+fit. A bound shorter than one read still makes one read.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Outcome
+     - Code
+   * - lock seen at a poll
+     - ``PAVETT_OK``
+   * - cal_fail seen at a poll, with or without lock
+     - ``PAVETT_CAL_FAIL``
+   * - bound reached with lol set and lock low
+     - ``PAVETT_LOST``
+   * - bound reached with lol and lock low
+     - ``PAVETT_TIMEOUT``
+
+lol stays set until a write of N, so after a loss of lock the call still waits for
+the relock the sequencer starts by itself, and returns ``PAVETT_OK`` if it comes
+within the bound.
