@@ -23,10 +23,10 @@ SEQUENTIAL_CELL = re.compile(r"^(DFF|SDF|DHL|DLL)\w*_ASAP7_75t_(R|L|SL)$")
 # Icarus reads no escaped instance names and runs no timing checks.
 CLOCK_TO_Q_NS = 0.001
 
-# Every case of the logic bench (16, about 48,000 reference cycles) is rerun on the
+# Every case of the logic bench (21, about 68,000 reference cycles) is rerun on the
 # netlist and once more on the RTL for a record by record comparison. The whole rerun
-# takes 1.6 to 1.7 CPU minutes on the synthesis and routed netlists of ctrl_top, well
-# inside its budget of 10, so no case is left out.
+# takes 2.1 CPU minutes on the routed netlist of ctrl_top, well inside its budget of
+# 10, so no case is left out.
 
 # Activity for the power report: the first 200 reference cycles with lock and
 # inj_en high in hold_lock_tt (N = 8, 3.2 GHz).
