@@ -400,6 +400,42 @@ class Loop:
                 - self.t_ref)
 
 
+# HOLD RANGE
+def correction_extremes(params, n):
+    """Largest and smallest injection correction at ratio n, in seconds.
+
+    The response at an unmeasured ratio is a blend of its neighbours' tables, which is linear
+    between their offsets and their clamps, so the extremes lie among those points.
+    """
+    if n not in RATIOS:
+        raise ValueError(f"N must be 6 to 9, got {n}")
+    tables = [params.injection, *params.injection_by_n.values()]
+    points = set()
+    for table in tables:
+        points.update(float(offset) for offset in table.offset_s)
+        points.update((-table.half_period_s / 2, table.half_period_s / 2))
+    corrections = [params.correction_s(n, offset) for offset in sorted(points)]
+    return max(corrections), min(corrections)
+
+
+def hold_range(params, n):
+    """Largest frequency offsets of the free-running ring that the injection holds at ratio n.
+
+    Returns (slow, fast) as fractions of N x f_ref. A ring slow by s drifts late by
+    T s / (1 - s) a reference period and needs that much positive correction, a ring fast by
+    s needs T s / (1 + s) negative, so the table's extremes bound the two directions.
+    """
+    largest, smallest = correction_extremes(params, n)
+    period = 1 / params.f_ref
+    if not largest > 0:
+        raise ValueError(f"the injection table at N = {n} never corrects a slow ring")
+    if not smallest < 0:
+        raise ValueError(f"the injection table at N = {n} never corrects a fast ring")
+    if max(largest, -smallest) >= period:
+        raise ValueError(f"the injection table at N = {n} corrects by a whole reference period")
+    return largest / (period + largest), -smallest / (period + smallest)
+
+
 # STEP RESPONSE
 def step_mismatch_pct(model_errors, transistor_errors, step_s, pre_cycles=4):
     """Largest difference between two phase-step responses, as a percentage of the step.

@@ -325,6 +325,90 @@ def test_dither_jump():
     assert model.dither_jump_s(-0.002) == pytest.approx(2.5 * PS)
 
 
+# HOLD RANGE
+def lopsided_table(positive=1.5, half=HALF):
+    """The tanh table with its positive corrections scaled, so the two directions differ."""
+    table = tanh_table(half=half)
+    correction = np.array(table["correction_s"])
+    table["correction_s"] = np.where(correction > 0, positive * correction, correction).tolist()
+    return table
+
+
+def unwrapped_errors(params_, n, start_scale, factor, cycles=3000):
+    """Error of the injected loop, no logic, after a ring step by factor; unwrapped over N periods."""
+    loop = model.Loop(params_, n=n, seed=1)
+    loop.error_s = 0.0
+    loop.scale_frequency(start_scale)
+    for _ in range(200):
+        loop.cycle(20, 32, 1, 0, 1, n - 6)
+    loop.scale_frequency(factor)
+    errors = []
+    for _ in range(cycles):
+        loop.cycle(20, 32, 1, 0, 1, n - 6)
+        errors.append(loop.error_s)
+    span = n / loop.ring_hz
+    steps = (np.diff(errors) + span / 2) % span - span / 2
+    return np.concatenate([[0.0], np.cumsum(steps)])
+
+
+def slipped(params_, n, factor, start_scale=1.0):
+    errors = unwrapped_errors(params_, n, start_scale, factor)
+    return np.ptp(errors) > HALF / 2
+
+
+def test_hold_range_known_answer():
+    corner = params(injection=lopsided_table())
+    largest, smallest = model.correction_extremes(corner, 8)
+    table = lopsided_table()
+    assert largest == pytest.approx(max(table["correction_s"]))
+    assert smallest == pytest.approx(min(table["correction_s"]))
+    slow, fast = model.hold_range(corner, 8)
+    assert slow == pytest.approx(largest / (T_REF + largest))
+    assert fast == pytest.approx(-smallest / (T_REF + smallest))
+    # 1.5 times the positive side: the slow direction holds more
+    assert slow == pytest.approx(1.5 * fast, rel=0.01)
+    assert 0.0015 < fast < 0.0017
+
+
+@pytest.mark.parametrize("direction", ["slow", "fast"])
+def test_hold_range_in_the_sampled_loop(direction):
+    corner = params(injection=lopsided_table())
+    slow, fast = model.hold_range(corner, 8)
+    reach = slow if direction == "slow" else fast
+    sign = -1 if direction == "slow" else 1
+    assert not slipped(corner, 8, 1 + sign * 0.99 * reach)
+    assert slipped(corner, 8, 1 + sign * 1.01 * reach)
+
+
+def test_hold_range_at_n7_blends_its_neighbours():
+    six = lopsided_table(positive=2.0, half=1 / (6 * model.F_REF) / 2)
+    eight = lopsided_table(positive=1.0)
+    corner = params(injection=eight, injection_by_n={"6": six, "8": eight})
+    dense = [corner.correction_s(7, offset) for offset in np.linspace(-HALF, HALF, 20001)]
+    largest, smallest = model.correction_extremes(corner, 7)
+    assert largest == pytest.approx(max(dense), rel=1e-4)
+    assert smallest == pytest.approx(min(dense), rel=1e-4)
+    assert model.correction_extremes(corner, 6)[0] == pytest.approx(max(six["correction_s"]))
+    slow, fast = model.hold_range(corner, 7)
+    seven = 7 / 8                       # band 20 at fine 32 runs at 8 x f_ref
+    assert not slipped(corner, 7, 1 - 0.99 * slow, seven)
+    assert slipped(corner, 7, 1 - 1.01 * slow, seven)
+    assert not slipped(corner, 7, 1 + 0.99 * fast, seven)
+    assert slipped(corner, 7, 1 + 1.01 * fast, seven)
+
+
+def test_hold_range_refuses_a_one_sided_table():
+    table = tanh_table()
+    positive = dict(table, correction_s=[abs(value) for value in table["correction_s"]])
+    with pytest.raises(ValueError, match="fast ring"):
+        model.hold_range(params(injection=positive), 8)
+    negative = dict(table, correction_s=[-abs(value) for value in table["correction_s"]])
+    with pytest.raises(ValueError, match="slow ring"):
+        model.hold_range(params(injection=negative), 8)
+    with pytest.raises(ValueError, match="N must be"):
+        model.hold_range(params(), 10)
+
+
 # CORNER FILES
 def test_corner_files_load():
     paths = sorted(CASES.glob("corner_*.json"))
