@@ -54,6 +54,14 @@ def run_limit(path=ROOT / "rtl" / "ctrl_top.sv"):
     return int(found[0])
 
 
+def acquire_slot(path=ROOT / "rtl" / "sequencer.sv"):
+    """ACQUIRE_CYCLES of the sequencer: the acquire state's slot in reference cycles."""
+    found = re.findall(r"localparam int ACQUIRE_CYCLES\s*=\s*(\d+);", Path(path).read_text())
+    if len(found) != 1:
+        raise CosimError(f"no single ACQUIRE_CYCLES in {path}")
+    return int(found[0])
+
+
 # MEASUREMENTS
 def _binary(values, name):
     values = list(values)
@@ -106,6 +114,45 @@ def windows_in(states, wanted):
             spans.append((start, index))
             start = None
     return spans
+
+
+# Acquire has settled once the bang-bang loop dithers about its balance. A pull-in gives
+# one-sided runs of 20 to 90 cycles, the high gear's dither runs of 1 to 3.
+SETTLE_RUN = 4
+SETTLE_CHANGES = 8
+
+
+def settle_cycle(decisions, longest=SETTLE_RUN, changes=SETTLE_CHANGES):
+    """First cycle that starts a run of decisions after which no run is longer than longest
+    and the decision changes at least changes times; None when there is none."""
+    decisions = _binary(decisions, "decisions")
+    starts = [index for index in range(len(decisions))
+              if index == 0 or decisions[index] != decisions[index - 1]]
+    ends = starts[1:] + [len(decisions)]
+    settled = None
+    for start, end in reversed(list(zip(starts, ends))):
+        if end - start > longest:
+            break
+        settled = start
+    if settled is None:
+        return None
+    if sum(1 for start in starts if start > settled) < changes:
+        return None
+    return settled
+
+
+def acquire_settling(states, decisions, start=0):
+    """Settle cycle of each acquire span from start on, counted from the span's first cycle.
+
+    Returns a list with None for a span that never settled."""
+    states = list(states)
+    decisions = list(decisions)
+    if len(states) != len(decisions):
+        raise ValueError(f"{len(states)} states against {len(decisions)} decisions")
+    if not 0 <= start <= len(states):
+        raise ValueError(f"start {start} outside {len(states)} samples")
+    spans = [(first + start, stop + start) for first, stop in windows_in(states[start:], {ACQUIRE})]
+    return [settle_cycle(decisions[first:stop]) for first, stop in spans]
 
 
 def gain(reference, response, cycles_per_period):
@@ -443,17 +490,40 @@ async def bring_up(harness, n, gears=None):
     return enable_writes[-1]
 
 
-async def cold_start(harness, n, limit=COLD_START_CYCLES + 400):
+def worst_residue(harness, n):
+    """Scales the ring to leave the largest search residue at N; the scale and the residue."""
+    params = harness.params
+    scale, units = worst_residue_scale(params.band_hz, params.fine_per_unit, n)
+    harness.loop.scale_frequency(scale)
+    return scale, units
+
+
+def settling_figures(harness, start, slot):
+    """Worst acquire settle cycle from start on, with its check against the slot."""
+    settles = acquire_settling(harness.column("state"), harness.column("early"), start)
+    unsettled = sum(settle is None for settle in settles)
+    worst = None if unsettled or not settles else max(settles)
+    harness.check(settles and not unsettled and worst <= slot,
+                  f"acquire settled within its slot of {slot} cycles in each of its "
+                  f"{len(settles)} spans (worst {worst}, {unsettled} unsettled)")
+    return dict(acquire_cycles=worst, acquire_spans=len(settles), acquire_slot=slot)
+
+
+async def cold_start(harness, n, worst=False, limit=COLD_START_CYCLES + 400):
+    scale, units = worst_residue(harness, n) if worst else (1.0, None)
     start = await bring_up(harness, n)
     code = await harness.call("wait_lock", limit)
     cycles = lock_time(harness.column("lock"), start)
     harness.check(code == 0, f"wait_lock returned {code}")
     harness.check(cycles is not None and cycles <= COLD_START_CYCLES,
                   f"cold start at N = {n} locked in {cycles} cycles (limit {COLD_START_CYCLES})")
-    return harness.result(lock_cycles=cycles, lock_us=None if cycles is None else cycles * T_REF * 1e6)
+    return harness.result(lock_cycles=cycles, lock_us=None if cycles is None else cycles * T_REF * 1e6,
+                          scale=scale, residue_units=units,
+                          **settling_figures(harness, start, acquire_slot()))
 
 
-async def relock(harness, n, start_n, hold=200, limit=RELOCK_CYCLES + 400):
+async def relock(harness, n, start_n, worst=False, hold=200, limit=RELOCK_CYCLES + 400):
+    scale, units = worst_residue(harness, n) if worst else (1.0, None)
     await bring_up(harness, start_n)
     code = await harness.call("wait_lock", COLD_START_CYCLES + 400)
     harness.check(code == 0, f"first lock at N = {start_n}")
@@ -467,19 +537,32 @@ async def relock(harness, n, start_n, hold=200, limit=RELOCK_CYCLES + 400):
     harness.check(cycles is not None and cycles <= RELOCK_CYCLES,
                   f"relock from N = {start_n} to {n} in {cycles} cycles (limit {RELOCK_CYCLES})")
     harness.check(not harness.last.cal_fail, "no cal_fail after the relock")
-    return harness.result(lock_cycles=cycles, lock_us=None if cycles is None else cycles * T_REF * 1e6)
+    return harness.result(lock_cycles=cycles, lock_us=None if cycles is None else cycles * T_REF * 1e6,
+                          scale=scale, residue_units=units,
+                          **settling_figures(harness, start, acquire_slot()))
+
+
+CASE_NAME = re.compile(r"(cold_start|relock)(_worst)?_n([6-9])(?:_s([1-9]\d*))?")
 
 
 def _case_plan(name):
-    """cold_start_nN or relock_nN (relock from N + 1, or from 8 for N = 9)."""
-    kind, _, ratio = name.rpartition("_n")
-    if kind not in ("cold_start", "relock") or not ratio.isdigit() or not 6 <= int(ratio) <= 9:
-        raise CosimError(f"unknown case {name}: use cold_start_nN or relock_nN with N = 6 to 9")
-    n = int(ratio)
+    """(N to start at, seed, the case's coroutine) of a model-bench case.
+
+    Names are cold_start_nN or relock_nN (relock from N + 1, or from 8 for N = 9), with
+    _worst after the kind for the ring scaled to the largest search residue at N, and _sS
+    for the model's seed S (1 when left out)."""
+    match = CASE_NAME.fullmatch(name)
+    if match is None:
+        raise CosimError(f"unknown case {name}: use cold_start_nN or relock_nN with N = 6 to 9, "
+                         "optionally with _worst after the kind and _sS at the end")
+    kind, worst, n, seed = match[1], bool(match[2]), int(match[3]), int(match[4] or 1)
     if kind == "cold_start":
-        return n, lambda harness: cold_start(harness, n)
+        return n, seed, lambda harness: cold_start(harness, n, worst)
+    # A locked loop forgets its seed, so each seed also writes N at another phase of the
+    # count window and of the dither.
     start_n = n + 1 if n < 9 else 8
-    return start_n, lambda harness: relock(harness, n, start_n)
+    hold = 200 + 13 * (seed - 1)
+    return start_n, seed, lambda harness: relock(harness, n, start_n, worst, hold)
 
 
 # SCENARIOS
@@ -610,7 +693,8 @@ async def cosim_request(dut):
     request = json.loads(Path(os.environ[REQUEST]).read_text())
     results = {}
     for job in request["jobs"]:
-        harness = Harness(dut, request["params"], n=job.get("n", 8), seed=request.get("seed", 1),
+        harness = Harness(dut, request["params"], n=job.get("n", 8),
+                          seed=job.get("seed", request.get("seed", 1)),
                           model=request.get("model", "pavett.model"))
         try:
             await harness.start()
@@ -633,7 +717,7 @@ async def cosim_request(dut):
 
 
 async def job_case(harness, name):
-    _, run = _case_plan(name)
+    _, _, run = _case_plan(name)
     return await run(harness)
 
 
@@ -723,11 +807,11 @@ def _request(folder, params_path, jobs, model="pavett.model", seed=1):
 
 
 def run_cases(params_path, cases, folder, model="pavett.model"):
-    """Runs model-bench cases (cold_start_nN, relock_nN) closed around the model; a dict per case."""
+    """Runs model-bench cases (see _case_plan) closed around the model; a dict per case."""
     jobs = []
     for name in cases:
-        n, _ = _case_plan(name)
-        jobs.append(dict(kind="case", name=name, n=n))
+        n, seed, _ = _case_plan(name)
+        jobs.append(dict(kind="case", name=name, n=n, seed=seed))
     return _request(folder, params_path, jobs, model=model)
 
 

@@ -9,8 +9,25 @@ import numpy as np
 from . import characterise, cosim, model, spice
 
 RATIOS = model.RATIOS
-COLD_START = [f"cold_start_n{n}" for n in RATIOS]
-RELOCK = [f"relock_n{n}" for n in RATIOS]
+SEEDS = (1, 2, 3)
+# The ring at its nominal scale, then scaled to the largest search residue at each N
+COLD_START = ([f"cold_start_n{n}" for n in RATIOS]
+              + [f"cold_start_worst_n{n}_s{seed}" for n in RATIOS for seed in SEEDS])
+RELOCK = ([f"relock_n{n}" for n in RATIOS]
+          + [f"relock_worst_n{n}_s{seed}" for n in RATIOS for seed in SEEDS])
+COMMITTED = cosim.ROOT / "tests" / "cases"
+
+# CORNER FILE TOLERANCES
+# Runs are deterministic, so a rerun of the same circuits leaves no difference at all. Each
+# tolerance is a change that the logic or a row begins to notice.
+TOLERANCES = {
+    "band": 1e-3,         # relative, half the narrowest hold range (0.20% at ff_cold)
+    "fine": 0.02,         # relative, 0.4 of a unit over the logic's band step of 21 units
+    "beta": 0.01,         # about 1.2 MHz of jitter-transfer bandwidth near beta = 0.4
+    "offset": 0.5e-12,    # a quarter of the detector's 2 ps share of the static phase error
+    "hold": 2.5e-9,       # one reference cycle, the step in which the model applies the hold
+    "restart": 0.5,       # ring cycles: any change of the restart edge fails
+}
 
 # BANDWIDTH SWEEPS
 # The tracking bandwidth is that of the integral path: the free-running frequency that it sets
@@ -92,12 +109,142 @@ def worst_lock_us(results, names, limit_us):
     return worst, missed
 
 
+def hold_figures(params):
+    """Hold range in percent at each N and direction, and the smallest of them."""
+    figures = {}
+    for n in RATIOS:
+        slow, fast = model.hold_range(params, n)
+        figures[f"hold_range_pct_n{n}_slow"] = slow * 100
+        figures[f"hold_range_pct_n{n}_fast"] = fast * 100
+    figures["hold_range_pct"] = min(figures.values())
+    return figures
+
+
+def corner_file_drift(measured, committed):
+    """Differences of a measured corner from a committed one.
+
+    Returns the parts in their own units (band and fine slope relative, worst band; beta
+    absolute, worst measured N; detector offset and count hold in seconds; restart in ring
+    cycles, worst N) and the largest part over its tolerance."""
+    parts = {
+        "band": float(np.max(np.abs(measured.band_hz / committed.band_hz - 1))),
+        "fine": float(np.max(np.abs(measured.fine_per_unit / committed.fine_per_unit - 1))),
+        "offset": abs(measured.detector_offset_s - committed.detector_offset_s),
+        "hold": abs(measured.count_hold_s - committed.count_hold_s),
+    }
+    if measured.injection_by_n:
+        missing = sorted(set(measured.injection_by_n) - set(committed.injection_by_n))
+        if missing:
+            raise ValueError(f"the committed corner has no injection table at N = {missing}")
+        parts["beta"] = max(abs(table.beta - committed.injection_by_n[n].beta)
+                            for n, table in measured.injection_by_n.items())
+    else:
+        parts["beta"] = abs(measured.injection.beta - committed.injection.beta)
+    if not measured.restart_cycles:
+        raise ValueError("the measured corner has no restart cycles")
+    missing = sorted(set(measured.restart_cycles) - set(committed.restart_cycles))
+    if missing:
+        raise ValueError(f"the committed corner has no restart cycles at N = {missing}")
+    parts["restart"] = max(abs(cycles - committed.restart_cycles[n])
+                           for n, cycles in measured.restart_cycles.items())
+    for name, value in parts.items():
+        if not math.isfinite(value):
+            raise ValueError(f"the {name} difference is not finite")
+    return parts, max(value / TOLERANCES[name] for name, value in parts.items())
+
+
+def corner_file_figures(measured, corner_name, log, folder=COMMITTED):
+    """The drift figures against the committed corner file, none when it can't be read.
+
+    With no figure printed the row fails, as it must for a missing or garbled file."""
+    path = Path(folder) / f"corner_{corner_name}.json"
+    try:
+        committed = model.CornerParams.load(path)
+        if committed.corner != corner_name:
+            raise ValueError(f"{path} is the file of corner {committed.corner}")
+        parts, delta = corner_file_drift(measured, committed)
+    except ValueError as error:
+        log(f"no comparison with the committed corner file: {error}")
+        return {}
+    log(f"against {path}: " + ", ".join(
+        f"{name} {value / TOLERANCES[name]:.3g} of its tolerance" for name, value in parts.items()))
+    return {"corner_file_delta": delta,
+            "corner_file_band_pct": parts["band"] * 100,
+            "corner_file_fine_pct": parts["fine"] * 100,
+            "corner_file_beta": parts["beta"],
+            "corner_file_offset_ps": parts["offset"] * 1e12,
+            "corner_file_hold_ns": parts["hold"] * 1e9,
+            "corner_file_restart_cycles": parts["restart"]}
+
+
+def case_figures(cases, log):
+    """Lock times, acquire settling and failed checks over the model-bench cases."""
+    figures = {}
+    for name in COLD_START + RELOCK:
+        entry = cases.get(name, {})
+        log(f"{name}: scale {entry.get('scale')}, residue {entry.get('residue_units')} units, "
+            f"lock after {entry.get('lock_cycles')} cycles, acquire settled after "
+            f"{entry.get('acquire_cycles')} of {entry.get('acquire_slot')}, "
+            f"{entry.get('checks_failed')} failed checks {entry.get('failed', [])}"
+            + (f", stopped: {entry['error']}" if entry.get("error") else ""))
+    cycles_cold = cosim.COLD_START_CYCLES + 400
+    cycles_relock = cosim.RELOCK_CYCLES + 400
+    figures["coldstart_us"], missed = worst_lock_us(cases, COLD_START, cycles_cold * model.T_REF * 1e6)
+    for name in missed:
+        log(f"{name} did not lock; its run length stands as the figure")
+    figures["relock_us"], missed = worst_lock_us(cases, RELOCK, cycles_relock * model.T_REF * 1e6)
+    for name in missed:
+        log(f"{name} did not lock; its run length stands as the figure")
+    slot = cosim.acquire_slot()
+    settles = worst_settle(cases, COLD_START + RELOCK, slot)
+    for name, value in settles.items():
+        figures[f"acquire_cycles_{name}"] = value
+    figures["acquire_cycles"] = max(settles.values())
+    figures["acquire_slot_cycles"] = slot
+    figures["case_count"] = len(COLD_START + RELOCK)
+    figures["case_failures"] = case_failures(cases, COLD_START + RELOCK)
+    return figures
+
+
+def worst_settle(cases, names, slot):
+    """Acquire settle cycles of each case; a case that never settled counts as one past its slot."""
+    settles = {}
+    for name in names:
+        if name not in cases:
+            raise ValueError(f"no result for case {name}")
+        entry = cases[name]
+        if entry.get("error"):
+            raise ValueError(f"case {name} stopped: {entry['error']}")
+        if "acquire_cycles" not in entry:
+            raise ValueError(f"case {name} has no acquire settling")
+        cycles = entry["acquire_cycles"]
+        if cycles is None:
+            cycles = slot + 1
+        elif isinstance(cycles, bool) or not isinstance(cycles, int) or cycles < 0:
+            raise ValueError(f"case {name} settled after {cycles!r} cycles")
+        settles[name] = cycles
+    if not settles:
+        raise ValueError("no cases")
+    return settles
+
+
+def case_failures(cases, names):
+    """Failed checks over the cases; a missing case or one without a count counts one."""
+    total = 0
+    for name in names:
+        failed = cases.get(name, {}).get("checks_failed")
+        if isinstance(failed, bool) or not isinstance(failed, int) or failed < 0:
+            failed = 1
+        total += failed
+    return total
+
+
 # BENCH
 def run(corner, folder, log, command):
     """Block figures from the schematic at the corner, then the loop's figures from the model."""
     folder = Path(folder)
     params = characterise.characterise(corner, folder, log, command)
-    model.CornerParams.from_json(params)
+    measured = model.CornerParams.from_json(params)
     path = folder / f"corner_{corner.name}.json"
     path.write_text(json.dumps(params, indent=1) + "\n")
     log(f"corner parameters written to {path}")
@@ -111,22 +258,11 @@ def run(corner, folder, log, command):
     figures["detector_offset_ps"] = params["detector_offset_s"] * 1e12
     figures["divider_latency_ps"] = params["divider_latency_s"] * 1e12
     figures["count_hold_ns"] = params["count_hold_s"] * 1e9
+    figures.update(hold_figures(measured))
+    figures.update(corner_file_figures(measured, corner.name, log))
 
     cases = cosim.run_cases(path, COLD_START + RELOCK, folder / "cases")
-    for name in COLD_START + RELOCK:
-        entry = cases.get(name, {})
-        log(f"{name}: lock after {entry.get('lock_cycles')} cycles, "
-            f"{entry.get('checks_failed')} failed checks {entry.get('failed', [])}")
-    cycles_cold = cosim.COLD_START_CYCLES + 400
-    cycles_relock = cosim.RELOCK_CYCLES + 400
-    figures["coldstart_us"], missed = worst_lock_us(cases, COLD_START, cycles_cold * model.T_REF * 1e6)
-    for name in missed:
-        log(f"{name} did not lock; its run length stands as the figure")
-    figures["relock_us"], missed = worst_lock_us(cases, RELOCK, cycles_relock * model.T_REF * 1e6)
-    for name in missed:
-        log(f"{name} did not lock; its run length stands as the figure")
-    figures["case_failures"] = sum(int(cases[name].get("checks_failed", 1)) for name in
-                                   COLD_START + RELOCK)
+    figures.update(case_figures(cases, log))
 
     sweeps = (("track", "frequency", TRACK_HZ, TRACK_AMPLITUDE_S, "track_bw_mhz"),
               ("inject", "phase", INJECT_HZ, INJECT_AMPLITUDE_S, "jtbw_mhz"))
