@@ -182,8 +182,10 @@ def case_figures(cases, log):
     figures = {}
     for name in COLD_START + RELOCK:
         entry = cases.get(name, {})
-        log(f"{name}: scale {entry.get('scale')}, residue {entry.get('residue_units')} units, "
-            f"lock after {entry.get('lock_cycles')} cycles, acquire settled after "
+        residue = entry.get("residue_units")
+        ring = ("nominal ring" if residue is None else
+                f"ring scaled by {entry.get('scale'):.4f}, search residue {residue:.1f} units")
+        log(f"{name}: {ring}, lock after {entry.get('lock_cycles')} cycles, acquire settled after "
             f"{entry.get('acquire_cycles')} of {entry.get('acquire_slot')}, "
             f"{entry.get('checks_failed')} failed checks {entry.get('failed', [])}"
             + (f", stopped: {entry['error']}" if entry.get("error") else ""))
