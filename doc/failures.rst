@@ -263,3 +263,16 @@ Model
 - **Locked run aimed 20 ps off.** The run was aimed from the reference input's
   mid-swing, 20 ps after the programmed edge. The delay is now measured from the
   programmed edge, with a probe pulse that carries the detector's load.
+- **Committed corner file behind the circuits.** The model bench at tt (``signoff sim
+  signoff/pavett.toml model --corner tt``, schematic) measured a detector offset of
+  -4.11 ps and a divider restart of 2 ring edges, where the committed tt corner file
+  holds -3.00 ps and 1 edge. The file was written before the latest changes of the
+  detection path and the divider, and the logic bench and the scenarios still read it,
+  so corner_files read 2.21 against its limit of 1. The fix is ``make corner-files``
+  with the circuits' commit, and the row keeps the files in step from then on.
+- **Acquire judged by its lock time only.** Every cold start and relock locked in a
+  fixed number of cycles, because the sequencer's slots are fixed, so the lock time
+  could not show whether acquire had settled. In a copy with ACQUIRE_CYCLES cut to 60
+  the relock at N = 8 from the largest search residue at ff_cold still locked, in
+  444 cycles, with the detector still one-sided at the end of acquire. Each case now
+  checks that acquire settles within its slot, and that copy fails every case it runs.
