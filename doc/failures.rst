@@ -275,4 +275,5 @@ Model
   could not show whether acquire had settled. In a copy with ACQUIRE_CYCLES cut to 60
   the relock at N = 8 from the largest search residue at ff_cold still locked, in
   444 cycles, with the detector still one-sided at the end of acquire. Each case now
-  checks that acquire settles within its slot, and that copy fails every case it runs.
+  checks that acquire settles within its slot, and each of the three cases run in that
+  copy failed there.
