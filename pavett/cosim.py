@@ -116,8 +116,9 @@ def windows_in(states, wanted):
     return spans
 
 
-# Acquire has settled once the bang-bang loop dithers about its balance. A pull-in gives
-# one-sided runs of 20 to 90 cycles, the high gear's dither runs of 1 to 3.
+# Acquire has settled once the bang-bang loop dithers about its balance. The pull-in from a
+# search residue ends in one-sided runs of 5 to 50 cycles, and the high gear's dither holds
+# a decision for 1 to 3.
 SETTLE_RUN = 4
 SETTLE_CHANGES = 8
 

@@ -22,7 +22,7 @@ COMMITTED = cosim.ROOT / "tests" / "cases"
 # tolerance is a change that the logic or a row begins to notice.
 TOLERANCES = {
     "band": 1e-3,         # relative, half the narrowest hold range (0.20% at ff_cold)
-    "fine": 0.02,         # relative, 0.4 of a unit over the logic's band step of 21 units
+    "fine": 0.02,         # relative, 0.4 unit of the logic's band step of 21 units
     "beta": 0.01,         # about 1.2 MHz of jitter-transfer bandwidth near beta = 0.4
     "offset": 0.5e-12,    # a quarter of the detector's 2 ps share of the static phase error
     "hold": 2.5e-9,       # one reference cycle, the step in which the model applies the hold
