@@ -341,6 +341,8 @@ model with the committed corner figures (model), unless named otherwise.
 - **Scenario command always passed.** ``python3 -m pavett.scenario`` exited 0 whenever
   a scenario ran. Scenario files now state their expectations, and the command exits
   non-zero when one is not met or the run stops short.
+Model bench after the first release
+-----------------------------------
 
 - **Committed corner file behind the circuits.** The model bench at tt (``signoff sim
   signoff/pavett.toml model --corner tt``, schematic) measured a detector offset of
