@@ -29,7 +29,7 @@ module ctrl_top (
   localparam logic [2:0] KP_HIGH = 3'd7;
   localparam logic [2:0] KP_LOW  = 3'd1;
   localparam logic [3:0] KI_HIGH = 4'd10;
-  localparam logic [3:0] KI_LOW  = 4'd5;
+  localparam logic [3:0] KI_LOW  = 4'd4;
 
   // In normal operation the model's longest run of equal decisions is 14 in
   // lock and 24 while following a drift at a quarter of the low gear's integral

@@ -1,4 +1,4 @@
-// Bang-bang loop filter with a gear-shifted integral path and a sigma-delta fine code.
+// Bang-bang loop filter with gear-shifted proportional and integral paths and a sigma-delta fine code.
 
 `timescale 1ps / 1ps
 
@@ -36,13 +36,22 @@ module loop_filter #(
   logic [FRAC-1:0] sd_acc;
 
   // GEAR SELECT
+  // Both gears read kp on one scale, 2^(kp+FRAC-5) fraction LSBs, so that the
+  // track state's gear shift halves the proportional step at each of its steps.
+  // kp 5 is one fine unit, and kp 0 turns the proportional path off.
+  localparam int KP_UNIT = 4;
+
   logic [2:0]                kp;
   logic [$clog2(FRAC+1)-1:0] ki;
   logic [WIDTH-1:0]          step;
+  logic [WIDTH-1:0]          proportional;
+  logic [WIDTH:0]            reach;     // integral and proportional step together
 
-  assign kp   = gear ? kp_low : kp_high;
-  assign ki   = gear ? ki_low : ki_high;
-  assign step = (int'(ki) > FRAC) ? WIDTH'(1) << FRAC : WIDTH'(1) << ki;
+  assign kp           = gear ? kp_low : kp_high;
+  assign ki           = gear ? ki_low : ki_high;
+  assign step         = (int'(ki) > FRAC) ? WIDTH'(1) << FRAC : WIDTH'(1) << ki;
+  assign proportional = (inject || kp == 3'd0) ? '0 : WIDTH'(1) << (int'(kp) + FRAC - KP_UNIT);
+  assign reach        = {1'b0, step} + {1'b0, proportional};
 
   // OUTCOMES
   // Every possible next state is worked out from the registers and the slow
@@ -54,41 +63,46 @@ module loop_filter #(
     logic [5:0]       code;
   } outcome_t;
 
-  function automatic outcome_t outcome_of(logic [WIDTH-1:0] value, logic [FRAC-1:0] acc,
-                                          logic dither, logic [7:0] offset);
-    logic [FRAC:0] sum;
-    logic [7:0]    wide;    // one extra bit each side before the clip to 0..63
-    sum  = {1'b0, acc} + {1'b0, value[FRAC-1:0]};
-    wide = {2'b00, value[WIDTH-1:FRAC]} + {7'b0, dither && sum[FRAC]} + offset;
+  // shown is the value that the sigma-delta takes, the stored value with the
+  // proportional step added, signed and one bit wider each side.
+  function automatic outcome_t outcome_of(logic [WIDTH-1:0] value, logic signed [WIDTH+1:0] shown,
+                                          logic [FRAC-1:0] acc, logic dither);
+    logic [FRAC:0]           sum;
+    logic signed [WIDTH+1:0] wide;
+    sum  = {1'b0, acc} + {1'b0, shown[FRAC-1:0]};
+    wide = (shown >>> FRAC) + $signed({{(WIDTH+1){1'b0}}, dither && sum[FRAC]});
     outcome_of.integ  = value;
     outcome_of.sd_acc = dither ? sum[FRAC-1:0] : '0;
-    outcome_of.code   = wide[7] ? 6'd0 : wide[6] ? 6'd63 : wide[5:0];
+    outcome_of.code   = wide < 0 ? 6'd0 : wide > 63 ? 6'd63 : wide[5:0];
   endfunction
 
   // INTEGRAL CANDIDATES
-  // The saturated and the unsaturated outcome are both formed and the adder's
-  // overflow picks one, so the sigma-delta sum does not wait for the top carry.
-  logic [WIDTH:0] raised;
-  logic [WIDTH:0] lowered;
-  logic [7:0]     kp_term;
-  outcome_t       raise;
-  outcome_t       lower;
-  outcome_t       hold;
-  outcome_t       reload;
+  // The stored value saturates, and the adder's overflow picks the saturated or
+  // the unsaturated one. The sigma-delta takes integ plus or minus reach from a
+  // separate adder, so it does not wait for that carry, and beyond either rail the
+  // code clips anyway.
+  logic [WIDTH:0]          raised;
+  logic [WIDTH:0]          lowered;
+  logic signed [WIDTH+1:0] raised_shown;
+  logic signed [WIDTH+1:0] lowered_shown;
+  outcome_t                raise;
+  outcome_t                lower;
+  outcome_t                hold;
+  outcome_t                reload;
 
-  assign raised  = {1'b0, integ} + {1'b0, step};
-  assign lowered = {1'b0, integ} - {1'b0, step};
-  assign kp_term = inject ? 8'd0 : {5'b0, kp};
+  assign raised        = {1'b0, integ} + {1'b0, step};
+  assign lowered       = {1'b0, integ} - {1'b0, step};
+  assign raised_shown  = $signed({2'b00, integ}) + $signed({1'b0, reach});
+  assign lowered_shown = $signed({2'b00, integ}) - $signed({1'b0, reach});
 
   // The dither runs whenever the loop runs, not only in inject. With whole
   // codes in track the integral's fraction would be invisible, and it would
   // park up to one unit from the balance that inject then needs.
-  assign raise  = raised[WIDTH] ? outcome_of({WIDTH{1'b1}}, sd_acc, 1'b1, kp_term)
-                                : outcome_of(raised[WIDTH-1:0], sd_acc, 1'b1, kp_term);
-  assign lower  = lowered[WIDTH] ? outcome_of('0, sd_acc, 1'b1, -kp_term)
-                                 : outcome_of(lowered[WIDTH-1:0], sd_acc, 1'b1, -kp_term);
-  assign hold   = outcome_of(integ, sd_acc, inject, 8'd0);
-  assign reload = outcome_of(load_value, sd_acc, 1'b0, 8'd0);
+  assign raise  = outcome_of(raised[WIDTH] ? {WIDTH{1'b1}} : raised[WIDTH-1:0], raised_shown,
+                             sd_acc, 1'b1);
+  assign lower  = outcome_of(lowered[WIDTH] ? '0 : lowered[WIDTH-1:0], lowered_shown, sd_acc, 1'b1);
+  assign hold   = outcome_of(integ, $signed({2'b00, integ}), sd_acc, inject);
+  assign reload = outcome_of(load_value, $signed({2'b00, load_value}), sd_acc, 1'b0);
 
   // NEXT STATE SELECT
   logic     moving;

@@ -58,8 +58,8 @@ def test_early_selects_once_in_front_of_the_registers(tmp_path):
 def test_an_adder_behind_early_is_caught(tmp_path):
     source = tmp_path / "loop_filter.sv"
     text = FILTER.read_text()
-    line = "  assign kp_term = inject ? 8'd0 : {5'b0, kp};\n"
+    line = "  assign proportional = (inject || kp == 3'd0) ?"
     assert text.count(line) == 1
-    source.write_text(text.replace(line, "  assign kp_term = inject || early ? 8'd0 : {5'b0, kp};\n"))
+    source.write_text(text.replace(line, "  assign proportional = (inject || early || kp == 3'd0) ?"))
     with pytest.raises(AssertionError, match="early reaches"):
         early_fanout(elaborate(tmp_path, source))

@@ -179,7 +179,7 @@ def test_falling_edge_sampling(tmp_path, sampled):
 
 
 def test_proportional_path(tmp_path):
-    gears = dict(kp_high=3, kp_low=1, ki_high=0, ki_low=0)
+    gears = dict(kp_high=7, kp_low=4, ki_high=0, ki_low=0)
     cycles = [preset(20 * ONE + ONE // 2)]
     cycles += [Cycle(gear=0, early=1, **gears), Cycle(gear=0, early=0, **gears)]
     cycles += [Cycle(gear=1, early=1, **gears), Cycle(gear=1, early=0, **gears)]
@@ -188,10 +188,26 @@ def test_proportional_path(tmp_path):
     cycles += [Cycle(inject=1, early=0, **gears) for _ in range(8)]
     _, states = run_filter(tmp_path, cycles)
     codes = [state.fine for state in states]
-    # 20.5 dithers to 20 then 21 before the proportional step is added
-    assert codes[1:5] == [23, 18, 21, 20]
+    # kp 7 is eight units and kp 4 one; 20.5 dithers to 20 then 21 under the step
+    assert codes[1:5] == [28, 13, 21, 20]
     assert codes[6] == 63 and codes[8] == 0
     assert set(codes[10:]) == {20, 21}
+
+
+@pytest.mark.parametrize("gear", [0, 1])
+@pytest.mark.parametrize("early", [0, 1])
+@pytest.mark.parametrize("kp", [0, 1, 3])
+def test_proportional_fraction(tmp_path, gear, early, kp):
+    # A step under one unit reaches the code only through the sigma-delta, whose
+    # code sum stays within one unit of the sum of what it takes.
+    length = 256
+    gears = dict(kp_high=kp, kp_low=kp, ki_high=0, ki_low=0, gear=gear)
+    _, states = run_filter(tmp_path, [preset(20 * ONE)] + [Cycle(early=early, **gears)] * length)
+    sign = 1 if early else -1
+    proportional = 0 if kp == 0 else 1 << (kp + 6)
+    taken = sum(20 * ONE + sign * (count + proportional) for count in range(1, length + 1))
+    assert [state.integ for state in states[1:]] == [20 * ONE + sign * count for count in range(1, length + 1)]
+    assert abs(sum(state.fine for state in states[1:]) - taken / ONE) < 1
 
 
 def test_hold_and_load(tmp_path):
