@@ -36,9 +36,9 @@ module loop_filter #(
   logic [FRAC-1:0] sd_acc;
 
   // GEAR SELECT
-  // Both gears read kp on one scale, 2^(kp+FRAC-5) fraction LSBs, so that the
-  // track state's gear shift halves the proportional step at each of its steps.
-  // kp 5 is one fine unit, and kp 0 turns the proportional path off.
+  // Both gears read kp on one scale, 2^(kp+FRAC-4) fraction LSBs, because the
+  // track state's gear shift steps kp on the low gear's input from kp_high down.
+  // kp 4 is one fine unit, kp 7 eight, and kp 0 turns the proportional path off.
   localparam int KP_UNIT = 4;
 
   logic [2:0]                kp;
