@@ -552,9 +552,15 @@ async def play_scenario(harness, scenario):
 
 
 # BANDWIDTH SWEEP
-async def sweep(harness, mode, frequencies_hz, amplitude_s, response="phase", settle=400, least_cycles=400):
-    """Gain at each modulation frequency, in manual track or inject.
+PRESET_CYCLES = 128
 
+
+async def sweep(harness, mode, frequencies_hz, amplitude_s, response="phase", settle=400, least_cycles=400,
+                gears=None):
+    """Gain at each modulation frequency, in manual track or inject, at the reset
+    gears or at gears (kp_high, kp_low, ki_high, ki_low) written after lock.
+
+    Each frequency runs for whole periods over at least least_cycles cycles.
     response "phase": divided-edge phase against reference phase. response
     "frequency": the free-running frequency that the integral alone sets (its
     fraction included, through the corner's ring table) against the reference
@@ -567,10 +573,18 @@ async def sweep(harness, mode, frequencies_hz, amplitude_s, response="phase", se
     code = await harness.call("wait_lock", COLD_START_CYCLES + 400)
     if code != 0:
         raise CosimError(f"no lock before the sweep (code {code})")
-    codes = await harness.read(CODES)
+    if gears is not None and await harness.call("set_gears", *gears) != 0:
+        raise CosimError(f"gears {gears} refused")
+    # Preset at the mean code of the last cycles in lock, so that the integral
+    # starts at its balance and a slow low gear needs no long walk to it.
+    await harness.tick(PRESET_CYCLES)
+    band = (await harness.read(CODES)) & 0x3F
+    mean = sum(harness.column("fine", harness.cycle - PRESET_CYCLES)) / PRESET_CYCLES
+    whole = min(int(mean), 62)
+    fraction = min(round((mean - whole) * (1 << FRAC)), (1 << FRAC) - 1)
     state = TRACK if mode == "track" else INJECT
-    await harness.write(MANUAL, codes & 0xFFF | state << 12)
-    await harness.write(FRACTION, 1 << (FRAC - 1))
+    await harness.write(MANUAL, band | whole << 6 | state << 12)
+    await harness.write(FRACTION, fraction)
     await harness.write(CONTROL, ENABLE | MANUAL_MODE | INJECT_ALLOWED)
     await harness.tick(settle)
 
@@ -620,7 +634,9 @@ async def cosim_request(dut):
                 results[job["name"]] = await play_scenario(harness, job["scenario"])
             elif job["kind"] == "sweep":
                 results[job["name"]] = await sweep(harness, job["mode"], job["frequencies_hz"],
-                                                   job["amplitude_s"], job.get("response", "phase"))
+                                                   job["amplitude_s"], job.get("response", "phase"),
+                                                   gears=job.get("gears"), settle=job.get("settle", 400),
+                                                   least_cycles=job.get("least_cycles", 400))
             else:
                 raise CosimError(f"unknown job {job['kind']}")
         except Exception as error:
@@ -739,13 +755,14 @@ def run_scenario(scenario_path, folder, model="pavett.model"):
 
 
 def sweep_bandwidth(params_path, mode, frequencies_hz, amplitude_s, folder, n=8, response="phase",
-                    model="pavett.model"):
+                    model="pavett.model", gears=None, settle=400, least_cycles=400):
     """Gain at each frequency of a sinusoidal reference phase modulation of amplitude_s,
     in manual track or inject; see sweep for the two responses.
 
     The loop is bang-bang, so the gain depends on amplitude_s as well as on frequency."""
     job = dict(kind="sweep", name="sweep", n=n, mode=mode, frequencies_hz=list(frequencies_hz),
-               amplitude_s=amplitude_s, response=response)
+               amplitude_s=amplitude_s, response=response, gears=gears, settle=settle,
+               least_cycles=least_cycles)
     result = _request(folder, params_path, [job], model=model)["sweep"]
     if isinstance(result, dict):
         raise CosimError(f"sweep failed: {result.get('error')}")
