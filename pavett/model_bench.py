@@ -13,18 +13,24 @@ COLD_START = [f"cold_start_n{n}" for n in RATIOS]
 RELOCK = [f"relock_n{n}" for n in RATIOS]
 
 # BANDWIDTH SWEEPS
-# The tracking bandwidth is that of the integral path: the free-running frequency that it sets
-# against the reference frequency, with the reference phase swung by 20 ps (200 ps gives
-# nearly the same corner). The jitter transfer is divided-edge phase against reference phase
-# with a 5 ps swing. That keeps the crossing in the linear part of the injection response,
-# where the bandwidth is highest, and well above the edge movement of the sigma-delta's
-# dither, which blurs a swing of 1 or 2 ps.
-TRACK_AMPLITUDE_S = 20e-12
+# The tracking bandwidth is that of the bang-bang loop in manual track without injection, both
+# paths in low gear: divided-edge phase against reference phase. A bang-bang loop follows a
+# smaller swing further, so it is swept at each swing below and the largest -3 dB point counts.
+# Each frequency runs for TRACK_CYCLES cycles in one record, which averages the sigma-delta's
+# pattern coherently. A coarse grid finds the crossing and a second sweep fills the span around
+# it in steps of about 5%.
+TRACK_AMPLITUDES_S = (2e-12, 5e-12, 20e-12)
+TRACK_HZ = [0.5e6, 0.75e6, 1e6, 1.5e6, 2e6, 3e6, 4e6, 6e6, 8e6, 12e6, 16e6, 24e6, 32e6, 48e6]
+TRACK_CYCLES = 1600
+TRACK_SETTLE = 800
+TRACK_REFINE_STEP = 1.05
+# The jitter transfer is divided-edge phase against reference phase with a 5 ps swing. That
+# keeps the crossing in the linear part of the injection response, where the bandwidth is
+# highest, and well above the edge movement of the sigma-delta's dither, which blurs a swing of
+# 1 or 2 ps. Each frequency is swept four times in a row and the gains are averaged in power,
+# because the dither scatters a single reading by about 1 dB.
 INJECT_AMPLITUDE_S = 5e-12
-# Each frequency is swept four times in a row and the gains are averaged in power, because the
-# sigma-delta's dither scatters a single reading by about 1 dB.
 REPEATS = 4
-TRACK_HZ = [0.25e6, 0.5e6, 1e6, 1.5e6, 2e6, 3e6, 4e6, 6e6, 8e6, 12e6, 16e6]
 INJECT_HZ = [2e6, 5e6, 10e6, 15e6, 20e6, 25e6, 30e6, 35e6, 40e6, 50e6, 60e6, 80e6, 100e6,
              150e6]
 HALF_POWER = 1 / math.sqrt(2)
@@ -64,6 +70,34 @@ def averaged_gains(gains, repeats):
     if repeats < 1 or gains.ndim != 1 or gains.size == 0 or gains.size % repeats:
         raise ValueError(f"{gains.size} gains do not split into runs of {repeats}")
     return np.sqrt(np.mean(gains.reshape(-1, repeats) ** 2, axis=1))
+
+
+def refined_hz(frequencies_hz, gains, step=TRACK_REFINE_STEP):
+    """Frequencies strictly between the two grid points around the first -3 dB crossing,
+    spaced by at most the factor step, or none when the gain never fell that low."""
+    frequencies = np.asarray(frequencies_hz, dtype=float)
+    gains = np.asarray(gains, dtype=float)
+    if frequencies.ndim != 1 or frequencies.shape != gains.shape or frequencies.size < 2:
+        raise ValueError("frequencies and gains must be 1-D and of one length, at least 2")
+    if not step > 1:
+        raise ValueError(f"the step must exceed 1, got {step}")
+    below = np.flatnonzero(gains < HALF_POWER)
+    if below.size == 0 or below[0] == 0:
+        return []
+    low, high = frequencies[below[0] - 1], frequencies[below[0]]
+    count = math.ceil(math.log(high / low) / math.log(step))
+    return [float(value) for value in np.geomspace(low, high, count + 1)[1:-1]]
+
+
+def largest(figures):
+    """(key, value) of the largest value of a dict; the first such key when values tie."""
+    if not figures:
+        raise ValueError("no figures")
+    for key, value in figures.items():
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+            raise ValueError(f"figure {key} is {value!r}")
+    key = max(figures, key=lambda name: figures[name])
+    return key, figures[key]
 
 
 def worst_lock_us(results, names, limit_us):
@@ -128,23 +162,49 @@ def run(corner, folder, log, command):
     figures["case_failures"] = sum(int(cases[name].get("checks_failed", 1)) for name in
                                    COLD_START + RELOCK)
 
-    sweeps = (("track", "frequency", TRACK_HZ, TRACK_AMPLITUDE_S, "track_bw_mhz"),
-              ("inject", "phase", INJECT_HZ, INJECT_AMPLITUDE_S, "jtbw_mhz"))
-    for mode, response, frequencies, amplitude, figure in sweeps:
-        repeated = [frequency for frequency in frequencies for _ in range(REPEATS)]
-        for n in RATIOS:
-            gains = averaged_gains(cosim.sweep_bandwidth(path, mode, repeated, amplitude,
-                                                         folder / f"sweep_{mode}_n{n}", n=n,
-                                                         response=response), REPEATS)
-            log(f"{mode} {response} gains at N = {n}, {amplitude * 1e12:g} ps: " + ", ".join(
-                f"{f / 1e6:g} MHz {20 * math.log10(g):.2f} dB" for f, g in zip(frequencies, gains)))
+    # tracking bandwidth, largest over swings and N
+    tracking = {}
+    for n in RATIOS:
+        for amplitude in TRACK_AMPLITUDES_S:
+            swing = f"{amplitude * 1e12:g}ps"
+            points = {}
+            grid = TRACK_HZ
+            for stage in ("coarse", "fine"):
+                if grid:
+                    points.update(zip(grid, cosim.sweep_bandwidth(
+                        path, "track", grid, amplitude, folder / f"sweep_track_n{n}_{swing}_{stage}",
+                        n=n, settle=TRACK_SETTLE, least_cycles=TRACK_CYCLES)))
+                grid = refined_hz(TRACK_HZ, [points[f] for f in TRACK_HZ])
+            frequencies = sorted(points)
+            gains = [points[f] for f in frequencies]
+            log(f"track phase gains at N = {n}, {swing}: " + ", ".join(
+                f"{f / 1e6:.3g} MHz {20 * math.log10(g):.2f} dB" for f, g in zip(frequencies, gains)))
             value, bounded = bandwidth_hz(frequencies, gains)
             if bounded:
-                log(f"{mode} at N = {n}: the gain stayed above -3 dB up to {value / 1e6:g} MHz, "
+                log(f"track at N = {n}, {swing}: the gain stayed above -3 dB up to {value / 1e6:g} MHz, "
                     "a lower bound")
-            figures[f"{figure}_n{n}"] = value / 1e6
-        figures[figure] = max(figures[f"{figure}_n{n}"] for n in RATIOS)
-    figures["track_amplitude_ps"] = TRACK_AMPLITUDE_S * 1e12
+            tracking[(n, amplitude)] = value / 1e6
+            figures[f"track_bw_mhz_n{n}_{swing}"] = value / 1e6
+        figures[f"track_bw_mhz_n{n}"] = max(tracking[(n, a)] for a in TRACK_AMPLITUDES_S)
+    (n_worst, amplitude_worst), figures["track_bw_mhz"] = largest(tracking)
+    figures["track_bw_n"] = n_worst
+    figures["track_amplitude_ps"] = amplitude_worst * 1e12
+    log(f"tracking bandwidth {figures['track_bw_mhz']:.3f} MHz at N = {n_worst}, "
+        f"{amplitude_worst * 1e12:g} ps")
+
+    # jitter transfer
+    repeated = [frequency for frequency in INJECT_HZ for _ in range(REPEATS)]
+    for n in RATIOS:
+        gains = averaged_gains(cosim.sweep_bandwidth(path, "inject", repeated, INJECT_AMPLITUDE_S,
+                                                     folder / f"sweep_inject_n{n}", n=n), REPEATS)
+        log(f"inject phase gains at N = {n}, {INJECT_AMPLITUDE_S * 1e12:g} ps: " + ", ".join(
+            f"{f / 1e6:g} MHz {20 * math.log10(g):.2f} dB" for f, g in zip(INJECT_HZ, gains)))
+        value, bounded = bandwidth_hz(INJECT_HZ, gains)
+        if bounded:
+            log(f"inject at N = {n}: the gain stayed above -3 dB up to {value / 1e6:g} MHz, "
+                "a lower bound")
+        figures[f"jtbw_mhz_n{n}"] = value / 1e6
+    figures["jtbw_mhz"] = max(figures[f"jtbw_mhz_n{n}"] for n in RATIOS)
     figures["jtbw_amplitude_ps"] = INJECT_AMPLITUDE_S * 1e12
     for n in characterise.INJECTION_RATIOS:
         figures[f"injection_bw_mhz_n{n}"] = model.injection_bandwidth_hz(figures[f"beta_n{n}"]) / 1e6

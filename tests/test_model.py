@@ -407,6 +407,43 @@ def test_averaged_gains():
         model_bench.averaged_gains([1.0, 1.0, 0.6], 2)
 
 
+def test_refined_grid_brackets_the_crossing():
+    from pavett import model_bench
+    frequencies = [1e6, 2e6, 4e6, 8e6]
+    extra = model_bench.refined_hz(frequencies, [1.0, 0.9, 0.5, 0.3], step=1.05)
+    assert extra and 2e6 < min(extra) and max(extra) < 4e6
+    grid = [2e6] + extra + [4e6]
+    assert max(b / a for a, b in zip(grid, grid[1:])) <= 1.05 + 1e-9
+    assert model_bench.refined_hz(frequencies, [1.0, 0.9, 0.8, 0.75]) == []
+    with pytest.raises(ValueError):
+        model_bench.refined_hz(frequencies, [1.0, 0.9, 0.5])
+    with pytest.raises(ValueError):
+        model_bench.refined_hz(frequencies, [1.0, 0.9, 0.5, 0.3], step=1.0)
+
+
+def test_refined_grid_resolves_a_first_order_corner():
+    from pavett import model_bench
+
+    def response(frequency):
+        return 1 / math.sqrt(1 + (frequency / 3.3e6) ** 2)
+    coarse = model_bench.TRACK_HZ
+    fine = model_bench.refined_hz(coarse, [response(f) for f in coarse])
+    frequencies = sorted(coarse + fine)
+    value, bounded = model_bench.bandwidth_hz(frequencies, [response(f) for f in frequencies])
+    assert not bounded and value == pytest.approx(3.3e6, rel=0.005)
+
+
+def test_largest_both_orders():
+    from pavett import model_bench
+    figures = {(6, 2e-12): 3.1, (9, 5e-12): 7.4, (8, 20e-12): 1.2}
+    assert model_bench.largest(figures) == ((9, 5e-12), 7.4)
+    assert model_bench.largest(dict(reversed(list(figures.items())))) == ((9, 5e-12), 7.4)
+    with pytest.raises(ValueError):
+        model_bench.largest({})
+    with pytest.raises(ValueError):
+        model_bench.largest({(6, 2e-12): float("nan"), (7, 2e-12): 1.0})
+
+
 def test_worst_lock_time_both_orders():
     from pavett import model_bench
     names = ["cold_start_n6", "cold_start_n9"]
