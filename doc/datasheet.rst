@@ -209,7 +209,7 @@ falling edge of ``ref_clk``, and a read returns the register at ``bus_addr`` at 
    * - 1
      - GEARS
      - rw
-     - 0x168F
+     - 0x128F
      - [2:0] kp_high, [5:3] kp_low, [9:6] ki_high, [13:10] ki_low
    * - 2
      - CONTROL
@@ -247,9 +247,13 @@ A write to RATIO outside 6 to 9 is refused. N is kept and STATUS.ratio_error is 
 write clears ratio_error, lol, cal_fail and the failure history, and restarts the sequence at
 the band search when the logic is enabled and not in manual mode.
 
-The reset gears are kp_high 7, kp_low 1, ki_high 10 and ki_low 5. Proportional steps are
-whole fine units. An integral step of ki is 2^ki fractional LSBs with 10 fractional bits, so
-ki = 10 is one fine unit, and larger values are held at one unit.
+The reset gears are kp_high 7, kp_low 1, ki_high 10 and ki_low 4. Both gears use the same
+scales, with 10 fractional bits. A proportional step of kp is 2^(kp+6) fractional LSBs, so
+kp = 4 is one fine unit, the high gear's kp = 7 is eight units and the low gear's kp = 1 is
+an eighth of a unit, and kp = 0 turns the proportional path off. A step under one unit is
+added to the sigma-delta's input. An integral step of ki is 2^ki fractional LSBs, so ki = 10 is
+one fine unit and the low gear's ki = 4 is 1/64 unit a cycle, and larger values are held at one
+unit.
 
 Modes and states
 ----------------

@@ -263,3 +263,17 @@ Model
 - **Locked run aimed 20 ps off.** The run was aimed from the reference input's
   mid-swing, 20 ps after the programmed edge. The delay is now measured from the
   programmed edge, with a probe pulse that carries the detector's load.
+- **Tracking bandwidth of the integral path alone.** The sweep read the frequency that
+  the integral sets at a 20 ps swing, while the low gear's proportional step of one
+  whole unit followed the divided edge to beyond 48 MHz at 2 ps (tt, N = 8, model). The
+  sweep now reads the divided edge's phase with both paths at 2, 5 and 20 ps, and the
+  proportional step is on a power-of-two scale through the sigma-delta, an eighth of a
+  unit in the low gear.
+- **Sweep started away from the balance.** The sweep loaded the locked fine code with
+  a fraction of one half, so a slow low-gear integral walked for hundreds of cycles,
+  the phase rang by up to 130 ps and the first frequencies read +20 to +40 dB. The
+  sweep now presets the mean code of the last 128 cycles in lock and reads each
+  frequency over one record of 1600 cycles.
+- **High-gear proportional step of four units.** With kp 7 read as four units the
+  worst-residue cold start at ff_cold, N = 6 ran one-sided for 51 cycles, past the run
+  limit of 48, and searched twice. kp 7 is now eight units, which gives 19.

@@ -82,7 +82,7 @@ Registers
      - GEARS
      - rw
      - [2:0] kp_high, [5:3] kp_low, [9:6] ki_high, [13:10] ki_low
-     - kp 7 and 1, ki 10 and 5
+     - kp 7 and 1, ki 10 and 4
    * - 2
      - CONTROL
      - rw
@@ -117,9 +117,38 @@ Registers
 A write to RATIO whose value is not 6 to 9 is refused: N is kept and ratio_error is
 set. A valid write clears ratio_error, lol, cal_fail and the failure history, and
 restarts the sequence at the band search when the logic is enabled and not in
-manual mode. The proportional steps are whole fine units. An integral step of
-``ki`` is 2^ki fraction LSBs, so ki = 10 is one fine unit and larger values are
-held at one unit.
+manual mode.
+
+Both gears read their fields on the same scales, because the gear shift in track
+steps the low gear's inputs from the high gear's values down. A proportional step of
+``kp`` is 2^(kp+6) fraction LSBs, so kp = 4 is one fine unit and kp = 7 eight, and
+kp = 0 turns the proportional path off. An integral step of ``ki`` is 2^ki fraction
+LSBs, so ki = 10 is one fine unit and larger values are held at one unit. The
+proportional step is added to what the sigma-delta takes and is never stored, so a
+step under one unit reaches the ring as a change of the dither's mean.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gear
+     - kp
+     - Proportional step
+     - ki
+     - Integral step
+   * - high (acquire, start of track)
+     - 7
+     - 8 units
+     - 10
+     - 1 unit a cycle
+   * - low (end of track, inject)
+     - 1
+     - 1/8 unit
+     - 4
+     - 1/64 unit a cycle
+
+The shift in track takes six steps of 16 cycles for both fields, so the low gear is
+reached at cycle 96 of the 100. The proportional step stays eight times the integral
+step through the shift. Inject uses the low gear's integral step alone.
 
 Sequence
 --------
