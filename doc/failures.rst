@@ -265,7 +265,8 @@ Model
   programmed edge, with a probe pulse that carries the detector's load.
 - **Tracking bandwidth of the integral path alone.** The sweep read the frequency that
   the integral sets at a 20 ps swing, while the low gear's proportional step of one
-  whole unit followed the divided edge to beyond 48 MHz at 2 ps (tt, N = 8, model). The
+  whole unit kept the divided edge's gain above -3 dB up to 150 MHz at 2 ps and to
+  82 MHz at 5 ps (tt, N = 8, model, sweep of 400-cycle records). The
   sweep now reads the divided edge's phase with both paths at 2, 5 and 20 ps, and the
   proportional step is on a power-of-two scale through the sigma-delta, an eighth of a
   unit in the low gear.
