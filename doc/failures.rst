@@ -358,3 +358,19 @@ Model bench after the first release
   444 cycles, with the detector still one-sided at the end of acquire. Each case now
   checks that acquire settles within its slot, and each of the three cases run in that
   copy failed there.
+
+- **Tracking bandwidth of the integral path alone.** The sweep read the frequency that
+  the integral sets at a 20 ps swing, while the low gear's proportional step of one
+  whole unit kept the divided edge's gain above -3 dB up to 150 MHz at 2 ps and to
+  82 MHz at 5 ps (tt, N = 8, model, sweep of 400-cycle records). The
+  sweep now reads the divided edge's phase with both paths at 2, 5 and 20 ps, and the
+  proportional step is on a power-of-two scale through the sigma-delta, an eighth of a
+  unit in the low gear.
+- **Sweep started away from the balance.** The sweep loaded the locked fine code with
+  a fraction of one half, so a slow low-gear integral walked for hundreds of cycles,
+  the phase rang by up to 130 ps and the first frequencies read +20 to +40 dB. The
+  sweep now presets the mean code of the last 128 cycles in lock and reads each
+  frequency over one record of 1600 cycles.
+- **High-gear proportional step of four units.** With kp 7 read as four units the
+  worst-residue cold start at ff_cold, N = 6 ran one-sided for 51 cycles, past the run
+  limit of 48, and searched twice. kp 7 is now eight units, which gives 19.

@@ -45,7 +45,7 @@ module ctrl_top (
   localparam logic [2:0] KP_HIGH = 3'd7;
   localparam logic [2:0] KP_LOW  = 3'd1;
   localparam logic [3:0] KI_HIGH = 4'd10;
-  localparam logic [3:0] KI_LOW  = 4'd5;
+  localparam logic [3:0] KI_LOW  = 4'd4;
 
   // A ring step of 90% of the injection's hold range is held without a slip,
   // but the low gear takes it up in one long run of equal decisions: 90 cycles
