@@ -358,6 +358,8 @@ Model bench after the first release
   444 cycles, with the detector still one-sided at the end of acquire. Each case now
   checks that acquire settles within its slot, and each of the three cases run in that
   copy failed there.
+Gears after the first release
+-----------------------------
 
 - **Tracking bandwidth of the integral path alone.** The sweep read the frequency that
   the integral sets at a 20 ps swing, while the low gear's proportional step of one
