@@ -25,6 +25,7 @@ TIMEOUT = 600
 # Share of the hold range whose step sizes the run limit, and the limit's margin over its longest run
 HOLD_SHARE = 0.9
 RUN_MARGIN = 1.25
+RUN_BAND = (1.15, 1.5)       # shares of the longest run that RUN_LIMIT may take
 
 
 class BenchError(RuntimeError):

@@ -48,12 +48,12 @@ module ctrl_top (
   localparam logic [3:0] KI_LOW  = 4'd4;
 
   // A ring step of 90% of the injection's hold range is held without a slip,
-  // but the low gear takes it up in one long run of equal decisions: 90 cycles
+  // but the low gear takes it up in one long run of equal decisions: 176 cycles
   // at ff_cold, N = 6, on a slow ring, the longest over the corners, N and both
-  // directions in the model at ki_low = 5. The limit is 1.25 times that run, and
-  // the logic bench's case run_limit_from_hold_range prints the runs and fails
-  // when this value no longer matches them. A lower ki_low lengthens the runs.
-  localparam int RUN_LIMIT = 113;
+  // directions in the model at ki_low = 4. The limit is 1.25 times that run. The
+  // logic bench's case run_limit_from_hold_range prints the runs and fails when
+  // the limit leaves 1.15 to 1.5 times the longest of them.
+  localparam int RUN_LIMIT = 220;
 
   // REGISTERS
   logic [3:0] ratio;
@@ -167,6 +167,8 @@ module ctrl_top (
   logic             early_q;
   logic             at_low;
   logic             at_high;
+  logic             at_min;
+  logic             at_max;
 
   loop_filter #(
     .FRAC (FRAC)
@@ -188,8 +190,8 @@ module ctrl_top (
     .early_q    (early_q),
     .at_low     (at_low),
     .at_high    (at_high),
-    .at_min     (),
-    .at_max     ()
+    .at_min     (at_min),
+    .at_max     (at_max)
   );
 
   fine_decoder decoder (
@@ -257,6 +259,8 @@ module ctrl_top (
     .search_owns_band  (search_owns_band),
     .at_low            (at_low),
     .at_high           (at_high),
+    .at_min            (at_min),
+    .at_max            (at_max),
     .integ             (integ),
     .decision          (early_q),
     .filter_run        (filter_run),

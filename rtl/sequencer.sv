@@ -31,6 +31,8 @@ module sequencer #(
 
   input  logic                at_low,
   input  logic                at_high,
+  input  logic                at_min,         // fine code at 0
+  input  logic                at_max,         // fine code at 63
   input  logic [6+FRAC-1:0]   integ,
   input  logic                decision,
   output logic                filter_run,
@@ -102,6 +104,7 @@ module sequencer #(
   logic       at_end;
   logic       step_down;        // toward band 0, the faster end
   logic       end_band;         // no band beyond, toward the end the code is at
+  logic       beyond;           // band 0 or 63 with its fine range used up
   logic       settled;
   logic       acquired;
 
@@ -116,6 +119,11 @@ module sequencer #(
   // code would also stop a legitimate pull-in near the end, because in the high
   // gear the proportional step is clipped at the end and drives the integral there.
   assign end_band  = step_down ? band == 6'd0 : band == 6'd63;
+  // A loss with the whole fine range used up in band 0 or 63 is a band step past the
+  // end, so it fails at once. The history would not catch it, because the injection
+  // can hold a ring a few units beyond the range long enough to qualify lock, and
+  // every lock clears the history.
+  assign beyond    = (band == 6'd0 && at_min) || (band == 6'd63 && at_max);
   assign shifted   = kp_now == kp_low && ki_now == ki_low;
   assign settled   = int'(timer) >= TRACK_CYCLES - 1 && shifted;
   assign acquired  = int'(timer) >= ACQUIRE_CYCLES - 1;
@@ -277,14 +285,15 @@ module sequencer #(
           acquire_failed = state == ACQUIRE && acquired && !changed_next;
 
           // A hand-over's acquire keeps lock, so its failure is a loss of lock.
-          if ((lost || acquire_failed) && lock) begin
+          if ((lost || acquire_failed) && lock && !beyond) begin
             lol_next   = 1'b1;
             state_next = SEARCH;
             timer_next = '0;
             start_next = 1'b1;
           end else if (lost || acquire_failed) begin
             timer_next = '0;
-            if (repeated) begin
+            lol_next   = lol || lock;
+            if (repeated || beyond) begin
               state_next    = FAIL;
               cal_fail_next = 1'b1;
             end else begin

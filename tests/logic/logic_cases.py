@@ -188,10 +188,12 @@ async def drift_up_three_bands_ss_hot(harness):
 # LOSS OF LOCK
 # Bounds in cycles from the event to lock falling. A runaway is seen by the
 # pair count in the window under way or the next. A slip or a reference jump of
-# a ring period is seen by the ring-cycle total two windows on, unless the ring
-# walks back within them, which takes the slip's first run plus two windows.
+# a ring period is seen by the ring-cycle total two windows on. A slip whose lost
+# edge falls in the two cycles between windows changes no window's count, so the
+# run of equal decisions that follows it clears lock, within RUN_LIMIT and two
+# windows.
 RUNAWAY_BOUND = 70
-SLIP_BOUND = 150
+SLIP_BOUND = RUN_LIMIT + 70
 FINAL_ERROR_S = 5e-12
 
 
@@ -323,7 +325,7 @@ async def band_step_past_end(harness):
     start = await cosim.bring_up(harness, 6)
     code = await harness.call("wait_lock", 1600)
     harness.check(code == 3, f"wait_lock returned {code}, cal_fail (3) expected")
-    harness.check(searches(harness, start) == 2, "FAIL after two attempts on the same band")
+    harness.check(searches(harness, start) == 1, "FAIL on the first attempt, once the code reached 63")
     codes = [sample.fine for sample in harness.samples[start:] if sample.band == 63]
     harness.check(63 in codes and harness.last.state == FAIL, "band 63 and fine code 63 reached, then FAIL")
 
@@ -541,9 +543,12 @@ async def run_limit_from_hold_range(harness):
     longest = max(runs.values())
     sized = logic_bench.sized_run_limit(longest)
     worst = max(runs, key=runs.get)
-    harness.check(RUN_LIMIT == sized,
-                  f"RUN_LIMIT is {RUN_LIMIT}; {logic_bench.RUN_MARGIN} x the longest run {longest} "
-                  f"({worst}) at ki_low {ki_low} sizes it at {sized}")
+    # A limit under the band lets a held step clear lock; one far over it delays the
+    # loss of lock after a slip that falls between two count windows.
+    low, high = (math.ceil(share * longest) for share in logic_bench.RUN_BAND)
+    harness.check(low <= RUN_LIMIT <= high,
+                  f"RUN_LIMIT is {RUN_LIMIT}, against {low} to {high} from the longest run {longest} "
+                  f"({worst}) at ki_low {ki_low}; {logic_bench.RUN_MARGIN} x that run sizes it at {sized}")
     return dict(runs=runs, step_run=longest, step_run_at=worst, ki_low=ki_low, run_limit=RUN_LIMIT,
                 sized_run_limit=sized)
 
