@@ -287,3 +287,121 @@ per-cycle scripts. The findings are numbered P1 to P5.
        past 0 or 63. The run rule applies from track onward.
      - Logic bench, cold start at N = 6 with the ff_cold figures and the worst
        residue.
+
+First release
+-------------
+
+The release that met every row was read again, with the model's scenario command run
+on cases the project had not written. R1 to R8 concern the logic and the model, Q2 and
+Q3 the plan revised for them. The transistor findings of the same reading (R9 to R17)
+are taken up with the regulator and the lock run, and stand in ``signoff/pending``
+where a row waits for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A ring step of 0.1% in inject at ff_cold, N = 6, which the injection holds,
+       gave a run of equal decisions past the limit of 48, so lock cleared and the
+       search reran for 1.5 us. Steps of 0.25% at tt and 0.4% at ss_hot did the same.
+     - critical
+     - The hold range is measured at every corner and N, and the run limit is sized
+       from the longest run that a step of 90% of it gives, at the worst corner and N,
+       with a quarter in hand. Slips are caught by the ring-cycle count instead.
+     - Model bench ``hold_range_pct`` at every corner; logic cases
+       ``ring_step_in_hold_range_*``, ``ring_step_past_hold_range_*`` and
+       ``run_limit_from_hold_range``; fault ``run_limit_48``.
+   * - R2
+     - At tt a write of N = 9 and then N = 6 70 to 200 cycles later, during the
+       first search, read a count window that began on the old band and ended in
+       FAIL with cal_fail. At 50 cycles the relock took 2.45 us.
+     - critical
+     - A write of N restarts the search and its count window at the same edge, at
+       any moment, and wins over a search result that arrives at that edge.
+     - Logic cases ``two_ratio_writes_at_five_gaps`` and
+       ``ratio_write_before_search_end``; fault ``window_through_ratio_write``.
+   * - R3
+     - ``reference_delay_one_ring_period`` still passed with the run rule switched
+       off, because it checked only the end state.
+     - major
+     - The case checks that lol rises, that lock clears and returns within a bound,
+       and that the final detector error is within 5 ps.
+     - The case itself, which fails on a copy without the run rule and the
+       ring-cycle total.
+   * - R4
+     - The logic bench, the scenarios and the gate-level rerun read corner files
+       written before two changes of the detection path (ss_hot offset -4.26 ps
+       there, -6.28 ps in the release).
+     - major
+     - The model bench compares what it measures with the committed file of its
+       corner, and ``make corner-files`` regenerates the files from committed
+       circuits and names their commit.
+     - Project row ``corner_files`` (``model.corner_file_delta``) at every corner.
+   * - R5
+     - Cold start and relock were fixed slots, and the worst search residue ran in
+       one logic case only, at committed figures. The model bench's case failures
+       gated nothing.
+     - major
+     - The model bench runs cold start and relock from the worst residue at every
+       N with three seeds, checks that acquire settles within its slot, and its
+       failed checks are a row.
+     - ``cold_start``, ``relock`` and project row ``model_cases``
+       (``model.case_failures``) at every corner.
+   * - R6
+     - The model counted the free-running ring's cycles and ignored the injection,
+       so its count reacted to drift that the injection-locked divider never sees.
+     - major
+     - The model counts single ring cycles of the injected ring at the count gate's
+       measured phase, with slips, reference delays and reference offsets.
+     - ``tests/test_model.py`` (count of a held step, a slip, a delay and an offset);
+       the divider bench's ten-bit count.
+   * - R7
+     - The tracking bandwidth was the integral path's at one 20 ps swing, while the
+       whole-unit proportional step follows a 20 ps swing to about 11 MHz and a
+       bang-bang loop's bandwidth rises as the swing shrinks.
+     - major
+     - Both paths are swept in low gear at 2, 5 and 20 ps, and the largest is judged.
+       The proportional step now goes through the sigma-delta.
+     - ``tracking_bandwidth`` at every corner, not met and listed in
+       ``signoff/pending`` with its attempts.
+   * - R8
+     - The hand-over count wrapped. A write of N one cycle before the search ended
+       acquired on the old band. A write of N in manual mode cleared neither lol nor
+       cal_fail. Failures alternating between two bands never set cal_fail. Band 0
+       and 63 never used fine codes 0 to 3 and 60 to 63. rst_n had no synchroniser.
+       The scenario command exited 0 whatever the outcome.
+     - minor
+     - Each mended: the count saturates at 15, the write wins, manual writes clear
+       both flags, the history holds two bands, end codes in band 0 and 63 step
+       nothing, rst_n is released through two flops, and scenarios state their
+       expectations.
+     - Logic cases ``ratio_write_before_search_end``,
+       ``manual_ratio_write_clears_lol_and_cal_fail``,
+       ``failures_alternating_between_two_bands`` and
+       ``band_ends_use_whole_fine_range``; unit cases of the hand-over count and the
+       synchroniser; the reset test; ``tests/test_scenario.py``.
+   * - Q2
+     - A run limit sized from the hold range lets a slip's first run through (about
+       75 cycles at ss_hot, N = 9), and a pair count cannot see one ring cycle.
+     - major
+     - The divider brings out its first count stage, and in inject the logic holds
+       the running total of single ring cycles since lock at zero. An offset that
+       lasts two windows clears lock.
+     - Logic case ``ring_slip_in_inject_ss_hot`` (a slip at every other cycle of the
+       window sequence); the divider bench's ten-bit count.
+   * - Q3
+     - A hand-over from inject to track with a fixed move-back that misses by up to
+       3.4 units runs one-sided in low gear for 60 to 200 cycles and walks the phase
+       by about 480 ps at ss_hot.
+     - major
+     - The hand-over goes back to acquire with lock kept, then through track to
+       inject as after a search.
+     - Logic cases ``drift_across_bands_of_17_units_ss_hot`` and
+       ``drift_across_bands_of_24_units_ss_hot``, which print the phase excursion
+       of each hand-over.
