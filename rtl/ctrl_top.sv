@@ -167,8 +167,6 @@ module ctrl_top (
   logic             early_q;
   logic             at_low;
   logic             at_high;
-  logic             at_min;
-  logic             at_max;
 
   loop_filter #(
     .FRAC (FRAC)
@@ -190,8 +188,8 @@ module ctrl_top (
     .early_q    (early_q),
     .at_low     (at_low),
     .at_high    (at_high),
-    .at_min     (at_min),
-    .at_max     (at_max)
+    .at_min     (),
+    .at_max     ()
   );
 
   fine_decoder decoder (
@@ -259,8 +257,6 @@ module ctrl_top (
     .search_owns_band  (search_owns_band),
     .at_low            (at_low),
     .at_high           (at_high),
-    .at_min            (at_min),
-    .at_max            (at_max),
     .integ             (integ),
     .decision          (early_q),
     .filter_run        (filter_run),

@@ -31,8 +31,6 @@ module sequencer #(
 
   input  logic                at_low,
   input  logic                at_high,
-  input  logic                at_min,         // fine code at 0
-  input  logic                at_max,         // fine code at 63
   input  logic [6+FRAC-1:0]   integ,
   input  logic                decision,
   output logic                filter_run,
@@ -104,6 +102,8 @@ module sequencer #(
   logic       at_end;
   logic       step_down;        // toward band 0, the faster end
   logic       end_band;         // no band beyond, toward the end the code is at
+  logic       railed;           // band 0 or 63 with the integral at the end of the fine range
+  logic       pinned;           // railed since the attempt began, until lock
   logic       beyond;           // band 0 or 63 with its fine range used up
   logic       settled;
   logic       acquired;
@@ -122,8 +122,13 @@ module sequencer #(
   // A loss with the whole fine range used up in band 0 or 63 is a band step past the
   // end, so it fails at once. The history would not catch it, because the injection
   // can hold a ring a few units beyond the range long enough to qualify lock, and
-  // every lock clears the history.
-  assign beyond    = (band == 6'd0 && at_min) || (band == 6'd63 && at_max);
+  // every lock clears the history. The integral is judged, not the code, because the
+  // proportional step and the dither move the code off the end. Before lock the
+  // judgement holds from the cycle the integral got there, because a ring past the
+  // end slips, and the high gear follows the wrapped decisions away from the end
+  // before the loss is seen.
+  assign railed    = (band == 6'd0 && integ == '0) || (band == 6'd63 && integ[WIDTH-1:FRAC] == 6'd63);
+  assign beyond    = railed || (pinned && !lock);
   assign shifted   = kp_now == kp_low && ki_now == ki_low;
   assign settled   = int'(timer) >= TRACK_CYCLES - 1 && shifted;
   assign acquired  = int'(timer) >= ACQUIRE_CYCLES - 1;
@@ -357,6 +362,7 @@ module sequencer #(
       cal_fail      <= 1'b0;
       handovers     <= '0;
       handing_over  <= 1'b0;
+      pinned        <= 1'b0;
       kp_now        <= '0;
       ki_now        <= '0;
       shift_timer   <= '0;
@@ -376,6 +382,7 @@ module sequencer #(
       cal_fail      <= cal_fail_next;
       handovers     <= handovers_next;
       handing_over  <= handing_over_next && state_next == ACQUIRE;
+      pinned        <= (pinned || railed) && closed && state_next != SEARCH && !lock;
 
       // GEAR SHIFT
       if (state_next == TRACK && state != TRACK) begin
