@@ -119,6 +119,8 @@ module ctrl_top (
   logic       window_reading;
   logic [8:0] reading_count;
   logic [9:0] window_cycles;
+  logic [3:0] window_blocks;
+  logic       window_extend;
 
   count_window windows (
     .clk           (ref_clk),
@@ -126,13 +128,15 @@ module ctrl_top (
     .run           (window_run),
     .restart       (window_restart),
     .chain         (window_chain),
+    .extend        (window_extend),
     .cnt           (cnt),
     .cnt_en        (cnt_en),
     .reading       (window_reading),
     .reading_count (reading_count),
     .done          (window_done),
     .count         (count),
-    .cycles        (window_cycles)
+    .cycles        (window_cycles),
+    .blocks        (window_blocks)
   );
 
   // BAND SEARCH
@@ -222,6 +226,8 @@ module ctrl_top (
     .window_done   (window_done),
     .window_count  (count),
     .window_cycles (window_cycles),
+    .window_blocks (window_blocks),
+    .extend        (window_extend),
     .lock          (lock),
     .lost          (lost),
     .run_length    ()

@@ -5,6 +5,7 @@
 module lock_detect #(
   parameter int RUN_LIMIT      = 48,
   parameter int QUALIFY_CYCLES = 64,
+  parameter int OPEN_RUN       = 64,                         // run that holds a window open
   parameter int RUN_BITS       = $clog2(RUN_LIMIT + 2)    // counts past the limit
 ) (
   input  logic       clk,
@@ -20,25 +21,27 @@ module lock_detect #(
   input  logic       window_done,
   input  logic [8:0] window_count,  // ring pairs
   input  logic [9:0] window_cycles, // single ring cycles
+  input  logic [3:0] window_blocks, // 32-cycle spans in the window
+  output logic       extend,        // hold the window in progress open
   output logic       lock,
   output logic       lost,
   output logic [RUN_BITS-1:0] run_length
 );
 
-  logic       previous;
-  logic       count_off;
-  logic       have_count;
-  logic [6:0] qualified;
-  logic [8:0] expected;
-  logic [8:0] drift;
+  logic              previous;
+  logic              count_off;
+  logic              have_count;
+  logic [6:0]        qualified;
+  logic [7:0]        spans;         // N times the window's 32-cycle spans
+  logic signed [8:0] drift;
 
-  // A locked ring gives exactly 16 N pairs a window, so that is the value at
-  // lock. A window edge that sits on a pair edge reads 16 N - 1 or 16 N + 1
+  // A locked ring gives exactly 16 N pairs a 32-cycle span, so that is the value
+  // at lock. A window edge that sits on a pair edge reads one pair more or less
   // from one window to the next, so the count is held to 16 N and not to the
   // sample taken at lock. The check runs before lock too, because a ring that
   // slips steadily makes the decisions average out.
-  assign expected = {1'b0, ratio, 4'd0};
-  assign drift    = window_count > expected ? window_count - expected : expected - window_count;
+  assign spans = 8'(ratio) * 8'(window_blocks);
+  assign drift = $signed(window_count - 9'({spans, 4'd0}));
 
   // RING CYCLES SINCE LOCK
   // Each window adds its single-cycle count less 32 N. A window edge close to
@@ -51,8 +54,16 @@ module lock_detect #(
   logic signed [9:0]  offset;
   logic               slipped;
 
-  assign offset     = $signed(window_cycles - {1'b0, ratio, 5'd0});
+  assign offset     = $signed(window_cycles - 10'({spans, 5'd0}));
   assign total_next = total + 12'(offset);
+
+  // WINDOW HELD OPEN
+  // A slip whose lost edge falls between two windows leaves the total at zero, and
+  // the ring then walks back with one long run of equal decisions. The edge that the
+  // walk-back gains passes before the run ends, so while such a run lasts the window
+  // in progress is held open and no gap can hide that edge as well. A slip that a
+  // window did count has put the total off zero by then, so it is read as before.
+  assign extend = inject && lock && armed && total == 0 && int'(run_length) > OPEN_RUN;
 
   assign lost = watch && (int'(run_length) > RUN_LIMIT || count_off || slipped);
 
@@ -93,7 +104,7 @@ module lock_detect #(
 
         if (window_done)
           have_count <= 1'b1;
-        if (window_done && drift > 9'd1)
+        if (window_done && (drift > 9'sd1 || drift < -9'sd1))
           count_off <= 1'b1;
       end
 

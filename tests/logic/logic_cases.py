@@ -189,9 +189,10 @@ async def drift_up_three_bands_ss_hot(harness):
 # Bounds in cycles from the event to lock falling. A runaway is seen by the
 # pair count in the window under way or the next. A slip or a reference jump of
 # a ring period is seen by the ring-cycle total two windows on. A slip whose lost
-# edge falls in the two cycles between windows changes no window's count, so the
-# run of equal decisions that follows it clears lock, within RUN_LIMIT and two
-# windows.
+# edge falls in the two cycles between windows changes no window's count. The
+# window is then held open through the run of equal decisions that follows, so
+# the edge that the walk-back gains is counted, and lock clears two windows after
+# the run ends, or at RUN_LIMIT.
 RUNAWAY_BOUND = 70
 SLIP_BOUND = RUN_LIMIT + 70
 FINAL_ERROR_S = 5e-12
@@ -229,12 +230,12 @@ async def ring_slip_in_inject(harness):
 
 @case("ss_hot", n=9)
 async def ring_slip_in_inject_ss_hot(harness):
-    # One slip at every other cycle of the 34-cycle window sequence, the gap
-    # between windows included, each after its own relock.
+    # One slip at every other cycle of the 34-cycle window sequence, then at the
+    # gap's other cycle, each after its own relock. Phases 31 and 32 fall in the gap.
     await locked_start(harness, 9)
     await harness.tick(300)
     cleared, first_runs = {}, {}
-    for phase in range(0, 34, 2):
+    for phase in [*range(0, 34, 2), 31]:
         opened = await harness.run_until(lambda sample: not sample.cnt_en, 80)
         opened = opened and await harness.run_until(lambda sample: sample.cnt_en, 80)
         harness.check(opened is not None, f"window opened before the slip at phase {phase}")
