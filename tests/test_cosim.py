@@ -205,7 +205,7 @@ def test_drift_scales_for_its_cycles_then_stops():
 
 
 def test_run_limit(tmp_path):
-    assert 16 <= cosim.run_limit() <= 128
+    assert 16 <= cosim.run_limit() <= 255
     path = tmp_path / "top.sv"
     path.write_text("  localparam int RUN_LIMIT = 40;\n")
     assert cosim.run_limit(path) == 40

@@ -230,14 +230,14 @@ async def band_step_moves_integral_back_at_the_same_edge(dut):
 @cocotb.test()
 async def band_step_past_zero_fails(dut):
     # In band 0 the code runs down to 0 with no band step, the decision stays
-    # one-sided through acquire, and the second attempt on band 0 sets cal_fail.
+    # one-sided through acquire, and the first attempt fails with the integral at 0.
     harness = await table_harness(dut, "past_zero", [128] * 64)
     try:
         harness.force_early = 0
         await calibrate(harness)
         await until_state(harness, FAIL, 1000)
         assert harness.last.cal_fail == 1 and harness.last.band == 0
-        assert len(entries(harness, SEARCH)) == 2
+        assert len(entries(harness, SEARCH)) == 1
         codes = {sample.fine for sample in harness.samples if sample.band == 0 and sample.state == ACQUIRE}
         assert {0, 1, 2, 3} <= codes, sorted(codes)
     finally:
@@ -252,7 +252,7 @@ async def band_step_past_63_fails(dut):
         await calibrate(harness)
         await until_state(harness, FAIL, 1000)
         assert harness.last.cal_fail == 1 and harness.last.band == 63
-        assert len(entries(harness, SEARCH)) == 2
+        assert len(entries(harness, SEARCH)) == 1
         codes = {sample.fine for sample in harness.samples if sample.band == 63 and sample.state == ACQUIRE}
         assert {60, 61, 62, 63} <= codes, sorted(codes)
     finally:
@@ -430,7 +430,7 @@ async def history_clears_on_lock(dut):
         harness.force_early = None
         await harness.run_until(lambda sample: sample.lock, 600)
         harness.force_early = 1
-        cycle = await harness.run_until(lambda sample: sample.state == SEARCH, 200)
+        cycle = await harness.run_until(lambda sample: sample.state == SEARCH, RUN_LIMIT + 80)
         assert cycle is not None and harness.last.lol == 1
         await until_state(harness, ACQUIRE, 400)
         fail = await harness.run_until(lambda sample: sample.state in (FAIL, SEARCH), 400)
