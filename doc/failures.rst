@@ -338,6 +338,19 @@ model with the committed corner figures (model), unless named otherwise.
   so with one status read per 4-cycle poll, at a cycle a read, a bound of 200 cycles took 251. Reads now
   count, and a loss of lock that is not regained within the bound returns
   ``PAVETT_LOST`` instead of a timeout.
+- **Slip and its walk-back both between windows.** At ss_hot, N = 9, after a series
+  of relocks, one slip at phase 32 of the window sequence lost its edge in the gap
+  between windows, and the walk-back's gained edge 102 cycles later and a further
+  one 34 cycles after that fell in gaps too. The ring-cycle total stayed at zero,
+  and lock fell only at the run limit, 347 cycles after the slip, past the bound of
+  290. A long run in inject with the total at zero now holds the count window open,
+  so the walk-back is always counted, and that slip clears lock after 169 cycles.
+- **Band step past the end seen on the second attempt.** At ff_cold, N = 6, a ring
+  that needs code 66 in band 63 pinned the integral at 63 in acquire, but it slipped,
+  and in track the high gear followed the wrapped decisions down to code 45 before
+  the pair count cleared the attempt. The end-of-range rule looked at the code at
+  that moment, so a second search was needed. The rule now judges the integral,
+  and before lock it holds from the first cycle the integral reached the end.
 - **Scenario command always passed.** ``python3 -m pavett.scenario`` exited 0 whenever
   a scenario ran. Scenario files now state their expectations, and the command exits
   non-zero when one is not met or the run stops short.

@@ -18,10 +18,10 @@ StrongARM latch has decided, and the register bus is sampled on the same edge.
      - binary search of the band and choice of the nearer neighbour
    * - ``count_window``
      - 32-cycle windows of the divider's count, in ring pairs and in single ring cycles,
-       read two cycles after ``cnt_en`` falls
+       read two cycles after ``cnt_en`` falls, held open in whole 32-cycle spans on request
    * - ``lock_detect``
      - lock qualification, run of equal decisions, pair count against 16 N, ring-cycle
-       total in inject
+       total in inject, and the request to hold a window open
    * - ``loop_filter``
      - bang-bang proportional and integral paths, 10 fractional bits, first-order sigma-delta
    * - ``fine_decoder``
@@ -115,7 +115,7 @@ Registers
    * - 7
      - COUNT
      - r
-     - [8:0] pair count of the last window
+     - [8:0] pair count of the last window, 16 N for each 32-cycle span of it
      - 0
 
 A write to RATIO whose value is not 6 to 9 is refused: N is kept and ratio_error is
@@ -240,10 +240,10 @@ cleared by these rules:
      - Clears lock when
    * - run of equal decisions
      - track, inject
-     - a run is longer than RUN_LIMIT = 113
+     - a run is longer than RUN_LIMIT = 220
    * - pair count
      - track, inject
-     - a window's pair count differs from 16 N by more than one
+     - a window's pair count differs from 16 N a 32-cycle span by more than one
    * - ring-cycle total
      - inject, from the first window closed after lock
      - the total is off zero after two consecutive windows
@@ -293,11 +293,11 @@ corner files at N = 6, 8 and 9, and N = 7 is interpolated between 6 and 8.
 A step inside the hold range moves the injected edge to where the correction
 balances the drift, and the detector sees that offset as one long run of equal
 decisions. The run lasts until the low gear's integral has taken the step up. At
-the reset gear (ki_low = 5, 1/32 of a fine unit a cycle) a step of s fine units
-gives a run of about 32 s cycles, so the longest runs come at N = 6, where the
+the reset gear (ki_low = 4, 1/64 of a fine unit a cycle) a step of s fine units
+gives a run of about 64 s cycles, so the longest runs come at N = 6, where the
 hold range is widest and one fine unit is smallest (0.068% at ff_cold).
 
-.. list-table:: Longest run after a step of 90% of the hold range, slow ring / fast ring (model, ki_low = 5)
+.. list-table:: Longest run after a step of 90% of the hold range, slow ring / fast ring (model, ki_low = 4)
    :header-rows: 1
 
    * - Corner
@@ -306,62 +306,84 @@ hold range is widest and one fine unit is smallest (0.068% at ff_cold).
      - N = 8
      - N = 9
    * - tt
-     - 68 / 43
-     - 53 / 38
-     - 53 / 33
-     - 33 / 31
+     - 134 / 89
+     - 106 / 66
+     - 106 / 65
+     - 72 / 51
    * - ss_hot
-     - 52 / 52
-     - 45 / 40
-     - 42 / 36
-     - 37 / 27
+     - 107 / 83
+     - 84 / 75
+     - 72 / 64
+     - 71 / 57
    * - ff_cold
-     - 90 / 57
-     - 77 / 44
-     - 60 / 40
-     - 49 / 31
+     - 176 / 106
+     - 142 / 84
+     - 116 / 78
+     - 92 / 68
 
 The runs come from the logic bench case ``run_limit_from_hold_range`` (RTL in Icarus
-closed around the model, logic bench at commit cce27bf). Each run holds manual
+closed around the model, logic bench at commit 38c16c5). Each run holds manual
 inject at the codes of its own lock, so that no loss-of-lock rule cuts it short.
-The longest is 90 cycles at ff_cold, N = 6, on a slow ring, and RUN_LIMIT is 1.25
-times that, rounded up: 113. The case fails unless RUN_LIMIT equals that figure.
+The longest is 176 cycles at ff_cold, N = 6, on a slow ring, and RUN_LIMIT is 1.25
+times that, rounded up: 220. The case fails unless RUN_LIMIT lies within 1.15 to
+1.5 times the longest run.
 
 Every step of the low gear's ki_low down doubles the runs. After such a change
 the bench is rerun, ``run_limit_from_hold_range`` prints the limit that its runs
 need, and RUN_LIMIT (one localparam in ``ctrl_top.sv``) is set to it. The run
-counter's width follows RUN_LIMIT. In a trial with ki_low = 4 the longest run was
-174 cycles and the limit 218, and with it one slip in the gap between windows
-(below) went uncleared within 150 cycles at ss_hot, N = 9, so the slip bounds must
-be checked again after any such change.
+counter's width follows RUN_LIMIT, and so does the slip bound below.
 
 Ring-cycle total
 ~~~~~~~~~~~~~~~~
 
 A single ring slip moves a pair count by half a pair, which the pair count cannot
-see, and its first one-sided run is about 75 cycles at ss_hot, N = 9, inside the
-run limit. In inject the logic therefore counts single ring cycles. From the first
+see, and its first one-sided run (125 cycles at ss_hot, N = 9) is inside the run
+limit. In inject the logic therefore counts single ring cycles. From the first
 window that closes after lock, each window's single-cycle count less 32 N is added
 to a total, and the total is held at zero. A window edge close to a ring edge gives
 a one-cycle offset in one window that the next takes back, while a slip or a
 reference jump of a ring period leaves an offset that stays. An offset that lasts
 two consecutive windows clears lock. ``div_rst`` is never touched in inject.
 
-Two hazards remain:
+The total follows the ring's phase at the window edges. At even N the falling
+reference edge, where a window opens and closes, lies on a ring edge but for the
+divider's gate delay (50 ps in the model, a default that no bench has measured).
+A held phase excursion that carries a ring edge across the window edge for two
+windows clears lock as a slip would. No case of the bench shows it.
 
-- The windows leave a gap of two cycles in 34 (``cnt_en`` low until the read), and
-  a slip whose lost edge falls in the gap is not counted. The ring then walks back
-  under the integral, which the total does see, so such a slip clears lock later.
-- The total follows the ring's phase at the window edges. At even N the falling
-  reference edge, where a window opens and closes, lies on a ring edge but for the
-  divider's gate delay (50 ps in the model, a default that no bench has measured).
-  A held phase excursion that carries a ring edge across the window edge for two
-  windows clears lock as a slip would. No case of the bench shows it.
+Window held open
+~~~~~~~~~~~~~~~~
+
+The windows leave a gap of two cycles in 34 (``cnt_en`` low until the read), and a
+slip whose lost edge falls in the gap is not counted. The ring then sits one period
+off, the detector gives one long run of equal decisions, and the integral moves the
+free-running frequency until the injection lets the ring walk back. The edge that
+the walk-back gains passes before that run ends, and the total sees it, unless it
+falls in a gap as well. At ss_hot, N = 9, after a series of relocks it did (case
+``ring_slip_in_inject_ss_hot``, traced at commit d090af7): the slip at phase 32 of
+the window sequence, the walk-back 102 cycles later and a further gained edge 34
+cycles after that all fell in gaps. The total stayed at zero, and lock fell only at
+the run limit, 347 cycles after the slip.
+
+In inject, with lock set, a window closed since lock and the total at zero, a run of
+equal decisions longer than OPEN_RUN = 64 therefore holds the window in progress
+open. ``cnt_en`` stays high for another 32 cycles at each point where the window
+would close, up to 15 spans, and the window closes at the first such point after
+the run has ended. Its count is held to 32 N a span (16 N pairs a span). OPEN_RUN
+lies above a window plus the longest run of normal operation (27 cycles in the
+bench), so a slip that a window counted has put the total off zero before the
+window is held, and it is read as before. OPEN_RUN also lies well below the time
+the walk-back takes to begin, which is set by the integral moving the free-running
+frequency past the hold range (102 cycles in the trace above).
+
+The cost is that a slip inside a held window is seen only when the window closes.
+A ring step of three times the hold range at ff_cold, whose run outlasts its first
+slip, clears lock after 233 cycles instead of 107.
 
 Bounds
 ~~~~~~
 
-.. list-table:: Cycles from the event to lock falling (model, logic bench at commit cce27bf)
+.. list-table:: Cycles from the event to lock falling (model, logic bench at commit 38c16c5)
    :header-rows: 1
 
    * - Event
@@ -371,30 +393,35 @@ Bounds
    * - 5% ring runaway, tt, N = 8
      - ``supply_step_runaway``
      - 70
-     - 38
+     - 37
    * - one ring slip, tt, N = 8
      - ``ring_slip_in_inject``
-     - 150
-     - 40
-   * - one ring slip at 17 phases of the window sequence, ss_hot, N = 9
+     - RUN_LIMIT + 70
+     - 39
+   * - one ring slip at 18 phases of the window sequence, both gap cycles included,
+       ss_hot, N = 9
      - ``ring_slip_in_inject_ss_hot``
-     - 150
-     - 39 to 137
+     - RUN_LIMIT + 70
+     - 39 to 170
    * - reference delayed by one ring period, tt, N = 8
      - ``reference_delay_one_ring_period``
-     - 150
-     - 40
+     - RUN_LIMIT + 70
+     - 39
    * - ring step of three times the hold range, fast ring, N = 6
      - ``ring_step_past_hold_range_*``
      - 600
-     - 74 (tt, ss_hot), 108 (ff_cold)
+     - 73 (tt, ss_hot), 233 (ff_cold)
 
 A runaway is seen by the pair count in the window under way or the next, within two
-windows of 34 cycles. A slip is seen by the ring-cycle total two windows on, unless
-the ring starts to walk back within them, and then after the walk-back and two more
-windows: the slip's first run plus two windows, about 145 cycles at ss_hot, N = 9.
-After the delay of a ring period lock returned 603 cycles after the event, and the
-detector error over the last 64 cycles was within 1.95 ps. A step of up to about
+windows of 34 cycles. A slip that a window counts is seen by the ring-cycle total
+two windows on, 39 to 69 cycles after it. A slip in the gap is seen once its
+walk-back has been counted: the held window closes at most 32 cycles after the run
+ends, and the total is judged two windows on, so lock falls at most 70 cycles
+after the run ends. A run longer than RUN_LIMIT clears lock by itself, so every
+single slip clears lock within RUN_LIMIT + 70 = 290 cycles. The two slips in the gap
+of the ss_hot case cleared lock after 169 and 170 cycles.
+After the delay of a ring period lock returned 601 cycles after the event, and the
+detector error over the last 64 cycles was within 1.94 ps. A step of up to about
 twice the hold range is taken up by the integral before the ring slips, so the
 cases past the hold range step by three times it.
 
@@ -417,8 +444,10 @@ A loss of lock after lock clears lock, sets lol and restarts the band search. Be
 lock, a loss of lock, or no change of decision within the acquire slot, is a failed
 attempt that restarts the band search. A failed attempt on a band that one of the
 last two failed attempts was on sets cal_fail (see the failure history below). So
-does a search whose kept count is more than 8% from 16 N. lol and cal_fail stay set
-until a valid write of N or until the logic is disabled.
+does a search whose kept count is more than 8% from 16 N, and a loss or failed
+attempt in band 0 or 63 with the fine range used up (see the band ends below),
+which sets lol as well when lock was set. lol and cal_fail stay set until a valid
+write of N or until the logic is disabled.
 
 Manual mode
 -----------
@@ -474,17 +503,27 @@ Band ends
 In band 0 a fine code of 4 or below cannot step the band down, and in band 63 a code
 of 59 or above cannot step it up, so there the code runs on to 0 or 63 and the
 loop keeps its state. Lock may also qualify with the code in that end range, in
-band 0 and band 63 only. A ring that needs a code beyond the range is caught by the
-loss rules: the decision stays one-sided through acquire, or from track on the run
-of equal decisions exceeds its limit, and the second failed attempt on the same band
-sets cal_fail.
+band 0 and band 63 only.
+
+A ring that needs a code beyond the range drives the integral to the end of the
+fine range: 63 or more (the code can go no higher) in band 63, 0 in band 0. A
+failed attempt in that band with the integral there is a band step past the end,
+and it fails at once with cal_fail. Before lock the judgement holds from the first
+cycle the integral reached the end until the attempt ends, because a ring past the
+end slips, and the high gear then follows the wrapped decisions away from the end
+before a loss rule fires. At ff_cold, N = 6, with a ring that needs code 66 in
+band 63 (case ``band_step_past_end``, traced at commit d090af7), the integral reached 63 in acquire, the pair count cleared the attempt in
+track with the integral back at 44.7, and without the held judgement a second search
+was needed before cal_fail. After lock the integral is judged at the loss, because
+the low gear reaches the end of the range only when the ring needs it.
 
 We do not fail at the first end code, because in the high gear the proportional
 step is clipped at the end of the range, which drives the integral to the end during
-an ordinary pull-in near it. In the logic bench a ring locked at code 48 in band 63
-(ff_cold, N = 6) kept lock while a drift moved its balance to code 61.5 (codes up
-to 62 used), and failed only after a further drift past 63. The same holds at band
-0 and N = 9, with codes down to 2 used.
+an ordinary pull-in near it. Such a pull-in goes on to lock, and lock clears the
+judgement. In the logic bench a ring locked at code 48 in band 63 (ff_cold, N = 6)
+kept lock while a drift moved its balance to code 61.5 (codes up to 62 used), and
+failed only after a further drift past 63. The same holds at band 0 and N = 9, with
+codes down to 2 used.
 
 Reset synchroniser
 ------------------
