@@ -119,6 +119,8 @@ module ctrl_top (
   logic       window_reading;
   logic [8:0] reading_count;
   logic [9:0] window_cycles;
+  logic [3:0] window_blocks;
+  logic       window_extend;
 
   count_window windows (
     .clk           (ref_clk),
@@ -126,13 +128,15 @@ module ctrl_top (
     .run           (window_run),
     .restart       (window_restart),
     .chain         (window_chain),
+    .extend        (window_extend),
     .cnt           (cnt),
     .cnt_en        (cnt_en),
     .reading       (window_reading),
     .reading_count (reading_count),
     .done          (window_done),
     .count         (count),
-    .cycles        (window_cycles)
+    .cycles        (window_cycles),
+    .blocks        (window_blocks)
   );
 
   // BAND SEARCH
@@ -167,8 +171,6 @@ module ctrl_top (
   logic             early_q;
   logic             at_low;
   logic             at_high;
-  logic             at_min;
-  logic             at_max;
 
   loop_filter #(
     .FRAC (FRAC)
@@ -190,8 +192,8 @@ module ctrl_top (
     .early_q    (early_q),
     .at_low     (at_low),
     .at_high    (at_high),
-    .at_min     (at_min),
-    .at_max     (at_max)
+    .at_min     (),
+    .at_max     ()
   );
 
   fine_decoder decoder (
@@ -224,6 +226,8 @@ module ctrl_top (
     .window_done   (window_done),
     .window_count  (count),
     .window_cycles (window_cycles),
+    .window_blocks (window_blocks),
+    .extend        (window_extend),
     .lock          (lock),
     .lost          (lost),
     .run_length    ()
@@ -259,8 +263,6 @@ module ctrl_top (
     .search_owns_band  (search_owns_band),
     .at_low            (at_low),
     .at_high           (at_high),
-    .at_min            (at_min),
-    .at_max            (at_max),
     .integ             (integ),
     .decision          (early_q),
     .filter_run        (filter_run),
