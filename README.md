@@ -177,7 +177,7 @@ Each bench is a Python command that signoff runs at tt, ss_hot and ff_cold throu
 | dnl | `python3 -m pavett.dnl` | all 64 fine codes in the band nearest 3.2 GHz under 3 fixed mismatch seeds on every ring device |
 | divider | `python3 -m pavett.divider_bench` | the pair count and the ratio on the real ring at band 0, fine 0 and band 63, fine 63 |
 | startup | `python3 -m pavett.startup` | the ring from the latched state (11, 00, 11, 00) at bands 0, 32 and 63 |
-| model | `python3 -m pavett.model_bench` | the ring table, the injection response at N = 6, 8 and 9, the detector offset and the divider timing, then the logic around the model for cold start and relock at N = 6 to 9 and the two bandwidth sweeps |
+| model | `python3 -m pavett.model_bench` | the ring table, the injection response at N = 6, 8 and 9, the detector offset and the divider timing, then the hold range at N = 6 to 9, the drift of the committed corner file, the logic around the model for cold start and relock at N = 6 to 9 from the nominal ring and from the worst search residue with three seeds, and the two bandwidth sweeps |
 | detector | `python3 -m pavett.detector` | latch offset and hysteresis, then the settled misalignment of the detection path under 8 fixed mismatch seeds |
 | jitter | `python3 -m pavett.jitter` | at ss_hot only: the ring at 3.2 GHz, its impulse sensitivity function from 32 charge kicks, .noise at 24 bias points through the cycle, beta at N = 8, and the model's s-ILPLL expression integrated from 100 kHz to 200 MHz (`doc/jitter.rst`) |
 | logic | `python3 -m pavett.logic_bench` | the cocotb logic bench around the model and the reset test (no corners) |
@@ -228,9 +228,9 @@ ngspice's devices are silent in transient, so the lock run's edge spread is not 
 
 ## The model
 
-`pavett/model.py` is a sampled loop with one update per reference cycle. The ring is a table of frequency against band at fine code 32 with a fine slope for each band. The divided edge's error moves by N × T_ring - T_ref a cycle. With injection on, the measured phase response corrects it, tabled against the crossing's offset from the pulse centre and periodic in half a ring period, with beta as its slope at zero. The detector is a sign with its measured offset, replica path included. The divider's pair count accumulates while cnt_en is high and holds while it is low, and a count held past the measured hold time takes one jump. The s-ILPLL noise expression (Plessas, Gioulekas and Kalivas, "Phase noise performance of fully differential sub-harmonic injection-locked PLL", equation 2) is in the model, with the ring's free-running phase noise as its input, which the jitter bench measures.
+`pavett/model.py` is a sampled loop with one update per reference cycle. The ring is a table of frequency against band at fine code 32 with a fine slope for each band. The divided edge's error moves by N × T_ring - T_ref a cycle. With injection on, the measured phase response corrects it, tabled against the crossing's offset from the pulse centre and periodic in half a ring period, with beta as its slope at zero. The detector is a sign with its measured offset, replica path included. The divider's count takes the single ring cycles of the injected ring that pass its gate while cnt_en is high (the injection's correction, a slip and a reference delay move it, and the gate acts at its measured delay after the falling reference edge), holds while cnt_en is low, and a count held past the measured hold time takes one jump. The s-ILPLL noise expression (Plessas, Gioulekas and Kalivas, "Phase noise performance of fully differential sub-harmonic injection-locked PLL", equation 2) is in the model, with the ring's free-running phase noise as its input, which the jitter bench measures.
 
-cocotb closes the logic in Icarus around the model (`pavett/cosim.py`), one model update per reference cycle, with the bring-up library driving the register bus. The tracking bandwidth is the -3 dB point of the integral path's frequency response in low gear to a swept sinusoidal reference phase modulation of 20 ps, worst over N = 6 to 9. The jitter-transfer bandwidth is the -3 dB point of the output phase response with injection on to a 5 ps modulation, each frequency run four times and averaged because the sigma-delta dither scatters one reading by about 1 dB. `python3 -m pavett.scenario FILE` runs a scenario of `tests/cases/` (corner figures, N writes, reference steps, supply steps or drift) and prints lock time, final state and flags. The corner files in `tests/cases/` were written by the model bench (their `source` field names the run) and serve the logic bench and the scenarios. The model bench itself measures its own figures at each corner of each run.
+cocotb closes the logic in Icarus around the model (`pavett/cosim.py`), one model update per reference cycle, with the bring-up library driving the register bus. The tracking bandwidth is the -3 dB point of the divided edge's phase response in low gear, with both paths, to a swept sinusoidal reference phase modulation of 2, 5 and 20 ps, the largest over the swings and N = 6 to 9. The jitter-transfer bandwidth is the -3 dB point of the output phase response with injection on to a 5 ps modulation, each frequency run four times and averaged because the sigma-delta dither scatters one reading by about 1 dB. `python3 -m pavett.scenario FILE` runs a scenario of `tests/cases/` (corner figures, N writes, reference steps and frequency offsets, supply steps or drift), prints lock time, final state and flags, and exits non-zero when an expectation that the file states (lock held, lock within a bound, lol, cal_fail) is not met. The corner files in `tests/cases/` are written by `make corner-files` from committed circuits (their `source` field names the circuits' commit) and serve the logic bench and the scenarios. The model bench measures its own figures at each corner of each run and compares them with the committed file of that corner (project row `corner_files`).
 
 ## Logic
 
@@ -238,30 +238,32 @@ The control logic is `rtl/ctrl_top.sv` and the modules below it, clocked on the 
 
 | Address | Register | Access | Fields |
 |---|---|---|---|
-| 0 | RATIO | rw | [3:0] N, reset 8. A value outside 6 to 9 is refused and sets ratio_error. A valid write reruns the band search |
+| 0 | RATIO | rw | [3:0] N, reset 8. A value outside 6 to 9 is refused and sets ratio_error. A valid write restarts the band search and its count window at the next edge, and clears lol, cal_fail and the failure history, in manual mode too |
 | 1 | GEARS | rw | [2:0] kp_high, [5:3] kp_low, [9:6] ki_high, [13:10] ki_low (reset 7, 1, 10, 5) |
 | 2 | CONTROL | rw | [0] enable, [1] manual, [2] inject_allowed (reset 0b100) |
 | 3 | MANUAL | rw | [5:0] band, [11:6] fine code, [14:12] state held in manual mode |
 | 4 | FRACTION | rw | [9:0] fraction of a fine unit |
-| 5 | STATUS | r | [2:0] state, [3] lock, [4] lol, [5] cal_fail, [6] ratio_error, [11:8] hand-overs from inject to track |
+| 5 | STATUS | r | [2:0] state, [3] lock, [4] lol, [5] cal_fail, [6] ratio_error, [11:8] hand-overs from inject to acquire, held at 15 |
 | 6 | CODES | r | [5:0] band, [11:6] fine code |
-| 7 | COUNT | r | [8:0] pair count of the last window |
+| 7 | COUNT | r | [8:0] pair count of the last window (16 N a 32-cycle span, more after a window held open) |
 
-The states are RESET (0), SEARCH (1), ACQUIRE (2), TRACK (3), INJECT (4) and FAIL (5). The logic bench (`tests/logic/`, `python3 -m pavett.logic_bench`) closes the logic around the model and drives it through the bring-up library. Its 16 cases are cold start from the worst search residue with the ff_cold figures at N = 6 and 9, cold start at N = 9 with the ss_hot figures, relock after a write of N, slow drifts across three bands with the ff_cold and ss_hot figures, a supply step that makes the ring run away, a single ring slip in inject, a one-off reference delay of one ring period, a search that finds no band, repeated failure on the same band, a band step past the end, a bad N through the bring-up library, a held manual inject state, and lock held at each corner's figures. Exact-answer unit cases of the RTL run in pytest. `tests/faults/search_comparison_reversed.patch` is the planted logic fault that the bench must catch.
+The states are RESET (0), SEARCH (1), ACQUIRE (2), TRACK (3), INJECT (4) and FAIL (5). rst_n is asserted at once and released through two flops on the falling edge of ref_clk. From track on, a run of equal decisions longer than 220 clears lock (1.25 times the longest run that a ring step of 90% of the injection's hold range gives, at ff_cold, N = 6), and so does a pair count more than one from 16 N. In inject the logic also counts single ring cycles, the divider's first stage included, and holds their running total since lock at zero: an offset that lasts two windows clears lock, and a window is held open through a long run so that no ring edge hides in the gap between windows. Any single ring slip clears lock within 290 cycles. In inject a fine code at 4 or 59 hands the loop back to acquire with lock kept. `doc/logic.rst` gives the rules, the hold range at each corner and N and the analysis behind each number.
 
-The flow bench (`python3 -m pavett.flow`, `doc/flow.rst`) runs the logic through the kit's stock OpenROAD flow: synthesis at the slow corner, placement, clock tree and routing with repair at the slow and fast corners and a 5% derate on both, with the reference at 400 MHz and the falling-edge sampling kept. It times the routed design with its extracted parasitics, reports power at the typical corner with the switching activity of the inject state from a gate-level run, and reruns the reset test and the 16 logic-bench cases on the routed netlist. `tests/faults/sdc_period_in_ns.patch` is the planted layout fault that it must catch.
+The logic bench (`tests/logic/`, `python3 -m pavett.logic_bench`) closes the logic around the model and drives it through the bring-up library. Its 32 cases are cold start from the worst search residue with the ff_cold figures at N = 6 and 9, cold start at N = 9 with the ss_hot figures, relock after a write of N, two writes of N at five gaps from 20 to 200 cycles, a write of N just before the search ends, a write of N in manual mode, slow drifts across three bands with the ff_cold and ss_hot figures and with bands of 17 and 24 fine units, ring steps at 90% of the hold range (kept) and at three times it (cleared and relocked) at each corner, the run lengths that size the run limit, a 300 ppm reference offset held for 50 us, a supply step that makes the ring run away, a single ring slip at tt and at every phase of the window sequence at ss_hot with N = 9, a one-off reference delay of one ring period, a search that finds no band, repeated failure on the same band, failures alternating between two bands, a band step past the end, the whole fine range in band 0 and 63, a bad N through the bring-up library, a held manual inject state, and lock held at each corner's figures. Exact-answer unit cases of the RTL run in pytest. The planted logic faults that the bench must catch are `tests/faults/search_comparison_reversed.patch`, `run_limit_48.patch` (the run limit of the first release) and `window_through_ratio_write.patch` (the count window left running through a write of N).
+
+The flow bench (`python3 -m pavett.flow`, `doc/flow.rst`) runs the logic through the kit's stock OpenROAD flow: synthesis at the slow corner, placement, clock tree and routing with repair at the slow and fast corners and a 5% derate on both, with the reference at 400 MHz and the falling-edge sampling kept. It times the routed design with its extracted parasitics, reports power at the typical corner with the switching activity of the inject state from a gate-level run, and reruns the reset test and the logic-bench cases on the routed netlist. `tests/faults/sdc_period_in_ns.patch` is the planted layout fault that it must catch.
 
 ## Bring-up library
 
-The bring-up code is C++ behind a C interface (`sw/pavett.h`), built by `make sw` into `build/sw/libpavett.so`. A device is opened on three bus callbacks supplied by the caller: read a register, write a register, and wait a number of reference cycles. The cocotb bench loads the library through `pavett/bringup.py`. The blocking calls run under `cocotb.task.bridge` and the bus callbacks are coroutines wrapped by `cocotb.task.resume`. An exception in a callback is raised again as `BusError` when the call returns.
+The bring-up code is C++ behind a C interface (`sw/pavett.h`), built by `make sw` into `build/sw/libpavett.so`. A device is opened on three bus callbacks supplied by the caller (read a register, write a register, and wait a number of reference cycles) and the number of reference cycles that one bus access takes. The cocotb bench loads the library through `pavett/bringup.py`. The blocking calls run under `cocotb.task.bridge` and the bus callbacks are coroutines wrapped by `cocotb.task.resume`. An exception in a callback is raised again as `BusError` when the call returns.
 
 | Function | Action | Returns |
 |---|---|---|
-| `pavett_open(bus)` | copies the bus callbacks | device, or NULL for a NULL bus or callback |
+| `pavett_open(bus)` | copies the bus callbacks and `access_cycles` | device, or NULL for a NULL bus or callback or `access_cycles` of 0 |
 | `pavett_set_ratio(device, n)` | writes RATIO and reads it back with STATUS.ratio_error | OK, BAD_RATIO (N outside 6 to 9, nothing written), REFUSED |
 | `pavett_set_gears(device, gears)` | writes GEARS and reads it back | OK, BAD_ARGUMENT (a gear too wide for its field), REFUSED |
 | `pavett_calibrate(device)` | holds the sequencer in reset, then enables it with injection allowed and manual off | OK, REFUSED |
-| `pavett_wait_lock(device, max_ref_cycles)` | polls STATUS every 4 reference cycles | OK, TIMEOUT, CAL_FAIL |
+| `pavett_wait_lock(device, max_ref_cycles)` | polls STATUS every 4 reference cycles; the bound counts each status read as well as the waits | OK, CAL_FAIL (outranks lock), LOST (bound reached with lol set and lock low), TIMEOUT |
 | `pavett_read_status(device, status)` | decodes STATUS and CODES | OK |
 | `pavett_error_text(code)` | short text for a code | string |
 
@@ -273,6 +275,7 @@ The bring-up code is C++ behind a C interface (`sw/pavett.h`), built by `make sw
 | PAVETT_CAL_FAIL | 3 | STATUS.cal_fail set |
 | PAVETT_BAD_ARGUMENT | 4 | NULL device or pointer, gear out of range, or an exception thrown by a callback |
 | PAVETT_REFUSED | 5 | a written register did not read back, or ratio_error was set |
+| PAVETT_LOST | 6 | lock lost (STATUS.lol set) and not regained within the bound |
 
 ## Documents
 
