@@ -1,4 +1,4 @@
-Divider testbench: ratio, first edge, clk to div_raw, pair count and power
+Divider testbench: ratio, first edge, clk to div_raw, ring-cycle count and power
 * tt
 .include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .temp 25
@@ -36,7 +36,7 @@ Ven en_src 0 pwl(0 0 {ton-10p} 0 {ton+10p} {vdd} {toff-10p} {vdd} {toff+10p} 0)
 Ren en_src cnt_en 1k
 
 * DEVICE UNDER TEST
-Xdiv clk n_sel0 n_sel1 div_rst cnt_en div_raw cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 vdd 0 divider
+Xdiv clk n_sel0 n_sel1 div_rst cnt_en div_raw cnt_ring cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 vdd 0 divider
 
 * RETIME INPUT LOAD
 Nnload div_load div_raw 0 0 nmos_rvt l=20n nfin=2
@@ -93,7 +93,7 @@ meas tran idd avg i(vdd) from=$&tbegin to=$&tstop
 let power_uw = -idd * v(vdd)[0] * 1e6
 echo power_uw_n8_mhz3200 = $&power_uw
 
-* PAIR COUNT AT 5.6 AND 1.3 GHZ
+* RING-CYCLE COUNT AT 5.6 AND 1.3 GHZ
 foreach f 5600 1300
   let period = 1e-6 / $f
   alterparam tclk = $&period
@@ -118,9 +118,16 @@ foreach f 5600 1300
     let level = abs(v_late - half) / half
     let margin = margin - (margin - level) * (level lt margin)
   end
+  meas tran v_early find v(cnt_ring) at=$&tread
+  meas tran v_late find v(cnt_ring) at=$&tlate
+  let cycles = 2 * count + (v_early gt half)
+  let level = abs(v_late - half) / half
+  let margin = margin - (margin - level) * (level lt margin)
   let expect = floor(pulses / 2)
   echo pair_count_mhz$f = $&count
   echo pair_count_expected_mhz$f = $&expect
+  echo ring_count_mhz$f = $&cycles
+  echo ring_count_expected_mhz$f = $&pulses
   echo level_margin_mhz$f = $&margin
 end
 quit

@@ -13,7 +13,7 @@ module lock_top #(
   parameter int         KI_LOW   = 3,          // inject gear, 1/128 of a fine unit a cycle
   parameter int         RELEASE_PS = 2500      // end of the divider reset
 ) (
-  input  logic [10:0] in,          // {ref_clk, early, cnt[8:0]}
+  input  logic [11:0] in,          // {ref_clk, early, cnt[9:0]}
   output logic [31:0] out_high,    // out[73:42]
   output logic [31:0] out_middle,  // out[41:10]
   output logic [9:0]  out_low      // out[9:0]
@@ -30,7 +30,7 @@ module lock_top #(
 
   logic       ref_clk;
   logic       early;
-  logic [8:0] cnt;
+  logic [9:0] cnt;
 
   assign {ref_clk, early, cnt} = in;
 

@@ -1,4 +1,4 @@
-.subckt divider clk n_sel0 n_sel1 div_rst cnt_en div_raw cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 vdd vss
+.subckt divider clk n_sel0 n_sel1 div_rst cnt_en div_raw cnt_ring cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 vdd vss
 
 * CLOCK BUFFER
 Nnck1 ckb clk vss vss nmos_rvt l=20n nfin=4     $ 4 fins: with the pmos, the 8-fin load the ring's dummies copy
@@ -94,6 +94,15 @@ Npc0d h0 gck p0c vdd pmos_rvt l=20n nfin=2
 Npc0e p0c y0c vdd vdd pmos_rvt l=20n nfin=2
 Npc0r y0c rstb vdd vdd pmos_rvt l=20n nfin=1     $ 1 fin: reset only at rest, nothing to fight
 
+* SINGLE-CYCLE COUNT BIT
+* cnt_ring is h0 through two inverters. h0 toggles at the full clock rate and holds a
+* stopped count, so it takes only a 1-fin gate, and the static buffer hands the logic a
+* driven level while h0 holds.
+Nnr1 h0b h0 vss vss nmos_rvt l=20n nfin=1       $ 1 fin: smallest load on the full-rate node
+Npr1 h0b h0 vdd vdd pmos_rvt l=20n nfin=1
+Nnr2 cnt_ring h0b vss vss nmos_rvt l=20n nfin=1  $ 1 fin: one logic input and its wire, as cnt0 drives
+Npr2 cnt_ring h0b vdd vdd pmos_rvt l=20n nfin=1
+
 * COUNT STAGES 1 AND 2
 Xc1 h0 cnt0 rstb vdd vss divider_toggle
 Xc2 cnt0 cnt1 rstb vdd vss divider_toggle
@@ -144,6 +153,8 @@ Cw_h0 h0 vss {cwire}
 Cw_y0c y0c vss {cwire}
 Cw_n0c n0c vss {cwire}
 Cw_p0c p0c vss {cwire}
+Cw_h0b h0b vss {cwire}
+Cw_cnt_ring cnt_ring vss {cwire}
 Cw_cnt0 cnt0 vss {cwire}
 Cw_cnt1 cnt1 vss {cwire}
 Cw_cnt2 cnt2 vss {cwire}

@@ -3,8 +3,8 @@
 + fine16 fine17 fine18 fine19 fine20 fine21 fine22 fine23 fine24 fine25 fine26 fine27 fine28 fine29
 + fine30 fine31 fine32 fine33 fine34 fine35 fine36 fine37 fine38 fine39 fine40 fine41 fine42 fine43
 + fine44 fine45 fine46 fine47 fine48 fine49 fine50 fine51 fine52 fine53 fine54 fine55 fine56 fine57
-+ fine58 fine59 fine60 fine61 fine62 ref_clk early div_clk clk_out cnt0 cnt1 cnt2 cnt3 cnt4 cnt5
-+ cnt6 cnt7 cnt8 vdd_refbuf vdd_injgen vdd_ring vdd_divider vdd_retime vdd_bbpd vdd_outbuf vss
++ fine58 fine59 fine60 fine61 fine62 ref_clk early div_clk clk_out cnt_ring cnt0 cnt1 cnt2 cnt3
++ cnt4 cnt5 cnt6 cnt7 cnt8 vdd_refbuf vdd_injgen vdd_ring vdd_divider vdd_retime vdd_bbpd vdd_outbuf vss
 
 * REFERENCE AND INJECTION
 Xrefbuf ref_in ref_clk vdd_refbuf vss refbuf
@@ -19,8 +19,8 @@ Xring band0 band1 band2 band3 band4 band5 fine0 fine1 fine2 fine3 fine4 fine5 fi
 + ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd_ring vss ring
 
 * DIVIDED PATH
-Xdivider ph0 n_sel0 n_sel1 div_rst cnt_en div_raw cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8
-+ vdd_divider vss divider
+Xdivider ph0 n_sel0 n_sel1 div_rst cnt_en div_raw cnt_ring cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7
++ cnt8 vdd_divider vss divider
 Xretime div_raw ph0 div_clk vdd_retime vss retime
 Xbbpd ref_clk div_clk early vdd_bbpd vss bbpd
 

@@ -47,7 +47,8 @@ T_LOGIC = 5e-12             # bridge and logic delays; shorter than the time ste
 
 BANDS = [f"band{k}" for k in range(6)]
 FINES = [f"fine{k}" for k in range(63)]
-CTRL_IN = ["ref_clk", "early"] + [f"cnt{k}" for k in range(8, -1, -1)]
+COUNT = ["cnt_ring"] + [f"cnt{k}" for k in range(9)]     # cnt[0] to cnt[9]
+CTRL_IN = ["ref_clk", "early"] + COUNT[::-1]
 CTRL_OUT = ([f"band{k}" for k in range(5, -1, -1)] + [f"fine{k}" for k in range(62, -1, -1)]
             + ["inj_en", "n_sel1", "n_sel0", "div_rst", "cnt_en"])
 CTRL_SOURCES = ["bench/lock_top.sv"] + [f"rtl/{name}.sv" for name in (
@@ -113,8 +114,7 @@ def ring_deck(corner, band, fine, tstop, behavioural=()):
         "Xinjgen low low inj_pulse vdd 0 injgen",
         "Xring " + " ".join(BANDS + FINES) + " inj_pulse " + " ".join(f"ph{k}" for k in range(8))
         + " vdd 0 ring",
-        "Xdivider ph0 n_sel0 n_sel1 div_rst low div_raw " + " ".join(f"cnt{k}" for k in range(9))
-        + " vdd 0 divider",
+        "Xdivider ph0 n_sel0 n_sel1 div_rst low div_raw " + " ".join(COUNT) + " vdd 0 divider",
         "Xretime div_raw ph0 div_clk vdd 0 retime",
         "Xoutbuf ph2 clk_out vdd 0 outbuf",
         f"Cload clk_out 0 {C_LOAD}",
@@ -233,7 +233,7 @@ def loop_deck(corner, ctrl, reference, tstop, probes, behavioural=(), seed=None,
     """The whole loop, with the detection-path mismatch of a seed when one is given."""
     vdd = corner.vdd
     ports = (["ref_in", "inj_en", "n_sel0", "n_sel1", "div_rst", "cnt_en"] + BANDS + FINES
-             + ["ref_clk", "early", "div_clk", "clk_out"] + [f"cnt{k}" for k in range(9)]
+             + ["ref_clk", "early", "div_clk", "clk_out"] + COUNT
              + SUPPLIES + ["0"])
     instance = "Xloop " + " ".join(ports) + " pavett"
     lines = ["Pavett closed loop on transistors"]

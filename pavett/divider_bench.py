@@ -19,8 +19,8 @@ GUARD = 30e-12              # cnt_en edge this close to a ph0 edge may or may no
 MIN_RESET_CYCLES = 5
 LEVEL = 0.6                 # a count bit must sit within 20% of vdd from a rail
 STEPS = (2e-12, 1.5e-12, 1e-12)   # largest time step, and the reruns after a numerical abort
-BITS = 9
-HALF = "v(xdivider.h0)"     # count stage 0, the half pair
+BITS = 9                    # pair count cnt0 to cnt8
+RING_BIT = "v(cnt_ring)"    # count stage 0, single ring cycles
 
 # A 1 GOhm shunt on every node draws 0.7 nA, as much as the leakage of the count chain's
 # floating nodes at ss_hot, and cut a stopped count's hold there from about 40 ns to 15 ns.
@@ -114,7 +114,7 @@ def control_waves(timings, edge=ring.T_EDGE):
 def deck(corner, plan, step=STEPS[0]):
     timings, tstop = timeline(plan)
     vdd = corner.vdd
-    counts = " ".join(f"cnt{k}" for k in range(BITS))
+    counts = " ".join(["cnt_ring"] + [f"cnt{k}" for k in range(BITS)])
     lines = ["Pavett divider on the ring at its fastest and slowest codes",
              f".include {corner.header}", f".include {corner.netlist}"]
     lines += ring.supplies(vdd)
@@ -131,7 +131,7 @@ def deck(corner, plan, step=STEPS[0]):
         f"Cout clk_out 0 {ring.C_OUT}"]
     lines += [f"Cw_{node} {node} 0 {{cwire}}"
               for node in ring.PHASES + ["inj_pulse", "div_raw", "div_clk", "clk_out"]]
-    probes = (["v(ph0)", "v(div_raw)", "v(div_rst)", "v(cnt_en)", HALF]
+    probes = (["v(ph0)", "v(div_raw)", "v(div_rst)", "v(cnt_en)", RING_BIT]
               + [f"v(cnt{k})" for k in range(BITS)])
     lines += [ring.initial_conditions(vdd), OPTIONS, f".tran {step} {tstop} uic",
               ".control", "run", "set wr_singlescale", "set wr_vecnames",
@@ -188,9 +188,9 @@ def read_count(t, bits, when, vdd):
     return sum(level(t, wave, when, vdd, f"cnt{k}") << k for k, wave in enumerate(bits))
 
 
-def read_cycles(t, bits, half, when, vdd):
-    """Ring cycles held by the count chain (pairs and the half pair), modulo 1024."""
-    return 2 * read_count(t, bits, when, vdd) + level(t, half, when, vdd, "h0")
+def read_cycles(t, bits, ring_bit, when, vdd):
+    """Ring cycles held by the count chain, modulo 1024: {cnt8..cnt0, cnt_ring}."""
+    return 2 * read_count(t, bits, when, vdd) + level(t, ring_bit, when, vdd, "cnt_ring")
 
 
 def ratios(clock_rises, divided_rises, start, stop):
@@ -213,13 +213,13 @@ def column(table, name):
     return table[name]
 
 
-def check_window(t, bits, half, rises, falls, on, off, read, reset, vdd):
+def check_window(t, bits, ring_bit, rises, falls, on, off, read, reset, vdd):
     """Cycles counted and their expected range; None counted where a read is garbled."""
     low, high = expected_cycles(rises, falls, on, off)
     try:
-        before = read_cycles(t, bits, half, on - BEFORE, vdd)
-        early = read_cycles(t, bits, half, off + EARLY_READ, vdd)
-        late = read_cycles(t, bits, half, read, vdd)
+        before = read_cycles(t, bits, ring_bit, on - BEFORE, vdd)
+        early = read_cycles(t, bits, ring_bit, off + EARLY_READ, vdd)
+        late = read_cycles(t, bits, ring_bit, read, vdd)
     except ValueError as error:
         return None, (low, high), str(error)
     counted = (late - before) % (2 << BITS)
@@ -245,7 +245,7 @@ def analyse(table, timings, vdd, log=lambda text: None):
     ons = measure.crossings(t, enable, half_level, "rise")
     offs = measure.crossings(t, enable, half_level, "fall")
     releases = measure.crossings(t, column(table, "v(div_rst)"), half_level, "fall")
-    half = column(table, HALF)
+    ring_bit = column(table, RING_BIT)
     bits = [column(table, f"v(cnt{k})") for k in range(BITS)]
     windows = sum(timing.enable_start is not None for timing in timings)
     resets = sum(timing.reset for timing in timings)
@@ -284,7 +284,7 @@ def analyse(table, timings, vdd, log=lambda text: None):
 
         if timing.enable_start is not None:
             on, off = next(edges)
-            counted, (low, high), problem = check_window(t, bits, half, rises, falls, on, off,
+            counted, (low, high), problem = check_window(t, bits, ring_bit, rises, falls, on, off,
                                                          timing.read, timing.reset, vdd)
             count_errors += bool(problem)
             result.update(cycles=counted, expected=(low, high))
@@ -331,7 +331,7 @@ def long_deck(corner, step=STEPS[0]):
     windows, tstop = long_timeline()
     vdd = corner.vdd
     edge = ring.T_EDGE
-    counts = " ".join(f"cnt{k}" for k in range(BITS))
+    counts = " ".join(["cnt_ring"] + [f"cnt{k}" for k in range(BITS)])
     enable = [(0.0, 0)]
     for on, off in windows:
         enable += [(on, 0), (on + edge, 1), (off, 1), (off + edge, 0)]
@@ -352,7 +352,7 @@ def long_deck(corner, step=STEPS[0]):
               "Nload_n div_load div_raw 0 0 nmos_rvt l=20n nfin=2",
               "Nload_p div_load div_raw vdd vdd pmos_rvt l=20n nfin=2"]
     lines += [f"Cw_{node} {node} 0 {{cwire}}" for node in ("clock_in", "clk", "div_raw", "div_load")]
-    probes = (["v(clk)", "v(div_rst)", "v(cnt_en)", HALF] + [f"v(cnt{k})" for k in range(BITS)])
+    probes = (["v(clk)", "v(div_rst)", "v(cnt_en)", RING_BIT] + [f"v(cnt{k})" for k in range(BITS)])
     lines += [OPTIONS, f".tran {step} {tstop} uic",
               ".control", "run", "set wr_singlescale", "set wr_vecnames",
               "wrdata long_count.txt " + " ".join(probes), spice.end_marker(), ".endc", ".end"]
@@ -368,7 +368,7 @@ def check_long_count(table, vdd, windows=LONG_WINDOWS, log=lambda text: None):
     enable = column(table, "v(cnt_en)")
     ons = measure.crossings(t, enable, vdd / 2, "rise")
     offs = measure.crossings(t, enable, vdd / 2, "fall")
-    half = column(table, HALF)
+    ring_bit = column(table, RING_BIT)
     bits = [column(table, f"v(cnt{k})") for k in range(BITS)]
     if len(ons) != windows or len(offs) != windows:
         raise ValueError(f"{len(ons)} cnt_en rises and {len(offs)} falls, {windows} windows planned")
@@ -376,7 +376,7 @@ def check_long_count(table, vdd, windows=LONG_WINDOWS, log=lambda text: None):
     errors = reads = 0
     low = high = 0
     try:
-        first = read_cycles(t, bits, half, ons[0] - BEFORE, vdd)
+        first = read_cycles(t, bits, ring_bit, ons[0] - BEFORE, vdd)
     except ValueError as error:
         first = str(error)
     if first != 0:
@@ -389,7 +389,7 @@ def check_long_count(table, vdd, windows=LONG_WINDOWS, log=lambda text: None):
         for when in (off + EARLY_READ, end):
             reads += 1
             try:
-                held = read_cycles(t, bits, half, when, vdd)
+                held = read_cycles(t, bits, ring_bit, when, vdd)
             except ValueError as error:
                 errors += 1
                 log(f"long count: window {k}, {error}")

@@ -483,7 +483,7 @@ module lock_top_tb;
   logic ref_clk = 1'b0;
   logic early = 1'b0;
   logic [73:0] out;
-  assign lock_top.in = {ref_clk, early, 9'd0};
+  assign lock_top.in = {ref_clk, early, 10'd0};
   assign out = {lock_top.out_high, lock_top.out_middle, lock_top.out_low};
   initial begin
     #1000 $display("PRESET %b", out);

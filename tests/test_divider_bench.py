@@ -137,7 +137,7 @@ def synthetic_run(plan=PLAN, fast=FAST_PERIOD, slow=SLOW_PERIOD, extra=None):
             held = (held + cycles + (extra or {}).get(k, 0)) % 1024
             state[t >= off[index]] = held
     table["v(div_raw)"] = divided
-    table[bench.HALF] = VDD * (state & 1)
+    table[bench.RING_BIT] = VDD * (state & 1)
     for bit in range(bench.BITS):
         table[f"v(cnt{bit})"] = VDD * (state >> (bit + 1) & 1)
     return table, timings
@@ -175,6 +175,38 @@ def test_divided_glitch_at_the_code_change_is_an_error():
     assert bench.analyse(table, timings, VDD)["ratio_errors"] > 0
 
 
+def test_single_cycle_bit_is_checked_in_every_window():
+    # 8 and 5 cycles: the odd window leaves cnt_ring high, the even one moves only the pairs
+    table, timings = synthetic_run()
+    t = table["time"]
+    assert bench.read_cycles(t, [table[f"v(cnt{k})"] for k in range(bench.BITS)],
+                             table[bench.RING_BIT], timings[2].read, VDD) == 13
+
+
+def test_inverted_single_cycle_bit_is_an_error():
+    table, timings = synthetic_run()
+    table[bench.RING_BIT] = VDD - table[bench.RING_BIT]
+    result = bench.analyse(table, timings, VDD)
+    assert result["count_errors"] == 2
+    assert result["segments"][1]["cycles"] == 8
+
+
+def test_single_cycle_bit_swapped_with_the_first_pair_bit_is_an_error():
+    table, timings = synthetic_run()
+    table[bench.RING_BIT], table["v(cnt0)"] = table["v(cnt0)"], table[bench.RING_BIT]
+    result = bench.analyse(table, timings, VDD)
+    assert result["count_errors"] == 1
+    assert [s.get("cycles") for s in result["segments"]] == [None, 8, 6]
+
+
+def test_single_cycle_bit_stuck_low_is_an_error():
+    table, timings = synthetic_run()
+    table[bench.RING_BIT] = np.zeros(table["time"].size)
+    result = bench.analyse(table, timings, VDD)
+    assert result["count_errors"] == 1
+    assert result["segments"][2]["cycles"] == 4
+
+
 def test_count_that_does_not_hold_is_an_error():
     table, timings = synthetic_run()
     t = table["time"]
@@ -203,8 +235,8 @@ def test_missing_or_garbled_waveform_fails(tmp_path):
     with pytest.raises(ValueError, match="cnt4"):
         bench.analyse(table, timings, VDD)
     table, timings = synthetic_run()
-    del table[bench.HALF]
-    with pytest.raises(ValueError, match="h0"):
+    del table[bench.RING_BIT]
+    with pytest.raises(ValueError, match="cnt_ring"):
         bench.analyse(table, timings, VDD)
     path = tmp_path / "divider.txt"
     path.write_text("time v(ph0)\n0 0\n1e-12 zero\n")
@@ -311,7 +343,7 @@ def synthetic_long_count(period=200e-12, windows=LONG_WINDOWS, end=12e-9, left=0
     cycles = left + np.searchsorted(np.sort(steps), t, side="right")
     cycles = np.where(t > windows[-1][0], cycles - drop, cycles)
     table = {"time": t, "v(clk)": clock, "v(cnt_en)": enable,
-             bench.HALF: VDD * (cycles & 1)}
+             bench.RING_BIT: VDD * (cycles & 1)}
     for k in range(bench.BITS):
         bit = (cycles >> (k + 1)) & 1
         for flipped, when in flips:

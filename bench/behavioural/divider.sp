@@ -1,5 +1,5 @@
-.subckt divider clk n_sel0 n_sel1 div_rst cnt_en div_raw cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6
-+ cnt7 cnt8 vdd vss
+.subckt divider clk n_sel0 n_sel1 div_rst cnt_en div_raw cnt_ring cnt0 cnt1 cnt2 cnt3 cnt4
++ cnt5 cnt6 cnt7 cnt8 vdd vss
 * Divides by 8 only, whatever n_sel holds, and gives no count.
 aslice [clk] [clk_d] slicer
 acount clk_d div_d by_eight
@@ -9,6 +9,7 @@ Rn0 n_sel0 vss 1meg
 Rn1 n_sel1 vss 1meg
 Rrst div_rst vss 1meg
 Ren cnt_en vss 1meg
+Rring cnt_ring vss 1meg
 Rc0 cnt0 vss 1meg
 Rc1 cnt1 vss 1meg
 Rc2 cnt2 vss 1meg
