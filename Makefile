@@ -5,7 +5,7 @@ RTL := rtl/fine_decoder.sv rtl/loop_filter.sv rtl/count_window.sv rtl/band_searc
 STANDINS := refbuf,injgen,divider,retime,bbpd,outbuf
 
 .PHONY: check test rtl sw signoff lock lock-behavioural plots pending clean logic scenarios \
-        model corner-files osc divider-bench divider-long startup lock-corners dnl-seeds jitter \
+        model corner-files circuits-committed osc divider-bench divider-long startup lock-corners dnl-seeds jitter \
         doubled-wire crossings pn-check lock-mismatch datasheet flow layout-plot gate-level
 
 check: rtl sw test signoff
@@ -56,9 +56,18 @@ scenarios:
 model:
 	signoff sim $(CONFIG) model --corner tt
 
-# corner files of the model from the transistor characterisation (schematic)
-corner-files:
-	for corner in tt ss_hot ff_cold; do $(PYTHON) -m pavett.characterise --corner $$corner --folder build/characterise --write tests/cases/corner_$$corner.json || exit 1; done
+# corner files of the model from the transistor characterisation (schematic) of the committed
+# circuits; make -j 3 corner-files runs the corners side by side
+CORNERS := tt ss_hot ff_cold
+
+corner-files: $(foreach c,$(CORNERS),corner-file-$(c))
+
+corner-file-%: circuits-committed
+	$(PYTHON) -m pavett.characterise --corner $* --folder build/characterise --write tests/cases/corner_$*.json
+
+circuits-committed:
+	@test -z "$$(git status --porcelain -- circuits)" || \
+	    { echo "circuits/ has uncommitted changes: commit them before make corner-files" >&2; exit 1; }
 
 # ring tuning at the three corners, and its plot
 osc:

@@ -1,12 +1,14 @@
 import argparse
 import json
 import math
+import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from . import detector, measure, model, ring, spice
+from .divider_bench import expected_cycles
 
 # BENCH SETTINGS
 F_REF = model.F_REF
@@ -51,11 +53,20 @@ LOCK_FIRST = 2.6e-9
 # DIVIDER RUN
 CLOCK_HZ = 3.2e9
 RESET_CYCLES = 6            # the Johnson counter clears in five cycles under div_rst
-COUNT_CYCLES = 12
+COUNT_CYCLES = 13          # odd, so the held count has cnt_ring high
 # The logic reads the count two reference cycles after cnt_en falls. The window is long enough
 # to see the count flip at the slow corner, and a count that survives it is given the window
 # as its hold, marked as a bound.
 HOLD_WINDOW = 30e-9
+RING_BIT = "cnt_ring"
+COUNT_BITS = [RING_BIT] + [f"cnt{k}" for k in range(9)]
+
+# COUNT GATE
+# The lock bench's logic moves cnt_en two bridge delays (adc_bridge and d_cosim, 5 ps each)
+# after the ref_clk fall, and its output bridge starts the edge that level_source draws here.
+LOGIC_DELAY = 10e-12
+ENABLE_NODE = "xdivider.enb"
+CLOCK_NODE = "xdivider.ckb"
 
 
 # DECK PIECES
@@ -405,7 +416,7 @@ def lock_body(corner, band, fine, rises, divided_rises, pulse_delay, half, seed=
 
 
 LOCK_PROBES = [f"v({INJECTED[0]})", f"v({INJECTED[1]})", "v(inj_pulse)", "v(ref_in)",
-               "v(ref_clk)", "v(div_clk)", "v(xbbpd.rep_edge)", "v(early)"]
+               "v(ref_clk)", "v(div_clk)", "v(xbbpd.rep_edge)", "v(early)", "v(ph0)"]
 
 
 def settled_offset(injection, drift):
@@ -454,7 +465,8 @@ def locked_offsets(corner, band, fine, injection, folder, log=print, seed=None):
                                pulse_delay, period / 2, seed),
                      tstop, LOCK_PROBES)
     result = analyse_locked(table, corner.vdd, period, first)
-    result.update(pulse_delay_s=pulse_delay, aimed_offset_s=offset, drift_s=drift)
+    result.update(pulse_delay_s=pulse_delay, aimed_offset_s=offset, drift_s=drift,
+                  gate_frame=gate_frame(table, corner.vdd, first))
     log(f"locked at band {band} fine {fine}"
         + ("" if seed is None else f" with mismatch seed {seed}") + ": detector offset "
         f"{result['detector_offset_s'] * 1e12:.2f} ps, crossing offset "
@@ -535,7 +547,7 @@ def divider_body(corner, blocks, count_start, count_stop, clock_stop):
     body += level_source("n_sel0", corner.vdd, select0)
     body += level_source("n_sel1", corner.vdd, select1)
     body += level_source("cnt_en", corner.vdd, [(0.0, 0), (count_start, 1), (count_stop, 0)])
-    body += ["Xdivider ph0 n_sel0 n_sel1 div_rst cnt_en div_raw "
+    body += ["Xdivider ph0 n_sel0 n_sel1 div_rst cnt_en div_raw cnt_ring "
              + " ".join(f"cnt{k}" for k in range(9)) + " vdd 0 divider",
              "Xretime div_raw ph0 div_clk vdd 0 retime"]
     return body
@@ -556,12 +568,14 @@ def divider_timing(corner, folder, log=print):
     count_stop = count_start + COUNT_CYCLES * period
     clock_stop = count_stop + 2 * period
     body = divider_body(corner, blocks, count_start, count_stop, clock_stop)
-    probes = ["v(ph0)", "v(div_clk)", "v(div_rst)", "v(cnt_en)"] + [f"v(cnt{k})" for k in range(9)]
+    probes = (["v(ph0)", "v(div_clk)", "v(div_rst)", "v(cnt_en)", f"v({ENABLE_NODE})",
+               f"v({CLOCK_NODE})"] + [f"v({name})" for name in COUNT_BITS])
     table = simulate(folder, "divider", body, count_stop + HOLD_WINDOW, probes)
     result = analyse_divider(table, corner.vdd, blocks, count_stop, clock_stop)
+    result["gate"] = gate_delays(table, corner.vdd, count_start, count_stop)
     log("divider restart (ring edges to the first divided edge): "
         + ", ".join(f"N = {n}: {m}" for n, m in result["restart_cycles"].items())
-        + f"; count {result['count']} after {COUNT_CYCLES} cycles, held "
+        + f"; count {result['count']} ring cycles in a window of {COUNT_CYCLES}, held "
         + (f"{result['count_hold_s'] * 1e9:.1f} ns" if not result["count_hold_bound"]
            else f"to the end of the {HOLD_WINDOW * 1e9:g} ns window"))
     return result
@@ -582,17 +596,23 @@ def analyse_divider(table, vdd, blocks, count_stop, clock_stop):
         first = np.searchsorted(clock, moment)
         restart[n] = int(np.searchsorted(clock, edges[0]) - first)
 
+    # ten bits, cnt_ring the lowest
     read = clock_stop + 1e-9
-    levels = {k: column(table, f"v(cnt{k})") for k in range(9)}
-    bits = [int(np.interp(read, t, levels[k]) > vdd / 2) for k in range(9)]
+    levels = [column(table, f"v({name})") for name in COUNT_BITS]
+    bits = [int(np.interp(read, t, level) > vdd / 2) for level in levels]
     count = sum(bit << k for k, bit in enumerate(bits))
-    if abs(count - COUNT_CYCLES / 2) > 1:
-        raise ValueError(f"pair count {count} after {COUNT_CYCLES} ring cycles")
+    enable = column(table, "v(cnt_en)")
+    opened = measure.crossings(t, enable, vdd / 2, "rise")
+    shut = measure.crossings(t, enable, vdd / 2, "fall")
+    clock_falls = measure.crossings(t, column(table, "v(ph0)"), vdd / 2, "fall")
+    low, high = expected_cycles(clock, clock_falls, opened[0], shut[-1])
+    if not low <= count <= high:
+        raise ValueError(f"count of {count} ring cycles in a window of "
+                         + (f"{low}" if low == high else f"{low} to {high}"))
     flips = []
-    for k in range(9):
+    for level, bit in zip(levels, bits):
         late = t > read
-        high = levels[k][late] > vdd / 2
-        changed = np.flatnonzero(high != bool(bits[k]))
+        changed = np.flatnonzero((level[late] > vdd / 2) != bool(bit))
         if changed.size:
             flips.append(t[late][changed[0]])
     falls = measure.crossings(t, column(table, "v(cnt_en)"), vdd / 2, "fall")
@@ -600,6 +620,101 @@ def analyse_divider(table, vdd, blocks, count_stop, clock_stop):
     hold = (min(flips) if flips else float(t[-1])) - closed
     return {"restart_cycles": restart, "count": count, "count_hold_s": float(hold),
             "count_hold_bound": not flips}
+
+
+# COUNT GATE
+def _lags(later, earlier, longest):
+    """Each later edge less the last earlier edge ahead of it, where that lies within longest."""
+    earlier = np.asarray(earlier, dtype=float)
+    lags = []
+    for edge in np.asarray(later, dtype=float):
+        before = earlier[earlier < edge]
+        if before.size and edge - before[-1] < longest:
+            lags.append(edge - before[-1])
+    if not lags:
+        raise ValueError("no edge follows its cause within the time allowed")
+    return float(np.median(lags))
+
+
+def _edge_near(edges, when, span, name):
+    found = edges[(edges >= when) & (edges < when + span)]
+    if found.size != 1:
+        raise ValueError(f"{found.size} {name} edges in the {span * 1e12:.0f} ps after "
+                         f"{when * 1e9:.4f} ns, one expected")
+    return float(found[0])
+
+
+def gate_delays(table, vdd, count_start, count_stop):
+    """Count-gate instants on the ph0 time scale, after the start of each cnt_en source edge.
+
+    gck is ph0 and the enable through one NOR. A window that opens as ph0 falls, or closes as
+    ph0 rises, leaves a runt gck pulse. The enable's crossing at the NOR less the clock's own
+    delay to the NOR is the ph0 time at which that happens, so an opening is judged against
+    ph0 falls and a closing against ph0 rises.
+    """
+    t = table["time"]
+    half = vdd / 2
+    clock, enable = column(table, "v(ph0)"), column(table, f"v({ENABLE_NODE})")
+    inner = column(table, f"v({CLOCK_NODE})")
+    rises, falls = (measure.crossings(t, clock, half, edge) for edge in ("rise", "fall"))
+    period = measure.period_stats(rises)[0]
+    to_fall = _lags(measure.crossings(t, inner, half, "rise"), falls, period / 2)
+    to_rise = _lags(measure.crossings(t, inner, half, "fall"), rises, period / 2)
+    opened = _edge_near(measure.crossings(t, enable, half, "fall"), count_start, 0.2e-9,
+                        "enable fall")
+    closed = _edge_near(measure.crossings(t, enable, half, "rise"), count_stop, 0.2e-9,
+                        "enable rise")
+    return {"open_s": opened - to_fall - count_start, "close_s": closed - to_rise - count_stop,
+            "clock_fall_s": to_fall, "clock_rise_s": to_rise}
+
+
+def gate_frame(table, vdd, first):
+    """Where the logic's falling ref_clk edge and the ring's ph0 edges sit in the model's frame.
+
+    The model times everything from the reference edge at the detector (rep_edge), with the
+    ring edges on the divided edges (div_clk). reference_shift_s is the ref_clk fall less half
+    a reference period after rep_edge, and ring_to_divided_s the ph0 rise to div_clk.
+    """
+    t = table["time"]
+    half = vdd / 2
+    ring_rises = measure.crossings(t, column(table, "v(ph0)"), half, "rise")
+    ring_falls = measure.crossings(t, column(table, "v(ph0)"), half, "fall")
+    ring_rises, ring_falls = ring_rises[ring_rises > first], ring_falls[ring_falls > first]
+    period = measure.period_stats(ring_rises)[0]
+    detector = measure.crossings(t, column(table, "v(xbbpd.rep_edge)"), half, "rise")
+    falls = measure.crossings(t, column(table, "v(ref_clk)"), half, "fall")
+    divided = measure.crossings(t, column(table, "v(div_clk)"), half, "rise")
+    shift = _lags(falls[falls > first], detector, T_REF) - T_REF / 2
+    return {"reference_shift_s": shift,
+            "ring_to_divided_s": _lags(divided[divided > first], ring_rises, period),
+            "ring_duty": _lags(ring_falls, ring_rises, period) / period}
+
+
+def count_gate(delays, frame):
+    """Count gate after the falling reference edge, in the model's frame, closing and opening."""
+    common = frame["reference_shift_s"] + LOGIC_DELAY + frame["ring_to_divided_s"]
+    return {"close_s": common + delays["close_s"], "open_s": common + delays["open_s"],
+            "ring_duty": frame["ring_duty"]}
+
+
+def gate_distances(gate, f_ref=F_REF, ratios=model.RATIOS):
+    """Distance of the count gate from the ring edge that can clip a pulse, locked at each N.
+
+    The loop balances with the divided edge on the reference edge (error 0), so ring rises
+    sit a whole number of ring periods from it. A closing is judged against rises and an
+    opening against falls, ring_duty of a period later.
+    """
+    distances = {}
+    for n in ratios:
+        period = 1 / (n * f_ref)
+        sides = {}
+        for side, shift in (("close", 0.0), ("open", gate["ring_duty"])):
+            phase = (0.5 / f_ref + gate[f"{side}_s"]) / period - shift
+            sides[side] = abs(phase - round(phase)) * period
+        nearest = min(sides.values())
+        distances[n] = {"close_s": sides["close"], "open_s": sides["open"],
+                        "distance_s": nearest, "share": nearest * n * f_ref}
+    return distances
 
 
 # CORNER PARAMETERS
@@ -621,6 +736,14 @@ def characterise(corner, folder, log=print, command="python3 -m pavett.character
     band, code = settings[8]
     locked = locked_offsets(corner, band, code, by_n[8], folder / "locked", log)
     divider = divider_timing(corner, folder / "divider", log)
+    gate = count_gate(divider["gate"], locked["gate_frame"])
+    distances = gate_distances(gate)
+    log(f"count gate {gate['close_s'] * 1e12:.1f} ps (closing) and {gate['open_s'] * 1e12:.1f} ps "
+        f"(opening) after the falling reference edge, ph0 duty {gate['ring_duty']:.3f}")
+    for n, distance in distances.items():
+        log(f"count gate at N = {n}: {distance['close_s'] * 1e12:.1f} ps from a ring rise "
+            f"(closing), {distance['open_s'] * 1e12:.1f} ps from a ring fall (opening), nearest "
+            f"{distance['distance_s'] * 1e12:.1f} ps, {distance['share']:.3f} of a period")
     keys = ("offset_s", "correction_s", "pulse_width_s", "half_period_s", "beta")
     return {
         "corner": corner.name,
@@ -637,12 +760,36 @@ def characterise(corner, folder, log=print, command="python3 -m pavett.character
         "pulse_delay_s": locked["pulse_delay_s"],
         "restart_cycles": {str(n): m for n, m in divider["restart_cycles"].items()},
         "count_hold_bound": divider["count_hold_bound"],
+        "count_gate_s": gate["close_s"],
+        "count_gate": {
+            "open_s": gate["open_s"], "ring_duty": gate["ring_duty"],
+            "logic_delay_s": LOGIC_DELAY,
+            **{f"enable_{key}": value for key, value in divider["gate"].items()},
+            **locked["gate_frame"],
+            "distance_s": {str(n): d["distance_s"] for n, d in distances.items()},
+            "share": {str(n): d["share"] for n, d in distances.items()}},
         "fine_measured": frequencies["fine_measured"],
         "settings": {str(n): list(setting) for n, setting in settings.items()},
         "ring_hz_by_n": {str(n): table["ring_hz"] for n, table in by_n.items()},
         "locked": {key: locked[key] for key in ("epsilon_s", "offset_s", "correction_s", "error_s",
                                                 "aimed_offset_s", "drift_s", "pulse_delay_s")},
     }
+
+
+def circuits_commit(root=spice.ROOT):
+    """Short hash of the last commit that touched circuits/, which must hold no other change."""
+    def git(*args):
+        result = subprocess.run(["git", *args], cwd=root, capture_output=True, text=True)
+        if result.returncode != 0:
+            raise ValueError(f"git {args[0]} failed: {result.stderr.strip()}")
+        return result.stdout.strip()
+
+    if git("status", "--porcelain", "--", "circuits"):
+        raise ValueError("circuits/ has uncommitted changes, so no commit names the schematics")
+    commit = git("log", "-1", "--format=%h", "--", "circuits")
+    if not commit:
+        raise ValueError("no commit holds circuits/")
+    return commit
 
 
 def main(argv=None):
@@ -653,8 +800,14 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
+        # a corner file names the commit of the schematics it was measured on
+        commit = circuits_commit() if args.write else None
         corner = spice.bench_corner(args.corner, args.folder)
         params = characterise(corner, corner.folder, lambda text: print(f"# {text}", flush=True))
+        if commit is not None:
+            if circuits_commit() != commit:
+                raise ValueError("circuits/ changed during the run")
+            params["source"] += f", circuits at commit {commit}"
         model.CornerParams.from_json(params)
     except (spice.SimulationError, ValueError) as error:
         print(f"characterisation failed: {error}", file=sys.stderr)

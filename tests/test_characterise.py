@@ -1,4 +1,5 @@
 import math
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -179,7 +180,7 @@ def test_analyse_locked_missing_edges():
 
 
 # DIVIDER RUN
-def divider_table(restart, flip_after=None):
+def divider_table(restart, flip_after=None, flip="cnt2", count=ch.COUNT_CYCLES):
     period = 1 / ch.CLOCK_HZ
     blocks, time = [], period
     for n in (6, 7, 8, 9):
@@ -202,13 +203,12 @@ def divider_table(restart, flip_after=None):
     divided = np.array(divided)
     table["v(div_clk)"] = trapezoid(t, divided, divided + period / 2)
     table["v(cnt_en)"] = trapezoid(t, [count_start], [count_stop])
-    count = ch.COUNT_CYCLES // 2
-    for k in range(9):
+    for k, name in enumerate(ch.COUNT_BITS):
         high = (count >> k) & 1
         level = np.full_like(t, VDD * high)
-        if flip_after is not None and k == 2:
+        if flip_after is not None and name == flip:
             level[t > count_stop + flip_after] = VDD * (1 - high)
-        table[f"v(cnt{k})"] = level
+        table[f"v({name})"] = level
     return table, blocks, count_stop, clock_stop
 
 
@@ -227,9 +227,23 @@ def test_analyse_divider():
     table, blocks, count_stop, clock_stop = divider_table(restart, flip_after=8 * NS)
     result = ch.analyse_divider(table, VDD, blocks, count_stop, clock_stop)
     assert result["restart_cycles"] == restart
-    assert result["count"] == ch.COUNT_CYCLES // 2
+    assert result["count"] == ch.COUNT_CYCLES
     assert result["count_hold_s"] == pytest.approx(8 * NS, abs=0.1 * NS)
     assert result["count_hold_bound"] is False
+
+
+def test_analyse_divider_single_cycle_bit():
+    restart = {6: 4, 7: 5, 8: 6, 9: 6}
+    table, blocks, count_stop, clock_stop = divider_table(restart, flip_after=5 * NS,
+                                                          flip="cnt_ring")
+    result = ch.analyse_divider(table, VDD, blocks, count_stop, clock_stop)
+    assert result["count_hold_s"] == pytest.approx(5 * NS, abs=0.1 * NS)
+    # 13 cycles: an inverted cnt_ring reads 12, and cnt_ring swapped with cnt0 reads 14
+    assert ch.COUNT_CYCLES == 13
+    for count in (12, 14):
+        table, blocks, count_stop, clock_stop = divider_table(restart, count=count)
+        with pytest.raises(ValueError, match="ring cycles in a window of 13$"):
+            ch.analyse_divider(table, VDD, blocks, count_stop, clock_stop)
 
     table, blocks, count_stop, clock_stop = divider_table(restart)
     result = ch.analyse_divider(table, VDD, blocks, count_stop, clock_stop)
@@ -243,8 +257,176 @@ def test_analyse_divider_missing_edge():
         ch.analyse_divider(table, VDD, blocks, count_stop, clock_stop)
     table, blocks, count_stop, clock_stop = divider_table({6: 4, 7: 5, 8: 6, 9: 6})
     table["v(cnt3)"] = np.full_like(table["time"], VDD)
-    with pytest.raises(ValueError, match="pair count"):
+    with pytest.raises(ValueError, match="ring cycles"):
         ch.analyse_divider(table, VDD, blocks, count_stop, clock_stop)
+    table, blocks, count_stop, clock_stop = divider_table({6: 4, 7: 5, 8: 6, 9: 6})
+    del table["v(cnt_ring)"]
+    with pytest.raises(ValueError, match="cnt_ring"):
+        ch.analyse_divider(table, VDD, blocks, count_stop, clock_stop)
+
+
+# COUNT GATE
+TO_FALL = 15 * PS           # ph0 fall to ckb rise
+TO_RISE = 5 * PS            # ph0 rise to ckb fall
+ENABLE_FALL = 30 * PS       # cnt_en source edge to the enable's fall at the NOR
+ENABLE_RISE = 35 * PS
+
+
+def gate_table(to_fall=TO_FALL, to_rise=TO_RISE):
+    table, blocks, count_stop, clock_stop = divider_table({6: 4, 7: 5, 8: 6, 9: 6})
+    period = 1 / ch.CLOCK_HZ
+    t = table["time"]
+    count_start = count_stop - ch.COUNT_CYCLES * period
+    clock = period / 4 + np.arange(int(clock_stop / period) + 1) * period
+    clock = clock[clock < clock_stop]
+    table["v(xdivider.ckb)"] = VDD - trapezoid(t, clock + to_rise, clock + period / 2 + to_fall,
+                                               4 * PS)
+    table["v(xdivider.enb)"] = VDD - trapezoid(t, [count_start + ENABLE_FALL],
+                                               [count_stop + ENABLE_RISE])
+    return table, count_start, count_stop
+
+
+def test_gate_delays():
+    table, count_start, count_stop = gate_table()
+    result = ch.gate_delays(table, VDD, count_start, count_stop)
+    assert result["open_s"] == pytest.approx(ENABLE_FALL - TO_FALL, abs=0.3 * PS)
+    assert result["close_s"] == pytest.approx(ENABLE_RISE - TO_RISE, abs=0.3 * PS)
+    assert result["clock_fall_s"] == pytest.approx(TO_FALL, abs=0.3 * PS)
+    assert result["clock_rise_s"] == pytest.approx(TO_RISE, abs=0.3 * PS)
+    # the clock delays the other way round move both instants
+    table, count_start, count_stop = gate_table(to_fall=TO_RISE, to_rise=TO_FALL)
+    result = ch.gate_delays(table, VDD, count_start, count_stop)
+    assert result["open_s"] == pytest.approx(ENABLE_FALL - TO_RISE, abs=0.3 * PS)
+    assert result["close_s"] == pytest.approx(ENABLE_RISE - TO_FALL, abs=0.3 * PS)
+
+
+def test_gate_delays_missing_or_wrong_enable():
+    table, count_start, count_stop = gate_table()
+    del table["v(xdivider.enb)"]
+    with pytest.raises(ValueError, match="enb"):
+        ch.gate_delays(table, VDD, count_start, count_stop)
+    table, count_start, count_stop = gate_table()
+    with pytest.raises(ValueError, match="enable fall"):
+        ch.gate_delays(table, VDD, count_start + 1 * NS, count_stop)
+    table, count_start, count_stop = gate_table()
+    table["v(xdivider.ckb)"] = np.full_like(table["time"], VDD)
+    with pytest.raises(ValueError):
+        ch.gate_delays(table, VDD, count_start, count_stop)
+
+
+RING = 8 * ch.F_REF
+SHIFT = -14 * PS            # ref_clk fall less half a period after rep_edge
+TO_DIVIDED = 28 * PS        # ph0 rise to div_clk
+DUTY = 0.45
+
+
+def frame_table(duty=DUTY):
+    period = 1 / RING
+    first = 1.0 * NS
+    t = grid(first + 4 * ch.T_REF)
+    rises = first - 3 * period + 17 * PS + np.arange(4 * 8 + 3) * period
+    references = first + np.arange(4) * ch.T_REF
+    return {"time": t, "v(ph0)": trapezoid(t, rises, rises + duty * period, 4 * PS),
+            "v(xbbpd.rep_edge)": trapezoid(t, references + 20 * PS, references + ch.T_REF / 2),
+            "v(ref_clk)": trapezoid(t, references, references + 20 * PS + ch.T_REF / 2 + SHIFT),
+            "v(div_clk)": trapezoid(t, rises[3::8] + TO_DIVIDED, rises[3::8] + 4 * period)}, first
+
+
+def test_gate_frame():
+    for duty in (DUTY, 0.55):
+        table, first = frame_table(duty)
+        frame = ch.gate_frame(table, VDD, first)
+        assert frame["reference_shift_s"] == pytest.approx(SHIFT, abs=0.3 * PS)
+        assert frame["ring_to_divided_s"] == pytest.approx(TO_DIVIDED, abs=0.3 * PS)
+        assert frame["ring_duty"] == pytest.approx(duty, abs=0.003)
+
+
+def test_gate_frame_missing_input():
+    table, first = frame_table()
+    del table["v(ph0)"]
+    with pytest.raises(ValueError, match="ph0"):
+        ch.gate_frame(table, VDD, first)
+    table, first = frame_table()
+    table["v(div_clk)"] = np.zeros_like(table["time"])
+    with pytest.raises(ValueError):
+        ch.gate_frame(table, VDD, first)
+
+
+def test_count_gate_adds_the_paths():
+    delays = {"open_s": 15 * PS, "close_s": 30 * PS}
+    frame = {"reference_shift_s": SHIFT, "ring_to_divided_s": TO_DIVIDED, "ring_duty": DUTY}
+    gate = ch.count_gate(delays, frame)
+    common = SHIFT + ch.LOGIC_DELAY + TO_DIVIDED
+    assert gate["close_s"] == pytest.approx(common + 30 * PS)
+    assert gate["open_s"] == pytest.approx(common + 15 * PS)
+    assert gate["ring_duty"] == DUTY
+    assert ch.LOGIC_DELAY == 2 * bench.T_LOGIC
+
+
+def test_gate_distances_known_answers():
+    # N = 8: the falling reference edge is four ring periods after a rise, so a closing 40 ps
+    # later is 40 ps past a rise; N = 7 puts it 0.112 of a period before the next
+    gate = {"close_s": 40 * PS, "open_s": 60 * PS, "ring_duty": 0.5}
+    found = ch.gate_distances(gate, ratios=(7, 8))
+    assert found[8]["close_s"] == pytest.approx(40 * PS, abs=1e-3 * PS)
+    assert found[8]["open_s"] == pytest.approx(96.25 * PS, abs=1e-3 * PS)
+    assert found[8]["distance_s"] == pytest.approx(40 * PS, abs=1e-3 * PS)
+    assert found[8]["share"] == pytest.approx(0.128, abs=1e-6)
+    period = 1 / (7 * ch.F_REF)
+    assert found[7]["close_s"] == pytest.approx(period - (1290 * PS - 3 * period), abs=1e-3 * PS)
+
+
+def test_gate_distances_pick_the_nearer_side_either_way():
+    near_open = {"close_s": 40 * PS, "open_s": 146.25 * PS, "ring_duty": 0.5}
+    near_close = {"close_s": 10 * PS, "open_s": 60 * PS, "ring_duty": 0.5}
+    assert ch.gate_distances(near_open, ratios=(8,))[8]["distance_s"] == pytest.approx(10 * PS)
+    assert ch.gate_distances(near_close, ratios=(8,))[8]["distance_s"] == pytest.approx(10 * PS)
+    # the duty moves only the opening
+    moved = ch.gate_distances({**near_open, "ring_duty": 0.45}, ratios=(8,))[8]
+    assert moved["open_s"] == pytest.approx(abs(10 * PS - 0.05 / RING), abs=1e-3 * PS)
+    assert moved["close_s"] == pytest.approx(40 * PS)
+
+
+def test_gate_distance_matches_the_model_gate_phase():
+    params = ch.model.CornerParams.load(Path(__file__).parent / "cases/corner_tt.json")
+    for gate_s in (40 * PS, -25 * PS, 170 * PS):
+        params.count_gate_s = gate_s
+        for n in (6, 7, 8, 9):
+            period = 1 / (n * ch.F_REF)
+            phase = ch.model.Loop(params, n=n)._gate_phase(0.0, period)
+            found = ch.gate_distances({"close_s": gate_s, "open_s": 0.0, "ring_duty": 0.5},
+                                      ratios=(n,))[n]["close_s"]
+            assert found == pytest.approx(abs(phase - round(phase)) * period, abs=1e-15)
+
+
+# CORNER FILE SOURCE
+def git(folder, *args):
+    subprocess.run(["git", "-c", "user.name=bench", "-c", "user.email=bench@localhost", *args],
+                   cwd=folder, check=True, capture_output=True)
+
+
+def test_circuits_commit(tmp_path):
+    (tmp_path / "circuits").mkdir()
+    (tmp_path / "circuits/ring.sp").write_text("* ring\n")
+    git(tmp_path, "init", "-q")
+    git(tmp_path, "add", ".")
+    git(tmp_path, "commit", "-q", "-m", "ring")
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=tmp_path,
+                            capture_output=True, text=True).stdout.strip()
+    (tmp_path / "notes.txt").write_text("outside circuits\n")
+    assert ch.circuits_commit(tmp_path) == commit
+    (tmp_path / "circuits/ring.sp").write_text("* ring changed\n")
+    with pytest.raises(ValueError, match="uncommitted"):
+        ch.circuits_commit(tmp_path)
+    git(tmp_path, "checkout", "-q", "--", "circuits")
+    (tmp_path / "circuits/extra.sp").write_text("* new\n")
+    with pytest.raises(ValueError, match="uncommitted"):
+        ch.circuits_commit(tmp_path)
+
+
+def test_circuits_commit_outside_a_repository(tmp_path):
+    with pytest.raises(ValueError, match="git"):
+        ch.circuits_commit(tmp_path)
 
 
 def test_cover_rises_walk_the_half_period():
