@@ -72,9 +72,24 @@ Npout div_raw q1 vdd vdd pmos_rvt l=20n nfin=2
 * are static.
 Nnrst rstb div_rst vss vss nmos_rvt l=20n nfin=1    $ 1 fin: static
 Nprst rstb div_rst vdd vdd pmos_rvt l=20n nfin=1
-Nnen1 enb cnt_en e1 vss nmos_rvt l=20n nfin=1       $ 1 fin: cnt_en moves once per count window
+
+* COUNT GATE DELAY
+* Without this delay the gate acted within 3 to 25 ps of a ring edge that can clip a gck
+* pulse, because cnt_en leaves the logic just after the falling reference edge. Four
+* 85 nm inverters move it 56 to 117 ps later, at least 46 ps from those edges at N = 6 to 9.
+Nnd1 en1 cnt_en vss vss nmos_rvt l=85n nfin=1       $ 85 nm: about 20 ps a stage at tt
+Npd1 en1 cnt_en vdd vdd pmos_rvt l=85n nfin=1
+Nnd2 en2 en1 vss vss nmos_rvt l=85n nfin=1
+Npd2 en2 en1 vdd vdd pmos_rvt l=85n nfin=1
+Nnd3 en3 en2 vss vss nmos_rvt l=85n nfin=1
+Npd3 en3 en2 vdd vdd pmos_rvt l=85n nfin=1
+Nnd4 en4 en3 vss vss nmos_rvt l=85n nfin=1
+Npd4 en4 en3 vdd vdd pmos_rvt l=85n nfin=1
+
+* COUNT GATE
+Nnen1 enb en4 e1 vss nmos_rvt l=20n nfin=1          $ 1 fin: cnt_en moves once per count window
 Nnen2 e1 rstb vss vss nmos_rvt l=20n nfin=1
-Npen1 enb cnt_en vdd vdd pmos_rvt l=20n nfin=1
+Npen1 enb en4 vdd vdd pmos_rvt l=20n nfin=1
 Npen2 enb rstb vdd vdd pmos_rvt l=20n nfin=1
 Nngc1 gck ckb vss vss nmos_rvt l=20n nfin=1         $ 1 fin: one device pulls down, the pmos pair is stacked
 Nngc2 gck enb vss vss nmos_rvt l=20n nfin=1
@@ -143,6 +158,10 @@ Cw_q3 q3 vss {cwire}
 Cw_q5 q5 vss {cwire}
 Cw_div_raw div_raw vss {cwire}
 Cw_rstb rstb vss {cwire}
+Cw_en1 en1 vss {cwire}
+Cw_en2 en2 vss {cwire}
+Cw_en3 en3 vss {cwire}
+Cw_en4 en4 vss {cwire}
 Cw_enb enb vss {cwire}
 Cw_e1 e1 vss {cwire}
 Cw_gck gck vss {cwire}

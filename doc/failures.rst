@@ -49,6 +49,15 @@ Divider
 - **No operating point.** gmin and source stepping fail on the dynamic nodes of the
   TSPC stages. Divider runs start from ``uic`` with div_rst held high for several
   clock cycles, which shifts zeros through the Johnson chain.
+- **Count gate on a ring edge.** The characterisation placed the count gate 2.6 ps
+  (ff_cold), 11.3 ps (tt) and 25.3 ps (ss_hot) from a ring rise at N = 6 and 8, and
+  8 to 31 ps from a ring fall at N = 7 and 9 (schematic, ``make corner-files`` on the
+  circuits of commit 52019ae). In lock a ring rise lies on the falling reference edge
+  at even N and a fall at odd N, and cnt_en reached the gate only about 10 ps after it,
+  because the detector's replica path sits 40 to 69 ps behind ref_clk. A window edge
+  there lands in one window or the next at random, so the single-cycle running total
+  random-walks. Four 85 nm inverters in the cnt_en path of the divider delay the gate
+  by 58 ps at ff_cold, 80 ps at tt and 120 ps at ss_hot.
 
 Reference path and detector
 ---------------------------

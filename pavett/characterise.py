@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import detector, measure, model, ring, spice
-from .divider_bench import expected_cycles
+from .divider_bench import GATE_CLOCK, GATE_ENABLE, clock_lag, expected_cycles, gate_instants
 
 # BENCH SETTINGS
 F_REF = model.F_REF
@@ -53,7 +53,11 @@ LOCK_FIRST = 2.6e-9
 # DIVIDER RUN
 CLOCK_HZ = 3.2e9
 RESET_CYCLES = 6            # the Johnson counter clears in five cycles under div_rst
-COUNT_CYCLES = 13          # odd, so the held count has cnt_ring high
+# The gate acts 70 to 130 ps after the cnt_en source's edges, and a fifth of a period more
+# puts it inside a ph0 high phase (0.29 to 0.79 of a period) and clear of both edges. The
+# window of 12 periods then counts 13 ring cycles, odd, so the held count has cnt_ring high.
+COUNT_CYCLES = 12
+COUNT_PHASE = 0.2
 # The logic reads the count two reference cycles after cnt_en falls. The window is long enough
 # to see the count flip at the slow corner, and a count that survives it is given the window
 # as its hold, marked as a bound.
@@ -65,8 +69,6 @@ COUNT_BITS = [RING_BIT] + [f"cnt{k}" for k in range(9)]
 # The lock bench's logic moves cnt_en two bridge delays (adc_bridge and d_cosim, 5 ps each)
 # after the ref_clk fall, and its output bridge starts the edge that level_source draws here.
 LOGIC_DELAY = 10e-12
-ENABLE_NODE = "xdivider.enb"
-CLOCK_NODE = "xdivider.ckb"
 
 
 # DECK PIECES
@@ -564,12 +566,12 @@ def divider_timing(corner, folder, log=print):
         release = time + RESET_CYCLES * period + period / 2
         blocks.append((time, release, n))
         time = release + (n / 2 + 4) * period
-    count_start = time + 3 * period
+    count_start = time + (3 + COUNT_PHASE) * period
     count_stop = count_start + COUNT_CYCLES * period
     clock_stop = count_stop + 2 * period
     body = divider_body(corner, blocks, count_start, count_stop, clock_stop)
-    probes = (["v(ph0)", "v(div_clk)", "v(div_rst)", "v(cnt_en)", f"v({ENABLE_NODE})",
-               f"v({CLOCK_NODE})"] + [f"v({name})" for name in COUNT_BITS])
+    probes = (["v(ph0)", "v(div_clk)", "v(div_rst)", "v(cnt_en)", GATE_ENABLE, GATE_CLOCK]
+              + [f"v({name})" for name in COUNT_BITS])
     table = simulate(folder, "divider", body, count_stop + HOLD_WINDOW, probes)
     result = analyse_divider(table, corner.vdd, blocks, count_stop, clock_stop)
     result["gate"] = gate_delays(table, corner.vdd, count_start, count_stop)
@@ -601,11 +603,9 @@ def analyse_divider(table, vdd, blocks, count_stop, clock_stop):
     levels = [column(table, f"v({name})") for name in COUNT_BITS]
     bits = [int(np.interp(read, t, level) > vdd / 2) for level in levels]
     count = sum(bit << k for k, bit in enumerate(bits))
-    enable = column(table, "v(cnt_en)")
-    opened = measure.crossings(t, enable, vdd / 2, "rise")
-    shut = measure.crossings(t, enable, vdd / 2, "fall")
+    opens, closes, _, _ = gate_instants(table, vdd)
     clock_falls = measure.crossings(t, column(table, "v(ph0)"), vdd / 2, "fall")
-    low, high = expected_cycles(clock, clock_falls, opened[0], shut[-1])
+    low, high = expected_cycles(clock, clock_falls, opens[0], closes[-1])
     if not low <= count <= high:
         raise ValueError(f"count of {count} ring cycles in a window of "
                          + (f"{low}" if low == high else f"{low} to {high}"))
@@ -623,19 +623,6 @@ def analyse_divider(table, vdd, blocks, count_stop, clock_stop):
 
 
 # COUNT GATE
-def _lags(later, earlier, longest):
-    """Each later edge less the last earlier edge ahead of it, where that lies within longest."""
-    earlier = np.asarray(earlier, dtype=float)
-    lags = []
-    for edge in np.asarray(later, dtype=float):
-        before = earlier[earlier < edge]
-        if before.size and edge - before[-1] < longest:
-            lags.append(edge - before[-1])
-    if not lags:
-        raise ValueError("no edge follows its cause within the time allowed")
-    return float(np.median(lags))
-
-
 def _edge_near(edges, when, span, name):
     found = edges[(edges >= when) & (edges < when + span)]
     if found.size != 1:
@@ -647,24 +634,13 @@ def _edge_near(edges, when, span, name):
 def gate_delays(table, vdd, count_start, count_stop):
     """Count-gate instants on the ph0 time scale, after the start of each cnt_en source edge.
 
-    gck is ph0 and the enable through one NOR. A window that opens as ph0 falls, or closes as
-    ph0 rises, leaves a runt gck pulse. The enable's crossing at the NOR less the clock's own
-    delay to the NOR is the ph0 time at which that happens, so an opening is judged against
-    ph0 falls and a closing against ph0 rises.
+    An opening is judged against ph0 falls and a closing against ph0 rises, the edges at
+    which a window edge clips a gck pulse.
     """
-    t = table["time"]
-    half = vdd / 2
-    clock, enable = column(table, "v(ph0)"), column(table, f"v({ENABLE_NODE})")
-    inner = column(table, f"v({CLOCK_NODE})")
-    rises, falls = (measure.crossings(t, clock, half, edge) for edge in ("rise", "fall"))
-    period = measure.period_stats(rises)[0]
-    to_fall = _lags(measure.crossings(t, inner, half, "rise"), falls, period / 2)
-    to_rise = _lags(measure.crossings(t, inner, half, "fall"), rises, period / 2)
-    opened = _edge_near(measure.crossings(t, enable, half, "fall"), count_start, 0.2e-9,
-                        "enable fall")
-    closed = _edge_near(measure.crossings(t, enable, half, "rise"), count_stop, 0.2e-9,
-                        "enable rise")
-    return {"open_s": opened - to_fall - count_start, "close_s": closed - to_rise - count_stop,
+    opens, closes, to_fall, to_rise = gate_instants(table, vdd)
+    opened = _edge_near(opens, count_start, 0.4e-9, "gate opening")
+    closed = _edge_near(closes, count_stop, 0.4e-9, "gate closing")
+    return {"open_s": opened - count_start, "close_s": closed - count_stop,
             "clock_fall_s": to_fall, "clock_rise_s": to_rise}
 
 
@@ -684,10 +660,10 @@ def gate_frame(table, vdd, first):
     detector = measure.crossings(t, column(table, "v(xbbpd.rep_edge)"), half, "rise")
     falls = measure.crossings(t, column(table, "v(ref_clk)"), half, "fall")
     divided = measure.crossings(t, column(table, "v(div_clk)"), half, "rise")
-    shift = _lags(falls[falls > first], detector, T_REF) - T_REF / 2
+    shift = clock_lag(falls[falls > first], detector, T_REF) - T_REF / 2
     return {"reference_shift_s": shift,
-            "ring_to_divided_s": _lags(divided[divided > first], ring_rises, period),
-            "ring_duty": _lags(ring_falls, ring_rises, period) / period}
+            "ring_to_divided_s": clock_lag(divided[divided > first], ring_rises, period),
+            "ring_duty": clock_lag(ring_falls, ring_rises, period) / period}
 
 
 def count_gate(delays, frame):

@@ -21,6 +21,8 @@ LEVEL = 0.6                 # a count bit must sit within 20% of vdd from a rail
 STEPS = (2e-12, 1.5e-12, 1e-12)   # largest time step, and the reruns after a numerical abort
 BITS = 9                    # pair count cnt0 to cnt8
 RING_BIT = "v(cnt_ring)"    # count stage 0, single ring cycles
+GATE_ENABLE = "v(xdivider.enb)"     # enable and clock at the gate's NOR
+GATE_CLOCK = "v(xdivider.ckb)"
 
 # A 1 GOhm shunt on every node draws 0.7 nA, as much as the leakage of the count chain's
 # floating nodes at ss_hot, and cut a stopped count's hold there from about 40 ns to 15 ns.
@@ -131,7 +133,7 @@ def deck(corner, plan, step=STEPS[0]):
         f"Cout clk_out 0 {ring.C_OUT}"]
     lines += [f"Cw_{node} {node} 0 {{cwire}}"
               for node in ring.PHASES + ["inj_pulse", "div_raw", "div_clk", "clk_out"]]
-    probes = (["v(ph0)", "v(div_raw)", "v(div_rst)", "v(cnt_en)", RING_BIT]
+    probes = (["v(ph0)", "v(div_raw)", "v(div_rst)", "v(cnt_en)", RING_BIT, GATE_ENABLE, GATE_CLOCK]
               + [f"v(cnt{k})" for k in range(BITS)])
     lines += [ring.initial_conditions(vdd), OPTIONS, f".tran {step} {tstop} uic",
               ".control", "run", "set wr_singlescale", "set wr_vecnames",
@@ -193,6 +195,39 @@ def read_cycles(t, bits, ring_bit, when, vdd):
     return 2 * read_count(t, bits, when, vdd) + level(t, ring_bit, when, vdd, "cnt_ring")
 
 
+def clock_lag(later, earlier, longest):
+    """Median of each later edge less the last earlier edge ahead of it, within longest."""
+    earlier = np.asarray(earlier, dtype=float)
+    lags = []
+    for edge in np.asarray(later, dtype=float):
+        before = earlier[earlier < edge]
+        if before.size and edge - before[-1] < longest:
+            lags.append(edge - before[-1])
+    if not lags:
+        raise ValueError("no edge follows its cause within the time allowed")
+    return float(np.median(lags))
+
+
+def gate_instants(table, vdd, clock="v(ph0)"):
+    """Times on the clock's own scale at which the count gate opens and closes.
+
+    gck is the clock and the enable through one NOR, so a window that opens as the clock
+    falls, or closes as it rises, clips a pulse. The enable's crossings at the NOR less the
+    clock's own delay to the NOR give those times, which lag cnt_en by the gate path.
+    """
+    t = table["time"]
+    half = vdd / 2
+    wave, inner = column(table, clock), column(table, GATE_CLOCK)
+    enable = column(table, GATE_ENABLE)
+    rises, falls = (measure.crossings(t, wave, half, edge) for edge in ("rise", "fall"))
+    period = measure.period_stats(rises)[0]
+    to_fall = clock_lag(measure.crossings(t, inner, half, "rise"), falls, period / 2)
+    to_rise = clock_lag(measure.crossings(t, inner, half, "fall"), rises, period / 2)
+    opens = measure.crossings(t, enable, half, "fall") - to_fall
+    closes = measure.crossings(t, enable, half, "rise") - to_rise
+    return opens, closes, to_fall, to_rise
+
+
 def ratios(clock_rises, divided_rises, start, stop):
     """Ring cycles in each whole div_raw period that lies between start and stop."""
     clock_rises = np.asarray(clock_rises, dtype=float)
@@ -213,9 +248,13 @@ def column(table, name):
     return table[name]
 
 
-def check_window(t, bits, ring_bit, rises, falls, on, off, read, reset, vdd):
-    """Cycles counted and their expected range; None counted where a read is garbled."""
-    low, high = expected_cycles(rises, falls, on, off)
+def check_window(t, bits, ring_bit, rises, falls, on, off, read, reset, vdd, gate=None):
+    """Cycles counted and their expected range; None counted where a read is garbled.
+
+    on and off are the cnt_en edges, which time the reads, and gate the instants at which
+    the gate acts (the cnt_en edges when it is None).
+    """
+    low, high = expected_cycles(rises, falls, *(gate or (on, off)))
     try:
         before = read_cycles(t, bits, ring_bit, on - BEFORE, vdd)
         early = read_cycles(t, bits, ring_bit, off + EARLY_READ, vdd)
@@ -253,6 +292,11 @@ def analyse(table, timings, vdd, log=lambda text: None):
         raise ValueError(f"{len(ons)} cnt_en rises and {len(offs)} falls, {windows} windows planned")
     if len(releases) != resets:
         raise ValueError(f"{len(releases)} div_rst releases, {resets} planned")
+    opens, closes, _, _ = gate_instants(table, vdd)
+    if len(opens) != windows or len(closes) != windows:
+        raise ValueError(f"the gate opens {len(opens)} and closes {len(closes)} times, "
+                         f"{windows} windows planned")
+    gates = iter(zip(opens, closes))
 
     count_errors = ratio_errors = 0
     results = []
@@ -285,7 +329,8 @@ def analyse(table, timings, vdd, log=lambda text: None):
         if timing.enable_start is not None:
             on, off = next(edges)
             counted, (low, high), problem = check_window(t, bits, ring_bit, rises, falls, on, off,
-                                                         timing.read, timing.reset, vdd)
+                                                         timing.read, timing.reset, vdd,
+                                                         next(gates))
             count_errors += bool(problem)
             result.update(cycles=counted, expected=(low, high))
             text += (f", {counted} cycles counted, {low}" + (f" to {high}" if high != low else "")
@@ -315,8 +360,9 @@ LONG_N = 8
 
 def long_timeline():
     """cnt_en rise and fall of each window, and the end of the run."""
-    # edges a quarter period after a clock fall, away from both clock edges
-    offset = 0.75 * LONG_PERIOD
+    # cnt_en edges on the clock falls, so that the gate acts 60 to 120 ps later, away from
+    # the falls that can clip an opening and the rises that can clip a closing
+    offset = 0.5 * LONG_PERIOD
     first = (np.ceil(LONG_RESET / LONG_PERIOD) + 1) * LONG_PERIOD + offset
     cycles_on = round(LONG_WINDOW / LONG_PERIOD)
     cycles_off = round(LONG_GAP / LONG_PERIOD)
@@ -352,7 +398,8 @@ def long_deck(corner, step=STEPS[0]):
               "Nload_n div_load div_raw 0 0 nmos_rvt l=20n nfin=2",
               "Nload_p div_load div_raw vdd vdd pmos_rvt l=20n nfin=2"]
     lines += [f"Cw_{node} {node} 0 {{cwire}}" for node in ("clock_in", "clk", "div_raw", "div_load")]
-    probes = (["v(clk)", "v(div_rst)", "v(cnt_en)", RING_BIT] + [f"v(cnt{k})" for k in range(BITS)])
+    probes = (["v(clk)", "v(div_rst)", "v(cnt_en)", RING_BIT, GATE_ENABLE, GATE_CLOCK]
+              + [f"v(cnt{k})" for k in range(BITS)])
     lines += [OPTIONS, f".tran {step} {tstop} uic",
               ".control", "run", "set wr_singlescale", "set wr_vecnames",
               "wrdata long_count.txt " + " ".join(probes), spice.end_marker(), ".endc", ".end"]
@@ -372,6 +419,10 @@ def check_long_count(table, vdd, windows=LONG_WINDOWS, log=lambda text: None):
     bits = [column(table, f"v(cnt{k})") for k in range(BITS)]
     if len(ons) != windows or len(offs) != windows:
         raise ValueError(f"{len(ons)} cnt_en rises and {len(offs)} falls, {windows} windows planned")
+    opens, closes, _, _ = gate_instants(table, vdd, "v(clk)")
+    if len(opens) != windows or len(closes) != windows:
+        raise ValueError(f"the gate opens {len(opens)} and closes {len(closes)} times, "
+                         f"{windows} windows planned")
 
     errors = reads = 0
     low = high = 0
@@ -383,8 +434,8 @@ def check_long_count(table, vdd, windows=LONG_WINDOWS, log=lambda text: None):
         errors += 1
         log(f"long count: after the reset, {first} cycles held")
     ends = list(ons[1:] - BEFORE) + [t[-1] - BEFORE]
-    for k, (on, off, end) in enumerate(zip(ons, offs, ends)):
-        certain, possible = expected_cycles(rises, falls, on, off)
+    for k, (off, opened, closed, end) in enumerate(zip(offs, opens, closes, ends)):
+        certain, possible = expected_cycles(rises, falls, opened, closed)
         low, high = low + certain, high + possible
         for when in (off + EARLY_READ, end):
             reads += 1

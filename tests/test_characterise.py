@@ -180,14 +180,21 @@ def test_analyse_locked_missing_edges():
 
 
 # DIVIDER RUN
-def divider_table(restart, flip_after=None, flip="cnt2", count=ch.COUNT_CYCLES):
+TO_FALL = 15 * PS           # ph0 fall to ckb rise
+TO_RISE = 5 * PS            # ph0 rise to ckb fall
+ENABLE_FALL = 90 * PS       # cnt_en source edge to the enable's fall at the NOR
+ENABLE_RISE = 95 * PS
+
+
+def divider_table(restart, flip_after=None, flip="cnt2", count=ch.COUNT_CYCLES + 1,
+                  to_fall=TO_FALL, to_rise=TO_RISE):
     period = 1 / ch.CLOCK_HZ
     blocks, time = [], period
     for n in (6, 7, 8, 9):
         release = time + ch.RESET_CYCLES * period + period / 2
         blocks.append((time, release, n))
         time = release + (n / 2 + 4) * period
-    count_start = time + 3 * period
+    count_start = time + (3 + ch.COUNT_PHASE) * period
     count_stop = count_start + ch.COUNT_CYCLES * period
     clock_stop = count_stop + 2 * period
     t = grid(count_stop + ch.HOLD_WINDOW)
@@ -203,6 +210,10 @@ def divider_table(restart, flip_after=None, flip="cnt2", count=ch.COUNT_CYCLES):
     divided = np.array(divided)
     table["v(div_clk)"] = trapezoid(t, divided, divided + period / 2)
     table["v(cnt_en)"] = trapezoid(t, [count_start], [count_stop])
+    table["v(xdivider.ckb)"] = VDD - trapezoid(t, clock + to_rise, clock + period / 2 + to_fall,
+                                               4 * PS)
+    table["v(xdivider.enb)"] = VDD - trapezoid(t, [count_start + ENABLE_FALL],
+                                               [count_stop + ENABLE_RISE])
     for k, name in enumerate(ch.COUNT_BITS):
         high = (count >> k) & 1
         level = np.full_like(t, VDD * high)
@@ -227,9 +238,18 @@ def test_analyse_divider():
     table, blocks, count_stop, clock_stop = divider_table(restart, flip_after=8 * NS)
     result = ch.analyse_divider(table, VDD, blocks, count_stop, clock_stop)
     assert result["restart_cycles"] == restart
-    assert result["count"] == ch.COUNT_CYCLES
+    assert result["count"] == 13
     assert result["count_hold_s"] == pytest.approx(8 * NS, abs=0.1 * NS)
     assert result["count_hold_bound"] is False
+
+
+def test_analyse_divider_counts_at_the_gate():
+    # the gate opens 75 ps after cnt_en, inside a ph0 high phase, and counts that pulse too
+    table, blocks, count_stop, clock_stop = divider_table({6: 4, 7: 5, 8: 6, 9: 6}, count=12)
+    with pytest.raises(ValueError, match="12 ring cycles in a window of 13$"):
+        ch.analyse_divider(table, VDD, blocks, count_stop, clock_stop)
+    table, blocks, count_stop, clock_stop = divider_table({6: 4, 7: 5, 8: 6, 9: 6})
+    assert ch.analyse_divider(table, VDD, blocks, count_stop, clock_stop)["count"] == 13
 
 
 def test_analyse_divider_single_cycle_bit():
@@ -239,7 +259,6 @@ def test_analyse_divider_single_cycle_bit():
     result = ch.analyse_divider(table, VDD, blocks, count_stop, clock_stop)
     assert result["count_hold_s"] == pytest.approx(5 * NS, abs=0.1 * NS)
     # 13 cycles: an inverted cnt_ring reads 12, and cnt_ring swapped with cnt0 reads 14
-    assert ch.COUNT_CYCLES == 13
     for count in (12, 14):
         table, blocks, count_stop, clock_stop = divider_table(restart, count=count)
         with pytest.raises(ValueError, match="ring cycles in a window of 13$"):
@@ -266,24 +285,10 @@ def test_analyse_divider_missing_edge():
 
 
 # COUNT GATE
-TO_FALL = 15 * PS           # ph0 fall to ckb rise
-TO_RISE = 5 * PS            # ph0 rise to ckb fall
-ENABLE_FALL = 30 * PS       # cnt_en source edge to the enable's fall at the NOR
-ENABLE_RISE = 35 * PS
-
-
 def gate_table(to_fall=TO_FALL, to_rise=TO_RISE):
-    table, blocks, count_stop, clock_stop = divider_table({6: 4, 7: 5, 8: 6, 9: 6})
-    period = 1 / ch.CLOCK_HZ
-    t = table["time"]
-    count_start = count_stop - ch.COUNT_CYCLES * period
-    clock = period / 4 + np.arange(int(clock_stop / period) + 1) * period
-    clock = clock[clock < clock_stop]
-    table["v(xdivider.ckb)"] = VDD - trapezoid(t, clock + to_rise, clock + period / 2 + to_fall,
-                                               4 * PS)
-    table["v(xdivider.enb)"] = VDD - trapezoid(t, [count_start + ENABLE_FALL],
-                                               [count_stop + ENABLE_RISE])
-    return table, count_start, count_stop
+    table, blocks, count_stop, clock_stop = divider_table({6: 4, 7: 5, 8: 6, 9: 6},
+                                                          to_fall=to_fall, to_rise=to_rise)
+    return table, count_stop - ch.COUNT_CYCLES / ch.CLOCK_HZ, count_stop
 
 
 def test_gate_delays():
@@ -306,7 +311,7 @@ def test_gate_delays_missing_or_wrong_enable():
     with pytest.raises(ValueError, match="enb"):
         ch.gate_delays(table, VDD, count_start, count_stop)
     table, count_start, count_stop = gate_table()
-    with pytest.raises(ValueError, match="enable fall"):
+    with pytest.raises(ValueError, match="gate opening"):
         ch.gate_delays(table, VDD, count_start + 1 * NS, count_stop)
     table, count_start, count_stop = gate_table()
     table["v(xdivider.ckb)"] = np.full_like(table["time"], VDD)

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from pavett import divider_bench as bench
-from pavett import measure
+from pavett import measure, ring
 
 VDD = 0.7
 STEP = 1e-12
@@ -93,10 +93,20 @@ PLAN = [bench.Segment(bench.FAST, 9, reset=1.0e-9, span=3.5e-9),
         bench.Segment(bench.SLOW, 6, settle=0.5e-9, window=2.0e-9)]
 
 
-def synthetic_run(plan=PLAN, fast=FAST_PERIOD, slow=SLOW_PERIOD, extra=None):
+GATE_DELAY = 20e-12         # cnt_en to the enable at the gate's NOR
+CLOCK_DELAY = 6e-12         # ph0 to the clock at the NOR
+
+
+def delayed(t, wave, delay):
+    return np.interp(t - delay, t, wave)
+
+
+def synthetic_run(plan=PLAN, fast=FAST_PERIOD, slow=SLOW_PERIOD, extra=None, gate=GATE_DELAY,
+                  counted_gate=None):
     """Waveforms of a run in which the divider behaves as it should.
 
-    extra maps a segment index to cycles wrongly added to that window's count.
+    extra maps a segment index to cycles wrongly added to that window's count. The count
+    follows a gate that acts counted_gate after cnt_en (gate when None).
     """
     timings, tstop = bench.timeline(plan)
     t = np.arange(0, tstop, STEP)
@@ -114,6 +124,9 @@ def synthetic_run(plan=PLAN, fast=FAST_PERIOD, slow=SLOW_PERIOD, extra=None):
     waves = bench.control_waves(timings)
     for name in ("div_rst", "cnt_en"):
         table[f"v({name})"] = VDD * np.interp(t, *zip(*waves[name]))
+    table[bench.GATE_ENABLE] = VDD - delayed(t, table["v(cnt_en)"], gate + CLOCK_DELAY)
+    table[bench.GATE_CLOCK] = VDD - delayed(t, clock, CLOCK_DELAY)
+    lag = gate if counted_gate is None else counted_gate
 
     measured = measure.crossings(t, clock, VDD / 2, "rise")
     falls = measure.crossings(t, clock, VDD / 2, "fall")
@@ -133,7 +146,7 @@ def synthetic_run(plan=PLAN, fast=FAST_PERIOD, slow=SLOW_PERIOD, extra=None):
             on = measure.crossings(t, table["v(cnt_en)"], VDD / 2, "rise")
             off = measure.crossings(t, table["v(cnt_en)"], VDD / 2, "fall")
             index = int(np.argmin(np.abs(on - timing.enable_start)))
-            cycles, _ = bench.expected_cycles(measured, falls, on[index], off[index])
+            cycles, _ = bench.expected_cycles(measured, falls, on[index] + lag, off[index] + lag)
             held = (held + cycles + (extra or {}).get(k, 0)) % 1024
             state[t >= off[index]] = held
     table["v(div_raw)"] = divided
@@ -153,6 +166,30 @@ def test_correct_run_has_no_errors():
     assert [s.get("cycles") for s in segments] == [None, 8, 5]
     assert segments[1]["frequency"] == pytest.approx(1 / FAST_PERIOD, rel=1e-3)
     assert segments[2]["frequency"] == pytest.approx(1 / SLOW_PERIOD, rel=1e-3)
+
+
+def test_window_is_timed_at_the_gate():
+    table, timings = synthetic_run(gate=160e-12)
+    opens, closes, to_fall, to_rise = bench.gate_instants(table, VDD)
+    on = np.array([timing.enable_start for timing in timings if timing.enable_start is not None])
+    assert to_fall == pytest.approx(CLOCK_DELAY, abs=0.5e-12)
+    assert to_rise == pytest.approx(CLOCK_DELAY, abs=0.5e-12)
+    assert opens - on == pytest.approx(np.full(2, 160e-12 + ring.T_EDGE / 2), abs=1e-12)
+    result = bench.analyse(table, timings, VDD)
+    assert result["count_errors"] == 0
+    assert [s.get("expected") for s in result["segments"]] == [None, (8, 8), (6, 6)]
+    # a count that follows cnt_en itself, not the gate 160 ps later, is wrong
+    table, timings = synthetic_run(gate=160e-12, counted_gate=0.0)
+    result = bench.analyse(table, timings, VDD)
+    assert [s.get("cycles") for s in result["segments"]] == [None, 8, 5]
+    assert result["count_errors"] == 1
+
+
+def test_missing_gate_node_fails():
+    table, timings = synthetic_run()
+    del table[bench.GATE_ENABLE]
+    with pytest.raises(ValueError, match="enb"):
+        bench.analyse(table, timings, VDD)
 
 
 def test_wrong_count_is_an_error_in_either_window():
@@ -343,7 +380,9 @@ def synthetic_long_count(period=200e-12, windows=LONG_WINDOWS, end=12e-9, left=0
     cycles = left + np.searchsorted(np.sort(steps), t, side="right")
     cycles = np.where(t > windows[-1][0], cycles - drop, cycles)
     table = {"time": t, "v(clk)": clock, "v(cnt_en)": enable,
-             bench.RING_BIT: VDD * (cycles & 1)}
+             bench.RING_BIT: VDD * (cycles & 1),
+             bench.GATE_ENABLE: VDD - delayed(t, enable, CLOCK_DELAY),
+             bench.GATE_CLOCK: VDD - delayed(t, clock, CLOCK_DELAY)}
     for k in range(bench.BITS):
         bit = (cycles >> (k + 1)) & 1
         for flipped, when in flips:
@@ -398,4 +437,4 @@ def test_long_count_reaches_the_top_bit_and_rests_its_clock_long():
     for on, off in windows:
         assert off - on == pytest.approx(32 * 2.5e-9, rel=1e-3)
         phase = (on % bench.LONG_PERIOD) / bench.LONG_PERIOD
-        assert phase == pytest.approx(0.75, abs=1e-6)
+        assert phase == pytest.approx(0.5, abs=1e-6)
