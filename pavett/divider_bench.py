@@ -208,8 +208,8 @@ def clock_lag(later, earlier, longest):
     return float(np.median(lags))
 
 
-def gate_instants(table, vdd, clock="v(ph0)"):
-    """Times on the clock's own scale at which the count gate opens and closes.
+def gate_instants(table, vdd, clock="v(ph0)", after=0.0):
+    """Times on the clock's own scale at which the count gate opens and closes after a time.
 
     gck is the clock and the enable through one NOR, so a window that opens as the clock
     falls, or closes as it rises, clips a pulse. The enable's crossings at the NOR less the
@@ -223,9 +223,8 @@ def gate_instants(table, vdd, clock="v(ph0)"):
     period = measure.period_stats(rises)[0]
     to_fall = clock_lag(measure.crossings(t, inner, half, "rise"), falls, period / 2)
     to_rise = clock_lag(measure.crossings(t, inner, half, "fall"), rises, period / 2)
-    opens = measure.crossings(t, enable, half, "fall") - to_fall
-    closes = measure.crossings(t, enable, half, "rise") - to_rise
-    return opens, closes, to_fall, to_rise
+    falls_in, rises_in = (measure.crossings(t, enable, half, edge) for edge in ("fall", "rise"))
+    return falls_in[falls_in > after] - to_fall, rises_in[rises_in > after] - to_rise, to_fall, to_rise
 
 
 def ratios(clock_rises, divided_rises, start, stop):
@@ -248,6 +247,30 @@ def column(table, name):
     return table[name]
 
 
+def ring_bit_misses(t, ring_bit, rises, falls, opened, closed, held, vdd):
+    """ph0 rises inside a window at which cnt_ring is not the parity of the cycles so far.
+
+    Count stage 0 toggles after each gck fall, so at the next ph0 rise, half a period on,
+    cnt_ring has settled and gck has not risen again. A window whose opening may or may
+    not clip a pulse has no known parity and gives no miss.
+    """
+    rises = np.asarray(rises, dtype=float)
+    inside = rises[(rises > opened) & (rises < closed)]
+    if inside.size < 2:
+        return 0
+    half = float(np.median(np.diff(inside))) / 2
+    misses = 0
+    for rise in inside[inside - half > opened]:
+        low, high = expected_cycles(rises, falls, opened, rise - half)
+        if low != high:
+            return 0
+        try:
+            misses += level(t, ring_bit, rise, vdd, "cnt_ring") != (held + low) % 2
+        except ValueError:
+            misses += 1
+    return misses
+
+
 def check_window(t, bits, ring_bit, rises, falls, on, off, read, reset, vdd, gate=None):
     """Cycles counted and their expected range; None counted where a read is garbled.
 
@@ -263,6 +286,9 @@ def check_window(t, bits, ring_bit, rises, falls, on, off, read, reset, vdd, gat
         return None, (low, high), str(error)
     counted = (late - before) % (2 << BITS)
     problems = []
+    misses = ring_bit_misses(t, ring_bit, rises, falls, *(gate or (on, off)), before, vdd)
+    if misses:
+        problems.append(f"cnt_ring wrong at {misses} ring edges inside the window")
     if reset and before != 0:
         problems.append(f"{before} cycles left after the reset")
     if early != late:
@@ -292,7 +318,8 @@ def analyse(table, timings, vdd, log=lambda text: None):
         raise ValueError(f"{len(ons)} cnt_en rises and {len(offs)} falls, {windows} windows planned")
     if len(releases) != resets:
         raise ValueError(f"{len(releases)} div_rst releases, {resets} planned")
-    opens, closes, _, _ = gate_instants(table, vdd)
+    # the enable rises from its initial condition as the run starts
+    opens, closes, _, _ = gate_instants(table, vdd, after=ons[0] if len(ons) else 0.0)
     if len(opens) != windows or len(closes) != windows:
         raise ValueError(f"the gate opens {len(opens)} and closes {len(closes)} times, "
                          f"{windows} windows planned")
@@ -419,7 +446,7 @@ def check_long_count(table, vdd, windows=LONG_WINDOWS, log=lambda text: None):
     bits = [column(table, f"v(cnt{k})") for k in range(BITS)]
     if len(ons) != windows or len(offs) != windows:
         raise ValueError(f"{len(ons)} cnt_en rises and {len(offs)} falls, {windows} windows planned")
-    opens, closes, _, _ = gate_instants(table, vdd, "v(clk)")
+    opens, closes, _, _ = gate_instants(table, vdd, "v(clk)", ons[0] if len(ons) else 0.0)
     if len(opens) != windows or len(closes) != windows:
         raise ValueError(f"the gate opens {len(opens)} and closes {len(closes)} times, "
                          f"{windows} windows planned")

@@ -132,6 +132,7 @@ def synthetic_run(plan=PLAN, fast=FAST_PERIOD, slow=SLOW_PERIOD, extra=None, gat
     falls = measure.crossings(t, clock, VDD / 2, "fall")
     divided = np.zeros(t.size)
     state = np.zeros(t.size, dtype=int)
+    parity = np.zeros(t.size, dtype=int)
     held = 0
     for k, timing in enumerate(timings):
         if timing.reset:
@@ -142,15 +143,24 @@ def synthetic_run(plan=PLAN, fast=FAST_PERIOD, slow=SLOW_PERIOD, extra=None, gat
                 divided[(t >= edge + 20e-12) & (t < following + 20e-12)] = VDD
             held = 0
             state[t >= timing.start] = 0
+            parity[t >= timing.start] = 0
         if timing.enable_start is not None:
             on = measure.crossings(t, table["v(cnt_en)"], VDD / 2, "rise")
             off = measure.crossings(t, table["v(cnt_en)"], VDD / 2, "fall")
             index = int(np.argmin(np.abs(on - timing.enable_start)))
-            cycles, _ = bench.expected_cycles(measured, falls, on[index] + lag, off[index] + lag)
+            opened, closed = on[index] + lag, off[index] + lag
+            cycles, _ = bench.expected_cycles(measured, falls, opened, closed)
+            # stage 0 toggles at each gck fall, the last one clipped by the closing gate
+            toggles = falls[(falls > opened) & (falls < closed)]
+            if np.interp(closed, t, clock) > VDD / 2:
+                toggles = np.append(toggles, closed)
+            inside = (t >= opened) & (t < closed)
+            parity[inside] = held + np.searchsorted(toggles, t[inside], "right")
             held = (held + cycles + (extra or {}).get(k, 0)) % 1024
             state[t >= off[index]] = held
+            parity[t >= closed] = held
     table["v(div_raw)"] = divided
-    table[bench.RING_BIT] = VDD * (state & 1)
+    table[bench.RING_BIT] = VDD * (parity & 1)
     for bit in range(bench.BITS):
         table[f"v(cnt{bit})"] = VDD * (state >> (bit + 1) & 1)
     return table, timings
@@ -182,7 +192,20 @@ def test_window_is_timed_at_the_gate():
     table, timings = synthetic_run(gate=160e-12, counted_gate=0.0)
     result = bench.analyse(table, timings, VDD)
     assert [s.get("cycles") for s in result["segments"]] == [None, 8, 5]
-    assert result["count_errors"] == 1
+    assert result["count_errors"] == 2
+
+
+def test_enable_rising_from_its_initial_condition_is_no_window():
+    table, timings = synthetic_run()
+    t = table["time"]
+    table[bench.GATE_ENABLE] = np.where(t < 50e-12, 0.0, table[bench.GATE_ENABLE])
+    assert bench.analyse(table, timings, VDD)["count_errors"] == 0
+    # a glitch between the windows is
+    gap = timings[1].enable_stop + 1e-9
+    table[bench.GATE_ENABLE] = np.where((t > gap) & (t < gap + 0.1e-9), 0.0,
+                                        table[bench.GATE_ENABLE])
+    with pytest.raises(ValueError, match="gate opens"):
+        bench.analyse(table, timings, VDD)
 
 
 def test_missing_gate_node_fails():
@@ -232,7 +255,7 @@ def test_single_cycle_bit_swapped_with_the_first_pair_bit_is_an_error():
     table, timings = synthetic_run()
     table[bench.RING_BIT], table["v(cnt0)"] = table["v(cnt0)"], table[bench.RING_BIT]
     result = bench.analyse(table, timings, VDD)
-    assert result["count_errors"] == 1
+    assert result["count_errors"] == 2
     assert [s.get("cycles") for s in result["segments"]] == [None, 8, 6]
 
 
@@ -240,8 +263,21 @@ def test_single_cycle_bit_stuck_low_is_an_error():
     table, timings = synthetic_run()
     table[bench.RING_BIT] = np.zeros(table["time"].size)
     result = bench.analyse(table, timings, VDD)
-    assert result["count_errors"] == 1
+    assert result["count_errors"] == 2
     assert result["segments"][2]["cycles"] == 4
+
+
+def test_single_cycle_bit_that_misses_one_toggle_inside_a_window_is_an_error():
+    table, timings = synthetic_run()
+    t = table["time"]
+    rises = measure.crossings(t, table["v(ph0)"], VDD / 2, "rise")
+    rise = rises[rises > timings[1].enable_start + 0.5e-9][0]
+    wrong = (t > rise - 20e-12) & (t < rise + 20e-12)
+    table[bench.RING_BIT] = np.where(wrong, VDD - table[bench.RING_BIT], table[bench.RING_BIT])
+    log = []
+    result = bench.analyse(table, timings, VDD, log.append)
+    assert result["count_errors"] == 1
+    assert "cnt_ring wrong at 1 ring edges" in log[1]
 
 
 def test_count_that_does_not_hold_is_an_error():
