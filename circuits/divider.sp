@@ -76,7 +76,7 @@ Nprst rstb div_rst vdd vdd pmos_rvt l=20n nfin=1
 * COUNT GATE DELAY
 * Without this delay the gate acted within 3 to 25 ps of a ring edge that can clip a gck
 * pulse, because cnt_en leaves the logic just after the falling reference edge. Four
-* 85 nm inverters move it 56 to 117 ps later, at least 46 ps from those edges at N = 6 to 9.
+* 85 nm inverters move it 56 to 120 ps later, at least 44 ps from those edges at N = 6 to 9.
 Nnd1 en1 cnt_en vss vss nmos_rvt l=85n nfin=1       $ 85 nm: about 20 ps a stage at tt
 Npd1 en1 cnt_en vdd vdd pmos_rvt l=85n nfin=1
 Nnd2 en2 en1 vss vss nmos_rvt l=85n nfin=1

@@ -57,7 +57,8 @@ Divider
   because the detector's replica path sits 40 to 69 ps behind ref_clk. A window edge
   there lands in one window or the next at random, so the single-cycle running total
   random-walks. Four 85 nm inverters in the cnt_en path of the divider delay the gate
-  by 58 ps at ff_cold, 80 ps at tt and 120 ps at ss_hot, which leaves it 44.5 ps
+  by 56 to 58 ps at ff_cold, 79 to 82 ps at tt and 114 to 120 ps at ss_hot (opening
+  and closing), which leaves it 44.5 ps
   (ss_hot, N = 9) to 94.4 ps from those edges (schematic, ``make corner-files`` on the
   circuits of commit c40e696).
 
