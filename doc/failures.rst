@@ -60,7 +60,7 @@ Divider
   by 56 to 58 ps at ff_cold, 79 to 82 ps at tt and 114 to 120 ps at ss_hot (opening
   and closing), which leaves it 44.5 ps
   (ss_hot, N = 9) to 94.4 ps from those edges (schematic, ``make corner-files`` on the
-  circuits of commit c40e696).
+  circuits of commit abca99d).
 
 Reference path and detector
 ---------------------------
