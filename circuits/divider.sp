@@ -1,4 +1,4 @@
-.subckt divider clk n_sel0 n_sel1 div_rst cnt_en div_raw cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 vdd vss
+.subckt divider clk n_sel0 n_sel1 div_rst cnt_en div_raw cnt_ring cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 vdd vss
 
 * CLOCK BUFFER
 Nnck1 ckb clk vss vss nmos_rvt l=20n nfin=4     $ 4 fins: with the pmos, the 8-fin load the ring's dummies copy
@@ -72,9 +72,24 @@ Npout div_raw q1 vdd vdd pmos_rvt l=20n nfin=2
 * are static.
 Nnrst rstb div_rst vss vss nmos_rvt l=20n nfin=1    $ 1 fin: static
 Nprst rstb div_rst vdd vdd pmos_rvt l=20n nfin=1
-Nnen1 enb cnt_en e1 vss nmos_rvt l=20n nfin=1       $ 1 fin: cnt_en moves once per count window
+
+* COUNT GATE DELAY
+* Without this delay the gate acted within 3 to 25 ps of a ring edge that can clip a gck
+* pulse, because cnt_en leaves the logic just after the falling reference edge. Four
+* 85 nm inverters move it 56 to 120 ps later, at least 44 ps from those edges at N = 6 to 9.
+Nnd1 en1 cnt_en vss vss nmos_rvt l=85n nfin=1       $ 85 nm: about 20 ps a stage at tt
+Npd1 en1 cnt_en vdd vdd pmos_rvt l=85n nfin=1
+Nnd2 en2 en1 vss vss nmos_rvt l=85n nfin=1
+Npd2 en2 en1 vdd vdd pmos_rvt l=85n nfin=1
+Nnd3 en3 en2 vss vss nmos_rvt l=85n nfin=1
+Npd3 en3 en2 vdd vdd pmos_rvt l=85n nfin=1
+Nnd4 en4 en3 vss vss nmos_rvt l=85n nfin=1
+Npd4 en4 en3 vdd vdd pmos_rvt l=85n nfin=1
+
+* COUNT GATE
+Nnen1 enb en4 e1 vss nmos_rvt l=20n nfin=1          $ 1 fin: cnt_en moves once per count window
 Nnen2 e1 rstb vss vss nmos_rvt l=20n nfin=1
-Npen1 enb cnt_en vdd vdd pmos_rvt l=20n nfin=1
+Npen1 enb en4 vdd vdd pmos_rvt l=20n nfin=1
 Npen2 enb rstb vdd vdd pmos_rvt l=20n nfin=1
 Nngc1 gck ckb vss vss nmos_rvt l=20n nfin=1         $ 1 fin: one device pulls down, the pmos pair is stacked
 Nngc2 gck enb vss vss nmos_rvt l=20n nfin=1
@@ -93,6 +108,15 @@ Nnc0d h0 y0c vss vss nmos_rvt l=20n nfin=2
 Npc0d h0 gck p0c vdd pmos_rvt l=20n nfin=2
 Npc0e p0c y0c vdd vdd pmos_rvt l=20n nfin=2
 Npc0r y0c rstb vdd vdd pmos_rvt l=20n nfin=1     $ 1 fin: reset only at rest, nothing to fight
+
+* SINGLE-CYCLE COUNT BIT
+* cnt_ring is h0 through two inverters. h0 toggles at the full clock rate and holds a
+* stopped count, so it takes only a 1-fin gate, and the static buffer hands the logic a
+* driven level while h0 holds.
+Nnr1 h0b h0 vss vss nmos_rvt l=20n nfin=1       $ 1 fin: smallest load on the full-rate node
+Npr1 h0b h0 vdd vdd pmos_rvt l=20n nfin=1
+Nnr2 cnt_ring h0b vss vss nmos_rvt l=20n nfin=1  $ 1 fin: one logic input and its wire, as cnt0 drives
+Npr2 cnt_ring h0b vdd vdd pmos_rvt l=20n nfin=1
 
 * COUNT STAGES 1 AND 2
 Xc1 h0 cnt0 rstb vdd vss divider_toggle
@@ -134,6 +158,10 @@ Cw_q3 q3 vss {cwire}
 Cw_q5 q5 vss {cwire}
 Cw_div_raw div_raw vss {cwire}
 Cw_rstb rstb vss {cwire}
+Cw_en1 en1 vss {cwire}
+Cw_en2 en2 vss {cwire}
+Cw_en3 en3 vss {cwire}
+Cw_en4 en4 vss {cwire}
 Cw_enb enb vss {cwire}
 Cw_e1 e1 vss {cwire}
 Cw_gck gck vss {cwire}
@@ -144,6 +172,8 @@ Cw_h0 h0 vss {cwire}
 Cw_y0c y0c vss {cwire}
 Cw_n0c n0c vss {cwire}
 Cw_p0c p0c vss {cwire}
+Cw_h0b h0b vss {cwire}
+Cw_cnt_ring cnt_ring vss {cwire}
 Cw_cnt0 cnt0 vss {cwire}
 Cw_cnt1 cnt1 vss {cwire}
 Cw_cnt2 cnt2 vss {cwire}

@@ -15,12 +15,14 @@ EARLY_READ = 0.5e-9         # first read of the held count
 GAP = 0.25e-9               # div_rst fall or code settling to cnt_en rise
 BEFORE = 0.1e-9             # count read ahead of each window
 SELECT = 0.2e-9             # div_rst rise to the n_sel change
-GUARD = 30e-12              # cnt_en edge this close to a ph0 edge may or may not clip a pulse
+GUARD = 30e-12              # a gate instant this close to a ph0 edge may or may not clip a pulse
 MIN_RESET_CYCLES = 5
 LEVEL = 0.6                 # a count bit must sit within 20% of vdd from a rail
 STEPS = (2e-12, 1.5e-12, 1e-12)   # largest time step, and the reruns after a numerical abort
-BITS = 9
-HALF = "v(xdivider.h0)"     # count stage 0, the half pair
+BITS = 9                    # pair count cnt0 to cnt8
+RING_BIT = "v(cnt_ring)"    # count stage 0, single ring cycles
+GATE_ENABLE = "v(xdivider.enb)"     # enable and clock at the gate's NOR
+GATE_CLOCK = "v(xdivider.ckb)"
 
 # A 1 GOhm shunt on every node draws 0.7 nA, as much as the leakage of the count chain's
 # floating nodes at ss_hot, and cut a stopped count's hold there from about 40 ns to 15 ns.
@@ -114,7 +116,7 @@ def control_waves(timings, edge=ring.T_EDGE):
 def deck(corner, plan, step=STEPS[0]):
     timings, tstop = timeline(plan)
     vdd = corner.vdd
-    counts = " ".join(f"cnt{k}" for k in range(BITS))
+    counts = " ".join(["cnt_ring"] + [f"cnt{k}" for k in range(BITS)])
     lines = ["Pavett divider on the ring at its fastest and slowest codes",
              f".include {corner.header}", f".include {corner.netlist}"]
     lines += ring.supplies(vdd)
@@ -131,7 +133,7 @@ def deck(corner, plan, step=STEPS[0]):
         f"Cout clk_out 0 {ring.C_OUT}"]
     lines += [f"Cw_{node} {node} 0 {{cwire}}"
               for node in ring.PHASES + ["inj_pulse", "div_raw", "div_clk", "clk_out"]]
-    probes = (["v(ph0)", "v(div_raw)", "v(div_rst)", "v(cnt_en)", HALF]
+    probes = (["v(ph0)", "v(div_raw)", "v(div_rst)", "v(cnt_en)", RING_BIT, GATE_ENABLE, GATE_CLOCK]
               + [f"v(cnt{k})" for k in range(BITS)])
     lines += [ring.initial_conditions(vdd), OPTIONS, f".tran {step} {tstop} uic",
               ".control", "run", "set wr_singlescale", "set wr_vecnames",
@@ -188,9 +190,41 @@ def read_count(t, bits, when, vdd):
     return sum(level(t, wave, when, vdd, f"cnt{k}") << k for k, wave in enumerate(bits))
 
 
-def read_cycles(t, bits, half, when, vdd):
-    """Ring cycles held by the count chain (pairs and the half pair), modulo 1024."""
-    return 2 * read_count(t, bits, when, vdd) + level(t, half, when, vdd, "h0")
+def read_cycles(t, bits, ring_bit, when, vdd):
+    """Ring cycles held by the count chain, modulo 1024: {cnt8..cnt0, cnt_ring}."""
+    return 2 * read_count(t, bits, when, vdd) + level(t, ring_bit, when, vdd, "cnt_ring")
+
+
+def clock_lag(later, earlier, longest):
+    """Median of each later edge less the last earlier edge ahead of it, within longest."""
+    earlier = np.asarray(earlier, dtype=float)
+    lags = []
+    for edge in np.asarray(later, dtype=float):
+        before = earlier[earlier < edge]
+        if before.size and edge - before[-1] < longest:
+            lags.append(edge - before[-1])
+    if not lags:
+        raise ValueError("no edge follows its cause within the time allowed")
+    return float(np.median(lags))
+
+
+def gate_instants(table, vdd, clock="v(ph0)", after=0.0):
+    """Times on the clock's own scale at which the count gate opens and closes after a time.
+
+    gck is the clock and the enable through one NOR, so a window that opens as the clock
+    falls, or closes as it rises, clips a pulse. The enable's crossings at the NOR less the
+    clock's own delay to the NOR give those times, which lag cnt_en by the gate path.
+    """
+    t = table["time"]
+    half = vdd / 2
+    wave, inner = column(table, clock), column(table, GATE_CLOCK)
+    enable = column(table, GATE_ENABLE)
+    rises, falls = (measure.crossings(t, wave, half, edge) for edge in ("rise", "fall"))
+    period = measure.period_stats(rises)[0]
+    to_fall = clock_lag(measure.crossings(t, inner, half, "rise"), falls, period / 2)
+    to_rise = clock_lag(measure.crossings(t, inner, half, "fall"), rises, period / 2)
+    falls_in, rises_in = (measure.crossings(t, enable, half, edge) for edge in ("fall", "rise"))
+    return falls_in[falls_in > after] - to_fall, rises_in[rises_in > after] - to_rise, to_fall, to_rise
 
 
 def ratios(clock_rises, divided_rises, start, stop):
@@ -213,17 +247,48 @@ def column(table, name):
     return table[name]
 
 
-def check_window(t, bits, half, rises, falls, on, off, read, reset, vdd):
-    """Cycles counted and their expected range; None counted where a read is garbled."""
-    low, high = expected_cycles(rises, falls, on, off)
+def ring_bit_misses(t, ring_bit, rises, falls, opened, closed, held, vdd):
+    """ph0 rises inside a window at which cnt_ring is not the parity of the cycles so far.
+
+    Count stage 0 toggles after each gck fall, so at the next ph0 rise, half a period on,
+    cnt_ring has settled and gck has not risen again. A window whose opening may or may
+    not clip a pulse has no known parity and gives no miss.
+    """
+    rises = np.asarray(rises, dtype=float)
+    inside = rises[(rises > opened) & (rises < closed)]
+    if inside.size < 2:
+        return 0
+    half = float(np.median(np.diff(inside))) / 2
+    misses = 0
+    for rise in inside[inside - half > opened]:
+        low, high = expected_cycles(rises, falls, opened, rise - half)
+        if low != high:
+            return 0
+        try:
+            misses += level(t, ring_bit, rise, vdd, "cnt_ring") != (held + low) % 2
+        except ValueError:
+            misses += 1
+    return misses
+
+
+def check_window(t, bits, ring_bit, rises, falls, on, off, read, reset, vdd, gate=None):
+    """Cycles counted and their expected range; None counted where a read is garbled.
+
+    on and off are the cnt_en edges, which time the reads, and gate the instants at which
+    the gate acts (the cnt_en edges when it is None).
+    """
+    low, high = expected_cycles(rises, falls, *(gate or (on, off)))
     try:
-        before = read_cycles(t, bits, half, on - BEFORE, vdd)
-        early = read_cycles(t, bits, half, off + EARLY_READ, vdd)
-        late = read_cycles(t, bits, half, read, vdd)
+        before = read_cycles(t, bits, ring_bit, on - BEFORE, vdd)
+        early = read_cycles(t, bits, ring_bit, off + EARLY_READ, vdd)
+        late = read_cycles(t, bits, ring_bit, read, vdd)
     except ValueError as error:
         return None, (low, high), str(error)
     counted = (late - before) % (2 << BITS)
     problems = []
+    misses = ring_bit_misses(t, ring_bit, rises, falls, *(gate or (on, off)), before, vdd)
+    if misses:
+        problems.append(f"cnt_ring wrong at {misses} ring edges inside the window")
     if reset and before != 0:
         problems.append(f"{before} cycles left after the reset")
     if early != late:
@@ -245,7 +310,7 @@ def analyse(table, timings, vdd, log=lambda text: None):
     ons = measure.crossings(t, enable, half_level, "rise")
     offs = measure.crossings(t, enable, half_level, "fall")
     releases = measure.crossings(t, column(table, "v(div_rst)"), half_level, "fall")
-    half = column(table, HALF)
+    ring_bit = column(table, RING_BIT)
     bits = [column(table, f"v(cnt{k})") for k in range(BITS)]
     windows = sum(timing.enable_start is not None for timing in timings)
     resets = sum(timing.reset for timing in timings)
@@ -253,6 +318,12 @@ def analyse(table, timings, vdd, log=lambda text: None):
         raise ValueError(f"{len(ons)} cnt_en rises and {len(offs)} falls, {windows} windows planned")
     if len(releases) != resets:
         raise ValueError(f"{len(releases)} div_rst releases, {resets} planned")
+    # the enable rises from its initial condition as the run starts
+    opens, closes, _, _ = gate_instants(table, vdd, after=ons[0] if len(ons) else 0.0)
+    if len(opens) != windows or len(closes) != windows:
+        raise ValueError(f"the gate opens {len(opens)} and closes {len(closes)} times, "
+                         f"{windows} windows planned")
+    gates = iter(zip(opens, closes))
 
     count_errors = ratio_errors = 0
     results = []
@@ -284,8 +355,9 @@ def analyse(table, timings, vdd, log=lambda text: None):
 
         if timing.enable_start is not None:
             on, off = next(edges)
-            counted, (low, high), problem = check_window(t, bits, half, rises, falls, on, off,
-                                                         timing.read, timing.reset, vdd)
+            counted, (low, high), problem = check_window(t, bits, ring_bit, rises, falls, on, off,
+                                                         timing.read, timing.reset, vdd,
+                                                         next(gates))
             count_errors += bool(problem)
             result.update(cycles=counted, expected=(low, high))
             text += (f", {counted} cycles counted, {low}" + (f" to {high}" if high != low else "")
@@ -315,8 +387,9 @@ LONG_N = 8
 
 def long_timeline():
     """cnt_en rise and fall of each window, and the end of the run."""
-    # edges a quarter period after a clock fall, away from both clock edges
-    offset = 0.75 * LONG_PERIOD
+    # cnt_en edges on the clock falls, so that the gate acts 60 to 120 ps later, away from
+    # the falls that can clip an opening and the rises that can clip a closing
+    offset = 0.5 * LONG_PERIOD
     first = (np.ceil(LONG_RESET / LONG_PERIOD) + 1) * LONG_PERIOD + offset
     cycles_on = round(LONG_WINDOW / LONG_PERIOD)
     cycles_off = round(LONG_GAP / LONG_PERIOD)
@@ -331,7 +404,7 @@ def long_deck(corner, step=STEPS[0]):
     windows, tstop = long_timeline()
     vdd = corner.vdd
     edge = ring.T_EDGE
-    counts = " ".join(f"cnt{k}" for k in range(BITS))
+    counts = " ".join(["cnt_ring"] + [f"cnt{k}" for k in range(BITS)])
     enable = [(0.0, 0)]
     for on, off in windows:
         enable += [(on, 0), (on + edge, 1), (off, 1), (off + edge, 0)]
@@ -352,7 +425,8 @@ def long_deck(corner, step=STEPS[0]):
               "Nload_n div_load div_raw 0 0 nmos_rvt l=20n nfin=2",
               "Nload_p div_load div_raw vdd vdd pmos_rvt l=20n nfin=2"]
     lines += [f"Cw_{node} {node} 0 {{cwire}}" for node in ("clock_in", "clk", "div_raw", "div_load")]
-    probes = (["v(clk)", "v(div_rst)", "v(cnt_en)", HALF] + [f"v(cnt{k})" for k in range(BITS)])
+    probes = (["v(clk)", "v(div_rst)", "v(cnt_en)", RING_BIT, GATE_ENABLE, GATE_CLOCK]
+              + [f"v(cnt{k})" for k in range(BITS)])
     lines += [OPTIONS, f".tran {step} {tstop} uic",
               ".control", "run", "set wr_singlescale", "set wr_vecnames",
               "wrdata long_count.txt " + " ".join(probes), spice.end_marker(), ".endc", ".end"]
@@ -368,28 +442,32 @@ def check_long_count(table, vdd, windows=LONG_WINDOWS, log=lambda text: None):
     enable = column(table, "v(cnt_en)")
     ons = measure.crossings(t, enable, vdd / 2, "rise")
     offs = measure.crossings(t, enable, vdd / 2, "fall")
-    half = column(table, HALF)
+    ring_bit = column(table, RING_BIT)
     bits = [column(table, f"v(cnt{k})") for k in range(BITS)]
     if len(ons) != windows or len(offs) != windows:
         raise ValueError(f"{len(ons)} cnt_en rises and {len(offs)} falls, {windows} windows planned")
+    opens, closes, _, _ = gate_instants(table, vdd, "v(clk)", ons[0] if len(ons) else 0.0)
+    if len(opens) != windows or len(closes) != windows:
+        raise ValueError(f"the gate opens {len(opens)} and closes {len(closes)} times, "
+                         f"{windows} windows planned")
 
     errors = reads = 0
     low = high = 0
     try:
-        first = read_cycles(t, bits, half, ons[0] - BEFORE, vdd)
+        first = read_cycles(t, bits, ring_bit, ons[0] - BEFORE, vdd)
     except ValueError as error:
         first = str(error)
     if first != 0:
         errors += 1
         log(f"long count: after the reset, {first} cycles held")
     ends = list(ons[1:] - BEFORE) + [t[-1] - BEFORE]
-    for k, (on, off, end) in enumerate(zip(ons, offs, ends)):
-        certain, possible = expected_cycles(rises, falls, on, off)
+    for k, (off, opened, closed, end) in enumerate(zip(offs, opens, closes, ends)):
+        certain, possible = expected_cycles(rises, falls, opened, closed)
         low, high = low + certain, high + possible
         for when in (off + EARLY_READ, end):
             reads += 1
             try:
-                held = read_cycles(t, bits, half, when, vdd)
+                held = read_cycles(t, bits, ring_bit, when, vdd)
             except ValueError as error:
                 errors += 1
                 log(f"long count: window {k}, {error}")
