@@ -47,20 +47,27 @@ class CosimError(RuntimeError):
     pass
 
 
+def rtl_constant(name, path):
+    """A whole-number localparam of an RTL file, which must be defined exactly once."""
+    found = re.findall(rf"localparam int {name}\s*=\s*(\d+);", Path(path).read_text())
+    if len(found) != 1:
+        raise CosimError(f"no single {name} in {path}")
+    return int(found[0])
+
+
 def run_limit(path=ROOT / "rtl" / "ctrl_top.sv"):
     """RUN_LIMIT of the control top: the longest run of equal decisions that keeps lock."""
-    found = re.findall(r"localparam int RUN_LIMIT = (\d+);", Path(path).read_text())
-    if len(found) != 1:
-        raise CosimError(f"no single RUN_LIMIT in {path}")
-    return int(found[0])
+    return rtl_constant("RUN_LIMIT", path)
 
 
 def acquire_slot(path=ROOT / "rtl" / "sequencer.sv"):
     """ACQUIRE_CYCLES of the sequencer: the acquire state's slot in reference cycles."""
-    found = re.findall(r"localparam int ACQUIRE_CYCLES\s*=\s*(\d+);", Path(path).read_text())
-    if len(found) != 1:
-        raise CosimError(f"no single ACQUIRE_CYCLES in {path}")
-    return int(found[0])
+    return rtl_constant("ACQUIRE_CYCLES", path)
+
+
+def proven_cycles(path=ROOT / "rtl" / "sequencer.sv"):
+    """PROVEN_CYCLES of the sequencer: how long a lock holds before it clears the history."""
+    return rtl_constant("PROVEN_CYCLES", path)
 
 
 # MEASUREMENTS
@@ -705,6 +712,22 @@ async def play_scenario(harness, scenario):
                           longest_run=harness.longest_normal_run())
 
 
+# MANUAL HOLD
+async def hold_at_balance(harness, state):
+    """Holds the locked loop in the manual state at the mean code of its last PRESET_CYCLES.
+
+    The integral then starts at its balance, and a slow low gear needs no long walk to it
+    from a whole code."""
+    await harness.tick(PRESET_CYCLES)
+    band = (await harness.read(CODES)) & 0x3F
+    mean = sum(harness.column("fine", harness.cycle - PRESET_CYCLES)) / PRESET_CYCLES
+    whole = min(int(mean), 62)
+    fraction = min(round((mean - whole) * (1 << FRAC)), (1 << FRAC) - 1)
+    await harness.write(MANUAL, band | whole << 6 | state << 12)
+    await harness.write(FRACTION, fraction)
+    await harness.write(CONTROL, ENABLE | MANUAL_MODE | INJECT_ALLOWED)
+
+
 # BANDWIDTH SWEEP
 PRESET_CYCLES = 128
 
@@ -729,17 +752,7 @@ async def sweep(harness, mode, frequencies_hz, amplitude_s, response="phase", se
         raise CosimError(f"no lock before the sweep (code {code})")
     if gears is not None and await harness.call("set_gears", *gears) != 0:
         raise CosimError(f"gears {gears} refused")
-    # Preset at the mean code of the last cycles in lock, so that the integral
-    # starts at its balance and a slow low gear needs no long walk to it.
-    await harness.tick(PRESET_CYCLES)
-    band = (await harness.read(CODES)) & 0x3F
-    mean = sum(harness.column("fine", harness.cycle - PRESET_CYCLES)) / PRESET_CYCLES
-    whole = min(int(mean), 62)
-    fraction = min(round((mean - whole) * (1 << FRAC)), (1 << FRAC) - 1)
-    state = TRACK if mode == "track" else INJECT
-    await harness.write(MANUAL, band | whole << 6 | state << 12)
-    await harness.write(FRACTION, fraction)
-    await harness.write(CONTROL, ENABLE | MANUAL_MODE | INJECT_ALLOWED)
+    await hold_at_balance(harness, TRACK if mode == "track" else INJECT)
     await harness.tick(settle)
 
     gains = []

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pavett import cosim
+from pavett import cosim, model
 
 CASES_MODULE = cosim.ROOT / "tests" / "logic" / "logic_cases.py"
 RESET_BENCH = cosim.ROOT / "tests" / "tb" / "ctrl_top_reset_tb.sv"
@@ -34,10 +34,13 @@ class BenchError(RuntimeError):
 
 # HOLD RANGE
 def hold_range(params, n, direction):
-    """Largest ring-frequency offset, as a fraction, that the injection holds at ratio n.
+    """Largest ring-frequency step from the loop's balance, as a fraction, that the injection
+    holds at ratio n.
 
-    direction +1 is a ring slower than N x f_ref, which needs the table's largest positive
-    correction every reference period; -1 is a fast ring and the most negative correction.
+    direction +1 is a ring that turns slower, which needs up to the table's largest positive
+    correction every reference period; -1 a ring that turns faster and the most negative one.
+    At the balance the injection already gives model.balance_correction, which a detector
+    offset moves off zero, so that much is used up in one direction and added in the other.
     The tables are piecewise linear, so their largest value lies on one of their points."""
     if n not in (6, 7, 8, 9):
         raise ValueError(f"N must be 6 to 9, got {n!r}")
@@ -45,7 +48,8 @@ def hold_range(params, n, direction):
         raise ValueError(f"direction must be +1 or -1, got {direction!r}")
     tables = list(params.injection_by_n.values()) or [params.injection]
     offsets = sorted({float(offset) for table in tables for offset in table.offset_s})
-    largest = max(direction * params.correction_s(n, offset) for offset in offsets)
+    largest = (max(direction * params.correction_s(n, offset) for offset in offsets)
+               - direction * model.balance_correction(params, n))
     if not (math.isfinite(largest) and largest > 0):
         raise ValueError(f"the injection table at N = {n} holds no offset in direction {direction:+d}")
     return largest * params.f_ref

@@ -436,6 +436,21 @@ def hold_range(params, n):
     return largest / (period + largest), -smallest / (period + smallest)
 
 
+def balance_correction(params, n):
+    """Injection correction at the loop's balance at ratio n, in seconds.
+
+    The integral path sets the ring where the detector's decisions average out, error_s = 0,
+    so the injected stage crosses -detector_offset_s from the pulse centre and the injection
+    gives this correction every reference period. A ring step from there has the table's
+    extremes less this correction to use.
+    """
+    if n not in RATIOS:
+        raise ValueError(f"N must be 6 to 9, got {n}")
+    half = params.table(n).half_period_s
+    offset = (-params.detector_offset_s + half / 2) % half - half / 2
+    return params.correction_s(n, offset)
+
+
 # STEP RESPONSE
 def step_mismatch_pct(model_errors, transistor_errors, step_s, pre_cycles=4):
     """Largest difference between two phase-step responses, as a percentage of the step.

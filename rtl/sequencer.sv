@@ -75,7 +75,8 @@ module sequencer #(
   localparam int DIV_RESET_CYCLES = 2;
   localparam int ACQUIRE_CYCLES   = 180;
   localparam int TRACK_CYCLES     = 100;
-  localparam int SHIFT_CYCLES     = 16;     // cycles at each gear step in track
+  localparam int SHIFT_CYCLES     = 16;
+  localparam int PROVEN_CYCLES    = 256;    // a lock held this long clears the failure history     // cycles at each gear step in track
 
   // The fine range is three coarse units (Cf = 3 Cu), so one band is 63 / 3 = 21
   // fine units by design. The ring measures 17.6 to 24 over corners and bands,
@@ -103,7 +104,11 @@ module sequencer #(
   logic       step_down;        // toward band 0, the faster end
   logic       end_band;         // no band beyond, toward the end the code is at
   logic       railed;           // band 0 or 63 with the integral at the end of the fine range
-  logic       pinned;           // railed since the attempt began, until lock
+  logic       pinned;           // railed since the attempt began or lock rose
+  logic       lock_was;
+  logic [8:0] lock_age;         // cycles since lock rose, held at its top
+  logic       proven;
+  logic       lock_rose;
   logic       beyond;           // band 0 or 63 with its fine range used up
   logic       settled;
   logic       acquired;
@@ -126,9 +131,12 @@ module sequencer #(
   // proportional step and the dither move the code off the end. Before lock the
   // judgement holds from the cycle the integral got there, because a ring past the
   // end slips, and the high gear follows the wrapped decisions away from the end
-  // before the loss is seen.
+  // before the loss is seen. After lock the judgement holds from the cycle the integral
+  // got there again, because a ring held a few units past the end by the injection
+  // slips now and then, and the loss of lock is seen a window after the slip.
   assign railed    = (band == 6'd0 && integ == '0) || (band == 6'd63 && integ[WIDTH-1:FRAC] == 6'd63);
-  assign beyond    = railed || (pinned && !lock);
+  assign beyond    = railed || pinned;
+  assign lock_rose = lock && !lock_was;
   assign shifted   = kp_now == kp_low && ki_now == ki_low;
   assign settled   = int'(timer) >= TRACK_CYCLES - 1 && shifted;
   assign acquired  = int'(timer) >= ACQUIRE_CYCLES - 1;
@@ -196,8 +204,12 @@ module sequencer #(
   assign window_restart = start_next || ratio_written;
 
   // A failed attempt on a band that either of the last two failed on, with no
-  // lock since, is final. Two bands that fail in turn are caught as well.
-  assign remembered = lock ? 2'b00 : history_valid;
+  // lock since, is final. Two bands that fail in turn are caught as well. A lock
+  // counts only once it has held for PROVEN_CYCLES: a ring a little past the end of
+  // the range slips steadily, which the pair count cannot see in the 64 cycles that
+  // qualify lock, and its lock would otherwise clear the history every attempt.
+  assign proven     = int'(lock_age) >= PROVEN_CYCLES;
+  assign remembered = proven ? 2'b00 : history_valid;
   assign repeated   = (remembered[0] && history_band[0] == attempt_band)
                       || (remembered[1] && history_band[1] == attempt_band);
   assign pushed_band  = {history_band[0], attempt_band};
@@ -290,7 +302,7 @@ module sequencer #(
           acquire_failed = state == ACQUIRE && acquired && !changed_next;
 
           // A hand-over's acquire keeps lock, so its failure is a loss of lock.
-          if ((lost || acquire_failed) && lock && !beyond) begin
+          if ((lost || acquire_failed) && proven && !beyond) begin
             lol_next   = 1'b1;
             state_next = SEARCH;
             timer_next = '0;
@@ -363,6 +375,8 @@ module sequencer #(
       handovers     <= '0;
       handing_over  <= 1'b0;
       pinned        <= 1'b0;
+      lock_was      <= 1'b0;
+      lock_age      <= '0;
       kp_now        <= '0;
       ki_now        <= '0;
       shift_timer   <= '0;
@@ -382,7 +396,9 @@ module sequencer #(
       cal_fail      <= cal_fail_next;
       handovers     <= handovers_next;
       handing_over  <= handing_over_next && state_next == ACQUIRE;
-      pinned        <= (pinned || railed) && closed && state_next != SEARCH && !lock;
+      pinned        <= (railed || (pinned && !lock_rose)) && closed && state_next != SEARCH;
+      lock_was      <= lock;
+      lock_age      <= !lock ? '0 : lock_age == 9'h1ff ? lock_age : lock_age + 9'd1;
 
       // GEAR SHIFT
       if (state_next == TRACK && state != TRACK) begin

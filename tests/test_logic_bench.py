@@ -86,9 +86,10 @@ def table(corrections_ps, half_period_ps=156.25):
             "pulse_width_s": 40e-12, "half_period_s": half_period_ps * 1e-12, "beta": 0.3}
 
 
-def corner(tables, band_hz=None, fine_per_unit=None):
+def corner(tables, band_hz=None, fine_per_unit=None, detector_offset_s=0.0):
     data = json.loads((cosim.ROOT / "tests" / "cases" / "corner_tt.json").read_text())
     data["injection_by_n"] = {str(n): entry for n, entry in tables.items()}
+    data["detector_offset_s"] = detector_offset_s
     if band_hz is not None:
         data["band_hz"] = band_hz
     if fine_per_unit is not None:
@@ -103,6 +104,15 @@ def test_hold_range_known_answer():
     params = corner({n: table(SLOW_5_FAST_3) for n in (6, 8, 9)})
     assert logic_bench.hold_range(params, 8, 1) == pytest.approx(5e-12 * 400e6)
     assert logic_bench.hold_range(params, 8, -1) == pytest.approx(3e-12 * 400e6)
+
+
+@pytest.mark.parametrize("offset_ps, slow_ps, fast_ps", [(-10, 2.5, 5.5), (10, 7, 1)])
+def test_hold_range_from_the_balance(offset_ps, slow_ps, fast_ps):
+    # The balance puts the crossing -detector_offset from the pulse centre, where the
+    # table already corrects by 2.5 ps (or -2 ps), so one direction has less to use.
+    params = corner({n: table(SLOW_5_FAST_3) for n in (6, 8, 9)}, detector_offset_s=offset_ps * 1e-12)
+    assert logic_bench.hold_range(params, 8, 1) == pytest.approx(slow_ps * 1e-12 * 400e6)
+    assert logic_bench.hold_range(params, 8, -1) == pytest.approx(fast_ps * 1e-12 * 400e6)
 
 
 def test_hold_range_blends_n7_between_6_and_8():

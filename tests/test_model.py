@@ -546,3 +546,15 @@ def test_worst_lock_time_both_orders():
     with pytest.raises(ValueError, match="lock time"):
         model_bench.worst_lock_us({names[0]: {"lock_cycles": 1}, names[1]: {"lock_cycles": "x"}},
                                   names, 5.0)
+
+
+@pytest.mark.parametrize("offset_ps, expected_ps", [(-4, 4), (4, -4), (0, 0)])
+def test_balance_correction_at_the_detector_offset(offset_ps, expected_ps):
+    # a straight-line table of slope 1: the crossing sits -detector_offset from the centre
+    table = {"offset_s": [value * PS for value in (-40, -20, 0, 20, 40)],
+             "correction_s": [value * PS for value in (-40, -20, 0, 20, 40)],
+             "pulse_width_s": WIDTH, "half_period_s": HALF, "beta": 1.0}
+    corner = params(injection=table, detector_offset_s=offset_ps * PS)
+    assert model.balance_correction(corner, 8) == pytest.approx(expected_ps * PS)
+    with pytest.raises(ValueError):
+        model.balance_correction(corner, 5)

@@ -248,7 +248,9 @@ async def ring_slip_in_inject_ss_hot(harness):
         relocked = await harness.run_until(lambda sample: sample.lock, cosim.RELOCK_CYCLES)
         harness.check(relocked is not None, f"relocked after the slip at phase {phase}")
         harness.check(not harness.last.cal_fail, f"no cal_fail after the slip at phase {phase}")
-        await harness.tick(200)
+        # A slip before the new lock has held PROVEN_CYCLES counts as a failed attempt,
+        # and two on one band would end in FAIL, so each slip waits that long.
+        await harness.tick(max(200, cosim.proven_cycles()))
     slowest = max(cleared, key=lambda phase: SLIP_BOUND + 1 if cleared[phase] is None else cleared[phase])
     harness.check(all(cycles is not None and cycles <= SLIP_BOUND for cycles in cleared.values()),
                   f"lock cleared within {SLIP_BOUND} cycles of every slip: {cleared}")
@@ -323,12 +325,19 @@ async def band_step_past_end(harness):
     # walks the code to 63 and its decision stays one-sided.
     params = harness.params
     harness.loop.scale_frequency(6 * cosim.F_REF / (params.band_hz[63] / (1 - params.fine_per_unit[63] * 34)))
+    # A ring a few units past the end slips steadily, slowly enough for lock to
+    # qualify, and the loss that follows can find the integral off the end. Such a
+    # lock never holds PROVEN_CYCLES, so the second attempt on band 63 fails.
     start = await cosim.bring_up(harness, 6)
-    code = await harness.call("wait_lock", 1600)
-    harness.check(code == 3, f"wait_lock returned {code}, cal_fail (3) expected")
-    harness.check(searches(harness, start) == 1, "FAIL on the first attempt, once the code reached 63")
+    failed = await harness.run_until(lambda sample: sample.state == FAIL, 2 * cosim.COLD_START_CYCLES)
+    harness.check(failed is not None and harness.last.cal_fail, f"FAIL with cal_fail at cycle {failed}")
+    harness.check(searches(harness, start) <= 2, "FAIL within two attempts on band 63")
     codes = [sample.fine for sample in harness.samples[start:] if sample.band == 63]
-    harness.check(63 in codes and harness.last.state == FAIL, "band 63 and fine code 63 reached, then FAIL")
+    harness.check(63 in codes, "band 63 and fine code 63 reached before FAIL")
+    code = await harness.call("wait_lock", 8)
+    harness.check(code == 3, f"wait_lock returned {code} after FAIL, cal_fail (3) expected")
+    return dict(fail_cycles=None if failed is None else failed - start,
+                locked_first=int(1 in harness.column("lock", start)))
 
 
 # REGISTERS AND BRING-UP
@@ -508,10 +517,7 @@ SIZING_TAIL = 100              # cycles after the run that show that it ended
 
 async def step_run(harness, n, direction, scale=1):
     await locked_start(harness, n)
-    codes = await harness.read(CODES)
-    await harness.write(MANUAL, INJECT << 12 | codes & 0xFFF)
-    await harness.write(FRACTION, 1 << (cosim.FRAC - 1))
-    await harness.write(CONTROL, ENABLE | MANUAL_MODE | INJECT_ALLOWED)
+    await cosim.hold_at_balance(harness, INJECT)
     await harness.tick(SIZING_SETTLE * scale)
     step = harness.cycle
     ring_step(harness, logic_bench.HOLD_SHARE, logic_bench.hold_range(harness.params, n, direction), direction)

@@ -6,7 +6,7 @@ from cocotb.triggers import Timer
 
 from pavett.cosim import (ACQUIRE, CODES, CONTROL, COUNT, ENABLE, FAIL, FRACTION, GEARS, INJECT,
                           INJECT_ALLOWED, MANUAL, MANUAL_MODE, RATIO, RESET, SEARCH, STATUS, TRACK,
-                          Harness, run_limit)
+                          Harness, proven_cycles, run_limit)
 
 RUN_LIMIT = run_limit()
 GEARS_RESET = 7 | 1 << 3 | 10 << 6 | 4 << 10
@@ -429,6 +429,7 @@ async def history_clears_on_lock(dut):
         await until_state(harness, SEARCH, 400)
         harness.force_early = None
         await harness.run_until(lambda sample: sample.lock, 600)
+        await harness.tick(proven_cycles())
         harness.force_early = 1
         cycle = await harness.run_until(lambda sample: sample.state == SEARCH, RUN_LIMIT + 80)
         assert cycle is not None and harness.last.lol == 1
@@ -436,6 +437,26 @@ async def history_clears_on_lock(dut):
         fail = await harness.run_until(lambda sample: sample.state in (FAIL, SEARCH), 400)
         assert fail is not None and harness.last.state == SEARCH, "one failure after a lock is no cal_fail"
         await until_state(harness, FAIL, 800)
+    finally:
+        harness.stop()
+
+
+@cocotb.test()
+async def short_lock_keeps_history(dut):
+    # A lock lost before it has held PROVEN_CYCLES leaves the history as it was, so
+    # the failure that follows on the same band is final.
+    harness = await table_harness(dut, "short", [128] * 64)
+    try:
+        harness.force_early = 1
+        await calibrate(harness)
+        await until_state(harness, ACQUIRE, 400)
+        await until_state(harness, SEARCH, 400)
+        harness.force_early = None
+        await harness.run_until(lambda sample: sample.lock, 600)
+        harness.force_early = 1
+        cycle = await harness.run_until(lambda sample: sample.state in (FAIL, SEARCH), RUN_LIMIT + 80)
+        assert cycle is not None and harness.last.state == FAIL, "the second failure on the band is final"
+        assert harness.last.cal_fail == 1 and harness.last.lol == 1
     finally:
         harness.stop()
 
