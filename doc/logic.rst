@@ -260,13 +260,18 @@ Run limit
 ~~~~~~~~~
 
 We size the run limit from ring-frequency steps that the injection holds. The hold
-range is the largest frequency offset that the injection holds without a slip. Its
-correction saturates, so the hold range is the injection table's largest correction
-over one reference period: the most positive correction for a slow ring and the most
-negative one for a fast ring. The tables are the schematic measurements in the
-corner files at N = 6, 8 and 9, and N = 7 is interpolated between 6 and 8.
+range is the largest frequency step that the injection holds without a slip. Its
+correction saturates, so the range is set by the injection table's most positive
+correction for a ring that turns slow and its most negative one for a ring that turns
+fast. The step starts from the loop's balance, where the detector's decisions average
+out and the injected stage crosses -detector_offset from the pulse centre, so the
+correction already given there (about +2 ps at ss_hot, where the offset is -6.3 ps)
+is used up in one direction and added in the other. The tables are the schematic
+measurements in the corner files at N = 6, 8 and 9, and N = 7 is interpolated between
+6 and 8. The model bench prints the range from N x f_ref (``hold_range_pct``), which
+leaves the balance out.
 
-.. list-table:: Hold range in % of frequency, slow ring / fast ring, from the corner files
+.. list-table:: Hold range from the balance in % of frequency, slower ring / faster ring, from the corner files at commit abca99d of the circuits
    :header-rows: 1
 
    * - Corner
@@ -275,29 +280,29 @@ corner files at N = 6, 8 and 9, and N = 7 is interpolated between 6 and 8.
      - N = 8
      - N = 9
    * - tt
-     - 0.282 / 0.186
-     - 0.257 / 0.186
-     - 0.249 / 0.191
-     - 0.216 / 0.185
+     - 0.240 / 0.222
+     - 0.214 / 0.227
+     - 0.198 / 0.235
+     - 0.166 / 0.232
    * - ss_hot
-     - 0.391 / 0.305
-     - 0.342 / 0.272
-     - 0.313 / 0.257
-     - 0.283 / 0.227
+     - 0.315 / 0.377
+     - 0.276 / 0.343
+     - 0.242 / 0.326
+     - 0.212 / 0.297
    * - ff_cold
-     - 0.204 / 0.126
-     - 0.190 / 0.122
-     - 0.187 / 0.123
-     - 0.170 / 0.116
+     - 0.179 / 0.144
+     - 0.163 / 0.144
+     - 0.156 / 0.149
+     - 0.136 / 0.142
 
 A step inside the hold range moves the injected edge to where the correction
 balances the drift, and the detector sees that offset as one long run of equal
 decisions. The run lasts until the low gear's integral has taken the step up. At
 the reset gear (ki_low = 4, 1/64 of a fine unit a cycle) a step of s fine units
 gives a run of about 64 s cycles, so the longest runs come at N = 6, where the
-hold range is widest and one fine unit is smallest (0.068% at ff_cold).
+hold range is wide and one fine unit is smallest (0.068% at ff_cold).
 
-.. list-table:: Longest run after a step of 90% of the hold range, slow ring / fast ring (model, ki_low = 4)
+.. list-table:: Longest run after a step of 90% of the hold range, slower ring / faster ring (model, ki_low = 4)
    :header-rows: 1
 
    * - Corner
@@ -306,27 +311,29 @@ hold range is widest and one fine unit is smallest (0.068% at ff_cold).
      - N = 8
      - N = 9
    * - tt
-     - 134 / 89
-     - 106 / 66
-     - 106 / 65
-     - 72 / 51
+     - 118 / 104
+     - 87 / 102
+     - 66 / 92
+     - 55 / 70
    * - ss_hot
-     - 107 / 83
-     - 84 / 75
-     - 72 / 64
-     - 71 / 57
+     - 88 / 106
+     - 69 / 86
+     - 63 / 72
+     - 44 / 72
    * - ff_cold
-     - 176 / 106
-     - 142 / 84
-     - 116 / 78
-     - 92 / 68
+     - 158 / 118
+     - 120 / 115
+     - 95 / 92
+     - 70 / 83
 
 The runs come from the logic bench case ``run_limit_from_hold_range`` (RTL in Icarus
-closed around the model, logic bench at commit 38c16c5). Each run holds manual
-inject at the codes of its own lock, so that no loss-of-lock rule cuts it short.
-The longest is 176 cycles at ff_cold, N = 6, on a slow ring, and RUN_LIMIT is 1.25
-times that, rounded up: 220. The case fails unless RUN_LIMIT lies within 1.15 to
-1.5 times the longest run.
+closed around the model, logic bench at commit b113916). Each run first holds manual
+inject at the mean code of the last 128 cycles of its own lock, so that the integral
+starts at its balance and no loss-of-lock rule cuts the run short. The longest is
+158 cycles at ff_cold, N = 6, on a slower ring. RUN_LIMIT is 220, 1.39 times that,
+and the case fails unless RUN_LIMIT lies within 1.15 to 1.5 times the longest run.
+An earlier sizing preset the whole code with a fraction of one half, which left the
+integral up to one unit off its balance, and read up to 306 cycles at ss_hot, N = 9.
 
 Every step of the low gear's ki_low down doubles the runs. After such a change
 the bench is rerun, ``run_limit_from_hold_range`` prints the limit that its runs
@@ -493,9 +500,14 @@ the search runs again. This catches a loop that fails on the same band twice in 
 row and one that alternates between two bands (A, B, A). Three different bands in a
 row (A, B, C) are allowed a fourth attempt, which fails if it lands on B or C.
 
-The history is cleared by every lock, every valid write of N (in manual mode too)
-and by disabling the logic, so a one-off disturbance that costs a relock never
-sets cal_fail.
+The history is cleared by every lock that has held for 256 cycles (PROVEN_CYCLES),
+every valid write of N (in manual mode too) and by disabling the logic, so a one-off
+disturbance that costs a relock never sets cal_fail. A loss of lock within 256 cycles
+of the lock counts as a failed attempt on its band (lol is still set). A ring a
+little past the end of band 0 or 63 slips steadily, too slowly for the pair count to
+see it in the 64 cycles that qualify lock, so its lock qualifies and is then lost
+through the ring-cycle total; without this rule every such lock cleared the history
+and the loop ran on between lock and lol without end.
 
 Band ends
 ---------
@@ -514,8 +526,13 @@ end slips, and the high gear then follows the wrapped decisions away from the en
 before a loss rule fires. At ff_cold, N = 6, with a ring that needs code 66 in
 band 63 (case ``band_step_past_end``, traced at commit d090af7), the integral reached 63 in acquire, the pair count cleared the attempt in
 track with the integral back at 44.7, and without the held judgement a second search
-was needed before cal_fail. After lock the integral is judged at the loss, because
-the low gear reaches the end of the range only when the ring needs it.
+was needed before cal_fail. The judgement is latched again from the first cycle
+after lock that the integral reaches the end, because the low gear reaches it only
+when the ring needs it. With the corner files of commit abca99d the same ring slips
+steadily enough for lock to qualify in band 63 with the integral at 62.8, and the
+loss through the ring-cycle total comes with the integral off the end. Such a lock
+never holds 256 cycles, so the second attempt on band 63 fails (1355 cycles from the
+start, logic bench at commit b113916).
 
 We do not fail at the first end code, because in the high gear the proportional
 step is clipped at the end of the range, which drives the integral to the end during
