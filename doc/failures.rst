@@ -313,6 +313,26 @@ Loss of lock and hand-overs
 Logic after the first release
 -----------------------------
 
+- **Hold range that left out the balance.** With the corner files regenerated at
+  commit abca99d of the circuits, the ss_hot detector offset is -6.3 ps, so at the
+  balance the injection already corrects by about 2 ps a cycle. Steps of 90% of the
+  table's range then went past what was left in one direction, and the sizing runs at
+  ss_hot, N = 9 read 194 and 285 cycles against 158 elsewhere. The range is now taken
+  from the balance (``model.balance_correction``).
+- **Sizing runs started off the balance.** The run-limit sizing preset manual inject
+  at the whole code with a fraction of one half, up to one unit from the balance,
+  which at ss_hot, N = 9 is most of the hold range. The first hundreds of cycles were
+  then the integral's walk to its balance, and a run read 306 cycles. The loop is now
+  held at the mean code of its last 128 cycles in lock (``cosim.hold_at_balance``,
+  shared with the bandwidth sweeps).
+- **Lock and lol without end past band 63.** A ring that needs code 66 in band 63 at
+  ff_cold, N = 6 slips steadily, slowly enough for the pair count to pass the 64
+  cycles that qualify lock. The ring-cycle total then cleared lock, with the integral
+  off the end, and each lock cleared the failure history, so the loop ran between
+  lock and lol for as long as it was left. A lock now clears the history only once it
+  has held 256 cycles, and the second short lock on band 63 ends in FAIL.
+
+
 Runs are the logic bench and the unit cases of the RTL in Icarus, closed around the
 model with the committed corner figures (model), unless named otherwise.
 
