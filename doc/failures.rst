@@ -313,6 +313,9 @@ Loss of lock and hand-overs
 Logic after the first release
 -----------------------------
 
+Runs are the logic bench and the unit cases of the RTL in Icarus, closed around the
+model with the committed corner figures (model), unless named otherwise.
+
 - **Hold range that left out the balance.** With the corner files regenerated at
   commit abca99d of the circuits, the ss_hot detector offset is -6.3 ps, so at the
   balance the injection already corrects by about 2 ps a cycle. Steps of 90% of the
@@ -331,11 +334,6 @@ Logic after the first release
   off the end, and each lock cleared the failure history, so the loop ran between
   lock and lol for as long as it was left. A lock now clears the history only once it
   has held 256 cycles, and the second short lock on band 63 ends in FAIL.
-
-
-Runs are the logic bench and the unit cases of the RTL in Icarus, closed around the
-model with the committed corner figures (model), unless named otherwise.
-
 - **Count window ran through a write of N.** A write of N during a search restarted
   the search but not its count window, so the first step read a count that spanned
   the old band and the new one. With the window left running (the planted fault
