@@ -12,6 +12,8 @@ BENCHES = ROOT / "tests" / "tb"
 FRAC = 10
 ONE = 1 << FRAC
 TOP = (1 << (6 + FRAC)) - 1
+UNIT_CODE = 15                  # ki of one fine unit a cycle
+LSB_CODE = 10                   # ki of one fraction LSB a cycle
 TIMEOUT = 60
 
 
@@ -63,7 +65,7 @@ class Cycle:
     gear: int = 0
     kp_high: int = 0
     kp_low: int = 0
-    ki_high: int = FRAC
+    ki_high: int = UNIT_CODE
     ki_low: int = 0
     load: int = 0
     load_value: int = 0
@@ -129,9 +131,12 @@ def test_inject_mean_code(tmp_path, fraction, mode):
                 for index in range(1024)]
     _, states = run_filter(tmp_path, [preset(start, run=0, inject=1)] + loop)
     codes = [state.fine for state in states[1:]]
-    assert abs(sum(codes) / len(codes) - (31 + fraction)) <= 1 / 512
+    held = [state.integ for state in states[1:]]
+    assert abs(sum(codes) / len(codes) - sum(held) / len(held) / ONE) <= 1 / 512
     assert set(codes) == {31, 32}
     assert states[-1].integ == start
+    # ki_low 0 in inject is 1/32 unit a cycle, so the balanced loop alternates by 32 LSBs
+    assert set(held) == ({start} if mode == "held" else {start, start + 32})
 
 
 def test_sign_and_saturation(tmp_path):
@@ -159,11 +164,37 @@ def test_sign_and_saturation(tmp_path):
 
 @pytest.mark.parametrize("gear", [0, 1])
 def test_integral_step(tmp_path, gear):
-    steps = dict(ki_high=3, ki_low=6, gear=gear)
+    # ki 13 is 1/16 unit a cycle and ki 11 1/256
+    steps = dict(ki_high=13, ki_low=11, gear=gear)
     cycles = [preset(20 * ONE)] + [Cycle(early=1, **steps) for _ in range(4)]
     cycles += [Cycle(early=0, **steps) for _ in range(6)]
     _, states = run_filter(tmp_path, cycles)
-    step = 1 << (6 if gear else 3)
+    step = 1 << (2 if gear else 6)
+    expected = [20 * ONE + step * count for count in (1, 2, 3, 4, 3, 2, 1, 0, -1, -2)]
+    assert [state.integ for state in states[1:]] == expected
+
+
+@pytest.mark.parametrize("gear", [0, 1])
+@pytest.mark.parametrize("ki, cycles_per_lsb", [(0, 64), (7, 64), (8, 16), (9, 4)])
+def test_hidden_integral_bits(tmp_path, gear, ki, cycles_per_lsb):
+    # Steps under one fraction LSB build up in the hidden bits, and ki 7 and under is 2^-16 unit.
+    length = 160
+    steps = dict(ki_high=ki, ki_low=ki, gear=gear)
+    cycles = [preset(20 * ONE)] + [Cycle(early=1, **steps) for _ in range(length)]
+    cycles += [Cycle(early=0, **steps) for _ in range(length)]
+    _, states = run_filter(tmp_path, cycles)
+    up = [20 * ONE + count // cycles_per_lsb for count in range(1, length + 1)]
+    assert [state.integ for state in states[1:length + 1]] == up
+    assert [state.integ for state in states[length + 1:]] == list(reversed(up[:-1])) + [20 * ONE]
+
+
+@pytest.mark.parametrize("ki_low, step", [(0, 32), (7, 32), (8, 128), (9, 512), (10, ONE), (15, ONE)])
+def test_inject_integral_step(tmp_path, ki_low, step):
+    # 2^11 times the low gear's step, at most one unit
+    gears = dict(inject=1, gear=1, ki_high=UNIT_CODE, ki_low=ki_low, kp_low=7)
+    cycles = [preset(20 * ONE)] + [Cycle(early=1, **gears) for _ in range(4)]
+    cycles += [Cycle(early=0, **gears) for _ in range(6)]
+    _, states = run_filter(tmp_path, cycles)
     expected = [20 * ONE + step * count for count in (1, 2, 3, 4, 3, 2, 1, 0, -1, -2)]
     assert [state.integ for state in states[1:]] == expected
 
@@ -179,32 +210,33 @@ def test_falling_edge_sampling(tmp_path, sampled):
 
 
 def test_proportional_path(tmp_path):
-    gears = dict(kp_high=7, kp_low=4, ki_high=0, ki_low=0)
+    gears = dict(kp_high=7, kp_low=6, ki_high=LSB_CODE, ki_low=LSB_CODE)
     cycles = [preset(20 * ONE + ONE // 2)]
     cycles += [Cycle(gear=0, early=1, **gears), Cycle(gear=0, early=0, **gears)]
     cycles += [Cycle(gear=1, early=1, **gears), Cycle(gear=1, early=0, **gears)]
     cycles += [preset(62 * ONE), Cycle(early=1, **gears), preset(1 * ONE), Cycle(early=0, **gears)]
-    cycles += [preset(20 * ONE + ONE // 2)] + [Cycle(inject=1, early=1, **gears) for _ in range(8)]
-    cycles += [Cycle(inject=1, early=0, **gears) for _ in range(8)]
+    inject = dict(gears, ki_high=0, ki_low=0)
+    cycles += [preset(20 * ONE + ONE // 2)] + [Cycle(inject=1, early=1, **inject) for _ in range(8)]
+    cycles += [Cycle(inject=1, early=0, **inject) for _ in range(8)]
     _, states = run_filter(tmp_path, cycles)
     codes = [state.fine for state in states]
-    # kp 7 is eight units and kp 4 one; 20.5 dithers to 20 then 21 under the step
-    assert codes[1:5] == [28, 13, 21, 20]
+    # kp 7 is eight units and kp 6 two; 20.5 dithers to 20 then 21 under the step
+    assert codes[1:5] == [28, 13, 22, 19]
     assert codes[6] == 63 and codes[8] == 0
     assert set(codes[10:]) == {20, 21}
 
 
 @pytest.mark.parametrize("gear", [0, 1])
 @pytest.mark.parametrize("early", [0, 1])
-@pytest.mark.parametrize("kp", [0, 1, 3])
+@pytest.mark.parametrize("kp", [0, 1, 2, 3])
 def test_proportional_fraction(tmp_path, gear, early, kp):
     # A step under one unit reaches the code only through the sigma-delta, whose
     # code sum stays within one unit of the sum of what it takes.
     length = 256
-    gears = dict(kp_high=kp, kp_low=kp, ki_high=0, ki_low=0, gear=gear)
+    gears = dict(kp_high=kp, kp_low=kp, ki_high=LSB_CODE, ki_low=LSB_CODE, gear=gear)
     _, states = run_filter(tmp_path, [preset(20 * ONE)] + [Cycle(early=early, **gears)] * length)
     sign = 1 if early else -1
-    proportional = 0 if kp == 0 else 1 << (kp + 6)
+    proportional = {0: 0, 1: 2, 2: 8, 3: 32}[kp]      # 2^(2 kp - 11) units
     taken = sum(20 * ONE + sign * (count + proportional) for count in range(1, length + 1))
     assert [state.integ for state in states[1:]] == [20 * ONE + sign * count for count in range(1, length + 1)]
     assert abs(sum(state.fine for state in states[1:]) - taken / ONE) < 1

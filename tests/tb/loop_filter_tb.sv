@@ -7,7 +7,7 @@ module loop_filter_tb;
   parameter int FRAC = 10;
 
   localparam int WIDTH    = 6 + FRAC;
-  localparam int KI_WIDTH = $clog2(FRAC + 1);
+  localparam int KI_WIDTH = 4;
   localparam int PERIOD   = 2500;
   localparam int SETTLE   = 100;
 
