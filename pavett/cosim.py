@@ -47,6 +47,21 @@ class CosimError(RuntimeError):
     pass
 
 
+# GEAR SCALES
+# ki is 2^(2 ki - 30) fine units a cycle, no finer than the integrator's LSB, and
+# the inject state's step is 2^INJECT_SHIFT times the low gear's, at most one unit.
+KI_OFFSET = 30
+KI_FLOOR = -16
+INJECT_SHIFT = 11
+
+
+def inject_step_units(ki_low):
+    """Integral step of the inject state at a ki_low code, in fine units a cycle."""
+    if isinstance(ki_low, bool) or not isinstance(ki_low, int) or not 0 <= ki_low <= 15:
+        raise ValueError(f"ki_low must be a whole number from 0 to 15, got {ki_low!r}")
+    return 2.0 ** min(max(2 * ki_low - KI_OFFSET, KI_FLOOR) + INJECT_SHIFT, 0)
+
+
 def run_limit(path=ROOT / "rtl" / "ctrl_top.sv"):
     """RUN_LIMIT of the control top: the longest run of equal decisions that keeps lock."""
     found = re.findall(r"localparam int RUN_LIMIT = (\d+);", Path(path).read_text())
@@ -707,6 +722,11 @@ async def play_scenario(harness, scenario):
 
 # BANDWIDTH SWEEP
 PRESET_CYCLES = 128
+# The mean code in inject misses the balance without injection by more than the low
+# gear's proportional step of 1/128 unit can hold, and its integral of 2^-16 unit a
+# cycle would take thousands of cycles to close that. Track therefore starts with
+# these low gears (kp_low, ki_low, cycles), each two codes faster than the next.
+PULL_IN = ((6, 13, 150), (4, 11, 250), (3, 9, 250))
 
 
 async def sweep(harness, mode, frequencies_hz, amplitude_s, response="phase", settle=400, least_cycles=400,
@@ -740,6 +760,12 @@ async def sweep(harness, mode, frequencies_hz, amplitude_s, response="phase", se
     await harness.write(MANUAL, band | whole << 6 | state << 12)
     await harness.write(FRACTION, fraction)
     await harness.write(CONTROL, ENABLE | MANUAL_MODE | INJECT_ALLOWED)
+    if mode == "track":
+        kept = await harness.read(GEARS)
+        for kp_low, ki_low, cycles in PULL_IN:
+            await harness.write(GEARS, kept & ~(0x7 << 3 | 0xF << 10) | kp_low << 3 | ki_low << 10)
+            await harness.tick(cycles)
+        await harness.write(GEARS, kept)
     await harness.tick(settle)
 
     gains = []

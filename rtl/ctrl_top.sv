@@ -43,17 +43,17 @@ module ctrl_top (
 
   // GEARS AT RESET
   localparam logic [2:0] KP_HIGH = 3'd7;
-  localparam logic [2:0] KP_LOW  = 3'd1;
-  localparam logic [3:0] KI_HIGH = 4'd10;
-  localparam logic [3:0] KI_LOW  = 4'd4;
+  localparam logic [2:0] KP_LOW  = 3'd2;
+  localparam logic [3:0] KI_HIGH = 4'd15;
+  localparam logic [3:0] KI_LOW  = 4'd7;
 
   // A ring step of 90% of the injection's hold range is held without a slip,
-  // but the low gear takes it up in one long run of equal decisions: 176 cycles
-  // at ff_cold, N = 6, on a slow ring, the longest over the corners, N and both
-  // directions in the model at ki_low = 4. The limit is 1.25 times that run. The
-  // logic bench's case run_limit_from_hold_range prints the runs and fails when
-  // the limit leaves 1.15 to 1.5 times the longest of them.
-  localparam int RUN_LIMIT = 220;
+  // but the inject integral takes it up in one long run of equal decisions: 89
+  // cycles at ff_cold, N = 6, on a slow ring, the longest over the corners, N and
+  // both directions in the model at 1/32 unit a cycle (ki_low = 7). The limit is
+  // 1.25 times that run. The logic bench's case run_limit_from_hold_range prints
+  // the runs and fails when the limit leaves 1.15 to 1.5 times the longest of them.
+  localparam int RUN_LIMIT = 112;
 
   // REGISTERS
   logic [3:0] ratio;

@@ -1,4 +1,5 @@
 import math
+import re
 
 import pytest
 
@@ -215,3 +216,29 @@ def test_run_limit(tmp_path):
     path.write_text("")
     with pytest.raises(cosim.CosimError):
         cosim.run_limit(path)
+
+
+def test_inject_step_known_answers():
+    assert cosim.inject_step_units(7) == 1 / 32
+    assert cosim.inject_step_units(0) == 1 / 32
+    assert cosim.inject_step_units(8) == 1 / 8
+    assert cosim.inject_step_units(9) == 1 / 2
+    assert cosim.inject_step_units(10) == cosim.inject_step_units(15) == 1.0
+    for bad in (-1, 16, 7.0, True, None):
+        with pytest.raises(ValueError):
+            cosim.inject_step_units(bad)
+
+
+def test_inject_step_follows_the_filter():
+    text = (cosim.ROOT / "rtl" / "loop_filter.sv").read_text()
+
+    def localparam(name):
+        found = re.findall(rf"localparam int {name}\s*=\s*(\d+);", text)
+        assert len(found) == 1, name
+        return int(found[0])
+    assert localparam("KI_OFFSET") == cosim.KI_OFFSET
+    assert localparam("INJECT_SHIFT") == cosim.INJECT_SHIFT
+    frac = re.findall(r"parameter int FRAC\s*=\s*(\d+),", text)
+    hidden = re.findall(r"parameter int HIDDEN\s*=\s*(\d+),", text)
+    assert len(frac) == len(hidden) == 1
+    assert -(int(frac[0]) + int(hidden[0])) == cosim.KI_FLOOR

@@ -147,7 +147,7 @@ async def relock_after_ratio_write(harness):
 
 
 # DRIFT ACROSS BANDS
-# The drift runs at a quarter of the low gear's integral slew, which is several
+# The drift runs at a quarter of the inject state's integral slew, which is several
 # hundred times a temperature ramp but keeps the run short enough to simulate.
 DRIFT_SHARE = 0.25
 
@@ -156,7 +156,7 @@ async def drift_case(harness, n, direction, bands=4):
     start, _ = await locked_start(harness, n)
     band = harness.last.band
     ki_low = (await harness.read(GEARS)) >> 10 & 0xF
-    slew = 2.0 ** (min(ki_low, cosim.FRAC) - cosim.FRAC)
+    slew = cosim.inject_step_units(ki_low)
     per_cycle = 1 + direction * DRIFT_SHARE * slew * abs(harness.params.fine_per_unit[band])
     far = min(max(band + direction * bands, 0), 63)
     cycles = math.ceil(abs(math.log(harness.params.band_hz[far] / harness.params.band_hz[band])
@@ -499,7 +499,7 @@ async def ring_step_past_hold_range_ff_cold(harness):
 # The run rule must let every step of HOLD_SHARE of the hold range pass, at
 # every corner, N and direction. Each run holds manual inject with the codes
 # of its own lock, so that no loss-of-lock rule cuts the run short. The
-# windows are for the reset low gear (ki_low = 5) and lengthen with a lower one.
+# windows are for an inject integral of 1/32 unit a cycle and lengthen with a slower one.
 SIZING_SETTLE = 300
 SIZING_CYCLES = 600
 SIZING_TAIL = 100              # cycles after the run that show that it ended
@@ -526,7 +526,7 @@ async def step_run(harness, n, direction, scale=1):
 @case("tt", n=6)
 async def run_limit_from_hold_range(harness):
     ki_low = (await harness.read(GEARS)) >> 10 & 0xF
-    scale = 2 ** max(0, 5 - ki_low)
+    scale = max(1, round(1 / (32 * cosim.inject_step_units(ki_low))))
     runs = {}
     for corner in ("tt", "ss_hot", "ff_cold"):
         for n in (6, 7, 8, 9):
@@ -739,10 +739,10 @@ def code_ring_hz(params, band, code):
 
 
 async def drift_to(harness, band, code):
-    """Drifts the ring at a quarter of the low gear's slew until N x 400 MHz needs code in band."""
+    """Drifts the ring at a quarter of the inject integral's slew until N x 400 MHz needs code in band."""
     params = harness.params
     ki_low = (await harness.read(GEARS)) >> 10 & 0xF
-    slew = 2.0 ** (min(ki_low, cosim.FRAC) - cosim.FRAC)
+    slew = cosim.inject_step_units(ki_low)
     ratio = harness.n * cosim.F_REF / code_ring_hz(params, band, code) / harness.loop.scale
     per_cycle = 1 + math.copysign(DRIFT_SHARE * slew * abs(params.fine_per_unit[band]), ratio - 1)
     cycles = math.ceil(math.log(ratio) / math.log(per_cycle))

@@ -9,7 +9,7 @@ from pavett.cosim import (ACQUIRE, CODES, CONTROL, COUNT, ENABLE, FAIL, FRACTION
                           Harness, run_limit)
 
 RUN_LIMIT = run_limit()
-GEARS_RESET = 7 | 1 << 3 | 10 << 6 | 4 << 10
+GEARS_RESET = 7 | 2 << 3 | 15 << 6 | 7 << 10
 ALTERNATE = "01"
 
 
@@ -218,7 +218,7 @@ async def band_step_moves_integral_back_at_the_same_edge(dut):
             before, after = harness.samples[cycle - 1], harness.samples[cycle]
             assert after.band == 40 + step, after.band
             # The code before the step holds the proportional step and a dither carry, the one after neither.
-            kp = 1 << ((GEARS_RESET & 7) - 4)    # whole units from kp 4 up
+            kp = 1 << (2 * (GEARS_RESET & 7) - 11)    # 2^(2 kp - 11) units, whole from kp 6 up
             if step > 0:
                 assert before.fine >= 59 and before.fine - 22 - kp <= after.fine <= before.fine - 20 - kp, (before, after)
             else:
