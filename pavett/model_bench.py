@@ -35,9 +35,13 @@ TOLERANCES = {
 # smaller swing further, so it is swept at each swing below and the largest -3 dB point counts.
 # Each frequency runs for TRACK_CYCLES cycles in one record, which averages the sigma-delta's
 # pattern coherently. A coarse grid finds the crossing and a second sweep fills the span around
-# it in steps of about 5%.
+# it in steps of about 5%. The peaking is the largest gain of each sweep.
+# The proportional slew of the low gear follows a 20 ps swing only up to about 0.1 MHz at ff_cold,
+# and the reach falls as one over the swing. A swing's grid therefore starts at the last point at
+# or under TRACK_START_HZ x 2 ps / swing, because the lowest points take the longest records.
 TRACK_AMPLITUDES_S = (2e-12, 5e-12, 20e-12)
-TRACK_HZ = [0.5e6, 0.75e6, 1e6, 1.5e6, 2e6, 3e6, 4e6, 6e6, 8e6, 12e6, 16e6, 24e6, 32e6, 48e6]
+TRACK_START_HZ = 0.3e6
+TRACK_HZ = [0.05e6, 0.1e6, 0.2e6, 0.3e6, 0.5e6, 0.75e6, 1e6, 1.5e6, 2e6, 3e6, 4e6, 6e6, 8e6, 12e6, 16e6, 24e6, 32e6, 48e6]
 TRACK_CYCLES = 1600
 TRACK_SETTLE = 800
 TRACK_REFINE_STEP = 1.05
@@ -79,6 +83,29 @@ def bandwidth_hz(frequencies_hz, gains):
     share = (20 * math.log10(HALF_POWER) - level[0]) / (level[1] - level[0])
     logs = np.log10(frequencies[k - 1:k + 1])
     return float(10 ** (logs[0] + share * (logs[1] - logs[0]))), False
+
+
+def track_grid(amplitude_s, grid=TRACK_HZ, start_hz=TRACK_START_HZ):
+    """The grid from the last point at or under start_hz x 2 ps / amplitude_s on."""
+    if not (isinstance(amplitude_s, (int, float)) and math.isfinite(amplitude_s) and amplitude_s > 0):
+        raise ValueError(f"the swing must be positive and finite, got {amplitude_s!r}")
+    if not grid or any(later <= earlier for earlier, later in zip(grid, grid[1:])):
+        raise ValueError("the grid must be increasing and not empty")
+    start = start_hz * 2e-12 / amplitude_s
+    under = [index for index, frequency in enumerate(grid) if frequency <= start * (1 + 1e-9)]
+    return list(grid[under[-1] if under else 0:])
+
+
+def peak_db(frequencies_hz, gains):
+    """(frequency, gain in dB) of the largest gain of a sweep."""
+    frequencies = np.asarray(frequencies_hz, dtype=float)
+    gains = np.asarray(gains, dtype=float)
+    if frequencies.ndim != 1 or frequencies.shape != gains.shape or frequencies.size < 1:
+        raise ValueError("frequencies and gains must be 1-D, of one length and not empty")
+    if not np.all(np.isfinite(gains)) or np.any(gains <= 0):
+        raise ValueError("gains must be positive and finite")
+    k = int(np.argmax(gains))
+    return float(frequencies[k]), float(20 * math.log10(gains[k]))
 
 
 def averaged_gains(gains, repeats):
@@ -302,17 +329,18 @@ def run(corner, folder, log, command):
 
     # tracking bandwidth, largest over swings and N
     tracking = {}
+    peaks = {}
     for n in RATIOS:
         for amplitude in TRACK_AMPLITUDES_S:
             swing = f"{amplitude * 1e12:g}ps"
             points = {}
-            grid = TRACK_HZ
+            coarse = grid = track_grid(amplitude)
             for stage in ("coarse", "fine"):
                 if grid:
                     points.update(zip(grid, cosim.sweep_bandwidth(
                         path, "track", grid, amplitude, folder / f"sweep_track_n{n}_{swing}_{stage}",
                         n=n, settle=TRACK_SETTLE, least_cycles=TRACK_CYCLES)))
-                grid = refined_hz(TRACK_HZ, [points[f] for f in TRACK_HZ])
+                grid = refined_hz(coarse, [points[f] for f in coarse])
             frequencies = sorted(points)
             gains = [points[f] for f in frequencies]
             log(f"track phase gains at N = {n}, {swing}: " + ", ".join(
@@ -321,7 +349,10 @@ def run(corner, folder, log, command):
             if bounded:
                 log(f"track at N = {n}, {swing}: the gain stayed above -3 dB up to {value / 1e6:g} MHz, "
                     "a lower bound")
+            at, peak = peak_db(frequencies, gains)
+            log(f"track peaking at N = {n}, {swing}: {peak:+.2f} dB at {at / 1e6:.3g} MHz")
             tracking[(n, amplitude)] = value / 1e6
+            peaks[(n, amplitude)] = peak
             figures[f"track_bw_mhz_n{n}_{swing}"] = value / 1e6
         figures[f"track_bw_mhz_n{n}"] = max(tracking[(n, a)] for a in TRACK_AMPLITUDES_S)
     (n_worst, amplitude_worst), figures["track_bw_mhz"] = largest(tracking)
@@ -329,6 +360,8 @@ def run(corner, folder, log, command):
     figures["track_amplitude_ps"] = amplitude_worst * 1e12
     log(f"tracking bandwidth {figures['track_bw_mhz']:.3f} MHz at N = {n_worst}, "
         f"{amplitude_worst * 1e12:g} ps")
+    (n_peak, amplitude_peak), figures["track_peak_db"] = largest(peaks)
+    log(f"largest track peaking {figures['track_peak_db']:+.2f} dB at N = {n_peak}, {amplitude_peak * 1e12:g} ps")
 
     # jitter transfer
     repeated = [frequency for frequency in INJECT_HZ for _ in range(REPEATS)]

@@ -517,6 +517,41 @@ def test_refined_grid_resolves_a_first_order_corner():
     assert not bounded and value == pytest.approx(3.3e6, rel=0.005)
 
 
+def test_track_grid_starts_lower_for_a_larger_swing():
+    from pavett import model_bench
+
+    grid = [0.05e6, 0.1e6, 0.2e6, 0.3e6, 0.5e6, 1e6]
+    assert model_bench.track_grid(2e-12, grid, 0.3e6) == grid[3:]
+    assert model_bench.track_grid(5e-12, grid, 0.3e6) == grid[1:]
+    assert model_bench.track_grid(20e-12, grid, 0.3e6) == grid
+    assert model_bench.track_grid(1e-12, grid, 0.3e6) == grid[4:]
+    assert model_bench.track_grid(2e-12)[0] == 0.3e6 and model_bench.track_grid(20e-12)[0] == 0.05e6
+    for bad in (0.0, -2e-12, float("nan")):
+        with pytest.raises(ValueError):
+            model_bench.track_grid(bad, grid)
+    with pytest.raises(ValueError):
+        model_bench.track_grid(2e-12, grid[::-1])
+
+
+def test_peak_known_answer_both_orders():
+    from pavett import model_bench
+
+    frequencies = [0.1e6, 0.3e6, 1e6, 3e6]
+    gains = [1.0, 1.122, 1.059, 0.5]
+    assert model_bench.peak_db(frequencies, gains) == pytest.approx((0.3e6, 1.0), abs=2e-3)
+    assert model_bench.peak_db(frequencies, gains[::-1]) == pytest.approx((1e6, 1.0), abs=2e-3)
+    assert model_bench.peak_db(frequencies[:2], [0.5, 0.25]) == pytest.approx((0.1e6, -6.02), abs=1e-2)
+
+
+def test_peak_rejects_bad_sweeps():
+    from pavett import model_bench
+
+    for frequencies, gains in (([1e6, 2e6], [1.0]), ([], []), ([1e6, 2e6], [1.0, float("nan")]),
+                               ([1e6, 2e6], [1.0, 0.0])):
+        with pytest.raises(ValueError):
+            model_bench.peak_db(frequencies, gains)
+
+
 def test_largest_both_orders():
     from pavett import model_bench
     figures = {(6, 2e-12): 3.1, (9, 5e-12): 7.4, (8, 20e-12): 1.2}
