@@ -10,7 +10,7 @@ module lock_top #(
   parameter int         KP_HIGH  = 2,
   parameter int         KP_LOW   = 1,
   parameter int         KI_HIGH  = 7,
-  parameter int         KI_LOW   = 3,          // inject gear, 1/128 of a fine unit a cycle
+  parameter int         KI_LOW   = 6,          // inject gear, 1/128 of a fine unit a cycle
   parameter int         RELEASE_PS = 2500      // end of the divider reset
 ) (
   input  logic [10:0] in,          // {ref_clk, early, cnt[8:0]}

@@ -18,7 +18,8 @@ N = 8
 N_SEL = N - 6
 F_TARGET = N * F_REF
 FRAC = 10
-KI = 3                      # low-gear integral step, 1/128 of a fine unit
+KI = 3                      # inject integral step in fraction LSBs, 1/128 of a fine unit
+KI_LOW = 6                  # the ki_low code that gives it
 # Near a balance fraction of 1/2 the sigma-delta holds one pattern for many cycles, so the
 # bang-bang limit cycle is slow to recover from the step. The run gives it 20 cycles past the
 # compared response, of which the last LAST are judged.
@@ -218,7 +219,7 @@ def reference_pwl(vdd, t_first, cycles):
 def compile_ctrl(codes, folder):
     out = Path(folder) / "lock_top.vvp"
     parameters = {"BAND": codes.band, "FINE": codes.start >> FRAC,
-                  "FRACTION": codes.start & ((1 << FRAC) - 1), "N": N, "KI_LOW": KI,
+                  "FRACTION": codes.start & ((1 << FRAC) - 1), "N": N, "KI_LOW": KI_LOW,
                   "RELEASE_PS": round(DIV_RESET * 1e12)}
     command = ["iverilog", "-g2012", "-o", str(out)]
     command += [f"-Plock_top.{name}={value}" for name, value in parameters.items()]

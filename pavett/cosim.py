@@ -48,8 +48,8 @@ class CosimError(RuntimeError):
 
 
 # GEAR SCALES
-# ki is 2^(2 ki - 30) fine units a cycle, no finer than the integrator's LSB, and
-# the inject state's step is 2^INJECT_SHIFT times the low gear's, at most one unit.
+# ki is 2^(2 ki - 30) fine units a cycle, and the inject state's step is
+# 2^INJECT_SHIFT times that of ki_low, both within the integrator's LSB and one unit.
 KI_OFFSET = 30
 KI_FLOOR = -16
 INJECT_SHIFT = 11
@@ -59,7 +59,7 @@ def inject_step_units(ki_low):
     """Integral step of the inject state at a ki_low code, in fine units a cycle."""
     if isinstance(ki_low, bool) or not isinstance(ki_low, int) or not 0 <= ki_low <= 15:
         raise ValueError(f"ki_low must be a whole number from 0 to 15, got {ki_low!r}")
-    return 2.0 ** min(max(2 * ki_low - KI_OFFSET, KI_FLOOR) + INJECT_SHIFT, 0)
+    return 2.0 ** min(max(2 * ki_low - KI_OFFSET + INJECT_SHIFT, KI_FLOOR), 0)
 
 
 def run_limit(path=ROOT / "rtl" / "ctrl_top.sv"):

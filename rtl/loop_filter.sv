@@ -57,7 +57,8 @@ module loop_filter #(
 
   // The inject state runs the integral alone, 2^INJECT_SHIFT times the low gear's
   // step, to follow supply and temperature drift while the low gear stays slow
-  // enough for the tracking bandwidth. ki_low 7 gives 1/32 unit a cycle.
+  // enough for the tracking bandwidth. ki_low 7 gives 1/32 unit a cycle. The shift
+  // comes before the clip, so ki_low under 7 still slows inject down.
   localparam int INJECT_SHIFT = 11;
 
   logic [2:0]      kp;
@@ -68,11 +69,9 @@ module loop_filter #(
   logic [FULL:0]   reach;         // integral and proportional step together
 
   always_comb begin
-    ki_exponent = 2 * int'(ki) - KI_OFFSET;
+    ki_exponent = 2 * int'(ki) - KI_OFFSET + (inject ? INJECT_SHIFT : 0);
     if (ki_exponent < -UNIT)
       ki_exponent = -UNIT;
-    if (inject)
-      ki_exponent = ki_exponent + INJECT_SHIFT;
     if (ki_exponent > 0)
       ki_exponent = 0;
   end

@@ -512,7 +512,7 @@ def run_lock_top(tmp_path, codes):
     command = ["iverilog", "-g2012", "-o", str(tmp_path / "tb.vvp"), "-slock_top", "-slock_top_tb"]
     command += [f"-Plock_top.{name}={value}" for name, value in
                 {"BAND": codes.band, "FINE": codes.start >> bench.FRAC,
-                 "FRACTION": codes.start & 1023, "KI_LOW": bench.KI}.items()]
+                 "FRACTION": codes.start & 1023, "KI_LOW": bench.KI_LOW}.items()]
     command += [str(spice.ROOT / name) for name in bench.CTRL_SOURCES] + [str(bench_file)]
     subprocess.run(command, check=True, capture_output=True, text=True, timeout=60)
     result = subprocess.run(["vvp", "-n", str(tmp_path / "tb.vvp")], capture_output=True,
@@ -683,6 +683,11 @@ def test_inject_gear():
     gear = bench.InjectGear(bench.Codes(41, 41, 0.25))
     codes = [gear.update(k % 2) for k in range(1024)]
     assert np.mean(codes) == pytest.approx(41.25 - 0.5 * (1 << bench.KI) / 1024, abs=2e-3)
+
+
+def test_inject_gear_code_gives_its_step():
+    from pavett import cosim
+    assert cosim.inject_step_units(bench.KI_LOW) == (1 << bench.KI) / (1 << bench.FRAC) == 1 / 128
 
 
 def test_settling_cycles():

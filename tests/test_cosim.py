@@ -220,7 +220,8 @@ def test_run_limit(tmp_path):
 
 def test_inject_step_known_answers():
     assert cosim.inject_step_units(7) == 1 / 32
-    assert cosim.inject_step_units(0) == 1 / 32
+    assert cosim.inject_step_units(6) == 1 / 128
+    assert cosim.inject_step_units(0) == cosim.inject_step_units(1) == 2.0 ** -16
     assert cosim.inject_step_units(8) == 1 / 8
     assert cosim.inject_step_units(9) == 1 / 2
     assert cosim.inject_step_units(10) == cosim.inject_step_units(15) == 1.0

@@ -127,7 +127,7 @@ def test_inject_mean_code(tmp_path, fraction, mode):
     if mode == "held":
         loop = [Cycle(run=0, inject=1, gear=1, kp_low=5) for _ in range(1024)]
     else:
-        loop = [Cycle(inject=1, gear=1, kp_low=5, ki_low=0, early=1 - index % 2)
+        loop = [Cycle(inject=1, gear=1, kp_low=5, ki_low=7, early=1 - index % 2)
                 for index in range(1024)]
     _, states = run_filter(tmp_path, [preset(start, run=0, inject=1)] + loop)
     codes = [state.fine for state in states[1:]]
@@ -135,7 +135,7 @@ def test_inject_mean_code(tmp_path, fraction, mode):
     assert abs(sum(codes) / len(codes) - sum(held) / len(held) / ONE) <= 1 / 512
     assert set(codes) == {31, 32}
     assert states[-1].integ == start
-    # ki_low 0 in inject is 1/32 unit a cycle, so the balanced loop alternates by 32 LSBs
+    # ki_low 7 in inject is 1/32 unit a cycle, so the balanced loop alternates by 32 LSBs
     assert set(held) == ({start} if mode == "held" else {start, start + 32})
 
 
@@ -188,9 +188,9 @@ def test_hidden_integral_bits(tmp_path, gear, ki, cycles_per_lsb):
     assert [state.integ for state in states[length + 1:]] == list(reversed(up[:-1])) + [20 * ONE]
 
 
-@pytest.mark.parametrize("ki_low, step", [(0, 32), (7, 32), (8, 128), (9, 512), (10, ONE), (15, ONE)])
+@pytest.mark.parametrize("ki_low, step", [(5, 2), (6, 8), (7, 32), (8, 128), (9, 512), (10, ONE), (15, ONE)])
 def test_inject_integral_step(tmp_path, ki_low, step):
-    # 2^11 times the low gear's step, at most one unit
+    # 2^11 times the step of ki_low on its own scale, at most one unit
     gears = dict(inject=1, gear=1, ki_high=UNIT_CODE, ki_low=ki_low, kp_low=7)
     cycles = [preset(20 * ONE)] + [Cycle(early=1, **gears) for _ in range(4)]
     cycles += [Cycle(early=0, **gears) for _ in range(6)]
