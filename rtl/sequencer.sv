@@ -76,8 +76,8 @@ module sequencer #(
   localparam int RESET_CYCLES     = 8;
   localparam int DIV_RESET_CYCLES = 2;
   localparam int ACQUIRE_CYCLES   = 180;
-  localparam int TRACK_CYCLES     = 100;
-  localparam int SHIFT_CYCLES     = 12;     // cycles at each gear step in track
+  localparam int TRACK_CYCLES     = 50;
+  localparam int SHIFT_CYCLES     = 6;      // cycles at each gear step in track
 
   // The fine range is three coarse units (Cf = 3 Cu), so one band is 63 / 3 = 21
   // fine units by design. The ring measures 17.6 to 24 over corners and bands,
