@@ -159,13 +159,13 @@ async def sequence_slots_and_divider_restart(dut):
         track = entries(harness, TRACK)[0]
         inject = entries(harness, INJECT)[0]
         assert track - acquire == 180, track - acquire
-        assert inject - track == 100, inject - track
+        assert inject - track == 50, inject - track
         assert lock - inject == 64, lock - inject
         assert spans(harness, "div_rst", acquire) == [(acquire, 2)]
         assert not any(harness.column("div_rst", entries(harness, SEARCH)[0], acquire))
         injecting = [sample.inj_en for sample in harness.samples[track:]]
         assert injecting == [int(sample.state == INJECT) for sample in harness.samples[track:]]
-        windows = spans(harness, "cnt_en", track, lock)[1:-1]
+        windows = spans(harness, "cnt_en", acquire, lock)[1:-1]
         assert len(windows) >= 3 and all(length == 32 for _, length in windows), windows
         gaps = [second[0] - (first[0] + first[1]) for first, second in zip(windows, windows[1:])]
         assert gaps and all(gap == 2 for gap in gaps), gaps
