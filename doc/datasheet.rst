@@ -247,13 +247,15 @@ A write to RATIO outside 6 to 9 is refused. N is kept and STATUS.ratio_error is 
 write clears ratio_error, lol, cal_fail and the failure history, and restarts the sequence at
 the band search when the logic is enabled and not in manual mode.
 
-The reset gears are kp_high 7, kp_low 1, ki_high 10 and ki_low 4. Both gears use the same
-scales, with 10 fractional bits. A proportional step of kp is 2^(kp+6) fractional LSBs, so
-kp = 4 is one fine unit, the high gear's kp = 7 is eight units and the low gear's kp = 1 is
-an eighth of a unit, and kp = 0 turns the proportional path off. A step under one unit is
-added to the sigma-delta's input. An integral step of ki is 2^ki fractional LSBs, so ki = 10 is
-one fine unit and the low gear's ki = 4 is 1/64 unit a cycle, and larger values are held at one
-unit.
+The reset gears are kp_high 7, kp_low 2, ki_high 15 and ki_low 7. Both gears use the same
+scales, two octaves a code. A proportional step of kp is 2^(2 kp - 11) fine units, so the high
+gear's kp = 7 is eight units and the low gear's kp = 2 is 1/128 unit, and kp = 0 turns the
+proportional path off. A step under one unit is added to the sigma-delta's input. An integral
+step of ki is 2^(2 ki - 30) units a cycle, so the high gear's ki = 15 is one unit, and the low
+gear's ki = 7 and every smaller code give 2^-16 unit, the integrator's finest step. The inject
+state uses the integral path alone with a step of 2^(2 ki_low - 19) units a cycle, held within
+2^-16 unit and one unit, so the reset ki_low = 7 gives 1/32 unit a cycle. The low gear sets the
+tracking bandwidth without injection.
 
 Modes and states
 ----------------

@@ -85,7 +85,7 @@ Registers
      - GEARS
      - rw
      - [2:0] kp_high, [5:3] kp_low, [9:6] ki_high, [13:10] ki_low
-     - kp 7 and 1, ki 10 and 4
+     - kp 7 and 2, ki 15 and 7
    * - 2
      - CONTROL
      - rw
@@ -124,12 +124,23 @@ manual mode too, and restarts the band search and its count window when the logi
 is enabled and not in manual mode.
 
 Both gears read their fields on the same scales, because the gear shift in track
-steps the low gear's inputs from the high gear's values down. A proportional step of
-``kp`` is 2^(kp+6) fraction LSBs, so kp = 4 is one fine unit and kp = 7 eight, and
-kp = 0 turns the proportional path off. An integral step of ``ki`` is 2^ki fraction
-LSBs, so ki = 10 is one fine unit and larger values are held at one unit. The
-proportional step is added to what the sigma-delta takes and is never stored, so a
-step under one unit reaches the ring as a change of the dither's mean.
+steps the low gear's inputs from the high gear's values down. Each code is two
+octaves. A proportional step of ``kp`` is 2^(2 kp - 11) fine units, so kp = 7 is
+eight units and kp = 2 is 1/128 unit, and kp = 0 turns the proportional path off. An
+integral step of ``ki`` is 2^(2 ki - 30) units a cycle, so ki = 15 is one unit, and
+ki = 7 and every smaller code give 2^-16 unit, the integrator's LSB. The integrator
+holds six bits below the 10 fraction bits that the sigma-delta, FRACTION and the
+manual preset use. A load clears them, and a step that small reaches the fraction
+only after 64 cycles in one direction.
+
+The proportional step is added to what the sigma-delta takes and is never stored,
+so a step under one unit reaches the ring as a change of the dither's mean.
+
+The inject state runs the integral path alone with a step of its own, 2^11 times
+the step that ``ki_low`` would give on the scale above, that is 2^(2 ki_low - 19)
+units a cycle, held within 2^-16 unit and one unit. The reset ki_low = 7 gives 1/32
+unit a cycle in inject, fast enough for supply and temperature drift, while the low
+gear in track moves 2^-16 unit a cycle. Any ki_low of 10 or more gives one unit.
 
 .. list-table::
    :header-rows: 1
@@ -142,17 +153,33 @@ step under one unit reaches the ring as a change of the dither's mean.
    * - high (acquire, start of track)
      - 7
      - 8 units
-     - 10
+     - 15
      - 1 unit a cycle
-   * - low (end of track, inject)
-     - 1
-     - 1/8 unit
-     - 4
-     - 1/64 unit a cycle
+   * - low (end of track)
+     - 2
+     - 1/128 unit
+     - 7
+     - 2^-16 unit a cycle
+   * - inject (from ki_low)
+     - off
+     - none
+     - 7
+     - 1/32 unit a cycle
 
-The shift in track takes six steps of 16 cycles for both fields, so the low gear is
-reached at cycle 96 of the 100. The proportional step stays eight times the integral
-step through the shift. Inject uses the low gear's integral step alone.
+The shift in track steps both fields by one code every 6 cycles. kp reaches 2 after
+five steps and ki reaches 7 after eight, so the low gear is in place at cycle 48 of
+the 50. The shift is short because a gear slower than the ring's drift lets the
+frequency error grow for as long as it lasts, and a drift at a quarter of the
+inject slew (the logic bench's drift cases) lost lock in hand-overs with a shift of
+12 cycles a step in a track of 100. Because both fields move by two octaves a step, the proportional step stays
+eight times the integral step for the first five steps and then grows to 512 times
+it, and the loop is never less damped than in the high gear.
+
+The low gear sets the tracking bandwidth without injection. A bang-bang loop follows
+a swing A of the reference phase up to roughly (f_ref / 2 pi) (kp s1 / A), where s1 is
+one fine unit's phase drift a reference cycle (1.7 to 5.8 ps over corners and N), so
+at the 2 ps swing the proportional step has to stay near 1/100 unit. The integral
+then needs steps far under one fraction LSB to keep the peaking low.
 
 Sequence
 --------
@@ -180,12 +207,12 @@ Sequence
      - 180
    * - TRACK
      - 3
-     - starts in the high gear and steps kp and ki down by one every 16 cycles to
+     - starts in the high gear and steps kp and ki down by one every 6 cycles to
        the low gear
-     - 100
+     - 50
    * - INJECT
      - 4
-     - injection on, integral path alone through the sigma-delta; lock after 64
+     - injection on, inject integral alone through the sigma-delta; lock after 64
        cycles with the fine code clear of 4 and 59
      - 64 to lock
    * - FAIL
@@ -292,12 +319,12 @@ corner files at N = 6, 8 and 9, and N = 7 is interpolated between 6 and 8.
 
 A step inside the hold range moves the injected edge to where the correction
 balances the drift, and the detector sees that offset as one long run of equal
-decisions. The run lasts until the low gear's integral has taken the step up. At
-the reset gear (ki_low = 5, 1/32 of a fine unit a cycle) a step of s fine units
+decisions. The run lasts until the inject integral has taken the step up. At the
+reset ki_low = 7 (1/32 of a fine unit a cycle in inject) a step of s fine units
 gives a run of about 32 s cycles, so the longest runs come at N = 6, where the
 hold range is widest and one fine unit is smallest (0.068% at ff_cold).
 
-.. list-table:: Longest run after a step of 90% of the hold range, slow ring / fast ring (model, ki_low = 5)
+.. list-table:: Longest run after a step of 90% of the hold range, slow ring / fast ring (model, inject integral 1/32 unit a cycle)
    :header-rows: 1
 
    * - Corner
@@ -306,32 +333,34 @@ hold range is widest and one fine unit is smallest (0.068% at ff_cold).
      - N = 8
      - N = 9
    * - tt
-     - 68 / 43
-     - 53 / 38
-     - 53 / 33
-     - 33 / 31
+     - 69 / 43
+     - 53 / 36
+     - 53 / 36
+     - 38 / 26
    * - ss_hot
-     - 52 / 52
-     - 45 / 40
+     - 56 / 42
+     - 44 / 38
      - 42 / 36
      - 37 / 27
    * - ff_cold
-     - 90 / 57
-     - 77 / 44
-     - 60 / 40
-     - 49 / 31
+     - 89 / 58
+     - 73 / 45
+     - 56 / 41
+     - 49 / 38
 
 The runs come from the logic bench case ``run_limit_from_hold_range`` (RTL in Icarus
-closed around the model, logic bench at commit cce27bf). Each run holds manual
+closed around the model, logic bench at commit 23bb4f8). Each run holds manual
 inject at the codes of its own lock, so that no loss-of-lock rule cuts it short.
-The longest is 90 cycles at ff_cold, N = 6, on a slow ring, and RUN_LIMIT is 1.25
-times that, rounded up: 113. The case fails unless RUN_LIMIT equals that figure.
+The longest is 89 cycles at ff_cold, N = 6, on a slow ring, and RUN_LIMIT is 1.25
+times that, rounded up: 112. The case fails unless RUN_LIMIT lies within 1.15 to 1.5
+times the longest run.
 
-Every step of the low gear's ki_low down doubles the runs. After such a change
-the bench is rerun, ``run_limit_from_hold_range`` prints the limit that its runs
-need, and RUN_LIMIT (one localparam in ``ctrl_top.sv``) is set to it. The run
-counter's width follows RUN_LIMIT. In a trial with ki_low = 4 the longest run was
-174 cycles and the limit 218, and with it one slip in the gap between windows
+Every step of ki_low down by one code quarters the inject integral and lengthens
+the runs four times. After such a change the bench is rerun,
+``run_limit_from_hold_range`` prints the limit that its runs need, and RUN_LIMIT
+(one localparam in ``ctrl_top.sv``) is set to it. The run counter's width follows
+RUN_LIMIT. In a trial with an inject integral of 1/64 unit a cycle the longest run
+was 174 cycles and the limit 218, and with it one slip in the gap between windows
 (below) went uncleared within 150 cycles at ss_hot, N = 9, so the slip bounds must
 be checked again after any such change.
 

@@ -239,7 +239,7 @@ The control logic is `rtl/ctrl_top.sv` and the modules below it, clocked on the 
 | Address | Register | Access | Fields |
 |---|---|---|---|
 | 0 | RATIO | rw | [3:0] N, reset 8. A value outside 6 to 9 is refused and sets ratio_error. A valid write reruns the band search |
-| 1 | GEARS | rw | [2:0] kp_high, [5:3] kp_low, [9:6] ki_high, [13:10] ki_low (reset 7, 1, 10, 5) |
+| 1 | GEARS | rw | [2:0] kp_high, [5:3] kp_low, [9:6] ki_high, [13:10] ki_low (reset 7, 2, 15, 7) |
 | 2 | CONTROL | rw | [0] enable, [1] manual, [2] inject_allowed (reset 0b100) |
 | 3 | MANUAL | rw | [5:0] band, [11:6] fine code, [14:12] state held in manual mode |
 | 4 | FRACTION | rw | [9:0] fraction of a fine unit |
