@@ -230,7 +230,7 @@ ngspice's devices are silent in transient, so the lock run's edge spread is not 
 
 `pavett/model.py` is a sampled loop with one update per reference cycle. The ring is a table of frequency against band at fine code 32 with a fine slope for each band. The divided edge's error moves by N × T_ring - T_ref a cycle. With injection on, the measured phase response corrects it, tabled against the crossing's offset from the pulse centre and periodic in half a ring period, with beta as its slope at zero. The detector is a sign with its measured offset, replica path included. The divider's pair count accumulates while cnt_en is high and holds while it is low, and a count held past the measured hold time takes one jump. The s-ILPLL noise expression (Plessas, Gioulekas and Kalivas, "Phase noise performance of fully differential sub-harmonic injection-locked PLL", equation 2) is in the model, with the ring's free-running phase noise as its input, which the jitter bench measures.
 
-cocotb closes the logic in Icarus around the model (`pavett/cosim.py`), one model update per reference cycle, with the bring-up library driving the register bus. The tracking bandwidth is the -3 dB point of the integral path's frequency response in low gear to a swept sinusoidal reference phase modulation of 20 ps, worst over N = 6 to 9. The jitter-transfer bandwidth is the -3 dB point of the output phase response with injection on to a 5 ps modulation, each frequency run four times and averaged because the sigma-delta dither scatters one reading by about 1 dB. `python3 -m pavett.scenario FILE` runs a scenario of `tests/cases/` (corner figures, N writes, reference steps, supply steps or drift) and prints lock time, final state and flags. The corner files in `tests/cases/` were written by the model bench (their `source` field names the run) and serve the logic bench and the scenarios. The model bench itself measures its own figures at each corner of each run.
+cocotb closes the logic in Icarus around the model (`pavett/cosim.py`), one model update per reference cycle, with the bring-up library driving the register bus. The tracking bandwidth is the -3 dB point of the divided edge's phase against a swept sinusoidal reference phase modulation in manual track without injection, both paths in low gear, at swings of 2, 5 and 20 ps, the largest over the swings and N = 6 to 9. Before each sweep the loop is pulled in with faster low gears, because the mean code in inject misses the balance without injection by more than the low gear's proportional step can hold. The jitter-transfer bandwidth is the -3 dB point of the output phase response with injection on to a 5 ps modulation, each frequency run four times and averaged because the sigma-delta dither scatters one reading by about 1 dB. `python3 -m pavett.scenario FILE` runs a scenario of `tests/cases/` (corner figures, N writes, reference steps, supply steps or drift) and prints lock time, final state and flags. The corner files in `tests/cases/` were written by the model bench (their `source` field names the run) and serve the logic bench and the scenarios. The model bench itself measures its own figures at each corner of each run.
 
 ## Logic
 
