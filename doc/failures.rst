@@ -376,3 +376,35 @@ Gears after the first release
 - **High-gear proportional step of four units.** With kp 7 read as four units the
   worst-residue cold start at ff_cold, N = 6 ran one-sided for 51 cycles, past the run
   limit of 48, and searched twice. kp 7 is now eight units, which gives 19.
+- **Low gear of 1/8 unit and 1/64 unit a cycle.** The second low gear put its
+  proportional step through the sigma-delta, and the tracking bandwidth still came to
+  21.8 MHz at tt, 33.1 MHz at ss_hot (N = 6, 2 ps) and 18.4 MHz at ff_cold (model). A
+  bang-bang loop follows a swing A up to about (f_ref / 2 pi) (kp s1 / A), with s1 the
+  phase drift of one fine unit a reference cycle (1.7 to 5.8 ps), so at 2 ps the
+  proportional step has to stay near 1/100 unit. The integral then needs steps far
+  under one fraction LSB, or the loop peaks (8 to 9 dB with 1/1024 unit a cycle and
+  1/128 unit), while the inject state, which used the same integral, needs about
+  1/32 unit a cycle for supply and temperature drift.
+- **Third low gear.** The gear codes are now two octaves apart: kp is 2^(2 kp - 11)
+  units and ki 2^(2 ki - 30) units a cycle, with six hidden integrator bits below the
+  10 fraction bits. The reset gears are kp 7 and 2 (8 and 1/128 unit) and ki 15 and 7
+  (1 and 2^-16 unit a cycle). Inject has an integral of its own, 2^11 times that of
+  ki_low, 1/32 unit a cycle at reset, and RUN_LIMIT is 112 from its longest run of 89
+  cycles. The tracking bandwidth is 1.17 MHz at ss_hot (N = 9, 2 ps, model bench
+  under signoff), 1.12 MHz at tt (N = 8, 2 ps) and 0.99 MHz at ff_cold (N = 9, 2 ps),
+  the last two from sweeps of the model bench's own procedure on the committed corner
+  files. The largest peaking is +0.75 dB at ss_hot, +1.07 dB at tt and +1.33 dB at
+  ff_cold, all at 0.1 to 0.3 MHz. The row is met.
+- **Track sweep from the inject mean code.** With the third low gear the first sweeps
+  read +30 to +50 dB (ss_hot and ff_cold, N = 6, model). The mean code in inject
+  misses the balance without injection by more than the 1/128 unit that the
+  proportional step can hold, and 2^-16 unit a cycle cannot close that before the
+  record starts. The sweep now pulls the loop in with three faster low gears for 650
+  cycles before it writes the reset gears back. A 20 ps swing is followed only to
+  0.11 MHz at ff_cold, so the grid also starts lower for a larger swing.
+- **Gear shift of 12 cycles a step in a track of 100.** The shift to the third low
+  gear spent about 50 cycles at integral steps slower than the logic bench's drift
+  (a quarter of the inject slew), the frequency error grew through them, and three
+  drift cases at ss_hot slipped in hand-overs by up to 3.5 ns and searched again.
+  The shift is now 6 cycles a step and track lasts 50 cycles. All three pass, and
+  cold start and relock are 1.39 and 1.37 us at ss_hot.
