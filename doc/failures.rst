@@ -358,6 +358,7 @@ Model bench after the first release
   444 cycles, with the detector still one-sided at the end of acquire. Each case now
   checks that acquire settles within its slot, and each of the three cases run in that
   copy failed there.
+
 Gears after the first release
 -----------------------------
 
