@@ -74,9 +74,9 @@ module sequencer #(
   localparam int RESET_CYCLES     = 8;
   localparam int DIV_RESET_CYCLES = 2;
   localparam int ACQUIRE_CYCLES   = 180;
-  localparam int TRACK_CYCLES     = 100;
-  localparam int SHIFT_CYCLES     = 16;
-  localparam int PROVEN_CYCLES    = 256;    // a lock held this long clears the failure history     // cycles at each gear step in track
+  localparam int TRACK_CYCLES     = 50;
+  localparam int SHIFT_CYCLES     = 6;      // cycles at each gear step in track
+  localparam int PROVEN_CYCLES    = 256;    // a lock held this long clears the failure history
 
   // The fine range is three coarse units (Cf = 3 Cu), so one band is 63 / 3 = 21
   // fine units by design. The ring measures 17.6 to 24 over corners and bands,

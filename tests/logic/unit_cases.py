@@ -9,7 +9,7 @@ from pavett.cosim import (ACQUIRE, CODES, CONTROL, COUNT, ENABLE, FAIL, FRACTION
                           Harness, proven_cycles, run_limit)
 
 RUN_LIMIT = run_limit()
-GEARS_RESET = 7 | 1 << 3 | 10 << 6 | 4 << 10
+GEARS_RESET = 7 | 2 << 3 | 15 << 6 | 7 << 10
 ALTERNATE = "01"
 
 
@@ -159,13 +159,13 @@ async def sequence_slots_and_divider_restart(dut):
         track = entries(harness, TRACK)[0]
         inject = entries(harness, INJECT)[0]
         assert track - acquire == 180, track - acquire
-        assert inject - track == 100, inject - track
+        assert inject - track == 50, inject - track
         assert lock - inject == 64, lock - inject
         assert spans(harness, "div_rst", acquire) == [(acquire, 2)]
         assert not any(harness.column("div_rst", entries(harness, SEARCH)[0], acquire))
         injecting = [sample.inj_en for sample in harness.samples[track:]]
         assert injecting == [int(sample.state == INJECT) for sample in harness.samples[track:]]
-        windows = spans(harness, "cnt_en", track, lock)[1:-1]
+        windows = spans(harness, "cnt_en", acquire, lock)[1:-1]
         assert len(windows) >= 3 and all(length == 32 for _, length in windows), windows
         gaps = [second[0] - (first[0] + first[1]) for first, second in zip(windows, windows[1:])]
         assert gaps and all(gap == 2 for gap in gaps), gaps
@@ -218,7 +218,7 @@ async def band_step_moves_integral_back_at_the_same_edge(dut):
             before, after = harness.samples[cycle - 1], harness.samples[cycle]
             assert after.band == 40 + step, after.band
             # The code before the step holds the proportional step and a dither carry, the one after neither.
-            kp = 1 << ((GEARS_RESET & 7) - 4)    # whole units from kp 4 up
+            kp = 1 << (2 * (GEARS_RESET & 7) - 11)    # 2^(2 kp - 11) units, whole from kp 6 up
             if step > 0:
                 assert before.fine >= 59 and before.fine - 22 - kp <= after.fine <= before.fine - 20 - kp, (before, after)
             else:

@@ -230,7 +230,7 @@ ngspice's devices are silent in transient, so the lock run's edge spread is not 
 
 `pavett/model.py` is a sampled loop with one update per reference cycle. The ring is a table of frequency against band at fine code 32 with a fine slope for each band. The divided edge's error moves by N × T_ring - T_ref a cycle. With injection on, the measured phase response corrects it, tabled against the crossing's offset from the pulse centre and periodic in half a ring period, with beta as its slope at zero. The detector is a sign with its measured offset, replica path included. The divider's count takes the single ring cycles of the injected ring that pass its gate while cnt_en is high (the injection's correction, a slip and a reference delay move it, and the gate acts at its measured delay after the falling reference edge), holds while cnt_en is low, and a count held past the measured hold time takes one jump. The s-ILPLL noise expression (Plessas, Gioulekas and Kalivas, "Phase noise performance of fully differential sub-harmonic injection-locked PLL", equation 2) is in the model, with the ring's free-running phase noise as its input, which the jitter bench measures.
 
-cocotb closes the logic in Icarus around the model (`pavett/cosim.py`), one model update per reference cycle, with the bring-up library driving the register bus. The tracking bandwidth is the -3 dB point of the divided edge's phase response in low gear, with both paths, to a swept sinusoidal reference phase modulation of 2, 5 and 20 ps, the largest over the swings and N = 6 to 9. The jitter-transfer bandwidth is the -3 dB point of the output phase response with injection on to a 5 ps modulation, each frequency run four times and averaged because the sigma-delta dither scatters one reading by about 1 dB. `python3 -m pavett.scenario FILE` runs a scenario of `tests/cases/` (corner figures, N writes, reference steps and frequency offsets, supply steps or drift), prints lock time, final state and flags, and exits non-zero when an expectation that the file states (lock held, lock within a bound, lol, cal_fail) is not met. The corner files in `tests/cases/` are written by `make corner-files` from committed circuits (their `source` field names the circuits' commit) and serve the logic bench and the scenarios. The model bench measures its own figures at each corner of each run and compares them with the committed file of that corner (project row `corner_files`).
+cocotb closes the logic in Icarus around the model (`pavett/cosim.py`), one model update per reference cycle, with the bring-up library driving the register bus. The tracking bandwidth is the -3 dB point of the divided edge's phase against a swept sinusoidal reference phase modulation in manual track without injection, both paths in low gear, at swings of 2, 5 and 20 ps, the largest over the swings and N = 6 to 9. Before each sweep the loop is pulled in with faster low gears, because the mean code in inject misses the balance without injection by more than the low gear's proportional step can hold. The jitter-transfer bandwidth is the -3 dB point of the output phase response with injection on to a 5 ps modulation, each frequency run four times and averaged because the sigma-delta dither scatters one reading by about 1 dB. `python3 -m pavett.scenario FILE` runs a scenario of `tests/cases/` (corner figures, N writes, reference steps and frequency offsets, supply steps or drift), prints lock time, final state and flags, and exits non-zero when an expectation that the file states (lock held, lock within a bound, lol, cal_fail) is not met. The corner files in `tests/cases/` are written by `make corner-files` from committed circuits (their `source` field names the circuits' commit) and serve the logic bench and the scenarios. The model bench measures its own figures at each corner of each run and compares them with the committed file of that corner (project row `corner_files`).
 
 ## Logic
 
@@ -239,7 +239,7 @@ The control logic is `rtl/ctrl_top.sv` and the modules below it, clocked on the 
 | Address | Register | Access | Fields |
 |---|---|---|---|
 | 0 | RATIO | rw | [3:0] N, reset 8. A value outside 6 to 9 is refused and sets ratio_error. A valid write restarts the band search and its count window at the next edge, and clears lol, cal_fail and the failure history, in manual mode too |
-| 1 | GEARS | rw | [2:0] kp_high, [5:3] kp_low, [9:6] ki_high, [13:10] ki_low (reset 7, 1, 10, 5) |
+| 1 | GEARS | rw | [2:0] kp_high, [5:3] kp_low, [9:6] ki_high, [13:10] ki_low (reset 7, 2, 15, 7); kp is 2^(2 kp - 11) fine units, ki 2^(2 ki - 30) units a cycle, and inject steps 2^11 times the ki_low step |
 | 2 | CONTROL | rw | [0] enable, [1] manual, [2] inject_allowed (reset 0b100) |
 | 3 | MANUAL | rw | [5:0] band, [11:6] fine code, [14:12] state held in manual mode |
 | 4 | FRACTION | rw | [9:0] fraction of a fine unit |
