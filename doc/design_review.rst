@@ -367,9 +367,11 @@ where a row waits for them.
        bang-bang loop's bandwidth rises as the swing shrinks.
      - major
      - Both paths are swept in low gear at 2, 5 and 20 ps, and the largest is judged.
-       The proportional step now goes through the sigma-delta.
-     - ``tracking_bandwidth`` at every corner, not met and listed in
-       ``signoff/pending`` with its attempts.
+       The low gear is a proportional step of 1/128 unit through the sigma-delta and
+       an integral step of 2^-16 unit a cycle on hidden bits of the integrator, and
+       the inject state has an integral step of its own, 1/32 unit a cycle. Two
+       earlier low gears missed the row (``doc/failures.rst``).
+     - ``tracking_bandwidth`` at every corner.
    * - R8
      - The hand-over count wrapped. A write of N one cycle before the search ended
        acquired on the old band. A write of N in manual mode cleared neither lol nor

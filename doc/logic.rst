@@ -267,7 +267,7 @@ cleared by these rules:
      - Clears lock when
    * - run of equal decisions
      - track, inject
-     - a run is longer than RUN_LIMIT = 220
+     - a run is longer than RUN_LIMIT = 112
    * - pair count
      - track, inject
      - a window's pair count differs from 16 N a 32-cycle span by more than one
@@ -327,9 +327,9 @@ balances the drift, and the detector sees that offset as one long run of equal
 decisions. The run lasts until the inject integral has taken the step up. At the
 reset ki_low = 7 (1/32 of a fine unit a cycle in inject) a step of s fine units
 gives a run of about 32 s cycles, so the longest runs come at N = 6, where the
-hold range is widest and one fine unit is smallest (0.068% at ff_cold).
+hold range is wide and one fine unit is smallest (0.068% at ff_cold).
 
-.. list-table:: Longest run after a step of 90% of the hold range, slow ring / fast ring (model, inject integral 1/32 unit a cycle)
+.. list-table:: Longest run after a step of 90% of the hold range, slower ring / faster ring (model, inject integral 1/32 unit a cycle)
    :header-rows: 1
 
    * - Corner
@@ -338,42 +338,43 @@ hold range is widest and one fine unit is smallest (0.068% at ff_cold).
      - N = 8
      - N = 9
    * - tt
-     - 69 / 43
-     - 53 / 36
-     - 53 / 36
-     - 38 / 26
+     - 63 / 51
+     - 43 / 52
+     - 33 / 49
+     - 32 / 38
    * - ss_hot
-     - 56 / 42
-     - 44 / 38
-     - 42 / 36
-     - 37 / 27
+     - 46 / 57
+     - 38 / 42
+     - 32 / 42
+     - 25 / 36
    * - ff_cold
-     - 89 / 58
-     - 73 / 45
-     - 56 / 41
-     - 49 / 38
+     - 81 / 63
+     - 62 / 58
+     - 54 / 44
+     - 37 / 42
 
 The runs come from the logic bench case ``run_limit_from_hold_range`` (RTL in Icarus
-closed around the model, logic bench at commit 23bb4f8). Each run holds manual
-inject at the codes of its own lock, so that no loss-of-lock rule cuts it short.
-The longest is 89 cycles at ff_cold, N = 6, on a slow ring, and RUN_LIMIT is 1.25
-times that, rounded up: 112. The case fails unless RUN_LIMIT lies within 1.15 to 1.5
-times the longest run.
+closed around the model, logic bench at commit 6a25cb5). Each run first holds manual
+inject at the mean code of the last 128 cycles of its own lock, so that the integral
+starts at its balance and no loss-of-lock rule cuts the run short. The longest is 81
+cycles at ff_cold, N = 6, on a slower ring, and the same step in the automatic
+sequence (case ``ring_step_in_hold_range_ff_cold``) runs 85. RUN_LIMIT is 112, 1.32
+times 85, and the case fails unless RUN_LIMIT lies within 1.15 to 1.5 times its
+longest run. An earlier sizing preset the whole code with a fraction of one half,
+which left the integral up to one unit off its balance.
 
 Every step of ki_low down by one code quarters the inject integral and lengthens
 the runs four times. After such a change the bench is rerun,
 ``run_limit_from_hold_range`` prints the limit that its runs need, and RUN_LIMIT
 (one localparam in ``ctrl_top.sv``) is set to it. The run counter's width follows
-RUN_LIMIT. In a trial with an inject integral of 1/64 unit a cycle the longest run
-was 174 cycles and the limit 218, and with it one slip in the gap between windows
-(below) went uncleared within 150 cycles at ss_hot, N = 9, so the slip bounds must
-be checked again after any such change.
+RUN_LIMIT, and so does the slip bound below, which must be checked again after any
+such change.
 
 Ring-cycle total
 ~~~~~~~~~~~~~~~~
 
 A single ring slip moves a pair count by half a pair, which the pair count cannot
-see, and its first one-sided run (125 cycles at ss_hot, N = 9) is inside the run
+see, and its first one-sided run (79 cycles at ss_hot, N = 9) is inside the run
 limit. In inject the logic therefore counts single ring cycles. From the first
 window that closes after lock, each window's single-cycle count less 32 N is added
 to a total, and the total is held at zero. A window edge close to a ring edge gives
@@ -382,10 +383,14 @@ reference jump of a ring period leaves an offset that stays. An offset that last
 two consecutive windows clears lock. ``div_rst`` is never touched in inject.
 
 The total follows the ring's phase at the window edges. At even N the falling
-reference edge, where a window opens and closes, lies on a ring edge but for the
-divider's gate delay (50 ps in the model, a default that no bench has measured).
-A held phase excursion that carries a ring edge across the window edge for two
-windows clears lock as a slip would. No case of the bench shows it.
+reference edge, where a window opens and closes, lies on a ring edge in lock, so the
+divider delays cnt_en to its count gate by four inverters. The characterisation
+measures the gate against the ring edges at every corner and N (``count_gate_s`` in
+the corner files): the gate acts at least 44.5 ps from a ring edge (ss_hot, N = 9,
+schematic, corner files at commit abca99d of the circuits), against 2.6 ps at
+ff_cold before the delay. A held phase excursion that carries a ring edge across the
+window edge for two windows would clear lock as a slip would. No case of the bench
+shows it.
 
 Window held open
 ~~~~~~~~~~~~~~~~
@@ -413,13 +418,14 @@ the walk-back takes to begin, which is set by the integral moving the free-runni
 frequency past the hold range (102 cycles in the trace above).
 
 The cost is that a slip inside a held window is seen only when the window closes.
-A ring step of three times the hold range at ff_cold, whose run outlasts its first
-slip, clears lock after 233 cycles instead of 107.
+A ring step of three times the hold range, whose run outlasts its first slip, can
+clear lock a window or more later than it would otherwise (233 cycles instead of 107
+at ff_cold with the inject integral of 1/64 unit a cycle, 91 cycles now).
 
 Bounds
 ~~~~~~
 
-.. list-table:: Cycles from the event to lock falling (model, logic bench at commit 38c16c5)
+.. list-table:: Cycles from the event to lock falling (model, logic bench at commit 6a25cb5, RUN_LIMIT + 70 = 182)
    :header-rows: 1
 
    * - Event
@@ -429,24 +435,24 @@ Bounds
    * - 5% ring runaway, tt, N = 8
      - ``supply_step_runaway``
      - 70
-     - 37
+     - 21
    * - one ring slip, tt, N = 8
      - ``ring_slip_in_inject``
      - RUN_LIMIT + 70
-     - 39
+     - 57
    * - one ring slip at 18 phases of the window sequence, both gap cycles included,
        ss_hot, N = 9
      - ``ring_slip_in_inject_ss_hot``
      - RUN_LIMIT + 70
-     - 39 to 170
+     - 39 to 138
    * - reference delayed by one ring period, tt, N = 8
      - ``reference_delay_one_ring_period``
      - RUN_LIMIT + 70
-     - 39
+     - 57
    * - ring step of three times the hold range, fast ring, N = 6
      - ``ring_step_past_hold_range_*``
      - 600
-     - 73 (tt, ss_hot), 233 (ff_cold)
+     - 91 (tt, ff_cold), 57 (ss_hot)
 
 A runaway is seen by the pair count in the window under way or the next, within two
 windows of 34 cycles. A slip that a window counts is seen by the ring-cycle total
@@ -454,10 +460,10 @@ two windows on, 39 to 69 cycles after it. A slip in the gap is seen once its
 walk-back has been counted: the held window closes at most 32 cycles after the run
 ends, and the total is judged two windows on, so lock falls at most 70 cycles
 after the run ends. A run longer than RUN_LIMIT clears lock by itself, so every
-single slip clears lock within RUN_LIMIT + 70 = 290 cycles. The two slips in the gap
-of the ss_hot case cleared lock after 169 and 170 cycles.
-After the delay of a ring period lock returned 601 cycles after the event, and the
-detector error over the last 64 cycles was within 1.94 ps. A step of up to about
+single slip clears lock within RUN_LIMIT + 70 = 182 cycles. The two slips in the gap
+of the ss_hot case cleared lock after 137 and 138 cycles.
+After the delay of a ring period lock returned 569 cycles after the event, and the
+detector error over the last 64 cycles was within 2.75 ps. A step of up to about
 twice the hold range is taken up by the integral before the ring slips, so the
 cases past the hold range step by three times it.
 

@@ -247,7 +247,7 @@ The control logic is `rtl/ctrl_top.sv` and the modules below it, clocked on the 
 | 6 | CODES | r | [5:0] band, [11:6] fine code |
 | 7 | COUNT | r | [8:0] pair count of the last window (16 N a 32-cycle span, more after a window held open) |
 
-The states are RESET (0), SEARCH (1), ACQUIRE (2), TRACK (3), INJECT (4) and FAIL (5). rst_n is asserted at once and released through two flops on the falling edge of ref_clk. From track on, a run of equal decisions longer than 220 clears lock (1.25 times the longest run that a ring step of 90% of the injection's hold range gives, at ff_cold, N = 6), and so does a pair count more than one from 16 N. In inject the logic also counts single ring cycles, the divider's first stage included, and holds their running total since lock at zero: an offset that lasts two windows clears lock, and a window is held open through a long run so that no ring edge hides in the gap between windows. Any single ring slip clears lock within 290 cycles. In inject a fine code at 4 or 59 hands the loop back to acquire with lock kept. `doc/logic.rst` gives the rules, the hold range at each corner and N and the analysis behind each number.
+The states are RESET (0), SEARCH (1), ACQUIRE (2), TRACK (3), INJECT (4) and FAIL (5). rst_n is asserted at once and released through two flops on the falling edge of ref_clk. From track on, a run of equal decisions longer than 112 clears lock (1.32 times the longest run that a ring step of 90% of the injection's hold range, taken from the loop's balance, gives at ff_cold, N = 6), and so does a pair count more than one from 16 N. In inject the logic also counts single ring cycles, the divider's first stage included, and holds their running total since lock at zero: an offset that lasts two windows clears lock, and a window is held open through a long run so that no ring edge hides in the gap between windows. Any single ring slip clears lock within 182 cycles. A lock clears the failure history only once it has held 256 cycles. In inject a fine code at 4 or 59 hands the loop back to acquire with lock kept. `doc/logic.rst` gives the rules, the hold range at each corner and N and the analysis behind each number.
 
 The logic bench (`tests/logic/`, `python3 -m pavett.logic_bench`) closes the logic around the model and drives it through the bring-up library. Its 32 cases are cold start from the worst search residue with the ff_cold figures at N = 6 and 9, cold start at N = 9 with the ss_hot figures, relock after a write of N, two writes of N at five gaps from 20 to 200 cycles, a write of N just before the search ends, a write of N in manual mode, slow drifts across three bands with the ff_cold and ss_hot figures and with bands of 17 and 24 fine units, ring steps at 90% of the hold range (kept) and at three times it (cleared and relocked) at each corner, the run lengths that size the run limit, a 300 ppm reference offset held for 50 us, a supply step that makes the ring run away, a single ring slip at tt and at every phase of the window sequence at ss_hot with N = 9, a one-off reference delay of one ring period, a search that finds no band, repeated failure on the same band, failures alternating between two bands, a band step past the end, the whole fine range in band 0 and 63, a bad N through the bring-up library, a held manual inject state, and lock held at each corner's figures. Exact-answer unit cases of the RTL run in pytest. The planted logic faults that the bench must catch are `tests/faults/search_comparison_reversed.patch`, `run_limit_48.patch` (the run limit of the first release) and `window_through_ratio_write.patch` (the count window left running through a write of N).
 
