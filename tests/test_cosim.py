@@ -205,17 +205,24 @@ def test_drift_scales_for_its_cycles_then_stops():
     assert harness.loop.factors == [1.001] * 7 and not harness.hooks
 
 
-def test_run_limit(tmp_path):
+def test_rtl_constants_of_the_design():
     assert 16 <= cosim.run_limit() <= 255
-    path = tmp_path / "top.sv"
-    path.write_text("  localparam int RUN_LIMIT = 40;\n")
-    assert cosim.run_limit(path) == 40
-    path.write_text("  localparam int RUN_LIMIT = 40;\n  localparam int RUN_LIMIT = 41;\n")
+    assert cosim.acquire_slot() == 180
+    assert cosim.proven_cycles() == 256
+
+
+@pytest.mark.parametrize("read, name", [(cosim.run_limit, "RUN_LIMIT"), (cosim.acquire_slot, "ACQUIRE_CYCLES"),
+                                        (cosim.proven_cycles, "PROVEN_CYCLES")])
+def test_rtl_constant_reads_one_definition(tmp_path, read, name):
+    path = tmp_path / "module.sv"
+    path.write_text(f"  localparam int {name}   = 40;\n")
+    assert read(path) == 40
+    path.write_text(f"  localparam int {name} = 40;\n  localparam int {name} = 41;\n")
     with pytest.raises(cosim.CosimError):
-        cosim.run_limit(path)
+        read(path)
     path.write_text("")
     with pytest.raises(cosim.CosimError):
-        cosim.run_limit(path)
+        read(path)
 
 
 def test_inject_step_known_answers():

@@ -196,19 +196,6 @@ def test_acquire_settling_of_each_span():
         cosim.acquire_settling(spans, decisions, start=200)
 
 
-def test_acquire_slot(tmp_path):
-    assert cosim.acquire_slot() == 180
-    path = tmp_path / "sequencer.sv"
-    path.write_text("  localparam int ACQUIRE_CYCLES   = 90;\n")
-    assert cosim.acquire_slot(path) == 90
-    path.write_text("  localparam int ACQUIRE_CYCLES = 90;\n  localparam int ACQUIRE_CYCLES = 91;\n")
-    with pytest.raises(cosim.CosimError):
-        cosim.acquire_slot(path)
-    path.write_text("")
-    with pytest.raises(cosim.CosimError):
-        cosim.acquire_slot(path)
-
-
 # CASES
 def test_case_plan_names():
     assert cosim._case_plan("cold_start_n6")[:2] == (6, 1)
