@@ -31,7 +31,7 @@ The datasheet is `doc/datasheet.rst`, and `make datasheet` writes its figure tab
 
 ## Results
 
-The figures below come from the run of `.ci/run` on a clean clone at commit 69d0ff9 (`signoff run signoff/pavett.toml`, every bench at tt, ss_hot and ff_cold, the jitter bench at ss_hot, the logic and flow benches once). Every analog and model figure is the same as in the run at commit ad9cdeb, because no circuit changed and the logic's change since is proven equivalent. Transistor figures come from the schematic, and the model rows from the z-domain model closed around the logic with its parameters measured on the schematic at the same corner. Random jitter is an estimate from the ring's impulse sensitivity function and .noise through the model. The specification's rows are judged by signoff. The other lines are printed by the same runs for the design review.
+The figures below come from the run of `.ci/run` on a clean clone at commit 88f69d9 (`signoff run signoff/pavett.toml`, every bench at tt, ss_hot and ff_cold, the jitter bench at ss_hot, the logic and flow benches once). The rows of the ring's supply and of the quadrature output are not built yet and stand in `signoff/pending`. Transistor figures come from the schematic, and the model rows from the z-domain model closed around the logic with its parameters measured on the schematic at the same corner. Random jitter is an estimate from the ring's impulse sensitivity function and .noise through the model. The specification's rows are judged by signoff. The other lines are printed by the same runs for the design review.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
@@ -49,10 +49,13 @@ The figures below come from the run of `.ci/run` on a clean clone at commit 69d0
 | Step response against the model (model_agreement) | at most 20% | 13.7% | 18.3% | 14.5% | lock, model against schematic |
 | early takes both values, last 8 cycles (lock_balance, own row) | 1 | 1 | 1 | 1 | lock, schematic |
 | Injection pulse width, epsilon | | 36.0 ps, +1.18 ps | 49.9 ps, +1.03 ps | 27.1 ps, +0.70 ps | lock, schematic |
-| Cold-start lock, worst of N = 6 to 9 (cold_start) | at most 4 us | 1.43 us | 1.52 us | 1.43 us | model |
-| Relock after a write of N, worst (relock) | at most 2 us | 1.41 us | 1.50 us | 1.41 us | model |
-| Tracking bandwidth, low gear, worst N (tracking_bandwidth) | at most 4 MHz | 1.70 MHz | 1.72 MHz | 1.69 MHz | model |
-| Jitter-transfer bandwidth, worst N (jitter_transfer_bandwidth) | at most 40 MHz | 31.7 MHz (N = 8) | 39.8 MHz (N = 7) | 26.0 MHz (N = 9) | model |
+| Cold-start lock, worst of N = 6 to 9, nominal ring and worst search residue with 3 seeds (cold_start) | at most 4 us | 1.30 us | 1.39 us | 1.30 us | model |
+| Relock after a write of N, worst, as above (relock) | at most 2 us | 1.28 us | 1.37 us | 1.28 us | model |
+| Acquire settling, worst of 32 cases, against the 180-cycle slot; failed case checks (model_cases, own row) | 0 checks | 56 cycles; 0 | 34 cycles; 0 | 76 cycles; 0 | model |
+| Hold range of the injection from N x 400 MHz, smallest of N = 6 to 9 and both directions | | 0.183% | 0.228% | 0.111% | model bench, schematic |
+| Drift of the committed corner file from this run, share of its tolerance (corner_files, own row) | at most 1 | 0 | 0 | 0 | model bench, schematic against the committed file |
+| Tracking bandwidth, low gear, both paths, largest over 2, 5 and 20 ps and N (tracking_bandwidth) | at most 4 MHz | 1.15 MHz (N = 8, 2 ps) | 1.17 MHz (N = 9, 2 ps) | 1.01 MHz (N = 9, 2 ps) | model |
+| Jitter-transfer bandwidth, worst N (jitter_transfer_bandwidth) | at most 40 MHz | 31.7 MHz (N = 8) | 39.8 MHz (N = 7) | 25.3 MHz (N = 9) | model |
 | beta at N = 6, 8, 9 | about 0.4 at most | 0.318, 0.356, 0.356 | 0.392, 0.366, 0.342 | 0.231, 0.283, 0.300 | model bench, schematic |
 | Detector offset with the replica path, N = 8 | | -4.11 ps | -6.28 ps | -3.02 ps | model bench, schematic |
 | Random jitter, 100 kHz to 200 MHz at 3.2 GHz (random_jitter, stretch) | at most 4 ps (stretch 3 ps) | | 0.47 ps | | jitter, estimate from ISF and .noise through the model |
@@ -61,13 +64,13 @@ The figures below come from the run of `.ci/run` on a clean clone at commit 69d0
 | Latch hysteresis, pulse share at N = 9 (detector_hysteresis, pulse_share, own rows) | 0.25 ps, 0.35 | 0.0004 ps, 0.130 | 0.0051 ps, 0.180 | 0.0001 ps, 0.098 | detector, schematic |
 | Divider count and ratio errors over the ring's range (divider_count, divider_ratio, own rows) | 0 | 0, 0 | 0, 0 | 0, 0 | divider, schematic |
 | Start from the latched state, worst of bands 0, 32, 63 (ring_start, own row) | at most 5 ns | 1.61 ns | 2.92 ns | 0.88 ns | startup, schematic |
-| Logic bench: failed checks, cases, no-band flag, unknowns after reset | 0, at least 8, 1, 0 | 0, 16, 1, 0 | | | logic, model |
-| Worst setup and hold slack of the routed logic, slow and fast Liberty, 5% derate (setup_slack, hold_slack) | at least 0 | +0.038 ns (slow), +0.020 ns (fast) | | | flow, extracted layout of the logic |
+| Logic bench: failed checks, cases, no-band flag, unknowns after reset | 0, at least 8, 1, 0 | 0, 32, 1, 0 | | | logic, model |
+| Worst setup and hold slack of the routed logic, slow and fast Liberty, 5% derate (setup_slack, hold_slack) | at least 0 | +0.013 ns (slow), +0.021 ns (fast) | | | flow, extracted layout of the logic |
 | Violations left after routing (route_violations) | 0 | 0 | | | flow, extracted layout of the logic |
-| Logic power at 400 MHz, inject-state activity, typical (power_logic) | at most 6 mW | 0.316 mW | | | flow, extracted layout of the logic |
-| Logic area (logic_area, reported only) | | 335 um2 | | | flow |
-| Total power, analog at tt and logic (total_power_mw goal; stretch 4 mW) | at most 6 mW | 1.513 mW (2.49 mW under the stretch) | | | lock and flow |
-| Logic bench and reset test on the routed netlist: failed checks, unknowns, cases (gate_level_bench, gate_level_reset, gate_level_cases, own rows) | 0, 0, at least 16 | 0, 0, 16 | | | flow, routed netlist in Icarus |
+| Logic power at 400 MHz, inject-state activity, typical (power_logic) | at most 6 mW | 0.407 mW | | | flow, extracted layout of the logic |
+| Logic area (logic_area, reported only) | | 414 um2 | | | flow |
+| Total power, analog at tt and logic (total_power_mw goal; stretch 4 mW) | at most 6 mW | 1.604 mW (2.40 mW under the stretch) | | | lock and flow |
+| Logic bench and reset test on the routed netlist: failed checks, unknowns, cases (gate_level_bench, gate_level_reset, gate_level_cases, own rows) | 0, 0, at least 16 | 0, 0, 32 | | | flow, routed netlist in Icarus |
 
 ### Quick start
 
@@ -80,7 +83,7 @@ On a machine with the tools listed under Running, two commands do the main work.
 
 ### Margins
 
-The jitter-transfer bandwidth at ss_hot, N = 7 (39.8 MHz) is the row with the least margin. It rose from 38.1 MHz when the detection path was re-centred, because the detector offset at ss_hot moved from -4.1 to -6.3 ps and the injection now works further from the centre of its response. A pulse width that tracks the ring period is the change the plan keeps for this. The model comparison at ss_hot (18.3%) is next: the model's first error after the step is about 3 ps larger than the transistors', at every run at that corner. The static phase error is well inside its limit because the preset puts the run at the loop's balance, and the lock run's 56 cycles end with early taking both values at every corner. In the routed logic the slow corner's setup slack is +38 ps, on the status read path to `bus_rdata`, and the fast corner's hold slack +20 ps, the flow's own hold margin. The first routed run missed setup by 530 ps from `early` until the loop filter formed its next states ahead (`doc/failures.rst`).
+The jitter-transfer bandwidth at ss_hot, N = 7 (39.8 MHz) is the row with the least margin. It rose from 38.1 MHz when the detection path was re-centred, because the detector offset at ss_hot moved from -4.1 to -6.3 ps and the injection now works further from the centre of its response. A pulse width that tracks the ring period is the change the plan keeps for this. The model comparison at ss_hot (18.3%) is next: the model's first error after the step is about 3 ps larger than the transistors', at every run at that corner. The static phase error is well inside its limit because the preset puts the run at the loop's balance, and the lock run's 56 cycles end with early taking both values at every corner. In the routed logic the slow corner's setup slack is +13 ps, on the status read path from the state register to `bus_rdata`, and the fast corner's hold slack +21 ps, the flow's own hold margin. The loop filter's hidden integrator bits, the two-band history and the lock-age counter took the logic from 335 to 414 um2 and the setup slack from +38 to +13 ps. The first routed run missed setup by 530 ps from `early` until the loop filter formed its next states ahead (`doc/failures.rst`).
 
 Random jitter at ss_hot is estimated at 0.47 ps against 4 ps. The free-running ring reaches -90.0 dBc/Hz at 1 MHz, set by the inverters and then the keepers, and injection with beta = 0.366 (29.5 MHz) holds the locked output near -120 dBc/Hz inside its bandwidth. The noise rests on BSIM-CMG's default noise parameters, because ASAP7's model cards set none (`doc/jitter.rst`). `make pn-check` compared the ISF method with a ring transient carrying seeded white noise currents at ss_hot: at 1 MHz the two agree within 0.14 dB (transient -69.13 dBc/Hz ±0.71 dB at 100 times the device level, ISF -69.27 dBc/Hz, `doc/phase_noise_check.rst`).
 
@@ -118,24 +121,24 @@ The ring slows by 0.4 to 1.2%, and the lock run, the model and the jitter estima
 
 `make dnl-seeds` ran 30 mismatch seeds at tt (schematic, commit e6fd820, ring unchanged since): the worst DNL is 0.131 LSB (seed 13, step 59 to 60), with no reversal, in 112 CPU minutes. `make divider-long` ran a continuous count of three 80 ns windows at ss_hot and ff_cold on the divider with static upper stages: 0 of 6 reads wrong at each, where the all-dynamic chain read 4 of 6 wrong at ss_hot.
 
-Analog power at tt by block: ring with tap buffers 1.133 mW, outbuf 0.041 mW, divider 0.012 mW, bbpd 0.007 mW, injgen 0.002 mW, retime 0.002 mW, refbuf 0.001 mW. The routed logic adds 0.316 mW at 400 MHz with the switching activity of 200 inject-state cycles of the gate-level run (`doc/flow.rst`), so the total is 1.513 mW against 6 mW, and 4 mW for the stretch.
+Analog power at tt by block (lock run at commit 88f69d9): ring with tap buffers 1.133 mW, outbuf 0.041 mW, divider 0.012 mW, bbpd 0.007 mW, injgen 0.002 mW, retime 0.002 mW, refbuf 0.001 mW. The routed logic adds 0.407 mW at 400 MHz with the switching activity of 200 inject-state cycles of the gate-level run (`doc/flow.rst`), so the total is 1.604 mW against 6 mW, and 4 mW for the stretch.
 
-CPU minutes of each bench in the run at commit 69d0ff9 (8 cores shared by every bench and the faults):
+CPU minutes of each bench in the run at commit 88f69d9 (8 cores shared by every bench and the faults):
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| lock | 18.6 | 18.3 | 22.3 |
-| osc | 6.7 | 10.2 | 6.7 |
-| dnl | 9.0 | 9.0 | 9.6 |
-| model | 8.2 | 9.8 | 9.0 |
-| divider | 3.4 | 2.9 | 5.0 |
-| startup | 0.6 | 0.5 | 0.8 |
-| detector | 4.5 | 4.2 | 4.3 |
-| jitter | | 3.2 | |
-| logic | 0.2 | | |
-| flow | 14.2 | | |
+| lock | 21.5 | 20.4 | 22.7 |
+| osc | 6.7 | 11.2 | 6.8 |
+| dnl | 9.6 | 9.2 | 9.8 |
+| model | 13.4 | 14.0 | 14.4 |
+| divider | 3.6 | 3.4 | 5.3 |
+| startup | 0.5 | 0.5 | 0.7 |
+| detector | 3.4 | 3.4 | 3.7 |
+| jitter | | 4.0 | |
+| logic | 0.9 | | |
+| flow | 20.7 | | |
 
-The four planted faults rerun their rows' benches besides: the model bench three times for `injection_device_fins`, the detector bench three times for `replica_delay_length`, the logic bench for `search_comparison_reversed`, and the flow bench for `sdc_period_in_ns`, whose flow fights a 2.5 ps clock for about 25 minutes.
+The six planted faults rerun their rows' benches besides: the model bench three times for `injection_device_fins`, the detector bench three times for `replica_delay_length`, the logic bench for `search_comparison_reversed`, `run_limit_48` and `window_through_ratio_write`, and the flow bench for `sdc_period_in_ns`, whose flow fights a 2.5 ps clock for about 25 minutes.
 
 The whole `.ci/run` at commit 69d0ff9 took 51 minutes on 8 cores and ended SIGNOFF PASS: 36 of 36 rows met, the total-power goal met (1.513 mW), and 4 of 4 faults caught. `signoff/pending` is empty.
 
