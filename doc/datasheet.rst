@@ -423,17 +423,17 @@ the specification's and none is eased. A row that is not met is written as unmet
 .. include:: datasheet_figures.rst
    :end-before: .. open-items
 
-In the CI run at commit 69d0ff9 the jitter-transfer bandwidth at ss_hot (N = 7) is the row with
+In the CI run at commit 88f69d9 the jitter-transfer bandwidth at ss_hot (N = 7) is the row with
 the least margin. It rose when the detection path was re-centred, because the detector offset at
 ss_hot moved and the injection now works further from the centre of its response. A pulse width
 that tracks the ring period is the change kept for it. The model comparison at ss_hot comes
 next. The model's first error after the step is about 3 ps larger than the transistors' at every
-run at that corner. In the routed logic the slow corner's setup slack is +38 ps, on the
-status read path to ``bus_rdata``, and the fast corner's hold slack is +20 ps, the flow's own
-repair margin.
+run at that corner. In the routed logic the slow corner's setup slack is +13 ps, on the
+status read path from the state register to ``bus_rdata``, and the fast corner's hold slack is
++21 ps, the flow's own repair margin.
 
 The benches also print figures that have no row of their own. Those below come from the CI run
-at commit 69d0ff9.
+at commit 88f69d9.
 
 .. list-table::
    :header-rows: 1
@@ -469,7 +469,7 @@ at commit 69d0ff9.
      -
      - estimate, jitter bench
 
-.. list-table:: Analog power at tt by block (schematic, lock run of the CI run at commit 69d0ff9)
+.. list-table:: Analog power at tt by block (schematic, lock run of the CI run at commit 88f69d9)
    :header-rows: 1
 
    * - Block
@@ -493,9 +493,10 @@ Doubled wire load
 -----------------
 
 Every row was run again with the wire load of every local net doubled to 0.30 fF, which stands
-in for layout until the blocks are drawn. The doubled-wire column above gives each row's worst
-corner in that run, and the note "Doubled wire load" lists every row at every corner with its
-move.
+in for layout until the blocks are drawn. The note "Doubled wire load" lists every row at every
+corner with its move. The doubled-wire run was not repeated for the figures above (commit
+88f69d9), whose circuits differ from those of commit ad9cdeb only in the divider's count outputs
+and its count gate, so the tables above carry no doubled-wire column.
 
 In the doubled-wire run at commit ad9cdeb every row still meets its limit. The ring slows by 0.4
 to 1.2%, and the lock run, the model and the jitter estimate move by little. The largest moves
@@ -568,8 +569,8 @@ Plots
 
 .. figure:: layout.png
 
-   Routed layout of the control logic, 335 µm² of cells in a core about 31 µm square (flow
-   bench of the CI run at commit 69d0ff9, metals and vias drawn by ``tools/plot_layout.py``).
+   Routed layout of the control logic, 414 µm² of cells in a die about 34 µm square (flow
+   bench of the CI run at commit 88f69d9, metals and vias drawn by ``tools/plot_layout.py``).
 
 Open items
 ----------

@@ -30,7 +30,7 @@ compiles.
    * - Corners for placement, tree, routing and repair
      - ``slow`` (SS, 0.63 V, 100 °C) and ``fast`` (FF, 0.77 V, 25 °C), RVT cells
    * - Floorplan
-     - 40% utilisation, square core, 2 µm margin, placement density 0.60 (a die 31 µm square)
+     - 40% utilisation, square core, 2 µm margin, placement density 0.60 (a die 34 µm square at 414 µm² of cells)
    * - Timing repair
      - The stock repair after the tree is skipped. ``flow/post_cts.tcl`` reads the SDC again with the clock propagated, then repairs with 20 ps setup and hold margins and legalises.
    * - Threads
@@ -84,8 +84,9 @@ has half a period less its budget.
      - ``BUFx2_ASAP7_75t_R`` on every data input
      -
 
-The RTL has no reset synchroniser, so ``rst_n`` must be released by a register on the
-rising edge of ``ref_clk``, as its input delay assumes. The two-cycle path from ``cnt``
+``rst_n`` reaches only the two flops of the reset synchroniser, which release the
+logic on a falling edge of ``ref_clk``, so its input delay covers those two flops alone.
+The two-cycle path from ``cnt``
 rests on ``count_window`` reading the count ``HOLD_CYCLES = 2`` edges after ``cnt_en``
 falls, and must be revisited if that parameter changes.
 
@@ -118,10 +119,8 @@ parser does not recognise fails the bench.
 Results
 -------
 
-Run: the flow bench of the CI run on a clean clone at commit 69d0ff9 (``signoff run
-signoff/pavett.toml``), 14.2 CPU-minutes, of which the gate-level rerun took about 1.7.
-A ``signoff sim`` of the same bench on the working tree before that commit gave the same
-figures.
+Run: the flow bench of the CI run on a clean clone at commit 88f69d9 (``signoff run
+signoff/pavett.toml``), 20.7 CPU-minutes with the gate-level rerun of the 32 cases.
 
 .. list-table::
    :header-rows: 1
@@ -131,13 +130,13 @@ figures.
      - Fast
      - Reported
    * - Setup slack
-     - 0.038 ns
-     - 0.353 ns
-     - 0.038 ns
+     - 0.013 ns
+     - 0.341 ns
+     - 0.013 ns
    * - Hold slack
-     - 0.065 ns
-     - 0.020 ns
-     - 0.020 ns
+     - 0.069 ns
+     - 0.021 ns
+     - 0.021 ns
    * - Route violations (DRC, antenna)
      -
      -
@@ -149,19 +148,20 @@ figures.
    * - Cell area
      -
      -
-     - 335 µm²
+     - 414 µm²
    * - Power at typical, inject state
      -
      -
-     - 0.316 mW
+     - 0.407 mW
    * - Gate-level failures, reset unknowns, cases
      -
      -
-     - 0, 0, 16
+     - 0, 0, 32
 
 The worst setup path at the slow corner is a status read, from the sequencer's state
-register through the read multiplexer to ``bus_rdata``. Without the 5% derate the slow setup slack would be
-0.068 ns. The hold margin at the fast corner is the flow's own repair margin.
+register through the read multiplexer to ``bus_rdata``. The loop filter's hidden
+integrator bits, the two-band failure history and the lock-age counter took the cell
+area from 335 to 414 µm² and the slow setup slack from 0.038 to 0.013 ns. The hold margin at the fast corner is the flow's own repair margin.
 
 Layout fault
 ------------

@@ -140,11 +140,11 @@ CPU minutes of each bench in the run at commit 88f69d9 (8 cores shared by every 
 
 The six planted faults rerun their rows' benches besides: the model bench three times for `injection_device_fins`, the detector bench three times for `replica_delay_length`, the logic bench for `search_comparison_reversed`, `run_limit_48` and `window_through_ratio_write`, and the flow bench for `sdc_period_in_ns`, whose flow fights a 2.5 ps clock for about 25 minutes.
 
-The whole `.ci/run` at commit 69d0ff9 took 51 minutes on 8 cores and ended SIGNOFF PASS: 36 of 36 rows met, the total-power goal met (1.513 mW), and 4 of 4 faults caught. `signoff/pending` is empty.
+The whole `.ci/run` at commit 88f69d9 took 85 minutes on 8 cores and ended SIGNOFF OPEN, exit 0: 38 of 44 rows met, the six rows of the ring's supply and of the quadrature output open in `signoff/pending` because those parts are not built, the total-power goal met (1.604 mW), and 6 of 6 faults caught. The longer run comes from the model bench's 32 cold-start and relock cases and its tracking sweeps at three swings (about 14 CPU minutes a corner against 9), which the fault `injection_device_fins` runs three times more.
 
 ![Tuning curves](doc/tuning_curves.png)
 
-The tuning curves are drawn by `tools/plot_tuning.py` from the osc bench's runs at the three corners (schematic).
+The tuning curves are drawn by `tools/plot_tuning.py` from the osc bench's runs at the three corners of the same CI run (schematic).
 
 ![Lock transient at tt](doc/lock_transient.png)
 
@@ -152,7 +152,7 @@ The lock-transient plot is drawn by `tools/plot_lock.py` from the tt lock run of
 
 ![Routed control logic](doc/layout.png)
 
-The routed control logic (335 um2 of cells) is drawn by `tools/plot_layout.py` from the flow bench's GDS of the same CI run.
+The routed control logic (414 um2 of cells) is drawn by `tools/plot_layout.py` from the flow bench's GDS of the same CI run.
 
 ## Sign-off
 
