@@ -99,8 +99,8 @@ pins of the IP are the following.
      - N times the reference. The benches load it with 20 fF.
    * - ``rst_n``
      - in
-     - reset of the control logic, active low. It is asserted asynchronously and must be
-       released from a register on the rising edge of ``ref_clk``.
+     - reset of the control logic, active low. It is asserted asynchronously and released
+       inside the logic through two flops on the falling edge of ``ref_clk``.
    * - ``bus_addr[2:0]``, ``bus_wdata[15:0]``, ``bus_write``
      - in
      - register write from a host register on the rising edge of ``ref_clk``, sampled at the
@@ -231,7 +231,7 @@ falling edge of ``ref_clk``, and a read returns the register at ``bus_addr`` at 
      - r
      - 0x0000
      - [2:0] state, [3] lock, [4] lol, [5] cal_fail, [6] ratio_error, [11:8] hand-overs from
-       inject to track (wraps)
+       inject to acquire (held at 15)
    * - 6
      - CODES
      - r
@@ -241,11 +241,12 @@ falling edge of ``ref_clk``, and a read returns the register at ``bus_addr`` at 
      - COUNT
      - r
      - 0x0000
-     - [8:0] pair count of the last window
+     - [8:0] pair count of the last window (16 N a 32-cycle span)
 
 A write to RATIO outside 6 to 9 is refused. N is kept and STATUS.ratio_error is set. A valid
-write clears ratio_error, lol, cal_fail and the failure history, and restarts the sequence at
-the band search when the logic is enabled and not in manual mode.
+write clears ratio_error, lol, cal_fail and the failure history, in manual mode too, and
+restarts the band search and its count window at the next edge when the logic is enabled and
+not in manual mode, whatever state it is in.
 
 The reset gears are kp_high 7, kp_low 2, ki_high 15 and ki_low 7. Both gears use the same
 scales, two octaves a code. A proportional step of kp is 2^(2 kp - 11) fine units, so the high
@@ -286,8 +287,8 @@ sequence below.
      - 180
    * - TRACK
      - 3
-     - kp and ki step down by one every 16 cycles to the low gear
-     - 100
+     - kp and ki step down by one every 6 cycles to the low gear
+     - 50
    * - INJECT
      - 4
      - ``inj_en`` high, integral path alone through the sigma-delta
@@ -299,20 +300,26 @@ sequence below.
 
 In acquire and track, a fine code of 4 or 59 steps the band one step toward that end and moves
 the integral back by one band (21 fine units). In inject the same fine code hands the loop back
-to track with injection off. The band steps there, and injection returns when track has run
-again. Each hand-over increments STATUS[11:8], so a slow drift across several bands is followed
-without a new band search.
+to acquire with injection off and ``lock`` kept: the band steps, the high gear pulls the fine
+code in, and track and inject follow as after a search. Each hand-over increments STATUS[11:8],
+so a slow drift across several bands is followed without a new band search. In band 0 and 63
+the fine code uses its whole range, and no band step is made.
 
 Lock
 ~~~~
 
-``lock`` is asserted after 64 cycles in inject with the fine code clear of both ends and a
-count window taken. From track on, the pair count of every 32-cycle window is compared with
-16 N, and a loss of lock is either of these:
+``lock`` is asserted after 64 cycles in inject with the fine code clear of both ends (or at
+them in band 0 and 63) and a count window taken. From track on, a loss of lock is any of these:
 
-- a run of more than 48 equal decisions of the detector
-- a window count that differs from 16 N by more than one
+- a run of more than 112 equal decisions of the detector, 1.32 times the longest run that a
+  ring step of 90% of the injection's hold range gives (model, ff_cold, N = 6)
+- a window's pair count that differs from 16 N a 32-cycle span by more than one
+- in inject after lock, a running total of single ring cycles (each window's count less
+  32 N a span) that stays off zero for two windows
 
+A ring step inside the hold range keeps lock. A 5% runaway clears it within 70 cycles, and a
+single ring slip or a reference delay of one ring period within 182 cycles, because a window
+is held open through a long run so that no ring edge hides between two windows.
 A loss of lock after lock clears ``lock``, sets ``lol`` and restarts the band search. Before
 lock, a loss of lock or a detector decision that does not change within the acquire slot is a
 failed attempt, which also restarts the search.
@@ -323,11 +330,12 @@ Calibration failure
 ``cal_fail`` is set and the logic enters FAIL, with injection off, when any of these occurs:
 
 - the band search keeps a band whose count is more than 8% from 16 N
-- a band step would leave band 0 or 63
-- a second attempt fails on the band that the search kept for the first, with no lock in
-  between
+- an attempt fails in band 0 or 63 with the integral at the end of the fine range
+- an attempt fails on either of the last two bands that failed, with no lock in between that
+  held for 256 cycles (so failures that alternate between two bands are caught too)
 
-The attempt history is cleared by every lock and every valid write of N. ``lol`` and
+The attempt history is cleared by every lock that holds for 256 cycles and every valid write of
+N. ``lol`` and
 ``cal_fail`` stay set until a valid write of N or until the logic is disabled.
 
 Manual mode
@@ -345,7 +353,8 @@ Bring-up
 
 The bring-up library is C++ behind the C interface of ``sw/pavett.h``, built into
 ``build/sw/libpavett.so``. The caller supplies three bus callbacks: read a register, write a
-register, and wait a number of reference cycles. A normal start is:
+register, and wait a number of reference cycles, with the number of reference cycles that one
+bus access takes. A normal start is:
 
 #. Release ``rst_n``. The logic comes up in RESET with CONTROL.enable low.
 #. ``pavett_open(bus)`` opens a device on the callbacks.
@@ -354,7 +363,9 @@ register, and wait a number of reference cycles. A normal start is:
 #. ``pavett_calibrate(device)`` writes CONTROL with enable low for 2 cycles, then enable and
    inject_allowed high, which starts the band search.
 #. ``pavett_wait_lock(device, max_ref_cycles)`` polls STATUS every 4 cycles until lock,
-   cal_fail or the bound. A bound of 1600 cycles is the cold-start limit.
+   cal_fail or the bound, counting the cycles of its own reads in the bound. A bound of 1600
+   cycles is the cold-start limit. It returns ``PAVETT_LOST`` when the bound passes with lol set
+   and lock low.
 #. ``pavett_read_status(device, status)`` decodes STATUS and CODES.
 
 A later ``pavett_set_ratio`` on an enabled device starts a relock, which reruns the band search.
@@ -385,6 +396,9 @@ edge.
    * - ``PAVETT_REFUSED``
      - 5
      - a written register did not read back, or ratio_error was set
+   * - ``PAVETT_LOST``
+     - 6
+     - lock lost (STATUS.lol set) and not regained within the bound
 
 Performance
 -----------
