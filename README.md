@@ -79,7 +79,7 @@ On a machine with the tools listed under Running, two commands do the main work.
 | Command | What it does |
 |---|---|
 | `make lock` | the transistor lock run at tt, with the control logic in the loop (about 20 CPU minutes) |
-| `make check` | lints and compiles the RTL, builds the bring-up library, runs the unit tests and the whole `signoff run` (about an hour on 8 cores) |
+| `make check` | lints and compiles the RTL, builds the bring-up library, runs the unit tests and the whole `signoff run` (about an hour and a half on 8 cores) |
 
 ### Margins
 
@@ -193,6 +193,7 @@ Mismatch is a threshold offset (BSIM-CMG `delvtrand`) with sigma 30 mV for one f
 | Command | What it does |
 |---|---|
 | `make check` | the test command: lints and compiles the RTL, builds the bring-up library, runs the pytest suite, then `signoff run signoff/pavett.toml` |
+| `make venv` | creates `build/venv` with the packages of `requirements.txt`; every target that runs Python does this first |
 | `make lock`, `make lock-corners` | the transistor lock run at tt, or at the three corners side by side |
 | `make lock-mismatch` | the lock run with the detector bench's worst detection-path seed at each corner, tabled in `build/lock_mismatch/table.md` |
 | `make osc` | the oscillator bench at the three corners and the tuning plot |
