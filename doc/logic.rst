@@ -482,6 +482,21 @@ N = 8, across bands 17 and 24 fine units apart (the move-back of 21 misses by 4 
 by 3) kept lock through three hand-overs each. The largest detector error during
 each hand-over was 46 to 52 ps, under half a ring period (156 ps).
 
+Detector resolution
+~~~~~~~~~~~~~~~~~~~
+
+The latch decides at the later of its two input edges, near the rising reference
+edge, and the logic samples ``early`` on the falling edge, half a reference period
+(1.25 ns) later. The detector bench drives the latch through its threshold search with
+skews down to about 0.01 ps and requires ``early`` to lie within 30% of the supply
+from a rail half a clock period after each edge, and to agree with the held value once
+both inputs are low. Every decision of the detector bench met that at tt, ss_hot and
+ff_cold in the CI run at commit 88f69d9 (schematic). The bench checks the level at
+half a period and does not time the resolution itself, so we have no figure for the
+time a skew under 0.01 ps would take. A decision that came too late would read as one
+wrong decision, which the loop treats as noise, and no rule clears lock on a single
+decision.
+
 A loss of lock after lock clears lock, sets lol and restarts the band search. Before
 lock, a loss of lock, or no change of decision within the acquire slot, is a failed
 attempt that restarts the band search. A failed attempt on a band that one of the
