@@ -23,7 +23,7 @@ The datasheet is `doc/datasheet.rst`, and `make datasheet` writes its figure tab
 | refbuf | squares the reference (500 Ohm source, 40 ps edges) | 4 |
 | injgen | NAND of ref_clk, inj_en and its inverted delay, 36 ps pulse at tt | 14 |
 | ring | four stages with cross-coupled keepers, 64 binary bands, 63 thermometer fine loads, injection device, 8-fin tap buffers and dummy loads | 188 |
-| divider | TSPC Johnson counter, N = 6 to 9, and a ring-cycle pair count for the band search and the lock detector, static from its fourth stage on | 283 |
+| divider | TSPC Johnson counter, N = 6 to 9, and a ring-cycle count for the band search and the lock detector (single cycles, pairs from its second stage, static from its fourth), with a delay on the count gate | 293 |
 | retime | TSPC flop clocked by the injected phase | 12 |
 | bbpd | symmetric StrongARM race latch, cleared while both inputs are low, with a NAND holding latch, and replicas of the injgen gate, tap buffer and retime flop on its reference input | 58 |
 | outbuf | inverter chain into 20 fF | 6 |
@@ -178,7 +178,7 @@ Each bench is a Python command that signoff runs at tt, ss_hot and ff_cold throu
 | lock | `python3 -m pavett.bench lock` | ring search, injection response and locked run at the run's codes, pre-run of the whole loop, 56 reference cycles of the whole transistor loop with the control top in d_cosim, the model's replay of the same run |
 | osc | `python3 -m pavett.osc` | every band at fine codes 0 and 63, the codes stepped inside one transient, with the ring loaded by the input stages of its next blocks |
 | dnl | `python3 -m pavett.dnl` | all 64 fine codes in the band nearest 3.2 GHz under 3 fixed mismatch seeds on every ring device |
-| divider | `python3 -m pavett.divider_bench` | the pair count and the ratio on the real ring at band 0, fine 0 and band 63, fine 63 |
+| divider | `python3 -m pavett.divider_bench` | the ten-bit ring-cycle count of each window and the ratio on the real ring at band 0, fine 0 and band 63, fine 63 |
 | startup | `python3 -m pavett.startup` | the ring from the latched state (11, 00, 11, 00) at bands 0, 32 and 63 |
 | model | `python3 -m pavett.model_bench` | the ring table, the injection response at N = 6, 8 and 9, the detector offset and the divider timing, then the hold range at N = 6 to 9, the drift of the committed corner file, the logic around the model for cold start and relock at N = 6 to 9 from the nominal ring and from the worst search residue with three seeds, and the two bandwidth sweeps |
 | detector | `python3 -m pavett.detector` | latch offset and hysteresis, then the settled misalignment of the detection path under 8 fixed mismatch seeds |
