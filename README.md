@@ -23,7 +23,7 @@ The datasheet is `doc/datasheet.rst`, and `make datasheet` writes its figure tab
 | refbuf | squares the reference (500 Ohm source, 40 ps edges) | 4 |
 | injgen | NAND of ref_clk, inj_en and its inverted delay, 36 ps pulse at tt | 14 |
 | ring | four stages with cross-coupled keepers, 64 binary bands, 63 thermometer fine loads, injection device, 8-fin tap buffers and dummy loads | 188 |
-| divider | TSPC Johnson counter, N = 6 to 9, and a ring-cycle count for the band search and the lock detector (single cycles, pairs from its second stage, static from its fourth), with a delay on the count gate | 293 |
+| divider | TSPC Johnson counter, N = 6 to 9, and a ring-cycle count for the band search and the lock detector (single cycles, pairs from its second stage, static from its fourth), with a delay on the count gate | 295 |
 | retime | TSPC flop clocked by the injected phase | 12 |
 | bbpd | symmetric StrongARM race latch, cleared while both inputs are low, with a NAND holding latch, and replicas of the injgen gate, tap buffer and retime flop on its reference input | 58 |
 | outbuf | inverter chain into 20 fF | 6 |
