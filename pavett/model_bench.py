@@ -144,6 +144,16 @@ def largest(figures):
     return key, figures[key]
 
 
+def finished_case(results, name):
+    """The result of a case that ran to its end; a missing or stopped case is an error."""
+    if name not in results:
+        raise ValueError(f"no result for case {name}")
+    entry = results[name]
+    if entry.get("error"):
+        raise ValueError(f"case {name} stopped: {entry['error']}")
+    return entry
+
+
 def worst_lock_us(results, names, limit_us):
     """Longest lock time over the cases, in us.
 
@@ -151,11 +161,7 @@ def worst_lock_us(results, names, limit_us):
     """
     worst, missed = None, []
     for name in names:
-        if name not in results:
-            raise ValueError(f"no result for case {name}")
-        entry = results[name]
-        if entry.get("error"):
-            raise ValueError(f"case {name} stopped: {entry['error']}")
+        entry = finished_case(results, name)
         cycles = entry.get("lock_cycles")
         if cycles is None:
             missed.append(name)
@@ -273,11 +279,7 @@ def worst_settle(cases, names, slot):
     """Acquire settle cycles of each case; a case that never settled counts as one past its slot."""
     settles = {}
     for name in names:
-        if name not in cases:
-            raise ValueError(f"no result for case {name}")
-        entry = cases[name]
-        if entry.get("error"):
-            raise ValueError(f"case {name} stopped: {entry['error']}")
+        entry = finished_case(cases, name)
         if "acquire_cycles" not in entry:
             raise ValueError(f"case {name} has no acquire settling")
         cycles = entry["acquire_cycles"]

@@ -105,7 +105,6 @@ module sequencer #(
   logic       end_band;         // no band beyond, toward the end the code is at
   logic       railed;           // band 0 or 63 with the integral at the end of the fine range
   logic       pinned;           // railed since the attempt began or lock rose
-  logic       lock_was;
   logic [8:0] lock_age;         // cycles since lock rose, held at its top
   logic       proven;
   logic       lock_rose;
@@ -136,7 +135,7 @@ module sequencer #(
   // slips now and then, and the loss of lock is seen a window after the slip.
   assign railed    = (band == 6'd0 && integ == '0) || (band == 6'd63 && integ[WIDTH-1:FRAC] == 6'd63);
   assign beyond    = railed || pinned;
-  assign lock_rose = lock && !lock_was;
+  assign lock_rose = lock && lock_age == '0;
   assign shifted   = kp_now == kp_low && ki_now == ki_low;
   assign settled   = int'(timer) >= TRACK_CYCLES - 1 && shifted;
   assign acquired  = int'(timer) >= ACQUIRE_CYCLES - 1;
@@ -375,7 +374,6 @@ module sequencer #(
       handovers     <= '0;
       handing_over  <= 1'b0;
       pinned        <= 1'b0;
-      lock_was      <= 1'b0;
       lock_age      <= '0;
       kp_now        <= '0;
       ki_now        <= '0;
@@ -397,7 +395,6 @@ module sequencer #(
       handovers     <= handovers_next;
       handing_over  <= handing_over_next && state_next == ACQUIRE;
       pinned        <= (railed || (pinned && !lock_rose)) && closed && state_next != SEARCH;
-      lock_was      <= lock;
       lock_age      <= !lock ? '0 : lock_age == 9'h1ff ? lock_age : lock_age + 9'd1;
 
       // GEAR SHIFT

@@ -419,16 +419,21 @@ async def count_off_before_lock_fails_twice_then_cal_fail(dut):
         harness.stop()
 
 
+async def fail_once_then_lock(harness):
+    """One failed attempt with the decision held early, then the loop left to lock."""
+    harness.force_early = 1
+    await calibrate(harness)
+    await until_state(harness, ACQUIRE, 400)
+    await until_state(harness, SEARCH, 400)
+    harness.force_early = None
+    await harness.run_until(lambda sample: sample.lock, 600)
+
+
 @cocotb.test()
 async def history_clears_on_lock(dut):
     harness = await table_harness(dut, "history", [128] * 64)
     try:
-        harness.force_early = 1
-        await calibrate(harness)
-        await until_state(harness, ACQUIRE, 400)
-        await until_state(harness, SEARCH, 400)
-        harness.force_early = None
-        await harness.run_until(lambda sample: sample.lock, 600)
+        await fail_once_then_lock(harness)
         await harness.tick(proven_cycles())
         harness.force_early = 1
         cycle = await harness.run_until(lambda sample: sample.state == SEARCH, RUN_LIMIT + 80)
@@ -447,12 +452,7 @@ async def short_lock_keeps_history(dut):
     # the failure that follows on the same band is final.
     harness = await table_harness(dut, "short", [128] * 64)
     try:
-        harness.force_early = 1
-        await calibrate(harness)
-        await until_state(harness, ACQUIRE, 400)
-        await until_state(harness, SEARCH, 400)
-        harness.force_early = None
-        await harness.run_until(lambda sample: sample.lock, 600)
+        await fail_once_then_lock(harness)
         harness.force_early = 1
         cycle = await harness.run_until(lambda sample: sample.state in (FAIL, SEARCH), RUN_LIMIT + 80)
         assert cycle is not None and harness.last.state == FAIL, "the second failure on the band is final"
