@@ -12,6 +12,7 @@ F_REF = 400e6
 RATIOS = (6, 7, 8, 9)
 SEED_RATIO = 8
 SEEDS = tuple(range(1, 9))
+WORST_SEED = {"tt": 8, "ss_hot": 3, "ff_cold": 6}   # this bench's worst seed at N = 8, taken by the lock run
 BETA_BOUND = 0.4            # largest injection slope the plan allows at any corner
 FINE = 32
 FIT_BANDS = (8, 32)
