@@ -452,3 +452,123 @@ Gears after the first release
   drift cases at ss_hot slipped in hand-overs by up to 3.5 ns and searched again.
   The shift is now 6 cycles a step and track lasts 50 cycles. All three pass, and
   cold start and relock are 1.39 and 1.37 us at ss_hot.
+
+Jitter transfer after the first release
+---------------------------------------
+
+The runs are schematic injection sweeps (``characterise.injection_response``) at the band
+and fine code of the committed corner files for each N, on the circuits of commit abca99d
+and on the candidate below as a change to them. The ring period is the free-running
+period at those codes, read in the same sweep. Bandwidths are the 3 dB point of the
+sampled response beta / (1 - (1 - beta) z^-1) from ``model.injection_bandwidth_hz``, not
+the model bench's jtbw_mhz.
+
+- **Attempt 1: a pulse from copies of the ring stage (not kept).** The injgen delay chain
+  was three stages, each a quarter of one side of a ring stage: a 12-fin rvt pmos and nmos
+  at 40 nm and 3.275 fF × cap_scale, with one wire load. The keepers were left out, because
+  a single-ended stage has no opposite node for them, and so were the band and fine loads,
+  because the band code does not reach injgen. The bbpd replica's driver became a
+  half-size copy (24 fins, 6.55 fF × cap_scale, two wire loads) and its half-pulse inverter
+  went from 194 nm to 94 nm, which held the replica edge within 0.3 ps of the old
+  replica's distance from the pulse centre at tt, ss_hot and ff_cold. The pulse came to
+  34.6 ps at tt, 55.5 ps at ss_hot and 21.9 ps at ff_cold, following the ring's period at
+  band 0 (172.5, 269.7 and 114.0 ps) to within 3% at ss_hot and 5% at ff_cold. The
+  detector bench at ss_hot read a worst misalignment of +2.86 ps (seed 1) and
+  pulse_share 0.204, both inside their rows.
+  beta's spread grew instead of shrinking:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - N
+       - Ring period (ps)
+       - Pulse (ps), old / copies
+       - beta, old / copies
+       - Bandwidth (MHz), old / copies
+     * - tt
+       - 8
+       - 312.4
+       - 35.4 / 34.6
+       - 0.356 / 0.356
+       - 28.5 / 28.4
+     * - ss_hot
+       - 6
+       - 416.9
+       - 48.9 / 55.5
+       - 0.392 / 0.394
+       - 32.4 / 32.5
+     * - ss_hot
+       - 7
+       - 357.5
+       - 49.0 / 55.5
+       - 0.388 / 0.376
+       - 31.9 / 30.6
+     * - ss_hot
+       - 8
+       - 312.5
+       - 48.9 / 55.5
+       - 0.366 / 0.342
+       - 29.5 / 27.0
+     * - ss_hot
+       - 9
+       - 277.8
+       - 48.9 / 55.5
+       - 0.342 / 0.310
+       - 27.0 / 23.9
+     * - ff_cold
+       - 6
+       - 416.7
+       - 26.6 / 22.0
+       - 0.231 / 0.198
+       - 16.8 / 14.1
+     * - ff_cold
+       - 7
+       - 357.3
+       - 26.6 / 21.9
+       - 0.256 / 0.224
+       - 19.0 / 16.2
+     * - ff_cold
+       - 8
+       - 312.6
+       - 26.5 / 21.9
+       - 0.283 / 0.247
+       - 21.3 / 18.2
+     * - ff_cold
+       - 9
+       - 277.9
+       - 26.6 / 21.9
+       - 0.299 / 0.276
+       - 22.9 / 20.7
+
+  The cause is that the band code takes up the ring's speed at each corner, so at a given
+  N the locked period is the same at every corner. A copy stage on the fixed load follows
+  the ring's speed at a fixed band (2.4 to 1 from ff_cold to ss_hot at band 0, 2.5 to 1
+  for the copy chain), where the old 85 nm chain moved 1.9 to 1, so the pulse's share of
+  the period spread further. Nor does it
+  follow the band, so at one corner the pulse is the same at N = 6 and 9 and its share
+  moves by 9/6 (0.133 to 0.200 at ss_hot).
+
+- **beta against pulse width.** Four more sweeps at N = 8 with the copy chain's capacitor
+  changed show that beta peaks at a width that differs by corner:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Pulse (ps)
+       - beta
+     * - ss_hot
+       - 29.6, 41.2, 48.9, 55.5
+       - 0.354, 0.378, 0.366, 0.342
+     * - ff_cold
+       - 21.9, 26.5, 31.3, 41.6
+       - 0.247, 0.283, 0.308, 0.309
+
+  A straight line through the points within ±12 ps of the centre gives the same order,
+  so the drop at ss_hot is not the fit window growing with the pulse. Width alone can
+  hold N = 8 within about 0.31 to 0.35, and only with the pulse wider at ff_cold than at
+  ss_hot, the reverse of a pulse that tracks the devices. A pulse that follows the
+  locked period, such as copy stages that carry band loads switched by the band code,
+  or an injection device that is weaker at the slow corner, would be the next step.
+  Neither was built.
