@@ -10,9 +10,9 @@ from . import measure, mismatch, model, ring, spice
 # SETTINGS
 F_REF = 400e6
 RATIOS = (6, 7, 8, 9)
-SEED_RATIO = 8
+LATCH_RATIO = 8             # latch trials clocked at 3.2 GHz
 SEEDS = tuple(range(1, 9))
-WORST_SEED = {"tt": 8, "ss_hot": 3, "ff_cold": 6}   # this bench's worst seed at N = 8, taken by the lock run
+WORST_SEED = {"tt": 8, "ss_hot": 3, "ff_cold": 6}   # this bench's worst seed over N = 6 to 9, taken by the lock run
 BETA_BOUND = 0.4            # largest injection slope the plan allows at any corner
 FINE = 32
 FIT_BANDS = (8, 32)
@@ -257,6 +257,30 @@ def worst(values):
             raise ValueError(f"value of {key} is not finite")
     key = max(values, key=lambda k: abs(values[k]))
     return key, float(values[key])
+
+
+def worst_case(values, ratios=RATIOS, seeds=SEEDS):
+    """Worst ratio, and the worst (seed, value) at each ratio, of {ratio: {seed: value}}.
+
+    Every ratio and every seed must be there. A tie keeps the first ratio in order.
+    """
+    per_ratio = {}
+    for ratio in ratios:
+        if ratio not in values:
+            raise ValueError(f"no values at N = {ratio}")
+        missing = [seed for seed in seeds if seed not in values[ratio]]
+        if missing:
+            raise ValueError(f"no value for seed {missing[0]} at N = {ratio}")
+        per_ratio[ratio] = worst({seed: values[ratio][seed] for seed in seeds})
+    ratio = max(ratios, key=lambda key: abs(per_ratio[key][1]))
+    return ratio, per_ratio
+
+
+def seed_table_drift(corner_name, seed, table=WORST_SEED):
+    """0 when the table holds seed for the corner, 1 when it holds another seed or none."""
+    if isinstance(seed, bool) or not isinstance(seed, (int, np.integer)):
+        raise ValueError(f"seed must be a whole number, got {seed!r}")
+    return 0 if table.get(corner_name) == seed else 1
 
 
 def spread(values):
@@ -574,7 +598,7 @@ class Latch:
         self.cells_text = cells_text
         self.folder = Path(folder)
         self.offsets = offsets
-        self.period = 1 / (SEED_RATIO * F_REF)
+        self.period = 1 / (LATCH_RATIO * F_REF)
         self.runs = 0
 
     def run(self, offsets):
@@ -699,24 +723,40 @@ def run_bench(corner, log):
     figures["pulse_width_ps"] = max(widths) * 1e12
     figures["pulse_share_n9"] = max(widths) * 9 * F_REF
 
-    # mismatch seeds
-    values = {}
+    # mismatch seeds, each with its latch balance shared by every ratio
+    values = {ratio: {} for ratio in RATIOS}
     for seed in SEEDS:
         offsets = detection_offsets(cells_text, seed)
         latch = Latch(corner, cells_text, folder / f"latch_seed{seed}", offsets)
         balance = latch.balance_threshold(zero, zero - offset, SEED_TRIALS)
-        edges = path_run(corner, cells_text, states[SEED_RATIO], folder / f"path_seed{seed}",
-                         offsets)
-        values[seed] = misalignment(edges["crossing"], edges["centre"], edges["divided"],
-                                    edges["replica"], balance)
-        log(f"seed {seed}: misalignment {values[seed] * 1e12:+.3f} ps, latch balance "
-            f"{balance * 1e12:+.3f} ps")
-    seed, value = worst(values)
+        for ratio in RATIOS:
+            edges = path_run(corner, cells_text, states[ratio],
+                             folder / f"path_seed{seed}_n{ratio}", offsets)
+            values[ratio][seed] = misalignment(edges["crossing"], edges["centre"],
+                                               edges["divided"], edges["replica"], balance)
+        log(f"seed {seed}: latch balance {balance * 1e12:+.3f} ps, misalignment "
+            + ", ".join(f"{values[ratio][seed] * 1e12:+.3f}" for ratio in RATIOS)
+            + " ps at N = " + ", ".join(str(ratio) for ratio in RATIOS))
+
+    ratio, per_ratio = worst_case(values)
+    for each in RATIOS:
+        seed, value = per_ratio[each]
+        figures[f"misalignment_worst_n{each}_ps"] = value * 1e12
+        figures[f"misalignment_worst_n{each}_seed"] = seed
+        log(f"N = {each}: worst seed {seed} at {value * 1e12:+.3f} ps, mean "
+            f"{np.mean(list(values[each].values())) * 1e12:+.3f} ps, sigma "
+            f"{spread(values[each].values()) * 1e12:.3f} ps")
+    seed, value = per_ratio[ratio]
     figures["misalignment_worst_ps"] = value * 1e12
-    figures["misalignment_worst_seed"] = seed
-    figures["misalignment_sigma_ps"] = spread(values.values()) * 1e12
-    figures["misalignment_mean_ps"] = float(np.mean(list(values.values()))) * 1e12
-    figures["spur_worst_dbc"] = model.spur_dbc(SEED_RATIO * F_REF, BETA_BOUND, value)
+    figures["worst_seed"] = seed
+    figures["worst_ratio"] = ratio
+    figures["misalignment_sigma_ps"] = spread(values[ratio].values()) * 1e12
+    figures["misalignment_mean_ps"] = float(np.mean(list(values[ratio].values()))) * 1e12
+    figures["spur_worst_dbc"] = model.spur_dbc(ratio * F_REF, BETA_BOUND, value)
+    figures["seed_table_drift"] = seed_table_drift(corner.name, seed)
+    if figures["seed_table_drift"]:
+        log(f"the seed table holds {WORST_SEED.get(corner.name)} at {corner.name}, this run "
+            f"found seed {seed}")
     return figures
 
 
@@ -732,7 +772,8 @@ def main(argv=None):
     try:
         corner = spice.bench_corner(args.corner, args.folder)
         log(f"schematic runs at {corner.name}; spur_worst_dbc is the model's spur for the "
-            f"worst seed at beta {BETA_BOUND}, without the sigma-delta's dither")
+            f"worst seed at its N and beta {BETA_BOUND}, without the sigma-delta's dither; "
+            f"the mean and sigma are over the seeds at that N")
         figures = run_bench(corner, log)
     except (spice.SimulationError, DetectorError, ValueError) as error:
         print(f"detector bench failed: {error}", file=sys.stderr)

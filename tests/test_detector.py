@@ -228,6 +228,67 @@ def test_worst_rejects_garbled_values():
         detector.worst({1: 1e-12, 2: float("nan")})
 
 
+def seed_grid(worst_ratio, worst_seed, worst_value):
+    values = {ratio: {seed: (0.1 * seed + 0.01 * ratio) * PS for seed in detector.SEEDS}
+              for ratio in detector.RATIOS}
+    values[worst_ratio][worst_seed] = worst_value
+    return values
+
+
+@pytest.mark.parametrize("ratio_order", [(6, 7, 8, 9), (9, 8, 7, 6)])
+@pytest.mark.parametrize("seed_order", [(1, 2, 3, 4, 5, 6, 7, 8), (8, 7, 6, 5, 4, 3, 2, 1)])
+def test_worst_case_over_ratios_and_seeds_in_any_order(ratio_order, seed_order):
+    values = seed_grid(6, 5, -4.0 * PS)
+    values[9][2] = 3.5 * PS
+    values[7][7] = -2.0 * PS
+    shuffled = {ratio: {seed: values[ratio][seed] for seed in seed_order}
+                for ratio in ratio_order}
+    ratio, per_ratio = detector.worst_case(shuffled)
+    assert ratio == 6
+    assert per_ratio[6] == (5, -4.0 * PS)
+    assert per_ratio[9] == (2, 3.5 * PS)
+    assert per_ratio[7] == (7, -2.0 * PS)
+    assert per_ratio[8] == (8, pytest.approx(0.88 * PS))
+
+
+def test_worst_case_takes_the_later_ratio_when_it_is_larger():
+    values = seed_grid(9, 3, 4.5 * PS)
+    values[6][1] = -4.4 * PS
+    assert detector.worst_case(values)[0] == 9
+    values[6][1] = -4.6 * PS
+    assert detector.worst_case(values)[0] == 6
+
+
+def test_worst_case_fails_on_a_missing_ratio_or_seed():
+    values = seed_grid(8, 1, 1.0 * PS)
+    del values[7]
+    with pytest.raises(ValueError, match="no values at N = 7"):
+        detector.worst_case(values)
+    values = seed_grid(8, 1, 1.0 * PS)
+    del values[9][4]
+    with pytest.raises(ValueError, match="seed 4 at N = 9"):
+        detector.worst_case(values)
+    values = seed_grid(8, 1, 1.0 * PS)
+    values[6][2] = float("nan")
+    with pytest.raises(ValueError, match="not finite"):
+        detector.worst_case(values)
+
+
+def test_seed_table_drift():
+    table = {"tt": 8, "ss_hot": 3, "ff_cold": 6}
+    assert detector.seed_table_drift("ss_hot", 3, table) == 0
+    assert detector.seed_table_drift("ss_hot", 8, table) == 1
+    assert detector.seed_table_drift("tt", 3, table) == 1
+    assert detector.seed_table_drift("nocorner", 3, table) == 1
+    with pytest.raises(ValueError, match="whole number"):
+        detector.seed_table_drift("tt", "8", table)
+
+
+def test_seed_table_covers_the_locked_corners_with_bench_seeds():
+    assert set(detector.WORST_SEED) == {"tt", "ss_hot", "ff_cold"}
+    assert all(seed in detector.SEEDS for seed in detector.WORST_SEED.values())
+
+
 def test_spread_is_the_sample_sigma():
     assert detector.spread([1.0, 2.0, 3.0, 4.0]) == pytest.approx(1.2909944)
     with pytest.raises(ValueError, match="at least 2"):
