@@ -124,11 +124,8 @@ crossings: $(PACKAGES)
 pn-check: $(PACKAGES)
 	$(PYTHON) -m pavett.pn_check --corner ss_hot --folder build/pn_check
 
-# lock run with the detector bench's worst detection-path seed at each corner, two at a time,
-# tabled in build/lock_mismatch/table.md
-LOCK_SEED_tt := 8
-LOCK_SEED_ss_hot := 3
-LOCK_SEED_ff_cold := 6
+# lock run with the detector bench's worst detection-path seed at each corner (WORST_SEED of
+# pavett/detector.py), two at a time, tabled in build/lock_mismatch/table.md
 
 lock-mismatch: $(PACKAGES)
 	mkdir -p build/lock_mismatch
@@ -138,7 +135,8 @@ lock-mismatch: $(PACKAGES)
 
 lock-mismatch-%:
 	rm -f build/lock_mismatch/$*/figures.json
-	$(PYTHON) -m pavett.bench lock --corner $* --seed $(LOCK_SEED_$*) --folder build/lock_mismatch \
+	seed=$$($(PYTHON) -c 'from pavett.detector import WORST_SEED; print(WORST_SEED["$*"])') && \
+	$(PYTHON) -m pavett.bench lock --corner $* --seed $$seed --folder build/lock_mismatch \
 	    > build/lock_mismatch/$*.log
 
 pending:
