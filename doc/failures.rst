@@ -261,6 +261,17 @@ Benches
   status register took 1 ps at each tick, so the gate-level reference ran at 2501 ps
   and the inject-state activity window held 200.08 cycles. The clock now subtracts
   the probe's time.
+- **Detection path judged at N = 8 only.** The detector bench ran its 8 seeds at
+  N = 8, while the path misaligns most at N = 6 at tt and ss_hot and at N = 9 at
+  ff_cold, where the ring edge and the pulse sit differently against the tap. Seed 1 at
+  ss_hot read +3.38 ps at N = 8 and +4.17 ps at N = 6. The seed table that the lock
+  run applies held seeds 8, 3 and 6 from the replica of commit d792c67, none of them
+  the present worst. Every seed now runs at N = 6 to 9 with one latch balance, the
+  row takes the worst of the 32, and ``detector_seed_table`` fails when the committed
+  table names another seed. The 8 seeds stay within 6 ps at every corner, so the
+  path was not resized. The margin is thin at ss_hot, N = 6: the 8 seeds give a mean
+  of +2.14 ps and a sigma of 1.58 ps, so three sigma reaches +6.9 ps, and the design
+  review's finding R14 reads +6.27 ps there from a seed outside these 8.
 
 Model
 -----

@@ -60,7 +60,8 @@ The figures below come from the run of `.ci/run` on a clean clone at commit 88f6
 | Detector offset with the replica path, N = 8 | | -4.11 ps | -6.28 ps | -3.02 ps | model bench, schematic |
 | Random jitter, 100 kHz to 200 MHz at 3.2 GHz (random_jitter, stretch) | at most 4 ps (stretch 3 ps) | | 0.47 ps | | jitter, estimate from ISF and .noise through the model |
 | Free-running ring at 1 MHz, locked output at 10 MHz | | | -90.0, -120.2 dBc/Hz | | jitter, estimate |
-| Detection-path misalignment, worst of 8 seeds (detector_misalignment, own row) | -6 to 6 ps | +2.39 ps | +3.38 ps | +1.76 ps | detector, schematic |
+| Detection-path misalignment, worst of 8 seeds and N = 6 to 9 (detector_misalignment, own row) | -6 to 6 ps | +3.12 ps (seed 1, N = 6) | +4.17 ps (seed 1, N = 6) | +1.79 ps (seed 1, N = 9) | detector, schematic, run at commit 36b0e25 |
+| Seed table of the lock run against the detector bench's worst seed (detector_seed_table, own row) | at most 0 | 0 | 0 | 0 | detector, schematic, run at commit 36b0e25 |
 | Latch hysteresis, pulse share at N = 9 (detector_hysteresis, pulse_share, own rows) | 0.25 ps, 0.35 | 0.0004 ps, 0.130 | 0.0051 ps, 0.180 | 0.0001 ps, 0.098 | detector, schematic |
 | Divider count and ratio errors over the ring's range (divider_count, divider_ratio, own rows) | 0 | 0, 0 | 0, 0 | 0, 0 | divider, schematic |
 | Start from the latched state, worst of bands 0, 32, 63 (ring_start, own row) | at most 5 ns | 1.61 ns | 2.92 ns | 0.88 ns | startup, schematic |
@@ -84,6 +85,17 @@ On a machine with the tools listed under Running, two commands do the main work.
 ### Margins
 
 The jitter-transfer bandwidth at ss_hot, N = 7 (39.8 MHz) is the row with the least margin. It rose from 38.1 MHz when the detection path was re-centred, because the detector offset at ss_hot moved from -4.1 to -6.3 ps and the injection now works further from the centre of its response. A pulse width that tracks the ring period is the change the plan keeps for this. The model comparison at ss_hot (18.3%) is next: the model's first error after the step is about 3 ps larger than the transistors', at every run at that corner. The static phase error is well inside its limit because the preset puts the run at the loop's balance, and the lock run's 56 cycles end with early taking both values at every corner. In the routed logic the slow corner's setup slack is +13 ps, on the status read path from the state register to `bus_rdata`, and the fast corner's hold slack +21 ps, the flow's own hold margin. The loop filter's hidden integrator bits, the two-band history and the lock-age counter took the logic from 335 to 414 um2 and the setup slack from +38 to +13 ps. The first routed run missed setup by 530 ps from `early` until the loop filter formed its next states ahead (`doc/failures.rst`).
+
+The detection path misaligns most at N = 6 at tt and ss_hot and at N = 9 at ff_cold, so the detector bench runs each of its 8 seeds at N = 6 to 9. Each seed's latch balance is searched once, with the latch clocked at 3.2 GHz, and used at every ratio, because the latch sees only the div_clk and replica edges, whose shape does not depend on N. The ring fit and the nominal preruns are shared by the seeds, and only the path run is repeated for each seed and ratio. Seed 1 is the worst at every corner. At ss_hot, N = 6 the 8 seeds give a mean of +2.14 ps and a sigma of 1.58 ps, so the margin to 6 ps is thin there (`doc/failures.rst`). Worst seed at each N (schematic, `signoff sim signoff/pavett.toml detector --corner tt,ss_hot,ff_cold` at commit 36b0e25, 4.6, 4.1 and 4.7 CPU minutes):
+
+| N | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| 6 | +3.12 ps (seed 1) | +4.17 ps (seed 1) | +1.48 ps (seed 6) |
+| 7 | +2.72 ps (seed 1) | +3.77 ps (seed 1) | +1.64 ps (seed 6) |
+| 8 | +2.39 ps (seed 1) | +3.38 ps (seed 1) | +1.76 ps (seed 6) |
+| 9 | +2.25 ps (seed 1) | +3.26 ps (seed 1) | +1.79 ps (seed 1) |
+
+At ff_cold, N = 9 seed 6 reads +1.78 ps, 0.01 ps under seed 1 and below the bench's resolution of about 0.06 ps, so a small change to the path can move that corner's worst seed, and `detector_seed_table` then asks for the table to follow.
 
 Random jitter at ss_hot is estimated at 0.47 ps against 4 ps. The free-running ring reaches -90.0 dBc/Hz at 1 MHz, set by the inverters and then the keepers, and injection with beta = 0.366 (29.5 MHz) holds the locked output near -120 dBc/Hz inside its bandwidth. The noise rests on BSIM-CMG's default noise parameters, because ASAP7's model cards set none (`doc/jitter.rst`). `make pn-check` compared the ISF method with a ring transient carrying seeded white noise currents at ss_hot: at 1 MHz the two agree within 0.14 dB (transient -69.13 dBc/Hz ±0.71 dB at 100 times the device level, ISF -69.27 dBc/Hz, `doc/phase_noise_check.rst`).
 
@@ -117,7 +129,7 @@ The ring slows by 0.4 to 1.2%, and the lock run, the model and the jitter estima
 
 ### Other runs
 
-`make lock-mismatch` runs the lock bench with the detector bench's worst detection-path seed at each corner (seeds 8, 3 and 6, found on the replica of commit d792c67). They ran before the model comparison restarted at the step window, tt on the replica of commit d792c67 and ss_hot and ff_cold on the present one: held 50, 53 and 41 cycles, phase error -0.45, -0.13 and -0.28 ps, spur -56.9, -54.1 and -53.4 dBc, early both ways at every corner. The model agreement was 14.3%, 19.4% and 22.3%. At 22.3% the ff_cold run missed, because the model took the seedless detector offset, 1.7 ps from the seeded balance. The bench's locked-offset and injection decks now carry the seed too, and ff_cold with seed 6 was run again with the comparison restarting at the step window: model agreement 9.84%, held 38 cycles, phase error -0.035 ps, spur -51.2 dBc, early both ways (schematic, `python3 -m pavett.bench lock --corner ff_cold --seed 6`, 32 CPU minutes). tt and ss_hot were not run again.
+`make lock-mismatch` runs the lock bench with the detector bench's worst detection-path seed at each corner, as `WORST_SEED` in `pavett/detector.py` names it. The runs below took seeds 8, 3 and 6, found at N = 8 on the replica of commit d792c67; the table now holds seed 1 at every corner, and the lock runs have not been repeated with it. They ran before the model comparison restarted at the step window, tt on the replica of commit d792c67 and ss_hot and ff_cold on the present one: held 50, 53 and 41 cycles, phase error -0.45, -0.13 and -0.28 ps, spur -56.9, -54.1 and -53.4 dBc, early both ways at every corner. The model agreement was 14.3%, 19.4% and 22.3%. At 22.3% the ff_cold run missed, because the model took the seedless detector offset, 1.7 ps from the seeded balance. The bench's locked-offset and injection decks now carry the seed too, and ff_cold with seed 6 was run again with the comparison restarting at the step window: model agreement 9.84%, held 38 cycles, phase error -0.035 ps, spur -51.2 dBc, early both ways (schematic, `python3 -m pavett.bench lock --corner ff_cold --seed 6`, 32 CPU minutes). tt and ss_hot were not run again.
 
 `make dnl-seeds` ran 30 mismatch seeds at tt (schematic, commit e6fd820, ring unchanged since): the worst DNL is 0.131 LSB (seed 13, step 59 to 60), with no reversal, in 112 CPU minutes. `make divider-long` ran a continuous count of three 80 ns windows at ss_hot and ff_cold on the divider with static upper stages: 0 of 6 reads wrong at each, where the all-dynamic chain read 4 of 6 wrong at ss_hot.
 
@@ -158,7 +170,7 @@ The routed control logic (414 um2 of cells) is drawn by `tools/plot_layout.py` f
 
 `signoff` is the sign-off command this project needs (it is installed on the project's machines, `signoff help`). `signoff run signoff/pavett.toml` runs every bench at the corners of the specification and holds each figure to its limit. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every row that is not met and every part of the specification that is not built yet, each with its reason.
 
-The configuration is `signoff/pavett.toml`. It includes `signoff/pavett.limits.toml`, which is an exact copy of the locked limits, and reads the wire load `{cwire}` from the file named by its variable `wireload`: `circuits/wireload.sp` (0.15 fF) by default, `circuits/wireload_doubled.sp` (0.30 fF) for the doubled-wire run. The configuration adds rows of the project's own: `lock_balance` (early takes both values at the end of the lock run), `divider_count` and `divider_ratio` (the divider over the ring's whole range), `ring_start` and `ring_started` (the ring's start from the latched common-mode state), `detector_misalignment`, `detector_hysteresis` and `pulse_share` (the detection path under mismatch, the latch's memory of its last decision and the pulse width at N = 9), and `gate_level_bench`, `gate_level_reset` and `gate_level_cases` (the logic bench and the reset test on the routed netlist).
+The configuration is `signoff/pavett.toml`. It includes `signoff/pavett.limits.toml`, which is an exact copy of the locked limits, and reads the wire load `{cwire}` from the file named by its variable `wireload`: `circuits/wireload.sp` (0.15 fF) by default, `circuits/wireload_doubled.sp` (0.30 fF) for the doubled-wire run. The configuration adds rows of the project's own: `lock_balance` (early takes both values at the end of the lock run), `divider_count` and `divider_ratio` (the divider over the ring's whole range), `ring_start` and `ring_started` (the ring's start from the latched common-mode state), `detector_misalignment`, `detector_seed_table`, `detector_hysteresis` and `pulse_share` (the detection path under mismatch, the lock run's seed against the detector bench's worst, the latch's memory of its last decision and the pulse width at N = 9), and `gate_level_bench`, `gate_level_reset` and `gate_level_cases` (the logic bench and the reset test on the routed netlist).
 
 Four planted faults check that the benches catch a designer's slip. Each is a patch in `tests/faults/` that signoff applies to a copy of the project:
 
@@ -181,7 +193,7 @@ Each bench is a Python command that signoff runs at tt, ss_hot and ff_cold throu
 | divider | `python3 -m pavett.divider_bench` | the ten-bit ring-cycle count of each window and the ratio on the real ring at band 0, fine 0 and band 63, fine 63 |
 | startup | `python3 -m pavett.startup` | the ring from the latched state (11, 00, 11, 00) at bands 0, 32 and 63 |
 | model | `python3 -m pavett.model_bench` | the ring table, the injection response at N = 6, 8 and 9, the detector offset and the divider timing, then the hold range at N = 6 to 9, the drift of the committed corner file, the logic around the model for cold start and relock at N = 6 to 9 from the nominal ring and from the worst search residue with three seeds, and the two bandwidth sweeps |
-| detector | `python3 -m pavett.detector` | latch offset and hysteresis, then the settled misalignment of the detection path under 8 fixed mismatch seeds |
+| detector | `python3 -m pavett.detector` | latch offset and hysteresis, then the settled misalignment of the detection path under 8 fixed mismatch seeds at N = 6 to 9, and the worst seed against the committed seed table |
 | jitter | `python3 -m pavett.jitter` | at ss_hot only: the ring at 3.2 GHz, its impulse sensitivity function from 32 charge kicks, .noise at 24 bias points through the cycle, beta at N = 8, and the model's s-ILPLL expression integrated from 100 kHz to 200 MHz (`doc/jitter.rst`) |
 | logic | `python3 -m pavett.logic_bench` | the cocotb logic bench around the model and the reset test (no corners) |
 | flow | `python3 -m pavett.flow` | the logic through the kit's stock OpenROAD flow (synthesis at the slow corner, repair at slow and fast with a 5% derate, 400 MHz), timing and power of the routed design with its extracted parasitics, and the reset test and the 16 logic-bench cases on the routed netlist in Icarus (no corners, `doc/flow.rst`) |
