@@ -39,6 +39,7 @@ PRE_SKEW = 10e-12           # skew of the decisions ahead of each trial
 STRIDE = 0.5e-12            # first step of the threshold search
 NOMINAL_RUN = (2, 8)        # decisions ahead of each trial, and trials: about 0.01 ps
 SEED_TRIALS = 5             # about 0.06 ps
+SEED_RESOLUTION = 0.1e-12   # seeds closer than this are the same worst
 
 DETECTION_CELLS = ("injgen", "ring", "divider", "retime", "bbpd")
 INJECTED = ("xring.pos0", "xring.neg0")
@@ -276,11 +277,24 @@ def worst_case(values, ratios=RATIOS, seeds=SEEDS):
     return ratio, per_ratio
 
 
-def seed_table_drift(corner_name, seed, table=WORST_SEED):
-    """0 when the table holds seed for the corner, 1 when it holds another seed or none."""
-    if isinstance(seed, bool) or not isinstance(seed, (int, np.integer)):
-        raise ValueError(f"seed must be a whole number, got {seed!r}")
-    return 0 if table.get(corner_name) == seed else 1
+def seed_table_drift(corner_name, values, table=WORST_SEED, resolution=SEED_RESOLUTION):
+    """0 when the table's seed for the corner is the worst of {ratio: {seed: value}}, 1 otherwise.
+
+    A seed within resolution of the worst counts as the worst, because two seeds that close
+    swap places on a change smaller than the threshold search resolves.
+    """
+    seed = table.get(corner_name)
+    if seed is None:
+        return 1
+    magnitudes = {}
+    for ratio, by_seed in values.items():
+        for each, value in by_seed.items():
+            if not np.isfinite(value):
+                raise ValueError(f"value of seed {each} at N = {ratio} is not finite")
+            magnitudes[each] = max(magnitudes.get(each, 0.0), abs(value))
+    if seed not in magnitudes:
+        raise ValueError(f"no value for the table's seed {seed}")
+    return 0 if max(magnitudes.values()) - magnitudes[seed] <= resolution else 1
 
 
 def spread(values):
@@ -753,7 +767,7 @@ def run_bench(corner, log):
     figures["misalignment_sigma_ps"] = spread(values[ratio].values()) * 1e12
     figures["misalignment_mean_ps"] = float(np.mean(list(values[ratio].values()))) * 1e12
     figures["spur_worst_dbc"] = model.spur_dbc(ratio * F_REF, BETA_BOUND, value)
-    figures["seed_table_drift"] = seed_table_drift(corner.name, seed)
+    figures["seed_table_drift"] = seed_table_drift(corner.name, values)
     if figures["seed_table_drift"]:
         log(f"the seed table holds {WORST_SEED.get(corner.name)} at {corner.name}, this run "
             f"found seed {seed}")

@@ -276,12 +276,30 @@ def test_worst_case_fails_on_a_missing_ratio_or_seed():
 
 def test_seed_table_drift():
     table = {"tt": 8, "ss_hot": 3, "ff_cold": 6}
-    assert detector.seed_table_drift("ss_hot", 3, table) == 0
-    assert detector.seed_table_drift("ss_hot", 8, table) == 1
-    assert detector.seed_table_drift("tt", 3, table) == 1
-    assert detector.seed_table_drift("nocorner", 3, table) == 1
-    with pytest.raises(ValueError, match="whole number"):
-        detector.seed_table_drift("tt", "8", table)
+    values = {6: {3: 4.0e-12, 8: -2.0e-12}, 9: {3: 1.0e-12, 8: 3.5e-12}}
+    assert detector.seed_table_drift("ss_hot", values, table) == 0
+    assert detector.seed_table_drift("tt", values, table) == 1
+    assert detector.seed_table_drift("nocorner", values, table) == 1
+    swapped = {6: {3: -2.0e-12, 8: 4.0e-12}, 9: {3: 3.5e-12, 8: 1.0e-12}}
+    assert detector.seed_table_drift("ss_hot", swapped, table) == 1
+    assert detector.seed_table_drift("tt", swapped, table) == 0
+    negative = {6: {3: -4.0e-12, 8: 3.0e-12}}
+    assert detector.seed_table_drift("ss_hot", negative, table) == 0
+
+
+def test_seed_table_drift_takes_a_seed_within_resolution_as_the_worst():
+    table = {"ff_cold": 1}
+    close = {9: {1: 1.79e-12, 6: 1.80e-12}}
+    apart = {9: {1: 1.79e-12, 6: 1.95e-12}}
+    assert detector.seed_table_drift("ff_cold", close, table) == 0
+    assert detector.seed_table_drift("ff_cold", apart, table) == 1
+
+
+def test_seed_table_drift_fails_without_the_table_seed_or_on_a_garbled_value():
+    with pytest.raises(ValueError, match="table's seed 3"):
+        detector.seed_table_drift("ss_hot", {6: {8: 1e-12}}, {"ss_hot": 3})
+    with pytest.raises(ValueError, match="not finite"):
+        detector.seed_table_drift("ss_hot", {6: {3: float("nan")}}, {"ss_hot": 3})
 
 
 def test_seed_table_covers_the_locked_corners_with_bench_seeds():
