@@ -7,23 +7,18 @@ module lock_top #(
   parameter logic [5:0] FINE     = 6'd32,
   parameter int         FRACTION = 0,          // fraction of a fine unit, FRAC = 10 bits
   parameter int         N        = 8,
-  parameter int         KP_HIGH  = 2,
-  parameter int         KP_LOW   = 1,
-  parameter int         KI_HIGH  = 7,
-  parameter int         KI_LOW   = 6,          // inject gear, 1/128 of a fine unit a cycle
   parameter int         RELEASE_PS = 2500      // end of the divider reset
 ) (
   input  logic [11:0] in,          // {ref_clk, early, cnt[9:0]}
-  output logic [31:0] out_high,    // out[73:42]
-  output logic [31:0] out_middle,  // out[41:10]
-  output logic [9:0]  out_low      // out[9:0]
+  output logic [31:0] out_high,    // out[75:44]
+  output logic [31:0] out_middle,  // out[43:12]
+  output logic [11:0] out_low      // out[11:0]
 );
 
   localparam logic [2:0] INJECT   = 3'd4;
   localparam int         WRITE_PS = 300;
 
   localparam logic [2:0] RATIO_ADDR    = 3'd0;
-  localparam logic [2:0] GEARS_ADDR    = 3'd1;
   localparam logic [2:0] CONTROL_ADDR  = 3'd2;
   localparam logic [2:0] MANUAL_ADDR   = 3'd3;
   localparam logic [2:0] FRACTION_ADDR = 3'd4;
@@ -41,12 +36,16 @@ module lock_top #(
   logic [1:0]  n_sel;
   logic        div_rst;
   logic        cnt_en;
+  logic        lock;
+  logic        lol;
 
   // PRESET WRITES
   // The control top moves on falling ref_clk edges, but the reference stays low until its
   // first edge well after the preset, so the writes get their own clock. The clock is handed
-  // to ref_clk only while both are low, which leaves no spurious edge. Two idle clocks, five
+  // to ref_clk only while both are low, which leaves no spurious edge. Two idle clocks, four
   // writes and the clock that ends the divider reset fit in RELEASE_PS at WRITE_PS = 300.
+  // GEARS is not written, so the run has the product's reset gears. MANUAL.lock presets the
+  // lock qualifier, and the loss-of-lock rules judge every cycle from the first.
   logic        rst_n;
   logic        write_clk;
   logic        preset_done;
@@ -83,9 +82,8 @@ module lock_top #(
     idle();
     idle();
     write(RATIO_ADDR, 16'(N));
-    write(MANUAL_ADDR, {1'b0, INJECT, FINE, BAND});
+    write(MANUAL_ADDR, {1'b1, INJECT, FINE, BAND});
     write(FRACTION_ADDR, 16'(FRACTION));
-    write(GEARS_ADDR, {2'b00, 4'(KI_LOW), 4'(KI_HIGH), 3'(KP_LOW), 3'(KP_HIGH)});
 
     // The state follows the enable write one clock later, and only then does div_rst fall,
     // so the write comes one clock ahead of the release.
@@ -114,14 +112,14 @@ module lock_top #(
     .n_sel     (n_sel),
     .div_rst   (div_rst),
     .cnt_en    (cnt_en),
-    .lock      (),
-    .lol       (),
+    .lock      (lock),
+    .lol       (lol),
     .cal_fail  ()
   );
 
   // OUTPUT VECTOR
   // Icarus under d_cosim hangs on a port wider than 32 bits, so the vector is split over
   // three ports, most significant first, in the order of the SPICE node list.
-  assign {out_high, out_middle, out_low} = {band, fine, inj_en, n_sel, div_rst, cnt_en};
+  assign {out_high, out_middle, out_low} = {band, fine, inj_en, n_sel, div_rst, cnt_en, lock, lol};
 
 endmodule

@@ -32,6 +32,7 @@ module ctrl_regs #(
   output logic [5:0]  manual_band,
   output logic [5:0]  manual_fine,
   output logic [2:0]  manual_state,
+  output logic        manual_lock,      // preset lock on entering the held state
   output logic [9:0]  fraction,
   output logic        ratio_written,    // valid write of RATIO, one cycle
   output logic        manual_written    // write of CONTROL, MANUAL or FRACTION, one cycle
@@ -47,12 +48,12 @@ module ctrl_regs #(
   localparam logic [2:0] COUNT    = 3'd7;
 
   logic [13:0] gears;
-  logic [14:0] manual_word;
+  logic [15:0] manual_word;
   logic        ratio_valid;
   logic        ratio_error;
 
   assign {ki_low, ki_high, kp_low, kp_high} = gears;
-  assign {manual_state, manual_fine, manual_band} = manual_word;
+  assign {manual_lock, manual_state, manual_fine, manual_band} = manual_word;
   assign ratio_valid = bus_wdata[15:4] == '0 && bus_wdata[3:0] >= 4'd6 && bus_wdata[3:0] <= 4'd9;
 
   // WRITES
@@ -63,7 +64,7 @@ module ctrl_regs #(
       enable         <= 1'b0;
       manual         <= 1'b0;
       inject_allowed <= 1'b1;
-      manual_word    <= {3'd0, 6'd32, 6'd32};
+      manual_word    <= {1'b0, 3'd0, 6'd32, 6'd32};
       fraction       <= '0;
       ratio_error    <= 1'b0;
       ratio_written  <= 1'b0;
@@ -89,7 +90,7 @@ module ctrl_regs #(
             manual_written <= 1'b1;
           end
           MANUAL: begin
-            manual_word    <= bus_wdata[14:0];
+            manual_word    <= bus_wdata;
             manual_written <= 1'b1;
           end
           FRACTION: begin
@@ -108,7 +109,7 @@ module ctrl_regs #(
       RATIO:    bus_rdata = {12'd0, ratio};
       GEARS:    bus_rdata = {2'd0, gears};
       CONTROL:  bus_rdata = {13'd0, inject_allowed, manual, enable};
-      MANUAL:   bus_rdata = {1'b0, manual_word};
+      MANUAL:   bus_rdata = manual_word;
       FRACTION: bus_rdata = {6'd0, fraction};
       STATUS:   bus_rdata = {4'd0, handovers, 1'b0, ratio_error, cal_fail, lol, lock, state};
       CODES:    bus_rdata = {4'd0, fine_code, band};

@@ -67,6 +67,7 @@ module ctrl_top (
   logic [5:0] manual_band;
   logic [5:0] manual_fine;
   logic [2:0] manual_state;
+  logic       manual_lock;
   logic [9:0] fraction;
   logic       ratio_written;
   logic       manual_written;
@@ -104,6 +105,7 @@ module ctrl_top (
     .manual_band    (manual_band),
     .manual_fine    (manual_fine),
     .manual_state   (manual_state),
+    .manual_lock    (manual_lock),
     .fraction       (fraction),
     .ratio_written  (ratio_written),
     .manual_written (manual_written)
@@ -206,6 +208,7 @@ module ctrl_top (
   logic keep;
   logic stay;
   logic qualify;
+  logic preset_lock;
   logic lost;
 
   // Band 0 and band 63 have no band step beyond an end code, so lock may qualify
@@ -220,6 +223,7 @@ module ctrl_top (
     .stay          (stay),
     .inject        (filter_inject),
     .qualify       (qualify),
+    .preset        (preset_lock),
     .fine_ok       ((!at_low || band == 6'd0) && (!at_high || band == 6'd63)),
     .ratio         (ratio),
     .decision      (early_q),
@@ -246,6 +250,7 @@ module ctrl_top (
     .manual            (manual),
     .inject_allowed    (inject_allowed),
     .manual_state      (manual_state),
+    .manual_lock       (manual_lock),
     .manual_band       (manual_band),
     .manual_fine       (manual_fine),
     .fraction          (fraction),
@@ -278,6 +283,7 @@ module ctrl_top (
     .keep              (keep),
     .stay              (stay),
     .qualify           (qualify),
+    .preset_lock       (preset_lock),
     .window_run        (window_run),
     .window_chain      (window_chain),
     .window_restart    (window_restart),

@@ -15,6 +15,7 @@ module lock_detect #(
   input  logic       stay,          // and still may after this edge
   input  logic       inject,        // inject: the ring-cycle rule applies once locked
   input  logic       qualify,       // the state in which lock may be set
+  input  logic       preset,        // set lock now, the first window counted
   input  logic       fine_ok,       // fine code clear of both ends
   input  logic [3:0] ratio,
   input  logic       decision,      // early as sampled at the last edge
@@ -124,7 +125,13 @@ module lock_detect #(
       end
 
       // QUALIFICATION
-      if (qualify && fine_ok && !lock) begin
+      // A preset lock skips the entry rule, and in inject its ring-cycle total
+      // starts from the first window after the preset instead of the second.
+      if (preset && qualify && !lock) begin
+        lock      <= 1'b1;
+        qualified <= '0;
+        armed     <= inject;
+      end else if (qualify && fine_ok && !lock) begin
         if (int'(qualified) == QUALIFY_CYCLES - 1 && have_count) begin
           lock <= 1'b1;
         end else if (int'(qualified) < QUALIFY_CYCLES - 1) begin

@@ -12,6 +12,7 @@ module sequencer #(
   input  logic                manual,
   input  logic                inject_allowed,
   input  logic [2:0]          manual_state,
+  input  logic                manual_lock,
   input  logic [5:0]          manual_band,
   input  logic [5:0]          manual_fine,
   input  logic [9:0]          fraction,
@@ -47,6 +48,7 @@ module sequencer #(
   output logic                keep,
   output logic                stay,
   output logic                qualify,
+  output logic                preset_lock,
 
   output logic                window_run,
   output logic                window_chain,
@@ -93,6 +95,7 @@ module sequencer #(
   logic       changed;
   logic       decision_prev;
   logic       was_manual;
+  logic       lock_due;         // lock preset waits for the held state
   logic [2:0] kp_now;
   logic [3:0] ki_now;
   logic [3:0] shift_timer;
@@ -165,6 +168,11 @@ module sequencer #(
       filter_load_value = step_down ? integ + ONE_BAND : integ - ONE_BAND;
     end
   end
+
+  // A manual entry or write with MANUAL.lock set presets lock one edge after the
+  // held state is in place, because the detector clears lock in any other state.
+  // It is a single pulse, so the loss rules clear lock for good on a slip.
+  assign preset_lock  = lock_due;
 
   assign watch        = state == TRACK || state == INJECT;
   assign keep         = watch || (state == ACQUIRE && handing_over);
@@ -367,6 +375,7 @@ module sequencer #(
       changed       <= 1'b0;
       decision_prev <= 1'b0;
       was_manual    <= 1'b0;
+      lock_due      <= 1'b0;
       inj_en        <= 1'b0;
       div_rst       <= 1'b1;
       lol           <= 1'b0;
@@ -388,6 +397,7 @@ module sequencer #(
       changed       <= changed_next;
       decision_prev <= decision;
       was_manual    <= enable && manual;
+      lock_due      <= enable && manual && manual_lock && (manual_written || !was_manual);
       inj_en        <= state_next == INJECT && inject_allowed;
       div_rst       <= state_next == RESET || (state_next == ACQUIRE && int'(timer_next) < DIV_RESET_CYCLES);
       lol           <= lol_next;
