@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, detector, measure, model, ring, spice
+from . import characterise, cosim, detector, measure, model, ring, spice
 
 # LOOP SETTINGS
 F_REF = 400e6
@@ -18,22 +18,29 @@ N = 8
 N_SEL = N - 6
 F_TARGET = N * F_REF
 FRAC = 10
-KI = 3                      # inject integral step in fraction LSBs, 1/128 of a fine unit
-KI_LOW = 6                  # the ki_low code that gives it
-# Near a balance fraction of 1/2 the sigma-delta holds one pattern for many cycles, so the
-# bang-bang limit cycle is slow to recover from the step. The run gives it 20 cycles past the
-# compared response, of which the last LAST are judged.
-CYCLES = 56
-STEP_CYCLE = 20
-STEP = 20e-12               # 5 to 9 cycles to settle in the model, 40 ps saturates at ff_cold
+# The run writes no GEARS, so the logic keeps its reset gears, and the model's inject
+# integral takes the step of the same ki_low.
+GEARS = cosim.reset_gears()
+INJECT_STEP = round(cosim.inject_step_units(GEARS["ki_low"]) * (1 << FRAC))   # fraction LSBs
+START_ERROR = 50e-12
+PRESET_AWAY = 0.6           # fine units slower than the balance
+HELD_WINDOW = 3e-12         # about the run's final mean
+STEP = 10e-12
+# The step comes once the model's approach has stayed within the held window of its end for
+# STEP_MARGIN cycles, and the run goes on for AFTER_STEP cycles: up to 10 to settle and the
+# SPUR_CYCLES that the sideband search reads.
+STEP_EARLIEST = 14
+STEP_LATEST = 24
+STEP_MARGIN = 2
+AFTER_STEP = 26
+STEP_CYCLE = 20             # when no model chooses it
+CYCLES = STEP_CYCLE + AFTER_STEP
 RESPONSE = 16               # cycles of the step response compared with the model
 BEFORE = 4                  # cycles before the step whose mean is removed
 LAST = 8
-START_ERROR = 50e-12
-HELD_LIMIT = 25e-12
+SPUR_CYCLES = 16
 DIV_RESET = 2.5e-9          # enable write of the preset, which ends the divider reset
 MODEL_SEED = 1
-SETTLED = 2e-12             # model error band about its final mean that counts as settled
 PRESET_SETTLE = 1e-9        # ring settling after the preset codes arrive
 
 # BENCH ENVIRONMENT
@@ -51,7 +58,7 @@ FINES = [f"fine{k}" for k in range(63)]
 COUNT = ["cnt_ring"] + [f"cnt{k}" for k in range(9)]     # cnt[0] to cnt[9]
 CTRL_IN = ["ref_clk", "early"] + COUNT[::-1]
 CTRL_OUT = ([f"band{k}" for k in range(5, -1, -1)] + [f"fine{k}" for k in range(62, -1, -1)]
-            + ["inj_en", "n_sel1", "n_sel0", "div_rst", "cnt_en"])
+            + ["inj_en", "n_sel1", "n_sel0", "div_rst", "cnt_en", "lock", "lol"])
 CTRL_SOURCES = ["bench/lock_top.sv"] + [f"rtl/{name}.sv" for name in (
     "fine_decoder", "loop_filter", "count_window", "band_search", "lock_detect", "ctrl_regs",
     "sequencer", "ctrl_top")]
@@ -67,6 +74,17 @@ BBPD_REF = "xbbpd.rep_edge"
 OPTIONS = ".option method=trap rshunt=1e9"
 
 BEHAVIOURAL = Path(__file__).resolve().parent.parent / "bench/behavioural"
+
+
+@dataclass(frozen=True)
+class Plan:
+    step_cycle: int = STEP_CYCLE
+    cycles: int = CYCLES
+
+    def __post_init__(self):
+        if not 1 + BEFORE <= self.step_cycle <= self.cycles - max(RESPONSE, SPUR_CYCLES):
+            raise ValueError(f"a step at cycle {self.step_cycle} leaves no room in "
+                             f"{self.cycles} cycles")
 
 
 @dataclass
@@ -183,8 +201,8 @@ def find_codes(corner, folder, log, behavioural=(), cache=None):
     return Codes(band, fine, frac), unit
 
 
-def correct_preset(codes, unit, f_free, goal=F_TARGET):
-    """Move the fraction so that the loop's own ring runs at the goal frequency.
+def code_position(codes, unit, f_free, goal):
+    """Fine code, with its fraction, at which the loop's own ring runs at the goal frequency.
 
     f_free is the free-running frequency that the pre-run of the whole loop measures at the
     whole fine code, and unit is one fine unit as a share of N times the reference, from the
@@ -197,7 +215,12 @@ def correct_preset(codes, unit, f_free, goal=F_TARGET):
         raise ValueError(f"fine unit {unit} must be a positive share")
     below = F_TARGET * (1 + codes.frac * unit)
     per_unit = unit * F_TARGET / below
-    position = codes.fine + (1 - goal / f_free) / per_unit
+    return codes.fine + (1 - goal / f_free) / per_unit
+
+
+def correct_preset(codes, unit, f_free, goal=F_TARGET, away=0.0):
+    """Move the fraction so that the loop's own ring runs away fine units slower than the goal."""
+    position = code_position(codes, unit, f_free, goal) + away
     fine = min(max(int(math.floor(position)), 1), 61)
     frac = position - fine
     if not -0.05 <= frac <= 1.05:
@@ -207,10 +230,10 @@ def correct_preset(codes, unit, f_free, goal=F_TARGET):
 
 
 # CLOSED LOOP
-def reference_pwl(vdd, t_first, cycles):
+def reference_pwl(vdd, t_first, plan=Plan()):
     points = [(0.0, 0.0)]
-    for k in range(cycles):
-        rise = t_first + k * T_REF + (STEP if k >= STEP_CYCLE else 0.0)
+    for k in range(plan.cycles):
+        rise = t_first + k * T_REF + (STEP if k >= plan.step_cycle else 0.0)
         points += [(rise, 0.0), (rise + T_EDGE_REF, vdd),
                    (rise + T_REF / 2, vdd), (rise + T_REF / 2 + T_EDGE_REF, 0.0)]
     return " ".join(f"{t:.5e} {v:.4f}" for t, v in points)
@@ -219,7 +242,7 @@ def reference_pwl(vdd, t_first, cycles):
 def compile_ctrl(codes, folder):
     out = Path(folder) / "lock_top.vvp"
     parameters = {"BAND": codes.band, "FINE": codes.start >> FRAC,
-                  "FRACTION": codes.start & ((1 << FRAC) - 1), "N": N, "KI_LOW": KI_LOW,
+                  "FRACTION": codes.start & ((1 << FRAC) - 1), "N": N,
                   "RELEASE_PS": round(DIV_RESET * 1e12)}
     command = ["iverilog", "-g2012", "-o", str(out)]
     command += [f"-Plock_top.{name}={value}" for name, value in parameters.items()]
@@ -302,7 +325,7 @@ def run_loop(deck, folder, name, tstop, log):
 
 def loop_probes(codes):
     probes = ["v(ref_in)", "v(ref_clk)", "v(div_clk)", f"v(xloop.{BBPD_REF})", "v(early)",
-              "v(xloop.ph0)", "v(xloop.inj_pulse)", "v(clk_out)",
+              "v(xloop.ph0)", "v(xloop.inj_pulse)", "v(clk_out)", "v(lock)", "v(lol)",
               f"v(xloop.{INJECTED[0]})", f"v(xloop.{INJECTED[1]})"]
     probes += [f"v(fine{line})" for line in code_lines(codes)]
     probes += [f"i(v{name})" for name in SUPPLIES]
@@ -350,23 +373,43 @@ def prerun(corner, codes, ctrl, folder, behavioural, log, seed=None):
     return divided - START_ERROR - path, 1 / ring_period
 
 
-def analyse(corner, table, t_first, codes, log):
+def lock_high(t, lock, ref, half):
+    """Whether the lock output stays high through each cycle, from edge k to edge k+1."""
+    lock = np.asarray(lock, dtype=float)
+    high = np.zeros(len(ref) - 1, dtype=bool)
+    for k in range(high.size):
+        inside = (t > ref[k]) & (t <= ref[k + 1])
+        if not np.any(inside):
+            raise spice.SimulationError(f"no lock sample between reference edges {k} and {k + 1}")
+        high[k] = bool(np.min(lock[inside]) > half)
+    return high
+
+
+def analyse(corner, table, t_first, codes, log, plan=Plan()):
     t = table["time"]
     half = corner.vdd / 2
+    cycles, step_cycle = plan.cycles, plan.step_cycle
     ref = measure.crossings(t, probe(table, f"v(xloop.{BBPD_REF})"), half, "rise")
     div = measure.crossings(t, probe(table, "v(div_clk)"), half, "rise")
     ring = measure.crossings(t, probe(table, "v(xloop.ph0)"), half, "rise")
     ref = ref[ref > t_first]
-    if len(ref) < CYCLES:
+    if len(ref) < cycles:
         raise spice.SimulationError(f"only {len(ref)} reference edges reached the detector")
-    ref = ref[:CYCLES]
+    ref = ref[:cycles]
     errors = measure.phase_errors(ref, div, T_REF / 4)
-    flags = measure.held_flags(ref, div, ring, N, HELD_LIMIT)
 
-    # a divided clock with a second rising edge in a reference period is not held there
+    # HELD CYCLES
+    # A cycle is held when the product's lock output stays high through it, exactly N ring
+    # edges lie between its divided edges, no second divided edge falls in it, and the error
+    # at its end lies within HELD_WINDOW of the mean of the last LAST cycles.
+    final = measure.static_phase_error(errors, LAST)
+    counted = measure.held_flags(ref, div, ring, N, T_REF / 4)
     bounds = np.searchsorted(div, np.append(ref - T_REF / 2, ref[-1] + T_REF / 2))
     single = np.diff(bounds) == 1
-    flags &= single[:-1] & single[1:]
+    locked = lock_high(t, probe(table, "v(lock)"), ref, half)
+    near = np.abs(errors[1:] - final) <= HELD_WINDOW
+    flags = counted & single[:-1] & single[1:] & locked & near
+    lol = probe(table, "v(lol)")
 
     before = ring[ring < t_first]
     before = before[before > t_first - T_REF]
@@ -377,9 +420,13 @@ def analyse(corner, table, t_first, codes, log):
     last_div = earlier[-1]
     start_error = last_div + N * free_period - ref[0]
 
-    t0 = ref[CYCLES - LAST] - T_REF / 2
+    t0 = ref[cycles - LAST] - T_REF / 2
     t1 = t0 + LAST * T_REF
-    spur = measure.spur_dbc(t, probe(table, "v(clk_out)"), t0, t1, F_TARGET, F_REF)
+    clk_out = probe(table, "v(clk_out)")
+    spur = measure.spur_dbc(t, clk_out, t0, t1, F_TARGET, F_REF)
+    spur_start = ref[cycles - SPUR_CYCLES] - T_REF / 2
+    worst, worst_offset = measure.worst_sideband(t, clk_out, spur_start,
+                                                 spur_start + SPUR_CYCLES * T_REF, F_TARGET)
     powers = {name[4:]: measure.average_power(t, probe(table, f"i(v{name})"), corner.vdd, t0, t1)
               for name in SUPPLIES}
 
@@ -396,32 +443,37 @@ def analyse(corner, table, t_first, codes, log):
 
     # early as the logic samples it, at the falling edge of ref_clk
     falls = measure.crossings(t, probe(table, "v(ref_clk)"), half, "fall")
-    falls = falls[falls > ref[0]][:CYCLES]
+    falls = falls[falls > ref[0]][:cycles]
     early = np.interp(falls, t, probe(table, "v(early)")) > half
     # the code after each falling edge, once its bridges have settled
     fine_codes = read_codes(t, table, falls + T_REF / 4, codes, half)
     dither = fine_codes > codes.fine
 
-    response = step_response(errors)
+    response = step_response(errors, step_cycle)
     record = {"t_first": t_first, "reference_edges": ref.tolist(), "errors": errors.tolist(),
               "held": flags.tolist(), "early": early.tolist(),
               "response": response.tolist(), "dither": dither.tolist(),
               "fine_codes": fine_codes.tolist(),
-              "fine_line": codes.fine, "window": [t0, t1], "step": STEP, "step_cycle": STEP_CYCLE}
+              "fine_line": codes.fine, "window": [t0, t1], "step": STEP, "step_cycle": step_cycle,
+              "lock": locked.tolist(), "spur_window": [spur_start, spur_start + SPUR_CYCLES * T_REF]}
     figures = {
         "held_cycles": measure.held_at_end(flags),
+        "lock_low_cycles": int(np.sum(~locked)),
+        "lol_end": int(lol[-1] > half),
         "extra_divided_edges": int(np.sum(np.maximum(np.diff(bounds) - 1, 0))),
         "start_error_ps": start_error * 1e12,
         "first_error_ps": errors[0] * 1e12,
         "phase_error_ps": abs(measure.static_phase_error(errors, LAST)) * 1e12,
         "phase_error_signed_ps": measure.static_phase_error(errors, LAST) * 1e12,
         "spur_dbc": spur,
+        "spur_worst_dbc": worst,
+        "spur_worst_offset_mhz": worst_offset / 1e6,
         "power_mw": sum(powers.values()) * 1e3,
         "pulse_width_ps": float(np.mean(widths[(centres > t0) & (centres < t1)])) * 1e12,
         "epsilon_ps": float(np.mean(offsets)) * 1e12,
         "early_share_last": float(np.mean(early[-LAST:])),
         "early_both": measure.both_values(early, LAST),
-        "early_after_step_share": measure.signed_share(early[STEP_CYCLE:STEP_CYCLE + 4]),
+        "early_after_step_share": measure.signed_share(early[step_cycle:step_cycle + 4]),
         "fine_high_share": float(np.mean(dither)),
         "band": codes.band,
         "fine_start": codes.fine + codes.frac,
@@ -429,6 +481,7 @@ def analyse(corner, table, t_first, codes, log):
     figures.update({f"power_{name}_mw": value * 1e3 + 0.0 for name, value in powers.items()})
     log("cycle errors (ps): " + " ".join(f"{e * 1e12:.1f}" for e in errors))
     log("held flags: " + "".join("1" if f else "0" for f in flags))
+    log("lock high: " + "".join("1" if f else "0" for f in locked))
     log("early at the falling edges: " + "".join("1" if e else "0" for e in early))
     log(f"fine line {codes.fine} a quarter period later: " + "".join("1" if d else "0" for d in dither))
     log("step response (ps, pre-step mean removed): "
@@ -436,15 +489,15 @@ def analyse(corner, table, t_first, codes, log):
     return figures, record
 
 
-def step_response(errors):
+def step_response(errors, step_cycle=STEP_CYCLE):
     """Errors of the RESPONSE cycles from the step on, less the mean of the BEFORE cycles ahead of it."""
     errors = np.asarray(errors, dtype=float)
-    if errors.ndim != 1 or errors.size < STEP_CYCLE + RESPONSE:
-        raise ValueError(f"{errors.size} cycle errors, {STEP_CYCLE + RESPONSE} are needed")
-    span = errors[STEP_CYCLE - BEFORE:STEP_CYCLE + RESPONSE]
+    if errors.ndim != 1 or errors.size < step_cycle + RESPONSE:
+        raise ValueError(f"{errors.size} cycle errors, {step_cycle + RESPONSE} are needed")
+    span = errors[step_cycle - BEFORE:step_cycle + RESPONSE]
     if np.any(np.isnan(span)):
         raise ValueError("an unpaired edge (NaN) lies in the step response")
-    return errors[STEP_CYCLE:STEP_CYCLE + RESPONSE] - np.mean(errors[STEP_CYCLE - BEFORE:STEP_CYCLE])
+    return errors[step_cycle:step_cycle + RESPONSE] - np.mean(errors[step_cycle - BEFORE:step_cycle])
 
 
 # MODEL
@@ -457,9 +510,8 @@ class InjectGear:
         self.code = codes.fine
 
     def update(self, early):
-        step = 1 << KI
         top = (64 << FRAC) - 1
-        self.integ = min(self.integ + step, top) if early else max(self.integ - step, 0)
+        self.integ = min(self.integ + INJECT_STEP, top) if early else max(self.integ - INJECT_STEP, 0)
         total = self.accumulator + (self.integ & ((1 << FRAC) - 1))
         self.accumulator = total & ((1 << FRAC) - 1)
         self.code = min((self.integ >> FRAC) + (total >> FRAC), 63)
@@ -492,7 +544,7 @@ def model_params(corner, codes, unit, f_free, searched, injection, locked):
         "injection": {key: injection[key] for key in keys},
         "detector_offset_s": locked["detector_offset_s"],
         # no count window opens in the comparison, so the hold time never acts
-        "count_hold_s": CYCLES * T_REF,
+        "count_hold_s": (STEP_LATEST + AFTER_STEP) * T_REF,
         "divider_latency_s": locked["divider_latency_s"],
         "pulse_delay_s": injection["pulse_delay_s"],
     }
@@ -510,24 +562,19 @@ def balance_frequency(params):
     return N / (T_REF + correction)
 
 
-def model_errors(params, codes, start_error, fine_codes=None, measured=None):
+def model_errors(params, codes, start_error, fine_codes=None, plan=Plan(), step=STEP):
     """Detector-input error of each cycle of the model loop, with the run's start error and step.
 
     Without fine_codes the inject gear closes the loop. With them, the code after each falling
     reference edge of the transistor run is replayed, so that the comparison holds the ring
-    and the injection to account rather than the phase of the sigma-delta's pattern. With the
-    run's measured errors, the model restarts from the run's error at the first cycle of the
-    comparison window, so the window holds the step response and not what is left of the
-    approach from the start error.
+    and the injection to account rather than the phase of the sigma-delta's pattern. The model
+    runs the whole response from the start error, and is never restarted from the run.
     The error of a cycle is the one that its decision sees, before that cycle's injection.
     """
     loop = model.Loop(params, n=N, seed=MODEL_SEED)
     gear = InjectGear(codes)
-    if fine_codes is not None and len(fine_codes) < CYCLES:
-        raise ValueError(f"{len(fine_codes)} fine codes to replay, {CYCLES} are needed")
-    restart = STEP_CYCLE - BEFORE
-    if measured is not None and (len(measured) <= restart or not math.isfinite(measured[restart])):
-        raise ValueError(f"no measured error at cycle {restart} to restart the model from")
+    if fine_codes is not None and len(fine_codes) < plan.cycles:
+        raise ValueError(f"{len(fine_codes)} fine codes to replay, {plan.cycles} are needed")
 
     def period(code):
         return 1 / params.ring_hz(codes.band, int(code))
@@ -535,18 +582,12 @@ def model_errors(params, codes, start_error, fine_codes=None, measured=None):
     loop.error_s = start_error - (N * period(codes.fine) - T_REF)
     halves = (codes.fine, codes.fine)
     errors = []
-    for k in range(CYCLES):
+    for k in range(plan.cycles):
         # the code changes at the falling edge, so each half period has its own
         mean = (period(halves[0]) + period(halves[1])) / 2
         loop.scale_frequency(period(halves[1]) / mean / loop.scale)
-        if k == STEP_CYCLE:
-            loop.delay_reference(STEP)
-        if measured is not None and k == restart:
-            # the drift before injection does not depend on the error, so one trial cycle
-            # gives the shift that puts this cycle's error on the measured one
-            trial = copy.deepcopy(loop)
-            trial.cycle(codes.band, int(halves[1]), 1, 0, 0, N_SEL)
-            loop.error_s += measured[k] - (trial.error_s + trial.correction)
+        if k == plan.step_cycle:
+            loop.delay_reference(step)
         early, _ = loop.cycle(codes.band, int(halves[1]), 1, 0, 0, N_SEL)
         errors.append(loop.error_s + loop.correction)
         code = gear.update(early) if fine_codes is None else int(fine_codes[k])
@@ -554,47 +595,70 @@ def model_errors(params, codes, start_error, fine_codes=None, measured=None):
     return np.array(errors)
 
 
-def settling_cycles(errors, start, band=SETTLED):
-    """Cycles from start until the 4-cycle mean stays within band of the mean of the last LAST.
-
-    Returns None when it never does.
-    """
+def settled_from(errors, window=HELD_WINDOW):
+    """First cycle from which every error stays within window of the mean of the last LAST."""
     errors = np.asarray(errors, dtype=float)
-    final = np.mean(errors[-LAST:])
-    running = np.convolve(errors, np.ones(BEFORE) / BEFORE, mode="valid")
-    outside = np.flatnonzero(np.abs(running - final) > band)
-    settled = start if outside.size == 0 else max(outside[-1] + 1, start)
-    return None if settled > errors.size - LAST else int(settled - start)
+    if errors.ndim != 1 or errors.size <= LAST or not np.all(np.isfinite(errors)):
+        raise ValueError(f"{errors.size} errors, finite and more than {LAST}, are needed")
+    outside = np.flatnonzero(np.abs(errors - np.mean(errors[-LAST:])) > window)
+    return 0 if outside.size == 0 else int(outside[-1] + 1)
 
 
-def step_window(errors):
-    return np.asarray(errors, dtype=float)[STEP_CYCLE - BEFORE:STEP_CYCLE + RESPONSE]
+def choose_plan(params, codes, start_error):
+    """Step cycle from the model's approach without a step, and the run's length from it."""
+    approach = model_errors(params, codes, start_error, plan=Plan(STEP_LATEST, STEP_LATEST + AFTER_STEP),
+                            step=0.0)
+    step_cycle = min(max(settled_from(approach) + STEP_MARGIN, STEP_EARLIEST), STEP_LATEST)
+    return Plan(step_cycle, step_cycle + AFTER_STEP)
+
+
+def approach_mismatch_pct(model_errors, transistor_errors, step_cycle, start_error):
+    """Largest model error against the run's over the approach, as a share of the start error."""
+    model_errors = np.asarray(model_errors, dtype=float)[:step_cycle]
+    transistor_errors = np.asarray(transistor_errors, dtype=float)[:step_cycle]
+    if model_errors.size != step_cycle or transistor_errors.size != step_cycle:
+        raise ValueError(f"the approach needs {step_cycle} cycles of both responses")
+    if not (np.all(np.isfinite(model_errors)) and np.all(np.isfinite(transistor_errors))):
+        raise ValueError("an approach holds a value that is not finite")
+    if not (math.isfinite(start_error) and start_error > 0):
+        raise ValueError(f"start error {start_error} must be positive")
+    return float(np.max(np.abs(model_errors - transistor_errors)) / start_error * 100)
+
+
+def step_window(errors, step_cycle=STEP_CYCLE):
+    return np.asarray(errors, dtype=float)[step_cycle - BEFORE:step_cycle + RESPONSE]
 
 
 def preset(corner, codes, unit, folder, behavioural, log, goal=None, seed=None):
     """Codes corrected by the pre-run, with the compiled logic and the first reference edge.
 
-    goal(codes, f_free) gives the frequency to aim at, N times the reference without it.
-    Also returns the pre-run's offset from N times the reference at the starting codes and
-    its frequency at the final whole code.
+    goal(codes, f_free) gives the frequency of the loop's balance, N times the reference
+    without it, and the preset is placed PRESET_AWAY fine units slower than the goal when one
+    is given. Also returns the pre-run's offset from N times the reference at the starting
+    codes, its frequency at the final whole code, and the preset's distance from the goal in
+    fine units (None without a fine unit).
     """
     ctrl = compile_ctrl(codes, folder)
     t_first, f_free = prerun(corner, codes, ctrl, folder / "prerun", behavioural, log, seed)
     offset = f_free / F_TARGET - 1
     if unit is None:
         log("preset not corrected: no fine unit from a ring search")
-        return codes, ctrl, t_first, offset, f_free
+        return codes, ctrl, t_first, offset, f_free, None
     target = F_TARGET if goal is None else goal(codes, f_free)
-    corrected = correct_preset(codes, unit, f_free, target)
+    away = 0.0 if goal is None else PRESET_AWAY
+    corrected = correct_preset(codes, unit, f_free, target, away)
     log(f"preset corrected by {corrected.fine + corrected.frac - codes.fine - codes.frac:+.3f} "
-        f"fine units to {corrected.fine} + {corrected.frac:.3f}, aiming at "
+        f"fine units to {corrected.fine} + {corrected.frac:.3f}, {away:g} units slower than "
         f"{target / 1e9:.5f} GHz")
     ctrl = compile_ctrl(corrected, folder)
     if corrected.fine != codes.fine:
         # a new whole code changes the free-running edges that place the reference
         t_first, f_free = prerun(corner, corrected, ctrl, folder / "prerun_corrected",
                                  behavioural, log, seed)
-    return corrected, ctrl, t_first, offset, f_free
+        if goal is not None:
+            target = goal(corrected, f_free)
+    distance = corrected.fine + corrected.frac - code_position(corrected, unit, f_free, target)
+    return corrected, ctrl, t_first, offset, f_free, distance
 
 
 def lock(corner, behavioural=(), codes=None, unit=None, seed=None):
@@ -602,6 +666,14 @@ def lock(corner, behavioural=(), codes=None, unit=None, seed=None):
 
     def log(text):
         print(f"# {text}", flush=True)
+
+    # DETECTION-PATH SEED
+    if seed is None and not behavioural:
+        if corner.name not in detector.WORST_SEED:
+            raise ValueError(f"the detector bench names no worst seed at corner {corner.name}")
+        seed = detector.WORST_SEED[corner.name]
+    log(f"gears {GEARS}, inject integral {INJECT_STEP} of {1 << FRAC} a cycle, "
+        f"detection-path seed {seed}")
 
     # BLOCK BENCHES
     searched = {}
@@ -628,25 +700,31 @@ def lock(corner, behavioural=(), codes=None, unit=None, seed=None):
         return balance_frequency(model_params(corner, start, unit, f_free, searched, injection,
                                               locked))
 
-    codes, ctrl, t_first, offset, f_free = preset(corner, codes, unit, folder, behavioural, log,
-                                                  balance if compare else None, seed)
+    codes, ctrl, t_first, offset, f_free, distance = preset(
+        corner, codes, unit, folder, behavioural, log, balance if compare else None, seed)
     figures = {}
+    plan = Plan()
     if compare:
         params = model_params(corner, codes, unit, f_free, searched, injection, locked)
         figures["detector_offset_ps"] = params.detector_offset_s * 1e12
         figures["balance_offset_pct"] = (balance_frequency(params) / F_TARGET - 1) * 100
-        predicted = model_errors(params, codes, START_ERROR)
-        settling = settling_cycles(predicted, STEP_CYCLE)
+        figures["preset_from_balance_units"] = distance
+        log(f"preset {distance:+.3f} fine units from the balance")
+        plan = choose_plan(params, codes, START_ERROR)
+        predicted = model_errors(params, codes, START_ERROR, plan=plan)
+        log(f"step of {STEP * 1e12:g} ps at cycle {plan.step_cycle}, {plan.cycles} cycles")
         log("model prediction (ps): " + " ".join(f"{e * 1e12:.1f}" for e in predicted))
-        figures["model_settling_cycles"] = (CYCLES - STEP_CYCLE if settling is None else settling)
+        figures["step_cycle"] = plan.step_cycle
+        figures["model_settling_cycles"] = settled_from(predicted[plan.step_cycle:])
+        figures["model_held_cycles"] = plan.cycles - settled_from(predicted)
 
     # TRANSISTOR LOOP
-    tstop = t_first + CYCLES * T_REF + STEP + 0.2e-9
-    reference = reference_pwl(corner.vdd, t_first, CYCLES)
+    tstop = t_first + plan.cycles * T_REF + STEP + 0.2e-9
+    reference = reference_pwl(corner.vdd, t_first, plan)
     run_loop(lambda step: loop_deck(corner, ctrl, reference, tstop, loop_probes(codes),
                                     behavioural, seed, step), folder / "loop", "loop", tstop, log)
     table = measure.read_table(folder / "loop" / "loop.txt")
-    measured, record = analyse(corner, table, t_first, codes, log)
+    measured, record = analyse(corner, table, t_first, codes, log, plan)
     figures = {**measured, **figures, "prerun_offset_pct": offset * 100}
     if seed is not None:
         figures["mismatch_seed"] = seed
@@ -654,11 +732,19 @@ def lock(corner, behavioural=(), codes=None, unit=None, seed=None):
     # MODEL COMPARISON
     if compare:
         replayed = model_errors(params, codes, measured["start_error_ps"] * 1e-12,
-                                record["fine_codes"], record["errors"])
-        figures["step_mismatch_pct"] = model.step_mismatch_pct(
-            step_window(replayed), step_window(record["errors"]), STEP, BEFORE)
+                                record["fine_codes"], plan)
+        approach = approach_mismatch_pct(replayed, record["errors"], plan.step_cycle,
+                                         measured["start_error_ps"] * 1e-12)
+        response = model.step_mismatch_pct(step_window(replayed, plan.step_cycle),
+                                           step_window(record["errors"], plan.step_cycle),
+                                           STEP, BEFORE)
+        figures["approach_mismatch_pct"] = approach
+        figures["step_response_mismatch_pct"] = response
+        figures["step_mismatch_pct"] = max(approach, response)
         figures["beta"] = params.injection.beta
         log("model with the run's codes (ps): " + " ".join(f"{e * 1e12:.1f}" for e in replayed))
+        log(f"model against the run: approach {approach:.1f}% of the start error, step response "
+            f"{response:.1f}% of the step")
         record["model_errors"] = replayed.tolist()
         record["model_prediction"] = predicted.tolist()
 

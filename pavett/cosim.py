@@ -70,6 +70,18 @@ def inject_step_units(ki_low):
     return 2.0 ** min(max(2 * ki_low - KI_OFFSET + INJECT_SHIFT, KI_FLOOR), 0)
 
 
+def reset_gears(path=ROOT / "rtl" / "ctrl_top.sv"):
+    """The GEARS reset values of the control top, by field name."""
+    text = Path(path).read_text()
+    gears = {}
+    for name in ("kp_high", "kp_low", "ki_high", "ki_low"):
+        found = re.findall(rf"localparam logic \[\d:0\] {name.upper()}\s*=\s*\d+'d(\d+);", text)
+        if len(found) != 1:
+            raise CosimError(f"no single {name.upper()} in {path}")
+        gears[name] = int(found[0])
+    return gears
+
+
 def run_limit(path=ROOT / "rtl" / "ctrl_top.sv"):
     """RUN_LIMIT of the control top: the longest run of equal decisions that keeps lock."""
     return rtl_constant("RUN_LIMIT", path)

@@ -285,6 +285,49 @@ def spur_dbc(t, v, t0, t1, f_carrier, f_offset):
     return 20.0 * math.log10(sideband / reference)
 
 
+def worst_sideband(t, v, t0, t1, f_carrier):
+    """Largest sideband of the carrier at any offset that the window resolves.
+
+    v is resampled uniformly over [t0, t1) at the median time step of the data there, its
+    mean removed, and transformed with a rectangular window, which must hold a whole number
+    of carrier periods so that the carrier falls on a bin. Every bin from one bin to half the
+    carrier frequency on either side of the carrier bin is a sideband, so DC and the second
+    harmonic are never read. Returns the largest sideband in dBc and its offset in Hz.
+    """
+    t, v = _signal(t, v)
+    _window(t, t0, t1)
+    f_carrier = _positive(f_carrier, "f_carrier")
+    span = t1 - t0
+    cycles = f_carrier * span
+    if abs(cycles - round(cycles)) > 1e-3:
+        raise ValueError(f"window holds {cycles:.4f} carrier periods, not a whole number")
+    carrier = int(round(cycles))
+    if carrier < 2:
+        raise ValueError(f"window of {span:.4g} s holds fewer than 2 carrier periods")
+
+    inside = (t >= t0) & (t <= t1)
+    if np.count_nonzero(inside) < 4 * carrier:
+        raise ValueError(f"{np.count_nonzero(inside)} samples in the window, too few for "
+                         f"{carrier} carrier periods")
+    step = float(np.median(np.diff(t[inside])))
+    count = max(int(math.ceil(span / step)), 2)
+    uniform = t0 + np.arange(count) * (span / count)
+    samples = np.interp(uniform, t, v)
+    spectrum = np.abs(np.fft.rfft(samples - np.mean(samples)))
+    if 2 * carrier >= spectrum.size:
+        raise ValueError("the samples do not resolve the carrier's upper sidebands")
+
+    reference = spectrum[carrier]
+    if reference == 0.0:
+        raise ValueError("no carrier in the window")
+    offsets = np.arange(1, carrier // 2 + 1)
+    levels = np.maximum(spectrum[carrier - offsets], spectrum[carrier + offsets])
+    worst = int(np.argmax(levels))
+    if levels[worst] == 0.0:
+        return float("-inf"), float(offsets[worst] / span)
+    return 20.0 * math.log10(levels[worst] / reference), float(offsets[worst] / span)
+
+
 # POWER
 
 def average_power(t, i, vdd, t0, t1):

@@ -168,6 +168,8 @@ def lock_run(final=3 * PS, epsilon=2 * PS, seed=11):
         "v(xloop.ph0)": clock(t, ring),
         "v(xloop.inj_pulse)": toggled(t, np.concatenate([centres - widths / 2, centres + widths / 2])),
         "v(clk_out)": clk_out,
+        "v(lock)": np.where(t > T_FIRST - 1 * NS, VDD, 0.0),
+        "v(lol)": np.zeros_like(t),
         "v(xloop.xring.pos0)": pos0,
         "v(xloop.xring.neg0)": VDD - pos0,
         **{f"v(fine{line})": sampled_levels(t, falls + T_REF / 4, [int(code > line) for code in FINE_CODES])
@@ -177,17 +179,22 @@ def lock_run(final=3 * PS, epsilon=2 * PS, seed=11):
         table[f"i(vvdd_{block})"] = np.interp(t, [t0 - 0.6 * NS, t0 - 0.5 * NS],
                                               [current + START_UP, current])
 
-    held = np.abs(errors[1:]) < bench.HELD_LIMIT
+    held = np.abs(errors[1:] - final) <= bench.HELD_WINDOW
     held[SKIPPED[0]] = False
+    trailing = next(k for k in range(held.size + 1) if k == held.size or not held[-1 - k])
     powers = {block: -VDD * current * 1e3 for block, current in SUPPLY.items()}
     expected = {
-        "held_cycles": bench.CYCLES - 2 - SKIPPED[0],
+        "held_cycles": trailing,
+        "lock_low_cycles": 0,
+        "lol_end": 0,
         "start_error_ps": START_ERROR / PS,
         "first_error_ps": 50.0,
         "extra_divided_edges": 0,
         "phase_error_ps": abs(final) / PS,
         "phase_error_signed_ps": final / PS,
         "spur_dbc": 20 * math.log10(bessel(1, INDEX) / bessel(0, INDEX)),
+        "spur_worst_dbc": 20 * math.log10(bessel(1, INDEX) / bessel(0, INDEX)),
+        "spur_worst_offset_mhz": 400.0,
         "power_mw": sum(powers.values()),
         "pulse_width_ps": 36.0,
         "epsilon_ps": epsilon / PS,
@@ -482,7 +489,7 @@ module lock_top_tb;
   localparam int PERIOD = 2500;
   logic ref_clk = 1'b0;
   logic early = 1'b0;
-  logic [73:0] out;
+  logic [75:0] out;
   assign lock_top.in = {ref_clk, early, 10'd0};
   assign out = {lock_top.out_high, lock_top.out_middle, lock_top.out_low};
   initial begin
@@ -512,7 +519,7 @@ def run_lock_top(tmp_path, codes):
     command = ["iverilog", "-g2012", "-o", str(tmp_path / "tb.vvp"), "-slock_top", "-slock_top_tb"]
     command += [f"-Plock_top.{name}={value}" for name, value in
                 {"BAND": codes.band, "FINE": codes.start >> bench.FRAC,
-                 "FRACTION": codes.start & 1023, "KI_LOW": bench.KI_LOW}.items()]
+                 "FRACTION": codes.start & 1023}.items()]
     command += [str(spice.ROOT / name) for name in bench.CTRL_SOURCES] + [str(bench_file)]
     subprocess.run(command, check=True, capture_output=True, text=True, timeout=60)
     result = subprocess.run(["vvp", "-n", str(tmp_path / "tb.vvp")], capture_output=True,
@@ -524,7 +531,7 @@ def run_lock_top(tmp_path, codes):
     for line in lines:
         tag, _, bits = line.partition(" ")
         if tag in ("PRESET", "BEFORE", "AFTER", "RUN", "CYCLE"):
-            assert re.fullmatch(r"[01]{74}", bits), line
+            assert re.fullmatch(r"[01]{76}", bits), line
             rows.setdefault(tag, []).append(dict(zip(bench.CTRL_OUT, map(int, bits))))
     return rows
 
@@ -561,6 +568,15 @@ def test_lock_top_preset(tmp_path):
     fines = [fine_of(row) for row in cycles]
     assert set(fines) == {20, 21}
     assert np.mean(fines) == pytest.approx(20.75, abs=0.02)
+
+    # lock is preset at the first reference edge and wired out, and the first window's count
+    # of a stopped divider clears it
+    assert run["lock"] == 0 and run["lol"] == 0
+    lock = [row["lock"] for row in cycles]
+    lol = [row["lol"] for row in cycles]
+    lost = lock.index(0)
+    assert 30 < lost < 45 and not any(lock[lost:]) and all(lock[:lost])
+    assert not any(lol[:lost]) and all(lol[lost:])
 
 
 # MODEL OF THE RUN
