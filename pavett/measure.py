@@ -292,7 +292,7 @@ def worst_sideband(t, v, t0, t1, f_carrier):
     mean removed, and transformed with a rectangular window, which must hold a whole number
     of carrier periods so that the carrier falls on a bin. Every bin from one bin to half the
     carrier frequency on either side of the carrier bin is a sideband, so DC and the second
-    harmonic are never read. Returns the largest sideband in dBc and its offset in Hz.
+    harmonic are never read. A carrier bin with under a quarter of the power fails. Returns the largest sideband in dBc and its offset in Hz.
     """
     t, v = _signal(t, v)
     _window(t, t0, t1)
@@ -317,8 +317,9 @@ def worst_sideband(t, v, t0, t1, f_carrier):
     if 2 * carrier >= spectrum.size:
         raise ValueError("the samples do not resolve the carrier's upper sidebands")
 
+    # a clock's fundamental holds about 80% of its power, so a quarter is a garbled waveform
     reference = spectrum[carrier]
-    if reference == 0.0:
+    if reference ** 2 < 0.25 * np.sum(spectrum[1:] ** 2):
         raise ValueError("no carrier in the window")
     offsets = np.arange(1, carrier // 2 + 1)
     levels = np.maximum(spectrum[carrier - offsets], spectrum[carrier + offsets])

@@ -106,7 +106,7 @@ def bessel(order, x):
 
 def cycle_errors(final):
     errors = [50 * PS * 0.75 ** k for k in range(bench.STEP_CYCLE)]
-    errors += [-40 * PS * 0.8 ** k for k in range(bench.CYCLES - bench.LAST - bench.STEP_CYCLE)]
+    errors += [final - 40 * PS * 0.5 ** k for k in range(bench.CYCLES - bench.LAST - bench.STEP_CYCLE)]
     errors += [final] * bench.LAST
     return np.array(errors)
 
@@ -224,7 +224,7 @@ def test_synthetic_run_is_consistent():
     assert run.table["time"][0] <= T_FIRST - 3 * NS
     assert run.table["time"][-1] >= T_FIRST + bench.CYCLES * T_REF + 1 * NS
     assert EARLY[-len(TAIL):] == TAIL and len(EARLY) == bench.CYCLES
-    assert sum(DITHER) == bench.CYCLES // 3 + 2
+    assert sum(DITHER) == len(range(2, bench.CYCLES, 3)) + sum(k % 3 != 2 for k in (LATE, LATE + 3))
     assert run.expected["spur_dbc"] == pytest.approx(-32.04, abs=0.01)
     assert run.expected["power_ring_mw"] == pytest.approx(0.7)
     assert np.count_nonzero(run.flags) > run.expected["held_cycles"]
@@ -236,7 +236,7 @@ def test_analyse_figures(final, epsilon):
     figures, _ = analysed(run.table)
     assert set(figures) == set(run.expected)
     for name, value in run.expected.items():
-        tolerance = 0.5 if name == "spur_dbc" else 1e-6
+        tolerance = 0.5 if name.startswith("spur_") and name.endswith("_dbc") else 1e-6
         assert figures[name] == pytest.approx(value, abs=tolerance), name
     assert figures["phase_error_ps"] == pytest.approx(3.0, abs=1e-6)
     assert figures["phase_error_signed_ps"] == pytest.approx(final / PS, abs=1e-6)
@@ -260,8 +260,10 @@ def test_analyse_record():
     assert record["window"][1] - record["window"][0] == pytest.approx(bench.LAST * T_REF)
     assert lines[0].startswith("cycle errors (ps): 50.0 37.5 28.1")
     assert lines[1] == "held flags: " + "".join("1" if flag else "0" for flag in run.flags)
-    assert lines[2] == "early at the falling edges: " + "".join(map(str, EARLY))
-    assert lines[4].startswith("step response (ps, pre-step mean removed):")
+    assert lines[2] == "lock high: " + "1" * (bench.CYCLES - 1)
+    assert lines[3] == "early at the falling edges: " + "".join(map(str, EARLY))
+    assert lines[5].startswith("step response (ps, pre-step mean removed):")
+    assert record["lock"] == [True] * (bench.CYCLES - 1)
 
 
 def test_analyse_held_run_only_at_end():
@@ -271,6 +273,37 @@ def test_analyse_held_run_only_at_end():
     assert flags[SKIPPED[0]] is False and flags[SKIPPED[0] - 1] is True
     assert figures["held_cycles"] == bench.CYCLES - 2 - SKIPPED[0]
     assert sum(flags) > 11
+
+
+@pytest.mark.parametrize("cycle", [bench.CYCLES - 5, bench.CYCLES - 2])
+def test_analyse_held_needs_the_lock_output(cycle):
+    """A dip of the lock output inside a cycle ends the held run there, and lol is read at the end."""
+    run = lock_run()
+    table = dict(run.table)
+    t = table["time"]
+    dip = (t > run.reference[cycle] + 1 * NS) & (t < run.reference[cycle] + 1.2 * NS)
+    table["v(lock)"] = np.where(dip, 0.0, table["v(lock)"])
+    table["v(lol)"] = np.where(t > run.reference[cycle] + 1.2 * NS, VDD, 0.0)
+    figures, record = analysed(table)
+    assert figures["held_cycles"] == bench.CYCLES - 2 - cycle
+    assert figures["lock_low_cycles"] == 1 and figures["lol_end"] == 1
+    assert record["lock"][cycle] is False and record["lock"][cycle - 1] is True
+
+
+def test_analyse_held_window_about_the_final_mean():
+    """A cycle 3.5 ps from the final mean ends the held run, one 2.5 ps away does not."""
+    base = lock_run()
+    errors = base.errors.copy()
+    # the pair inside the last eight leaves their mean where it was
+    errors[bench.CYCLES - 3] = errors[-1] + 2.5 * PS
+    errors[bench.CYCLES - 2] = errors[-1] - 2.5 * PS
+    errors[bench.CYCLES - 9] = errors[-1] - 3.5 * PS
+    table = dict(base.table)
+    divided = base.reference + errors
+    free_divided = base.reference[0] + START_ERROR - bench.N * FREE_PERIOD
+    table["v(div_clk)"] = clock(table["time"], np.append(free_divided, divided), T_REF / 2)
+    figures, record = analysed(table)
+    assert figures["held_cycles"] == 8
 
 
 def test_analyse_window_excludes_start_up():
@@ -627,31 +660,74 @@ def test_model_errors_known_answer(beta):
     np.testing.assert_allclose(errors, expected, rtol=0, atol=1e-6 * PS)
 
 
-@pytest.mark.parametrize("offset", [+3 * PS, -5 * PS])
-def test_model_errors_restart_from_the_run(offset):
-    """The replay takes the run's error at the start of the comparison window and goes on from it."""
-    codes = bench.Codes(17, 41, 0.0)
-    beta = 0.5
-    free = bench.model_errors(linear_params(beta), codes, 50 * PS, [41] * bench.CYCLES)
-    measured = free.copy()
-    restart = bench.STEP_CYCLE - bench.BEFORE
-    measured[restart] += offset
-    errors = bench.model_errors(linear_params(beta), codes, 50 * PS, [41] * bench.CYCLES, measured)
-    np.testing.assert_allclose(errors[:restart], free[:restart], rtol=0, atol=1e-6 * PS)
-    k = np.arange(restart, bench.CYCLES)
-    np.testing.assert_allclose(errors[restart:], free[restart:] + offset * (1 - beta) ** (k - restart),
-                               rtol=0, atol=1e-6 * PS)
+@pytest.mark.parametrize("step_cycle", [14, 24])
+def test_model_errors_plan(step_cycle):
+    """The step lands at the plan's cycle and the run is as long as the plan."""
+    plan = bench.Plan(step_cycle, step_cycle + bench.AFTER_STEP)
+    errors = bench.model_errors(linear_params(1.0), bench.Codes(17, 41, 0.0), 0.0,
+                                [41] * plan.cycles, plan)
+    assert errors.size == plan.cycles
+    assert np.all(np.abs(errors[:step_cycle]) < 1e-6 * PS)
+    assert errors[step_cycle] == pytest.approx(-bench.STEP, abs=1e-6 * PS)
 
 
-def test_model_errors_restart_needs_the_measured_error():
-    codes = bench.Codes(17, 41, 0.0)
-    short = np.zeros(bench.STEP_CYCLE - bench.BEFORE)
-    with pytest.raises(ValueError, match="restart"):
-        bench.model_errors(linear_params(), codes, 0.0, [41] * bench.CYCLES, short)
-    garbled = np.zeros(bench.CYCLES)
-    garbled[bench.STEP_CYCLE - bench.BEFORE] = np.nan
-    with pytest.raises(ValueError, match="restart"):
-        bench.model_errors(linear_params(), codes, 0.0, [41] * bench.CYCLES, garbled)
+def test_plan_leaves_room():
+    with pytest.raises(ValueError, match="no room"):
+        bench.Plan(30, 40)
+    with pytest.raises(ValueError, match="no room"):
+        bench.Plan(bench.BEFORE, 40)
+
+
+@pytest.mark.parametrize("beta, step_cycle", [(0.5, bench.STEP_EARLIEST), (0.1, bench.STEP_LATEST)])
+def test_choose_plan_bounds(beta, step_cycle):
+    """A fast approach steps at the earliest cycle, one that never settles at the latest."""
+    plan = bench.choose_plan(linear_params(beta), bench.Codes(17, 41, 0.0), 50 * PS)
+    assert plan.step_cycle == step_cycle
+    assert plan.cycles == step_cycle + bench.AFTER_STEP
+
+
+@pytest.mark.parametrize("settled", [15, 19])
+def test_choose_plan_margin(monkeypatch, settled):
+    """The step comes two cycles after the model's approach stays within 3 ps of its end."""
+    seen = {}
+
+    def approach(params, codes, start_error, fine_codes=None, plan=None, step=None):
+        seen.update(plan=plan, step=step, start=start_error)
+        errors = np.zeros(plan.cycles)
+        errors[:settled] = 3.5 * PS
+        return errors
+
+    monkeypatch.setattr(bench, "model_errors", approach)
+    plan = bench.choose_plan(None, CODES, 50 * PS)
+    assert plan == bench.Plan(settled + 2, settled + 2 + bench.AFTER_STEP)
+    assert seen == {"plan": bench.Plan(bench.STEP_LATEST, bench.STEP_LATEST + bench.AFTER_STEP),
+                    "step": 0.0, "start": 50 * PS}
+
+
+def test_settled_from():
+    errors = np.full(30, 1 * PS)
+    errors[:10] = 1 * PS + 20 * PS * 0.5 ** np.arange(10)
+    # 20 * 0.5^3 = 2.5 ps is inside 3 ps, 20 * 0.5^2 = 5 ps is not
+    assert bench.settled_from(errors) == 3
+    errors[25] = 5 * PS
+    assert bench.settled_from(errors) == 26
+    with pytest.raises(ValueError):
+        bench.settled_from(np.full(bench.LAST, 0.0))
+    with pytest.raises(ValueError):
+        bench.settled_from(np.append(errors, np.nan))
+
+
+@pytest.mark.parametrize("model_first", [True, False])
+def test_approach_mismatch(model_first):
+    """The largest gap over the cycles ahead of the step, as a share of the start error."""
+    lagging = np.array([50, 45, 40, 30, 20, 10, 0, 99.0]) * PS
+    leading = np.array([50, 40, 30, 20, 10, 0, 0, -99.0]) * PS
+    pair = (lagging, leading) if model_first else (leading, lagging)
+    assert bench.approach_mismatch_pct(*pair, 7, 50 * PS) == pytest.approx(20.0)
+    with pytest.raises(ValueError):
+        bench.approach_mismatch_pct(lagging[:5], leading, 7, 50 * PS)
+    with pytest.raises(ValueError):
+        bench.approach_mismatch_pct(np.append(np.nan, lagging[1:]), leading, 7, 50 * PS)
 
 
 def test_model_errors_detector_offset_and_drift():
@@ -694,34 +770,25 @@ def test_model_errors_short_replay():
 
 def test_inject_gear():
     gear = bench.InjectGear(bench.Codes(41, 41, 0.25))
-    assert [gear.update(1) for _ in range(4)] == [41, 41, 41, 42]
-    assert gear.integ == (41 << bench.FRAC) + 256 + 4 * (1 << bench.KI)
+    assert [gear.update(1) for _ in range(24)][-1] == 42
+    assert gear.integ == (41 << bench.FRAC) + 256 + 24 * 32
     gear = bench.InjectGear(bench.Codes(41, 41, 0.25))
     codes = [gear.update(k % 2) for k in range(1024)]
-    assert np.mean(codes) == pytest.approx(41.25 - 0.5 * (1 << bench.KI) / 1024, abs=2e-3)
+    assert np.mean(codes) == pytest.approx(41.25 - 0.5 * 32 / 1024, abs=2e-3)
 
 
-def test_inject_gear_code_gives_its_step():
-    from pavett import cosim
-    assert cosim.inject_step_units(bench.KI_LOW) == (1 << bench.KI) / (1 << bench.FRAC) == 1 / 128
-
-
-def test_settling_cycles():
-    errors = np.zeros(bench.CYCLES)
-    errors[bench.STEP_CYCLE:bench.STEP_CYCLE + 6] = -20 * PS * 0.5 ** np.arange(6)
-    # the 4-cycle means reach within 2 ps of the final mean once they start at step + 3
-    assert bench.settling_cycles(errors, bench.STEP_CYCLE) == 3
-    # a disturbance inside the last eight cycles leaves no settled window
-    late = np.zeros(bench.CYCLES)
-    late[bench.CYCLES - bench.LAST] = -20 * PS
-    assert bench.settling_cycles(late, bench.STEP_CYCLE) is None
+def test_inject_gear_is_the_reset_gear():
+    """The run keeps the reset gears, 1/32 of a fine unit a cycle in inject."""
+    assert bench.GEARS == {"kp_high": 7, "kp_low": 2, "ki_high": 15, "ki_low": 7}
+    assert bench.INJECT_STEP == 32 and (1 << bench.FRAC) == 1024
+    assert "GEARS_ADDR" not in (spice.ROOT / "bench/lock_top.sv").read_text()
 
 
 def test_step_mismatch_wiring():
     """The windows that reach the model's mismatch hold four cycles ahead of the step and sixteen after."""
     codes = bench.Codes(17, 41, 0.0)
-    model = bench.model_errors(linear_params(0.5), codes, 50 * PS, [41] * bench.CYCLES)
-    transistors = bench.model_errors(linear_params(0.3), codes, 50 * PS, [41] * bench.CYCLES)
+    model = bench.model_errors(linear_params(0.5), codes, 0.0, [41] * bench.CYCLES)
+    transistors = bench.model_errors(linear_params(0.3), codes, 0.0, [41] * bench.CYCLES)
     window = bench.step_window(model)
     assert window.size == bench.BEFORE + bench.RESPONSE
     assert window[bench.BEFORE] == model[bench.STEP_CYCLE]
@@ -769,7 +836,7 @@ def test_loop_deck_mismatch_seed(tmp_path):
         bench.loop_deck(*args, behavioural=("bbpd",), seed=3)
 
 
-@pytest.mark.parametrize("seed", [None, 6])
+@pytest.mark.parametrize("seed", [None, 2])
 def test_lock_passes_the_seed_to_the_model_side(monkeypatch, tmp_path, seed):
     """A seeded run characterises the injection and the locked offsets with its own seed."""
     class Stopped(Exception):
@@ -791,7 +858,9 @@ def test_lock_passes_the_seed_to_the_model_side(monkeypatch, tmp_path, seed):
     monkeypatch.setattr(bench.characterise, "locked_offsets", locked_offsets)
     with pytest.raises(Stopped):
         bench.lock(corner, codes=CODES, unit=7.5e-4, seed=seed)
-    assert seen == {"injection": seed, "locked": seed}
+    # without a seed the run takes the detector bench's worst at its corner
+    expected = bench.detector.WORST_SEED["ff_cold"] if seed is None else seed
+    assert seen == {"injection": expected, "locked": expected}
 
 
 def test_analyse_glitch_on_divided_clock():

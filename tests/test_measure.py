@@ -286,6 +286,68 @@ def test_spur_carrier_out_of_range():
         measure.spur_dbc(coarse, np.interp(coarse, t, v), start, stop, F_OUT, F_REF)
 
 
+def tones(sidebands, cycles=16):
+    """Carrier at F_OUT with sidebands {offset in Hz: level in dBc}, a negative offset below it."""
+    start = 1e-9
+    stop = start + cycles / F_REF
+    t = spice_grid(0.0, stop + 0.1e-9, 1 * PS, seed=5)
+    v = 0.35 + 0.3 * np.sin(2 * math.pi * F_OUT * t)
+    for offset, level in sidebands.items():
+        v += 0.3 * 10 ** (level / 20) * np.cos(2 * math.pi * (F_OUT + offset) * t + 1.0)
+    return t, v, start, stop
+
+
+@pytest.mark.parametrize("sidebands, worst, offset", [
+    ({-200e6: -30.0, 400e6: -40.0}, -30.0, 200e6),
+    ({-200e6: -40.0, 400e6: -30.0}, -30.0, 400e6),
+    ({200e6: -30.0, 400e6: -40.0}, -30.0, 200e6),
+    ({-25e6: -45.0, 800e6: -52.0}, -45.0, 25e6),
+    ({1.6e9: -35.0, -1.575e9: -38.0}, -35.0, 1.6e9),
+])
+def test_worst_sideband(sidebands, worst, offset):
+    t, v, start, stop = tones(sidebands)
+    level, found = measure.worst_sideband(t, v, start, stop, F_OUT)
+    assert level == pytest.approx(worst, abs=0.2)
+    assert found == pytest.approx(offset, rel=1e-9)
+
+
+@pytest.mark.parametrize("lower, upper", [(-30.0, -36.0), (-36.0, -30.0)])
+def test_worst_sideband_unequal_pair(lower, upper):
+    t, v, start, stop = tones({-400e6: lower, 400e6: upper})
+    level, found = measure.worst_sideband(t, v, start, stop, F_OUT)
+    assert level == pytest.approx(-30.0, abs=0.2) and found == pytest.approx(400e6)
+
+
+def test_worst_sideband_reads_pm_like_the_reference_spur():
+    t, v, start, stop = modulated(0.02, cycles=16)
+    level, found = measure.worst_sideband(t, v, start, stop, F_OUT)
+    assert level == pytest.approx(measure.spur_dbc(t, v, start, stop, F_OUT, F_REF), abs=0.05)
+    assert level == pytest.approx(-40.0, abs=0.3) and found == pytest.approx(F_REF)
+
+
+def test_worst_sideband_clean_carrier():
+    t, v, start, stop = tones({})
+    level, _ = measure.worst_sideband(t, v, start, stop, F_OUT)
+    assert level < -70
+
+
+def test_worst_sideband_bad_input():
+    t, v, start, stop = tones({200e6: -30.0})
+    with pytest.raises(ValueError, match="whole number"):
+        measure.worst_sideband(t, v, start, stop - 100 * PS, F_OUT)
+    with pytest.raises(ValueError, match="outside the data"):
+        measure.worst_sideband(t, v, start, stop + 0.5e-9, F_OUT)
+    with pytest.raises(ValueError, match="not finite"):
+        measure.worst_sideband(t, np.where(t > 20e-9, np.nan, v), start, stop, F_OUT)
+    with pytest.raises(ValueError, match="no carrier"):
+        measure.worst_sideband(t, np.full_like(t, 0.35), start, stop, F_OUT)
+    with pytest.raises(ValueError, match="too few"):
+        coarse = np.arange(0.0, t[-1], 200 * PS)
+        measure.worst_sideband(coarse, np.interp(coarse, t, v), start, stop, F_OUT)
+    with pytest.raises(ValueError, match="points"):
+        measure.worst_sideband(t, v[:-1], start, stop, F_OUT)
+
+
 # POWER
 
 def supply_current(sign):
