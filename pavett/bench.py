@@ -22,8 +22,12 @@ FRAC = 10
 # integral takes the step of the same ki_low.
 GEARS = cosim.reset_gears()
 INJECT_STEP = round(cosim.inject_step_units(GEARS["ki_low"]) * (1 << FRAC))   # fraction LSBs
-START_ERROR = 50e-12
-PRESET_AWAY = 0.6           # fine units slower than the balance
+# A ring slower than the balance needs the integral path to speed it up while the approach
+# from the start error moves it that way too, so the two end together. In the model the
+# tt approach from 46 ps with the ring 0.5 units slow stalls until the integral has taken up
+# the drift, so the start error sits just above the row's 40 ps.
+START_ERROR = 42e-12
+PRESET_AWAY = 0.52          # fine units slower than the balance
 HELD_WINDOW = 3e-12         # about the run's final mean
 STEP = 10e-12
 # The step comes once the model's approach has stayed within the held window of its end for
@@ -651,12 +655,22 @@ def preset(corner, codes, unit, folder, behavioural, log, goal=None, seed=None):
         f"fine units to {corrected.fine} + {corrected.frac:.3f}, {away:g} units slower than "
         f"{target / 1e9:.5f} GHz")
     ctrl = compile_ctrl(corrected, folder)
-    if corrected.fine != codes.fine:
-        # a new whole code changes the free-running edges that place the reference
-        t_first, f_free = prerun(corner, corrected, ctrl, folder / "prerun_corrected",
+    for attempt in range(2):
+        if corrected.fine == codes.fine:
+            break
+        # A new whole code changes the free-running edges that place the reference, and its
+        # own frequency moves the fraction again. The pre-run holds the whole code, so a
+        # second correction that keeps it needs no further pre-run.
+        codes = corrected
+        t_first, f_free = prerun(corner, codes, ctrl, folder / f"prerun_corrected{attempt}",
                                  behavioural, log, seed)
         if goal is not None:
-            target = goal(corrected, f_free)
+            target = goal(codes, f_free)
+        corrected = correct_preset(codes, unit, f_free, target, away)
+        ctrl = compile_ctrl(corrected, folder)
+        log(f"preset corrected again to {corrected.fine} + {corrected.frac:.3f}")
+    if corrected.fine != codes.fine:
+        raise spice.SimulationError("the preset's whole code moved at every correction")
     distance = corrected.fine + corrected.frac - code_position(corrected, unit, f_free, target)
     return corrected, ctrl, t_first, offset, f_free, distance
 

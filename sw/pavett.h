@@ -25,6 +25,9 @@ typedef struct pavett_gears {
   uint8_t ki_low;   /* 0..15 */
 } pavett_gears;
 
+/* GEARS as the logic leaves reset, in the field order of pavett_gears */
+#define PAVETT_RESET_GEARS {7, 2, 15, 7}
+
 typedef struct pavett_status_word {
   uint8_t state;  /* 0 RESET, 1 SEARCH, 2 ACQUIRE, 3 TRACK, 4 INJECT, 5 FAIL */
   uint8_t lock;

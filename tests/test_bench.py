@@ -784,6 +784,16 @@ def test_inject_gear_is_the_reset_gear():
     assert "GEARS_ADDR" not in (spice.ROOT / "bench/lock_top.sv").read_text()
 
 
+def test_reset_gears_agree():
+    """The RTL's reset gears, the bring-up header's and the lock run's are one set."""
+    header = (spice.ROOT / "sw/pavett.h").read_text()
+    found = re.findall(r"#define PAVETT_RESET_GEARS \{(\d+), (\d+), (\d+), (\d+)\}", header)
+    assert len(found) == 1
+    fields = re.search(r"typedef struct pavett_gears \{(.*?)\} pavett_gears;", header, re.S).group(1)
+    names = re.findall(r"uint8_t (\w+);", fields)
+    assert dict(zip(names, map(int, found[0]))) == bench.cosim.reset_gears() == bench.GEARS
+
+
 def test_step_mismatch_wiring():
     """The windows that reach the model's mismatch hold four cycles ahead of the step and sixteen after."""
     codes = bench.Codes(17, 41, 0.0)
