@@ -125,12 +125,11 @@ module lock_detect #(
       end
 
       // QUALIFICATION
-      // A preset lock skips the entry rule, and in inject its ring-cycle total
-      // starts from the first window after the preset instead of the second.
+      // A preset lock skips the entry rule only. The ring-cycle total takes its
+      // reference at the first window after the preset, as after a qualified lock.
       if (preset && qualify && !lock) begin
         lock      <= 1'b1;
         qualified <= '0;
-        armed     <= inject;
       end else if (qualify && fine_ok && !lock) begin
         if (int'(qualified) == QUALIFY_CYCLES - 1 && have_count) begin
           lock <= 1'b1;

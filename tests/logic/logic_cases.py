@@ -19,6 +19,7 @@ MODEL = "PAVETT_LOGIC_MODEL"
 # Longest run of equal decisions that the lock detector lets pass
 RUN_LIMIT = cosim.run_limit()
 FRAC = cosim.FRAC
+PRESET_CYCLES = cosim.PRESET_CYCLES
 HOLD_CYCLES = 3000
 
 
@@ -387,39 +388,34 @@ MANUAL_LOCK = 1 << 15
 QUALIFY_CYCLES = 64
 
 
-def balance_codes(params, n):
-    """Band, fine code and fraction at which the model loop balances with injection on."""
-    goal = n / (cosim.T_REF + params.correction_s(n, -params.detector_offset_s))
-    best = None
-    for band in range(64):
-        slope = params.fine_per_unit[band]
-        if slope >= 0:
-            continue
-        position = 32 + (1 - params.band_hz[band] / goal) / -slope
-        if 4 <= position <= 58 and (best is None or abs(position - 32) < abs(best[1] - 32)):
-            best = (band, position)
-    band, position = best
-    whole = int(position)
-    return band, whole, min(round((position - whole) * (1 << FRAC)), (1 << FRAC) - 1)
-
-
 @case("tt", n=8)
 async def manual_lock_preset_cleared_by_slip(harness):
-    # The preset skips the 64-cycle entry rule only. Lock must hold while the loop is in
-    # lock, clear on one ring slip by the loss rules, and then wait for the entry rule.
-    band, fine, fraction = balance_codes(harness.params, 8)
-    await harness.write(MANUAL, MANUAL_LOCK | INJECT << 12 | fine << 6 | band)
+    # The preset skips the 64-cycle entry rule only. Lock must rise at the write, hold
+    # while the loop is in lock, clear on one ring slip by the loss rules, and then wait
+    # for the entry rule. A manual acquire first clears lock and puts the restarted
+    # divider back on the reference without injection.
+    await locked_start(harness, 8)
+    await harness.tick(PRESET_CYCLES)
+    band = (await harness.read(CODES)) & 0x3F
+    mean = sum(harness.column("fine", harness.cycle - PRESET_CYCLES)) / PRESET_CYCLES
+    whole = min(int(mean), 62)
+    fraction = min(round((mean - whole) * (1 << FRAC)), (1 << FRAC) - 1)
+    await harness.write(MANUAL, ACQUIRE << 12 | whole << 6 | band)
     await harness.write(FRACTION, fraction)
-    harness.check(await harness.read(MANUAL) == MANUAL_LOCK | INJECT << 12 | fine << 6 | band,
-                  "MANUAL reads back with its lock bit")
-    enabled = harness.cycle
     await harness.write(CONTROL, ENABLE | MANUAL_MODE | INJECT_ALLOWED)
+    await harness.tick(200)
+    harness.check(not any(harness.column("lock", harness.cycle - 150)), "lock low in manual acquire")
+
+    word = MANUAL_LOCK | INJECT << 12 | whole << 6 | band
+    written = harness.cycle
+    await harness.write(MANUAL, word)
+    harness.check(await harness.read(MANUAL) == word, "MANUAL reads back with its lock bit")
     await harness.tick(300)
-    lock = harness.column("lock", enabled)
+    lock = harness.column("lock", written)
     risen = lock.index(1) if 1 in lock else None
-    harness.check(risen is not None and risen <= 4, f"lock preset {risen} cycles after the enable write")
-    harness.check(risen is not None and all(lock[risen:]), "preset lock held through 300 cycles in lock")
-    harness.check(not any(harness.column("lol", enabled)), "lol low in lock")
+    harness.check(risen is not None and risen <= 4, f"lock preset {risen} cycles after the write")
+    harness.check(risen is not None and all(lock[risen:]), "preset lock held through 300 cycles")
+    harness.check(not any(harness.column("lol", written)), "lol low in lock")
 
     slip = harness.cycle
     harness.loop.slip(ring_cycles=1)
@@ -431,7 +427,7 @@ async def manual_lock_preset_cleared_by_slip(harness):
     if cleared is not None:
         after = harness.column("lock", slip + cleared, slip + cleared + QUALIFY_CYCLES - 4)
         harness.check(not any(after), "no second preset: lock stays low through the entry rule")
-    return dict(preset_cycles=risen, cleared_cycles=cleared, preset_code=fine + fraction / (1 << FRAC))
+    return dict(preset_cycles=risen, cleared_cycles=cleared)
 
 
 # HOLD IN LOCK
