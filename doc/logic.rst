@@ -94,8 +94,8 @@ Registers
    * - 3
      - MANUAL
      - rw
-     - [5:0] band, [11:6] fine code, [14:12] state
-     - band 32, fine 32, state 0
+     - [5:0] band, [11:6] fine code, [14:12] state, [15] lock preset
+     - band 32, fine 32, state 0, lock preset 0
    * - 4
      - FRACTION
      - rw
@@ -515,6 +515,16 @@ the FRACTION on entry and on every write of CONTROL, MANUAL or FRACTION, one cyc
 after the write. The held state runs its own gear (low gear in track and inject),
 the windows run in search, acquire, track and inject, and lock and lol work as
 in the automatic sequence. Injection needs CONTROL.inject_allowed as well.
+
+MANUAL.lock presets the lock qualifier. On entry to manual mode, and on every write
+of CONTROL, MANUAL or FRACTION while it is set, lock is set at the edge after the
+held state is in place, provided that state may qualify lock (inject, or track with
+injection not allowed). The preset is a single pulse that skips the 64-cycle entry
+rule and nothing else: the run limit and the pair count judge every cycle from the
+preset, the ring-cycle total takes its reference at the first window after it, and a
+loss clears lock and sets lol as usual. Lock then returns only through the entry
+rule. The transistor lock run uses the preset, because the entry rule would stretch
+that run past its time budget.
 
 Write of N
 ----------

@@ -504,6 +504,54 @@ def test_correct_preset_next_whole_code():
     assert corrected.frac == pytest.approx(0.1, abs=0.01)
 
 
+@pytest.mark.parametrize("away", [0.52, -0.52])
+def test_correct_preset_away_from_the_goal(away):
+    """The preset sits away fine units from the goal, slower for a positive share."""
+    unit = 0.002
+    codes = bench.Codes(20, 30, 0.3)
+    f_free = bench.F_TARGET * 1.0001
+    goal = bench.F_TARGET * 0.9999
+    at_goal = bench.code_position(codes, unit, f_free, goal)
+    corrected = bench.correct_preset(codes, unit, f_free, goal, away)
+    assert corrected.fine + corrected.frac == pytest.approx(at_goal + away, abs=2e-3)
+
+
+def run_preset(monkeypatch, tmp_path, bend):
+    """preset() on a ring whose whole codes above 30 run bend units off the search's straight line."""
+    unit = 0.002
+    runs = []
+
+    def frequency(fine):
+        return bench.F_TARGET / (1 + unit * (fine - 30 + bend * (fine > 30)))
+
+    def prerun(corner, codes, ctrl, folder, behavioural, log, seed=None):
+        runs.append(codes.fine)
+        return 7e-9, frequency(codes.fine)
+
+    monkeypatch.setattr(bench, "prerun", prerun)
+    monkeypatch.setattr(bench, "compile_ctrl", lambda codes, folder: Path(folder) / "ctrl.vvp")
+    goal = frequency(30) * (1 - 0.5 * unit)      # half a unit above code 30
+    result = bench.preset(CORNER, bench.Codes(20, 30, 0.0), unit, tmp_path, (), lambda text: None,
+                          lambda codes, f_free: goal)
+    return result, runs, frequency
+
+
+def test_preset_corrects_again_at_a_new_whole_code(monkeypatch, tmp_path):
+    """A preset moved to the next whole code is corrected again from that code's own pre-run."""
+    # code 31 runs 0.3 units faster than the line, so the second correction adds 0.3
+    (codes, _, _, _, f_free, distance), runs, frequency = run_preset(monkeypatch, tmp_path, -0.3)
+    assert runs == [30, 31]
+    assert codes.fine == 31 and codes.frac == pytest.approx(0.32, abs=5e-3)
+    assert f_free == frequency(31)
+    assert distance == pytest.approx(bench.PRESET_AWAY, abs=2e-3)
+
+
+def test_preset_whole_code_that_keeps_moving(monkeypatch, tmp_path):
+    # code 31 runs 0.3 units slower than the line, which sends the preset back to 30 and on
+    with pytest.raises(spice.SimulationError, match="moved at every correction"):
+        run_preset(monkeypatch, tmp_path, 0.3)
+
+
 @pytest.mark.parametrize("unit, f_free, message", [
     (0.002, float("nan"), "not a frequency"),
     (0.002, -3.2e9, "not a frequency"),
