@@ -149,9 +149,8 @@ reason.
      - Fixed mismatch seeds on injgen, the buffers, the flops, the replicas and the
        detector at every corner, with the worst seed's settled misalignment held to
        the spur row.
-     - Detector bench over 8 seeds at every corner, and the lock run with the
-       worst seed at each corner (``make lock-mismatch``), which meets every lock
-       row (ff_cold with seed 6: model agreement 9.8%, schematic).
+     - Detector bench over 8 seeds at every corner, and the lock run, which
+       applies the detector bench's worst seed at each corner in CI.
 
 First closed loop
 -----------------

@@ -30,12 +30,13 @@ START_ERROR = 42e-12
 PRESET_AWAY = 0.52          # fine units slower than the balance
 HELD_WINDOW = 3e-12         # about the run's final mean
 STEP = 10e-12
-# The step comes once the model's approach has stayed within the held window of its end for
-# STEP_MARGIN cycles, and the run goes on for AFTER_STEP cycles: up to 10 to settle and the
-# SPUR_CYCLES that the sideband search reads.
+# The step comes once the model's approach has settled, so that the BEFORE cycles ahead of
+# it hold no approach: from there every BEFORE-cycle mean stays within STEP_SETTLED of its
+# end. The run goes on for AFTER_STEP cycles, up to 10 to settle and the SPUR_CYCLES that
+# the sideband search reads.
+STEP_SETTLED = 1e-12
 STEP_EARLIEST = 14
-STEP_LATEST = 24
-STEP_MARGIN = 2
+STEP_LATEST = 30
 AFTER_STEP = 26
 STEP_CYCLE = 20             # when no model chooses it
 CYCLES = STEP_CYCLE + AFTER_STEP
@@ -608,11 +609,21 @@ def settled_from(errors, window=HELD_WINDOW):
     return 0 if outside.size == 0 else int(outside[-1] + 1)
 
 
+def settled_mean_from(errors, window=STEP_SETTLED):
+    """First cycle from which every BEFORE-cycle mean stays within window of the mean of the last LAST."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size <= LAST or not np.all(np.isfinite(errors)):
+        raise ValueError(f"{errors.size} errors, finite and more than {LAST}, are needed")
+    running = np.convolve(errors, np.ones(BEFORE) / BEFORE, mode="valid")
+    outside = np.flatnonzero(np.abs(running - np.mean(errors[-LAST:])) > window)
+    return 0 if outside.size == 0 else int(outside[-1] + 1)
+
+
 def choose_plan(params, codes, start_error):
     """Step cycle from the model's approach without a step, and the run's length from it."""
     approach = model_errors(params, codes, start_error, plan=Plan(STEP_LATEST, STEP_LATEST + AFTER_STEP),
                             step=0.0)
-    step_cycle = min(max(settled_from(approach) + STEP_MARGIN, STEP_EARLIEST), STEP_LATEST)
+    step_cycle = min(max(settled_mean_from(approach) + BEFORE, STEP_EARLIEST), STEP_LATEST)
     return Plan(step_cycle, step_cycle + AFTER_STEP)
 
 

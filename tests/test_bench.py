@@ -726,30 +726,52 @@ def test_plan_leaves_room():
         bench.Plan(bench.BEFORE, 40)
 
 
-@pytest.mark.parametrize("beta, step_cycle", [(0.5, bench.STEP_EARLIEST), (0.1, bench.STEP_LATEST)])
-def test_choose_plan_bounds(beta, step_cycle):
+@pytest.mark.parametrize("settles, step_cycle", [(True, bench.STEP_EARLIEST), (False, bench.STEP_LATEST)])
+def test_choose_plan_bounds(monkeypatch, settles, step_cycle):
     """A fast approach steps at the earliest cycle, one that never settles at the latest."""
-    plan = bench.choose_plan(linear_params(beta), bench.Codes(17, 41, 0.0), 50 * PS)
+    def approach(params, codes, start_error, fine_codes=None, plan=None, step=None):
+        errors = np.zeros(plan.cycles)
+        if settles:
+            errors[:2] = 8 * PS
+        else:
+            errors = 5 * PS * np.where(np.arange(plan.cycles) // 4 % 2, -1.0, 1.0)
+        return errors
+
+    monkeypatch.setattr(bench, "model_errors", approach)
+    plan = bench.choose_plan(None, CODES, 50 * PS)
     assert plan.step_cycle == step_cycle
     assert plan.cycles == step_cycle + bench.AFTER_STEP
 
 
 @pytest.mark.parametrize("settled", [15, 19])
-def test_choose_plan_margin(monkeypatch, settled):
-    """The step comes two cycles after the model's approach stays within 3 ps of its end."""
+def test_choose_plan_after_the_settled_approach(monkeypatch, settled):
+    """The step comes once the 4 cycles ahead of it hold none of the model's approach."""
     seen = {}
 
     def approach(params, codes, start_error, fine_codes=None, plan=None, step=None):
         seen.update(plan=plan, step=step, start=start_error)
         errors = np.zeros(plan.cycles)
-        errors[:settled] = 3.5 * PS
+        errors[:settled] = 8 * PS
         return errors
 
     monkeypatch.setattr(bench, "model_errors", approach)
     plan = bench.choose_plan(None, CODES, 50 * PS)
-    assert plan == bench.Plan(settled + 2, settled + 2 + bench.AFTER_STEP)
+    # the last 4-cycle mean with an 8 ps error in it starts at settled - 1
+    assert plan == bench.Plan(settled + 4, settled + 4 + bench.AFTER_STEP)
     assert seen == {"plan": bench.Plan(bench.STEP_LATEST, bench.STEP_LATEST + bench.AFTER_STEP),
                     "step": 0.0, "start": 50 * PS}
+
+
+def test_settled_mean_from():
+    errors = np.zeros(40)
+    errors[10] = 3.9 * PS          # a 4-cycle mean of 0.975 ps
+    assert bench.settled_mean_from(errors) == 0
+    errors[12] = 0.2 * PS          # 1.025 ps from cycles 9 and 10
+    assert bench.settled_mean_from(errors) == 11
+    errors[5:9] = [2 * PS, -2 * PS, 2 * PS, -2 * PS]
+    assert bench.settled_mean_from(errors) == 11
+    with pytest.raises(ValueError):
+        bench.settled_mean_from(np.append(errors, np.inf))
 
 
 def test_settled_from():

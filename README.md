@@ -195,7 +195,6 @@ Mismatch is a threshold offset (BSIM-CMG `delvtrand`) with sigma 30 mV for one f
 | `make check` | the test command: lints and compiles the RTL, builds the bring-up library, runs the pytest suite, then `signoff run signoff/pavett.toml` |
 | `make venv` | creates `build/venv` with the packages of `requirements.txt`; every target that runs Python does this first |
 | `make lock`, `make lock-corners` | the transistor lock run at tt, or at the three corners side by side |
-| `make lock-mismatch` | the lock run with the detector bench's worst detection-path seed at each corner, tabled in `build/lock_mismatch/table.md` |
 | `make osc` | the oscillator bench at the three corners and the tuning plot |
 | `make model`, `make divider-bench`, `make startup` | one bench at tt |
 | `make logic` | the logic bench and the reset test |
@@ -216,17 +215,20 @@ Mismatch is a threshold offset (BSIM-CMG `delvtrand`) with sigma 30 mV for one f
 
 ## The lock run
 
-The lock bench works at the corner that signoff hands it:
+The lock bench works at the corner that signoff hands it, with the detector bench's worst detection-path seed at that corner (`detector.WORST_SEED`) on every deck of the detection path, the loop's own included:
 
 1. It finds the band, fine code and fraction that put the free-running ring at 3.2 GHz, with the ring loaded by the input stages of its next blocks.
 2. At those codes it measures the injection's phase response (correction per reference cycle against the offset of the stage-0 crossing from the pulse centre) and a short injection-locked run that gives the detector offset with the replica path.
-3. A pre-run of the whole loop measures the free-running frequency 1 ns after the preset codes arrive. The fraction is then corrected so that the ring's drift over a reference period equals the injection's correction at the measured detector offset, which is the balance of the loop in the inject state.
-4. The whole transistor loop runs 56 reference cycles in the inject state. The control top (`rtl/ctrl_top.sv`) runs in d_cosim under Icarus, inside `bench/lock_top.sv`, which writes RATIO, MANUAL, FRACTION, GEARS and CONTROL over the register bus on a write clock of its own, because the reference is held low until its first edge. The codes reach the ring through bridges with 20 ps edges and 2 kOhm (a kit BUFx2 output at mid swing). The first reference edge is placed 50 ps ahead of the free-running divided edge at the detector, and the reference steps by 20 ps at cycle 20. The model predicts that the step settles within 5 to 9 cycles at every corner, while 40 ps saturates the injection at ff_cold.
-5. The last 8 cycles give the static phase error, the spur at the output buffer and the power.
+3. A pre-run of the whole loop measures the free-running frequency 1 ns after the preset codes arrive. The fraction is then set 0.52 fine units slower than the loop's balance in the inject state, where the ring's drift over a reference period equals the injection's correction at the measured detector offset. A preset that moves to another whole code gets a pre-run of that code and is corrected once more. The distance is printed (`preset_from_balance_units`).
+4. From the model with the run's own figures, the reference step of 10 ps comes two cycles after the model's approach from the 42 ps start stays within 3 ps of its end, at cycle 14 to 24 (`step_cycle`), and the run lasts 26 cycles more.
+5. The whole transistor loop runs in the inject state. The control top (`rtl/ctrl_top.sv`) runs in d_cosim under Icarus, inside `bench/lock_top.sv`, which writes RATIO, MANUAL (with the lock preset), FRACTION and CONTROL over the register bus on a write clock of its own, because the reference is held low until its first edge. GEARS is not written, so the loop runs the reset gears (1/32 fine unit a cycle in inject). The codes reach the ring through bridges with 20 ps edges and 2 kOhm (a kit BUFx2 output at mid swing), and lock and lol come out through the same bridges to deck nodes that are probed. The first reference edge is placed 42 ps ahead of the free-running divided edge at the detector.
+6. The last 8 cycles give the static phase error, the reference spur and the power, and the last 16 the worst sideband.
 
-A cycle is held when div_clk has exactly one rising edge in each neighbouring reference period, the divided period holds exactly 8 rising ph0 edges, and the detector-input error is under 25 ps. The phase error is taken between the replica reference (`rep_edge`) and div_clk, the two nodes in front of the detector's matched input inverters. epsilon is the mean offset of the stage-0 differential crossing from the injection pulse centre over the last 8 cycles. `early_both` is 1 when early, as the logic samples it on the falling edge of ref_clk, takes both values in the last 8 cycles.
+The preset of MANUAL.lock skips only the 64-cycle entry rule, so the product's loss-of-lock rules judge every cycle of the run. A cycle is held when the lock output stays high through it, div_clk has exactly one rising edge in each neighbouring reference period, the divided period holds exactly 8 rising ph0 edges, and the detector-input error is within 3 ps of the mean of the last 8 cycles. `held_cycles` counts the held cycles at the end of the run. The phase error is taken between the replica reference (`rep_edge`) and div_clk, the two nodes in front of the detector's matched input inverters. epsilon is the mean offset of the stage-0 differential crossing from the injection pulse centre over the last 8 cycles. `early_both` is 1 when early, as the logic samples it on the falling edge of ref_clk, takes both values in the last 8 cycles.
 
-`step_mismatch_pct` (row model_agreement) compares the run's response to its reference step with the model's at the same corner. The model takes its ring from the pre-run's frequency at the preset codes and the search's fine slope, and its injection response, pulse delay and detector offset from the benches that the lock command runs at those codes. It replays the fine code that the control top applied after each falling reference edge and takes the same step at cycle 20. At cycle 16, the first of the comparison, it restarts from the run's measured error, so that the comparison holds the step response and not the end of the approach from the start error (the model's own approach is printed beside it). For both, the detector-input error of the 4 cycles before the step and the 16 from it is taken, with the mean of the 4 removed. The figure is the largest difference over those 20 cycles as a percentage of the step.
+`spur_dbc` (row ref_spur) is the larger sideband at 400 MHz over the last 8 cycles. `spur_worst_dbc` and `spur_worst_offset_mhz` give the largest sideband at any offset over the last 16 reference cycles (40 ns) of clk_out. The waveform is resampled uniformly and transformed with a rectangular window, so the bins are 25 MHz apart and a locked carrier falls on bin 128. Every bin from 25 MHz to 1.6 GHz on either side of the carrier is a sideband, so DC and the second harmonic are never read. The 16 cycles start at least 10 cycles after the step.
+
+`step_mismatch_pct` (row model_agreement) compares the run with the model at the same corner over the whole response. The model takes its ring from the pre-run's frequency at the preset codes and the search's fine slope, and its injection response, pulse delay and detector offset from the benches that the lock command runs at those codes with the same seed. It starts from the run's measured start error, replays the fine code that the control top applied after each falling reference edge, takes the same step at the same cycle and is never restarted. `approach_mismatch_pct` is the largest difference over the cycles before the step as a percentage of the start error. `step_response_mismatch_pct` is the largest difference over the 4 cycles before the step and the 16 from it, each response less the mean of its 4, as a percentage of the step. The row takes the larger.
 
 ngspice's devices are silent in transient, so the lock run's edge spread is not random jitter and is not given as such. Random jitter is an estimate of the jitter bench, from the ring's impulse sensitivity function and .noise through the model (`doc/jitter.rst`).
 
