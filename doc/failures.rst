@@ -452,3 +452,65 @@ Gears after the first release
   drift cases at ss_hot slipped in hand-overs by up to 3.5 ns and searched again.
   The shift is now 6 cycles a step and track lasts 50 cycles. All three pass, and
   cold start and relock are 1.39 and 1.37 us at ss_hot.
+
+Lock run after the first release
+--------------------------------
+
+The review of the first release found that the transistor lock run rested on
+settings the product never uses (findings R10 to R13). Runs are schematic lock runs
+with the worst detection-path seed of the corner (``python3 -m pavett.bench lock``).
+
+- **Gears the product never uses (R10).** The lock wrapper wrote GEARS with ki_low 6,
+  an inject integral of 1/128 fine unit a cycle, where the product resets to ki_low 7
+  (1/32), and the preset put the ring at the model's balance, so the integral path
+  never had to bring the ring there. The wrapper now writes no GEARS, the run's model
+  takes its inject step from the RTL's reset gears, and the preset sits 0.52 units
+  slower than the balance. A unit test holds the RTL's reset gears, those of the
+  bring-up header and the bench's to one set.
+- **Lock output left open (R10).** The control top's lock and lol were not connected
+  in the lock wrapper, so the run judged lock by its own error window. Both now reach
+  deck nodes through the code bridges and are probed, and a held cycle needs lock
+  high through it.
+- **Held window that the step could not leave (R11).** A cycle counted as held when
+  its error was under 25 ps, which a 20 ps step never breaks, so the held count took
+  in the approach and the one-sided cycles after the step. A held cycle now needs the
+  lock output high and the error within 3 ps of the mean of the last 8 cycles, and
+  the step is 10 ps. The lock output is judged by the product's own rules, because
+  MANUAL.lock presets the lock qualifier and skips only the 64-cycle entry rule.
+- **No mismatch in the judged run (R12).** The CI lock run had no mismatch, and the
+  seeded runs of ``make lock-mismatch`` ran outside CI, partly before the last change
+  of the detection path. The bench now applies the detector bench's worst seed at its
+  corner to every deck of the detection path, the model takes the same seed's
+  offsets, and the make target is gone.
+- **Comparison restarted at the step (R13).** The model's approach from the 50 ps
+  start trailed the transistors' by 15 to 20 ps, and the comparison restarted the
+  model from the run's error at cycle 16, so it never saw that. The model now runs the
+  whole response from the measured start error, and the row takes the larger of the
+  approach (share of the start error) and the step response (share of the step).
+- **Slow preset stalled from 50 ps.** The first run with the preset 0.64 units slow
+  (tt) was stopped before its loop ran, because the model's approach from 50 ps grew
+  to 69 ps before it turned. The slow ring drifts by about 2.3 ps a cycle, more than
+  the model's injection corrects at 50 ps, and the step fell at cycle 24 with the
+  approach unsettled to the end. The start error is now 42 ps and the preset 0.52
+  units from the balance.
+- **Preset distance off at a new whole code.** The same run's preset landed 0.64
+  units from the balance where 0.6 was aimed, because the new whole code's pre-run
+  frequency differed from the search's straight line. A preset that moves to another
+  whole code is now corrected again from that code's own pre-run.
+- **Preset lock counted the first window.** The first preset also took the first
+  window after it into the ring-cycle total. In the logic bench that window, which
+  opens as the divider leaves reset, read 257 single cycles for 256, and a total left
+  at one clears lock as a slip at the next window that reads true. The preset now
+  leaves the total's reference to the first window, as after a qualified lock.
+- **Logic case started from reset.** The first logic case of the preset entered
+  manual inject straight from reset. The divider left reset about 1.1 ns off the
+  reference while the injection held the ring, so the run rule cleared lock. The case
+  now goes through a manual acquire first, which puts the divider back on the
+  reference without injection.
+- **Step on an unsettled approach.** At tt with the step two cycles after the
+  model's approach came within 3 ps of its end (cycle 16), the 4 cycles ahead of the
+  step still fell by about 1 ps a cycle, and removing their mean put 1.6 ps between
+  the run's and the model's step responses: 27.4% of the 10 ps step, with the approach
+  at 21.6% of the start error (tt, seed 8). The step now waits until every 4-cycle
+  mean of the model's approach stays within 1 ps of its end.
+
