@@ -541,7 +541,7 @@ async def register_map(dut):
     try:
         reset = [await harness.read(address) for address in range(8)]
         assert reset == [8, GEARS_RESET, 4, 32 << 6 | 32, 0, 0, 32 << 6 | 32, 0], reset
-        for address, written, read in ((GEARS, 0xFFFF, 0x3FFF), (MANUAL, 0xFFFF, 0x7FFF),
+        for address, written, read in ((GEARS, 0xFFFF, 0x3FFF), (MANUAL, 0xFFFF, 0xFFFF),
                                        (FRACTION, 0xFFFF, 0x3FF), (RATIO, 9, 9)):
             await harness.write(address, written)
             assert await harness.read(address) == read, (address, hex(await harness.read(address)))
