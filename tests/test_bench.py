@@ -578,6 +578,7 @@ module lock_top_tb;
     #1450 $display("BEFORE %b", out);
     #100 $display("AFTER %b", out);
     #1450 $display("RUN %b", out);
+    $display("GEARS %0d", lock_top.control.regs.gears);
     for (int index = 0; index < 256; index++) begin
       ref_clk = 1'b1;
       #100 early = index % 2;
@@ -608,7 +609,7 @@ def run_lock_top(tmp_path, codes):
     assert image.exists()
     lines = result.stdout.splitlines()
     assert "DONE" in lines, result.stdout + result.stderr
-    rows = {}
+    rows = {"GEARS": [int(line.split()[1]) for line in lines if line.startswith("GEARS ")]}
     for line in lines:
         tag, _, bits = line.partition(" ")
         if tag in ("PRESET", "BEFORE", "AFTER", "RUN", "CYCLE"):
@@ -649,6 +650,11 @@ def test_lock_top_preset(tmp_path):
     fines = [fine_of(row) for row in cycles]
     assert set(fines) == {20, 21}
     assert np.mean(fines) == pytest.approx(20.75, abs=0.02)
+
+    # the run keeps the reset gears
+    gears = bench.GEARS
+    assert rows["GEARS"] == [gears["kp_high"] | gears["kp_low"] << 3 | gears["ki_high"] << 6
+                             | gears["ki_low"] << 10]
 
     # lock is preset at the first reference edge and wired out, and the first window's count
     # of a stopped divider clears it
