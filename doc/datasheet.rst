@@ -220,7 +220,7 @@ falling edge of ``ref_clk``, and a read returns the register at ``bus_addr`` at 
      - MANUAL
      - rw
      - 0x0820
-     - [5:0] band, [11:6] fine code, [14:12] state held in manual mode
+     - [5:0] band, [11:6] fine code, [14:12] state held in manual mode, [15] lock preset
    * - 4
      - FRACTION
      - rw
@@ -345,8 +345,11 @@ With CONTROL.enable and CONTROL.manual both set, the sequencer holds MANUAL.stat
 transition. The loop filter is loaded with the MANUAL band and fine code and with FRACTION on
 entry and one cycle after every write of CONTROL, MANUAL or FRACTION. The held state runs its
 own gear (low gear in track and inject), and lock and loss of lock work as in the automatic
-sequence. Injection also needs CONTROL.inject_allowed. The transistor lock run uses this mode
-to start in inject at preset codes.
+sequence. Injection also needs CONTROL.inject_allowed. With MANUAL[15] set, lock is set one
+edge after the held state is in place (inject, or track without injection), which skips the
+64-cycle entry rule and nothing else: the loss-of-lock rules judge every cycle from there and a
+loss clears lock and sets lol as usual. The transistor lock run uses this mode to start in
+inject at preset codes with lock preset.
 
 Bring-up
 --------

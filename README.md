@@ -83,7 +83,7 @@ On a machine with the tools listed under Running, two commands do the main work.
 
 ### Margins
 
-The jitter-transfer bandwidth at ss_hot, N = 7 (39.8 MHz) is the row with the least margin. It rose from 38.1 MHz when the detection path was re-centred, because the detector offset at ss_hot moved from -4.1 to -6.3 ps and the injection now works further from the centre of its response. A pulse width that tracks the ring period is the change the plan keeps for this. The model comparison at ss_hot (18.3%) is next: the model's first error after the step is about 3 ps larger than the transistors', at every run at that corner. The static phase error is well inside its limit because the preset puts the run at the loop's balance, and the lock run's 56 cycles end with early taking both values at every corner. In the routed logic the slow corner's setup slack is +13 ps, on the status read path from the state register to `bus_rdata`, and the fast corner's hold slack +21 ps, the flow's own hold margin. The loop filter's hidden integrator bits, the two-band history and the lock-age counter took the logic from 335 to 414 um2 and the setup slack from +38 to +13 ps. The first routed run missed setup by 530 ps from `early` until the loop filter formed its next states ahead (`doc/failures.rst`).
+The jitter-transfer bandwidth at ss_hot, N = 7 (39.8 MHz) is the row with the least margin. It rose from 38.1 MHz when the detection path was re-centred, because the detector offset at ss_hot moved from -4.1 to -6.3 ps and the injection now works further from the centre of its response. A pulse width that tracks the ring period is the change the plan keeps for this. The model comparison at ss_hot (18.3%) is next: the model's first error after the step is about 3 ps larger than the transistors', at every run at that corner. The lock rows of the table come from the first release's lock settings; the runs at the product's own settings are in [The lock run](#the-lock-run). In the routed logic the slow corner's setup slack is +13 ps, on the status read path from the state register to `bus_rdata`, and the fast corner's hold slack +21 ps, the flow's own hold margin. The loop filter's hidden integrator bits, the two-band history and the lock-age counter took the logic from 335 to 414 um2 and the setup slack from +38 to +13 ps. The first routed run missed setup by 530 ps from `early` until the loop filter formed its next states ahead (`doc/failures.rst`).
 
 Random jitter at ss_hot is estimated at 0.47 ps against 4 ps. The free-running ring reaches -90.0 dBc/Hz at 1 MHz, set by the inverters and then the keepers, and injection with beta = 0.366 (29.5 MHz) holds the locked output near -120 dBc/Hz inside its bandwidth. The noise rests on BSIM-CMG's default noise parameters, because ASAP7's model cards set none (`doc/jitter.rst`). `make pn-check` compared the ISF method with a ring transient carrying seeded white noise currents at ss_hot: at 1 MHz the two agree within 0.14 dB (transient -69.13 dBc/Hz ±0.71 dB at 100 times the device level, ISF -69.27 dBc/Hz, `doc/phase_noise_check.rst`).
 
@@ -117,7 +117,7 @@ The ring slows by 0.4 to 1.2%, and the lock run, the model and the jitter estima
 
 ### Other runs
 
-`make lock-mismatch` runs the lock bench with the detector bench's worst detection-path seed at each corner (seeds 8, 3 and 6, found on the replica of commit d792c67). They ran before the model comparison restarted at the step window, tt on the replica of commit d792c67 and ss_hot and ff_cold on the present one: held 50, 53 and 41 cycles, phase error -0.45, -0.13 and -0.28 ps, spur -56.9, -54.1 and -53.4 dBc, early both ways at every corner. The model agreement was 14.3%, 19.4% and 22.3%. At 22.3% the ff_cold run missed, because the model took the seedless detector offset, 1.7 ps from the seeded balance. The bench's locked-offset and injection decks now carry the seed too, and ff_cold with seed 6 was run again with the comparison restarting at the step window: model agreement 9.84%, held 38 cycles, phase error -0.035 ps, spur -51.2 dBc, early both ways (schematic, `python3 -m pavett.bench lock --corner ff_cold --seed 6`, 32 CPU minutes). tt and ss_hot were not run again.
+The lock run carries the detector bench's worst detection-path seed at each corner itself (seeds 8, 3 and 6 from `detector.WORST_SEED`), so the separate seeded runs of `make lock-mismatch` are gone. Their last figures, made under the first release's lock settings, are in the history of this file.
 
 `make dnl-seeds` ran 30 mismatch seeds at tt (schematic, commit e6fd820, ring unchanged since): the worst DNL is 0.131 LSB (seed 13, step 59 to 60), with no reversal, in 112 CPU minutes. `make divider-long` ran a continuous count of three 80 ns windows at ss_hot and ff_cold on the divider with static upper stages: 0 of 6 reads wrong at each, where the all-dynamic chain read 4 of 6 wrong at ss_hot.
 
@@ -175,7 +175,7 @@ Each bench is a Python command that signoff runs at tt, ss_hot and ff_cold throu
 
 | Bench | Command | What it runs |
 |---|---|---|
-| lock | `python3 -m pavett.bench lock` | ring search, injection response and locked run at the run's codes, pre-run of the whole loop, 56 reference cycles of the whole transistor loop with the control top in d_cosim, the model's replay of the same run |
+| lock | `python3 -m pavett.bench lock` | ring search, injection response and locked run at the run's codes, pre-run of the whole loop, 40 to 56 reference cycles of the whole transistor loop with the control top in d_cosim and its lock output probed, the model's replay of the same run from its start error |
 | osc | `python3 -m pavett.osc` | every band at fine codes 0 and 63, the codes stepped inside one transient, with the ring loaded by the input stages of its next blocks |
 | dnl | `python3 -m pavett.dnl` | all 64 fine codes in the band nearest 3.2 GHz under 3 fixed mismatch seeds on every ring device |
 | divider | `python3 -m pavett.divider_bench` | the ten-bit ring-cycle count of each window and the ratio on the real ring at band 0, fine 0 and band 63, fine 63 |
