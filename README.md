@@ -230,6 +230,28 @@ The preset of MANUAL.lock skips only the 64-cycle entry rule, so the product's l
 
 `step_mismatch_pct` (row model_agreement) compares the run with the model at the same corner over the whole response. The model takes its ring from the pre-run's frequency at the preset codes and the search's fine slope, and its injection response, pulse delay and detector offset from the benches that the lock command runs at those codes with the same seed. It starts from the run's measured start error, replays the fine code that the control top applied after each falling reference edge, takes the same step at the same cycle and is never restarted. `approach_mismatch_pct` is the largest difference over the cycles before the step as a percentage of the start error. `step_response_mismatch_pct` is the largest difference over the 4 cycles before the step and the 16 from it, each response less the mean of its 4, as a percentage of the step. The row takes the larger.
 
+The lock runs at the product's own settings gave the figures below (schematic, `python3 -m pavett.bench lock --corner CORNER`, tt at commit 0494735, ss_hot and ff_cold side by side at commit 27bb6b2 with the same bench and RTL, each with its corner's worst detection-path seed). The model rows come from the model with the run's own figures.
+
+| Figure | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Detection-path seed | | 8 | 3 | 6 |
+| Preset from the balance | at least 0.5 units | 0.519 units | 0.519 units | 0.520 units |
+| Step cycle, run length (model) | | 30, 56 | 20, 46 | 23, 49 |
+| Start error (lock_start) | at least 40 ps | 42.2 ps | 42.1 ps | 42.3 ps |
+| Held cycles at the end (lock_typical, lock_corners) | at least 16 | 24 | 22 | 21 |
+| Cycles with lock low, lol at the end | | 1 (the first), 0 | 1 (the first), 0 | 1 (the first), 0 |
+| Static phase error, last 8 cycles (phase_error) | at most 10 ps | -0.94 ps | -0.06 ps | -0.00 ps |
+| Reference spur, 400 MHz, last 8 cycles (ref_spur) | at most -32 dBc | -56.9 dBc | -47.0 dBc | -51.0 dBc |
+| Worst sideband, last 16 cycles, and its offset | | -43.2 dBc at 75 MHz | -38.9 dBc at 50 MHz | -44.8 dBc at 50 MHz |
+| Approach against the model, share of the start error | | 21.6% | 20.8% | 3.7% |
+| Step response against the model, share of the step | | 21.7% | 24.6% | 15.9% |
+| Model agreement, the larger (model_agreement) | at most 20% | 21.7% (missed) | 24.6% (missed) | 15.9% |
+| early takes both values, last 8 cycles (lock_balance) | 1 | 1 | 1 | 1 |
+| Analog power (power_analog) | at most 6 mW at tt | 1.197 mW | 0.714 mW | 1.969 mW |
+| CPU minutes of the whole bench, one ngspice thread | aim 30 | 16.3 | 14.5 | 17.2 |
+
+Every cycle has lock high from the preset at the first falling reference edge on, so the held count is set by the 3 ps window. model_agreement misses at tt and ss_hot with the present model. At the step the model's first error is 1 to 2 ps larger than the transistors' (tt -10.4 against -8.4 ps, ss_hot -11.8 against -9.9 ps), and over the approach it trails them by up to 9 ps at tt and ss_hot. Both point at the model's large-signal injection, which is to be mended. The worst sideband lies at 50 to 75 MHz, where the error wanders slowly in the bang-bang limit cycle with the sigma-delta dither (1.5 to 4 ps peak to peak over those 16 cycles). No row judges it.
+
 ngspice's devices are silent in transient, so the lock run's edge spread is not random jitter and is not given as such. Random jitter is an estimate of the jitter bench, from the ring's impulse sensitivity function and .noise through the model (`doc/jitter.rst`).
 
 ## The model
