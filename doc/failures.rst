@@ -486,7 +486,11 @@ with the worst detection-path seed of the corner (``python3 -m pavett.bench lock
   start trailed the transistors' by 15 to 20 ps, and the comparison restarted the
   model from the run's error at cycle 16, so it never saw that. The model now runs the
   whole response from the measured start error, and the row takes the larger of the
-  approach (share of the start error) and the step response (share of the step).
+  approach (share of the start error) and the step response (share of the step). With
+  the present model the row misses at tt (21.7%) and ss_hot (24.6%) and is met at
+  ff_cold (15.9%). The model trails the approach by up to 9 ps at tt and ss_hot, and
+  its first error after the step is 1 to 2 ps larger than the transistors'. The miss
+  stays until the model's large-signal injection is mended.
 - **Slow preset stalled from 50 ps.** The first run with the preset 0.64 units slow
   (tt) was stopped before its loop ran, because the model's approach from 50 ps grew
   to 69 ps before it turned. The slow ring drifts by about 2.3 ps a cycle, more than
