@@ -574,7 +574,8 @@ Plots
 
 .. figure:: lock_transient.png
 
-   Lock run at tt from the CI run (schematic): the detector-input error with the model's replay
+   Lock run at tt with detection-path seed 8 and the lock preset (schematic, lock bench at commit
+   0494735): the detector-input error with the model's replay
    of the run, the injection pulse against the stage-0 crossing, and the fine code with the
    detector's decisions.
 

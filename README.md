@@ -148,7 +148,7 @@ The tuning curves are drawn by `tools/plot_tuning.py` from the osc bench's runs 
 
 ![Lock transient at tt](doc/lock_transient.png)
 
-The lock-transient plot is drawn by `tools/plot_lock.py` from the tt lock run of the same CI run. It shows the detector-input error with the model's replay of the run, the injection pulse against the stage-0 crossing, and the fine code with the detector's decisions.
+The lock-transient plot is drawn by `tools/plot_lock.py` from the tt lock run at the product's own settings (commit 0494735, detection-path seed 8, see [The lock run](#the-lock-run)). It shows the detector-input error with the model's replay of the run, the injection pulse against the stage-0 crossing, and the fine code with the detector's decisions.
 
 ![Routed control logic](doc/layout.png)
 
