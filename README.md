@@ -220,7 +220,7 @@ The lock bench works at the corner that signoff hands it, with the detector benc
 1. It finds the band, fine code and fraction that put the free-running ring at 3.2 GHz, with the ring loaded by the input stages of its next blocks.
 2. At those codes it measures the injection's phase response (correction per reference cycle against the offset of the stage-0 crossing from the pulse centre) and a short injection-locked run that gives the detector offset with the replica path.
 3. A pre-run of the whole loop measures the free-running frequency 1 ns after the preset codes arrive. The fraction is then set 0.52 fine units slower than the loop's balance in the inject state, where the ring's drift over a reference period equals the injection's correction at the measured detector offset. A preset that moves to another whole code gets a pre-run of that code and is corrected once more. The distance is printed (`preset_from_balance_units`).
-4. From the model with the run's own figures, the reference step of 10 ps comes two cycles after the model's approach from the 42 ps start stays within 3 ps of its end, at cycle 14 to 24 (`step_cycle`), and the run lasts 26 cycles more.
+4. From the model with the run's own figures, the reference step of 10 ps comes once every 4-cycle mean of the model's approach from the 42 ps start stays within 1 ps of its end, so that the 4 cycles ahead of the step hold no approach, at cycle 14 to 30 (`step_cycle`). The run lasts 26 cycles more: up to 10 to settle and the 16 that the sideband search reads.
 5. The whole transistor loop runs in the inject state. The control top (`rtl/ctrl_top.sv`) runs in d_cosim under Icarus, inside `bench/lock_top.sv`, which writes RATIO, MANUAL (with the lock preset), FRACTION and CONTROL over the register bus on a write clock of its own, because the reference is held low until its first edge. GEARS is not written, so the loop runs the reset gears (1/32 fine unit a cycle in inject). The codes reach the ring through bridges with 20 ps edges and 2 kOhm (a kit BUFx2 output at mid swing), and lock and lol come out through the same bridges to deck nodes that are probed. The first reference edge is placed 42 ps ahead of the free-running divided edge at the detector.
 6. The last 8 cycles give the static phase error, the reference spur and the power, and the last 16 the worst sideband.
 
