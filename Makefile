@@ -14,7 +14,7 @@ STANDINS := refbuf,injgen,divider,retime,bbpd,outbuf
 
 .PHONY: check venv test rtl sw signoff lock lock-behavioural plots pending clean logic scenarios \
         model corner-files circuits-committed osc divider-bench divider-long startup lock-corners dnl-seeds jitter \
-        doubled-wire crossings pn-check lock-mismatch datasheet flow layout-plot gate-level
+        doubled-wire crossings pn-check datasheet flow layout-plot gate-level
 
 check: rtl sw test signoff
 
@@ -123,21 +123,6 @@ crossings: $(PACKAGES)
 # about 35 CPU minutes), recorded in build/pn_check/ss_hot/pn_check.json
 pn-check: $(PACKAGES)
 	$(PYTHON) -m pavett.pn_check --corner ss_hot --folder build/pn_check
-
-# lock run with the detector bench's worst detection-path seed at each corner (WORST_SEED of
-# pavett/detector.py), two at a time, tabled in build/lock_mismatch/table.md
-
-lock-mismatch: $(PACKAGES)
-	mkdir -p build/lock_mismatch
-	$(MAKE) -j 2 lock-mismatch-tt lock-mismatch-ss_hot lock-mismatch-ff_cold
-	$(PYTHON) -m pavett.bench table build/lock_mismatch/tt build/lock_mismatch/ss_hot \
-	    build/lock_mismatch/ff_cold --out build/lock_mismatch/table.md
-
-lock-mismatch-%:
-	rm -f build/lock_mismatch/$*/figures.json
-	seed=$$($(PYTHON) -c 'from pavett.detector import WORST_SEED; print(WORST_SEED["$*"])') && \
-	$(PYTHON) -m pavett.bench lock --corner $* --seed $$seed --folder build/lock_mismatch \
-	    > build/lock_mismatch/$*.log
 
 pending:
 	@cat signoff/pending

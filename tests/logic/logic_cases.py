@@ -18,6 +18,8 @@ MODEL = "PAVETT_LOGIC_MODEL"
 
 # Longest run of equal decisions that the lock detector lets pass
 RUN_LIMIT = cosim.run_limit()
+FRAC = cosim.FRAC
+PRESET_CYCLES = cosim.PRESET_CYCLES
 HOLD_CYCLES = 3000
 
 
@@ -380,6 +382,52 @@ async def manual_inject_hold(harness):
     harness.check(codes & 0x3F == band, "CODES shows the band")
     first = [sample.fine for sample in samples[:8]]
     harness.check(set(first) <= {fine, fine + 1}, f"fine code starts at {fine}.{fraction}: {first}")
+
+
+MANUAL_LOCK = 1 << 15
+QUALIFY_CYCLES = 64
+
+
+@case("tt", n=8)
+async def manual_lock_preset_cleared_by_slip(harness):
+    # The preset skips the 64-cycle entry rule only. Lock must rise at the write, hold
+    # while the loop is in lock, clear on one ring slip by the loss rules, and then wait
+    # for the entry rule. A manual acquire first clears lock and puts the restarted
+    # divider back on the reference without injection.
+    await locked_start(harness, 8)
+    await harness.tick(PRESET_CYCLES)
+    band = (await harness.read(CODES)) & 0x3F
+    mean = sum(harness.column("fine", harness.cycle - PRESET_CYCLES)) / PRESET_CYCLES
+    whole = min(int(mean), 62)
+    fraction = min(round((mean - whole) * (1 << FRAC)), (1 << FRAC) - 1)
+    await harness.write(MANUAL, ACQUIRE << 12 | whole << 6 | band)
+    await harness.write(FRACTION, fraction)
+    await harness.write(CONTROL, ENABLE | MANUAL_MODE | INJECT_ALLOWED)
+    await harness.tick(200)
+    harness.check(not any(harness.column("lock", harness.cycle - 150)), "lock low in manual acquire")
+
+    word = MANUAL_LOCK | INJECT << 12 | whole << 6 | band
+    written = harness.cycle
+    await harness.write(MANUAL, word)
+    harness.check(await harness.read(MANUAL) == word, "MANUAL reads back with its lock bit")
+    await harness.tick(300)
+    lock = harness.column("lock", written)
+    risen = lock.index(1) if 1 in lock else None
+    harness.check(risen is not None and risen <= 4, f"lock preset {risen} cycles after the write")
+    harness.check(risen is not None and all(lock[risen:]), "preset lock held through 300 cycles")
+    harness.check(not any(harness.column("lol", written)), "lol low in lock")
+
+    slip = harness.cycle
+    harness.loop.slip(ring_cycles=1)
+    await harness.tick(SLIP_BOUND + QUALIFY_CYCLES)
+    cleared = cleared_within(harness, slip, SLIP_BOUND + 10)
+    harness.check(cleared is not None and cleared <= SLIP_BOUND,
+                  f"lock cleared {cleared} cycles after one ring slip (bound {SLIP_BOUND})")
+    harness.check(1 in harness.column("lol", slip), "lol set")
+    if cleared is not None:
+        after = harness.column("lock", slip + cleared, slip + cleared + QUALIFY_CYCLES - 4)
+        harness.check(not any(after), "no second preset: lock stays low through the entry rule")
+    return dict(preset_cycles=risen, cleared_cycles=cleared)
 
 
 # HOLD IN LOCK

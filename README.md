@@ -84,7 +84,7 @@ On a machine with the tools listed under Running, two commands do the main work.
 
 ### Margins
 
-The jitter-transfer bandwidth at ss_hot, N = 7 (39.8 MHz) is the row with the least margin. It rose from 38.1 MHz when the detection path was re-centred, because the detector offset at ss_hot moved from -4.1 to -6.3 ps and the injection now works further from the centre of its response. A pulse width that tracks the ring period is the change the plan keeps for this. The model comparison at ss_hot (18.3%) is next: the model's first error after the step is about 3 ps larger than the transistors', at every run at that corner. The static phase error is well inside its limit because the preset puts the run at the loop's balance, and the lock run's 56 cycles end with early taking both values at every corner. In the routed logic the slow corner's setup slack is +13 ps, on the status read path from the state register to `bus_rdata`, and the fast corner's hold slack +21 ps, the flow's own hold margin. The loop filter's hidden integrator bits, the two-band history and the lock-age counter took the logic from 335 to 414 um2 and the setup slack from +38 to +13 ps. The first routed run missed setup by 530 ps from `early` until the loop filter formed its next states ahead (`doc/failures.rst`).
+The jitter-transfer bandwidth at ss_hot, N = 7 (39.8 MHz) is the row with the least margin. It rose from 38.1 MHz when the detection path was re-centred, because the detector offset at ss_hot moved from -4.1 to -6.3 ps and the injection now works further from the centre of its response. A pulse width that tracks the ring period is the change the plan keeps for this. The model comparison at ss_hot (18.3%) is next: the model's first error after the step is about 3 ps larger than the transistors', at every run at that corner. The lock rows of the table come from the first release's lock settings; the runs at the product's own settings are in [The lock run](#the-lock-run). In the routed logic the slow corner's setup slack is +13 ps, on the status read path from the state register to `bus_rdata`, and the fast corner's hold slack +21 ps, the flow's own hold margin. The loop filter's hidden integrator bits, the two-band history and the lock-age counter took the logic from 335 to 414 um2 and the setup slack from +38 to +13 ps. The first routed run missed setup by 530 ps from `early` until the loop filter formed its next states ahead (`doc/failures.rst`).
 
 The detection path misaligns most at N = 6 at tt and ss_hot and at N = 9 at ff_cold, so the detector bench runs each of its 8 seeds at N = 6 to 9. Each seed's latch balance is searched once, with the latch clocked at 3.2 GHz, and used at every ratio, because the latch sees only the div_clk and replica edges, whose shape does not depend on N. The ring fit and the nominal preruns are shared by the seeds, and only the path run is repeated for each seed and ratio. Seed 1 is the worst at every corner. At ss_hot, N = 6 the 8 seeds give a mean of +2.14 ps and a sigma of 1.58 ps, so the margin to 6 ps is thin there (`doc/failures.rst`). Worst seed at each N (schematic, `signoff sim signoff/pavett.toml detector --corner tt,ss_hot,ff_cold` at commit 36b0e25, 4.6, 4.1 and 4.7 CPU minutes):
 
@@ -95,7 +95,7 @@ The detection path misaligns most at N = 6 at tt and ss_hot and at N = 9 at ff_c
 | 8 | +2.39 ps (seed 1) | +3.38 ps (seed 1) | +1.76 ps (seed 6) |
 | 9 | +2.25 ps (seed 1) | +3.26 ps (seed 1) | +1.79 ps (seed 1) |
 
-At ff_cold, N = 9 seed 6 reads +1.78 ps, 0.01 ps under seed 1 and below the bench's resolution of about 0.06 ps, so a small change to the path can move that corner's worst seed, and `detector_seed_table` then asks for the table to follow.
+At ff_cold, N = 9 seed 6 reads +1.78 ps, 0.01 ps under seed 1 and below the bench's resolution of about 0.06 ps, so `detector_seed_table` takes a table seed within 0.1 ps of the worst as the worst; a change that moves another seed further ahead asks for the table to follow.
 
 Random jitter at ss_hot is estimated at 0.47 ps against 4 ps. The free-running ring reaches -90.0 dBc/Hz at 1 MHz, set by the inverters and then the keepers, and injection with beta = 0.366 (29.5 MHz) holds the locked output near -120 dBc/Hz inside its bandwidth. The noise rests on BSIM-CMG's default noise parameters, because ASAP7's model cards set none (`doc/jitter.rst`). `make pn-check` compared the ISF method with a ring transient carrying seeded white noise currents at ss_hot: at 1 MHz the two agree within 0.14 dB (transient -69.13 dBc/Hz ±0.71 dB at 100 times the device level, ISF -69.27 dBc/Hz, `doc/phase_noise_check.rst`).
 
@@ -129,7 +129,7 @@ The ring slows by 0.4 to 1.2%, and the lock run, the model and the jitter estima
 
 ### Other runs
 
-`make lock-mismatch` runs the lock bench with the detector bench's worst detection-path seed at each corner, as `WORST_SEED` in `pavett/detector.py` names it. The runs below took seeds 8, 3 and 6, found at N = 8 on the replica of commit d792c67; the table now holds seed 1 at every corner, and the lock runs have not been repeated with it. They ran before the model comparison restarted at the step window, tt on the replica of commit d792c67 and ss_hot and ff_cold on the present one: held 50, 53 and 41 cycles, phase error -0.45, -0.13 and -0.28 ps, spur -56.9, -54.1 and -53.4 dBc, early both ways at every corner. The model agreement was 14.3%, 19.4% and 22.3%. At 22.3% the ff_cold run missed, because the model took the seedless detector offset, 1.7 ps from the seeded balance. The bench's locked-offset and injection decks now carry the seed too, and ff_cold with seed 6 was run again with the comparison restarting at the step window: model agreement 9.84%, held 38 cycles, phase error -0.035 ps, spur -51.2 dBc, early both ways (schematic, `python3 -m pavett.bench lock --corner ff_cold --seed 6`, 32 CPU minutes). tt and ss_hot were not run again.
+The lock run carries the detector bench's worst detection-path seed at each corner itself (`detector.WORST_SEED`, seed 1 at every corner), so the separate seeded runs of `make lock-mismatch` are gone. Their last figures, made under the first release's lock settings, are in the history of this file.
 
 `make dnl-seeds` ran 30 mismatch seeds at tt (schematic, commit e6fd820, ring unchanged since): the worst DNL is 0.131 LSB (seed 13, step 59 to 60), with no reversal, in 112 CPU minutes. `make divider-long` ran a continuous count of three 80 ns windows at ss_hot and ff_cold on the divider with static upper stages: 0 of 6 reads wrong at each, where the all-dynamic chain read 4 of 6 wrong at ss_hot.
 
@@ -160,7 +160,7 @@ The tuning curves are drawn by `tools/plot_tuning.py` from the osc bench's runs 
 
 ![Lock transient at tt](doc/lock_transient.png)
 
-The lock-transient plot is drawn by `tools/plot_lock.py` from the tt lock run of the same CI run. It shows the detector-input error with the model's replay of the run, the injection pulse against the stage-0 crossing, and the fine code with the detector's decisions.
+The lock-transient plot is drawn by `tools/plot_lock.py` from the tt lock run at the product's own settings (commit 0494735, detection-path seed 8, see [The lock run](#the-lock-run)). It shows the detector-input error with the model's replay of the run, the injection pulse against the stage-0 crossing, and the fine code with the detector's decisions.
 
 ![Routed control logic](doc/layout.png)
 
@@ -187,7 +187,7 @@ Each bench is a Python command that signoff runs at tt, ss_hot and ff_cold throu
 
 | Bench | Command | What it runs |
 |---|---|---|
-| lock | `python3 -m pavett.bench lock` | ring search, injection response and locked run at the run's codes, pre-run of the whole loop, 56 reference cycles of the whole transistor loop with the control top in d_cosim, the model's replay of the same run |
+| lock | `python3 -m pavett.bench lock` | ring search, injection response and locked run at the run's codes, pre-run of the whole loop, 40 to 56 reference cycles of the whole transistor loop with the control top in d_cosim and its lock output probed, the model's replay of the same run from its start error |
 | osc | `python3 -m pavett.osc` | every band at fine codes 0 and 63, the codes stepped inside one transient, with the ring loaded by the input stages of its next blocks |
 | dnl | `python3 -m pavett.dnl` | all 64 fine codes in the band nearest 3.2 GHz under 3 fixed mismatch seeds on every ring device |
 | divider | `python3 -m pavett.divider_bench` | the ten-bit ring-cycle count of each window and the ratio on the real ring at band 0, fine 0 and band 63, fine 63 |
@@ -207,7 +207,6 @@ Mismatch is a threshold offset (BSIM-CMG `delvtrand`) with sigma 30 mV for one f
 | `make check` | the test command: lints and compiles the RTL, builds the bring-up library, runs the pytest suite, then `signoff run signoff/pavett.toml` |
 | `make venv` | creates `build/venv` with the packages of `requirements.txt`; every target that runs Python does this first |
 | `make lock`, `make lock-corners` | the transistor lock run at tt, or at the three corners side by side |
-| `make lock-mismatch` | the lock run with the detector bench's worst detection-path seed at each corner, tabled in `build/lock_mismatch/table.md` |
 | `make osc` | the oscillator bench at the three corners and the tuning plot |
 | `make model`, `make divider-bench`, `make startup` | one bench at tt |
 | `make logic` | the logic bench and the reset test |
@@ -228,17 +227,42 @@ Mismatch is a threshold offset (BSIM-CMG `delvtrand`) with sigma 30 mV for one f
 
 ## The lock run
 
-The lock bench works at the corner that signoff hands it:
+The lock bench works at the corner that signoff hands it, with the detector bench's worst detection-path seed at that corner (`detector.WORST_SEED`) on every deck of the detection path, the loop's own included:
 
 1. It finds the band, fine code and fraction that put the free-running ring at 3.2 GHz, with the ring loaded by the input stages of its next blocks.
 2. At those codes it measures the injection's phase response (correction per reference cycle against the offset of the stage-0 crossing from the pulse centre) and a short injection-locked run that gives the detector offset with the replica path.
-3. A pre-run of the whole loop measures the free-running frequency 1 ns after the preset codes arrive. The fraction is then corrected so that the ring's drift over a reference period equals the injection's correction at the measured detector offset, which is the balance of the loop in the inject state.
-4. The whole transistor loop runs 56 reference cycles in the inject state. The control top (`rtl/ctrl_top.sv`) runs in d_cosim under Icarus, inside `bench/lock_top.sv`, which writes RATIO, MANUAL, FRACTION, GEARS and CONTROL over the register bus on a write clock of its own, because the reference is held low until its first edge. The codes reach the ring through bridges with 20 ps edges and 2 kOhm (a kit BUFx2 output at mid swing). The first reference edge is placed 50 ps ahead of the free-running divided edge at the detector, and the reference steps by 20 ps at cycle 20. The model predicts that the step settles within 5 to 9 cycles at every corner, while 40 ps saturates the injection at ff_cold.
-5. The last 8 cycles give the static phase error, the spur at the output buffer and the power.
+3. A pre-run of the whole loop measures the free-running frequency 1 ns after the preset codes arrive. The fraction is then set 0.52 fine units slower than the loop's balance in the inject state, where the ring's drift over a reference period equals the injection's correction at the measured detector offset. A preset that moves to another whole code gets a pre-run of that code and is corrected once more. The distance is printed (`preset_from_balance_units`).
+4. From the model with the run's own figures, the reference step of 10 ps comes once every 4-cycle mean of the model's approach from the 42 ps start stays within 1 ps of its end, so that the 4 cycles ahead of the step hold no approach, at cycle 14 to 30 (`step_cycle`). The run lasts 26 cycles more: up to 10 to settle and the 16 that the sideband search reads.
+5. The whole transistor loop runs in the inject state. The control top (`rtl/ctrl_top.sv`) runs in d_cosim under Icarus, inside `bench/lock_top.sv`, which writes RATIO, MANUAL (with the lock preset), FRACTION and CONTROL over the register bus on a write clock of its own, because the reference is held low until its first edge. GEARS is not written, so the loop runs the reset gears (1/32 fine unit a cycle in inject). The codes reach the ring through bridges with 20 ps edges and 2 kOhm (a kit BUFx2 output at mid swing), and lock and lol come out through the same bridges to deck nodes that are probed. The first reference edge is placed 42 ps ahead of the free-running divided edge at the detector.
+6. The last 8 cycles give the static phase error, the reference spur and the power, and the last 16 the worst sideband.
 
-A cycle is held when div_clk has exactly one rising edge in each neighbouring reference period, the divided period holds exactly 8 rising ph0 edges, and the detector-input error is under 25 ps. The phase error is taken between the replica reference (`rep_edge`) and div_clk, the two nodes in front of the detector's matched input inverters. epsilon is the mean offset of the stage-0 differential crossing from the injection pulse centre over the last 8 cycles. `early_both` is 1 when early, as the logic samples it on the falling edge of ref_clk, takes both values in the last 8 cycles.
+The preset of MANUAL.lock skips only the 64-cycle entry rule, so the product's loss-of-lock rules judge every cycle of the run. A cycle is held when the lock output stays high through it, div_clk has exactly one rising edge in each neighbouring reference period, the divided period holds exactly 8 rising ph0 edges, and the detector-input error is within 3 ps of the mean of the last 8 cycles. `held_cycles` counts the held cycles at the end of the run. The phase error is taken between the replica reference (`rep_edge`) and div_clk, the two nodes in front of the detector's matched input inverters. epsilon is the mean offset of the stage-0 differential crossing from the injection pulse centre over the last 8 cycles. `early_both` is 1 when early, as the logic samples it on the falling edge of ref_clk, takes both values in the last 8 cycles.
 
-`step_mismatch_pct` (row model_agreement) compares the run's response to its reference step with the model's at the same corner. The model takes its ring from the pre-run's frequency at the preset codes and the search's fine slope, and its injection response, pulse delay and detector offset from the benches that the lock command runs at those codes. It replays the fine code that the control top applied after each falling reference edge and takes the same step at cycle 20. At cycle 16, the first of the comparison, it restarts from the run's measured error, so that the comparison holds the step response and not the end of the approach from the start error (the model's own approach is printed beside it). For both, the detector-input error of the 4 cycles before the step and the 16 from it is taken, with the mean of the 4 removed. The figure is the largest difference over those 20 cycles as a percentage of the step.
+`spur_dbc` (row ref_spur) is the larger sideband at 400 MHz over the last 8 cycles. `spur_worst_dbc` and `spur_worst_offset_mhz` give the largest sideband at any offset over the last 16 reference cycles (40 ns) of clk_out. The waveform is resampled uniformly and transformed with a rectangular window, so the bins are 25 MHz apart and a locked carrier falls on bin 128. Every bin from 25 MHz to 1.6 GHz on either side of the carrier is a sideband, so DC and the second harmonic are never read. The 16 cycles start at least 10 cycles after the step.
+
+`step_mismatch_pct` (row model_agreement) compares the run with the model at the same corner over the whole response. The model takes its ring from the pre-run's frequency at the preset codes and the search's fine slope, and its injection response, pulse delay and detector offset from the benches that the lock command runs at those codes with the same seed. It starts from the run's measured start error, replays the fine code that the control top applied after each falling reference edge, takes the same step at the same cycle and is never restarted. `approach_mismatch_pct` is the largest difference over the cycles before the step as a percentage of the start error. `step_response_mismatch_pct` is the largest difference over the 4 cycles before the step and the 16 from it, each response less the mean of its 4, as a percentage of the step. The row takes the larger.
+
+The lock runs at the product's own settings gave the figures below (schematic, `python3 -m pavett.bench lock --corner CORNER`, tt at commit 0494735, ss_hot and ff_cold side by side at commit 27bb6b2 with the same bench and RTL, each with its corner's worst detection-path seed). The model rows come from the model with the run's own figures.
+
+| Figure | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Detection-path seed | | 8 | 3 | 6 |
+| Preset from the balance | at least 0.5 units | 0.519 units | 0.519 units | 0.520 units |
+| Step cycle, run length (model) | | 30, 56 | 20, 46 | 23, 49 |
+| Start error (lock_start) | at least 40 ps | 42.2 ps | 42.1 ps | 42.3 ps |
+| Held cycles at the end (lock_typical, lock_corners) | at least 16 | 24 | 22 | 21 |
+| Cycles with lock low, lol at the end | | 1 (the first), 0 | 1 (the first), 0 | 1 (the first), 0 |
+| Static phase error, last 8 cycles (phase_error) | at most 10 ps | -0.94 ps | -0.06 ps | -0.00 ps |
+| Reference spur, 400 MHz, last 8 cycles (ref_spur) | at most -32 dBc | -56.9 dBc | -47.0 dBc | -51.0 dBc |
+| Worst sideband, last 16 cycles, and its offset | | -43.2 dBc at 75 MHz | -38.9 dBc at 50 MHz | -44.8 dBc at 50 MHz |
+| Approach against the model, share of the start error | | 21.6% | 20.8% | 3.7% |
+| Step response against the model, share of the step | | 21.7% | 24.6% | 15.9% |
+| Model agreement, the larger (model_agreement) | at most 20% | 21.7% (missed) | 24.6% (missed) | 15.9% |
+| early takes both values, last 8 cycles (lock_balance) | 1 | 1 | 1 | 1 |
+| Analog power (power_analog) | at most 6 mW at tt | 1.197 mW | 0.714 mW | 1.969 mW |
+| CPU minutes of the whole bench, one ngspice thread | aim 30 | 16.3 | 14.5 | 17.2 |
+
+Every cycle has lock high from the preset at the first falling reference edge on, so the held count is set by the 3 ps window. model_agreement misses at tt and ss_hot with the present model. At the step the model's first error is 1 to 2 ps larger than the transistors' (tt -10.4 against -8.4 ps, ss_hot -11.8 against -9.9 ps), and over the approach it trails them by up to 9 ps at tt and ss_hot. Both point at the model's large-signal injection, which is to be mended. The worst sideband lies at 50 to 75 MHz, where the error wanders slowly in the bang-bang limit cycle with the sigma-delta dither (1.5 to 4 ps peak to peak over those 16 cycles). No row judges it.
 
 ngspice's devices are silent in transient, so the lock run's edge spread is not random jitter and is not given as such. Random jitter is an estimate of the jitter bench, from the ring's impulse sensitivity function and .noise through the model (`doc/jitter.rst`).
 
@@ -257,7 +281,7 @@ The control logic is `rtl/ctrl_top.sv` and the modules below it, clocked on the 
 | 0 | RATIO | rw | [3:0] N, reset 8. A value outside 6 to 9 is refused and sets ratio_error. A valid write restarts the band search and its count window at the next edge, and clears lol, cal_fail and the failure history, in manual mode too |
 | 1 | GEARS | rw | [2:0] kp_high, [5:3] kp_low, [9:6] ki_high, [13:10] ki_low (reset 7, 2, 15, 7); kp is 2^(2 kp - 11) fine units, ki 2^(2 ki - 30) units a cycle, and inject steps 2^11 times the ki_low step |
 | 2 | CONTROL | rw | [0] enable, [1] manual, [2] inject_allowed (reset 0b100) |
-| 3 | MANUAL | rw | [5:0] band, [11:6] fine code, [14:12] state held in manual mode |
+| 3 | MANUAL | rw | [5:0] band, [11:6] fine code, [14:12] state held in manual mode, [15] lock preset: sets lock one edge after the held state is in place, skipping only the 64-cycle entry rule |
 | 4 | FRACTION | rw | [9:0] fraction of a fine unit |
 | 5 | STATUS | r | [2:0] state, [3] lock, [4] lol, [5] cal_fail, [6] ratio_error, [11:8] hand-overs from inject to acquire, held at 15 |
 | 6 | CODES | r | [5:0] band, [11:6] fine code |
@@ -265,7 +289,7 @@ The control logic is `rtl/ctrl_top.sv` and the modules below it, clocked on the 
 
 The states are RESET (0), SEARCH (1), ACQUIRE (2), TRACK (3), INJECT (4) and FAIL (5). rst_n is asserted at once and released through two flops on the falling edge of ref_clk. From track on, a run of equal decisions longer than 112 clears lock (1.32 times the longest run that a ring step of 90% of the injection's hold range, taken from the loop's balance, gives at ff_cold, N = 6), and so does a pair count more than one from 16 N. In inject the logic also counts single ring cycles, the divider's first stage included, and holds their running total since lock at zero: an offset that lasts two windows clears lock, and a window is held open through a long run so that no ring edge hides in the gap between windows. Any single ring slip clears lock within 182 cycles. A lock clears the failure history only once it has held 256 cycles. In inject a fine code at 4 or 59 hands the loop back to acquire with lock kept. `doc/logic.rst` gives the rules, the hold range at each corner and N and the analysis behind each number.
 
-The logic bench (`tests/logic/`, `python3 -m pavett.logic_bench`) closes the logic around the model and drives it through the bring-up library. Its 32 cases are cold start from the worst search residue with the ff_cold figures at N = 6 and 9, cold start at N = 9 with the ss_hot figures, relock after a write of N, two writes of N at five gaps from 20 to 200 cycles, a write of N just before the search ends, a write of N in manual mode, slow drifts across three bands with the ff_cold and ss_hot figures and with bands of 17 and 24 fine units, ring steps at 90% of the hold range (kept) and at three times it (cleared and relocked) at each corner, the run lengths that size the run limit, a 300 ppm reference offset held for 50 us, a supply step that makes the ring run away, a single ring slip at tt and at every phase of the window sequence at ss_hot with N = 9, a one-off reference delay of one ring period, a search that finds no band, repeated failure on the same band, failures alternating between two bands, a band step past the end, the whole fine range in band 0 and 63, a bad N through the bring-up library, a held manual inject state, and lock held at each corner's figures. Exact-answer unit cases of the RTL run in pytest. The planted logic faults that the bench must catch are `tests/faults/search_comparison_reversed.patch`, `run_limit_48.patch` (the run limit of the first release) and `window_through_ratio_write.patch` (the count window left running through a write of N).
+The logic bench (`tests/logic/`, `python3 -m pavett.logic_bench`) closes the logic around the model and drives it through the bring-up library. Its 33 cases are cold start from the worst search residue with the ff_cold figures at N = 6 and 9, cold start at N = 9 with the ss_hot figures, relock after a write of N, two writes of N at five gaps from 20 to 200 cycles, a write of N just before the search ends, a write of N in manual mode, slow drifts across three bands with the ff_cold and ss_hot figures and with bands of 17 and 24 fine units, ring steps at 90% of the hold range (kept) and at three times it (cleared and relocked) at each corner, the run lengths that size the run limit, a 300 ppm reference offset held for 50 us, a supply step that makes the ring run away, a single ring slip at tt and at every phase of the window sequence at ss_hot with N = 9, a one-off reference delay of one ring period, a search that finds no band, repeated failure on the same band, failures alternating between two bands, a band step past the end, the whole fine range in band 0 and 63, a bad N through the bring-up library, a held manual inject state, a lock preset through MANUAL that holds in lock and is cleared by one ring slip, and lock held at each corner's figures. Exact-answer unit cases of the RTL run in pytest. The planted logic faults that the bench must catch are `tests/faults/search_comparison_reversed.patch`, `run_limit_48.patch` (the run limit of the first release) and `window_through_ratio_write.patch` (the count window left running through a write of N).
 
 The flow bench (`python3 -m pavett.flow`, `doc/flow.rst`) runs the logic through the kit's stock OpenROAD flow: synthesis at the slow corner, placement, clock tree and routing with repair at the slow and fast corners and a 5% derate on both, with the reference at 400 MHz and the falling-edge sampling kept. It times the routed design with its extracted parasitics, reports power at the typical corner with the switching activity of the inject state from a gate-level run, and reruns the reset test and the logic-bench cases on the routed netlist. `tests/faults/sdc_period_in_ns.patch` is the planted layout fault that it must catch.
 
