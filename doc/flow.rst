@@ -166,15 +166,28 @@ area from 335 to 414 µm² and the slow setup slack from 0.038 to 0.013 ns. The 
 Layout fault
 ------------
 
-``tests/faults/sdc_period_in_ns.patch`` writes the period as 2.5, the ns of signoff's
-figures, where the SDC is in ps. The flow then repairs against a 2.5 ps clock and
-leaves the logic 3.1 ns short of setup. A ``signoff run`` of a scratch configuration
-with only this fault found ``setup_slack`` met on
-the clean copy and missed with the patch, at -3.1068 ns (slow corner, -2.0604 ns at
-fast). Hold slack fell to -0.1747 ns. Power read 257 mW, because OpenSTA turns the
-activity file's toggles into activity per period of the SDC's clock, and the bench
-printed the period mismatch that ``read_vcd`` warns of. The faulted bench took 15.7
-minutes of wall time and 26.6 CPU-minutes.
+``tests/faults/setup_margin_negative.patch`` sets ``SETUP_SLACK_MARGIN`` to -100 ps in
+``flow/config.mk``, as if the clock's 100 ps setup uncertainty could be taken back out of
+the repair. The repair after the clock tree and after global routing then accepts up to
+100 ps of negative setup slack, while the reports on the routed design keep the
+uncertainty. ``python3 -m pavett.flow`` on a patched copy routed the logic with no
+violation and printed a setup slack of -0.0434 ns at the slow corner (0.3112 ns at fast),
+with hold at 0.0183 ns, 0 gate-level failures and an exit code of 0, so ``setup_slack``
+misses on a figure. The run took 12.4 minutes of wall time and 17.5 CPU-minutes, with
+other jobs on the machine. The clean flow bench took 18 minutes and 24.8 CPU-minutes in
+the CI run at commit 262b1e0, beside seven other benches.
+
+The previous fault wrote the period as 2.5, the ns of signoff's figures, where the SDC
+is in ps, and made the flow repair against a 2.5 ps clock. It took 15.7 minutes and 26.6
+CPU-minutes when it was added, and 13.9 minutes and 22.3 CPU-minutes in the CI run at
+commit 262b1e0.
+
+A slip that stops the flow ends the bench sooner. A driving cell named from the kit's
+low-threshold library, which the flow does not load, stopped ``read_sdc`` in synthesis
+after 17 s in a trial, but the flow bench then exits with an error and prints no figure,
+and signoff counts a crash as no catch. The layout fault therefore has to reach the
+routed design and miss a row on its value, and no such slip is caught in less than one
+run of the flow.
 
 Plot
 ----

@@ -138,7 +138,7 @@ CPU minutes of each bench in the run at commit 88f69d9 (8 cores shared by every 
 | logic | 0.9 | | |
 | flow | 20.7 | | |
 
-The six planted faults rerun their rows' benches besides: the model bench three times for `injection_device_fins`, the detector bench three times for `replica_delay_length`, the logic bench for `search_comparison_reversed`, `run_limit_48` and `window_through_ratio_write`, and the flow bench for `sdc_period_in_ns`, whose flow fights a 2.5 ps clock for about 25 minutes.
+The six planted faults rerun their rows' benches besides: the model bench three times for `injection_device_fins`, the detector bench three times for `replica_delay_length`, the logic bench for `search_comparison_reversed`, `run_limit_48` and `window_through_ratio_write`, and the flow bench for `setup_margin_negative`.
 
 The whole `.ci/run` at commit 88f69d9 took 85 minutes on 8 cores and ended SIGNOFF OPEN, exit 0: 38 of 44 rows met, the six rows of the ring's supply and of the quadrature output open in `signoff/pending` because those parts are not built, the total-power goal met (1.604 mW), and 6 of 6 faults caught. The longer run comes from the model bench's 32 cold-start and relock cases and its tracking sweeps at three swings (about 14 CPU minutes a corner against 9), which the fault `injection_device_fins` runs three times more.
 
@@ -160,14 +160,18 @@ The routed control logic (414 um2 of cells) is drawn by `tools/plot_layout.py` f
 
 The configuration is `signoff/pavett.toml`. It includes `signoff/pavett.limits.toml`, which is an exact copy of the locked limits, and reads the wire load `{cwire}` from the file named by its variable `wireload`: `circuits/wireload.sp` (0.15 fF) by default, `circuits/wireload_doubled.sp` (0.30 fF) for the doubled-wire run. The configuration adds rows of the project's own: `lock_balance` (early takes both values at the end of the lock run), `divider_count` and `divider_ratio` (the divider over the ring's whole range), `ring_start` and `ring_started` (the ring's start from the latched common-mode state), `detector_misalignment`, `detector_hysteresis` and `pulse_share` (the detection path under mismatch, the latch's memory of its last decision and the pulse width at N = 9), and `gate_level_bench`, `gate_level_reset` and `gate_level_cases` (the logic bench and the reset test on the routed netlist).
 
-Four planted faults check that the benches catch a designer's slip. Each is a patch in `tests/faults/` that signoff applies to a copy of the project:
+Six planted faults check that the benches catch a designer's slip. Each is a patch in `tests/faults/` that signoff applies to a copy of the project, and each reruns only its row's bench, one corner after another. The minutes are wall time in the fault stage of the CI run at commit 262b1e0, where the six ran side by side, except for the layout fault, which was run on its own as `python3 -m pavett.flow` on a patched copy:
 
-| Fault | Slip | Caught by |
-|---|---|---|
-| search_comparison_reversed | the band search's count comparison reversed | logic_bench |
-| injection_device_fins | the ring's injection device drawn with 24 fins in place of 6 | jitter_transfer_bandwidth (model bench) |
-| replica_delay_length | the bbpd replica's half-pulse inverter drawn at 20 nm in place of 194 nm | detector_misalignment (detector bench) |
-| sdc_period_in_ns | the reference period in the logic's SDC written in ns (2.5), the unit of signoff's figures, where the kit's SDC is in ps | setup_slack (flow bench) |
+| Fault | Slip | Caught by | Minutes | CPU minutes |
+|---|---|---|---|---|
+| search_comparison_reversed | the band search's count comparison reversed | logic_bench | 0.5 | 0.5 |
+| run_limit_48 | the run limit put back to 48 decisions | logic_bench | 0.7 | 0.7 |
+| window_through_ratio_write | the count window left running through a write of N | logic_bench | 0.7 | 0.7 |
+| injection_device_fins | the ring's injection device drawn with 24 fins in place of 6 | jitter_transfer_bandwidth (model bench, three corners) | 31.2 | 31.2 |
+| replica_delay_length | the bbpd replica's half-pulse inverter drawn at 20 nm in place of 194 nm | detector_misalignment (detector bench, three corners) | 7.6 | 7.5 |
+| setup_margin_negative | the flow's setup repair margin set to -100 ps, to take the clock's setup uncertainty back out of the repair | setup_slack (flow bench) | 12.4 | 17.5 |
+
+The layout fault replaced `sdc_period_in_ns` (the reference period in the SDC written as 2.5, in ns, where the kit's SDC is in ps), whose flow repaired against a 2.5 ps clock and took 13.9 minutes and 22.3 CPU-minutes in the same CI run. A slip that stops the flow would end sooner, but the flow bench then prints no figure and signoff counts a crash as no catch, so the layout fault must route the logic and miss `setup_slack` on its value (`doc/flow.rst`). The injection fault stays on the model bench, because the specification asks one circuit fault to move a row of the model and the replica fault's row is the detector bench's.
 
 ## Benches
 
@@ -255,7 +259,7 @@ The states are RESET (0), SEARCH (1), ACQUIRE (2), TRACK (3), INJECT (4) and FAI
 
 The logic bench (`tests/logic/`, `python3 -m pavett.logic_bench`) closes the logic around the model and drives it through the bring-up library. Its 32 cases are cold start from the worst search residue with the ff_cold figures at N = 6 and 9, cold start at N = 9 with the ss_hot figures, relock after a write of N, two writes of N at five gaps from 20 to 200 cycles, a write of N just before the search ends, a write of N in manual mode, slow drifts across three bands with the ff_cold and ss_hot figures and with bands of 17 and 24 fine units, ring steps at 90% of the hold range (kept) and at three times it (cleared and relocked) at each corner, the run lengths that size the run limit, a 300 ppm reference offset held for 50 us, a supply step that makes the ring run away, a single ring slip at tt and at every phase of the window sequence at ss_hot with N = 9, a one-off reference delay of one ring period, a search that finds no band, repeated failure on the same band, failures alternating between two bands, a band step past the end, the whole fine range in band 0 and 63, a bad N through the bring-up library, a held manual inject state, and lock held at each corner's figures. Exact-answer unit cases of the RTL run in pytest. The planted logic faults that the bench must catch are `tests/faults/search_comparison_reversed.patch`, `run_limit_48.patch` (the run limit of the first release) and `window_through_ratio_write.patch` (the count window left running through a write of N).
 
-The flow bench (`python3 -m pavett.flow`, `doc/flow.rst`) runs the logic through the kit's stock OpenROAD flow: synthesis at the slow corner, placement, clock tree and routing with repair at the slow and fast corners and a 5% derate on both, with the reference at 400 MHz and the falling-edge sampling kept. It times the routed design with its extracted parasitics, reports power at the typical corner with the switching activity of the inject state from a gate-level run, and reruns the reset test and the logic-bench cases on the routed netlist. `tests/faults/sdc_period_in_ns.patch` is the planted layout fault that it must catch.
+The flow bench (`python3 -m pavett.flow`, `doc/flow.rst`) runs the logic through the kit's stock OpenROAD flow: synthesis at the slow corner, placement, clock tree and routing with repair at the slow and fast corners and a 5% derate on both, with the reference at 400 MHz and the falling-edge sampling kept. It times the routed design with its extracted parasitics, reports power at the typical corner with the switching activity of the inject state from a gate-level run, and reruns the reset test and the logic-bench cases on the routed netlist. `tests/faults/setup_margin_negative.patch` is the planted layout fault that it must catch.
 
 ## Bring-up library
 
