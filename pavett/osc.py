@@ -13,10 +13,6 @@ FINE_ENDS = (0, 63)
 FINE_STEPS = FINE_ENDS[1] - FINE_ENDS[0]
 PERIODS = 2
 RUNS = 4                    # transients a corner, each with its own start-up
-POINTS = 80                 # time steps a cycle of a run's fastest setting, as at the top band at tt
-# The sequencer's delays are kept no shorter than the time step. In the dnl bench shorter
-# ones made every ff_cold transient abort.
-LOGIC_DELAY = 5e-12
 WINDOW = (2.4e9, 3.6e9)     # output range for N = 6 to 9
 TABLE = "tuning.csv"
 ROWS = {"fmin_ghz": "fmin", "fmax_ghz": "fmax", "overlap_pct": "band_overlap"}
@@ -171,39 +167,12 @@ def read_table(path):
 
 # BENCH
 
-def groups_of(order, runs):
-    """The settings split into runs of whole bands, in order."""
-    bands = sorted({band for band, _ in order})
-    runs = max(1, min(int(runs), len(bands)))
-    bounds = [round(k * len(bands) / runs) for k in range(runs + 1)]
-    return [[setting for setting in order if setting[0] in bands[a:b]]
-            for a, b in zip(bounds[:-1], bounds[1:])]
-
-
-def run_step(points):
-    """Largest time step for settings no faster than the fastest of (band, fine, hz) points."""
-    if not points:
-        return ring.T_STEP
-    return max(ring.T_STEP, 1 / max(hz for _, _, hz in points) / POINTS)
-
-
-def osc(corner, folder, runs=RUNS, log=print):
+def osc(corner, folder, runs=RUNS, jobs=1, log=print):
     """Schematic ring with its real loads at every band and both fine ends, at one corner."""
     folder = Path(folder)
-    points = []
-    for index, group in enumerate(groups_of(settings(), runs)):
-        # Bands slow down from 0 to 63, so each run takes its step from the band that ended
-        # the run before it, and runs again at a finer one should a setting come out faster.
-        step = run_step(points[-2:])
-        while True:
-            log(f"run {index}: bands {group[0][0]} to {group[-1][0]} at a {step * 1e12:.2f} ps step")
-            periods = ring.run_stepped(corner, group, folder / f"run{index}", PERIODS, step=step,
-                                       logic_delay=max(LOGIC_DELAY, step))
-            found = [(band, fine, 1 / period) for (band, fine), period in zip(group, periods)]
-            if run_step(found) >= step:
-                break
-            step = run_step(found)
-        points += found
+    order = settings()
+    hz = ring.frequencies(corner, order, folder, periods=PERIODS, runs=runs, jobs=jobs)
+    points = [(band, fine, value) for (band, fine), value in zip(order, hz)]
     write_table(folder / TABLE, corner.name, points)
     table = band_table(points)
     for band, (fast, slow) in enumerate(table):
@@ -218,12 +187,13 @@ def main(argv=None):
     parser.add_argument("--corner", help="run outside signoff at this corner of the limits")
     parser.add_argument("--folder", default="build/osc", help="run folder outside signoff")
     parser.add_argument("--runs", type=int, default=RUNS, help="transients the bands are split into")
+    parser.add_argument("--jobs", type=int, default=1, help="transients run side by side")
     args = parser.parse_args(argv)
 
     log = lambda text: print(text, file=sys.stderr, flush=True)
     try:
         corner = spice.bench_corner(args.corner, args.folder)
-        figures = osc(corner, corner.folder, args.runs, log)
+        figures = osc(corner, corner.folder, args.runs, args.jobs, log)
     except (spice.SimulationError, ValueError, OSError) as error:
         print(f"osc bench failed: {error}", file=sys.stderr)
         return 1

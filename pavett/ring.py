@@ -228,7 +228,7 @@ def sequence_file(index):
 
 # RUNS
 
-def run_stepped(corner, settings, folder, periods=2, mismatch=None, step=None, logic_delay=T_LOGIC):
+def run_stepped(corner, settings, folder, periods=2, mismatch=None, step=None):
     """Periods of one stepped transient, rerun at half the step after each numerical abort.
 
     At ff_cold the switch gates (band0 first) can stall Newton at a 2 ps step, at a point
@@ -237,7 +237,7 @@ def run_stepped(corner, settings, folder, periods=2, mismatch=None, step=None, l
     step = step or T_STEP
     for attempt in range(RETRIES + 1):
         try:
-            return _run_once(corner, settings, folder, periods, mismatch, step, logic_delay)
+            return _run_once(corner, settings, folder, periods, mismatch, step)
         except NumericalAbort:
             if attempt == RETRIES:
                 raise
@@ -246,10 +246,9 @@ def run_stepped(corner, settings, folder, periods=2, mismatch=None, step=None, l
             step /= 2
 
 
-def _run_once(corner, settings, folder, periods, mismatch, step, logic_delay=T_LOGIC):
+def _run_once(corner, settings, folder, periods, mismatch, step):
     folder = spice.prepare(folder)
-    deck, tables, tstop = stepped_deck(corner, settings, periods, mismatch, step=step,
-                                       logic_delay=logic_delay)
+    deck, tables, tstop = stepped_deck(corner, settings, periods, mismatch, step=step)
     for index, table in enumerate(tables):
         (folder / sequence_file(index)).write_text(table)
     (folder / "ring.sp").write_text(deck)

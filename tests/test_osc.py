@@ -216,21 +216,3 @@ def test_main_outside_signoff_needs_corner(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     assert osc.main([]) == 1
     assert "osc bench failed" in capsys.readouterr().err
-
-
-# RUNS
-
-def test_runs_hold_whole_bands_in_order():
-    groups = osc.groups_of(osc.settings(), 4)
-    assert [len(group) for group in groups] == [32] * 4
-    assert [group[0][0] for group in groups] == [0, 16, 32, 48]
-    assert sum(groups, []) == osc.settings()
-    assert len(osc.groups_of(osc.settings(), 3)[0]) % 2 == 0
-
-
-def test_run_step_from_fastest_point():
-    assert osc.run_step([]) == osc.ring.T_STEP
-    slow = [(20, 63, 0.8 * GHZ), (20, 0, 1.0 * GHZ)]
-    assert osc.run_step(slow) == pytest.approx(1e-9 / osc.POINTS)
-    assert osc.run_step(list(reversed(slow))) == pytest.approx(1e-9 / osc.POINTS)
-    assert osc.run_step([(0, 0, 9 * GHZ)]) == osc.ring.T_STEP

@@ -179,21 +179,21 @@ def test_deck_lines_mismatch_on_ring_only(corner):
 def test_rerun_halves_the_step(monkeypatch, tmp_path):
     steps = []
 
-    def once(corner, settings, folder, periods, mismatch, step, logic_delay):
-        steps.append((step, logic_delay))
+    def once(corner, settings, folder, periods, mismatch, step):
+        steps.append(step)
         (tmp_path / "ring.log").write_text("aborted")
         if len(steps) < 3:
             raise ring.NumericalAbort("timestep too small")
         return [1e-9]
 
     monkeypatch.setattr(ring, "_run_once", once)
-    assert ring.run_stepped(None, [(0, 0)], tmp_path, step=2e-12, logic_delay=5e-12) == [1e-9]
-    assert steps == [(2e-12, 5e-12), (1e-12, 5e-12), (0.5e-12, 5e-12)]
+    assert ring.run_stepped(None, [(0, 0)], tmp_path, step=2e-12) == [1e-9]
+    assert steps == [2e-12, 1e-12, 0.5e-12]
     assert (tmp_path / "ring_abort0.log").exists() and (tmp_path / "ring_abort1.log").exists()
 
 
 def test_rerun_gives_up(monkeypatch, tmp_path):
-    def once(corner, settings, folder, periods, mismatch, step, logic_delay):
+    def once(corner, settings, folder, periods, mismatch, step):
         (tmp_path / "ring.log").write_text("aborted")
         raise ring.NumericalAbort("timestep too small")
 
@@ -205,7 +205,7 @@ def test_rerun_gives_up(monkeypatch, tmp_path):
 def test_other_failures_are_not_rerun(monkeypatch, tmp_path):
     calls = []
 
-    def once(corner, settings, folder, periods, mismatch, step, logic_delay):
+    def once(corner, settings, folder, periods, mismatch, step):
         calls.append(step)
         raise spice.SimulationError("the sequence did not finish")
 

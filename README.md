@@ -180,7 +180,7 @@ Each bench is a Python command that signoff runs at tt, ss_hot and ff_cold throu
 | Bench | Command | What it runs |
 |---|---|---|
 | lock | `python3 -m pavett.bench lock` | ring search, injection response and locked run at the run's codes, pre-run of the whole loop, 56 reference cycles of the whole transistor loop with the control top in d_cosim, the model's replay of the same run |
-| osc | `python3 -m pavett.osc` | every band at fine codes 0 and 63, the codes stepped inside four transients of 16 bands, each at a time step of 80 points a cycle of its fastest setting (2 ps at most for bands 0 to 15), with the ring loaded by the input stages of its next blocks |
+| osc | `python3 -m pavett.osc` | every band at fine codes 0 and 63, the codes stepped inside one transient, with the ring loaded by the input stages of its next blocks |
 | dnl | `python3 -m pavett.dnl` | all 64 fine codes in the band nearest 3.2 GHz under 3 fixed mismatch seeds on every ring device |
 | divider | `python3 -m pavett.divider_bench` | the ten-bit ring-cycle count of each window and the ratio on the real ring at band 0, fine 0 and band 63, fine 63 |
 | startup | `python3 -m pavett.startup` | the ring from the latched state (11, 00, 11, 00) at bands 0, 32 and 63 |
