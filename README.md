@@ -123,28 +123,28 @@ The ring slows by 0.4 to 1.2%, and the lock run, the model and the jitter estima
 
 Analog power at tt by block (lock run at commit 88f69d9): ring with tap buffers 1.133 mW, outbuf 0.041 mW, divider 0.012 mW, bbpd 0.007 mW, injgen 0.002 mW, retime 0.002 mW, refbuf 0.001 mW. The routed logic adds 0.407 mW at 400 MHz with the switching activity of 200 inject-state cycles of the gate-level run (`doc/flow.rst`), so the total is 1.604 mW against 6 mW, and 4 mW for the stretch.
 
-CPU minutes of each bench in the run at commit 88f69d9 (8 cores shared by every bench and the faults):
+The table gives each bench's CPU minutes a corner. The osc, dnl, divider, startup and jitter figures come from `signoff sim signoff/pavett.toml BENCH --corner CORNER -j 1` runs on this branch, two at a time with other simulations on the machine, every bench as committed. The rest come from the CI run at commit 262b1e0, where eight benches ran side by side and every bench took more CPU time: the osc bench took 17.1 CPU-minutes at ss_hot there against 8.5 here on the same code.
 
-| Bench | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| lock | 21.5 | 20.4 | 22.7 |
-| osc | 6.7 | 11.2 | 6.8 |
-| dnl | 9.6 | 9.2 | 9.8 |
-| model | 13.4 | 14.0 | 14.4 |
-| divider | 3.6 | 3.4 | 5.3 |
-| startup | 0.5 | 0.5 | 0.7 |
-| detector | 3.4 | 3.4 | 3.7 |
-| jitter | | 4.0 | |
-| logic | 0.9 | | |
-| flow | 20.7 | | |
+| Bench | tt | ss_hot | ff_cold | Run |
+|---|---|---|---|---|
+| osc | 4.9 | 8.5 | 5.2 | branch |
+| dnl | 7.3 | 7.7 | 7.5 | branch |
+| divider | 2.6 | 2.3 | 3.6 | branch |
+| startup | 0.4 | 0.4 | 0.5 | branch |
+| jitter | | 3.1 | | branch |
+| lock | 31.6 | 30.9 | 28.1 | CI, 262b1e0 |
+| model | 19.1 | 18.5 | 18.7 | CI, 262b1e0 |
+| detector | 3.3 | 3.2 | 3.3 | CI, 262b1e0 |
+| logic | 1.3 | | | CI, 262b1e0 |
+| flow | 24.8 | | | CI, 262b1e0 |
 
-The six planted faults rerun their rows' benches besides: the model bench three times for `injection_device_fins`, the detector bench three times for `replica_delay_length`, the logic bench for `search_comparison_reversed`, `run_limit_48` and `window_through_ratio_write`, and the flow bench for `setup_margin_negative`.
+Two cuts were run on this branch and not kept, and the benches stay as they were. The osc bench with each later run of 16 bands at 80 time steps a cycle of the band before it (up to 13.7 ps at ss_hot) took 5.4, 6.2 and 5.4 CPU-minutes at tt, ss_hot and ff_cold and moved no tuning point by more than 3.3e-4 of its frequency, but the larger steps made every later run abort near its start and rerun at half the step, the slowest run twice at each corner, one abort short of a failed bench. The dnl bench with two measured periods a code in place of three took 5.9 CPU-minutes at ss_hot against 7.7, but moved one step's DNL by 0.051 LSB, more than the 0.029 LSB that the bench states for its own accuracy. The divider bench's run is its reset, count windows and two-cycle holds, which the rows read, so it has nothing to cut.
 
-The whole `.ci/run` at commit 88f69d9 took 85 minutes on 8 cores and ended SIGNOFF OPEN, exit 0: 38 of 44 rows met, the six rows of the ring's supply and of the quadrature output open in `signoff/pending` because those parts are not built, the total-power goal met (1.604 mW), and 6 of 6 faults caught. The longer run comes from the model bench's 32 cold-start and relock cases and its tracking sweeps at three swings (about 14 CPU minutes a corner against 9), which the fault `injection_device_fins` runs three times more.
+The fault table under Sign-off gives each fault's minutes. The last CI run, at commit 262b1e0, took 80 minutes for the whole `signoff run signoff/pavett.toml` on 8 cores and ended SIGNOFF OPEN: 41 minutes for the benches, of which the lock bench's corners took 30 to 34, then 31 minutes for the faults, set by `injection_device_fins`, whose three model-bench corners run one after another. 38 of 44 rows were met, the six rows of the ring's supply and of the quadrature output are open in `signoff/pending` because those parts are not built, the total-power goal was met (1.604 mW), and 6 of 6 faults were caught.
 
 ![Tuning curves](doc/tuning_curves.png)
 
-The tuning curves are drawn by `tools/plot_tuning.py` from the osc bench's runs at the three corners of the same CI run (schematic).
+The tuning curves are drawn by `tools/plot_tuning.py` from the osc bench's runs at the three corners of the CI run at commit 88f69d9 (schematic).
 
 ![Lock transient at tt](doc/lock_transient.png)
 
@@ -180,7 +180,7 @@ Each bench is a Python command that signoff runs at tt, ss_hot and ff_cold throu
 | Bench | Command | What it runs |
 |---|---|---|
 | lock | `python3 -m pavett.bench lock` | ring search, injection response and locked run at the run's codes, pre-run of the whole loop, 56 reference cycles of the whole transistor loop with the control top in d_cosim, the model's replay of the same run |
-| osc | `python3 -m pavett.osc` | every band at fine codes 0 and 63, the codes stepped inside one transient, with the ring loaded by the input stages of its next blocks |
+| osc | `python3 -m pavett.osc` | every band at fine codes 0 and 63, the codes stepped inside four transients of 16 bands at a 2 ps step, with the ring loaded by the input stages of its next blocks |
 | dnl | `python3 -m pavett.dnl` | all 64 fine codes in the band nearest 3.2 GHz under 3 fixed mismatch seeds on every ring device |
 | divider | `python3 -m pavett.divider_bench` | the ten-bit ring-cycle count of each window and the ratio on the real ring at band 0, fine 0 and band 63, fine 63 |
 | startup | `python3 -m pavett.startup` | the ring from the latched state (11, 00, 11, 00) at bands 0, 32 and 63 |
