@@ -174,7 +174,9 @@ uncertainty. ``python3 -m pavett.flow`` on a patched copy routed the logic with 
 violation and printed a setup slack of -0.0434 ns at the slow corner (0.3112 ns at fast),
 with hold at 0.0183 ns, 0 gate-level failures and an exit code of 0, so ``setup_slack``
 misses on a figure. The run took 12.4 minutes of wall time and 17.5 CPU-minutes, with
-other jobs on the machine. The clean flow bench took 18 minutes and 24.8 CPU-minutes in
+other jobs on the machine. A ``signoff run`` of ``setup_slack`` alone on the patched copy,
+as the fault stage runs it, failed the row at -0.0434 ns in 10.5 minutes (14.9
+CPU-minutes). The clean flow bench took 18 minutes and 24.8 CPU-minutes in
 the CI run at commit 262b1e0, beside seven other benches.
 
 The previous fault wrote the period as 2.5, the ns of signoff's figures, where the SDC

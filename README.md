@@ -160,7 +160,7 @@ The routed control logic (414 um2 of cells) is drawn by `tools/plot_layout.py` f
 
 The configuration is `signoff/pavett.toml`. It includes `signoff/pavett.limits.toml`, which is an exact copy of the locked limits, and reads the wire load `{cwire}` from the file named by its variable `wireload`: `circuits/wireload.sp` (0.15 fF) by default, `circuits/wireload_doubled.sp` (0.30 fF) for the doubled-wire run. The configuration adds rows of the project's own: `lock_balance` (early takes both values at the end of the lock run), `divider_count` and `divider_ratio` (the divider over the ring's whole range), `ring_start` and `ring_started` (the ring's start from the latched common-mode state), `detector_misalignment`, `detector_hysteresis` and `pulse_share` (the detection path under mismatch, the latch's memory of its last decision and the pulse width at N = 9), and `gate_level_bench`, `gate_level_reset` and `gate_level_cases` (the logic bench and the reset test on the routed netlist).
 
-Six planted faults check that the benches catch a designer's slip. Each is a patch in `tests/faults/` that signoff applies to a copy of the project, and each reruns only its row's bench, one corner after another. The minutes are wall time in the fault stage of the CI run at commit 262b1e0, where the six ran side by side, except for the layout fault, which was run on its own as `python3 -m pavett.flow` on a patched copy:
+Six planted faults check that the benches catch a designer's slip. Each is a patch in `tests/faults/` that signoff applies to a copy of the project, and each reruns only its row's bench, one corner after another. The minutes are wall time in the fault stage of the CI run at commit 262b1e0, where the six ran side by side, except for the layout fault, which was run on a patched copy of this branch as the fault stage runs it (`signoff run signoff/pavett.toml --only =spec --items=setup_slack -j 1`), beside other jobs on the machine:
 
 | Fault | Slip | Caught by | Minutes | CPU minutes |
 |---|---|---|---|---|
@@ -169,7 +169,7 @@ Six planted faults check that the benches catch a designer's slip. Each is a pat
 | window_through_ratio_write | the count window left running through a write of N | logic_bench | 0.7 | 0.7 |
 | injection_device_fins | the ring's injection device drawn with 24 fins in place of 6 | jitter_transfer_bandwidth (model bench, three corners) | 31.2 | 31.2 |
 | replica_delay_length | the bbpd replica's half-pulse inverter drawn at 20 nm in place of 194 nm | detector_misalignment (detector bench, three corners) | 7.6 | 7.5 |
-| setup_margin_negative | the flow's setup repair margin set to -100 ps, to take the clock's setup uncertainty back out of the repair | setup_slack (flow bench) | 12.4 | 17.5 |
+| setup_margin_negative | the flow's setup repair margin set to -100 ps, to take the clock's setup uncertainty back out of the repair | setup_slack (flow bench) | 10.5 | 14.9 |
 
 The layout fault replaced `sdc_period_in_ns` (the reference period in the SDC written as 2.5, in ns, where the kit's SDC is in ps), whose flow repaired against a 2.5 ps clock and took 13.9 minutes and 22.3 CPU-minutes in the same CI run. A slip that stops the flow would end sooner, but the flow bench then prints no figure and signoff counts a crash as no catch, so the layout fault must route the logic and miss `setup_slack` on its value (`doc/flow.rst`). The injection fault stays on the model bench, because the specification asks one circuit fault to move a row of the model and the replica fault's row is the detector bench's.
 
