@@ -135,28 +135,28 @@ The lock run carries the detector bench's worst detection-path seed at each corn
 
 Analog power at tt by block (lock run at commit 88f69d9): ring with tap buffers 1.133 mW, outbuf 0.041 mW, divider 0.012 mW, bbpd 0.007 mW, injgen 0.002 mW, retime 0.002 mW, refbuf 0.001 mW. The routed logic adds 0.407 mW at 400 MHz with the switching activity of 200 inject-state cycles of the gate-level run (`doc/flow.rst`), so the total is 1.604 mW against 6 mW, and 4 mW for the stretch.
 
-CPU minutes of each bench in the run at commit 88f69d9 (8 cores shared by every bench and the faults):
+The table gives each bench's CPU minutes a corner. The osc, dnl, divider, startup and jitter figures come from `signoff sim signoff/pavett.toml BENCH --corner CORNER -j 1` runs on this branch, two at a time with other simulations on the machine, every bench as committed. The rest come from the CI run at commit 262b1e0, where eight benches ran side by side and every bench took more CPU time: the osc bench took 17.1 CPU-minutes at ss_hot there against 8.5 here on the same code.
 
-| Bench | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| lock | 21.5 | 20.4 | 22.7 |
-| osc | 6.7 | 11.2 | 6.8 |
-| dnl | 9.6 | 9.2 | 9.8 |
-| model | 13.4 | 14.0 | 14.4 |
-| divider | 3.6 | 3.4 | 5.3 |
-| startup | 0.5 | 0.5 | 0.7 |
-| detector | 3.4 | 3.4 | 3.7 |
-| jitter | | 4.0 | |
-| logic | 0.9 | | |
-| flow | 20.7 | | |
+| Bench | tt | ss_hot | ff_cold | Run |
+|---|---|---|---|---|
+| osc | 4.9 | 8.5 | 5.2 | branch |
+| dnl | 7.3 | 7.7 | 7.5 | branch |
+| divider | 2.6 | 2.3 | 3.6 | branch |
+| startup | 0.4 | 0.4 | 0.5 | branch |
+| jitter | | 3.1 | | branch |
+| lock | 31.6 | 30.9 | 28.1 | CI, 262b1e0 |
+| model | 19.1 | 18.5 | 18.7 | CI, 262b1e0 |
+| detector | 3.3 | 3.2 | 3.3 | CI, 262b1e0 |
+| logic | 1.3 | | | CI, 262b1e0 |
+| flow | 24.8 | | | CI, 262b1e0 |
 
-The six planted faults rerun their rows' benches besides: the model bench three times for `injection_device_fins`, the detector bench three times for `replica_delay_length`, the logic bench for `search_comparison_reversed`, `run_limit_48` and `window_through_ratio_write`, and the flow bench for `sdc_period_in_ns`, whose flow fights a 2.5 ps clock for about 25 minutes.
+Two cuts were run on this branch and not kept, and the benches stay as they were. The osc bench with each later run of 16 bands at 80 time steps a cycle of the band before it (up to 13.7 ps at ss_hot) took 5.4, 6.2 and 5.4 CPU-minutes at tt, ss_hot and ff_cold and moved no tuning point by more than 3.3e-4 of its frequency, but the larger steps made every later run abort near its start and rerun at half the step, the slowest run twice at each corner, one abort short of a failed bench. The dnl bench with two measured periods a code in place of three took 5.9 CPU-minutes at ss_hot against 7.7, but moved one step's DNL by 0.051 LSB, more than the 0.029 LSB that the bench states for its own accuracy. The divider bench's run is its reset, count windows and two-cycle holds, which the rows read, so it has nothing to cut.
 
-The whole `.ci/run` at commit 88f69d9 took 85 minutes on 8 cores and ended SIGNOFF OPEN, exit 0: 38 of 44 rows met, the six rows of the ring's supply and of the quadrature output open in `signoff/pending` because those parts are not built, the total-power goal met (1.604 mW), and 6 of 6 faults caught. The longer run comes from the model bench's 32 cold-start and relock cases and its tracking sweeps at three swings (about 14 CPU minutes a corner against 9), which the fault `injection_device_fins` runs three times more.
+The fault table under Sign-off gives each fault's minutes. The last CI run, at commit 262b1e0, took 80 minutes for the whole `signoff run signoff/pavett.toml` on 8 cores and ended SIGNOFF OPEN: 41 minutes for the benches, of which the lock bench's corners took 30 to 34, then 31 minutes for the faults, set by `injection_device_fins`, whose three model-bench corners run one after another. 38 of 44 rows were met, the six rows of the ring's supply and of the quadrature output are open in `signoff/pending` because those parts are not built, the total-power goal was met (1.604 mW), and 6 of 6 faults were caught.
 
 ![Tuning curves](doc/tuning_curves.png)
 
-The tuning curves are drawn by `tools/plot_tuning.py` from the osc bench's runs at the three corners of the same CI run (schematic).
+The tuning curves are drawn by `tools/plot_tuning.py` from the osc bench's runs at the three corners of the CI run at commit 88f69d9 (schematic).
 
 ![Lock transient at tt](doc/lock_transient.png)
 
@@ -172,14 +172,18 @@ The routed control logic (414 um2 of cells) is drawn by `tools/plot_layout.py` f
 
 The configuration is `signoff/pavett.toml`. It includes `signoff/pavett.limits.toml`, which is an exact copy of the locked limits, and reads the wire load `{cwire}` from the file named by its variable `wireload`: `circuits/wireload.sp` (0.15 fF) by default, `circuits/wireload_doubled.sp` (0.30 fF) for the doubled-wire run. The configuration adds rows of the project's own: `lock_balance` (early takes both values at the end of the lock run), `divider_count` and `divider_ratio` (the divider over the ring's whole range), `ring_start` and `ring_started` (the ring's start from the latched common-mode state), `detector_misalignment`, `detector_seed_table`, `detector_hysteresis` and `pulse_share` (the detection path under mismatch, the lock run's seed against the detector bench's worst, the latch's memory of its last decision and the pulse width at N = 9), and `gate_level_bench`, `gate_level_reset` and `gate_level_cases` (the logic bench and the reset test on the routed netlist).
 
-Four planted faults check that the benches catch a designer's slip. Each is a patch in `tests/faults/` that signoff applies to a copy of the project:
+Six planted faults check that the benches catch a designer's slip. Each is a patch in `tests/faults/` that signoff applies to a copy of the project, and each reruns only its row's bench, one corner after another. The minutes are wall time in the fault stage of the CI run at commit 262b1e0, where the six ran side by side, except for the layout fault, which was run on a patched copy of this branch as the fault stage runs it (`signoff run signoff/pavett.toml --only =spec --items=setup_slack -j 1`), beside other jobs on the machine:
 
-| Fault | Slip | Caught by |
-|---|---|---|
-| search_comparison_reversed | the band search's count comparison reversed | logic_bench |
-| injection_device_fins | the ring's injection device drawn with 24 fins in place of 6 | jitter_transfer_bandwidth (model bench) |
-| replica_delay_length | the bbpd replica's half-pulse inverter drawn at 20 nm in place of 194 nm | detector_misalignment (detector bench) |
-| sdc_period_in_ns | the reference period in the logic's SDC written in ns (2.5), the unit of signoff's figures, where the kit's SDC is in ps | setup_slack (flow bench) |
+| Fault | Slip | Caught by | Minutes | CPU minutes |
+|---|---|---|---|---|
+| search_comparison_reversed | the band search's count comparison reversed | logic_bench | 0.5 | 0.5 |
+| run_limit_48 | the run limit put back to 48 decisions | logic_bench | 0.7 | 0.7 |
+| window_through_ratio_write | the count window left running through a write of N | logic_bench | 0.7 | 0.7 |
+| injection_device_fins | the ring's injection device drawn with 24 fins in place of 6 | jitter_transfer_bandwidth (model bench, three corners) | 31.2 | 31.2 |
+| replica_delay_length | the bbpd replica's half-pulse inverter drawn at 20 nm in place of 194 nm | detector_misalignment (detector bench, three corners) | 7.6 | 7.5 |
+| setup_margin_negative | the flow's setup repair margin set to -100 ps, to take the clock's setup uncertainty back out of the repair | setup_slack (flow bench) | 10.5 | 14.9 |
+
+The layout fault replaced `sdc_period_in_ns` (the reference period in the SDC written as 2.5, in ns, where the kit's SDC is in ps), whose flow repaired against a 2.5 ps clock and took 13.9 minutes and 22.3 CPU-minutes in the same CI run. A slip that stops the flow would end sooner, but the flow bench then prints no figure and signoff counts a crash as no catch, so the layout fault must route the logic and miss `setup_slack` on its value (`doc/flow.rst`). The injection fault stays on the model bench, because the specification asks one circuit fault to move a row of the model and the replica fault's row is the detector bench's.
 
 ## Benches
 
@@ -188,7 +192,7 @@ Each bench is a Python command that signoff runs at tt, ss_hot and ff_cold throu
 | Bench | Command | What it runs |
 |---|---|---|
 | lock | `python3 -m pavett.bench lock` | ring search, injection response and locked run at the run's codes, pre-run of the whole loop, 40 to 56 reference cycles of the whole transistor loop with the control top in d_cosim and its lock output probed, the model's replay of the same run from its start error |
-| osc | `python3 -m pavett.osc` | every band at fine codes 0 and 63, the codes stepped inside one transient, with the ring loaded by the input stages of its next blocks |
+| osc | `python3 -m pavett.osc` | every band at fine codes 0 and 63, the codes stepped inside four transients of 16 bands at a 2 ps step, with the ring loaded by the input stages of its next blocks |
 | dnl | `python3 -m pavett.dnl` | all 64 fine codes in the band nearest 3.2 GHz under 3 fixed mismatch seeds on every ring device |
 | divider | `python3 -m pavett.divider_bench` | the ten-bit ring-cycle count of each window and the ratio on the real ring at band 0, fine 0 and band 63, fine 63 |
 | startup | `python3 -m pavett.startup` | the ring from the latched state (11, 00, 11, 00) at bands 0, 32 and 63 |
@@ -291,7 +295,7 @@ The states are RESET (0), SEARCH (1), ACQUIRE (2), TRACK (3), INJECT (4) and FAI
 
 The logic bench (`tests/logic/`, `python3 -m pavett.logic_bench`) closes the logic around the model and drives it through the bring-up library. Its 33 cases are cold start from the worst search residue with the ff_cold figures at N = 6 and 9, cold start at N = 9 with the ss_hot figures, relock after a write of N, two writes of N at five gaps from 20 to 200 cycles, a write of N just before the search ends, a write of N in manual mode, slow drifts across three bands with the ff_cold and ss_hot figures and with bands of 17 and 24 fine units, ring steps at 90% of the hold range (kept) and at three times it (cleared and relocked) at each corner, the run lengths that size the run limit, a 300 ppm reference offset held for 50 us, a supply step that makes the ring run away, a single ring slip at tt and at every phase of the window sequence at ss_hot with N = 9, a one-off reference delay of one ring period, a search that finds no band, repeated failure on the same band, failures alternating between two bands, a band step past the end, the whole fine range in band 0 and 63, a bad N through the bring-up library, a held manual inject state, a lock preset through MANUAL that holds in lock and is cleared by one ring slip, and lock held at each corner's figures. Exact-answer unit cases of the RTL run in pytest. The planted logic faults that the bench must catch are `tests/faults/search_comparison_reversed.patch`, `run_limit_48.patch` (the run limit of the first release) and `window_through_ratio_write.patch` (the count window left running through a write of N).
 
-The flow bench (`python3 -m pavett.flow`, `doc/flow.rst`) runs the logic through the kit's stock OpenROAD flow: synthesis at the slow corner, placement, clock tree and routing with repair at the slow and fast corners and a 5% derate on both, with the reference at 400 MHz and the falling-edge sampling kept. It times the routed design with its extracted parasitics, reports power at the typical corner with the switching activity of the inject state from a gate-level run, and reruns the reset test and the logic-bench cases on the routed netlist. `tests/faults/sdc_period_in_ns.patch` is the planted layout fault that it must catch.
+The flow bench (`python3 -m pavett.flow`, `doc/flow.rst`) runs the logic through the kit's stock OpenROAD flow: synthesis at the slow corner, placement, clock tree and routing with repair at the slow and fast corners and a 5% derate on both, with the reference at 400 MHz and the falling-edge sampling kept. It times the routed design with its extracted parasitics, reports power at the typical corner with the switching activity of the inject state from a gate-level run, and reruns the reset test and the logic-bench cases on the routed netlist. `tests/faults/setup_margin_negative.patch` is the planted layout fault that it must catch.
 
 ## Bring-up library
 
