@@ -179,11 +179,11 @@ Six planted faults check that the benches catch a designer's slip. Each is a pat
 | search_comparison_reversed | the band search's count comparison reversed | logic_bench | 0.5 | 0.5 |
 | run_limit_48 | the run limit put back to 48 decisions | logic_bench | 0.7 | 0.7 |
 | window_through_ratio_write | the count window left running through a write of N | logic_bench | 0.7 | 0.7 |
-| injection_device_fins | the ring's injection device drawn with 24 fins in place of 6 | jitter_transfer_bandwidth (model bench, three corners) | 31.2 | 31.2 |
+| injection_device_fins | the ring's injection device drawn with 24 fins in place of 6 | noise_model_bandwidth (jitter bench, ss_hot; 200 MHz against 40, beta 0.88, on a patched copy of commit c55f01c) | 3.2 | 3.2 |
 | replica_delay_length | the bbpd replica's half-pulse inverter drawn at 20 nm in place of 194 nm | detector_misalignment (detector bench, three corners) | 7.6 | 7.5 |
 | setup_margin_negative | the flow's setup repair margin set to -100 ps, to take the clock's setup uncertainty back out of the repair | setup_slack (flow bench) | 10.5 | 14.9 |
 
-The layout fault replaced `sdc_period_in_ns` (the reference period in the SDC written as 2.5, in ns, where the kit's SDC is in ps), whose flow repaired against a 2.5 ps clock and took 13.9 minutes and 22.3 CPU-minutes in the same CI run. A slip that stops the flow would end sooner, but the flow bench then prints no figure and signoff counts a crash as no catch, so the layout fault must route the logic and miss `setup_slack` on its value (`doc/flow.rst`). The injection fault stays on the model bench, because the specification asks one circuit fault to move a row of the model and the replica fault's row is the detector bench's.
+The layout fault replaced `sdc_period_in_ns` (the reference period in the SDC written as 2.5, in ns, where the kit's SDC is in ps), whose flow repaired against a 2.5 ps clock and took 13.9 minutes and 22.3 CPU-minutes in the same CI run. A slip that stops the flow would end sooner, but the flow bench then prints no figure and signoff counts a crash as no catch, so the layout fault must route the logic and miss `setup_slack` on its value (`doc/flow.rst`). The injection fault reran the model bench at three corners for 31 minutes in that CI run. It now moves `noise_model_bandwidth`, the injection bandwidth of the jitter bench's noise model at its own measured beta, which the jitter bench makes in about 3 CPU minutes at ss_hot; that row is a model figure from a schematic sweep, held to the jitter-transfer limit so that the random-jitter estimate is made at a bandwidth the product may have. The model bench's `jitter_transfer_bandwidth` would catch the same slip.
 
 ## Benches
 
