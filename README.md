@@ -179,7 +179,7 @@ Six planted faults check that the benches catch a designer's slip. Each is a pat
 | search_comparison_reversed | the band search's count comparison reversed | logic_bench | 0.5 | 0.5 |
 | run_limit_48 | the run limit put back to 48 decisions | logic_bench | 0.7 | 0.7 |
 | window_through_ratio_write | the count window left running through a write of N | logic_bench | 0.7 | 0.7 |
-| injection_device_fins | the ring's injection device drawn with 24 fins in place of 6 | noise_model_bandwidth (jitter bench, ss_hot; 200 MHz against 40, beta 0.88, on a patched copy of commit c55f01c) | 3.2 | 3.2 |
+| injection_device_fins | the ring's injection device drawn with 24 fins in place of 6 | noise_model_bandwidth (jitter bench, ss_hot; 200 MHz against 40, beta 0.88, on a patched copy of commit 82b0e01) | 3.2 | 3.2 |
 | replica_delay_length | the bbpd replica's half-pulse inverter drawn at 20 nm in place of 194 nm | detector_misalignment (detector bench, three corners) | 7.6 | 7.5 |
 | setup_margin_negative | the flow's setup repair margin set to -100 ps, to take the clock's setup uncertainty back out of the repair | setup_slack (flow bench) | 10.5 | 14.9 |
 
