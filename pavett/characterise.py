@@ -42,7 +42,24 @@ COVER_PULSES = 12
 CENTRE_PULSES = 10
 GAP_PULSES = 4
 CENTRE_SPAN = 0.5           # share of the pulse width that the aimed offsets reach
-INJECTION_RATIOS = (6, 8, 9)
+# A dense table keeps its points within DENSE_GAP of each other out to DENSE_SPAN pulse widths
+# either side of the centre, and within OUTER_GAP over the rest of the half period, where the
+# correction falls from its peak and sets the approach from a large error. A first run aims at
+# every DENSE_STEP, and up to FILL_RUNS more aim into the gaps still too wide, each predicted
+# from the table so far.
+DENSE_STEP = 3e-12
+DENSE_GAP = 1e-12
+DENSE_SPAN = 1.0
+OUTER_GAP = 4e-12
+DENSE_PERIODS = 1.5         # ring periods from one aimed pulse to the next, at least
+FILL_RUNS = 2
+FILL_PULSES = 160
+# Where the response falls with the offset, an aim's error grows with every pulse, because a
+# pulse that corrects less than predicted leaves the next one further out. Where it rises
+# steeply the ring pulls towards the pulse and the error shrinks, so each falling-side target
+# follows one on the steep side, or an anchor pulse at the centre when those run out.
+STEEP_SLOPE = 0.1
+INJECTION_RATIOS = (6, 7, 8, 9)
 
 # LOCKED RUN
 LOCK_CYCLES = 6
@@ -240,14 +257,17 @@ def crossing_phase(crossings, half):
 
 
 def pulse_corrections(crossings, centres, widths, half, start, end):
-    """Offset of the unperturbed crossing from each pulse centre, and the pulse's correction.
+    """Offset of the unperturbed crossing from each pulse centre, the pulse's correction, and
+    how far the pulse moved that crossing itself.
 
     Between pulses the ring runs free, so its crossings sit on a grid spaced half a period.
     The crossing nearest a pulse is left out of the windows around it, and the correction is
-    how far the grid moved earlier across the pulse.
+    how far the grid moved earlier across the pulse. That crossing clocks the divided edge
+    of the same reference cycle, so its own move is what the detector sees at once: all of
+    the correction for a crossing well after the pulse, none for one well before it.
     """
     crossings = np.asarray(crossings, dtype=float)
-    offsets, corrections = [], []
+    offsets, corrections, immediates = [], [], []
     for k, (centre, width) in enumerate(zip(centres, widths)):
         before_start = start if k == 0 else centres[k - 1] + widths[k - 1] / 2 + half / 2
         after_end = end if k + 1 == len(centres) else centres[k + 1] - widths[k + 1]
@@ -255,16 +275,23 @@ def pulse_corrections(crossings, centres, widths, half, start, end):
         after = crossings[(crossings > centre + width / 2 + half / 2) & (crossings < after_end)]
         phase_before = crossing_phase(before, half)
         phase_after = crossing_phase(after, half)
-        offsets.append(wrap(phase_before - centre, half))
+        offset = wrap(phase_before - centre, half)
+        unperturbed = centre + offset
+        nearest = crossings[np.argmin(np.abs(crossings - unperturbed))]
+        offsets.append(offset)
         corrections.append(wrap(phase_before - phase_after, half))
-    return np.array(offsets), np.array(corrections)
+        immediates.append(unperturbed - nearest)
+    return np.array(offsets), np.array(corrections), np.array(immediates)
 
 
-def response_table(offsets, corrections, half):
+def response_table(offsets, corrections, half, immediates=None):
+    """The points in order of offset, one for each offset; immediates follow when given."""
     order = np.argsort(offsets)
-    offsets, corrections = offsets[order], corrections[order]
-    keep = np.append(True, np.diff(offsets) > 1e-15)
-    return offsets[keep], corrections[keep]
+    keep = np.append(True, np.diff(offsets[order]) > 1e-15)
+    columns = [offsets[order][keep], corrections[order][keep]]
+    if immediates is not None:
+        columns.append(np.asarray(immediates)[order][keep])
+    return tuple(columns)
 
 
 def injection_deck(corner, band, fine, rises, high):
@@ -303,7 +330,72 @@ def gap_targets(offsets, half, count):
     return targets
 
 
-def aimed_rises(grid, period, targets, predict, pulse_delay, first):
+def dense_targets(width, step=DENSE_STEP, span=DENSE_SPAN):
+    """Offsets from -span to +span pulse widths at even steps of at most step, in order."""
+    if not (width > 0 and step > 0 and span > 0):
+        raise ValueError("the pulse width, step and span must be positive")
+    count = math.ceil(2 * span * width / step)
+    return np.linspace(-span * width, span * width, count + 1).tolist()
+
+
+def table_gaps(offsets, low, high):
+    """(start, end) of each gap between sorted offsets inside [low, high], ends included."""
+    points = np.asarray(offsets, dtype=float)
+    if points.ndim != 1 or not np.all(np.isfinite(points)):
+        raise ValueError("offsets must be a 1-D list of finite values")
+    if not low < high:
+        raise ValueError("the span must have low below high")
+    inside = np.sort(points[(points > low) & (points < high)])
+    edges = np.concatenate(([low], inside, [high]))
+    return list(zip(edges[:-1].tolist(), edges[1:].tolist()))
+
+
+def fill_targets(offsets, low, high, gap=DENSE_GAP, count=FILL_PULSES):
+    """Offsets that split the gaps wider than gap inside [low, high], widest gaps first, in order."""
+    wide = sorted((pair for pair in table_gaps(offsets, low, high) if pair[1] - pair[0] > gap),
+                  key=lambda pair: pair[0] - pair[1])
+    targets = []
+    for start, end in wide:
+        pieces = math.ceil((end - start) / (0.9 * gap))
+        targets += np.linspace(start, end, pieces + 1)[1:-1].tolist()
+        if len(targets) >= count:
+            break
+    return sorted(targets[:count])
+
+
+def aim_order(targets, slope, least=STEEP_SLOPE, anchor=0.0):
+    """Targets ordered so that every one on a shallow or falling side of the response follows
+    one where slope(offset) is at least least, or an anchor offset when those run out."""
+    steep = sorted(target for target in targets if slope(target) >= least)
+    shallow = sorted(target for target in targets if slope(target) < least)
+    order = []
+    while shallow or steep:
+        order.append(steep.pop(0) if steep else anchor)
+        if shallow:
+            order.append(shallow.pop(0))
+    return order
+
+
+def table_slope(offsets, corrections, half):
+    """Slope of the response against offset, from its table read on a 0.5 ps grid and
+    averaged over 5 ps, because neighbouring points of a sparse table scatter."""
+    grid = np.arange(-half / 2, half / 2, 0.5e-12)
+    values = np.interp(grid, offsets, corrections, period=half)
+    width = 10
+    smooth = np.convolve(np.concatenate([values[-width:], values, values[:width]]),
+                         np.ones(width) / width, mode="same")[width:-width]
+    gradient = np.gradient(smooth, grid)
+
+    def slope(offset):
+        return float(np.interp(offset, grid, gradient, period=half))
+    return slope
+
+
+def largest_gap(offsets, low, high):
+    return max(end - start for start, end in table_gaps(offsets, low, high))
+
+
+def aimed_rises(grid, period, targets, predict, pulse_delay, first, periods=SWEEP_PERIODS):
     """Reference edges that put each pulse centre at a target offset from the ring's crossing grid.
 
     grid is the time of one unperturbed crossing, and predict(offset) the correction expected
@@ -315,12 +407,12 @@ def aimed_rises(grid, period, targets, predict, pulse_delay, first):
         centre = grid - target + math.ceil((earliest - grid + target) / half) * half
         rises.append(centre - pulse_delay)
         grid -= predict(target)
-        earliest = centre + SWEEP_PERIODS * period
+        earliest = centre + periods * period
     return rises
 
 
-def sweep_run(corner, band, fine, folder, rises, period, seed=None):
-    body = injection_deck(corner, band, fine, rises, SWEEP_PERIODS * period / 2)
+def sweep_run(corner, band, fine, folder, rises, period, seed=None, periods=SWEEP_PERIODS):
+    body = injection_deck(corner, band, fine, rises, periods * period / 2)
     body = with_mismatch(corner, body + ["Vdiv_raw div_raw 0 0"], seed)
     probes = [f"v({INJECTED[0]})", f"v({INJECTED[1]})", "v(inj_pulse)", "v(ref_in)"]
     tstop = rises[-1] + SWEEP_PERIODS * period
@@ -329,11 +421,14 @@ def sweep_run(corner, band, fine, folder, rises, period, seed=None):
 
 
 def injection_response(corner, band, fine, folder, period_s=None, log=print,
-                       cover=COVER_PULSES, centre=CENTRE_PULSES, gaps=GAP_PULSES, seed=None):
-    """Injection's phase response of the ring at one setting, from two transients of single pulses.
+                       cover=COVER_PULSES, centre=CENTRE_PULSES, gaps=GAP_PULSES, seed=None,
+                       dense=False):
+    """Injection's phase response of the ring at one setting, from transients of single pulses.
 
-    Returns the table that CornerParams reads (offset_s, correction_s, pulse_width_s,
-    half_period_s, beta), with the ring frequency and the pulse delay from the reference input.
+    Returns the table that CornerParams reads (offset_s, correction_s, immediate_s,
+    pulse_width_s, half_period_s, beta), with the ring frequency and the pulse delay from the
+    reference input. A dense table keeps its points within DENSE_GAP of each other out to
+    DENSE_SPAN pulse widths from the centre, and gives its largest gap there as largest_gap_s.
     Schematic figures at the corner handed over, with the detection-path mismatch of seed
     when one is given (the injection generator sets the pulse).
     """
@@ -343,34 +438,69 @@ def injection_response(corner, band, fine, folder, period_s=None, log=print,
     first = sweep_run(corner, band, fine, folder / "cover", cover_rises(period_s, cover), period_s,
                       seed)
     half = first["half_period_s"]
+    width = first["pulse_width_s"]
+    runs = [first]
     offsets = np.array(first["offset_s"])
     corrections = np.array(first["correction_s"])
+    immediates = np.array(first["immediate_s"])
+    missed = 0.0
 
-    def predict(offset):
-        return float(np.interp(offset, offsets, corrections, period=half))
+    def aim(name, targets, periods, interleave=False):
+        nonlocal offsets, corrections, immediates, missed
+        table_offsets, table_corrections = offsets.copy(), corrections.copy()
 
-    targets = centre_targets(first["pulse_width_s"], centre)
-    targets += gap_targets(list(offsets) + targets, half, gaps)
-    rises = aimed_rises(first["grid_s"], 2 * half, targets, predict, first["pulse_delay_s"],
-                        START + FREE_PERIODS * 2 * half)
-    second = sweep_run(corner, band, fine, folder / "centre", rises, 2 * half, seed)
-    missed = max(abs(wrap(found - target, half)) for found, target
-                 in zip(second["pulse_offsets_s"], targets))
-    offsets, corrections = response_table(
-        np.concatenate([offsets, second["offset_s"]]),
-        np.concatenate([corrections, second["correction_s"]]), half)
-    width = ((first["pulse_width_s"] * cover + second["pulse_width_s"] * len(targets))
-             / (cover + len(targets)))
+        def predict(offset):
+            return float(np.interp(offset, table_offsets, table_corrections, period=half))
+
+        if interleave:
+            targets = aim_order(targets, table_slope(table_offsets, table_corrections, half))
+
+        rises = aimed_rises(first["grid_s"], 2 * half, targets, predict, first["pulse_delay_s"],
+                            START + FREE_PERIODS * 2 * half, periods)
+        result = sweep_run(corner, band, fine, folder / name, rises, 2 * half, seed, periods)
+        runs.append(result)
+        missed = max(missed, max(abs(wrap(found - target, half)) for found, target
+                                 in zip(result["pulse_offsets_s"], targets)))
+        offsets, corrections, immediates = response_table(
+            np.concatenate([offsets, result["offset_s"]]),
+            np.concatenate([corrections, result["correction_s"]]), half,
+            np.concatenate([immediates, result["immediate_s"]]))
+
+    if dense:
+        aim("centre", dense_targets(width) + gap_targets(list(offsets), half, gaps), DENSE_PERIODS,
+            True)
+        reach = DENSE_SPAN * width
+        for index in range(FILL_RUNS):
+            targets = fill_targets(offsets, -reach, reach)
+            for low, high in ((-half / 2, -reach), (reach, half / 2)):
+                targets += fill_targets(offsets, low, high, OUTER_GAP)
+            if not targets:
+                break
+            aim(f"fill{index + 1}", sorted(targets), DENSE_PERIODS, True)
+    else:
+        targets = centre_targets(width, centre)
+        aim("centre", targets + gap_targets(list(offsets) + targets, half, gaps), SWEEP_PERIODS)
+    pulses = [len(run["pulse_offsets_s"]) for run in runs]
+    width = sum(run["pulse_width_s"] * count for run, count in zip(runs, pulses)) / sum(pulses)
     result = {"offset_s": offsets.tolist(), "correction_s": corrections.tolist(),
-              "pulse_width_s": width, "half_period_s": half,
+              "immediate_s": immediates.tolist(), "pulse_width_s": width, "half_period_s": half,
               "beta": model.fit_beta(offsets, corrections, width), "ring_hz": first["ring_hz"],
-              "pulse_delay_s": first["pulse_delay_s"], "aim_missed_s": missed}
+              "pulse_delay_s": first["pulse_delay_s"], "aim_missed_s": missed,
+              "pulses": sum(pulses)}
+    gap = ""
+    if dense:
+        reach = DENSE_SPAN * width
+        result["largest_gap_s"] = largest_gap(offsets, -reach, reach)
+        result["outer_gap_s"] = max(largest_gap(offsets, -half / 2, -reach),
+                                    largest_gap(offsets, reach, half / 2))
+        gap = (f", largest gap {result['largest_gap_s'] * 1e12:.2f} ps within one pulse width "
+               f"and {result['outer_gap_s'] * 1e12:.2f} ps beyond")
     log(f"injection at band {band} fine {fine}"
         + ("" if seed is None else f" with mismatch seed {seed}") + f": ring "
         f"{result['ring_hz'] / 1e9:.4f} GHz, pulse "
         f"{width * 1e12:.1f} ps, beta {result['beta']:.3f}, largest correction "
-        f"{max(corrections) * 1e12:.2f} / {min(corrections) * 1e12:.2f} ps, aimed pulses within "
-        f"{missed * 1e12:.2f} ps")
+        f"{max(corrections) * 1e12:.2f} / {min(corrections) * 1e12:.2f} ps, {sum(pulses)} pulses "
+        f"aimed within {missed * 1e12:.2f} ps{gap}")
     return result
 
 
@@ -392,15 +522,17 @@ def analyse_sweep(table, vdd, references):
     half = period / 2
     crossings = np.sort(np.concatenate([rises, falls]))
     free = START + (first - START) / 4
-    pulse_offsets, pulse_moves = pulse_corrections(crossings, centres, widths, half, free,
-                                                   float(t[-1]))
-    offsets, corrections = response_table(pulse_offsets, pulse_moves, half)
+    pulse_offsets, pulse_moves, pulse_immediates = pulse_corrections(
+        crossings, centres, widths, half, free, float(t[-1]))
+    offsets, corrections, immediates = response_table(pulse_offsets, pulse_moves, half,
+                                                      pulse_immediates)
     if centres.size != len(references):
         raise ValueError(f"{centres.size} injection pulses for {len(references)} reference edges")
     delays = centres - np.asarray(references)
     width = float(np.mean(widths))
     grid = crossing_phase(crossings[(crossings > free) & (crossings < centres[0] - widths[0])], half)
     return {"offset_s": offsets.tolist(), "correction_s": corrections.tolist(),
+            "immediate_s": immediates.tolist(),
             "pulse_offsets_s": pulse_offsets.tolist(), "grid_s": grid,
             "pulse_width_s": width, "half_period_s": half,
             "ring_hz": 1 / period, "pulse_delay_s": float(np.mean(delays))}
@@ -431,8 +563,8 @@ def settled_offset(injection, drift):
     return float(np.interp(drift, corrections[low:high + 1], offsets[low:high + 1]))
 
 
-def locked_offsets(corner, band, fine, injection, folder, log=print, seed=None):
-    """Detector offset and divider latency with the ring injection-locked at N = 8.
+def locked_offsets(corner, band, fine, injection, folder, log=print, seed=None, n=8):
+    """Detector offset and divider latency with the ring injection-locked at ratio n.
 
     A first run has one pulse at LOCK_PROBE, for the pulse delay with the detector on ref_clk
     and the ring's phase after it. The second run repeats that pulse and then places the
@@ -456,7 +588,7 @@ def locked_offsets(corner, band, fine, injection, folder, log=print, seed=None):
         raise ValueError(f"{count} free-running periods before the probe pulse, 4 are needed")
     grid = crossing_phase(rises[rises > centre + width / 2 + period / 4], period)
 
-    drift = 8 * period - T_REF
+    drift = n * period - T_REF
     offset = settled_offset(injection, drift)
     aim = grid - offset + math.ceil((LOCK_FIRST + pulse_delay - grid + offset) / period) * period
     first = aim - pulse_delay
@@ -489,9 +621,10 @@ def analyse_locked(table, vdd, period, first):
     rises, falls = differential_crossings(table, INJECTED)
     crossings = np.sort(np.concatenate([rises, falls]))
     half = period / 2
-    offsets, corrections = pulse_corrections(crossings, centres, widths, half, 1.5 * START,
-                                             float(t[-1]))
+    offsets, corrections, immediates = pulse_corrections(crossings, centres, widths, half,
+                                                         1.5 * START, float(t[-1]))
     centres, offsets, corrections = centres[1:], offsets[1:], corrections[1:]
+    immediates = immediates[1:]
     reference = measure.crossings(t, column(table, "v(xbbpd.rep_edge)"), vdd / 2, "rise")
     reference = reference[reference > first]
     divided = measure.crossings(t, column(table, "v(div_clk)"), vdd / 2, "rise")
@@ -513,6 +646,8 @@ def analyse_locked(table, vdd, period, first):
     early = (np.interp(falls_ref, t, column(table, "v(early)")) > vdd / 2).astype(int)
     return {
         "detector_offset_s": float(np.mean(errors[keep] - offsets[keep])),
+        "detector_offset_unmoved_s": float(np.mean(errors[keep] + immediates[keep] - offsets[keep])),
+        "immediate_s": float(np.mean(immediates[keep])),
         "epsilon_s": float(np.mean(actual[keep])),
         "offset_s": float(np.mean(offsets[keep])),
         "correction_s": float(np.mean(corrections[keep])),
@@ -699,18 +834,24 @@ def characterise(corner, folder, log=print, command="python3 -m pavett.character
     folder = Path(folder)
     frequencies = ring_table(corner, folder / "ring", log)
     band_hz, fine = frequencies["band_hz"], frequencies["fine_per_unit"]
-    by_n, settings = {}, {}
+    seed = detector.WORST_SEED[corner.name]
+    log(f"injection and locked runs with the detection-path mismatch of seed {seed}")
+    by_n, settings, locked_by_n = {}, {}, {}
     for n in INJECTION_RATIOS:
         band = band_for(band_hz, n * F_REF)
         code = code_for(band_hz[band], fine[band], n * F_REF)
         settings[n] = (band, code)
         period = (1 - fine[band] * (code - model.FINE_MID)) / band_hz[band]
-        by_n[n] = injection_response(corner, band, code, folder / f"injection_n{n}", period, log)
+        by_n[n] = injection_response(corner, band, code, folder / f"injection_n{n}", period, log,
+                                     seed=seed, dense=True)
+        locked_by_n[n] = locked_offsets(corner, band, code, by_n[n], folder / f"locked_n{n}", log,
+                                        seed, n)
     for n, table in by_n.items():
         log(f"beta at N = {n}: {table['beta']:.3f} (injection bandwidth "
-            f"{model.injection_bandwidth_hz(table['beta']) / 1e6:.1f} MHz)")
-    band, code = settings[8]
-    locked = locked_offsets(corner, band, code, by_n[8], folder / "locked", log)
+            f"{model.injection_bandwidth_hz(table['beta']) / 1e6:.1f} MHz), detector offset "
+            f"{locked_by_n[n]['detector_offset_s'] * 1e12:.2f} ps against the moved crossing, "
+            f"{locked_by_n[n]['detector_offset_unmoved_s'] * 1e12:.2f} ps against the unmoved one")
+    locked = locked_by_n[8]
     divider = divider_timing(corner, folder / "divider", log)
     gate = count_gate(divider["gate"], locked["gate_frame"])
     distances = gate_distances(gate)
@@ -720,7 +861,7 @@ def characterise(corner, folder, log=print, command="python3 -m pavett.character
         log(f"count gate at N = {n}: {distance['close_s'] * 1e12:.1f} ps from a ring rise "
             f"(closing), {distance['open_s'] * 1e12:.1f} ps from a ring fall (opening), nearest "
             f"{distance['distance_s'] * 1e12:.1f} ps, {distance['share']:.3f} of a period")
-    keys = ("offset_s", "correction_s", "pulse_width_s", "half_period_s", "beta")
+    keys = ("offset_s", "correction_s", "immediate_s", "pulse_width_s", "half_period_s", "beta")
     return {
         "corner": corner.name,
         "source": (f"schematic, {command} at {corner.name} "
@@ -731,6 +872,9 @@ def characterise(corner, folder, log=print, command="python3 -m pavett.character
         "injection": {key: by_n[8][key] for key in keys},
         "injection_by_n": {str(n): {key: table[key] for key in keys} for n, table in by_n.items()},
         "detector_offset_s": locked["detector_offset_s"],
+        "detector_offset_by_n": {str(n): result["detector_offset_unmoved_s"]
+                                 for n, result in locked_by_n.items()},
+        "mismatch_seed": seed,
         "count_hold_s": divider["count_hold_s"],
         "divider_latency_s": locked["divider_latency_s"],
         "pulse_delay_s": locked["pulse_delay_s"],
@@ -747,6 +891,9 @@ def characterise(corner, folder, log=print, command="python3 -m pavett.character
         "fine_measured": frequencies["fine_measured"],
         "settings": {str(n): list(setting) for n, setting in settings.items()},
         "ring_hz_by_n": {str(n): table["ring_hz"] for n, table in by_n.items()},
+        "injection_pulses_by_n": {str(n): table["pulses"] for n, table in by_n.items()},
+        "largest_gap_s_by_n": {str(n): table["largest_gap_s"] for n, table in by_n.items()},
+        "outer_gap_s_by_n": {str(n): table["outer_gap_s"] for n, table in by_n.items()},
         "locked": {key: locked[key] for key in ("epsilon_s", "offset_s", "correction_s", "error_s",
                                                 "aimed_offset_s", "drift_s", "pulse_delay_s")},
     }

@@ -810,6 +810,26 @@ async def sweep(harness, mode, frequencies_hz, amplitude_s, response="phase", se
     return gains
 
 
+# LOCKED RECORD
+async def locked_record(harness, cycles, settle):
+    """Error after each pulse and ring period of each cycle over cycles of the locked loop,
+    settle cycles after the logic reports lock."""
+    await bring_up(harness, harness.n)
+    code = await harness.call("wait_lock", COLD_START_CYCLES + 400)
+    if code != 0:
+        raise CosimError(f"no lock before the record (code {code})")
+    await harness.tick(settle)
+    start = harness.cycle
+    await harness.tick(cycles)
+    samples = harness.samples[start:start + cycles]
+    if any(not sample.inj_en or not sample.lock for sample in samples):
+        raise CosimError("the loop left lock or injection during the record")
+    return dict(error_s=[sample.error_s for sample in samples],
+                period_s=[1 / (harness.params.ring_hz(sample.band, sample.fine) * harness.loop.scale)
+                          for sample in samples],
+                fine=[sample.fine for sample in samples])
+
+
 # SIMULATOR ENTRY
 @cocotb.test()
 async def cosim_request(dut):
@@ -831,6 +851,8 @@ async def cosim_request(dut):
                                                    job["amplitude_s"], job.get("response", "phase"),
                                                    gears=job.get("gears"), settle=job.get("settle", 400),
                                                    least_cycles=job.get("least_cycles", 400))
+            elif job["kind"] == "locked":
+                results[job["name"]] = await locked_record(harness, job["cycles"], job["settle"])
             else:
                 raise CosimError(f"unknown job {job['kind']}")
         except Exception as error:
@@ -946,6 +968,15 @@ def run_scenario(scenario_path, folder, model="pavett.model"):
     job = dict(kind="scenario", name=Path(scenario_path).stem, n=scenario["n"], scenario=scenario)
     results = _request(folder, scenario["params"], [job], model=model, seed=scenario["seed"])
     return results[job["name"]]
+
+
+def record_locked(params_path, n, folder, cycles, settle=400, model="pavett.model"):
+    """Errors after each pulse and ring periods over cycles of the locked loop at N = n."""
+    job = dict(kind="locked", name="locked", n=n, cycles=cycles, settle=settle)
+    result = _request(folder, params_path, [job], model=model)["locked"]
+    if "error" in result:
+        raise CosimError(f"locked record failed: {result['error']}")
+    return result
 
 
 def sweep_bandwidth(params_path, mode, frequencies_hz, amplitude_s, folder, n=8, response="phase",

@@ -52,12 +52,16 @@ class Injection:
 
     A positive offset is a late crossing, and a positive correction moves the ring earlier.
     The response repeats every half ring period, because the pulse shorts both nodes of a stage.
+    immediate_s is the part of the correction that the crossing itself already carries, which
+    the divided edge of the same reference cycle shows: near all of it for a crossing after
+    the pulse, near none for one before. A table without it reads zero.
     """
     offset_s: np.ndarray
     correction_s: np.ndarray
     pulse_width_s: float
     half_period_s: float
     beta: float
+    immediate_s: np.ndarray = None
 
     @classmethod
     def from_json(cls, entry, name="injection"):
@@ -76,17 +80,32 @@ class Injection:
             raise CornerFileError(f"{name}.offset_s leaves the half period of {half:.4g} s")
         beta = entry.get("beta")
         beta = fit_beta(offset, correction, width) if beta is None else _number(beta, f"{name}.beta")
-        return cls(offset, correction, width, half, beta)
+        immediate = np.zeros_like(offset)
+        if "immediate_s" in entry:
+            immediate = _numbers(entry["immediate_s"], f"{name}.immediate_s", len(offset))
+        return cls(offset, correction, width, half, beta, immediate)
 
     def correction(self, offset):
         """Correction at a crossing offset already wrapped into the half period."""
+        return self._read(self.correction_s, offset)
+
+    def immediate(self, offset):
+        """Part of the correction that the crossing at this offset carries in its own cycle."""
+        if self.immediate_s is None:
+            return 0.0
+        return self._read(self.immediate_s, offset)
+
+    def _read(self, column, offset):
         inside = min(max(offset, -self.half_period_s / 2), self.half_period_s / 2)
-        return float(np.interp(inside, self.offset_s, self.correction_s, period=self.half_period_s))
+        return float(np.interp(inside, self.offset_s, column, period=self.half_period_s))
 
     def to_json(self):
-        return {"offset_s": self.offset_s.tolist(), "correction_s": self.correction_s.tolist(),
-                "pulse_width_s": self.pulse_width_s, "half_period_s": self.half_period_s,
-                "beta": self.beta}
+        entry = {"offset_s": self.offset_s.tolist(), "correction_s": self.correction_s.tolist(),
+                 "pulse_width_s": self.pulse_width_s, "half_period_s": self.half_period_s,
+                 "beta": self.beta}
+        if self.immediate_s is not None:
+            entry["immediate_s"] = self.immediate_s.tolist()
+        return entry
 
 
 REQUIRED = ("corner", "source", "f_ref", "band_hz", "fine_per_unit", "injection",
@@ -103,6 +122,7 @@ class CornerParams:
     injection: Injection
     injection_by_n: dict
     detector_offset_s: float
+    detector_offset_by_n: dict
     count_hold_s: float
     divider_latency_s: float
     pulse_delay_s: float
@@ -155,16 +175,22 @@ class CornerParams:
             if cycles != int(cycles):
                 raise CornerFileError(f"restart_cycles.{key} is not a whole number")
             restart[int(key)] = int(cycles)
+        offsets = {}
+        for key, value in data.get("detector_offset_by_n", {}).items():
+            if not key.isdigit() or int(key) not in RATIOS:
+                raise CornerFileError(f"detector_offset_by_n has a key {key!r} that is not N = 6 to 9")
+            offsets[int(key)] = _number(value, f"detector_offset_by_n.{key}")
         bound = data.get("count_hold_bound", False)
         if not isinstance(bound, bool):
             raise CornerFileError("count_hold_bound must be true or false")
         known = set(REQUIRED) | {"injection_by_n", "restart_cycles", "pulse_delay_s",
-                                 "count_hold_bound", "count_gate_s"}
+                                 "count_hold_bound", "count_gate_s", "detector_offset_by_n"}
         return cls(
             corner=data["corner"], source=data["source"],
             f_ref=_number(data["f_ref"], "f_ref", positive=True),
             band_hz=band_hz, fine_per_unit=fine, injection=injection, injection_by_n=by_n,
             detector_offset_s=_number(data["detector_offset_s"], "detector_offset_s"),
+            detector_offset_by_n=offsets,
             count_hold_s=_number(data["count_hold_s"], "count_hold_s", positive=True),
             divider_latency_s=_number(data["divider_latency_s"], "divider_latency_s"),
             pulse_delay_s=_number(data.get("pulse_delay_s", 0.0), "pulse_delay_s"),
@@ -189,6 +215,13 @@ class CornerParams:
     def correction_s(self, n, offset):
         """Injection correction at ratio n, interpolated between the measured ratios around it."""
         return self._blend(n, lambda table: table.correction(offset))
+
+    def immediate_s(self, n, offset):
+        return self._blend(n, lambda table: table.immediate(offset))
+
+    def detector_offset(self, n):
+        """Detector offset measured at ratio n, the file's single offset where there is none."""
+        return self.detector_offset_by_n.get(n, self.detector_offset_s)
 
     def beta(self, n):
         return self._blend(n, lambda table: table.beta)
@@ -251,9 +284,10 @@ def fit_beta(offset_s, correction_s, pulse_width_s):
 class Loop:
     """The ring, divider, injection and detector, advanced one reference cycle a call.
 
-    error_s is the divided edge minus the reference edge at the detector, so it is negative when
-    the divided edge is early. The injected stage crosses error_s - detector_offset_s from the
-    pulse centre.
+    error_s is the divided edge minus the reference edge at the detector as the ring would place
+    it without this cycle's pulse, so it is negative when the divided edge is early. The injected
+    stage crosses error_s - detector_offset_s from the pulse centre. detected_s is the error that
+    the detector sees, with the part of the pulse's correction that the crossing already carries.
     """
 
     def __init__(self, params, n=8, seed=1):
@@ -274,6 +308,8 @@ class Loop:
         self.divider_held = False
         self.ring_hz = 0.0
         self.correction = 0.0
+        self.immediate = 0.0
+        self.detected_s = self.error_s
         self.cycles = 0
 
     # EVENTS
@@ -333,18 +369,24 @@ class Loop:
         span = n * period
         error = (error + span / 2) % span - span / 2
 
-        # detector
-        # A held divider gives div_clk no rising edge, so the reference always wins the race.
-        early = 0 if div_rst else int(error < 0)
-
         # injection
+        # The crossing that clocks the divided edge is moved by the pulse around it, so the
+        # detector sees this cycle's error less the part of the correction it already carries.
         self.correction = 0.0
+        self.immediate = 0.0
         if inj_en:
             half = period / 2
-            offset = (error - params.detector_offset_s + half / 2) % half - half / 2
+            offset = (error - params.detector_offset(n) + half / 2) % half - half / 2
             self.correction = params.correction_s(n, offset)
-            error -= self.correction
-            advance += self.correction / period
+            self.immediate = params.immediate_s(n, offset)
+        self.detected_s = error - self.immediate
+
+        # detector
+        # A held divider gives div_clk no rising edge, so the reference always wins the race.
+        early = 0 if div_rst else int(self.detected_s < 0)
+
+        error -= self.correction
+        advance += self.correction / period
         self.error_s = error
 
         # ring-cycle count
@@ -393,10 +435,10 @@ class Loop:
         if n not in params.restart_cycles:
             raise CornerFileError(f"the corner file gives no restart_cycles for N = {n}")
         cycles = params.restart_cycles[n]
-        crossing = self.error_s - params.detector_offset_s + params.pulse_delay_s
+        crossing = self.error_s - params.detector_offset(n) + params.pulse_delay_s
         release = self.t_ref / 2
         first = crossing + math.ceil((release - crossing) / period) * period
-        return (first + (cycles - 1) * period + params.detector_offset_s - params.pulse_delay_s
+        return (first + (cycles - 1) * period + params.detector_offset(n) - params.pulse_delay_s
                 - self.t_ref)
 
 
@@ -447,11 +489,45 @@ def balance_correction(params, n):
     if n not in RATIOS:
         raise ValueError(f"N must be 6 to 9, got {n}")
     half = params.table(n).half_period_s
-    offset = (-params.detector_offset_s + half / 2) % half - half / 2
+    offset = (-params.detector_offset(n) + half / 2) % half - half / 2
     return params.correction_s(n, offset)
 
 
 # STEP RESPONSE
+def replay(params, n, band, fine_codes, start_error_s, step_s=0.0, step_cycle=None,
+           start_code=None):
+    """Detector error of each cycle of the injection-locked loop with the fine codes given.
+
+    The first cycle's error before its pulse is start_error_s, and the model runs on from
+    there with no restart. fine_codes[k] is the code that the logic sets at the falling
+    reference edge of cycle k, so cycle k + 1 runs at the mean of the periods of codes k - 1
+    and k, and the first cycle at start_code (the first of the list when it is None). The
+    reference is delayed by step_s
+    from cycle step_cycle on. Each error is the one that the cycle's decision sees.
+    """
+    codes = [int(code) for code in fine_codes]
+    if not codes:
+        raise ValueError("no fine codes to replay")
+    start = codes[0] if start_code is None else int(start_code)
+    loop = Loop(params, n=n)
+
+    def period(code):
+        return 1 / params.ring_hz(band, code)
+
+    loop.error_s = start_error_s - (n * period(start) - loop.t_ref)
+    halves = (start, start)
+    errors = []
+    for k, code in enumerate(codes):
+        mean = (period(halves[0]) + period(halves[1])) / 2
+        loop.scale_frequency(period(halves[1]) / mean / loop.scale)
+        if k == step_cycle:
+            loop.delay_reference(step_s)
+        loop.cycle(band, halves[1], 1, 0, 0, n - 6)
+        errors.append(loop.detected_s)
+        halves = (halves[1], code)
+    return np.array(errors)
+
+
 def step_mismatch_pct(model_errors, transistor_errors, step_s, pre_cycles=4):
     """Largest difference between two phase-step responses, as a percentage of the step.
 
@@ -569,3 +645,63 @@ def spur_dbc(f_out, beta, epsilon_s, dither_s=0.0):
 def dither_jump_s(fine_per_unit, f_ref=F_REF):
     """Edge movement from the sigma-delta, half of one fine unit's drift over a reference period."""
     return abs(fine_per_unit) / f_ref / 2
+
+
+def edge_errors(errors_s, periods_s, n, f_ref=F_REF):
+    """Time-interval error of every output ring edge of a locked run, in seconds.
+
+    errors_s[k] is the divided edge's error after cycle k's pulse and periods_s[k] the ring
+    period of cycle k. Between pulses the ring runs free, so the edges of cycle k + 1 sit at
+    errors_s[k] plus whole periods of periods_s[k + 1], each against its ideal place at a
+    multiple of 1 / (n f_ref). Returns n edges for each cycle after the first.
+    """
+    errors = np.asarray(errors_s, dtype=float)
+    periods = np.asarray(periods_s, dtype=float)
+    if errors.ndim != 1 or errors.shape != periods.shape or errors.size < 2:
+        raise ValueError("errors and periods must be 1-D and of one length, at least 2")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(periods)) and np.all(periods > 0)):
+        raise ValueError("errors must be finite and periods positive")
+    if n not in RATIOS:
+        raise ValueError(f"N must be 6 to 9, got {n}")
+    steps = np.arange(1, n + 1)
+    ideal = 1 / (n * f_ref)
+    return (errors[:-1, None] + steps[None, :] * (periods[1:, None] - ideal)).ravel()
+
+
+# Flat-top window of the SR785 kind: a tone between bins reads within 0.02 dB, and its main
+# lobe spans about five bins either side, which are left out near the carrier.
+FLAT_TOP = (1.0, 1.93, 1.29, 0.388, 0.028)
+CARRIER_BINS = 6
+
+
+def sidebands_dbc(edge_errors_s, f_out, edge_rate_hz):
+    """Single-sideband level in dBc against offset from the carrier, from edge time errors.
+
+    The errors become phase 2 pi f_out e, and a tone of peak phase A reads 20 log10(A / 2).
+    The mean is removed and bins within CARRIER_BINS of the carrier are left out. Returns
+    (offsets in Hz, levels in dBc) up to half of edge_rate_hz.
+    """
+    errors = np.asarray(edge_errors_s, dtype=float)
+    if errors.ndim != 1 or errors.size < 4 * CARRIER_BINS:
+        raise ValueError(f"{errors.size} edge errors, at least {4 * CARRIER_BINS} are needed")
+    if not np.all(np.isfinite(errors)):
+        raise ValueError("an edge error is not finite")
+    if not (f_out > 0 and edge_rate_hz > 0):
+        raise ValueError("the output frequency and the edge rate must be positive")
+    phase = 2 * math.pi * f_out * (errors - np.mean(errors))
+    k = np.arange(errors.size)
+    window = sum((-1) ** order * weight * np.cos(2 * math.pi * order * k / errors.size)
+                 for order, weight in enumerate(FLAT_TOP))
+    spectrum = np.abs(np.fft.rfft(phase * window)) / np.sum(window)
+    offsets = np.fft.rfftfreq(errors.size, 1 / edge_rate_hz)
+    keep = slice(CARRIER_BINS, None)
+    with np.errstate(divide="ignore"):
+        levels = 20 * np.log10(spectrum[keep])
+    return offsets[keep], levels
+
+
+def largest_sideband(edge_errors_s, f_out, edge_rate_hz):
+    """(level in dBc, offset in Hz) of the largest sideband."""
+    offsets, levels = sidebands_dbc(edge_errors_s, f_out, edge_rate_hz)
+    k = int(np.argmax(levels))
+    return float(levels[k]), float(offsets[k])

@@ -54,7 +54,15 @@ INJECT_AMPLITUDE_S = 5e-12
 REPEATS = 4
 INJECT_HZ = [2e6, 5e6, 10e6, 15e6, 20e6, 25e6, 30e6, 35e6, 40e6, 50e6, 60e6, 80e6, 100e6,
              150e6]
+# The -3 dB point is resolved by a second sweep between the two grid points around it, every
+# 0.5 MHz with eight repeats, and a straight line of gain in dB on frequency fitted to those
+# points and the two grid points. The line averages the dither's scatter over all of them.
+REFINE_STEP_HZ = 0.5e6
+REFINE_REPEATS = 8
 HALF_POWER = 1 / math.sqrt(2)
+# Sidebands and time-interval error come from a record of the locked loop, long enough to
+# resolve 0.1 MHz and to hold many periods of the sigma-delta's pattern.
+SPECTRUM_CYCLES = 4096
 
 
 # FIGURES
@@ -133,6 +141,59 @@ def refined_hz(frequencies_hz, gains, step=TRACK_REFINE_STEP):
     return [float(value) for value in np.geomspace(low, high, count + 1)[1:-1]]
 
 
+def bracket_hz(frequencies_hz, gains):
+    """The two grid frequencies around the first fall through -3 dB, None when it never falls."""
+    frequencies = np.asarray(frequencies_hz, dtype=float)
+    gains = np.asarray(gains, dtype=float)
+    if frequencies.ndim != 1 or frequencies.shape != gains.shape or frequencies.size < 2:
+        raise ValueError("frequencies and gains must be 1-D and of one length, at least 2")
+    below = np.flatnonzero(gains < HALF_POWER)
+    if below.size == 0:
+        return None
+    if below[0] == 0:
+        raise ValueError(f"the gain is below -3 dB already at {frequencies[0]:g} Hz")
+    return float(frequencies[below[0] - 1]), float(frequencies[below[0]])
+
+
+def refine_steps(low, high, step=REFINE_STEP_HZ):
+    """Multiples of step strictly between low and high."""
+    if not (0 < low < high and step > 0):
+        raise ValueError("the span must be positive and increasing, the step positive")
+    first = math.floor(low / step + 1e-9) + 1
+    last = math.ceil(high / step - 1e-9) - 1
+    return [k * step for k in range(first, last + 1)]
+
+
+def fitted_crossing_hz(frequencies_hz, gains, weights=None):
+    """-3 dB point of a straight line of gain in dB on frequency, and its standard error.
+
+    The line is fitted by least squares, each point weighted by its repeat count."""
+    frequencies = np.asarray(frequencies_hz, dtype=float)
+    gains = np.asarray(gains, dtype=float)
+    weights = np.ones_like(frequencies) if weights is None else np.asarray(weights, dtype=float)
+    if (frequencies.ndim != 1 or frequencies.shape != gains.shape
+            or weights.shape != frequencies.shape or frequencies.size < 3):
+        raise ValueError("frequencies, gains and weights must be 1-D and of one length, at least 3")
+    if not (np.all(np.isfinite(gains)) and np.all(gains > 0) and np.all(weights > 0)):
+        raise ValueError("gains must be positive and finite, weights positive")
+    level = 20 * np.log10(gains)
+    design = np.column_stack([np.ones_like(frequencies), frequencies])
+    root = np.sqrt(weights)
+    coefficients, _, _, _ = np.linalg.lstsq(design * root[:, None], level * root, rcond=None)
+    intercept, slope = coefficients
+    if not slope < 0:
+        raise ValueError("the fitted gain does not fall with frequency")
+    target = 20 * math.log10(HALF_POWER)
+    crossing = (target - intercept) / slope
+    residual = level - design @ coefficients
+    dof = frequencies.size - 2
+    variance = float(np.sum(weights * residual ** 2) / dof)
+    covariance = variance * np.linalg.inv((design * weights[:, None]).T @ design)
+    gradient = np.array([-1 / slope, -(target - intercept) / slope ** 2])
+    error = math.sqrt(max(float(gradient @ covariance @ gradient), 0.0))
+    return float(crossing), error
+
+
 def largest(figures):
     """(key, value) of the largest value of a dict; the first such key when values tie."""
     if not figures:
@@ -191,14 +252,20 @@ def corner_file_drift(measured, committed):
     """Differences of a measured corner from a committed one.
 
     Returns the parts in their own units (band and fine slope relative, worst band; beta
-    absolute, worst measured N; detector offset and count hold in seconds; restart in ring
-    cycles, worst N) and the largest part over its tolerance."""
+    absolute, worst measured N; detector offset, worst measured N, and count hold in seconds;
+    restart in ring cycles, worst N) and the largest part over its tolerance."""
     parts = {
         "band": float(np.max(np.abs(measured.band_hz / committed.band_hz - 1))),
         "fine": float(np.max(np.abs(measured.fine_per_unit / committed.fine_per_unit - 1))),
         "offset": abs(measured.detector_offset_s - committed.detector_offset_s),
         "hold": abs(measured.count_hold_s - committed.count_hold_s),
     }
+    if measured.detector_offset_by_n:
+        missing = sorted(set(measured.detector_offset_by_n) - set(committed.detector_offset_by_n))
+        if missing:
+            raise ValueError(f"the committed corner has no detector offset at N = {missing}")
+        parts["offset"] = max(abs(value - committed.detector_offset_by_n[n])
+                              for n, value in measured.detector_offset_by_n.items())
     if measured.injection_by_n:
         missing = sorted(set(measured.injection_by_n) - set(committed.injection_by_n))
         if missing:
@@ -304,6 +371,19 @@ def case_failures(cases, names):
     return total
 
 
+def spectrum_figures(path, n, folder, log):
+    """Largest sideband, its offset and the peak-to-peak edge error of a locked record at N = n."""
+    record = cosim.record_locked(path, n, folder, SPECTRUM_CYCLES)
+    edges = model.edge_errors(record["error_s"], record["period_s"], n)
+    rate = n * model.F_REF
+    level, offset = model.largest_sideband(edges, rate, rate)
+    codes = sorted(set(record["fine"]))
+    log(f"locked record at N = {n}: largest sideband {level:.1f} dBc at {offset / 1e6:.2f} MHz, "
+        f"edge error {np.ptp(edges) * 1e12:.2f} ps peak to peak, fine codes {codes}")
+    return {f"spur_worst_dbc_n{n}": level, f"spur_worst_offset_mhz_n{n}": offset / 1e6,
+            f"dj_pp_ps_n{n}": float(np.ptp(edges) * 1e12)}
+
+
 # BENCH
 def run(corner, folder, log, command):
     """Block figures from the schematic at the corner, then the loop's figures from the model."""
@@ -320,6 +400,11 @@ def run(corner, folder, log, command):
         figures[f"beta_n{n}"] = table["beta"]
         figures[f"pulse_width_ps_n{n}"] = table["pulse_width_s"] * 1e12
         figures[f"pulse_share_n{n}"] = table["pulse_width_s"] / (2 * table["half_period_s"])
+        figures[f"table_points_n{n}"] = len(table["offset_s"])
+        figures[f"table_gap_ps_n{n}"] = params["largest_gap_s_by_n"][str(n)] * 1e12
+        figures[f"detector_offset_ps_n{n}"] = params["detector_offset_by_n"][str(n)] * 1e12
+    figures["table_gap_ps"] = max(figures[f"table_gap_ps_n{n}"] for n in characterise.INJECTION_RATIOS)
+    figures["mismatch_seed"] = params["mismatch_seed"]
     figures["detector_offset_ps"] = params["detector_offset_s"] * 1e12
     figures["divider_latency_ps"] = params["divider_latency_s"] * 1e12
     figures["count_hold_ns"] = params["count_hold_s"] * 1e9
@@ -376,11 +461,39 @@ def run(corner, folder, log, command):
         if bounded:
             log(f"inject at N = {n}: the gain stayed above -3 dB up to {value / 1e6:g} MHz, "
                 "a lower bound")
-        figures[f"jtbw_mhz_n{n}"] = value / 1e6
+            figures[f"jtbw_mhz_n{n}"] = value / 1e6
+            continue
+        low, high = bracket_hz(INJECT_HZ, gains)
+        steps = refine_steps(low, high)
+        fine = averaged_gains(cosim.sweep_bandwidth(
+            path, "inject", [f for f in steps for _ in range(REFINE_REPEATS)], INJECT_AMPLITUDE_S,
+            folder / f"sweep_inject_n{n}_fine", n=n), REFINE_REPEATS)
+        points = [low] + steps + [high]
+        levels = [gains[INJECT_HZ.index(low)]] + list(fine) + [gains[INJECT_HZ.index(high)]]
+        weights = [REPEATS] + [REFINE_REPEATS] * len(steps) + [REPEATS]
+        log(f"inject phase gains at N = {n} from {low / 1e6:g} to {high / 1e6:g} MHz: " + ", ".join(
+            f"{f / 1e6:g} MHz {20 * math.log10(g):.2f} dB" for f, g in zip(points, levels)))
+        crossing, error = fitted_crossing_hz(points, levels, weights)
+        log(f"jitter transfer at N = {n}: {crossing / 1e6:.2f} MHz from a line through "
+            f"{len(points)} points ({REFINE_REPEATS} repeats inside, {REPEATS} at the ends), "
+            f"standard error {error / 1e6:.2f} MHz; interpolated on the grid {value / 1e6:.2f} MHz")
+        figures[f"jtbw_mhz_n{n}"] = crossing / 1e6
+        figures[f"jtbw_fit_error_mhz_n{n}"] = error / 1e6
+        figures[f"jtbw_grid_mhz_n{n}"] = value / 1e6
     figures["jtbw_mhz"] = max(figures[f"jtbw_mhz_n{n}"] for n in RATIOS)
     figures["jtbw_amplitude_ps"] = INJECT_AMPLITUDE_S * 1e12
     for n in characterise.INJECTION_RATIOS:
         figures[f"injection_bw_mhz_n{n}"] = model.injection_bandwidth_hz(figures[f"beta_n{n}"]) / 1e6
+
+    # sidebands of the locked loop
+    spurs, offsets = {}, {}
+    for n in RATIOS:
+        figures.update(spectrum_figures(path, n, folder / f"locked_n{n}", log))
+        spurs[n] = figures[f"spur_worst_dbc_n{n}"]
+    n_worst, figures["spur_worst_dbc"] = largest(spurs)
+    figures["spur_worst_offset_mhz"] = figures[f"spur_worst_offset_mhz_n{n_worst}"]
+    figures["spur_worst_n"] = n_worst
+    figures["dj_pp_ps"] = max(figures[f"dj_pp_ps_n{n}"] for n in RATIOS)
     return figures
 
 

@@ -97,11 +97,48 @@ def test_pulse_corrections_known_answer():
     table, offsets, corrections = sweep_table(centres)
     rises, falls = ch.differential_crossings(table, ch.INJECTED)
     crossings = np.sort(np.concatenate([rises, falls]))
-    found, moved = ch.pulse_corrections(crossings, centres, [WIDTH] * 12, HALF, ch.START,
-                                        float(table["time"][-1]))
+    found, moved, immediate = ch.pulse_corrections(crossings, centres, [WIDTH] * 12, HALF,
+                                                   ch.START, float(table["time"][-1]))
     assert found == pytest.approx(offsets, abs=0.02 * PS)
     assert moved == pytest.approx(corrections, abs=0.02 * PS)
     assert np.any(moved > 1 * PS) and np.any(moved < -1 * PS)
+    # the synthetic ring moves at the centre, so only a crossing after it carries the move
+    expected = np.where(offsets > 0, corrections, 0.0)
+    assert immediate == pytest.approx(expected, abs=0.02 * PS)
+    assert np.any(immediate > 1 * PS) and np.any(np.abs(immediate) < 0.02 * PS)
+
+
+def test_response_table_keeps_columns_together():
+    offsets = np.array([3, -1, 2, -1 + 1e-16]) * PS
+    corrections = np.array([30, -10, 20, -11]) * PS
+    immediates = np.array([300, -100, 200, -110]) * PS
+    found, moved, carried = ch.response_table(offsets, corrections, HALF, immediates)
+    assert found == pytest.approx(np.array([-1, 2, 3]) * PS)
+    assert moved == pytest.approx(np.array([-10, 20, 30]) * PS)
+    assert carried == pytest.approx(np.array([-100, 200, 300]) * PS)
+    assert len(ch.response_table(offsets, corrections, HALF)) == 2
+
+
+def test_dense_targets_and_gaps():
+    targets = ch.dense_targets(36 * PS, 0.9 * PS)
+    assert targets[0] == pytest.approx(-36 * PS) and targets[-1] == pytest.approx(36 * PS)
+    assert np.max(np.diff(targets)) <= 0.9 * PS * (1 + 1e-9)
+    assert np.all(np.diff(targets) > 0)
+    with pytest.raises(ValueError):
+        ch.dense_targets(0.0)
+    offsets = np.array([-10, -9.5, -7, -6.2, 1, 1.5, 30]) * PS
+    assert ch.largest_gap(offsets, -10 * PS, 10 * PS) == pytest.approx(8.5 * PS)
+    assert ch.largest_gap(offsets[::-1], -10 * PS, 10 * PS) == pytest.approx(8.5 * PS)
+    assert ch.largest_gap(offsets, -10 * PS, 1.2 * PS) == pytest.approx(7.2 * PS)
+    assert ch.largest_gap(offsets, -20 * PS, 0) == pytest.approx(10 * PS)
+    fill = ch.fill_targets(offsets, -10 * PS, 10 * PS, gap=1 * PS, count=100)
+    assert ch.largest_gap(np.concatenate([offsets, fill]), -10 * PS, 10 * PS) <= 1 * PS
+    assert fill == sorted(fill)
+    # a short fill goes to the widest gap first
+    few = ch.fill_targets(offsets, -10 * PS, 10 * PS, gap=1 * PS, count=3)
+    assert len(few) == 3 and all(1.5 * PS < value < 10 * PS for value in few)
+    with pytest.raises(ValueError):
+        ch.largest_gap([float("nan")], -1 * PS, 1 * PS)
 
 
 def test_analyse_sweep():
