@@ -478,19 +478,35 @@ def hold_range(params, n):
     return largest / (period + largest), -smallest / (period + smallest)
 
 
-def balance_correction(params, n):
-    """Injection correction at the loop's balance at ratio n, in seconds.
+def balance_offset(params, n):
+    """Crossing offset from the pulse centre at the loop's balance at ratio n, in seconds.
 
-    The integral path sets the ring where the detector's decisions average out, error_s = 0,
-    so the injected stage crosses -detector_offset_s from the pulse centre and the injection
-    gives this correction every reference period. A ring step from there has the table's
-    extremes less this correction to use.
+    The integral path sets the ring where the detector's decisions average out, where the
+    detector sees zero. The crossing then lies the detector offset plus its own move away
+    from the pulse centre, o = immediate(o) - detector offset, which is solved by iteration
+    because the move changes slowly with the offset.
     """
     if n not in RATIOS:
         raise ValueError(f"N must be 6 to 9, got {n}")
     half = params.table(n).half_period_s
-    offset = (-params.detector_offset(n) + half / 2) % half - half / 2
-    return params.correction_s(n, offset)
+    offset = 0.0
+    for _ in range(50):
+        following = params.immediate_s(n, offset) - params.detector_offset(n)
+        following = (following + half / 2) % half - half / 2
+        if abs(following - offset) < 1e-16:
+            return following
+        offset = following
+    raise ValueError(f"the balance at N = {n} does not settle: the crossing's own move changes "
+                     "faster than the offset")
+
+
+def balance_correction(params, n):
+    """Injection correction at the loop's balance at ratio n, in seconds.
+
+    The injection gives this correction every reference period at the balance, and a ring
+    step from there has the table's extremes less this correction to use.
+    """
+    return params.correction_s(n, balance_offset(params, n))
 
 
 # STEP RESPONSE

@@ -415,19 +415,27 @@ def run(corner, folder, log, command):
     figures.update(case_figures(cases, log))
 
     # tracking bandwidth, largest over swings and N
+    # The swings run from the smallest up. The bandwidth falls as the swing grows, so a larger
+    # swing gets its fine pass only when its coarse grid leaves room above the largest so far,
+    # and the swings stop at the first whose coarse grid falls through -3 dB below it.
     tracking = {}
     peaks = {}
     for n in RATIOS:
         for amplitude in TRACK_AMPLITUDES_S:
             swing = f"{amplitude * 1e12:g}ps"
-            points = {}
-            coarse = grid = track_grid(amplitude)
-            for stage in ("coarse", "fine"):
-                if grid:
-                    points.update(zip(grid, cosim.sweep_bandwidth(
-                        path, "track", grid, amplitude, folder / f"sweep_track_n{n}_{swing}_{stage}",
-                        n=n, settle=TRACK_SETTLE, least_cycles=TRACK_CYCLES)))
-                grid = refined_hz(coarse, [points[f] for f in coarse])
+            coarse = track_grid(amplitude)
+            points = dict(zip(coarse, cosim.sweep_bandwidth(
+                path, "track", coarse, amplitude, folder / f"sweep_track_n{n}_{swing}_coarse",
+                n=n, settle=TRACK_SETTLE, least_cycles=TRACK_CYCLES)))
+            gains = [points[f] for f in coarse]
+            above = bracket_hz(coarse, gains)
+            known = [value for (m, _), value in tracking.items() if m == n]
+            needed = not known or above is None or above[1] / 1e6 > max(known)
+            grid = refined_hz(coarse, gains) if needed else []
+            if grid:
+                points.update(zip(grid, cosim.sweep_bandwidth(
+                    path, "track", grid, amplitude, folder / f"sweep_track_n{n}_{swing}_fine",
+                    n=n, settle=TRACK_SETTLE, least_cycles=TRACK_CYCLES)))
             frequencies = sorted(points)
             gains = [points[f] for f in frequencies]
             log(f"track phase gains at N = {n}, {swing}: " + ", ".join(
@@ -441,7 +449,11 @@ def run(corner, folder, log, command):
             tracking[(n, amplitude)] = value / 1e6
             peaks[(n, amplitude)] = peak
             figures[f"track_bw_mhz_n{n}_{swing}"] = value / 1e6
-        figures[f"track_bw_mhz_n{n}"] = max(tracking[(n, a)] for a in TRACK_AMPLITUDES_S)
+            if not needed:
+                log(f"track at N = {n}: {swing} falls through -3 dB by {above[1] / 1e6:g} MHz, below "
+                    f"{max(known):.3f} MHz at a smaller swing, so no fine pass and no larger swing")
+                break
+        figures[f"track_bw_mhz_n{n}"] = max(value for (m, _), value in tracking.items() if m == n)
     (n_worst, amplitude_worst), figures["track_bw_mhz"] = largest(tracking)
     figures["track_bw_n"] = n_worst
     figures["track_amplitude_ps"] = amplitude_worst * 1e12

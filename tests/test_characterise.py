@@ -178,14 +178,14 @@ def test_analyse_sweep_missing_input():
 
 
 # LOCKED RUN
-def locked_table(detector_offset, latency=30 * PS):
+def locked_table(detector_offset, latency=30 * PS, period=PERIOD):
     # the first locked pulse sits on a rising crossing, after the probe pulse has moved the ring
     probe = ch.LOCK_PROBE + DELAY
-    grid = START_PHASE - 0.3 * ch.wrap(START_PHASE - probe, HALF)
-    first = grid + math.ceil((ch.LOCK_FIRST + DELAY - grid) / PERIOD) * PERIOD - DELAY
+    grid = START_PHASE - 0.3 * ch.wrap(START_PHASE - probe, period / 2)
+    first = grid + math.ceil((ch.LOCK_FIRST + DELAY - grid) / period) * period - DELAY
     references = first + np.arange(ch.LOCK_CYCLES) * ch.T_REF
     centres = np.concatenate(([ch.LOCK_PROBE], references)) + DELAY
-    table, offsets, _ = sweep_table(centres, response=lambda offset: 0.3 * offset,
+    table, offsets, _ = sweep_table(centres, period, response=lambda offset: 0.3 * offset,
                                     stop=references[-1] + ch.T_REF)
     centres, offsets = centres[1:], offsets[1:]
     t = table["time"]
@@ -202,11 +202,28 @@ def locked_table(detector_offset, latency=30 * PS):
 
 def test_analyse_locked():
     for offset in (3 * PS, -2 * PS):
-        table, first, _ = locked_table(offset)
+        table, first, offsets = locked_table(offset)
         result = ch.analyse_locked(table, VDD, PERIOD, first)
         assert result["detector_offset_s"] == pytest.approx(offset, abs=0.05 * PS)
+        # the divided edge comes from the crossing after each pulse has moved it by its share
+        moved = np.where(offsets > 0, 0.3 * offsets, 0.0)
+        assert result["immediate_s"] == pytest.approx(np.mean(moved[ch.LOCK_SETTLED:]), abs=0.05 * PS)
+        assert result["detector_offset_unmoved_s"] == pytest.approx(
+            offset + result["immediate_s"], abs=0.05 * PS)
         assert result["divider_latency_s"] == pytest.approx(30 * PS, abs=0.05 * PS)
         assert result["early"] == [1] * ch.LOCK_CYCLES
+
+
+def test_analyse_locked_with_the_crossing_after_the_pulse():
+    # a ring 0.2% slow walks towards 16.7 ps late, and each pulse moves a late crossing
+    period = PERIOD * 1.002
+    table, first, offsets = locked_table(3 * PS, period=period)
+    result = ch.analyse_locked(table, VDD, period, first)
+    assert np.all(offsets[ch.LOCK_SETTLED:] > 8 * PS)
+    assert result["immediate_s"] == pytest.approx(np.mean(0.3 * offsets[ch.LOCK_SETTLED:]), abs=0.05 * PS)
+    assert result["immediate_s"] > 3 * PS
+    assert result["detector_offset_unmoved_s"] == pytest.approx(3 * PS + result["immediate_s"],
+                                                                abs=0.05 * PS)
 
 
 def test_analyse_locked_missing_edges():

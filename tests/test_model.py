@@ -593,3 +593,192 @@ def test_balance_correction_at_the_detector_offset(offset_ps, expected_ps):
     assert model.balance_correction(corner, 8) == pytest.approx(expected_ps * PS)
     with pytest.raises(ValueError):
         model.balance_correction(corner, 5)
+
+
+# CROSSING'S OWN MOVE
+def moved_table(share=1.0):
+    """tanh_table with the crossing carrying share of the correction after the centre, none before."""
+    table = tanh_table()
+    table["immediate_s"] = [share * correction if offset > 0 else 0.0
+                            for offset, correction in zip(table["offset_s"], table["correction_s"])]
+    return table
+
+
+def test_detector_sees_the_crossing_moved_by_its_own_pulse():
+    # late by 10 ps: the crossing lies after the pulse centre and carries the correction
+    loop = settled_loop(injection=moved_table())
+    loop.error_s = 10 * PS
+    loop.cycle(20, 32, 1, 0, 0, 2)
+    assert loop.correction > 2 * PS
+    assert loop.detected_s == pytest.approx(10 * PS - loop.correction, abs=1e-15)
+    assert loop.error_s == pytest.approx(10 * PS - loop.correction, abs=1e-15)
+
+    # early: the crossing comes before the pulse, so the detector sees it unmoved
+    loop = settled_loop(injection=moved_table())
+    loop.error_s = -10 * PS
+    early, _ = loop.cycle(20, 32, 1, 0, 0, 2)
+    assert loop.correction < -2 * PS
+    assert loop.detected_s == pytest.approx(-10 * PS, abs=1e-15)
+    assert early == 1
+
+    # a crossing moved past the reference turns the decision round
+    loop = settled_loop(injection=moved_table(share=4.0))
+    loop.error_s = 1 * PS
+    early, _ = loop.cycle(20, 32, 1, 0, 0, 2)
+    assert loop.detected_s < 0 and early == 1
+
+    # a table without the column, or injection off, leaves the detector the whole error
+    for data, inj_en in ((tanh_table(), 1), (moved_table(), 0)):
+        loop = settled_loop(injection=data)
+        loop.error_s = 10 * PS
+        loop.cycle(20, 32, inj_en, 0, 0, 2)
+        assert loop.detected_s == pytest.approx(10 * PS, abs=1e-15)
+
+
+def test_detector_offset_at_each_n():
+    data = corner_data(detector_offset_s=4 * PS,
+                       detector_offset_by_n={"6": -2 * PS, "9": 3 * PS})
+    corner = model.CornerParams.from_json(data)
+    assert corner.detector_offset(6) == pytest.approx(-2 * PS, abs=1e-16)
+    assert corner.detector_offset(9) == pytest.approx(3 * PS, abs=1e-16)
+    assert corner.detector_offset(8) == pytest.approx(4 * PS, abs=1e-16)
+    # the loop settles with the crossing on the pulse centre, the offset of its own N away
+    for n, expected in ((6, -2 * PS), (8, 4 * PS)):
+        loop = model.Loop(corner, n=n, seed=1)
+        loop.error_s = 0.0
+        period = T_REF / n
+        band = int(np.argmin(np.abs(corner.band_hz - 1 / period)))
+        loop.scale_frequency(1 / period / corner.ring_hz(band, 32))
+        for _ in range(80):
+            loop.cycle(band, 32, 1, 0, 0, n - 6)
+        assert loop.error_s == pytest.approx(expected, abs=0.01 * PS)
+
+
+@pytest.mark.parametrize("change", [
+    {"detector_offset_by_n": {"10": 1e-12}},
+    {"detector_offset_by_n": {"8": "1 ps"}},
+    {"injection": dict(moved_table(), immediate_s=moved_table()["immediate_s"][:-1])},
+    {"injection": dict(moved_table(), immediate_s=[float("nan")] * 41)},
+])
+def test_garbled_move_or_offset_fails(change):
+    with pytest.raises(model.CornerFileError):
+        model.CornerParams.from_json(corner_data(**change))
+
+
+def test_replay_runs_on_from_the_start_error():
+    corner = params(injection=moved_table())
+    codes = [32] * 30
+    errors = model.replay(corner, 8, 20, codes, 40 * PS)
+    # the first decision sees the start error less the crossing's own move
+    first = corner.correction_s(8, 40 * PS)
+    assert errors[0] == pytest.approx(40 * PS - first, abs=1e-15)
+    assert np.all(np.diff(errors[:10]) < 0) and abs(errors[-1]) < 0.5 * PS
+    # a slower code drifts later, and a reference step shows up at its cycle
+    slow = model.replay(corner, 8, 20, [33] * 30, 40 * PS, start_code=32)
+    assert slow[5] > errors[5]
+    stepped = model.replay(corner, 8, 20, codes, 40 * PS, -10 * PS, 20)
+    assert stepped[19] == pytest.approx(errors[19], abs=1e-16)
+    assert stepped[20] > errors[20] + 5 * PS
+    with pytest.raises(ValueError):
+        model.replay(corner, 8, 20, [], 40 * PS)
+    with pytest.raises(ValueError):
+        model.replay(corner, 10, 20, codes, 40 * PS)
+
+
+# SIDEBANDS
+def tone_edges(tones, n=8, cycles=4096):
+    rate = n * 4e8
+    t = np.arange(cycles * n) / rate
+    return sum(amplitude * np.sin(2 * math.pi * frequency * t + 0.3)
+               for frequency, amplitude in tones), rate
+
+
+def test_sideband_of_a_known_tone():
+    edges, rate = tone_edges([(13.37e6, 1 * PS)])
+    level, offset = model.largest_sideband(edges, rate, rate)
+    # 1 ps at 3.2 GHz is 0.0201 rad peak, -39.95 dBc each side
+    assert level == pytest.approx(20 * math.log10(math.pi * 3.2e9 * 1e-12), abs=0.05)
+    assert offset == pytest.approx(13.37e6, abs=0.1e6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_of_unequal_sidebands_both_orders(order):
+    tones = [(200e6, 0.5 * PS), (3.1e6, 0.25 * PS)][::order]
+    edges, rate = tone_edges(tones)
+    level, offset = model.largest_sideband(edges, rate, rate)
+    assert offset == pytest.approx(200e6, abs=0.1e6)
+    assert level == pytest.approx(20 * math.log10(math.pi * 3.2e9 * 0.5e-12), abs=0.05)
+
+
+@pytest.mark.parametrize("edges", [[], [1e-12] * 10, [float("nan")] * 4096, [[1e-12] * 64] * 2])
+def test_garbled_edges_fail(edges):
+    with pytest.raises(ValueError):
+        model.largest_sideband(edges, 3.2e9, 3.2e9)
+
+
+def test_edge_errors_of_a_sawtooth():
+    # a ring 0.1% slow drifts 2.5 ps a reference period, and each pulse takes it back
+    n, ideal = 8, T_REF / 8
+    period = ideal * (1 + 1e-3)
+    errors = [0.0] * 5
+    edges = model.edge_errors(errors, [period] * 5, n)
+    assert edges.size == 4 * n
+    assert edges[:n] == pytest.approx(np.arange(1, n + 1) * (period - ideal), abs=1e-17)
+    assert np.ptp(edges) == pytest.approx((n - 1) * (period - ideal), abs=1e-17)
+    # a later error moves every edge of the next cycle by as much
+    later = model.edge_errors([0.0, 1 * PS, 0.0], [period] * 3, n)
+    assert later[n:2 * n] == pytest.approx(edges[:n] + 1 * PS, abs=1e-17)
+    for errors, periods, ratio in (([0.0], [period], 8), ([0.0, 0.0], [period], 8),
+                                   ([0.0, 0.0], [period, -period], 8), ([0.0, 0.0], [period] * 2, 5)):
+        with pytest.raises(ValueError):
+            model.edge_errors(errors, periods, ratio)
+
+
+# JITTER TRANSFER FIT
+def test_fitted_crossing_of_a_first_order_response():
+    from pavett import model_bench
+
+    def response(frequency):
+        return 1 / math.sqrt(1 + (frequency / 37.3e6) ** 2)
+    points = [35e6] + model_bench.refine_steps(35e6, 40e6) + [40e6]
+    assert points == pytest.approx([35e6 + 0.5e6 * k for k in range(11)])
+    crossing, error = model_bench.fitted_crossing_hz(points, [response(f) for f in points])
+    assert crossing == pytest.approx(37.3e6, abs=0.05e6)
+    # scatter of 0.15 dB a point still leaves the line within half a MHz, and says so
+    rng = np.random.default_rng(4)
+    scattered = [response(f) * 10 ** (rng.normal(0, 0.15) / 20) for f in points]
+    crossing, error = model_bench.fitted_crossing_hz(points, scattered)
+    assert abs(crossing - 37.3e6) < 0.5e6 and 0 < error < 0.5e6
+
+
+def test_fitted_crossing_rejects_bad_sweeps():
+    from pavett import model_bench
+    with pytest.raises(ValueError):
+        model_bench.fitted_crossing_hz([1e6, 2e6], [1.0, 0.5])
+    with pytest.raises(ValueError):
+        model_bench.fitted_crossing_hz([1e6, 2e6, 3e6], [0.5, 0.7, 0.9])
+    with pytest.raises(ValueError):
+        model_bench.fitted_crossing_hz([1e6, 2e6, 3e6], [1.0, float("nan"), 0.5])
+
+
+def test_bracket_both_orders():
+    from pavett import model_bench
+    assert model_bench.bracket_hz([10e6, 20e6, 30e6, 40e6], [1.0, 0.9, 0.6, 0.8]) == (20e6, 30e6)
+    assert model_bench.bracket_hz([10e6, 20e6, 30e6, 40e6], [1.0, 0.6, 0.9, 0.5]) == (10e6, 20e6)
+    assert model_bench.bracket_hz([10e6, 20e6], [1.0, 0.9]) is None
+    with pytest.raises(ValueError):
+        model_bench.bracket_hz([10e6, 20e6], [0.5, 0.4])
+    with pytest.raises(ValueError):
+        model_bench.refine_steps(40e6, 35e6)
+
+
+def test_balance_offset_with_the_crossing_moved():
+    # a move of half the correction after the centre: o = 0.5 c(o) - D, with c(o) = 0.3 o near zero
+    corner = params(injection=moved_table(share=0.5), detector_offset_s=-3 * PS)
+    offset = model.balance_offset(corner, 8)
+    assert offset == pytest.approx(3 * PS / (1 - 0.15), abs=0.02 * PS)
+    assert model.balance_correction(corner, 8) == pytest.approx(corner.correction_s(8, offset), abs=1e-16)
+    # without the move the crossing sits the detector offset away
+    assert model.balance_offset(params(detector_offset_s=2 * PS), 8) == pytest.approx(-2 * PS, abs=1e-16)
+    with pytest.raises(ValueError):
+        model.balance_offset(corner, 5)
