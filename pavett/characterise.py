@@ -395,11 +395,13 @@ def largest_gap(offsets, low, high):
     return max(end - start for start, end in table_gaps(offsets, low, high))
 
 
-def aimed_rises(grid, period, targets, predict, pulse_delay, first, periods=SWEEP_PERIODS):
+def aimed_rises(grid, period, targets, predict, pulse_delay, first, periods=SWEEP_PERIODS,
+                spacing=0.0):
     """Reference edges that put each pulse centre at a target offset from the ring's crossing grid.
 
     grid is the time of one unperturbed crossing, and predict(offset) the correction expected
-    from a pulse at that offset, which moves the grid earlier for every later pulse.
+    from a pulse at that offset, which moves the grid earlier for every later pulse. Pulses
+    follow each other by periods ring periods or spacing, whichever is longer, at least.
     """
     half = period / 2
     rises, earliest = [], first + pulse_delay
@@ -407,8 +409,37 @@ def aimed_rises(grid, period, targets, predict, pulse_delay, first, periods=SWEE
         centre = grid - target + math.ceil((earliest - grid + target) / half) * half
         rises.append(centre - pulse_delay)
         grid -= predict(target)
-        earliest = centre + periods * period
+        earliest = centre + max(periods * period, spacing)
     return rises
+
+
+def dense_spacing(half, width):
+    """Shortest pulse spacing that leaves two crossings clear of both pulses around them.
+
+    The windows of pulse_corrections start half/2 after one pulse's end and stop one width
+    before the next centre, so they hold two crossings at 2.5 half + 1.5 width, and a
+    quarter of a half period more keeps a crossing off their ends."""
+    return 2.75 * half + 1.5 * width
+
+
+def aim_refit(targets, found, predicted, measured, centres, grid, half):
+    """Crossing grid and half period that explain the misses of a run's aims.
+
+    A pulse whose correction differs from its prediction moves every later aim by the
+    difference, which the run measured. What is left of each miss grows with the time from
+    the grid when the half period was read wrong, and starts at once when the grid was,
+    so a straight line through it gives both. Returns (grid, half).
+    """
+    columns = [np.asarray(values, dtype=float)
+               for values in (targets, found, predicted, measured, centres)]
+    if len({column.size for column in columns}) != 1 or columns[0].size < 3:
+        raise ValueError("a refit needs targets, offsets, predictions, corrections and centres "
+                         "of one length, at least 3")
+    targets, found, predicted, measured, centres = columns
+    carried = np.concatenate(([0.0], np.cumsum(predicted - measured)[:-1]))
+    left = wrap(found - targets - carried, half)
+    slope, intercept = np.polyfit(centres - grid, left, 1)
+    return grid + intercept, half * (1 + slope)
 
 
 def sweep_run(corner, band, fine, folder, rises, period, seed=None, periods=SWEEP_PERIODS):
@@ -445,22 +476,31 @@ def injection_response(corner, band, fine, folder, period_s=None, log=print,
     immediates = np.array(first["immediate_s"])
     missed = 0.0
 
+    aim_grid, aim_half = first["grid_s"], half
+
     def aim(name, targets, periods, interleave=False):
-        nonlocal offsets, corrections, immediates, missed
+        nonlocal offsets, corrections, immediates, missed, aim_grid, aim_half
         table_offsets, table_corrections = offsets.copy(), corrections.copy()
 
         def predict(offset):
             return float(np.interp(offset, table_offsets, table_corrections, period=half))
 
+        spacing = 0.0
         if interleave:
             targets = aim_order(targets, table_slope(table_offsets, table_corrections, half))
-
-        rises = aimed_rises(first["grid_s"], 2 * half, targets, predict, first["pulse_delay_s"],
-                            START + FREE_PERIODS * 2 * half, periods)
+            spacing = dense_spacing(half, width)
+        rises = aimed_rises(aim_grid, 2 * aim_half, targets, predict, first["pulse_delay_s"],
+                            START + FREE_PERIODS * 2 * half, periods, spacing)
         result = sweep_run(corner, band, fine, folder / name, rises, 2 * half, seed, periods)
         runs.append(result)
         missed = max(missed, max(abs(wrap(found - target, half)) for found, target
                                  in zip(result["pulse_offsets_s"], targets)))
+        if len(targets) >= 3:
+            aim_grid, aim_half = aim_refit(targets, result["pulse_offsets_s"],
+                                           [predict(target) for target in targets],
+                                           result["pulse_corrections_s"],
+                                           np.asarray(rises) + first["pulse_delay_s"],
+                                           aim_grid, aim_half)
         offsets, corrections, immediates = response_table(
             np.concatenate([offsets, result["offset_s"]]),
             np.concatenate([corrections, result["correction_s"]]), half,
@@ -533,7 +573,8 @@ def analyse_sweep(table, vdd, references):
     grid = crossing_phase(crossings[(crossings > free) & (crossings < centres[0] - widths[0])], half)
     return {"offset_s": offsets.tolist(), "correction_s": corrections.tolist(),
             "immediate_s": immediates.tolist(),
-            "pulse_offsets_s": pulse_offsets.tolist(), "grid_s": grid,
+            "pulse_offsets_s": pulse_offsets.tolist(), "pulse_corrections_s": pulse_moves.tolist(),
+            "grid_s": grid,
             "pulse_width_s": width, "half_period_s": half,
             "ring_hz": 1 / period, "pulse_delay_s": float(np.mean(delays))}
 
@@ -566,22 +607,24 @@ def settled_offset(injection, drift):
 def locked_offsets(corner, band, fine, injection, folder, log=print, seed=None, n=8):
     """Detector offset and divider latency with the ring injection-locked at ratio n.
 
-    A first run has one pulse at LOCK_PROBE, for the pulse delay with the detector on ref_clk
-    and the ring's phase after it. The second run repeats that pulse and then places the
+    A first run has one pulse at LOCK_PROBE (later for a slower ring), for the pulse delay
+    with the detector on ref_clk    and the ring's phase after it. The second run repeats that pulse and then places the
     reference so that the rising crossing of the injected stage, the one that clocks the divided
     path, starts at the offset where the injection balances the ring's drift. div_raw comes
     from a source half a ring period ahead of that crossing, in place of the divider's counter.
     Both runs carry the detection-path mismatch of seed when one is given.
     """
     folder = Path(folder)
+    # a slower ring at N = 6 and 7 needs a later probe for four free periods ahead of it
+    probe = LOCK_PROBE * max(1.0, 8 / n)
+    start = LOCK_FIRST - LOCK_PROBE + probe
     pre = simulate(folder / "free", "free",
-                   lock_body(corner, band, fine, [LOCK_PROBE], [], 0.0, 0.0, seed), LOCK_FIRST,
-                   LOCK_PROBES)
+                   lock_body(corner, band, fine, [probe], [], 0.0, 0.0, seed), start, LOCK_PROBES)
     t = pre["time"]
     pulse = column(pre, "v(inj_pulse)")
     centre = measure.pulse_centres(t, pulse, corner.vdd / 2)[0]
     width = measure.pulse_widths(t, pulse, corner.vdd / 2)[0]
-    pulse_delay = centre - LOCK_PROBE
+    pulse_delay = centre - probe
     rises, falls = differential_crossings(pre, INJECTED)
     period, count = period_in([rises, falls], 1.5 * START, centre - width)
     if count < 4:
@@ -590,12 +633,12 @@ def locked_offsets(corner, band, fine, injection, folder, log=print, seed=None, 
 
     drift = n * period - T_REF
     offset = settled_offset(injection, drift)
-    aim = grid - offset + math.ceil((LOCK_FIRST + pulse_delay - grid + offset) / period) * period
+    aim = grid - offset + math.ceil((start + pulse_delay - grid + offset) / period) * period
     first = aim - pulse_delay
     references = [first + k * T_REF for k in range(LOCK_CYCLES)]
     tstop = first + LOCK_CYCLES * T_REF
     table = simulate(folder / "locked", "locked",
-                     lock_body(corner, band, fine, [LOCK_PROBE] + references, references,
+                     lock_body(corner, band, fine, [probe] + references, references,
                                pulse_delay, period / 2, seed),
                      tstop, LOCK_PROBES)
     result = analyse_locked(table, corner.vdd, period, first)

@@ -522,6 +522,32 @@ def test_aimed_rises_hit_their_targets():
     assert result["pulse_offsets_s"] == pytest.approx(targets, abs=0.02 * PS)
 
 
+def test_aim_refit_finds_the_grid_and_the_half_period():
+    # aims from a grid 2 ps early and a half period 0.1% short, with a prediction 10% low
+    targets = ch.aim_order(ch.dense_targets(WIDTH, 3 * PS), lambda offset: 0.3)
+    first = ch.START + ch.FREE_PERIODS * PERIOD
+
+    def low(offset):
+        return 0.9 * respond(offset)
+    grid, half = START_PHASE - 2 * PS, HALF * 0.999
+    rises = ch.aimed_rises(grid, 2 * half, targets, low, DELAY, first,
+                           spacing=ch.dense_spacing(HALF, WIDTH))
+    table, offsets, corrections = sweep_table(np.array(rises) + DELAY)
+    assert max(abs(offsets - targets)) > 5 * PS
+    found_grid, found_half = ch.aim_refit(targets, offsets, [low(t) for t in targets], corrections,
+                                          np.array(rises) + DELAY, grid, half)
+    assert found_half == pytest.approx(HALF, rel=1e-6)
+    assert ch.wrap(found_grid - START_PHASE, HALF) == pytest.approx(0, abs=0.1 * PS)
+    # aimed again from the refit, with the true corrections predicted, every pulse lands
+    rises = ch.aimed_rises(found_grid, 2 * found_half, targets, respond, DELAY, first,
+                           spacing=ch.dense_spacing(HALF, WIDTH))
+    table, offsets, _ = sweep_table(np.array(rises) + DELAY)
+    assert offsets == pytest.approx(targets, abs=0.2 * PS)
+    assert np.min(np.diff(rises)) >= ch.dense_spacing(HALF, WIDTH)
+    with pytest.raises(ValueError):
+        ch.aim_refit(targets[:2], offsets[:2], [0, 0], [0, 0], rises[:2], grid, half)
+
+
 def test_ring_with_neighbours(monkeypatch):
     lines = ["title", "Xring a b ring", "Rinj low inj_pulse 2000", "Xretime low ph0 div_clk vdd 0 retime",
              "Xoutbuf ph2 clk_out vdd 0 outbuf"]
