@@ -52,7 +52,7 @@ DENSE_GAP = 1e-12
 DENSE_SPAN = 1.0
 OUTER_GAP = 4e-12
 DENSE_PERIODS = 1.5         # ring periods from one aimed pulse to the next, at least
-FILL_RUNS = 2
+FILL_RUNS = 3
 FILL_PULSES = 160
 # Where the response falls with the offset, an aim's error grows with every pulse, because a
 # pulse that corrects less than predicted leaves the next one further out. Where it rises

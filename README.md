@@ -180,7 +180,7 @@ Each bench is a Python command that signoff runs at tt, ss_hot and ff_cold throu
 | dnl | `python3 -m pavett.dnl` | all 64 fine codes in the band nearest 3.2 GHz under 3 fixed mismatch seeds on every ring device |
 | divider | `python3 -m pavett.divider_bench` | the ten-bit ring-cycle count of each window and the ratio on the real ring at band 0, fine 0 and band 63, fine 63 |
 | startup | `python3 -m pavett.startup` | the ring from the latched state (11, 00, 11, 00) at bands 0, 32 and 63 |
-| model | `python3 -m pavett.model_bench` | the ring table, the injection response at N = 6, 8 and 9, the detector offset and the divider timing, then the hold range at N = 6 to 9, the drift of the committed corner file, the logic around the model for cold start and relock at N = 6 to 9 from the nominal ring and from the worst search residue with three seeds, and the two bandwidth sweeps |
+| model | `python3 -m pavett.model_bench` | the ring table, the injection response and the detector offset at N = 6 to 9 with the detector bench's worst seed, and the divider timing, then the hold range, the drift of the committed corner file, the logic around the model for cold start and relock at N = 6 to 9 from the nominal ring and from the worst search residue with three seeds, the two bandwidth sweeps and a 4096-cycle locked record at each N for its sidebands |
 | detector | `python3 -m pavett.detector` | latch offset and hysteresis, then the settled misalignment of the detection path under 8 fixed mismatch seeds |
 | jitter | `python3 -m pavett.jitter` | at ss_hot only: the ring at 3.2 GHz, its impulse sensitivity function from 32 charge kicks, .noise at 24 bias points through the cycle, beta at N = 8, and the model's s-ILPLL expression integrated from 100 kHz to 200 MHz (`doc/jitter.rst`) |
 | logic | `python3 -m pavett.logic_bench` | the cocotb logic bench around the model and the reset test (no corners) |
@@ -232,9 +232,25 @@ ngspice's devices are silent in transient, so the lock run's edge spread is not 
 
 ## The model
 
-`pavett/model.py` is a sampled loop with one update per reference cycle. The ring is a table of frequency against band at fine code 32 with a fine slope for each band. The divided edge's error moves by N × T_ring - T_ref a cycle. With injection on, the measured phase response corrects it, tabled against the crossing's offset from the pulse centre and periodic in half a ring period, with beta as its slope at zero. The detector is a sign with its measured offset, replica path included. The divider's count takes the single ring cycles of the injected ring that pass its gate while cnt_en is high (the injection's correction, a slip and a reference delay move it, and the gate acts at its measured delay after the falling reference edge), holds while cnt_en is low, and a count held past the measured hold time takes one jump. The s-ILPLL noise expression (Plessas, Gioulekas and Kalivas, "Phase noise performance of fully differential sub-harmonic injection-locked PLL", equation 2) is in the model, with the ring's free-running phase noise as its input, which the jitter bench measures.
+`pavett/model.py` is a sampled loop with one update per reference cycle. The ring is a table of frequency against band at fine code 32 with a fine slope for each band. The divided edge's error moves by N × T_ring - T_ref a cycle. With injection on, the measured phase response corrects it, tabled against the crossing's offset from the pulse centre and periodic in half a ring period, with beta as its slope at zero. The crossing that clocks the divided edge lies inside or after the pulse, so the pulse already moves it in its own cycle: the table carries that move beside the correction, and the detector sees the error less the move. The detector is a sign with its measured offset, replica path included, referred to the crossing as it would lie without the pulse. The divider's count takes the single ring cycles of the injected ring that pass its gate while cnt_en is high (the injection's correction, a slip and a reference delay move it, and the gate acts at its measured delay after the falling reference edge), holds while cnt_en is low, and a count held past the measured hold time takes one jump. The s-ILPLL noise expression (Plessas, Gioulekas and Kalivas, "Phase noise performance of fully differential sub-harmonic injection-locked PLL", equation 2) is in the model, with the ring's free-running phase noise as its input, which the jitter bench measures.
 
-cocotb closes the logic in Icarus around the model (`pavett/cosim.py`), one model update per reference cycle, with the bring-up library driving the register bus. The tracking bandwidth is the -3 dB point of the divided edge's phase against a swept sinusoidal reference phase modulation in manual track without injection, both paths in low gear, at swings of 2, 5 and 20 ps, the largest over the swings and N = 6 to 9. Before each sweep the loop is pulled in with faster low gears, because the mean code in inject misses the balance without injection by more than the low gear's proportional step can hold. The jitter-transfer bandwidth is the -3 dB point of the output phase response with injection on to a 5 ps modulation, each frequency run four times and averaged because the sigma-delta dither scatters one reading by about 1 dB. `python3 -m pavett.scenario FILE` runs a scenario of `tests/cases/` (corner figures, N writes, reference steps and frequency offsets, supply steps or drift), prints lock time, final state and flags, and exits non-zero when an expectation that the file states (lock held, lock within a bound, lol, cal_fail) is not met. The corner files in `tests/cases/` are written by `make corner-files` from committed circuits (their `source` field names the circuits' commit) and serve the logic bench and the scenarios. The model bench measures its own figures at each corner of each run and compares them with the committed file of that corner (project row `corner_files`).
+cocotb closes the logic in Icarus around the model (`pavett/cosim.py`), one model update per reference cycle, with the bring-up library driving the register bus. The tracking bandwidth is the -3 dB point of the divided edge's phase against a swept sinusoidal reference phase modulation in manual track without injection, both paths in low gear, at swings of 2, 5 and 20 ps, the largest over the swings and N = 6 to 9. The swings run from the smallest, and the sweep stops at the first swing whose coarse grid already falls through -3 dB below the largest bandwidth so far, because a bang-bang loop follows a larger swing less far. Before each sweep the loop is pulled in with faster low gears, because the mean code in inject misses the balance without injection by more than the low gear's proportional step can hold. The jitter-transfer bandwidth is the -3 dB point of the output phase response with injection on to a 5 ps modulation, each frequency run four times and averaged because the sigma-delta dither scatters one reading by about 1 dB. Between the two grid points around the -3 dB point a second sweep runs every 0.5 MHz with eight repeats, and the figure is the crossing of a straight line of gain in dB on frequency fitted to those points and the two grid points, printed with its standard error. A 4096-cycle record of the locked loop at each N gives the time error of every output edge, with the ring free-running between pulses, and from it the largest sideband at any offset from 0.6 MHz to half the output frequency (flat-top window) and the peak-to-peak time-interval error. `python3 -m pavett.scenario FILE` runs a scenario of `tests/cases/` (corner figures, N writes, reference steps and frequency offsets, supply steps or drift), prints lock time, final state and flags, and exits non-zero when an expectation that the file states (lock held, lock within a bound, lol, cal_fail) is not met. The corner files in `tests/cases/` are written by `make corner-files` from committed circuits (their `source` field names the circuits' commit) and serve the logic bench and the scenarios. The model bench measures its own figures at each corner of each run and compares them with the committed file of that corner (project row `corner_files`).
+
+### Corner files
+
+`make corner-file-<corner>` writes `tests/cases/corner_<corner>.json` with `python3 -m pavett.characterise`. The injection and locked runs carry the detector bench's worst detection-path seed at that corner (`detector.WORST_SEED`). The model reads these fields; the others are records of the runs.
+
+| Field | Content |
+| --- | --- |
+| `band_hz`, `fine_per_unit` | ring frequency at fine code 32 and relative change per fine unit, each of the 64 bands |
+| `injection_by_n` | at N = 6, 7, 8 and 9: `offset_s`, `correction_s` and `immediate_s` (the crossing's own move), `pulse_width_s`, `half_period_s`, `beta` |
+| `injection` | the N = 8 table, for readers of a single table |
+| `detector_offset_by_n` | detector offset at each N against the crossing without its pulse, which the model uses |
+| `detector_offset_s` | detector offset at N = 8 against the crossing as the pulse leaves it, as the lock bench measures it |
+| `mismatch_seed` | the detection-path seed of the injection and locked runs |
+| `count_hold_s`, `count_hold_bound`, `restart_cycles`, `count_gate_s`, `divider_latency_s`, `pulse_delay_s` | divider and count timing |
+
+Every table keeps its points within 1 ps of each other out to one pulse width from the centre, and within 4 ps over the rest of the half period (`largest_gap_s_by_n`, `outer_gap_s_by_n`).
 
 ## Logic
 
