@@ -452,3 +452,36 @@ Gears after the first release
   drift cases at ss_hot slipped in hand-overs by up to 3.5 ns and searched again.
   The shift is now 6 cycles a step and track lasts 50 cycles. All three pass, and
   cold start and relock are 1.39 and 1.37 us at ss_hot.
+
+Injection tables and the large-signal model
+-------------------------------------------
+
+- **Model approach behind the transistors.** In the lock runs the approach from the
+  50 ps start reached 0 ps in about 15 cycles at ss_hot, while the model with the
+  run's codes trailed by 15 to 20 ps (R13). The crossing that clocks the divided edge
+  lies inside or after the pulse, so the pulse moves it in its own cycle: the
+  detector saw the start error less about 3.5 ps in the first cycle, and near the
+  balance the crossing carries a move of about 5 ps at ss_hot while the whole
+  correction is near zero. The locked run's detector offset (-6.3 ps at ss_hot)
+  was mostly that move, so the model placed the crossing 4 ps too far from the pulse
+  centre and corrected less in the tail of the response. The injection sweep now
+  tables the crossing's own move beside the correction, the locked run gives the
+  detector offset against the crossing as it would lie without the pulse (-2.2 ps
+  at ss_hot in the lock run's own deck), and the model's detector sees the error less
+  the move. Replayed on the recorded lock runs from the start error with no restart
+  (``python3 tools/replay_lock.py``, CI lock records, schematic against model), the
+  largest difference over the whole response went from 38.1% to 3.6% of the start
+  error at tt and from 27.6% to 1.4% at ss_hot, and over the step window from 28.3%
+  to 2.3% and from 19.2% to 1.9%.
+- **Table too sparse beyond the pulse.** At ff_cold the same replay went from 9.4%
+  to 21.2% of the start error (9.1% to 10.6% over the step window), the model now
+  ahead of the transistors in the approach. The corrections measured between the
+  pulses of the lock run itself, where the ring runs free for 8 periods, are 15 to
+  20% under the lock run's table at offsets of 40 to 51 ps, where that table had a
+  19 ps gap and read a straight line across a convex response. The phase does not
+  move on after a pulse (the crossings after each pulse sit on one grid within
+  0.02 ps), so single pulses measure the right thing. The loop's ring also runs
+  0.090% a fine unit at code 40 against the 0.075% of the lock bench's search, 0.37 ps
+  a cycle of drift. With the lock run's own corrections and unit the replay reads
+  4.8% of the start error. The model bench's tables now keep their gaps under 4 ps
+  beyond one pulse width.

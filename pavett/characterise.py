@@ -61,6 +61,10 @@ FILL_PULSES = 160
 STEEP_SLOPE = 0.1
 INJECTION_RATIOS = (6, 7, 8, 9)
 
+# The runs at each N and the divider run go two at a time, because the dense tables take most
+# of the bench's time.
+JOBS = 2
+
 # LOCKED RUN
 LOCK_CYCLES = 6
 LOCK_SETTLED = 2            # cycles left out at the start of the locked run
@@ -879,23 +883,31 @@ def characterise(corner, folder, log=print, command="python3 -m pavett.character
     band_hz, fine = frequencies["band_hz"], frequencies["fine_per_unit"]
     seed = detector.WORST_SEED[corner.name]
     log(f"injection and locked runs with the detection-path mismatch of seed {seed}")
-    by_n, settings, locked_by_n = {}, {}, {}
+    settings = {}
     for n in INJECTION_RATIOS:
         band = band_for(band_hz, n * F_REF)
-        code = code_for(band_hz[band], fine[band], n * F_REF)
-        settings[n] = (band, code)
+        settings[n] = (band, code_for(band_hz[band], fine[band], n * F_REF))
+
+    def ratio_runs(n):
+        band, code = settings[n]
         period = (1 - fine[band] * (code - model.FINE_MID)) / band_hz[band]
-        by_n[n] = injection_response(corner, band, code, folder / f"injection_n{n}", period, log,
-                                     seed=seed, dense=True)
-        locked_by_n[n] = locked_offsets(corner, band, code, by_n[n], folder / f"locked_n{n}", log,
-                                        seed, n)
+        table = injection_response(corner, band, code, folder / f"injection_n{n}", period, log,
+                                   seed=seed, dense=True)
+        return table, locked_offsets(corner, band, code, table, folder / f"locked_n{n}", log,
+                                     seed, n)
+
+    # N = 6 has the slowest ring and the longest runs, so it starts first and the divider last
+    jobs = [lambda n=n: ratio_runs(n) for n in INJECTION_RATIOS]
+    jobs.append(lambda: divider_timing(corner, folder / "divider", log))
+    *results, divider = spice.map_jobs(lambda job: job(), jobs, JOBS)
+    by_n = {n: result[0] for n, result in zip(INJECTION_RATIOS, results)}
+    locked_by_n = {n: result[1] for n, result in zip(INJECTION_RATIOS, results)}
     for n, table in by_n.items():
         log(f"beta at N = {n}: {table['beta']:.3f} (injection bandwidth "
             f"{model.injection_bandwidth_hz(table['beta']) / 1e6:.1f} MHz), detector offset "
             f"{locked_by_n[n]['detector_offset_s'] * 1e12:.2f} ps against the moved crossing, "
             f"{locked_by_n[n]['detector_offset_unmoved_s'] * 1e12:.2f} ps against the unmoved one")
     locked = locked_by_n[8]
-    divider = divider_timing(corner, folder / "divider", log)
     gate = count_gate(divider["gate"], locked["gate_frame"])
     distances = gate_distances(gate)
     log(f"count gate {gate['close_s'] * 1e12:.1f} ps (closing) and {gate['open_s'] * 1e12:.1f} ps "
