@@ -485,3 +485,17 @@ Injection tables and the large-signal model
   a cycle of drift. With the lock run's own corrections and unit the replay reads
   4.8% of the start error. The model bench's tables now keep their gaps under 4 ps
   beyond one pulse width.
+- **Aimed pulses that walked off their targets.** A first dense table at ss_hot,
+  N = 7 (one run of 131 pulses aimed in order of offset from the cover run's table)
+  missed its aims by up to 86 ps: the offsets piled up near -50 ps and +25 to +31 ps
+  and left gaps of 20 ps. Where the response falls with the offset, a pulse that
+  corrects less than predicted leaves every later one further out, so the aims' errors
+  grow from pulse to pulse. Each pulse on a falling side now follows one on the steep
+  side (or an anchor at the centre), the misses of each run are fitted with a new
+  crossing grid and half period for the next, and up to three fill runs aim into the
+  gaps left. The N = 6 table at ss_hot then took 218 pulses for a largest gap of
+  1.03 ps with two fill runs, and a third was added.
+- **Locked run at N = 6.** The locked run's probe pulse at 1.6 ns left three free
+  periods of the N = 6 ring at ss_hot before it, where four are needed for its
+  period, so the first corner file with every N stopped there. The probe now comes
+  8/N times later at N = 6 and 7.
