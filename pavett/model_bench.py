@@ -264,8 +264,9 @@ def corner_file_drift(measured, committed):
         missing = sorted(set(measured.detector_offset_by_n) - set(committed.detector_offset_by_n))
         if missing:
             raise ValueError(f"the committed corner has no detector offset at N = {missing}")
-        parts["offset"] = max(abs(value - committed.detector_offset_by_n[n])
-                              for n, value in measured.detector_offset_by_n.items())
+        parts["offset"] = max([parts["offset"]] + [
+            abs(value - committed.detector_offset_by_n[n])
+            for n, value in measured.detector_offset_by_n.items()])
     if measured.injection_by_n:
         missing = sorted(set(measured.injection_by_n) - set(committed.injection_by_n))
         if missing:

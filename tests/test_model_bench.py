@@ -125,6 +125,18 @@ def test_drift_takes_the_worst_part_in_both_orders(order):
     assert delta == pytest.approx([2.4, 3.0][order], rel=1e-6)
 
 
+@pytest.mark.parametrize("shifts", [(0.2, 1.0), (1.0, 0.2)])
+def test_drift_of_the_detector_offset_at_each_ratio(shifts):
+    base = changed(detector_offset_by_n={"6": -1 * PS, "7": -2 * PS, "8": -3 * PS, "9": -4 * PS})
+    moved = changed(detector_offset_by_n={"6": (-1 + shifts[0]) * PS, "7": (-2 + shifts[1]) * PS,
+                                          "8": -3 * PS, "9": -4 * PS})
+    parts, delta = model_bench.corner_file_drift(moved, base)
+    assert parts["offset"] == pytest.approx(1 * PS, abs=1e-16)
+    assert delta == pytest.approx(2.0, rel=1e-6)
+    with pytest.raises(ValueError, match="no detector offset at N = \\[7, 8, 9\\]"):
+        model_bench.corner_file_drift(moved, changed(detector_offset_by_n={"6": 0.0}))
+
+
 def test_drift_refuses_a_committed_file_without_a_ratio():
     def drop(tables):
         del tables["9"]
@@ -288,3 +300,20 @@ def test_worst_residue_case_in_the_closed_loop(tmp_path):
         assert entry["acquire_spans"] == 1
         assert 30 < entry["acquire_cycles"] <= 180
         assert entry["checks_failed"] == 0, entry["failed"]
+
+
+def test_spectrum_figures_of_a_known_record(monkeypatch):
+    # a 2 ps tone at 25 MHz on the errors after each pulse, the ring exactly on frequency
+    cycles = model_bench.SPECTRUM_CYCLES
+    k = np.arange(cycles)
+    record = {"error_s": (2 * PS * np.sin(2 * np.pi * 25e6 * k / 4e8)).tolist(),
+              "period_s": [model.T_REF / 8] * cycles, "fine": [40] * cycles}
+    monkeypatch.setattr(model_bench.cosim, "record_locked", lambda *args, **kwargs: record)
+    figures = model_bench.spectrum_figures("corner.json", 8, "folder", lambda text: None)
+    assert figures["spur_worst_offset_mhz_n8"] == pytest.approx(25, abs=0.1)
+    # 2 ps at 3.2 GHz is 0.0402 rad peak, -33.9 dBc
+    assert figures["spur_worst_dbc_n8"] == pytest.approx(-33.93, abs=0.1)
+    assert figures["dj_pp_ps_n8"] == pytest.approx(4.0, abs=0.01)
+    record["error_s"][100] = float("nan")
+    with pytest.raises(ValueError):
+        model_bench.spectrum_figures("corner.json", 8, "folder", lambda text: None)
