@@ -462,8 +462,8 @@ def injection_response(corner, band, fine, folder, period_s=None, log=print,
 
     Returns the table that CornerParams reads (offset_s, correction_s, immediate_s,
     pulse_width_s, half_period_s, beta), with the ring frequency and the pulse delay from the
-    reference input. A dense table keeps its points within DENSE_GAP of each other out to
-    DENSE_SPAN pulse widths from the centre, and gives its largest gap there as largest_gap_s.
+    reference input. A dense table gives its largest gap within DENSE_SPAN pulse widths of
+    the centre as largest_gap_s, and over the rest of the half period as outer_gap_s.
     Schematic figures at the corner handed over, with the detection-path mismatch of seed
     when one is given (the injection generator sets the pulse).
     """
@@ -612,9 +612,10 @@ def locked_offsets(corner, band, fine, injection, folder, log=print, seed=None, 
     """Detector offset and divider latency with the ring injection-locked at ratio n.
 
     A first run has one pulse at LOCK_PROBE (later for a slower ring), for the pulse delay
-    with the detector on ref_clk    and the ring's phase after it. The second run repeats that pulse and then places the
-    reference so that the rising crossing of the injected stage, the one that clocks the divided
-    path, starts at the offset where the injection balances the ring's drift. div_raw comes
+    with the detector on ref_clk and the ring's phase after it. The second run repeats that
+    pulse and then places the reference so that the rising crossing of the injected stage, the
+    one that clocks the divided path, starts at the offset where the injection balances the
+    ring's drift. div_raw comes
     from a source half a ring period ahead of that crossing, in place of the divider's counter.
     Both runs carry the detection-path mismatch of seed when one is given.
     """
