@@ -372,6 +372,41 @@ def case_failures(cases, names):
     return total
 
 
+def jitter_transfer_figures(path, folder, log):
+    """-3 dB point of the jitter transfer at each N, from the coarse grid and the fine sweep."""
+    figures = {}
+    repeated = [frequency for frequency in INJECT_HZ for _ in range(REPEATS)]
+    for n in RATIOS:
+        gains = averaged_gains(cosim.sweep_bandwidth(path, "inject", repeated, INJECT_AMPLITUDE_S,
+                                                     folder / f"sweep_inject_n{n}", n=n), REPEATS)
+        log(f"inject phase gains at N = {n}, {INJECT_AMPLITUDE_S * 1e12:g} ps: " + ", ".join(
+            f"{f / 1e6:g} MHz {20 * math.log10(g):.2f} dB" for f, g in zip(INJECT_HZ, gains)))
+        value, bounded = bandwidth_hz(INJECT_HZ, gains)
+        if bounded:
+            log(f"inject at N = {n}: the gain stayed above -3 dB up to {value / 1e6:g} MHz, "
+                "a lower bound")
+            figures[f"jtbw_mhz_n{n}"] = value / 1e6
+            continue
+        low, high = bracket_hz(INJECT_HZ, gains)
+        steps = refine_steps(low, high)
+        fine = averaged_gains(cosim.sweep_bandwidth(
+            path, "inject", [f for f in steps for _ in range(REFINE_REPEATS)], INJECT_AMPLITUDE_S,
+            folder / f"sweep_inject_n{n}_fine", n=n), REFINE_REPEATS)
+        points = [low] + steps + [high]
+        levels = [gains[INJECT_HZ.index(low)]] + list(fine) + [gains[INJECT_HZ.index(high)]]
+        weights = [REPEATS] + [REFINE_REPEATS] * len(steps) + [REPEATS]
+        log(f"inject phase gains at N = {n} from {low / 1e6:g} to {high / 1e6:g} MHz: " + ", ".join(
+            f"{f / 1e6:g} MHz {20 * math.log10(g):.2f} dB" for f, g in zip(points, levels)))
+        crossing, error = fitted_crossing_hz(points, levels, weights)
+        log(f"jitter transfer at N = {n}: {crossing / 1e6:.2f} MHz from a line through "
+            f"{len(points)} points ({REFINE_REPEATS} repeats inside, {REPEATS} at the ends), "
+            f"standard error {error / 1e6:.2f} MHz; interpolated on the grid {value / 1e6:.2f} MHz")
+        figures[f"jtbw_mhz_n{n}"] = crossing / 1e6
+        figures[f"jtbw_fit_error_mhz_n{n}"] = error / 1e6
+        figures[f"jtbw_grid_mhz_n{n}"] = value / 1e6
+    return figures
+
+
 def spectrum_figures(path, n, folder, log):
     """Largest sideband, its offset and the peak-to-peak edge error of a locked record at N = n."""
     record = cosim.record_locked(path, n, folder, SPECTRUM_CYCLES)
@@ -464,35 +499,7 @@ def run(corner, folder, log, command):
     log(f"largest track peaking {figures['track_peak_db']:+.2f} dB at N = {n_peak}, {amplitude_peak * 1e12:g} ps")
 
     # jitter transfer
-    repeated = [frequency for frequency in INJECT_HZ for _ in range(REPEATS)]
-    for n in RATIOS:
-        gains = averaged_gains(cosim.sweep_bandwidth(path, "inject", repeated, INJECT_AMPLITUDE_S,
-                                                     folder / f"sweep_inject_n{n}", n=n), REPEATS)
-        log(f"inject phase gains at N = {n}, {INJECT_AMPLITUDE_S * 1e12:g} ps: " + ", ".join(
-            f"{f / 1e6:g} MHz {20 * math.log10(g):.2f} dB" for f, g in zip(INJECT_HZ, gains)))
-        value, bounded = bandwidth_hz(INJECT_HZ, gains)
-        if bounded:
-            log(f"inject at N = {n}: the gain stayed above -3 dB up to {value / 1e6:g} MHz, "
-                "a lower bound")
-            figures[f"jtbw_mhz_n{n}"] = value / 1e6
-            continue
-        low, high = bracket_hz(INJECT_HZ, gains)
-        steps = refine_steps(low, high)
-        fine = averaged_gains(cosim.sweep_bandwidth(
-            path, "inject", [f for f in steps for _ in range(REFINE_REPEATS)], INJECT_AMPLITUDE_S,
-            folder / f"sweep_inject_n{n}_fine", n=n), REFINE_REPEATS)
-        points = [low] + steps + [high]
-        levels = [gains[INJECT_HZ.index(low)]] + list(fine) + [gains[INJECT_HZ.index(high)]]
-        weights = [REPEATS] + [REFINE_REPEATS] * len(steps) + [REPEATS]
-        log(f"inject phase gains at N = {n} from {low / 1e6:g} to {high / 1e6:g} MHz: " + ", ".join(
-            f"{f / 1e6:g} MHz {20 * math.log10(g):.2f} dB" for f, g in zip(points, levels)))
-        crossing, error = fitted_crossing_hz(points, levels, weights)
-        log(f"jitter transfer at N = {n}: {crossing / 1e6:.2f} MHz from a line through "
-            f"{len(points)} points ({REFINE_REPEATS} repeats inside, {REPEATS} at the ends), "
-            f"standard error {error / 1e6:.2f} MHz; interpolated on the grid {value / 1e6:.2f} MHz")
-        figures[f"jtbw_mhz_n{n}"] = crossing / 1e6
-        figures[f"jtbw_fit_error_mhz_n{n}"] = error / 1e6
-        figures[f"jtbw_grid_mhz_n{n}"] = value / 1e6
+    figures.update(jitter_transfer_figures(path, folder, log))
     figures["jtbw_mhz"] = max(figures[f"jtbw_mhz_n{n}"] for n in RATIOS)
     figures["jtbw_amplitude_ps"] = INJECT_AMPLITUDE_S * 1e12
     for n in characterise.INJECTION_RATIOS:
