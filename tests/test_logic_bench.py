@@ -90,6 +90,7 @@ def corner(tables, band_hz=None, fine_per_unit=None, detector_offset_s=0.0):
     data = json.loads((cosim.ROOT / "tests" / "cases" / "corner_tt.json").read_text())
     data["injection_by_n"] = {str(n): entry for n, entry in tables.items()}
     data["detector_offset_s"] = detector_offset_s
+    data.pop("detector_offset_by_n", None)
     if band_hz is not None:
         data["band_hz"] = band_hz
     if fine_per_unit is not None:
