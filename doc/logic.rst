@@ -291,12 +291,12 @@ range is the largest frequency step that the injection holds without a slip. Its
 correction saturates, so the range is set by the injection table's most positive
 correction for a ring that turns slow and its most negative one for a ring that turns
 fast. The step starts from the loop's balance, where the detector's decisions average
-out and the injected stage crosses -detector_offset from the pulse centre, so the
-correction already given there (about +2 ps at ss_hot, where the offset is -6.3 ps)
-is used up in one direction and added in the other. The tables are the schematic
-measurements in the corner files at N = 6, 8 and 9, and N = 7 is interpolated between
-6 and 8. The model bench prints the range from N x f_ref (``hold_range_pct``), which
-leaves the balance out.
+out. The injected stage then crosses the detector offset plus its own move by the
+pulse from the pulse centre (5 to 5.7 ps late at ss_hot), so the correction already
+given there (+1.3 to +1.8 ps at ss_hot) is used up in one direction and added in the
+other. The tables are the schematic measurements in the corner files at N = 6 to 9.
+The model bench prints the range from N x f_ref (``hold_range_pct``), which leaves the
+balance out.
 
 .. list-table:: Hold range from the balance in % of frequency, slower ring / faster ring, from the corner files at commit abca99d of the circuits
    :header-rows: 1
@@ -307,20 +307,20 @@ leaves the balance out.
      - N = 8
      - N = 9
    * - tt
-     - 0.240 / 0.222
-     - 0.214 / 0.227
-     - 0.198 / 0.235
-     - 0.166 / 0.232
+     - 0.252 / 0.223
+     - 0.225 / 0.230
+     - 0.204 / 0.233
+     - 0.189 / 0.225
    * - ss_hot
-     - 0.315 / 0.377
-     - 0.276 / 0.343
-     - 0.242 / 0.326
-     - 0.212 / 0.297
+     - 0.334 / 0.394
+     - 0.304 / 0.356
+     - 0.268 / 0.315
+     - 0.237 / 0.282
    * - ff_cold
-     - 0.179 / 0.144
-     - 0.163 / 0.144
-     - 0.156 / 0.149
-     - 0.136 / 0.142
+     - 0.183 / 0.151
+     - 0.164 / 0.157
+     - 0.147 / 0.164
+     - 0.131 / 0.169
 
 A step inside the hold range moves the injected edge to where the correction
 balances the drift, and the detector sees that offset as one long run of equal
