@@ -649,3 +649,50 @@ with the worst detection-path seed of the corner (``python3 -m pavett.bench lock
   at 21.6% of the start error (tt, seed 8). The step now waits until every 4-cycle
   mean of the model's approach stays within 1 ps of its end.
 
+
+Injection tables and the large-signal model
+-------------------------------------------
+
+- **Model approach behind the transistors.** In the lock runs the approach from the
+  50 ps start reached 0 ps in about 15 cycles at ss_hot, while the model with the
+  run's codes trailed by 15 to 20 ps (R13). The crossing that clocks the divided edge
+  lies inside or after the pulse, so the pulse moves it in its own cycle: the
+  detector saw the start error less about 3.5 ps in the first cycle, and near the
+  balance the crossing carries a move of about 5 ps at ss_hot while the whole
+  correction is near zero. The locked run's detector offset (-6.3 ps at ss_hot)
+  was mostly that move, so the model placed the crossing 4 ps too far from the pulse
+  centre and corrected less in the tail of the response. The injection sweep now
+  tables the crossing's own move beside the correction, the locked run gives the
+  detector offset against the crossing as it would lie without the pulse (-2.2 ps
+  at ss_hot in the lock run's own deck), and the model's detector sees the error less
+  the move. Replayed on the recorded lock runs from the start error with no restart
+  (``python3 tools/replay_lock.py``, CI lock records, schematic against model), the
+  largest difference over the whole response went from 38.1% to 3.6% of the start
+  error at tt and from 27.6% to 1.4% at ss_hot, and over the step window from 28.3%
+  to 2.3% and from 19.2% to 1.9%.
+- **Table too sparse beyond the pulse.** At ff_cold the same replay went from 9.4%
+  to 21.2% of the start error (9.1% to 10.6% over the step window), the model now
+  ahead of the transistors in the approach. The corrections measured between the
+  pulses of the lock run itself, where the ring runs free for 8 periods, are 15 to
+  20% under the lock run's table at offsets of 40 to 51 ps, where that table had a
+  19 ps gap and read a straight line across a convex response. The phase does not
+  move on after a pulse (the crossings after each pulse sit on one grid within
+  0.02 ps), so single pulses measure the right thing. The loop's ring also runs
+  0.090% a fine unit at code 40 against the 0.075% of the lock bench's search, 0.37 ps
+  a cycle of drift. With the lock run's own corrections and unit the replay reads
+  4.8% of the start error. The model bench's tables now keep their gaps under 4 ps
+  beyond one pulse width.
+- **Aimed pulses that walked off their targets.** A first dense table at ss_hot,
+  N = 7 (one run of 131 pulses aimed in order of offset from the cover run's table)
+  missed its aims by up to 86 ps: the offsets piled up near -50 ps and +25 to +31 ps
+  and left gaps of 20 ps. Where the response falls with the offset, a pulse that
+  corrects less than predicted leaves every later one further out, so the aims' errors
+  grow from pulse to pulse. Each pulse on a falling side now follows one on the steep
+  side (or an anchor at the centre), the misses of each run are fitted with a new
+  crossing grid and half period for the next, and up to three fill runs aim into the
+  gaps left. The N = 6 table at ss_hot then took 218 pulses for a largest gap of
+  1.03 ps with two fill runs, and a third was added.
+- **Locked run at N = 6.** The locked run's probe pulse at 1.6 ns left three free
+  periods of the N = 6 ring at ss_hot before it, where four are needed for its
+  period, so the first corner file with every N stopped there. The probe now comes
+  8/N times later at N = 6 and 7.

@@ -97,11 +97,48 @@ def test_pulse_corrections_known_answer():
     table, offsets, corrections = sweep_table(centres)
     rises, falls = ch.differential_crossings(table, ch.INJECTED)
     crossings = np.sort(np.concatenate([rises, falls]))
-    found, moved = ch.pulse_corrections(crossings, centres, [WIDTH] * 12, HALF, ch.START,
-                                        float(table["time"][-1]))
+    found, moved, immediate = ch.pulse_corrections(crossings, centres, [WIDTH] * 12, HALF,
+                                                   ch.START, float(table["time"][-1]))
     assert found == pytest.approx(offsets, abs=0.02 * PS)
     assert moved == pytest.approx(corrections, abs=0.02 * PS)
     assert np.any(moved > 1 * PS) and np.any(moved < -1 * PS)
+    # the synthetic ring moves at the centre, so only a crossing after it carries the move
+    expected = np.where(offsets > 0, corrections, 0.0)
+    assert immediate == pytest.approx(expected, abs=0.02 * PS)
+    assert np.any(immediate > 1 * PS) and np.any(np.abs(immediate) < 0.02 * PS)
+
+
+def test_response_table_keeps_columns_together():
+    offsets = np.array([3, -1, 2, -1 + 1e-16]) * PS
+    corrections = np.array([30, -10, 20, -11]) * PS
+    immediates = np.array([300, -100, 200, -110]) * PS
+    found, moved, carried = ch.response_table(offsets, corrections, HALF, immediates)
+    assert found == pytest.approx(np.array([-1, 2, 3]) * PS)
+    assert moved == pytest.approx(np.array([-10, 20, 30]) * PS)
+    assert carried == pytest.approx(np.array([-100, 200, 300]) * PS)
+    assert len(ch.response_table(offsets, corrections, HALF)) == 2
+
+
+def test_dense_targets_and_gaps():
+    targets = ch.dense_targets(36 * PS, 0.9 * PS)
+    assert targets[0] == pytest.approx(-36 * PS) and targets[-1] == pytest.approx(36 * PS)
+    assert np.max(np.diff(targets)) <= 0.9 * PS * (1 + 1e-9)
+    assert np.all(np.diff(targets) > 0)
+    with pytest.raises(ValueError):
+        ch.dense_targets(0.0)
+    offsets = np.array([-10, -9.5, -7, -6.2, 1, 1.5, 30]) * PS
+    assert ch.largest_gap(offsets, -10 * PS, 10 * PS) == pytest.approx(8.5 * PS)
+    assert ch.largest_gap(offsets[::-1], -10 * PS, 10 * PS) == pytest.approx(8.5 * PS)
+    assert ch.largest_gap(offsets, -10 * PS, 1.2 * PS) == pytest.approx(7.2 * PS)
+    assert ch.largest_gap(offsets, -20 * PS, 0) == pytest.approx(10 * PS)
+    fill = ch.fill_targets(offsets, -10 * PS, 10 * PS, gap=1 * PS, count=100)
+    assert ch.largest_gap(np.concatenate([offsets, fill]), -10 * PS, 10 * PS) <= 1 * PS
+    assert fill == sorted(fill)
+    # a short fill goes to the widest gap first
+    few = ch.fill_targets(offsets, -10 * PS, 10 * PS, gap=1 * PS, count=3)
+    assert len(few) == 3 and all(1.5 * PS < value < 10 * PS for value in few)
+    with pytest.raises(ValueError):
+        ch.largest_gap([float("nan")], -1 * PS, 1 * PS)
 
 
 def test_analyse_sweep():
@@ -141,14 +178,14 @@ def test_analyse_sweep_missing_input():
 
 
 # LOCKED RUN
-def locked_table(detector_offset, latency=30 * PS):
+def locked_table(detector_offset, latency=30 * PS, period=PERIOD):
     # the first locked pulse sits on a rising crossing, after the probe pulse has moved the ring
     probe = ch.LOCK_PROBE + DELAY
-    grid = START_PHASE - 0.3 * ch.wrap(START_PHASE - probe, HALF)
-    first = grid + math.ceil((ch.LOCK_FIRST + DELAY - grid) / PERIOD) * PERIOD - DELAY
+    grid = START_PHASE - 0.3 * ch.wrap(START_PHASE - probe, period / 2)
+    first = grid + math.ceil((ch.LOCK_FIRST + DELAY - grid) / period) * period - DELAY
     references = first + np.arange(ch.LOCK_CYCLES) * ch.T_REF
     centres = np.concatenate(([ch.LOCK_PROBE], references)) + DELAY
-    table, offsets, _ = sweep_table(centres, response=lambda offset: 0.3 * offset,
+    table, offsets, _ = sweep_table(centres, period, response=lambda offset: 0.3 * offset,
                                     stop=references[-1] + ch.T_REF)
     centres, offsets = centres[1:], offsets[1:]
     t = table["time"]
@@ -165,11 +202,28 @@ def locked_table(detector_offset, latency=30 * PS):
 
 def test_analyse_locked():
     for offset in (3 * PS, -2 * PS):
-        table, first, _ = locked_table(offset)
+        table, first, offsets = locked_table(offset)
         result = ch.analyse_locked(table, VDD, PERIOD, first)
         assert result["detector_offset_s"] == pytest.approx(offset, abs=0.05 * PS)
+        # the divided edge comes from the crossing after each pulse has moved it by its share
+        moved = np.where(offsets > 0, 0.3 * offsets, 0.0)
+        assert result["immediate_s"] == pytest.approx(np.mean(moved[ch.LOCK_SETTLED:]), abs=0.05 * PS)
+        assert result["detector_offset_unmoved_s"] == pytest.approx(
+            offset + result["immediate_s"], abs=0.05 * PS)
         assert result["divider_latency_s"] == pytest.approx(30 * PS, abs=0.05 * PS)
         assert result["early"] == [1] * ch.LOCK_CYCLES
+
+
+def test_analyse_locked_with_the_crossing_after_the_pulse():
+    # a ring 0.2% slow walks towards 16.7 ps late, and each pulse moves a late crossing
+    period = PERIOD * 1.002
+    table, first, offsets = locked_table(3 * PS, period=period)
+    result = ch.analyse_locked(table, VDD, period, first)
+    assert np.all(offsets[ch.LOCK_SETTLED:] > 8 * PS)
+    assert result["immediate_s"] == pytest.approx(np.mean(0.3 * offsets[ch.LOCK_SETTLED:]), abs=0.05 * PS)
+    assert result["immediate_s"] > 3 * PS
+    assert result["detector_offset_unmoved_s"] == pytest.approx(3 * PS + result["immediate_s"],
+                                                                abs=0.05 * PS)
 
 
 def test_analyse_locked_missing_edges():
@@ -466,6 +520,32 @@ def test_aimed_rises_hit_their_targets():
     assert np.all(np.diff(rises) >= ch.SWEEP_PERIODS * PERIOD)
     result = ch.analyse_sweep(table, VDD, rises)
     assert result["pulse_offsets_s"] == pytest.approx(targets, abs=0.02 * PS)
+
+
+def test_aim_refit_finds_the_grid_and_the_half_period():
+    # aims from a grid 2 ps early and a half period 0.1% short, with a prediction 10% low
+    targets = ch.aim_order(ch.dense_targets(WIDTH, 3 * PS), lambda offset: 0.3)
+    first = ch.START + ch.FREE_PERIODS * PERIOD
+
+    def low(offset):
+        return 0.9 * respond(offset)
+    grid, half = START_PHASE - 2 * PS, HALF * 0.999
+    rises = ch.aimed_rises(grid, 2 * half, targets, low, DELAY, first,
+                           spacing=ch.dense_spacing(HALF, WIDTH))
+    table, offsets, corrections = sweep_table(np.array(rises) + DELAY)
+    assert max(abs(offsets - targets)) > 5 * PS
+    found_grid, found_half = ch.aim_refit(targets, offsets, [low(t) for t in targets], corrections,
+                                          np.array(rises) + DELAY, grid, half)
+    assert found_half == pytest.approx(HALF, rel=1e-6)
+    assert ch.wrap(found_grid - START_PHASE, HALF) == pytest.approx(0, abs=0.1 * PS)
+    # aimed again from the refit, with the true corrections predicted, every pulse lands
+    rises = ch.aimed_rises(found_grid, 2 * found_half, targets, respond, DELAY, first,
+                           spacing=ch.dense_spacing(HALF, WIDTH))
+    table, offsets, _ = sweep_table(np.array(rises) + DELAY)
+    assert offsets == pytest.approx(targets, abs=0.2 * PS)
+    assert np.min(np.diff(rises)) >= ch.dense_spacing(HALF, WIDTH)
+    with pytest.raises(ValueError):
+        ch.aim_refit(targets[:2], offsets[:2], [0, 0], [0, 0], rises[:2], grid, half)
 
 
 def test_ring_with_neighbours(monkeypatch):
