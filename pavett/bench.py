@@ -539,7 +539,7 @@ def model_params(corner, codes, unit, f_free, searched, injection, locked):
     periods = np.interp(np.arange(model.BAND_COUNT), bands, [1 / measured[b] for b in bands])
     frequencies = 1 / periods
     frequencies[codes.band] = band_hz
-    keys = ("offset_s", "correction_s", "pulse_width_s", "half_period_s", "beta")
+    keys = ("offset_s", "correction_s", "immediate_s", "pulse_width_s", "half_period_s", "beta")
     data = {
         "corner": corner.name,
         "source": f"schematic, lock bench at {corner.name}",

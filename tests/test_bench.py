@@ -690,6 +690,7 @@ def test_model_params_ring():
     unit = 0.0014
     injection = {"offset_s": [-60e-12, -20e-12, 0.0, 20e-12, 60e-12],
                  "correction_s": [-3e-12, -6e-12, 0.0, 6e-12, 3e-12],
+                 "immediate_s": [0.0, -1e-12, 0.0, 5e-12, 3e-12],
                  "pulse_width_s": 36e-12, "half_period_s": 156e-12, "beta": 0.3,
                  "pulse_delay_s": 40e-12}
     searched = {(32, 32): 2.24e9, (16, 32): 3.34e9, (17, 32): 3.24e9, (17, 40): 3.206e9}
@@ -699,6 +700,7 @@ def test_model_params_ring():
     assert 1 / params.ring_hz(17, 42) == pytest.approx((1 + unit) / 3.201e9, rel=1e-12)
     assert params.ring_hz(32, 32) == pytest.approx(2.24e9)
     assert params.detector_offset_s == -1e-12 and params.injection.beta == 0.3
+    assert params.injection.immediate(20e-12) == pytest.approx(5e-12)
 
 
 @pytest.mark.parametrize("beta", [0.5, 0.3])
