@@ -547,7 +547,8 @@ def model_params(corner, codes, unit, f_free, searched, injection, locked):
         "band_hz": frequencies.tolist(),
         "fine_per_unit": model.fill_fine_slopes(frequencies, {codes.band: slope}).tolist(),
         "injection": {key: injection[key] for key in keys},
-        "detector_offset_s": locked["detector_offset_s"],
+        # the injection table carries the crossing's own move, so the offset is the unmoved one
+        "detector_offset_s": locked["detector_offset_unmoved_s"],
         # no count window opens in the comparison, so the hold time never acts
         "count_hold_s": (STEP_LATEST + AFTER_STEP) * T_REF,
         "divider_latency_s": locked["divider_latency_s"],
@@ -574,7 +575,8 @@ def model_errors(params, codes, start_error, fine_codes=None, plan=Plan(), step=
     reference edge of the transistor run is replayed, so that the comparison holds the ring
     and the injection to account rather than the phase of the sigma-delta's pattern. The model
     runs the whole response from the start error, and is never restarted from the run.
-    The error of a cycle is the one that its decision sees, before that cycle's injection.
+    The error of a cycle is the one that its decision sees: the crossing already carries the
+    part of that cycle's correction that its own pulse makes.
     """
     loop = model.Loop(params, n=N, seed=MODEL_SEED)
     gear = InjectGear(codes)
@@ -594,7 +596,7 @@ def model_errors(params, codes, start_error, fine_codes=None, plan=Plan(), step=
         if k == plan.step_cycle:
             loop.delay_reference(step)
         early, _ = loop.cycle(codes.band, int(halves[1]), 1, 0, 0, N_SEL)
-        errors.append(loop.error_s + loop.correction)
+        errors.append(loop.detected_s)
         code = gear.update(early) if fine_codes is None else int(fine_codes[k])
         halves = (halves[1], code)
     return np.array(errors)

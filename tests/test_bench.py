@@ -695,7 +695,8 @@ def test_model_params_ring():
                  "pulse_delay_s": 40e-12}
     searched = {(32, 32): 2.24e9, (16, 32): 3.34e9, (17, 32): 3.24e9, (17, 40): 3.206e9}
     params = bench.model_params(CORNER, codes, unit, 3.201e9, searched, injection,
-                                {"detector_offset_s": -1e-12, "divider_latency_s": 30e-12})
+                                {"detector_offset_s": -4e-12, "detector_offset_unmoved_s": -1e-12,
+                                 "divider_latency_s": 30e-12})
     assert params.ring_hz(17, 41) == pytest.approx(3.201e9, rel=1e-12)
     assert 1 / params.ring_hz(17, 42) == pytest.approx((1 + unit) / 3.201e9, rel=1e-12)
     assert params.ring_hz(32, 32) == pytest.approx(2.24e9)
