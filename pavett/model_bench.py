@@ -54,7 +54,15 @@ INJECT_AMPLITUDE_S = 5e-12
 REPEATS = 4
 INJECT_HZ = [2e6, 5e6, 10e6, 15e6, 20e6, 25e6, 30e6, 35e6, 40e6, 50e6, 60e6, 80e6, 100e6,
              150e6]
+# The -3 dB point is resolved by a second sweep between the two grid points around it, every
+# 0.5 MHz with eight repeats, and a straight line of gain in dB on frequency fitted to those
+# points and the two grid points. The line averages the dither's scatter over all of them.
+REFINE_STEP_HZ = 0.5e6
+REFINE_REPEATS = 8
 HALF_POWER = 1 / math.sqrt(2)
+# Sidebands and time-interval error come from a record of the locked loop, long enough to
+# resolve 0.1 MHz and to hold many periods of the sigma-delta's pattern.
+SPECTRUM_CYCLES = 4096
 
 
 # FIGURES
@@ -133,6 +141,59 @@ def refined_hz(frequencies_hz, gains, step=TRACK_REFINE_STEP):
     return [float(value) for value in np.geomspace(low, high, count + 1)[1:-1]]
 
 
+def bracket_hz(frequencies_hz, gains):
+    """The two grid frequencies around the first fall through -3 dB, None when it never falls."""
+    frequencies = np.asarray(frequencies_hz, dtype=float)
+    gains = np.asarray(gains, dtype=float)
+    if frequencies.ndim != 1 or frequencies.shape != gains.shape or frequencies.size < 2:
+        raise ValueError("frequencies and gains must be 1-D and of one length, at least 2")
+    below = np.flatnonzero(gains < HALF_POWER)
+    if below.size == 0:
+        return None
+    if below[0] == 0:
+        raise ValueError(f"the gain is below -3 dB already at {frequencies[0]:g} Hz")
+    return float(frequencies[below[0] - 1]), float(frequencies[below[0]])
+
+
+def refine_steps(low, high, step=REFINE_STEP_HZ):
+    """Multiples of step strictly between low and high."""
+    if not (0 < low < high and step > 0):
+        raise ValueError("the span must be positive and increasing, the step positive")
+    first = math.floor(low / step + 1e-9) + 1
+    last = math.ceil(high / step - 1e-9) - 1
+    return [k * step for k in range(first, last + 1)]
+
+
+def fitted_crossing_hz(frequencies_hz, gains, weights=None):
+    """-3 dB point of a straight line of gain in dB on frequency, and its standard error.
+
+    The line is fitted by least squares, each point weighted by its repeat count."""
+    frequencies = np.asarray(frequencies_hz, dtype=float)
+    gains = np.asarray(gains, dtype=float)
+    weights = np.ones_like(frequencies) if weights is None else np.asarray(weights, dtype=float)
+    if (frequencies.ndim != 1 or frequencies.shape != gains.shape
+            or weights.shape != frequencies.shape or frequencies.size < 3):
+        raise ValueError("frequencies, gains and weights must be 1-D and of one length, at least 3")
+    if not (np.all(np.isfinite(gains)) and np.all(gains > 0) and np.all(weights > 0)):
+        raise ValueError("gains must be positive and finite, weights positive")
+    level = 20 * np.log10(gains)
+    design = np.column_stack([np.ones_like(frequencies), frequencies])
+    root = np.sqrt(weights)
+    coefficients, _, _, _ = np.linalg.lstsq(design * root[:, None], level * root, rcond=None)
+    intercept, slope = coefficients
+    if not slope < 0:
+        raise ValueError("the fitted gain does not fall with frequency")
+    target = 20 * math.log10(HALF_POWER)
+    crossing = (target - intercept) / slope
+    residual = level - design @ coefficients
+    dof = frequencies.size - 2
+    variance = float(np.sum(weights * residual ** 2) / dof)
+    covariance = variance * np.linalg.inv((design * weights[:, None]).T @ design)
+    gradient = np.array([-1 / slope, -(target - intercept) / slope ** 2])
+    error = math.sqrt(max(float(gradient @ covariance @ gradient), 0.0))
+    return float(crossing), error
+
+
 def largest(figures):
     """(key, value) of the largest value of a dict; the first such key when values tie."""
     if not figures:
@@ -191,14 +252,21 @@ def corner_file_drift(measured, committed):
     """Differences of a measured corner from a committed one.
 
     Returns the parts in their own units (band and fine slope relative, worst band; beta
-    absolute, worst measured N; detector offset and count hold in seconds; restart in ring
-    cycles, worst N) and the largest part over its tolerance."""
+    absolute, worst measured N; detector offset, worst measured N, and count hold in seconds;
+    restart in ring cycles, worst N) and the largest part over its tolerance."""
     parts = {
         "band": float(np.max(np.abs(measured.band_hz / committed.band_hz - 1))),
         "fine": float(np.max(np.abs(measured.fine_per_unit / committed.fine_per_unit - 1))),
         "offset": abs(measured.detector_offset_s - committed.detector_offset_s),
         "hold": abs(measured.count_hold_s - committed.count_hold_s),
     }
+    if measured.detector_offset_by_n:
+        missing = sorted(set(measured.detector_offset_by_n) - set(committed.detector_offset_by_n))
+        if missing:
+            raise ValueError(f"the committed corner has no detector offset at N = {missing}")
+        parts["offset"] = max([parts["offset"]] + [
+            abs(value - committed.detector_offset_by_n[n])
+            for n, value in measured.detector_offset_by_n.items()])
     if measured.injection_by_n:
         missing = sorted(set(measured.injection_by_n) - set(committed.injection_by_n))
         if missing:
@@ -304,6 +372,54 @@ def case_failures(cases, names):
     return total
 
 
+def jitter_transfer_figures(path, folder, log):
+    """-3 dB point of the jitter transfer at each N, from the coarse grid and the fine sweep."""
+    figures = {}
+    repeated = [frequency for frequency in INJECT_HZ for _ in range(REPEATS)]
+    for n in RATIOS:
+        gains = averaged_gains(cosim.sweep_bandwidth(path, "inject", repeated, INJECT_AMPLITUDE_S,
+                                                     folder / f"sweep_inject_n{n}", n=n), REPEATS)
+        log(f"inject phase gains at N = {n}, {INJECT_AMPLITUDE_S * 1e12:g} ps: " + ", ".join(
+            f"{f / 1e6:g} MHz {20 * math.log10(g):.2f} dB" for f, g in zip(INJECT_HZ, gains)))
+        value, bounded = bandwidth_hz(INJECT_HZ, gains)
+        if bounded:
+            log(f"inject at N = {n}: the gain stayed above -3 dB up to {value / 1e6:g} MHz, "
+                "a lower bound")
+            figures[f"jtbw_mhz_n{n}"] = value / 1e6
+            continue
+        low, high = bracket_hz(INJECT_HZ, gains)
+        steps = refine_steps(low, high)
+        fine = averaged_gains(cosim.sweep_bandwidth(
+            path, "inject", [f for f in steps for _ in range(REFINE_REPEATS)], INJECT_AMPLITUDE_S,
+            folder / f"sweep_inject_n{n}_fine", n=n), REFINE_REPEATS)
+        points = [low] + steps + [high]
+        levels = [gains[INJECT_HZ.index(low)]] + list(fine) + [gains[INJECT_HZ.index(high)]]
+        weights = [REPEATS] + [REFINE_REPEATS] * len(steps) + [REPEATS]
+        log(f"inject phase gains at N = {n} from {low / 1e6:g} to {high / 1e6:g} MHz: " + ", ".join(
+            f"{f / 1e6:g} MHz {20 * math.log10(g):.2f} dB" for f, g in zip(points, levels)))
+        crossing, error = fitted_crossing_hz(points, levels, weights)
+        log(f"jitter transfer at N = {n}: {crossing / 1e6:.2f} MHz from a line through "
+            f"{len(points)} points ({REFINE_REPEATS} repeats inside, {REPEATS} at the ends), "
+            f"standard error {error / 1e6:.2f} MHz; interpolated on the grid {value / 1e6:.2f} MHz")
+        figures[f"jtbw_mhz_n{n}"] = crossing / 1e6
+        figures[f"jtbw_fit_error_mhz_n{n}"] = error / 1e6
+        figures[f"jtbw_grid_mhz_n{n}"] = value / 1e6
+    return figures
+
+
+def spectrum_figures(path, n, folder, log):
+    """Largest sideband, its offset and the peak-to-peak edge error of a locked record at N = n."""
+    record = cosim.record_locked(path, n, folder, SPECTRUM_CYCLES)
+    edges = model.edge_errors(record["error_s"], record["period_s"], n)
+    rate = n * model.F_REF
+    level, offset = model.largest_sideband(edges, rate, rate)
+    codes = sorted(set(record["fine"]))
+    log(f"locked record at N = {n}: largest sideband {level:.1f} dBc at {offset / 1e6:.2f} MHz, "
+        f"edge error {np.ptp(edges) * 1e12:.2f} ps peak to peak, fine codes {codes}")
+    return {f"spur_worst_dbc_n{n}": level, f"spur_worst_offset_mhz_n{n}": offset / 1e6,
+            f"dj_pp_ps_n{n}": float(np.ptp(edges) * 1e12)}
+
+
 # BENCH
 def run(corner, folder, log, command):
     """Block figures from the schematic at the corner, then the loop's figures from the model."""
@@ -320,6 +436,11 @@ def run(corner, folder, log, command):
         figures[f"beta_n{n}"] = table["beta"]
         figures[f"pulse_width_ps_n{n}"] = table["pulse_width_s"] * 1e12
         figures[f"pulse_share_n{n}"] = table["pulse_width_s"] / (2 * table["half_period_s"])
+        figures[f"table_points_n{n}"] = len(table["offset_s"])
+        figures[f"table_gap_ps_n{n}"] = params["largest_gap_s_by_n"][str(n)] * 1e12
+        figures[f"detector_offset_ps_n{n}"] = params["detector_offset_by_n"][str(n)] * 1e12
+    figures["table_gap_ps"] = max(figures[f"table_gap_ps_n{n}"] for n in characterise.INJECTION_RATIOS)
+    figures["mismatch_seed"] = params["mismatch_seed"]
     figures["detector_offset_ps"] = params["detector_offset_s"] * 1e12
     figures["divider_latency_ps"] = params["divider_latency_s"] * 1e12
     figures["count_hold_ns"] = params["count_hold_s"] * 1e9
@@ -330,19 +451,27 @@ def run(corner, folder, log, command):
     figures.update(case_figures(cases, log))
 
     # tracking bandwidth, largest over swings and N
+    # The swings run from the smallest up. The bandwidth falls as the swing grows, so a larger
+    # swing gets its fine pass only when its coarse grid leaves room above the largest so far,
+    # and the swings stop at the first whose coarse grid falls through -3 dB below it.
     tracking = {}
     peaks = {}
     for n in RATIOS:
         for amplitude in TRACK_AMPLITUDES_S:
             swing = f"{amplitude * 1e12:g}ps"
-            points = {}
-            coarse = grid = track_grid(amplitude)
-            for stage in ("coarse", "fine"):
-                if grid:
-                    points.update(zip(grid, cosim.sweep_bandwidth(
-                        path, "track", grid, amplitude, folder / f"sweep_track_n{n}_{swing}_{stage}",
-                        n=n, settle=TRACK_SETTLE, least_cycles=TRACK_CYCLES)))
-                grid = refined_hz(coarse, [points[f] for f in coarse])
+            coarse = track_grid(amplitude)
+            points = dict(zip(coarse, cosim.sweep_bandwidth(
+                path, "track", coarse, amplitude, folder / f"sweep_track_n{n}_{swing}_coarse",
+                n=n, settle=TRACK_SETTLE, least_cycles=TRACK_CYCLES)))
+            gains = [points[f] for f in coarse]
+            above = bracket_hz(coarse, gains)
+            known = [value for (m, _), value in tracking.items() if m == n]
+            needed = not known or above is None or above[1] / 1e6 > max(known)
+            grid = refined_hz(coarse, gains) if needed else []
+            if grid:
+                points.update(zip(grid, cosim.sweep_bandwidth(
+                    path, "track", grid, amplitude, folder / f"sweep_track_n{n}_{swing}_fine",
+                    n=n, settle=TRACK_SETTLE, least_cycles=TRACK_CYCLES)))
             frequencies = sorted(points)
             gains = [points[f] for f in frequencies]
             log(f"track phase gains at N = {n}, {swing}: " + ", ".join(
@@ -356,7 +485,11 @@ def run(corner, folder, log, command):
             tracking[(n, amplitude)] = value / 1e6
             peaks[(n, amplitude)] = peak
             figures[f"track_bw_mhz_n{n}_{swing}"] = value / 1e6
-        figures[f"track_bw_mhz_n{n}"] = max(tracking[(n, a)] for a in TRACK_AMPLITUDES_S)
+            if not needed:
+                log(f"track at N = {n}: {swing} falls through -3 dB by {above[1] / 1e6:g} MHz, below "
+                    f"{max(known):.3f} MHz at a smaller swing, so no fine pass and no larger swing")
+                break
+        figures[f"track_bw_mhz_n{n}"] = max(value for (m, _), value in tracking.items() if m == n)
     (n_worst, amplitude_worst), figures["track_bw_mhz"] = largest(tracking)
     figures["track_bw_n"] = n_worst
     figures["track_amplitude_ps"] = amplitude_worst * 1e12
@@ -366,21 +499,21 @@ def run(corner, folder, log, command):
     log(f"largest track peaking {figures['track_peak_db']:+.2f} dB at N = {n_peak}, {amplitude_peak * 1e12:g} ps")
 
     # jitter transfer
-    repeated = [frequency for frequency in INJECT_HZ for _ in range(REPEATS)]
-    for n in RATIOS:
-        gains = averaged_gains(cosim.sweep_bandwidth(path, "inject", repeated, INJECT_AMPLITUDE_S,
-                                                     folder / f"sweep_inject_n{n}", n=n), REPEATS)
-        log(f"inject phase gains at N = {n}, {INJECT_AMPLITUDE_S * 1e12:g} ps: " + ", ".join(
-            f"{f / 1e6:g} MHz {20 * math.log10(g):.2f} dB" for f, g in zip(INJECT_HZ, gains)))
-        value, bounded = bandwidth_hz(INJECT_HZ, gains)
-        if bounded:
-            log(f"inject at N = {n}: the gain stayed above -3 dB up to {value / 1e6:g} MHz, "
-                "a lower bound")
-        figures[f"jtbw_mhz_n{n}"] = value / 1e6
+    figures.update(jitter_transfer_figures(path, folder, log))
     figures["jtbw_mhz"] = max(figures[f"jtbw_mhz_n{n}"] for n in RATIOS)
     figures["jtbw_amplitude_ps"] = INJECT_AMPLITUDE_S * 1e12
     for n in characterise.INJECTION_RATIOS:
         figures[f"injection_bw_mhz_n{n}"] = model.injection_bandwidth_hz(figures[f"beta_n{n}"]) / 1e6
+
+    # sidebands of the locked loop
+    spurs, offsets = {}, {}
+    for n in RATIOS:
+        figures.update(spectrum_figures(path, n, folder / f"locked_n{n}", log))
+        spurs[n] = figures[f"spur_worst_dbc_n{n}"]
+    n_worst, figures["spur_worst_dbc"] = largest(spurs)
+    figures["spur_worst_offset_mhz"] = figures[f"spur_worst_offset_mhz_n{n_worst}"]
+    figures["spur_worst_n"] = n_worst
+    figures["dj_pp_ps"] = max(figures[f"dj_pp_ps_n{n}"] for n in RATIOS)
     return figures
 
 
