@@ -87,13 +87,17 @@ def compare(folder, corner):
     record = json.loads((Path(folder) / "loop" / "lock.json").read_text())
     found = read_log(Path(folder) / "command.log")
     injection = injection_table(Path(folder) / "injection")
-    params = bench.model_params(SimpleNamespace(name=corner), found["codes"], found["unit"], found["f_free"],
-                                found["searched"], injection, found["locked"])
     locked = locked_offsets(Path(folder) / "locked", 2 * injection["half_period_s"])
+    params = bench.model_params(SimpleNamespace(name=corner), found["codes"], found["unit"], found["f_free"],
+                                found["searched"], injection,
+                                {**found["locked"], **locked,
+                                 "divider_latency_s": found["locked"]["divider_latency_s"]})
     with_move = model.Injection.from_json(injection)
     without = model.Injection.from_json({key: value for key, value in injection.items()
                                          if key != "immediate_s"})
     measured = np.asarray(record["errors"], dtype=float)
+    step, step_cycle = record["step"], record["step_cycle"]
+
     start = record["figures"]["start_error_ps"] * 1e-12
     result = {"corner": corner, "start_error_ps": start * 1e12, "transistors_ps": measured * 1e12,
               "logged_offset_ps": found["locked"]["detector_offset_s"] * 1e12,
@@ -104,14 +108,15 @@ def compare(folder, corner):
         params.injection = table
         params.detector_offset_s = offset
         errors = model.replay(params, bench.N, found["codes"].band, record["fine_codes"], start,
-                              bench.STEP, bench.STEP_CYCLE, start_code=found["codes"].fine)
+                              step, step_cycle, start_code=found["codes"].fine)
         # the start error stands before the first cycle in both, so nothing is taken off
         result[name + "_ps"] = errors * 1e12
         result[name + "_pct_of_start"] = model.step_mismatch_pct(
             np.append(start, errors), np.append(start, measured), start, pre_cycles=1)
-        result[name + "_pct_of_step"] = result[name + "_pct_of_start"] * start / bench.STEP
+        result[name + "_pct_of_step"] = result[name + "_pct_of_start"] * start / step
         result[name + "_step_window_pct"] = model.step_mismatch_pct(
-            bench.step_window(errors), bench.step_window(measured), bench.STEP, bench.BEFORE)
+            bench.step_window(errors, step_cycle), bench.step_window(measured, step_cycle), step,
+            bench.BEFORE)
     return result
 
 
