@@ -485,6 +485,16 @@ Injection tables and the large-signal model
   a cycle of drift. With the lock run's own corrections and unit the replay reads
   4.8% of the start error. The model bench's tables now keep their gaps under 4 ps
   beyond one pulse width.
+- **Jitter transfer read between sweep points.** The first release read 39.82 MHz at
+  ss_hot, N = 7 (R15), where the injection response was interpolated between the N = 6
+  and N = 8 tables, the detector offset was N = 8's, there was no mismatch seed, and
+  the -3 dB point fell between grid points at 35 and 40 MHz. Every N now has its own
+  table, with points at most 1 ps apart out to one pulse width from the centre, and
+  its own detector offset, both with the detector bench's worst seed, and the sweep
+  adds 0.5 MHz steps with eight repeats between the grid points around -3 dB and fits
+  a line to them. The model bench at ss_hot (``signoff sim signoff/pavett.toml model
+  --corner ss_hot``, model from the schematic's tables, seed 3) reads 34.57, 35.07,
+  32.13 and 29.86 MHz at N = 6 to 9, with standard errors of 0.1 to 0.5 MHz.
 - **Aimed pulses that walked off their targets.** A first dense table at ss_hot,
   N = 7 (one run of 131 pulses aimed in order of offset from the cover run's table)
   missed its aims by up to 86 ps: the offsets piled up near -50 ps and +25 to +31 ps
