@@ -83,7 +83,7 @@ On a machine with the tools listed under Running, two commands do the main work.
 
 ### Margins
 
-The jitter-transfer bandwidth at ss_hot, N = 7 (39.8 MHz) is the row with the least margin. It rose from 38.1 MHz when the detection path was re-centred, because the detector offset at ss_hot moved from -4.1 to -6.3 ps and the injection now works further from the centre of its response. A pulse width that tracks the ring period is the change the plan keeps for this. The model comparison at ss_hot (18.3%) is next: the model's first error after the step is about 3 ps larger than the transistors', at every run at that corner. The static phase error is well inside its limit because the preset puts the run at the loop's balance, and the lock run's 56 cycles end with early taking both values at every corner. In the routed logic the slow corner's setup slack is +13 ps, on the status read path from the state register to `bus_rdata`, and the fast corner's hold slack +21 ps, the flow's own hold margin. The loop filter's hidden integrator bits, the two-band history and the lock-age counter took the logic from 335 to 414 um2 and the setup slack from +38 to +13 ps. The first routed run missed setup by 530 ps from `early` until the loop filter formed its next states ahead (`doc/failures.rst`).
+The jitter-transfer bandwidth is 35.1 MHz at ss_hot (N = 7) and 31.8 MHz at tt (N = 8), model bench under signoff with a measured table and detector offset at every N and the detector bench's worst seed, each -3 dB point fitted to 0.5 MHz steps with a standard error of 0.1 to 0.5 MHz. The first release's 39.8 MHz at ss_hot, N = 7 came from a response interpolated between N = 6 and 8, N = 8's detector offset and a reading between grid points 5 MHz apart. A pulse width that tracks the ring period stays the plan's change if the spread closes the 36 MHz margin. The model comparison at ss_hot (18.3% in the last lock runs) came from the crossing's own move by its pulse, which the model now carries: replayed from the start error on the recorded lock runs with no restart, the step window differs by 1.9% of the step at ss_hot and 2.3% at tt. At ff_cold it reads 10.6%, from the lock run's sparse table beyond the pulse and its search's fine unit (`doc/failures.rst`). The static phase error is well inside its limit because the preset puts the run at the loop's balance, and the lock run's 56 cycles end with early taking both values at every corner. In the routed logic the slow corner's setup slack is +13 ps, on the status read path from the state register to `bus_rdata`, and the fast corner's hold slack +21 ps, the flow's own hold margin. The loop filter's hidden integrator bits, the two-band history and the lock-age counter took the logic from 335 to 414 um2 and the setup slack from +38 to +13 ps. The first routed run missed setup by 530 ps from `early` until the loop filter formed its next states ahead (`doc/failures.rst`).
 
 Random jitter at ss_hot is estimated at 0.47 ps against 4 ps. The free-running ring reaches -90.0 dBc/Hz at 1 MHz, set by the inverters and then the keepers, and injection with beta = 0.366 (29.5 MHz) holds the locked output near -120 dBc/Hz inside its bandwidth. The noise rests on BSIM-CMG's default noise parameters, because ASAP7's model cards set none (`doc/jitter.rst`). `make pn-check` compared the ISF method with a ring transient carrying seeded white noise currents at ss_hot: at 1 MHz the two agree within 0.14 dB (transient -69.13 dBc/Hz ±0.71 dB at 100 times the device level, ISF -69.27 dBc/Hz, `doc/phase_noise_check.rst`).
 
