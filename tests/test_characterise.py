@@ -522,6 +522,17 @@ def test_aimed_rises_hit_their_targets():
     assert result["pulse_offsets_s"] == pytest.approx(targets, abs=0.02 * PS)
 
 
+def test_aim_order_puts_a_steep_target_before_each_shallow_one():
+    def slope(offset):
+        return 0.3 if abs(offset) < 10 * PS else -0.1
+    targets = np.array([-30, -20, -5, 0, 5, 20, 30, 40]) * PS
+    order = ch.aim_order(list(targets[::-1]), slope)
+    assert order == pytest.approx(np.array([-5, -30, 0, -20, 5, 20, 0, 30, 0, 40]) * PS, abs=1e-18)
+    for earlier, later in zip(order, order[1:]):
+        assert slope(earlier) >= ch.STEEP_SLOPE or slope(later) >= ch.STEEP_SLOPE
+    assert ch.aim_order([], slope) == []
+
+
 def test_aim_refit_finds_the_grid_and_the_half_period():
     # aims from a grid 2 ps early and a half period 0.1% short, with a prediction 10% low
     targets = ch.aim_order(ch.dense_targets(WIDTH, 3 * PS), lambda offset: 0.3)
