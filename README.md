@@ -83,7 +83,7 @@ On a machine with the tools listed under Running, two commands do the main work.
 
 ### Margins
 
-The jitter-transfer bandwidth is 35.1 MHz at ss_hot (N = 7) and 31.8 MHz at tt (N = 8), model bench under signoff with a measured table and detector offset at every N and the detector bench's worst seed, each -3 dB point fitted to 0.5 MHz steps with a standard error of 0.1 to 0.5 MHz. The first release's 39.8 MHz at ss_hot, N = 7 came from a response interpolated between N = 6 and 8, N = 8's detector offset and a reading between grid points 5 MHz apart. A pulse width that tracks the ring period stays the plan's change if the spread closes the 36 MHz margin. The model comparison at ss_hot (18.3% in the last lock runs) came from the crossing's own move by its pulse, which the model now carries: replayed from the start error on the recorded lock runs with no restart, the step window differs by 1.9% of the step at ss_hot and 2.3% at tt. At ff_cold it reads 10.6%, from the lock run's sparse table beyond the pulse and its search's fine unit (`doc/failures.rst`). The static phase error is well inside its limit because the preset puts the run at the loop's balance, and the lock run's 56 cycles end with early taking both values at every corner. In the routed logic the slow corner's setup slack is +13 ps, on the status read path from the state register to `bus_rdata`, and the fast corner's hold slack +21 ps, the flow's own hold margin. The loop filter's hidden integrator bits, the two-band history and the lock-age counter took the logic from 335 to 414 um2 and the setup slack from +38 to +13 ps. The first routed run missed setup by 530 ps from `early` until the loop filter formed its next states ahead (`doc/failures.rst`).
+The jitter-transfer bandwidth is 35.1 MHz at ss_hot (N = 7), 31.8 MHz at tt (N = 8) and 26.8 MHz at ff_cold (N = 9), model bench under signoff with a measured table and detector offset at every N and the detector bench's worst seed, each -3 dB point fitted to 0.5 MHz steps with a standard error of 0.1 to 0.5 MHz. The first release's 39.8 MHz at ss_hot, N = 7 came from a response interpolated between N = 6 and 8, N = 8's detector offset and a reading between grid points 5 MHz apart. A pulse width that tracks the ring period stays the plan's change if the spread closes the 36 MHz margin. The model comparison at ss_hot (18.3% in the last lock runs) came from the crossing's own move by its pulse, which the model now carries: replayed from the start error on the recorded lock runs with no restart, the step window differs by 1.9% of the step at ss_hot and 2.3% at tt. At ff_cold it reads 10.6%, from the lock run's sparse table beyond the pulse and its search's fine unit (`doc/failures.rst`). The static phase error is well inside its limit because the preset puts the run at the loop's balance, and the lock run's 56 cycles end with early taking both values at every corner. In the routed logic the slow corner's setup slack is +13 ps, on the status read path from the state register to `bus_rdata`, and the fast corner's hold slack +21 ps, the flow's own hold margin. The loop filter's hidden integrator bits, the two-band history and the lock-age counter took the logic from 335 to 414 um2 and the setup slack from +38 to +13 ps. The first routed run missed setup by 530 ps from `early` until the loop filter formed its next states ahead (`doc/failures.rst`).
 
 Random jitter at ss_hot is estimated at 0.47 ps against 4 ps. The free-running ring reaches -90.0 dBc/Hz at 1 MHz, set by the inverters and then the keepers, and injection with beta = 0.366 (29.5 MHz) holds the locked output near -120 dBc/Hz inside its bandwidth. The noise rests on BSIM-CMG's default noise parameters, because ASAP7's model cards set none (`doc/jitter.rst`). `make pn-check` compared the ISF method with a ring transient carrying seeded white noise currents at ss_hot: at 1 MHz the two agree within 0.14 dB (transient -69.13 dBc/Hz ±0.71 dB at 100 times the device level, ISF -69.27 dBc/Hz, `doc/phase_noise_check.rst`).
 
@@ -180,7 +180,7 @@ Each bench is a Python command that signoff runs at tt, ss_hot and ff_cold throu
 | dnl | `python3 -m pavett.dnl` | all 64 fine codes in the band nearest 3.2 GHz under 3 fixed mismatch seeds on every ring device |
 | divider | `python3 -m pavett.divider_bench` | the ten-bit ring-cycle count of each window and the ratio on the real ring at band 0, fine 0 and band 63, fine 63 |
 | startup | `python3 -m pavett.startup` | the ring from the latched state (11, 00, 11, 00) at bands 0, 32 and 63 |
-| model | `python3 -m pavett.model_bench` | the ring table, the injection response and the detector offset at N = 6 to 9 with the detector bench's worst seed, and the divider timing, then the hold range, the drift of the committed corner file, the logic around the model for cold start and relock at N = 6 to 9 from the nominal ring and from the worst search residue with three seeds, the two bandwidth sweeps and a 4096-cycle locked record at each N for its sidebands |
+| model | `python3 -m pavett.model_bench` | the ring table, the injection response and the detector offset at N = 6 to 9 with the detector bench's worst seed (two runs at a time; 20 to 27 CPU minutes and 12 to 19 minutes a corner), and the divider timing, then the hold range, the drift of the committed corner file, the logic around the model for cold start and relock at N = 6 to 9 from the nominal ring and from the worst search residue with three seeds, the two bandwidth sweeps and a 4096-cycle locked record at each N for its sidebands |
 | detector | `python3 -m pavett.detector` | latch offset and hysteresis, then the settled misalignment of the detection path under 8 fixed mismatch seeds |
 | jitter | `python3 -m pavett.jitter` | at ss_hot only: the ring at 3.2 GHz, its impulse sensitivity function from 32 charge kicks, .noise at 24 bias points through the cycle, beta at N = 8, and the model's s-ILPLL expression integrated from 100 kHz to 200 MHz (`doc/jitter.rst`) |
 | logic | `python3 -m pavett.logic_bench` | the cocotb logic bench around the model and the reset test (no corners) |
