@@ -560,12 +560,11 @@ def model_params(corner, codes, unit, f_free, searched, injection, locked):
 def balance_frequency(params):
     """Free-running frequency at which the loop balances with injection on.
 
-    There the detector's inputs are level, so the crossing sits the detector offset away from
-    the pulse centre, and the ring's drift over a reference period equals the injection's
-    correction at that offset.
+    There the detector's inputs are level, so the crossing sits the detector offset and its own
+    move away from the pulse centre, and the ring's drift over a reference period equals the
+    injection's correction there.
     """
-    correction = params.correction_s(N, -params.detector_offset_s)
-    return N / (T_REF + correction)
+    return N / (T_REF + model.balance_correction(params, N))
 
 
 def model_errors(params, codes, start_error, fine_codes=None, plan=Plan(), step=STEP):

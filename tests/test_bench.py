@@ -667,8 +667,11 @@ def test_lock_top_preset(tmp_path):
 
 
 # MODEL OF THE RUN
-def linear_params(beta=0.5, detector_offset=0.0, fast=0.0):
-    """The ring exactly at N times the reference at fine code 41 (or a share fast), linear injection."""
+def linear_params(beta=0.5, detector_offset=0.0, fast=0.0, moved=0.0):
+    """The ring exactly at N times the reference at fine code 41 (or a share fast), linear injection.
+
+    moved is the crossing's own move by its pulse, the same at every offset.
+    """
     half = 0.5 / bench.F_TARGET
     offsets = np.linspace(-half / 2, half / 2, 41)[:-1]
     unit = 0.0014
@@ -678,6 +681,7 @@ def linear_params(beta=0.5, detector_offset=0.0, fast=0.0):
         "corner": "tt", "source": "test", "f_ref": bench.F_REF,
         "band_hz": [band_hz] * 64, "fine_per_unit": [-unit / scale] * 64,
         "injection": {"offset_s": offsets.tolist(), "correction_s": (beta * offsets).tolist(),
+                      "immediate_s": [moved] * offsets.size,
                       "pulse_width_s": 36 * PS, "half_period_s": half},
         "detector_offset_s": detector_offset, "count_hold_s": 1e-6, "divider_latency_s": 0.0,
     }
@@ -825,6 +829,18 @@ def test_balance_frequency():
     assert bench.balance_frequency(params) == pytest.approx(bench.N / (bench.T_REF + 1 * PS), rel=1e-12)
     errors = bench.model_errors(linear_params(0.5, -2 * PS, bench.balance_frequency(params)
                                               / bench.F_TARGET - 1),
+                                bench.Codes(17, 41, 0.0), 50 * PS, [41] * bench.CYCLES)
+    assert abs(errors[-1]) < 1e-3 * PS
+
+
+def test_balance_frequency_with_the_crossings_own_move():
+    """The detector sees the crossing less its own move, so the balance lies that much later."""
+    params = linear_params(beta=0.5, detector_offset=-2 * PS, moved=1 * PS)
+    # the crossing sits 2 + 1 ps late, where the injection moves the ring 1.5 ps earlier
+    assert bench.balance_frequency(params) == pytest.approx(bench.N / (bench.T_REF + 1.5 * PS),
+                                                            rel=1e-12)
+    errors = bench.model_errors(linear_params(0.5, -2 * PS, bench.balance_frequency(params)
+                                              / bench.F_TARGET - 1, 1 * PS),
                                 bench.Codes(17, 41, 0.0), 50 * PS, [41] * bench.CYCLES)
     assert abs(errors[-1]) < 1e-3 * PS
 
