@@ -292,9 +292,10 @@ First release
 
 The release that met every row was read again, with the model's scenario command run
 on cases the project had not written. R1 to R8 concern the logic and the model, Q2 and
-Q3 the plan revised for them. The transistor findings of the same reading (R9 to R17)
-are taken up with the regulator and the lock run, and stand in ``signoff/pending``
-where a row waits for them.
+Q3 the plan revised for them. R10 to R16 and Q4 concern the transistor evidence and
+follow in a table of their own. R9 (junction capacitance) and R17 (the ring's supply)
+are taken up with the regulator, and stand in ``signoff/pending`` where a row waits for
+them.
 
 .. list-table::
    :header-rows: 1
@@ -406,3 +407,92 @@ where a row waits for them.
      - Logic cases ``drift_across_bands_of_17_units_ss_hot`` and
        ``drift_across_bands_of_24_units_ss_hot``, which print the phase excursion
        of each hand-over.
+
+Transistor evidence of the first release
+----------------------------------------
+
+The same reading checked the transistor runs that the release's rows rest on, with eight
+detection-path seeds that the project had not used run through its own detector bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - The lock run preset the model's balance and ran an inject integral of 1/128
+       unit a cycle, where the product resets to 1/32, and left the product's lock
+       output unconnected.
+     - major
+     - The lock wrapper writes no gears, so the run has the reset gears, which a unit
+       test holds equal in the RTL, the bring-up header and the bench. The preset sits
+       0.52 fine units from the balance, and lock and lol are wired and probed.
+     - ``lock_typical`` and ``lock_corners`` at every corner (``preset_from_balance_units``,
+       ``lock_low_cycles``, ``lol_end``); ``tests/test_bench.py``.
+   * - R11
+     - A cycle counted as held when its error was under 25 ps, which the 20 ps step
+       never left.
+     - major
+     - A held cycle needs the wired lock output high, the exact ring count and an error
+       within 3 ps of the mean of the last 8 cycles. The step is 10 ps, at a cycle the
+       model chooses so that it settles within the run.
+     - ``lock_typical`` and ``lock_corners`` at every corner.
+   * - R12
+     - No mismatch in the judged lock run. The seeded runs were outside CI and partly
+       predated the last change of the detection path.
+     - major
+     - The lock run applies the detector bench's worst seed at its corner to every
+       detection-path deck, and the model takes that seed's offsets. The seed table is
+       checked against the detector bench's own worst seed in the same run.
+     - The lock run at every corner; project row ``detector_seed_table``.
+   * - R13
+     - The model's approach from 50 ps trailed the transistors' by 15 to 20 ps, and the
+       comparison restarted the model at the step, so it never saw it.
+     - major
+     - The crossing that clocks the divided edge is moved by its own pulse in the same
+       cycle. The injection table carries that move, the detector offset is taken
+       against the unmoved crossing, and the model is compared on the whole response
+       from the start error, the row taking the larger of the approach and the step.
+       Replayed on the first release's lock records, the whole response moved from
+       38.1% to 3.6% of the start error at tt and from 27.6% to 1.4% at ss_hot
+       (``tools/replay_lock.py``).
+     - ``model_agreement`` at every corner; ``tests/test_model.py``.
+   * - R14
+     - The detector bench ran its seeds at N = 8 only. A seed outside the project's
+       eight gave +6.27 ps at ss_hot, N = 6.
+     - major
+     - Every seed runs at N = 6 to 9, and the row takes the worst. The project's eight
+       seeds give +3.12, +4.17 and +1.79 ps at tt, ss_hot and ff_cold (seed 1, N = 6, 6
+       and 9), so the path was not changed. The margin is thin at ss_hot, N = 6, where
+       the eight seeds' mean and sigma are +2.14 and 1.58 ps.
+     - ``detector_misalignment`` and ``detector_seed_table`` at every corner.
+   * - R15
+     - The jitter-transfer bandwidth read 39.8 MHz at ss_hot, N = 7, on an interpolated
+       table, the N = 8 detector offset and a sweep with points 5 MHz apart.
+     - critical
+     - Measured tables at N = 6 to 9 with points under 1 ps apart within a pulse width
+       of the centre, the detector offset at each N with the worst seed, and the -3 dB
+       point fitted to 0.5 MHz steps. A pulse built from ring-stage copies widened
+       beta's spread and was not kept (attempt 1 in ``doc/failures.rst``).
+     - ``jitter_transfer_bandwidth`` at every corner and N.
+   * - R16
+     - The 400 MHz bin missed the sigma-delta's sidebands. CI took 51 minutes against an
+       aim of 30, and the layout fault fought a 2.5 ps clock.
+     - minor
+     - The lock run prints its largest sideband at any offset over its last 16 cycles,
+       and the model bench the largest of a 4096-cycle locked record at N = 6 to 9 with
+       the peak-to-peak time-interval error. The layout fault is a negative setup
+       margin, and the injection fault moves the jitter bench's noise-model bandwidth.
+       CI time is not yet within 30 minutes (``README.md``).
+     - Lock and model bench figures (printed, no row); the CI run's time.
+   * - Q4
+     - Judging the lock run by the product's lock output needed the 64-cycle entry
+       rule, which would stretch the run past 30 CPU minutes a corner.
+     - major
+     - Bit 15 of MANUAL presets the lock qualifier, so the loss-of-lock rules judge every
+       cycle of the run. The entry rule stays with the logic bench.
+     - Logic case ``manual_lock_preset_cleared_by_slip``; the lock run at every corner.
