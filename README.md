@@ -235,7 +235,7 @@ The lock bench works at the corner that signoff hands it, with the detector benc
 
 1. It finds the band, fine code and fraction that put the free-running ring at 3.2 GHz, with the ring loaded by the input stages of its next blocks.
 2. At those codes it measures the injection's phase response (correction per reference cycle against the offset of the stage-0 crossing from the pulse centre) and a short injection-locked run that gives the detector offset with the replica path.
-3. A pre-run of the whole loop measures the free-running frequency 1 ns after the preset codes arrive. The fraction is then set 0.52 fine units slower than the loop's balance in the inject state, where the ring's drift over a reference period equals the injection's correction at the measured detector offset. A preset that moves to another whole code gets a pre-run of that code and is corrected once more. The distance is printed (`preset_from_balance_units`).
+3. A pre-run of the whole loop measures the free-running frequency 1 ns after the preset codes arrive. The fraction is then set 0.52 fine units slower than the loop's balance in the inject state, where the ring's drift over a reference period equals the injection's correction with the crossing the detector offset and its own move from the pulse centre (`model.balance_correction`). A preset that moves to another whole code gets a pre-run of that code and is corrected once more. The distance is printed (`preset_from_balance_units`).
 4. From the model with the run's own figures, the reference step of 10 ps comes once every 4-cycle mean of the model's approach from the 42 ps start stays within 1 ps of its end, so that the 4 cycles ahead of the step hold no approach, at cycle 14 to 30 (`step_cycle`). The run lasts 26 cycles more: up to 10 to settle and the 16 that the sideband search reads.
 5. The whole transistor loop runs in the inject state. The control top (`rtl/ctrl_top.sv`) runs in d_cosim under Icarus, inside `bench/lock_top.sv`, which writes RATIO, MANUAL (with the lock preset), FRACTION and CONTROL over the register bus on a write clock of its own, because the reference is held low until its first edge. GEARS is not written, so the loop runs the reset gears (1/32 fine unit a cycle in inject). The codes reach the ring through bridges with 20 ps edges and 2 kOhm (a kit BUFx2 output at mid swing), and lock and lol come out through the same bridges to deck nodes that are probed. The first reference edge is placed 42 ps ahead of the free-running divided edge at the detector.
 6. The last 8 cycles give the static phase error, the reference spur and the power, and the last 16 the worst sideband.
@@ -244,29 +244,29 @@ The preset of MANUAL.lock skips only the 64-cycle entry rule, so the product's l
 
 `spur_dbc` (row ref_spur) is the larger sideband at 400 MHz over the last 8 cycles. `spur_worst_dbc` and `spur_worst_offset_mhz` give the largest sideband at any offset over the last 16 reference cycles (40 ns) of clk_out. The waveform is resampled uniformly and transformed with a rectangular window, so the bins are 25 MHz apart and a locked carrier falls on bin 128. Every bin from 25 MHz to 1.6 GHz on either side of the carrier is a sideband, so DC and the second harmonic are never read. The 16 cycles start at least 10 cycles after the step.
 
-`step_mismatch_pct` (row model_agreement) compares the run with the model at the same corner over the whole response. The model takes its ring from the pre-run's frequency at the preset codes and the search's fine slope, and its injection response, pulse delay and detector offset from the benches that the lock command runs at those codes with the same seed. It starts from the run's measured start error, replays the fine code that the control top applied after each falling reference edge, takes the same step at the same cycle and is never restarted. `approach_mismatch_pct` is the largest difference over the cycles before the step as a percentage of the start error. `step_response_mismatch_pct` is the largest difference over the 4 cycles before the step and the 16 from it, each response less the mean of its 4, as a percentage of the step. The row takes the larger.
+`step_mismatch_pct` (row model_agreement) compares the run with the model at the same corner over the whole response. The model takes its ring from the pre-run's frequency at the preset codes and the search's fine slope, and its injection response (with the crossing's own move by its pulse), pulse delay and detector offset against the unmoved crossing from the benches that the lock command runs at those codes with the same seed. It compares the error that the detector sees, starts from the run's measured start error, replays the fine code that the control top applied after each falling reference edge, takes the same step at the same cycle and is never restarted. `approach_mismatch_pct` is the largest difference over the cycles before the step as a percentage of the start error. `step_response_mismatch_pct` is the largest difference over the 4 cycles before the step and the 16 from it, each response less the mean of its 4, as a percentage of the step. The row takes the larger.
 
-The lock runs at the product's own settings gave the figures below (schematic, `python3 -m pavett.bench lock --corner CORNER`, tt at commit 0494735, ss_hot and ff_cold side by side at commit 27bb6b2 with the same bench and RTL, each with its corner's worst detection-path seed). The model rows come from the model with the run's own figures.
+The lock runs at the product's own settings gave the figures below (schematic, `signoff sim signoff/pavett.toml lock --corner tt,ss_hot,ff_cold -j 3` at commit 225d85a, each corner with its worst detection-path seed). The model rows come from the model with the run's own figures.
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Detection-path seed | | 8 | 3 | 6 |
-| Preset from the balance | at least 0.5 units | 0.519 units | 0.519 units | 0.520 units |
-| Step cycle, run length (model) | | 30, 56 | 20, 46 | 23, 49 |
-| Start error (lock_start) | at least 40 ps | 42.2 ps | 42.1 ps | 42.3 ps |
-| Held cycles at the end (lock_typical, lock_corners) | at least 16 | 24 | 22 | 21 |
+| Detection-path seed | | 1 | 1 | 1 |
+| Preset from the balance | at least 0.5 units | 0.520 units | 0.520 units | 0.520 units |
+| Step cycle, run length (model) | | 22, 48 | 20, 46 | 25, 51 |
+| Start error (lock_start) | at least 40 ps | 42.3 ps | 42.2 ps | 42.3 ps |
+| Held cycles at the end (lock_typical, lock_corners) | at least 16 | 23 | 19 | 22 |
 | Cycles with lock low, lol at the end | | 1 (the first), 0 | 1 (the first), 0 | 1 (the first), 0 |
-| Static phase error, last 8 cycles (phase_error) | at most 10 ps | -0.94 ps | -0.06 ps | -0.00 ps |
-| Reference spur, 400 MHz, last 8 cycles (ref_spur) | at most -32 dBc | -56.9 dBc | -47.0 dBc | -51.0 dBc |
-| Worst sideband, last 16 cycles, and its offset | | -43.2 dBc at 75 MHz | -38.9 dBc at 50 MHz | -44.8 dBc at 50 MHz |
-| Approach against the model, share of the start error | | 21.6% | 20.8% | 3.7% |
-| Step response against the model, share of the step | | 21.7% | 24.6% | 15.9% |
-| Model agreement, the larger (model_agreement) | at most 20% | 21.7% (missed) | 24.6% (missed) | 15.9% |
+| Static phase error, last 8 cycles (phase_error) | at most 10 ps | +0.29 ps | +0.74 ps | -0.07 ps |
+| Reference spur, 400 MHz, last 8 cycles (ref_spur) | at most -32 dBc | -45.3 dBc | -43.6 dBc | -51.3 dBc |
+| Worst sideband, last 16 cycles, and its offset | | -41.9 dBc at 100 MHz | -40.0 dBc at 175 MHz | -43.0 dBc at 25 MHz |
+| Approach against the model, share of the start error | | 2.4% | 2.3% | 6.5% |
+| Step response against the model, share of the step | | 3.0% | 3.9% | 4.0% |
+| Model agreement, the larger (model_agreement) | at most 20% | 3.0% | 3.9% | 6.5% |
 | early takes both values, last 8 cycles (lock_balance) | 1 | 1 | 1 | 1 |
 | Analog power (power_analog) | at most 6 mW at tt | 1.197 mW | 0.714 mW | 1.969 mW |
-| CPU minutes of the whole bench, one ngspice thread | aim 30 | 16.3 | 14.5 | 17.2 |
+| CPU minutes of the whole bench, one ngspice thread | aim 30 | 13.5 | 12.5 | 15.0 |
 
-Every cycle has lock high from the preset at the first falling reference edge on, so the held count is set by the 3 ps window. model_agreement misses at tt and ss_hot with the present model. At the step the model's first error is 1 to 2 ps larger than the transistors' (tt -10.4 against -8.4 ps, ss_hot -11.8 against -9.9 ps), and over the approach it trails them by up to 9 ps at tt and ss_hot. Both point at the model's large-signal injection, which is to be mended. The worst sideband lies at 50 to 75 MHz, where the error wanders slowly in the bang-bang limit cycle with the sigma-delta dither (1.5 to 4 ps peak to peak over those 16 cycles). No row judges it.
+Every cycle has lock high from the preset at the first falling reference edge on, so the held count is set by the 3 ps window. The commit after this run takes the balance that the preset is placed from with the crossing's own move too; the run above placed it from the detector offset alone. Before the model carried the crossing's own move, the same comparison missed at tt (21.7%) and ss_hot (24.6%), with the model trailing the approach by up to 9 ps (runs at commits 0494735 and 27bb6b2 with seeds 8, 3 and 6, `doc/failures.rst`). The worst sideband lies where the error wanders in the bang-bang limit cycle with the sigma-delta dither over those 16 cycles. No row judges it.
 
 ngspice's devices are silent in transient, so the lock run's edge spread is not random jitter and is not given as such. Random jitter is an estimate of the jitter bench, from the ring's impulse sensitivity function and .noise through the model (`doc/jitter.rst`).
 
