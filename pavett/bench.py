@@ -47,6 +47,7 @@ SPUR_CYCLES = 16
 DIV_RESET = 2.5e-9          # enable write of the preset, which ends the divider reset
 MODEL_SEED = 1
 PRESET_SETTLE = 1e-9        # ring settling after the preset codes arrive
+PRERUN_PROBE = 9.2e-9       # 18 ring periods after the settling, for the model's ring to 20 ppm
 
 # BENCH ENVIRONMENT
 R_SOURCE = 500              # reference source impedance
@@ -347,11 +348,13 @@ def probe(table, name):
 def prerun(corner, codes, ctrl, folder, behavioural, log, seed=None):
     """Free-running ring frequency and the first reference edge, from a short run of the loop.
 
-    The reference stays low until one edge at 5.2 ns, which gives the path to the detector.
-    The ring holds the whole fine code until then, because the logic moves on reference edges.
+    The reference stays low until one edge at PRERUN_PROBE, which gives the path to the
+    detector. The ring holds the whole fine code until then, because the logic moves on
+    reference edges. The model's approach from the start error follows the ring's offset from
+    the balance, where 100 ppm moves it by half, so the period is read over many cycles.
     """
-    tstop = 6e-9
-    probe_edge = 5.2e-9
+    probe_edge = PRERUN_PROBE
+    tstop = probe_edge + 0.8e-9
     reference = f"0 0 {probe_edge:.5e} 0 {probe_edge + T_EDGE_REF:.5e} {corner.vdd}"
     run_loop(lambda step: loop_deck(corner, ctrl, reference, tstop, loop_probes(codes),
                                     behavioural, seed, step), folder, "prerun", tstop, log)
@@ -715,7 +718,7 @@ def lock(corner, behavioural=(), codes=None, unit=None, seed=None):
             unit = (searched[codes.band, codes.fine] - searched[codes.band, codes.fine + 1]) / F_TARGET
         injection = characterise.injection_response(
             corner, codes.band, codes.fine, folder / "injection",
-            period_s=1 / searched[codes.band, codes.fine], log=log, seed=seed)
+            period_s=1 / searched[codes.band, codes.fine], log=log, seed=seed, dense=True)
         locked = characterise.locked_offsets(corner, codes.band, codes.fine, injection,
                                              folder / "locked", log, seed)
     else:

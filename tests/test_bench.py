@@ -1013,10 +1013,10 @@ def test_prerun_frequency_and_first_edge(monkeypatch, tmp_path):
     """The ring period is taken after the band switch at the divider release, whose phase jump
     would otherwise read as a faster ring; the reference edge is the one after the probe edge."""
     period = 1 / 3.2016e9
-    probe_edge, path = 5.2e-9, 85 * PS
+    probe_edge, path = bench.PRERUN_PROBE, 85 * PS
     ring = list(0.3e-9 + 0.45e-9 * np.arange(5))
     start = ring[-1] + 0.4e-9
-    ring += list(start + period * np.arange(int((6e-9 - start) / period)))
+    ring += list(start + period * np.arange(int((probe_edge + 0.8e-9 - start) / period)))
     ring = np.array(ring)
     jumped = ring[ring > bench.DIV_RESET][0]
     ring[ring > jumped] -= 3 * PS
