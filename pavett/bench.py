@@ -22,12 +22,12 @@ FRAC = 10
 # integral takes the step of the same ki_low.
 GEARS = cosim.reset_gears()
 INJECT_STEP = round(cosim.inject_step_units(GEARS["ki_low"]) * (1 << FRAC))   # fraction LSBs
-# A ring slower than the balance needs the integral path to speed it up while the approach
-# from the start error moves it that way too, so the two end together. In the model the
-# tt approach from 46 ps with the ring 0.5 units slow stalls until the integral has taken up
-# the drift, so the start error sits just above the row's 40 ps.
+# The ring is preset faster than the balance. A slow ring drifts against the injection at
+# the start error, where the pulse's correction beyond its width only just exceeds the
+# drift, and there 100 ppm of ring frequency moved the model's approach by 12 to 31 ps (tt);
+# a fast ring drifts with it, and the same 100 ppm moves the approach by under 2 ps.
 START_ERROR = 42e-12
-PRESET_AWAY = 0.52          # fine units slower than the balance
+PRESET_AWAY = -0.52         # fine units from the balance, negative is faster
 HELD_WINDOW = 3e-12         # about the run's final mean
 STEP = 10e-12
 # The step comes once the model's approach has settled, so that the BEFORE cycles ahead of
@@ -225,7 +225,7 @@ def code_position(codes, unit, f_free, goal):
 
 
 def correct_preset(codes, unit, f_free, goal=F_TARGET, away=0.0):
-    """Move the fraction so that the loop's own ring runs away fine units slower than the goal."""
+    """Move the fraction so that the loop's own ring runs away fine units from the goal (slower when positive)."""
     position = code_position(codes, unit, f_free, goal) + away
     fine = min(max(int(math.floor(position)), 1), 61)
     frac = position - fine
@@ -652,8 +652,8 @@ def preset(corner, codes, unit, folder, behavioural, log, goal=None, seed=None):
     """Codes corrected by the pre-run, with the compiled logic and the first reference edge.
 
     goal(codes, f_free) gives the frequency of the loop's balance, N times the reference
-    without it, and the preset is placed PRESET_AWAY fine units slower than the goal when one
-    is given. Also returns the pre-run's offset from N times the reference at the starting
+    without it, and the preset is placed PRESET_AWAY fine units from the goal when one is
+    given (slower when positive). Also returns the pre-run's offset from N times the reference at the starting
     codes, its frequency at the final whole code, and the preset's distance from the goal in
     fine units (None without a fine unit).
     """
@@ -667,7 +667,7 @@ def preset(corner, codes, unit, folder, behavioural, log, goal=None, seed=None):
     away = 0.0 if goal is None else PRESET_AWAY
     corrected = correct_preset(codes, unit, f_free, target, away)
     log(f"preset corrected by {corrected.fine + corrected.frac - codes.fine - codes.frac:+.3f} "
-        f"fine units to {corrected.fine} + {corrected.frac:.3f}, {away:g} units slower than "
+        f"fine units to {corrected.fine} + {corrected.frac:.3f}, {away:+g} units from "
         f"{target / 1e9:.5f} GHz")
     ctrl = compile_ctrl(corrected, folder)
     for attempt in range(2):

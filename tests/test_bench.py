@@ -530,6 +530,8 @@ def run_preset(monkeypatch, tmp_path, bend):
 
     monkeypatch.setattr(bench, "prerun", prerun)
     monkeypatch.setattr(bench, "compile_ctrl", lambda codes, folder: Path(folder) / "ctrl.vvp")
+    # a preset on the slow side, where the bend of the codes above 30 acts
+    monkeypatch.setattr(bench, "PRESET_AWAY", 0.52)
     goal = frequency(30) * (1 - 0.5 * unit)      # half a unit above code 30
     result = bench.preset(CORNER, bench.Codes(20, 30, 0.0), unit, tmp_path, (), lambda text: None,
                           lambda codes, f_free: goal)
@@ -544,6 +546,12 @@ def test_preset_corrects_again_at_a_new_whole_code(monkeypatch, tmp_path):
     assert codes.fine == 31 and codes.frac == pytest.approx(0.32, abs=5e-3)
     assert f_free == frequency(31)
     assert distance == pytest.approx(bench.PRESET_AWAY, abs=2e-3)
+
+
+def test_preset_on_the_fast_side_at_least_half_a_unit_away():
+    """The run's integral path must bring the ring to the balance from the side where the
+    model's approach is not hypersensitive to the ring's frequency."""
+    assert bench.PRESET_AWAY <= -0.5
 
 
 def test_preset_whole_code_that_keeps_moving(monkeypatch, tmp_path):
