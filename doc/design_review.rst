@@ -430,7 +430,7 @@ detection-path seeds that the project had not used run through its own detector 
      - major
      - The lock wrapper writes no gears, so the run has the reset gears, which a unit
        test holds equal in the RTL, the bring-up header and the bench. The preset sits
-       0.52 fine units from the balance, and lock and lol are wired and probed.
+       0.52 fine units faster than the balance, and lock and lol are wired and probed.
      - ``lock_typical`` and ``lock_corners`` at every corner (``preset_from_balance_units``,
        ``lock_low_cycles``, ``lol_end``); ``tests/test_bench.py``.
    * - R11
@@ -476,8 +476,10 @@ detection-path seeds that the project had not used run through its own detector 
      - critical
      - Measured tables at N = 6 to 9 with points under 1 ps apart within a pulse width
        of the centre, the detector offset at each N with the worst seed, and the -3 dB
-       point fitted to 0.5 MHz steps. A pulse built from ring-stage copies widened
-       beta's spread and was not kept (attempt 1 in ``doc/failures.rst``).
+       point fitted to 0.5 MHz steps. The worst is 36.5 MHz at ss_hot, N = 6 (CI run at
+       commit 66711b9), within the row but over the 36 MHz margin, where the fit's error
+       is 1.35 MHz. A pulse built from ring-stage copies widened beta's spread and was
+       not kept (attempt 1 in ``doc/failures.rst``); the margin is open.
      - ``jitter_transfer_bandwidth`` at every corner and N.
    * - R16
      - The 400 MHz bin missed the sigma-delta's sidebands. CI took 51 minutes against an

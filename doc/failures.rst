@@ -648,6 +648,20 @@ with the worst detection-path seed of the corner (``python3 -m pavett.bench lock
   the run's and the model's step responses: 27.4% of the 10 ps step, with the approach
   at 21.6% of the start error (tt, seed 8). The step now waits until every 4-cycle
   mean of the model's approach stays within 1 ps of its end.
+- **Approach hypersensitive to the ring's frequency.** With the model carrying the
+  crossing's own move and the preset 0.52 units slower than the balance, the CI run at
+  commit 66711b9 read model_agreement 18.7% at tt and 14.7% at ff_cold from the
+  approach, and a run with the dense injection table and an 18-cycle pre-run
+  (``signoff sim signoff/pavett.toml lock --corner tt,ff_cold`` at commit c44ff87) read
+  32.0% at tt and 7.6% at ff_cold, the model trailing the transistors by up to 13 ps at
+  tt. A slow ring drifts against the injection, and at the 42 ps start error, beyond the
+  pulse width, the correction only just exceeds that drift, so the approach is the
+  difference of two near numbers. Replayed on the tt run, 100 ppm of ring frequency or
+  2 ps of detector offset closed the gap, and in the model 100 ppm moved the approach by
+  12 to 31 ps with the slow preset and by under 2 ps with the ring 0.52 units faster than
+  the balance. No measurement pins the loop's ring to 100 ppm, so the preset now sits on
+  the fast side, where the drift helps the approach and the integral path still has to
+  bring the ring back to its balance.
 
 
 Injection tables and the large-signal model
@@ -692,6 +706,14 @@ Injection tables and the large-signal model
   a line to them. The model bench at ss_hot (``signoff sim signoff/pavett.toml model
   --corner ss_hot``, model from the schematic's tables, seed 3) reads 34.57, 35.07,
   32.13 and 29.86 MHz at N = 6 to 9, with standard errors of 0.1 to 0.5 MHz.
+- **Jitter transfer over its 36 MHz margin at ss_hot, N = 6 (open).** With seed 1, the
+  detector bench's worst at every corner, the CI run at commit 66711b9 read 36.51 MHz at
+  ss_hot, N = 6 (29.0 to 31.3 MHz at tt, 20.0 to 27.0 MHz at ff_cold, model from the
+  schematic's tables). The row's 40 MHz is met, but not the 10% margin that the design
+  keeps. At that N the line fit's standard error is 1.35 MHz, wider than the 0.5 MHz
+  steps, and the grid alone reads 34.55 MHz, so the sweep does not resolve that point
+  to 0.5 MHz either. beta is 0.392 there. Attempt 1 of a pulse that tracks the ring
+  (in "Jitter transfer after the first release") widened beta's spread and was not kept; the next attempts are open.
 - **Aimed pulses that walked off their targets.** A first dense table at ss_hot,
   N = 7 (one run of 131 pulses aimed in order of offset from the cover run's table)
   missed its aims by up to 86 ps: the offsets piled up near -50 ps and +25 to +31 ps
