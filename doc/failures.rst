@@ -713,7 +713,8 @@ Injection tables and the large-signal model
   keeps. At that N the line fit's standard error is 1.35 MHz, wider than the 0.5 MHz
   steps, and the grid alone reads 34.55 MHz, so the sweep does not resolve that point
   to 0.5 MHz either. beta is 0.392 there. Attempt 1 of a pulse that tracks the ring
-  (in "Jitter transfer after the first release") widened beta's spread and was not kept; the next attempts are open.
+  (in "Jitter transfer after the first release") widened beta's spread and was not
+  kept; the next attempts are open.
 - **Aimed pulses that walked off their targets.** A first dense table at ss_hot,
   N = 7 (one run of 131 pulses aimed in order of offset from the cover run's table)
   missed its aims by up to 86 ps: the offsets piled up near -50 ps and +25 to +31 ps
