@@ -84,7 +84,7 @@ On a machine with the tools listed under Running, two commands do the main work.
 
 ### Margins
 
-The jitter-transfer bandwidth is 35.1 MHz at ss_hot (N = 7), 31.8 MHz at tt (N = 8) and 26.8 MHz at ff_cold (N = 9), model bench under signoff with detection seeds 8, 3 and 6 (the seed table before the detector bench judged every N), a measured table and detector offset at every N and the detector bench's worst seed, each -3 dB point fitted to 0.5 MHz steps with a standard error of 0.1 to 0.5 MHz. The first release's 39.8 MHz at ss_hot, N = 7 came from a response interpolated between N = 6 and 8, N = 8's detector offset and a reading between grid points 5 MHz apart. A pulse width that tracks the ring period stays the plan's change if the spread closes the 36 MHz margin. The model comparison at ss_hot (18.3% in the last lock runs) came from the crossing's own move by its pulse, which the model now carries: replayed from the start error on the recorded lock runs with no restart, the step window differs by 1.9% of the step at ss_hot and 2.3% at tt. At ff_cold it reads 10.6%, from the lock run's sparse table beyond the pulse and its search's fine unit (`doc/failures.rst`). The lock rows of the table come from the first release's lock settings; the runs at the product's own settings are in [The lock run](#the-lock-run). In the routed logic the slow corner's setup slack is +13 ps, on the status read path from the state register to `bus_rdata`, and the fast corner's hold slack +21 ps, the flow's own hold margin. The loop filter's hidden integrator bits, the two-band history and the lock-age counter took the logic from 335 to 414 um2 and the setup slack from +38 to +13 ps. The first routed run missed setup by 530 ps from `early` until the loop filter formed its next states ahead (`doc/failures.rst`).
+The jitter-transfer bandwidth is the row with the least margin: 36.5 MHz at ss_hot, N = 6, against 40 MHz, over the 36 MHz that the design keeps as margin. Each N has its own measured injection table and detector offset with the detector bench's worst seed, and the -3 dB point is fitted to 0.5 MHz steps, but at ss_hot, N = 6 the fit's standard error is 1.35 MHz and the grid alone reads 34.6 MHz, so that point is not resolved to 0.5 MHz yet. A pulse built from copies of the ring stage widened beta's spread and was not kept (`doc/failures.rst`). The model comparison rests on the crossing's own move by its pulse, which the model carries, and on a preset on the fast side of the balance: from the slow side, 100 ppm of ring frequency moved the model's approach by 12 to 31 ps at tt. In the routed logic the slow corner's setup slack is +13 ps, on the status read path from the state register to `bus_rdata`, and the fast corner's hold slack +21 ps, the flow's own hold margin. The loop filter's hidden integrator bits, the two-band history and the lock-age counter took the logic from 335 to 414 um2 and the setup slack from +38 to +13 ps. The first routed run missed setup by 530 ps from `early` until the loop filter formed its next states ahead (`doc/failures.rst`).
 
 The detection path misaligns most at N = 6 at tt and ss_hot and at N = 9 at ff_cold, so the detector bench runs each of its 8 seeds at N = 6 to 9. Each seed's latch balance is searched once, with the latch clocked at 3.2 GHz, and used at every ratio, because the latch sees only the div_clk and replica edges, whose shape does not depend on N. The ring fit and the nominal preruns are shared by the seeds, and only the path run is repeated for each seed and ratio. Seed 1 is the worst at every corner. At ss_hot, N = 6 the 8 seeds give a mean of +2.14 ps and a sigma of 1.58 ps, so the margin to 6 ps is thin there (`doc/failures.rst`). Worst seed at each N (schematic, `signoff sim signoff/pavett.toml detector --corner tt,ss_hot,ff_cold` at commit 36b0e25, 4.6, 4.1 and 4.7 CPU minutes):
 
@@ -234,8 +234,8 @@ Mismatch is a threshold offset (BSIM-CMG `delvtrand`) with sigma 30 mV for one f
 The lock bench works at the corner that signoff hands it, with the detector bench's worst detection-path seed at that corner (`detector.WORST_SEED`) on every deck of the detection path, the loop's own included:
 
 1. It finds the band, fine code and fraction that put the free-running ring at 3.2 GHz, with the ring loaded by the input stages of its next blocks.
-2. At those codes it measures the injection's phase response (correction per reference cycle against the offset of the stage-0 crossing from the pulse centre) and a short injection-locked run that gives the detector offset with the replica path.
-3. A pre-run of the whole loop measures the free-running frequency 1 ns after the preset codes arrive. The fraction is then set 0.52 fine units slower than the loop's balance in the inject state, where the ring's drift over a reference period equals the injection's correction with the crossing the detector offset and its own move from the pulse centre (`model.balance_correction`). A preset that moves to another whole code gets a pre-run of that code and is corrected once more. The distance is printed (`preset_from_balance_units`).
+2. At those codes it measures the injection's phase response (correction per reference cycle against the offset of the stage-0 crossing from the pulse centre, with points under 1 ps apart within a pulse width of the centre) and a short injection-locked run that gives the detector offset with the replica path.
+3. A pre-run of the whole loop measures the free-running frequency over 18 ring periods from 1 ns after the preset codes arrive. The fraction is then set 0.52 fine units faster than the loop's balance in the inject state, where the ring's drift over a reference period equals the injection's correction with the crossing the detector offset and its own move from the pulse centre (`model.balance_correction`). A preset that moves to another whole code gets a pre-run of that code and is corrected once more. The distance is printed (`preset_from_balance_units`).
 4. From the model with the run's own figures, the reference step of 10 ps comes once every 4-cycle mean of the model's approach from the 42 ps start stays within 1 ps of its end, so that the 4 cycles ahead of the step hold no approach, at cycle 14 to 30 (`step_cycle`). The run lasts 26 cycles more: up to 10 to settle and the 16 that the sideband search reads.
 5. The whole transistor loop runs in the inject state. The control top (`rtl/ctrl_top.sv`) runs in d_cosim under Icarus, inside `bench/lock_top.sv`, which writes RATIO, MANUAL (with the lock preset), FRACTION and CONTROL over the register bus on a write clock of its own, because the reference is held low until its first edge. GEARS is not written, so the loop runs the reset gears (1/32 fine unit a cycle in inject). The codes reach the ring through bridges with 20 ps edges and 2 kOhm (a kit BUFx2 output at mid swing), and lock and lol come out through the same bridges to deck nodes that are probed. The first reference edge is placed 42 ps ahead of the free-running divided edge at the detector.
 6. The last 8 cycles give the static phase error, the reference spur and the power, and the last 16 the worst sideband.
