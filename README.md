@@ -31,47 +31,51 @@ The datasheet is `doc/datasheet.rst`, and `make datasheet` writes its figure tab
 
 ## Results
 
-The figures below come from the run of `.ci/run` on a clean clone at commit 88f69d9 (`signoff run signoff/pavett.toml`, every bench at tt, ss_hot and ff_cold, the jitter bench at ss_hot, the logic and flow benches once). The rows of the ring's supply and of the quadrature output are not built yet and stand in `signoff/pending`. Transistor figures come from the schematic, and the model rows from the z-domain model closed around the logic with its parameters measured on the schematic at the same corner. Random jitter is an estimate from the ring's impulse sensitivity function and .noise through the model. The specification's rows are judged by signoff. The other lines are printed by the same runs for the design review.
+The figures below come from the run of `.ci/run` on a clean clone at commit 02c64e5 (`signoff run signoff/pavett.toml`, every bench at tt, ss_hot and ff_cold, the jitter bench at ss_hot, the logic and flow benches once). The rows of the ring's supply and of the quadrature output are not built yet and stand in `signoff/pending`. Transistor figures come from the schematic, and the model rows from the z-domain model closed around the logic with its parameters measured on the schematic at the same corner. Random jitter is an estimate from the ring's impulse sensitivity function and .noise through the model. The specification's rows are judged by signoff. The other lines are printed by the same runs for the design review.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
 | Lowest ring frequency (fmin) | at most 2.4 GHz | 1.218 GHz | 0.670 GHz | 2.171 GHz | osc, schematic |
 | Highest ring frequency (fmax) | at least 3.6 GHz | 6.206 GHz | 4.002 GHz | 9.312 GHz | osc, schematic |
 | Least adjacent-band overlap, bands 62 and 63 (band_overlap) | at least 30% | 63.4% | 62.2% | 65.1% | osc, schematic |
-| Bands used for 2.4 to 3.6 GHz, largest fine unit | | 12 to 28, 0.171% | 0 to 12, 0.234% | 32 to 58, 0.102% | osc, schematic |
+| Bands used for 2.4 to 3.6 GHz, largest fine unit |  | 12 to 28, 0.171% | 0 to 12, 0.234% | 32 to 58, 0.102% | osc, schematic |
 | Fine-code DNL, worst of 3 seeds (fine_dnl) | at most 0.8 LSB | 0.114 LSB | 0.133 LSB | 0.137 LSB | dnl, schematic |
 | Fine-code reversals (fine_reversals) | 0 | 0 | 0 | 0 | dnl, schematic |
-| Cycles held at the end (lock_typical, lock_corners) | at least 16 | 47 | 52 | 45 | lock, schematic |
-| Start error at the detector inputs (lock_start) | at least 40 ps | 50.2 ps | 50.2 ps | 50.3 ps | lock, schematic |
-| Static phase error, last 8 cycles (phase_error) | at most 10 ps | 0.27 ps | 0.47 ps | 0.41 ps | lock, schematic |
-| Reference spur at the output buffer (ref_spur) | at most -32 dBc | -47.9 dBc | -48.0 dBc | -60.0 dBc | lock, schematic |
-| Analog power in lock (power_analog) | at most 6 mW at tt | 1.197 mW | 0.714 mW | 1.968 mW | lock, schematic |
-| Step response against the model (model_agreement) | at most 20% | 13.7% | 18.3% | 14.5% | lock, model against schematic |
+| Cycles held at the end, lock output high and within 3 ps of the final mean (lock_typical, lock_corners) | at least 16 | 23 | 17 | 21 | lock, schematic |
+| Start error at the detector inputs (lock_start) | at least 40 ps | 42.1 ps | 42.1 ps | 42.2 ps | lock, schematic |
+| Preset from the loop's balance (negative is faster), step cycle | at least 0.5 units | -0.52 units, 30 | -0.52 units, 30 | -0.52 units, 30 | lock, schematic and model |
+| Static phase error, last 8 cycles (phase_error) | at most 10 ps | +0.24 ps | +0.65 ps | +0.35 ps | lock, schematic |
+| Reference spur at the output buffer, 400 MHz (ref_spur) | at most -32 dBc | -45.5 dBc | -41.3 dBc | -51.0 dBc | lock, schematic |
+| Largest sideband at any offset, last 16 cycles |  | -42.5 dBc at 100 MHz | -40.4 dBc at 175 MHz | -45.8 dBc at 50 MHz | lock, schematic |
+| Analog power in lock (power_analog) | at most 6 mW at tt | 1.197 mW | 0.714 mW | 1.969 mW | lock, schematic |
+| Whole response against the model, larger of approach and step (model_agreement) | at most 20% | 4.4% (1.6%, 4.4%) | 6.3% (1.8%, 6.3%) | 6.0% (2.1%, 6.0%) | lock, model against schematic |
 | early takes both values, last 8 cycles (lock_balance, own row) | 1 | 1 | 1 | 1 | lock, schematic |
-| Injection pulse width, epsilon | | 36.0 ps, +1.18 ps | 49.9 ps, +1.03 ps | 27.1 ps, +0.70 ps | lock, schematic |
+| Injection pulse width, epsilon |  | 36.3 ps, +2.04 ps | 50.4 ps, +2.62 ps | 27.2 ps, +1.91 ps | lock, schematic |
 | Cold-start lock, worst of N = 6 to 9, nominal ring and worst search residue with 3 seeds (cold_start) | at most 4 us | 1.30 us | 1.39 us | 1.30 us | model |
 | Relock after a write of N, worst, as above (relock) | at most 2 us | 1.28 us | 1.37 us | 1.28 us | model |
-| Acquire settling, worst of 32 cases, against the 180-cycle slot; failed case checks (model_cases, own row) | 0 checks | 56 cycles; 0 | 34 cycles; 0 | 76 cycles; 0 | model |
-| Hold range of the injection from N x 400 MHz, smallest of N = 6 to 9 and both directions | | 0.183% | 0.228% | 0.111% | model bench, schematic |
+| Acquire settling, worst of 32 cases, against the 180-cycle slot; failed case checks (model_cases, own row) | 0 checks | 56 cycles; 0 | 35 cycles; 0 | 76 cycles; 0 | model |
+| Hold range of the injection from N x 400 MHz, smallest of N = 6 to 9 and both directions |  | 0.189% | 0.228% | 0.123% | model bench, schematic |
 | Drift of the committed corner file from this run, share of its tolerance (corner_files, own row) | at most 1 | 0 | 0 | 0 | model bench, schematic against the committed file |
-| Tracking bandwidth, low gear, both paths, largest over 2, 5 and 20 ps and N (tracking_bandwidth) | at most 4 MHz | 1.15 MHz (N = 8, 2 ps) | 1.17 MHz (N = 9, 2 ps) | 1.01 MHz (N = 9, 2 ps) | model |
-| Jitter-transfer bandwidth, worst N (jitter_transfer_bandwidth) | at most 40 MHz | 31.7 MHz (N = 8) | 39.8 MHz (N = 7) | 25.3 MHz (N = 9) | model |
-| beta at N = 6, 8, 9 | about 0.4 at most | 0.318, 0.356, 0.356 | 0.392, 0.366, 0.342 | 0.231, 0.283, 0.300 | model bench, schematic |
-| Detector offset with the replica path, N = 8 | | -4.11 ps | -6.28 ps | -3.02 ps | model bench, schematic |
-| Random jitter, 100 kHz to 200 MHz at 3.2 GHz (random_jitter, stretch) | at most 4 ps (stretch 3 ps) | | 0.47 ps | | jitter, estimate from ISF and .noise through the model |
-| Free-running ring at 1 MHz, locked output at 10 MHz | | | -90.0, -120.2 dBc/Hz | | jitter, estimate |
-| Detection-path misalignment, worst of 8 seeds and N = 6 to 9 (detector_misalignment, own row) | -6 to 6 ps | +3.12 ps (seed 1, N = 6) | +4.17 ps (seed 1, N = 6) | +1.79 ps (seed 1, N = 9) | detector, schematic, run at commit 36b0e25 |
-| Seed table of the lock run against the detector bench's worst seed (detector_seed_table, own row) | at most 0 | 0 | 0 | 0 | detector, schematic, run at commit 36b0e25 |
-| Latch hysteresis, pulse share at N = 9 (detector_hysteresis, pulse_share, own rows) | 0.25 ps, 0.35 | 0.0004 ps, 0.130 | 0.0051 ps, 0.180 | 0.0001 ps, 0.098 | detector, schematic |
+| Tracking bandwidth, low gear, both paths, largest over 2 and 5 ps and N (tracking_bandwidth) | at most 4 MHz | 1.16 MHz (N = 8, 2 ps) | 1.19 MHz (N = 9, 2 ps) | 1.01 MHz (N = 9, 2 ps) | model |
+| Jitter-transfer bandwidth at N = 6, 7, 8, 9 (jitter_transfer_bandwidth, worst) | at most 40 MHz | 29.0, 30.5, 31.3, 30.8 MHz | 36.5, 32.7, 32.2, 29.2 MHz | 20.0, 22.7, 24.7, 27.0 MHz | model, measured tables with the worst detection seed |
+| beta at N = 6, 7, 8, 9 | about 0.4 at most | 0.321, 0.350, 0.358, 0.355 | 0.392, 0.390, 0.368, 0.339 | 0.231, 0.257, 0.284, 0.300 | model bench, schematic |
+| Detector offset against the unmoved crossing at N = 6, 7, 8, 9 |  | -2.94, -2.60, -2.32, -2.04 ps | -3.66, -3.09, -2.71, -2.61 ps | -1.43, -1.70, -1.81, -1.86 ps | model bench, schematic |
+| Largest sideband at any offset of a 4096-cycle locked record, N = 6 to 9, and the dither's peak-to-peak time-interval error |  | -38.1 dBc at 94 MHz (N = 9), 5.4 ps | -36.5 dBc at 88 MHz (N = 8), 9.2 ps | -39.5 dBc at 17 MHz (N = 9), 5.1 ps | model |
+| Random jitter, 100 kHz to 200 MHz at 3.2 GHz (random_jitter, stretch) | at most 4 ps (stretch 3 ps) |  | 0.47 ps |  | jitter, estimate from ISF and .noise through the model |
+| Injection bandwidth of the noise model at the jitter bench's beta, N = 8 (noise_model_bandwidth, own row) | at most 40 MHz |  | 29.5 MHz |  | jitter, model from the schematic's beta |
+| Free-running ring at 1 MHz, locked output at 10 MHz |  |  | -90.0, -120.2 dBc/Hz |  | jitter, estimate |
+| Detection-path misalignment, worst of 8 seeds and N = 6 to 9 (detector_misalignment, own row) | -6 to 6 ps | +3.12 ps (seed 1, N = 6) | +4.17 ps (seed 1, N = 6) | +1.79 ps (seed 1, N = 9) | detector, schematic |
+| Seed table of the lock run against the detector bench's worst seed (detector_seed_table, own row) | at most 0 | 0 | 0 | 0 | detector, schematic |
+| Latch hysteresis, pulse share at N = 9 (detector_hysteresis, pulse_share, own rows) | 0.25 ps, 0.35 | -0.0004 ps, 0.130 | 0.0051 ps, 0.180 | -0.0001 ps, 0.098 | detector, schematic |
 | Divider count and ratio errors over the ring's range (divider_count, divider_ratio, own rows) | 0 | 0, 0 | 0, 0 | 0, 0 | divider, schematic |
 | Start from the latched state, worst of bands 0, 32, 63 (ring_start, own row) | at most 5 ns | 1.61 ns | 2.92 ns | 0.88 ns | startup, schematic |
-| Logic bench: failed checks, cases, no-band flag, unknowns after reset | 0, at least 8, 1, 0 | 0, 32, 1, 0 | | | logic, model |
-| Worst setup and hold slack of the routed logic, slow and fast Liberty, 5% derate (setup_slack, hold_slack) | at least 0 | +0.013 ns (slow), +0.021 ns (fast) | | | flow, extracted layout of the logic |
+| Logic bench: failed checks, cases, no-band flag, unknowns after reset | 0, at least 8, 1, 0 | 0, 33, 1, 0 | | | logic, model |
+| Worst setup and hold slack of the routed logic, slow and fast Liberty, 5% derate (setup_slack, hold_slack) | at least 0 | +0.036 ns (slow), +0.017 ns (fast) | | | flow, extracted layout of the logic |
 | Violations left after routing (route_violations) | 0 | 0 | | | flow, extracted layout of the logic |
-| Logic power at 400 MHz, inject-state activity, typical (power_logic) | at most 6 mW | 0.407 mW | | | flow, extracted layout of the logic |
-| Logic area (logic_area, reported only) | | 414 um2 | | | flow |
-| Total power, analog at tt and logic (total_power_mw goal; stretch 4 mW) | at most 6 mW | 1.604 mW (2.40 mW under the stretch) | | | lock and flow |
-| Logic bench and reset test on the routed netlist: failed checks, unknowns, cases (gate_level_bench, gate_level_reset, gate_level_cases, own rows) | 0, 0, at least 16 | 0, 0, 32 | | | flow, routed netlist in Icarus |
+| Logic power at 400 MHz, inject-state activity, typical (power_logic) | at most 6 mW | 0.401 mW | | | flow, extracted layout of the logic |
+| Logic area (logic_area, reported only) | | 417 um2 | | | flow |
+| Total power, analog at tt and logic (total_power_mw goal; stretch 4 mW) | at most 6 mW | 1.598 mW (2.40 mW under the stretch) | | | lock and flow |
+| Logic bench and reset test on the routed netlist: failed checks, unknowns, cases (gate_level_bench, gate_level_reset, gate_level_cases, own rows) | 0, 0, at least 16 | 0, 0, 33 | | | flow, routed netlist in Icarus |
 
 ### Quick start
 
@@ -79,8 +83,8 @@ On a machine with the tools listed under Running, two commands do the main work.
 
 | Command | What it does |
 |---|---|
-| `make lock` | the transistor lock run at tt, with the control logic in the loop (about 20 CPU minutes) |
-| `make check` | lints and compiles the RTL, builds the bring-up library, runs the unit tests and the whole `signoff run` (about an hour and a half on 8 cores) |
+| `make lock` | the transistor lock run at tt, with the control logic in the loop (about 19 CPU minutes) |
+| `make check` | lints and compiles the RTL, builds the bring-up library, runs the unit tests and the whole `signoff run` (about 45 minutes on 8 cores) |
 
 ### Margins
 
@@ -135,24 +139,24 @@ The lock run carries the detector bench's worst detection-path seed at each corn
 
 Analog power at tt by block (lock run at commit 88f69d9): ring with tap buffers 1.133 mW, outbuf 0.041 mW, divider 0.012 mW, bbpd 0.007 mW, injgen 0.002 mW, retime 0.002 mW, refbuf 0.001 mW. The routed logic adds 0.407 mW at 400 MHz with the switching activity of 200 inject-state cycles of the gate-level run (`doc/flow.rst`), so the total is 1.604 mW against 6 mW, and 4 mW for the stretch.
 
-The table gives each bench's CPU minutes a corner. The osc, dnl, divider, startup and jitter figures come from `signoff sim signoff/pavett.toml BENCH --corner CORNER -j 1` runs on this branch, two at a time with other simulations on the machine, every bench as committed. The rest come from the CI run at commit 262b1e0, where eight benches ran side by side and every bench took more CPU time: the osc bench took 17.1 CPU-minutes at ss_hot there against 8.5 here on the same code.
+The table gives each bench's CPU minutes a corner in the clean-clone CI run at commit 02c64e5, where eight benches ran side by side on 8 cores (the model bench runs two ngspice runs at a time, so it held two cores).
 
-| Bench | tt | ss_hot | ff_cold | Run |
-|---|---|---|---|---|
-| osc | 4.9 | 8.5 | 5.2 | branch |
-| dnl | 7.3 | 7.7 | 7.5 | branch |
-| divider | 2.6 | 2.3 | 3.6 | branch |
-| startup | 0.4 | 0.4 | 0.5 | branch |
-| jitter | | 3.1 | | branch |
-| lock | 31.6 | 30.9 | 28.1 | CI, 262b1e0 |
-| model | 19.1 | 18.5 | 18.7 | CI, 262b1e0 |
-| detector | 3.3 | 3.2 | 3.3 | CI, 262b1e0 |
-| logic | 1.3 | | | CI, 262b1e0 |
-| flow | 24.8 | | | CI, 262b1e0 |
+| Bench | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| lock | 18.9 | 19.5 | 18.9 |
+| model | 23.3 | 26.7 | 22.1 |
+| osc | 5.2 | 8.9 | 5.2 |
+| dnl | 7.9 | 7.5 | 8.0 |
+| detector | 3.9 | 3.6 | 4.2 |
+| divider | 2.8 | 2.4 | 3.5 |
+| startup | 0.4 | 0.4 | 0.5 |
+| jitter | | 3.6 | |
+| logic | 1.0 | | |
+| flow | 18.5 | | |
 
-Two cuts were run on this branch and not kept, and the benches stay as they were. The osc bench with each later run of 16 bands at 80 time steps a cycle of the band before it (up to 13.7 ps at ss_hot) took 5.4, 6.2 and 5.4 CPU-minutes at tt, ss_hot and ff_cold and moved no tuning point by more than 3.3e-4 of its frequency, but the larger steps made every later run abort near its start and rerun at half the step, the slowest run twice at each corner, one abort short of a failed bench. The dnl bench with two measured periods a code in place of three took 5.9 CPU-minutes at ss_hot against 7.7, but moved one step's DNL by 0.051 LSB, more than the 0.029 LSB that the bench states for its own accuracy. The divider bench's run is its reset, count windows and two-cycle holds, which the rows read, so it has nothing to cut.
+The benches take about 200 CPU minutes, so on 8 cores the bench stage cannot end much under 25 minutes, and the fault stage, which signoff starts only when every bench has ended, is set by the layout fault's flow. The whole run is over the specification's aim of 30 minutes (below). Two cuts were run and not kept. The osc bench with each later run of 16 bands at 80 time steps a cycle of the band before it (up to 13.7 ps at ss_hot) took 5.4, 6.2 and 5.4 CPU-minutes at tt, ss_hot and ff_cold and moved no tuning point by more than 3.3e-4 of its frequency, but the larger steps made every later run abort near its start and rerun at half the step, the slowest run twice at each corner, one abort short of a failed bench. The dnl bench with two measured periods a code in place of three took 5.9 CPU-minutes at ss_hot against 7.7, but moved one step's DNL by 0.051 LSB, more than the 0.029 LSB that the bench states for its own accuracy. The divider bench's run is its reset, count windows and two-cycle holds, which the rows read, so it has nothing to cut.
 
-The fault table under Sign-off gives each fault's minutes. The last CI run, at commit 262b1e0, took 80 minutes for the whole `signoff run signoff/pavett.toml` on 8 cores and ended SIGNOFF OPEN: 41 minutes for the benches, of which the lock bench's corners took 30 to 34, then 31 minutes for the faults, set by `injection_device_fins`, whose three model-bench corners run one after another. 38 of 44 rows were met, the six rows of the ring's supply and of the quadrature output are open in `signoff/pending` because those parts are not built, the total-power goal was met (1.604 mW), and 6 of 6 faults were caught.
+The clean-clone run of `.ci/run` at commit 02c64e5 took 42 minutes on 8 cores and ended SIGNOFF OPEN: 29 minutes for the benches, then 12 minutes for the faults, set by the detector bench's three corners under `replica_delay_length` and the layout fault's flow. 40 of 46 rows were met, the six rows of the ring's supply and of the quadrature output are open in `signoff/pending` because those parts are not built, the total-power goal was met (1.598 mW), and 6 of 6 faults were caught. The run at commit 262b1e0 had taken 80 minutes, 31 of them for the injection fault's three model-bench corners.
 
 ![Tuning curves](doc/tuning_curves.png)
 
@@ -172,18 +176,18 @@ The routed control logic (414 um2 of cells) is drawn by `tools/plot_layout.py` f
 
 The configuration is `signoff/pavett.toml`. It includes `signoff/pavett.limits.toml`, which is an exact copy of the locked limits, and reads the wire load `{cwire}` from the file named by its variable `wireload`: `circuits/wireload.sp` (0.15 fF) by default, `circuits/wireload_doubled.sp` (0.30 fF) for the doubled-wire run. The configuration adds rows of the project's own: `lock_balance` (early takes both values at the end of the lock run), `divider_count` and `divider_ratio` (the divider over the ring's whole range), `ring_start` and `ring_started` (the ring's start from the latched common-mode state), `detector_misalignment`, `detector_seed_table`, `detector_hysteresis` and `pulse_share` (the detection path under mismatch, the lock run's seed against the detector bench's worst, the latch's memory of its last decision and the pulse width at N = 9), and `gate_level_bench`, `gate_level_reset` and `gate_level_cases` (the logic bench and the reset test on the routed netlist).
 
-Six planted faults check that the benches catch a designer's slip. Each is a patch in `tests/faults/` that signoff applies to a copy of the project, and each reruns only its row's bench, one corner after another. The minutes are wall time in the fault stage of the CI run at commit 262b1e0, where the six ran side by side, except for the layout fault, which was run on a patched copy of this branch as the fault stage runs it (`signoff run signoff/pavett.toml --only =spec --items=setup_slack -j 1`), beside other jobs on the machine:
+Six planted faults check that the benches catch a designer's slip. Each is a patch in `tests/faults/` that signoff applies to a copy of the project, and each reruns only its row's bench. The minutes are wall time in the fault stage of the clean-clone CI run at commit 02c64e5, where the six ran side by side:
 
-| Fault | Slip | Caught by | Minutes | CPU minutes |
-|---|---|---|---|---|
-| search_comparison_reversed | the band search's count comparison reversed | logic_bench | 0.5 | 0.5 |
-| run_limit_48 | the run limit put back to 48 decisions | logic_bench | 0.7 | 0.7 |
-| window_through_ratio_write | the count window left running through a write of N | logic_bench | 0.7 | 0.7 |
-| injection_device_fins | the ring's injection device drawn with 24 fins in place of 6 | noise_model_bandwidth (jitter bench, ss_hot; 200 MHz against 40, beta 0.88, on a patched copy of commit 82b0e01) | 3.2 | 3.2 |
-| replica_delay_length | the bbpd replica's half-pulse inverter drawn at 20 nm in place of 194 nm | detector_misalignment (detector bench, three corners) | 7.6 | 7.5 |
-| setup_margin_negative | the flow's setup repair margin set to -100 ps, to take the clock's setup uncertainty back out of the repair | setup_slack (flow bench) | 10.5 | 14.9 |
+| Fault | Slip | Caught by | Minutes |
+|---|---|---|---|
+| search_comparison_reversed | the band search's count comparison reversed | logic_bench (261 checks) | 0.6 |
+| run_limit_48 | the run limit put back to 48 decisions | logic_bench (37 checks) | 0.8 |
+| window_through_ratio_write | the count window left running through a write of N | logic_bench (12 checks) | 0.9 |
+| injection_device_fins | the ring's injection device drawn with 24 fins in place of 6 | noise_model_bandwidth (jitter bench, 200 MHz against 40 at ss_hot) | 1.9 |
+| replica_delay_length | the bbpd replica's half-pulse inverter drawn at 20 nm in place of 194 nm | detector_misalignment (detector bench, -26.4 ps at ss_hot, every corner outside) | 11.8 |
+| setup_margin_negative | the flow's setup repair margin set to -100 ps, to take the clock's setup uncertainty back out of the repair | setup_slack (flow bench, -0.065 ns) | 10.8 |
 
-The layout fault replaced `sdc_period_in_ns` (the reference period in the SDC written as 2.5, in ns, where the kit's SDC is in ps), whose flow repaired against a 2.5 ps clock and took 13.9 minutes and 22.3 CPU-minutes in the same CI run. A slip that stops the flow would end sooner, but the flow bench then prints no figure and signoff counts a crash as no catch, so the layout fault must route the logic and miss `setup_slack` on its value (`doc/flow.rst`). The injection fault reran the model bench at three corners for 31 minutes in that CI run. It now moves `noise_model_bandwidth`, the injection bandwidth of the jitter bench's noise model at its own measured beta, which the jitter bench makes in about 3 CPU minutes at ss_hot; that row is a model figure from a schematic sweep, held to the jitter-transfer limit so that the random-jitter estimate is made at a bandwidth the product may have. The model bench's `jitter_transfer_bandwidth` would catch the same slip.
+The layout fault replaced `sdc_period_in_ns` (the reference period in the SDC written as 2.5, in ns, where the kit's SDC is in ps), whose flow repaired against a 2.5 ps clock and took 13.9 minutes in the CI run at commit 262b1e0. A slip that stops the flow would end sooner, but the flow bench then prints no figure and signoff counts a crash as no catch, so the layout fault must route the logic and miss `setup_slack` on its value (`doc/flow.rst`). The injection fault reran the model bench at three corners for 31 minutes in that run. It now moves `noise_model_bandwidth`, the injection bandwidth of the jitter bench's noise model at its own measured beta, which the jitter bench makes in about 3 CPU minutes at ss_hot; that row is a model figure from a schematic sweep, held to the jitter-transfer limit so that the random-jitter estimate is made at a bandwidth the product may have. The model bench's `jitter_transfer_bandwidth` would catch the same slip.
 
 ## Benches
 
@@ -246,27 +250,27 @@ The preset of MANUAL.lock skips only the 64-cycle entry rule, so the product's l
 
 `step_mismatch_pct` (row model_agreement) compares the run with the model at the same corner over the whole response. The model takes its ring from the pre-run's frequency at the preset codes and the search's fine slope, and its injection response (with the crossing's own move by its pulse), pulse delay and detector offset against the unmoved crossing from the benches that the lock command runs at those codes with the same seed. It compares the error that the detector sees, starts from the run's measured start error, replays the fine code that the control top applied after each falling reference edge, takes the same step at the same cycle and is never restarted. `approach_mismatch_pct` is the largest difference over the cycles before the step as a percentage of the start error. `step_response_mismatch_pct` is the largest difference over the 4 cycles before the step and the 16 from it, each response less the mean of its 4, as a percentage of the step. The row takes the larger.
 
-The lock runs at the product's own settings gave the figures below (schematic, `signoff sim signoff/pavett.toml lock --corner tt,ss_hot,ff_cold -j 3` at commit 225d85a, each corner with its worst detection-path seed). The model rows come from the model with the run's own figures.
+The lock runs at the product's own settings gave the figures below (schematic, the lock bench of the clean-clone CI run at commit 02c64e5, each corner with its worst detection-path seed). The model rows come from the model with the run's own figures.
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | Detection-path seed | | 1 | 1 | 1 |
-| Preset from the balance | at least 0.5 units | 0.520 units | 0.520 units | 0.520 units |
-| Step cycle, run length (model) | | 22, 48 | 20, 46 | 25, 51 |
-| Start error (lock_start) | at least 40 ps | 42.3 ps | 42.2 ps | 42.3 ps |
-| Held cycles at the end (lock_typical, lock_corners) | at least 16 | 23 | 19 | 22 |
+| Preset from the balance (negative is faster) | at least 0.5 units | -0.520 units | -0.520 units | -0.520 units |
+| Step cycle, run length (model) | | 30, 56 | 30, 56 | 30, 56 |
+| Start error (lock_start) | at least 40 ps | 42.1 ps | 42.1 ps | 42.2 ps |
+| Held cycles at the end (lock_typical, lock_corners) | at least 16 | 23 | 17 | 21 |
 | Cycles with lock low, lol at the end | | 1 (the first), 0 | 1 (the first), 0 | 1 (the first), 0 |
-| Static phase error, last 8 cycles (phase_error) | at most 10 ps | +0.29 ps | +0.74 ps | -0.07 ps |
-| Reference spur, 400 MHz, last 8 cycles (ref_spur) | at most -32 dBc | -45.3 dBc | -43.6 dBc | -51.3 dBc |
-| Worst sideband, last 16 cycles, and its offset | | -41.9 dBc at 100 MHz | -40.0 dBc at 175 MHz | -43.0 dBc at 25 MHz |
-| Approach against the model, share of the start error | | 2.4% | 2.3% | 6.5% |
-| Step response against the model, share of the step | | 3.0% | 3.9% | 4.0% |
-| Model agreement, the larger (model_agreement) | at most 20% | 3.0% | 3.9% | 6.5% |
+| Static phase error, last 8 cycles (phase_error) | at most 10 ps | +0.24 ps | +0.65 ps | +0.35 ps |
+| Reference spur, 400 MHz, last 8 cycles (ref_spur) | at most -32 dBc | -45.5 dBc | -41.3 dBc | -51.0 dBc |
+| Worst sideband, last 16 cycles, and its offset | | -42.5 dBc at 100 MHz | -40.4 dBc at 175 MHz | -45.8 dBc at 50 MHz |
+| Approach against the model, share of the start error | | 1.6% | 1.8% | 2.1% |
+| Step response against the model, share of the step | | 4.4% | 6.3% | 6.0% |
+| Model agreement, the larger (model_agreement) | at most 20% | 4.4% | 6.3% | 6.0% |
 | early takes both values, last 8 cycles (lock_balance) | 1 | 1 | 1 | 1 |
 | Analog power (power_analog) | at most 6 mW at tt | 1.197 mW | 0.714 mW | 1.969 mW |
-| CPU minutes of the whole bench, one ngspice thread | aim 30 | 13.5 | 12.5 | 15.0 |
+| CPU minutes of the whole bench, one ngspice thread (eight benches side by side) | aim 30 | 18.9 | 19.5 | 18.9 |
 
-Every cycle has lock high from the preset at the first falling reference edge on, so the held count is set by the 3 ps window. The commit after this run takes the balance that the preset is placed from with the crossing's own move too; the run above placed it from the detector offset alone. Before the model carried the crossing's own move, the same comparison missed at tt (21.7%) and ss_hot (24.6%), with the model trailing the approach by up to 9 ps (runs at commits 0494735 and 27bb6b2 with seeds 8, 3 and 6, `doc/failures.rst`). The worst sideband lies where the error wanders in the bang-bang limit cycle with the sigma-delta dither over those 16 cycles. No row judges it.
+Every cycle has lock high from the preset at the first falling reference edge on, so the held count is set by the 3 ps window. With the ring preset fast, the approach undershoots to about -4 ps, and the integral path takes the ring back to its balance over some 20 cycles, so the model places the step at its latest cycle, 30. At ss_hot the step then settles in 9 cycles, which leaves 17 held cycles against the 16 of the row. The earlier runs with the preset on the slow side, and before the model carried the crossing's own move, are in `doc/failures.rst`. The worst sideband lies where the error wanders in the bang-bang limit cycle with the sigma-delta dither over those 16 cycles. No row judges it.
 
 ngspice's devices are silent in transient, so the lock run's edge spread is not random jitter and is not given as such. Random jitter is an estimate of the jitter bench, from the ring's impulse sensitivity function and .noise through the model (`doc/jitter.rst`).
 
