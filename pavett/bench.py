@@ -45,7 +45,6 @@ BEFORE = 4                  # cycles before the step whose mean is removed
 LAST = 8
 SPUR_CYCLES = 16
 DIV_RESET = 2.5e-9          # enable write of the preset, which ends the divider reset
-MODEL_SEED = 1
 PRESET_SETTLE = 1e-9        # ring settling after the preset codes arrive
 PRERUN_PROBE = 9.2e-9       # 18 ring periods after the settling, for the model's ring to 20 ppm
 
@@ -580,28 +579,19 @@ def model_errors(params, codes, start_error, fine_codes=None, plan=Plan(), step=
     The error of a cycle is the one that its decision sees: the crossing already carries the
     part of that cycle's correction that its own pulse makes.
     """
-    loop = model.Loop(params, n=N, seed=MODEL_SEED)
-    gear = InjectGear(codes)
     if fine_codes is not None and len(fine_codes) < plan.cycles:
         raise ValueError(f"{len(fine_codes)} fine codes to replay, {plan.cycles} are needed")
+    if fine_codes is None:
+        gear = InjectGear(codes)
 
-    def period(code):
-        return 1 / params.ring_hz(codes.band, int(code))
+        def next_code(k, early):
+            return gear.update(early)
+    else:
+        def next_code(k, early):
+            return int(fine_codes[k])
 
-    loop.error_s = start_error - (N * period(codes.fine) - T_REF)
-    halves = (codes.fine, codes.fine)
-    errors = []
-    for k in range(plan.cycles):
-        # the code changes at the falling edge, so each half period has its own
-        mean = (period(halves[0]) + period(halves[1])) / 2
-        loop.scale_frequency(period(halves[1]) / mean / loop.scale)
-        if k == plan.step_cycle:
-            loop.delay_reference(step)
-        early, _ = loop.cycle(codes.band, int(halves[1]), 1, 0, 0, N_SEL)
-        errors.append(loop.detected_s)
-        code = gear.update(early) if fine_codes is None else int(fine_codes[k])
-        halves = (halves[1], code)
-    return np.array(errors)
+    return model.respond(params, N, codes.band, codes.fine, start_error, plan.cycles, next_code,
+                         step, plan.step_cycle)
 
 
 def settled_from(errors, window=HELD_WINDOW):

@@ -510,38 +510,48 @@ def balance_correction(params, n):
 
 
 # STEP RESPONSE
-def replay(params, n, band, fine_codes, start_error_s, step_s=0.0, step_cycle=None,
-           start_code=None):
-    """Detector error of each cycle of the injection-locked loop with the fine codes given.
+def respond(params, n, band, start_code, start_error_s, cycles, next_code, step_s=0.0,
+            step_cycle=None):
+    """Detector error of each cycle of the injection-locked loop, the codes set by next_code.
 
     The first cycle's error before its pulse is start_error_s, and the model runs on from
-    there with no restart. fine_codes[k] is the code that the logic sets at the falling
-    reference edge of cycle k, so cycle k + 1 runs at the mean of the periods of codes k - 1
-    and k, and the first cycle at start_code (the first of the list when it is None). The
-    reference is delayed by step_s
-    from cycle step_cycle on. Each error is the one that the cycle's decision sees.
+    there with no restart. next_code(k, early) gives the code that the logic sets at the
+    falling reference edge of cycle k, so cycle k + 1 runs at the mean of the periods of the
+    codes of cycles k - 1 and k, and the first cycle at start_code. The reference is delayed
+    by step_s from cycle step_cycle on. Each error is the one that the cycle's decision sees.
     """
-    codes = [int(code) for code in fine_codes]
-    if not codes:
-        raise ValueError("no fine codes to replay")
-    start = codes[0] if start_code is None else int(start_code)
     loop = Loop(params, n=n)
 
     def period(code):
         return 1 / params.ring_hz(band, code)
 
-    loop.error_s = start_error_s - (n * period(start) - loop.t_ref)
-    halves = (start, start)
+    loop.error_s = start_error_s - (n * period(start_code) - loop.t_ref)
+    halves = (start_code, start_code)
     errors = []
-    for k, code in enumerate(codes):
+    for k in range(cycles):
+        # the code changes at the falling edge, so each half period has its own
         mean = (period(halves[0]) + period(halves[1])) / 2
         loop.scale_frequency(period(halves[1]) / mean / loop.scale)
         if k == step_cycle:
             loop.delay_reference(step_s)
-        loop.cycle(band, halves[1], 1, 0, 0, n - 6)
+        early, _ = loop.cycle(band, halves[1], 1, 0, 0, n - 6)
         errors.append(loop.detected_s)
-        halves = (halves[1], code)
+        halves = (halves[1], int(next_code(k, early)))
     return np.array(errors)
+
+
+def replay(params, n, band, fine_codes, start_error_s, step_s=0.0, step_cycle=None,
+           start_code=None):
+    """respond() with the fine codes given, fine_codes[k] set after cycle k.
+
+    The first cycle runs at start_code, the first of the list when it is None.
+    """
+    codes = [int(code) for code in fine_codes]
+    if not codes:
+        raise ValueError("no fine codes to replay")
+    start = codes[0] if start_code is None else int(start_code)
+    return respond(params, n, band, start, start_error_s, len(codes),
+                   lambda k, early: codes[k], step_s, step_cycle)
 
 
 def step_mismatch_pct(model_errors, transistor_errors, step_s, pre_cycles=4):
