@@ -638,7 +638,7 @@ def step_window(errors, step_cycle=STEP_CYCLE):
     return np.asarray(errors, dtype=float)[step_cycle - BEFORE:step_cycle + RESPONSE]
 
 
-def preset(corner, codes, unit, folder, behavioural, log, goal=None, seed=None):
+def preset(corner, codes, unit, folder, behavioural, log, goal=None, seed=None, first=None):
     """Codes corrected by the pre-run, with the compiled logic and the first reference edge.
 
     goal(codes, f_free) gives the frequency of the loop's balance, N times the reference
@@ -647,8 +647,11 @@ def preset(corner, codes, unit, folder, behavioural, log, goal=None, seed=None):
     codes, its frequency at the final whole code, and the preset's distance from the goal in
     fine units (None without a fine unit).
     """
-    ctrl = compile_ctrl(codes, folder)
-    t_first, f_free = prerun(corner, codes, ctrl, folder / "prerun", behavioural, log, seed)
+    if first is None:
+        ctrl = compile_ctrl(codes, folder)
+        t_first, f_free = prerun(corner, codes, ctrl, folder / "prerun", behavioural, log, seed)
+    else:
+        ctrl, t_first, f_free = first
     offset = f_free / F_TARGET - 1
     if unit is None:
         log("preset not corrected: no fine unit from a ring search")
@@ -706,13 +709,31 @@ def lock(corner, behavioural=(), codes=None, unit=None, seed=None):
                                                             folder / "ring" / f"b{codes.band}f{fine}")
         if unit is None:
             unit = (searched[codes.band, codes.fine] - searched[codes.band, codes.fine + 1]) / F_TARGET
+
+    # The pre-run at the searched codes needs nothing from the injection runs, so it runs
+    # beside them, and its log line follows theirs.
+    def first_prerun():
+        lines = []
+        ctrl = compile_ctrl(codes, folder)
+        t_first, f_free = prerun(corner, codes, ctrl, folder / "prerun", behavioural,
+                                 lines.append, seed)
+        return lines, (ctrl, t_first, f_free)
+
+    def injection_runs():
+        if not compare:
+            log("no model comparison with behavioural blocks in the loop")
+            return None, None
         injection = characterise.injection_response(
             corner, codes.band, codes.fine, folder / "injection",
             period_s=1 / searched[codes.band, codes.fine], log=log, seed=seed, dense=True)
         locked = characterise.locked_offsets(corner, codes.band, codes.fine, injection,
                                              folder / "locked", log, seed)
-    else:
-        log("no model comparison with behavioural blocks in the loop")
+        return injection, locked
+
+    (injection, locked), (lines, first) = spice.map_jobs(lambda job: job(),
+                                                         [injection_runs, first_prerun], 2)
+    for line in lines:
+        log(line)
 
     # PRESET AND PREDICTION
     def balance(start, f_free):
@@ -720,7 +741,7 @@ def lock(corner, behavioural=(), codes=None, unit=None, seed=None):
                                               locked))
 
     codes, ctrl, t_first, offset, f_free, distance = preset(
-        corner, codes, unit, folder, behavioural, log, balance if compare else None, seed)
+        corner, codes, unit, folder, behavioural, log, balance if compare else None, seed, first)
     figures = {}
     plan = Plan()
     if compare:

@@ -40,6 +40,7 @@ STRIDE = 0.5e-12            # first step of the threshold search
 NOMINAL_RUN = (2, 8)        # decisions ahead of each trial, and trials: about 0.01 ps
 SEED_TRIALS = 5             # about 0.06 ps
 SEED_RESOLUTION = 0.1e-12   # seeds closer than this are the same worst
+JOBS = 4                    # simulations at a time: the seeds, and the latch beside the nominal path
 
 DETECTION_CELLS = ("injgen", "ring", "divider", "retime", "bbpd")
 INJECTED = ("xring.pos0", "xring.neg0")
@@ -709,24 +710,38 @@ def run_bench(corner, log):
     cells_text = Path(corner.netlist).read_text()
     figures = {}
 
-    # latch alone, without mismatch
-    latch = Latch(corner, cells_text, folder / "latch_nominal")
-    zero = latch.zero_offset()
-    after_early, after_late = latch.search(zero, zero, NOMINAL_RUN[1], NOMINAL_RUN[0])
+    # latch alone, and the nominal path at every ratio beside it
+    def nominal_latch():
+        latch = Latch(corner, cells_text, folder / "latch_nominal")
+        zero = latch.zero_offset()
+        return zero, latch.search(zero, zero, NOMINAL_RUN[1], NOMINAL_RUN[0])
+
+    def nominal_path():
+        lines = []
+        points = ring_fit(corner, folder / "fit", lines.append)
+        states, edges = {}, {}
+        for ratio in RATIOS:
+            states[ratio] = ring_setting(corner, cells_text, points, ratio,
+                                         folder / f"prerun_n{ratio}", lines.append)
+            edges[ratio] = path_run(corner, cells_text, states[ratio], folder / f"path_n{ratio}")
+            lines.append(None)
+        return lines, states, edges
+
+    (zero, (after_early, after_late)), (lines, states, nominal) = spice.map_jobs(
+        lambda job: job(), [nominal_latch, nominal_path], JOBS)
     offset = 0.5 * (after_early + after_late)
     figures["latch_offset_ps"] = offset * 1e12
     figures["hysteresis_ps"] = (after_early - after_late) * 1e12
     log(f"latch thresholds (div_clk minus replica edge): {after_early * 1e12:.4f} ps after "
         f"early = 1, {after_late * 1e12:.4f} ps after early = 0")
 
-    # nominal path at every ratio
-    points = ring_fit(corner, folder / "fit", log)
-    states, widths = {}, []
-    for ratio in RATIOS:
-        state = ring_setting(corner, cells_text, points, ratio, folder / f"prerun_n{ratio}", log)
-        edges = path_run(corner, cells_text, state, folder / f"path_n{ratio}")
-        states[ratio] = state
-        widths.append(edges["width"])
+    ratios = iter(RATIOS)
+    for line in lines:
+        if line is not None:
+            log(line)
+            continue
+        ratio = next(ratios)
+        edges = nominal[ratio]
         value = misalignment(edges["crossing"], edges["centre"], edges["divided"],
                              edges["replica"], offset)
         figures[f"misalignment_n{ratio}_ps"] = value * 1e12
@@ -734,20 +749,27 @@ def run_bench(corner, log):
             f"{(edges['crossing'] - edges['centre']) * 1e12:.2f} ps, div_clk - replica "
             f"{(edges['divided'] - edges['replica']) * 1e12:.2f} ps, misalignment "
             f"{value * 1e12:+.2f} ps")
+    widths = [nominal[ratio]["width"] for ratio in RATIOS]
     figures["pulse_width_ps"] = max(widths) * 1e12
     figures["pulse_share_n9"] = max(widths) * 9 * F_REF
 
     # mismatch seeds, each with its latch balance shared by every ratio
-    values = {ratio: {} for ratio in RATIOS}
-    for seed in SEEDS:
+    def seed_run(seed):
         offsets = detection_offsets(cells_text, seed)
         latch = Latch(corner, cells_text, folder / f"latch_seed{seed}", offsets)
         balance = latch.balance_threshold(zero, zero - offset, SEED_TRIALS)
+        found = {}
         for ratio in RATIOS:
             edges = path_run(corner, cells_text, states[ratio],
                              folder / f"path_seed{seed}_n{ratio}", offsets)
-            values[ratio][seed] = misalignment(edges["crossing"], edges["centre"],
-                                               edges["divided"], edges["replica"], balance)
+            found[ratio] = misalignment(edges["crossing"], edges["centre"], edges["divided"],
+                                        edges["replica"], balance)
+        return balance, found
+
+    values = {ratio: {} for ratio in RATIOS}
+    for seed, (balance, found) in zip(SEEDS, spice.map_jobs(seed_run, SEEDS, JOBS)):
+        for ratio in RATIOS:
+            values[ratio][seed] = found[ratio]
         log(f"seed {seed}: latch balance {balance * 1e12:+.3f} ps, misalignment "
             + ", ".join(f"{values[ratio][seed] * 1e12:+.3f}" for ratio in RATIOS)
             + " ps at N = " + ", ".join(str(ratio) for ratio in RATIOS))

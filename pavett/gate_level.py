@@ -5,7 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from pavett import cosim, logic_bench
+from pavett import cosim, logic_bench, spice
 
 RTL_TOP = cosim.ROOT / "rtl" / "ctrl_top.sv"
 MODEL_FOLDER = Path("platforms") / "asap7" / "verilog" / "stdcell"
@@ -23,10 +23,8 @@ SEQUENTIAL_CELL = re.compile(r"^(DFF|SDF|DHL|DLL)\w*_ASAP7_75t_(R|L|SL)$")
 # Icarus reads no escaped instance names and runs no timing checks.
 CLOCK_TO_Q_NS = 0.001
 
-# Every case of the logic bench (21, about 68,000 reference cycles) is rerun on the
-# netlist and once more on the RTL for a record by record comparison. The whole rerun
-# takes 2.1 CPU minutes on the routed netlist of ctrl_top, well inside its budget of
-# 10, so no case is left out.
+# Every case of the logic bench is rerun on the netlist and once more on the RTL for a
+# record by record comparison, so no case is left out.
 
 # Activity for the power report: the first 200 reference cycles with lock and
 # inj_en high in hold_lock_tt (N = 8, 3.2 GHz).
@@ -34,6 +32,8 @@ ACTIVITY_CASE = "hold_lock_tt"
 ACTIVITY_CYCLES = 200
 ACTIVITY_SCOPE = cosim.TOP
 RESULTS = "PAVETT_LOGIC_RESULTS"
+GROUPS = 3                  # simulations that share the cases other than the activity case
+JOBS = 4                    # simulations at a time, the RTL reference among them
 
 
 class GateLevelError(RuntimeError):
@@ -418,15 +418,23 @@ def rerun(netlist, folder, sdf=None):
     if raw.exists():
         raw.unlink()
     activity_monitor(monitor, raw, ACTIVITY_CYCLES + 8)
-    records = run_cases([*sources, monitor], folder / "activity", [ACTIVITY_CASE], library,
-                        build_args=["-s", "gate_activity"], dump=True)
-    records += run_cases(sources, folder / "cases", [name for name in names if name != ACTIVITY_CASE], library)
+
+    def reference_run():
+        try:
+            return logic_bench.run_cases(folder / "rtl")
+        except (logic_bench.BenchError, cosim.CosimError) as error:
+            raise GateLevelError(f"the RTL reference run failed: {error}") from None
+
+    rest = [name for name in names if name != ACTIVITY_CASE]
+    jobs = [lambda: run_cases([*sources, monitor], folder / "activity", [ACTIVITY_CASE], library,
+                              build_args=["-s", "gate_activity"], dump=True)]
+    jobs += [lambda group=rest[index::GROUPS], index=index:
+             run_cases(sources, folder / f"cases{index + 1}", group, library)
+             for index in range(GROUPS) if rest[index::GROUPS]]
+    *runs, reference = spice.map_jobs(lambda job: job(), jobs + [reference_run], JOBS)
+    records = [record for run in runs for record in run]
     order = {name: index for index, name in enumerate(names)}
     records.sort(key=lambda record: order[record["case"]])
-    try:
-        reference = logic_bench.run_cases(folder / "rtl")
-    except (logic_bench.BenchError, cosim.CosimError) as error:
-        raise GateLevelError(f"the RTL reference run failed: {error}") from None
 
     header, variables, steps = read_vcd(raw)
     start, stop = inject_window(variables, steps, ACTIVITY_CYCLES)
