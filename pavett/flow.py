@@ -14,7 +14,7 @@ CONFIG = FLOW / "config.mk"
 SDC = FLOW / "ctrl_top.sdc"
 REPORT_SCRIPT = FLOW / "report.tcl"
 DESIGN = "ctrl_top"
-THREADS = 2
+THREADS = 4
 TOOLS = ("make", "openroad", "yosys", "klayout")
 
 # The two corners the flow repairs at, and the typical one for power.
