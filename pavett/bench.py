@@ -663,8 +663,22 @@ def preset(corner, codes, unit, folder, behavioural, log, goal=None, seed=None, 
         f"fine units to {corrected.fine} + {corrected.frac:.3f}, {away:+g} units from "
         f"{target / 1e9:.5f} GHz")
     ctrl = compile_ctrl(corrected, folder)
+    runs = {codes.fine: (codes, t_first, f_free, target)}
     for attempt in range(2):
         if corrected.fine == codes.fine:
+            break
+        if corrected.fine in runs:
+            # Two whole codes that each put the preset in the other sit across a code
+            # boundary within the fine step's own error. The code on the side of the offset
+            # keeps its pre-run, and its fraction goes to that end, a little farther from
+            # the balance than asked.
+            lower, upper = sorted((codes.fine, corrected.fine))
+            keep = lower if away <= 0 else upper
+            codes, t_first, f_free, target = runs[keep]
+            corrected = Codes(codes.band, keep, 1 - 2 ** -FRAC if keep == lower else 0.0)
+            ctrl = compile_ctrl(corrected, folder)
+            log(f"preset at the boundary of fine codes {lower} and {upper}, kept at "
+                f"{corrected.fine} + {corrected.frac:.3f}")
             break
         # A new whole code changes the free-running edges that place the reference, and its
         # own frequency moves the fraction again. The pre-run holds the whole code, so a
@@ -674,6 +688,7 @@ def preset(corner, codes, unit, folder, behavioural, log, goal=None, seed=None, 
                                  behavioural, log, seed)
         if goal is not None:
             target = goal(codes, f_free)
+        runs[codes.fine] = (codes, t_first, f_free, target)
         corrected = correct_preset(codes, unit, f_free, target, away)
         ctrl = compile_ctrl(corrected, folder)
         log(f"preset corrected again to {corrected.fine} + {corrected.frac:.3f}")

@@ -554,10 +554,43 @@ def test_preset_on_the_fast_side_at_least_half_a_unit_away():
     assert bench.PRESET_AWAY <= -0.5
 
 
+def test_preset_across_a_code_boundary(monkeypatch, tmp_path):
+    """Two whole codes that send the preset to each other keep the one on the offset's side."""
+    # code 31 runs 0.3 units slower than the line, which sends the preset back to 30
+    (codes, _, _, _, f_free, distance), runs, frequency = run_preset(monkeypatch, tmp_path, 0.3)
+    assert runs == [30, 31]
+    assert (codes.fine, codes.frac) == (31, 0.0)
+    assert f_free == frequency(31)
+    # code 31's own balance lies 0.8 units below it (0.5 asked, less the 1.3-unit step)
+    assert distance == pytest.approx(0.8, abs=5e-3)
+
+
+@pytest.mark.parametrize("away, kept, frac", [(0.52, 31, 0.0), (-0.52, 30, 1 - 2 ** -bench.FRAC)])
+def test_preset_boundary_keeps_the_code_on_the_offset_side(monkeypatch, tmp_path, away, kept, frac):
+    unit = 0.002
+    frequencies = {30: bench.F_TARGET, 31: bench.F_TARGET / (1 + 1.02 * unit)}
+    monkeypatch.setattr(bench, "prerun", lambda corner, codes, *args, **kwargs: (7e-9, frequencies[codes.fine]))
+    monkeypatch.setattr(bench, "compile_ctrl", lambda codes, folder: Path(folder) / "ctrl.vvp")
+    monkeypatch.setattr(bench, "PRESET_AWAY", away)
+    # the preset in code 30's frame lies 0.01 units past 31, and in code 31's 0.01 short of it
+    goal = bench.F_TARGET * (1 - (1.01 - away) * unit)
+    codes, _, _, _, f_free, distance = bench.preset(
+        CORNER, bench.Codes(20, 30, 0.0), unit, tmp_path, (), lambda text: None,
+        lambda codes, f_free: goal)
+    assert (codes.fine, codes.frac) == (kept, frac)
+    assert f_free == frequencies[kept]
+    assert abs(distance) >= abs(away) and distance * away > 0
+
+
 def test_preset_whole_code_that_keeps_moving(monkeypatch, tmp_path):
-    # code 31 runs 0.3 units slower than the line, which sends the preset back to 30 and on
+    # a ring that no fine code moves sends the preset one code on at every pre-run
+    monkeypatch.setattr(bench, "prerun", lambda *args, **kwargs: (7e-9, bench.F_TARGET))
+    monkeypatch.setattr(bench, "compile_ctrl", lambda codes, folder: Path(folder) / "ctrl.vvp")
+    monkeypatch.setattr(bench, "PRESET_AWAY", 0.52)
+    goal = bench.F_TARGET * (1 - 0.001)
     with pytest.raises(spice.SimulationError, match="moved at every correction"):
-        run_preset(monkeypatch, tmp_path, 0.3)
+        bench.preset(CORNER, bench.Codes(20, 30, 0.0), 0.002, tmp_path, (), lambda text: None,
+                     lambda codes, f_free: goal)
 
 
 @pytest.mark.parametrize("unit, f_free, message", [
