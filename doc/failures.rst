@@ -662,6 +662,16 @@ with the worst detection-path seed of the corner (``python3 -m pavett.bench lock
   the balance. No measurement pins the loop's ring to 100 ppm, so the preset now sits on
   the fast side, where the drift helps the approach and the integral path still has to
   bring the ring back to its balance.
+- **Preset across a whole-code boundary.** With the injection device at 32 nm, the lock
+  bench at ss_hot (``signoff sim signoff/pavett.toml lock --corner ss_hot``, seed 1)
+  stopped before the loop run. The preset 0.52 units faster than the balance fell within
+  0.03 units of the boundary between fine codes 39 and 40, and each code's own pre-run
+  placed it in the other (39 + 0.974 from the pre-run at 40, 40 + 0.011 from the pre-run
+  at 39), because one real step of the ring differs from the search's fine unit by a few
+  hundredths. The bench now keeps the code on the offset's side (the lower one for a fast
+  preset) with its fraction at that end, which puts the preset a little farther from the
+  balance than asked, and prints the distance. A whole code that keeps moving to new
+  codes still stops the bench.
 
 
 Injection tables and the large-signal model
