@@ -584,6 +584,154 @@ the model bench's jtbw_mhz.
   or an injection device that is weaker at the slow corner, would be the next step.
   Neither was built.
 
+- **Attempt 2: a 32 nm injection device (not kept).** ``Ninj`` stays a 6-fin slvt nmos and
+  goes from 20 nm to 32 nm. Quick sweeps at N = 6 (seed 1) chose the length:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Injection device
+       - beta at ss_hot, N = 6
+       - beta at ff_cold, N = 6
+     * - slvt, 20 nm (before)
+       - 0.392
+       - 0.232
+     * - slvt, 28 nm
+       - 0.363
+       - 0.218
+     * - slvt, 32 nm
+       - 0.350
+       - 0.211
+     * - slvt, 36 nm
+       - 0.337
+       - 0.205
+     * - lvt, 20 nm
+       - 0.335
+       - 0.196
+
+  The longer gate takes about 11% off beta at ss_hot and 9% at ff_cold, while the higher
+  threshold of lvt takes 15% off both, so length narrows the spread a little and lvt does
+  not. At 32 nm the quick sweeps at every corner and N read beta 0.288 to 0.323 at tt,
+  0.303 to 0.350 at ss_hot and 0.211 to 0.277 at ff_cold, and the pulse moved by less than
+  0.3 ps. The injection generator's driver and the benches' copies of the ring's injection
+  gate follow the new length, and the 24-fin fault is now drawn at 32 nm (a quick sweep of
+  it at ss_hot, N = 8 read beta 0.828 and 192 MHz, far over the 40 MHz row).
+
+  The corner files were then regenerated from commit f8ba2ff, and the model bench ran at
+  each corner (``signoff sim signoff/pavett.toml model``, model from the schematic's
+  tables, seed 1). Each cell gives the clean-clone CI run at commit 02c64e5 before the
+  change and these runs after it, with the model bench's pulse width:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - N
+       - Pulse (ps)
+       - beta
+       - jtbw_mhz (MHz)
+     * - tt
+       - 6
+       - 35.7 / 35.9
+       - 0.321 / 0.288
+       - 29.1 / 26.28
+     * - tt
+       - 7
+       - 35.7 / 35.9
+       - 0.350 / 0.314
+       - 30.5 / 28.02
+     * - tt
+       - 8
+       - 35.7 / 35.9
+       - 0.358 / 0.323
+       - 31.3 / 28.72
+     * - tt
+       - 9
+       - 35.7 / 35.9
+       - 0.355 / 0.321
+       - 30.8 / 28.17
+     * - ss_hot
+       - 6
+       - 49.4 / 49.5
+       - 0.392 / 0.349
+       - 36.51 / 33.10
+     * - ss_hot
+       - 7
+       - 49.4 / 49.5
+       - 0.390 / 0.348
+       - 32.7 / 33.02
+     * - ss_hot
+       - 8
+       - 49.4 / 49.6
+       - 0.368 / 0.328
+       - 32.2 / 28.59
+     * - ss_hot
+       - 9
+       - 49.4 / 49.5
+       - 0.339 / 0.303
+       - 29.2 / 27.58
+     * - ff_cold
+       - 6
+       - 26.8 / 27.1
+       - 0.231 / 0.211
+       - 20.0 / 18.61
+     * - ff_cold
+       - 7
+       - 26.8 / 27.1
+       - 0.257 / 0.237
+       - 22.7 / 20.92
+     * - ff_cold
+       - 8
+       - 26.8 / 27.0
+       - 0.284 / 0.262
+       - 24.7 / 23.40
+     * - ff_cold
+       - 9
+       - 26.8 / 27.1
+       - 0.300 / 0.277
+       - 27.0 / 24.66
+
+  The largest bandwidth is now 33.10 MHz at ss_hot, N = 6 (line-fit standard error 0.15
+  MHz, grid alone 33.33 MHz), 2.9 MHz inside the margin, and beta is 0.211 or more
+  everywhere, with ff_cold at N = 6 lowest. At ss_hot, N = 6 and 7 the model bench reads
+  5 MHz over ``model.injection_bandwidth_hz`` (27.7 MHz from beta), and it read 4.1 MHz
+  over it at N = 6 before the change. That expression takes the slope at the pulse
+  centre alone, while the model bench runs the whole table with the detector offset and
+  a 5 ps swing. Every row of the model, detector and jitter benches stayed met: worst
+  misalignment +3.03, +4.12 and +1.66 ps (seed 1 still the worst at every corner),
+  pulse_share 0.131, 0.181 and 0.098, and at ss_hot a noise-model bandwidth of 25.7 MHz
+  and random jitter of 0.50 ps (estimate).
+
+  The lock bench (``signoff sim signoff/pavett.toml lock``, schematic, seed 1) then held
+  21 cycles at ff_cold but only 11 at ss_hot, against the 16 of lock_corners. At ss_hot
+  the error after the step rose by 2 to 4 ps every third cycle from cycle 37 to 46
+  before it settled, so only the last 11 cycles stayed within 3 ps of the final mean.
+  A fine step at ss_hot moves the ring by 0.216%, three times the step at ff_cold, and a
+  weaker injection takes back less of each step's push in a cycle, so the fine code's
+  pattern shows in the error. The same run first stopped at its preset, which fell
+  across a whole-code boundary (see "Preset across a whole-code boundary"). The 32 nm
+  device was not kept.
+
+- **Attempt 3: a 26 nm injection device (not kept).** A smaller step, between the
+  20 nm of the design and the 32 nm of attempt 2, was run at ss_hot, where both the
+  margin and the lock are tightest (circuits of attempt 2 with ``Ninj`` at 26 nm,
+  schematic, seed 1). The model bench read beta 0.370, 0.368, 0.346 and 0.321 at
+  N = 6 to 9 and jtbw_mhz 33.87, 33.85, 30.62 and 28.05 MHz. At N = 6 that figure is a
+  line fitted through gains that ripple by up to 0.7 dB between the 0.5 MHz steps
+  (standard error 1.43 MHz), and it lies below the fit's own bracket: the gain reads
+  -2.64 dB at 35 MHz and -3.34 dB at 35.5 MHz, and the grid alone reads 36.55 MHz. So
+  the margin was not resolved there. The lock bench at ss_hot held 23 cycles, but
+  early stayed at one value over the last 8 cycles (lock_balance missed) with the error
+  at +1.8 ps: it rose by 2.4 and 2.1 ps at cycles 47 and 50 and decayed in between, so
+  it never crossed zero. The 26 nm device was not kept.
+
+After three attempts the design keeps the 20 nm device. The best figure was attempt 2's
+33.10 MHz at ss_hot, N = 6, whose lock run failed lock_corners at ss_hot. Every attempt
+that lowers beta at ss_hot leaves more of each fine step's push in the error there,
+where one fine step is 0.216% of the ring's frequency, and the lock run's held window of
+3 ps and its balance row show it first. A finer step under the sigma-delta would lift
+that limit, and the margin is taken up again with it.
+
 Lock run after the first release
 --------------------------------
 
@@ -719,12 +867,15 @@ Injection tables and the large-signal model
 - **Jitter transfer over its 36 MHz margin at ss_hot, N = 6 (open).** With seed 1, the
   detector bench's worst at every corner, the CI run at commit 66711b9 read 36.51 MHz at
   ss_hot, N = 6 (29.0 to 31.3 MHz at tt, 20.0 to 27.0 MHz at ff_cold, model from the
-  schematic's tables). The row's 40 MHz is met, but not the 10% margin that the design
-  keeps. At that N the line fit's standard error is 1.35 MHz, wider than the 0.5 MHz
-  steps, and the grid alone reads 34.55 MHz, so the sweep does not resolve that point
-  to 0.5 MHz either. beta is 0.392 there. Attempt 1 of a pulse that tracks the ring
-  (in "Jitter transfer after the first release") widened beta's spread and was not
-  kept; the next attempts are open.
+  schematic's tables). The row's 40 MHz was met, but not the 10% margin that the design
+  keeps. beta was 0.392 there, set by the injection device's strength against the ring,
+  while at ff_cold beta follows the pulse width. A pulse that tracks the ring (attempt 1
+  in "Jitter transfer after the first release") widened beta's spread and was not kept.
+  An injection device of 32 nm (attempt 2) read at most 33.10 MHz at every corner and N
+  but held only 11 cycles in the lock run at ss_hot, and one of 26 nm (attempt 3) missed
+  lock_balance there and left the margin unresolved at N = 6. Neither was kept, so the
+  margin stays open at this figure, with the row's 40 MHz met. The clean-clone CI run
+  (README) gives the figure of the design as it stands.
 - **Aimed pulses that walked off their targets.** A first dense table at ss_hot,
   N = 7 (one run of 131 pulses aimed in order of offset from the cover run's table)
   missed its aims by up to 86 ps: the offsets piled up near -50 ps and +25 to +31 ps
