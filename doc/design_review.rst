@@ -478,8 +478,11 @@ detection-path seeds that the project had not used run through its own detector 
        of the centre, the detector offset at each N with the worst seed, and the -3 dB
        point fitted to 0.5 MHz steps. The worst is 36.5 MHz at ss_hot, N = 6 (CI run at
        commit 66711b9), within the row but over the 36 MHz margin, where the fit's error
-       is 1.35 MHz. A pulse built from ring-stage copies widened beta's spread and was
-       not kept (attempt 1 in ``doc/failures.rst``); the margin is open.
+       is 1.35 MHz. Three attempts were not kept (``doc/failures.rst``): a pulse built
+       from ring-stage copies widened beta's spread, and injection devices of 32 nm
+       (33.1 MHz at worst) and 26 nm each missed a lock row at ss_hot, where one fine
+       step pushes the phase further than the weaker injection takes back. The margin
+       stays open with the row met.
      - ``jitter_transfer_bandwidth`` at every corner and N.
    * - R16
      - The 400 MHz bin missed the sigma-delta's sidebands. CI took 51 minutes against an
