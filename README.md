@@ -88,9 +88,9 @@ On a machine with the tools listed under Running, two commands do the main work.
 
 ### Margins
 
-The jitter-transfer bandwidth is the row with the least margin: 36.5 MHz at ss_hot, N = 6, against 40 MHz, over the 36 MHz that the design keeps as margin. Each N has its own measured injection table and detector offset with the detector bench's worst seed, and the -3 dB point is fitted to 0.5 MHz steps, but at ss_hot, N = 6 the fit's standard error is 1.35 MHz and the grid alone reads 34.6 MHz, so that point is not resolved to 0.5 MHz yet. A pulse built from copies of the ring stage widened beta's spread and was not kept (`doc/failures.rst`). The model comparison rests on the crossing's own move by its pulse, which the model carries, and on a preset on the fast side of the balance: from the slow side, 100 ppm of ring frequency moved the model's approach by 12 to 31 ps at tt. In the routed logic the slow corner's setup slack is +13 ps, on the status read path from the state register to `bus_rdata`, and the fast corner's hold slack +21 ps, the flow's own hold margin. The loop filter's hidden integrator bits, the two-band history and the lock-age counter took the logic from 335 to 414 um2 and the setup slack from +38 to +13 ps. The first routed run missed setup by 530 ps from `early` until the loop filter formed its next states ahead (`doc/failures.rst`).
+The jitter-transfer bandwidth is the row with the least margin: 36.5 MHz at ss_hot, N = 6, against 40 MHz, over the 36 MHz that the design keeps as margin. Each N has its own measured injection table and detector offset with the detector bench's worst seed, and the -3 dB point is fitted to 0.5 MHz steps, but at ss_hot, N = 6 the fit's standard error is 1.35 MHz and the grid alone reads 34.6 MHz, so that point is not resolved to 0.5 MHz yet. Three attempts at the margin were run and not kept (`doc/failures.rst`). A pulse built from copies of the ring stage widened beta's spread. An injection device of 32 nm in place of 20 nm read at most 33.1 MHz at every corner and N with beta 0.21 or more, but the lock run at ss_hot then held only 11 cycles, and a 26 nm device missed `lock_balance` there. At ss_hot one fine step moves the ring by 0.216%, and a weaker injection takes back less of each step's push in a cycle, so the margin waits for a finer step under the sigma-delta. The model comparison rests on the crossing's own move by its pulse, which the model carries, and on a preset on the fast side of the balance: from the slow side, 100 ppm of ring frequency moved the model's approach by 12 to 31 ps at tt. In the routed logic the slow corner's setup slack is +13 ps, on the status read path from the state register to `bus_rdata`, and the fast corner's hold slack +21 ps, the flow's own hold margin. The loop filter's hidden integrator bits, the two-band history and the lock-age counter took the logic from 335 to 414 um2 and the setup slack from +38 to +13 ps. The first routed run missed setup by 530 ps from `early` until the loop filter formed its next states ahead (`doc/failures.rst`).
 
-The detection path misaligns most at N = 6 at tt and ss_hot and at N = 9 at ff_cold, so the detector bench runs each of its 8 seeds at N = 6 to 9. Each seed's latch balance is searched once, with the latch clocked at 3.2 GHz, and used at every ratio, because the latch sees only the div_clk and replica edges, whose shape does not depend on N. The ring fit and the nominal preruns are shared by the seeds, and only the path run is repeated for each seed and ratio. Seed 1 is the worst at every corner. At ss_hot, N = 6 the 8 seeds give a mean of +2.14 ps and a sigma of 1.58 ps, so the margin to 6 ps is thin there (`doc/failures.rst`). Worst seed at each N (schematic, `signoff sim signoff/pavett.toml detector --corner tt,ss_hot,ff_cold` at commit 36b0e25, 4.6, 4.1 and 4.7 CPU minutes):
+The detection path misaligns most at N = 6 at tt and ss_hot and at N = 9 at ff_cold, so the detector bench runs each of its 8 seeds at N = 6 to 9. Each seed's latch balance is searched once, with the latch clocked at 3.2 GHz, and used at every ratio, because the latch sees only the div_clk and replica edges, whose shape does not depend on N. The ring fit and the nominal preruns are shared by the seeds, and only the path run is repeated for each seed and ratio. The seeds run four at a time, and the nominal latch search runs beside the nominal path. Seed 1 is the worst at every corner. At ss_hot, N = 6 the 8 seeds give a mean of +2.14 ps and a sigma of 1.58 ps, so the margin to 6 ps is thin there (`doc/failures.rst`). Worst seed at each N (schematic, `signoff sim signoff/pavett.toml detector --corner tt,ss_hot,ff_cold` at commit 36b0e25, 4.6, 4.1 and 4.7 CPU minutes):
 
 | N | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -195,16 +195,16 @@ Each bench is a Python command that signoff runs at tt, ss_hot and ff_cold throu
 
 | Bench | Command | What it runs |
 |---|---|---|
-| lock | `python3 -m pavett.bench lock` | ring search, injection response and locked run at the run's codes, pre-run of the whole loop, 40 to 56 reference cycles of the whole transistor loop with the control top in d_cosim and its lock output probed, the model's replay of the same run from its start error |
+| lock | `python3 -m pavett.bench lock` | ring search, injection response and locked run at the run's codes with the pre-run of the whole loop beside them, 40 to 56 reference cycles of the whole transistor loop with the control top in d_cosim and its lock output probed, the model's replay of the same run from its start error |
 | osc | `python3 -m pavett.osc` | every band at fine codes 0 and 63, the codes stepped inside four transients of 16 bands at a 2 ps step, with the ring loaded by the input stages of its next blocks |
 | dnl | `python3 -m pavett.dnl` | all 64 fine codes in the band nearest 3.2 GHz under 3 fixed mismatch seeds on every ring device |
 | divider | `python3 -m pavett.divider_bench` | the ten-bit ring-cycle count of each window and the ratio on the real ring at band 0, fine 0 and band 63, fine 63 |
 | startup | `python3 -m pavett.startup` | the ring from the latched state (11, 00, 11, 00) at bands 0, 32 and 63 |
 | model | `python3 -m pavett.model_bench` | the ring table, the injection response and the detector offset at N = 6 to 9 with the detector bench's worst seed (two runs at a time; 20 to 27 CPU minutes and 12 to 19 minutes a corner), and the divider timing, then the hold range, the drift of the committed corner file, the logic around the model for cold start and relock at N = 6 to 9 from the nominal ring and from the worst search residue with three seeds, the two bandwidth sweeps and a 4096-cycle locked record at each N for its sidebands |
-| detector | `python3 -m pavett.detector` | latch offset and hysteresis, then the settled misalignment of the detection path under 8 fixed mismatch seeds at N = 6 to 9, and the worst seed against the committed seed table |
+| detector | `python3 -m pavett.detector` | latch offset and hysteresis, then the settled misalignment of the detection path under 8 fixed mismatch seeds at N = 6 to 9 (four seeds at a time), and the worst seed against the committed seed table |
 | jitter | `python3 -m pavett.jitter` | at ss_hot only: the ring at 3.2 GHz, its impulse sensitivity function from 32 charge kicks, .noise at 24 bias points through the cycle, beta at N = 8, and the model's s-ILPLL expression integrated from 100 kHz to 200 MHz (`doc/jitter.rst`) |
 | logic | `python3 -m pavett.logic_bench` | the cocotb logic bench around the model and the reset test (no corners) |
-| flow | `python3 -m pavett.flow` | the logic through the kit's stock OpenROAD flow (synthesis at the slow corner, repair at slow and fast with a 5% derate, 400 MHz), timing and power of the routed design with its extracted parasitics, and the reset test and the 16 logic-bench cases on the routed netlist in Icarus (no corners, `doc/flow.rst`) |
+| flow | `python3 -m pavett.flow` | the logic through the kit's stock OpenROAD flow (synthesis at the slow corner, repair at slow and fast with a 5% derate, 400 MHz), timing and power of the routed design with its extracted parasitics, and the reset test and the logic-bench cases on the routed netlist in Icarus, split over three simulations beside the RTL reference (four OpenROAD threads, no corners, `doc/flow.rst`) |
 
 Mismatch is a threshold offset (BSIM-CMG `delvtrand`) with sigma 30 mV for one fin at 20 nm, scaled by 1/sqrt(nfin × L / 20 nm), drawn per device from a fixed seed.
 
