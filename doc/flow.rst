@@ -34,7 +34,7 @@ compiles.
    * - Timing repair
      - The stock repair after the tree is skipped. ``flow/post_cts.tcl`` reads the SDC again with the clock propagated, then repairs with 20 ps setup and hold margins and legalises.
    * - Threads
-     - 4 (``NUM_CORES``). A run with 2 threads gave the same routed database and the same slack, power and area.
+     - 2, or 4 when the machine's load leaves the cores free (``NUM_CORES``). Runs with 2 and 4 threads gave the same routed database and the same slack, power and area.
 
 Constraints
 -----------

@@ -40,7 +40,7 @@ STRIDE = 0.5e-12            # first step of the threshold search
 NOMINAL_RUN = (2, 8)        # decisions ahead of each trial, and trials: about 0.01 ps
 SEED_TRIALS = 5             # about 0.06 ps
 SEED_RESOLUTION = 0.1e-12   # seeds closer than this are the same worst
-JOBS = 4                    # simulations at a time: the seeds, and the latch beside the nominal path
+JOBS = 4                    # seeds at a time, when the machine's load leaves the cores free
 
 DETECTION_CELLS = ("injgen", "ring", "divider", "retime", "bbpd")
 INJECTED = ("xring.pos0", "xring.neg0")
@@ -728,7 +728,7 @@ def run_bench(corner, log):
         return lines, states, edges
 
     (zero, (after_early, after_late)), (lines, states, nominal) = spice.map_jobs(
-        lambda job: job(), [nominal_latch, nominal_path], JOBS)
+        lambda job: job(), [nominal_latch, nominal_path], spice.spare_cores(2))
     offset = 0.5 * (after_early + after_late)
     figures["latch_offset_ps"] = offset * 1e12
     figures["hysteresis_ps"] = (after_early - after_late) * 1e12
@@ -767,7 +767,7 @@ def run_bench(corner, log):
         return balance, found
 
     values = {ratio: {} for ratio in RATIOS}
-    for seed, (balance, found) in zip(SEEDS, spice.map_jobs(seed_run, SEEDS, JOBS)):
+    for seed, (balance, found) in zip(SEEDS, spice.map_jobs(seed_run, SEEDS, spice.spare_cores(JOBS))):
         for ratio in RATIOS:
             values[ratio][seed] = found[ratio]
         log(f"seed {seed}: latch balance {balance * 1e12:+.3f} ps, misalignment "

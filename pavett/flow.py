@@ -6,7 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from pavett import cosim
+from pavett import cosim, spice
 from pavett.logic_bench import cpu_minutes
 
 FLOW = cosim.ROOT / "flow"
@@ -14,7 +14,7 @@ CONFIG = FLOW / "config.mk"
 SDC = FLOW / "ctrl_top.sdc"
 REPORT_SCRIPT = FLOW / "report.tcl"
 DESIGN = "ctrl_top"
-THREADS = 4
+THREADS = (2, 4)            # OpenROAD threads, the most when the machine's load leaves the cores free
 TOOLS = ("make", "openroad", "yosys", "klayout")
 
 # The two corners the flow repairs at, and the typical one for power.
@@ -194,8 +194,9 @@ def tool_paths():
 
 
 def make_command(work, paths, makefile):
+    threads = spice.spare_cores(THREADS[1], THREADS[0])
     return [paths["make"], "--no-print-directory", "-f", str(makefile), f"DESIGN_CONFIG={CONFIG}",
-            f"WORK_HOME={work}", f"NUM_CORES={THREADS}", f"OPENROAD_EXE={paths['openroad']}",
+            f"WORK_HOME={work}", f"NUM_CORES={threads}", f"OPENROAD_EXE={paths['openroad']}",
             f"YOSYS_EXE={paths['yosys']}", "VERILOG_FILES=" + " ".join(str(path) for path in cosim.RTL)]
 
 

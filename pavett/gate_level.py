@@ -33,7 +33,7 @@ ACTIVITY_CYCLES = 200
 ACTIVITY_SCOPE = cosim.TOP
 RESULTS = "PAVETT_LOGIC_RESULTS"
 GROUPS = 3                  # simulations that share the cases other than the activity case
-JOBS = 4                    # simulations at a time, the RTL reference among them
+JOBS = 4                    # simulations at a time when the cores are free, the RTL reference among them
 
 
 class GateLevelError(RuntimeError):
@@ -431,7 +431,7 @@ def rerun(netlist, folder, sdf=None):
     jobs += [lambda group=rest[index::GROUPS], index=index:
              run_cases(sources, folder / f"cases{index + 1}", group, library)
              for index in range(GROUPS) if rest[index::GROUPS]]
-    *runs, reference = spice.map_jobs(lambda job: job(), jobs + [reference_run], JOBS)
+    *runs, reference = spice.map_jobs(lambda job: job(), jobs + [reference_run], spice.spare_cores(JOBS))
     records = [record for run in runs for record in run]
     order = {name: index for index, name in enumerate(names)}
     records.sort(key=lambda record: order[record["case"]])

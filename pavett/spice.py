@@ -115,6 +115,18 @@ def run(deck_text, folder, name, tstop):
     return text
 
 
+def spare_cores(most, least=1):
+    """Simulations to run side by side: most, or as many as the machine's load leaves free,
+    but never fewer than least.
+
+    Only the wall time depends on it, never a figure, because every run is the same deck
+    whatever runs beside it. Under signoff's whole run the benches already fill every core,
+    and more processes than cores made every simulation slower there.
+    """
+    free = (os.cpu_count() or 1) - round(os.getloadavg()[0])
+    return max(least, min(most, free))
+
+
 def map_jobs(function, items, jobs):
     """function over items, jobs at a time, in order; a failure cancels the runs not yet started."""
     with ThreadPoolExecutor(max_workers=max(1, int(jobs))) as pool:

@@ -72,3 +72,16 @@ def test_bench_corner_reads_signoff_when_unnamed(monkeypatch, tmp_path):
     corner = spice.bench_corner("ss_hot", tmp_path)
     assert corner.name == "ss_hot" and corner.folder == (tmp_path / "ss_hot").resolve()
     assert "7nm_SS.pm" in corner.header.read_text()
+
+
+@pytest.mark.parametrize("load, most, least, expected", [
+    (0.2, 4, 1, 4),     # idle machine: the most asked for
+    (6.4, 4, 1, 2),     # two cores left
+    (7.6, 4, 1, 1),     # busy machine: one at a time
+    (11.0, 4, 2, 2),    # oversubscribed: never under least
+    (3.0, 2, 1, 2),
+])
+def test_spare_cores(monkeypatch, load, most, least, expected):
+    monkeypatch.setattr(spice.os, "cpu_count", lambda: 8)
+    monkeypatch.setattr(spice.os, "getloadavg", lambda: (load, 0.0, 0.0))
+    assert spice.spare_cores(most, least) == expected
