@@ -272,6 +272,24 @@ Benches
   path was not resized. The margin is thin at ss_hot, N = 6: the 8 seeds give a mean
   of +2.14 ps and a sigma of 1.58 ps, so three sigma reaches +6.9 ps, and the design
   review's finding R14 reads +6.27 ps there from a seed outside these 8.
+- **CI over its 30 minutes.** The clean-clone run at commit 02c64e5 took 42 minutes, 29
+  for the benches and 12 for the faults, whose stage was set by the detector bench's three
+  corners one after another under ``replica_delay_length`` (11.8 minutes) and the
+  layout fault's flow (10.8 minutes). The detector bench then ran its seeds four at a time,
+  the gate-level rerun split its cases over three simulations beside the RTL reference,
+  the flow took four OpenROAD threads, and the lock bench ran its first pre-run beside its
+  injection runs. Alone, each gave the same figures and records as before in less wall
+  time (the detector at ss_hot 1.5 minutes against 3.7, the gate-level rerun 1.7 against
+  3.7, the flow's own steps 382 s against 748 s). In the clean-clone run at commit 060deb9
+  they ran beside the other benches, and every simulation slowed: the CPU minutes of the
+  lock, model, divider and flow benches rose by 30 to 50% against the run at 02c64e5, the
+  lock bench took 31 to 34 minutes a corner, and the model bench at ss_hot passed its
+  30-minute time-out, so that run failed (the fault stage took 9.7 minutes). The parallel
+  runs now take only the cores that the machine's load leaves free, which is one when
+  the benches fill the machine and up to four in the fault stage, and the model bench's
+  time-out is 45 minutes. The benches' own work, about 200 CPU minutes with the dense
+  injection tables at N = 6 to 9, the jitter-transfer sweeps and the 56-cycle loop run,
+  still holds the bench stage near 29 minutes on 8 cores, so the whole run stays over 30.
 
 Model
 -----
