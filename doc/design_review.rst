@@ -492,7 +492,9 @@ detection-path seeds that the project had not used run through its own detector 
        and the model bench the largest of a 4096-cycle locked record at N = 6 to 9 with
        the peak-to-peak time-interval error. The layout fault is a negative setup
        margin, and the injection fault moves the jitter bench's noise-model bandwidth.
-       CI time is not yet within 30 minutes (``README.md``).
+       The detector, gate-level and flow benches run side by side on the cores left
+       free. CI took 48 minutes at commit bedfb59 (38 for the benches, 9.5 for the
+       faults) and is not within 30 minutes (``README.md``, ``doc/failures.rst``).
      - Lock and model bench figures (printed, no row); the CI run's time.
    * - Q4
      - Judging the lock run by the product's lock output needed the 64-cycle entry

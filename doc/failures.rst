@@ -285,11 +285,16 @@ Benches
   lock, model, divider and flow benches rose by 30 to 50% against the run at 02c64e5, the
   lock bench took 31 to 34 minutes a corner, and the model bench at ss_hot passed its
   30-minute time-out, so that run failed (the fault stage took 9.7 minutes). The parallel
-  runs now take only the cores that the machine's load leaves free, which is one when
-  the benches fill the machine and up to four in the fault stage, and the model bench's
-  time-out is 45 minutes. The benches' own work, about 200 CPU minutes with the dense
-  injection tables at N = 6 to 9, the jitter-transfer sweeps and the 56-cycle loop run,
-  still holds the bench stage near 29 minutes on 8 cores, so the whole run stays over 30.
+  runs now take only the cores that the machine's load leaves free, one simulation (two
+  flow threads) when the benches fill the machine and up to four in the fault stage, and
+  the model bench's time-out is 45 minutes. The clean-clone run at commit bedfb59 then
+  passed with every figure as at 02c64e5 in 48 minutes: 38 for the benches and 9.5 for
+  the faults (the detector's three corners 8.0 minutes, the layout fault's flow 9.3).
+  The osc and dnl benches, unchanged, took 10 to 35% more CPU time than at 02c64e5, so
+  the machine itself ran slower that day. The benches' own work, about 200 to 230 CPU
+  minutes with the dense injection tables at N = 6 to 9, the jitter-transfer sweeps and
+  the 56-cycle loop run, holds the bench stage near 30 minutes on 8 cores, so the whole
+  run stays over its 30 minutes (open).
 
 Model
 -----

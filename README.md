@@ -31,7 +31,7 @@ The datasheet is `doc/datasheet.rst`, and `make datasheet` writes its figure tab
 
 ## Results
 
-The figures below come from the run of `.ci/run` on a clean clone at commit 02c64e5 (`signoff run signoff/pavett.toml`, every bench at tt, ss_hot and ff_cold, the jitter bench at ss_hot, the logic and flow benches once). The rows of the ring's supply and of the quadrature output are not built yet and stand in `signoff/pending`. Transistor figures come from the schematic, and the model rows from the z-domain model closed around the logic with its parameters measured on the schematic at the same corner. Random jitter is an estimate from the ring's impulse sensitivity function and .noise through the model. The specification's rows are judged by signoff. The other lines are printed by the same runs for the design review.
+The figures below come from the run of `.ci/run` on a clean clone at commit bedfb59, which reproduced every figure of the run at commit 02c64e5 on the same circuits (`signoff run signoff/pavett.toml`, every bench at tt, ss_hot and ff_cold, the jitter bench at ss_hot, the logic and flow benches once). The rows of the ring's supply and of the quadrature output are not built yet and stand in `signoff/pending`. Transistor figures come from the schematic, and the model rows from the z-domain model closed around the logic with its parameters measured on the schematic at the same corner. Random jitter is an estimate from the ring's impulse sensitivity function and .noise through the model. The specification's rows are judged by signoff. The other lines are printed by the same runs for the design review.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
@@ -139,24 +139,24 @@ The lock run carries the detector bench's worst detection-path seed at each corn
 
 Analog power at tt by block (lock run at commit 88f69d9): ring with tap buffers 1.133 mW, outbuf 0.041 mW, divider 0.012 mW, bbpd 0.007 mW, injgen 0.002 mW, retime 0.002 mW, refbuf 0.001 mW. The routed logic adds 0.407 mW at 400 MHz with the switching activity of 200 inject-state cycles of the gate-level run (`doc/flow.rst`), so the total is 1.604 mW against 6 mW, and 4 mW for the stretch.
 
-The table gives each bench's CPU minutes a corner in the clean-clone CI run at commit 02c64e5, where eight benches ran side by side on 8 cores (the model bench runs two ngspice runs at a time, so it held two cores).
+The table gives each bench's CPU minutes a corner in the clean-clone CI run at commit bedfb59, where eight benches ran side by side on 8 cores. The model bench runs two ngspice runs at a time, and the lock bench its first pre-run beside its injection runs. Every bench took more CPU time there than in the run at commit 02c64e5 (osc and dnl, which did not change, 10 to 35% more), because every simulation slows when the machine is full.
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| lock | 18.9 | 19.5 | 18.9 |
-| model | 23.3 | 26.7 | 22.1 |
-| osc | 5.2 | 8.9 | 5.2 |
-| dnl | 7.9 | 7.5 | 8.0 |
-| detector | 3.9 | 3.6 | 4.2 |
-| divider | 2.8 | 2.4 | 3.5 |
-| startup | 0.4 | 0.4 | 0.5 |
-| jitter | | 3.6 | |
+| lock | 25.2 | 25.8 | 25.3 |
+| model | 28.7 | 34.9 | 28.7 |
+| osc | 7.1 | 11.0 | 6.8 |
+| dnl | 9.6 | 9.9 | 10.4 |
+| detector | 5.7 | 5.4 | 6.2 |
+| divider | 3.5 | 3.5 | 4.7 |
+| startup | 0.5 | 0.5 | 0.6 |
+| jitter | | 3.8 | |
 | logic | 1.0 | | |
-| flow | 18.5 | | |
+| flow | 23.6 | | |
 
-The benches take about 200 CPU minutes, so on 8 cores the bench stage cannot end much under 25 minutes, and the fault stage, which signoff starts only when every bench has ended, is set by the layout fault's flow. The whole run is over the specification's aim of 30 minutes (below). Two cuts were run and not kept. The osc bench with each later run of 16 bands at 80 time steps a cycle of the band before it (up to 13.7 ps at ss_hot) took 5.4, 6.2 and 5.4 CPU-minutes at tt, ss_hot and ff_cold and moved no tuning point by more than 3.3e-4 of its frequency, but the larger steps made every later run abort near its start and rerun at half the step, the slowest run twice at each corner, one abort short of a failed bench. The dnl bench with two measured periods a code in place of three took 5.9 CPU-minutes at ss_hot against 7.7, but moved one step's DNL by 0.051 LSB, more than the 0.029 LSB that the bench states for its own accuracy. The divider bench's run is its reset, count windows and two-cycle holds, which the rows read, so it has nothing to cut.
+The benches take about 200 to 230 CPU minutes at a full machine's rate, so on 8 cores the bench stage cannot end much under 25 to 29 minutes, and the fault stage, which signoff starts only when every bench has ended, is set by the layout fault's flow. The whole run is over the specification's aim of 30 minutes (below). Two cuts were run and not kept. The osc bench with each later run of 16 bands at 80 time steps a cycle of the band before it (up to 13.7 ps at ss_hot) took 5.4, 6.2 and 5.4 CPU-minutes at tt, ss_hot and ff_cold and moved no tuning point by more than 3.3e-4 of its frequency, but the larger steps made every later run abort near its start and rerun at half the step, the slowest run twice at each corner, one abort short of a failed bench. The dnl bench with two measured periods a code in place of three took 5.9 CPU-minutes at ss_hot against 7.7, but moved one step's DNL by 0.051 LSB, more than the 0.029 LSB that the bench states for its own accuracy. The divider bench's run is its reset, count windows and two-cycle holds, which the rows read, so it has nothing to cut.
 
-The clean-clone run of `.ci/run` at commit 02c64e5 took 42 minutes on 8 cores and ended SIGNOFF OPEN: 29 minutes for the benches, then 12 minutes for the faults, set by the detector bench's three corners under `replica_delay_length` and the layout fault's flow. 40 of 46 rows were met, the six rows of the ring's supply and of the quadrature output are open in `signoff/pending` because those parts are not built, the total-power goal was met (1.598 mW), and 6 of 6 faults were caught. The run at commit 262b1e0 had taken 80 minutes, 31 of them for the injection fault's three model-bench corners.
+The clean-clone run of `.ci/run` at commit bedfb59 took 48 minutes on 8 cores and ended SIGNOFF OPEN: about 1 minute to install and run the 871 unit tests, 38 minutes for the benches, then 9.5 minutes for the faults, set by the layout fault's flow. 40 of 46 rows were met, the six rows of the ring's supply and of the quadrature output are open in `signoff/pending` because those parts are not built, the total-power goal was met (1.598 mW), and 6 of 6 faults were caught. The bench stage ends with the lock bench at ff_cold, which signoff starts only when one of the osc and dnl runs ahead of it in the limits' order has ended (8 minutes in), and which then took 31 minutes. The run at commit 02c64e5 took 42 minutes (29 for the benches, 12 for the faults) on the same benches with the detector's seeds, the gate-level cases and the flow one at a time. The detector, gate-level and flow benches now run side by side only on the cores that the machine's load leaves free, which shortened the fault stage; a run at commit 060deb9 that ran them four at a time beside the other benches slowed every simulation and passed the model bench's time-out (`doc/failures.rst`). The whole run is over the specification's aim of 30 minutes, because the benches' own work, about 230 CPU minutes at a full machine's rate, holds the bench stage near 30 minutes by itself.
 
 ![Tuning curves](doc/tuning_curves.png)
 
@@ -164,7 +164,7 @@ The tuning curves are drawn by `tools/plot_tuning.py` from the osc bench's runs 
 
 ![Lock transient at tt](doc/lock_transient.png)
 
-The lock-transient plot is drawn by `tools/plot_lock.py` from the tt lock run at the product's own settings (commit 0494735, detection-path seed 8, see [The lock run](#the-lock-run)). It shows the detector-input error with the model's replay of the run, the injection pulse against the stage-0 crossing, and the fine code with the detector's decisions.
+The lock-transient plot is drawn by `tools/plot_lock.py` from the tt lock run of the clean-clone CI run at commit bedfb59 (schematic, detection-path seed 1, see [The lock run](#the-lock-run)). It shows the detector-input error with the model's replay of the run, the injection pulse against the stage-0 crossing, and the fine code with the detector's decisions.
 
 ![Routed control logic](doc/layout.png)
 
@@ -176,16 +176,16 @@ The routed control logic (414 um2 of cells) is drawn by `tools/plot_layout.py` f
 
 The configuration is `signoff/pavett.toml`. It includes `signoff/pavett.limits.toml`, which is an exact copy of the locked limits, and reads the wire load `{cwire}` from the file named by its variable `wireload`: `circuits/wireload.sp` (0.15 fF) by default, `circuits/wireload_doubled.sp` (0.30 fF) for the doubled-wire run. The configuration adds rows of the project's own: `lock_balance` (early takes both values at the end of the lock run), `divider_count` and `divider_ratio` (the divider over the ring's whole range), `ring_start` and `ring_started` (the ring's start from the latched common-mode state), `detector_misalignment`, `detector_seed_table`, `detector_hysteresis` and `pulse_share` (the detection path under mismatch, the lock run's seed against the detector bench's worst, the latch's memory of its last decision and the pulse width at N = 9), and `gate_level_bench`, `gate_level_reset` and `gate_level_cases` (the logic bench and the reset test on the routed netlist).
 
-Six planted faults check that the benches catch a designer's slip. Each is a patch in `tests/faults/` that signoff applies to a copy of the project, and each reruns only its row's bench. The minutes are wall time in the fault stage of the clean-clone CI run at commit 02c64e5, where the six ran side by side:
+Six planted faults check that the benches catch a designer's slip. Each is a patch in `tests/faults/` that signoff applies to a copy of the project, and each reruns only its row's bench. The minutes are wall time in the fault stage of the clean-clone CI run at commit bedfb59, where the six ran side by side:
 
 | Fault | Slip | Caught by | Minutes |
 |---|---|---|---|
-| search_comparison_reversed | the band search's count comparison reversed | logic_bench (261 checks) | 0.6 |
-| run_limit_48 | the run limit put back to 48 decisions | logic_bench (37 checks) | 0.8 |
-| window_through_ratio_write | the count window left running through a write of N | logic_bench (12 checks) | 0.9 |
-| injection_device_fins | the ring's injection device drawn with 24 fins in place of 6 | noise_model_bandwidth (jitter bench, 200 MHz against 40 at ss_hot) | 1.9 |
-| replica_delay_length | the bbpd replica's half-pulse inverter drawn at 20 nm in place of 194 nm | detector_misalignment (detector bench, -26.4 ps at ss_hot, every corner outside) | 11.8 |
-| setup_margin_negative | the flow's setup repair margin set to -100 ps, to take the clock's setup uncertainty back out of the repair | setup_slack (flow bench, -0.065 ns) | 10.8 |
+| search_comparison_reversed | the band search's count comparison reversed | logic_bench (261 checks) | 0.9 |
+| run_limit_48 | the run limit put back to 48 decisions | logic_bench (37 checks) | 1.3 |
+| window_through_ratio_write | the count window left running through a write of N | logic_bench (12 checks) | 1.3 |
+| injection_device_fins | the ring's injection device drawn with 24 fins in place of 6 | noise_model_bandwidth (jitter bench, 200 MHz against 40 at ss_hot) | 2.8 |
+| replica_delay_length | the bbpd replica's half-pulse inverter drawn at 20 nm in place of 194 nm | detector_misalignment (detector bench, -26.4 ps at ss_hot, every corner outside) | 8.0 |
+| setup_margin_negative | the flow's setup repair margin set to -100 ps, to take the clock's setup uncertainty back out of the repair | setup_slack (flow bench, -0.065 ns) | 9.3 |
 
 The layout fault replaced `sdc_period_in_ns` (the reference period in the SDC written as 2.5, in ns, where the kit's SDC is in ps), whose flow repaired against a 2.5 ps clock and took 13.9 minutes in the CI run at commit 262b1e0. A slip that stops the flow would end sooner, but the flow bench then prints no figure and signoff counts a crash as no catch, so the layout fault must route the logic and miss `setup_slack` on its value (`doc/flow.rst`). The injection fault reran the model bench at three corners for 31 minutes in that run. It now moves `noise_model_bandwidth`, the injection bandwidth of the jitter bench's noise model at its own measured beta, which the jitter bench makes in about 3 CPU minutes at ss_hot; that row is a model figure from a schematic sweep, held to the jitter-transfer limit so that the random-jitter estimate is made at a bandwidth the product may have. The model bench's `jitter_transfer_bandwidth` would catch the same slip.
 
@@ -250,7 +250,7 @@ The preset of MANUAL.lock skips only the 64-cycle entry rule, so the product's l
 
 `step_mismatch_pct` (row model_agreement) compares the run with the model at the same corner over the whole response. The model takes its ring from the pre-run's frequency at the preset codes and the search's fine slope, and its injection response (with the crossing's own move by its pulse), pulse delay and detector offset against the unmoved crossing from the benches that the lock command runs at those codes with the same seed. It compares the error that the detector sees, starts from the run's measured start error, replays the fine code that the control top applied after each falling reference edge, takes the same step at the same cycle and is never restarted. `approach_mismatch_pct` is the largest difference over the cycles before the step as a percentage of the start error. `step_response_mismatch_pct` is the largest difference over the 4 cycles before the step and the 16 from it, each response less the mean of its 4, as a percentage of the step. The row takes the larger.
 
-The lock runs at the product's own settings gave the figures below (schematic, the lock bench of the clean-clone CI run at commit 02c64e5, each corner with its worst detection-path seed). The model rows come from the model with the run's own figures.
+The lock runs at the product's own settings gave the figures below (schematic, the lock bench of the clean-clone CI run at commit bedfb59, which gave the same figures as the run at 02c64e5, each corner with its worst detection-path seed). The model rows come from the model with the run's own figures.
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -268,7 +268,7 @@ The lock runs at the product's own settings gave the figures below (schematic, t
 | Model agreement, the larger (model_agreement) | at most 20% | 4.4% | 6.3% | 6.0% |
 | early takes both values, last 8 cycles (lock_balance) | 1 | 1 | 1 | 1 |
 | Analog power (power_analog) | at most 6 mW at tt | 1.197 mW | 0.714 mW | 1.969 mW |
-| CPU minutes of the whole bench, one ngspice thread (eight benches side by side) | aim 30 | 18.9 | 19.5 | 18.9 |
+| CPU minutes of the whole bench, one ngspice thread (eight benches side by side) | aim 30 | 25.2 | 25.8 | 25.3 |
 
 Every cycle has lock high from the preset at the first falling reference edge on, so the held count is set by the 3 ps window. With the ring preset fast, the approach undershoots to about -4 ps, and the integral path takes the ring back to its balance over some 20 cycles, so the model places the step at its latest cycle, 30. At ss_hot the step then settles in 9 cycles, which leaves 17 held cycles against the 16 of the row. The earlier runs with the preset on the slow side, and before the model carried the crossing's own move, are in `doc/failures.rst`. The worst sideband lies where the error wanders in the bang-bang limit cycle with the sigma-delta dither over those 16 cycles. No row judges it.
 
