@@ -14,7 +14,7 @@ STANDINS := refbuf,injgen,divider,retime,bbpd,outbuf
 
 .PHONY: check venv test rtl sw signoff lock lock-behavioural plots pending clean logic scenarios \
         model corner-files circuits-committed osc divider-bench divider-long startup lock-corners dnl-seeds jitter \
-        doubled-wire crossings pn-check datasheet flow layout-plot gate-level
+        doubled-wire crossings pn-check datasheet flow layout-plot gate-level fin-op
 
 check: rtl sw test signoff
 
@@ -102,6 +102,10 @@ startup: $(PACKAGES)
 # a continuous count of three 80 ns windows at ss_hot, longer than the CI bench
 divider-long: $(PACKAGES)
 	$(PYTHON) -m pavett.divider_bench --corner ss_hot --long-count --folder build/divider_long
+
+# operating points of the regulator's candidate fins at ss_hot, tt and ff_cold (schematic models)
+fin-op: $(PACKAGES)
+	$(PYTHON) -m pavett.fin_op --folder build/fin_op
 
 # random-jitter estimate at ss_hot (ISF and .noise through the model), and its phase-noise plot
 jitter: $(PACKAGES)

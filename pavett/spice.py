@@ -10,6 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff/pavett.limits.toml"
 BLOCKS = ("refbuf", "injgen", "ring", "divider", "retime", "bbpd", "outbuf")
+SUPPLY_BLOCKS = ("ldo",)             # kept out of BLOCKS, which names the loop deck's supplies
 MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 
 
@@ -71,10 +72,11 @@ def corner_standalone(name, folder):
              f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
     lines += [f".param {key}={value}" for key, value in entry.get("params", {}).items()]
     lines.append(f'.include "{ROOT / "circuits/wireload.sp"}"')
+    lines.append(f'.include "{ROOT / "circuits/junction.sp"}"')
     header.write_text("\n".join(lines) + "\n")
     netlist = folder / "cells.spice"
     netlist.write_text("".join((ROOT / "circuits" / f"{block}.sp").read_text() + "\n"
-                               for block in BLOCKS))
+                               for block in BLOCKS + SUPPLY_BLOCKS))
     return Corner(name, entry["vdd"], entry["temp"], header, netlist, folder)
 
 
