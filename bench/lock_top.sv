@@ -112,6 +112,7 @@ module lock_top #(
     .n_sel     (n_sel),
     .div_rst   (div_rst),
     .cnt_en    (cnt_en),
+    .ref_fast  (),
     .lock      (lock),
     .lol       (lol),
     .cal_fail  ()

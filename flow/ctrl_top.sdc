@@ -72,6 +72,10 @@ set ring_outputs [get_ports [list {band[*]} {fine[*]} {n_sel[*]} div_rst cnt_en]
 set_output_delay -clock ref_clk -max 500 $ring_outputs
 set_output_delay -clock ref_clk -min 0 $ring_outputs
 
+# The regulator's reference bypass, which is static once the precharge has ended.
+set_output_delay -clock ref_clk -max 500 [get_ports ref_fast]
+set_output_delay -clock ref_clk -min 0 [get_ports ref_fast]
+
 # Status and read data: sampled by the host on the rising edge.
 set host_outputs [get_ports [list lock lol cal_fail {bus_rdata[*]}]]
 set_output_delay -clock ref_clk -max 500 $host_outputs

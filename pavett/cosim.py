@@ -276,6 +276,7 @@ class Sample:
     inj_en: int
     div_rst: int
     cnt_en: int
+    ref_fast: int
     n_sel: int
     lock: int
     lol: int
@@ -300,6 +301,7 @@ class Harness:
         self.library = library if library is not None else os.environ.get(LIBRARY)
         self.ports_only = os.environ.get(PORTS_ONLY) == "1"
         self._state = None
+        self.powered = None
         self.samples = []
         self.writes = []
         self.checks = []
@@ -323,6 +325,9 @@ class Harness:
         dut.bus_write.value = 0
         self._clock = cocotb.start_soon(self._run_clock())
         await self.tick(reset_cycles)
+        # Cold start counts from the supply's arrival, which releases rst_n. The last
+        # sample before the release is taken as that cycle, so a lock time errs long.
+        self.powered = self.cycle - 1
         dut.rst_n.value = 1
         # The reset synchroniser lets the logic go at the second falling edge, so the
         # first bus write is sampled at the third.
@@ -382,8 +387,8 @@ class Harness:
         self.samples.append(Sample(
             cycle=len(self.samples), state=state,
             lock=int(dut.lock.value), lol=int(dut.lol.value), cal_fail=int(dut.cal_fail.value),
-            early=int(early), cnt=int(cnt), error_s=float(self.loop.error_s),
-            integ=integ, **outputs))
+            ref_fast=int(dut.ref_fast.value), early=int(early), cnt=int(cnt),
+            error_s=float(self.loop.error_s), integ=integ, **outputs))
 
     # A gate-level netlist keeps only its ports, so the state is read from STATUS
     # through the bus. No bus cycle is open at a tick, and the address is put back
@@ -527,6 +532,17 @@ async def bring_up(harness, n, gears=None):
     return enable_writes[-1]
 
 
+def lock_origin(harness, enable):
+    """Cycle a lock time counts from for a calibration enabled at cycle enable.
+
+    A calibration that the reference precharge still holds is a cold start, timed from
+    the supply's arrival so that the precharge lies inside it. Any later one is timed
+    from its enable write."""
+    if harness.powered is None or not 0 <= enable < harness.cycle:
+        raise CosimError(f"no sample at the enable write (cycle {enable})")
+    return harness.powered if harness.samples[enable].ref_fast else enable
+
+
 def worst_residue(harness, n):
     """Scales the ring to leave the largest search residue at N; the scale and the residue."""
     params = harness.params
@@ -550,10 +566,13 @@ async def cold_start(harness, n, worst=False, limit=COLD_START_CYCLES + 400):
     scale, units = worst_residue(harness, n) if worst else (1.0, None)
     start = await bring_up(harness, n)
     code = await harness.call("wait_lock", limit)
-    cycles = lock_time(harness.column("lock"), start)
+    origin = lock_origin(harness, start)
+    cycles = lock_time(harness.column("lock"), origin)
+    harness.check(origin == harness.powered, "the calibration started inside the reference precharge")
     harness.check(code == 0, f"wait_lock returned {code}")
     harness.check(cycles is not None and cycles <= COLD_START_CYCLES,
-                  f"cold start at N = {n} locked in {cycles} cycles (limit {COLD_START_CYCLES})")
+                  f"cold start at N = {n} locked in {cycles} cycles from the supply's arrival "
+                  f"(limit {COLD_START_CYCLES})")
     return harness.result(lock_cycles=cycles, lock_us=None if cycles is None else cycles * T_REF * 1e6,
                           scale=scale, residue_units=units,
                           **settling_figures(harness, start, acquire_slot()))
@@ -704,7 +723,7 @@ async def play_scenario(harness, scenario):
         action = event["action"]
         start = harness.cycle
         if action == "calibrate":
-            start = await bring_up(harness, scenario["n"])
+            start = lock_origin(harness, await bring_up(harness, scenario["n"]))
         elif action == "ratio":
             code = await harness.call("set_ratio", event["value"])
             harness.check(code == 0, f"set_ratio({event['value']}) returned {code}")

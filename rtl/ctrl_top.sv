@@ -17,6 +17,7 @@ module ctrl_top (
   output logic [1:0]  n_sel,
   output logic        div_rst,
   output logic        cnt_en,
+  output logic        ref_fast,       // bypass of the ring regulator's reference filter
   output logic        lock,
   output logic        lol,
   output logic        cal_fail
@@ -291,6 +292,7 @@ module ctrl_top (
     .band              (sequencer_band),
     .inj_en            (inj_en),
     .div_rst           (div_rst),
+    .ref_fast          (ref_fast),
     .lol               (lol),
     .cal_fail          (cal_fail),
     .handovers         (handovers)

@@ -58,6 +58,7 @@ module sequencer #(
   output logic [5:0]          band,
   output logic                inj_en,
   output logic                div_rst,
+  output logic                ref_fast,
   output logic                lol,
   output logic                cal_fail,
   output logic [3:0]          handovers
@@ -74,6 +75,7 @@ module sequencer #(
 
   // SLOTS, IN REFERENCE CYCLES
   localparam int RESET_CYCLES     = 8;
+  localparam int PRECHARGE_CYCLES = 64;     // ref_fast high from reset, once after power-up
   localparam int DIV_RESET_CYCLES = 2;
   localparam int ACQUIRE_CYCLES   = 180;
   localparam int TRACK_CYCLES     = 50;
@@ -89,6 +91,7 @@ module sequencer #(
   localparam logic [WIDTH-1:0] ONE_BAND  = WIDTH'(BAND_UNITS) << FRAC;
 
   logic [7:0] timer;
+  logic [$clog2(PRECHARGE_CYCLES)-1:0] precharge_timer;
   logic [5:0] attempt_band;
   logic [1:0][5:0] history_band;    // bands of the last two failed attempts, [0] the latest
   logic [1:0]      history_valid;
@@ -268,18 +271,22 @@ module sequencer #(
       band_next  = 6'd32;
 
     end else if (ratio_written) begin
-      state_next         = SEARCH;
-      timer_next         = '0;
-      start_next         = 1'b1;
       history_valid_next = '0;
       lol_next           = 1'b0;
       cal_fail_next      = 1'b0;
+      // A write of N during the precharge leaves the sequencer in RESET, so that no
+      // search counts a ring whose supply is still coming up.
+      if (!ref_fast) begin
+        state_next = SEARCH;
+        timer_next = '0;
+        start_next = 1'b1;
+      end
 
     end else begin
       case (state)
         RESET: begin
           band_next = 6'd32;
-          if (int'(timer) >= RESET_CYCLES - 1) begin
+          if (int'(timer) >= RESET_CYCLES - 1 && !ref_fast) begin
             state_next = SEARCH;
             timer_next = '0;
             start_next = 1'b1;
@@ -378,6 +385,8 @@ module sequencer #(
       lock_due      <= 1'b0;
       inj_en        <= 1'b0;
       div_rst       <= 1'b1;
+      ref_fast      <= 1'b1;
+      precharge_timer <= '0;
       lol           <= 1'b0;
       cal_fail      <= 1'b0;
       handovers     <= '0;
@@ -406,6 +415,15 @@ module sequencer #(
       handing_over  <= handing_over_next && state_next == ACQUIRE;
       pinned        <= (railed || (pinned && !lock_rose)) && closed && state_next != SEARCH;
       lock_age      <= !lock ? '0 : lock_age == 9'h1ff ? lock_age : lock_age + 9'd1;
+
+      // REFERENCE PRECHARGE
+      // Only a reset closes the bypass. A disable or a recalibration keeps it open,
+      // because the filter is already charged and the bypass would pass supply noise
+      // straight to the ring's reference.
+      if (ref_fast) begin
+        precharge_timer <= precharge_timer + 1'b1;
+        ref_fast        <= int'(precharge_timer) != PRECHARGE_CYCLES - 1;
+      end
 
       // GEAR SHIFT
       if (state_next == TRACK && state != TRACK) begin

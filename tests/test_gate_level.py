@@ -96,11 +96,12 @@ def test_read_netlist_refuses_missing_and_garbled(tmp_path, netlist):
 
 def test_expected_ports_of_the_rtl():
     ports = gate_level.expected_ports()
-    assert len(ports) == 17
+    assert len(ports) == 18
     assert ports["cnt"] == ("input", 9, 0)
     assert ports["fine"] == ("output", 62, 0)
     assert ports["bus_rdata"] == ("output", 15, 0)
     assert ports["ref_clk"] == ("input", 0, 0)
+    assert ports["ref_fast"] == ("output", 0, 0)
 
 
 def test_check_ports():

@@ -66,10 +66,11 @@ def case(corner, n=8):
 
 # SHARED STEPS
 async def locked_start(harness, n, limit=cosim.COLD_START_CYCLES + 400):
-    """Calibrates at N and waits for lock; the cycle of the enable write."""
+    """Calibrates at N and waits for lock; the cycle of the enable write and the lock time,
+    counted from the supply's arrival when the calibration is a cold start."""
     start = await cosim.bring_up(harness, n)
     code = await harness.call("wait_lock", limit)
-    cycles = lock_time(harness.column("lock"), start)
+    cycles = lock_time(harness.column("lock"), cosim.lock_origin(harness, start))
     harness.check(code == 0, f"wait_lock at N = {n} returned {code}")
     harness.check(cycles is not None and cycles <= cosim.COLD_START_CYCLES,
                   f"lock at N = {n} in {cycles} cycles (limit {cosim.COLD_START_CYCLES})")
@@ -128,6 +129,45 @@ async def cold_start_n9_ss_hot(harness):
     harness.check(harness.last.lock and not harness.last.lol and not harness.last.cal_fail,
                   "lock held, lol and cal_fail low")
     return dict(lock_cycles=cycles, longest_run=harness.longest_normal_run(start))
+
+
+# REFERENCE PRECHARGE
+# The ring regulator's reference filter is charged through its bypass, which ref_fast
+# closes from reset for the first 64 cycles after the logic's release. The search must
+# not count before the bypass opens, and only a reset closes it again.
+PRECHARGE_CYCLES = 64
+
+
+@case("tt", n=8)
+async def cold_start_reference_precharge(harness):
+    enable, cycles = await locked_start(harness, 8)
+    released = harness.powered + cosim.RELEASE_EDGES
+    ref_fast = harness.column("ref_fast")
+    fall = ref_fast.index(0) if 0 in ref_fast else None
+    harness.check(fall is not None, "ref_fast fell")
+    fall = len(ref_fast) if fall is None else fall
+    held = fall - released
+    search = next((index for index, sample in enumerate(harness.samples) if sample.state == SEARCH), None)
+    window = next((index for index, sample in enumerate(harness.samples) if sample.cnt_en), None)
+    rise = lock_time(harness.column("lock"), 0)
+    harness.check(all(ref_fast[:released]), "ref_fast high while rst_n and the synchronised reset are low")
+    harness.check(held == PRECHARGE_CYCLES,
+                  f"ref_fast high for {held} cycles from the release ({PRECHARGE_CYCLES} needed)")
+    harness.check(enable < fall, f"calibration enabled at cycle {enable}, inside the precharge")
+    harness.check(search is not None and fall <= search,
+                  f"search entered at cycle {search}, ref_fast low from cycle {fall}")
+    harness.check(window is not None and fall < window,
+                  f"first count window opened at cycle {window}, ref_fast low from cycle {fall}")
+    harness.check(rise is not None and fall < rise, f"lock at cycle {rise}, after the precharge")
+
+    code = await harness.call("calibrate")
+    harness.check(code == 0, f"recalibration returned {code}")
+    code = await harness.call("wait_lock", cosim.COLD_START_CYCLES)
+    harness.check(code == 0, f"wait_lock after the recalibration returned {code}")
+    harness.check(not any(harness.column("ref_fast", fall)), "ref_fast stays low through the recalibration")
+    return dict(lock_cycles=cycles, precharge_cycles=held,
+                search_cycles=None if search is None else search - released,
+                window_cycles=None if window is None else window - released)
 
 
 # RELOCK

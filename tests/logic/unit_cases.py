@@ -5,8 +5,8 @@ import cocotb
 from cocotb.triggers import Timer
 
 from pavett.cosim import (ACQUIRE, CODES, CONTROL, COUNT, ENABLE, FAIL, FRACTION, GEARS, INJECT,
-                          INJECT_ALLOWED, MANUAL, MANUAL_MODE, RATIO, RESET, SEARCH, STATUS, TRACK,
-                          Harness, proven_cycles, run_limit)
+                          INJECT_ALLOWED, MANUAL, MANUAL_MODE, RATIO, RELEASE_EDGES, RESET, SEARCH,
+                          STATUS, TRACK, Harness, proven_cycles, run_limit)
 
 RUN_LIMIT = run_limit()
 GEARS_RESET = 7 | 2 << 3 | 15 << 6 | 7 << 10
@@ -503,6 +503,118 @@ async def manual_track_makes_no_transition(dut):
         assert set(harness.column("band", start)) == {17}
         assert max(harness.column("fine", start)) > 31, "the loop runs in manual track"
         assert 1 not in harness.column("inj_en", start)
+    finally:
+        harness.stop()
+
+
+# REFERENCE PRECHARGE
+PRECHARGE_CYCLES = 64
+RESET_CYCLES = 8
+
+
+def precharge_fall(harness, released, asserted=0):
+    """Cycles from the logic's release to the first sample with ref_fast low after it.
+
+    ref_fast must be high from the sample at which the reset was asserted on."""
+    values = harness.column("ref_fast")
+    assert all(values[asserted:released]), "ref_fast high through the reset"
+    assert 0 in values[released:], "ref_fast never fell"
+    return values.index(0, released) - released
+
+
+@cocotb.test()
+async def precharge_holds_reset_for_64_cycles(dut):
+    harness = await table_harness(dut, "precharge", [128] * 64)
+    try:
+        await calibrate(harness)
+        released = harness.powered + RELEASE_EDGES
+        search = await until_state(harness, SEARCH, 100)
+        assert harness.last.ref_fast == 0, f"search entered at cycle {search} with ref_fast high"
+        fall = released + precharge_fall(harness, released)
+        assert fall - released == PRECHARGE_CYCLES, fall - released
+        assert search == fall + 1, (search, fall)
+        assert set(harness.column("state", 0, search)) == {RESET}
+        await until_state(harness, ACQUIRE, 300)
+        window = spans(harness, "cnt_en")[0][0]
+        assert window == search + 3, (window, search)
+        assert not any(harness.column("ref_fast", fall)), "ref_fast stays low"
+    finally:
+        harness.stop()
+
+
+@cocotb.test()
+async def late_enable_keeps_eight_reset_cycles(dut):
+    harness = await table_harness(dut, "late_enable", [128] * 64)
+    try:
+        await harness.tick(100)
+        released = harness.powered + RELEASE_EDGES
+        assert precharge_fall(harness, released) == PRECHARGE_CYCLES
+        await calibrate(harness)
+        enable = harness.writes[-1][0]
+        search = await until_state(harness, SEARCH, 100)
+        assert search - enable == RESET_CYCLES, search - enable
+    finally:
+        harness.stop()
+
+
+@cocotb.test()
+async def ratio_write_waits_for_precharge(dut):
+    harness = await table_harness(dut, "precharge_ratio", [128] * 64)
+    try:
+        await calibrate(harness, 9)
+        await harness.tick(20)
+        await harness.write(RATIO, 7)
+        await harness.tick(3)
+        assert harness.last.state == RESET and harness.last.ref_fast == 1 and harness.last.n_sel == 1
+        released = harness.powered + RELEASE_EDGES
+        search = await until_state(harness, SEARCH, 100)
+        assert search == released + PRECHARGE_CYCLES + 1, (search, released)
+        assert harness.last.n_sel == 1
+    finally:
+        harness.stop()
+
+
+@cocotb.test()
+async def recalibration_leaves_precharge_open(dut):
+    harness = await table_harness(dut, "recalibrate", [128] * 64)
+    try:
+        await lock_on_table(harness)
+        fall = harness.column("ref_fast").index(0)
+        await harness.write(CONTROL, INJECT_ALLOWED)
+        await harness.tick(3)
+        await calibrate(harness)
+        enable = harness.writes[-1][0]
+        search = await until_state(harness, SEARCH, 100)
+        assert search - enable == RESET_CYCLES, search - enable
+        assert not any(harness.column("ref_fast", fall)), "a recalibration keeps the bypass open"
+
+        # Only a reset closes the bypass again, asserted at once.
+        dut.rst_n.value = 0
+        asserted = harness.cycle
+        await Timer(1, "ps")
+        assert dut.ref_fast.value == 1
+        await harness.tick(2)
+        dut.rst_n.value = 1
+        released = harness.cycle - 1 + RELEASE_EDGES
+        await harness.tick(PRECHARGE_CYCLES + 4)
+        assert precharge_fall(harness, released, asserted) == PRECHARGE_CYCLES
+    finally:
+        harness.stop()
+
+
+@cocotb.test()
+async def manual_mode_ignores_precharge(dut):
+    harness = await table_harness(dut, "precharge_manual", [128] * 64)
+    try:
+        await harness.write(MANUAL, INJECT << 12 | 30 << 6 | 17)
+        await harness.write(CONTROL, ENABLE | MANUAL_MODE | INJECT_ALLOWED)
+        entered = harness.writes[-1][0] + 1
+        await harness.tick(80)
+        assert entries(harness, INJECT) == [entered], entries(harness, INJECT)
+        assert harness.samples[entered].ref_fast == 1 and harness.samples[entered].inj_en == 1
+        released = harness.powered + RELEASE_EDGES
+        assert precharge_fall(harness, released) == PRECHARGE_CYCLES
+        assert set(harness.column("state", entered)) == {INJECT}
     finally:
         harness.stop()
 

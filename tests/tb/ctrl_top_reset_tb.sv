@@ -6,7 +6,7 @@ module ctrl_top_reset_tb;
 
   localparam int PERIOD = 2500;
   localparam int CYCLES = 300;
-  localparam int PORTS  = 10;
+  localparam int PORTS  = 11;
 
   logic        ref_clk = 1'b1;
   logic        rst_n = 1'b1;
@@ -22,6 +22,7 @@ module ctrl_top_reset_tb;
   logic [1:0]  n_sel;
   logic        div_rst;
   logic        cnt_en;
+  logic        ref_fast;
   logic        lock;
   logic        lol;
   logic        cal_fail;
@@ -29,7 +30,7 @@ module ctrl_top_reset_tb;
   ctrl_top dut (.*);
 
   string names [PORTS] = '{"bus_rdata", "band", "fine", "inj_en", "n_sel", "div_rst", "cnt_en",
-                           "lock", "lol", "cal_fail"};
+                           "lock", "lol", "cal_fail", "ref_fast"};
   bit    unknown [PORTS];
 
   // OUTPUT CHECK
@@ -48,6 +49,7 @@ module ctrl_top_reset_tb;
     if ($isunknown(lock))      unknown[7] = 1'b1;
     if ($isunknown(lol))       unknown[8] = 1'b1;
     if ($isunknown(cal_fail))  unknown[9] = 1'b1;
+    if ($isunknown(ref_fast))  unknown[10] = 1'b1;
     for (int address = 0; address < 8; address++) begin
       bus_addr = 3'(address);
       #1;
