@@ -75,6 +75,10 @@ Block diagram
        retime flop on its reference input
    * - outbuf
      - inverter chain to the output
+   * - ldo
+     - regulator for the ring's supply, rated 3 mA: pmos pass device, one-stage error
+       amplifier, 330 pF output decoupling and a reference of 0.857 vdd through a 23 us filter. Built and
+       benched on its own; the ring is not on it yet
    * - ctrl_top
      - registers, sequencer, band search, loop filter with a sigma-delta on one fine unit,
        lock detection, all clocked on the falling edge of ``ref_clk``
@@ -111,6 +115,10 @@ pins of the IP are the following.
    * - ``lock``, ``lol``, ``cal_fail``
      - out
      - lock, loss of lock and calibration failure, as in STATUS
+   * - ``ref_fast``
+     - out (internal)
+     - high for the first 64 reference cycles after reset, while the ring regulator's
+       reference filter is bypassed
    * - ``vdd_refbuf``, ``vdd_injgen``, ``vdd_ring``, ``vdd_divider``, ``vdd_retime``, ``vdd_bbpd``, ``vdd_outbuf``
      - supply
      - 0.7 V. Each block has its own supply pin so that its power can be measured.
@@ -274,8 +282,9 @@ sequence below.
      - Reference cycles
    * - RESET
      - 0
-     - band 32, fine code 32, ``div_rst`` high, injection off, lock low
-     - 8
+     - band 32, fine code 32, ``div_rst`` high, injection off, lock low; after a reset the
+       regulator's reference is precharged through ``ref_fast`` first
+     - 8, or 64 after a reset
    * - SEARCH
      - 1
      - six binary steps on the band with the fine code at 32, each a window of 32 cycles in which
@@ -589,6 +598,62 @@ Plots
 
    Routed layout of the control logic, 414 µm² of cells in a die about 34 µm square (flow
    bench of the CI run at commit 88f69d9, metals and vias drawn by ``tools/plot_layout.py``).
+
+Ring regulator
+--------------
+
+The regulator ``ldo`` will supply the ring, its tap buffers, injgen and the bbpd's replicas
+at 0.857 vdd. It is built and judged on its own bench, but the ring does not run from it
+yet, so the rows above still see the ring on the 0.7 V supply. Its figures come from the
+supply bench of the CI run at commit fd2f672 (schematic), with the ring replaced by its
+average current, incremental conductance and switched capacitance measured at vdd_ring,
+and with the same load scaled to the regulator's 3 mA rating.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Output, dropout
+     - 0.600 V, 100 mV
+     - 0.574 V, 91 mV
+     - 0.629 V, 106 mV
+   * - Phase margin, unity-gain frequency, ring's load
+     - 68.5 deg, 200 MHz
+     - 87.7 deg, 59 MHz
+     - 63.6 deg, 399 MHz
+   * - Phase margin, unity-gain frequency, 3 mA
+     - 68.1 deg, 327 MHz
+     - 75.8 deg, 178 MHz
+     - 64.7 deg, 520 MHz
+   * - Rejection from vdd at DC with the reference held, ring's load and 3 mA
+     - 50.3, 33.7 dB
+     - 66.7, 29.6 dB
+     - 41.6, 35.8 dB
+   * - Rejection at 2, 10, 40 and 100 MHz, 3 mA
+     - 33.2, 33.3, 32.9, 31.3 dB
+     - 29.3, 29.3, 28.9, 27.2 dB
+     - 35.0, 35.2, 35.0, 33.9 dB
+   * - Power-up to within 1%, 3 mA, after a 10 ns ramp of vdd
+     - 59 ns
+     - 80 ns
+     - 41 ns
+   * - Reference filter time constant
+     - 23.0 us
+     - 23.8 us
+     - 16.7 us
+   * - Own power, with the dropout of the ring's load
+     - 0.374 mW
+     - 0.271 mW
+     - 0.543 mW
+
+The 330 pF of decoupling (300 pF behind 1.5 Ohm, and 30 pF on the output) and the filter's
+11.5 MOhm and 2 pF are ideal passives. As a MOS capacitor of 15 fF/um² the decoupling takes
+about 22,000 um², far more than the rest of the IP. The filter capacitor takes about
+130 um², and the resistor about 230 um² on a high-resistance layer of 1 kOhm a square,
+which the kit does not have (``doc/regulator.rst``).
 
 Open items
 ----------

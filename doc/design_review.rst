@@ -294,8 +294,7 @@ The release that met every row was read again, with the model's scenario command
 on cases the project had not written. R1 to R8 concern the logic and the model, Q2 and
 Q3 the plan revised for them. R10 to R16 and Q4 concern the transistor evidence and
 follow in a table of their own. R9 (junction capacitance) and R17 (the ring's supply)
-are taken up with the regulator, and stand in ``signoff/pending`` where a row waits for
-them.
+are taken up with the regulator in the last tables.
 
 .. list-table::
    :header-rows: 1
@@ -503,3 +502,121 @@ detection-path seeds that the project had not used run through its own detector 
      - Bit 15 of MANUAL presets the lock qualifier, so the loss-of-lock rules judge every
        cycle of the run. The entry rule stays with the logic bench.
      - Logic case ``manual_lock_preset_cleared_by_slip``; the lock run at every corner.
+
+Supply and junctions
+--------------------
+
+R9 and R17 came from measurements of the first release that the release's benches could
+not make. Their fixes were planned together, because both move the ring, and the plan's
+regulator was then read once more (S1 to S5). Where the fix is only partly built, the part
+that is missing stands in ``signoff/pending`` under the key named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - ASAP7's cards leave the junction section empty and every device's junction area
+       and perimeter default to 0, so no node carries junction capacitance. A 10-fin
+       drain with 1e-14 m² and 1 µm draws five times the charging current of one with
+       none.
+     - major
+     - One fin's share of junction area and perimeter, from the fin and gate pitches of
+       the kit's design rules, stated once in ``circuits/junction.sp``. BSIM-CMG reads
+       the geometry as device totals (a deck with 1 and 10 fins at equal geometry added
+       the same 0.457 fF), so each device carries its fin count times the share. The
+       regulator has it. The other blocks take it with the ring's resize
+       (``junctions``).
+     - ``doc/regulator.rst``; every bench once the blocks carry it.
+   * - R17
+     - Free-running at 3.2 GHz the ring moves 0.36% per mV of its own supply at tt,
+       more than the injection's whole hold range, and a 5 mV tone gives 146 ps peak to
+       peak of output time-interval error at 40 MHz.
+     - critical
+     - The regulator ``ldo`` for the ring, its tap buffers, injgen and the bbpd's
+       replicas. It is built and benched against the ring's fitted load; the ring is not
+       on it yet (``supply-domain``, ``ring-resize``).
+     - ``regulator_phase_margin`` (supply bench) at every corner; ``supply_jitter`` and
+       ``supply_step_slips`` once the tone and step runs are built (``supply-bench``).
+   * - S1
+     - A 10 µs reference filter at power-up leaves vdd_ring at 5 to 9% of its value when
+       the search ends, so cal_fail rises and the ring drifts for about 20 µs.
+     - critical
+     - ``ref_fast`` bypasses the filter resistor from reset through 64 reference cycles,
+       and the search starts only after it opens; a later disable does not close it
+       again. The model's cold start is timed from reset release and includes it. The
+       filter settles within 0.006 mV of its value in those 160 ns at every corner, and
+       the regulator at its 3 mA rating reaches 1% of its output 41 to 80 ns after a 10 ns
+       ramp of vdd (supply bench). A start-up device turns the amplifier's tail on, since
+       its bias runs from the output.
+     - Logic case ``cold_start_reference_precharge`` and its unit cases (each seen to fail
+       with the bypass opened after 8 cycles and with the search not waiting);
+       ``cold_start`` at every corner; supply bench's precharge error.
+   * - S2
+     - A regulator that just meets 1 ps/mV at 2 MHz leaves the ring outside the hold range
+       after a 20 mV step; one amplifier needs a DC gain of 7 to 73 depending on where
+       the pass gate is referred and on the pass device's region.
+     - critical
+     - The fins were measured first (``make fin-op``). With the pass gate referred to vdd,
+       the pass device at about 0.5 µA a fin at a 3 mA rating (gm/gds near 5 at ss_hot)
+       and the amplifier's bias taken from its output, one stage gives 29.6 to 35.8 dB at
+       DC at 3 mA and 41.6 dB or more with the present ring's load, over the step's 27.2
+       to 31.4 dB. The rating leaves room for the ring once it is resized for 0.570 V.
+     - ``doc/regulator.rst``; ``supply_step_slips`` once the step run is built.
+   * - S3
+     - At 0.857 vdd the ring needs 1.35 times its top speed, and a 10 µs filter drifts
+       faster than the integral path at ff_cold.
+     - major
+     - Filter of 23 µs (16.7 µs at ff_cold, the supply bench's figure). The ring's resize
+       for 0.570 V is not done (``ring-resize``); the slow part of a step in the model
+       comes with the supply bench.
+     - Osc bench at every corner after the resize; supply bench.
+   * - S4
+     - refbuf, injgen and outbuf on the raw supply add 0.14 to 0.32 ps/mV; a pulse from
+       ring-stage copies on vdd runs faster than the regulated ring; receivers on vdd see
+       a clock swinging to vdd_ring.
+     - major
+     - injgen and the bbpd's replicas move to vdd_ring with the ring (``supply-domain``).
+     - Supply bench; divider and detector benches at the crossings, once moved.
+   * - S5
+     - The supply bench as first planned needs about 73 CPU minutes a corner; ``.ac`` of
+       the ring reads its latched state; a raw peak counts the reference pattern.
+     - major
+     - The ring is replaced by its average current, incremental conductance and switched
+       capacitance measured at vdd_ring ± 10 mV, so the ``.ac`` part with its power-up run
+       takes 1.2 to 2.3 CPU minutes a corner (CI run at commit fd2f672). The tone and step runs are not built.
+     - The supply bench's CPU minutes in CI.
+   * - R18
+     - The detection path's worst of 8 seeds is a 1 to 1.5 sigma figure, and the nominal
+       path sits +2.3 ps off centre at ss_hot, N = 6.
+     - major
+     - The detector bench prints the seeds' mean and sigma at the worst N. Centring the
+       nominal path within 0.5 ps waits for the replicas' move to vdd_ring
+       (``detector-centring``).
+     - ``detector_misalignment`` at every corner.
+   * - R19
+     - The jitter-transfer bandwidth at ss_hot, N = 6 is not resolved to 0.5 MHz, and a
+       weaker injection needs a finer step than one fine unit.
+     - major
+     - The vernier under the sigma-delta, not built yet.
+     - ``jitter_transfer_bandwidth`` at every corner and N.
+   * - R20
+     - The sigma-delta's dither leaves 5.1 to 9.2 ps peak to peak of time-interval error
+       and sidebands at -36.5 to -39.5 dBc.
+     - major
+     - The vernier, not built yet. The model bench prints the peak-to-peak error beside
+       the largest sideband.
+     - Model bench's sidebands.
+   * - R21
+     - CI takes 36 to 48 minutes before the regulator, supply and quadrature benches are
+       added.
+     - minor
+     - Each new bench prints its CPU minutes; the supply bench adds 1.2 to 2.3 CPU
+       minutes a corner. CI took 42.5 minutes at commit fd2f672 and stays over 30
+       minutes (``ci-time``).
+     - The CI run's time in ``README.md``.

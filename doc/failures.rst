@@ -913,3 +913,43 @@ Injection tables and the large-signal model
   periods of the N = 6 ring at ss_hot before it, where four are needed for its
   period, so the first corner file with every N stopped there. The probe now comes
   8/N times later at N = 6 and 7.
+
+Regulator
+---------
+
+Runs are the regulator's ``.ac`` deck (``bench/supply_ac.sp``) by hand at tt, ss_hot and
+ff_cold with a stand-in load of 1.5 mA, 8 mS and 2 pF, and then the supply bench with
+the ring's fitted load (schematic).
+
+- **Input pair out of headroom.** The first amplifier had an nmos_lvt input pair and a
+  40-fin pmos_lvt mirror at 5 uA a fin. With the inputs at 0.6 V the mirror's Vsg of
+  about 0.4 V left the pair's drains 20 to 40 mV above its sources, so the pair sat in
+  triode, the loop gain read 0.016 at tt and the output rose to 0.68 V. The headroom is
+  the dropout plus the pair's Vgs less the load's Vsg, so the pair is now nmos_rvt
+  (higher Vgs) and the load 100 fins of pmos_slvt at 2 uA a fin (Vsg near 0.26 V at
+  ss_hot), which leaves the pair about 0.2 V.
+- **Phase margin at 200 pF.** With 200 pF of decoupling the loop crossed at 335 MHz
+  at tt and 501 MHz at ff_cold, too close to the pole of the pass gate, and read 38.9
+  and 33.0 degrees. At 500 pF with 4000 pass fins the supply bench read 48.4 degrees
+  at ff_cold, only 3.4 over the row. The pass device now has 3000 fins, which raises
+  the gate's pole and gives up about 2 dB of DC rejection that the aims leave spare.
+
+The rated load of 3.0 mA was then added to the supply bench, and the next runs are the
+``.ac`` deck by hand at the three corners with the fitted and the rated load, the
+power-up deck (``bench/supply_startup.sp``) by hand, and then the supply bench
+(schematic).
+
+- **Rated load on 3000 pass fins.** At 3.0 mA the pass device ran at 1 µA a fin, where
+  gm/gds is 2.7 at ss_hot, and the DC rejection read 24.8, 19.5 and 28.7 dB at tt,
+  ss_hot and ff_cold. Feeding the tail bias from vdd_ring raised that only to 25.4, 20.2
+  and 29.3 dB, because the pass device's conductance sets it. The pass device now has
+  6000 fins, 0.5 µA a fin at the rating.
+- **Gate pole with 6000 fins.** With 500 pF directly on the output, 6000 fins read 38.9
+  degrees at ff_cold with the fitted load and 33.9 with the rated load, and 8000 fins
+  read 28.7 with the rated load. The doubled gate capacitance put the gate's pole near the crossover. A 1.5 Ω
+  resistor in series with the decoupling now places a zero at 350 MHz, which also let
+  the decoupling shrink to 300 pF, with 30 pF left directly on the output.
+- **Lock-up at power-up.** With the bias resistor fed from vdd_ring and no start-up
+  device, the power-up run at ss_hot left vdd_ring at 1.6 mV after 400 ns. With no tail
+  current the mirror holds the pass gate at vdd. ``Nstart``, one pmos fin from vdd to the
+  bias node with its gate on vdd_ring, now feeds the tail until vdd_ring comes up.

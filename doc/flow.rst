@@ -74,6 +74,9 @@ has half a period less its budget.
    * - ``band``, ``fine``, ``n_sel``, ``div_rst``, ``cnt_en``
      - output, 0 to 500 ps
      - settled well ahead of the next detector decision
+   * - ``ref_fast``
+     - output, 0 to 500 ps
+     - static once the regulator's reference has been precharged, 64 cycles after reset
    * - ``lock``, ``lol``, ``cal_fail``, ``bus_rdata``
      - output, 0 to 500 ps
      - sampled by the host on the rising edge

@@ -61,6 +61,10 @@ Ports
    * - ``inj_en``, ``n_sel[1:0]``, ``div_rst``, ``cnt_en``
      - out
      - injection enable, N - 6, divider restart, count enable
+   * - ``ref_fast``
+     - out
+     - bypass of the ring regulator's reference filter, closed while high; high from
+       ``rst_n`` low through the precharge after power-up
    * - ``lock``, ``lol``, ``cal_fail``
      - out
      - flags, as in STATUS
@@ -193,8 +197,9 @@ Sequence
      - Cycles
    * - RESET
      - 0
-     - band 32, fine code 32, ``div_rst`` high, injection off
-     - 8
+     - band 32, fine code 32, ``div_rst`` high, injection off; after power-up held
+       until the reference precharge has ended
+     - 8 from the enable; after power-up at least 65 from the release
    * - SEARCH
      - 1
      - six binary steps with the fine code at 32, each a window of 32 cycles with
@@ -250,6 +255,61 @@ once there.
 The sigma-delta runs whenever the loop runs, not only in inject. With whole codes
 in track the integral's fraction would not reach the ring, and the integral would
 settle up to one unit from the balance that inject needs.
+
+Reference precharge
+-------------------
+
+The ring's regulator takes its reference from 0.857 vdd through an RC filter of
+about 23 us. At power-up that filter would hold the ring's supply low for tens of
+microseconds, and a band search run then would find no band. The regulator
+therefore has a switch across the filter resistor, closed while ``ref_fast`` is
+high, which charges the filter capacitor in under 20 ns. The logic closes it for
+64 reference cycles after power-up, and the band search starts only once it is
+open again.
+
+``ref_fast`` is a register of the sequencer, set with every other register by
+``rst_n`` and held high by the synchronised reset. After the release a counter of
+its own runs on the falling edges, so the precharge starts from the release
+whether or not the logic has been enabled yet. The sequencer leaves RESET for
+SEARCH at the first edge at which RESET has lasted its 8 enabled cycles and
+``ref_fast`` is already low.
+
+.. list-table:: Cold start, in falling edges of ``ref_clk`` from the release of the synchronised reset (the second edge after ``rst_n`` rises)
+   :header-rows: 1
+
+   * - Event
+     - Edge
+   * - ``ref_fast`` falls
+     - 64
+   * - SEARCH entered, with the enable write taken at edge 57 or earlier
+     - 65
+   * - ``cnt_en`` rises for the first search window
+     - 68
+
+An enable taken after edge 57 gives RESET its usual 8 cycles from the enable.
+A valid write of N during the precharge sets N and clears lol, cal_fail and the
+failure history as usual, but leaves the sequencer in RESET until the precharge
+has ended. Manual mode does not wait for the precharge: the held state is entered
+one edge after the write, as before, and ``ref_fast`` still falls at edge 64.
+
+Only ``rst_n`` closes the bypass again. A later return to RESET, by disabling the
+logic or through ``pavett_calibrate``, leaves ``ref_fast`` low, because the filter
+is already charged and closing the bypass would couple supply noise straight onto
+the ring's reference for 160 ns, which is what the filter is there to stop.
+
+Cold start is timed from the supply's arrival, which is taken as the rise of
+``rst_n``, so the precharge and the two synchroniser edges are inside the figure. The
+model bench's 16 cold-start cases (N = 6 to 9, nominal ring and worst search residue
+with three seeds), run on the corner files in ``tests/cases``, lock within 579
+cycles (1.45 us) at tt and ff_cold and 615 cycles (1.54 us) at ss_hot (model, RTL in
+Icarus). Before the precharge, timed from the enable write, the same cases gave
+1.30 us at tt and ff_cold and 1.39 us at ss_hot.
+
+The transistor lock run enters its held manual state at the same edge as before
+the precharge was added. ``ref_fast`` falls about 60 reference cycles into that run,
+after its last cycle (56 at most), so the bypass would be closed for the whole run.
+The wrapper leaves ``ref_fast`` unconnected, because the ring in that deck is not
+yet on the regulator.
 
 Lock and failures
 -----------------
@@ -535,9 +595,11 @@ and ``count_window`` drops the window in progress. The search's start is a
 combinational output of the sequencer, not a register, so no edge lies between the
 state change and the restart. This holds in every state: in SEARCH, at the edge
 where the search would have ended (the write takes priority over the search's
-result), in ACQUIRE, TRACK, INJECT and FAIL. The first window of the new search
-starts from a count read three edges after the restart, with ``cnt_en`` low in
-between, so no window holds ring cycles of two bands or two values of N.
+result), in ACQUIRE, TRACK, INJECT and FAIL. The one exception is RESET during the
+reference precharge, where the search waits for the precharge to end. The first
+window of the new search starts from a count read three edges after the restart,
+with ``cnt_en`` low in between, so no window holds ring cycles of two bands or two
+values of N.
 
 Before this, the window kept running through a write made during a search, and the
 first step of the new search read a count that mixed two bands. At tt a write of
@@ -612,7 +674,8 @@ edge after ``rst_n`` rises, and the first bus write that is taken is the one sam
 at the third. A write at the first or second edge is lost. A host or testbench must
 therefore give the logic two falling clock edges after the release before its first
 write (the cocotb harness waits two cycles, the lock deck's wrapper gives two idle
-write clocks).
+write clocks). ``ref_fast`` rises at once with ``rst_n`` low, and its precharge of
+64 cycles counts from the release.
 
 Bring-up wait
 -------------

@@ -27,11 +27,12 @@ The datasheet is `doc/datasheet.rst`, and `make datasheet` writes its figure tab
 | retime | TSPC flop clocked by the injected phase | 12 |
 | bbpd | symmetric StrongARM race latch, cleared while both inputs are low, with a NAND holding latch, and replicas of the injgen gate, tap buffer and retime flop on its reference input | 58 |
 | outbuf | inverter chain into 20 fF | 6 |
+| ldo | regulator for the ring's supply, 0.857 vdd: pmos pass device with its gate referred to vdd, one-stage error amplifier biased from its own output with a start-up device, 330 pF decoupling with a series zero, rated 3 mA, reference through a 23 us filter with the `ref_fast` bypass (`doc/regulator.rst`); benched on its own, the ring is not on it yet | 11 |
 | ctrl_top | sequencer, band search, lock detector, loop filter with a sigma-delta on one fine unit, register block (`doc/logic.rst`) | logic |
 
 ## Results
 
-The figures below come from the run of `.ci/run` on a clean clone at commit bedfb59, which reproduced every figure of the run at commit 02c64e5 on the same circuits (`signoff run signoff/pavett.toml`, every bench at tt, ss_hot and ff_cold, the jitter bench at ss_hot, the logic and flow benches once). The rows of the ring's supply and of the quadrature output are not built yet and stand in `signoff/pending`. Transistor figures come from the schematic, and the model rows from the z-domain model closed around the logic with its parameters measured on the schematic at the same corner. Random jitter is an estimate from the ring's impulse sensitivity function and .noise through the model. The specification's rows are judged by signoff. The other lines are printed by the same runs for the design review.
+The figures below come from the run of `.ci/run` on a clean clone at commit fd2f672 (`signoff run signoff/pavett.toml`, every bench at tt, ss_hot and ff_cold, the jitter bench at ss_hot, the logic and flow benches once). Every transistor figure of the loop is the same as in the runs at commits bedfb59 and a434a95, because no block of the loop changed. The logic's reference precharge moved the model rows and the logic's layout. The regulator's phase margin is judged on its own bench. The supply's tone and step rows and the quadrature output are not built yet and stand in `signoff/pending`. Transistor figures come from the schematic, and the model rows from the z-domain model closed around the logic with its parameters measured on the schematic at the same corner. Random jitter is an estimate from the ring's impulse sensitivity function and .noise through the model. The specification's rows are judged by signoff. The other lines are printed by the same runs for the design review.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
@@ -51,16 +52,16 @@ The figures below come from the run of `.ci/run` on a clean clone at commit bedf
 | Whole response against the model, larger of approach and step (model_agreement) | at most 20% | 4.4% (1.6%, 4.4%) | 6.3% (1.8%, 6.3%) | 6.0% (2.1%, 6.0%) | lock, model against schematic |
 | early takes both values, last 8 cycles (lock_balance, own row) | 1 | 1 | 1 | 1 | lock, schematic |
 | Injection pulse width, epsilon |  | 36.3 ps, +2.04 ps | 50.4 ps, +2.62 ps | 27.2 ps, +1.91 ps | lock, schematic |
-| Cold-start lock, worst of N = 6 to 9, nominal ring and worst search residue with 3 seeds (cold_start) | at most 4 us | 1.30 us | 1.39 us | 1.30 us | model |
+| Cold-start lock from reset release, the 64-cycle reference precharge included, worst of N = 6 to 9, nominal ring and worst search residue with 3 seeds (cold_start) | at most 4 us | 1.45 us | 1.54 us | 1.45 us | model |
 | Relock after a write of N, worst, as above (relock) | at most 2 us | 1.28 us | 1.37 us | 1.28 us | model |
-| Acquire settling, worst of 32 cases, against the 180-cycle slot; failed case checks (model_cases, own row) | 0 checks | 56 cycles; 0 | 35 cycles; 0 | 76 cycles; 0 | model |
+| Acquire settling, worst of 32 cases, against the 180-cycle slot; failed case checks (model_cases, own row) | 0 checks | 51 cycles; 0 | 35 cycles; 0 | 84 cycles; 0 | model |
 | Hold range of the injection from N x 400 MHz, smallest of N = 6 to 9 and both directions |  | 0.189% | 0.228% | 0.123% | model bench, schematic |
 | Drift of the committed corner file from this run, share of its tolerance (corner_files, own row) | at most 1 | 0 | 0 | 0 | model bench, schematic against the committed file |
-| Tracking bandwidth, low gear, both paths, largest over 2 and 5 ps and N (tracking_bandwidth) | at most 4 MHz | 1.16 MHz (N = 8, 2 ps) | 1.19 MHz (N = 9, 2 ps) | 1.01 MHz (N = 9, 2 ps) | model |
-| Jitter-transfer bandwidth at N = 6, 7, 8, 9 (jitter_transfer_bandwidth, worst) | at most 40 MHz | 29.0, 30.5, 31.3, 30.8 MHz | 36.5, 32.7, 32.2, 29.2 MHz | 20.0, 22.7, 24.7, 27.0 MHz | model, measured tables with the worst detection seed |
+| Tracking bandwidth, low gear, both paths, largest over 2 and 5 ps and N (tracking_bandwidth) | at most 4 MHz | 1.15 MHz (N = 8, 2 ps) | 1.19 MHz (N = 9, 2 ps) | 1.01 MHz (N = 9, 2 ps) | model |
+| Jitter-transfer bandwidth at N = 6, 7, 8, 9 (jitter_transfer_bandwidth, worst) | at most 40 MHz | 28.9, 30.5, 31.3, 30.5 MHz | 35.2, 32.7, 31.9, 30.5 MHz | 20.0, 22.7, 25.2, 27.1 MHz | model, measured tables with the worst detection seed |
 | beta at N = 6, 7, 8, 9 | about 0.4 at most | 0.321, 0.350, 0.358, 0.355 | 0.392, 0.390, 0.368, 0.339 | 0.231, 0.257, 0.284, 0.300 | model bench, schematic |
 | Detector offset against the unmoved crossing at N = 6, 7, 8, 9 |  | -2.94, -2.60, -2.32, -2.04 ps | -3.66, -3.09, -2.71, -2.61 ps | -1.43, -1.70, -1.81, -1.86 ps | model bench, schematic |
-| Largest sideband at any offset of a 4096-cycle locked record, N = 6 to 9, and the dither's peak-to-peak time-interval error |  | -38.1 dBc at 94 MHz (N = 9), 5.4 ps | -36.5 dBc at 88 MHz (N = 8), 9.2 ps | -39.5 dBc at 17 MHz (N = 9), 5.1 ps | model |
+| Largest sideband at any offset of a 4096-cycle locked record, N = 6 to 9, and the dither's peak-to-peak time-interval error |  | -39.9 dBc at 100 MHz (N = 9), 5.1 ps | -38.1 dBc at 76 MHz (N = 7), 7.6 ps | -45.5 dBc at 84 MHz (N = 8), 5.5 ps | model |
 | Random jitter, 100 kHz to 200 MHz at 3.2 GHz (random_jitter, stretch) | at most 4 ps (stretch 3 ps) |  | 0.47 ps |  | jitter, estimate from ISF and .noise through the model |
 | Injection bandwidth of the noise model at the jitter bench's beta, N = 8 (noise_model_bandwidth, own row) | at most 40 MHz |  | 29.5 MHz |  | jitter, model from the schematic's beta |
 | Free-running ring at 1 MHz, locked output at 10 MHz |  |  | -90.0, -120.2 dBc/Hz |  | jitter, estimate |
@@ -69,13 +70,17 @@ The figures below come from the run of `.ci/run` on a clean clone at commit bedf
 | Latch hysteresis, pulse share at N = 9 (detector_hysteresis, pulse_share, own rows) | 0.25 ps, 0.35 | -0.0004 ps, 0.130 | 0.0051 ps, 0.180 | -0.0001 ps, 0.098 | detector, schematic |
 | Divider count and ratio errors over the ring's range (divider_count, divider_ratio, own rows) | 0 | 0, 0 | 0, 0 | 0, 0 | divider, schematic |
 | Start from the latched state, worst of bands 0, 32, 63 (ring_start, own row) | at most 5 ns | 1.61 ns | 2.92 ns | 0.88 ns | startup, schematic |
-| Logic bench: failed checks, cases, no-band flag, unknowns after reset | 0, at least 8, 1, 0 | 0, 33, 1, 0 | | | logic, model |
-| Worst setup and hold slack of the routed logic, slow and fast Liberty, 5% derate (setup_slack, hold_slack) | at least 0 | +0.036 ns (slow), +0.017 ns (fast) | | | flow, extracted layout of the logic |
+| Regulator's phase margin with the ring's fitted load, unity-gain frequency (regulator_phase_margin) | at least 45 deg | 68.5 deg, 200 MHz | 87.7 deg, 59 MHz | 63.6 deg, 399 MHz | supply, schematic |
+| Regulator's rejection from vdd at DC (reference held), 2, 10, 40 and 100 MHz, ring's fitted load |  | 50.3, 46.2, 47.7, 43.4, 36.7 dB | 66.7, 52.3, 54.5, 41.8, 37.8 dB | 41.6, 39.7, 40.4, 39.8, 37.3 dB | supply, schematic |
+| The same at the 3 mA rating: phase margin; rejection at DC, 2, 10, 40, 100 MHz |  | 68.1 deg; 33.7, 33.2, 33.3, 32.9, 31.3 dB | 75.8 deg; 29.6, 29.3, 29.3, 28.9, 27.2 dB | 64.7 deg; 35.8, 35.0, 35.2, 35.0, 33.9 dB | supply, schematic |
+| Regulator's output, dropout, own power; ring load (current, band it ran at); power-up to 1% | | 0.600 V, 100 mV, 0.374 mW; 0.95 mA at band 6, 3.22 GHz; 59 ns | 0.574 V, 91 mV, 0.271 mW; 0.59 mA at band 0, 2.78 GHz; 80 ns | 0.629 V, 106 mV, 0.543 mW; 1.55 mA at band 21, 3.17 GHz; 41 ns | supply, schematic |
+| Logic bench: failed checks, cases, no-band flag, unknowns after reset | 0, at least 8, 1, 0 | 0, 34, 1, 0 | | | logic, model |
+| Worst setup and hold slack of the routed logic, slow and fast Liberty, 5% derate (setup_slack, hold_slack) | at least 0 | +0.039 ns (slow), +0.019 ns (fast) | | | flow, extracted layout of the logic |
 | Violations left after routing (route_violations) | 0 | 0 | | | flow, extracted layout of the logic |
-| Logic power at 400 MHz, inject-state activity, typical (power_logic) | at most 6 mW | 0.401 mW | | | flow, extracted layout of the logic |
-| Logic area (logic_area, reported only) | | 417 um2 | | | flow |
-| Total power, analog at tt and logic (total_power_mw goal; stretch 4 mW) | at most 6 mW | 1.598 mW (2.40 mW under the stretch) | | | lock and flow |
-| Logic bench and reset test on the routed netlist: failed checks, unknowns, cases (gate_level_bench, gate_level_reset, gate_level_cases, own rows) | 0, 0, at least 16 | 0, 0, 33 | | | flow, routed netlist in Icarus |
+| Logic power at 400 MHz, inject-state activity, typical (power_logic) | at most 6 mW | 0.413 mW | | | flow, extracted layout of the logic |
+| Logic area (logic_area, reported only) | | 428 um2 | | | flow |
+| Total power, analog at tt and logic (total_power_mw goal; stretch 4 mW) | at most 6 mW | 1.610 mW (2.39 mW under the stretch) | | | lock and flow |
+| Logic bench and reset test on the routed netlist: failed checks, unknowns, cases (gate_level_bench, gate_level_reset, gate_level_cases, own rows) | 0, 0, at least 16 | 0, 0, 34 | | | flow, routed netlist in Icarus |
 
 ### Quick start
 
@@ -84,11 +89,11 @@ On a machine with the tools listed under Running, two commands do the main work.
 | Command | What it does |
 |---|---|
 | `make lock` | the transistor lock run at tt, with the control logic in the loop (about 19 CPU minutes) |
-| `make check` | lints and compiles the RTL, builds the bring-up library, runs the unit tests and the whole `signoff run` (about 45 minutes on 8 cores) |
+| `make check` | lints and compiles the RTL, builds the bring-up library, runs the unit tests and the whole `signoff run` (40 to 70 minutes on 8 cores) |
 
 ### Margins
 
-The jitter-transfer bandwidth is the row with the least margin: 36.5 MHz at ss_hot, N = 6, against 40 MHz, over the 36 MHz that the design keeps as margin. Each N has its own measured injection table and detector offset with the detector bench's worst seed, and the -3 dB point is fitted to 0.5 MHz steps, but at ss_hot, N = 6 the fit's standard error is 1.35 MHz and the grid alone reads 34.6 MHz, so that point is not resolved to 0.5 MHz yet. Three attempts at the margin were run and not kept (`doc/failures.rst`). A pulse built from copies of the ring stage widened beta's spread. An injection device of 32 nm in place of 20 nm read at most 33.1 MHz at every corner and N with beta 0.21 or more, but the lock run at ss_hot then held only 11 cycles, and a 26 nm device missed `lock_balance` there. At ss_hot one fine step moves the ring by 0.216%, and a weaker injection takes back less of each step's push in a cycle, so the margin waits for a finer step under the sigma-delta. The model comparison rests on the crossing's own move by its pulse, which the model carries, and on a preset on the fast side of the balance: from the slow side, 100 ppm of ring frequency moved the model's approach by 12 to 31 ps at tt. In the routed logic the slow corner's setup slack is +13 ps, on the status read path from the state register to `bus_rdata`, and the fast corner's hold slack +21 ps, the flow's own hold margin. The loop filter's hidden integrator bits, the two-band history and the lock-age counter took the logic from 335 to 414 um2 and the setup slack from +38 to +13 ps. The first routed run missed setup by 530 ps from `early` until the loop filter formed its next states ahead (`doc/failures.rst`).
+The jitter-transfer bandwidth is the row with the least margin: 35.2 MHz at ss_hot, N = 6, against 40 MHz, with a fit error of 0.40 MHz (grid 34.9 MHz). The run at commit bedfb59 read 36.5 MHz there with a fit error of 1.35 MHz on the same injection tables and detector offsets. The reference precharge added 56 cycles ahead of every sweep of the model closed around the logic, so the sigma-delta's dither and the sweep's phases start elsewhere, and the difference of 1.3 MHz is the sweep's own scatter, not a design change. The 36 MHz that the design keeps as margin is therefore not yet shown. Each N has its own measured injection table and detector offset with the detector bench's worst seed, and the -3 dB point is fitted to 0.5 MHz steps. Three attempts at the margin were run and not kept (`doc/failures.rst`). A pulse built from copies of the ring stage widened beta's spread. An injection device of 32 nm in place of 20 nm read at most 33.1 MHz at every corner and N with beta 0.21 or more, but the lock run at ss_hot then held only 11 cycles, and a 26 nm device missed `lock_balance` there. At ss_hot one fine step moves the ring by 0.216%, and a weaker injection takes back less of each step's push in a cycle, so the margin waits for a finer step under the sigma-delta. The model comparison rests on the crossing's own move by its pulse, which the model carries, and on a preset on the fast side of the balance: from the slow side, 100 ppm of ring frequency moved the model's approach by 12 to 31 ps at tt. In the routed logic of this run the slow corner's setup slack is +39 ps and the fast corner's hold slack +19 ps. The reference precharge's counter took the logic from 417 to 428 um2. The loop filter's hidden integrator bits, the two-band history and the lock-age counter had taken it from 335 to 414 um2. The first routed run missed setup by 530 ps from `early` until the loop filter formed its next states ahead (`doc/failures.rst`).
 
 The detection path misaligns most at N = 6 at tt and ss_hot and at N = 9 at ff_cold, so the detector bench runs each of its 8 seeds at N = 6 to 9. Each seed's latch balance is searched once, with the latch clocked at 3.2 GHz, and used at every ratio, because the latch sees only the div_clk and replica edges, whose shape does not depend on N. The ring fit and the nominal preruns are shared by the seeds, and only the path run is repeated for each seed and ratio. The seeds run four at a time, and the nominal latch search runs beside the nominal path. Seed 1 is the worst at every corner. At ss_hot, N = 6 the 8 seeds give a mean of +2.14 ps and a sigma of 1.58 ps, so the margin to 6 ps is thin there (`doc/failures.rst`). Worst seed at each N (schematic, `signoff sim signoff/pavett.toml detector --corner tt,ss_hot,ff_cold` at commit 36b0e25, 4.6, 4.1 and 4.7 CPU minutes):
 
@@ -137,26 +142,27 @@ The lock run carries the detector bench's worst detection-path seed at each corn
 
 `make dnl-seeds` ran 30 mismatch seeds at tt (schematic, commit e6fd820, ring unchanged since): the worst DNL is 0.131 LSB (seed 13, step 59 to 60), with no reversal, in 112 CPU minutes. `make divider-long` ran a continuous count of three 80 ns windows at ss_hot and ff_cold on the divider with static upper stages: 0 of 6 reads wrong at each, where the all-dynamic chain read 4 of 6 wrong at ss_hot.
 
-Analog power at tt by block (lock run at commit 88f69d9): ring with tap buffers 1.133 mW, outbuf 0.041 mW, divider 0.012 mW, bbpd 0.007 mW, injgen 0.002 mW, retime 0.002 mW, refbuf 0.001 mW. The routed logic adds 0.407 mW at 400 MHz with the switching activity of 200 inject-state cycles of the gate-level run (`doc/flow.rst`), so the total is 1.604 mW against 6 mW, and 4 mW for the stretch.
+Analog power at tt by block (lock run at commit 88f69d9): ring with tap buffers 1.133 mW, outbuf 0.041 mW, divider 0.012 mW, bbpd 0.007 mW, injgen 0.002 mW, retime 0.002 mW, refbuf 0.001 mW. The routed logic adds 0.407 mW at 400 MHz with the switching activity of 200 inject-state cycles of the gate-level run (`doc/flow.rst`), so the total is 1.604 mW against 6 mW, and 4 mW for the stretch. The regulator's 0.374 mW at tt (supply bench: its own current from 0.7 V and the dropout of the ring's fitted load) is not in `power_analog` yet, because the ring does not run from it.
 
-The table gives each bench's CPU minutes a corner in the clean-clone CI run at commit bedfb59, where eight benches ran side by side on 8 cores. The model bench runs two ngspice runs at a time, and the lock bench its first pre-run beside its injection runs. Every bench took more CPU time there than in the run at commit 02c64e5 (osc and dnl, which did not change, 10 to 35% more), because every simulation slows when the machine is full.
+The table gives each bench's CPU minutes a corner in the clean-clone CI run at commit fd2f672, where the benches ran side by side on 8 cores. The model bench runs two ngspice runs at a time, and the lock bench its first pre-run beside its injection runs. Every simulation slows when the machine is full: in the run at commit a434a95, with two more ngspice runs of a ring sizing study beside the benches at the lowest priority, the same benches took 380 CPU minutes against 290 here.
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| lock | 25.2 | 25.8 | 25.3 |
-| model | 28.7 | 34.9 | 28.7 |
-| osc | 7.1 | 11.0 | 6.8 |
-| dnl | 9.6 | 9.9 | 10.4 |
-| detector | 5.7 | 5.4 | 6.2 |
-| divider | 3.5 | 3.5 | 4.7 |
-| startup | 0.5 | 0.5 | 0.6 |
-| jitter | | 3.8 | |
-| logic | 1.0 | | |
-| flow | 23.6 | | |
+| lock | 21.2 | 22.0 | 22.7 |
+| model | 24.4 | 31.8 | 25.5 |
+| osc | 5.7 | 9.6 | 5.7 |
+| dnl | 8.5 | 8.2 | 8.7 |
+| detector | 5.3 | 4.8 | 5.4 |
+| divider | 3.3 | 3.3 | 5.2 |
+| startup | 0.5 | 0.6 | 0.7 |
+| supply | 1.9 | 1.2 | 2.3 |
+| jitter | | 3.2 | |
+| logic | 0.9 | | |
+| flow | 21.6 | | |
 
 The benches take about 200 to 230 CPU minutes at a full machine's rate, so on 8 cores the bench stage cannot end much under 25 to 29 minutes, and the fault stage, which signoff starts only when every bench has ended, is set by the layout fault's flow. The whole run is over the specification's aim of 30 minutes (below). Two cuts were run and not kept. The osc bench with each later run of 16 bands at 80 time steps a cycle of the band before it (up to 13.7 ps at ss_hot) took 5.4, 6.2 and 5.4 CPU-minutes at tt, ss_hot and ff_cold and moved no tuning point by more than 3.3e-4 of its frequency, but the larger steps made every later run abort near its start and rerun at half the step, the slowest run twice at each corner, one abort short of a failed bench. The dnl bench with two measured periods a code in place of three took 5.9 CPU-minutes at ss_hot against 7.7, but moved one step's DNL by 0.051 LSB, more than the 0.029 LSB that the bench states for its own accuracy. The divider bench's run is its reset, count windows and two-cycle holds, which the rows read, so it has nothing to cut.
 
-The clean-clone run of `.ci/run` at commit bedfb59 took 48 minutes on 8 cores and ended SIGNOFF OPEN: about 1 minute to install and run the 871 unit tests, 38 minutes for the benches, then 9.5 minutes for the faults, set by the layout fault's flow. 40 of 46 rows were met, the six rows of the ring's supply and of the quadrature output are open in `signoff/pending` because those parts are not built, the total-power goal was met (1.598 mW), and 6 of 6 faults were caught. The bench stage ends with the lock bench at ff_cold, which signoff starts only when one of the osc and dnl runs ahead of it in the limits' order has ended (8 minutes in), and which then took 31 minutes. The run at commit 02c64e5 took 42 minutes (29 for the benches, 12 for the faults) on the same benches with the detector's seeds, the gate-level cases and the flow one at a time. The detector, gate-level and flow benches now run side by side only on the cores that the machine's load leaves free, which shortened the fault stage; a run at commit 060deb9 that ran them four at a time beside the other benches slowed every simulation and passed the model bench's time-out (`doc/failures.rst`). The whole run is over the specification's aim of 30 minutes, because the benches' own work, about 230 CPU minutes at a full machine's rate, holds the bench stage near 30 minutes by itself.
+The clean-clone run of `.ci/run` at commit fd2f672 took 42.5 minutes on 8 cores and ended SIGNOFF OPEN: about 1 minute to install and run the 918 unit tests, 33 minutes for the benches, then 8 minutes for the faults, set by the layout fault's flow. 41 of 46 rows were met, the five rows of the supply's tones and step and of the quadrature output are open in `signoff/pending` because those parts are not built, the total-power goal was met (1.610 mW), and 6 of 6 faults were caught. The run at commit a434a95 took 69 minutes with two ngspice runs of a ring sizing study beside it, and the run at commit bedfb59 48 minutes (38 for the benches, 9.5 for the faults) without the supply bench. The bench stage ends with the lock bench at ff_cold, which signoff starts only when one of the osc and dnl runs ahead of it in the limits' order has ended (8 minutes in), and which then took 31 minutes. The run at commit 02c64e5 took 42 minutes (29 for the benches, 12 for the faults) on the same benches with the detector's seeds, the gate-level cases and the flow one at a time. The detector, gate-level and flow benches now run side by side only on the cores that the machine's load leaves free, which shortened the fault stage; a run at commit 060deb9 that ran them four at a time beside the other benches slowed every simulation and passed the model bench's time-out (`doc/failures.rst`). The whole run is over the specification's aim of 30 minutes, because the benches' own work, about 230 CPU minutes at a full machine's rate, holds the bench stage near 30 minutes by itself.
 
 ![Tuning curves](doc/tuning_curves.png)
 
@@ -176,16 +182,16 @@ The routed control logic (414 um2 of cells) is drawn by `tools/plot_layout.py` f
 
 The configuration is `signoff/pavett.toml`. It includes `signoff/pavett.limits.toml`, which is an exact copy of the locked limits, and reads the wire load `{cwire}` from the file named by its variable `wireload`: `circuits/wireload.sp` (0.15 fF) by default, `circuits/wireload_doubled.sp` (0.30 fF) for the doubled-wire run. The configuration adds rows of the project's own: `lock_balance` (early takes both values at the end of the lock run), `divider_count` and `divider_ratio` (the divider over the ring's whole range), `ring_start` and `ring_started` (the ring's start from the latched common-mode state), `detector_misalignment`, `detector_seed_table`, `detector_hysteresis` and `pulse_share` (the detection path under mismatch, the lock run's seed against the detector bench's worst, the latch's memory of its last decision and the pulse width at N = 9), and `gate_level_bench`, `gate_level_reset` and `gate_level_cases` (the logic bench and the reset test on the routed netlist).
 
-Six planted faults check that the benches catch a designer's slip. Each is a patch in `tests/faults/` that signoff applies to a copy of the project, and each reruns only its row's bench. The minutes are wall time in the fault stage of the clean-clone CI run at commit bedfb59, where the six ran side by side:
+Six planted faults check that the benches catch a designer's slip. Each is a patch in `tests/faults/` that signoff applies to a copy of the project, and each reruns only its row's bench. The minutes are wall time in the fault stage of the clean-clone CI run at commit fd2f672, where the six ran side by side:
 
 | Fault | Slip | Caught by | Minutes |
 |---|---|---|---|
-| search_comparison_reversed | the band search's count comparison reversed | logic_bench (261 checks) | 0.9 |
-| run_limit_48 | the run limit put back to 48 decisions | logic_bench (37 checks) | 1.3 |
-| window_through_ratio_write | the count window left running through a write of N | logic_bench (12 checks) | 1.3 |
-| injection_device_fins | the ring's injection device drawn with 24 fins in place of 6 | noise_model_bandwidth (jitter bench, 200 MHz against 40 at ss_hot) | 2.8 |
-| replica_delay_length | the bbpd replica's half-pulse inverter drawn at 20 nm in place of 194 nm | detector_misalignment (detector bench, -26.4 ps at ss_hot, every corner outside) | 8.0 |
-| setup_margin_negative | the flow's setup repair margin set to -100 ps, to take the clock's setup uncertainty back out of the repair | setup_slack (flow bench, -0.065 ns) | 9.3 |
+| search_comparison_reversed | the band search's count comparison reversed | logic_bench (265 checks) | 0.7 |
+| run_limit_48 | the run limit put back to 48 decisions | logic_bench (33 checks) | 1.0 |
+| window_through_ratio_write | the count window left running through a write of N | logic_bench (13 checks) | 1.0 |
+| injection_device_fins | the ring's injection device drawn with 24 fins in place of 6 | noise_model_bandwidth (jitter bench, 200 MHz against 40 at ss_hot) | 2.0 |
+| replica_delay_length | the bbpd replica's half-pulse inverter drawn at 20 nm in place of 194 nm | detector_misalignment (detector bench, -26.4 ps at ss_hot, every corner outside) | 6.5 |
+| setup_margin_negative | the flow's setup repair margin set to -100 ps, to take the clock's setup uncertainty back out of the repair | setup_slack (flow bench, -0.052 ns) | 8.2 |
 
 The layout fault replaced `sdc_period_in_ns` (the reference period in the SDC written as 2.5, in ns, where the kit's SDC is in ps), whose flow repaired against a 2.5 ps clock and took 13.9 minutes in the CI run at commit 262b1e0. A slip that stops the flow would end sooner, but the flow bench then prints no figure and signoff counts a crash as no catch, so the layout fault must route the logic and miss `setup_slack` on its value (`doc/flow.rst`). The injection fault reran the model bench at three corners for 31 minutes in that run. It now moves `noise_model_bandwidth`, the injection bandwidth of the jitter bench's noise model at its own measured beta, which the jitter bench makes in about 3 CPU minutes at ss_hot; that row is a model figure from a schematic sweep, held to the jitter-transfer limit so that the random-jitter estimate is made at a bandwidth the product may have. The model bench's `jitter_transfer_bandwidth` would catch the same slip.
 
@@ -204,6 +210,7 @@ Each bench is a Python command that signoff runs at tt, ss_hot and ff_cold throu
 | detector | `python3 -m pavett.detector` | latch offset and hysteresis, then the settled misalignment of the detection path under 8 fixed mismatch seeds at N = 6 to 9 (four seeds at a time), and the worst seed against the committed seed table |
 | jitter | `python3 -m pavett.jitter` | at ss_hot only: the ring at 3.2 GHz, its impulse sensitivity function from 32 charge kicks, .noise at 24 bias points through the cycle, beta at N = 8, and the model's s-ILPLL expression integrated from 100 kHz to 200 MHz (`doc/jitter.rst`) |
 | logic | `python3 -m pavett.logic_bench` | the cocotb logic bench around the model and the reset test (no corners) |
+| supply | `python3 -m pavett.supply` | the ring at the 3.2 GHz codes (band 0 where it can't reach them) at vdd_ring and ±10 mV for its average current, incremental conductance and switched capacitance, then `.ac` of the regulator with the ring replaced by that load and by the same load scaled to the 3 mA rating: the loop gain broken at the amplifier's sense input, and the rejection from vdd with the reference held and through its filter; then a power-up transient with the precharge at the rated load (`doc/regulator.rst`) |
 | flow | `python3 -m pavett.flow` | the logic through the kit's stock OpenROAD flow (synthesis at the slow corner, repair at slow and fast with a 5% derate, 400 MHz), timing and power of the routed design with its extracted parasitics, and the reset test and the logic-bench cases on the routed netlist in Icarus, split over three simulations beside the RTL reference (four OpenROAD threads, no corners, `doc/flow.rst`) |
 
 Mismatch is a threshold offset (BSIM-CMG `delvtrand`) with sigma 30 mV for one fin at 20 nm, scaled by 1/sqrt(nfin × L / 20 nm), drawn per device from a fixed seed.
@@ -223,6 +230,7 @@ Mismatch is a threshold offset (BSIM-CMG `delvtrand`) with sigma 30 mV for one f
 | `make divider-long` | a continuous count of three 80 ns windows at ss_hot |
 | `make plots` | redraws the lock-transient plot from the last `make lock` |
 | `make jitter` | the jitter bench at ss_hot and the phase-noise plot |
+| `make fin-op` | operating points of the regulator's candidate fins at ss_hot, tt and ff_cold (`doc/regulator.rst`) |
 | `make pn-check` | the ISF estimate against a ring transient with injected white noise (`doc/phase_noise_check.rst`) |
 | `make doubled-wire` | `signoff run` with every wire load doubled, then `doc/doubled_wire.rst` from that run and the last `make signoff` |
 | `make crossings` | the osc, startup, divider, detector and model benches at the four crossings of `bench/crossings.toml` (`doc/crossings.rst`) |
@@ -250,7 +258,7 @@ The preset of MANUAL.lock skips only the 64-cycle entry rule, so the product's l
 
 `step_mismatch_pct` (row model_agreement) compares the run with the model at the same corner over the whole response. The model takes its ring from the pre-run's frequency at the preset codes and the search's fine slope, and its injection response (with the crossing's own move by its pulse), pulse delay and detector offset against the unmoved crossing from the benches that the lock command runs at those codes with the same seed. It compares the error that the detector sees, starts from the run's measured start error, replays the fine code that the control top applied after each falling reference edge, takes the same step at the same cycle and is never restarted. `approach_mismatch_pct` is the largest difference over the cycles before the step as a percentage of the start error. `step_response_mismatch_pct` is the largest difference over the 4 cycles before the step and the 16 from it, each response less the mean of its 4, as a percentage of the step. The row takes the larger.
 
-The lock runs at the product's own settings gave the figures below (schematic, the lock bench of the clean-clone CI run at commit bedfb59, which gave the same figures as the run at 02c64e5, each corner with its worst detection-path seed). The model rows come from the model with the run's own figures.
+The lock runs at the product's own settings gave the figures below (schematic, the lock bench of the clean-clone CI run at commit bedfb59, which gave the same figures as the runs at 02c64e5 and a434a95, each corner with its worst detection-path seed). The model rows come from the model with the run's own figures.
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -311,9 +319,9 @@ The control logic is `rtl/ctrl_top.sv` and the modules below it, clocked on the 
 | 6 | CODES | r | [5:0] band, [11:6] fine code |
 | 7 | COUNT | r | [8:0] pair count of the last window (16 N a 32-cycle span, more after a window held open) |
 
-The states are RESET (0), SEARCH (1), ACQUIRE (2), TRACK (3), INJECT (4) and FAIL (5). rst_n is asserted at once and released through two flops on the falling edge of ref_clk. From track on, a run of equal decisions longer than 112 clears lock (1.32 times the longest run that a ring step of 90% of the injection's hold range, taken from the loop's balance, gives at ff_cold, N = 6), and so does a pair count more than one from 16 N. In inject the logic also counts single ring cycles, the divider's first stage included, and holds their running total since lock at zero: an offset that lasts two windows clears lock, and a window is held open through a long run so that no ring edge hides in the gap between windows. Any single ring slip clears lock within 182 cycles. A lock clears the failure history only once it has held 256 cycles. In inject a fine code at 4 or 59 hands the loop back to acquire with lock kept. `doc/logic.rst` gives the rules, the hold range at each corner and N and the analysis behind each number.
+The states are RESET (0), SEARCH (1), ACQUIRE (2), TRACK (3), INJECT (4) and FAIL (5). rst_n is asserted at once and released through two flops on the falling edge of ref_clk. From reset the output `ref_fast` holds the regulator's reference filter bypassed for 64 reference cycles, and the band search starts only after it falls; a later disable leaves it low, because the filter is already charged and the bypass would pass supply noise to the ring's reference. From track on, a run of equal decisions longer than 112 clears lock (1.32 times the longest run that a ring step of 90% of the injection's hold range, taken from the loop's balance, gives at ff_cold, N = 6), and so does a pair count more than one from 16 N. In inject the logic also counts single ring cycles, the divider's first stage included, and holds their running total since lock at zero: an offset that lasts two windows clears lock, and a window is held open through a long run so that no ring edge hides in the gap between windows. Any single ring slip clears lock within 182 cycles. A lock clears the failure history only once it has held 256 cycles. In inject a fine code at 4 or 59 hands the loop back to acquire with lock kept. `doc/logic.rst` gives the rules, the hold range at each corner and N and the analysis behind each number.
 
-The logic bench (`tests/logic/`, `python3 -m pavett.logic_bench`) closes the logic around the model and drives it through the bring-up library. Its 33 cases are cold start from the worst search residue with the ff_cold figures at N = 6 and 9, cold start at N = 9 with the ss_hot figures, relock after a write of N, two writes of N at five gaps from 20 to 200 cycles, a write of N just before the search ends, a write of N in manual mode, slow drifts across three bands with the ff_cold and ss_hot figures and with bands of 17 and 24 fine units, ring steps at 90% of the hold range (kept) and at three times it (cleared and relocked) at each corner, the run lengths that size the run limit, a 300 ppm reference offset held for 50 us, a supply step that makes the ring run away, a single ring slip at tt and at every phase of the window sequence at ss_hot with N = 9, a one-off reference delay of one ring period, a search that finds no band, repeated failure on the same band, failures alternating between two bands, a band step past the end, the whole fine range in band 0 and 63, a bad N through the bring-up library, a held manual inject state, a lock preset through MANUAL that holds in lock and is cleared by one ring slip, and lock held at each corner's figures. Exact-answer unit cases of the RTL run in pytest. The planted logic faults that the bench must catch are `tests/faults/search_comparison_reversed.patch`, `run_limit_48.patch` (the run limit of the first release) and `window_through_ratio_write.patch` (the count window left running through a write of N).
+The logic bench (`tests/logic/`, `python3 -m pavett.logic_bench`) closes the logic around the model and drives it through the bring-up library. Its 34 cases are cold start from the worst search residue with the ff_cold figures at N = 6 and 9, cold start at N = 9 with the ss_hot figures, relock after a write of N, two writes of N at five gaps from 20 to 200 cycles, a write of N just before the search ends, a write of N in manual mode, slow drifts across three bands with the ff_cold and ss_hot figures and with bands of 17 and 24 fine units, ring steps at 90% of the hold range (kept) and at three times it (cleared and relocked) at each corner, the run lengths that size the run limit, a 300 ppm reference offset held for 50 us, a supply step that makes the ring run away, a single ring slip at tt and at every phase of the window sequence at ss_hot with N = 9, a one-off reference delay of one ring period, a search that finds no band, repeated failure on the same band, failures alternating between two bands, a band step past the end, the whole fine range in band 0 and 63, a bad N through the bring-up library, a held manual inject state, a lock preset through MANUAL that holds in lock and is cleared by one ring slip, lock held at each corner's figures, and the reference precharge (`ref_fast` high for 64 cycles from reset and low before the search's first count window). Exact-answer unit cases of the RTL run in pytest. The planted logic faults that the bench must catch are `tests/faults/search_comparison_reversed.patch`, `run_limit_48.patch` (the run limit of the first release) and `window_through_ratio_write.patch` (the count window left running through a write of N).
 
 The flow bench (`python3 -m pavett.flow`, `doc/flow.rst`) runs the logic through the kit's stock OpenROAD flow: synthesis at the slow corner, placement, clock tree and routing with repair at the slow and fast corners and a 5% derate on both, with the reference at 400 MHz and the falling-edge sampling kept. It times the routed design with its extracted parasitics, reports power at the typical corner with the switching activity of the inject state from a gate-level run, and reruns the reset test and the logic-bench cases on the routed netlist. `tests/faults/setup_margin_negative.patch` is the planted layout fault that it must catch.
 
@@ -350,6 +358,7 @@ The bring-up code is C++ behind a C interface (`sw/pavett.h`), built by `make sw
 - `doc/design_review.rst`: the review findings, their fixes and the run or test that covers each.
 - `doc/failures.rst`: design failures met on the way, with cause and fix.
 - `doc/jitter.rst`: the random-jitter estimate from the ISF and .noise through the model.
+- `doc/regulator.rst`: the ring's regulator, its fins, gain budget, figures and area.
 - `doc/phase_noise_check.rst`: the ISF method against a transient with injected noise.
 - `doc/doubled_wire.rst`: every row at single and doubled wire load (generated by `tools/wire_table.py`).
 - `doc/crossings.rst`: the blocks' shortest benches at the crossings of the specification's ranges.
