@@ -14,7 +14,7 @@ STANDINS := refbuf,injgen,divider,retime,bbpd,outbuf
 
 .PHONY: check venv test rtl sw signoff lock lock-behavioural plots pending clean logic scenarios \
         model corner-files circuits-committed osc divider-bench divider-long startup lock-corners dnl-seeds jitter \
-        doubled-wire crossings pn-check datasheet flow layout-plot gate-level fin-op
+        doubled-wire crossings pn-check datasheet flow layout-plot gate-level fin-op receivers
 
 check: rtl sw test signoff
 
@@ -106,6 +106,11 @@ divider-long: $(PACKAGES)
 # operating points of the regulator's candidate fins at ss_hot, tt and ff_cold (schematic models)
 fin-op: $(PACKAGES)
 	$(PYTHON) -m pavett.fin_op --folder build/fin_op
+
+# the divider, retime and outbuf on vdd clocked by a tap on vdd_ring, at ff_cold, a fast-hot-low
+# corner (ff, 125 C, 0.665 V) and tt (schematic), recorded in build/receivers/receivers.json
+receivers: $(PACKAGES)
+	$(PYTHON) -m pavett.receivers --folder build/receivers
 
 # random-jitter estimate at ss_hot (ISF and .noise through the model), and its phase-noise plot
 jitter: $(PACKAGES)

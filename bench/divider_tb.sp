@@ -5,7 +5,9 @@ Divider testbench: ratio, first edge, clk to div_raw, ring-cycle count and power
 .param vdd=0.7
 .param res_scale=1.0
 .param cap_scale=1.0
+.param ring_supply={0.857*vdd} $ the regulator's set point, on which ph0 swings
 .include ../circuits/wireload.sp
+.include ../circuits/junction.sp
 .include ../circuits/divider.sp
 
 * STIMULUS
@@ -24,7 +26,7 @@ Divider testbench: ratio, first edge, clk to div_raw, ring-cycle count and power
 .param toff={tfirst+(enoff+0.75)*tclk}
 
 Vdd vdd 0 {vdd}
-Vclk clk_src 0 pulse(0 {vdd} {tfirst-7.5p} 15p 15p {tclk/2-15p} {tclk})
+Vclk clk_src 0 pulse(0 {ring_supply} {tfirst-7.5p} 15p 15p {tclk/2-15p} {tclk})
 Rclk clk_src clk 200
 Vsel0 sel0_src 0 {vdd*sel0}
 Rsel0 sel0_src n_sel0 1k
@@ -39,10 +41,11 @@ Ren en_src cnt_en 1k
 Xdiv clk n_sel0 n_sel1 div_rst cnt_en div_raw cnt_ring cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 vdd 0 divider
 
 * RETIME INPUT LOAD
-Nnload div_load div_raw 0 0 nmos_rvt l=20n nfin=2
-Npload div_load div_raw vdd vdd pmos_rvt l=20n nfin=2
+Nnload div_load div_raw 0 0 nmos_rvt l=20n nfin=2 asej={2*jct_area_fin} adej={2*jct_area_fin} psej={2*jct_perim_fin} pdej={2*jct_perim_fin}
+Npload div_load div_raw vdd vdd pmos_rvt l=20n nfin=2 asej={2*jct_area_fin} adej={2*jct_area_fin} psej={2*jct_perim_fin} pdej={2*jct_perim_fin}
 
 .option method=trap
+.csparam clk_half={ring_supply/2}
 
 .control
 pre_osdi $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi
@@ -64,7 +67,7 @@ foreach n 6 7 8 9
   tran 1p $&tstop 0 1p uic
   let half = v(vdd)[0] / 2
   meas tran trst when v(div_rst)=$&half fall=1
-  meas tran tck when v(clk)=$&half rise=1
+  meas tran tck when v(clk)=$&clk_half rise=1
   meas tran t1 when v(div_raw)=$&half rise=1 td=$&trst
   meas tran t2 when v(div_raw)=$&half rise=2 td=$&trst
   meas tran t3 when v(div_raw)=$&half rise=3 td=$&trst

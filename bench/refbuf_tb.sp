@@ -10,15 +10,18 @@ set num_threads=1
 .param res_scale=1.0
 .param cap_scale=1.0
 .include ../circuits/wireload.sp
+.include ../circuits/junction.sp
+.include ../circuits/ldo.sp
 
 .include ../circuits/refbuf.sp
 .include ../circuits/injgen.sp
 .include ../circuits/bbpd.sp
 
 * SUPPLIES
-Vhalf half 0 {vdd/2}
 Vdd_refbuf vdd_refbuf 0 {vdd}
 Vdd vdd 0 {vdd}
+Xldo 0 vdd_ring ldo_vref vdd_ring vdd 0 ldo
+Ehalf half 0 vdd_ring 0 0.5
 
 * SOURCE
 Vref ref_src 0 pulse(0 {vdd} 500p 40p 40p 1210p 2500p)
@@ -27,9 +30,9 @@ Rref ref_src ref_in 500
 * BLOCK AND ITS LOADS
 Xrefbuf ref_in ref_clk vdd_refbuf 0 refbuf
 Cw_ref_clk ref_clk 0 {cwire}
-Xinjgen ref_clk vdd inj_pulse vdd 0 injgen
-Nn_ring_inj half inj_pulse half 0 nmos_slvt l=20n nfin=6
-Xbbpd ref_clk 0 early vdd 0 bbpd
+Xinjgen ref_clk vdd inj_pulse vdd_ring 0 injgen
+Nn_ring_inj half inj_pulse half 0 nmos_slvt l=20n nfin=8 asej={8*jct_area_fin} adej={8*jct_area_fin} psej={8*jct_perim_fin} pdej={8*jct_perim_fin}
+Xbbpd ref_clk 0 early vdd_ring vdd 0 bbpd
 
 .option method=trap rshunt=1e9
 .tran 1p 8n

@@ -176,12 +176,12 @@ Rinj low inj_pulse 2000
 Xretime low ph0 div_clk vdd 0 retime
 Xoutbuf ph2 clk_out vdd 0 outbuf
 Cout clk_out 0 2e-14
-Nnck1_divider divider_ckb ph0 0 0 nmos_rvt l=20n nfin=4
-Npck1_divider divider_ckb ph0 vdd vdd pmos_rvt l=20n nfin=4
-Nnck2_divider divider_ck divider_ckb 0 0 nmos_rvt l=20n nfin=6
-Npck2_divider divider_ck divider_ckb vdd vdd pmos_rvt l=20n nfin=6
-Nngc1_divider divider_gck divider_ckb 0 0 nmos_rvt l=20n nfin=1
-Npgc1_divider divider_gm divider_ckb vdd vdd pmos_rvt l=20n nfin=2
+Nnck1_divider divider_ckb ph0 0 0 nmos_rvt l=20n nfin=4 asej={4*jct_area_fin} adej={4*jct_area_fin} psej={4*jct_perim_fin} pdej={4*jct_perim_fin}
+Npck1_divider divider_ckb ph0 vdd vdd pmos_rvt l=20n nfin=4 asej={4*jct_area_fin} adej={4*jct_area_fin} psej={4*jct_perim_fin} pdej={4*jct_perim_fin}
+Nnck2_divider divider_ck divider_ckb 0 0 nmos_rvt l=20n nfin=6 asej={6*jct_area_fin} adej={6*jct_area_fin} psej={6*jct_perim_fin} pdej={6*jct_perim_fin}
+Npck2_divider divider_ck divider_ckb vdd vdd pmos_rvt l=20n nfin=6 asej={6*jct_area_fin} adej={6*jct_area_fin} psej={6*jct_perim_fin} pdej={6*jct_perim_fin}
+Nngc1_divider divider_gck divider_ckb 0 0 nmos_rvt l=20n nfin=1 asej={jct_area_fin} adej={jct_area_fin} psej={jct_perim_fin} pdej={jct_perim_fin}
+Npgc1_divider divider_gm divider_ckb vdd vdd pmos_rvt l=20n nfin=2 asej={2*jct_area_fin} adej={2*jct_area_fin} psej={2*jct_perim_fin} pdej={2*jct_perim_fin}
 Cw_divider_ck divider_ck 0 {cwire}
 Cw_divider_ckb divider_ckb 0 {cwire}
 Cw_divider_gck divider_gck 0 {cwire}

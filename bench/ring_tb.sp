@@ -5,14 +5,20 @@ ring oscillator testbench
 .temp 25
 .param vdd=0.7 res_scale=1.0 cap_scale=1.0
 .include ../circuits/wireload.sp
+.include ../circuits/junction.sp
+.include ../circuits/ldo.sp
 .include ../circuits/ring.sp
 .include ../circuits/retime.sp
 .include ../circuits/outbuf.sp
 
 .param band=32 fine=32
+.param ring_supply={0.857*vdd} $ the regulator's set point, for the start levels only
 
-Vring vdd_ring 0 {vdd}
+* RING SUPPLY
+* Vring carries the ring's current alone, so i(vring) gives its power.
 Vdd vdd 0 {vdd}
+Xldo 0 ldo_out ldo_vref ldo_out vdd 0 ldo
+Vring vdd_ring ldo_out 0
 
 * BAND CODE
 * Each code pin sees 2 kOhm, a kit buffer's output at mid swing.
@@ -170,10 +176,10 @@ Xretime 0 ph0 div_clk vdd 0 retime
 Xoutbuf ph2 clk_out vdd 0 outbuf
 Cout clk_out 0 20f
 * divider clock buffer, all of the divider that ph0 sees
-Nck1n ckb ph0 0 0 nmos_rvt l=20n nfin=4
-Nck1p ckb ph0 vdd vdd pmos_rvt l=20n nfin=4
-Nck2n ck ckb 0 0 nmos_rvt l=20n nfin=6
-Nck2p ck ckb vdd vdd pmos_rvt l=20n nfin=6
+Nck1n ckb ph0 0 0 nmos_rvt l=20n nfin=4 asej={4*jct_area_fin} adej={4*jct_area_fin} psej={4*jct_perim_fin} pdej={4*jct_perim_fin}
+Nck1p ckb ph0 vdd vdd pmos_rvt l=20n nfin=4 asej={4*jct_area_fin} adej={4*jct_area_fin} psej={4*jct_perim_fin} pdej={4*jct_perim_fin}
+Nck2n ck ckb 0 0 nmos_rvt l=20n nfin=6 asej={6*jct_area_fin} adej={6*jct_area_fin} psej={6*jct_perim_fin} pdej={6*jct_perim_fin}
+Nck2p ck ckb vdd vdd pmos_rvt l=20n nfin=6 asej={6*jct_area_fin} adej={6*jct_area_fin} psej={6*jct_perim_fin} pdej={6*jct_perim_fin}
 Cw_ckb ckb 0 {cwire}
 Cw_ck ck 0 {cwire}
 Cw_inj_pulse inj_pulse 0 {cwire}
@@ -188,20 +194,20 @@ Cw_ph7 ph7 0 {cwire}
 
 * START
 * One differential step at stage 0 gives a clean first cycle, so a single settling cycle is enough.
-.ic v(xring.pos0)=0 v(xring.neg0)={vdd} v(xring.pos1)={vdd} v(xring.neg1)=0
-.ic v(xring.pos2)=0 v(xring.neg2)={vdd} v(xring.pos3)={vdd} v(xring.neg3)=0
+.ic v(xring.pos0)=0 v(xring.neg0)={ring_supply} v(xring.pos1)={ring_supply} v(xring.neg1)=0
+.ic v(xring.pos2)=0 v(xring.neg2)={ring_supply} v(xring.pos3)={ring_supply} v(xring.neg3)=0
 
 .option method=trap rshunt=1e9
-.csparam half={vdd/2}
-.csparam supply={vdd}
 
 .control
 pre_osdi $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi
 pre_set num_threads=1
 tran 1p 4n
+let half = v(vdd_ring)[0]/2
 meas tran t_start when v(ph0)=$&half rise=2
 meas tran t_end when v(ph0)=$&half rise=4
 meas tran i_ring avg i(vring) from=$&t_start to=$&t_end
+meas tran supply avg v(vdd_ring) from=$&t_start to=$&t_end
 let freq_ghz = 2/(t_end-t_start)/1e9
 let ring_power_uw = -i_ring*supply*1e6
 print freq_ghz ring_power_uw

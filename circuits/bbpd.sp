@@ -1,83 +1,90 @@
-.subckt bbpd ref_clk div_clk early vdd vss
+.subckt bbpd ref_clk div_clk early vdd_rep vdd vss
+* vdd_rep is vdd_ring: the replicas of the injgen gate and of the tap buffer run from the
+* supply of what they copy. The retime copy, the latch and its inputs run from vdd.
 * REPLICA OF THE INJGEN NAND AND DRIVER
 * The pull-down stack and the driver are four and six times injgen's, which cuts their
 * mismatch. The half-pulse stage below absorbs the difference in delay.
-Np_ref rep_gate_b ref_clk vdd vdd pmos_rvt l=20n nfin=2 $ as injgen, restores rep_gate_b after ref_clk falls
-Np_dly rep_gate_b vdd vdd vdd pmos_rvt l=20n nfin=8 $ as injgen, delayed input held high
-Np_en rep_gate_b vdd vdd vdd pmos_rvt l=20n nfin=1 $ as injgen, enable held high
-Nn_ref rep_gate_b ref_clk rep_stack1 vss nmos_rvt l=20n nfin=24 $ 4x injgen: its threshold moves the replica edge
-Nn_dly rep_stack1 vdd rep_stack2 vss nmos_rvt l=20n nfin=24 $ 4x injgen, input held high
-Nn_en rep_stack2 vdd vss vss nmos_rvt l=20n nfin=24 $ 4x injgen, input held high
-Np_drv rep_pulse rep_gate_b vdd vdd pmos_rvt l=20n nfin=24 $ 6x injgen: a fast edge into the long half-pulse stage
-Nn_drv rep_pulse rep_gate_b vss vss nmos_rvt l=20n nfin=24 $ same as the pmos
+Np_ref rep_gate_b ref_clk vdd_rep vdd_rep pmos_rvt l=20n nfin=2 asej={2*jct_area_fin} adej={2*jct_area_fin} psej={2*jct_perim_fin} pdej={2*jct_perim_fin} $ as injgen, restores rep_gate_b after ref_clk falls
+Np_dly rep_gate_b vdd_rep vdd_rep vdd_rep pmos_rvt l=20n nfin=8 asej={8*jct_area_fin} adej={8*jct_area_fin} psej={8*jct_perim_fin} pdej={8*jct_perim_fin} $ as injgen, delayed input held high
+Np_en rep_gate_b vdd vdd_rep vdd_rep pmos_rvt l=20n nfin=1 asej={jct_area_fin} adej={jct_area_fin} psej={jct_perim_fin} pdej={jct_perim_fin} $ as injgen, enable held high
+Nn_ref rep_gate_b ref_clk rep_stack1 vss nmos_rvt l=20n nfin=24 asej={24*jct_area_fin} adej={24*jct_area_fin} psej={24*jct_perim_fin} pdej={24*jct_perim_fin} $ 4x injgen: its threshold moves the replica edge
+Nn_dly rep_stack1 vdd_rep rep_stack2 vss nmos_rvt l=20n nfin=24 asej={24*jct_area_fin} adej={24*jct_area_fin} psej={24*jct_perim_fin} pdej={24*jct_perim_fin} $ 4x injgen, input held high
+Nn_en rep_stack2 vdd vss vss nmos_rvt l=20n nfin=24 asej={24*jct_area_fin} adej={24*jct_area_fin} psej={24*jct_perim_fin} pdej={24*jct_perim_fin} $ 4x injgen, input held high
+Np_drv rep_pulse rep_gate_b vdd_rep vdd_rep pmos_rvt l=20n nfin=24 asej={24*jct_area_fin} adej={24*jct_area_fin} psej={24*jct_perim_fin} pdej={24*jct_perim_fin} $ 6x injgen: a fast edge into the long half-pulse stage
+Nn_drv rep_pulse rep_gate_b vss vss nmos_rvt l=20n nfin=24 asej={24*jct_area_fin} adej={24*jct_area_fin} psej={24*jct_perim_fin} pdej={24*jct_perim_fin} $ same as the pmos
 
 * HALF PULSE DELAY
-* One long inverter gives both the half pulse width and a ring-node-like edge into the tap copy.
-* No capacitor is placed on rep_node because it would follow cap_scale, while the ring node edge at lock does not.
-Np_half rep_node rep_pulse vdd vdd pmos_rvt l=194n nfin=16 $ 194 nm: centres the path over the corners and crossings, 16 fins for mismatch
-Nn_half rep_node rep_pulse vss vss nmos_rvt l=194n nfin=16 $ same as the pmos
+* The replica must lag by half the pulse plus what the ring adds between the pulse centre and
+* the tap, at every corner. A delay made of transistors alone tracks the corner more strongly
+* than that path: with a 16-fin inverter at 100 nm the path is 11 to 12 ps short at every
+* corner, and a longer channel that closes the gap at tt leaves ss_hot and ff_cold 7 ps apart.
+* The rest is an RC delay through Rhalf into the tap copy's gates, which moves only with
+* res_scale. No capacitor is placed on rep_node because it would follow cap_scale as well.
+Np_half rep_half rep_pulse vdd_rep vdd_rep pmos_rvt l=100n nfin=16 asej={16*jct_area_fin} adej={16*jct_area_fin} psej={16*jct_perim_fin} pdej={16*jct_perim_fin} $ 100 nm: delay nearly flat over the corners, 16 fins for mismatch
+Nn_half rep_half rep_pulse vss vss nmos_rvt l=100n nfin=16 asej={16*jct_area_fin} adej={16*jct_area_fin} psej={16*jct_perim_fin} pdej={16*jct_perim_fin} $ same as the pmos
+Rhalf rep_half rep_node {9.2k*res_scale} $ 9.2 kOhm: centres the path's nominal misalignment over the corners and N = 6 to 9
 
 * REPLICA OF THE RING TAP BUFFER AND ITS LOAD
-Np_tap rep_clk rep_node vdd vdd pmos_rvt l=20n nfin=8 $ copy of the ph0 tap buffer
-Nn_tap rep_clk rep_node vss vss nmos_rvt l=20n nfin=8 $ copy of the ph0 tap buffer
-Np_ld rep_load rep_clk vdd vdd pmos_rvt l=20n nfin=4 $ copy of the divider clock input on ph0
-Nn_ld rep_load rep_clk vss vss nmos_rvt l=20n nfin=4 $ copy of the divider clock input on ph0
+Np_tap rep_clk rep_node vdd_rep vdd_rep pmos_rvt l=20n nfin=8 asej={8*jct_area_fin} adej={8*jct_area_fin} psej={8*jct_perim_fin} pdej={8*jct_perim_fin} $ copy of the ph0 tap buffer
+Nn_tap rep_clk rep_node vss vss nmos_rvt l=20n nfin=8 asej={8*jct_area_fin} adej={8*jct_area_fin} psej={8*jct_perim_fin} pdej={8*jct_perim_fin} $ copy of the ph0 tap buffer
+Np_ld rep_load rep_clk vdd vdd pmos_rvt l=20n nfin=4 asej={4*jct_area_fin} adej={4*jct_area_fin} psej={4*jct_perim_fin} pdej={4*jct_perim_fin} $ copy of the divider clock input on ph0
+Nn_ld rep_load rep_clk vss vss nmos_rvt l=20n nfin=4 asej={4*jct_area_fin} adej={4*jct_area_fin} psej={4*jct_perim_fin} pdej={4*jct_perim_fin} $ copy of the divider clock input on ph0
 
 * REPLICA OF THE RETIME FLOP
-Np_d1 rep_sample_pre vdd vdd vdd pmos_rvt l=20n nfin=1 $ copy of retime, data held high
-Np_c1 rep_sample_b rep_clk rep_sample_pre vdd pmos_rvt l=20n nfin=1 $ copy of retime
-Nn_d1 rep_sample_b vdd vss vss nmos_rvt l=20n nfin=1 $ copy of retime
-Np_c2 rep_hold rep_clk vdd vdd pmos_rvt l=20n nfin=1 $ copy of retime
-Nn_s2 rep_hold rep_sample_b rep_hold_mid vss nmos_rvt l=20n nfin=2 $ copy of retime
-Nn_c2 rep_hold_mid rep_clk vss vss nmos_rvt l=20n nfin=2 $ copy of retime
-Np_s3 rep_q_b rep_hold vdd vdd pmos_rvt l=20n nfin=2 $ copy of retime
-Nn_c3 rep_q_b rep_clk rep_out_mid vss nmos_rvt l=20n nfin=8 $ copy of retime
-Nn_s3 rep_out_mid rep_hold vss vss nmos_rvt l=20n nfin=2 $ copy of retime
-Np_rst rep_q_b ref_clk vdd vdd pmos_rvt l=20n nfin=1 $ clears the replica edge while ref_clk is low
-Np_q rep_edge rep_q_b vdd vdd pmos_rvt l=20n nfin=12 $ copy of retime
-Nn_q rep_edge rep_q_b vss vss nmos_rvt l=20n nfin=12 $ copy of retime
+Np_d1 rep_sample_pre vdd vdd vdd pmos_rvt l=20n nfin=1 asej={jct_area_fin} adej={jct_area_fin} psej={jct_perim_fin} pdej={jct_perim_fin} $ copy of retime, data held high
+Np_c1 rep_sample_b rep_clk rep_sample_pre vdd pmos_rvt l=20n nfin=1 asej={jct_area_fin} adej={jct_area_fin} psej={jct_perim_fin} pdej={jct_perim_fin} $ copy of retime
+Nn_d1 rep_sample_b vdd vss vss nmos_rvt l=20n nfin=1 asej={jct_area_fin} adej={jct_area_fin} psej={jct_perim_fin} pdej={jct_perim_fin} $ copy of retime
+Np_c2 rep_hold rep_clk vdd vdd pmos_rvt l=20n nfin=1 asej={jct_area_fin} adej={jct_area_fin} psej={jct_perim_fin} pdej={jct_perim_fin} $ copy of retime
+Nn_s2 rep_hold rep_sample_b rep_hold_mid vss nmos_rvt l=20n nfin=2 asej={2*jct_area_fin} adej={2*jct_area_fin} psej={2*jct_perim_fin} pdej={2*jct_perim_fin} $ copy of retime
+Nn_c2 rep_hold_mid rep_clk vss vss nmos_rvt l=20n nfin=2 asej={2*jct_area_fin} adej={2*jct_area_fin} psej={2*jct_perim_fin} pdej={2*jct_perim_fin} $ copy of retime
+Np_s3 rep_q_b rep_hold vdd vdd pmos_rvt l=20n nfin=2 asej={2*jct_area_fin} adej={2*jct_area_fin} psej={2*jct_perim_fin} pdej={2*jct_perim_fin} $ copy of retime
+Nn_c3 rep_q_b rep_clk rep_out_mid vss nmos_rvt l=20n nfin=8 asej={8*jct_area_fin} adej={8*jct_area_fin} psej={8*jct_perim_fin} pdej={8*jct_perim_fin} $ copy of retime
+Nn_s3 rep_out_mid rep_hold vss vss nmos_rvt l=20n nfin=2 asej={2*jct_area_fin} adej={2*jct_area_fin} psej={2*jct_perim_fin} pdej={2*jct_perim_fin} $ copy of retime
+Np_rst rep_q_b ref_clk vdd vdd pmos_rvt l=20n nfin=1 asej={jct_area_fin} adej={jct_area_fin} psej={jct_perim_fin} pdej={jct_perim_fin} $ clears the replica edge while ref_clk is low
+Np_q rep_edge rep_q_b vdd vdd pmos_rvt l=20n nfin=12 asej={12*jct_area_fin} adej={12*jct_area_fin} psej={12*jct_perim_fin} pdej={12*jct_perim_fin} $ copy of retime
+Nn_q rep_edge rep_q_b vss vss nmos_rvt l=20n nfin=12 asej={12*jct_area_fin} adej={12*jct_area_fin} psej={12*jct_perim_fin} pdej={12*jct_perim_fin} $ copy of retime
 
 * INPUT INVERTERS
-Np_ia ref_b rep_edge vdd vdd pmos_rvt l=20n nfin=12 $ 12 fins: fast ref_b into 32 fins of tail and pair, for mismatch
-Nn_ia ref_b rep_edge vss vss nmos_rvt l=20n nfin=12 $ 12 fins: its threshold moves the balance point
-Np_ib div_b div_clk vdd vdd pmos_rvt l=20n nfin=12 $ mirror of the reference side
-Nn_ib div_b div_clk vss vss nmos_rvt l=20n nfin=12 $ mirror of the reference side
+Np_ia ref_b rep_edge vdd vdd pmos_rvt l=20n nfin=12 asej={12*jct_area_fin} adej={12*jct_area_fin} psej={12*jct_perim_fin} pdej={12*jct_perim_fin} $ 12 fins: fast ref_b into 32 fins of tail and pair, for mismatch
+Nn_ia ref_b rep_edge vss vss nmos_rvt l=20n nfin=12 asej={12*jct_area_fin} adej={12*jct_area_fin} psej={12*jct_perim_fin} pdej={12*jct_perim_fin} $ 12 fins: its threshold moves the balance point
+Np_ib div_b div_clk vdd vdd pmos_rvt l=20n nfin=12 asej={12*jct_area_fin} adej={12*jct_area_fin} psej={12*jct_perim_fin} pdej={12*jct_perim_fin} $ mirror of the reference side
+Nn_ib div_b div_clk vss vss nmos_rvt l=20n nfin=12 asej={12*jct_area_fin} adej={12*jct_area_fin} psej={12*jct_perim_fin} pdej={12*jct_perim_fin} $ mirror of the reference side
 
 * STRONGARM RACE LATCH
-Np_tail_ref tail ref_b vdd vdd pmos_rvt l=20n nfin=16 $ 16 fins: either input turns the tail on
-Np_tail_div tail div_b vdd vdd pmos_rvt l=20n nfin=16 $ mirror of the reference side
-Np_in_ref ref_side ref_b tail vdd pmos_rvt l=20n nfin=16 $ 16 fins: input pair, fast side node for mismatch
-Np_in_div div_side div_b tail vdd pmos_rvt l=20n nfin=16 $ mirror of the reference side
-Nn_s1_ref ref_side ref_b side_clear_ref vss nmos_rvt l=20n nfin=1 $ empties the side node only when both inputs are low
-Nn_s2_ref side_clear_ref div_b vss vss nmos_rvt l=20n nfin=1 $ stack order mirrored on the other side
-Nn_s1_div div_side div_b side_clear_div vss nmos_rvt l=20n nfin=1 $ empties the side node only when both inputs are low
-Nn_s2_div side_clear_div ref_b vss vss nmos_rvt l=20n nfin=1 $ stack order mirrored on the other side
-Np_x_ref ref_win div_win ref_side vdd pmos_rvt l=20n nfin=8 $ 8 fins: the largest mismatch term of the latch at 1 fin
-Np_x_div div_win ref_win div_side vdd pmos_rvt l=20n nfin=8 $ mirror of the reference side
-Nn_x_ref ref_win div_win vss vss nmos_rvt l=20n nfin=4 $ 4 fins: regeneration, holds the loser low
-Nn_x_div div_win ref_win vss vss nmos_rvt l=20n nfin=4 $ mirror of the reference side
-Nn_r1_ref ref_win ref_b clear_ref vss nmos_rvt l=20n nfin=1 $ clears only when both inputs are low
-Nn_r2_ref clear_ref div_b vss vss nmos_rvt l=20n nfin=1 $ stack order mirrored on the other side
-Nn_r1_div div_win div_b clear_div vss nmos_rvt l=20n nfin=1 $ clears only when both inputs are low
-Nn_r2_div clear_div ref_b vss vss nmos_rvt l=20n nfin=1 $ stack order mirrored on the other side
+Np_tail_ref tail ref_b vdd vdd pmos_rvt l=20n nfin=16 asej={16*jct_area_fin} adej={16*jct_area_fin} psej={16*jct_perim_fin} pdej={16*jct_perim_fin} $ 16 fins: either input turns the tail on
+Np_tail_div tail div_b vdd vdd pmos_rvt l=20n nfin=16 asej={16*jct_area_fin} adej={16*jct_area_fin} psej={16*jct_perim_fin} pdej={16*jct_perim_fin} $ mirror of the reference side
+Np_in_ref ref_side ref_b tail vdd pmos_rvt l=20n nfin=16 asej={16*jct_area_fin} adej={16*jct_area_fin} psej={16*jct_perim_fin} pdej={16*jct_perim_fin} $ 16 fins: input pair, fast side node for mismatch
+Np_in_div div_side div_b tail vdd pmos_rvt l=20n nfin=16 asej={16*jct_area_fin} adej={16*jct_area_fin} psej={16*jct_perim_fin} pdej={16*jct_perim_fin} $ mirror of the reference side
+Nn_s1_ref ref_side ref_b side_clear_ref vss nmos_rvt l=20n nfin=1 asej={jct_area_fin} adej={jct_area_fin} psej={jct_perim_fin} pdej={jct_perim_fin} $ empties the side node only when both inputs are low
+Nn_s2_ref side_clear_ref div_b vss vss nmos_rvt l=20n nfin=1 asej={jct_area_fin} adej={jct_area_fin} psej={jct_perim_fin} pdej={jct_perim_fin} $ stack order mirrored on the other side
+Nn_s1_div div_side div_b side_clear_div vss nmos_rvt l=20n nfin=1 asej={jct_area_fin} adej={jct_area_fin} psej={jct_perim_fin} pdej={jct_perim_fin} $ empties the side node only when both inputs are low
+Nn_s2_div side_clear_div ref_b vss vss nmos_rvt l=20n nfin=1 asej={jct_area_fin} adej={jct_area_fin} psej={jct_perim_fin} pdej={jct_perim_fin} $ stack order mirrored on the other side
+Np_x_ref ref_win div_win ref_side vdd pmos_rvt l=20n nfin=8 asej={8*jct_area_fin} adej={8*jct_area_fin} psej={8*jct_perim_fin} pdej={8*jct_perim_fin} $ 8 fins: the largest mismatch term of the latch at 1 fin
+Np_x_div div_win ref_win div_side vdd pmos_rvt l=20n nfin=8 asej={8*jct_area_fin} adej={8*jct_area_fin} psej={8*jct_perim_fin} pdej={8*jct_perim_fin} $ mirror of the reference side
+Nn_x_ref ref_win div_win vss vss nmos_rvt l=20n nfin=4 asej={4*jct_area_fin} adej={4*jct_area_fin} psej={4*jct_perim_fin} pdej={4*jct_perim_fin} $ 4 fins: regeneration, holds the loser low
+Nn_x_div div_win ref_win vss vss nmos_rvt l=20n nfin=4 asej={4*jct_area_fin} adej={4*jct_area_fin} psej={4*jct_perim_fin} pdej={4*jct_perim_fin} $ mirror of the reference side
+Nn_r1_ref ref_win ref_b clear_ref vss nmos_rvt l=20n nfin=1 asej={jct_area_fin} adej={jct_area_fin} psej={jct_perim_fin} pdej={jct_perim_fin} $ clears only when both inputs are low
+Nn_r2_ref clear_ref div_b vss vss nmos_rvt l=20n nfin=1 asej={jct_area_fin} adej={jct_area_fin} psej={jct_perim_fin} pdej={jct_perim_fin} $ stack order mirrored on the other side
+Nn_r1_div div_win div_b clear_div vss nmos_rvt l=20n nfin=1 asej={jct_area_fin} adej={jct_area_fin} psej={jct_perim_fin} pdej={jct_perim_fin} $ clears only when both inputs are low
+Nn_r2_div clear_div ref_b vss vss nmos_rvt l=20n nfin=1 asej={jct_area_fin} adej={jct_area_fin} psej={jct_perim_fin} pdej={jct_perim_fin} $ stack order mirrored on the other side
 
 * WINNER BUFFERS
 * The holding latch loads its inputs by state (a gate with a formed channel), and on the
 * race nodes that gave the last winner the next race too. Inverters keep it off them.
-Np_wb_ref ref_win_b ref_win vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: light load on the race node
-Nn_wb_ref ref_win_b ref_win vss vss nmos_rvt l=20n nfin=1 $ 1 fin: light load on the race node
-Np_wb_div div_win_b div_win vdd vdd pmos_rvt l=20n nfin=1 $ mirror of the reference side
-Nn_wb_div div_win_b div_win vss vss nmos_rvt l=20n nfin=1 $ mirror of the reference side
+Np_wb_ref ref_win_b ref_win vdd vdd pmos_rvt l=20n nfin=1 asej={jct_area_fin} adej={jct_area_fin} psej={jct_perim_fin} pdej={jct_perim_fin} $ 1 fin: light load on the race node
+Nn_wb_ref ref_win_b ref_win vss vss nmos_rvt l=20n nfin=1 asej={jct_area_fin} adej={jct_area_fin} psej={jct_perim_fin} pdej={jct_perim_fin} $ 1 fin: light load on the race node
+Np_wb_div div_win_b div_win vdd vdd pmos_rvt l=20n nfin=1 asej={jct_area_fin} adej={jct_area_fin} psej={jct_perim_fin} pdej={jct_perim_fin} $ mirror of the reference side
+Nn_wb_div div_win_b div_win vss vss nmos_rvt l=20n nfin=1 asej={jct_area_fin} adej={jct_area_fin} psej={jct_perim_fin} pdej={jct_perim_fin} $ mirror of the reference side
 
 * HOLDING LATCH
-Np_e1 early early_b vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: early settles within half a clock at ss_hot with doubled wire
-Np_e2 early div_win_b vdd vdd pmos_rvt l=20n nfin=2 $ NAND latch, set by div_win
-Nn_e1 early early_b early_mid vss nmos_rvt l=20n nfin=2 $ NAND latch
-Nn_e2 early_mid div_win_b vss vss nmos_rvt l=20n nfin=2 $ NAND latch
-Np_l1 early_b early vdd vdd pmos_rvt l=20n nfin=2 $ NAND latch, set by ref_win
-Np_l2 early_b ref_win_b vdd vdd pmos_rvt l=20n nfin=2 $ NAND latch
-Nn_l1 early_b early early_b_mid vss nmos_rvt l=20n nfin=2 $ NAND latch
-Nn_l2 early_b_mid ref_win_b vss vss nmos_rvt l=20n nfin=2 $ NAND latch
+Np_e1 early early_b vdd vdd pmos_rvt l=20n nfin=2 asej={2*jct_area_fin} adej={2*jct_area_fin} psej={2*jct_perim_fin} pdej={2*jct_perim_fin} $ 2 fins: early settles within half a clock at ss_hot with doubled wire
+Np_e2 early div_win_b vdd vdd pmos_rvt l=20n nfin=2 asej={2*jct_area_fin} adej={2*jct_area_fin} psej={2*jct_perim_fin} pdej={2*jct_perim_fin} $ NAND latch, set by div_win
+Nn_e1 early early_b early_mid vss nmos_rvt l=20n nfin=2 asej={2*jct_area_fin} adej={2*jct_area_fin} psej={2*jct_perim_fin} pdej={2*jct_perim_fin} $ NAND latch
+Nn_e2 early_mid div_win_b vss vss nmos_rvt l=20n nfin=2 asej={2*jct_area_fin} adej={2*jct_area_fin} psej={2*jct_perim_fin} pdej={2*jct_perim_fin} $ NAND latch
+Np_l1 early_b early vdd vdd pmos_rvt l=20n nfin=2 asej={2*jct_area_fin} adej={2*jct_area_fin} psej={2*jct_perim_fin} pdej={2*jct_perim_fin} $ NAND latch, set by ref_win
+Np_l2 early_b ref_win_b vdd vdd pmos_rvt l=20n nfin=2 asej={2*jct_area_fin} adej={2*jct_area_fin} psej={2*jct_perim_fin} pdej={2*jct_perim_fin} $ NAND latch
+Nn_l1 early_b early early_b_mid vss nmos_rvt l=20n nfin=2 asej={2*jct_area_fin} adej={2*jct_area_fin} psej={2*jct_perim_fin} pdej={2*jct_perim_fin} $ NAND latch
+Nn_l2 early_b_mid ref_win_b vss vss nmos_rvt l=20n nfin=2 asej={2*jct_area_fin} adej={2*jct_area_fin} psej={2*jct_perim_fin} pdej={2*jct_perim_fin} $ NAND latch
 
 * WIRE LOAD
 * The replica is drawn as parallel copies of the real stages, each with its own wire, so its wire
@@ -86,6 +93,7 @@ Cw_rep_gate_b rep_gate_b vss {4*cwire} $ four injgen NAND copies
 Cw_rep_stack1 rep_stack1 vss {4*cwire}
 Cw_rep_stack2 rep_stack2 vss {4*cwire}
 Cw_rep_pulse rep_pulse vss {12*cwire} $ six driver copies, each on a two-wire net as inj_pulse
+Cw_rep_half rep_half vss {cwire} $ the inverter's output, to the resistor beside it
 Cw_rep_node rep_node vss {2*cwire} $ the ring node's own wire and its route to the tap
 Cw_rep_clk rep_clk vss {2*cwire} $ ph0 runs to the divider and to retime
 Cw_rep_load rep_load vss {cwire}

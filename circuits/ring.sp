@@ -12,18 +12,8 @@ Xstage1 pos0 neg0 pos1 neg1 vdd vss ring_stage
 Xstage2 pos1 neg1 pos2 neg2 vdd vss ring_stage
 Xstage3 pos2 neg2 pos3 neg3 vdd vss ring_stage
 
-* FIXED LOAD
-Cfix_pos0 pos0 vss {13.1f*cap_scale} $ sets band 0 at ss_hot about 11% above 3.6 GHz
-Cfix_pos1 pos1 vss {13.1f*cap_scale}
-Cfix_pos2 pos2 vss {13.1f*cap_scale}
-Cfix_pos3 pos3 vss {13.1f*cap_scale}
-Cfix_neg0 neg0 vss {13.1f*cap_scale}
-Cfix_neg1 neg1 vss {13.1f*cap_scale}
-Cfix_neg2 neg2 vss {13.1f*cap_scale}
-Cfix_neg3 neg3 vss {13.1f*cap_scale}
-
 * INJECTION
-Ninj pos0 inj_pulse neg0 vss nmos_slvt l=20n nfin=6 $ beta near 0.33 with a 35 ps pulse
+Ninj pos0 inj_pulse neg0 vss nmos_slvt l=20n nfin=8 asej={8*jct_area_fin} adej={8*jct_area_fin} psej={8*jct_perim_fin} pdej={8*jct_perim_fin} $ 8 fins: beta 0.28 at tt, 0.31 at ss_hot and 0.37 at ff_cold (N = 8), under the plan's 0.4
 
 * TAP BUFFERS
 * ph0 feeds the divider and the retime flop, ph2 the output buffer, the rest carry dummies of the same load.
@@ -181,35 +171,35 @@ Cw_ph7 ph7 vss {cwire}
 .ends ring
 
 .subckt ring_stage in_pos in_neg out_pos out_neg vdd vss
-Nmn_pos out_pos in_pos vss vss nmos_rvt l=40n nfin=48 $ 40 nm for flicker, width sets the top band
-Nmp_pos out_pos in_pos vdd vdd pmos_rvt l=40n nfin=48 $ same drive as the nmos
-Nmn_neg out_neg in_neg vss vss nmos_rvt l=40n nfin=48 $ mirror of the pos side
-Nmp_neg out_neg in_neg vdd vdd pmos_rvt l=40n nfin=48 $ mirror of the pos side
-Nkn_pos out_pos out_neg vss vss nmos_rvt l=40n nfin=36 $ 3/4 of the drive breaks the common-mode latch
-Nkp_pos out_pos out_neg vdd vdd pmos_rvt l=40n nfin=36 $ same as the keeper nmos
-Nkn_neg out_neg out_pos vss vss nmos_rvt l=40n nfin=36 $ mirror keeper
-Nkp_neg out_neg out_pos vdd vdd pmos_rvt l=40n nfin=36 $ mirror keeper
+Nmn_pos out_pos in_pos vss vss nmos_slvt l=60n nfin=48 asej={48*jct_area_fin} adej={48*jct_area_fin} psej={48*jct_perim_fin} pdej={48*jct_perim_fin} $ slvt at 60 nm: band 0 over 3.96 GHz on 0.570 V at ss_hot, and the long channel for flicker
+Nmp_pos out_pos in_pos vdd vdd pmos_slvt l=60n nfin=48 asej={48*jct_area_fin} adej={48*jct_area_fin} psej={48*jct_perim_fin} pdej={48*jct_perim_fin} $ same drive as the nmos
+Nmn_neg out_neg in_neg vss vss nmos_slvt l=60n nfin=48 asej={48*jct_area_fin} adej={48*jct_area_fin} psej={48*jct_perim_fin} pdej={48*jct_perim_fin} $ mirror of the pos side
+Nmp_neg out_neg in_neg vdd vdd pmos_slvt l=60n nfin=48 asej={48*jct_area_fin} adej={48*jct_area_fin} psej={48*jct_perim_fin} pdej={48*jct_perim_fin} $ mirror of the pos side
+Nkn_pos out_pos out_neg vss vss nmos_slvt l=60n nfin=36 asej={36*jct_area_fin} adej={36*jct_area_fin} psej={36*jct_perim_fin} pdej={36*jct_perim_fin} $ 3/4 of the drive breaks the common-mode latch
+Nkp_pos out_pos out_neg vdd vdd pmos_slvt l=60n nfin=36 asej={36*jct_area_fin} adej={36*jct_area_fin} psej={36*jct_perim_fin} pdej={36*jct_perim_fin} $ same as the keeper nmos
+Nkn_neg out_neg out_pos vss vss nmos_slvt l=60n nfin=36 asej={36*jct_area_fin} adej={36*jct_area_fin} psej={36*jct_perim_fin} pdej={36*jct_perim_fin} $ mirror keeper
+Nkp_neg out_neg out_pos vdd vdd pmos_slvt l=60n nfin=36 asej={36*jct_area_fin} adej={36*jct_area_fin} psej={36*jct_perim_fin} pdej={36*jct_perim_fin} $ mirror keeper
 .ends ring_stage
 
 .subckt ring_tap in out vdd vss
-Ntn out in vss vss nmos_rvt l=20n nfin=8 $ 8 fins at 20 nm keep the tap's threshold mismatch within the detection-path budget
-Ntp out in vdd vdd pmos_rvt l=20n nfin=8 $ balanced rise and fall
+Ntn out in vss vss nmos_rvt l=20n nfin=8 asej={8*jct_area_fin} adej={8*jct_area_fin} psej={8*jct_perim_fin} pdej={8*jct_perim_fin} $ 8 fins at 20 nm keep the tap's threshold mismatch within the detection-path budget
+Ntp out in vdd vdd pmos_rvt l=20n nfin=8 asej={8*jct_area_fin} adej={8*jct_area_fin} psej={8*jct_perim_fin} pdej={8*jct_perim_fin} $ balanced rise and fall
 .ends ring_tap
 
 .subckt ring_clock_load in vdd vss
-Ndn_div div in vss vss nmos_rvt l=20n nfin=4 $ copy of the divider's clock input
-Ndp_div div in vdd vdd pmos_rvt l=20n nfin=4 $ copy of the divider's clock input
-Ndn_ret ret in vss vss nmos_rvt l=20n nfin=7 $ weighs like the retime flop's stacked 10 clock fins, mean of both edges
-Ndp_ret ret in vdd vdd pmos_rvt l=20n nfin=2 $ the retime flop's 2 pmos clock fins
+Ndn_div div in vss vss nmos_rvt l=20n nfin=4 asej={4*jct_area_fin} adej={4*jct_area_fin} psej={4*jct_perim_fin} pdej={4*jct_perim_fin} $ copy of the divider's clock input
+Ndp_div div in vdd vdd pmos_rvt l=20n nfin=4 asej={4*jct_area_fin} adej={4*jct_area_fin} psej={4*jct_perim_fin} pdej={4*jct_perim_fin} $ copy of the divider's clock input
+Ndn_ret ret in vss vss nmos_rvt l=20n nfin=7 asej={7*jct_area_fin} adej={7*jct_area_fin} psej={7*jct_perim_fin} pdej={7*jct_perim_fin} $ weighs like the retime flop's stacked 10 clock fins, mean of both edges
+Ndp_ret ret in vdd vdd pmos_rvt l=20n nfin=2 asej={2*jct_area_fin} adej={2*jct_area_fin} psej={2*jct_perim_fin} pdej={2*jct_perim_fin} $ the retime flop's 2 pmos clock fins
 Cw_div div vss {cwire}
 Cw_ret ret vss {cwire}
 .ends ring_clock_load
 
 .subckt ring_output_load in vdd vss
-Ndn_div div in vss vss nmos_rvt l=20n nfin=2 $ with the output buffer's 2 fins, the divider's 4
-Ndp_div div in vdd vdd pmos_rvt l=20n nfin=2 $ with the output buffer's 2 fins, the divider's 4
-Ndn_ret ret in vss vss nmos_rvt l=20n nfin=7 $ weighs like the retime flop's stacked 10 clock fins, mean of both edges
-Ndp_ret ret in vdd vdd pmos_rvt l=20n nfin=2 $ the retime flop's 2 pmos clock fins
+Ndn_div div in vss vss nmos_rvt l=20n nfin=2 asej={2*jct_area_fin} adej={2*jct_area_fin} psej={2*jct_perim_fin} pdej={2*jct_perim_fin} $ with the output buffer's 2 fins, the divider's 4
+Ndp_div div in vdd vdd pmos_rvt l=20n nfin=2 asej={2*jct_area_fin} adej={2*jct_area_fin} psej={2*jct_perim_fin} pdej={2*jct_perim_fin} $ with the output buffer's 2 fins, the divider's 4
+Ndn_ret ret in vss vss nmos_rvt l=20n nfin=7 asej={7*jct_area_fin} adej={7*jct_area_fin} psej={7*jct_perim_fin} pdej={7*jct_perim_fin} $ weighs like the retime flop's stacked 10 clock fins, mean of both edges
+Ndp_ret ret in vdd vdd pmos_rvt l=20n nfin=2 asej={2*jct_area_fin} adej={2*jct_area_fin} psej={2*jct_perim_fin} pdej={2*jct_perim_fin} $ the retime flop's 2 pmos clock fins
 Cw_div div vss {cwire}
 Cw_ret ret vss {cwire}
 .ends ring_output_load
@@ -217,50 +207,50 @@ Cw_ret ret vss {cwire}
 * An off switch leaves its plate floating and the operating point then fails to converge.
 * The 1 GOhm bleed gives it a DC path and draws under 1 nA.
 .subckt ring_band0 node code vss
-Nsw node code plate vss nmos_slvt l=20n nfin=2 $ 2 fins per unit, so every bit sees the same RC and the binary weights hold
-Cunit plate vss {2.63f*cap_scale} $ sets band 63 at ff_cold about 10% below 2.4 GHz
+Nsw node code plate vss nmos_slvt l=20n nfin=2 asej={2*jct_area_fin} adej={2*jct_area_fin} psej={2*jct_perim_fin} pdej={2*jct_perim_fin} $ 2 fins per unit, so every bit sees the same RC and the binary weights hold
+Cunit plate vss {2.3f*cap_scale} $ sets band 63 at ff_cold about 15% below 2.4 GHz
 Rbleed plate vss {1g*res_scale} $ DC path only
 Cw_plate plate vss {cwire}
 .ends ring_band0
 
 .subckt ring_band1 node code vss
-Nsw node code plate vss nmos_slvt l=20n nfin=4 $ 4 fins for weight 2
-Cunit plate vss {5.26f*cap_scale} $ weight 2
+Nsw node code plate vss nmos_slvt l=20n nfin=4 asej={4*jct_area_fin} adej={4*jct_area_fin} psej={4*jct_perim_fin} pdej={4*jct_perim_fin} $ 4 fins for weight 2
+Cunit plate vss {4.6f*cap_scale} $ weight 2
 Rbleed plate vss {1g*res_scale} $ DC path only
 Cw_plate plate vss {cwire}
 .ends ring_band1
 
 .subckt ring_band2 node code vss
-Nsw node code plate vss nmos_slvt l=20n nfin=8 $ 8 fins for weight 4
-Cunit plate vss {10.52f*cap_scale} $ weight 4
+Nsw node code plate vss nmos_slvt l=20n nfin=8 asej={8*jct_area_fin} adej={8*jct_area_fin} psej={8*jct_perim_fin} pdej={8*jct_perim_fin} $ 8 fins for weight 4
+Cunit plate vss {9.2f*cap_scale} $ weight 4
 Rbleed plate vss {1g*res_scale} $ DC path only
 Cw_plate plate vss {cwire}
 .ends ring_band2
 
 .subckt ring_band3 node code vss
-Nsw node code plate vss nmos_slvt l=20n nfin=16 $ 16 fins for weight 8
-Cunit plate vss {21.04f*cap_scale} $ weight 8
+Nsw node code plate vss nmos_slvt l=20n nfin=16 asej={16*jct_area_fin} adej={16*jct_area_fin} psej={16*jct_perim_fin} pdej={16*jct_perim_fin} $ 16 fins for weight 8
+Cunit plate vss {18.4f*cap_scale} $ weight 8
 Rbleed plate vss {1g*res_scale} $ DC path only
 Cw_plate plate vss {cwire}
 .ends ring_band3
 
 .subckt ring_band4 node code vss
-Nsw node code plate vss nmos_slvt l=20n nfin=32 $ 32 fins for weight 16
-Cunit plate vss {42.08f*cap_scale} $ weight 16
+Nsw node code plate vss nmos_slvt l=20n nfin=32 asej={32*jct_area_fin} adej={32*jct_area_fin} psej={32*jct_perim_fin} pdej={32*jct_perim_fin} $ 32 fins for weight 16
+Cunit plate vss {36.8f*cap_scale} $ weight 16
 Rbleed plate vss {1g*res_scale} $ DC path only
 Cw_plate plate vss {cwire}
 .ends ring_band4
 
 .subckt ring_band5 node code vss
-Nsw node code plate vss nmos_slvt l=20n nfin=64 $ 64 fins for weight 32
-Cunit plate vss {84.16f*cap_scale} $ weight 32
+Nsw node code plate vss nmos_slvt l=20n nfin=64 asej={64*jct_area_fin} adej={64*jct_area_fin} psej={64*jct_perim_fin} pdej={64*jct_perim_fin} $ 64 fins for weight 32
+Cunit plate vss {73.6f*cap_scale} $ weight 32
 Rbleed plate vss {1g*res_scale} $ DC path only
 Cw_plate plate vss {cwire}
 .ends ring_band5
 
 .subckt ring_fine node code vss
-Nsw node code plate vss nmos_slvt l=20n nfin=2 $ fast enough for the unit at the top band
-Cunit plate vss {0.62f*cap_scale} $ 63 units span about 3 band steps, one unit stays under 0.25% up to 3.6 GHz
+Nsw node code plate vss nmos_slvt l=20n nfin=2 asej={2*jct_area_fin} adej={2*jct_area_fin} psej={2*jct_perim_fin} pdej={2*jct_perim_fin} $ fast enough for the unit at the top band
+Cunit plate vss {0.355f*cap_scale} $ 63 units span about 3 band steps, one unit stays under 0.21% in the bands that 2.4 to 3.6 GHz uses
 Rbleed plate vss {1g*res_scale} $ DC path only
 Cw_plate plate vss {cwire}
 .ends ring_fine

@@ -67,7 +67,7 @@ CTRL_OUT = ([f"band{k}" for k in range(5, -1, -1)] + [f"fine{k}" for k in range(
 CTRL_SOURCES = ["bench/lock_top.sv"] + [f"rtl/{name}.sv" for name in (
     "fine_decoder", "loop_filter", "count_window", "band_search", "lock_detect", "ctrl_regs",
     "sequencer", "ctrl_top")]
-SUPPLIES = [f"vdd_{block}" for block in spice.BLOCKS]
+SUPPLIES = [f"vdd_{block}" for block in spice.SUPPLIES]
 RING_IC = {"xring.pos0": 0.0, "xring.neg0": 1.0, "xring.pos1": 1.0, "xring.neg1": 0.0,
            "xring.pos2": 0.0, "xring.neg2": 1.0, "xring.pos3": 1.0, "xring.neg3": 0.0}
 INJECTED = ("xring.pos0", "xring.neg0")
@@ -118,9 +118,13 @@ def netlist_lines(corner, behavioural=()):
     return lines
 
 
-def initial_conditions(prefix, vdd):
-    return ".ic " + " ".join(f"v({prefix}{node})={level * vdd:.4f}"
-                             for node, level in RING_IC.items())
+def initial_conditions(prefix, corner):
+    """The ring's nodes apart at the regulated supply, and the regulator at its operating point."""
+    ring_supply = spice.regulator_point(corner)["out"]
+    regulator = (spice.regulator_conditions(corner) if not prefix else
+                 spice.regulator_conditions(corner, ldo=f"{prefix}xldo.", vref=f"{prefix}ldo_vref"))
+    return (".ic " + " ".join(f"v({prefix}{node})={level * ring_supply:.4f}"
+                              for node, level in RING_IC.items()) + " " + regulator)
 
 
 # RING CHARACTERISATION
@@ -135,14 +139,15 @@ def ring_deck(corner, band, fine, tstop, behavioural=()):
               f"{DIV_RESET + T_EDGE_BRIDGE:.4e} 0)",
               f"Rdiv_rst src_div_rst div_rst {R_BRIDGE}"]
     lines += [
-        "Xinjgen low low inj_pulse vdd 0 injgen",
+        "Xinjgen low low inj_pulse vdd_ring 0 injgen",
+        spice.regulator(),
         "Xring " + " ".join(BANDS + FINES) + " inj_pulse " + " ".join(f"ph{k}" for k in range(8))
-        + " vdd 0 ring",
+        + " vdd_ring 0 ring",
         "Xdivider ph0 n_sel0 n_sel1 div_rst low div_raw " + " ".join(COUNT) + " vdd 0 divider",
         "Xretime div_raw ph0 div_clk vdd 0 retime",
         "Xoutbuf ph2 clk_out vdd 0 outbuf",
         f"Cload clk_out 0 {C_LOAD}",
-        initial_conditions("", vdd),
+        initial_conditions("", corner),
         OPTIONS,
         f".tran {T_STEP} {tstop} uic",
         ".control", "run", "set wr_singlescale", "set wr_vecnames",
@@ -263,7 +268,7 @@ def loop_deck(corner, ctrl, reference, tstop, probes, behavioural=(), seed=None,
     vdd = corner.vdd
     ports = (["ref_in", "inj_en", "n_sel0", "n_sel1", "div_rst", "cnt_en"] + BANDS + FINES
              + ["ref_clk", "early", "div_clk", "clk_out"] + COUNT
-             + SUPPLIES + ["0"])
+             + ["ref_fast", "vdd_ring"] + SUPPLIES + ["0"])
     instance = "Xloop " + " ".join(ports) + " pavett"
     lines = ["Pavett closed loop on transistors"]
     if seed is None:
@@ -275,6 +280,7 @@ def loop_deck(corner, ctrl, reference, tstop, probes, behavioural=(), seed=None,
         offsets = detector.detection_offsets(cells, seed)
         lines += [f".include {corner.header}", detector.circuit_text(cells, [instance], offsets)]
     lines += [f"V{name} {name} 0 {vdd}" for name in SUPPLIES]
+    lines.append("Vref_fast ref_fast 0 0")      # open, as the sequencer leaves it after the precharge
     lines += [f"Vref ref_src 0 PWL({reference})", f"Rref ref_src ref_in {R_SOURCE}"]
     lines.append(f"Cload clk_out 0 {C_LOAD}")
     lines += [
@@ -291,7 +297,7 @@ def loop_deck(corner, ctrl, reference, tstop, probes, behavioural=(), seed=None,
         f".model to_analog dac_bridge out_low=0 out_high={vdd} "
         f"t_rise={T_EDGE_BRIDGE} t_fall={T_EDGE_BRIDGE}"]
     lines += [f"R{name} g_{name} {name} {R_BRIDGE}" for name in CTRL_OUT]
-    lines += [initial_conditions("xloop.", vdd), OPTIONS,
+    lines += [initial_conditions("xloop.", corner), OPTIONS,
               f".tran {step} {tstop} uic", ".control", "run",
               "set wr_singlescale", "set wr_vecnames",
               "wrdata loop.txt " + " ".join(probes), spice.end_marker(), ".endc", ".end"]

@@ -104,7 +104,7 @@ def level_source(name, vdd, points):
 
 # the ring bench holds the injection gate and the retime data low; these runs drive both
 HELD = ("xinjgen", "rinj", "xretime")
-DRIVEN = ["Xinjgen ref_clk inj_en inj_pulse vdd 0 injgen",
+DRIVEN = ["Xinjgen ref_clk inj_en inj_pulse vdd_ring 0 injgen",
           "Xretime div_raw ph0 div_clk vdd 0 retime"]
 
 
@@ -590,7 +590,7 @@ def lock_body(corner, band, fine, rises, divided_rises, pulse_delay, half, seed=
         divided += [(rise + pulse_delay - half, 1), (rise + T_REF / 2, 0)]
     body = injection_deck(corner, band, fine, rises, T_REF / 2)
     body += level_source("div_raw", corner.vdd, divided)
-    body += ["Xbbpd ref_clk div_clk early vdd 0 bbpd", "Cearly early 0 {cwire}"]
+    body += ["Xbbpd ref_clk div_clk early vdd_ring vdd 0 bbpd", "Cearly early 0 {cwire}"]
     return with_mismatch(corner, body, seed)
 
 
@@ -722,11 +722,13 @@ def divider_body(corner, blocks, count_start, count_stop, clock_stop):
         select1.append((start, (n - 6) >> 1))
     body = [f".include {corner.header}", f".include {corner.netlist}",
             f"Vsupply vdd 0 {corner.vdd}", f"Vclock clock_src 0 PWL({clock})",
-            "* the clock reaches ph0 through a copy of the ring's tap buffer",
-            "Nclk_n ph0 clock_b 0 0 nmos_rvt l=20n nfin=2",
-            "Nclk_p ph0 clock_b vdd vdd pmos_rvt l=20n nfin=2",
-            "Nclkb_n clock_b clock_src 0 0 nmos_rvt l=20n nfin=2",
-            "Nclkb_p clock_b clock_src vdd vdd pmos_rvt l=20n nfin=2",
+            "* the clock reaches ph0 through a copy of the ring's tap buffer, on the regulator's",
+            "* output voltage as the tap buffer is",
+            f"Vtap vdd_tap 0 {spice.regulator_point(corner)['out']:.5f}",
+            "Nclk_n ph0 clock_b 0 0 nmos_rvt l=20n nfin=2 asej={2*jct_area_fin} adej={2*jct_area_fin} psej={2*jct_perim_fin} pdej={2*jct_perim_fin}",
+            "Nclk_p ph0 clock_b vdd_tap vdd_tap pmos_rvt l=20n nfin=2 asej={2*jct_area_fin} adej={2*jct_area_fin} psej={2*jct_perim_fin} pdej={2*jct_perim_fin}",
+            "Nclkb_n clock_b clock_src 0 0 nmos_rvt l=20n nfin=2 asej={2*jct_area_fin} adej={2*jct_area_fin} psej={2*jct_perim_fin} pdej={2*jct_perim_fin}",
+            "Nclkb_p clock_b clock_src vdd_tap vdd_tap pmos_rvt l=20n nfin=2 asej={2*jct_area_fin} adej={2*jct_area_fin} psej={2*jct_perim_fin} pdej={2*jct_perim_fin}",
             "Cph0 ph0 0 {cwire}", "Cclock_b clock_b 0 {cwire}"]
     body += level_source("div_rst", corner.vdd, reset)
     body += level_source("n_sel0", corner.vdd, select0)

@@ -335,12 +335,13 @@ def path_instances(corner, cells_text, band, fine, ref_edge, data_edges):
         data += _step(rise, 0, vdd, T_EDGE_BRIDGE) + _step(fall, vdd, 0, T_EDGE_BRIDGE)
     lines += [f"Vdata data_src 0 {_pwl(data)}", f"Rdata data_src div_raw {R_BRIDGE}"]
     lines += [
+        spice.regulator(),
         "Xrefbuf ref_in ref_clk vdd 0 refbuf",
-        "Xinjgen ref_clk inj_en inj_pulse vdd 0 injgen",
+        "Xinjgen ref_clk inj_en inj_pulse vdd_ring 0 injgen",
         "Xring " + " ".join(ring.BANDS + ring.FINES) + " inj_pulse " + " ".join(ring.PHASES)
-        + " vdd 0 ring",
+        + " vdd_ring 0 ring",
         "Xretime div_raw ph0 div_clk vdd 0 retime",
-        "Xbbpd ref_clk div_clk early vdd 0 bbpd",
+        "Xbbpd ref_clk div_clk early vdd_ring vdd 0 bbpd",
         "Xoutbuf ph2 clk_out vdd 0 outbuf",
         f"Cload clk_out 0 {C_LOAD}"]
     lines += ring.clock_input(cells_text)
@@ -349,14 +350,15 @@ def path_instances(corner, cells_text, band, fine, ref_edge, data_edges):
     return lines
 
 
-def quiet_start(vdd):
+def quiet_start(corner):
     """Reference path at rest at time zero.
 
     Without it the uic start leaves ref_clk high and the delay chain low for a moment, and
     the pulse that follows shorts the injected stage into its latched state.
     """
-    levels = {"xrefbuf.ref_b": vdd, "ref_clk": 0, "xinjgen.dly1": vdd, "xinjgen.dly2": 0,
-              "xinjgen.dly3": vdd, "xinjgen.gate_b": vdd, "inj_pulse": 0}
+    vdd, ring_supply = corner.vdd, spice.regulator_point(corner)["out"]
+    levels = {"xrefbuf.ref_b": vdd, "ref_clk": 0, "xinjgen.dly1": ring_supply, "xinjgen.dly2": 0,
+              "xinjgen.dly3": ring_supply, "xinjgen.gate_b": ring_supply, "inj_pulse": 0}
     return ".ic " + " ".join(f"v({node})={level:.4f}" for node, level in levels.items())
 
 
@@ -368,7 +370,7 @@ def path_deck(corner, cells_text, band, fine, ref_edge, data_edges, tstop, offse
     instances = path_instances(corner, cells_text, band, fine, ref_edge, data_edges)
     lines = [f"Pavett detection path at band {band} fine {fine}", f".include {corner.header}",
              circuit_text(cells_text, instances, offsets),
-             ring.initial_conditions(corner.vdd), quiet_start(corner.vdd), OPTIONS,
+             ring.initial_conditions(corner), quiet_start(corner), OPTIONS,
              f".tran {{step}} {tstop} uic", ".control", "run",
              "set wr_singlescale", "set wr_vecnames",
              "wrdata path.txt " + " ".join(PATH_PROBES), spice.end_marker(), ".endc", ".end"]
@@ -381,9 +383,10 @@ def latch_instances(corner, clock, data, reference):
             f"Vref ref_src 0 {_pwl(reference)}", f"Rref ref_src ref_in {R_REF}",
             f"Vclk clk_src 0 {_pwl(clock)}", f"Rclk clk_src clk {R_BRIDGE}",
             f"Vdata data_src 0 {_pwl(data)}", f"Rdata data_src div_raw {R_BRIDGE}",
+            spice.regulator(),
             "Xrefbuf ref_in ref_clk vdd 0 refbuf",
             "Xretime div_raw clk div_clk vdd 0 retime",
-            "Xbbpd ref_clk div_clk early vdd 0 bbpd"] + _wire(
+            "Xbbpd ref_clk div_clk early vdd_ring vdd 0 bbpd"] + _wire(
                 ["ref_clk", "clk", "div_raw", "div_clk", "early"])
 
 

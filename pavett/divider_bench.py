@@ -119,14 +119,14 @@ def deck(corner, plan, step=STEPS[0]):
     counts = " ".join(["cnt_ring"] + [f"cnt{k}" for k in range(BITS)])
     lines = ["Pavett divider on the ring at its fastest and slowest codes",
              f".include {corner.header}", f".include {corner.netlist}"]
-    lines += ring.supplies(vdd)
+    lines += ring.supplies(corner)
     for name, points in control_waves(timings).items():
         source = f"{vdd * points[0][1]}" if len(points) == 1 else pwl(points, vdd)
         lines += [f"V{name} src_{name} 0 {source}", f"R{name} src_{name} {name} {ring.R_SOURCE}"]
     lines += [
         ring.ring_instance(),
         "* LOOP NEIGHBOURS",
-        "Xinjgen low low inj_pulse vdd 0 injgen",
+        "Xinjgen low low inj_pulse vdd_ring 0 injgen",
         f"Xdivider ph0 n_sel0 n_sel1 div_rst cnt_en div_raw {counts} vdd 0 divider",
         "Xretime div_raw ph0 div_clk vdd 0 retime",
         "Xoutbuf ph2 clk_out vdd 0 outbuf",
@@ -135,7 +135,7 @@ def deck(corner, plan, step=STEPS[0]):
               for node in ring.PHASES + ["inj_pulse", "div_raw", "div_clk", "clk_out"]]
     probes = (["v(ph0)", "v(div_raw)", "v(div_rst)", "v(cnt_en)", RING_BIT, GATE_ENABLE, GATE_CLOCK]
               + [f"v(cnt{k})" for k in range(BITS)])
-    lines += [ring.initial_conditions(vdd), OPTIONS, f".tran {step} {tstop} uic",
+    lines += [ring.initial_conditions(corner), OPTIONS, f".tran {step} {tstop} uic",
               ".control", "run", "set wr_singlescale", "set wr_vecnames",
               "wrdata divider.txt " + " ".join(probes), spice.end_marker(), ".endc", ".end"]
     return "\n".join(lines) + "\n", timings, tstop

@@ -62,7 +62,7 @@ ROWS = {"rj_margin_ps": "random_jitter", "rj_stretch_margin_ps": "random_jitter_
 CORE = ("pos0", "neg1", "pos2", "neg3", "neg0", "pos1", "neg2", "pos3")
 PAIRS = tuple((f"pos{k}", f"neg{k}") for k in range(4))
 GROUPS = ("inverter_nmos", "inverter_pmos", "keeper_nmos", "keeper_pmos", "switches",
-          "tap_buffers", "neighbours")
+          "tap_buffers", "regulator", "neighbours")
 GROUP_PATTERNS = (
     ("inverter_nmos", r"xring\.xstage\d\.nmn_"),
     ("inverter_pmos", r"xring\.xstage\d\.nmp_"),
@@ -70,8 +70,9 @@ GROUP_PATTERNS = (
     ("keeper_pmos", r"xring\.xstage\d\.nkp_"),
     ("switches", r"xring\.x[bf]\d|r(band|fine)\d+$"),
     ("tap_buffers", r"xring\.xtap\d"),
+    ("regulator", r"xldo\."),
 )
-FIXED_NODES = {"time", "vdd", "vdd_ring", "low", "0"}
+FIXED_NODES = {"time", "vdd", "vdd_reg", "vdd_ring", "low", "0"}
 
 
 class JitterError(ValueError):

@@ -113,9 +113,11 @@ def ring_instance():
             + " vdd_ring 0 ring")
 
 
-def supplies(vdd):
-    # a separate source for the ring, so that i(vring) gives its power
-    return [f"Vring vdd_ring 0 {vdd}", f"Vsupply vdd 0 {vdd}", "Vlow low 0 0"]
+def supplies(corner):
+    """vdd, and vdd_ring from the regulator on a source of its own, so that i(vring) gives
+    the power of the ring's domain with the regulator's."""
+    return [f"Vsupply vdd 0 {corner.vdd}", f"Vring vdd_reg 0 {corner.vdd}", "Vlow low 0 0",
+            spice.regulator("vdd_reg")]
 
 
 def _circuit(corner, instances, mismatch):
@@ -127,8 +129,12 @@ def _circuit(corner, instances, mismatch):
     return lines + [apply_mismatch(text, mismatch, select=lambda name: name.startswith("xring."))]
 
 
-def initial_conditions(vdd):
-    return ".ic " + " ".join(f"v({node})={level * vdd:.4f}" for node, level in RING_IC.items())
+def initial_conditions(corner):
+    """The ring's nodes apart at the regulated supply, and the regulator at its operating point."""
+    ring_supply = spice.regulator_point(corner)["out"]
+    return (".ic " + " ".join(f"v({node})={level * ring_supply:.4f}"
+                              for node, level in RING_IC.items())
+            + " " + spice.regulator_conditions(corner))
 
 
 # DECKS
@@ -141,12 +147,12 @@ def deck_lines(corner, band, fine, mismatch=None):
     bits = code_bits(band, fine)
     vdd = corner.vdd
     lines = [f"Pavett ring at band {band} fine {fine}"]
-    instances = supplies(vdd)
+    instances = supplies(corner)
     for name, bit in zip(BANDS + FINES, bits):
         instances += [f"V{name} src_{name} 0 {vdd * bit}", f"R{name} src_{name} {name} {R_SOURCE}"]
     instances.append(ring_instance())
     lines += _circuit(corner, instances, mismatch)
-    lines += [initial_conditions(vdd), OPTIONS]
+    lines += [initial_conditions(corner), OPTIONS]
     return lines
 
 
@@ -188,7 +194,7 @@ def stepped_deck(corner, settings, periods=2, mismatch=None, settle=SETTLE, step
     tables, states = sequence_tables(settings, periods, settle)
     vdd = corner.vdd
     lines = [f"Pavett ring stepped through {len(settings)} settings"]
-    instances = supplies(vdd)
+    instances = supplies(corner)
     instances += [f"R{name} g_{name} {name} {R_SOURCE}" for name in BANDS + FINES]
     instances.append(ring_instance())
     lines += _circuit(corner, instances, mismatch)
@@ -213,7 +219,7 @@ def stepped_deck(corner, settings, periods=2, mismatch=None, settle=SETTLE, step
         f".model to_analog dac_bridge out_low=0 out_high={vdd} t_rise={T_EDGE} t_fall={T_EDGE}",
         "Rgate gate 0 1meg",
         "Rdone done 0 1meg",
-        initial_conditions(vdd), OPTIONS]
+        initial_conditions(corner), OPTIONS]
     tstop = states * LONGEST_PERIOD
     lines += [".control", f"stop when v(done) > {vdd / 2}", f"tran {step or T_STEP} {tstop} uic",
               "set wr_singlescale", "set wr_vecnames",

@@ -2,6 +2,8 @@ import os
 import re
 import resource
 import subprocess
+import tempfile
+import threading
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -9,8 +11,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff/pavett.limits.toml"
-BLOCKS = ("refbuf", "injgen", "ring", "divider", "retime", "bbpd", "outbuf")
-SUPPLY_BLOCKS = ("ldo",)             # kept out of BLOCKS, which names the loop deck's supplies
+BLOCKS = ("refbuf", "injgen", "ring", "divider", "retime", "bbpd", "outbuf", "ldo")
+# the top's supply pins, vdd_<name>: ldo's feeds the ring, its tap buffers, injgen and the
+# bbpd's replicas through vdd_ring
+SUPPLIES = ("refbuf", "ldo", "divider", "retime", "bbpd", "outbuf")
 MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 
 
@@ -76,8 +80,69 @@ def corner_standalone(name, folder):
     header.write_text("\n".join(lines) + "\n")
     netlist = folder / "cells.spice"
     netlist.write_text("".join((ROOT / "circuits" / f"{block}.sp").read_text() + "\n"
-                               for block in BLOCKS + SUPPLY_BLOCKS))
+                               for block in BLOCKS))
     return Corner(name, entry["vdd"], entry["temp"], header, netlist, folder)
+
+
+def regulator(supply="vdd"):
+    """The ring's regulator as every deck places it: vdd_ring from supply, its filter bypass
+    open as the sequencer leaves it after the precharge, and its sense at its output."""
+    return f"Xldo 0 vdd_ring ldo_vref vdd_ring {supply} 0 ldo"
+
+
+# The decks start their transients from set node voltages (uic), so the regulator starts
+# from its operating point at a resistive load near the ring's current. Its filter would
+# otherwise hold the reference at 0 V for tens of microseconds.
+REGULATOR_LOAD = 1.5e-3                 # A, the ring near 3.2 GHz at tt
+REGULATOR_NODES = ("tap", "fast_b", "bias", "tail", "mirror", "gate", "esr")
+_regulator_points = {}
+_regulator_lock = threading.Lock()
+
+
+def regulator_point(corner):
+    """Node voltages of the regulator at its operating point: its own nodes by name, with
+    'vref' and 'out'. One .op run a corner and process."""
+    key = (str(corner.header), str(corner.netlist), corner.vdd)
+    with _regulator_lock:
+        if key not in _regulator_points:
+            _regulator_points[key] = _regulator_op(corner)
+        return dict(_regulator_points[key])
+
+
+def _regulator_op(corner):
+    names = [f"xldo.{node}" for node in REGULATOR_NODES] + ["ldo_vref", "vdd_ring"]
+    share = 0.857 * corner.vdd
+    deck = "\n".join([
+        "Pavett regulator operating point", f".include {corner.header}",
+        f".include {corner.netlist}", f"Vsupply vdd 0 {corner.vdd}", regulator(),
+        f"Rload vdd_ring 0 {share / REGULATOR_LOAD:.6g}", ".control", "op",
+        "print " + " ".join(f"v({name})" for name in names), ".endc", ".end"]) + "\n"
+    with tempfile.TemporaryDirectory(prefix="pavett_ldo_") as scratch:
+        folder = prepare(scratch)
+        (folder / "ldo_op.sp").write_text(deck)
+        result = subprocess.run(["ngspice", "-b", "ldo_op.sp"], cwd=folder, capture_output=True,
+                                text=True, stdin=subprocess.DEVNULL)
+    values = {}
+    for name in names:
+        match = re.search(rf"^v\({re.escape(name)}\)\s*=\s*([-+0-9.eE]+)", result.stdout, re.M)
+        if not match:
+            raise SimulationError(f"the regulator's operating point gave no v({name}): "
+                                  + (result.stdout + result.stderr)[-400:])
+        values[name] = float(match.group(1))
+    if result.returncode != 0 or not 0.8 * share < values["vdd_ring"] < 1.1 * share:
+        raise SimulationError(f"the regulator's operating point is off: vdd_ring "
+                              f"{values['vdd_ring']:.4f} V against {share:.4f} V")
+    point = {node: values[f"xldo.{node}"] for node in REGULATOR_NODES}
+    point.update(vref=values["ldo_vref"], out=values["vdd_ring"])
+    return point
+
+
+def regulator_conditions(corner, ldo="xldo.", vref="ldo_vref", out="vdd_ring"):
+    """.ic terms that start a deck's regulator at its operating point."""
+    point = regulator_point(corner)
+    nodes = {f"{ldo}{node}": point[node] for node in REGULATOR_NODES}
+    nodes.update({vref: point["vref"], out: point["out"]})
+    return " ".join(f"v({node})={level:.5f}" for node, level in nodes.items())
 
 
 def prepare(folder):

@@ -31,7 +31,7 @@ PULSE = {"inside": 36 * PS, "outside": 50 * PS}
 OUTSIDE_OFFSET = 10 * PS
 HALF_RING = 156.25 * PS
 INDEX = 0.05
-SUPPLY = {"refbuf": -0.1e-3, "injgen": -0.2e-3, "ring": -1.0e-3, "divider": -0.3e-3,
+SUPPLY = {"refbuf": -0.1e-3, "ldo": -1.0e-3, "divider": -0.3e-3,
           "retime": -0.05e-3, "bbpd": -0.15e-3, "outbuf": -0.4e-3}
 START_UP = -3e-3                    # extra current before the measuring window
 
@@ -226,7 +226,7 @@ def test_synthetic_run_is_consistent():
     assert EARLY[-len(TAIL):] == TAIL and len(EARLY) == bench.CYCLES
     assert sum(DITHER) == len(range(2, bench.CYCLES, 3)) + sum(k % 3 != 2 for k in (LATE, LATE + 3))
     assert run.expected["spur_dbc"] == pytest.approx(-32.04, abs=0.01)
-    assert run.expected["power_ring_mw"] == pytest.approx(0.7)
+    assert run.expected["power_ldo_mw"] == pytest.approx(0.7)
     assert np.count_nonzero(run.flags) > run.expected["held_cycles"]
 
 
@@ -241,7 +241,7 @@ def test_analyse_figures(final, epsilon):
     assert figures["phase_error_ps"] == pytest.approx(3.0, abs=1e-6)
     assert figures["phase_error_signed_ps"] == pytest.approx(final / PS, abs=1e-6)
     assert figures["epsilon_ps"] == pytest.approx(epsilon / PS, abs=1e-6)
-    assert figures["power_ring_mw"] == pytest.approx(0.7, abs=1e-9)
+    assert figures["power_ldo_mw"] == pytest.approx(0.7, abs=1e-9)
 
 
 def test_analyse_record():
@@ -310,7 +310,7 @@ def test_analyse_window_excludes_start_up():
     """Power, pulse width and epsilon come from the last eight cycles alone."""
     run = lock_run()
     figures, _ = analysed(run.table)
-    assert figures["power_mw"] == pytest.approx(1.54, abs=1e-9)
+    assert figures["power_mw"] == pytest.approx(1.40, abs=1e-9)
     assert figures["pulse_width_ps"] == pytest.approx(PULSE["inside"] / PS, abs=1e-6)
     assert figures["epsilon_ps"] == pytest.approx(2.0, abs=1e-6)
 
