@@ -953,3 +953,36 @@ power-up deck (``bench/supply_startup.sp``) by hand, and then the supply bench
   device, the power-up run at ss_hot left vdd_ring at 1.6 mV after 400 ns. With no tail
   current the mirror holds the pass gate at vdd. ``Nstart``, one pmos fin from vdd to the
   bias node with its gate on vdd_ring, now feeds the tail until vdd_ring comes up.
+
+Ring on the regulator
+---------------------
+
+Runs are the osc bench (``python3 -m pavett.osc``), the detector bench's nominal latch search
+and its nominal path at N = 6 and 9, and the jitter bench's injection sweep at N = 8, each at
+the corner named, with the ring, injgen and the bbpd's replicas on the regulator's vdd_ring
+and junction geometry on every device (schematic).
+
+- **Ring too slow at 0.570 V.** The ring sized for 0.7 V (nmos and pmos_rvt at 40 nm) ran
+  at 2.78 GHz in band 0 at ss_hot from the regulator, under the 3.6 GHz top. Its stage
+  inverters and keepers are now slvt at 60 nm with 48 and 36 fins and no fixed load, and
+  the band and fine units were scaled to the junctions (2.3 fF and 0.355 fF). The top band
+  now reaches 4.24 GHz at ss_hot and the bottom 2.04 GHz at ff_cold.
+- **Injection pulse too wide on vdd_ring.** injgen's delay chain at 85 nm gave a 75 ps
+  pulse at ss_hot from 0.570 V, a quarter of the period at N = 9. The chain is now at
+  64 nm: 36.6, 52.5 and 25.5 ps at tt, ss_hot and ff_cold.
+- **beta weaker with the new ring.** With 6 injection fins beta at N = 8 fell to 0.255 at
+  ss_hot (0.366 before), because the slvt stages hold their nodes harder. 8 fins give
+  0.275, 0.306 and 0.366 at tt, ss_hot and ff_cold; 10 fins gave 0.372 at ss_hot, which
+  would put ff_cold over the plan's 0.4.
+- **Replica delay tracking the corner.** With the replicas on vdd_ring the half-pulse
+  inverter of 194 nm left the nominal path +14 ps off at ss_hot, and the latch search's
+  decisions 10 ps from balance came out unresolved there. Inverters alone could not fix
+  it: the mean of the nominal misalignment at N = 6 and 9 read -12.6, -13.3 and -12.2 ps
+  at ss_hot, tt and ff_cold for 4 fins at 64 nm, -11.3, -12.2 and -11.1 ps for 16 fins at
+  100 nm, but +3.9, -1.2 and -3.2 ps for 16 fins at 160 nm and -3.9, -7.0 and -7.3 ps at
+  130 nm: every added transistor delay moved more with the corner than the ring's path.
+  The 100 nm inverter now drives the tap copy through a 9.2 kOhm resistor, whose delay
+  moves only with res_scale. 8 and 14 kOhm read -1.6 to -2.0 and +6.1 to +6.7 ps; 9.2
+  kOhm reads -0.4, -0.0 and +0.6 ps at tt, ss_hot and ff_cold. The path still differs by
+  3.0 to 3.4 ps between N = 6 and 9 at each corner, because the ring's edge slows with
+  its band and the replica's does not.
