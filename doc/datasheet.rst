@@ -77,8 +77,8 @@ Block diagram
      - inverter chain to the output
    * - ldo
      - regulator for the ring's supply, rated 3 mA: pmos pass device, one-stage error
-       amplifier, 330 pF output decoupling and a reference of 0.857 vdd through a 23 us filter. Built and
-       benched on its own; the ring is not on it yet
+       amplifier, 330 pF output decoupling and a reference of 0.857 vdd through a 23 us filter.
+       It supplies the ring, its tap buffers, injgen and the bbpd's replicas of them (vdd_ring)
    * - ctrl_top
      - registers, sequencer, band search, loop filter with a sigma-delta on one fine unit,
        lock detection, all clocked on the falling edge of ``ref_clk``
@@ -119,9 +119,14 @@ pins of the IP are the following.
      - out (internal)
      - high for the first 64 reference cycles after reset, while the ring regulator's
        reference filter is bypassed
-   * - ``vdd_refbuf``, ``vdd_injgen``, ``vdd_ring``, ``vdd_divider``, ``vdd_retime``, ``vdd_bbpd``, ``vdd_outbuf``
+   * - ``vdd_refbuf``, ``vdd_ldo``, ``vdd_divider``, ``vdd_retime``, ``vdd_bbpd``, ``vdd_outbuf``
      - supply
-     - 0.7 V. Each block has its own supply pin so that its power can be measured.
+     - 0.7 V. Each block has its own supply pin so that its power can be measured. The
+       ring, its tap buffers, injgen and the bbpd's replicas draw through ``vdd_ldo``.
+   * - ``vdd_ring``
+     - out (internal)
+     - the regulator's output, 0.857 vdd (0.600 V at tt), a pin only so that benches can
+       read it; nothing outside the IP may load it
    * - ``vss``
      - ground
      - common ground of the analog core
@@ -602,12 +607,11 @@ Plots
 Ring regulator
 --------------
 
-The regulator ``ldo`` will supply the ring, its tap buffers, injgen and the bbpd's replicas
-at 0.857 vdd. It is built and judged on its own bench, but the ring does not run from it
-yet, so the rows above still see the ring on the 0.7 V supply. Its figures come from the
-supply bench of the CI run at commit fd2f672 (schematic), with the ring replaced by its
-average current, incremental conductance and switched capacitance measured at vdd_ring,
-and with the same load scaled to the regulator's 3 mA rating.
+The regulator ``ldo`` supplies the ring, its tap buffers, injgen and the bbpd's replicas
+at 0.857 vdd, and every transistor row above sees the ring on it. Its figures come from the
+supply bench of the CI run named above the figures table (schematic), with the ring replaced
+by its average current, incremental conductance and switched capacitance measured at
+vdd_ring, and with the same load scaled to the regulator's 3 mA rating.
 
 .. list-table::
    :header-rows: 1

@@ -529,18 +529,18 @@ that is missing stands in ``signoff/pending`` under the key named.
      - One fin's share of junction area and perimeter, from the fin and gate pitches of
        the kit's design rules, stated once in ``circuits/junction.sp``. BSIM-CMG reads
        the geometry as device totals (a deck with 1 and 10 fins at equal geometry added
-       the same 0.457 fF), so each device carries its fin count times the share. The
-       regulator has it. The other blocks take it with the ring's resize
-       (``junctions``).
-     - ``doc/regulator.rst``; every bench once the blocks carry it.
+       the same 0.457 fF), so each device carries its fin count times the share. Every
+       device of every block and of the developer decks in ``bench/`` carries it.
+     - ``doc/regulator.rst``; every bench at every corner (the figures table of
+       ``README.md``).
    * - R17
      - Free-running at 3.2 GHz the ring moves 0.36% per mV of its own supply at tt,
        more than the injection's whole hold range, and a 5 mV tone gives 146 ps peak to
        peak of output time-interval error at 40 MHz.
      - critical
      - The regulator ``ldo`` for the ring, its tap buffers, injgen and the bbpd's
-       replicas. It is built and benched against the ring's fitted load; the ring is not
-       on it yet (``supply-domain``, ``ring-resize``).
+       replicas, which all run from its vdd_ring. The ring was resized for 0.570 V at
+       ss_hot (slvt stages at 60 nm) and its band plan re-centred with the junctions in.
      - ``regulator_phase_margin`` (supply bench) at every corner; ``supply_jitter`` and
        ``supply_step_slips`` once the tone and step runs are built (``supply-bench``).
    * - S1
@@ -572,17 +572,22 @@ that is missing stands in ``signoff/pending`` under the key named.
      - At 0.857 vdd the ring needs 1.35 times its top speed, and a 10 µs filter drifts
        faster than the integral path at ff_cold.
      - major
-     - Filter of 23 µs (16.7 µs at ff_cold, the supply bench's figure). The ring's resize
-       for 0.570 V is not done (``ring-resize``); the slow part of a step in the model
-       comes with the supply bench.
-     - Osc bench at every corner after the resize; supply bench.
+     - Filter of 23 µs (16.7 µs at ff_cold, the supply bench's figure). The ring is
+       resized for 0.570 V at ss_hot, and its top band reaches 4.24 GHz there. The slow
+       part of a step in the model comes with the supply bench's step run.
+     - Osc bench at every corner (``fmax``, ``fmin``, ``band_overlap``); supply bench.
    * - S4
      - refbuf, injgen and outbuf on the raw supply add 0.14 to 0.32 ps/mV; a pulse from
        ring-stage copies on vdd runs faster than the regulated ring; receivers on vdd see
        a clock swinging to vdd_ring.
      - major
-     - injgen and the bbpd's replicas move to vdd_ring with the ring (``supply-domain``).
-     - Supply bench; divider and detector benches at the crossings, once moved.
+     - injgen and the bbpd's replicas run from vdd_ring with the ring. refbuf and outbuf
+       stay on vdd, so their share stays in the supply bench's end-to-end run. The
+       receivers on vdd that a tap on vdd_ring clocks (the divider, retime and outbuf)
+       were run with that clock at ff_cold, at ff, 125 C, 0.665 V and at tt
+       (``make receivers``). The bbpd's copy of retime, clocked by its tap copy, was not
+       run on its own; the detector bench runs it inside the path at every corner.
+     - ``make receivers``; the supply bench's tone runs once built.
    * - S5
      - The supply bench as first planned needs about 73 CPU minutes a corner; ``.ac`` of
        the ring reads its latched state; a raw peak counts the reference pattern.
@@ -595,10 +600,15 @@ that is missing stands in ``signoff/pending`` under the key named.
      - The detection path's worst of 8 seeds is a 1 to 1.5 sigma figure, and the nominal
        path sits +2.3 ps off centre at ss_hot, N = 6.
      - major
-     - The detector bench prints the seeds' mean and sigma at the worst N. Centring the
-       nominal path within 0.5 ps waits for the replicas' move to vdd_ring
-       (``detector-centring``).
-     - ``detector_misalignment`` at every corner.
+     - The detector bench prints the seeds' mean and sigma at the worst N. With the
+       replicas on vdd_ring, the half-pulse delay is an inverter at 100 nm and a 9.2 kOhm
+       resistor, whose delay moves only with res_scale, so the nominal path averaged over
+       N = 6 to 9 sits within 0.52 ps of centre at every corner. N = 6 and 9 still lie 2.5
+       to 3.5 ps apart, because the ring's edge slows with its band and the replica's does
+       not, so the worst N is up to 2.05 ps off (``detector-centring``). The worst seed is
+       now seed 3 at every corner, and the seed table of the lock run names it.
+     - ``detector_misalignment`` and ``detector_seed_table`` at every corner; the fault
+       ``replica_delay_resistor``.
    * - R19
      - The jitter-transfer bandwidth at ss_hot, N = 6 is not resolved to 0.5 MHz, and a
        weaker injection needs a finer step than one fine unit.

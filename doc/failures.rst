@@ -986,3 +986,15 @@ and junction geometry on every device (schematic).
   kOhm reads -0.4, -0.0 and +0.6 ps at tt, ss_hot and ff_cold. The path still differs by
   3.0 to 3.4 ps between N = 6 and 9 at each corner, because the ring's edge slows with
   its band and the replica's does not.
+- **Decks on the regulator disagreed by 1% in frequency.** The lock bench at ss_hot stopped
+  with "the balance at N = 8 does not settle": its injection and locked runs aimed the ring
+  from frequencies measured in other decks, and the lock deck's pre-run at tt read the ring
+  1.0% faster than the search had. Every deck started its transient from the set node
+  voltages alone (uic). The regulator's pass device then took a jump of its gate charge at
+  the first step: its gate read 1.0 V in place of 0.420 V, vdd_ring fell by 6 mV and
+  took 4 ns to come back, so a ring measured in its first cycles ran about 1% slow, and the
+  filtered reference kept a jump of 0.8 mV. The ring, injection, lock, detector, divider and
+  jitter decks now hold their set voltages through an operating point instead; three runs of
+  one setting in one deck then read 3.2241, 3.2243 and 3.2245 GHz at tt. The start-up deck
+  from the latched state and the power-up deck still start from set voltages, since their
+  start is what they measure.

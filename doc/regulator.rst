@@ -1,7 +1,7 @@
 Ring regulator
 ==============
 
-The ring, its tap buffers, injgen and the bbpd's replicas of them will run from vdd_ring,
+The ring, its tap buffers, injgen and the bbpd's replicas of them run from vdd_ring,
 the output of the regulator ``ldo`` (``circuits/ldo.sp``). It is a single-stage
 regulator with a pmos pass device whose gate is referred to vdd, so the gate follows a
 supply step at every frequency and only the pass device's output conductance couples the
@@ -49,8 +49,7 @@ Every device carries junction area and perimeter as multiples of one fin's share
 ``jct_area_fin`` and ``jct_perim_fin`` in ``circuits/junction.sp``. A deck with one and
 ten fins at equal geometry gave the same added drain capacitance (0.457 fF at 0.35 V for
 1e-14 m² and 1 µm), so BSIM-CMG reads these values as totals of the device and the
-regulator's devices give the fin count times the share. The other blocks carry no
-junctions yet.
+devices give the fin count times the share. Every device of every block carries them.
 
 Fin operating points
 --------------------
@@ -487,14 +486,11 @@ take about 9 µm² of active area before their routing.
 Not built yet
 -------------
 
-- The ring, tap buffers, injgen and the bbpd's replicas still run from the 0.7 V supply.
-  The ring is sized for 0.7 V and draws 0.59 to 1.55 mA at vdd_ring. The rated load
-  stands in for the resized ring, which draws 1.02 to 2.49 mA.
 - The series resistor raises the output's impedance between about 350 MHz and 4 GHz to
   about 1 to 1.5 Ω, where 500 pF on the output gave 0.1 Ω at 3.2 GHz. The ring's ripple
   at its own frequency on this impedance has not been run.
 - The supply bench's tone runs (``supply_jitter``), its step run (``supply_step_slips``)
   and the end-to-end transient are not built, so only ``regulator_phase_margin`` is
   judged.
-- The regulator's noise is not yet in the jitter estimate, and no fault is aimed at the
-  supply bench.
+- No fault is aimed at the supply bench yet; it comes with the tone and step runs that it
+  must move.

@@ -76,7 +76,8 @@ BBPD_REF = "xbbpd.rep_edge"
 # 1 GOhm from every node keeps the floating dynamic nodes (TSPC, latch, the injection-gate
 # dummy) from making the matrix singular. Its 0.7 nA matches the divider count chain's own
 # leakage at ss_hot, so a held count can decay here, which the manual inject state never reads.
-OPTIONS = ".option method=trap rshunt=1e9"
+OPTIONS = ".option method=trap rshunt=1e9 minbreak=1e-15"   # minbreak: with the regulator in the loop a
+                                                            # reference edge stalled at a 1.9e-24 s step at tt and ss_hot
 
 BEHAVIOURAL = Path(__file__).resolve().parent.parent / "bench/behavioural"
 
@@ -149,7 +150,7 @@ def ring_deck(corner, band, fine, tstop, behavioural=()):
         f"Cload clk_out 0 {C_LOAD}",
         initial_conditions("", corner),
         OPTIONS,
-        f".tran {T_STEP} {tstop} uic",
+        f".tran {T_STEP} {tstop}",
         ".control", "run", "set wr_singlescale", "set wr_vecnames",
         "wrdata ring.txt v(ph0)", spice.end_marker(), ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -280,7 +281,8 @@ def loop_deck(corner, ctrl, reference, tstop, probes, behavioural=(), seed=None,
         offsets = detector.detection_offsets(cells, seed)
         lines += [f".include {corner.header}", detector.circuit_text(cells, [instance], offsets)]
     lines += [f"V{name} {name} 0 {vdd}" for name in SUPPLIES]
-    lines.append("Vref_fast ref_fast 0 0")      # open, as the sequencer leaves it after the precharge
+    # open, as the sequencer leaves it after the precharge, through a logic output
+    lines += ["Vref_fast src_ref_fast 0 0", f"Rref_fast src_ref_fast ref_fast {R_BRIDGE}"]
     lines += [f"Vref ref_src 0 PWL({reference})", f"Rref ref_src ref_in {R_SOURCE}"]
     lines.append(f"Cload clk_out 0 {C_LOAD}")
     lines += [
@@ -297,6 +299,10 @@ def loop_deck(corner, ctrl, reference, tstop, probes, behavioural=(), seed=None,
         f".model to_analog dac_bridge out_low=0 out_high={vdd} "
         f"t_rise={T_EDGE_BRIDGE} t_fall={T_EDGE_BRIDGE}"]
     lines += [f"R{name} g_{name} {name} {R_BRIDGE}" for name in CTRL_OUT]
+    # The loop deck alone starts from its set voltages (uic): its operating point with the
+    # logic's bridges did not converge at ss_hot. The regulator's start-up jump is over 4 ns
+    # after time zero, before the first reference edge, and the pre-run in this same deck
+    # measures the ring that the loop then runs.
     lines += [initial_conditions("xloop.", corner), OPTIONS,
               f".tran {step} {tstop} uic", ".control", "run",
               "set wr_singlescale", "set wr_vecnames",

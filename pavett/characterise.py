@@ -150,7 +150,7 @@ def reference_lines(vdd, rises, high):
 
 
 def deck(title, body, tstop, probes, step=T_STEP):
-    analysis = [OPTIONS, f".tran {step} {tstop} uic", ".control", "run", "set wr_singlescale",
+    analysis = [OPTIONS, f".tran {step} {tstop}", ".control", "run", "set wr_singlescale",
                 "set wr_vecnames", "wrdata wave.txt " + " ".join(probes), spice.end_marker(),
                 ".endc", ".end"]
     lines = [title] + list(body) + analysis

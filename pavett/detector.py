@@ -12,7 +12,7 @@ F_REF = 400e6
 RATIOS = (6, 7, 8, 9)
 LATCH_RATIO = 8             # latch trials clocked at 3.2 GHz
 SEEDS = tuple(range(1, 9))
-WORST_SEED = {"tt": 1, "ss_hot": 1, "ff_cold": 1}   # this bench's worst seed over N = 6 to 9, taken by the lock run
+WORST_SEED = {"tt": 3, "ss_hot": 3, "ff_cold": 3}   # this bench's worst seed over N = 6 to 9, taken by the lock run
 BETA_BOUND = 0.4            # largest injection slope the plan allows at any corner
 FINE = 32
 FIT_BANDS = (8, 32)
@@ -353,8 +353,8 @@ def path_instances(corner, cells_text, band, fine, ref_edge, data_edges):
 def quiet_start(corner):
     """Reference path at rest at time zero.
 
-    Without it the uic start leaves ref_clk high and the delay chain low for a moment, and
-    the pulse that follows shorts the injected stage into its latched state.
+    The operating point holds these levels, so that no pulse at time zero shorts the
+    injected stage into its latched state.
     """
     vdd, ring_supply = corner.vdd, spice.regulator_point(corner)["out"]
     levels = {"xrefbuf.ref_b": vdd, "ref_clk": 0, "xinjgen.dly1": ring_supply, "xinjgen.dly2": 0,
@@ -371,7 +371,7 @@ def path_deck(corner, cells_text, band, fine, ref_edge, data_edges, tstop, offse
     lines = [f"Pavett detection path at band {band} fine {fine}", f".include {corner.header}",
              circuit_text(cells_text, instances, offsets),
              ring.initial_conditions(corner), quiet_start(corner), OPTIONS,
-             f".tran {{step}} {tstop} uic", ".control", "run",
+             f".tran {{step}} {tstop}", ".control", "run",
              "set wr_singlescale", "set wr_vecnames",
              "wrdata path.txt " + " ".join(PATH_PROBES), spice.end_marker(), ".endc", ".end"]
     return "\n".join(lines) + "\n"

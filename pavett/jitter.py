@@ -198,7 +198,7 @@ def probes():
 def transient(title, body, tstop, folder, name, extra=(), tstart=0.0, save="probes"):
     vectors = "all" if save == "all" else " ".join(probes())
     analysis = [".option method=trap rshunt=1e9 minbreak=1e-15",
-                f".tran {T_STEP} {tstop} {tstart} uic", ".control", "run", "set wr_singlescale",
+                f".tran {T_STEP} {tstop} {tstart}", ".control", "run", "set wr_singlescale",
                 "set wr_vecnames", f"wrdata {name}.txt {vectors}", spice.end_marker(), ".endc",
                 ".end"]
     deck = "\n".join([title] + list(body) + list(extra) + analysis) + "\n"

@@ -81,7 +81,7 @@ def deck(corner, band, fine, psd_by_node, tstop, seed, step):
     lines = ring.deck_lines(corner, band, fine)
     lines[0] = f"Pavett ring with white noise currents at band {band} fine {fine}, seed {seed}"
     lines += source_lines(psd_by_node, tstop, seed)
-    lines += [".control", f"tran {step:g} {tstop:g} uic", "set wr_singlescale", "set wr_vecnames",
+    lines += [".control", f"tran {step:g} {tstop:g}", "set wr_singlescale", "set wr_vecnames",
               "wrdata ring.txt v(xring.pos0) v(xring.neg0)", spice.end_marker().strip(),
               ".endc", ".end"]
     return "\n".join(lines) + "\n"

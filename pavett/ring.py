@@ -221,7 +221,7 @@ def stepped_deck(corner, settings, periods=2, mismatch=None, settle=SETTLE, step
         "Rdone done 0 1meg",
         initial_conditions(corner), OPTIONS]
     tstop = states * LONGEST_PERIOD
-    lines += [".control", f"stop when v(done) > {vdd / 2}", f"tran {step or T_STEP} {tstop} uic",
+    lines += [".control", f"stop when v(done) > {vdd / 2}", f"tran {step or T_STEP} {tstop}",
               "set wr_singlescale", "set wr_vecnames",
               "wrdata ring.txt " + " ".join(probes) + " v(gate) v(done)",
               spice.end_marker().strip(), ".endc", ".end"]

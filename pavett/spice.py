@@ -90,9 +90,12 @@ def regulator(supply="vdd"):
     return f"Xldo 0 vdd_ring ldo_vref vdd_ring {supply} 0 ldo"
 
 
-# The decks start their transients from set node voltages (uic), so the regulator starts
+# The decks hold set node voltages (.ic) through their operating point, so the regulator starts
 # from its operating point at a resistive load near the ring's current. Its filter would
-# otherwise hold the reference at 0 V for tens of microseconds.
+# otherwise hold the reference at 0 V for tens of microseconds. They do not start from the set
+# voltages alone (uic): then the pass device's gate charge jumps at the first step, its gate
+# reads 1.0 V, vdd_ring dips by 6 mV and takes 4 ns to recover, and the ring runs 1% slow in
+# its first cycles.
 REGULATOR_LOAD = 1.5e-3                 # A, the ring near 3.2 GHz at tt
 REGULATOR_NODES = ("tap", "fast_b", "bias", "tail", "mirror", "gate", "esr")
 _regulator_points = {}

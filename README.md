@@ -22,12 +22,12 @@ The datasheet is `doc/datasheet.rst`, and `make datasheet` writes its figure tab
 |---|---|---|
 | refbuf | squares the reference (500 Ohm source, 40 ps edges) | 4 |
 | injgen | NAND of ref_clk, inj_en and its inverted delay, 36 ps pulse at tt | 14 |
-| ring | four stages with cross-coupled keepers, 64 binary bands, 63 thermometer fine loads, injection device, 8-fin tap buffers and dummy loads | 188 |
+| ring | four slvt stages at 60 nm with cross-coupled keepers, on vdd_ring, 64 binary bands, 63 thermometer fine loads, injection device, 8-fin tap buffers and dummy loads | 188 |
 | divider | TSPC Johnson counter, N = 6 to 9, and a ring-cycle count for the band search and the lock detector (single cycles, pairs from its second stage, static from its fourth), with a delay on the count gate | 295 |
 | retime | TSPC flop clocked by the injected phase | 12 |
-| bbpd | symmetric StrongARM race latch, cleared while both inputs are low, with a NAND holding latch, and replicas of the injgen gate, tap buffer and retime flop on its reference input | 58 |
+| bbpd | symmetric StrongARM race latch, cleared while both inputs are low, with a NAND holding latch, and replicas of the injgen gate, tap buffer and retime flop on its reference input; the injgen and tap copies run from vdd_ring, and a resistor sets the half-pulse delay | 58 and a resistor |
 | outbuf | inverter chain into 20 fF | 6 |
-| ldo | regulator for the ring's supply, 0.857 vdd: pmos pass device with its gate referred to vdd, one-stage error amplifier biased from its own output with a start-up device, 330 pF decoupling with a series zero, rated 3 mA, reference through a 23 us filter with the `ref_fast` bypass (`doc/regulator.rst`); benched on its own, the ring is not on it yet | 11 |
+| ldo | regulator for the ring's supply, 0.857 vdd: pmos pass device with its gate referred to vdd, one-stage error amplifier biased from its own output with a start-up device, 330 pF decoupling with a series zero, rated 3 mA, reference through a 23 us filter with the `ref_fast` bypass (`doc/regulator.rst`); supplies vdd_ring to the ring, its tap buffers, injgen and the bbpd's replicas | 11 |
 | ctrl_top | sequencer, band search, lock detector, loop filter with a sigma-delta on one fine unit, register block (`doc/logic.rst`) | logic |
 
 ## Results
