@@ -32,12 +32,14 @@ HELD_WINDOW = 3e-12         # about the run's final mean
 STEP = 10e-12
 # The step comes once the model's approach has settled, so that the BEFORE cycles ahead of
 # it hold no approach: from there every BEFORE-cycle mean stays within STEP_SETTLED of its
-# end. The run goes on for AFTER_STEP cycles, up to 10 to settle and the SPUR_CYCLES that
-# the sideband search reads.
+# end. The run goes on for AFTER_STEP cycles: at ff_cold, where one fine unit is 0.07%, the
+# integral took 27 of them to bring early back to both values after the step (26 in all
+# left early at one value through the last 8), and the sideband search reads the last
+# SPUR_CYCLES.
 STEP_SETTLED = 1e-12
 STEP_EARLIEST = 14
 STEP_LATEST = 30
-AFTER_STEP = 26
+AFTER_STEP = 46
 STEP_CYCLE = 20             # when no model chooses it
 CYCLES = STEP_CYCLE + AFTER_STEP
 RESPONSE = 16               # cycles of the step response compared with the model

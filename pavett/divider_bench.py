@@ -135,7 +135,10 @@ def deck(corner, plan, step=STEPS[0]):
               for node in ring.PHASES + ["inj_pulse", "div_raw", "div_clk", "clk_out"]]
     probes = (["v(ph0)", "v(div_raw)", "v(div_rst)", "v(cnt_en)", RING_BIT, GATE_ENABLE, GATE_CLOCK]
               + [f"v(cnt{k})" for k in range(BITS)])
-    lines += [ring.initial_conditions(corner), OPTIONS, f".tran {step} {tstop}",
+    # From set voltages (uic): the divider's dynamic nodes gave no operating point. The
+    # counts are judged against the ring edges of this same run, so the regulator's
+    # start-up jump in its first 4 ns moves no figure.
+    lines += [ring.initial_conditions(corner), OPTIONS, f".tran {step} {tstop} uic",
               ".control", "run", "set wr_singlescale", "set wr_vecnames",
               "wrdata divider.txt " + " ".join(probes), spice.end_marker(), ".endc", ".end"]
     return "\n".join(lines) + "\n", timings, tstop

@@ -64,16 +64,9 @@ def corner(name, folder):
 def deck_text(text, corner, vdd_ring):
     """The deck with its CORNER section, up to the next blank line, replaced by the corner's
     header, the netlist and vdd_ring."""
-    lines = text.splitlines()
-    starts = [k for k, line in enumerate(lines) if line.strip() == "* CORNER"]
-    if len(starts) != 1:
-        raise spice.SimulationError(f"the deck holds {len(starts)} CORNER sections, 1 expected")
-    end = starts[0] + 1
-    while end < len(lines) and lines[end].strip():
-        end += 1
-    section = ["* CORNER", f".include {corner.header}", f".include {corner.netlist}",
-               f".param vdd_ring={vdd_ring:.6g}"]
-    return "\n".join(lines[:starts[0]] + section + lines[end:]) + "\n"
+    deck = supply.corner_section(text, corner)
+    netlist = f".include {corner.netlist}\n"
+    return deck.replace(netlist, netlist + f".param vdd_ring={vdd_ring:.6g}\n", 1)
 
 
 # MEASUREMENTS

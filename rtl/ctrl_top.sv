@@ -50,11 +50,11 @@ module ctrl_top (
 
   // A ring step of 90% of the injection's hold range, from the loop's balance, is
   // held without a slip, but the inject integral takes it up in one long run of
-  // equal decisions: up to 85 cycles at ff_cold, N = 6, on a slower ring, over the
+  // equal decisions: up to 133 cycles at ff_cold, N = 6, on a slower ring, over the
   // corners, N and both directions in the model at 1/32 unit a cycle (ki_low = 7).
-  // The limit is 1.3 times that run. The logic bench's case run_limit_from_hold_range
+  // The limit is 1.25 times that run. The logic bench's case run_limit_from_hold_range
   // prints the runs and fails when the limit leaves 1.15 to 1.5 times the longest.
-  localparam int RUN_LIMIT = 112;
+  localparam int RUN_LIMIT = 167;
 
   // REGISTERS
   logic [3:0] ratio;
