@@ -325,14 +325,14 @@ Lock
 ``lock`` is asserted after 64 cycles in inject with the fine code clear of both ends (or at
 them in band 0 and 63) and a count window taken. From track on, a loss of lock is any of these:
 
-- a run of more than 112 equal decisions of the detector, 1.32 times the longest run that a
+- a run of more than 167 equal decisions of the detector, 1.25 times the longest run that a
   ring step of 90% of the injection's hold range gives (model, ff_cold, N = 6)
 - a window's pair count that differs from 16 N a 32-cycle span by more than one
 - in inject after lock, a running total of single ring cycles (each window's count less
   32 N a span) that stays off zero for two windows
 
 A ring step inside the hold range keeps lock. A 5% runaway clears it within 70 cycles, and a
-single ring slip or a reference delay of one ring period within 182 cycles, because a window
+single ring slip or a reference delay of one ring period within 237 cycles, because a window
 is held open through a long run so that no ring edge hides between two windows.
 A loss of lock after lock clears ``lock``, sets ``lol`` and restarts the band search. Before
 lock, a loss of lock or a detector decision that does not change within the acquire slot is a
@@ -454,17 +454,13 @@ the specification's and none is eased. A row that is not met is written as unmet
 .. include:: datasheet_figures.rst
    :end-before: .. open-items
 
-In the CI run at commit 88f69d9 the jitter-transfer bandwidth at ss_hot (N = 7) is the row with
-the least margin. It rose when the detection path was re-centred, because the detector offset at
-ss_hot moved and the injection now works further from the centre of its response. A pulse width
-that tracks the ring period is the change kept for it. The model comparison at ss_hot comes
-next. The model's first error after the step is about 3 ps larger than the transistors' at every
-run at that corner. In the routed logic the slow corner's setup slack is +13 ps, on the
-status read path from the state register to ``bus_rdata``, and the fast corner's hold slack is
-+21 ps, the flow's own repair margin.
+In ``make signoff`` at commit 6d18a13, with the ring on its regulator, the detection path is the
+row with the least margin: its worst of 8 seeds is -5.21 ps at ss_hot, N = 6, against 6 ps. The
+jitter-transfer bandwidth comes next, 35.7 MHz at ss_hot, N = 6, against 40 MHz. The divider
+bench at tt, the logic bench, the flow bench and the lock run at ff_cold were rerun after the
+fixes that the run called for (``README.md``, ``doc/failures.rst``).
 
-The benches also print figures that have no row of their own. Those below come from the CI run
-at commit 88f69d9.
+The benches also print figures that have no row of their own. Those below come from the same run.
 
 .. list-table::
    :header-rows: 1
@@ -474,47 +470,45 @@ at commit 88f69d9.
      - ss_hot
      - ff_cold
      - Source
-   * - Bands used for 2.4 to 3.6 GHz, largest fine unit
-     - 12 to 28, 0.171%
-     - 0 to 12, 0.234%
-     - 32 to 58, 0.102%
+   * - Bands reaching into 2.4 to 3.6 GHz, largest fine unit
+     - 11 to 27, 0.148%
+     - 1 to 13, 0.207%
+     - 28 to 53, 0.090%
      - schematic, osc bench
    * - Injection pulse width, epsilon
-     - 36.0 ps, +1.18 ps
-     - 49.9 ps, +1.03 ps
-     - 27.1 ps, +0.70 ps
+     - 39.0 ps, -2.84 ps
+     - 56.0 ps, -3.07 ps
+     - 27.2 ps, -0.29 ps
      - schematic, lock run
    * - beta at N = 6, 8 and 9
-     - 0.318, 0.356, 0.356
-     - 0.392, 0.366, 0.342
-     - 0.231, 0.283, 0.300
+     - 0.337, 0.368, 0.366
+     - 0.402, 0.370, 0.330
+     - 0.248, 0.290, 0.305
      - schematic, model bench
-   * - Detector offset with the replica path, N = 8
-     - -4.11 ps
-     - -6.28 ps
-     - -3.02 ps
-     - schematic, model bench
+   * - Regulator's output and own power
+     - 0.599 V, 0.437 mW
+     - 0.572 V, 0.310 mW
+     - 0.628 V, 0.642 mW
+     - schematic, supply bench
    * - Free-running ring at 1 MHz, locked output at 10 MHz
      -
-     - -90.0 and -120.2 dBc/Hz
+     - -86.9 and -117.2 dBc/Hz
      -
      - estimate, jitter bench
 
-.. list-table:: Analog power at tt by block (schematic, lock run of the CI run at commit 88f69d9)
+.. list-table:: Analog power at tt by supply (schematic, lock run of make signoff at commit 6d18a13)
    :header-rows: 1
 
-   * - Block
+   * - Supply
      - Power (mW)
-   * - ring with tap buffers
-     - 1.133
+   * - vdd_ldo: ring with tap buffers, injgen, the bbpd's replicas and the regulator
+     - 1.383
    * - outbuf
-     - 0.041
+     - 0.044
    * - divider
-     - 0.012
-   * - bbpd
-     - 0.007
-   * - injgen
-     - 0.002
+     - 0.016
+   * - bbpd's latch
+     - 0.004
    * - retime
      - 0.002
    * - refbuf
@@ -523,24 +517,19 @@ at commit 88f69d9.
 Doubled wire load
 -----------------
 
-Every row was run again with the wire load of every local net doubled to 0.30 fF, which stands
-in for layout until the blocks are drawn. The note "Doubled wire load" lists every row at every
-corner with its move. The doubled-wire run was not repeated for the figures above (commit
-88f69d9), whose circuits differ from those of commit ad9cdeb only in the divider's count outputs
-and its count gate, so the tables above carry no doubled-wire column.
-
-In the doubled-wire run at commit ad9cdeb every row still meets its limit. The ring slows by 0.4
-to 1.2%, and the lock run, the model and the jitter estimate move by little. The largest moves
-are the reference spur at ss_hot (about 6 dB higher) and the jitter-transfer bandwidth, which
-falls at ss_hot and rises at ff_cold. The detection path moves by under 0.5 ps because the
-replica's wire loads scale with its copies of the real stages. The logic's flow rows do not
-depend on the analog wire load and were not part of that run.
+Every row was last run again with the wire load of every local net doubled to 0.30 fF, which
+stands in for layout until the blocks are drawn, at commit ad9cdeb on the ring sized for 0.7 V
+(note "Doubled wire load"). That run was not repeated for the ring on its regulator and the
+junctions, so no doubled-wire figure stands for the present circuits (``doubled-wire`` in
+``signoff/pending``). Then every row met its limit, the ring slowed by 0.4 to 1.2%, and the
+detection path moved by under 0.5 ps.
 
 Crossings
 ---------
 
 The osc, startup, divider, detector and model benches were also run once, outside CI, at four
-crossings of the specification's ranges, as the note "Crossings" describes.
+crossings of the specification's ranges, as the note "Crossings" describes, on the ring sized for
+0.7 V. They were not repeated for the ring on its regulator.
 
 .. list-table::
    :header-rows: 1
@@ -601,15 +590,16 @@ Plots
 
 .. figure:: layout.png
 
-   Routed layout of the control logic, 414 µm² of cells in a die about 34 µm square (flow
-   bench of the CI run at commit 88f69d9, metals and vias drawn by ``tools/plot_layout.py``).
+   Routed layout of the control logic, 422 µm² of cells in a die about 34 µm square
+   (``make flow`` on the tree that became commit fba3f65, metals and vias drawn by
+   ``tools/plot_layout.py``).
 
 Ring regulator
 --------------
 
 The regulator ``ldo`` supplies the ring, its tap buffers, injgen and the bbpd's replicas
 at 0.857 vdd, and every transistor row above sees the ring on it. Its figures come from the
-supply bench of the CI run named above the figures table (schematic), with the ring replaced
+supply bench of make signoff at commit 6d18a13 (schematic), with the ring replaced
 by its average current, incremental conductance and switched capacitance measured at
 vdd_ring, and with the same load scaled to the regulator's 3 mA rating.
 
@@ -621,25 +611,29 @@ vdd_ring, and with the same load scaled to the regulator's 3 mA rating.
      - ss_hot
      - ff_cold
    * - Output, dropout
-     - 0.600 V, 100 mV
-     - 0.574 V, 91 mV
-     - 0.629 V, 106 mV
+     - 0.599 V, 101 mV
+     - 0.572 V, 93 mV
+     - 0.628 V, 107 mV
+   * - Ring's load at its 3.2 GHz codes: current, band
+     - 1.57 mA, band 16
+     - 1.02 mA, band 5
+     - 2.48 mA, band 35
    * - Phase margin, unity-gain frequency, ring's load
-     - 68.5 deg, 200 MHz
-     - 87.7 deg, 59 MHz
-     - 63.6 deg, 399 MHz
+     - 66.7 deg, 255 MHz
+     - 81.8 deg, 99 MHz
+     - 63.9 deg, 486 MHz
    * - Phase margin, unity-gain frequency, 3 mA
-     - 68.1 deg, 327 MHz
-     - 75.8 deg, 178 MHz
-     - 64.7 deg, 520 MHz
+     - 67.6 deg, 329 MHz
+     - 75.1 deg, 180 MHz
+     - 64.3 deg, 523 MHz
    * - Rejection from vdd at DC with the reference held, ring's load and 3 mA
-     - 50.3, 33.7 dB
-     - 66.7, 29.6 dB
-     - 41.6, 35.8 dB
+     - 41.5, 33.6 dB
+     - 46.5, 29.4 dB
+     - 37.4, 35.8 dB
    * - Rejection at 2, 10, 40 and 100 MHz, 3 mA
-     - 33.2, 33.3, 32.9, 31.3 dB
-     - 29.3, 29.3, 28.9, 27.2 dB
-     - 35.0, 35.2, 35.0, 33.9 dB
+     - 33.1, 33.2, 32.8, 31.3 dB
+     - 29.2, 29.2, 28.8, 27.1 dB
+     - 34.9, 35.1, 34.9, 33.9 dB
    * - Power-up to within 1%, 3 mA, after a 10 ns ramp of vdd
      - 59 ns
      - 80 ns
@@ -649,9 +643,9 @@ vdd_ring, and with the same load scaled to the regulator's 3 mA rating.
      - 23.8 us
      - 16.7 us
    * - Own power, with the dropout of the ring's load
-     - 0.374 mW
-     - 0.271 mW
-     - 0.543 mW
+     - 0.437 mW
+     - 0.310 mW
+     - 0.642 mW
 
 The 330 pF of decoupling (300 pF behind 1.5 Ohm, and 30 pF on the output) and the filter's
 11.5 MOhm and 2 pF are ideal passives. As a MOS capacitor of 15 fF/um² the decoupling takes

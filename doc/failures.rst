@@ -998,3 +998,26 @@ and junction geometry on every device (schematic).
   one setting in one deck then read 3.2241, 3.2243 and 3.2245 GHz at tt. The start-up deck
   from the latched state and the power-up deck still start from set voltages, since their
   start is what they measure.
+- **Divider bench without an operating point.** With its deck also moved to an operating
+  point, the divider bench at tt stopped with "Transient op failed" at every step: the
+  divider's dynamic nodes have none. Its deck starts from set voltages again, which moves no
+  figure, since its counts are judged against the ring edges of the same run (0 count and
+  ratio errors at tt on the rerun).
+- **Loop deck stalled at a reference edge.** With the regulator in the loop, the lock run
+  stopped at 17.9 ns at tt and at 20.4 ns at ss_hot with "timestep too small" (1.9e-24 s) at
+  a reference edge, on a supply source's or ref_fast's branch, and from an operating point
+  the loop deck found none at ss_hot. The loop deck keeps its start from set voltages, drives
+  ref_fast through 2 kOhm as the logic's other outputs are, and takes ngspice's minbreak of
+  1e-15 s that the characterisation decks already used; both corners then ran through.
+- **Run limit under the longest run.** The new corner files failed two logic cases: a ring
+  step of 90% of the hold range at ff_cold, N = 6 now gives a run of 133 equal decisions
+  (130 in the automatic sequence) against RUN_LIMIT = 112, because the bands that the ring
+  uses at ff_cold have a fine unit of 0.07 to 0.09% against about 0.10% before. RUN_LIMIT is
+  now 167, 1.25 times the longest run.
+- **Lock run at ff_cold ended off its balance.** With the resized ring, the lock run at
+  ff_cold held 23 cycles but missed ``lock_balance``: early stayed 0 through the last 19
+  cycles, because the bands in use there have a fine unit of 0.07% and the integral's 1/32
+  unit a cycle moves the ring more slowly than before. A run 20 cycles longer (46 after the
+  step) brought early back to both values 27 cycles after the step and held 43 cycles. The
+  run now goes on for 46 cycles after the step at every corner, about 3 CPU minutes more a
+  corner.

@@ -47,8 +47,10 @@ Device noise
    separated with ngspice's per-device contributions (turned on by a points-per-summary
    argument), which add up to the output noise exactly, so no series sense sources are
    needed. The groups are the inverter nmos and pmos, the keeper nmos and pmos, the band and
-   fine switches with their code resistors, the tap buffers, and the neighbours (retime
-   flop, output buffer, divider clock input, dummy loads and the injection device). The white level is read at 100 MHz and
+   fine switches with their code resistors, the tap buffers, the regulator that supplies
+   vdd_ring, and the neighbours (retime flop, output buffer, divider clock input, dummy loads
+   and the injection device). vdd_ring is held at its transient value like the other
+   nodes' DC paths, so the regulator's noise reaches the ring through its output. The white level is read at 100 MHz and
    the flicker coefficient K (S = K/f) at 1 MHz, and the 1/f law is checked against
    100 kHz. KLU is not used because it breaks ``.noise``.
 
@@ -71,9 +73,9 @@ Loop
 Results
 -------
 
-Run: ``signoff sim`` of the jitter bench at ss_hot (0.665 V, 125 °C, passives +15%), run
-folder ``build/jitter/sim/spec/jitter/ss_hot``, 4.9 CPU-minutes and 3 minutes of wall time with two
-ngspice processes.
+Run: the jitter bench of ``make signoff`` at commit 6d18a13 at ss_hot (0.665 V, 125 °C,
+passives +15%), with the ring on its regulator, 3.4 CPU-minutes. The run on the ring sized
+for 0.7 V (0.47 ps) is in the history of this note.
 
 .. list-table::
    :header-rows: 1
@@ -81,32 +83,32 @@ ngspice processes.
    * - Figure
      - Value
    * - setting
-     - band 3, fine code 40, free-running 3.2000 GHz
+     - band 5, fine code 34, free-running 3.1993 GHz
    * - ISF of ``pos0``
-     - +1.12 to -0.95 ps/fC, rms 0.50 ps/fC, cycle mean 0.04 ps/fC
+     - +1.3 to -1.2 ps/fC, cycle mean 0.07 ps/fC
    * - ISF linearity at 2 fC, fit residual
-     - 3.5%, 1.6 fs
+     - 9.2%, 20.9 fs
    * - white noise into one node, cycle mean
-     - 1.07e-22 A²/Hz (inverter nmos 3.7e-23, keeper nmos 2.9e-23, inverter pmos 2.3e-23, keeper pmos 1.8e-23)
+     - regulator 7.0e-23 A²/Hz, inverter nmos 3.6e-23, keeper nmos 2.8e-23, inverter pmos 2.2e-23, keeper pmos 1.7e-23
    * - free-running ring at 1 MHz / 10 MHz
-     - -90.0 / -110.6 dBc/Hz
+     - -86.9 / -107.2 dBc/Hz
    * - beta, injection bandwidth
-     - 0.366, 29.5 MHz
+     - 0.375, 30.5 MHz
    * - locked output at 1 MHz / 10 MHz
-     - -119.2 / -120.2 dBc/Hz
+     - -116.5 / -117.2 dBc/Hz
    * - random jitter, 100 kHz to 200 MHz
-     - 0.47 ps (ring share 0.46 ps, reference share 0.12 ps)
+     - 0.67 ps (ring share 0.66 ps, reference share 0.12 ps)
    * - margin to the specification's 4 ps and 3 ps stretch
-     - 3.53 ps, 2.53 ps
+     - 3.33 ps, 2.33 ps
 
-At 1 MHz the free-running ring is set by the inverters, white and flicker about alike
-(inverter pmos -95.6 and -101.1 dBc/Hz, inverter nmos -96.1 and -101.9), then the
-keepers' white noise (-97.7 and -98.0). The band and fine switches follow at -114.8 dBc/Hz,
-and the tap buffers and the neighbours' input stages lie below -140 dBc/Hz. The ring meets
-the budget of -88 dBc/Hz at 1 MHz by 2 dB. Inside the injection bandwidth the locked output
-sits near -120 dBc/Hz, where the ring's share and the reference floor raised by 18 dB
-(-132 dBc/Hz) add. ``doc/phase_noise.png`` is drawn from the run's ``phase_noise.csv``
-by ``tools/plot_phase_noise.py``.
+At 1 MHz the free-running ring is now set by the regulator's white noise through vdd_ring
+(-91.2 dBc/Hz), then the inverters' white noise (-94.6 and -95.0) and the keepers' (-95.7
+and -96.9); the inverters' flicker follows at -102.5 and -102.9 and the regulator's at
+-106.7. The switches lie at -116.2 dBc/Hz, and the tap buffers and the neighbours' input
+stages below -137 dBc/Hz. The ring misses the plan's budget of -88 dBc/Hz at 1 MHz by 1.1 dB,
+while the random jitter keeps 3.3 ps of margin. The regulator's amplifier is the place to
+win it back. ``doc/phase_noise.png`` is drawn from the run's ``phase_noise.csv`` by
+``tools/plot_phase_noise.py``.
 
 What the estimate rests on
 --------------------------
@@ -117,6 +119,10 @@ What the estimate rests on
 - Noise currents into different nodes are taken as uncorrelated, and the white level is
   the one at 100 MHz. Capacitive coupling of the tap buffers and neighbours at the carrier
   harmonics is not included (their share at 100 MHz is about 40 dB down).
+- The regulator's noise is common to every ring node, but it enters the sum like the
+  devices' noise, as a current into each node uncorrelated with the others. The ring's
+  sensitivity to its supply is not used separately; the supply bench's tone runs, once
+  built, measure that path in a transient.
 - The locked response is the s-ILPLL expression with the small-signal beta. The injection's
   saturation for large errors plays no part at these noise levels.
 
@@ -125,7 +131,8 @@ What is left out
 
 - Noise of the output buffer, the divider, the retime flop, the detector and the
   injection pulse generator, other than what their input stages put into the ring.
-- Supply and substrate noise, and the reference's own noise above the -150 dBc/Hz floor.
+- Noise on vdd from outside the IP (the supply bench judges it with its tones, not built yet),
+  substrate noise, and the reference's own noise above the -150 dBc/Hz floor.
 - The sigma-delta's dither, which is a deterministic pattern and counted in the spur row.
 - Other corners. The limit is specified at the slow corner only, and the bench was not run
   with the doubled wire load or on an extracted layout.

@@ -327,7 +327,7 @@ cleared by these rules:
      - Clears lock when
    * - run of equal decisions
      - track, inject
-     - a run is longer than RUN_LIMIT = 112
+     - a run is longer than RUN_LIMIT = 167
    * - pair count
      - track, inject
      - a window's pair count differs from 16 N a 32-cycle span by more than one
@@ -398,29 +398,32 @@ hold range is wide and one fine unit is smallest (0.068% at ff_cold).
      - N = 8
      - N = 9
    * - tt
-     - 63 / 51
-     - 43 / 52
-     - 33 / 49
-     - 32 / 38
+     - 113 / 45
+     - 89 / 49
+     - 66 / 48
+     - 48 / 47
    * - ss_hot
-     - 46 / 57
-     - 38 / 42
-     - 32 / 42
-     - 25 / 36
+     - 80 / 52
+     - 63 / 49
+     - 49 / 40
+     - 39 / 42
    * - ff_cold
-     - 81 / 63
-     - 62 / 58
-     - 54 / 44
-     - 37 / 42
+     - 133 / 50
+     - 106 / 48
+     - 85 / 45
+     - 64 / 47
 
 The runs come from the logic bench case ``run_limit_from_hold_range`` (RTL in Icarus
-closed around the model, logic bench at commit 6a25cb5). Each run first holds manual
+closed around the model with the corner files of the ring on its regulator, ``make logic``).
+Each run first holds manual
 inject at the mean code of the last 128 cycles of its own lock, so that the integral
-starts at its balance and no loss-of-lock rule cuts the run short. The longest is 81
+starts at its balance and no loss-of-lock rule cuts the run short. The longest is 133
 cycles at ff_cold, N = 6, on a slower ring, and the same step in the automatic
-sequence (case ``ring_step_in_hold_range_ff_cold``) runs 85. RUN_LIMIT is 112, 1.32
-times 85, and the case fails unless RUN_LIMIT lies within 1.15 to 1.5 times its
-longest run. An earlier sizing preset the whole code with a fraction of one half,
+sequence (case ``ring_step_in_hold_range_ff_cold``) runs 130. RUN_LIMIT is 167, 1.25
+times 133, and the case fails unless RUN_LIMIT lies within 1.15 to 1.5 times its
+longest run. The ring sized for 0.7 V gave 81 and 85 there, and RUN_LIMIT was 112; the
+resized ring has a smaller fine unit in the bands it uses at ff_cold, so the same step
+takes more fine units. An earlier sizing preset the whole code with a fraction of one half,
 which left the integral up to one unit off its balance.
 
 Every step of ki_low down by one code quarters the inject integral and lengthens
@@ -485,7 +488,7 @@ at ff_cold with the inject integral of 1/64 unit a cycle, 91 cycles now).
 Bounds
 ~~~~~~
 
-.. list-table:: Cycles from the event to lock falling (model, logic bench at commit 6a25cb5, RUN_LIMIT + 70 = 182)
+.. list-table:: Cycles from the event to lock falling (model, logic bench at commit 6a25cb5 with RUN_LIMIT = 112; RUN_LIMIT + 70 is now 237)
    :header-rows: 1
 
    * - Event
@@ -520,7 +523,7 @@ two windows on, 39 to 69 cycles after it. A slip in the gap is seen once its
 walk-back has been counted: the held window closes at most 32 cycles after the run
 ends, and the total is judged two windows on, so lock falls at most 70 cycles
 after the run ends. A run longer than RUN_LIMIT clears lock by itself, so every
-single slip clears lock within RUN_LIMIT + 70 = 182 cycles. The two slips in the gap
+single slip clears lock within RUN_LIMIT + 70 = 237 cycles. The two slips in the gap
 of the ss_hot case cleared lock after 137 and 138 cycles.
 After the delay of a ring period lock returned 569 cycles after the event, and the
 detector error over the last 64 cycles was within 2.75 ps. A step of up to about

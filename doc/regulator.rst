@@ -15,8 +15,8 @@ crossover, with 30 pF directly on the output. Every figure in this note comes fr
 schematic with the ASAP7 models.
 
 The regulator is rated for 3.0 mA at every corner. The ring resized for its regulated
-supply draws 1.02 to 2.49 mA at its 3.2 GHz codes, so the rating leaves about 1.2 times
-its largest draw.
+supply draws 1.02 to 2.48 mA at its 3.2 GHz codes (supply bench), so the rating leaves
+about 1.2 times its largest draw.
 
 The output follows the reference: 0.600 V at tt, 0.570 V at ss_hot and 0.630 V at ff_cold.
 At power-up the sequencer holds ``ref_fast`` high for 64 reference cycles (160 ns), and a
@@ -326,9 +326,9 @@ two draw the measured current at vdd_ring.
 Results
 -------
 
-Schematic, ``signoff sim signoff/pavett.toml supply --corner tt,ss_hot,ff_cold -j 3``
-on the tree that became commit fd2f672; the supply bench of the clean-clone CI run at
-that commit printed the same figures.
+Schematic, the supply bench of ``make signoff`` at commit 6d18a13, with the ring resized
+for its regulated supply and junctions on every device. The run on the ring sized for
+0.7 V (commit fd2f672) is in the history of this note.
 Margins are to the aims above, positive when met.
 
 .. list-table::
@@ -339,57 +339,57 @@ Margins are to the aims above, positive when met.
      - ss_hot
      - ff_cold
    * - Ring band, frequency at vdd_ring
-     - 6, 3.215 GHz
-     - 0, 2.781 GHz
-     - 21, 3.174 GHz
+     - 16, 3.215 GHz
+     - 5, 3.194 GHz
+     - 35, 3.181 GHz
    * - Ring current, conductance, switched capacitance
-     - 0.948 mA, 5.96 mS, 0.492 pF
-     - 0.590 mA, 3.47 mS, 0.372 pF
-     - 1.552 mA, 9.24 mS, 0.776 pF
+     - 1.572 mA, 6.89 mS, 0.815 pF
+     - 1.021 mA, 4.33 mS, 0.561 pF
+     - 2.485 mA, 9.93 mS, 1.240 pF
    * - Phase margin (regulator_phase_margin, at least 45 degrees)
-     - 68.5°
-     - 87.7°
-     - 63.6°
+     - 66.7°
+     - 81.8°
+     - 63.9°
    * - Unity-gain frequency
-     - 200 MHz
-     - 59.3 MHz
-     - 399 MHz
+     - 255 MHz
+     - 99.2 MHz
+     - 486 MHz
    * - DC loop gain
-     - 48.6 dB
-     - 40.8 dB
-     - 47.7 dB
+     - 50.2 dB
+     - 45.2 dB
+     - 49.2 dB
    * - Rejection at DC, reference held (margin)
-     - 50.3 dB (+20.1)
-     - 66.7 dB (+39.5)
-     - 41.6 dB (+10.2)
+     - 41.5 dB (+11.3)
+     - 46.5 dB (+19.3)
+     - 37.4 dB (+6.0)
    * - Rejection at 2 MHz
-     - 46.2 dB (+17.6)
-     - 52.3 dB (+26.3)
-     - 39.7 dB (+9.7)
+     - 40.2 dB (+11.6)
+     - 44.3 dB (+18.3)
+     - 36.4 dB (+6.4)
    * - Rejection at 10 MHz
-     - 47.7 dB (+19.7)
-     - 54.5 dB (+29.0)
-     - 40.4 dB (+10.4)
+     - 40.5 dB (+12.5)
+     - 44.6 dB (+19.1)
+     - 36.7 dB (+6.7)
    * - Rejection at 40 MHz
-     - 43.4 dB (+20.1)
-     - 41.8 dB (+20.1)
-     - 39.8 dB
+     - 39.2 dB (+15.9)
+     - 39.4 dB (+17.7)
+     - 36.4 dB
    * - Rejection at 100 MHz
-     - 36.7 dB (+21.5)
-     - 37.8 dB (+24.3)
-     - 37.3 dB
+     - 35.1 dB (+19.9)
+     - 34.3 dB (+20.8)
+     - 35.0 dB
    * - vdd_ring, dropout
-     - 0.6000 V, 100 mV
-     - 0.5741 V, 91 mV
-     - 0.6288 V, 106 mV
+     - 0.5991 V, 101 mV
+     - 0.5719 V, 93 mV
+     - 0.6282 V, 107 mV
    * - Regulator's own current
-     - 399 µA
-     - 324 µA
-     - 516 µA
+     - 398 µA
+     - 322 µA
+     - 515 µA
    * - Regulator's power with the dropout
-     - 0.374 mW
-     - 0.271 mW
-     - 0.543 mW
+     - 0.437 mW
+     - 0.310 mW
+     - 0.642 mW
    * - Reference filter time constant
      - 23.0 µs
      - 23.8 µs
@@ -399,11 +399,11 @@ Margins are to the aims above, positive when met.
      - 0.006 mV
      - under 0.001 mV
    * - CPU minutes
-     - 2.4
-     - 1.6
-     - 2.7
+     - 2.0
+     - 1.9
+     - 2.0
 
-At the rated load of 3.0 mA (the fit scaled by 3.16, 5.09 and 1.93 at tt, ss_hot and
+At the rated load of 3.0 mA (the fit scaled by 1.91, 2.94 and 1.21 at tt, ss_hot and
 ff_cold), with the power-up run:
 
 .. list-table::
@@ -414,32 +414,32 @@ ff_cold), with the power-up run:
      - ss_hot
      - ff_cold
    * - Phase margin
-     - 68.1°
-     - 75.8°
-     - 64.7°
+     - 67.6°
+     - 75.1°
+     - 64.3°
    * - Unity-gain frequency
-     - 327 MHz
-     - 178 MHz
-     - 520 MHz
+     - 329 MHz
+     - 180 MHz
+     - 523 MHz
    * - Rejection at DC, reference held (margin)
-     - 33.7 dB (+3.5)
-     - 29.6 dB (+2.4)
+     - 33.6 dB (+3.4)
+     - 29.4 dB (+2.2)
      - 35.8 dB (+4.4)
    * - Rejection at 2 MHz
-     - 33.2 dB (+4.6)
-     - 29.3 dB (+3.3)
-     - 35.0 dB (+5.0)
+     - 33.1 dB (+4.5)
+     - 29.2 dB (+3.2)
+     - 34.9 dB (+4.9)
    * - Rejection at 10 MHz
-     - 33.3 dB (+5.3)
-     - 29.3 dB (+3.8)
-     - 35.2 dB (+5.2)
+     - 33.2 dB (+5.2)
+     - 29.2 dB (+3.7)
+     - 35.1 dB (+5.1)
    * - Rejection at 40 MHz
-     - 32.9 dB (+9.6)
-     - 28.9 dB (+7.2)
-     - 35.0 dB
+     - 32.8 dB (+9.5)
+     - 28.8 dB (+7.1)
+     - 34.9 dB
    * - Rejection at 100 MHz
      - 31.3 dB (+16.1)
-     - 27.2 dB (+13.7)
+     - 27.1 dB (+13.6)
      - 33.9 dB
    * - vdd_ring, dropout
      - 0.5977 V, 102 mV
@@ -455,12 +455,12 @@ ff_cold), with the power-up run:
      - yes
 
 The DC rejection at the rating is the design's limit, and ss_hot is the tightest corner.
-The 66.7 dB at ss_hot with the fitted load is far above its own 52.3 dB at 2 MHz, which
-points to a partial cancellation at DC between the pass device's conductance and what is
-left of the bias's supply path, so we do not count on it. At ss_hot band 0 runs at
-2.781 GHz at 0.570 V, so the ring cannot reach 3.2 GHz there until it is resized. At
-ff_cold no tone aims are set at 40 and 100 MHz. The regulator's power stays under the
-plan's 0.55 mW at every corner, with the most at ff_cold.
+With the resized ring's own load the rejection is 6 to 19 dB over the aims at every corner,
+least at ff_cold, where the ring draws the most. The ring now reaches 3.2 GHz at every
+corner from the regulator (band 5 at ss_hot). At ff_cold no tone aims are set at 40 and
+100 MHz. The regulator's power is 0.642 mW at ff_cold, over the plan's 0.55 mW, because
+the resized ring draws 2.48 mA there and the regulator's power counts the ring's current
+times the dropout; its own quiescent current is 515 µA.
 
 At power-up vdd_ring follows the reference, which charges through the bypass, and sits
 2 to 3 mV under it at the rating. The start-up time is therefore the precharge's own, and

@@ -32,54 +32,55 @@ The datasheet is `doc/datasheet.rst`, and `make datasheet` writes its figure tab
 
 ## Results
 
-The figures below come from the run of `.ci/run` on a clean clone at commit fd2f672 (`signoff run signoff/pavett.toml`, every bench at tt, ss_hot and ff_cold, the jitter bench at ss_hot, the logic and flow benches once). Every transistor figure of the loop is the same as in the runs at commits bedfb59 and a434a95, because no block of the loop changed. The logic's reference precharge moved the model rows and the logic's layout. The regulator's phase margin is judged on its own bench. The supply's tone and step rows and the quadrature output are not built yet and stand in `signoff/pending`. Transistor figures come from the schematic, and the model rows from the z-domain model closed around the logic with its parameters measured on the schematic at the same corner. Random jitter is an estimate from the ring's impulse sensitivity function and .noise through the model. The specification's rows are judged by signoff. The other lines are printed by the same runs for the design review.
+The figures below come from the ring, injgen and the bbpd's replicas on the regulator's vdd_ring, with junction geometry on every device. They are from `make signoff` at commit 6d18a13 in the working tree (`signoff run signoff/pavett.toml`, every bench at tt, ss_hot and ff_cold, the jitter bench at ss_hot, the logic and flow benches once), except the rows that that run missed and were fixed after it: the divider bench at tt, the logic bench, the flow bench and the lock bench at ff_cold were rerun at commit fba3f65 (`doc/failures.rst`). Every row moved, because the ring was resized and every device took junction capacitance; the rows of the ring sized for 0.7 V are in the history of this file (run at commit fd2f672). The supply's tone and step rows and the quadrature output are not built yet and stand in `signoff/pending`. Transistor figures come from the schematic, and the model rows from the z-domain model closed around the logic with its parameters measured on the schematic at the same corner. Random jitter is an estimate from the ring's impulse sensitivity function and .noise through the model. The specification's rows are judged by signoff. The other lines are printed by the same runs for the design review.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
-| Lowest ring frequency (fmin) | at most 2.4 GHz | 1.218 GHz | 0.670 GHz | 2.171 GHz | osc, schematic |
-| Highest ring frequency (fmax) | at least 3.6 GHz | 6.206 GHz | 4.002 GHz | 9.312 GHz | osc, schematic |
-| Least adjacent-band overlap, bands 62 and 63 (band_overlap) | at least 30% | 63.4% | 62.2% | 65.1% | osc, schematic |
-| Bands used for 2.4 to 3.6 GHz, largest fine unit |  | 12 to 28, 0.171% | 0 to 12, 0.234% | 32 to 58, 0.102% | osc, schematic |
-| Fine-code DNL, worst of 3 seeds (fine_dnl) | at most 0.8 LSB | 0.114 LSB | 0.133 LSB | 0.137 LSB | dnl, schematic |
+| Lowest ring frequency (fmin) | at most 2.4 GHz | 1.200 GHz | 0.710 GHz | 2.028 GHz | osc, schematic |
+| Highest ring frequency (fmax) | at least 3.6 GHz | 5.875 GHz | 4.266 GHz | 7.807 GHz | osc, schematic |
+| Least adjacent-band overlap, bands 62 and 63 (band_overlap) | at least 30% | 55.1% | 51.0% | 58.9% | osc, schematic |
+| Bands reaching into 2.4 to 3.6 GHz, largest fine unit |  | 11 to 27, 0.148% | 1 to 13, 0.207% | 28 to 53, 0.090% | osc, schematic |
+| Fine-code DNL, worst of 3 seeds (fine_dnl) | at most 0.8 LSB | 0.141 LSB | 0.261 LSB | 0.095 LSB | dnl, schematic |
 | Fine-code reversals (fine_reversals) | 0 | 0 | 0 | 0 | dnl, schematic |
-| Cycles held at the end, lock output high and within 3 ps of the final mean (lock_typical, lock_corners) | at least 16 | 23 | 17 | 21 | lock, schematic |
-| Start error at the detector inputs (lock_start) | at least 40 ps | 42.1 ps | 42.1 ps | 42.2 ps | lock, schematic |
-| Preset from the loop's balance (negative is faster), step cycle | at least 0.5 units | -0.52 units, 30 | -0.52 units, 30 | -0.52 units, 30 | lock, schematic and model |
-| Static phase error, last 8 cycles (phase_error) | at most 10 ps | +0.24 ps | +0.65 ps | +0.35 ps | lock, schematic |
-| Reference spur at the output buffer, 400 MHz (ref_spur) | at most -32 dBc | -45.5 dBc | -41.3 dBc | -51.0 dBc | lock, schematic |
-| Largest sideband at any offset, last 16 cycles |  | -42.5 dBc at 100 MHz | -40.4 dBc at 175 MHz | -45.8 dBc at 50 MHz | lock, schematic |
-| Analog power in lock (power_analog) | at most 6 mW at tt | 1.197 mW | 0.714 mW | 1.969 mW | lock, schematic |
-| Whole response against the model, larger of approach and step (model_agreement) | at most 20% | 4.4% (1.6%, 4.4%) | 6.3% (1.8%, 6.3%) | 6.0% (2.1%, 6.0%) | lock, model against schematic |
+| Cycles held at the end, lock output high and within 3 ps of the final mean (lock_typical, lock_corners) | at least 16 | 24 | 24 | 43 | lock, schematic |
+| Start error at the detector inputs (lock_start) | at least 40 ps | 42.3 ps | 41.6 ps | 42.1 ps | lock, schematic |
+| Preset from the loop's balance (negative is faster), step cycle | at least 0.5 units | -0.52 units, 27 | -0.52 units, 30 | -0.52 units, 30 | lock, schematic and model |
+| Static phase error, last 8 cycles (phase_error) | at most 10 ps | -0.27 ps | -0.67 ps | +0.31 ps | lock, schematic |
+| Reference spur at the output buffer, 400 MHz (ref_spur) | at most -32 dBc | -55.8 dBc | -56.6 dBc | -74.4 dBc | lock, schematic |
+| Largest sideband at any offset, last 16 cycles |  | -40.9 dBc at 25 MHz | -39.1 dBc at 25 MHz | -46.7 dBc at 75 MHz | lock, schematic |
+| Analog power in lock (power_analog) | at most 6 mW at tt | 1.451 mW | 0.963 mW | 2.283 mW | lock, schematic |
+| Whole response against the model, larger of approach and step (model_agreement) | at most 20% | 4.2% (3.8%, 4.2%) | 3.5% (3.5%, 3.4%) | 9.6% (3.5%, 9.6%) | lock, model against schematic |
 | early takes both values, last 8 cycles (lock_balance, own row) | 1 | 1 | 1 | 1 | lock, schematic |
-| Injection pulse width, epsilon |  | 36.3 ps, +2.04 ps | 50.4 ps, +2.62 ps | 27.2 ps, +1.91 ps | lock, schematic |
-| Cold-start lock from reset release, the 64-cycle reference precharge included, worst of N = 6 to 9, nominal ring and worst search residue with 3 seeds (cold_start) | at most 4 us | 1.45 us | 1.54 us | 1.45 us | model |
-| Relock after a write of N, worst, as above (relock) | at most 2 us | 1.28 us | 1.37 us | 1.28 us | model |
-| Acquire settling, worst of 32 cases, against the 180-cycle slot; failed case checks (model_cases, own row) | 0 checks | 51 cycles; 0 | 35 cycles; 0 | 84 cycles; 0 | model |
-| Hold range of the injection from N x 400 MHz, smallest of N = 6 to 9 and both directions |  | 0.189% | 0.228% | 0.123% | model bench, schematic |
+| Injection pulse width, epsilon |  | 39.0 ps, -2.84 ps | 56.0 ps, -3.07 ps | 27.2 ps, -0.29 ps | lock, schematic |
+| Cold-start lock from reset release, the 64-cycle reference precharge included, worst of N = 6 to 9, nominal ring and worst search residue with 3 seeds (cold_start) | at most 4 us | 1.45 us | 1.45 us | 1.45 us | model |
+| Relock after a write of N, worst, as above (relock) | at most 2 us | 1.28 us | 1.28 us | 1.28 us | model |
+| Acquire settling, worst of 32 cases, against the 180-cycle slot; failed case checks (model_cases, own row) | 0 checks | 59 cycles; 0 | 41 cycles; 0 | 111 cycles; 0 | model |
+| Hold range of the injection from N x 400 MHz, smallest of N = 6 to 9 and both directions |  | 0.186% | 0.210% | 0.117% | model bench, schematic |
 | Drift of the committed corner file from this run, share of its tolerance (corner_files, own row) | at most 1 | 0 | 0 | 0 | model bench, schematic against the committed file |
-| Tracking bandwidth, low gear, both paths, largest over 2 and 5 ps and N (tracking_bandwidth) | at most 4 MHz | 1.15 MHz (N = 8, 2 ps) | 1.19 MHz (N = 9, 2 ps) | 1.01 MHz (N = 9, 2 ps) | model |
-| Jitter-transfer bandwidth at N = 6, 7, 8, 9 (jitter_transfer_bandwidth, worst) | at most 40 MHz | 28.9, 30.5, 31.3, 30.5 MHz | 35.2, 32.7, 31.9, 30.5 MHz | 20.0, 22.7, 25.2, 27.1 MHz | model, measured tables with the worst detection seed |
-| beta at N = 6, 7, 8, 9 | about 0.4 at most | 0.321, 0.350, 0.358, 0.355 | 0.392, 0.390, 0.368, 0.339 | 0.231, 0.257, 0.284, 0.300 | model bench, schematic |
-| Detector offset against the unmoved crossing at N = 6, 7, 8, 9 |  | -2.94, -2.60, -2.32, -2.04 ps | -3.66, -3.09, -2.71, -2.61 ps | -1.43, -1.70, -1.81, -1.86 ps | model bench, schematic |
-| Largest sideband at any offset of a 4096-cycle locked record, N = 6 to 9, and the dither's peak-to-peak time-interval error |  | -39.9 dBc at 100 MHz (N = 9), 5.1 ps | -38.1 dBc at 76 MHz (N = 7), 7.6 ps | -45.5 dBc at 84 MHz (N = 8), 5.5 ps | model |
-| Random jitter, 100 kHz to 200 MHz at 3.2 GHz (random_jitter, stretch) | at most 4 ps (stretch 3 ps) |  | 0.47 ps |  | jitter, estimate from ISF and .noise through the model |
-| Injection bandwidth of the noise model at the jitter bench's beta, N = 8 (noise_model_bandwidth, own row) | at most 40 MHz |  | 29.5 MHz |  | jitter, model from the schematic's beta |
-| Free-running ring at 1 MHz, locked output at 10 MHz |  |  | -90.0, -120.2 dBc/Hz |  | jitter, estimate |
-| Detection-path misalignment, worst of 8 seeds and N = 6 to 9 (detector_misalignment, own row) | -6 to 6 ps | +3.12 ps (seed 1, N = 6) | +4.17 ps (seed 1, N = 6) | +1.79 ps (seed 1, N = 9) | detector, schematic |
+| Tracking bandwidth, low gear, both paths, largest over 2 and 5 ps and N (tracking_bandwidth) | at most 4 MHz | 1.30 MHz (N = 9, 2 ps) | 1.16 MHz (N = 9, 2 ps) | 0.93 MHz (N = 9, 2 ps) | model |
+| Jitter-transfer bandwidth at N = 6, 7, 8, 9 (jitter_transfer_bandwidth, worst) | at most 40 MHz | 27.0, 30.2, 32.2, 32.5 MHz | 35.7, 35.2, 35.3, 28.8 MHz | 19.2, 22.6, 24.8, 27.3 MHz | model, measured tables with the worst detection seed |
+| beta at N = 6, 7, 8, 9 | about 0.4 at most | 0.337, 0.358, 0.368, 0.366 | 0.402, 0.394, 0.370, 0.330 | 0.248, 0.272, 0.290, 0.305 | model bench, schematic |
+| Detector offset against the unmoved crossing at N = 6, 7, 8, 9 |  | +4.52, +3.43, +2.32, +1.06 ps | +4.61, +3.33, +2.08, +0.95 ps | +2.43, +1.44, +0.55, -0.44 ps | model bench, schematic |
+| Largest sideband at any offset of a 4096-cycle locked record, N = 6 to 9, and the dither's peak-to-peak time-interval error |  | -41.8 dBc at 150 MHz (N = 9), 3.9 ps | -36.2 dBc at 67 MHz (N = 9), 5.4 ps | -42.7 dBc at 50 MHz (N = 9), 2.6 ps | model |
+| Random jitter, 100 kHz to 200 MHz at 3.2 GHz (random_jitter, stretch) | at most 4 ps (stretch 3 ps) |  | 0.67 ps |  | jitter, estimate from ISF and .noise through the model |
+| Injection bandwidth of the noise model at the jitter bench's beta, N = 8 (noise_model_bandwidth, own row) | at most 40 MHz |  | 30.5 MHz |  | jitter, model from the schematic's beta |
+| Free-running ring at 1 MHz, locked output at 10 MHz |  |  | -86.9, -117.2 dBc/Hz |  | jitter, estimate |
+| Detection-path misalignment, worst of 8 seeds and N = 6 to 9 (detector_misalignment, own row) | -6 to 6 ps | -4.86 ps (seed 3, N = 6) | -5.21 ps (seed 3, N = 6) | -2.80 ps (seed 3, N = 6) | detector, schematic |
 | Seed table of the lock run against the detector bench's worst seed (detector_seed_table, own row) | at most 0 | 0 | 0 | 0 | detector, schematic |
-| Latch hysteresis, pulse share at N = 9 (detector_hysteresis, pulse_share, own rows) | 0.25 ps, 0.35 | -0.0004 ps, 0.130 | 0.0051 ps, 0.180 | -0.0001 ps, 0.098 | detector, schematic |
+| Latch hysteresis, pulse share at N = 9 (detector_hysteresis, pulse_share, own rows) | 0.25 ps, 0.35 | 0.0004 ps, 0.131 | 0.0097 ps, 0.188 | 0.0017 ps, 0.092 | detector, schematic |
 | Divider count and ratio errors over the ring's range (divider_count, divider_ratio, own rows) | 0 | 0, 0 | 0, 0 | 0, 0 | divider, schematic |
-| Start from the latched state, worst of bands 0, 32, 63 (ring_start, own row) | at most 5 ns | 1.61 ns | 2.92 ns | 0.88 ns | startup, schematic |
-| Regulator's phase margin with the ring's fitted load, unity-gain frequency (regulator_phase_margin) | at least 45 deg | 68.5 deg, 200 MHz | 87.7 deg, 59 MHz | 63.6 deg, 399 MHz | supply, schematic |
-| Regulator's rejection from vdd at DC (reference held), 2, 10, 40 and 100 MHz, ring's fitted load |  | 50.3, 46.2, 47.7, 43.4, 36.7 dB | 66.7, 52.3, 54.5, 41.8, 37.8 dB | 41.6, 39.7, 40.4, 39.8, 37.3 dB | supply, schematic |
-| The same at the 3 mA rating: phase margin; rejection at DC, 2, 10, 40, 100 MHz |  | 68.1 deg; 33.7, 33.2, 33.3, 32.9, 31.3 dB | 75.8 deg; 29.6, 29.3, 29.3, 28.9, 27.2 dB | 64.7 deg; 35.8, 35.0, 35.2, 35.0, 33.9 dB | supply, schematic |
-| Regulator's output, dropout, own power; ring load (current, band it ran at); power-up to 1% | | 0.600 V, 100 mV, 0.374 mW; 0.95 mA at band 6, 3.22 GHz; 59 ns | 0.574 V, 91 mV, 0.271 mW; 0.59 mA at band 0, 2.78 GHz; 80 ns | 0.629 V, 106 mV, 0.543 mW; 1.55 mA at band 21, 3.17 GHz; 41 ns | supply, schematic |
+| Start from the latched state, worst of bands 0, 32, 63 (ring_start, own row) | at most 5 ns | 2.32 ns | 2.53 ns | 1.36 ns | startup, schematic |
+| Power-up from a 10 ns ramp of vdd with ref_fast high for 160 ns: vdd_ring within 1%, ring running |  | 59.1 ns, 68.0 ns | 81.5 ns, 93.5 ns | 41.0 ns, 46.1 ns | startup, schematic |
+| Regulator's phase margin with the ring's fitted load, unity-gain frequency (regulator_phase_margin) | at least 45 deg | 66.7 deg, 255 MHz | 81.8 deg, 99 MHz | 63.9 deg, 486 MHz | supply, schematic |
+| Regulator's rejection from vdd at DC (reference held), 2, 10, 40 and 100 MHz, ring's fitted load |  | 41.5, 40.2, 40.5, 39.2, 35.1 dB | 46.5, 44.3, 44.6, 39.4, 34.3 dB | 37.4, 36.4, 36.7, 36.4, 35.0 dB | supply, schematic |
+| The same at the 3 mA rating: phase margin; rejection at DC, 2, 10, 40, 100 MHz |  | 67.6 deg; 33.6, 33.1, 33.2, 32.8, 31.3 dB | 75.1 deg; 29.4, 29.2, 29.2, 28.8, 27.1 dB | 64.3 deg; 35.8, 34.9, 35.1, 34.9, 33.9 dB | supply, schematic |
+| Regulator's output, dropout, own power; ring load (current, band it ran at); power-up to 1% at 3 mA | | 0.599 V, 101 mV, 0.437 mW; 1.57 mA at band 16, 3.22 GHz; 59 ns | 0.572 V, 93 mV, 0.310 mW; 1.02 mA at band 5, 3.19 GHz; 80 ns | 0.628 V, 107 mV, 0.642 mW; 2.48 mA at band 35, 3.18 GHz; 41 ns | supply, schematic |
 | Logic bench: failed checks, cases, no-band flag, unknowns after reset | 0, at least 8, 1, 0 | 0, 34, 1, 0 | | | logic, model |
-| Worst setup and hold slack of the routed logic, slow and fast Liberty, 5% derate (setup_slack, hold_slack) | at least 0 | +0.039 ns (slow), +0.019 ns (fast) | | | flow, extracted layout of the logic |
+| Worst setup and hold slack of the routed logic, slow and fast Liberty, 5% derate (setup_slack, hold_slack) | at least 0 | +0.024 ns (slow), +0.017 ns (fast) | | | flow, extracted layout of the logic |
 | Violations left after routing (route_violations) | 0 | 0 | | | flow, extracted layout of the logic |
-| Logic power at 400 MHz, inject-state activity, typical (power_logic) | at most 6 mW | 0.413 mW | | | flow, extracted layout of the logic |
-| Logic area (logic_area, reported only) | | 428 um2 | | | flow |
-| Total power, analog at tt and logic (total_power_mw goal; stretch 4 mW) | at most 6 mW | 1.610 mW (2.39 mW under the stretch) | | | lock and flow |
+| Logic power at 400 MHz, inject-state activity, typical (power_logic) | at most 6 mW | 0.401 mW | | | flow, extracted layout of the logic |
+| Logic area (logic_area, reported only) | | 422 um2 | | | flow |
+| Total power, analog at tt and logic (total_power_mw goal; stretch 4 mW) | at most 6 mW | 1.852 mW (2.15 mW under the stretch) | | | lock and flow |
 | Logic bench and reset test on the routed netlist: failed checks, unknowns, cases (gate_level_bench, gate_level_reset, gate_level_cases, own rows) | 0, 0, at least 16 | 0, 0, 34 | | | flow, routed netlist in Icarus |
 
 ### Quick start
@@ -93,28 +94,26 @@ On a machine with the tools listed under Running, two commands do the main work.
 
 ### Margins
 
-The jitter-transfer bandwidth is the row with the least margin: 35.2 MHz at ss_hot, N = 6, against 40 MHz, with a fit error of 0.40 MHz (grid 34.9 MHz). The run at commit bedfb59 read 36.5 MHz there with a fit error of 1.35 MHz on the same injection tables and detector offsets. The reference precharge added 56 cycles ahead of every sweep of the model closed around the logic, so the sigma-delta's dither and the sweep's phases start elsewhere, and the difference of 1.3 MHz is the sweep's own scatter, not a design change. The 36 MHz that the design keeps as margin is therefore not yet shown. Each N has its own measured injection table and detector offset with the detector bench's worst seed, and the -3 dB point is fitted to 0.5 MHz steps. Three attempts at the margin were run and not kept (`doc/failures.rst`). A pulse built from copies of the ring stage widened beta's spread. An injection device of 32 nm in place of 20 nm read at most 33.1 MHz at every corner and N with beta 0.21 or more, but the lock run at ss_hot then held only 11 cycles, and a 26 nm device missed `lock_balance` there. At ss_hot one fine step moves the ring by 0.216%, and a weaker injection takes back less of each step's push in a cycle, so the margin waits for a finer step under the sigma-delta. The model comparison rests on the crossing's own move by its pulse, which the model carries, and on a preset on the fast side of the balance: from the slow side, 100 ppm of ring frequency moved the model's approach by 12 to 31 ps at tt. In the routed logic of this run the slow corner's setup slack is +39 ps and the fast corner's hold slack +19 ps. The reference precharge's counter took the logic from 417 to 428 um2. The loop filter's hidden integrator bits, the two-band history and the lock-age counter had taken it from 335 to 414 um2. The first routed run missed setup by 530 ps from `early` until the loop filter formed its next states ahead (`doc/failures.rst`).
+The detection path has the least margin: its worst of 8 seeds is -5.21 ps at ss_hot, N = 6 (seed 3) against 6 ps, with a mean of -2.02 ps and a sigma of 1.75 ps over the seeds at that N. The nominal path, averaged over N = 6 to 9, sits within 0.52 ps of centre at every corner since its half-pulse delay became an inverter and a resistor (`doc/failures.rst`), but N = 6 and 9 still lie 2.5 to 3.5 ps apart, because the ring's edge slows with its band and the replica's does not. That spread is what is left of the design review's centring target (`detector-centring` in `signoff/pending`). The jitter-transfer bandwidth comes next: 35.7 MHz at ss_hot, N = 6, against 40 MHz, with a fit error of 0.42 MHz (grid 36.0 MHz); the ring sized for 0.7 V read 35.2 MHz there. The 8-fin injection device brings beta back to 0.34 to 0.37 at tt and 0.33 to 0.40 at ss_hot, as before the resize. At ff_cold one fine unit of the bands in use is now 0.07 to 0.09%, against about 0.10% before, so the loop and the lock detector's runs are slower there in cycles: the longest run after a step inside the hold range is 133 cycles, and RUN_LIMIT moved from 112 to 167 (`doc/logic.rst`). The regulator's rejection at its 3 mA rating is 2.2 dB over the DC aim at ss_hot. In the routed logic of the flow run the slow corner's setup slack is +24 ps and the fast corner's hold slack +17 ps (flow bench rerun at commit fba3f65 with RUN_LIMIT = 167, whose run counter is one bit wider).
 
-The detection path misaligns most at N = 6 at tt and ss_hot and at N = 9 at ff_cold, so the detector bench runs each of its 8 seeds at N = 6 to 9. Each seed's latch balance is searched once, with the latch clocked at 3.2 GHz, and used at every ratio, because the latch sees only the div_clk and replica edges, whose shape does not depend on N. The ring fit and the nominal preruns are shared by the seeds, and only the path run is repeated for each seed and ratio. The seeds run four at a time, and the nominal latch search runs beside the nominal path. Seed 1 is the worst at every corner. At ss_hot, N = 6 the 8 seeds give a mean of +2.14 ps and a sigma of 1.58 ps, so the margin to 6 ps is thin there (`doc/failures.rst`). Worst seed at each N (schematic, `signoff sim signoff/pavett.toml detector --corner tt,ss_hot,ff_cold` at commit 36b0e25, 4.6, 4.1 and 4.7 CPU minutes):
+The detection path misaligns most at N = 6 at every corner, so the detector bench runs each of its 8 seeds at N = 6 to 9. Each seed's latch balance is searched once, with the latch clocked at 3.2 GHz, and used at every ratio, because the latch sees only the div_clk and replica edges, whose shape does not depend on N. The ring fit and the nominal preruns are shared by the seeds, and only the path run is repeated for each seed and ratio. The seeds run four at a time, and the nominal latch search runs beside the nominal path. Seed 3 is the worst at every corner, and the lock run's seed table names it. Worst seed and nominal path at each N (schematic, `signoff run` at commit 6d18a13, 4.5, 4.7 and 4.8 CPU minutes):
 
 | N | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| 6 | +3.12 ps (seed 1) | +4.17 ps (seed 1) | +1.48 ps (seed 6) |
-| 7 | +2.72 ps (seed 1) | +3.77 ps (seed 1) | +1.64 ps (seed 6) |
-| 8 | +2.39 ps (seed 1) | +3.38 ps (seed 1) | +1.76 ps (seed 6) |
-| 9 | +2.25 ps (seed 1) | +3.26 ps (seed 1) | +1.79 ps (seed 1) |
+| 6 | -4.86 ps (seed 3), nominal -2.05 ps | -5.21 ps (seed 3), nominal -1.71 ps | -2.80 ps (seed 3), nominal -0.87 ps |
+| 7 | -3.65 ps (seed 3), nominal -0.98 ps | -3.68 ps (seed 3), nominal -0.39 ps | -1.64 ps (seed 3), nominal +0.17 ps |
+| 8 | -2.64 ps (seed 3), nominal -0.08 ps | +2.68 ps (seed 4), nominal +0.69 ps | +1.87 ps (seed 4), nominal +0.93 ps |
+| 9 | +2.52 ps (seed 4), nominal +1.05 ps | +3.72 ps (seed 4), nominal +1.75 ps | +2.55 ps (seed 4), nominal +1.61 ps |
 
-At ff_cold, N = 9 seed 6 reads +1.78 ps, 0.01 ps under seed 1 and below the bench's resolution of about 0.06 ps, so `detector_seed_table` takes a table seed within 0.1 ps of the worst as the worst; a change that moves another seed further ahead asks for the table to follow.
-
-Random jitter at ss_hot is estimated at 0.47 ps against 4 ps. The free-running ring reaches -90.0 dBc/Hz at 1 MHz, set by the inverters and then the keepers, and injection with beta = 0.366 (29.5 MHz) holds the locked output near -120 dBc/Hz inside its bandwidth. The noise rests on BSIM-CMG's default noise parameters, because ASAP7's model cards set none (`doc/jitter.rst`). `make pn-check` compared the ISF method with a ring transient carrying seeded white noise currents at ss_hot: at 1 MHz the two agree within 0.14 dB (transient -69.13 dBc/Hz ±0.71 dB at 100 times the device level, ISF -69.27 dBc/Hz, `doc/phase_noise_check.rst`).
+Random jitter at ss_hot is estimated at 0.67 ps against 4 ps (0.47 ps before the regulator). The free-running ring reaches -86.9 dBc/Hz at 1 MHz, 1.1 dB over the plan's budget of -88 dBc/Hz, and the largest single group is now the regulator's white noise through vdd_ring (-91.2 dBc/Hz at 1 MHz), then the inverters and keepers (-94.6 to -96.9). Injection with beta = 0.375 (30.5 MHz) holds the locked output near -117 dBc/Hz inside its bandwidth. The noise rests on BSIM-CMG's default noise parameters, because ASAP7's model cards set none (`doc/jitter.rst`). `make pn-check` compared the ISF method with a ring transient carrying seeded white noise currents at ss_hot on the ring sized for 0.7 V and was not repeated: at 1 MHz the two agreed within 0.14 dB (`doc/phase_noise_check.rst`).
 
 ![Phase noise by source](doc/phase_noise.png)
 
-The phase-noise plot is drawn by `tools/plot_phase_noise.py` from the jitter bench's table of the same CI run.
+The phase-noise plot is drawn by `tools/plot_phase_noise.py` from the jitter bench's table of `make signoff` at commit 6d18a13 (estimate).
 
 ### Doubled wire loads
 
-`make doubled-wire` reran every row with each local net's wire load doubled (0.30 fF) at commit ad9cdeb, beside the CI run, and `tools/wire_table.py` wrote `doc/doubled_wire.rst` from the two runs. Every row still meets its limit with doubled wires. The moves that matter most:
+`make doubled-wire` was not repeated for the ring on its regulator (`doubled-wire` in `signoff/pending`). Its last run, at commit ad9cdeb on the ring sized for 0.7 V, reran every row with each local net's wire load doubled (0.30 fF), and `tools/wire_table.py` wrote `doc/doubled_wire.rst` from it and the single run; every row met its limit there. Its figures no longer describe the circuits. The moves that mattered most then:
 
 | Row | Corner | 0.15 fF | 0.30 fF |
 |---|---|---|---|
@@ -130,51 +129,47 @@ The phase-noise plot is drawn by `tools/plot_phase_noise.py` from the jitter ben
 | detector_misalignment | ss_hot | +3.38 ps | +3.82 ps |
 | ring_start | ss_hot | 2.92 ns | 3.04 ns |
 
-The ring slows by 0.4 to 1.2%, and the lock run, the model and the jitter estimate move by little. The detection path moves by under 0.5 ps because the replica's wire loads scale with its copies of the real stages; before that change the doubled wires moved it by about -3.8 ps at tt and missed the 6 ps budget (`doc/failures.rst`).
+The ring slowed by 0.4 to 1.2%, and the lock run, the model and the jitter estimate moved by little. The detection path moved by under 0.5 ps because the replica's wire loads scale with its copies of the real stages; the replica's new resistor drives the tap copy's wire, so its delay now grows with the wire load as an RC, which that run did not see.
 
 ### Crossings
 
-`make crossings` ran the osc, startup, divider, detector and model benches at slow and cold (ss, 0.665 V, -40 C), fast and hot at low supply (ff, 0.665 V, 125 C) and with the passives against the devices (`doc/crossings.rst`). Every row those benches judge is met there on the present circuits. The first run missed `detector_misalignment` at ss_cold (-6.10 ps), because the replica tap's fast input edge does not follow the ring node's slow edge across temperature; the replica's half-pulse stage was re-centred, and the worst seed over the seven corners is now +3.82 ps (ff_hot). The ring covers 0.87 to 8.35 GHz over the crossings, and jitter_transfer_bandwidth reaches 34.1 MHz there.
+`make crossings` ran the osc, startup, divider, detector and model benches at slow and cold (ss, 0.665 V, -40 C), fast and hot at low supply (ff, 0.665 V, 125 C) and with the passives against the devices (`doc/crossings.rst`) on the ring sized for 0.7 V, and was not repeated for the ring on its regulator. `make receivers` ran the divider, retime and outbuf on vdd with a clock from a tap on vdd_ring at ff_cold, at ff, 125 C, 0.665 V (vdd_ring 0.571 V) and at tt: every input stage switched and settled, the largest extra static current was 101 nA (divider, fast and hot), outbuf's duty cycle read 52.2 to 52.6% and the delays grew by 2 to 4.5 ps, in 9.8 CPU minutes (schematic, run on the circuits before the injection device went from 6 to 8 fins and the replica took its resistor, which none of those stages sees).
 
 ### Other runs
 
-The lock run carries the detector bench's worst detection-path seed at each corner itself (`detector.WORST_SEED`, seed 1 at every corner), so the separate seeded runs of `make lock-mismatch` are gone. Their last figures, made under the first release's lock settings, are in the history of this file.
+The lock run carries the detector bench's worst detection-path seed at each corner itself (`detector.WORST_SEED`, seed 3 at every corner). `make dnl-seeds` (30 seeds at tt) and `make divider-long` were last run on the ring sized for 0.7 V and were not repeated; their figures are in the history of this file.
 
-`make dnl-seeds` ran 30 mismatch seeds at tt (schematic, commit e6fd820, ring unchanged since): the worst DNL is 0.131 LSB (seed 13, step 59 to 60), with no reversal, in 112 CPU minutes. `make divider-long` ran a continuous count of three 80 ns windows at ss_hot and ff_cold on the divider with static upper stages: 0 of 6 reads wrong at each, where the all-dynamic chain read 4 of 6 wrong at ss_hot.
+Analog power at tt by block (lock run of `make signoff` at commit 6d18a13): the ring domain from vdd_ldo (ring with tap buffers, injgen, the bbpd's replicas and the regulator) 1.383 mW, outbuf 0.044 mW, divider 0.016 mW, bbpd's latch 0.004 mW, retime 0.002 mW, refbuf 0.001 mW, 1.451 mW in all. The routed logic adds 0.401 mW at 400 MHz with the switching activity of 200 inject-state cycles of the gate-level run (`doc/flow.rst`), so the total is 1.852 mW against 6 mW, and 4 mW for the stretch.
 
-Analog power at tt by block (lock run at commit 88f69d9): ring with tap buffers 1.133 mW, outbuf 0.041 mW, divider 0.012 mW, bbpd 0.007 mW, injgen 0.002 mW, retime 0.002 mW, refbuf 0.001 mW. The routed logic adds 0.407 mW at 400 MHz with the switching activity of 200 inject-state cycles of the gate-level run (`doc/flow.rst`), so the total is 1.604 mW against 6 mW, and 4 mW for the stretch. The regulator's 0.374 mW at tt (supply bench: its own current from 0.7 V and the dropout of the ring's fitted load) is not in `power_analog` yet, because the ring does not run from it.
-
-The table gives each bench's CPU minutes a corner in the clean-clone CI run at commit fd2f672, where the benches ran side by side on 8 cores. The model bench runs two ngspice runs at a time, and the lock bench its first pre-run beside its injection runs. Every simulation slows when the machine is full: in the run at commit a434a95, with two more ngspice runs of a ring sizing study beside the benches at the lowest priority, the same benches took 380 CPU minutes against 290 here.
+The table gives each bench's CPU minutes a corner in `make signoff` at commit 6d18a13, where the benches ran side by side on 8 cores; the divider bench at tt is its rerun at commit fba3f65. The model bench runs two ngspice runs at a time, and the lock bench its first pre-run beside its injection runs. Every simulation slows when the machine is full.
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| lock | 21.2 | 22.0 | 22.7 |
-| model | 24.4 | 31.8 | 25.5 |
-| osc | 5.7 | 9.6 | 5.7 |
-| dnl | 8.5 | 8.2 | 8.7 |
-| detector | 5.3 | 4.8 | 5.4 |
-| divider | 3.3 | 3.3 | 5.2 |
-| startup | 0.5 | 0.6 | 0.7 |
-| supply | 1.9 | 1.2 | 2.3 |
-| jitter | | 3.2 | |
+| lock | 19.6 | 20.6 | 19.9 |
+| model | 24.9 | 30.3 | 22.4 |
+| osc | 5.6 | 8.4 | 3.6 |
+| dnl | 7.6 | 7.3 | 7.5 |
+| detector | 4.5 | 4.7 | 4.8 |
+| divider | 2.7 | 2.7 | 2.7 |
+| startup | 4.8 | 4.7 | 5.0 |
+| supply | 2.0 | 1.9 | 2.0 |
+| jitter | | 3.4 | |
 | logic | 0.9 | | |
-| flow | 21.6 | | |
+| flow | 17.0 | | |
 
-The benches take about 200 to 230 CPU minutes at a full machine's rate, so on 8 cores the bench stage cannot end much under 25 to 29 minutes, and the fault stage, which signoff starts only when every bench has ended, is set by the layout fault's flow. The whole run is over the specification's aim of 30 minutes (below). Two cuts were run and not kept. The osc bench with each later run of 16 bands at 80 time steps a cycle of the band before it (up to 13.7 ps at ss_hot) took 5.4, 6.2 and 5.4 CPU-minutes at tt, ss_hot and ff_cold and moved no tuning point by more than 3.3e-4 of its frequency, but the larger steps made every later run abort near its start and rerun at half the step, the slowest run twice at each corner, one abort short of a failed bench. The dnl bench with two measured periods a code in place of three took 5.9 CPU-minutes at ss_hot against 7.7, but moved one step's DNL by 0.051 LSB, more than the 0.029 LSB that the bench states for its own accuracy. The divider bench's run is its reset, count windows and two-cycle holds, which the rows read, so it has nothing to cut.
-
-The clean-clone run of `.ci/run` at commit fd2f672 took 42.5 minutes on 8 cores and ended SIGNOFF OPEN: about 1 minute to install and run the 918 unit tests, 33 minutes for the benches, then 8 minutes for the faults, set by the layout fault's flow. 41 of 46 rows were met, the five rows of the supply's tones and step and of the quadrature output are open in `signoff/pending` because those parts are not built, the total-power goal was met (1.610 mW), and 6 of 6 faults were caught. The run at commit a434a95 took 69 minutes with two ngspice runs of a ring sizing study beside it, and the run at commit bedfb59 48 minutes (38 for the benches, 9.5 for the faults) without the supply bench. The bench stage ends with the lock bench at ff_cold, which signoff starts only when one of the osc and dnl runs ahead of it in the limits' order has ended (8 minutes in), and which then took 31 minutes. The run at commit 02c64e5 took 42 minutes (29 for the benches, 12 for the faults) on the same benches with the detector's seeds, the gate-level cases and the flow one at a time. The detector, gate-level and flow benches now run side by side only on the cores that the machine's load leaves free, which shortened the fault stage; a run at commit 060deb9 that ran them four at a time beside the other benches slowed every simulation and passed the model bench's time-out (`doc/failures.rst`). The whole run is over the specification's aim of 30 minutes, because the benches' own work, about 230 CPU minutes at a full machine's rate, holds the bench stage near 30 minutes by itself.
+The start-up bench now also runs the ring's power-up from a ramp of vdd with the precharge, about 4 CPU minutes a corner of its 4.7 to 5.0. `make signoff` at commit 6d18a13 took 40 minutes on 8 cores, 32 for the benches and 7.4 for the faults, with a lock run and the logic bench beside it for its last 15 minutes. That is over the specification's aim of 30 minutes (`ci-time` in `signoff/pending`), because the benches' own work, about 260 CPU minutes, holds the bench stage near 30 minutes by itself.
 
 ![Tuning curves](doc/tuning_curves.png)
 
-The tuning curves are drawn by `tools/plot_tuning.py` from the osc bench's runs at the three corners of the CI run at commit 88f69d9 (schematic).
+The tuning curves are drawn by `tools/plot_tuning.py` from the osc bench's runs at the three corners of `make signoff` at commit 6d18a13 (schematic).
 
 ![Lock transient at tt](doc/lock_transient.png)
 
-The lock-transient plot is drawn by `tools/plot_lock.py` from the tt lock run of the clean-clone CI run at commit bedfb59 (schematic, detection-path seed 1, see [The lock run](#the-lock-run)). It shows the detector-input error with the model's replay of the run, the injection pulse against the stage-0 crossing, and the fine code with the detector's decisions.
+The lock-transient plot is drawn by `tools/plot_lock.py` from the tt lock run of `make signoff` at commit 6d18a13 (schematic, detection-path seed 3, see [The lock run](#the-lock-run)). It shows the detector-input error with the model's replay of the run, the injection pulse against the stage-0 crossing, and the fine code with the detector's decisions.
 
 ![Routed control logic](doc/layout.png)
 
-The routed control logic (414 um2 of cells) is drawn by `tools/plot_layout.py` from the flow bench's GDS of the same CI run.
+The routed control logic (422 um2 of cells) is drawn by `tools/plot_layout.py` from the GDS of `make flow` on the tree that became commit fba3f65 (the plot's title names the commit before it).
 
 ## Sign-off
 
@@ -182,16 +177,16 @@ The routed control logic (414 um2 of cells) is drawn by `tools/plot_layout.py` f
 
 The configuration is `signoff/pavett.toml`. It includes `signoff/pavett.limits.toml`, which is an exact copy of the locked limits, and reads the wire load `{cwire}` from the file named by its variable `wireload`: `circuits/wireload.sp` (0.15 fF) by default, `circuits/wireload_doubled.sp` (0.30 fF) for the doubled-wire run. The configuration adds rows of the project's own: `lock_balance` (early takes both values at the end of the lock run), `divider_count` and `divider_ratio` (the divider over the ring's whole range), `ring_start` and `ring_started` (the ring's start from the latched common-mode state), `detector_misalignment`, `detector_seed_table`, `detector_hysteresis` and `pulse_share` (the detection path under mismatch, the lock run's seed against the detector bench's worst, the latch's memory of its last decision and the pulse width at N = 9), and `gate_level_bench`, `gate_level_reset` and `gate_level_cases` (the logic bench and the reset test on the routed netlist).
 
-Six planted faults check that the benches catch a designer's slip. Each is a patch in `tests/faults/` that signoff applies to a copy of the project, and each reruns only its row's bench. The minutes are wall time in the fault stage of the clean-clone CI run at commit fd2f672, where the six ran side by side:
+Six planted faults check that the benches catch a designer's slip. Each is a patch in `tests/faults/` that signoff applies to a copy of the project, and each reruns only its row's bench. The fault stage of `make signoff` at commit 6d18a13 took 7.4 minutes with the six side by side; there the three logic faults could catch nothing, because the logic bench failed without them on the run limit that the new corner files needed (fixed at commit fba3f65, `doc/failures.rst`). The figures are from that run for the circuit and flow faults and from the clean-clone CI run at commit fba3f65 for the logic faults:
 
-| Fault | Slip | Caught by | Minutes |
-|---|---|---|---|
-| search_comparison_reversed | the band search's count comparison reversed | logic_bench (265 checks) | 0.7 |
-| run_limit_48 | the run limit put back to 48 decisions | logic_bench (33 checks) | 1.0 |
-| window_through_ratio_write | the count window left running through a write of N | logic_bench (13 checks) | 1.0 |
-| injection_device_fins | the ring's injection device drawn with 24 fins in place of 6 | noise_model_bandwidth (jitter bench, 200 MHz against 40 at ss_hot) | 2.0 |
-| replica_delay_length | the bbpd replica's half-pulse inverter drawn at 20 nm in place of 194 nm | detector_misalignment (detector bench, -26.4 ps at ss_hot, every corner outside) | 6.5 |
-| setup_margin_negative | the flow's setup repair margin set to -100 ps, to take the clock's setup uncertainty back out of the repair | setup_slack (flow bench, -0.052 ns) | 8.2 |
+| Fault | Slip | Caught by |
+|---|---|---|
+| search_comparison_reversed | the band search's count comparison reversed | logic_bench |
+| run_limit_48 | the run limit put back to 48 decisions | logic_bench |
+| window_through_ratio_write | the count window left running through a write of N | logic_bench |
+| injection_device_fins | the ring's injection device drawn with 24 fins in place of 8 | noise_model_bandwidth (jitter bench, 115.0 MHz against 40 at ss_hot) |
+| replica_delay_resistor | the bbpd replica's delay resistor drawn as 1 Ohm in place of 9.2 kOhm | detector_misalignment (detector bench, -16.7 ps at ss_hot, -14.6 to -16.7 ps, every corner outside) |
+| setup_margin_negative | the flow's setup repair margin set to -100 ps, to take the clock's setup uncertainty back out of the repair | setup_slack (flow bench, -0.052 ns) |
 
 The layout fault replaced `sdc_period_in_ns` (the reference period in the SDC written as 2.5, in ns, where the kit's SDC is in ps), whose flow repaired against a 2.5 ps clock and took 13.9 minutes in the CI run at commit 262b1e0. A slip that stops the flow would end sooner, but the flow bench then prints no figure and signoff counts a crash as no catch, so the layout fault must route the logic and miss `setup_slack` on its value (`doc/flow.rst`). The injection fault reran the model bench at three corners for 31 minutes in that run. It now moves `noise_model_bandwidth`, the injection bandwidth of the jitter bench's noise model at its own measured beta, which the jitter bench makes in about 3 CPU minutes at ss_hot; that row is a model figure from a schematic sweep, held to the jitter-transfer limit so that the random-jitter estimate is made at a bandwidth the product may have. The model bench's `jitter_transfer_bandwidth` would catch the same slip.
 
@@ -201,11 +196,11 @@ Each bench is a Python command that signoff runs at tt, ss_hot and ff_cold throu
 
 | Bench | Command | What it runs |
 |---|---|---|
-| lock | `python3 -m pavett.bench lock` | ring search, injection response and locked run at the run's codes with the pre-run of the whole loop beside them, 40 to 56 reference cycles of the whole transistor loop with the control top in d_cosim and its lock output probed, the model's replay of the same run from its start error |
+| lock | `python3 -m pavett.bench lock` | ring search, injection response and locked run at the run's codes with the pre-run of the whole loop beside them, 60 to 76 reference cycles of the whole transistor loop with the control top in d_cosim and its lock output probed, the model's replay of the same run from its start error |
 | osc | `python3 -m pavett.osc` | every band at fine codes 0 and 63, the codes stepped inside four transients of 16 bands at a 2 ps step, with the ring loaded by the input stages of its next blocks |
 | dnl | `python3 -m pavett.dnl` | all 64 fine codes in the band nearest 3.2 GHz under 3 fixed mismatch seeds on every ring device |
 | divider | `python3 -m pavett.divider_bench` | the ten-bit ring-cycle count of each window and the ratio on the real ring at band 0, fine 0 and band 63, fine 63 |
-| startup | `python3 -m pavett.startup` | the ring from the latched state (11, 00, 11, 00) at bands 0, 32 and 63 |
+| startup | `python3 -m pavett.startup` | the ring from the latched state (11, 00, 11, 00) at bands 0, 32 and 63, and the power-up of the regulator and the ring at band 32 from a 10 ns ramp of vdd, with ref_fast high for the 160 ns precharge |
 | model | `python3 -m pavett.model_bench` | the ring table, the injection response and the detector offset at N = 6 to 9 with the detector bench's worst seed (two runs at a time; 20 to 27 CPU minutes and 12 to 19 minutes a corner), and the divider timing, then the hold range, the drift of the committed corner file, the logic around the model for cold start and relock at N = 6 to 9 from the nominal ring and from the worst search residue with three seeds, the two bandwidth sweeps and a 4096-cycle locked record at each N for its sidebands |
 | detector | `python3 -m pavett.detector` | latch offset and hysteresis, then the settled misalignment of the detection path under 8 fixed mismatch seeds at N = 6 to 9 (four seeds at a time), and the worst seed against the committed seed table |
 | jitter | `python3 -m pavett.jitter` | at ss_hot only: the ring at 3.2 GHz, its impulse sensitivity function from 32 charge kicks, .noise at 24 bias points through the cycle, beta at N = 8, and the model's s-ILPLL expression integrated from 100 kHz to 200 MHz (`doc/jitter.rst`) |
@@ -248,7 +243,7 @@ The lock bench works at the corner that signoff hands it, with the detector benc
 1. It finds the band, fine code and fraction that put the free-running ring at 3.2 GHz, with the ring loaded by the input stages of its next blocks.
 2. At those codes it measures the injection's phase response (correction per reference cycle against the offset of the stage-0 crossing from the pulse centre, with points under 1 ps apart within a pulse width of the centre) and a short injection-locked run that gives the detector offset with the replica path.
 3. A pre-run of the whole loop measures the free-running frequency over 18 ring periods from 1 ns after the preset codes arrive. The fraction is then set 0.52 fine units faster than the loop's balance in the inject state, where the ring's drift over a reference period equals the injection's correction with the crossing the detector offset and its own move from the pulse centre (`model.balance_correction`). A preset that moves to another whole code gets a pre-run of that code and is corrected once more. The distance is printed (`preset_from_balance_units`).
-4. From the model with the run's own figures, the reference step of 10 ps comes once every 4-cycle mean of the model's approach from the 42 ps start stays within 1 ps of its end, so that the 4 cycles ahead of the step hold no approach, at cycle 14 to 30 (`step_cycle`). The run lasts 26 cycles more: up to 10 to settle and the 16 that the sideband search reads.
+4. From the model with the run's own figures, the reference step of 10 ps comes once every 4-cycle mean of the model's approach from the 42 ps start stays within 1 ps of its end, so that the 4 cycles ahead of the step hold no approach, at cycle 14 to 30 (`step_cycle`). The run lasts 46 cycles more: at ff_cold, where one fine unit is 0.07%, the integral takes up to 30 of them to bring the detector's decisions back to both values after the step, and the sideband search reads the last 16.
 5. The whole transistor loop runs in the inject state. The control top (`rtl/ctrl_top.sv`) runs in d_cosim under Icarus, inside `bench/lock_top.sv`, which writes RATIO, MANUAL (with the lock preset), FRACTION and CONTROL over the register bus on a write clock of its own, because the reference is held low until its first edge. GEARS is not written, so the loop runs the reset gears (1/32 fine unit a cycle in inject). The codes reach the ring through bridges with 20 ps edges and 2 kOhm (a kit BUFx2 output at mid swing), and lock and lol come out through the same bridges to deck nodes that are probed. The first reference edge is placed 42 ps ahead of the free-running divided edge at the detector.
 6. The last 8 cycles give the static phase error, the reference spur and the power, and the last 16 the worst sideband.
 
@@ -258,27 +253,27 @@ The preset of MANUAL.lock skips only the 64-cycle entry rule, so the product's l
 
 `step_mismatch_pct` (row model_agreement) compares the run with the model at the same corner over the whole response. The model takes its ring from the pre-run's frequency at the preset codes and the search's fine slope, and its injection response (with the crossing's own move by its pulse), pulse delay and detector offset against the unmoved crossing from the benches that the lock command runs at those codes with the same seed. It compares the error that the detector sees, starts from the run's measured start error, replays the fine code that the control top applied after each falling reference edge, takes the same step at the same cycle and is never restarted. `approach_mismatch_pct` is the largest difference over the cycles before the step as a percentage of the start error. `step_response_mismatch_pct` is the largest difference over the 4 cycles before the step and the 16 from it, each response less the mean of its 4, as a percentage of the step. The row takes the larger.
 
-The lock runs at the product's own settings gave the figures below (schematic, the lock bench of the clean-clone CI run at commit bedfb59, which gave the same figures as the runs at 02c64e5 and a434a95, each corner with its worst detection-path seed). The model rows come from the model with the run's own figures.
+The lock runs at the product's own settings gave the figures below (schematic, each corner with its worst detection-path seed): tt and ss_hot from `make signoff` at commit 6d18a13, which ran 26 cycles after the step, and ff_cold from the run of 46 cycles after the step on the code of commit fba3f65, which every corner now runs. The model rows come from the model with the run's own figures.
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Detection-path seed | | 1 | 1 | 1 |
+| Detection-path seed | | 3 | 3 | 3 |
 | Preset from the balance (negative is faster) | at least 0.5 units | -0.520 units | -0.520 units | -0.520 units |
-| Step cycle, run length (model) | | 30, 56 | 30, 56 | 30, 56 |
-| Start error (lock_start) | at least 40 ps | 42.1 ps | 42.1 ps | 42.2 ps |
-| Held cycles at the end (lock_typical, lock_corners) | at least 16 | 23 | 17 | 21 |
+| Step cycle, run length (model) | | 27, 53 | 30, 56 | 30, 76 |
+| Start error (lock_start) | at least 40 ps | 42.3 ps | 41.6 ps | 42.1 ps |
+| Held cycles at the end (lock_typical, lock_corners) | at least 16 | 24 | 24 | 43 |
 | Cycles with lock low, lol at the end | | 1 (the first), 0 | 1 (the first), 0 | 1 (the first), 0 |
-| Static phase error, last 8 cycles (phase_error) | at most 10 ps | +0.24 ps | +0.65 ps | +0.35 ps |
-| Reference spur, 400 MHz, last 8 cycles (ref_spur) | at most -32 dBc | -45.5 dBc | -41.3 dBc | -51.0 dBc |
-| Worst sideband, last 16 cycles, and its offset | | -42.5 dBc at 100 MHz | -40.4 dBc at 175 MHz | -45.8 dBc at 50 MHz |
-| Approach against the model, share of the start error | | 1.6% | 1.8% | 2.1% |
-| Step response against the model, share of the step | | 4.4% | 6.3% | 6.0% |
-| Model agreement, the larger (model_agreement) | at most 20% | 4.4% | 6.3% | 6.0% |
+| Static phase error, last 8 cycles (phase_error) | at most 10 ps | -0.27 ps | -0.67 ps | +0.31 ps |
+| Reference spur, 400 MHz, last 8 cycles (ref_spur) | at most -32 dBc | -55.8 dBc | -56.6 dBc | -74.4 dBc |
+| Worst sideband, last 16 cycles, and its offset | | -40.9 dBc at 25 MHz | -39.1 dBc at 25 MHz | -46.7 dBc at 75 MHz |
+| Approach against the model, share of the start error | | 3.8% | 3.5% | 3.5% |
+| Step response against the model, share of the step | | 4.2% | 3.4% | 9.6% |
+| Model agreement, the larger (model_agreement) | at most 20% | 4.2% | 3.5% | 9.6% |
 | early takes both values, last 8 cycles (lock_balance) | 1 | 1 | 1 | 1 |
-| Analog power (power_analog) | at most 6 mW at tt | 1.197 mW | 0.714 mW | 1.969 mW |
-| CPU minutes of the whole bench, one ngspice thread (eight benches side by side) | aim 30 | 25.2 | 25.8 | 25.3 |
+| Analog power (power_analog) | at most 6 mW at tt | 1.451 mW | 0.963 mW | 2.283 mW |
+| CPU minutes of the whole bench, one ngspice thread | aim 30 | 19.6 | 20.6 | 22.9 |
 
-Every cycle has lock high from the preset at the first falling reference edge on, so the held count is set by the 3 ps window. With the ring preset fast, the approach undershoots to about -4 ps, and the integral path takes the ring back to its balance over some 20 cycles, so the model places the step at its latest cycle, 30. At ss_hot the step then settles in 9 cycles, which leaves 17 held cycles against the 16 of the row. The earlier runs with the preset on the slow side, and before the model carried the crossing's own move, are in `doc/failures.rst`. The worst sideband lies where the error wanders in the bang-bang limit cycle with the sigma-delta dither over those 16 cycles. No row judges it.
+Every cycle has lock high from the preset at the first falling reference edge on, so the held count is set by the 3 ps window. With the ring preset fast, the approach undershoots to about -3 to -6 ps, and the integral path takes the ring back to its balance over some 20 cycles, so the model places the step at cycle 27 or 30. At ff_cold one fine unit is 0.07%, and the integral took 27 cycles after the step to bring early back to both values; the run of 26 cycles after the step held 23 cycles but missed `lock_balance` there (`doc/failures.rst`). The earlier runs with the preset on the slow side, and before the model carried the crossing's own move, are in `doc/failures.rst`. The worst sideband lies where the error wanders in the bang-bang limit cycle with the sigma-delta dither over those 16 cycles. No row judges it.
 
 ngspice's devices are silent in transient, so the lock run's edge spread is not random jitter and is not given as such. Random jitter is an estimate of the jitter bench, from the ring's impulse sensitivity function and .noise through the model (`doc/jitter.rst`).
 
@@ -319,7 +314,7 @@ The control logic is `rtl/ctrl_top.sv` and the modules below it, clocked on the 
 | 6 | CODES | r | [5:0] band, [11:6] fine code |
 | 7 | COUNT | r | [8:0] pair count of the last window (16 N a 32-cycle span, more after a window held open) |
 
-The states are RESET (0), SEARCH (1), ACQUIRE (2), TRACK (3), INJECT (4) and FAIL (5). rst_n is asserted at once and released through two flops on the falling edge of ref_clk. From reset the output `ref_fast` holds the regulator's reference filter bypassed for 64 reference cycles, and the band search starts only after it falls; a later disable leaves it low, because the filter is already charged and the bypass would pass supply noise to the ring's reference. From track on, a run of equal decisions longer than 112 clears lock (1.32 times the longest run that a ring step of 90% of the injection's hold range, taken from the loop's balance, gives at ff_cold, N = 6), and so does a pair count more than one from 16 N. In inject the logic also counts single ring cycles, the divider's first stage included, and holds their running total since lock at zero: an offset that lasts two windows clears lock, and a window is held open through a long run so that no ring edge hides in the gap between windows. Any single ring slip clears lock within 182 cycles. A lock clears the failure history only once it has held 256 cycles. In inject a fine code at 4 or 59 hands the loop back to acquire with lock kept. `doc/logic.rst` gives the rules, the hold range at each corner and N and the analysis behind each number.
+The states are RESET (0), SEARCH (1), ACQUIRE (2), TRACK (3), INJECT (4) and FAIL (5). rst_n is asserted at once and released through two flops on the falling edge of ref_clk. From reset the output `ref_fast` holds the regulator's reference filter bypassed for 64 reference cycles, and the band search starts only after it falls; a later disable leaves it low, because the filter is already charged and the bypass would pass supply noise to the ring's reference. From track on, a run of equal decisions longer than 167 clears lock (1.25 times the longest run that a ring step of 90% of the injection's hold range, taken from the loop's balance, gives at ff_cold, N = 6), and so does a pair count more than one from 16 N. In inject the logic also counts single ring cycles, the divider's first stage included, and holds their running total since lock at zero: an offset that lasts two windows clears lock, and a window is held open through a long run so that no ring edge hides in the gap between windows. Any single ring slip clears lock within 237 cycles. A lock clears the failure history only once it has held 256 cycles. In inject a fine code at 4 or 59 hands the loop back to acquire with lock kept. `doc/logic.rst` gives the rules, the hold range at each corner and N and the analysis behind each number.
 
 The logic bench (`tests/logic/`, `python3 -m pavett.logic_bench`) closes the logic around the model and drives it through the bring-up library. Its 34 cases are cold start from the worst search residue with the ff_cold figures at N = 6 and 9, cold start at N = 9 with the ss_hot figures, relock after a write of N, two writes of N at five gaps from 20 to 200 cycles, a write of N just before the search ends, a write of N in manual mode, slow drifts across three bands with the ff_cold and ss_hot figures and with bands of 17 and 24 fine units, ring steps at 90% of the hold range (kept) and at three times it (cleared and relocked) at each corner, the run lengths that size the run limit, a 300 ppm reference offset held for 50 us, a supply step that makes the ring run away, a single ring slip at tt and at every phase of the window sequence at ss_hot with N = 9, a one-off reference delay of one ring period, a search that finds no band, repeated failure on the same band, failures alternating between two bands, a band step past the end, the whole fine range in band 0 and 63, a bad N through the bring-up library, a held manual inject state, a lock preset through MANUAL that holds in lock and is cleared by one ring slip, lock held at each corner's figures, and the reference precharge (`ref_fast` high for 64 cycles from reset and low before the search's first count window). Exact-answer unit cases of the RTL run in pytest. The planted logic faults that the bench must catch are `tests/faults/search_comparison_reversed.patch`, `run_limit_48.patch` (the run limit of the first release) and `window_through_ratio_write.patch` (the count window left running through a write of N).
 
