@@ -157,7 +157,7 @@ The table gives each bench's CPU minutes a corner in `make signoff` at commit 6d
 | logic | 0.9 | | |
 | flow | 17.0 | | |
 
-The start-up bench now also runs the ring's power-up from a ramp of vdd with the precharge, about 4 CPU minutes a corner of its 4.7 to 5.0. `make signoff` at commit 6d18a13 took 40 minutes on 8 cores, 32 for the benches and 7.4 for the faults, with a lock run and the logic bench beside it for its last 15 minutes. That is over the specification's aim of 30 minutes (`ci-time` in `signoff/pending`), because the benches' own work, about 260 CPU minutes, holds the bench stage near 30 minutes by itself.
+The start-up bench now also runs the ring's power-up from a ramp of vdd with the precharge, about 4 CPU minutes a corner of its 4.7 to 5.0. `make signoff` at commit 6d18a13 took 40 minutes on 8 cores, 32 for the benches and 7.4 for the faults, with a lock run and the logic bench beside it for its last 15 minutes. The clean-clone run of `.ci/run` at commit 0b9b6f1 took 43 minutes and ended SIGNOFF OPEN: 41 of 46 rows met, the five rows of the supply's tones and step and of the quadrature output open in `signoff/pending` because those parts are not built, the total-power goal met (1.851 mW) and 6 of 6 faults caught; `doc/datasheet_figures.rst` is generated from that run. That is over the specification's aim of 30 minutes (`ci-time` in `signoff/pending`), because the benches' own work, about 260 CPU minutes, holds the bench stage near 30 minutes by itself.
 
 ![Tuning curves](doc/tuning_curves.png)
 
