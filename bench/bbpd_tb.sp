@@ -23,6 +23,8 @@ set num_threads=1
 * SUPPLIES
 Vdd vdd 0 {vdd}
 Vdd_bbpd vdd_bbpd 0 {vdd}
+Vn_sel0 n_sel0 0 0 $ ratio select at N = 8, as the clock at 3.2 GHz
+Vn_sel1 n_sel1 0 {vdd}
 Vhalf half 0 {vdd/2}
 Xldo 0 vdd_ring ldo_vref vdd_ring vdd 0 ldo
 Vdd_rep vdd_rep vdd_ring 0 $ the replicas' current alone
@@ -61,7 +63,7 @@ Cw_div_raw div_raw 0 {cwire}
 Cw_div_clk div_clk 0 {cwire}
 
 * DETECTOR
-Xbbpd ref_clk div_clk early vdd_rep vdd_bbpd 0 bbpd
+Xbbpd ref_clk div_clk early n_sel0 n_sel1 vdd_rep vdd_bbpd 0 bbpd
 Cw_early early 0 {cwire}
 
 .option method=trap rshunt=1e9

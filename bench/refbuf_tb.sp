@@ -32,7 +32,7 @@ Xrefbuf ref_in ref_clk vdd_refbuf 0 refbuf
 Cw_ref_clk ref_clk 0 {cwire}
 Xinjgen ref_clk vdd inj_pulse vdd_ring 0 injgen
 Nn_ring_inj half inj_pulse half 0 nmos_slvt l=20n nfin=8 asej={8*jct_area_fin} adej={8*jct_area_fin} psej={8*jct_perim_fin} pdej={8*jct_perim_fin}
-Xbbpd ref_clk 0 early vdd_ring vdd 0 bbpd
+Xbbpd ref_clk 0 early 0 vdd vdd_ring vdd 0 bbpd
 
 .option method=trap rshunt=1e9
 .tran 1p 8n

@@ -29,7 +29,7 @@ Xring band0 band1 band2 band3 band4 band5 fine0 fine1 fine2 fine3 fine4 fine5 fi
 Xdivider ph0 n_sel0 n_sel1 div_rst cnt_en div_raw cnt_ring cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7
 + cnt8 vdd_divider vss divider
 Xretime div_raw ph0 div_clk vdd_retime vss retime
-Xbbpd ref_clk div_clk early vdd_ring vdd_bbpd vss bbpd
+Xbbpd ref_clk div_clk early n_sel0 n_sel1 vdd_ring vdd_bbpd vss bbpd
 
 * OUTPUT
 Xoutbuf ph2 clk_out vdd_outbuf vss outbuf

@@ -1021,3 +1021,55 @@ and junction geometry on every device (schematic).
   step) brought early back to both values 27 cycles after the step and held 43 cycles. The
   run now goes on for 46 cycles after the step at every corner, about 3 CPU minutes more a
   corner.
+- **Replica load that followed the band code.** To take out the detection path's spread over
+  N (2.5 to 3.5 ps between N = 6 and 9), a copy of the ring's band array was switched onto
+  the replica's half-pulse node and, in a second try, onto its driver output. The delay per
+  band code matched the ring's at every corner (0.06 fF a code at rep_half, about 0.17 fF at
+  rep_pulse), but the codes that one frequency needs differ by corner (2 to 12 at ss_hot, 12
+  to 26 at tt, 29 to 52 at ff_cold), so the corners' means would have spread by ±2.45 ps
+  (detector scratch runs, schematic). The load now follows the ratio select, which sets the
+  frequency whatever the corner.
+- **Ratio-switched loads elsewhere on the replica.** Capacitors switched by the select on
+  rep_node (15 ps a femtofarad: the switch's own plate wire alone was too much), on rep_clk
+  (4.5 ps a femtofarad, most of it wire), a MOS gate load on rep_node gated by the select
+  (it tracked the corners the wrong way: 0.92 at ss_hot and 1.19 at ff_cold against tt), a
+  Rhalf cut in eight with gate loads (+4 ps at ss_hot on its base) and transmission gates
+  across parts of Rhalf (their channel capacitance added 20 ps, the wrong way) were tried in
+  scratch runs and dropped. Two nmos_slvt-switched capacitors on rep_pulse, gated by the
+  inverted select bits, were kept.
+- **Spread over N left at about 1 ps.** The switched capacitors' delay follows the replica
+  driver's strength, which moves 1.6 : 1 : 0.55 over ss_hot : tt : ff_cold against the 1.12
+  : 1 : 0.8 that the ring's path moves, so one set of capacitors cannot centre every corner.
+  With the driver's nmos eight fins smaller than its pmos (ss_hot against the others) and
+  Rhalf at 9.0 kOhm, the nominal misalignment at N = 6 to 9 read -0.83 / -0.48 / -0.23 /
+  +0.16 ps at tt, +0.60 / +0.78 / +0.79 / +0.69 ps at ss_hot and -0.35 / +0.25 / +0.61 /
+  +0.85 ps at ff_cold (detector bench, schematic): 0.85 ps at the worst N and corner,
+  against 2.05 ps before and the ±0.5 ps aim. A linear fit of every knob tried puts the best
+  that this replica can reach near ±0.5 ps; the row stays in signoff/pending.
+- **Worst seed over its limit with the ratio-switched load.** The new devices drew fresh
+  mismatch offsets (a device's draw follows its place in the sorted device list), and seed 3
+  read +6.09 ps at ss_hot, N = 7 against the limit of 6 ps (detector bench, schematic). Runs
+  of that seed with one block's offsets at a time put 5.4 of its 6.0 ps on the bbpd's
+  replica, 2.3 ps of it on the tap copy and 3.3 ps on the retime copy: their 1- to 8-fin
+  devices turn the slow RC edge of rep_node and the retime copy's own edges into delay. The
+  replica from the half-pulse inverter to rep_edge is now drawn at twice the real stages'
+  width, wires included, with Rhalf at 4.5 kOhm into the doubled load, and the driver's nmos
+  at 16 fins. The worst seed is now +3.28 / +3.72 / +3.26 ps at tt / ss_hot / ff_cold
+  (seed 3 at each), and the nominal path at N = 6 to 9 reads -0.89 / -0.52 / -0.24 / +0.20
+  ps at tt, +0.29 / +0.49 / +0.57 / +0.50 ps at ss_hot and -0.19 / +0.43 / +0.82 / +1.06 ps
+  at ff_cold (detector bench, schematic): 1.06 ps at the worst N and corner. The latch's own
+  balance moved from -0.06 to -0.53 ps at tt (-0.09 to -0.84 at ss_hot) with the doubled
+  copy; its cause was not isolated: with the copy's output inverter back at retime's size it
+  stayed at -0.46 ps, and that copy came 3.9 ps early, so the output inverter stays doubled.
+- **Operating point without a solution at one seed.** With the fresh offsets, the detector
+  bench stopped at ss_hot on seed 7 (N = 6, then N = 7 after a first change): every method
+  of ngspice's operating point failed. Seed 7's offsets on the retime flop alone were enough:
+  its output node q_b is dynamic while its clock is low, and the operating point found it at
+  0.30 V, set by leakage, with div_clk in between the rails. The path deck now holds q_b at
+  vdd through the operating point; the flop's first clock edge sets it long before the
+  measured edges.
+- **Metastable first read in the detector's latch trial.** At ss_hot a trial 0.002 ps from
+  the balance left the latch's first read undecided while its held read resolved, and the
+  bench stopped. A trial whose held read resolves is now taken at the held read, since that
+  is the value the loop logic samples; a trial whose held read is undecided still stops the
+  bench.

@@ -756,7 +756,7 @@ def lock(corner, behavioural=(), codes=None, unit=None, seed=None):
             corner, codes.band, codes.fine, folder / "injection",
             period_s=1 / searched[codes.band, codes.fine], log=log, seed=seed, dense=True)
         locked = characterise.locked_offsets(corner, codes.band, codes.fine, injection,
-                                             folder / "locked", log, seed)
+                                             folder / "locked", log, seed, N)
         return injection, locked
 
     (injection, locked), (lines, first) = spice.map_jobs(lambda job: job(),

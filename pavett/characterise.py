@@ -584,13 +584,14 @@ def analyse_sweep(table, vdd, references):
 
 
 # LOCKED RUN
-def lock_body(corner, band, fine, rises, divided_rises, pulse_delay, half, seed=None):
+def lock_body(corner, band, fine, rises, divided_rises, pulse_delay, half, seed=None, n=8):
     divided = [(0.0, 0)]
     for rise in divided_rises:
         divided += [(rise + pulse_delay - half, 1), (rise + T_REF / 2, 0)]
     body = injection_deck(corner, band, fine, rises, T_REF / 2)
     body += level_source("div_raw", corner.vdd, divided)
-    body += ["Xbbpd ref_clk div_clk early vdd_ring vdd 0 bbpd", "Cearly early 0 {cwire}"]
+    body += detector.select_lines(corner.vdd, n)
+    body += ["Xbbpd ref_clk div_clk early n_sel0 n_sel1 vdd_ring vdd 0 bbpd", "Cearly early 0 {cwire}"]
     return with_mismatch(corner, body, seed)
 
 
@@ -624,7 +625,7 @@ def locked_offsets(corner, band, fine, injection, folder, log=print, seed=None, 
     probe = LOCK_PROBE * max(1.0, 8 / n)
     start = LOCK_FIRST - LOCK_PROBE + probe
     pre = simulate(folder / "free", "free",
-                   lock_body(corner, band, fine, [probe], [], 0.0, 0.0, seed), start, LOCK_PROBES)
+                   lock_body(corner, band, fine, [probe], [], 0.0, 0.0, seed, n), start, LOCK_PROBES)
     t = pre["time"]
     pulse = column(pre, "v(inj_pulse)")
     centre = measure.pulse_centres(t, pulse, corner.vdd / 2)[0]
@@ -644,7 +645,7 @@ def locked_offsets(corner, band, fine, injection, folder, log=print, seed=None, 
     tstop = first + LOCK_CYCLES * T_REF
     table = simulate(folder / "locked", "locked",
                      lock_body(corner, band, fine, [probe] + references, references,
-                               pulse_delay, period / 2, seed),
+                               pulse_delay, period / 2, seed, n),
                      tstop, LOCK_PROBES)
     result = analyse_locked(table, corner.vdd, period, first)
     result.update(pulse_delay_s=pulse_delay, aimed_offset_s=offset, drift_s=drift,

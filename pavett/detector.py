@@ -40,6 +40,7 @@ STRIDE = 0.5e-12            # first step of the threshold search
 NOMINAL_RUN = (2, 8)        # decisions ahead of each trial, and trials: about 0.01 ps
 SEED_TRIALS = 5             # about 0.06 ps
 SEED_RESOLUTION = 0.1e-12   # seeds closer than this are the same worst
+CROSSING_TOLERANCE = 0.05e-12   # opposite decisions this close may cross, half the seed resolution
 JOBS = 4                    # seeds at a time, when the machine's load leaves the cores free
 
 DETECTION_CELLS = ("injgen", "ring", "divider", "retime", "bbpd")
@@ -230,7 +231,9 @@ def threshold(trials):
     """Skew at which the decision turns, from (skew, early) trials of one search.
 
     early is 1 when div_clk came first, so it must be 1 below the threshold and 0 above.
-    Returns the midpoint of the closest pair of opposite decisions.
+    Returns the midpoint of the closest pair of opposite decisions. Trials within
+    CROSSING_TOLERANCE of the threshold may cross, as the latch's hysteresis and a
+    late-settling decision let them (seen at ss_hot, 0.02 ps); the midpoint then stands.
     """
     if len(trials) < 2:
         raise ValueError(f"{len(trials)} trials, at least 2 are needed")
@@ -245,7 +248,7 @@ def threshold(trials):
         raise ValueError("the trials never changed decision")
     below = skews[decisions == 1].max()
     above = skews[decisions == 0].min()
-    if below > above:
+    if below > above + CROSSING_TOLERANCE:
         raise ValueError(f"early = 1 at {below:.4g} s lies above early = 0 at {above:.4g} s")
     return 0.5 * (below + above)
 
@@ -321,9 +324,17 @@ def _wire(nodes):
     return [f"Cw_{node} {node} 0 {{cwire}}" for node in nodes]
 
 
-def path_instances(corner, cells_text, band, fine, ref_edge, data_edges):
+def select_lines(vdd, ratio):
+    """The divider's ratio select, which the replica's ratio-following load reads, held at N."""
+    if ratio not in RATIOS:
+        raise ValueError(f"no ratio select for N = {ratio}")
+    code = ratio - RATIOS[0]
+    return [f"Vn_sel0 n_sel0 0 {vdd * (code & 1)}", f"Vn_sel1 n_sel1 0 {vdd * (code >> 1)}"]
+
+
+def path_instances(corner, cells_text, band, fine, ratio, ref_edge, data_edges):
     vdd = corner.vdd
-    lines = [f"Vsupply vdd 0 {vdd}", "Vlow low 0 0"]
+    lines = [f"Vsupply vdd 0 {vdd}", "Vlow low 0 0"] + select_lines(vdd, ratio)
     for name, bit in zip(ring.BANDS + ring.FINES, ring.code_bits(band, fine)):
         lines += [f"V{name} src_{name} 0 {vdd * bit}", f"R{name} src_{name} {name} {R_BRIDGE}"]
     lines += [f"Vref ref_src 0 {_pwl([(0, 0)] + _step(ref_edge, 0, vdd, T_EDGE_REF))}",
@@ -341,7 +352,7 @@ def path_instances(corner, cells_text, band, fine, ref_edge, data_edges):
         "Xring " + " ".join(ring.BANDS + ring.FINES) + " inj_pulse " + " ".join(ring.PHASES)
         + " vdd_ring 0 ring",
         "Xretime div_raw ph0 div_clk vdd 0 retime",
-        "Xbbpd ref_clk div_clk early vdd_ring vdd 0 bbpd",
+        "Xbbpd ref_clk div_clk early n_sel0 n_sel1 vdd_ring vdd 0 bbpd",
         "Xoutbuf ph2 clk_out vdd 0 outbuf",
         f"Cload clk_out 0 {C_LOAD}"]
     lines += ring.clock_input(cells_text)
@@ -351,14 +362,18 @@ def path_instances(corner, cells_text, band, fine, ref_edge, data_edges):
 
 
 def quiet_start(corner):
-    """Reference path at rest at time zero.
+    """Reference path at rest at time zero, and the retime flop's output low.
 
     The operating point holds these levels, so that no pulse at time zero shorts the
-    injected stage into its latched state.
+    injected stage into its latched state. The retime flop's output node q_b is dynamic
+    while its clock is low, so without a level its operating point is set by leakage
+    alone: one mismatch seed at ss_hot left it at 0.30 V and the operating point without a
+    solution. Its first clock edge sets it long before the measured edges.
     """
     vdd, ring_supply = corner.vdd, spice.regulator_point(corner)["out"]
     levels = {"xrefbuf.ref_b": vdd, "ref_clk": 0, "xinjgen.dly1": ring_supply, "xinjgen.dly2": 0,
-              "xinjgen.dly3": ring_supply, "xinjgen.gate_b": ring_supply, "inj_pulse": 0}
+              "xinjgen.dly3": ring_supply, "xinjgen.gate_b": ring_supply, "inj_pulse": 0,
+              "xretime.q_b": vdd}
     return ".ic " + " ".join(f"v({node})={level:.4f}" for node, level in levels.items())
 
 
@@ -366,8 +381,8 @@ PATH_PROBES = ["v(ref_clk)", "v(inj_pulse)", f"v({INJECTED[0]})", f"v({INJECTED[
                "v(ph0)", "v(div_clk)", f"v({REPLICA_EDGE})", "v(early)"]
 
 
-def path_deck(corner, cells_text, band, fine, ref_edge, data_edges, tstop, offsets=None):
-    instances = path_instances(corner, cells_text, band, fine, ref_edge, data_edges)
+def path_deck(corner, cells_text, band, fine, ratio, ref_edge, data_edges, tstop, offsets=None):
+    instances = path_instances(corner, cells_text, band, fine, ratio, ref_edge, data_edges)
     lines = [f"Pavett detection path at band {band} fine {fine}", f".include {corner.header}",
              circuit_text(cells_text, instances, offsets),
              ring.initial_conditions(corner), quiet_start(corner), OPTIONS,
@@ -379,14 +394,14 @@ def path_deck(corner, cells_text, band, fine, ref_edge, data_edges, tstop, offse
 
 def latch_instances(corner, clock, data, reference):
     vdd = corner.vdd
-    return [f"Vsupply vdd 0 {vdd}",
+    return [f"Vsupply vdd 0 {vdd}"] + select_lines(vdd, LATCH_RATIO) + [
             f"Vref ref_src 0 {_pwl(reference)}", f"Rref ref_src ref_in {R_REF}",
             f"Vclk clk_src 0 {_pwl(clock)}", f"Rclk clk_src clk {R_BRIDGE}",
             f"Vdata data_src 0 {_pwl(data)}", f"Rdata data_src div_raw {R_BRIDGE}",
             spice.regulator(),
             "Xrefbuf ref_in ref_clk vdd 0 refbuf",
             "Xretime div_raw clk div_clk vdd 0 retime",
-            "Xbbpd ref_clk div_clk early vdd_ring vdd 0 bbpd"] + _wire(
+            "Xbbpd ref_clk div_clk early n_sel0 n_sel1 vdd_ring vdd 0 bbpd"] + _wire(
                 ["ref_clk", "clk", "div_raw", "div_clk", "early"])
 
 
@@ -414,6 +429,7 @@ class Ring:
     period: float           # free-running, from the prerun
     crossing: float         # the injected stage's rising crossing that the pulse is centred on
     centre_delay: float     # reference source edge to pulse centre, from the prerun
+    ratio: int              # the divider ratio N, which selects the replica's load
 
 
 def _probe(table, name):
@@ -464,7 +480,7 @@ def ring_setting(corner, cells_text, points, ratio, folder, log):
     target = 1 / (ratio * F_REF)
     band = band_for(points, target)
     for attempt in range(2):
-        state = prerun(corner, cells_text, band, target, Path(folder) / f"band{band}")
+        state = prerun(corner, cells_text, band, ratio, target, Path(folder) / f"band{band}")
         points.append((band, state.period))
         error = target / state.period - 1
         log(f"N = {ratio}: band {band} runs at {1e-9 / state.period:.4f} GHz "
@@ -478,7 +494,7 @@ def ring_setting(corner, cells_text, points, ratio, folder, log):
     return state
 
 
-def prerun(corner, cells_text, band, period_guess, folder):
+def prerun(corner, cells_text, band, ratio, period_guess, folder):
     """Free-running ring with one reference edge late in the run.
 
     The crossings before that edge give the period and the phase; the pulse it makes
@@ -486,7 +502,7 @@ def prerun(corner, cells_text, band, period_guess, folder):
     """
     probe = PROBE_PERIODS * period_guess
     tstop = probe + 0.3e-9
-    deck = path_deck(corner, cells_text, band, FINE, probe, None, tstop)
+    deck = path_deck(corner, cells_text, band, FINE, ratio, probe, None, tstop)
     simulate(deck, folder, "path", tstop)
     table = measure.read_table(Path(folder) / "path.txt")
     rises = _differential_rises(table)
@@ -501,7 +517,7 @@ def prerun(corner, cells_text, band, period_guess, folder):
     if target.size == 0:
         raise spice.SimulationError("no ring crossing between settling and the prerun's "
                                     "reference edge")
-    return Ring(band, FINE, period, float(target[0]), centre - probe)
+    return Ring(band, FINE, period, float(target[0]), centre - probe, ratio)
 
 
 def path_run(corner, cells_text, state, folder, offsets=None):
@@ -510,7 +526,8 @@ def path_run(corner, cells_text, state, folder, offsets=None):
     ref_edge = state.crossing - state.centre_delay
     data = (state.crossing - state.period + DATA_DELAY, state.crossing + DATA_DELAY)
     tstop = state.crossing + PATH_TAIL
-    deck = path_deck(corner, cells_text, state.band, state.fine, ref_edge, data, tstop, offsets)
+    deck = path_deck(corner, cells_text, state.band, state.fine, state.ratio, ref_edge, data, tstop,
+                     offsets)
     simulate(deck, folder, "path", tstop)
     table = measure.read_table(Path(folder) / "path.txt")
     return path_edges(table, corner.vdd, ref_edge, state.crossing, state.period)
@@ -541,7 +558,10 @@ def decisions(table, edges, period, vdd):
     """Skew (div_clk minus replica rise) and early for each decision of a latch run.
 
     early is read half a clock period after the edge and again once both inputs are
-    low, and the two must agree.
+    low, and the two must agree. A trial within a few femtoseconds of the threshold may
+    leave the latch undecided at the first read (seen at ss_hot 0.002 ps from balance);
+    it counts with the value that it has settled to by the second read, which is where
+    the threshold lies either way. Undecided at both reads fails.
     """
     t, half = table["time"], vdd / 2
     divided = measure.crossings(t, _probe(table, "v(div_clk)"), half, "rise")
@@ -553,9 +573,11 @@ def decisions(table, edges, period, vdd):
         rep = nearest(replica, div, period / 2, "replica")
         levels = [float(np.interp(edge + delay, t, early))
                   for delay in (0.5 * period, (CYCLE_PERIODS - 0.5) * period + 50e-12)]
-        if any(abs(level - half) < 0.3 * vdd for level in levels):
+        if abs(levels[1] - half) < 0.3 * vdd:
             raise DetectorError(f"early at {min(levels):.3f} to {max(levels):.3f} V, "
                                 f"unresolved, after the edge at {edge:.4g} s")
+        if abs(levels[0] - half) < 0.3 * vdd:
+            levels[0] = levels[1]
         decided, held = (int(level > half) for level in levels)
         if decided != held:
             raise DetectorError(f"early went from {decided} to {held} after the edge at "

@@ -984,7 +984,8 @@ def test_loop_deck_mismatch_seed(tmp_path):
 
 @pytest.mark.parametrize("seed", [None, 2])
 def test_lock_passes_the_seed_to_the_model_side(monkeypatch, tmp_path, seed):
-    """A seeded run characterises the injection and the locked offsets with its own seed."""
+    """A seeded run characterises the injection and the locked offsets with its own seed, and
+    the locked offsets at the lock run's own ratio, which selects the replica's load."""
     class Stopped(Exception):
         pass
 
@@ -995,8 +996,10 @@ def test_lock_passes_the_seed_to_the_model_side(monkeypatch, tmp_path, seed):
         seen["injection"] = kwargs.get("seed", "not given")
         return {}
 
-    def locked_offsets(corner, band, fine, injection, folder, log=None, seed="not given"):
+    def locked_offsets(corner, band, fine, injection, folder, log=None, seed="not given",
+                       n="not given"):
         seen["locked"] = seed
+        seen["ratio"] = n
         raise Stopped
 
     monkeypatch.setattr(bench.ring, "frequency", lambda *args, **kwargs: 3.2e9)
@@ -1006,7 +1009,7 @@ def test_lock_passes_the_seed_to_the_model_side(monkeypatch, tmp_path, seed):
         bench.lock(corner, codes=CODES, unit=7.5e-4, seed=seed)
     # without a seed the run takes the detector bench's worst at its corner
     expected = bench.detector.WORST_SEED["ff_cold"] if seed is None else seed
-    assert seen == {"injection": expected, "locked": expected}
+    assert seen == {"injection": expected, "locked": expected, "ratio": bench.N}
 
 
 def test_analyse_glitch_on_divided_clock():

@@ -95,6 +95,15 @@ def test_threshold_known_answer():
     assert detector.threshold(trials) == pytest.approx(0.1 * PS)
 
 
+def test_threshold_takes_the_midpoint_of_a_crossing_within_the_tolerance():
+    # 0.02 ps of crossing, in both orders of the trials
+    trials = [(0.30 * PS, 0), (0.21 * PS, 1), (0.19 * PS, 0), (-0.5 * PS, 1)]
+    assert detector.threshold(trials) == pytest.approx(0.20 * PS)
+    assert detector.threshold(trials[::-1]) == pytest.approx(0.20 * PS)
+    with pytest.raises(ValueError, match="lies above"):
+        detector.threshold([(0.30 * PS, 0), (0.27 * PS, 1), (0.19 * PS, 0), (-0.5 * PS, 1)])
+
+
 @pytest.mark.parametrize("trials, message", [
     ([(0.5 * PS, 1), (-0.5 * PS, 0)], "lies above"),
     ([(0.5 * PS, 0), (0.2 * PS, 0)], "never changed"),
@@ -144,6 +153,19 @@ def test_decisions_fail_on_a_lost_or_unresolved_decision():
     del table["v(early)"]
     with pytest.raises(spice.SimulationError, match="early"):
         detector.decisions(table, edges, period, VDD)
+
+
+def test_decisions_take_a_late_settling_decision_as_it_settles():
+    period = 312.5 * PS
+    edges = [400 * PS, 400 * PS + 3 * period]
+    # undecided at half a period after the first edge, then 0; undecided after the
+    # second, then 1: each counts as it settled, in both orders
+    levels = [(0, VDD), (edges[0] + 50 * PS, VDD / 2), (edges[0] + 300 * PS, VDD / 2),
+              (edges[0] + 320 * PS, 0.0), (edges[1] + 40 * PS, 0.0), (edges[1] + 50 * PS, VDD / 2),
+              (edges[1] + 300 * PS, VDD / 2), (edges[1] + 320 * PS, VDD), (4e-9, VDD)]
+    table = latch_table(edges, [0.01 * PS, -0.01 * PS], levels)
+    found = detector.decisions(table, edges, period, VDD)
+    assert [early for _, early in found] == [0, 1]
 
 
 def test_search_finds_a_threshold_far_from_the_guess():
@@ -393,3 +415,23 @@ def test_mismatch_on_a_netlist_without_the_path_fails():
         detector.apply_offsets("Xbbpd a b c vdd 0 bbpd\n", offsets)
     with pytest.raises(detector.DetectorError, match="no subcircuit bbpd"):
         detector.detection_devices(CELLS.replace(".subckt bbpd ", ".subckt other "))
+
+
+def test_select_lines_hold_the_divider_code_of_each_ratio():
+    """N = 6 to 9 are codes 0 to 3 on n_sel1 n_sel0, the divider's own select."""
+    def levels(ratio):
+        lines = detector.select_lines(VDD, ratio)
+        return {line.split()[1]: float(line.split()[3]) for line in lines}
+    assert levels(6) == {"n_sel0": 0.0, "n_sel1": 0.0}
+    assert levels(7) == {"n_sel0": VDD, "n_sel1": 0.0}
+    assert levels(8) == {"n_sel0": 0.0, "n_sel1": VDD}
+    assert levels(9) == {"n_sel0": VDD, "n_sel1": VDD}
+    for ratio in (5, 10):
+        with pytest.raises(ValueError, match="no ratio select"):
+            detector.select_lines(VDD, ratio)
+
+
+def test_path_deck_holds_the_retime_output_low_at_time_zero(tmp_path):
+    """The retime flop's dynamic q_b is held at vdd through the operating point."""
+    corner = spice.corner_standalone("tt", tmp_path)
+    assert "v(xretime.q_b)=0.7000" in detector.quiet_start(corner)

@@ -1,4 +1,5 @@
-.subckt bbpd ref_clk div_clk early vdd vss
+.subckt bbpd ref_clk div_clk early n_sel0 n_sel1 vdd_rep vdd vss
+* Ports as the transistor bbpd; the ratio select and vdd_rep are not read by the stand-in.
 * The reference is delayed by the injection pulse centre, a tap buffer and a clock-to-Q,
 * the delays of the stand-ins of injgen and retime and of the transistor tap buffer.
 aslice [ref_clk div_clk] [ref_d div_d] slicer
