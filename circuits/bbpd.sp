@@ -11,7 +11,7 @@ Nn_ref rep_gate_b ref_clk rep_stack1 vss nmos_rvt l=20n nfin=24 asej={24*jct_are
 Nn_dly rep_stack1 vdd_rep rep_stack2 vss nmos_rvt l=20n nfin=24 asej={24*jct_area_fin} adej={24*jct_area_fin} psej={24*jct_perim_fin} pdej={24*jct_perim_fin} $ 4x injgen, input held high
 Nn_en rep_stack2 vdd vss vss nmos_rvt l=20n nfin=24 asej={24*jct_area_fin} adej={24*jct_area_fin} psej={24*jct_perim_fin} pdej={24*jct_perim_fin} $ 4x injgen, input held high
 Np_drv rep_pulse rep_gate_b vdd_rep vdd_rep pmos_rvt l=20n nfin=32 asej={32*jct_area_fin} adej={32*jct_area_fin} psej={32*jct_perim_fin} pdej={32*jct_perim_fin} $ 8x injgen: a fast edge into the half-pulse stage and the ratio-following load
-Nn_drv rep_pulse rep_gate_b vss vss nmos_rvt l=20n nfin=16 asej={16*jct_area_fin} adej={16*jct_area_fin} psej={16*jct_perim_fin} pdej={16*jct_perim_fin} $ half the pmos: the edge that counts is the pmos's; 16 fins load rep_gate_b less, which moves the replica about 1.6 ps earlier at ss_hot and 1.2 ps at tt and centres ss_hot against the other corners
+Nn_drv rep_pulse rep_gate_b vss vss nmos_rvt l=20n nfin=8 asej={8*jct_area_fin} adej={8*jct_area_fin} psej={8*jct_perim_fin} pdej={8*jct_perim_fin} $ a quarter of the pmos: the edge that counts is the pmos's; 8 fins load rep_gate_b and rep_pulse less, which moves the replica earlier at ss_hot than at tt and ff_cold and centres ss_hot against them
 
 * HALF PULSE DELAY
 * The replica must lag by half the pulse plus what the ring adds between the pulse centre and
@@ -22,7 +22,7 @@ Nn_drv rep_pulse rep_gate_b vss vss nmos_rvt l=20n nfin=16 asej={16*jct_area_fin
 * res_scale. No capacitor is placed on rep_node because it would follow cap_scale as well.
 Np_half rep_half rep_pulse vdd_rep vdd_rep pmos_rvt l=100n nfin=32 asej={32*jct_area_fin} adej={32*jct_area_fin} psej={32*jct_perim_fin} pdej={32*jct_perim_fin} $ 100 nm: delay nearly flat over the corners; 32 fins, twice the first cut, to drive the doubled tap copy as before
 Nn_half rep_half rep_pulse vss vss nmos_rvt l=100n nfin=32 asej={32*jct_area_fin} adej={32*jct_area_fin} psej={32*jct_perim_fin} pdej={32*jct_perim_fin} $ same as the pmos
-Rhalf rep_half rep_node {4.5k*res_scale} $ 4.5 kOhm into the doubled tap copy: centres the path's nominal misalignment over the corners and N = 6 to 9
+Rhalf rep_half rep_node {4.4k*res_scale} $ 4.4 kOhm into the doubled tap copy: centres the path's nominal misalignment over the corners and N = 6 to 9
 
 * REPLICA OF THE RING TAP BUFFER AND ITS LOAD
 * From here to rep_edge the replica is a copy at twice the real stages' width, wires
@@ -55,8 +55,9 @@ Cload_b load_b vss {1.06f*cap_scale} $ with its wire about 2 ps at tt, on at N =
 Rbleed_b load_b vss {1g*res_scale} $ DC path only
 
 * REPLICA OF THE RETIME FLOP
-* Its output inverter at twice retime's drives the latch's input inverter, a load of one copy;
-* at retime's own size the replica came 3.9 ps earlier at tt, as q_b then falls into half the load.
+* Its output inverter at twice retime's drives the latch's input inverter and a dummy copy of it,
+* so that rep_edge has div_clk's slope: into the latch's inverter alone its sharper edge moved
+* the latch's balance from -0.06 to -0.53 ps at tt.
 Np_d1 rep_sample_pre vdd vdd vdd pmos_rvt l=20n nfin=2 asej={2*jct_area_fin} adej={2*jct_area_fin} psej={2*jct_perim_fin} pdej={2*jct_perim_fin} $ twice retime's device, data held high
 Np_c1 rep_sample_b rep_clk rep_sample_pre vdd pmos_rvt l=20n nfin=2 asej={2*jct_area_fin} adej={2*jct_area_fin} psej={2*jct_perim_fin} pdej={2*jct_perim_fin} $ twice retime's device
 Nn_d1 rep_sample_b vdd vss vss nmos_rvt l=20n nfin=2 asej={2*jct_area_fin} adej={2*jct_area_fin} psej={2*jct_perim_fin} pdej={2*jct_perim_fin} $ twice retime's device
@@ -69,6 +70,8 @@ Nn_s3 rep_out_mid rep_hold vss vss nmos_rvt l=20n nfin=4 asej={4*jct_area_fin} a
 Np_rst rep_q_b ref_clk vdd vdd pmos_rvt l=20n nfin=2 asej={2*jct_area_fin} adej={2*jct_area_fin} psej={2*jct_perim_fin} pdej={2*jct_perim_fin} $ clears the replica edge while ref_clk is low, twice the first cut as the rest of the copy
 Np_q rep_edge rep_q_b vdd vdd pmos_rvt l=20n nfin=24 asej={24*jct_area_fin} adej={24*jct_area_fin} psej={24*jct_perim_fin} pdej={24*jct_perim_fin} $ twice retime's device
 Nn_q rep_edge rep_q_b vss vss nmos_rvt l=20n nfin=24 asej={24*jct_area_fin} adej={24*jct_area_fin} psej={24*jct_perim_fin} pdej={24*jct_perim_fin} $ twice retime's device
+Np_dq rep_dummy rep_edge vdd vdd pmos_rvt l=20n nfin=12 asej={12*jct_area_fin} adej={12*jct_area_fin} psej={12*jct_perim_fin} pdej={12*jct_perim_fin} $ dummy copy of the latch's input inverter: rep_edge carries twice div_clk's load, as its driver is twice retime's
+Nn_dq rep_dummy rep_edge vss vss nmos_rvt l=20n nfin=12 asej={12*jct_area_fin} adej={12*jct_area_fin} psej={12*jct_perim_fin} pdej={12*jct_perim_fin} $ same as the pmos
 
 * INPUT INVERTERS
 Np_ia ref_b rep_edge vdd vdd pmos_rvt l=20n nfin=12 asej={12*jct_area_fin} adej={12*jct_area_fin} psej={12*jct_perim_fin} pdej={12*jct_perim_fin} $ 12 fins: fast ref_b into 32 fins of tail and pair, for mismatch
@@ -133,7 +136,8 @@ Cw_rep_hold rep_hold vss {2*cwire}
 Cw_rep_hold_mid rep_hold_mid vss {2*cwire}
 Cw_rep_q_b rep_q_b vss {2*cwire}
 Cw_rep_out_mid rep_out_mid vss {2*cwire}
-Cw_rep_edge rep_edge vss {cwire}
+Cw_rep_edge rep_edge vss {2*cwire} $ two copies, as the rest of the doubled copy
+Cw_rep_dummy rep_dummy vss {cwire}
 Cw_ref_b ref_b vss {cwire}
 Cw_div_b div_b vss {cwire}
 Cw_tail tail vss {cwire}

@@ -12,7 +12,7 @@ F_REF = 400e6
 RATIOS = (6, 7, 8, 9)
 LATCH_RATIO = 8             # latch trials clocked at 3.2 GHz
 SEEDS = tuple(range(1, 9))
-WORST_SEED = {"tt": 3, "ss_hot": 3, "ff_cold": 3}   # this bench's worst seed over N = 6 to 9, taken by the lock run
+WORST_SEED = {"tt": 1, "ss_hot": 1, "ff_cold": 1}   # this bench's worst seed over N = 6 to 9, taken by the lock run
 BETA_BOUND = 0.4            # largest injection slope the plan allows at any corner
 FINE = 32
 FIT_BANDS = (8, 32)
