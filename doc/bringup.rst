@@ -95,3 +95,10 @@ In every run the injection pulled the ring crossing to within 4 ps of the pulse
 centre and the 40 ps reference step settled in 12 to 16 cycles. The bang-bang path
 moves the code by at most 0.375 LSB over the 48 cycles, so the static phase error
 of these runs is set by injection and by the path match, not by the integral path.
+
+The runs above are on the ring sized for 0.7 V. On the ring on its regulator (commit 62a36fa)
+``make lock-behavioural`` runs through but does not lock: no cycle is held, the injection's
+epsilon reads -13.0 ps and the phase error -8.5 ps, and early stays 0 at the end. The
+stand-in detector's fixed replica delay of 62 ps was set for the earlier ring and was not
+re-measured. The stand-ins carry the transistor blocks' ports, so the deck still serves
+to try a block's transistors one at a time.

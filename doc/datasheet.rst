@@ -72,7 +72,8 @@ Block diagram
      - TSPC flop that retimes the divided clock on the injected phase
    * - bbpd
      - symmetric StrongARM race latch, with replicas of the injection gate, tap buffer and
-       retime flop on its reference input
+       retime flop on its reference input; the tap and retime copies at twice the real
+       stages' width, and a load switched by the ratio select that follows the ring's period
    * - outbuf
      - inverter chain to the output
    * - ldo
@@ -560,11 +561,11 @@ crossings of the specification's ranges, as the note "Crossings" describes, on t
      - -40 C
      - +15%
 
-Every row that these benches judge is met at the crossings on the present circuits. The ring
+Every row that these benches judge was met at the crossings on the circuits of that run. The ring
 covers 0.87 to 8.35 GHz over them, and the jitter-transfer bandwidth reaches 34.1 MHz at
 ss_cold. The first run missed ``detector_misalignment`` at ss_cold (-6.10 ps), because the
 replica tap's fast input edge does not follow the ring node's slow edge across temperature. The
-replica's half-pulse stage was re-centred, and the worst seed over the seven corners is now
+replica's half-pulse stage was re-centred, and the worst seed over the seven corners was then
 +3.82 ps at ff_hot. The lock, DNL and logic benches were not run at the crossings.
 
 Plots

@@ -601,12 +601,16 @@ that is missing stands in ``signoff/pending`` under the key named.
        path sits +2.3 ps off centre at ss_hot, N = 6.
      - major
      - The detector bench prints the seeds' mean and sigma at the worst N. With the
-       replicas on vdd_ring, the half-pulse delay is an inverter at 100 nm and a 9.2 kOhm
-       resistor, whose delay moves only with res_scale, so the nominal path averaged over
-       N = 6 to 9 sits within 0.52 ps of centre at every corner. N = 6 and 9 still lie 2.5
-       to 3.5 ps apart, because the ring's edge slows with its band and the replica's does
-       not, so the worst N is up to 2.05 ps off (``detector-centring``). The worst seed is
-       now seed 3 at every corner, and the seed table of the lock run names it.
+       replicas on vdd_ring, the half-pulse delay is an inverter at 100 nm and a resistor,
+       whose delay moves only with res_scale. Two capacitors on the replica's driver,
+       switched by the ratio select, follow the ring's period, so N = 6 and 9 lie 0.3 to
+       1.3 ps apart (2.5 to 3.5 ps before). The tap and retime copies are drawn at twice the
+       real stages' width, which halves the variance of their mismatch, the largest part of
+       one seed's +6.09 ps, with a dummy load that keeps the replica edge's slope. The worst
+       seed is -5.50 ps at tt, N = 6 (seed 1, sigma 2.63 ps over the seeds), and the nominal
+       path is within 1.17 ps of centre at every N and corner, against the ±0.5 ps asked
+       (``detector-centring``, three designs in the failure notes). Seed 1 is the worst at
+       every corner, and the seed table of the lock run names it.
      - ``detector_misalignment`` and ``detector_seed_table`` at every corner; the fault
        ``replica_delay_resistor``.
    * - R19

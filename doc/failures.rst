@@ -1053,14 +1053,26 @@ and junction geometry on every device (schematic).
   replica, 2.3 ps of it on the tap copy and 3.3 ps on the retime copy: their 1- to 8-fin
   devices turn the slow RC edge of rep_node and the retime copy's own edges into delay. The
   replica from the half-pulse inverter to rep_edge is now drawn at twice the real stages'
-  width, wires included, with Rhalf at 4.5 kOhm into the doubled load, and the driver's nmos
-  at 16 fins. The worst seed is now +3.28 / +3.72 / +3.26 ps at tt / ss_hot / ff_cold
-  (seed 3 at each), and the nominal path at N = 6 to 9 reads -0.89 / -0.52 / -0.24 / +0.20
-  ps at tt, +0.29 / +0.49 / +0.57 / +0.50 ps at ss_hot and -0.19 / +0.43 / +0.82 / +1.06 ps
-  at ff_cold (detector bench, schematic): 1.06 ps at the worst N and corner. The latch's own
-  balance moved from -0.06 to -0.53 ps at tt (-0.09 to -0.84 at ss_hot) with the doubled
-  copy; its cause was not isolated: with the copy's output inverter back at retime's size it
-  stayed at -0.46 ps, and that copy came 3.9 ps early, so the output inverter stays doubled.
+  width, wires included, with Rhalf at about half into the doubled load. Seed 3 then read
+  +3.72 ps at ss_hot.
+- **Sharper replica edge moved the latch's balance.** With the doubled retime copy's output
+  inverter driving the latch's input inverter alone, the latch's nominal balance moved from
+  -0.06 to -0.53 ps at tt and from -0.09 to -0.84 ps at ss_hot, because rep_edge rose faster
+  than div_clk. At retime's own size the output inverter left the balance at -0.46 ps, since
+  q_b then fell into half the load, and brought the replica 3.9 ps early. A dummy copy of the
+  latch's input inverter on rep_edge gives the doubled inverter twice div_clk's load, and the
+  balance reads +0.02 to +0.05 ps at every corner.
+- **Seeds drawn again after the dummy load.** The two dummy devices drew fresh offsets once
+  more, and with them seed 6 read -6.03 ps at tt, N = 6 (seed 1 -5.97 ps), with the nominal
+  path at -1.18 ps there. That seed's offsets put -2.3 ps on the ring's ph0 tap buffer,
+  -1.0 ps on the retime copy, -0.4 ps on injgen and -0.9 ps on the latch's balance; the
+  tap buffer lies outside the bbpd and was not changed. With the driver's nmos at 8 fins,
+  which moves ss_hot earlier than the other corners, Rhalf was set at 4.4 kOhm, which puts
+  the path 0.27 ps later than its best centring (±0.91 ps): the worst seed is -5.50 ps at tt (seed 1), and the nominal path at
+  N = 6 to 9 reads -0.64 / -0.26 / +0.03 / +0.46 ps at tt, +0.88 / +1.09 / +1.16 / +1.10 ps
+  at ss_hot and -0.10 / +0.52 / +0.90 / +1.17 ps at ff_cold (detector bench at commit
+  62a36fa, schematic): 1.17 ps at the worst N and corner, against the ±0.5 ps aim, which
+  stays in signoff/pending.
 - **Operating point without a solution at one seed.** With the fresh offsets, the detector
   bench stopped at ss_hot on seed 7 (N = 6, then N = 7 after a first change): every method
   of ngspice's operating point failed. Seed 7's offsets on the retime flop alone were enough:

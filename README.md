@@ -25,7 +25,7 @@ The datasheet is `doc/datasheet.rst`, and `make datasheet` writes its figure tab
 | ring | four slvt stages at 60 nm with cross-coupled keepers, on vdd_ring, 64 binary bands, 63 thermometer fine loads, injection device, 8-fin tap buffers and dummy loads | 188 |
 | divider | TSPC Johnson counter, N = 6 to 9, and a ring-cycle count for the band search and the lock detector (single cycles, pairs from its second stage, static from its fourth), with a delay on the count gate | 295 |
 | retime | TSPC flop clocked by the injected phase | 12 |
-| bbpd | symmetric StrongARM race latch, cleared while both inputs are low, with a NAND holding latch, and replicas of the injgen gate, tap buffer and retime flop on its reference input; the injgen and tap copies run from vdd_ring, and a resistor sets the half-pulse delay | 58 and a resistor |
+| bbpd | symmetric StrongARM race latch, cleared while both inputs are low, with a NAND holding latch, and replicas of the injgen gate, tap buffer and retime flop on its reference input; the injgen and tap copies run from vdd_ring, a resistor sets the half-pulse delay, the tap and retime copies are drawn at twice the real stages' width, and two capacitors switched by the ratio select follow the ring's period | 64, a resistor and two switched capacitors |
 | outbuf | inverter chain into 20 fF | 6 |
 | ldo | regulator for the ring's supply, 0.857 vdd: pmos pass device with its gate referred to vdd, one-stage error amplifier biased from its own output with a start-up device, 330 pF decoupling with a series zero, rated 3 mA, reference through a 23 us filter with the `ref_fast` bypass (`doc/regulator.rst`); supplies vdd_ring to the ring, its tap buffers, injgen and the bbpd's replicas | 11 |
 | ctrl_top | sequencer, band search, lock detector, loop filter with a sigma-delta on one fine unit, register block (`doc/logic.rst`) | logic |
@@ -65,9 +65,9 @@ The figures below come from the ring, injgen and the bbpd's replicas on the regu
 | Random jitter, 100 kHz to 200 MHz at 3.2 GHz (random_jitter, stretch) | at most 4 ps (stretch 3 ps) |  | 0.67 ps |  | jitter, estimate from ISF and .noise through the model |
 | Injection bandwidth of the noise model at the jitter bench's beta, N = 8 (noise_model_bandwidth, own row) | at most 40 MHz |  | 30.5 MHz |  | jitter, model from the schematic's beta |
 | Free-running ring at 1 MHz, locked output at 10 MHz |  |  | -86.9, -117.2 dBc/Hz |  | jitter, estimate |
-| Detection-path misalignment, worst of 8 seeds and N = 6 to 9 (detector_misalignment, own row) | -6 to 6 ps | -4.86 ps (seed 3, N = 6) | -5.21 ps (seed 3, N = 6) | -2.80 ps (seed 3, N = 6) | detector, schematic |
+| Detection-path misalignment, worst of 8 seeds and N = 6 to 9 (detector_misalignment, own row) | -6 to 6 ps | -5.50 ps (seed 1, N = 6) | -4.86 ps (seed 1, N = 6) | -3.91 ps (seed 1, N = 6) | detector, schematic |
 | Seed table of the lock run against the detector bench's worst seed (detector_seed_table, own row) | at most 0 | 0 | 0 | 0 | detector, schematic |
-| Latch hysteresis, pulse share at N = 9 (detector_hysteresis, pulse_share, own rows) | 0.25 ps, 0.35 | 0.0004 ps, 0.131 | 0.0097 ps, 0.188 | 0.0017 ps, 0.092 | detector, schematic |
+| Latch hysteresis, pulse share at N = 9 (detector_hysteresis, pulse_share, own rows) | 0.25 ps, 0.35 | 0.0011 ps, 0.131 | 0.0204 ps, 0.188 | 0.0025 ps, 0.092 | detector, schematic |
 | Divider count and ratio errors over the ring's range (divider_count, divider_ratio, own rows) | 0 | 0, 0 | 0, 0 | 0, 0 | divider, schematic |
 | Start from the latched state, worst of bands 0, 32, 63 (ring_start, own row) | at most 5 ns | 2.32 ns | 2.53 ns | 1.36 ns | startup, schematic |
 | Power-up from a 10 ns ramp of vdd with ref_fast high for 160 ns: vdd_ring within 1%, ring running |  | 59.1 ns, 68.0 ns | 81.5 ns, 93.5 ns | 41.0 ns, 46.1 ns | startup, schematic |
@@ -94,16 +94,16 @@ On a machine with the tools listed under Running, two commands do the main work.
 
 ### Margins
 
-The detection path has the least margin: its worst of 8 seeds is -5.21 ps at ss_hot, N = 6 (seed 3) against 6 ps, with a mean of -2.02 ps and a sigma of 1.75 ps over the seeds at that N. The nominal path, averaged over N = 6 to 9, sits within 0.52 ps of centre at every corner since its half-pulse delay became an inverter and a resistor (`doc/failures.rst`), but N = 6 and 9 still lie 2.5 to 3.5 ps apart, because the ring's edge slows with its band and the replica's does not. That spread is what is left of the design review's centring target (`detector-centring` in `signoff/pending`). The jitter-transfer bandwidth comes next: 35.7 MHz at ss_hot, N = 6, against 40 MHz, with a fit error of 0.42 MHz (grid 36.0 MHz); the ring sized for 0.7 V read 35.2 MHz there. The 8-fin injection device brings beta back to 0.34 to 0.37 at tt and 0.33 to 0.40 at ss_hot, as before the resize. At ff_cold one fine unit of the bands in use is now 0.07 to 0.09%, against about 0.10% before, so the loop and the lock detector's runs are slower there in cycles: the longest run after a step inside the hold range is 133 cycles, and RUN_LIMIT moved from 112 to 167 (`doc/logic.rst`). The regulator's rejection at its 3 mA rating is 2.2 dB over the DC aim at ss_hot. In the routed logic of the flow run the slow corner's setup slack is +24 ps and the fast corner's hold slack +17 ps (flow bench rerun at commit fba3f65 with RUN_LIMIT = 167, whose run counter is one bit wider).
+The detection path has the least margin: its worst of 8 seeds is -5.50 ps at tt, N = 6 (seed 1, and seed 6 within 0.02 ps of it) against 6 ps, with a mean of -1.56 ps and a sigma of 2.63 ps over the seeds at that N. Two capacitors on the replica's driver, switched by the ratio select, now follow the ring's period, which the path's delay follows: N = 6 and 9 lie 0.3 to 1.3 ps apart where they lay 2.5 to 3.5 ps apart. The replica's copies of the tap buffer and the retime flop, which gave most of one seed's +6.09 ps at ss_hot, are drawn at twice the real stages' width, with a dummy load that keeps the replica edge's slope. Every added device drew fresh mismatch offsets (a device's draw follows its place in the sorted device list), and with the present set the largest part of the worst seed lies outside the bbpd, on the ring's ph0 tap buffer (-2.3 ps of seed 6's -6.0 ps at tt before the last re-centring). The nominal path lies within 1.17 ps of centre at every N and corner (ff_cold, N = 9), against the design review's ±0.5 ps; it was set 0.27 ps later than its best centring (±0.91 ps) to keep the seeds inside 6 ps at tt. Three designs are recorded in `doc/failures.rst`, and the row stays in `signoff/pending` (`detector-centring`). The jitter-transfer bandwidth comes next: 35.7 MHz at ss_hot, N = 6, against 40 MHz, with a fit error of 0.42 MHz (grid 36.0 MHz); the ring sized for 0.7 V read 35.2 MHz there. The 8-fin injection device brings beta back to 0.34 to 0.37 at tt and 0.33 to 0.40 at ss_hot, as before the resize. At ff_cold one fine unit of the bands in use is now 0.07 to 0.09%, against about 0.10% before, so the loop and the lock detector's runs are slower there in cycles: the longest run after a step inside the hold range is 133 cycles, and RUN_LIMIT moved from 112 to 167 (`doc/logic.rst`). The regulator's rejection at its 3 mA rating is 2.2 dB over the DC aim at ss_hot. In the routed logic of the flow run the slow corner's setup slack is +24 ps and the fast corner's hold slack +17 ps (flow bench rerun at commit fba3f65 with RUN_LIMIT = 167, whose run counter is one bit wider).
 
-The detection path misaligns most at N = 6 at every corner, so the detector bench runs each of its 8 seeds at N = 6 to 9. Each seed's latch balance is searched once, with the latch clocked at 3.2 GHz, and used at every ratio, because the latch sees only the div_clk and replica edges, whose shape does not depend on N. The ring fit and the nominal preruns are shared by the seeds, and only the path run is repeated for each seed and ratio. The seeds run four at a time, and the nominal latch search runs beside the nominal path. Seed 3 is the worst at every corner, and the lock run's seed table names it. Worst seed and nominal path at each N (schematic, `signoff run` at commit 6d18a13, 4.5, 4.7 and 4.8 CPU minutes):
+The worst N of the detection path differs by corner and seed, so the detector bench runs each of its 8 seeds at N = 6 to 9. Each seed's latch balance is searched once, with the latch clocked at 3.2 GHz, and used at every ratio, because the latch sees only the div_clk and replica edges, whose shape does not depend on N. The ring fit and the nominal preruns are shared by the seeds, and only the path run is repeated for each seed and ratio. The seeds run four at a time, and the nominal latch search runs beside the nominal path. Seed 1 is the worst at every corner, and the lock run's seed table names it; at tt seed 6 reads -5.49 ps at N = 6, within 0.1 ps of it. Worst seed and nominal path at each N (schematic, `python3 -m pavett.detector` at commit 62a36fa, three corners side by side on 8 cores, 6.0, 5.6 and 6.3 CPU minutes):
 
 | N | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| 6 | -4.86 ps (seed 3), nominal -2.05 ps | -5.21 ps (seed 3), nominal -1.71 ps | -2.80 ps (seed 3), nominal -0.87 ps |
-| 7 | -3.65 ps (seed 3), nominal -0.98 ps | -3.68 ps (seed 3), nominal -0.39 ps | -1.64 ps (seed 3), nominal +0.17 ps |
-| 8 | -2.64 ps (seed 3), nominal -0.08 ps | +2.68 ps (seed 4), nominal +0.69 ps | +1.87 ps (seed 4), nominal +0.93 ps |
-| 9 | +2.52 ps (seed 4), nominal +1.05 ps | +3.72 ps (seed 4), nominal +1.75 ps | +2.55 ps (seed 4), nominal +1.61 ps |
+| 6 | -5.50 ps (seed 1), nominal -0.64 ps | -4.86 ps (seed 1), nominal +0.88 ps | -3.91 ps (seed 1), nominal -0.10 ps |
+| 7 | -4.88 ps (seed 6), nominal -0.26 ps | -4.00 ps (seed 1), nominal +1.09 ps | -3.00 ps (seed 1), nominal +0.52 ps |
+| 8 | -4.48 ps (seed 6), nominal +0.03 ps | -3.42 ps (seed 1), nominal +1.16 ps | -2.41 ps (seed 1), nominal +0.90 ps |
+| 9 | -3.82 ps (seed 6), nominal +0.46 ps | +3.04 ps (seed 7), nominal +1.10 ps | +2.44 ps (seed 7), nominal +1.17 ps |
 
 Random jitter at ss_hot is estimated at 0.67 ps against 4 ps (0.47 ps before the regulator). The free-running ring reaches -86.9 dBc/Hz at 1 MHz, 1.1 dB over the plan's budget of -88 dBc/Hz, and the largest single group is now the regulator's white noise through vdd_ring (-91.2 dBc/Hz at 1 MHz), then the inverters and keepers (-94.6 to -96.9). Injection with beta = 0.375 (30.5 MHz) holds the locked output near -117 dBc/Hz inside its bandwidth. The noise rests on BSIM-CMG's default noise parameters, because ASAP7's model cards set none (`doc/jitter.rst`). `make pn-check` compared the ISF method with a ring transient carrying seeded white noise currents at ss_hot on the ring sized for 0.7 V and was not repeated: at 1 MHz the two agreed within 0.14 dB (`doc/phase_noise_check.rst`).
 
@@ -137,7 +137,7 @@ The ring slowed by 0.4 to 1.2%, and the lock run, the model and the jitter estim
 
 ### Other runs
 
-The lock run carries the detector bench's worst detection-path seed at each corner itself (`detector.WORST_SEED`, seed 3 at every corner). `make dnl-seeds` (30 seeds at tt) and `make divider-long` were last run on the ring sized for 0.7 V and were not repeated; their figures are in the history of this file.
+The lock run carries the detector bench's worst detection-path seed at each corner itself (`detector.WORST_SEED`, seed 1 at every corner). `make dnl-seeds` (30 seeds at tt) and `make divider-long` were last run on the ring sized for 0.7 V and were not repeated; their figures are in the history of this file.
 
 Analog power at tt by block (lock run of `make signoff` at commit 6d18a13): the ring domain from vdd_ldo (ring with tap buffers, injgen, the bbpd's replicas and the regulator) 1.383 mW, outbuf 0.044 mW, divider 0.016 mW, bbpd's latch 0.004 mW, retime 0.002 mW, refbuf 0.001 mW, 1.451 mW in all. The routed logic adds 0.401 mW at 400 MHz with the switching activity of 200 inject-state cycles of the gate-level run (`doc/flow.rst`), so the total is 1.852 mW against 6 mW, and 4 mW for the stretch.
 
@@ -185,7 +185,7 @@ Six planted faults check that the benches catch a designer's slip. Each is a pat
 | run_limit_48 | the run limit put back to 48 decisions | logic_bench |
 | window_through_ratio_write | the count window left running through a write of N | logic_bench |
 | injection_device_fins | the ring's injection device drawn with 24 fins in place of 8 | noise_model_bandwidth (jitter bench, 115.0 MHz against 40 at ss_hot) |
-| replica_delay_resistor | the bbpd replica's delay resistor drawn as 1 Ohm in place of 9.2 kOhm | detector_misalignment (detector bench, -16.7 ps at ss_hot, -14.6 to -16.7 ps, every corner outside) |
+| replica_delay_resistor | the bbpd replica's delay resistor drawn as 1 Ohm in place of 4.4 kOhm | detector_misalignment (detector bench, -16.7 ps at ss_hot, -14.6 to -16.7 ps, every corner outside) |
 | setup_margin_negative | the flow's setup repair margin set to -100 ps, to take the clock's setup uncertainty back out of the repair | setup_slack (flow bench, -0.052 ns) |
 
 The layout fault replaced `sdc_period_in_ns` (the reference period in the SDC written as 2.5, in ns, where the kit's SDC is in ps), whose flow repaired against a 2.5 ps clock and took 13.9 minutes in the CI run at commit 262b1e0. A slip that stops the flow would end sooner, but the flow bench then prints no figure and signoff counts a crash as no catch, so the layout fault must route the logic and miss `setup_slack` on its value (`doc/flow.rst`). The injection fault reran the model bench at three corners for 31 minutes in that run. It now moves `noise_model_bandwidth`, the injection bandwidth of the jitter bench's noise model at its own measured beta, which the jitter bench makes in about 3 CPU minutes at ss_hot; that row is a model figure from a schematic sweep, held to the jitter-transfer limit so that the random-jitter estimate is made at a bandwidth the product may have. The model bench's `jitter_transfer_bandwidth` would catch the same slip.
