@@ -1085,3 +1085,14 @@ and junction geometry on every device (schematic).
   bench stopped. A trial whose held read resolves is now taken at the held read, since that
   is the value the loop logic samples; a trial whose held read is undecided still stops the
   bench.
+- **Balance of the model that did not settle.** The first clean-clone run with detection-path
+  seed 1 stopped the lock bench at ss_hot with "the balance at N = 8 does not settle". The
+  balance offset solves o = immediate(o) - detector offset, and was found by iterating o.
+  The lock bench's dense injection table measures the crossing's own move with about 0.1 ps
+  of noise between offsets 0.04 ps apart, so its interpolated slope reaches +-3 there, and
+  where the root fell in such a stretch the iteration cycled. A rerun of that table in a
+  scratch folder cycled with the detector offset moved by +0.2 ps, and at +0.03 ps the
+  iteration settled on a root 0.2 ps from the one bisection takes. The root is now found by
+  bisection over the half period, which needs only that the move and the detector offset
+  stay under a quarter period; the model's tests hold a table of slope -3 that the
+  iteration failed on.

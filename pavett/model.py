@@ -478,26 +478,44 @@ def hold_range(params, n):
     return largest / (period + largest), -smallest / (period + smallest)
 
 
+BALANCE_RESOLUTION = 1e-24   # s: a frequency error of 4e-16 at a 2.5 ns reference period
+MAX_BISECTIONS = 200         # a half period of 10 ns to that resolution takes 54
+
+
 def balance_offset(params, n):
     """Crossing offset from the pulse centre at the loop's balance at ratio n, in seconds.
 
     The integral path sets the ring where the detector's decisions average out, where the
     detector sees zero. The crossing then lies the detector offset plus its own move away
-    from the pulse centre, o = immediate(o) - detector offset, which is solved by iteration
-    because the move changes slowly with the offset.
+    from the pulse centre, o = immediate(o) - detector offset: the root of
+    g(o) = immediate(o) - detector offset - o, found by bisection over the half period. g is
+    continuous, and positive at -half/2 and negative at +half/2 while the move and the
+    detector offset stay under a quarter period. A measured move is noisy: between close
+    offsets of a dense table its slope reaches +-3, where a plain iteration of o cycles
+    (the lock bench at ss_hot with detection-path seed 1). Bisection takes one root, and
+    any other lies within that noise of it.
     """
     if n not in RATIOS:
         raise ValueError(f"N must be 6 to 9, got {n}")
     half = params.table(n).half_period_s
-    offset = 0.0
-    for _ in range(50):
-        following = params.immediate_s(n, offset) - params.detector_offset(n)
-        following = (following + half / 2) % half - half / 2
-        if abs(following - offset) < 1e-16:
-            return following
-        offset = following
-    raise ValueError(f"the balance at N = {n} does not settle: the crossing's own move changes "
-                     "faster than the offset")
+    detector = params.detector_offset(n)
+
+    def excess(offset):
+        return params.immediate_s(n, offset) - detector - offset
+
+    low, high = -half / 2, half / 2
+    if not (excess(low) > 0 > excess(high)):
+        raise ValueError(f"the balance at N = {n} does not lie within the half period: the "
+                         "crossing's own move and the detector offset reach a quarter period")
+    for _ in range(MAX_BISECTIONS):
+        middle = 0.5 * (low + high)
+        if high - low < BALANCE_RESOLUTION:
+            return middle
+        if excess(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    raise ValueError(f"the balance at N = {n} was not resolved in {MAX_BISECTIONS} bisections")
 
 
 def balance_correction(params, n):

@@ -782,3 +782,24 @@ def test_balance_offset_with_the_crossing_moved():
     assert model.balance_offset(params(detector_offset_s=2 * PS), 8) == pytest.approx(-2 * PS, abs=1e-16)
     with pytest.raises(ValueError):
         model.balance_offset(corner, 5)
+
+
+def test_balance_offset_where_the_move_is_steeper_than_the_offset():
+    """A move of slope -3 around the root, as a dense measured table's noise gives: a plain
+    iteration o <- immediate(o) - D swings out of the segment and never settles, and the
+    root of o = -3 o - D is -D / 4, in both signs of D."""
+    table = tanh_table()
+    offsets = sorted(set(table["offset_s"]) | {-1 * PS, 1 * PS})
+    table["offset_s"] = offsets
+    table["correction_s"] = [SATURATION * np.tanh(BETA * o / SATURATION)
+                             * np.cos(np.pi * o / HALF) ** 2 for o in offsets]
+    table["immediate_s"] = [-3 * o if abs(o) <= 1 * PS else 0.0 for o in offsets]
+    for detector in (0.5 * PS, -0.5 * PS):
+        corner = params(injection=table, detector_offset_s=detector)
+        assert model.balance_offset(corner, 8) == pytest.approx(-detector / 4, abs=1e-16)
+
+
+def test_balance_offset_fails_beyond_a_quarter_period():
+    corner = params(detector_offset_s=HALF / 2 + PS)
+    with pytest.raises(ValueError, match="within the half period"):
+        model.balance_offset(corner, 8)
