@@ -455,11 +455,11 @@ the specification's and none is eased. A row that is not met is written as unmet
 .. include:: datasheet_figures.rst
    :end-before: .. open-items
 
-In ``make signoff`` at commit 6d18a13, with the ring on its regulator, the detection path is the
-row with the least margin: its worst of 8 seeds is -5.21 ps at ss_hot, N = 6, against 6 ps. The
-jitter-transfer bandwidth comes next, 35.7 MHz at ss_hot, N = 6, against 40 MHz. The divider
-bench at tt, the logic bench, the flow bench and the lock run at ff_cold were rerun after the
-fixes that the run called for (``README.md``, ``doc/failures.rst``).
+In the clean-clone CI run at commit 5e7230d, with the ring on its regulator and the bbpd's
+replica following the ratio select, the detection path is the row with the least margin: its
+worst of 8 seeds is -5.50 ps at tt, N = 6, against 6 ps. The jitter-transfer bandwidth comes
+next, 35.8 MHz at ss_hot, N = 7, against 40 MHz, then the lock run's agreement with the model,
+16.4% at ff_cold against 20%.
 
 The benches also print figures that have no row of their own. Those below come from the same run.
 
@@ -477,14 +477,14 @@ The benches also print figures that have no row of their own. Those below come f
      - 28 to 53, 0.090%
      - schematic, osc bench
    * - Injection pulse width, epsilon
-     - 39.0 ps, -2.84 ps
-     - 56.0 ps, -3.07 ps
-     - 27.2 ps, -0.29 ps
+     - 36.4 ps, -3.60 ps
+     - 52.4 ps, -3.75 ps
+     - 25.5 ps, -2.19 ps
      - schematic, lock run
    * - beta at N = 6, 8 and 9
-     - 0.337, 0.368, 0.366
-     - 0.402, 0.370, 0.330
-     - 0.248, 0.290, 0.305
+     - 0.327, 0.362, 0.366
+     - 0.399, 0.379, 0.345
+     - 0.237, 0.280, 0.296
      - schematic, model bench
    * - Regulator's output and own power
      - 0.599 V, 0.437 mW
@@ -497,19 +497,19 @@ The benches also print figures that have no row of their own. Those below come f
      -
      - estimate, jitter bench
 
-.. list-table:: Analog power at tt by supply (schematic, lock run of make signoff at commit 6d18a13)
+.. list-table:: Analog power at tt by supply (schematic, lock run of the clean-clone CI at commit 5e7230d)
    :header-rows: 1
 
    * - Supply
      - Power (mW)
    * - vdd_ldo: ring with tap buffers, injgen, the bbpd's replicas and the regulator
-     - 1.383
+     - 1.385
    * - outbuf
      - 0.044
    * - divider
-     - 0.016
-   * - bbpd's latch
-     - 0.004
+     - 0.015
+   * - bbpd's latch, its retime copy and ratio select
+     - 0.006
    * - retime
      - 0.002
    * - refbuf

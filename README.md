@@ -32,7 +32,7 @@ The datasheet is `doc/datasheet.rst`, and `make datasheet` writes its figure tab
 
 ## Results
 
-The figures below come from the ring, injgen and the bbpd's replicas on the regulator's vdd_ring, with junction geometry on every device. They are from `make signoff` at commit 6d18a13 in the working tree (`signoff run signoff/pavett.toml`, every bench at tt, ss_hot and ff_cold, the jitter bench at ss_hot, the logic and flow benches once), except the rows that that run missed and were fixed after it: the divider bench at tt, the logic bench, the flow bench and the lock bench at ff_cold were rerun at commit fba3f65 (`doc/failures.rst`). Every row moved, because the ring was resized and every device took junction capacitance; the rows of the ring sized for 0.7 V are in the history of this file (run at commit fd2f672). The supply's tone and step rows and the quadrature output are not built yet and stand in `signoff/pending`. Transistor figures come from the schematic, and the model rows from the z-domain model closed around the logic with its parameters measured on the schematic at the same corner. Random jitter is an estimate from the ring's impulse sensitivity function and .noise through the model. The specification's rows are judged by signoff. The other lines are printed by the same runs for the design review.
+The figures below come from the ring, injgen and the bbpd's replicas on the regulator's vdd_ring, with junction geometry on every device. They are from the `signoff run` of the clean-clone `.ci/run` at commit 5e7230d (every bench at tt, ss_hot and ff_cold, the jitter bench at ss_hot, the logic and flow benches once), after the bbpd's replica took its ratio-following load and its doubled tap and retime copies; the osc, dnl, divider, startup, supply, jitter and logic rows did not move from the run at commit 6d18a13, since none of those benches holds the bbpd. Against the ring sized for 0.7 V every row moved, because the ring was resized and every device took junction capacitance; the rows of the ring sized for 0.7 V are in the history of this file (run at commit fd2f672). The supply's tone and step rows and the quadrature output are not built yet and stand in `signoff/pending`. Transistor figures come from the schematic, and the model rows from the z-domain model closed around the logic with its parameters measured on the schematic at the same corner. Random jitter is an estimate from the ring's impulse sensitivity function and .noise through the model. The specification's rows are judged by signoff. The other lines are printed by the same runs for the design review.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
@@ -42,26 +42,26 @@ The figures below come from the ring, injgen and the bbpd's replicas on the regu
 | Bands reaching into 2.4 to 3.6 GHz, largest fine unit |  | 11 to 27, 0.148% | 1 to 13, 0.207% | 28 to 53, 0.090% | osc, schematic |
 | Fine-code DNL, worst of 3 seeds (fine_dnl) | at most 0.8 LSB | 0.141 LSB | 0.261 LSB | 0.095 LSB | dnl, schematic |
 | Fine-code reversals (fine_reversals) | 0 | 0 | 0 | 0 | dnl, schematic |
-| Cycles held at the end, lock output high and within 3 ps of the final mean (lock_typical, lock_corners) | at least 16 | 24 | 24 | 43 | lock, schematic |
-| Start error at the detector inputs (lock_start) | at least 40 ps | 42.3 ps | 41.6 ps | 42.1 ps | lock, schematic |
-| Preset from the loop's balance (negative is faster), step cycle | at least 0.5 units | -0.52 units, 27 | -0.52 units, 30 | -0.52 units, 30 | lock, schematic and model |
-| Static phase error, last 8 cycles (phase_error) | at most 10 ps | -0.27 ps | -0.67 ps | +0.31 ps | lock, schematic |
-| Reference spur at the output buffer, 400 MHz (ref_spur) | at most -32 dBc | -55.8 dBc | -56.6 dBc | -74.4 dBc | lock, schematic |
-| Largest sideband at any offset, last 16 cycles |  | -40.9 dBc at 25 MHz | -39.1 dBc at 25 MHz | -46.7 dBc at 75 MHz | lock, schematic |
-| Analog power in lock (power_analog) | at most 6 mW at tt | 1.451 mW | 0.963 mW | 2.283 mW | lock, schematic |
-| Whole response against the model, larger of approach and step (model_agreement) | at most 20% | 4.2% (3.8%, 4.2%) | 3.5% (3.5%, 3.4%) | 9.6% (3.5%, 9.6%) | lock, model against schematic |
+| Cycles held at the end, lock output high and within 3 ps of the final mean (lock_typical, lock_corners) | at least 16 | 43 | 44 | 42 | lock, schematic |
+| Start error at the detector inputs (lock_start) | at least 40 ps | 42.4 ps | 41.6 ps | 42.1 ps | lock, schematic |
+| Preset from the loop's balance (negative is faster), step cycle | at least 0.5 units | -0.52 units, 29 | -0.52 units, 28 | -0.52 units, 30 | lock, schematic and model |
+| Static phase error, last 8 cycles (phase_error) | at most 10 ps | +0.96 ps | +0.29 ps | +0.33 ps | lock, schematic |
+| Reference spur at the output buffer, 400 MHz (ref_spur) | at most -32 dBc | -49.0 dBc | -56.0 dBc | -55.4 dBc | lock, schematic |
+| Largest sideband at any offset, last 16 cycles |  | -40.1 dBc at 75 MHz | -39.0 dBc at 100 MHz | -45.1 dBc at 75 MHz | lock, schematic |
+| Analog power in lock (power_analog) | at most 6 mW at tt | 1.454 mW | 0.966 mW | 2.288 mW | lock, schematic |
+| Whole response against the model, larger of approach and step (model_agreement) | at most 20% | 6.6% (4.5%, 6.6%) | 4.4% (4.4%, 4.2%) | 16.4% (6.5%, 16.4%) | lock, model against schematic |
 | early takes both values, last 8 cycles (lock_balance, own row) | 1 | 1 | 1 | 1 | lock, schematic |
-| Injection pulse width, epsilon |  | 39.0 ps, -2.84 ps | 56.0 ps, -3.07 ps | 27.2 ps, -0.29 ps | lock, schematic |
+| Injection pulse width, epsilon |  | 36.4 ps, -3.60 ps | 52.4 ps, -3.75 ps | 25.5 ps, -2.19 ps | lock, schematic |
 | Cold-start lock from reset release, the 64-cycle reference precharge included, worst of N = 6 to 9, nominal ring and worst search residue with 3 seeds (cold_start) | at most 4 us | 1.45 us | 1.45 us | 1.45 us | model |
 | Relock after a write of N, worst, as above (relock) | at most 2 us | 1.28 us | 1.28 us | 1.28 us | model |
-| Acquire settling, worst of 32 cases, against the 180-cycle slot; failed case checks (model_cases, own row) | 0 checks | 59 cycles; 0 | 41 cycles; 0 | 111 cycles; 0 | model |
-| Hold range of the injection from N x 400 MHz, smallest of N = 6 to 9 and both directions |  | 0.186% | 0.210% | 0.117% | model bench, schematic |
+| Acquire settling, worst of 32 cases, against the 180-cycle slot; failed case checks (model_cases, own row) | 0 checks | 59 cycles; 0 | 42 cycles; 0 | 111 cycles; 0 | model |
+| Hold range of the injection from N x 400 MHz, smallest of N = 6 to 9 and both directions |  | 0.177% | 0.207% | 0.110% | model bench, schematic |
 | Drift of the committed corner file from this run, share of its tolerance (corner_files, own row) | at most 1 | 0 | 0 | 0 | model bench, schematic against the committed file |
-| Tracking bandwidth, low gear, both paths, largest over 2 and 5 ps and N (tracking_bandwidth) | at most 4 MHz | 1.30 MHz (N = 9, 2 ps) | 1.16 MHz (N = 9, 2 ps) | 0.93 MHz (N = 9, 2 ps) | model |
-| Jitter-transfer bandwidth at N = 6, 7, 8, 9 (jitter_transfer_bandwidth, worst) | at most 40 MHz | 27.0, 30.2, 32.2, 32.5 MHz | 35.7, 35.2, 35.3, 28.8 MHz | 19.2, 22.6, 24.8, 27.3 MHz | model, measured tables with the worst detection seed |
-| beta at N = 6, 7, 8, 9 | about 0.4 at most | 0.337, 0.358, 0.368, 0.366 | 0.402, 0.394, 0.370, 0.330 | 0.248, 0.272, 0.290, 0.305 | model bench, schematic |
-| Detector offset against the unmoved crossing at N = 6, 7, 8, 9 |  | +4.52, +3.43, +2.32, +1.06 ps | +4.61, +3.33, +2.08, +0.95 ps | +2.43, +1.44, +0.55, -0.44 ps | model bench, schematic |
-| Largest sideband at any offset of a 4096-cycle locked record, N = 6 to 9, and the dither's peak-to-peak time-interval error |  | -41.8 dBc at 150 MHz (N = 9), 3.9 ps | -36.2 dBc at 67 MHz (N = 9), 5.4 ps | -42.7 dBc at 50 MHz (N = 9), 2.6 ps | model |
+| Tracking bandwidth, low gear, both paths, largest over 2 and 5 ps and N (tracking_bandwidth) | at most 4 MHz | 1.23 MHz (N = 9, 2 ps) | 1.17 MHz (N = 9, 2 ps) | 0.92 MHz (N = 9, 2 ps) | model |
+| Jitter-transfer bandwidth at N = 6, 7, 8, 9 (jitter_transfer_bandwidth, worst) | at most 40 MHz | 25.1, 27.6, 30.2, 31.1 MHz | 34.0, 35.8, 34.1, 31.6 MHz | 17.8, 20.8, 22.3, 24.4 MHz | model, measured tables with the worst detection seed |
+| beta at N = 6, 7, 8, 9 | about 0.4 at most | 0.327, 0.349, 0.362, 0.366 | 0.399, 0.397, 0.379, 0.345 | 0.237, 0.259, 0.280, 0.296 | model bench, schematic |
+| Detector offset against the unmoved crossing at N = 6, 7, 8, 9 |  | +5.44, +5.02, +4.21, +3.66 ps | +4.97, +4.28, +3.72, +3.40 ps | +3.72, +3.03, +2.44, +1.58 ps | model bench, schematic |
+| Largest sideband at any offset of a 4096-cycle locked record, N = 6 to 9, and the dither's peak-to-peak time-interval error |  | -40.4 dBc at 120 MHz (N = 9), 3.7 ps | -36.8 dBc at 100 MHz (N = 8), 6.2 ps | -39.7 dBc at 100 MHz (N = 9), 3.2 ps | model |
 | Random jitter, 100 kHz to 200 MHz at 3.2 GHz (random_jitter, stretch) | at most 4 ps (stretch 3 ps) |  | 0.67 ps |  | jitter, estimate from ISF and .noise through the model |
 | Injection bandwidth of the noise model at the jitter bench's beta, N = 8 (noise_model_bandwidth, own row) | at most 40 MHz |  | 30.5 MHz |  | jitter, model from the schematic's beta |
 | Free-running ring at 1 MHz, locked output at 10 MHz |  |  | -86.9, -117.2 dBc/Hz |  | jitter, estimate |
@@ -78,9 +78,9 @@ The figures below come from the ring, injgen and the bbpd's replicas on the regu
 | Logic bench: failed checks, cases, no-band flag, unknowns after reset | 0, at least 8, 1, 0 | 0, 34, 1, 0 | | | logic, model |
 | Worst setup and hold slack of the routed logic, slow and fast Liberty, 5% derate (setup_slack, hold_slack) | at least 0 | +0.024 ns (slow), +0.017 ns (fast) | | | flow, extracted layout of the logic |
 | Violations left after routing (route_violations) | 0 | 0 | | | flow, extracted layout of the logic |
-| Logic power at 400 MHz, inject-state activity, typical (power_logic) | at most 6 mW | 0.401 mW | | | flow, extracted layout of the logic |
+| Logic power at 400 MHz, inject-state activity, typical (power_logic) | at most 6 mW | 0.406 mW | | | flow, extracted layout of the logic |
 | Logic area (logic_area, reported only) | | 422 um2 | | | flow |
-| Total power, analog at tt and logic (total_power_mw goal; stretch 4 mW) | at most 6 mW | 1.852 mW (2.15 mW under the stretch) | | | lock and flow |
+| Total power, analog at tt and logic (total_power_mw goal; stretch 4 mW) | at most 6 mW | 1.860 mW (2.14 mW under the stretch) | | | lock and flow |
 | Logic bench and reset test on the routed netlist: failed checks, unknowns, cases (gate_level_bench, gate_level_reset, gate_level_cases, own rows) | 0, 0, at least 16 | 0, 0, 34 | | | flow, routed netlist in Icarus |
 
 ### Quick start
@@ -89,12 +89,12 @@ On a machine with the tools listed under Running, two commands do the main work.
 
 | Command | What it does |
 |---|---|
-| `make lock` | the transistor lock run at tt, with the control logic in the loop (about 19 CPU minutes) |
+| `make lock` | the transistor lock run at tt, with the control logic in the loop (about 33 CPU minutes) |
 | `make check` | lints and compiles the RTL, builds the bring-up library, runs the unit tests and the whole `signoff run` (40 to 70 minutes on 8 cores) |
 
 ### Margins
 
-The detection path has the least margin: its worst of 8 seeds is -5.50 ps at tt, N = 6 (seed 1, and seed 6 within 0.02 ps of it) against 6 ps, with a mean of -1.56 ps and a sigma of 2.63 ps over the seeds at that N. Two capacitors on the replica's driver, switched by the ratio select, now follow the ring's period, which the path's delay follows: N = 6 and 9 lie 0.3 to 1.3 ps apart where they lay 2.5 to 3.5 ps apart. The replica's copies of the tap buffer and the retime flop, which gave most of one seed's +6.09 ps at ss_hot, are drawn at twice the real stages' width, with a dummy load that keeps the replica edge's slope. Every added device drew fresh mismatch offsets (a device's draw follows its place in the sorted device list), and with the present set the largest part of the worst seed lies outside the bbpd, on the ring's ph0 tap buffer (-2.3 ps of seed 6's -6.0 ps at tt before the last re-centring). The nominal path lies within 1.17 ps of centre at every N and corner (ff_cold, N = 9), against the design review's ±0.5 ps; it was set 0.27 ps later than its best centring (±0.91 ps) to keep the seeds inside 6 ps at tt. Three designs are recorded in `doc/failures.rst`, and the row stays in `signoff/pending` (`detector-centring`). The jitter-transfer bandwidth comes next: 35.7 MHz at ss_hot, N = 6, against 40 MHz, with a fit error of 0.42 MHz (grid 36.0 MHz); the ring sized for 0.7 V read 35.2 MHz there. The 8-fin injection device brings beta back to 0.34 to 0.37 at tt and 0.33 to 0.40 at ss_hot, as before the resize. At ff_cold one fine unit of the bands in use is now 0.07 to 0.09%, against about 0.10% before, so the loop and the lock detector's runs are slower there in cycles: the longest run after a step inside the hold range is 133 cycles, and RUN_LIMIT moved from 112 to 167 (`doc/logic.rst`). The regulator's rejection at its 3 mA rating is 2.2 dB over the DC aim at ss_hot. In the routed logic of the flow run the slow corner's setup slack is +24 ps and the fast corner's hold slack +17 ps (flow bench rerun at commit fba3f65 with RUN_LIMIT = 167, whose run counter is one bit wider).
+The detection path has the least margin: its worst of 8 seeds is -5.50 ps at tt, N = 6 (seed 1, and seed 6 within 0.02 ps of it) against 6 ps, with a mean of -1.56 ps and a sigma of 2.63 ps over the seeds at that N. Two capacitors on the replica's driver, switched by the ratio select, now follow the ring's period, which the path's delay follows: N = 6 and 9 lie 0.3 to 1.3 ps apart where they lay 2.5 to 3.5 ps apart. The replica's copies of the tap buffer and the retime flop, which gave most of one seed's +6.09 ps at ss_hot, are drawn at twice the real stages' width, with a dummy load that keeps the replica edge's slope. Every added device drew fresh mismatch offsets (a device's draw follows its place in the sorted device list), and with the present set the largest part of the worst seed lies outside the bbpd, on the ring's ph0 tap buffer (-2.3 ps of seed 6's -6.0 ps at tt before the last re-centring). The nominal path lies within 1.17 ps of centre at every N and corner (ff_cold, N = 9), against the design review's ±0.5 ps; it was set 0.27 ps later than its best centring (±0.91 ps) to keep the seeds inside 6 ps at tt. Three designs are recorded in `doc/failures.rst`, and the row stays in `signoff/pending` (`detector-centring`). The jitter-transfer bandwidth comes next: 35.8 MHz at ss_hot, N = 7, against 40 MHz, with a fit error of 0.13 MHz (grid 35.2 MHz); the ring sized for 0.7 V read 35.2 MHz at N = 6. The lock run's agreement with the model reads 16.4% at ff_cold against 20%, the step response after the step there, where one fine unit is 0.07%. The 8-fin injection device brings beta back to 0.34 to 0.37 at tt and 0.33 to 0.40 at ss_hot, as before the resize. At ff_cold one fine unit of the bands in use is now 0.07 to 0.09%, against about 0.10% before, so the loop and the lock detector's runs are slower there in cycles: the longest run after a step inside the hold range is 133 cycles, and RUN_LIMIT moved from 112 to 167 (`doc/logic.rst`). The regulator's rejection at its 3 mA rating is 2.2 dB over the DC aim at ss_hot. In the routed logic of the flow run the slow corner's setup slack is +24 ps and the fast corner's hold slack +17 ps (flow bench rerun at commit fba3f65 with RUN_LIMIT = 167, whose run counter is one bit wider).
 
 The worst N of the detection path differs by corner and seed, so the detector bench runs each of its 8 seeds at N = 6 to 9. Each seed's latch balance is searched once, with the latch clocked at 3.2 GHz, and used at every ratio, because the latch sees only the div_clk and replica edges, whose shape does not depend on N. The ring fit and the nominal preruns are shared by the seeds, and only the path run is repeated for each seed and ratio. The seeds run four at a time, and the nominal latch search runs beside the nominal path. Seed 1 is the worst at every corner, and the lock run's seed table names it; at tt seed 6 reads -5.49 ps at N = 6, within 0.1 ps of it. Worst seed and nominal path at each N (schematic, `python3 -m pavett.detector` at commit 62a36fa, three corners side by side on 8 cores, 6.0, 5.6 and 6.3 CPU minutes):
 
@@ -139,25 +139,25 @@ The ring slowed by 0.4 to 1.2%, and the lock run, the model and the jitter estim
 
 The lock run carries the detector bench's worst detection-path seed at each corner itself (`detector.WORST_SEED`, seed 1 at every corner). `make dnl-seeds` (30 seeds at tt) and `make divider-long` were last run on the ring sized for 0.7 V and were not repeated; their figures are in the history of this file.
 
-Analog power at tt by block (lock run of `make signoff` at commit 6d18a13): the ring domain from vdd_ldo (ring with tap buffers, injgen, the bbpd's replicas and the regulator) 1.383 mW, outbuf 0.044 mW, divider 0.016 mW, bbpd's latch 0.004 mW, retime 0.002 mW, refbuf 0.001 mW, 1.451 mW in all. The routed logic adds 0.401 mW at 400 MHz with the switching activity of 200 inject-state cycles of the gate-level run (`doc/flow.rst`), so the total is 1.852 mW against 6 mW, and 4 mW for the stretch.
+Analog power at tt by block (lock run of the clean-clone CI at commit 5e7230d): the ring domain from vdd_ldo (ring with tap buffers, injgen, the bbpd's replicas and the regulator) 1.385 mW, outbuf 0.044 mW, divider 0.015 mW, bbpd's latch, retime copy and select 0.006 mW, retime 0.002 mW, refbuf 0.001 mW, 1.454 mW in all. The routed logic adds 0.406 mW at 400 MHz with the switching activity of 200 inject-state cycles of the gate-level run (`doc/flow.rst`), so the total is 1.860 mW against 6 mW, and 4 mW for the stretch.
 
-The table gives each bench's CPU minutes a corner in `make signoff` at commit 6d18a13, where the benches ran side by side on 8 cores; the divider bench at tt is its rerun at commit fba3f65. The model bench runs two ngspice runs at a time, and the lock bench its first pre-run beside its injection runs. Every simulation slows when the machine is full.
+The table gives each bench's CPU minutes a corner in the clean-clone CI run at commit 5e7230d, where the benches ran side by side on 8 cores; the lock run goes on for 46 cycles after its step at every corner, and the detector bench holds 6 more devices than before. The model bench runs two ngspice runs at a time, and the lock bench its first pre-run beside its injection runs. Every simulation slows when the machine is full.
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| lock | 19.6 | 20.6 | 19.9 |
-| model | 24.9 | 30.3 | 22.4 |
-| osc | 5.6 | 8.4 | 3.6 |
-| dnl | 7.6 | 7.3 | 7.5 |
-| detector | 4.5 | 4.7 | 4.8 |
-| divider | 2.7 | 2.7 | 2.7 |
-| startup | 4.8 | 4.7 | 5.0 |
-| supply | 2.0 | 1.9 | 2.0 |
-| jitter | | 3.4 | |
-| logic | 0.9 | | |
-| flow | 17.0 | | |
+| lock | 33.4 | 32.9 | 35.9 |
+| model | 33.2 | 38.5 | 30.2 |
+| osc | 7.8 | 11.9 | 5.2 |
+| dnl | 10.6 | 10.5 | 10.6 |
+| detector | 6.8 | 6.7 | 7.5 |
+| divider | 3.6 | 3.4 | 3.9 |
+| startup | 6.2 | 6.1 | 7.3 |
+| supply | 2.5 | 2.9 | 3.0 |
+| jitter | | 4.2 | |
+| logic | 1.1 | | |
+| flow | 22.7 | | |
 
-The start-up bench now also runs the ring's power-up from a ramp of vdd with the precharge, about 4 CPU minutes a corner of its 4.7 to 5.0. `make signoff` at commit 6d18a13 took 40 minutes on 8 cores, 32 for the benches and 7.4 for the faults, with a lock run and the logic bench beside it for its last 15 minutes. The clean-clone run of `.ci/run` at commit 0b9b6f1 took 43 minutes and ended SIGNOFF OPEN: 41 of 46 rows met, the five rows of the supply's tones and step and of the quadrature output open in `signoff/pending` because those parts are not built, the total-power goal met (1.851 mW) and 6 of 6 faults caught; `doc/datasheet_figures.rst` is generated from that run. That is over the specification's aim of 30 minutes (`ci-time` in `signoff/pending`), because the benches' own work, about 260 CPU minutes, holds the bench stage near 30 minutes by itself.
+The clean-clone run of `.ci/run` at commit 5e7230d took 68 minutes and ended SIGNOFF OPEN: 41 of 46 rows met, the five rows of the supply's tones and step and of the quadrature output open in `signoff/pending` because those parts are not built, the total-power goal met (1.860 mW) and 6 of 6 faults caught; `doc/datasheet_figures.rst` is generated from that run. Its bench stage took 47 minutes (2846 s) alone on 8 cores, and its fault stage 20 minutes with the doubled-wire run beside it. That is over the specification's aim of 30 minutes (`ci-time` in `signoff/pending`), because the benches' own work, about 350 CPU minutes with the lock run 46 cycles after its step at every corner, holds the bench stage near 45 minutes by itself. The run before it, at commit 79044cb, stopped the lock bench at ss_hot on the model's balance (`doc/failures.rst`) and took 53 minutes.
 
 ![Tuning curves](doc/tuning_curves.png)
 
@@ -177,7 +177,7 @@ The routed control logic (422 um2 of cells) is drawn by `tools/plot_layout.py` f
 
 The configuration is `signoff/pavett.toml`. It includes `signoff/pavett.limits.toml`, which is an exact copy of the locked limits, and reads the wire load `{cwire}` from the file named by its variable `wireload`: `circuits/wireload.sp` (0.15 fF) by default, `circuits/wireload_doubled.sp` (0.30 fF) for the doubled-wire run. The configuration adds rows of the project's own: `lock_balance` (early takes both values at the end of the lock run), `divider_count` and `divider_ratio` (the divider over the ring's whole range), `ring_start` and `ring_started` (the ring's start from the latched common-mode state), `detector_misalignment`, `detector_seed_table`, `detector_hysteresis` and `pulse_share` (the detection path under mismatch, the lock run's seed against the detector bench's worst, the latch's memory of its last decision and the pulse width at N = 9), and `gate_level_bench`, `gate_level_reset` and `gate_level_cases` (the logic bench and the reset test on the routed netlist).
 
-Six planted faults check that the benches catch a designer's slip. Each is a patch in `tests/faults/` that signoff applies to a copy of the project, and each reruns only its row's bench. The fault stage of `make signoff` at commit 6d18a13 took 7.4 minutes with the six side by side; there the three logic faults could catch nothing, because the logic bench failed without them on the run limit that the new corner files needed (fixed at commit fba3f65, `doc/failures.rst`). The figures are from that run for the circuit and flow faults and from the clean-clone CI run at commit fba3f65 for the logic faults:
+Six planted faults check that the benches catch a designer's slip. Each is a patch in `tests/faults/` that signoff applies to a copy of the project, and each reruns only its row's bench. The fault stage of the clean-clone CI run at commit 5e7230d caught all six; it took 19.6 minutes there with the doubled-wire run beside it (8.0 minutes in the run before it, at commit 79044cb, beside a two-simulation scratch run). The figures are from the run at commit 5e7230d:
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -185,8 +185,8 @@ Six planted faults check that the benches catch a designer's slip. Each is a pat
 | run_limit_48 | the run limit put back to 48 decisions | logic_bench |
 | window_through_ratio_write | the count window left running through a write of N | logic_bench |
 | injection_device_fins | the ring's injection device drawn with 24 fins in place of 8 | noise_model_bandwidth (jitter bench, 115.0 MHz against 40 at ss_hot) |
-| replica_delay_resistor | the bbpd replica's delay resistor drawn as 1 Ohm in place of 4.4 kOhm | detector_misalignment (detector bench, -16.7 ps at ss_hot, -14.6 to -16.7 ps, every corner outside) |
-| setup_margin_negative | the flow's setup repair margin set to -100 ps, to take the clock's setup uncertainty back out of the repair | setup_slack (flow bench, -0.052 ns) |
+| replica_delay_resistor | the bbpd replica's delay resistor drawn as 1 Ohm in place of 4.4 kOhm | detector_misalignment (detector bench, -16.6 ps at tt, -15.0 to -16.6 ps, every corner outside) |
+| setup_margin_negative | the flow's setup repair margin set to -100 ps, to take the clock's setup uncertainty back out of the repair | setup_slack (flow bench, -0.059 ns) |
 
 The layout fault replaced `sdc_period_in_ns` (the reference period in the SDC written as 2.5, in ns, where the kit's SDC is in ps), whose flow repaired against a 2.5 ps clock and took 13.9 minutes in the CI run at commit 262b1e0. A slip that stops the flow would end sooner, but the flow bench then prints no figure and signoff counts a crash as no catch, so the layout fault must route the logic and miss `setup_slack` on its value (`doc/flow.rst`). The injection fault reran the model bench at three corners for 31 minutes in that run. It now moves `noise_model_bandwidth`, the injection bandwidth of the jitter bench's noise model at its own measured beta, which the jitter bench makes in about 3 CPU minutes at ss_hot; that row is a model figure from a schematic sweep, held to the jitter-transfer limit so that the random-jitter estimate is made at a bandwidth the product may have. The model bench's `jitter_transfer_bandwidth` would catch the same slip.
 
@@ -253,25 +253,25 @@ The preset of MANUAL.lock skips only the 64-cycle entry rule, so the product's l
 
 `step_mismatch_pct` (row model_agreement) compares the run with the model at the same corner over the whole response. The model takes its ring from the pre-run's frequency at the preset codes and the search's fine slope, and its injection response (with the crossing's own move by its pulse), pulse delay and detector offset against the unmoved crossing from the benches that the lock command runs at those codes with the same seed. It compares the error that the detector sees, starts from the run's measured start error, replays the fine code that the control top applied after each falling reference edge, takes the same step at the same cycle and is never restarted. `approach_mismatch_pct` is the largest difference over the cycles before the step as a percentage of the start error. `step_response_mismatch_pct` is the largest difference over the 4 cycles before the step and the 16 from it, each response less the mean of its 4, as a percentage of the step. The row takes the larger.
 
-The lock runs at the product's own settings gave the figures below (schematic, each corner with its worst detection-path seed): tt and ss_hot from `make signoff` at commit 6d18a13, which ran 26 cycles after the step, and ff_cold from the run of 46 cycles after the step on the code of commit fba3f65, which every corner now runs. The model rows come from the model with the run's own figures.
+The lock runs at the product's own settings gave the figures below (schematic, each corner with its worst detection-path seed, 46 cycles after the step), from the clean-clone CI run at commit 5e7230d. The model rows come from the model with the run's own figures.
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Detection-path seed | | 3 | 3 | 3 |
-| Preset from the balance (negative is faster) | at least 0.5 units | -0.520 units | -0.520 units | -0.520 units |
-| Step cycle, run length (model) | | 27, 53 | 30, 56 | 30, 76 |
-| Start error (lock_start) | at least 40 ps | 42.3 ps | 41.6 ps | 42.1 ps |
-| Held cycles at the end (lock_typical, lock_corners) | at least 16 | 24 | 24 | 43 |
+| Detection-path seed | | 1 | 1 | 1 |
+| Preset from the balance (negative is faster) | at least 0.5 units | -0.520 units | -0.521 units | -0.520 units |
+| Step cycle, run length (model) | | 29, 75 | 28, 74 | 30, 76 |
+| Start error (lock_start) | at least 40 ps | 42.4 ps | 41.6 ps | 42.1 ps |
+| Held cycles at the end (lock_typical, lock_corners) | at least 16 | 43 | 44 | 42 |
 | Cycles with lock low, lol at the end | | 1 (the first), 0 | 1 (the first), 0 | 1 (the first), 0 |
-| Static phase error, last 8 cycles (phase_error) | at most 10 ps | -0.27 ps | -0.67 ps | +0.31 ps |
-| Reference spur, 400 MHz, last 8 cycles (ref_spur) | at most -32 dBc | -55.8 dBc | -56.6 dBc | -74.4 dBc |
-| Worst sideband, last 16 cycles, and its offset | | -40.9 dBc at 25 MHz | -39.1 dBc at 25 MHz | -46.7 dBc at 75 MHz |
-| Approach against the model, share of the start error | | 3.8% | 3.5% | 3.5% |
-| Step response against the model, share of the step | | 4.2% | 3.4% | 9.6% |
-| Model agreement, the larger (model_agreement) | at most 20% | 4.2% | 3.5% | 9.6% |
+| Static phase error, last 8 cycles (phase_error) | at most 10 ps | +0.96 ps | +0.29 ps | +0.33 ps |
+| Reference spur, 400 MHz, last 8 cycles (ref_spur) | at most -32 dBc | -49.0 dBc | -56.0 dBc | -55.4 dBc |
+| Worst sideband, last 16 cycles, and its offset | | -40.1 dBc at 75 MHz | -39.0 dBc at 100 MHz | -45.1 dBc at 75 MHz |
+| Approach against the model, share of the start error | | 4.5% | 4.4% | 6.5% |
+| Step response against the model, share of the step | | 6.6% | 4.2% | 16.4% |
+| Model agreement, the larger (model_agreement) | at most 20% | 6.6% | 4.4% | 16.4% |
 | early takes both values, last 8 cycles (lock_balance) | 1 | 1 | 1 | 1 |
-| Analog power (power_analog) | at most 6 mW at tt | 1.451 mW | 0.963 mW | 2.283 mW |
-| CPU minutes of the whole bench, one ngspice thread | aim 30 | 19.6 | 20.6 | 22.9 |
+| Analog power (power_analog) | at most 6 mW at tt | 1.454 mW | 0.966 mW | 2.288 mW |
+| CPU minutes of the whole bench, one ngspice thread | aim 30 | 33.4 | 32.9 | 35.9 |
 
 Every cycle has lock high from the preset at the first falling reference edge on, so the held count is set by the 3 ps window. With the ring preset fast, the approach undershoots to about -3 to -6 ps, and the integral path takes the ring back to its balance over some 20 cycles, so the model places the step at cycle 27 or 30. At ff_cold one fine unit is 0.07%, and the integral took 27 cycles after the step to bring early back to both values; the run of 26 cycles after the step held 23 cycles but missed `lock_balance` there (`doc/failures.rst`). The earlier runs with the preset on the slow side, and before the model carried the crossing's own move, are in `doc/failures.rst`. The worst sideband lies where the error wanders in the bang-bang limit cycle with the sigma-delta dither over those 16 cycles. No row judges it.
 
