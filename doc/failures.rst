@@ -1096,3 +1096,14 @@ and junction geometry on every device (schematic).
   bisection over the half period, which needs only that the move and the detector offset
   stay under a quarter period; the model's tests hold a table of slope -3 that the
   iteration failed on.
+- **Detection path off centre under doubled wire load.** The doubled-wire rerun on the
+  circuits of commit 5e7230d (schematic, every local net at 0.30 fF) moved the detection
+  path's nominal misalignment at ss_hot from +0.88 to +1.16 ps to +4.55 to +4.78 ps at N = 6
+  to 9: div_clk minus the replica edge went from about -4.5 to -8.5 ps, so the real path
+  slowed by some 4 ps more than the replica. The worst seed read +5.81 ps at tt and +5.40 ps
+  at ff_cold against 6 ps, and at ss_hot a seed's latch threshold search gave opposite
+  decisions 0.22 ps apart, which the bench refuses. On the ring sized for 0.7 V with the
+  single-width replica the same rerun moved the path by under 0.5 ps. The cause was not
+  isolated in that run; the doubled copy's Rhalf of 4.4 kOhm into twice the load and its
+  wires are where it differs from that replica. The row stays in signoff/pending as
+  ``doubled-wire``.
