@@ -520,9 +520,10 @@ Doubled wire load
 
 Every row was last run again with the wire load of every local net doubled to 0.30 fF, which
 stands in for layout until the blocks are drawn, at commit ad9cdeb on the ring sized for 0.7 V
-(note "Doubled wire load"). That run was not repeated for the ring on its regulator and the
-junctions, so no doubled-wire figure stands for the present circuits (``doubled-wire`` in
-``signoff/pending``). Then every row met its limit, the ring slowed by 0.4 to 1.2%, and the
+(note "Doubled wire load"). A rerun on the circuits of commit 5e7230d met 36 of 46 rows: the
+detection path at ss_hot moved from about +1.0 to +4.7 ps, its worst seed read +5.81 ps at tt
+against 6 ps, and its bench stopped at ss_hot (``doubled-wire`` in ``signoff/pending``). In the
+run at ad9cdeb every row met its limit, the ring slowed by 0.4 to 1.2%, and the
 detection path moved by under 0.5 ps.
 
 Crossings

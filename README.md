@@ -113,7 +113,7 @@ The phase-noise plot is drawn by `tools/plot_phase_noise.py` from the jitter ben
 
 ### Doubled wire loads
 
-`make doubled-wire` was not repeated for the ring on its regulator (`doubled-wire` in `signoff/pending`). Its last run, at commit ad9cdeb on the ring sized for 0.7 V, reran every row with each local net's wire load doubled (0.30 fF), and `tools/wire_table.py` wrote `doc/doubled_wire.rst` from it and the single run; every row met its limit there. Its figures no longer describe the circuits. The moves that mattered most then:
+The doubled-wire rerun on the circuits of commit 5e7230d (signoff run with `circuits/wireload_doubled.sp`, schematic) met 36 of 46 rows: the detection path's nominal misalignment at ss_hot moved from about +1.0 to +4.7 ps, its worst seed read +5.81 ps at tt against 6 ps, the detector bench stopped at ss_hot on a latch search whose decisions crossed by 0.22 ps, and the committed corner files, which hold the single-wire circuits, drifted 14.8 to 17.9 times their tolerance (`doubled-wire` in `signoff/pending`, `doc/failures.rst`). Its table was not written, so `doc/doubled_wire.rst` still holds the earlier run. That run, at commit ad9cdeb on the ring sized for 0.7 V, reran every row with each local net's wire load doubled (0.30 fF), and `tools/wire_table.py` wrote `doc/doubled_wire.rst` from it and the single run; every row met its limit there. Its figures no longer describe the circuits. The moves that mattered most then:
 
 | Row | Corner | 0.15 fF | 0.30 fF |
 |---|---|---|---|
