@@ -15,7 +15,6 @@ from . import characterise, cosim, detector, measure, model, ring, spice
 F_REF = 400e6
 T_REF = 1 / F_REF
 N = 8
-N_SEL = N - 6
 F_TARGET = N * F_REF
 FRAC = 10
 # The run writes no GEARS, so the logic keeps its reset gears, and the model's inject
@@ -137,8 +136,8 @@ def ring_deck(corner, band, fine, tstop, behavioural=()):
     lines += [f"Vsupply vdd 0 {vdd}", "Vlow low 0 0"]
     for name, level in code_levels(vdd, band, fine).items():
         lines += [f"V{name} src_{name} 0 {level}", f"R{name} src_{name} {name} {R_BRIDGE}"]
-    lines += [f"Vn_sel0 n_sel0 0 {vdd * (N_SEL & 1)}", f"Vn_sel1 n_sel1 0 {vdd * (N_SEL >> 1)}",
-              f"Vdiv_rst src_div_rst 0 PWL(0 {vdd} {DIV_RESET:.4e} {vdd} "
+    lines += detector.select_lines(vdd, N)
+    lines += [f"Vdiv_rst src_div_rst 0 PWL(0 {vdd} {DIV_RESET:.4e} {vdd} "
               f"{DIV_RESET + T_EDGE_BRIDGE:.4e} 0)",
               f"Rdiv_rst src_div_rst div_rst {R_BRIDGE}"]
     lines += [
