@@ -459,7 +459,11 @@ In the clean-clone CI run at commit 5e7230d, with the ring on its regulator and 
 replica following the ratio select, the detection path is the row with the least margin: its
 worst of 8 seeds is -5.50 ps at tt, N = 6, against 6 ps. The jitter-transfer bandwidth comes
 next, 35.8 MHz at ss_hot, N = 7, against 40 MHz, then the lock run's agreement with the model,
-16.4% at ff_cold against 20%.
+16.4% at ff_cold against 20%. The lock run carries the detection path's mismatch seed 1 at every
+corner, so its rows (``lock_typical``, ``lock_corners``, ``lock_start``, ``phase_error``,
+``ref_spur``, ``model_agreement``, ``power_analog``) are that seed's figures. The 400 MHz spur
+follows the detection path's offset from the injection's null, and the lock run did not measure
+it on the nominal path.
 
 The benches also print figures that have no row of their own. Those below come from the same run.
 

@@ -634,3 +634,9 @@ that is missing stands in ``signoff/pending`` under the key named.
        minutes a corner. CI took 42.5 minutes at commit fd2f672 and stays over 30
        minutes (``ci-time``).
      - The CI run's time in ``README.md``.
+   * - R22
+     - The datasheet's and README's phase_error and ref_spur figures did not say they are
+       detection-path seed 1's, not the nominal path's.
+     - minor
+     - Both documents name the seed.
+     - Datasheet, Performance section.

@@ -45,8 +45,8 @@ The figures below come from the ring, injgen and the bbpd's replicas on the regu
 | Cycles held at the end, lock output high and within 3 ps of the final mean (lock_typical, lock_corners) | at least 16 | 43 | 44 | 42 | lock, schematic |
 | Start error at the detector inputs (lock_start) | at least 40 ps | 42.4 ps | 41.6 ps | 42.1 ps | lock, schematic |
 | Preset from the loop's balance (negative is faster), step cycle | at least 0.5 units | -0.52 units, 29 | -0.52 units, 28 | -0.52 units, 30 | lock, schematic and model |
-| Static phase error, last 8 cycles (phase_error) | at most 10 ps | +0.96 ps | +0.29 ps | +0.33 ps | lock, schematic |
-| Reference spur at the output buffer, 400 MHz (ref_spur) | at most -32 dBc | -49.0 dBc | -56.0 dBc | -55.4 dBc | lock, schematic |
+| Static phase error, last 8 cycles (phase_error) | at most 10 ps | +0.96 ps | +0.29 ps | +0.33 ps | lock, schematic, detection-path seed 1 |
+| Reference spur at the output buffer, 400 MHz (ref_spur) | at most -32 dBc | -49.0 dBc | -56.0 dBc | -55.4 dBc | lock, schematic, detection-path seed 1 |
 | Largest sideband at any offset, last 16 cycles |  | -40.1 dBc at 75 MHz | -39.0 dBc at 100 MHz | -45.1 dBc at 75 MHz | lock, schematic |
 | Analog power in lock (power_analog) | at most 6 mW at tt | 1.454 mW | 0.966 mW | 2.288 mW | lock, schematic |
 | Whole response against the model, larger of approach and step (model_agreement) | at most 20% | 6.6% (4.5%, 6.6%) | 4.4% (4.4%, 4.2%) | 16.4% (6.5%, 16.4%) | lock, model against schematic |
